@@ -1,0 +1,41 @@
+// Timing arcs of a cell, found from its function: which input moves the output,
+// in which sense, under which side-input states.
+#pragma once
+#include "kit/corner.hpp"
+#include "kit/function.hpp"
+#include <map>
+#include <string>
+#include <vector>
+
+namespace obleff {
+
+struct TimingArc {
+  std::string relatedPin;                // Liberty related_pin
+  std::string pin;                       // the output
+  std::string timingSense;               // positive_unate | negative_unate
+  std::string timingType;                // combinational | three_state_enable | three_state_disable
+  std::map<std::string, int> sideInputs; // the sensitising state simulated
+  std::string when;                      // set on non-unate splits: "!B", "A0&!A1"
+  // Three-state arcs only: sideInputs drives the output to 1 once enabled, this to 0.
+  std::map<std::string, int> sideInputsDrivenLow;
+  bool enableHigh = true;                // the output drives while relatedPin is 1
+  bool isThreeState() const { return timingType != "combinational"; }
+  std::string name() const;              // A_to_Y, or A_to_Y__when_B for a split
+};
+
+// Every arc of the function. Unate arcs with several sensitising states are simulated
+// in the first state (in vector order); arcs whose sense depends on the state are
+// split into one unate arc per state, each with its `when`.
+std::vector<TimingArc> enumerateArcs(const CellFunction& f);
+
+// A new corner: process section of sky130.lib.spice, supply, temperature, thresholds.
+struct Corner {
+  std::string process = "tt";
+  double vdd = 1.8;
+  double temperature = 25;
+  Thresholds thresholds;
+  bool liberateStyle = false;
+  std::string name() const;              // tt_025C_0v40 (as the kit names corners)
+};
+
+} // namespace obleff

@@ -1,0 +1,58 @@
+// obleff: re-characterise sky130 hd/hdll cells at new corners, in logical-effort terms.
+#include "cli/commands.hpp"
+#include "sim/cache.hpp"
+#include "sim/pool.hpp"
+#include "util/error.hpp"
+
+#include <iostream>
+
+namespace obleff {
+
+CommonOptions& commonOptions() {
+  static CommonOptions o;
+  return o;
+}
+
+void addCommonSimOptions(CLI::App* cmd) {
+  auto& o = commonOptions();
+  o.cacheDir = Cache::defaultDir();
+  o.jobs = defaultJobs();
+  cmd->add_option("--kit", o.kit, "process kit under $PDK_ROOT")->capture_default_str();
+  cmd->add_option("--cache", o.cacheDir, "cache directory of finished simulation points")->capture_default_str();
+  cmd->add_option("--jobs,-j", o.jobs, "parallel ngspice runs (default: nproc)")->capture_default_str()
+      ->check(CLI::Range(1, 1024));
+  cmd->add_flag("--keep-decks", o.keepDecks, "keep every deck and log, not only failed ones");
+}
+
+} // namespace obleff
+
+int main(int argc, char** argv) {
+  using namespace obleff;
+  CLI::App app{"obleff: sky130 hd/hdll cells re-characterised at new corners, in logical-effort terms"};
+  app.require_subcommand(1);
+  app.get_formatter()->column_width(40);
+  bool quiet = false;
+  app.add_flag("--quiet,-q", quiet, "no progress on stderr");
+  std::function<void()> action;
+  setupCornersCommand(app, action);
+  setupCellsCommand(app, action);
+  setupCacheCommand(app, action);
+  //setupMepCommand(app, action);
+  //setupCharCommand(app, action);
+  try {
+    app.parse(argc, argv);
+  } catch (const CLI::ParseError& e) {
+    return app.exit(e);
+  }
+  setQuiet(quiet);
+  try {
+    action();
+  } catch (const Error& e) {
+    std::cerr << "Error " << e.id() << ": " << e.what() << "\n";
+    return 1;
+  } catch (const std::exception& e) {
+    std::cerr << "Error: " << e.what() << "\n";
+    return 2;
+  }
+  return 0;
+}

@@ -1,0 +1,59 @@
+// ngspice in batch: a deck with a .control block that ends in quit; results come
+// back as "OBLEFF <point> <measure> <value>" lines echoed by the deck.
+#pragma once
+#include "sim/cache.hpp"
+#include "sim/deck_template.hpp"
+#include <string>
+#include <vector>
+
+namespace obleff {
+
+struct Kit;
+
+std::string ngspiceVersion();   // error if ngspice is not on PATH
+
+struct SimPoint {
+  std::string id;                        // human label: "A_to_Y rise slew=1e-11 load=2e-15"
+  Params params;                         // fills the point block
+  std::vector<std::string> measures;     // names every point must report
+};
+
+struct Sweep {
+  std::string templateName;              // templates/<name>.sp
+  Params common;                         // fills header, point block and footer
+  std::vector<SimPoint> points;
+  std::string label;                     // deck file stem: [A-Za-z0-9_] only
+};
+
+struct PointResult {
+  bool ok = false;
+  Measures values;
+  std::string problem;                   // why not ok: missing measure, run failure
+  std::string deck;                      // the deck that ran it (kept on failure)
+  bool cached = false;
+};
+
+struct SimContext {
+  const Kit* kit = nullptr;
+  Cache* cache = nullptr;
+  int jobs = 1;
+  std::string workDir;                   // decks and logs; failed decks stay here
+  bool keepDecks = false;
+  int maxPointsPerDeck = 400;
+  long simulatedPoints = 0;              // counters of this context
+  long decksRun = 0;
+};
+
+// Runs every point not in the cache, over the pool. Never throws for a point's own
+// failure (the caller decides: retry with a longer stop time, or error); throws for
+// a deck that could not run at all, after keeping what finished.
+std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx);
+
+// Deletes the decks and logs of accepted results (unless --keep-decks). Callers call it
+// once they have judged every point: a deck that an error names stays on disk.
+void releaseDecks(const std::vector<PointResult>& results, const SimContext& ctx);
+
+// Throws naming deck and point for the first point that is not ok.
+void requireAll(const Sweep& sweep, const std::vector<PointResult>& results);
+
+} // namespace obleff

@@ -1,0 +1,38 @@
+#include "support.hpp"
+#include <array>
+#include <cstdio>
+#include <sys/wait.h>
+
+namespace obleff::test {
+
+int runObleff(const std::string& args, std::string* out, const std::string& envPrefix) {
+  std::string cmd = envPrefix + " " + std::string(OBLEFF_BINARY) + " " + args + " 2>&1";
+  FILE* p = ::popen(cmd.c_str(), "r");
+  std::array<char, 4096> buf;
+  size_t n;
+  std::string s;
+  while ((n = std::fread(buf.data(), 1, buf.size(), p)) > 0) s.append(buf.data(), n);
+  int st = ::pclose(p);
+  if (out) *out = s;
+  return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+}
+
+} // namespace obleff::test
+
+#include <filesystem>
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+namespace {
+// Scratch decks and caches of this run are removed when every test passed;
+// after a failure they stay for reading.
+class ScratchCleanup : public ::testing::Environment {
+ public:
+  void TearDown() override {
+    if (::testing::UnitTest::GetInstance()->Passed())
+      std::filesystem::remove_all(std::filesystem::temp_directory_path().string() + "/obleff_test_" +
+                                  std::to_string(::getpid()));
+  }
+};
+const auto* registered = ::testing::AddGlobalTestEnvironment(new ScratchCleanup);
+}  // namespace

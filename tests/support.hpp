@@ -1,0 +1,44 @@
+// Shared by the tests: the kit where it lies, a fresh cache per test binary run.
+#pragma once
+#include "kit/kit.hpp"
+#include "sim/cache.hpp"
+#include "sim/ngspice.hpp"
+#include "sim/pool.hpp"
+
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+#include <unistd.h>
+
+namespace obleff::test {
+
+inline const Kit& kit() {
+  static Kit k = openKit("sky130A");
+  return k;
+}
+
+inline std::string scratchDir(const std::string& name) {
+  std::string d = std::filesystem::temp_directory_path().string() + "/obleff_test_" +
+                  std::to_string(::getpid()) + "/" + name;
+  std::filesystem::create_directories(d);
+  return d;
+}
+
+// Fresh cache: tests assert values from real ngspice runs, never from an old cache.
+struct SimFixture {
+  Cache cache;
+  SimContext ctx;
+  explicit SimFixture(const std::string& name) : cache(scratchDir(name) + "/cache") {
+    ctx.kit = &kit();
+    ctx.cache = &cache;
+    ctx.jobs = defaultJobs();
+    ctx.workDir = scratchDir(name) + "/decks";
+  }
+};
+
+inline std::string casePath(const std::string& f) { return std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/" + f; }
+
+// Runs the obleff binary; returns exit status, output in *out (stdout+stderr).
+int runObleff(const std::string& args, std::string* out, const std::string& envPrefix = "");
+
+} // namespace obleff::test

@@ -1,0 +1,72 @@
+#include "kit/corner.hpp"
+#include "kit/liberty_ast.hpp"
+#include "support.hpp"
+#include "util/error.hpp"
+
+#include <gtest/gtest.h>
+
+using namespace obleff;
+
+TEST(LibertyReader, GroupsAttributesContinuationsDefines) {
+  const char* text =
+      "/* comment */ library (\"demo\") {\n"
+      "  define(def_sim_opt,library,string);\n"
+      "  time_unit : \"1ns\";\n"
+      "  capacitive_load_unit(1.0, \"pf\");\n"
+      "  nom_voltage : 0.4;\n"
+      "  cell (\"c\") { area : 3.75;\n"
+      "    pin (\"Y\") { timing () { cell_rise (\"t\") {\n"
+      "      index_1(\"0.1, 0.2\");\n"
+      "      values(\"1, 2\", \\\n"
+      "             \"3, 4\");\n"
+      "    } } }\n"
+      "  }\n"
+      "}\n";
+  LibertyGroup lib = parseLiberty(text, "demo.lib");
+  EXPECT_EQ(lib.name(), "demo");
+  EXPECT_EQ(*lib.simple("time_unit"), "1ns");
+  EXPECT_EQ(lib.attribute("capacitive_load_unit")->values, (std::vector<std::string>{"1.0", "pf"}));
+  EXPECT_EQ(lib.attribute("define")->values.size(), 3u);
+  EXPECT_DOUBLE_EQ(*lib.number("nom_voltage"), 0.4);
+  const LibertyGroup* cr = lib.group("cell", "c")->group("pin", "Y")->group("timing")->group("cell_rise");
+  ASSERT_NE(cr, nullptr);
+  EXPECT_EQ(cr->attribute("values")->values.size(), 2u);
+  EXPECT_EQ(parseLibertyNumberList(cr->attribute("values")->values[1], "t"), (std::vector<double>{3, 4}));
+}
+
+TEST(LibertyReader, MalformedNamesFileAndLine) {
+  try {
+    parseLiberty("library (x) {\n  time_unit : \"1ns\";\n  cell (c) {\n    area 3;\n  }\n}\n", "broken.lib");
+    FAIL() << "no error";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("broken.lib:4"), std::string::npos) << e.what();
+  }
+  EXPECT_THROW(parseLiberty("library (x) {\n cell (c) {\n", "open.lib"), Error);
+  EXPECT_THROW(parseLiberty("library (x) { a : \"unterminated; }", "s.lib"), Error);
+}
+
+TEST(LibertyReader, ShippedHeadersOfBothLibraries) {
+  const auto& k = test::kit();
+  auto hd = k.library("hd").shippedLibertyFiles();
+  auto hdll = k.library("hdll").shippedLibertyFiles();
+  ASSERT_EQ(hd.size(), 18u);
+  ASSERT_EQ(hdll.size(), 3u);
+  LibertyFile f = readLibertyFile(hdll.front());   // .lib.gz through zlib
+  LibertyHeader h = readLibertyHeader(f.library, "hdll", f.path);
+  EXPECT_EQ(h.corner, "ff_100C_1v95");
+  EXPECT_DOUBLE_EQ(*h.voltage, 1.95);
+  EXPECT_DOUBLE_EQ(*h.temperature, 100);
+  EXPECT_DOUBLE_EQ(*h.thresholds.at("slew_lower_threshold_pct_rise"), 20);
+  EXPECT_DOUBLE_EQ(*h.slewDerateFromLibrary, 0.75);
+  EXPECT_EQ(*h.units.at("time_unit"), "1ns");
+  Thresholds t = thresholdsFromHeader(h);
+  EXPECT_DOUBLE_EQ(t.slewUpperFall, 0.8);
+  EXPECT_GT(f.library.groupsOf("cell").size(), 200u);
+}
+
+TEST(LibertyReader, MissingThresholdIsAnErrorNotADefault) {
+  LibertyGroup lib = parseLiberty("library (x) { nom_voltage : 1.8; input_threshold_pct_rise : 50; }", "x.lib");
+  LibertyHeader h = readLibertyHeader(lib, "hd", "x.lib");
+  EXPECT_FALSE(h.thresholds.at("output_threshold_pct_fall").has_value());
+  EXPECT_THROW(thresholdsFromHeader(h), Error);
+}

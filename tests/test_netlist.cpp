@@ -1,0 +1,125 @@
+#include "char/arc_sim.hpp"
+#include "char/arcs.hpp"
+#include "kit/function.hpp"
+#include "kit/netlist.hpp"
+#include "kit/twins.hpp"
+#include "support.hpp"
+#include "util/error.hpp"
+#include "util/text.hpp"
+
+#include <gtest/gtest.h>
+
+using namespace obleff;
+
+TEST(Netlist, HdllCdlBecomesMicronsWithFullModelNames) {
+  const auto& nl = libraryNetlist(test::kit().library("hdll"));
+  const Subckt& inv = nl.cell("sky130_fd_sc_hdll__inv_1");
+  ASSERT_EQ(inv.pins, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+  ASSERT_EQ(inv.transistors.size(), 2u);
+  const Transistor* p = inv.transistors[0].isPfet() ? &inv.transistors[0] : &inv.transistors[1];
+  EXPECT_EQ(p->model, "sky130_fd_pr__pfet_01v8_hvt");
+  EXPECT_DOUBLE_EQ(p->l, 0.18);   // bare microns under scale=1u, i.e. l=0.18u
+  EXPECT_DOUBLE_EQ(p->w, 1.0);
+  std::string text = toNgspiceSubckt(inv);
+  EXPECT_NE(text.find("sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18"), std::string::npos) << text;
+}
+
+TEST(Netlist, HdSpiceWidthsInMicrons) {
+  const auto& nl = libraryNetlist(test::kit().library("hd"));
+  const Subckt& inv = nl.cell("sky130_fd_sc_hd__inv_1");
+  for (const auto& t : inv.transistors) {
+    EXPECT_DOUBLE_EQ(t.l, 0.15);
+    EXPECT_DOUBLE_EQ(t.w, t.isPfet() ? 1.0 : 0.65);   // 1e+06u and 650000u
+  }
+}
+
+TEST(Netlist, MultiplierAndContinuationsFromCdl) {
+  const auto& nl = libraryNetlist(test::kit().library("hdll"));
+  const Subckt& buf = nl.cell("sky130_fd_sc_hdll__buf_8");
+  double mOut = 0;
+  for (const auto& t : buf.transistors) if (t.drain == "X" || t.source == "X") mOut += t.m;
+  EXPECT_DOUBLE_EQ(mOut, 16);   // 8 nfet + 8 pfet fingers on the output
+}
+
+TEST(Netlist, MalformedNetlistNamesFileAndLine) {
+  try {
+    parseCellNetlist(".subckt bad A Y VPWR VGND\nM1 Y A VGND VGND nfet_01v8 w=abc l=0.15\n.ends\n", "bad.cdl");
+    FAIL() << "no error";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("bad.cdl:2"), std::string::npos) << e.what();
+  }
+  EXPECT_THROW(parseCellNetlist(".subckt open A Y\n", "open.sp"), Error);
+}
+
+TEST(Function, RecognisedFromTransistors) {
+  const auto& hd = libraryNetlist(test::kit().library("hd"));
+  EXPECT_EQ(recogniseFunction(hd.cell("sky130_fd_sc_hd__nand3_1")).libertyFunction(), "(!A | !B | !C)");
+  EXPECT_EQ(recogniseFunction(hd.cell("sky130_fd_sc_hd__xnor2_1")).signature(), "1001");
+  auto einv = recogniseFunction(hd.cell("sky130_fd_sc_hd__einvp_1"));
+  EXPECT_EQ(einv.libertyFunction(), "(!A)");
+  EXPECT_EQ(einv.libertyThreeState(), "(!TE)");
+  auto a21oi = recogniseFunction(hd.cell("sky130_fd_sc_hd__a21oi_1"));
+  EXPECT_EQ(a21oi.inputs, (std::vector<std::string>{"A1", "A2", "B1"}));
+  // a21oi: Y = !((A1&A2) | B1)
+  for (unsigned v = 0; v < 8; ++v) {
+    bool a1 = v & 1, a2 = v >> 1 & 1, b1 = v >> 2 & 1;
+    EXPECT_EQ(a21oi.eval(v), !((a1 && a2) || b1) ? Logic::One : Logic::Zero) << v;
+  }
+}
+
+TEST(Function, HdAndHdllTwinsAgreeOnTheMissionSet) {
+  auto libs = selectLibraries(test::kit(), "hd,hdll");
+  auto twins = findTwins(libs, readCellList(test::casePath("cells.txt")));
+  ASSERT_EQ(twins.size(), 10u);
+  for (const auto& t : twins) {
+    EXPECT_TRUE(t.noteByLib.empty()) << t.requested;
+    auto fa = recogniseFunction(libraryNetlist(*libs[0]).cell(t.cellByLib.at("hd")));
+    auto fb = recogniseFunction(libraryNetlist(*libs[1]).cell(t.cellByLib.at("hdll")));
+    EXPECT_EQ(fa.signature(), fb.signature()) << t.requested;
+  }
+}
+
+TEST(Arcs, NonUnateArcsSplitByWhen) {
+  const auto& hd = libraryNetlist(test::kit().library("hd"));
+  auto arcs = enumerateArcs(recogniseFunction(hd.cell("sky130_fd_sc_hd__xnor2_1")));
+  ASSERT_EQ(arcs.size(), 4u);   // A and B, each in two side states
+  int pos = 0, neg = 0;
+  for (const auto& a : arcs) {
+    EXPECT_FALSE(a.when.empty());
+    (a.timingSense == "positive_unate" ? pos : neg)++;
+  }
+  EXPECT_EQ(pos, 2);
+  EXPECT_EQ(neg, 2);
+  auto mux = enumerateArcs(recogniseFunction(hd.cell("sky130_fd_sc_hd__mux2i_1")));
+  int selectArcs = 0;
+  for (const auto& a : mux) if (a.relatedPin == "S") { ++selectArcs; EXPECT_FALSE(a.when.empty()); }
+  EXPECT_EQ(selectArcs, 2);
+  auto einv = enumerateArcs(recogniseFunction(hd.cell("sky130_fd_sc_hd__einvp_1")));
+  int tri = 0;
+  for (const auto& a : einv) tri += a.isThreeState();
+  EXPECT_EQ(tri, 2);
+}
+
+// hd and hdll inv_1 both switch in ngspice through the project's own netlist writer.
+TEST(Simulation, HdAndHdllInverterSwitch) {
+  test::SimFixture fx("inv_switch");
+  for (const char* lib : {"hd", "hdll"}) {
+    const CellLibrary& L = test::kit().library(lib);
+    const Subckt& inv = libraryNetlist(L).cell(L.fullCellName("inv_1"));
+    ArcSimSetup setup;
+    setup.cell = &inv;
+    setup.arc = enumerateArcs(recogniseFunction(inv)).front();
+    setup.corner.vdd = 1.8;
+    setup.corner.thresholds = liberateStyleThresholds();
+    auto v = simulateArc(setup, {{20e-12, 5e-15}}, fx.ctx);
+    ASSERT_EQ(v.size(), 1u);
+    // A 1.8 V inverter with 5 fF: tens of ps, never ns, never zero.
+    EXPECT_GT(v[0].cellFall, 3e-12) << lib;
+    EXPECT_LT(v[0].cellFall, 100e-12) << lib;
+    EXPECT_GT(v[0].cellRise, 3e-12) << lib;
+    EXPECT_LT(v[0].cellRise, 150e-12) << lib;
+    // Input capacitance of a 0.65/1.0 um inverter: 1.5 to 4 fF.
+    EXPECT_GT(v[0].riseCapacitance, 1.0e-15) << lib;
+    EXPECT_LT(v[0].riseCapacitance, 4e-15) << lib;
+  }
+}

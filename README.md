@@ -1,0 +1,57 @@
+# obleff
+
+Re-characterises the SkyWater sky130 standard cells of the `hd` and `hdll` twin
+libraries at corners the kit never shipped (down to the minimum-energy supply), from
+this project's own ngspice runs, and writes Liberty that OpenSTA and Yosys read.
+
+## Set-up (a fresh `chip` machine)
+
+Install, build and run the main job on the default case:
+
+    scripts/setup.sh && build/obleff corners --kit sky130A --libs hd,hdll
+
+Run the tests (what `.ci/run` runs):
+
+    scripts/test.sh
+
+`scripts/setup.sh` installs the Debian packages obleff builds with (Eigen, GoogleTest,
+CLI11, fmt, nlohmann-json, zlib, xxhash, gnuplot) and builds into `build/`. ngspice,
+OpenSTA (`sta`), Yosys and the sky130A kit (`$PDK_ROOT`) come with the machine.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `obleff corners --kit sky130A --libs hd,hdll [--format text\|csv\|json]` | the shipped corners: PVT, delay/slew thresholds, `slew_derate_from_library`, units, read from each Liberty header (missing shows as `missing`) |
+| `obleff cells --libs hd,hdll --cells tests/cases/cells.txt` | each listed cell in every library, or its same-function twin |
+| `obleff cache stats\|prune [--cache DIR] [--max-age DAYS] [--max-size 500M]` | the cache of finished simulation points |
+
+`obleff --help` and `obleff <command> --help` list every option with its default.
+
+## Layout
+
+| folder | stage |
+|---|---|
+| `src/kit` | Liberty reader (generic tree), corner headers, netlist reader (hd SPICE, hdll CDL), LEF size, switch-level function recognition, twins |
+| `src/sim` | deck templates, ngspice runner, job pool, cache, hashes |
+| `src/char` | timing arcs, arc simulation |
+| `src/cli` | one thin file per command |
+| `templates/` | SPICE deck templates (files; `{{name}}` placeholders; a `*@points-begin/end` block repeated per point inside one `.control` loop, so models load once per deck) |
+| `bench/` | benchmarks that print figures: `build/bench_liberty`, `build/bench_sim` |
+| `tests/` | GoogleTest; `tests/cases/` inputs written here, `tests/fixtures/` inputs from elsewhere |
+
+## Conventions
+
+- Device `w`/`l` are bare numbers in microns: `sky130.lib.spice` sets `.option scale=1u`
+  (hd's `w=650000u` and hdll's CDL `w=0.65` both become `w=0.65`).
+- Decks run `ngspice deck.sp` with a `.control … quit` block (no `-b`), beside a copy of the
+  kit's `combined/spinit` as `.spiceinit`. Results come back as `OBLEFF <point> <measure> <value>`
+  lines; a missing value is an error naming the deck and the point, never a default.
+- The cache (default `$OBLEFF_CACHE`, else `$XDG_CACHE_HOME/obleff`, else `~/.cache/obleff`) keeps
+  one JSON file per finished point, keyed by the hash of the point's deck text, every model file
+  under `libs.tech/combined` and `ngspice -v`; entries are written to a temporary and renamed, so a
+  killed run or a full disk leaves no entry that reads back as valid.
+- Library slews: the time between the header's slew thresholds equals the table value times
+  `slew_derate_from_library` (Liberty's definition). Input ramps are built from it, and measured
+  output transitions are divided by it.
+- Packages: CLI11, fmt, nlohmann-json, xxhash (XXH3-128 for cache keys) from Debian, as named.
