@@ -39,8 +39,10 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
 
 // Full input ramp (0-100 %) of a library slew at this corner.
 double fullRampOf(double librarySlew, const Thresholds& t);
-// First guess of the hold time after an edge at this supply (grows as VDD falls below Vt).
-double holdGuess(double vdd);
+// First guess of a gate delay (FO4-like inverter, tt 25 C) at this supply: about 30 ps
+// at 1.8 V and a decade more every 0.11 V below threshold. Decks start from it and
+// then adapt to what they measure.
+double delayEstimate(double vdd);
 
 std::string sanitizeName(const std::string& s);   // [A-Za-z0-9_] only
 

@@ -37,7 +37,7 @@ int main(int argc, char** argv) {
   setupCornersCommand(app, action);
   setupCellsCommand(app, action);
   setupCacheCommand(app, action);
-  //setupMepCommand(app, action);
+  setupMepCommand(app, action);
   //setupCharCommand(app, action);
   try {
     app.parse(argc, argv);

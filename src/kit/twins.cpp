@@ -79,7 +79,7 @@ std::vector<TwinEntry> findTwins(const std::vector<const CellLibrary*>& libs,
     if (!reference) {
       std::string libsList;
       for (const auto* l : libs) libsList += (libsList.empty() ? "" : ",") + l->name;
-      fail(232, "cell '{}' is in none of the libraries {} (check the spelling in the cell list)", req, libsList);
+      fail(232, "cell '{}' is in none of the libraries {} (check its spelling)", req, libsList);
     }
     CellFunction refFn = recogniseFunction(*reference);
     std::string refPins = signalPins(*reference);

@@ -1,0 +1,290 @@
+#include "char/energy.hpp"
+#include "char/arc_sim.hpp"
+#include "kit/function.hpp"
+#include "util/error.hpp"
+#include "util/text.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace obleff {
+
+namespace {
+
+std::string nodeFor(const std::string& pin, const std::map<std::string, std::string>& signal,
+                    const std::string& supply) {
+  if (pin == "VPWR" || pin == "VPB") return supply;
+  if (pin == "VGND" || pin == "VNB") return "vgnd";
+  auto it = signal.find(pin);
+  if (it == signal.end()) fail(280, "internal: pin {} has no node", pin);
+  return it->second;
+}
+
+std::string instancePins(const Subckt& s, const std::map<std::string, std::string>& signal,
+                         const std::string& supply) {
+  std::string r;
+  for (const auto& p : s.pins) r += (r.empty() ? "" : " ") + nodeFor(p, signal, supply);
+  return r;
+}
+
+// Side inputs at the sensitising state, shared by DUT and load copies.
+std::string sideSources(const TimingArc& arc, const std::string& supplyParam) {
+  std::string s;
+  for (const auto& [p, v] : arc.sideInputs)
+    s += fmt::format("Vside_{} side_{} 0 {}\n", p, p, v ? "{" + supplyParam + "}" : "0");
+  return s;
+}
+
+std::map<std::string, std::string> dutSignals(const TimingArc& arc, const std::string& in, const std::string& out) {
+  std::map<std::string, std::string> m;
+  m[arc.relatedPin] = in;
+  m[arc.pin] = out;
+  for (const auto& [p, v] : arc.sideInputs) m[p] = "side_" + p;
+  return m;
+}
+
+std::string loadInstances(const EnergyBench& b) {
+  if (b.load == "20f") return "Cload out 0 20f\n";
+  if (b.load != "fo4") fail(281, "load '{}': use fo4 or 20f", b.load);
+  std::string s;
+  for (int k = 0; k < 4; ++k) {
+    auto sig = dutSignals(b.arc, "out", "load_out" + std::to_string(k));
+    s += fmt::format("Xload{} {} {}\n", k, instancePins(*b.dut, sig, "vload"), b.dut->name);
+  }
+  return s;
+}
+
+std::string stateName(const CellFunction& f, unsigned v) {
+  std::string s;
+  for (size_t i = 0; i < f.inputs.size(); ++i)
+    s += (s.empty() ? "" : " ") + f.inputs[i] + "=" + std::to_string(v >> i & 1);
+  return s;
+}
+
+} // namespace
+
+std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const std::string& process,
+                                                       double temperature, const std::vector<double>& vdds,
+                                                       SimContext& ctx) {
+  CellFunction f = recogniseFunction(cell);
+  Params common;
+  common["label"] = cell.name + " leakage";
+  common["process"] = process;
+  common["temp"] = formatDouble(temperature);
+  common["sim_options"] = ArcSimSetup::defaultSimOptions();
+  common["dut_subckt"] = toNgspiceSubckt(cell);
+  common["dut_cell"] = cell.name;
+  std::string params, sources;
+  std::map<std::string, std::string> sig;
+  for (const auto& in : f.inputs) {
+    params += " v_" + in + "=0";
+    sources += fmt::format("V_{} in_{} 0 {{v_{}}}\n", in, in, in);
+    sig[in] = "in_" + in;
+  }
+  sig[f.output] = "out";
+  common["state_params"] = params;
+  common["input_sources"] = sources;
+  common["dut_pins"] = instancePins(cell, sig, "vpwr");
+  Sweep sweep;
+  sweep.templateName = "leakage";
+  sweep.common = common;
+  sweep.label = sanitizeName(cell.name + "__leakage__" + process);
+  const unsigned nStates = 1u << f.inputs.size();
+  for (double vdd : vdds)
+    for (unsigned v = 0; v < nStates; ++v) {
+      SimPoint p;
+      p.id = fmt::format("VDD={:.4g} {}", vdd, stateName(f, v));
+      std::string alters;
+      for (size_t i = 0; i < f.inputs.size(); ++i)
+        alters += fmt::format("alterparam v_{} = {}\n", f.inputs[i], (v >> i & 1) ? formatDouble(vdd, 10) : "0");
+      p.params = {{"vdd", formatDouble(vdd, 10)}, {"state_alters", alters}};
+      p.measures = {"ileak", "ignd", "vout"};
+      sweep.points.push_back(p);
+    }
+  auto results = runSweep(sweep, ctx);
+  requireAll(sweep, results);
+  std::vector<std::vector<StateLeakage>> out(vdds.size());
+  for (size_t k = 0; k < vdds.size(); ++k)
+    for (unsigned v = 0; v < nStates; ++v) {
+      const auto& m = results[k * nStates + v].values;
+      out[k].push_back({stateName(f, v), m.at("ileak"), m.at("vout")});
+    }
+  releaseDecks(results, ctx);
+  return out;
+}
+
+std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<double>& vdds, SimContext& ctx) {
+  if (!b.dut || !b.driver) fail(282, "internal: energy bench without DUT or driver");
+  if (b.arc.isThreeState()) fail(283, "{}: the energy bench needs a combinational arc", b.dut->name);
+  CellFunction fDut = recogniseFunction(*b.dut);
+  CellFunction fDrv = recogniseFunction(*b.driver);
+  if (fDrv.signature() != "10") fail(284, "driver {} is not an inverter", b.driver->name);
+
+  bool dutInverts = b.arc.timingSense == "negative_unate";
+  // The output must go low-high-low: the DUT input starts at the level that holds it low.
+  // The driver inverts: in0 starts at the opposite of the DUT input's start.
+  int dutInStart = dutInverts ? 1 : 0;
+  int in0Start = 1 - dutInStart;
+
+  Params common;
+  common["label"] = b.dut->name + " energy " + b.process;
+  common["load_kind"] = b.load == "fo4" ? "fan-out of 4 copies of the cell" : "20 fF";
+  common["process"] = b.process;
+  common["temp"] = formatDouble(b.temperature);
+  common["sim_options"] = ArcSimSetup::defaultSimOptions();
+  common["driver_subckt"] = b.driver->name == b.dut->name ? "" : toNgspiceSubckt(*b.driver);
+  common["dut_subckt"] = toNgspiceSubckt(*b.dut);
+  common["in0_v0"] = in0Start ? "{vdd}" : "0";
+  common["in0_v1"] = in0Start ? "0" : "{vdd}";
+  std::map<std::string, std::string> drvSig = {{fDrv.inputs[0], "in0"}, {fDrv.output, "dut_in"}};
+  common["driver_pins"] = instancePins(*b.driver, drvSig, "vdrv");
+  common["driver_cell"] = b.driver->name;
+  common["side_sources"] = sideSources(b.arc, "vdd");
+  common["dut_pins"] = instancePins(*b.dut, dutSignals(b.arc, "dut_in", "out"), "vdut");
+  common["dut_cell"] = b.dut->name;
+  common["load_instances"] = loadInstances(b);
+  // Output rises when the DUT input rises (positive) or falls (negative).
+  common["dut_in_edge_for_out_rise"] = dutInverts ? "fall" : "rise";
+  common["dut_in_edge_for_out_fall"] = dutInverts ? "rise" : "fall";
+
+  // Leakage of every static state, and the switched capacitance by AC probe.
+  auto leak = simulateLeakage(*b.dut, b.process, b.temperature, vdds, ctx);
+
+  Params capCommon = common;
+  capCommon["label"] = b.dut->name + " switched capacitance";
+  Sweep capSweep;
+  capSweep.templateName = "output_cap";
+  capSweep.common = capCommon;
+  capSweep.label = sanitizeName(b.dut->name + "__cout__" + b.process);
+  for (double vdd : vdds)
+    for (int outHigh = 0; outHigh < 2; ++outHigh) {
+      int vin = dutInverts ? 1 - outHigh : outHigh;
+      SimPoint p;
+      p.id = fmt::format("VDD={:.4g} out={}", vdd, outHigh);
+      p.params = {{"vdd", formatDouble(vdd, 10)}, {"vin", vin ? formatDouble(vdd, 10) : "0"},
+                  {"vout", outHigh ? formatDouble(vdd, 10) : "0"}, {"freq", "1e6"}};
+      p.measures = {"cout"};
+      capSweep.points.push_back(p);
+    }
+  auto capResults = runSweep(capSweep, ctx);
+  requireAll(capSweep, capResults);
+  releaseDecks(capResults, ctx);
+
+  // The state (index into the leakage table) the cycle rests in for a DUT input level.
+  auto stateOf = [&](int dutIn) {
+    unsigned v = 0;
+    for (size_t i = 0; i < fDut.inputs.size(); ++i) {
+      const std::string& pin = fDut.inputs[i];
+      int bit = pin == b.arc.relatedPin ? dutIn : b.arc.sideInputs.at(pin);
+      v |= static_cast<unsigned>(bit) << i;
+    }
+    return v;
+  };
+  const unsigned restLow = stateOf(dutInStart), restHigh = stateOf(1 - dutInStart);
+
+  std::vector<EnergyPoint> out(vdds.size());
+  std::vector<double> hold(vdds.size()), ramp(vdds.size());
+  std::vector<size_t> pending;
+  for (size_t k = 0; k < vdds.size(); ++k) {
+    EnergyPoint& e = out[k];
+    e.vdd = vdds[k];
+    e.states = leak[k];
+    double sum = 0;
+    for (const auto& s : leak[k]) sum += s.current;
+    e.leakagePower = vdds[k] * sum / static_cast<double>(leak[k].size());
+    e.switchedCapacitance = 0.5 * (capResults[2 * k].values.at("cout") + capResults[2 * k + 1].values.at("cout"));
+    // A logic level: the resting output within 10 % of each rail, else the cell does not switch.
+    double vLow = leak[k][restLow].outputLevel, vHigh = leak[k][restHigh].outputLevel;
+    if (vLow > 0.1 * vdds[k] || vHigh < 0.9 * vdds[k]) {
+      e.switches = false;
+      e.whyNot = fmt::format("no logic levels: the output rests at {:.4g} V and {:.4g} V (DC)", vLow, vHigh);
+      continue;
+    }
+    ramp[k] = delayEstimate(vdds[k]);
+    hold[k] = 40 * ramp[k];
+    pending.push_back(k);
+  }
+
+  const int maxRounds = 6;
+  for (int round = 0; round < maxRounds && !pending.empty(); ++round) {
+    Sweep sweep;
+    sweep.templateName = "mep_cycle";
+    sweep.common = common;
+    sweep.label = sanitizeName(b.dut->name + "__energy__" + b.process);
+    for (size_t k : pending) {
+      double h = hold[k], tramp = ramp[k];
+      double t1 = tramp;
+      double tMid = t1 + tramp + h;
+      double tEnd = tMid + tramp + h;
+      SimPoint p;
+      p.id = fmt::format("VDD={:.4g} ramp={:.3g} hold={:.3g}", vdds[k], tramp, h);
+      p.params = {{"vdd", formatDouble(vdds[k], 10)}, {"tramp", formatDouble(tramp, 10)},
+                  {"t1", formatDouble(t1, 10)}, {"thold", formatDouble(h, 10)},
+                  {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tEnd, 10)},
+                  {"tmax", formatDouble(std::min(h / 100, tramp), 6)},
+                  {"t_start", formatDouble(t1, 10)}, {"t_mid", formatDouble(tMid, 10)},
+                  {"t_end", formatDouble(tEnd * (1 - 1e-6), 10)},
+                  {"v_half", formatDouble(vdds[k] / 2, 10)}};
+      p.measures = {"q_first", "q_second", "v_start", "v_mid", "v_end"};
+      sweep.points.push_back(p);
+    }
+    auto results = runSweep(sweep, ctx);
+    std::vector<size_t> again;
+    for (size_t j = 0; j < pending.size(); ++j) {
+      size_t k = pending[j];
+      const PointResult& r = results[j];
+      EnergyPoint& e = out[k];
+      if (!r.ok)
+        fail(285, "{} energy at VDD={} V ({}): {}; deck {}", b.dut->name, vdds[k], sweep.points[j].id,
+             r.problem, r.deck);
+      const Measures& m = r.values;
+      double vdd = vdds[k], tol = b.settleTolerance * vdd;
+      double vLow = leak[k][restLow].outputLevel, vHigh = leak[k][restHigh].outputLevel;
+      // Settled: within 1 % of VDD of the DC level of the state it rests in.
+      bool settled = std::abs(m.at("v_start") - vLow) <= tol && std::abs(m.at("v_mid") - vHigh) <= tol &&
+                     std::abs(m.at("v_end") - vLow) <= tol;
+      bool measured = m.count("delay_rise") && m.count("delay_fall");
+      if (!settled || !measured) {
+        if (round + 1 == maxRounds) {
+          fail(286, "{} at VDD={} V: the output did not settle after a hold of {:.3g} s ({:.4g} V / {:.4g} V, "
+                    "DC levels {:.4g} / {:.4g} V); point {}, deck {}", b.dut->name, vdd, hold[k], m.at("v_mid"),
+               m.at("v_end"), vHigh, vLow, sweep.points[j].id, r.deck);
+        }
+        hold[k] *= 8;
+        again.push_back(k);
+        continue;
+      }
+      double d = 0.5 * (m.at("delay_rise") + m.at("delay_fall"));
+      // Self-consistent drive: the driver's input ramp about one gate delay, the hold
+      // at least 20 delays. Otherwise run the point again with both set from d.
+      if (d > 0 && (ramp[k] > 3 * d || ramp[k] < d / 3 || hold[k] < 20 * d) && round + 1 < maxRounds) {
+        ramp[k] = d;
+        hold[k] = std::max(hold[k], 40 * d);
+        again.push_back(k);
+        continue;
+      }
+      const auto& pp = sweep.points[j].params;
+      double t1 = std::stod(pp.at("t_start")), tMid = std::stod(pp.at("t_mid")), tEnd = std::stod(pp.at("t_end"));
+      // i(Vdut) < 0 while the source delivers charge. Each half rests, after its edge, in
+      // one static state: its leakage over the half is removed, so Edyn is switching alone.
+      e.chargeFirstHalf = -m.at("q_first") - leak[k][restHigh].current * (tMid - t1);
+      e.chargeSecondHalf = -m.at("q_second") - leak[k][restLow].current * (tEnd - tMid);
+      double charge = b.plantHalfCycleWindow ? e.chargeSecondHalf : e.chargeFirstHalf + e.chargeSecondHalf;
+      e.window = b.plantHalfCycleWindow ? tEnd - tMid : tEnd - t1;
+      e.driverRamp = ramp[k];
+      e.switches = true;
+      e.delayRise = m.at("delay_rise");
+      e.delayFall = m.at("delay_fall");
+      e.delay = d;
+      e.edyn = vdd * charge;
+      e.cycle = b.fixedCycle > 0 ? b.fixedCycle : b.depth * e.delay;
+      e.estat = e.leakagePower * e.cycle;
+      e.etot = e.estat + b.activity * e.edyn;
+    }
+    releaseDecks(results, ctx);
+    pending = std::move(again);
+  }
+  return out;
+}
+
+} // namespace obleff

@@ -1,0 +1,61 @@
+// Energy per operation of one cell at given supplies: a same-library inverter drives
+// it, its own supply is integrated over one full low-high-low output cycle, its
+// leakage comes from DC operating points in every static input state.
+#pragma once
+#include "char/arcs.hpp"
+#include "kit/kit.hpp"
+#include "kit/netlist.hpp"
+#include "sim/ngspice.hpp"
+#include <string>
+#include <vector>
+
+namespace obleff {
+
+struct EnergyBench {
+  const Subckt* dut = nullptr;
+  const Subckt* driver = nullptr;     // inv_1 of the same library
+  TimingArc arc;                      // the DUT arc the driver moves (first arc of the cell)
+  std::string process = "tt";
+  double temperature = 25;
+  std::string load = "fo4";           // "fo4": four copies of the DUT; "20f": the reference load
+  int depth = 20;                     // cycle = depth x the DUT's own mean delay ...
+  double fixedCycle = 0;              // ... unless this is > 0 (s)
+  double activity = 1.0;
+  double settleTolerance = 0.01;      // of VDD: settled means within 1 % of the rail
+  bool plantHalfCycleWindow = false;  // planted fault: integrate only the second half of the cycle
+};
+
+struct StateLeakage {
+  std::string state;                  // "A=0 B=1"
+  double current = 0;                 // A drawn from VPWR
+  double outputLevel = 0;             // V, the DC output in that state
+};
+
+struct EnergyPoint {
+  double vdd = 0;
+  bool switches = false;
+  std::string whyNot;                 // when it does not switch
+  double delayRise = 0, delayFall = 0, delay = 0;   // DUT 50 %-50 % (s), delay = mean
+  double chargeFirstHalf = 0;         // C drawn from Vdut while the output rises (leakage removed)
+  double chargeSecondHalf = 0;        // ... while it falls (short-circuit only)
+  double edyn = 0;                    // J per low-high-low cycle
+  double leakagePower = 0;            // W, averaged over every static input state
+  std::vector<StateLeakage> states;
+  double cycle = 0;                   // s, over which leakage is held
+  double estat = 0, etot = 0;         // J
+  double switchedCapacitance = 0;     // F, by AC probe at the output (independent of the integral)
+  double window = 0;                  // s, integration window
+  double driverRamp = 0;              // s, ideal ramp into the driver (adapted to the delay)
+};
+
+// One point per VDD; a point that does not switch is returned with switches=false
+// (never a value). Throws for a simulation that fails outright, naming the deck.
+std::vector<EnergyPoint> simulateEnergy(const EnergyBench& bench, const std::vector<double>& vdds,
+                                        SimContext& ctx);
+
+// Leakage current of every static input state at each VDD (one deck).
+std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const std::string& process,
+                                                       double temperature, const std::vector<double>& vdds,
+                                                       SimContext& ctx);
+
+} // namespace obleff

@@ -1,0 +1,114 @@
+// Minimum-energy point: physics checks on real ngspice runs of hd and hdll inv_1.
+#include "char/energy.hpp"
+#include "fit/mep.hpp"
+#include "kit/function.hpp"
+#include "kit/twins.hpp"
+#include "support.hpp"
+#include "util/error.hpp"
+
+#include <gtest/gtest.h>
+#include <cmath>
+
+using namespace obleff;
+
+namespace {
+
+EnergyBench inverterBench(const std::string& lib) {
+  const CellLibrary& L = test::kit().library(lib);
+  const Subckt& inv = libraryNetlist(L).cell(L.fullCellName("inv_1"));
+  EnergyBench b;
+  b.dut = &inv;
+  b.driver = &inv;
+  b.arc = enumerateArcs(recogniseFunction(inv)).front();
+  return b;
+}
+
+// The charge cross-check, independent of the integral's window: over a full cycle the
+// supply delivers the switched capacitance (AC probe at the output, both rails averaged)
+// times VDD, plus short-circuit charge. Measured over 0.25..1.8 V for hd and hdll inv_1
+// FO4 (see docs/mep.md): Q/(C.V) from 0.976 to 1.265. The bound keeps 0.1 of margin on
+// each side: below 0.85 charge is missing (a window that misses an edge), above 1.40 the
+// integral counts what is not switching.
+constexpr double kChargeRatioLow = 0.85, kChargeRatioHigh = 1.40;
+
+double chargeRatio(const EnergyPoint& p) {
+  return p.edyn / (p.switchedCapacitance * p.vdd * p.vdd);
+}
+
+} // namespace
+
+TEST(Mep, ChargeMatchesSwitchedCapacitanceAndHalfCycleFaultIsCaught) {
+  test::SimFixture fx("mep_charge");
+  for (const char* lib : {"hd", "hdll"}) {
+    EnergyBench b = inverterBench(lib);
+    std::vector<double> vdds = {0.35, 0.6, 1.2, 1.8};
+    auto clean = simulateEnergy(b, vdds, fx.ctx);
+    b.plantHalfCycleWindow = true;
+    auto planted = simulateEnergy(b, vdds, fx.ctx);
+    for (size_t i = 0; i < vdds.size(); ++i) {
+      ASSERT_TRUE(clean[i].switches) << lib << " " << vdds[i] << ": " << clean[i].whyNot;
+      double r = chargeRatio(clean[i]);
+      EXPECT_GE(r, kChargeRatioLow) << lib << " VDD=" << vdds[i];
+      EXPECT_LE(r, kChargeRatioHigh) << lib << " VDD=" << vdds[i];
+      // The planted fault is caught as a value on the same arc, not as a simulator error.
+      ASSERT_TRUE(planted[i].switches);
+      double rp = chargeRatio(planted[i]);
+      EXPECT_TRUE(rp < kChargeRatioLow || rp > kChargeRatioHigh) << lib << " VDD=" << vdds[i] << " ratio " << rp;
+    }
+    // Switched capacitance of an inverter with four like loads: 4 to 15 fF.
+    EXPECT_GT(clean[2].switchedCapacitance, 4e-15) << lib;
+    EXPECT_LT(clean[2].switchedCapacitance, 15e-15) << lib;
+    // Leakage power and delay move the way physics says: delay falls with VDD.
+    EXPECT_GT(clean[0].delay, 100 * clean[2].delay) << lib;
+  }
+}
+
+TEST(Mep, InverterMinimumIsInteriorNearThreshold) {
+  test::SimFixture fx("mep_min");
+  for (const char* lib : {"hd", "hdll"}) {
+    EnergyBench b = inverterBench(lib);
+    MepSearch s;
+    s.vddLow = 0.15;   // its low end does not switch: reported and excluded
+    s.vddHigh = 0.7;
+    s.coarseStep = 0.05;
+    s.resolution = 0.005;
+    s.pointsPerRound = 6;
+    MepResult r = findMinimumEnergy(s, [&](const std::vector<double>& v) { return simulateEnergy(b, v, fx.ctx); });
+    const EnergyPoint& m = r.points[r.minimum];
+    // Published minimum-energy points of 130 nm-class CMOS: 0.3 to 0.4 V.
+    EXPECT_GE(m.vdd, 0.27) << lib;
+    EXPECT_LE(m.vdd, 0.42) << lib;
+    EXPECT_TRUE(r.interior) << lib;
+    // A true minimum: Etot rises by a measured margin one step either side (measured
+    // 9 % to 32 %; asserted 3 %).
+    EXPECT_GT(r.riseBelow, 0.03) << lib;
+    EXPECT_GT(r.riseAbove, 0.03) << lib;
+    EXPECT_LE(r.bracketHigh - r.bracketLow, 2 * s.resolution + 1e-9) << lib;
+    // 0.15 V does not switch: excluded, never given a value.
+    ASSERT_FALSE(r.points.front().switches) << lib;
+    EXPECT_NEAR(r.points.front().vdd, 0.15, 1e-9);
+    EXPECT_EQ(r.points.front().etot, 0.0);
+    // Near the minimum the two energies are of one order: neither dominates.
+    EXPECT_GT(m.estat, 0.05 * m.edyn) << lib;
+  }
+}
+
+TEST(Mep, CommandWritesResultAndRejectsBadInput) {
+  std::string out, dir = test::scratchDir("mep_cli");
+  std::string common = " --cache " + dir + "/cache --out " + dir + "/out";
+  EXPECT_NE(test::runObleff("mep --lib hd --cell inv_7" + common, &out), 0);
+  EXPECT_NE(out.find("'inv_7'"), std::string::npos) << out;
+  EXPECT_NE(test::runObleff("mep --lib hd --cell inv_1 --activity 1.5" + common, &out), 0);
+  EXPECT_NE(out.find("--activity"), std::string::npos) << out;
+  EXPECT_NE(test::runObleff("mep --lib hd --cell inv_1 --vdd-range 0.6:0.3" + common, &out), 0);
+  EXPECT_NE(test::runObleff("mep --lib hd --cell inv_1 --cycle 20" + common, &out), 0);
+  EXPECT_NE(out.find("--cycle"), std::string::npos) << out;
+  // 300 C: flagged, and run while the models allow it.
+  ASSERT_EQ(test::runObleff("mep --lib hd --cell inv_1 --temp 300 --vdd-range 0.5:0.6 --step 0.1 --resolution 0.1" + common, &out), 0) << out;
+  EXPECT_NE(out.find("outside -40 to 125 C"), std::string::npos) << out;
+  EXPECT_NE(out.find("| hd |"), std::string::npos) << out;
+  StoredMep m = readStoredMep(dir + "/out", "hd", "inv_1", "tt", 300);
+  EXPECT_GE(m.vdd, 0.5 - 1e-9);
+  EXPECT_LE(m.vdd, 0.6 + 1e-9);
+  EXPECT_THROW(readStoredMep(dir + "/out", "hdll", "inv_1", "tt", 25), Error);
+}
