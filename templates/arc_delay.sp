@@ -27,6 +27,7 @@ meas tran delay2 trig v(in) val={{in_th2}} {{in_edge2}}=1 targ v(out) val={{out_
 meas tran trans1 trig v(out) val={{out_slew_from1}} {{out_edge1}}=1 targ v(out) val={{out_slew_to1}} {{out_edge1}}=1
 meas tran trans2 trig v(out) val={{out_slew_from2}} {{out_edge2}}=1 targ v(out) val={{out_slew_to2}} {{out_edge2}}=1
 meas tran vout_before1 find v(out) at={{t_before1}}
+meas tran vout_mid1 find v(out) at={{t_mid1}}
 meas tran vout_before2 find v(out) at={{t_before2}}
 meas tran vout_after2 find v(out) at={{t_after2}}
 meas tran qin1 integ i(vin) from={{t1}} to={{t_before2}}
@@ -36,6 +37,7 @@ echo "OBLEFF {{point}} delay2 $&delay2"
 echo "OBLEFF {{point}} trans1 $&trans1"
 echo "OBLEFF {{point}} trans2 $&trans2"
 echo "OBLEFF {{point}} vout_before1 $&vout_before1"
+echo "OBLEFF {{point}} vout_mid1 $&vout_mid1"
 echo "OBLEFF {{point}} vout_before2 $&vout_before2"
 echo "OBLEFF {{point}} vout_after2 $&vout_after2"
 echo "OBLEFF {{point}} qin1 $&qin1"

@@ -8,8 +8,11 @@
 
 namespace obleff {
 
-std::string ArcSimSetup::defaultSimOptions() { return "reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear"; }
-std::string ArcSimSetup::tightSimOptions() { return "reltol=1e-5 abstol=1e-15 vntol=1e-8 method=gear"; }
+// Measured on hd inv_1 at 1.8 V against reltol=1e-6 with 8000 steps a hold: these
+// options put delays and 20-80 % transitions within 0.25 % at 1/10 of the cost; the
+// truncation-error control (trtol) refines the edges, so the step cap can stay coarse.
+std::string ArcSimSetup::defaultSimOptions() { return "reltol=1e-5 abstol=1e-15 vntol=1e-8 method=gear trtol=0.2"; }
+std::string ArcSimSetup::tightSimOptions() { return "reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear trtol=0.1"; }
 
 std::string sanitizeName(const std::string& s) {
   std::string r;
@@ -24,6 +27,26 @@ double fullRampOf(double slew, const Thresholds& t) {
   // The library slew times the derate is the time between the slew thresholds.
   return slew * t.slewDerate / (t.slewUpperRise - t.slewLowerRise);
 }
+
+void learnHints(ArcSimSetup& setup, const std::vector<ArcSample>& samples, const std::vector<ArcValues>& values) {
+  for (size_t i = 0; i < values.size(); ++i) {
+    const ArcValues& v = values[i];
+    double slowest = std::max({v.cellRise + v.riseTransition, v.cellFall + v.fallTransition, v.disableRise, v.disableFall});
+    setup.known.push_back({samples[i].slew, samples[i].load, 20 * slowest});
+  }
+}
+
+double ArcSimSetup::holdFor(double slew, double load) const {
+  double best = 0;
+  for (const auto& k : known)
+    if (k[0] >= slew * 0.999 && k[1] >= load * 0.999 && (best == 0 || k[2] < best)) best = k[2];
+  if (best > 0) return best;
+  return holdHint > 0 ? holdHint : 40 * delayEstimate(corner.vdd);
+}
+
+// ngspice's smallest step follows the largest: a cap far above the input ramp makes
+// the ramp's breakpoints fail with "timestep too small" (seen at 1e9 ramps; 1e6 is safe).
+static double maxStep(double hold, double tramp, double divisor) { return std::min(hold / divisor, 1e6 * tramp); }
 
 double delayEstimate(double vdd) {
   // Calibrated on hdll inv_1 FO4 runs of this project: 70 us at 0.35 V, 18 us at 0.4 V.
@@ -40,6 +63,31 @@ std::string pinNode(const std::string& pin, const TimingArc& arc) {
   return "side_" + pin;
 }
 
+// The parameters every arc deck shares: corner, options, the DUT and its side inputs.
+Params dutParams(const ArcSimSetup& setup, const std::map<std::string, int>& side, const std::string& label) {
+  const Subckt& cell = *setup.cell;
+  const Corner& c = setup.corner;
+  Params common;
+  common["label"] = label;
+  common["process"] = c.process;
+  common["temp"] = formatDouble(c.temperature);
+  common["sim_options"] = setup.simOptions;
+  common["vdd"] = formatDouble(c.vdd, 10);
+  common["dut_subckt"] = toNgspiceSubckt(cell);
+  common["dut_cell"] = cell.name;
+  TimingArc a = setup.arc;
+  a.sideInputs = side;
+  std::string pins, sides;
+  for (const auto& p : cell.pins) {
+    pins += (pins.empty() ? "" : " ") + pinNode(p, a);
+    auto it = side.find(p);
+    if (it != side.end()) sides += fmt::format("Vside_{} side_{} 0 {}\n", p, p, it->second ? "{vdd}" : "0");
+  }
+  common["dut_pins"] = pins;
+  common["side_sources"] = sides;
+  return common;
+}
+
 } // namespace
 
 std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<ArcSample>& samples,
@@ -53,23 +101,7 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
   const double vdd = c.vdd;
   bool outFallsFirst = arc.timingSense == "negative_unate";
 
-  Params common;
-  common["label"] = cell.name + " " + arc.name() + " " + c.name();
-  common["process"] = c.process;
-  common["temp"] = formatDouble(c.temperature);
-  common["sim_options"] = setup.simOptions;
-  common["vdd"] = formatDouble(vdd, 10);
-  common["dut_subckt"] = toNgspiceSubckt(cell);
-  common["dut_cell"] = cell.name;
-  std::string pins, sides;
-  for (const auto& p : cell.pins) {
-    pins += (pins.empty() ? "" : " ") + pinNode(p, arc);
-    auto it = arc.sideInputs.find(p);
-    if (it != arc.sideInputs.end())
-      sides += fmt::format("Vside_{} side_{} 0 {}\n", p, p, it->second ? "{vdd}" : "0");
-  }
-  common["dut_pins"] = pins;
-  common["side_sources"] = sides;
+  Params common = dutParams(setup, arc.sideInputs, cell.name + " " + arc.name() + " " + c.name());
   common["in_v0"] = "0";
   common["in_v1"] = "{vdd}";
   common["in_edge1"] = "rise";
@@ -90,7 +122,8 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
   common["out_slew_to2"] = outFallsFirst ? riseTo : fallTo;
 
   const double vStart = outFallsFirst ? vdd : 0.0, vMid = outFallsFirst ? 0.0 : vdd;
-  std::vector<double> hold(samples.size(), setup.holdHint > 0 ? setup.holdHint : 40 * delayEstimate(vdd));
+  std::vector<double> hold(samples.size());
+  for (size_t i = 0; i < samples.size(); ++i) hold[i] = setup.holdFor(samples[i].slew, samples[i].load);
   std::vector<ArcValues> out(samples.size());
   std::vector<size_t> pending(samples.size());
   for (size_t i = 0; i < samples.size(); ++i) pending[i] = i;
@@ -114,11 +147,12 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       p.params = {{"tramp", formatDouble(tramp, 10)}, {"cload", formatDouble(s.load, 10)},
                   {"t1", formatDouble(t1, 10)}, {"thold", formatDouble(h, 10)},
                   {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
-                  {"tmax", formatDouble(h / setup.tmaxDivisor, 6)},
+                  {"tmax", formatDouble(maxStep(h, tramp, setup.tmaxDivisor), 6)},
                   {"t_before1", formatDouble(t1, 10)},
+                  {"t_mid1", formatDouble(t1 + tramp + h / 2, 10)},
                   {"t_before2", formatDouble(t1 + tramp + h, 10)},
                   {"t_after2", formatDouble(tstop - 1e-3 * h, 10)}};
-      p.measures = {"vout_before1", "vout_before2", "vout_after2", "qin1", "qin2"};
+      p.measures = {"vout_before1", "vout_mid1", "vout_before2", "vout_after2", "qin1", "qin2"};
       sweep.points.push_back(p);
     }
     auto results = runSweep(sweep, ctx);
@@ -131,10 +165,14 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
              r.problem, r.deck);
       const Measures& m = r.values;
       double tol = setup.settleTolerance * vdd;
-      bool settled = std::abs(m.at("vout_before1") - vStart) <= tol &&
-                     std::abs(m.at("vout_before2") - vMid) <= tol &&
-                     std::abs(m.at("vout_after2") - vStart) <= tol;
-      if (std::abs(m.at("vout_before1") - vStart) > tol)
+      // Leakage keeps a resting output a little off its rail below threshold: a logic
+      // level is within 10 % of the rail; settled means it no longer moves (the second
+      // half of the hold changes it by < 0.2 % of VDD, and the output returns to where
+      // it started within 1 %).
+      bool settled = std::abs(m.at("vout_before2") - vMid) <= 0.1 * vdd &&
+                     std::abs(m.at("vout_before2") - m.at("vout_mid1")) <= 0.2 * tol &&
+                     std::abs(m.at("vout_after2") - m.at("vout_before1")) <= tol;
+      if (std::abs(m.at("vout_before1") - vStart) > 0.1 * vdd)
         fail(274, "{} arc {} at VDD={} V: the output rests at {:.4g} V, not at its rail {} V: the cell "
                   "holds no logic level at this supply (point {}, deck {})", cell.name, arc.name(), vdd,
              m.at("vout_before1"), vStart, sweep.points[k].id, r.deck);
@@ -170,6 +208,137 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
     }
     releaseDecks(results, ctx);
     pending = std::move(again);
+  }
+  return out;
+}
+
+} // namespace obleff
+
+namespace obleff {
+
+std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std::vector<ArcSample>& samples,
+                                             SimContext& ctx) {
+  const Subckt& cell = *setup.cell;
+  const TimingArc& arc = setup.arc;
+  if (arc.timingType != "three_state_enable")
+    fail(278, "internal: simulateThreeStateArc takes the three_state_enable arc ({} {})", cell.name, arc.name());
+  const Corner& c = setup.corner;
+  const Thresholds& th = c.thresholds;
+  const double vdd = c.vdd;
+  std::string enabledLevel = arc.enableHigh ? formatDouble(vdd, 10) : "0";
+  std::vector<ArcValues> out(samples.size());
+
+  for (int driven = 1; driven >= 0; --driven) {
+    const auto& side = driven ? arc.sideInputs : arc.sideInputsDrivenLow;
+    if (side.empty() && cell.pins.size() > 6)
+      fail(279, "{}: no data state drives the output to {} once enabled", cell.name, driven);
+    Params common = dutParams(setup, side, cell.name + " " + arc.name() + " driving " + std::to_string(driven) +
+                                               " " + c.name());
+
+    // The on-resistance of the enabled output at VDD/2 sizes the pull resistor.
+    Params rc = common;
+    rc["in_enabled"] = enabledLevel;
+    Sweep rs;
+    rs.templateName = "drive_resistance";
+    rs.common = rc;
+    rs.label = sanitizeName(cell.name + "__" + arc.relatedPin + "__ron" + std::to_string(driven) + "__" + c.name());
+    SimPoint rp;
+    rp.id = "enabled, driving " + std::to_string(driven);
+    rp.params = {{"side_alters", ""}};
+    rp.measures = {"iprobe"};
+    rs.points.push_back(rp);
+    auto rr = runSweep(rs, ctx);
+    requireAll(rs, rr);
+    releaseDecks(rr, ctx);
+    double ron = (vdd / 2) / rr[0].values.at("iprobe");
+    double rpull = 20 * ron;
+
+    bool outRises = driven == 1;   // on enable
+    common["rpull"] = formatDouble(rpull, 6);
+    common["pull_node"] = driven ? "vgnd" : "vpwr";
+    common["leave_sign"] = driven ? "-" : "+";
+    common["in_v0"] = arc.enableHigh ? "0" : "{vdd}";
+    common["in_v1"] = arc.enableHigh ? "{vdd}" : "0";
+    common["in_edge1"] = arc.enableHigh ? "rise" : "fall";
+    common["in_edge2"] = arc.enableHigh ? "fall" : "rise";
+    common["in_th1"] = formatDouble((arc.enableHigh ? th.inputRise : th.inputFall) * vdd, 10);
+    common["in_th2"] = formatDouble((arc.enableHigh ? th.inputFall : th.inputRise) * vdd, 10);
+    common["out_edge1"] = outRises ? "rise" : "fall";
+    common["out_edge2"] = outRises ? "fall" : "rise";
+    common["out_th1"] = formatDouble((outRises ? th.outputRise : th.outputFall) * vdd, 10);
+    common["out_slew_from1"] = formatDouble((outRises ? th.slewLowerRise : th.slewUpperFall) * vdd, 10);
+    common["out_slew_to1"] = formatDouble((outRises ? th.slewUpperRise : th.slewLowerFall) * vdd, 10);
+
+    std::vector<double> hold(samples.size());
+    for (size_t i = 0; i < samples.size(); ++i) hold[i] = setup.holdFor(samples[i].slew, samples[i].load);
+    std::vector<size_t> pending(samples.size());
+    for (size_t i = 0; i < samples.size(); ++i) pending[i] = i;
+    const int maxRounds = 8;
+    for (int round = 0; round < maxRounds && !pending.empty(); ++round) {
+      Sweep sweep;
+      sweep.templateName = "tristate";
+      sweep.common = common;
+      sweep.label = sanitizeName(cell.name + "__" + arc.relatedPin + "_to_" + arc.pin + "__tristate" +
+                                 std::to_string(driven) + "__" + c.name());
+      for (size_t i : pending) {
+        const ArcSample& s = samples[i];
+        double tramp = fullRampOf(s.slew, th);
+        double h = std::max(hold[i], 20 * tramp);
+        hold[i] = h;
+        double t1 = tramp, tstop = t1 + 2 * tramp + 2 * h;
+        SimPoint p;
+        p.id = fmt::format("driving {} slew={:.4g} load={:.4g} hold={:.3g}", driven, s.slew, s.load, h);
+        p.params = {{"tramp", formatDouble(tramp, 10)}, {"cload", formatDouble(s.load, 10)},
+                    {"t1", formatDouble(t1, 10)}, {"thold", formatDouble(h, 10)},
+                    {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
+                    {"tmax", formatDouble(maxStep(h, tramp, setup.tmaxDivisor), 6)},
+                    {"t_before1", formatDouble(t1, 10)}, {"t_before2", formatDouble(t1 + tramp + h, 10)},
+                    {"t_after2", formatDouble(tstop - 1e-3 * h, 10)}};
+        p.measures = {"vout_before1", "vout_before2", "vout_after2", "qin1", "qin2"};
+        sweep.points.push_back(p);
+      }
+      auto results = runSweep(sweep, ctx);
+      std::vector<size_t> again;
+      double railZ = driven ? 0.0 : vdd, railOn = driven ? vdd : 0.0;
+      for (size_t k = 0; k < pending.size(); ++k) {
+        size_t i = pending[k];
+        const PointResult& r = results[k];
+        if (!r.ok)
+          fail(273, "{} arc {} at {} (VDD={} V): {}; deck {}", cell.name, arc.name(), sweep.points[k].id, vdd,
+               r.problem, r.deck);
+        const Measures& m = r.values;
+        // Floating and pulled: at the pull rail. Enabled: within 10 % of its own rail (the
+        // pull takes 1/21 of the swing). Disabled: it only has to leave its driven level by
+        // 10 % of VDD (the measured instant), not decay through the pull's slow RC.
+        bool settled = std::abs(m.at("vout_before1") - railZ) <= 0.1 * vdd &&
+                       std::abs(m.at("vout_before2") - railOn) <= 0.1 * vdd &&
+                       std::abs(m.at("vout_after2") - m.at("vout_before2")) >= 0.1 * vdd;
+        if (!settled || !m.count("delay1") || !m.count("delay2") || !m.count("trans1")) {
+          if (round + 1 == maxRounds)
+            fail(275, "{} arc {} at VDD={} V does not settle: after a hold of {:.3g} s the output is at "
+                      "{:.4g} / {:.4g} / {:.4g} V; point {}, deck {}", cell.name, arc.name(), vdd, hold[i],
+                 m.at("vout_before1"), m.at("vout_before2"), m.at("vout_after2"), sweep.points[k].id, r.deck);
+          hold[i] *= 8;
+          again.push_back(i);
+          continue;
+        }
+        ArcValues& v = out[i];
+        double d = th.slewDerate;
+        double capEnable = (arc.enableHigh ? -m.at("qin1") : m.at("qin1")) / vdd;
+        double capDisable = (arc.enableHigh ? m.at("qin2") : -m.at("qin2")) / vdd;
+        if (driven) {
+          v.cellRise = m.at("delay1"); v.riseTransition = m.at("trans1") / d; v.disableFall = m.at("delay2");
+        } else {
+          v.cellFall = m.at("delay1"); v.fallTransition = m.at("trans1") / d; v.disableRise = m.at("delay2");
+        }
+        // Pin capacitance of the enable pin, both data states averaged.
+        double capRise = arc.enableHigh ? capEnable : capDisable, capFall = arc.enableHigh ? capDisable : capEnable;
+        v.riseCapacitance += 0.5 * capRise;
+        v.fallCapacitance += 0.5 * capFall;
+      }
+      releaseDecks(results, ctx);
+      pending = std::move(again);
+    }
   }
   return out;
 }

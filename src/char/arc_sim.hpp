@@ -5,6 +5,7 @@
 #include "kit/kit.hpp"
 #include "kit/netlist.hpp"
 #include "sim/ngspice.hpp"
+#include <array>
 #include <string>
 #include <vector>
 
@@ -18,6 +19,9 @@ struct ArcSample {
 struct ArcValues {
   double cellRise = 0, cellFall = 0, riseTransition = 0, fallTransition = 0;  // s
   double riseCapacitance = 0, fallCapacitance = 0;   // F, of relatedPin, by charge over each edge
+  // Three-state arcs only: the disable delays (output 0->Z is cell_rise, 1->Z cell_fall);
+  // the fields above then hold the enable group's tables.
+  double disableRise = 0, disableFall = 0;
 };
 
 struct ArcSimSetup {
@@ -25,8 +29,12 @@ struct ArcSimSetup {
   TimingArc arc;
   Corner corner;
   std::string simOptions = defaultSimOptions();
-  double tmaxDivisor = 100;          // max time step = hold / this
-  double holdHint = 0;               // s; 0: a first guess from VDD
+  double tmaxDivisor = 50;           // largest time step = hold / this
+  double holdHint = 0;               // s; 0: a first guess from VDD (or from `known`)
+  // Finished points of this arc: (slew, load, hold it needed). Delay grows with slew and
+  // load, so a finished point with larger slew and load bounds a new point's hold.
+  std::vector<std::array<double, 3>> known;
+  double holdFor(double slew, double load) const;
   double settleTolerance = 0.01;     // of VDD: the output must be this close to its rail
   static std::string defaultSimOptions();
   static std::string tightSimOptions();
@@ -37,12 +45,22 @@ struct ArcSimSetup {
 std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<ArcSample>& samples,
                                    SimContext& ctx);
 
+// Three-state enable and disable of `setup.arc` (a three_state_enable arc) at every point:
+// enable tables in cellRise..fallTransition, disable delays in disableRise/disableFall.
+// The floating output is held by a pull resistor of 20x the measured on-resistance.
+std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std::vector<ArcSample>& samples,
+                                             SimContext& ctx);
+
 // Full input ramp (0-100 %) of a library slew at this corner.
 double fullRampOf(double librarySlew, const Thresholds& t);
 // First guess of a gate delay (FO4-like inverter, tt 25 C) at this supply: about 30 ps
 // at 1.8 V and a decade more every 0.11 V below threshold. Decks start from it and
 // then adapt to what they measure.
 double delayEstimate(double vdd);
+
+// After a batch: remember each point's needed hold (20x its slowest delay+transition),
+// so later batches of the same arc start with a hold that needs no retry.
+void learnHints(ArcSimSetup& setup, const std::vector<ArcSample>& samples, const std::vector<ArcValues>& values);
 
 std::string sanitizeName(const std::string& s);   // [A-Za-z0-9_] only
 

@@ -38,7 +38,7 @@ int main(int argc, char** argv) {
   setupCellsCommand(app, action);
   setupCacheCommand(app, action);
   setupMepCommand(app, action);
-  //setupCharCommand(app, action);
+  setupCharCommand(app, action);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

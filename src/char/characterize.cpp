@@ -1,0 +1,214 @@
+#include "char/characterize.hpp"
+#include "kit/function.hpp"
+#include "kit/lef.hpp"
+#include "sim/pool.hpp"
+#include "util/error.hpp"
+#include "util/text.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <mutex>
+
+namespace obleff {
+
+int driveStrength(const std::string& cellName) {
+  auto u = cellName.rfind('_');
+  if (u == std::string::npos) return 1;
+  std::string d = cellName.substr(u + 1);
+  if (d.empty() || !std::all_of(d.begin(), d.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); }))
+    return 1;
+  return std::max(1, std::stoi(d));
+}
+
+GridSpec cellGrid(const GridSpec& library, const std::string& cellName, double loadPerDrive) {
+  GridSpec g = library;
+  g.loadMax = loadPerDrive * driveStrength(cellName);
+  return g;
+}
+
+std::string sdfCondition(const std::map<std::string, int>& side) {
+  std::string s;
+  for (const auto& [p, v] : side) s += (s.empty() ? "" : " && ") + p + (v ? " == 1'b1" : " == 1'b0");
+  return s;
+}
+
+namespace {
+
+TableModel tableOf(const ArcGrid& g, int kind) {
+  TableModel t;
+  t.index1 = g.slews;
+  t.index2 = g.loads;
+  t.values.assign(g.slews.size(), std::vector<double>(g.loads.size()));
+  for (size_t i = 0; i < g.slews.size(); ++i)
+    for (size_t j = 0; j < g.loads.size(); ++j) t.values[i][j] = tableValue(g.values[i][j], kind);
+  return t;
+}
+
+double median(std::vector<double> v) {
+  std::sort(v.begin(), v.end());
+  size_t n = v.size();
+  return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
+}
+
+std::string footprintOf(const CellLibrary& lib, const std::string& cellName) {
+  auto u = cellName.rfind('_');
+  return driveStrength(cellName) > 0 && u != std::string::npos && u > lib.cellPrefix.size() ? cellName.substr(0, u)
+                                                                                              : cellName;
+}
+
+} // namespace
+
+LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const Corner& corner,
+                             const CharOptions& opt, double loadPerDrive, SimContext& ctx, CellReport* report) {
+  CellFunction fn = recogniseFunction(cell);
+  std::vector<TimingArc> arcs = enumerateArcs(fn);
+  // The three_state_disable arc is simulated with its enable twin.
+  std::vector<TimingArc> simulated;
+  for (const auto& a : arcs)
+    if (a.timingType != "three_state_disable") simulated.push_back(a);
+  GridSpec spec = cellGrid(opt.grid, cell.name, loadPerDrive);
+
+  std::vector<ArcGrid> grids(simulated.size());
+  std::vector<ArcReport> reports(simulated.size());
+  std::mutex m;
+  // Arcs side by side: each gets an equal share of the jobs.
+  int arcThreads = std::max(1, std::min<int>(static_cast<int>(simulated.size()), ctx.jobs));
+  int jobsPerArc = std::max(1, ctx.jobs / arcThreads);
+  std::vector<std::function<void()>> tasks;
+  for (size_t a = 0; a < simulated.size(); ++a)
+    tasks.push_back([&, a] {
+      SimContext local = ctx;
+      local.jobs = jobsPerArc;
+      local.simulatedPoints = 0;
+      local.decksRun = 0;
+      ArcSimSetup setup;
+      setup.cell = &cell;
+      setup.arc = simulated[a];
+      setup.corner = corner;
+      auto eval = [&](const std::vector<ArcSample>& pts) {
+        auto v = setup.arc.isThreeState() ? simulateThreeStateArc(setup, pts, local) : simulateArc(setup, pts, local);
+        learnHints(setup, pts, v);
+        return v;
+      };
+      ArcGrid g = adaptiveGrid(spec, eval);
+      // Convergence: the middle index point again with tight tolerances and 4x finer steps.
+      ArcSimSetup tight = setup;
+      tight.simOptions = ArcSimSetup::tightSimOptions();
+      tight.tmaxDivisor = 4 * setup.tmaxDivisor;
+      size_t im = g.slews.size() / 2, jm = g.loads.size() / 2;
+      ArcSample probe{g.slews[im], g.loads[jm]};
+      ArcValues t = tight.arc.isThreeState() ? simulateThreeStateArc(tight, {probe}, local)[0]
+                                             : simulateArc(tight, {probe}, local)[0];
+      double worst = 0;
+      for (int k = 0; k < kTableKinds; ++k)
+        worst = std::max(worst, timingError(tableValue(g.values[im][jm], k), tableValue(t, k), probe.slew));
+      if (worst > opt.convergenceTolerance)
+        fail(430, "{} arc {} at {}: a rerun with reltol=1e-5 and 4x finer steps moves a value by {:.2f} % "
+                  "(> {:.1f} %) at slew {:.4g} s, load {:.4g} F: the point has not converged",
+             cell.name, setup.arc.name(), corner.name(), 100 * worst, 100 * opt.convergenceTolerance, probe.slew,
+             probe.load);
+      std::lock_guard<std::mutex> lock(m);
+      grids[a] = std::move(g);
+      reports[a] = {setup.arc.name(), grids[a].slews.size(), grids[a].loads.size(), grids[a].simulated,
+                    grids[a].worstMidpointMiss, grids[a].capped, worst};
+      ctx.simulatedPoints += local.simulatedPoints;
+      ctx.decksRun += local.decksRun;
+    });
+  runPool(std::move(tasks), arcThreads, cell.name);
+
+  LibertyCell lc;
+  lc.name = cell.name;
+  lc.area = readLefSize(lib.lefPath, cell.name).area();
+  lc.footprint = footprintOf(lib, cell.name);
+  lc.pgPins = {{"VGND", "primary_ground", "VGND"}, {"VNB", "pwell", "VNB"},
+               {"VPB", "nwell", "VPB"}, {"VPWR", "primary_power", "VPWR"}};
+  // Input pins: capacitance from the charge over each edge, median over the pin's points.
+  for (const auto& in : fn.inputs) {
+    std::vector<double> rise, fall;
+    for (size_t a = 0; a < simulated.size(); ++a)
+      if (simulated[a].relatedPin == in)
+        for (const auto& row : grids[a].values)
+          for (const auto& v : row) { rise.push_back(v.riseCapacitance); fall.push_back(v.fallCapacitance); }
+    if (rise.empty()) fail(431, "{}: input {} has no arc: no capacitance measured", cell.name, in);
+    LibertyPin p;
+    p.name = in;
+    p.direction = "input";
+    p.riseCapacitance = median(rise);
+    p.fallCapacitance = median(fall);
+    p.capacitance = 0.5 * (*p.riseCapacitance + *p.fallCapacitance);
+    lc.pins.push_back(p);
+  }
+  LibertyPin out;
+  out.name = fn.output;
+  out.direction = "output";
+  out.function = fn.libertyFunction();
+  if (fn.threeState()) out.threeState = fn.libertyThreeState();
+  out.maxCapacitance = spec.loadMax;
+  double maxTr = 0;
+  for (size_t a = 0; a < simulated.size(); ++a) {
+    const TimingArc& arc = simulated[a];
+    const ArcGrid& g = grids[a];
+    for (const auto& row : g.values)
+      for (const auto& v : row) maxTr = std::max({maxTr, v.riseTransition, v.fallTransition});
+    TimingGroup t;
+    t.relatedPin = arc.relatedPin;
+    t.timingSense = arc.timingSense;
+    t.timingType = arc.timingType;
+    t.when = arc.when;
+    if (!arc.when.empty()) t.sdfCond = sdfCondition(arc.sideInputs);
+    t.cellRise = tableOf(g, 0);
+    t.cellFall = tableOf(g, 1);
+    t.riseTransition = tableOf(g, 2);
+    t.fallTransition = tableOf(g, 3);
+    out.timing.push_back(t);
+    if (arc.timingType == "three_state_enable") {
+      TimingGroup d;
+      d.relatedPin = arc.relatedPin;
+      d.timingType = "three_state_disable";
+      for (const auto& other : arcs)
+        if (other.timingType == "three_state_disable" && other.relatedPin == arc.relatedPin) d.timingSense = other.timingSense;
+      d.cellRise = tableOf(g, 4);
+      d.cellFall = tableOf(g, 5);
+      out.timing.push_back(d);
+    }
+  }
+  out.maxTransition = maxTr;
+  lc.pins.push_back(out);
+  if (report) {
+    report->cell = cell.name;
+    report->function = out.function;
+    report->threeState = out.threeState;
+    report->arcs = reports;
+    for (const auto& r : reports) report->simulated += r.simulated;
+  }
+  return lc;
+}
+
+} // namespace obleff
+
+#include "kit/twins.hpp"
+
+namespace obleff {
+
+LibraryAxes probeLibraryAxes(const CellLibrary& lib, const Corner& corner, SimContext& ctx) {
+  const Subckt& inv = libraryNetlist(lib).cell(lib.fullCellName("inv_1"));
+  ArcSimSetup setup;
+  setup.cell = &inv;
+  setup.arc = enumerateArcs(recogniseFunction(inv)).front();
+  setup.corner = corner;
+  LibraryAxes ax;
+  // A first slew: a gate delay at this supply; then self-consistent twice.
+  double slew = delayEstimate(corner.vdd);
+  auto v = simulateArc(setup, {{slew, 4e-15}}, ctx)[0];
+  ax.inverterCapacitance = 0.5 * (v.riseCapacitance + v.fallCapacitance);
+  ax.loadPerDrive = 64 * ax.inverterCapacitance;
+  for (int i = 0; i < 3; ++i) {
+    auto w = simulateArc(setup, {{slew, ax.loadPerDrive}}, ctx)[0];
+    slew = std::max(w.riseTransition, w.fallTransition);
+  }
+  ax.slewMax = slew;
+  return ax;
+}
+
+} // namespace obleff

@@ -1,0 +1,45 @@
+// Adaptive index grids: start coarse (geometric), simulate the midpoint of every
+// interval along every grid line, insert an index where linear interpolation misses
+// the simulated midpoint by more than the target, until every checked midpoint is
+// within it (or an axis reaches its cap, which is reported).
+#pragma once
+#include "char/arc_sim.hpp"
+#include <functional>
+#include <map>
+#include <vector>
+
+namespace obleff {
+
+struct GridSpec {
+  double slewMin = 6e-12, slewMax = 1.5e-9;   // library slews (s)
+  double loadMin = 0.1e-15, loadMax = 150e-15; // F
+  int initialPoints = 3;
+  int maxPointsPerAxis = 12;
+  double target = 0.02;                        // relative miss allowed at a midpoint
+};
+
+struct ArcGrid {
+  std::vector<double> slews, loads;
+  std::vector<std::vector<ArcValues>> values;  // [slew][load]
+  long simulated = 0;                          // distinct points simulated (grid + midpoints)
+  double worstMidpointMiss = 0;                // of the last check round
+  bool capped = false;                         // an axis hit maxPointsPerAxis with misses left
+};
+
+using ArcEvaluator = std::function<std::vector<ArcValues>(const std::vector<ArcSample>&)>;
+
+ArcGrid adaptiveGrid(const GridSpec& spec, const ArcEvaluator& evaluate);
+std::vector<double> geometricAxis(double lo, double hi, int n);
+
+// The error measure of every check: |a - b| / max(|b|, 0.1 x input slew). Delays fall
+// towards zero (and change sign) when the input ramp is slow against the cell; there a
+// tenth of the input transition is the timing scale the error is taken against.
+double timingError(double interpolated, double simulated, double inputSlew);
+
+// The NLDM quantities of an ArcValues by index: cell_rise, cell_fall, rise_transition,
+// fall_transition, and for three-state arcs the disable delays (zero elsewhere).
+constexpr int kTableKinds = 6;
+double tableValue(const ArcValues& v, int kind);
+const char* tableKindName(int kind);
+
+} // namespace obleff

@@ -1,0 +1,283 @@
+// obleff char: NLDM Liberty for the hd/hdll twins at a new corner. It probes each
+// library's axes, writes a Makefile (one job per cell, a merge per library) and runs
+// make; `obleff char-cell` is the per-cell job the Makefile calls.
+#include "cli/commands.hpp"
+#include "char/characterize.hpp"
+#include "fit/mep.hpp"
+#include "kit/corner.hpp"
+#include "kit/kit.hpp"
+#include "kit/twins.hpp"
+#include "liberty/writer.hpp"
+#include "sim/cache.hpp"
+#include "sim/pool.hpp"
+#include "util/error.hpp"
+#include "util/text.hpp"
+
+#include <nlohmann/json.hpp>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+#include <unistd.h>
+
+namespace obleff {
+
+namespace {
+namespace fs = std::filesystem;
+
+struct CharCommand {
+  std::string libs = "hd,hdll", cells = std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/cells.txt";
+  std::string vdd = "mep", process = "tt", netlist = "plain", out = "results";
+  double temp = 25;
+  bool liberateStyle = false;
+  double target = 0.02;
+  int maxPoints = 12;
+  std::string cornerFile, cell, fragment;   // char-cell
+};
+
+std::string selfPath() {
+  std::error_code ec;
+  auto p = fs::read_symlink("/proc/self/exe", ec);
+  return ec ? std::string("obleff") : p.string();
+}
+
+// Thresholds and derate of a library: its shipped headers, which must agree.
+Thresholds libraryThresholds(const CellLibrary& lib) {
+  std::optional<Thresholds> first;
+  std::string firstFile;
+  for (const auto& f : lib.shippedLibertyFiles()) {
+    if (f.find("ccsnoise") != std::string::npos) continue;
+    LibertyFile lf = readLibertyFile(f);
+    Thresholds t = thresholdsFromHeader(readLibertyHeader(lf.library, lib.name, f));
+    if (!first) { first = t; firstFile = f; continue; }
+    if (t.slewLowerRise != first->slewLowerRise || t.slewUpperRise != first->slewUpperRise ||
+        t.inputRise != first->inputRise || t.slewDerate != first->slewDerate)
+      fail(440, "library {}: shipped headers disagree on thresholds ({} vs {})", lib.name, firstFile, f);
+    return *first;   // two agreeing headers are enough; all were checked by `obleff corners`
+  }
+  if (!first) fail(441, "library {}: no shipped Liberty header to take thresholds from", lib.name);
+  return *first;
+}
+
+std::string vddTag(double vdd) { return fmt::format("{:.3f}", vdd); }
+
+nlohmann::json cornerJson(const std::string& lib, const Corner& c, const GridSpec& g, const LibraryAxes& ax,
+                          const std::string& netlist, const std::string& libraryName) {
+  nlohmann::json j;
+  j["library"] = lib;
+  j["library_name"] = libraryName;
+  j["netlist"] = netlist;
+  j["process"] = c.process;
+  j["vdd"] = c.vdd;
+  j["temperature"] = c.temperature;
+  j["liberate_style"] = c.liberateStyle;
+  const Thresholds& t = c.thresholds;
+  j["thresholds"] = {t.inputRise, t.inputFall, t.outputRise, t.outputFall, t.slewLowerRise, t.slewUpperRise,
+                     t.slewLowerFall, t.slewUpperFall, t.slewDerate};
+  j["grid"] = {{"slew_min", g.slewMin}, {"slew_max", g.slewMax}, {"load_min", g.loadMin},
+               {"initial_points", g.initialPoints}, {"max_points", g.maxPointsPerAxis}, {"target", g.target}};
+  j["inverter_capacitance"] = ax.inverterCapacitance;
+  j["load_per_drive"] = ax.loadPerDrive;
+  return j;
+}
+
+void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSpec* g, double* loadPerDrive) {
+  try {
+    auto j = nlohmann::json::parse(readFile(path));
+    *lib = j.at("library").get<std::string>();
+    c->process = j.at("process").get<std::string>();
+    c->vdd = j.at("vdd").get<double>();
+    c->temperature = j.at("temperature").get<double>();
+    c->liberateStyle = j.at("liberate_style").get<bool>();
+    auto t = j.at("thresholds").get<std::vector<double>>();
+    c->thresholds = {t.at(0), t.at(1), t.at(2), t.at(3), t.at(4), t.at(5), t.at(6), t.at(7), t.at(8)};
+    const auto& gj = j.at("grid");
+    g->slewMin = gj.at("slew_min"); g->slewMax = gj.at("slew_max"); g->loadMin = gj.at("load_min");
+    g->initialPoints = gj.at("initial_points"); g->maxPointsPerAxis = gj.at("max_points"); g->target = gj.at("target");
+    *loadPerDrive = j.at("load_per_drive").get<double>();
+  } catch (const nlohmann::json::exception& e) {
+    fail(442, "{}: malformed corner file ({}); run `obleff char` again", path, e.what());
+  }
+}
+
+LibertyLibrary headerModel(const std::string& name, const Corner& c, const std::string& provenance) {
+  LibertyLibrary L;
+  L.name = name;
+  L.operatingConditions = c.name();
+  L.voltage = c.vdd;
+  L.temperature = c.temperature;
+  const Thresholds& t = c.thresholds;
+  L.inputThresholdRise = 100 * t.inputRise; L.inputThresholdFall = 100 * t.inputFall;
+  L.outputThresholdRise = 100 * t.outputRise; L.outputThresholdFall = 100 * t.outputFall;
+  L.slewLowerRise = 100 * t.slewLowerRise; L.slewUpperRise = 100 * t.slewUpperRise;
+  L.slewLowerFall = 100 * t.slewLowerFall; L.slewUpperFall = 100 * t.slewUpperFall;
+  L.slewDerate = t.slewDerate;
+  L.comments = {provenance};
+  return L;
+}
+
+SimContext makeContext(const Kit& kit, Cache& cache, const std::string& workDir) {
+  auto& co = commonOptions();
+  SimContext ctx;
+  ctx.kit = &kit;
+  ctx.cache = &cache;
+  ctx.jobs = co.jobs;
+  ctx.keepDecks = co.keepDecks;
+  ctx.workDir = workDir;
+  return ctx;
+}
+
+void runCharCell(const CharCommand& o) {
+  std::string libName;
+  Corner corner;
+  GridSpec grid;
+  double loadPerDrive = 0;
+  readCornerJson(o.cornerFile, &libName, &corner, &grid, &loadPerDrive);
+  Kit kit = openKit(commonOptions().kit);
+  const CellLibrary& lib = kit.library(libName);
+  const Subckt& cell = libraryNetlist(lib).cell(lib.fullCellName(o.cell));
+  Cache cache(commonOptions().cacheDir);
+  SimContext ctx = makeContext(kit, cache, fs::path(o.fragment).parent_path().string() + "/decks");
+  CharOptions opt;
+  opt.grid = grid;
+  CellReport rep;
+  auto t0 = std::chrono::steady_clock::now();
+  LibertyCell lc = characterizeCell(lib, cell, corner, opt, loadPerDrive, ctx, &rep);
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  nlohmann::json r;
+  r["cell"] = rep.cell;
+  r["function"] = rep.function;
+  r["three_state"] = rep.threeState;
+  r["simulated_points"] = ctx.simulatedPoints;
+  r["decks"] = ctx.decksRun;
+  r["wall_s"] = wall;
+  for (const auto& a : rep.arcs)
+    r["arcs"].push_back({{"arc", a.arc}, {"slews", a.slews}, {"loads", a.loads}, {"points", a.simulated},
+                         {"worst_midpoint_miss", a.worstMidpointMiss}, {"capped", a.capped},
+                         {"convergence_error", a.convergenceError}});
+  writeFileAtomic(o.fragment.substr(0, o.fragment.size() - 4) + ".json", r.dump(2));
+  writeFileAtomic(o.fragment, writeLibertyCell(lc));
+  cache.recordRun();
+}
+
+void runChar(const CharCommand& o) {
+  auto& co = commonOptions();
+  Kit kit = openKit(co.kit);
+  auto libs = selectLibraries(kit, o.libs);
+  auto twins = findTwins(libs, readCellList(o.cells));
+  Cache cache(co.cacheDir);
+  if (o.temp < -40 || o.temp > 125)
+    logWarn(443, fmt::format("temperature {} C lies outside -40 to 125 C: the corner is flagged", o.temp));
+
+  std::string makefile;
+  std::vector<std::string> targets;
+  std::string rules;
+  std::string obleffBin = selfPath();
+  std::string dirTag;
+  for (const auto* lib : libs) {
+    Corner c;
+    c.process = o.process;
+    c.temperature = o.temp;
+    c.liberateStyle = o.liberateStyle;
+    if (o.vdd == "mep") {
+      c.vdd = readStoredMep(o.out, lib->name, "inv_1", o.process, o.temp).vdd;
+    } else {
+      auto v = parseSpiceNumber(o.vdd);
+      if (!v || *v <= 0 || *v > 2.0) fail(444, "--vdd '{}': give mep or a supply in volts (0 < VDD <= 2.0)", o.vdd);
+      c.vdd = *v;
+    }
+    c.thresholds = o.liberateStyle ? liberateStyleThresholds() : libraryThresholds(*lib);
+    std::string tag = fmt::format("{}_{}_{}C_{}v", lib->name, o.process, formatDouble(o.temp), vddTag(c.vdd));
+    std::string libraryName = "obleff_" + tag;
+    std::string dir = o.out + "/char/" + tag;
+    fs::create_directories(dir + "/cells");
+    SimContext ctx = makeContext(kit, cache, dir + "/decks");
+    GridSpec g;
+    g.slewMin = 6e-12;
+    g.loadMin = 0.1e-15;
+    g.target = o.target;
+    g.maxPointsPerAxis = o.maxPoints;
+    logInfo(fmt::format("char: probing {} axes at {} ({} V)", lib->name, c.name(), c.vdd));
+    LibraryAxes ax = probeLibraryAxes(*lib, c, ctx);
+    g.slewMax = o.liberateStyle ? 0.3e-9 : ax.slewMax;
+    if (g.slewMax <= g.slewMin) g.slewMax = 10 * g.slewMin;
+    writeFileAtomic(dir + "/corner.json", cornerJson(lib->name, c, g, ax, o.netlist, libraryName).dump(2));
+    std::string provenance = fmt::format(
+        "obleff: {} at {} {} V {} C from this project's ngspice runs ({} netlists); thresholds {}; "
+        "slews {:.3g}..{:.3g} ns, loads {:.3g} fF..{:.3g} fF per unit drive",
+        lib->name, o.process, c.vdd, o.temp, o.netlist,
+        o.liberateStyle ? "Liberate-style 20/80 slew, 50 % delay" : "from the shipped header", g.slewMin * 1e9,
+        g.slewMax * 1e9, g.loadMin * 1e15, ax.loadPerDrive * 1e15);
+    writeFileAtomic(dir + "/header.lib", writeLibertyHeader(headerModel(libraryName, c, provenance)));
+    writeFileAtomic(dir + "/footer.lib", writeLibertyFooter());
+    std::string cellsVar;
+    for (const auto& t : twins) {
+      std::string full = t.cellByLib.at(lib->name);
+      std::string frag = "cells/" + full + ".lib";
+      cellsVar += " " + frag;
+      rules += fmt::format("{d}/{f}: {d}/corner.json\n\t$(LAUNCH) $(OBLEFF) -q char-cell --corner {d}/corner.json "
+                           "--cell {c} --fragment {d}/{f} --cache $(CACHE) --jobs $(CELL_JOBS)\n\n",
+                           fmt::arg("d", dir), fmt::arg("f", frag), fmt::arg("c", full));
+    }
+    std::string merged = dir + "/" + libraryName + ".lib";
+    std::string deps;
+    for (const auto& f : split(trim(cellsVar), ' ')) deps += " " + dir + "/" + f;
+    rules += fmt::format("{m}: {d}/header.lib{deps} {d}/footer.lib\n\tcat {d}/header.lib{deps} {d}/footer.lib > {m}.tmp && mv {m}.tmp {m}\n\n",
+                         fmt::arg("m", merged), fmt::arg("d", dir), fmt::arg("deps", deps));
+    targets.push_back(merged);
+    dirTag += (dirTag.empty() ? "" : "__") + tag;
+  }
+  int cellsTotal = static_cast<int>(twins.size() * libs.size());
+  int makeJobs = std::max(1, std::min(co.jobs, cellsTotal));
+  int cellJobs = std::max(1, co.jobs / makeJobs);
+  makefile = "# Written by obleff char. `make -j` runs the per-cell jobs and merges each library;\n"
+             "# set LAUNCH (e.g. LAUNCH=srun) to send the cell jobs to other machines.\n";
+  makefile += "LAUNCH ?=\nOBLEFF ?= " + obleffBin + "\nCACHE ?= " + co.cacheDir + "\nCELL_JOBS ?= " +
+              std::to_string(cellJobs) + "\n\nall:";
+  for (const auto& t : targets) makefile += " " + t;
+  makefile += "\n\n" + rules;
+  std::string mk = o.out + "/char/Makefile." + dirTag;
+  writeFileAtomic(mk, makefile);
+  logInfo(fmt::format("char: make -j{} -f {} ({} cell jobs, {} jobs each)", makeJobs, mk, cellsTotal, cellJobs));
+  auto t0 = std::chrono::steady_clock::now();
+  int rc = std::system(fmt::format("make --no-print-directory -j{} -f {} all 1>&2", makeJobs, shellQuote(mk)).c_str());
+  if (rc != 0)
+    fail(445, "characterisation failed (make exit {}): the errors above name the cell, arc and deck; finished "
+              "cells are kept and make continues from them on the next run ({})", rc, mk);
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  for (const auto& t : targets) std::cout << t << "\n";
+  logInfo(fmt::format("char: {} cells in {:.1f} s", cellsTotal, wall));
+}
+
+} // namespace
+
+void setupCharCommand(CLI::App& app, std::function<void()>& action) {
+  static CharCommand o;
+  auto* cmd = app.add_subcommand("char", "NLDM Liberty of the listed cells at a new corner (make runs one job per cell)");
+  cmd->add_option("--libs", o.libs, "libraries, comma-separated")->capture_default_str();
+  cmd->add_option("--cells", o.cells, "cell list file")->capture_default_str();
+  cmd->add_option("--vdd", o.vdd, "supply: mep (the stored `obleff mep` result of the library's inv_1) or volts")
+      ->capture_default_str();
+  cmd->add_option("--temp", o.temp, "temperature (C)")->capture_default_str();
+  cmd->add_option("--process", o.process, "process section of sky130.lib.spice")->capture_default_str()
+      ->check(CLI::IsMember({"tt", "ss", "ff", "sf", "fs"}));
+  cmd->add_option("--netlist", o.netlist, "transistor netlists: plain (the kit's)")->capture_default_str()
+      ->check(CLI::IsMember({"plain"}));
+  cmd->add_flag("--liberate-style", o.liberateStyle, "20/80 % slews, 50 % delays, slews 6 ps to 0.3 ns");
+  cmd->add_option("--target", o.target, "adaptive grid: allowed miss of interpolation at midpoints")
+      ->capture_default_str();
+  cmd->add_option("--max-points", o.maxPoints, "adaptive grid: most index points per axis")->capture_default_str()
+      ->check(CLI::Range(3, 16));
+  cmd->add_option("--out", o.out, "results folder (also where `obleff mep` stored its result)")->capture_default_str();
+  addCommonSimOptions(cmd);
+  cmd->callback([&action] { action = [] { runChar(o); }; });
+
+  auto* cell = app.add_subcommand("char-cell", "one cell of a `char` run (called by its Makefile)");
+  cell->add_option("--corner", o.cornerFile, "corner.json written by char")->required();
+  cell->add_option("--cell", o.cell, "full cell name")->required();
+  cell->add_option("--fragment", o.fragment, "Liberty fragment to write")->required();
+  addCommonSimOptions(cell);
+  cell->callback([&action] { action = [] { runCharCell(o); }; });
+}
+
+} // namespace obleff

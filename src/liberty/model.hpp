@@ -1,0 +1,58 @@
+// The Liberty library model obleff writes. Plain data in SI units (s, F, V, W);
+// the writer converts to the header's units. Nothing here knows of the simulator.
+#pragma once
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace obleff {
+
+// A two-dimensional NLDM table: index_1 = input_net_transition,
+// index_2 = total_output_net_capacitance, values[i1][i2].
+struct TableModel {
+  std::vector<double> index1, index2;
+  std::vector<std::vector<double>> values;
+  double lookup(double x1, double x2) const;   // bilinear, extrapolating linearly at the ends like STA
+};
+
+struct TimingGroup {
+  std::string relatedPin;
+  std::string timingSense;      // positive_unate | negative_unate
+  std::string timingType;       // combinational | three_state_enable | three_state_disable
+  std::string when, sdfCond;
+  std::optional<TableModel> cellRise, cellFall, riseTransition, fallTransition;
+};
+
+struct LibertyPin {
+  std::string name;
+  std::string direction;        // input | output
+  std::optional<double> capacitance, riseCapacitance, fallCapacitance;
+  std::string function, threeState;
+  std::optional<double> maxTransition, maxCapacitance;
+  std::vector<TimingGroup> timing;
+};
+
+struct PgPin { std::string name, pgType, voltageName; };
+
+struct LibertyCell {
+  std::string name;
+  double area = 0;
+  std::string footprint;
+  std::vector<PgPin> pgPins;
+  std::vector<LibertyPin> pins;
+};
+
+struct LibertyLibrary {
+  std::string name;
+  std::string operatingConditions;
+  double process = 1, voltage = 1.8, temperature = 25;
+  // Percent, as Liberty writes them.
+  double inputThresholdRise = 50, inputThresholdFall = 50, outputThresholdRise = 50, outputThresholdFall = 50;
+  double slewLowerRise = 20, slewUpperRise = 80, slewLowerFall = 20, slewUpperFall = 80;
+  double slewDerate = 1;
+  std::vector<std::string> comments;  // provenance, written at the top
+  std::vector<LibertyCell> cells;
+};
+
+} // namespace obleff

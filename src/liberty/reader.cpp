@@ -1,0 +1,112 @@
+#include "liberty/reader.hpp"
+#include "util/error.hpp"
+#include "util/text.hpp"
+
+#include <cstdlib>
+
+namespace obleff {
+
+namespace {
+
+double timeUnitOf(const LibertyGroup& lib, const std::string& path) {
+  auto u = lib.simple("time_unit");
+  if (!u) fail(450, "{}: no time_unit", path);
+  std::string s = toLower(*u);
+  double scale = s.find("ps") != std::string::npos ? 1e-12 : s.find("ns") != std::string::npos ? 1e-9 :
+                 s.find("us") != std::string::npos ? 1e-6 : 0;
+  if (scale == 0) fail(451, "{}: time_unit \"{}\" not understood", path, *u);
+  return std::atof(s.c_str()) * scale;
+}
+
+double capUnitOf(const LibertyGroup& lib, const std::string& path) {
+  const LibertyAttribute* a = lib.attribute("capacitive_load_unit");
+  if (!a || a->values.size() != 2) fail(452, "{}: no capacitive_load_unit", path);
+  std::string u = toLower(a->values[1]);
+  double scale = u == "pf" ? 1e-12 : u == "ff" ? 1e-15 : 0;
+  if (scale == 0) fail(453, "{}: capacitive_load_unit unit \"{}\" not understood", path, a->values[1]);
+  return std::atof(a->values[0].c_str()) * scale;
+}
+
+std::optional<TableModel> table(const LibertyGroup& timing, const std::string& kind, double tu, double cu,
+                                const std::string& ctx) {
+  const LibertyGroup* g = timing.group(kind);
+  if (!g || g->name() == "scalar") return std::nullopt;
+  const LibertyAttribute* i1 = g->attribute("index_1");
+  const LibertyAttribute* i2 = g->attribute("index_2");
+  const LibertyAttribute* v = g->attribute("values");
+  if (!i1 || !i2 || !v)
+    fail(454, "{} line {}: {} without inline index_1/index_2/values (template indices are not read)", ctx, g->line, kind);
+  TableModel t;
+  for (double x : parseLibertyNumberList(i1->values.at(0), ctx)) t.index1.push_back(x * tu);
+  for (double x : parseLibertyNumberList(i2->values.at(0), ctx)) t.index2.push_back(x * cu);
+  for (const auto& row : v->values) {
+    std::vector<double> r;
+    for (double x : parseLibertyNumberList(row, ctx)) r.push_back(x * tu);
+    if (r.size() != t.index2.size())
+      fail(455, "{} line {}: {} row of {} values for {} index_2 points", ctx, g->line, kind, r.size(), t.index2.size());
+    t.values.push_back(r);
+  }
+  if (t.values.size() != t.index1.size())
+    fail(455, "{} line {}: {} has {} rows for {} index_1 points", ctx, g->line, kind, t.values.size(), t.index1.size());
+  return t;
+}
+
+} // namespace
+
+LibertyLibrary libraryModel(const LibertyGroup& lib, const std::string& path) {
+  LibertyLibrary L;
+  L.name = lib.name();
+  double tu = timeUnitOf(lib, path), cu = capUnitOf(lib, path);
+  if (auto v = lib.number("nom_voltage")) L.voltage = *v;
+  if (auto t = lib.number("nom_temperature")) L.temperature = *t;
+  if (auto d = lib.number("slew_derate_from_library")) L.slewDerate = *d;
+  for (const LibertyGroup* cg : lib.groupsOf("cell")) {
+    LibertyCell c;
+    c.name = cg->name();
+    if (auto a = cg->number("area")) c.area = *a;
+    if (auto f = cg->simple("cell_footprint")) c.footprint = *f;
+    for (const LibertyGroup* pg : cg->groupsOf("pin")) {
+      LibertyPin p;
+      p.name = pg->name();
+      p.direction = pg->simple("direction").value_or("");
+      if (auto v = pg->number("capacitance")) p.capacitance = *v * cu;
+      if (auto v = pg->number("rise_capacitance")) p.riseCapacitance = *v * cu;
+      if (auto v = pg->number("fall_capacitance")) p.fallCapacitance = *v * cu;
+      p.function = pg->simple("function").value_or("");
+      p.threeState = pg->simple("three_state").value_or("");
+      if (auto v = pg->number("max_capacitance")) p.maxCapacitance = *v * cu;
+      if (auto v = pg->number("max_transition")) p.maxTransition = *v * tu;
+      for (const LibertyGroup* tg : pg->groupsOf("timing")) {
+        TimingGroup t;
+        t.relatedPin = tg->simple("related_pin").value_or("");
+        t.timingSense = tg->simple("timing_sense").value_or("");
+        t.timingType = tg->simple("timing_type").value_or("combinational");
+        t.when = tg->simple("when").value_or("");
+        t.sdfCond = tg->simple("sdf_cond").value_or("");
+        std::string ctx = fmt::format("{} cell {} pin {}", path, c.name, p.name);
+        t.cellRise = table(*tg, "cell_rise", tu, cu, ctx);
+        t.cellFall = table(*tg, "cell_fall", tu, cu, ctx);
+        t.riseTransition = table(*tg, "rise_transition", tu, cu, ctx);
+        t.fallTransition = table(*tg, "fall_transition", tu, cu, ctx);
+        p.timing.push_back(t);
+      }
+      c.pins.push_back(p);
+    }
+    L.cells.push_back(c);
+  }
+  return L;
+}
+
+const LibertyCell* findCell(const LibertyLibrary& lib, const std::string& name) {
+  for (const auto& c : lib.cells)
+    if (c.name == name) return &c;
+  return nullptr;
+}
+
+const LibertyPin* findPin(const LibertyCell& cell, const std::string& name) {
+  for (const auto& p : cell.pins)
+    if (p.name == name) return &p;
+  return nullptr;
+}
+
+} // namespace obleff

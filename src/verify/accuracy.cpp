@@ -1,0 +1,194 @@
+#include "verify/accuracy.hpp"
+#include "char/arcs.hpp"
+#include "char/grid.hpp"
+#include "kit/function.hpp"
+#include "liberty/reader.hpp"
+#include "util/error.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <random>
+#include <set>
+
+namespace obleff {
+
+std::map<std::string, ErrorSummary> summarize(const std::vector<ErrorSample>& samples) {
+  std::map<std::string, std::vector<const ErrorSample*>> byKind;
+  for (const auto& s : samples) { byKind[s.kind].push_back(&s); byKind["all"].push_back(&s); }
+  std::map<std::string, ErrorSummary> out;
+  for (auto& [k, v] : byKind) {
+    std::sort(v.begin(), v.end(), [](const ErrorSample* a, const ErrorSample* b) { return a->error < b->error; });
+    ErrorSummary s;
+    s.count = v.size();
+    s.median = v.size() % 2 ? v[v.size() / 2]->error : 0.5 * (v[v.size() / 2 - 1]->error + v[v.size() / 2]->error);
+    s.p95 = v[std::min(v.size() - 1, static_cast<size_t>(std::ceil(0.95 * v.size())) - 1)]->error;
+    s.worst = v.back()->error;
+    s.worstSample = v.back();
+    out[k] = s;
+  }
+  return out;
+}
+
+std::string textHistogram(const std::vector<ErrorSample>& samples, const std::vector<double>& edges) {
+  std::set<std::string> kinds;
+  for (const auto& s : samples) kinds.insert(s.kind);
+  std::string out = fmt::format("{:>14}", "error %");
+  for (const auto& k : kinds) out += fmt::format(" {:>17}", k);
+  out += "\n";
+  for (size_t b = 0; b <= edges.size(); ++b) {
+    double lo = b == 0 ? 0 : edges[b - 1], hi = b < edges.size() ? edges[b] : INFINITY;
+    std::string label = b < edges.size() ? fmt::format("{:g}-{:g}", lo, hi) : fmt::format(">{:g}", lo);
+    out += fmt::format("{:>14}", label);
+    for (const auto& k : kinds) {
+      size_t n = 0;
+      for (const auto& s : samples)
+        if (s.kind == k && 100 * s.error >= lo && 100 * s.error < hi) ++n;
+      out += fmt::format(" {:>17}", n);
+    }
+    out += "\n";
+  }
+  return out;
+}
+
+namespace {
+
+const TimingGroup* groupFor(const LibertyPin& out, const TimingArc& arc, const std::string& type) {
+  for (const auto& t : out.timing)
+    if (t.relatedPin == arc.relatedPin && t.timingType == type && t.when == arc.when) return &t;
+  return nullptr;
+}
+
+double logUniform(std::mt19937& rng, double lo, double hi) {
+  std::uniform_real_distribution<double> u(std::log(lo), std::log(hi));
+  return std::exp(u(rng));
+}
+
+// A point strictly between index points (never on one): redraw if within 1 % of an index.
+double offIndex(std::mt19937& rng, const std::vector<double>& axis) {
+  for (int k = 0; k < 100; ++k) {
+    double x = logUniform(rng, axis.front(), axis.back());
+    bool near = false;
+    for (double a : axis) near = near || std::abs(x / a - 1) < 0.01;
+    if (!near) return x;
+  }
+  return std::sqrt(axis[0] * axis[1]);
+}
+
+} // namespace
+
+namespace {
+std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cell, const Corner& corner,
+                                   int pointsPerArc, unsigned seed, SimContext& ctx, bool onIndex) {
+  CellFunction fn = recogniseFunction(cell);
+  const LibertyPin* out = findPin(written, fn.output);
+  if (!out) fail(460, "{}: the written cell has no pin {}", written.name, fn.output);
+  std::mt19937 rng(seed);
+  std::vector<ErrorSample> samples;
+  for (const auto& arc : enumerateArcs(fn)) {
+    if (arc.timingType == "three_state_disable") continue;
+    const TimingGroup* g = groupFor(*out, arc, arc.timingType);
+    if (!g || !g->cellRise) fail(461, "{}: no written timing group for arc {}", written.name, arc.name());
+    const TimingGroup* dis = arc.isThreeState() ? groupFor(*out, arc, "three_state_disable") : nullptr;
+    std::vector<ArcSample> pts;
+    const auto& i1 = g->cellRise->index1;
+    const auto& i2 = g->cellRise->index2;
+    for (int k = 0; k < pointsPerArc; ++k) {
+      if (onIndex) pts.push_back({i1[rng() % i1.size()], i2[rng() % i2.size()]});
+      else pts.push_back({offIndex(rng, i1), offIndex(rng, i2)});
+    }
+    ArcSimSetup setup;
+    setup.cell = &cell;
+    setup.arc = arc;
+    setup.corner = corner;
+    auto direct = arc.isThreeState() ? simulateThreeStateArc(setup, pts, ctx) : simulateArc(setup, pts, ctx);
+    for (size_t k = 0; k < pts.size(); ++k) {
+      const TableModel* tables[6] = {g->cellRise ? &*g->cellRise : nullptr, g->cellFall ? &*g->cellFall : nullptr,
+                                     g->riseTransition ? &*g->riseTransition : nullptr,
+                                     g->fallTransition ? &*g->fallTransition : nullptr,
+                                     dis && dis->cellRise ? &*dis->cellRise : nullptr,
+                                     dis && dis->cellFall ? &*dis->cellFall : nullptr};
+      for (int kind = 0; kind < kTableKinds; ++kind) {
+        if (!tables[kind]) continue;
+        ErrorSample s;
+        s.cell = written.name;
+        s.arc = arc.name();
+        s.kind = tableKindName(kind);
+        s.slew = pts[k].slew;
+        s.load = pts[k].load;
+        s.table = tables[kind]->lookup(pts[k].slew, pts[k].load);
+        s.reference = tableValue(direct[k], kind);
+        s.error = timingError(s.table, s.reference, s.slew);
+        samples.push_back(s);
+      }
+    }
+  }
+  return samples;
+}
+
+} // namespace
+
+std::vector<ErrorSample> offGridCheck(const LibertyCell& written, const Subckt& cell, const Corner& corner,
+                                      int pointsPerArc, unsigned seed, SimContext& ctx) {
+  return gridCheck(written, cell, corner, pointsPerArc, seed, ctx, false);
+}
+
+std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& cell, const Corner& corner,
+                                     int pointsPerArc, unsigned seed, SimContext& ctx) {
+  return gridCheck(written, cell, corner, pointsPerArc, seed, ctx, true);
+}
+
+std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped) {
+  std::vector<ErrorSample> samples;
+  for (const auto& sp : shipped.pins) {
+    const LibertyPin* op = findPin(ours, sp.name);
+    if (!op) continue;
+    if (sp.direction == "input") {
+      const std::pair<const std::optional<double>*, const std::optional<double>*> caps[] = {
+          {&op->capacitance, &sp.capacitance}, {&op->riseCapacitance, &sp.riseCapacitance},
+          {&op->fallCapacitance, &sp.fallCapacitance}};
+      const char* names[] = {"capacitance", "rise_capacitance", "fall_capacitance"};
+      for (int k = 0; k < 3; ++k)
+        if (*caps[k].first && *caps[k].second) {
+          ErrorSample s;
+          s.cell = ours.name;
+          s.arc = sp.name;
+          s.kind = names[k];
+          s.table = **caps[k].first;
+          s.reference = **caps[k].second;
+          s.error = std::abs(s.table - s.reference) / std::abs(s.reference);
+          samples.push_back(s);
+        }
+      continue;
+    }
+    for (const auto& st : sp.timing) {
+      // Ours: the group with the same pin, type and when; a shipped group without `when`
+      // is compared with each of ours for that pin and type.
+      for (const auto& ot : op->timing) {
+        if (ot.relatedPin != st.relatedPin || ot.timingType != st.timingType) continue;
+        if (!st.when.empty() && ot.when != st.when) continue;
+        const std::optional<TableModel>* ours4[4] = {&ot.cellRise, &ot.cellFall, &ot.riseTransition, &ot.fallTransition};
+        const std::optional<TableModel>* ship4[4] = {&st.cellRise, &st.cellFall, &st.riseTransition, &st.fallTransition};
+        for (int kind = 0; kind < 4; ++kind) {
+          if (!*ours4[kind] || !*ship4[kind]) continue;
+          const TableModel& sh = **ship4[kind];
+          for (size_t i = 0; i < sh.index1.size(); ++i)
+            for (size_t j = 0; j < sh.index2.size(); ++j) {
+              ErrorSample s;
+              s.cell = ours.name;
+              s.arc = st.relatedPin + "_to_" + sp.name + (ot.when.empty() ? "" : " when " + ot.when);
+              s.kind = std::string(st.timingType == "combinational" ? "" : st.timingType + ":") + tableKindName(kind);
+              s.slew = sh.index1[i];
+              s.load = sh.index2[j];
+              s.table = (*ours4[kind])->lookup(s.slew, s.load);
+              s.reference = sh.values[i][j];
+              s.error = timingError(s.table, s.reference, s.slew);
+              samples.push_back(s);
+            }
+        }
+      }
+    }
+  }
+  return samples;
+}
+
+} // namespace obleff

@@ -1,0 +1,44 @@
+// Proofs of what char writes: written tables against direct transistor runs at points
+// the tables never used, and against the shipped tables at the shipped index points.
+#pragma once
+#include "char/arc_sim.hpp"
+#include "liberty/model.hpp"
+#include "sim/ngspice.hpp"
+#include <map>
+#include <string>
+#include <vector>
+
+namespace obleff {
+
+struct ErrorSample {
+  std::string cell, arc, kind;   // kind: cell_rise, ..., disable_cell_rise, capacitance
+  double slew = 0, load = 0;
+  double table = 0, reference = 0, error = 0;
+};
+
+struct ErrorSummary {
+  size_t count = 0;
+  double median = 0, p95 = 0, worst = 0;
+  const ErrorSample* worstSample = nullptr;
+};
+
+// Per kind (and "all"): median, 95th percentile, worst.
+std::map<std::string, ErrorSummary> summarize(const std::vector<ErrorSample>& samples);
+// A text histogram of relative errors (bins in percent), one column per kind.
+std::string textHistogram(const std::vector<ErrorSample>& samples, const std::vector<double>& binEdgesPercent);
+
+// Random off-grid points (log-uniform inside each table's index range, none on an index)
+// simulated directly and compared with the table's bilinear interpolation.
+std::vector<ErrorSample> offGridCheck(const LibertyCell& written, const Subckt& cell, const Corner& corner,
+                                      int pointsPerArc, unsigned seed, SimContext& ctx);
+
+// The same at index points of the tables (random ones, `pointsPerArc` of them): a
+// direct run there must give the table's own value (units, axes and edges right).
+std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& cell, const Corner& corner,
+                                     int pointsPerArc, unsigned seed, SimContext& ctx);
+
+// Our tables (interpolated) at the shipped tables' own index points, and pin capacitances.
+// Errors are relative to the shipped value (with the 0.1 x slew floor for delays).
+std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped);
+
+} // namespace obleff

@@ -1,0 +1,168 @@
+// char: Liberty at the minimum-energy corner that OpenSTA and Yosys accept and that
+// agrees with direct transistor runs; shipped corners against the shipped tables.
+#include "char/arcs.hpp"
+#include "fit/mep.hpp"
+#include "kit/corner.hpp"
+#include "kit/liberty_ast.hpp"
+#include "kit/twins.hpp"
+#include "liberty/reader.hpp"
+#include "support.hpp"
+#include "util/error.hpp"
+#include "util/text.hpp"
+#include "verify/accuracy.hpp"
+
+#include <gtest/gtest.h>
+#include <filesystem>
+#include <iostream>
+#include <fstream>
+#include <sstream>
+#include <sys/wait.h>
+
+using namespace obleff;
+
+namespace {
+
+// Lines of a tool's output that start with Warning or Error (OpenSTA's convention).
+std::vector<std::string> complaints(const std::string& out) {
+  std::vector<std::string> bad;
+  std::istringstream in(out);
+  std::string line;
+  while (std::getline(in, line))
+    if (startsWith(line, "Warning") || startsWith(line, "Error")) bad.push_back(line);
+  return bad;
+}
+
+std::string run(const std::string& cmd, int* rc) {
+  std::string out;
+  FILE* p = ::popen((cmd + " 2>&1").c_str(), "r");
+  char buf[4096];
+  size_t n;
+  while ((n = std::fread(buf, 1, sizeof buf, p)) > 0) out.append(buf, n);
+  int st = ::pclose(p);
+  *rc = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+  return out;
+}
+
+std::string charLine(const std::string& out, const std::string& lib) {
+  std::istringstream in(out);
+  std::string line;
+  while (std::getline(in, line))
+    if (startsWith(line, "/") && line.find(' ') == std::string::npos &&
+        line.find("/obleff_" + lib + "_") != std::string::npos && endsWith(line, ".lib"))
+      return line;
+  return "";
+}
+
+// OpenSTA reads it with no warning and times a small netlist of its cells; Yosys reads it.
+void expectConsumersAccept(const std::string& lib, const std::string& dir, const std::string& prefix) {
+  std::string netlist = dir + "/chain.v";
+  std::ofstream(netlist) << "module chain (input a, input b, input c, output z);\n"
+                         << "  wire n1, n2;\n"
+                         << "  " << prefix << "inv_1 u1 (.A(a), .Y(n1));\n"
+                         << "  " << prefix << "nand3_1 u2 (.A(n1), .B(b), .C(c), .Y(n2));\n"
+                         << "  " << prefix << "xnor2_1 u3 (.A(n2), .B(b), .Y(z));\n"
+                         << "endmodule\n";
+  int rc = 0;
+  std::string out = run("OBLEFF_LIB=" + lib + " OBLEFF_NETLIST=" + netlist +
+                        " OBLEFF_TOP=chain sta -no_init -no_splash -exit " + OBLEFF_SOURCE_DIR "/tcl/sta_read_liberty.tcl", &rc);
+  EXPECT_EQ(rc, 0) << out;
+  EXPECT_NE(out.find("OBLEFF_STA_DONE"), std::string::npos) << out;
+  EXPECT_NE(out.find("data arrival time"), std::string::npos) << out;
+  for (const auto& c : complaints(out)) ADD_FAILURE() << "OpenSTA: " << c;
+  // Yosys reads it as a cell library. (Mapping tests/cases/adder4.v with `abc -liberty`
+  // crashes yosys-abc on these libraries: open in issue 3, see tcl/yosys_map.tcl.)
+  out = run("yosys -q -p 'read_liberty -lib " + lib + "; ls'", &rc);
+  EXPECT_EQ(rc, 0) << out;
+  for (const auto& c : complaints(out)) ADD_FAILURE() << "Yosys: " << c;
+}
+
+} // namespace
+
+TEST(Char, MinimumEnergyCornerLibertyIsAcceptedAndAgreesWithSpice) {
+  std::string dir = test::scratchDir("char_mep"), out;
+  std::string common = " --out " + dir + "/out --cache " + dir + "/cache";
+  ASSERT_EQ(test::runObleff("mep --lib hd,hdll --cell inv_1 --temp 25 --vdd-range 0.2:0.5" + common, &out), 0) << out;
+  ASSERT_EQ(test::runObleff("char --libs hd,hdll --cells " + test::casePath("char_sample_comb.txt") +
+                                " --vdd mep --temp 25" + common, &out), 0) << out;
+  test::SimFixture fx("char_mep_offgrid");
+  for (const char* libName : {"hd", "hdll"}) {
+    std::string lib = charLine(out, libName);
+    ASSERT_FALSE(lib.empty()) << out;
+    const CellLibrary& L = test::kit().library(libName);
+    expectConsumersAccept(lib, dir, L.cellPrefix);
+    // On-grid: direct runs at index points of every written table reproduce the table
+    // (catches units, rise/fall or slew/load axes swapped by the writer or the reader).
+    LibertyFile f = readLibertyFile(lib);
+    LibertyLibrary model = libraryModel(f.library, lib);
+    StoredMep mep = readStoredMep(dir + "/out", libName, "inv_1", "tt", 25);
+    EXPECT_NEAR(model.voltage, mep.vdd, 1e-9);
+    Corner corner;
+    corner.vdd = mep.vdd;
+    corner.thresholds = thresholdsFromHeader(readLibertyHeader(f.library, libName, lib));
+    for (const auto& cell : readCellList(test::casePath("char_sample_comb.txt"))) {
+      const LibertyCell* c = findCell(model, L.fullCellName(cell));
+      ASSERT_NE(c, nullptr) << cell;
+      auto s = onGridCheck(*c, libraryNetlist(L).cell(c->name), corner, 2, 2026, fx.ctx);
+      ASSERT_FALSE(s.empty()) << cell;
+      for (const auto& e : s)
+        EXPECT_LE(e.error, 0.005) << e.cell << " " << e.arc << " " << e.kind << " at slew " << e.slew << " load "
+                                  << e.load << ": table " << e.table << " direct " << e.reference;
+    }
+  }
+}
+
+TEST(Char, ShippedCornersAgreeWithShippedTables) {
+  std::string dir = test::scratchDir("char_shipped"), out;
+  std::string common = " --out " + dir + "/out --cache " + dir + "/cache --max-points 8";
+  struct ShippedCorner { const char* process; const char* temp; const char* vdd; const char* file; };
+  const ShippedCorner corners[] = {{"tt", "25", "1.8", "tt_025C_1v80"}, {"ss", "-40", "1.44", "ss_n40C_1v44"},
+                                   {"ff", "100", "1.95", "ff_100C_1v95"}};
+  for (const auto& sc : corners) {
+    ASSERT_EQ(test::runObleff(std::string("char --libs hd,hdll --cells ") + test::casePath("char_sample_comb.txt") +
+                                  " --process " + sc.process + " --temp " + sc.temp + " --vdd " + sc.vdd + common, &out), 0)
+        << out;
+    for (const char* libName : {"hd", "hdll"}) {
+      const CellLibrary& L = test::kit().library(libName);
+      std::string ours = charLine(out, libName);
+      ASSERT_FALSE(ours.empty()) << out;
+      LibertyFile of = readLibertyFile(ours);
+      LibertyLibrary om = libraryModel(of.library, ours);
+      std::string shippedPath = L.libertyDir + "/" + L.cellPrefix + sc.file + L.libertySuffix;
+      LibertyFile sf = readLibertyFile(shippedPath);
+      LibertyLibrary sm = libraryModel(sf.library, shippedPath);
+      std::vector<ErrorSample> all;
+      for (const auto& cell : readCellList(test::casePath("char_sample_comb.txt"))) {
+        const LibertyCell* a = findCell(om, L.fullCellName(cell));
+        const LibertyCell* b = findCell(sm, L.fullCellName(cell));
+        ASSERT_TRUE(a && b) << cell;
+        auto s = compareWithShipped(*a, *b);
+        all.insert(all.end(), s.begin(), s.end());
+      }
+      std::cout << libName << " " << sc.file << " against the shipped tables (" << all.size() << " samples):\n"
+                << textHistogram(all, {5, 10, 15, 20, 25, 50});
+      for (const auto& [kind, s] : summarize(all)) {
+        std::cout << fmt::format("  {:<34} median {:.1f} %  p95 {:.1f} %  worst {:.1f} %\n", kind, 100 * s.median,
+                                 100 * s.p95, 100 * s.worst);
+        if (kind != "all") {
+          EXPECT_LE(s.median, 0.25) << libName << " " << sc.file << " " << kind;
+        }
+      }
+    }
+  }
+}
+
+TEST(Char, BadInputNamesTheCellOrPoint) {
+  std::string dir = test::scratchDir("char_bad"), out;
+  std::string common = " --out " + dir + "/out --cache " + dir + "/cache";
+  EXPECT_NE(test::runObleff("char --libs hd --cells " + test::casePath("cells_typo.txt") + " --vdd 1.8" + common, &out), 0);
+  EXPECT_NE(out.find("'nand3_l'"), std::string::npos) << out;
+  EXPECT_NE(test::runObleff("char --libs hd,xyz --vdd 1.8" + common, &out), 0);
+  EXPECT_NE(out.find("unknown library 'xyz'"), std::string::npos) << out;
+  // No stored minimum-energy result: the message names the command to run first.
+  EXPECT_NE(test::runObleff("char --libs hd --cells " + test::casePath("char_sample.txt") + " --vdd mep --temp 85" + common, &out), 0);
+  EXPECT_NE(out.find("obleff mep --lib hd --cell inv_1"), std::string::npos) << out;
+  // A supply at which nothing switches: an error naming the cell and arc, never a table.
+  EXPECT_NE(test::runObleff("char --libs hd --cells " + test::casePath("char_sample.txt") + " --vdd 0.05" + common, &out), 0);
+  EXPECT_NE(out.find("sky130_fd_sc_hd__inv_1 arc A_to_Y"), std::string::npos) << out;
+  EXPECT_NE(out.find("holds no logic level"), std::string::npos) << out;
+}

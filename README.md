@@ -25,6 +25,8 @@ OpenSTA (`sta`), Yosys and the sky130A kit (`$PDK_ROOT`) come with the machine.
 | `obleff corners --kit sky130A --libs hd,hdll [--format text\|csv\|json]` | the shipped corners: PVT, delay/slew thresholds, `slew_derate_from_library`, units, read from each Liberty header (missing shows as `missing`) |
 | `obleff cells --libs hd,hdll --cells tests/cases/cells.txt` | each listed cell in every library, or its same-function twin |
 | `obleff cache stats\|prune [--cache DIR] [--max-age DAYS] [--max-size 500M]` | the cache of finished simulation points |
+| `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f]` | minimum-energy supply: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
+| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--liberate-style]` | NLDM Liberty per library at the new corner: one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere) |
 
 `obleff --help` and `obleff <command> --help` list every option with its default.
 
@@ -34,10 +36,14 @@ OpenSTA (`sta`), Yosys and the sky130A kit (`$PDK_ROOT`) come with the machine.
 |---|---|
 | `src/kit` | Liberty reader (generic tree), corner headers, netlist reader (hd SPICE, hdll CDL), LEF size, switch-level function recognition, twins |
 | `src/sim` | deck templates, ngspice runner, job pool, cache, hashes |
-| `src/char` | timing arcs, arc simulation |
+| `src/char` | timing arcs, arc and three-state simulation, adaptive grids, energy bench, cell characterisation |
+| `src/fit` | minimum-energy search |
+| `src/liberty` | Liberty model, writer, reader of tables |
+| `src/verify` | accuracy checks (on-grid, off-grid, against shipped tables), histograms, plots |
+| `tcl/` | OpenSTA and Yosys scripts the tests run on every written Liberty |
 | `src/cli` | one thin file per command |
 | `templates/` | SPICE deck templates (files; `{{name}}` placeholders; a `*@points-begin/end` block repeated per point inside one `.control` loop, so models load once per deck) |
-| `bench/` | benchmarks that print figures: `build/bench_liberty`, `build/bench_sim` |
+| `bench/` | benchmarks that print figures: `build/bench_liberty`, `build/bench_sim`, `bench/bench_char.sh`, `build/bench_offgrid` |
 | `tests/` | GoogleTest; `tests/cases/` inputs written here, `tests/fixtures/` inputs from elsewhere |
 
 ## Conventions
