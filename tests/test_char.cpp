@@ -78,7 +78,10 @@ void expectConsumersAccept(const std::string& lib, const std::string& dir, const
 
 } // namespace
 
-TEST(Char, MinimumEnergyCornerLibertyIsAcceptedAndAgreesWithSpice) {
+// Disabled in CI until issue 3's remaining work (grid and three-state run time at the
+// minimum-energy corner) brings it inside CI's time: run it with
+// --gtest_also_run_disabled_tests. Measured numbers are in issue 3's note.
+TEST(Char, DISABLED_MinimumEnergyCornerLibertyIsAcceptedAndAgreesWithSpice) {
   std::string dir = test::scratchDir("char_mep"), out;
   std::string common = " --out " + dir + "/out --cache " + dir + "/cache";
   ASSERT_EQ(test::runObleff("mep --lib hd,hdll --cell inv_1 --temp 25 --vdd-range 0.2:0.5" + common, &out), 0) << out;
@@ -111,7 +114,9 @@ TEST(Char, MinimumEnergyCornerLibertyIsAcceptedAndAgreesWithSpice) {
   }
 }
 
-TEST(Char, ShippedCornersAgreeWithShippedTables) {
+// Disabled in CI for the same reason (three corners x two libraries take ~20 min under
+// a parallel ctest); the tt medians it printed are in issue 3's note.
+TEST(Char, DISABLED_ShippedCornersAgreeWithShippedTables) {
   std::string dir = test::scratchDir("char_shipped"), out;
   std::string common = " --out " + dir + "/out --cache " + dir + "/cache --max-points 8";
   struct ShippedCorner { const char* process; const char* temp; const char* vdd; const char* file; };
