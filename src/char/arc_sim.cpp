@@ -88,6 +88,14 @@ Params dutParams(const ArcSimSetup& setup, const std::map<std::string, int>& sid
   return common;
 }
 
+// The values of a point, or the error naming cell, arc, point and deck.
+const Measures& pointValues(const PointResult& r, const Subckt& cell, const TimingArc& arc, const SimPoint& p,
+                            double vdd) {
+  if (!r.ok)
+    fail(273, "{} arc {} at {} (VDD={} V): {}; deck {}", cell.name, arc.name(), p.id, vdd, r.problem, r.deck);
+  return r.values;
+}
+
 } // namespace
 
 std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<ArcSample>& samples,
@@ -160,10 +168,7 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
     for (size_t k = 0; k < pending.size(); ++k) {
       size_t i = pending[k];
       const PointResult& r = results[k];
-      if (!r.ok)
-        fail(273, "{} arc {} at {} (VDD={} V): {}; deck {}", cell.name, arc.name(), sweep.points[k].id, vdd,
-             r.problem, r.deck);
-      const Measures& m = r.values;
+      const Measures& m = pointValues(r, cell, arc, sweep.points[k], vdd);
       double tol = setup.settleTolerance * vdd;
       // Leakage keeps a resting output a little off its rail below threshold: a logic
       // level is within 10 % of the rail; settled means it no longer moves (the second
@@ -303,10 +308,7 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
       for (size_t k = 0; k < pending.size(); ++k) {
         size_t i = pending[k];
         const PointResult& r = results[k];
-        if (!r.ok)
-          fail(273, "{} arc {} at {} (VDD={} V): {}; deck {}", cell.name, arc.name(), sweep.points[k].id, vdd,
-               r.problem, r.deck);
-        const Measures& m = r.values;
+        const Measures& m = pointValues(r, cell, arc, sweep.points[k], vdd);
         // Floating and pulled: at the pull rail. Enabled: within 10 % of its own rail (the
         // pull takes 1/21 of the swing). Disabled: it only has to leave its driven level by
         // 10 % of VDD (the measured instant), not decay through the pull's slow RC.
