@@ -1,4 +1,4 @@
-// Benchmark: one deck of N points (hd inv_1, 1.8 V): the share of wall time spent
+// Benchmark: one ngspice session of N points (hd inv_1, 1.8 V): the share of wall time spent
 // loading models against simulating, and points per second per core. Fresh cache.
 #include "char/arc_sim.hpp"
 #include "kit/function.hpp"
@@ -20,12 +20,11 @@ int main(int argc, char** argv) {
     const CellLibrary& lib = kit.library("hd");
     const Subckt& inv = libraryNetlist(lib).cell(lib.fullCellName("inv_1"));
     std::string dir = std::filesystem::temp_directory_path().string() + "/obleff_bench_sim_" + std::to_string(::getpid());
-    auto run = [&](int points, int jobs, int perDeck) {
+    auto run = [&](int points, int jobs) {
       std::filesystem::remove_all(dir);
       Cache cache(dir + "/cache");
       SimContext ctx;
       ctx.kit = &kit; ctx.cache = &cache; ctx.jobs = jobs; ctx.workDir = dir + "/decks";
-      ctx.maxPointsPerDeck = perDeck;
       ArcSimSetup s;
       s.cell = &inv;
       s.arc = enumerateArcs(recogniseFunction(inv)).front();
@@ -36,12 +35,12 @@ int main(int argc, char** argv) {
       simulateArc(s, pts, ctx);
       return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     };
-    double one = run(1, 1, 1000);         // model load + one point
-    double many = run(n, 1, 1000);        // one deck, n points, one core
+    double one = run(1, 1);         // model load + one point
+    double many = run(n, 1);        // one deck, n points, one core
     double perPoint = (many - one) / (n - 1);
     double load = one - perPoint;
     int cores = static_cast<int>(sysconf(_SC_NPROCESSORS_ONLN));
-    double pooled = run(n * cores, cores, 1000);
+    double pooled = run(n * cores, cores);
     std::cout << "deck of " << n << " points, one core: " << fmt::format("{:.2f} s", many) << "\n"
               << "  model loading      " << fmt::format("{:.2f} s ({:.0f} % of wall time)", load, 100 * load / many) << "\n"
               << "  simulating         " << fmt::format("{:.2f} s, {:.3f} s a point", many - load, perPoint) << "\n"

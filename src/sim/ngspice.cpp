@@ -3,6 +3,7 @@
 #include "sim/hash.hpp"
 #include "sim/pool.hpp"
 #include "util/error.hpp"
+#include "util/process.hpp"
 #include "util/text.hpp"
 
 #include <array>
@@ -14,26 +15,10 @@
 #include <set>
 #include <sstream>
 #include <sys/wait.h>
+#include <unistd.h>
 
 namespace obleff {
 namespace fs = std::filesystem;
-
-namespace {
-
-// Runs a shell command, returns its combined output and exit status.
-std::pair<int, std::string> runCommand(const std::string& cmd) {
-  std::string out;
-  FILE* p = ::popen((cmd + " 2>&1").c_str(), "r");
-  if (!p) fail(200, "cannot start: {}", cmd);
-  std::array<char, 65536> buf;
-  size_t n;
-  while ((n = std::fread(buf.data(), 1, buf.size(), p)) > 0) out.append(buf.data(), n);
-  int status = ::pclose(p);
-  int code = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
-  return {code, out};
-}
-
-} // namespace
 
 std::string ngspiceVersion() {
   static std::once_flag once;
@@ -79,6 +64,7 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
         results[i].ok = true;
         results[i].values = *m;
         results[i].cached = true;
+        results[i].deck = "(a cached point: run with an empty --cache to write its deck)";
         continue;
       }
     }
@@ -89,60 +75,83 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
   std::error_code ec;
   fs::create_directories(ctx.workDir, ec);
   if (ec) fail(203, "cannot create work directory {}: {}", ctx.workDir, ec.message());
-  // The kit's spinit beside the deck makes loading several times faster.
+  // The kit's spinit beside the deck makes loading several times faster. One OpenMP
+  // thread per ngspice: the pool already runs one ngspice per core, and ngspice's own
+  // threads on top made 8 parallel runs 8-17x slower here (measured: 94-200 s against
+  // 11.7 s for 8 copies of one deck on 8 cores).
   std::string spiceinit = ctx.workDir + "/.spiceinit";
-  if (!fs::exists(spiceinit)) writeFileAtomic(spiceinit, readFile(ctx.kit->spinit));
+  if (!fs::exists(spiceinit))
+    writeFileAtomic(spiceinit, readFile(ctx.kit->spinit) + "\n* obleff: the job pool owns the cores\nset num_threads=1\n");
 
-  size_t nDecks = std::max<size_t>(std::min<size_t>(todo.size(), static_cast<size_t>(std::max(1, ctx.jobs))),
-                                   (todo.size() + ctx.maxPointsPerDeck - 1) / ctx.maxPointsPerDeck);
-  std::vector<std::vector<size_t>> decks(nDecks);
-  for (size_t k = 0; k < todo.size(); ++k) decks[k % nDecks].push_back(todo[k]);
-
+  // Workers take points from one queue (their costs differ by decades), each on its own
+  // session; a session whose circuit matches an idle one's is reused, models and all.
+  const std::string sessionKey = hashText(header);
+  const size_t workers = std::min(todo.size(), static_cast<size_t>(std::max(1, ctx.jobs)));
+  std::atomic<size_t> next{0};
   static std::atomic<long> deckSerial{0};
   std::mutex m;
   std::vector<std::function<void()>> tasks;
-  for (auto& members : decks) {
-    tasks.push_back([&, members] {
+  for (size_t w = 0; w < workers; ++w) {
+    tasks.push_back([&] {
       std::string stem = fmt::format("{}_{}_{}", sweep.label, ::getpid(), deckSerial++);
       std::string deckPath = ctx.workDir + "/" + stem + ".sp";
-      std::string text = header;
-      for (size_t i : members) text += blocks[i];
-      text += footer;
-      writeFileAtomic(deckPath, text);
-      auto [code, out] = runCommand("cd " + shellQuote(ctx.workDir) + " && ngspice " +
-                                    shellQuote(stem + ".sp") + " </dev/null");
-      std::map<size_t, Measures> got;
-      for (const auto& line : split(out, '\n')) {
-        if (!startsWith(line, "OBLEFF ")) continue;
-        auto tok = splitWhitespace(line);
-        if (tok.size() != 4) continue;
-        auto v = parseSpiceNumber(tok[3]);
-        if (!v || !std::isfinite(*v)) continue;
-        got[std::stoul(tok[1])][tok[2]] = *v;
-      }
-      {
+      std::unique_ptr<NgspiceSession> session = ctx.sessions->take(sessionKey);
+      if (!session) {
+        // The session's deck: the circuit, then READY; points come on stdin.
+        std::string loader = stem + "_session.sp";
+        writeFileAtomic(ctx.workDir + "/" + loader, header + "echo \"OBLEFF_READY\"\n.endc\n.end\n");
+        session = std::make_unique<NgspiceSession>(ctx.workDir, loader);
+        ctx.sessions->countStart();
         std::lock_guard<std::mutex> lock(m);
         ++ctx.decksRun;
       }
-      for (size_t i : members) {
-        PointResult& r = results[i];
+      std::string text = header, log, crashedAt;
+      size_t i;
+      while ((i = next++) < todo.size()) {
+        size_t pi = todo[i];
+        text += blocks[pi];
+        std::string out = session->runBlock(blocks[pi]);
+        log += out;
+        Measures got;
+        std::string tag = "OBLEFF " + std::to_string(pi) + " ";
+        for (const auto& line : split(out, '\n')) {
+          auto at = line.find(tag);
+          if (at == std::string::npos) continue;
+          auto tok = splitWhitespace(std::string_view(line).substr(at));
+          if (tok.size() != 4) continue;
+          auto v = parseSpiceNumber(tok[3]);
+          if (v && std::isfinite(*v)) got[tok[2]] = *v;
+        }
+        PointResult& r = results[pi];
         r.deck = deckPath;
-        r.values = got[i];
+        r.values = got;
         std::string missing;
-        for (const auto& name : sweep.points[i].measures)
+        for (const auto& name : sweep.points[pi].measures)
           if (!r.values.count(name)) missing += (missing.empty() ? "" : ", ") + name;
         if (missing.empty()) {
           r.ok = true;
-          ctx.cache->put(keys[i], r.values, sweep.label + " " + sweep.points[i].id);
+          // Cached at once: a later crash loses no finished point.
+          ctx.cache->put(keys[pi], r.values, sweep.label + " " + sweep.points[pi].id);
           std::lock_guard<std::mutex> lock(m);
           ++ctx.simulatedPoints;
         } else {
           r.problem = "no value for " + missing;
         }
+        if (!session->alive()) {
+          r.problem = session->exitReason() + " while running this point";
+          r.ok = false;
+          crashedAt = sweep.points[pi].id;
+          break;
+        }
       }
-      writeFileAtomic(ctx.workDir + "/" + stem + ".log", out);
-      if (code != 0 && got.empty())
-        fail(204, "ngspice failed on deck {} (exit {}); log: {}/{}.log", deckPath, code, ctx.workDir, stem);
+      writeFileAtomic(deckPath, text + footer);
+      writeFileAtomic(ctx.workDir + "/" + stem + ".log", log);
+      std::error_code rmEc;
+      fs::remove(ctx.workDir + "/" + stem + "_session.sp", rmEc);
+      if (!session->alive())
+        fail(204, "ngspice failed on deck {} at point {} ({}); log: {}/{}.log", deckPath, crashedAt,
+             session->exitReason(), ctx.workDir, stem);
+      ctx.sessions->give(sessionKey, std::move(session));
     });
   }
   runPool(std::move(tasks), ctx.jobs, sweep.label);
@@ -153,7 +162,7 @@ void releaseDecks(const std::vector<PointResult>& results, const SimContext& ctx
   if (ctx.keepDecks) return;
   std::set<std::string> decks;
   for (const auto& r : results)
-    if (!r.deck.empty()) decks.insert(r.deck);
+    if (!r.deck.empty() && !r.cached) decks.insert(r.deck);
   for (const auto& d : decks) {
     std::error_code ec;
     fs::remove(d, ec);

@@ -1,8 +1,12 @@
-// ngspice in batch: a deck with a .control block that ends in quit; results come
-// back as "OBLEFF <point> <measure> <value>" lines echoed by the deck.
+// ngspice runs: the points of a sweep go to persistent ngspice sessions (sim/session.hpp),
+// one per worker, that load the deck's circuit and models once; results come back as
+// "OBLEFF <point> <measure> <value>" lines. Each worker also writes its points as a batch
+// deck (`ngspice deck.sp` reruns them) for the error messages and --keep-decks.
 #pragma once
 #include "sim/cache.hpp"
 #include "sim/deck_template.hpp"
+#include "sim/session.hpp"
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -39,9 +43,10 @@ struct SimContext {
   int jobs = 1;
   std::string workDir;                   // decks and logs; failed decks stay here
   bool keepDecks = false;
-  int maxPointsPerDeck = 400;
+  // Sessions kept between sweeps of the same circuit; a copy of the context shares them.
+  std::shared_ptr<SessionPool> sessions = std::make_shared<SessionPool>();
   long simulatedPoints = 0;              // counters of this context
-  long decksRun = 0;
+  long decksRun = 0;                     // ngspice sessions started (model loads)
 };
 
 // Runs every point not in the cache, over the pool. Never throws for a point's own
