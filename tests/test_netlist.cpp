@@ -1,6 +1,7 @@
 #include "char/arc_sim.hpp"
 #include "char/arcs.hpp"
 #include "kit/function.hpp"
+#include "kit/verilog_model.hpp"
 #include "kit/netlist.hpp"
 #include "kit/twins.hpp"
 #include "support.hpp"
@@ -76,6 +77,29 @@ TEST(Function, HdAndHdllTwinsAgreeOnTheMissionSet) {
     auto fa = recogniseFunction(libraryNetlist(*libs[0]).cell(t.cellByLib.at("hd")));
     auto fb = recogniseFunction(libraryNetlist(*libs[1]).cell(t.cellByLib.at("hdll")));
     EXPECT_EQ(fa.signature(), fb.signature()) << t.requested;
+  }
+}
+
+// The function from the transistors agrees with the kit's functional Verilog model for
+// every mission cell of both libraries; a wrong function is caught and named.
+TEST(Function, AgreesWithTheKitsVerilogModel) {
+  auto libs = selectLibraries(test::kit(), "hd,hdll");
+  auto twins = findTwins(libs, readCellList(test::casePath("cells.txt")));
+  std::string work = test::scratchDir("verilog_model");
+  for (const auto& t : twins)
+    for (const auto* lib : libs) {
+      const std::string& name = t.cellByLib.at(lib->name);
+      auto fn = recogniseFunction(libraryNetlist(*lib).cell(name));
+      EXPECT_NO_THROW(crossCheckWithVerilog(*lib, name, fn, work)) << name;
+    }
+  const CellLibrary& hd = test::kit().library("hd");
+  auto fn = recogniseFunction(libraryNetlist(hd).cell("sky130_fd_sc_hd__nand3_1"));
+  fn.truth[7] = Logic::One;   // planted: nand3 high with every input high
+  try {
+    crossCheckWithVerilog(hd, "sky130_fd_sc_hd__nand3_1", fn, work);
+    ADD_FAILURE() << "a wrong function passed the Verilog cross-check";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("A=1 B=1 C=1"), std::string::npos) << e.what();
   }
 }
 
