@@ -1,15 +1,15 @@
 * obleff drive-resistance deck: {{label}}
-* The three-state output enabled and driving, held at VDD/2 by a probe source: the
-* current gives the output's on-resistance, from which the pull resistor of the
-* three-state deck is sized.
+* The three-state output held at VDD/2 by a probe source, once enabled (the current
+* gives its on-resistance) and once disabled (its off-resistance, from leakage): the
+* pull resistor of the three-state deck is sized from both.
 .lib "{{model_lib}}" {{process}}
 .temp {{temp}}
 .option {{sim_options}}
-.param vdd={{vdd}}
+.param vdd={{vdd}} ven=0
 {{dut_subckt}}
 Vvpwr vpwr 0 {vdd}
 Vvgnd vgnd 0 0
-Vin in 0 {{in_enabled}}
+Vin in 0 {ven}
 {{side_sources}}
 Xdut {{dut_pins}} {{dut_cell}}
 Vprobe out 0 '{{vdd}}/2'
@@ -17,6 +17,7 @@ Vprobe out 0 '{{vdd}}/2'
 set noaskquit
 *@points-begin
 alterparam vdd = {{vdd}}
+alterparam ven = {{ven}}
 {{side_alters}}
 reset
 op

@@ -1,22 +1,39 @@
 * obleff three-state deck: {{label}}
 * The enable pin ramps to enable, then back to disable; the data inputs hold the value
-* the output drives once enabled. A pull resistor to the opposite rail ({{rpull}} ohm,
-* 20x the measured on-resistance) holds the floating output:
-*  - enable delay: enable-pin threshold to the output threshold, transition between the
-*    slew thresholds;
-*  - disable delay: enable-pin threshold to the output leaving its driven level by 10 % of VDD.
+* the output drives once enabled.
+*  - enable delay: the output is held at the opposite rail by a switch that opens as
+*    the enable pin crosses its threshold (at trel): until then the floating output
+*    would drift by leakage, and below 0.4 V that drift, not the cell, set the edge.
+*    No pull while it rises: the load is the capacitor alone, as for a combinational
+*    arc. Enable-pin threshold to the output threshold; transition between the slew
+*    thresholds.
+*  - disable delay: a pull resistor to the opposite rail ({{rpull}} ohm, 20x the measured
+*    on-resistance) is switched in halfway through the hold, so the enabled level has
+*    settled against it; enable-pin threshold to the output leaving that level by 10 %
+*    of VDD. A pull is needed: at low supplies the floating output would drift only by
+*    leakage, which is no Z level to time.
 .lib "{{model_lib}}" {{process}}
 .temp {{temp}}
 .option {{sim_options}}
-.param vdd={{vdd}} tramp=1e-10 cload=1e-15 t1=1e-10 thold=1e-9 rpull={{rpull}}
+.param vdd={{vdd}} tramp=1e-10 cload=1e-15 t1=1e-10 thold=1e-9 trel=1e-10 rpull={{rpull}} vstart={{in_v0}} vend={{in_v1}}
 {{dut_subckt}}
 Vvpwr vpwr 0 {vdd}
 Vvgnd vgnd 0 0
-Vin in 0 pwl(0 {{in_v0}} 't1' {{in_v0}} 't1+tramp' {{in_v1}} 't1+tramp+thold' {{in_v1}} 't1+2*tramp+thold' {{in_v0}})
+* The input ramps are linear, cut into equal segments: each corner of the PWL is a
+* breakpoint ngspice must step on, so a slow ramp is resolved without a small step cap
+* over the whole hold.
+Vin in 0 pwl({{in_ramp}})
 {{side_sources}}
 Xdut {{dut_pins}} {{dut_cell}}
 Cload out 0 {cload}
-Rpull out {{pull_node}} {rpull}
+* Time-driven switches as behavioural conductances (1 mS on, exactly 0 off; an ideal
+* switch's off-resistance would be a leakage path of its own, and its abrupt edges
+* stopped ngspice with "timestep too small"): precharge until trel, pull from mid-hold.
+Vprecharge_ctl precharge_ctl 0 pwl(0 1 'trel-0.01*tramp' 1 'trel' 0)
+Bprecharge out {{pull_node}} I = 'v(out,{{pull_node}}) * 1e-3 * v(precharge_ctl)'
+Vpull_ctl pull_ctl 0 pwl(0 0 't1+tramp+0.5*thold' 0 't1+tramp+0.5*thold+tramp' 1)
+Rpull out pull_mid {rpull}
+Bpull pull_mid {{pull_node}} I = 'v(pull_mid,{{pull_node}}) * 1e-3 * v(pull_ctl)'
 .control
 set noaskquit
 *@points-begin
@@ -24,6 +41,7 @@ alterparam tramp = {{tramp}}
 alterparam cload = {{cload}}
 alterparam t1 = {{t1}}
 alterparam thold = {{thold}}
+alterparam trel = {{trel}}
 reset
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran delay1 trig v(in) val={{in_th1}} {{in_edge1}}=1 targ v(out) val={{out_th1}} {{out_edge1}}=1

@@ -69,23 +69,26 @@ void expectConsumersAccept(const std::string& lib, const std::string& dir, const
   EXPECT_NE(out.find("OBLEFF_STA_DONE"), std::string::npos) << out;
   EXPECT_NE(out.find("data arrival time"), std::string::npos) << out;
   for (const auto& c : complaints(out)) ADD_FAILURE() << "OpenSTA: " << c;
-  // Yosys reads it as a cell library. (Mapping tests/cases/adder4.v with `abc -liberty`
-  // crashes yosys-abc on these libraries: open in issue 3, see tcl/yosys_map.tcl.)
-  out = run("yosys -q -p 'read_liberty -lib " + lib + "; ls'", &rc);
+  // Yosys maps a 4-bit adder onto its cells with ABC, and the mapped netlist uses only them.
+  std::string mapped = dir + "/adder4_mapped.v";
+  out = run("OBLEFF_LIB=" + lib + " OBLEFF_DESIGN=" + OBLEFF_SOURCE_DIR "/tests/cases/adder4.v OBLEFF_MAPPED=" + mapped +
+                " yosys -c " + OBLEFF_SOURCE_DIR "/tcl/yosys_map.tcl", &rc);
   EXPECT_EQ(rc, 0) << out;
+  EXPECT_NE(out.find("Chip area"), std::string::npos) << out;
   for (const auto& c : complaints(out)) ADD_FAILURE() << "Yosys: " << c;
+  EXPECT_NE(readFile(mapped).find(prefix), std::string::npos) << "no written cell in the mapped adder";
 }
 
 } // namespace
 
-// Disabled in CI until issue 3's remaining work (grid and three-state run time at the
-// minimum-energy corner) brings it inside CI's time: run it with
-// --gtest_also_run_disabled_tests. Measured numbers are in issue 3's note.
-TEST(Char, DISABLED_MinimumEnergyCornerLibertyIsAcceptedAndAgreesWithSpice) {
+// The minimum-energy corner: OpenSTA and Yosys accept the written Liberty; direct runs
+// at index points reproduce the tables (<= 0.5 %), and at random off-grid points agree
+// with the tables' bilinear interpolation within 5 %, worst case, every arc of every cell.
+TEST(Char, MinimumEnergyCornerLibertyIsAcceptedAndAgreesWithSpice) {
   std::string dir = test::scratchDir("char_mep"), out;
   std::string common = " --out " + dir + "/out --cache " + dir + "/cache";
-  ASSERT_EQ(test::runObleff("mep --lib hd,hdll --cell inv_1 --temp 25 --vdd-range 0.2:0.5" + common, &out), 0) << out;
-  ASSERT_EQ(test::runObleff("char --libs hd,hdll --cells " + test::casePath("char_sample_comb.txt") +
+  ASSERT_EQ(test::runObleff("mep --lib hd,hdll --cell inv_1 --temp 25 --vdd-range 0.25:0.4" + common, &out), 0) << out;
+  ASSERT_EQ(test::runObleff("char --libs hd,hdll --cells " + test::casePath("char_sample.txt") +
                                 " --vdd mep --temp 25" + common, &out), 0) << out;
   test::SimFixture fx("char_mep_offgrid");
   for (const char* libName : {"hd", "hdll"}) {
@@ -93,8 +96,6 @@ TEST(Char, DISABLED_MinimumEnergyCornerLibertyIsAcceptedAndAgreesWithSpice) {
     ASSERT_FALSE(lib.empty()) << out;
     const CellLibrary& L = test::kit().library(libName);
     expectConsumersAccept(lib, dir, L.cellPrefix);
-    // On-grid: direct runs at index points of every written table reproduce the table
-    // (catches units, rise/fall or slew/load axes swapped by the writer or the reader).
     LibertyFile f = readLibertyFile(lib);
     LibertyLibrary model = libraryModel(f.library, lib);
     StoredMep mep = readStoredMep(dir + "/out", libName, "inv_1", "tt", 25);
@@ -102,21 +103,34 @@ TEST(Char, DISABLED_MinimumEnergyCornerLibertyIsAcceptedAndAgreesWithSpice) {
     Corner corner;
     corner.vdd = mep.vdd;
     corner.thresholds = thresholdsFromHeader(readLibertyHeader(f.library, libName, lib));
-    for (const auto& cell : readCellList(test::casePath("char_sample_comb.txt"))) {
+    std::vector<ErrorSample> offGrid;
+    for (const auto& cell : readCellList(test::casePath("char_sample.txt"))) {
       const LibertyCell* c = findCell(model, L.fullCellName(cell));
       ASSERT_NE(c, nullptr) << cell;
-      auto s = onGridCheck(*c, libraryNetlist(L).cell(c->name), corner, 2, 2026, fx.ctx);
+      const Subckt& netlist = libraryNetlist(L).cell(c->name);
+      // On-grid: catches units, rise/fall or slew/load axes swapped by the writer or the reader.
+      auto s = onGridCheck(*c, netlist, corner, 2, 2026, fx.ctx);
       ASSERT_FALSE(s.empty()) << cell;
       for (const auto& e : s)
         EXPECT_LE(e.error, 0.005) << e.cell << " " << e.arc << " " << e.kind << " at slew " << e.slew << " load "
                                   << e.load << ": table " << e.table << " direct " << e.reference;
+      auto o = offGridCheck(*c, netlist, corner, 6, 2027, fx.ctx);
+      offGrid.insert(offGrid.end(), o.begin(), o.end());
     }
+    std::cout << libName << " at " << mep.vdd << " V, off-grid (" << offGrid.size() << " samples):\n"
+              << textHistogram(offGrid, {0.5, 1, 2, 3, 4, 5, 10});
+    for (const auto& [kind, sum] : summarize(offGrid))
+      std::cout << fmt::format("  {:<18} median {:.2f} %  p95 {:.2f} %  worst {:.2f} %\n", kind, 100 * sum.median,
+                               100 * sum.p95, 100 * sum.worst);
+    for (const auto& e : offGrid)
+      EXPECT_LE(e.error, 0.05) << e.cell << " " << e.arc << " " << e.kind << " at slew " << e.slew << " load "
+                               << e.load << ": table " << e.table << " direct " << e.reference;
   }
 }
 
-// Disabled in CI for the same reason (three corners x two libraries take ~20 min under
-// a parallel ctest); the tt medians it printed are in issue 3's note.
-TEST(Char, DISABLED_ShippedCornersAgreeWithShippedTables) {
+// Shipped corners, plain netlists: median error against the shipped tables <= 25 % per
+// table kind (the shipped tables are the comparison, never an input).
+TEST(Char, ShippedCornersAgreeWithShippedTables) {
   std::string dir = test::scratchDir("char_shipped"), out;
   std::string common = " --out " + dir + "/out --cache " + dir + "/cache --max-points 8";
   struct ShippedCorner { const char* process; const char* temp; const char* vdd; const char* file; };

@@ -8,11 +8,20 @@
 
 namespace obleff {
 
-// Measured on hd inv_1 at 1.8 V against reltol=1e-6 with 8000 steps a hold: these
-// options put delays and 20-80 % transitions within 0.25 % at 1/10 of the cost; the
-// truncation-error control (trtol) refines the edges, so the step cap can stay coarse.
-std::string ArcSimSetup::defaultSimOptions() { return "reltol=1e-5 abstol=1e-15 vntol=1e-8 method=gear trtol=0.2"; }
-std::string ArcSimSetup::tightSimOptions() { return "reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear trtol=0.1"; }
+// Measured on hd inv_1 at 0.307 V (32 points, 6 ps..1 ms slews): a point costs ~0.03 s
+// against ~7 s of model loading, so the default is the tight setting. It agrees with the
+// check setting (10x tighter reltol, 4x finer steps) within 0.05 %; reltol=1e-5 missed by
+// up to 0.7 %, too close to the 0.5 % convergence bound. gmin: ngspice's default 1e-12 S
+// across every junction is a leakage path as large as the cells' own below 0.4 V (it moved
+// cell_rise by 3 %); 1e-15 and 1e-18 agree within 0.003 %. The check keeps vntol: with
+// reltol=1e-7 and vntol=1e-10 Newton fails on the DC point of hd einvp_1 at 0.307 V and
+// ngspice's stepping fallbacks land elsewhere (its TE inverter at 0.270 V, not 0.307 V).
+std::string ArcSimSetup::defaultSimOptions() {
+  return "reltol=1e-6 abstol=1e-16 vntol=1e-9 gmin=1e-15 method=gear trtol=0.1";
+}
+std::string ArcSimSetup::tightSimOptions() {
+  return "reltol=1e-7 abstol=1e-16 vntol=1e-9 gmin=1e-15 method=gear trtol=0.05";
+}
 
 std::string sanitizeName(const std::string& s) {
   std::string r;
@@ -47,6 +56,15 @@ double ArcSimSetup::holdFor(double slew, double load) const {
 // ngspice's smallest step follows the largest: a cap far above the input ramp makes
 // the ramp's breakpoints fail with "timestep too small" (seen at 1e9 ramps; 1e6 is safe).
 static double maxStep(double hold, double tramp, double divisor) { return std::min(hold / divisor, 1e6 * tramp); }
+
+std::string rampPwl(int segments) {
+  // A slow ramp into a small load switches the output in a small part of the ramp: with
+  // a step cap of hold/50 alone, hd inv_1 at 0.307 V (3 ms slew, 0.1 fF) was 1.6 % off.
+  auto level = [&](int k) { return fmt::format("'vstart+(vend-vstart)*{}/{}'", k, segments); };
+  std::string s = "0 'vstart' 't1' 'vstart'";
+  for (int k = 1; k <= segments; ++k) s += fmt::format(" 't1+tramp*{}/{}' {}", k, segments, level(k));
+  return s;
+}
 
 double delayEstimate(double vdd) {
   // Calibrated on hdll inv_1 FO4 runs of this project: 70 us at 0.35 V, 18 us at 0.4 V.
@@ -110,8 +128,9 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
   bool outFallsFirst = arc.timingSense == "negative_unate";
 
   Params common = dutParams(setup, arc.sideInputs, cell.name + " " + arc.name() + " " + c.name());
-  common["in_v0"] = "0";
-  common["in_v1"] = "{vdd}";
+  common["in_ramp"] = rampPwl();
+  common["in_v1start"] = "0";
+  common["in_v1end"] = formatDouble(vdd, 10);
   common["in_edge1"] = "rise";
   common["in_edge2"] = "fall";
   common["out_edge1"] = outFallsFirst ? "fall" : "rise";
@@ -149,18 +168,16 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       double h = std::max(hold[i], 20 * tramp);
       hold[i] = h;
       double t1 = tramp;
-      double tstop = t1 + 2 * tramp + 2 * h;
+      double tstop = t1 + tramp + h;
       SimPoint p;
       p.id = fmt::format("slew={:.4g} load={:.4g} hold={:.3g}", s.slew, s.load, h);
       p.params = {{"tramp", formatDouble(tramp, 10)}, {"cload", formatDouble(s.load, 10)},
                   {"t1", formatDouble(t1, 10)}, {"thold", formatDouble(h, 10)},
                   {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
                   {"tmax", formatDouble(maxStep(h, tramp, setup.tmaxDivisor), 6)},
-                  {"t_before1", formatDouble(t1, 10)},
-                  {"t_mid1", formatDouble(t1 + tramp + h / 2, 10)},
-                  {"t_before2", formatDouble(t1 + tramp + h, 10)},
-                  {"t_after2", formatDouble(tstop - 1e-3 * h, 10)}};
-      p.measures = {"vout_before1", "vout_mid1", "vout_before2", "vout_after2", "qin1", "qin2"};
+                  {"t_mid", formatDouble(t1 + tramp + h / 2, 10)},
+                  {"t_end", formatDouble(tstop - 1e-3 * h, 10)}};
+      p.measures = {"vout_before1", "vout_mid1", "vout_before2", "vout_mid2", "vout_after2", "qin1", "qin2"};
       sweep.points.push_back(p);
     }
     auto results = runSweep(sweep, ctx);
@@ -171,11 +188,12 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       const Measures& m = pointValues(r, cell, arc, sweep.points[k], vdd);
       double tol = setup.settleTolerance * vdd;
       // Leakage keeps a resting output a little off its rail below threshold: a logic
-      // level is within 10 % of the rail; settled means it no longer moves (the second
-      // half of the hold changes it by < 0.2 % of VDD, and the output returns to where
-      // it started within 1 %).
+      // level is within 10 % of the rail. Settled: each edge's output no longer moves
+      // (the second half of its hold changes it by < 0.2 % of VDD) and the second edge
+      // ends within 1 % of where the first started.
       bool settled = std::abs(m.at("vout_before2") - vMid) <= 0.1 * vdd &&
                      std::abs(m.at("vout_before2") - m.at("vout_mid1")) <= 0.2 * tol &&
+                     std::abs(m.at("vout_after2") - m.at("vout_mid2")) <= 0.2 * tol &&
                      std::abs(m.at("vout_after2") - m.at("vout_before1")) <= tol;
       if (std::abs(m.at("vout_before1") - vStart) > 0.1 * vdd)
         fail(274, "{} arc {} at VDD={} V: the output rests at {:.4g} V, not at its rail {} V: the cell "
@@ -240,18 +258,13 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
     Params common = dutParams(setup, side, cell.name + " " + arc.name() + " driving " + std::to_string(driven) +
                                                " " + c.name());
 
-    // The on-resistance of the enabled output at VDD/2 sizes the pull resistor.
-    Params rc = common;
-    rc["in_enabled"] = enabledLevel;
+    // The pull resistor of the disable edge: 20x the enabled output's on-resistance at
+    // VDD/2, so the pulled, enabled output stays within 5 % of its rail.
     Sweep rs;
     rs.templateName = "drive_resistance";
-    rs.common = rc;
+    rs.common = common;
     rs.label = sanitizeName(cell.name + "__" + arc.relatedPin + "__ron" + std::to_string(driven) + "__" + c.name());
-    SimPoint rp;
-    rp.id = "enabled, driving " + std::to_string(driven);
-    rp.params = {{"side_alters", ""}};
-    rp.measures = {"iprobe"};
-    rs.points.push_back(rp);
+    rs.points.push_back({"enabled, driving " + std::to_string(driven), {{"side_alters", ""}, {"ven", enabledLevel}}, {"iprobe"}});
     auto rr = runSweep(rs, ctx);
     requireAll(rs, rr);
     releaseDecks(rr, ctx);
@@ -262,8 +275,9 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
     common["rpull"] = formatDouble(rpull, 6);
     common["pull_node"] = driven ? "vgnd" : "vpwr";
     common["leave_sign"] = driven ? "-" : "+";
-    common["in_v0"] = arc.enableHigh ? "0" : "{vdd}";
-    common["in_v1"] = arc.enableHigh ? "{vdd}" : "0";
+    common["in_ramp"] = rampPwl() + " 't1+tramp+thold' 'vend' 't1+2*tramp+thold' 'vstart'";
+    common["in_v0"] = arc.enableHigh ? "0" : formatDouble(vdd, 10);
+    common["in_v1"] = arc.enableHigh ? formatDouble(vdd, 10) : "0";
     common["in_edge1"] = arc.enableHigh ? "rise" : "fall";
     common["in_edge2"] = arc.enableHigh ? "fall" : "rise";
     common["in_th1"] = formatDouble((arc.enableHigh ? th.inputRise : th.inputFall) * vdd, 10);
@@ -274,6 +288,8 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
     common["out_slew_from1"] = formatDouble((outRises ? th.slewLowerRise : th.slewUpperFall) * vdd, 10);
     common["out_slew_to1"] = formatDouble((outRises ? th.slewUpperRise : th.slewLowerFall) * vdd, 10);
 
+    // Where along its ramp the enable pin crosses its threshold: the output is released there.
+    const double enableCrossing = arc.enableHigh ? th.inputRise : 1 - th.inputFall;
     std::vector<double> hold(samples.size());
     for (size_t i = 0; i < samples.size(); ++i) hold[i] = setup.holdFor(samples[i].slew, samples[i].load);
     std::vector<size_t> pending(samples.size());
@@ -297,6 +313,7 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
                     {"t1", formatDouble(t1, 10)}, {"thold", formatDouble(h, 10)},
                     {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
                     {"tmax", formatDouble(maxStep(h, tramp, setup.tmaxDivisor), 6)},
+                    {"trel", formatDouble(t1 + enableCrossing * tramp, 10)},
                     {"t_before1", formatDouble(t1, 10)}, {"t_before2", formatDouble(t1 + tramp + h, 10)},
                     {"t_after2", formatDouble(tstop - 1e-3 * h, 10)}};
         p.measures = {"vout_before1", "vout_before2", "vout_after2", "qin1", "qin2"};
@@ -309,9 +326,9 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
         size_t i = pending[k];
         const PointResult& r = results[k];
         const Measures& m = pointValues(r, cell, arc, sweep.points[k], vdd);
-        // Floating and pulled: at the pull rail. Enabled: within 10 % of its own rail (the
-        // pull takes 1/21 of the swing). Disabled: it only has to leave its driven level by
-        // 10 % of VDD (the measured instant), not decay through the pull's slow RC.
+        // Precharged: at the opposite rail. Enabled and pulled: within 10 % of its own rail
+        // (the pull takes 1/21 of the swing). Disabled: it only has to leave its driven
+        // level by 10 % of VDD (the measured instant), not decay through the pull's slow RC.
         bool settled = std::abs(m.at("vout_before1") - railZ) <= 0.1 * vdd &&
                        std::abs(m.at("vout_before2") - railOn) <= 0.1 * vdd &&
                        std::abs(m.at("vout_after2") - m.at("vout_before2")) >= 0.1 * vdd;

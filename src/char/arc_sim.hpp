@@ -47,9 +47,15 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
 
 // Three-state enable and disable of `setup.arc` (a three_state_enable arc) at every point:
 // enable tables in cellRise..fallTransition, disable delays in disableRise/disableFall.
-// The floating output is held by a pull resistor of 20x the measured on-resistance.
+// Enable edges start from the output precharged to the opposite rail and released as
+// the enable ramp starts (a purely capacitive load, as for combinational arcs); the
+// disable edge is timed against a pull resistor of 20x the measured on-resistance.
 std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std::vector<ArcSample>& samples,
                                              SimContext& ctx);
+
+// The PWL of the input: hold at `vstart` until t1, then a linear ramp to `vend` in
+// `segments` equal pieces (deck parameters t1, tramp, vstart, vend).
+std::string rampPwl(int segments = 20);
 
 // Full input ramp (0-100 %) of a library slew at this corner.
 double fullRampOf(double librarySlew, const Thresholds& t);

@@ -1,6 +1,7 @@
 #include "char/characterize.hpp"
 #include "kit/function.hpp"
 #include "kit/lef.hpp"
+#include "kit/verilog_model.hpp"
 #include "sim/pool.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
@@ -62,6 +63,7 @@ std::string footprintOf(const CellLibrary& lib, const std::string& cellName) {
 LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const Corner& corner,
                              const CharOptions& opt, double loadPerDrive, SimContext& ctx, CellReport* report) {
   CellFunction fn = recogniseFunction(cell);
+  crossCheckWithVerilog(lib, cell.name, fn, ctx.workDir);
   std::vector<TimingArc> arcs = enumerateArcs(fn);
   // The three_state_disable arc is simulated with its enable twin.
   std::vector<TimingArc> simulated;
@@ -92,22 +94,29 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
         return v;
       };
       ArcGrid g = adaptiveGrid(spec, eval);
-      // Convergence: the middle index point again with tight tolerances and 4x finer steps.
+      // Convergence: a sample of index points (the four corners of the table and its
+      // middle) again with 10x tighter reltol and 4x finer steps.
       ArcSimSetup tight = setup;
       tight.simOptions = ArcSimSetup::tightSimOptions();
       tight.tmaxDivisor = 4 * setup.tmaxDivisor;
-      size_t im = g.slews.size() / 2, jm = g.loads.size() / 2;
-      ArcSample probe{g.slews[im], g.loads[jm]};
-      ArcValues t = tight.arc.isThreeState() ? simulateThreeStateArc(tight, {probe}, local)[0]
-                                             : simulateArc(tight, {probe}, local)[0];
+      size_t ni = g.slews.size() - 1, nj = g.loads.size() - 1;
+      std::vector<std::pair<size_t, size_t>> at = {{0, 0}, {0, nj}, {ni, 0}, {ni, nj}, {ni / 2, nj / 2}};
+      std::vector<ArcSample> probes;
+      for (auto [i, j] : at) probes.push_back({g.slews[i], g.loads[j]});
+      auto rerun = tight.arc.isThreeState() ? simulateThreeStateArc(tight, probes, local) : simulateArc(tight, probes, local);
       double worst = 0;
-      for (int k = 0; k < kTableKinds; ++k)
-        worst = std::max(worst, timingError(tableValue(g.values[im][jm], k), tableValue(t, k), probe.slew));
-      if (worst > opt.convergenceTolerance)
-        fail(430, "{} arc {} at {}: a rerun with reltol=1e-5 and 4x finer steps moves a value by {:.2f} % "
-                  "(> {:.1f} %) at slew {:.4g} s, load {:.4g} F: the point has not converged",
-             cell.name, setup.arc.name(), corner.name(), 100 * worst, 100 * opt.convergenceTolerance, probe.slew,
-             probe.load);
+      for (size_t p = 0; p < at.size(); ++p) {
+        const ArcValues& v = g.values[at[p].first][at[p].second];
+        double e = 0;
+        for (int k = 0; k < kTableKinds; ++k)
+          e = std::max(e, timingError(tableValue(v, k), tableValue(rerun[p], k), probes[p].slew));
+        worst = std::max(worst, e);
+        if (e > opt.convergenceTolerance)
+          fail(430, "{} arc {} at {}: a rerun with {} and 4x finer steps moves a value by {:.2f} % "
+                    "(> {:.1f} %) at slew {:.4g} s, load {:.4g} F: the point has not converged",
+               cell.name, setup.arc.name(), corner.name(), tight.simOptions, 100 * e, 100 * opt.convergenceTolerance,
+               probes[p].slew, probes[p].load);
+      }
       std::lock_guard<std::mutex> lock(m);
       grids[a] = std::move(g);
       reports[a] = {setup.arc.name(), grids[a].slews.size(), grids[a].loads.size(), grids[a].simulated,

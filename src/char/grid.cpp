@@ -76,47 +76,48 @@ ArcGrid adaptiveGrid(const GridSpec& spec, const ArcEvaluator& evaluate) {
       for (double s : g.slews) batch.push_back({s, mid(g.loads[j], g.loads[j + 1])});
     simulate(batch);
 
-    std::vector<double> addSlews, addLoads;
+    // Candidate index points with the worst miss they would cure.
+    std::vector<std::pair<double, double>> addSlews, addLoads;   // (miss, value)
     double worst = 0;
     for (size_t i = 0; i + 1 < g.slews.size(); ++i) {
       double sm = mid(g.slews[i], g.slews[i + 1]);
       double t = (sm - g.slews[i]) / (g.slews[i + 1] - g.slews[i]);
-      bool insert = false;
+      double miss = 0;
       for (double l : g.loads) {
         ArcValues a = at(g.slews[i], l), b = at(g.slews[i + 1], l), m = at(sm, l);
-        for (int k = 0; k < kTableKinds; ++k) {
-          double e = timingError(tableValue(a, k) + t * (tableValue(b, k) - tableValue(a, k)), tableValue(m, k), sm);
-          worst = std::max(worst, e);
-          insert = insert || e > spec.target;
-        }
+        for (int k = 0; k < kTableKinds; ++k)
+          miss = std::max(miss, timingError(tableValue(a, k) + t * (tableValue(b, k) - tableValue(a, k)),
+                                            tableValue(m, k), sm));
       }
-      if (insert) addSlews.push_back(sm);
+      worst = std::max(worst, miss);
+      if (miss > spec.target) addSlews.push_back({miss, sm});
     }
     for (size_t j = 0; j + 1 < g.loads.size(); ++j) {
       double lm = mid(g.loads[j], g.loads[j + 1]);
       double u = (lm - g.loads[j]) / (g.loads[j + 1] - g.loads[j]);
-      bool insert = false;
+      double miss = 0;
       for (double s : g.slews) {
         ArcValues a = at(s, g.loads[j]), b = at(s, g.loads[j + 1]), m = at(s, lm);
-        for (int k = 0; k < kTableKinds; ++k) {
-          double e = timingError(tableValue(a, k) + u * (tableValue(b, k) - tableValue(a, k)), tableValue(m, k), s);
-          worst = std::max(worst, e);
-          insert = insert || e > spec.target;
-        }
+        for (int k = 0; k < kTableKinds; ++k)
+          miss = std::max(miss, timingError(tableValue(a, k) + u * (tableValue(b, k) - tableValue(a, k)),
+                                            tableValue(m, k), s));
       }
-      if (insert) addLoads.push_back(lm);
+      worst = std::max(worst, miss);
+      if (miss > spec.target) addLoads.push_back({miss, lm});
     }
     g.worstMidpointMiss = worst;
     if (addSlews.empty() && addLoads.empty()) break;
+    // Room left on an axis goes to the worst intervals first.
     bool grew = false;
-    for (double s : addSlews) {
-      if (static_cast<int>(g.slews.size()) < spec.maxPointsPerAxis) { g.slews.push_back(s); grew = true; }
-      else g.capped = true;
-    }
-    for (double l : addLoads) {
-      if (static_cast<int>(g.loads.size()) < spec.maxPointsPerAxis) { g.loads.push_back(l); grew = true; }
-      else g.capped = true;
-    }
+    auto grow = [&](std::vector<double>& axis, std::vector<std::pair<double, double>>& add) {
+      std::sort(add.rbegin(), add.rend());
+      for (const auto& [miss, v] : add) {
+        if (static_cast<int>(axis.size()) < spec.maxPointsPerAxis) { axis.push_back(v); grew = true; }
+        else g.capped = true;
+      }
+    };
+    grow(g.slews, addSlews);
+    grow(g.loads, addLoads);
     std::sort(g.slews.begin(), g.slews.end());
     std::sort(g.loads.begin(), g.loads.end());
     if (!grew) break;

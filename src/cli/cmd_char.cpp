@@ -31,7 +31,7 @@ struct CharCommand {
   double temp = 25;
   bool liberateStyle = false;
   double target = 0.02;
-  int maxPoints = 12;
+  int maxPoints = 24;
   std::string cornerFile, cell, fragment;   // char-cell
 };
 
@@ -156,6 +156,7 @@ void runCharCell(const CharCommand& o) {
                          {"worst_midpoint_miss", a.worstMidpointMiss}, {"capped", a.capped},
                          {"convergence_error", a.convergenceError}});
   writeFileAtomic(o.fragment.substr(0, o.fragment.size() - 4) + ".json", r.dump(2));
+  writeFileAtomic(o.fragment.substr(0, o.fragment.size() - 4) + ".tpl", writeTableTemplates(lc));
   writeFileAtomic(o.fragment, writeLibertyCell(lc));
   cache.recordRun();
 }
@@ -220,16 +221,22 @@ void runChar(const CharCommand& o) {
                            fmt::arg("d", dir), fmt::arg("f", frag), fmt::arg("c", full));
     }
     std::string merged = dir + "/" + libraryName + ".lib";
-    std::string deps;
-    for (const auto& f : split(trim(cellsVar), ' ')) deps += " " + dir + "/" + f;
-    rules += fmt::format("{m}: {d}/header.lib{deps} {d}/footer.lib\n\tcat {d}/header.lib{deps} {d}/footer.lib > {m}.tmp && mv {m}.tmp {m}\n\n",
-                         fmt::arg("m", merged), fmt::arg("d", dir), fmt::arg("deps", deps));
+    std::string deps, tpls;
+    for (const auto& f : split(trim(cellsVar), ' ')) {
+      deps += " " + dir + "/" + f;
+      tpls += " " + dir + "/" + f.substr(0, f.size() - 4) + ".tpl";
+    }
+    // Header, the templates every cell names (once each), the cells, the footer.
+    rules += fmt::format("{m}: {d}/header.lib{deps} {d}/footer.lib\n\t{{ cat {d}/header.lib; sort -u{tpls}; cat{deps} {d}/footer.lib; }} > {m}.tmp && mv {m}.tmp {m}\n\n",
+                         fmt::arg("m", merged), fmt::arg("d", dir), fmt::arg("deps", deps), fmt::arg("tpls", tpls));
     targets.push_back(merged);
     dirTag += (dirTag.empty() ? "" : "__") + tag;
   }
   int cellsTotal = static_cast<int>(twins.size() * libs.size());
   int makeJobs = std::max(1, std::min(co.jobs, cellsTotal));
-  int cellJobs = std::max(1, co.jobs / makeJobs);
+  // Twice the cores in ngspice runs at most: cells differ ~10x in cost (inv_1 against
+  // einvp_1), so a long cell uses the cores the short ones have left.
+  int cellJobs = std::min(co.jobs, std::max(1, (2 * co.jobs + makeJobs - 1) / makeJobs));
   makefile = "# Written by obleff char. `make -j` runs the per-cell jobs and merges each library;\n"
              "# set LAUNCH (e.g. LAUNCH=srun) to send the cell jobs to other machines.\n";
   makefile += "LAUNCH ?=\nOBLEFF ?= " + obleffBin + "\nCACHE ?= " + co.cacheDir + "\nCELL_JOBS ?= " +
@@ -267,7 +274,7 @@ void setupCharCommand(CLI::App& app, std::function<void()>& action) {
   cmd->add_option("--target", o.target, "adaptive grid: allowed miss of interpolation at midpoints")
       ->capture_default_str();
   cmd->add_option("--max-points", o.maxPoints, "adaptive grid: most index points per axis")->capture_default_str()
-      ->check(CLI::Range(3, 16));
+      ->check(CLI::Range(3, static_cast<int>(kMaxIndexPoints)));
   cmd->add_option("--out", o.out, "results folder (also where `obleff mep` stored its result)")->capture_default_str();
   addCommonSimOptions(cmd);
   cmd->callback([&action] { action = [] { runChar(o); }; });

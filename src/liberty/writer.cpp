@@ -1,7 +1,10 @@
 #include "liberty/writer.hpp"
 #include "util/error.hpp"
 
+#include "util/text.hpp"
+
 #include <cmath>
+#include <set>
 
 namespace obleff {
 
@@ -101,17 +104,6 @@ std::string writeLibertyHeader(const LibertyLibrary& lib) {
   s += fmt::format("  slew_derate_from_library : {};\n", num(lib.slewDerate));
   s += fmt::format("  voltage_map (VPWR, {});\n  voltage_map (VPB, {});\n  voltage_map (VGND, 0);\n  voltage_map (VNB, 0);\n",
                    num(lib.voltage), num(lib.voltage));
-  // Every table carries its own index (adaptive grids differ per arc); the templates
-  // only fix the variables and sizes (ABC insists that a table's size match its template's).
-  for (size_t n1 = 1; n1 <= kMaxIndexPoints; ++n1)
-    for (size_t n2 = 1; n2 <= kMaxIndexPoints; ++n2) {
-      std::string i1, i2;
-      for (size_t k = 1; k <= n1; ++k) i1 += (k > 1 ? ", " : "") + std::to_string(k);
-      for (size_t k = 1; k <= n2; ++k) i2 += (k > 1 ? ", " : "") + std::to_string(k);
-      s += fmt::format("  lu_table_template (\"{}\") {{\n    variable_1 : input_net_transition;\n"
-                       "    variable_2 : total_output_net_capacitance;\n    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}\n",
-                       delayTemplateName(n1, n2), i1, i2);
-    }
   return s;
 }
 
@@ -129,8 +121,34 @@ std::string writeLibertyCell(const LibertyCell& c) {
 
 std::string writeLibertyFooter() { return "}\n"; }
 
+std::string writeTableTemplates(const LibertyCell& c) {
+  // Every table carries its own index (adaptive grids differ per arc); a template only
+  // fixes the variables and the size (ABC insists that a table's size match its
+  // template's). One line each, so fragments' templates merge with `sort -u`.
+  std::set<std::pair<size_t, size_t>> sizes;
+  for (const auto& p : c.pins)
+    for (const auto& t : p.timing)
+      for (const auto* table : {&t.cellRise, &t.cellFall, &t.riseTransition, &t.fallTransition})
+        if (*table) sizes.insert({(*table)->index1.size(), (*table)->index2.size()});
+  std::string s;
+  for (auto [n1, n2] : sizes) {
+    std::string i1, i2;
+    for (size_t k = 1; k <= n1; ++k) i1 += (k > 1 ? ", " : "") + std::to_string(k);
+    for (size_t k = 1; k <= n2; ++k) i2 += (k > 1 ? ", " : "") + std::to_string(k);
+    s += fmt::format("  lu_table_template (\"{}\") {{ variable_1 : input_net_transition; "
+                     "variable_2 : total_output_net_capacitance; index_1 (\"{}\"); index_2 (\"{}\"); }}\n",
+                     delayTemplateName(n1, n2), i1, i2);
+  }
+  return s;
+}
+
 std::string writeLiberty(const LibertyLibrary& lib) {
   std::string s = writeLibertyHeader(lib);
+  std::set<std::string> templates;
+  for (const auto& c : lib.cells)
+    for (const auto& line : split(writeTableTemplates(c), '\n'))
+      if (!line.empty()) templates.insert(line);
+  for (const auto& t : templates) s += t + "\n";
   for (const auto& c : lib.cells) s += writeLibertyCell(c);
   return s + writeLibertyFooter();
 }

@@ -7,7 +7,8 @@
 
 namespace obleff {
 
-std::string writeLibertyHeader(const LibertyLibrary& lib);   // "library (...) {" up to the first cell
+std::string writeLibertyHeader(const LibertyLibrary& lib);   // "library (...) {", units, thresholds
+std::string writeTableTemplates(const LibertyCell& cell);    // the lu_table_templates a cell's tables name, a line each
 std::string writeLibertyCell(const LibertyCell& cell);       // one "cell (...) { ... }" group
 std::string writeLibertyFooter();                            // "}"
 std::string writeLiberty(const LibertyLibrary& lib);         // all of it
@@ -16,6 +17,6 @@ std::string writeLiberty(const LibertyLibrary& lib);         // all of it
 constexpr double kTimeUnit = 1e-9;
 constexpr double kCapUnit = 1e-12;
 // Tables have at most this many index points per axis (char's --max-points is capped by it).
-constexpr size_t kMaxIndexPoints = 16;
+constexpr size_t kMaxIndexPoints = 32;
 
 } // namespace obleff

@@ -1,0 +1,86 @@
+# `obleff char`: how the tables are measured
+
+What a library engineer signs off on, and why each choice was made. Numbers are from this
+machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
+
+## Corner and header
+- `library(obleff_<lib>_<process>_<temp>C_<vdd>v)`, `nom_*` and one `operating_conditions` at the
+  new corner; units 1ns, 1pf, 1V (those of the shipped libraries).
+- Thresholds and `slew_derate_from_library` come from the library's shipped Liberty header
+  (`obleff corners` lists them), or with `--liberate-style` 20/80 % slews and 50 % delays.
+  A library slew times the derate is the time between the slew thresholds; input ramps are
+  built from that, and measured output transitions are divided by it.
+- `--vdd mep` reads the stored result of `obleff mep` for the library's inv_1 at that process and
+  temperature; without one, the error names the `obleff mep` command to run.
+
+## Arcs and function
+- The function comes from the transistor netlist (switch-level evaluation) and is checked against
+  the kit's functional Verilog model over every input vector (Icarus, with the kit's
+  `primitives.v`; Yosys cannot read the UDPs the models use). A mismatch stops the cell.
+- Non-unate arcs (xnor2, mux2i's select) are one timing group per sensitising side-input state,
+  each unate, with `when` and `sdf_cond`.
+
+## One point
+- `templates/arc_delay.sp`: the related pin ramps (a linear PWL cut into 20 segments, so that a
+  slow ramp is resolved without a small step cap over the whole hold), side inputs held.
+  The rising and the falling input edge are two transients, **each from its own DC point**:
+  below 0.4 V internal nodes settle by leakage long after the output, and an edge that followed
+  the other in one transient depended on the hold before it (hd xnor2_1 at 0.307 V:
+  fall_transition 3.00e-5 s after a 1 ms hold, 2.77e-5 s after 30 ms).
+- The hold adapts: a first guess from the supply, then 20x the slowest delay + transition
+  learned from finished points; a point whose output has not settled (within 10 % of its rail,
+  moving less than 0.2 % of VDD over the second half of the hold) is rerun with 8x the hold, up
+  to 8^6; after that it is an error naming cell, arc, point and deck, never a value.
+- Options: `reltol=1e-6 abstol=1e-16 vntol=1e-9 gmin=1e-15 method=gear trtol=0.1`, step cap
+  hold/50. ngspice's default gmin (1e-12 S across every junction) is a leakage path as large as
+  the cells' own below 0.4 V: it moved hd inv_1's cell_rise by 3 % at 0.307 V (1e-15 and 1e-18
+  agree within 0.003 %).
+- Pin capacitance: the charge the input source delivers over each edge divided by VDD
+  (`rise_capacitance`, `fall_capacitance`), median over the arc's table points; `capacitance`
+  is their mean.
+
+## Three-state (einvp)
+`templates/tristate.sp`, measured with the data input at each value in turn:
+- enable (`three_state_enable`, Z to 0/1): the output is held at the opposite rail by a
+  behavioural switch that opens as the enable pin crosses its threshold; the load is the
+  capacitor alone, as for a combinational arc. Delay from the enable-pin threshold to the output
+  threshold, transition between the slew thresholds. Why not a pull resistor alone: at 0.307 V
+  the disabled einvp_1 leaks only 14x less than it drives (Ron 6.1e10, Roff 8.5e11 ohm at VDD/2),
+  so no resistor holds a floating level that the enabled output then crosses between 20 % and
+  80 %; and a released floating output drifts by leakage before the enable arrives.
+- disable (`three_state_disable`, 0/1 to Z): a pull resistor to the opposite rail, 20x the
+  enabled output's measured on-resistance, is switched in halfway through the enabled hold;
+  delay from the enable-pin threshold to the output leaving its (pulled) level by 10 % of VDD.
+  `rise_transition`/`fall_transition` of the disable group are scalar 0, as in the shipped
+  libraries. This differs from how the shipped tables time disable, which is why disable is
+  not compared with them.
+
+## Index grids
+- Lower ends: input slew 6 ps, load 0.1 fF. `--liberate-style`: slews 6 ps to 0.3 ns.
+- Upper ends by default: what the cells produce at the corner. Loads up to 64x the inv_1 input
+  capacitance per unit of drive (`_1` 64 Cin, `_8` 512 Cin); slews up to the output transition of
+  inv_1 into that load when driven by such a slew itself (found self-consistently). At hd's MEP
+  (0.307 V): 89 fF, 3.0 ms.
+- Adaptive bisection on both axes: start 3x3 (geometric), simulate the midpoint of every interval
+  along every grid line, insert an index where linear interpolation misses a simulated midpoint by
+  more than 2 % (|a-b| / max(|b|, 0.1 x input slew): delays change sign for slow inputs, where a
+  tenth of the input transition is the scale), worst intervals first, until every checked
+  midpoint is within it or an axis has 24 points (the cap; reported as `capped`).
+- Convergence: five index points of every arc (the table's four corners and its middle) rerun
+  with 10x tighter reltol and 4x finer steps must agree within 0.5 %. (vntol stays at 1e-9 in the
+  rerun: with reltol=1e-7 and vntol=1e-10, Newton fails on einvp's DC point at 0.307 V and the
+  stepping fallbacks land on another solution.)
+- Shared `lu_table_template`s fix only the variables and the size (`obleff_delay_<n1>x<n2>`);
+  every table carries its own `index_1`/`index_2`. Each cell writes the templates it names, one
+  line each, and the merge takes them once (`sort -u`).
+
+## Running
+- One ngspice per worker stays up between points and between rounds of the adaptive grid
+  (`ngspice -p`, points fed on stdin): model loading is ~6 s against ~0.03-0.1 s a point, and the
+  grid's rounds are small. Each worker also writes its points as a batch deck, which an error
+  names and which reruns alone (`ngspice deck.sp`).
+- One OpenMP thread per ngspice (`set num_threads=1` beside the deck): the pool already runs one
+  ngspice per core; ngspice's own threads on top made 8 parallel runs 8-17x slower here.
+- `obleff char` writes `results/char/Makefile.<corners>`: one `char-cell` job per cell, a merge
+  per library; `LAUNCH=srun make -j` sends the cell jobs elsewhere. Finished cells are kept, and
+  every finished point is in the cache.
