@@ -9,6 +9,13 @@
 
 namespace obleff {
 
+// The minimum-energy sweep keeps the options it was validated with (ngspice's default
+// gmin=1e-12). Measured in session 2: with char's gmin=1e-15 the static energy at
+// 0.25-0.3 V falls (gmin's 3e-13 A at 0.3 V dwarfed hd inv_1's own 2.5e-14 A) and hd
+// inv_1's minimum moves from 0.307 V to about 0.20 V. Redoing `mep` with it is open in
+// issue 3's note (its proofs must be rerun at the new corner first).
+static const char* kEnergySimOptions = "reltol=1e-5 abstol=1e-15 vntol=1e-8 method=gear trtol=0.2";
+
 namespace {
 
 std::string nodeFor(const std::string& pin, const std::map<std::string, std::string>& signal,
@@ -71,14 +78,15 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
   common["label"] = cell.name + " leakage";
   common["process"] = process;
   common["temp"] = formatDouble(temperature);
-  common["sim_options"] = ArcSimSetup::defaultSimOptions();
+  common["sim_options"] = kEnergySimOptions;
   common["dut_subckt"] = toNgspiceSubckt(cell);
   common["dut_cell"] = cell.name;
   std::string params, sources;
   std::map<std::string, std::string> sig;
   for (const auto& in : f.inputs) {
-    params += " v_" + in + "=0";
-    sources += fmt::format("V_{} in_{} 0 {{v_{}}}\n", in, in, in);
+    // Lower case: ngspice folds a deck's names, but not those typed to a running session.
+    params += " v_" + toLower(in) + "=0";
+    sources += fmt::format("V_{} in_{} 0 {{v_{}}}\n", in, in, toLower(in));
     sig[in] = "in_" + in;
   }
   sig[f.output] = "out";
@@ -96,7 +104,7 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
       p.id = fmt::format("VDD={:.4g} {}", vdd, stateName(f, v));
       std::string alters;
       for (size_t i = 0; i < f.inputs.size(); ++i)
-        alters += fmt::format("alterparam v_{} = {}\n", f.inputs[i], (v >> i & 1) ? formatDouble(vdd, 10) : "0");
+        alters += fmt::format("alterparam v_{} = {}\n", toLower(f.inputs[i]), (v >> i & 1) ? formatDouble(vdd, 10) : "0");
       p.params = {{"vdd", formatDouble(vdd, 10)}, {"state_alters", alters}};
       p.measures = {"ileak", "ignd", "vout"};
       sweep.points.push_back(p);
@@ -131,7 +139,7 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
   common["load_kind"] = b.load == "fo4" ? "fan-out of 4 copies of the cell" : "20 fF";
   common["process"] = b.process;
   common["temp"] = formatDouble(b.temperature);
-  common["sim_options"] = ArcSimSetup::defaultSimOptions();
+  common["sim_options"] = kEnergySimOptions;
   common["driver_subckt"] = b.driver->name == b.dut->name ? "" : toNgspiceSubckt(*b.driver);
   common["dut_subckt"] = toNgspiceSubckt(*b.dut);
   common["in0_v0"] = in0Start ? "{vdd}" : "0";

@@ -14,7 +14,7 @@ struct GridSpec {
   double slewMin = 6e-12, slewMax = 1.5e-9;   // library slews (s)
   double loadMin = 0.1e-15, loadMax = 150e-15; // F
   int initialPoints = 3;
-  int maxPointsPerAxis = 24;
+  int maxPointsPerAxis = 32;
   double target = 0.02;                        // relative miss allowed at a midpoint
 };
 

@@ -31,7 +31,7 @@ struct CharCommand {
   double temp = 25;
   bool liberateStyle = false;
   double target = 0.02;
-  int maxPoints = 24;
+  int maxPoints = 32;
   std::string cornerFile, cell, fragment;   // char-cell
 };
 

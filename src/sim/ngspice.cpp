@@ -95,8 +95,10 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
     tasks.push_back([&] {
       std::string stem = fmt::format("{}_{}_{}", sweep.label, ::getpid(), deckSerial++);
       std::string deckPath = ctx.workDir + "/" + stem + ".sp";
-      std::unique_ptr<NgspiceSession> session = ctx.sessions->take(sessionKey);
-      if (!session) {
+      std::unique_ptr<NgspiceSession> session;
+      auto openSession = [&] {
+        session = ctx.sessions->take(sessionKey);
+        if (session) return;
         // The session's deck: the circuit, then READY; points come on stdin.
         std::string loader = stem + "_session.sp";
         writeFileAtomic(ctx.workDir + "/" + loader, header + "echo \"OBLEFF_READY\"\n.endc\n.end\n");
@@ -104,10 +106,11 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
         ctx.sessions->countStart();
         std::lock_guard<std::mutex> lock(m);
         ++ctx.decksRun;
-      }
+      };
       std::string text = header, log, crashedAt;
       size_t i;
       while ((i = next++) < todo.size()) {
+        if (!session) openSession();   // only once there is a point to run: loading costs ~6 s
         size_t pi = todo[i];
         text += blocks[pi];
         std::string out = session->runBlock(blocks[pi]);
@@ -144,6 +147,7 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
           break;
         }
       }
+      if (!session) return;
       writeFileAtomic(deckPath, text + footer);
       writeFileAtomic(ctx.workDir + "/" + stem + ".log", log);
       std::error_code rmEc;

@@ -16,7 +16,9 @@ Run the tests (what `.ci/run` runs):
 
 `scripts/setup.sh` installs the Debian packages obleff builds with (Eigen, GoogleTest,
 CLI11, fmt, nlohmann-json, zlib, xxhash, gnuplot) and builds into `build/`. ngspice,
-OpenSTA (`sta`), Yosys and the sky130A kit (`$PDK_ROOT`) come with the machine.
+OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, for the cross-check of each cell's
+function against the kit's Verilog model) and the sky130A kit (`$PDK_ROOT`) come with the
+machine.
 
 ## Commands
 
@@ -26,7 +28,7 @@ OpenSTA (`sta`), Yosys and the sky130A kit (`$PDK_ROOT`) come with the machine.
 | `obleff cells --libs hd,hdll --cells tests/cases/cells.txt` | each listed cell in every library, or its same-function twin |
 | `obleff cache stats\|prune [--cache DIR] [--max-age DAYS] [--max-size 500M]` | the cache of finished simulation points |
 | `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f]` | minimum-energy supply: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
-| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--liberate-style]` | NLDM Liberty per library at the new corner: one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere) |
+| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--liberate-style]` | NLDM Liberty per library at the new corner: one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere); how each number is measured: `docs/char.md` |
 
 `obleff --help` and `obleff <command> --help` list every option with its default.
 
@@ -44,7 +46,7 @@ OpenSTA (`sta`), Yosys and the sky130A kit (`$PDK_ROOT`) come with the machine.
 | `src/cli` | one thin file per command |
 | `templates/` | SPICE deck templates (files; `{{name}}` placeholders; a `*@points-begin/end` block repeated per point inside one `.control` loop, so models load once per deck) |
 | `bench/` | benchmarks that print figures: `build/bench_liberty`, `build/bench_sim`, `bench/bench_char.sh`, `build/bench_offgrid` |
-| `tests/` | GoogleTest; `tests/cases/` inputs written here, `tests/fixtures/` inputs from elsewhere |
+| `tests/` | GoogleTest; `tests/cases/` inputs written here (and `tests/cases/liberty/`, Liberty samples written by `obleff char` at each library's MEP corner), `tests/fixtures/` inputs from elsewhere |
 
 ## Conventions
 

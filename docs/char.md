@@ -65,7 +65,7 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
   along every grid line, insert an index where linear interpolation misses a simulated midpoint by
   more than 2 % (|a-b| / max(|b|, 0.1 x input slew): delays change sign for slow inputs, where a
   tenth of the input transition is the scale), worst intervals first, until every checked
-  midpoint is within it or an axis has 24 points (the cap; reported as `capped`).
+  midpoint is within it or an axis has 32 points (the cap; reported as `capped`).
 - Convergence: five index points of every arc (the table's four corners and its middle) rerun
   with 10x tighter reltol and 4x finer steps must agree within 0.5 %. (vntol stays at 1e-9 in the
   rerun: with reltol=1e-7 and vntol=1e-10, Newton fails on einvp's DC point at 0.307 V and the
@@ -73,6 +73,14 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
 - Shared `lu_table_template`s fix only the variables and the size (`obleff_delay_<n1>x<n2>`);
   every table carries its own `index_1`/`index_2`. Each cell writes the templates it names, one
   line each, and the merge takes them once (`sort -u`).
+
+## Consumers
+- OpenSTA reads every written library with no warning (`tcl/sta_read_liberty.tcl`).
+- Yosys maps `tests/cases/adder4.v` with `abc -liberty` (`tcl/yosys_map.tcl`). ABC's `&nf`
+  mapper aborts (segfault, or the assertion `pDp->D < SCL_INFINITY` in giaNf.c) on a library
+  that has no buffer or no two-input AND-type gate, whatever the tables hold: the shipped hd
+  tables with only inv_1, nand3_1 and xnor2_1 crash it the same way. So the mapped sample in
+  CI (`tests/cases/char_sample_comb.txt`) adds nor2_1 and buf_1.
 
 ## Running
 - One ngspice per worker stays up between points and between rounds of the adaptive grid
