@@ -1,7 +1,6 @@
 * obleff drive-resistance deck: {{label}}
-* The three-state output held at VDD/2 by a probe source, once enabled (the current
-* gives its on-resistance) and once disabled (its off-resistance, from leakage): the
-* pull resistor of the three-state deck is sized from both.
+* The three-state output held at VDD/2 by a probe source with the enable pin at {ven}:
+* enabled, the current gives the on-resistance that sizes the three-state deck's pull.
 .lib "{{model_lib}}" {{process}}
 .temp {{temp}}
 .option {{sim_options}}

@@ -103,7 +103,6 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
         std::string loader = stem + "_session.sp";
         writeFileAtomic(ctx.workDir + "/" + loader, header + "echo \"OBLEFF_READY\"\n.endc\n.end\n");
         session = std::make_unique<NgspiceSession>(ctx.workDir, loader);
-        ctx.sessions->countStart();
         std::lock_guard<std::mutex> lock(m);
         ++ctx.decksRun;
       };

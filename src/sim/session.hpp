@@ -46,15 +46,12 @@ public:
   explicit SessionPool(size_t maxIdle = 16) : maxIdle_(maxIdle) {}
   std::unique_ptr<NgspiceSession> take(const std::string& headerKey);
   void give(const std::string& headerKey, std::unique_ptr<NgspiceSession> s);
-  long started() const { return started_; }
-  void countStart() { std::lock_guard<std::mutex> l(m_); ++started_; }
 
 private:
   struct Idle { std::string key; std::unique_ptr<NgspiceSession> session; };
   std::mutex m_;
   std::vector<Idle> idle_;   // oldest first
   size_t maxIdle_;
-  long started_ = 0;
 };
 
 } // namespace obleff
