@@ -68,25 +68,29 @@ TEST(Mep, InverterMinimumIsInteriorNearThreshold) {
   for (const char* lib : {"hd", "hdll"}) {
     EnergyBench b = inverterBench(lib);
     MepSearch s;
-    s.vddLow = 0.15;   // its low end does not switch: reported and excluded
+    s.vddLow = 0.10;   // its low end holds no logic level: reported and excluded
     s.vddHigh = 0.7;
     s.coarseStep = 0.05;
     s.resolution = 0.005;
     s.pointsPerRound = 6;
     MepResult r = findMinimumEnergy(s, [&](const std::vector<double>& v) { return simulateEnergy(b, v, fx.ctx); });
     const EnergyPoint& m = r.points[r.minimum];
-    // Published minimum-energy points of 130 nm-class CMOS: 0.3 to 0.4 V.
-    EXPECT_GE(m.vdd, 0.27) << lib;
-    EXPECT_LE(m.vdd, 0.42) << lib;
+    // Measured with gmin=1e-15 (docs/mep.md): hd 0.202 V, hdll 0.233 V, both above the lowest
+    // supply with logic levels (hd 0.15 V, hdll 0.20 V) and well below the 0.3-0.4 V that
+    // ngspice's default gmin=1e-12 gave (its junction shunts tripled the leakage). The band
+    // 0.17..0.30 V fails either regression: a minimum pushed to the edge of logic levels, or
+    // the spurious leakage back.
+    EXPECT_GE(m.vdd, 0.17) << lib;
+    EXPECT_LE(m.vdd, 0.30) << lib;
     EXPECT_TRUE(r.interior) << lib;
     // A true minimum: Etot rises by a measured margin one step either side (measured
-    // 9 % to 32 %; asserted 3 %).
+    // 8.9 % to 50 %; asserted 3 %).
     EXPECT_GT(r.riseBelow, 0.03) << lib;
     EXPECT_GT(r.riseAbove, 0.03) << lib;
     EXPECT_LE(r.bracketHigh - r.bracketLow, 2 * s.resolution + 1e-9) << lib;
-    // 0.15 V does not switch: excluded, never given a value.
+    // 0.10 V holds no logic level: excluded, never given a value.
     ASSERT_FALSE(r.points.front().switches) << lib;
-    EXPECT_NEAR(r.points.front().vdd, 0.15, 1e-9);
+    EXPECT_NEAR(r.points.front().vdd, 0.10, 1e-9);
     EXPECT_EQ(r.points.front().etot, 0.0);
     // Near the minimum the two energies are of one order: neither dominates.
     EXPECT_GT(m.estat, 0.05 * m.edyn) << lib;
@@ -104,11 +108,36 @@ TEST(Mep, CommandWritesResultAndRejectsBadInput) {
   EXPECT_NE(test::runObleff("mep --lib hd --cell inv_1 --cycle 20" + common, &out), 0);
   EXPECT_NE(out.find("--cycle"), std::string::npos) << out;
   // 300 C: flagged, and run while the models allow it.
-  ASSERT_EQ(test::runObleff("mep --lib hd --cell inv_1 --temp 300 --vdd-range 0.5:0.6 --step 0.1 --resolution 0.1" + common, &out), 0) << out;
+  ASSERT_EQ(test::runObleff("mep --lib hd --cell inv_1 --temp 300 --vdd-range 0.5:0.6 --step 0.1 --resolution 0.1 "
+                            "--levels-of none" + common, &out), 0) << out;
   EXPECT_NE(out.find("outside -40 to 125 C"), std::string::npos) << out;
   EXPECT_NE(out.find("| hd |"), std::string::npos) << out;
   StoredMep m = readStoredMep(dir + "/out", "hd", "inv_1", "tt", 300);
   EXPECT_GE(m.vdd, 0.5 - 1e-9);
   EXPECT_LE(m.vdd, 0.6 + 1e-9);
   EXPECT_THROW(readStoredMep(dir + "/out", "hdll", "inv_1", "tt", 25), Error);
+}
+
+// The supply below which a cell holds no logic level (DC, every static state within 10 % of
+// its rail): the minimum-energy search starts no lower than the highest floor of the cells
+// that will be used. Measured on hd (0.01 V grid): inv_1 and nand3_1 hold from 0.16-0.20 V,
+// a21oi_1 (one hvt pfet path against a leaking nfet stack) from 0.21 V.
+TEST(Mep, LogicLevelFloorOfStackedCellsLiesAboveTheInverters) {
+  test::SimFixture fx("mep_floor");
+  const CellLibrary& L = test::kit().library("hd");
+  const CellNetlist& nl = libraryNetlist(L);
+  std::vector<double> grid;
+  for (int k = 10; k <= 40; ++k) grid.push_back(k / 100.0);
+  auto inv = logicLevelFloor(nl.cell(L.fullCellName("inv_1")), "tt", 25, grid, 0.1, fx.ctx);
+  auto aoi = logicLevelFloor(nl.cell(L.fullCellName("a21oi_1")), "tt", 25, grid, 0.1, fx.ctx);
+  ASSERT_TRUE(inv && aoi);
+  EXPECT_GT(*inv, 0.10);             // 0.10 V holds no level (Mep.InverterMinimum... above)
+  EXPECT_LE(*inv, *aoi);
+  EXPECT_GE(*aoi, 0.18);
+  EXPECT_LE(*aoi, 0.26);
+  // A tighter level (within 2 % of the rail) needs a higher supply: the floor is a real
+  // property of the DC levels, not of the grid.
+  auto aoiTight = logicLevelFloor(nl.cell(L.fullCellName("a21oi_1")), "tt", 25, grid, 0.02, fx.ctx);
+  ASSERT_TRUE(aoiTight);
+  EXPECT_GT(*aoiTight, *aoi);
 }

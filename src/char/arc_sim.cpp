@@ -9,18 +9,38 @@
 namespace obleff {
 
 // Measured on hd inv_1 at 0.307 V (32 points, 6 ps..1 ms slews): a point costs ~0.03 s
-// against ~7 s of model loading, so the default is the tight setting. It agrees with the
-// check setting (10x tighter reltol, 4x finer steps) within 0.05 %; reltol=1e-5 missed by
-// up to 0.7 %, too close to the 0.5 % convergence bound. gmin: ngspice's default 1e-12 S
-// across every junction is a leakage path as large as the cells' own below 0.4 V (it moved
-// cell_rise by 3 %); 1e-15 and 1e-18 agree within 0.003 %. The check keeps vntol: with
-// reltol=1e-7 and vntol=1e-10 Newton fails on the DC point of hd einvp_1 at 0.307 V and
-// ngspice's stepping fallbacks land elsewhere (its TE inverter at 0.270 V, not 0.307 V).
-std::string ArcSimSetup::defaultSimOptions() {
-  return "reltol=1e-6 abstol=1e-16 vntol=1e-9 gmin=1e-15 method=gear trtol=0.1";
+// against ~7 s of model loading, so the default is a tight setting, and how tight depends on
+// the supply:
+// - below 0.6 V (subthreshold: internal nodes set by leakage) reltol=1e-6 is not enough: at
+//   0.233 V hdll einvp_1's enable fall (6 ps, 0.1 fF) was 49.5 us against 42.6 us with 1e-7
+//   and 1e-8 (those agree within 0.01 %; tmax 16x finer changed nothing: the error is
+//   Newton's, on the DC point), and hd einvp_1's fall_transition at a 53 ms slew moved 0.6 %.
+// - at 1.8 V reltol=1e-8 (and 2e-8) stop with "timestep too small" (hd buf_1, nor2_1 at
+//   6 ps), while 1e-6 agrees with 1e-7 within 0.05 % (session 2). With abstol=1e-16 even
+//   1e-7 stopped there on hd nor2_1 (Newton on a side-input source's branch current); with
+//   abstol=1e-14 it runs. Above threshold the cells' currents are 1e-9 A and more, so
+//   1e-14 A is still five decades below anything measured; below 0.6 V leakage currents
+//   are 1e-14 A and abstol stays 1e-16.
+// - below 0.6 V the DC point needs more than ngspice's 100 Newton iterations (itl1): when
+//   they run out, its gmin-stepping fallback lands on a wrong point (hd nand3_1 at 0.21 V,
+//   A=B=1, C=0: out = 0.141 V instead of 0.2037 V; the same at 0.202 V with reltol 1e-8).
+//   With itl1=1000 Newton converges to 0.2037 V, which reltol 1e-6 and abstol 1e-17 agree on.
+// So: reltol 1e-6, abstol 1e-14 from 0.6 V up, the convergence check at 1e-7; below 0.6 V
+// 1e-7 and 1e-16, the check at 3e-8. Both checks also take trtol 0.05 and 4x finer steps.
+// gmin: ngspice's default 1e-12 S across every junction is a leakage path as large as the
+// cells' own below 0.4 V (it moved cell_rise by 3 %); 1e-15 and 1e-18 agree within 0.003 %.
+// vntol stays 1e-9 and abstol 1e-16: with vntol=1e-10 Newton fails on the DC point of hd
+// einvp_1 at 0.307 V, and abstol=1e-17 stops the three-state deck's measurements.
+std::string ArcSimSetup::defaultSimOptions(double vdd) {
+  return fmt::format("reltol={} abstol={} vntol=1e-9 gmin=1e-15 itl1=1000 method=gear trtol=0.1", vdd >= 0.6 ? "1e-6" : "1e-7",
+                     vdd >= 0.6 ? "1e-14" : "1e-16");
 }
-std::string ArcSimSetup::tightSimOptions() {
-  return "reltol=1e-7 abstol=1e-16 vntol=1e-9 gmin=1e-15 method=gear trtol=0.05";
+std::string ArcSimSetup::tightSimOptions(double vdd) {
+  return fmt::format("reltol={} abstol={} vntol=1e-9 gmin=1e-15 itl1=1000 method=gear trtol=0.05", vdd >= 0.6 ? "1e-7" : "3e-8",
+                     vdd >= 0.6 ? "1e-14" : "1e-16");
+}
+std::string ArcSimSetup::simOptions() const {
+  return tight ? tightSimOptions(corner.vdd) : defaultSimOptions(corner.vdd);
 }
 
 std::string sanitizeName(const std::string& s) {
@@ -89,7 +109,7 @@ Params dutParams(const ArcSimSetup& setup, const std::map<std::string, int>& sid
   common["label"] = label;
   common["process"] = c.process;
   common["temp"] = formatDouble(c.temperature);
-  common["sim_options"] = setup.simOptions;
+  common["sim_options"] = setup.simOptions();
   common["vdd"] = formatDouble(c.vdd, 10);
   common["dut_subckt"] = toNgspiceSubckt(cell);
   common["dut_cell"] = cell.name;
@@ -275,7 +295,7 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
     common["rpull"] = formatDouble(rpull, 6);
     common["pull_node"] = driven ? "vgnd" : "vpwr";
     common["leave_sign"] = driven ? "-" : "+";
-    common["in_ramp"] = rampPwl() + " 't1+tramp+thold' 'vend' 't1+2*tramp+thold' 'vstart'";
+    common["in_ramp"] = rampPwl();
     common["in_v0"] = arc.enableHigh ? "0" : formatDouble(vdd, 10);
     common["in_v1"] = arc.enableHigh ? formatDouble(vdd, 10) : "0";
     common["in_edge1"] = arc.enableHigh ? "rise" : "fall";
@@ -306,7 +326,7 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
         double tramp = fullRampOf(s.slew, th);
         double h = std::max(hold[i], 20 * tramp);
         hold[i] = h;
-        double t1 = tramp, tstop = t1 + 2 * tramp + 2 * h;
+        double t1 = tramp, tstop = t1 + tramp + h;
         SimPoint p;
         p.id = fmt::format("driving {} slew={:.4g} load={:.4g} hold={:.3g}", driven, s.slew, s.load, h);
         p.params = {{"tramp", formatDouble(tramp, 10)}, {"cload", formatDouble(s.load, 10)},
@@ -314,29 +334,35 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
                     {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
                     {"tmax", formatDouble(maxStep(h, tramp, setup.tmaxDivisor), 6)},
                     {"trel", formatDouble(t1 + enableCrossing * tramp, 10)},
-                    {"t_before1", formatDouble(t1, 10)}, {"t_before2", formatDouble(t1 + tramp + h, 10)},
-                    {"t_after2", formatDouble(tstop - 1e-3 * h, 10)}};
-        p.measures = {"vout_before1", "vout_before2", "vout_after2", "qin1", "qin2"};
+                    {"t_mid", formatDouble(t1 + tramp + h / 2, 10)},
+                    {"t_end", formatDouble(tstop - 1e-3 * h, 10)}};
+        p.measures = {"vout_before1", "vout_mid1", "vout_end1", "vout_before2", "vout_end2", "qin1", "qin2"};
         sweep.points.push_back(p);
       }
       auto results = runSweep(sweep, ctx);
       std::vector<size_t> again;
       double railZ = driven ? 0.0 : vdd, railOn = driven ? vdd : 0.0;
+      const double tol = setup.settleTolerance * vdd;
       for (size_t k = 0; k < pending.size(); ++k) {
         size_t i = pending[k];
         const PointResult& r = results[k];
         const Measures& m = pointValues(r, cell, arc, sweep.points[k], vdd);
-        // Precharged: at the opposite rail. Enabled and pulled: within 10 % of its own rail
-        // (the pull takes 1/21 of the swing). Disabled: it only has to leave its driven
-        // level by 10 % of VDD (the measured instant), not decay through the pull's slow RC.
+        // Precharged: at the opposite rail. Enabled: within 10 % of its rail and no longer
+        // moving (the second half of the hold changes it by < 0.2 % of VDD). Enabled and
+        // pulled (DC): within 10 % of its rail (the pull takes 1/21 of the swing). Disabled:
+        // it only has to leave its driven level by 10 % of VDD (the measured instant), not
+        // decay through the pull's slow RC.
         bool settled = std::abs(m.at("vout_before1") - railZ) <= 0.1 * vdd &&
+                       std::abs(m.at("vout_end1") - railOn) <= 0.1 * vdd &&
+                       std::abs(m.at("vout_end1") - m.at("vout_mid1")) <= 0.2 * tol &&
                        std::abs(m.at("vout_before2") - railOn) <= 0.1 * vdd &&
-                       std::abs(m.at("vout_after2") - m.at("vout_before2")) >= 0.1 * vdd;
+                       std::abs(m.at("vout_end2") - m.at("vout_before2")) >= 0.1 * vdd;
         if (!settled || !m.count("delay1") || !m.count("delay2") || !m.count("trans1")) {
           if (round + 1 == maxRounds)
             fail(275, "{} arc {} at VDD={} V does not settle: after a hold of {:.3g} s the output is at "
-                      "{:.4g} / {:.4g} / {:.4g} V; point {}, deck {}", cell.name, arc.name(), vdd, hold[i],
-                 m.at("vout_before1"), m.at("vout_before2"), m.at("vout_after2"), sweep.points[k].id, r.deck);
+                      "{:.4g} / {:.4g} (enable) and {:.4g} / {:.4g} V (disable); point {}, deck {}", cell.name,
+                 arc.name(), vdd, hold[i], m.at("vout_before1"), m.at("vout_end1"), m.at("vout_before2"),
+                 m.at("vout_end2"), sweep.points[k].id, r.deck);
           hold[i] *= 8;
           again.push_back(i);
           continue;

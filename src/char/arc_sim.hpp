@@ -28,7 +28,7 @@ struct ArcSimSetup {
   const Subckt* cell = nullptr;
   TimingArc arc;
   Corner corner;
-  std::string simOptions = defaultSimOptions();
+  bool tight = false;                // the convergence check's options (tighter reltol, trtol)
   double tmaxDivisor = 50;           // largest time step = hold / this
   double holdHint = 0;               // s; 0: a first guess from VDD (or from `known`)
   // Finished points of this arc: (slew, load, hold it needed). Delay grows with slew and
@@ -36,8 +36,9 @@ struct ArcSimSetup {
   std::vector<std::array<double, 3>> known;
   double holdFor(double slew, double load) const;
   double settleTolerance = 0.01;     // of VDD: the output must be this close to its rail
-  static std::string defaultSimOptions();
-  static std::string tightSimOptions();
+  std::string simOptions() const;
+  static std::string defaultSimOptions(double vdd);
+  static std::string tightSimOptions(double vdd);
 };
 
 // Throws naming cell, arc, point and deck when a point fails, after the retries
@@ -55,7 +56,7 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
 
 // The PWL of the input: hold at `vstart` until t1, then a linear ramp to `vend` in
 // `segments` equal pieces (deck parameters t1, tramp, vstart, vend).
-std::string rampPwl(int segments = 20);
+std::string rampPwl(int segments = 100);
 
 // Full input ramp (0-100 %) of a library slew at this corner.
 double fullRampOf(double librarySlew, const Thresholds& t);

@@ -95,9 +95,9 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
       };
       ArcGrid g = adaptiveGrid(spec, eval);
       // Convergence: a sample of index points (the four corners of the table and its
-      // middle) again with 10x tighter reltol and 4x finer steps.
+      // middle) again with tighter reltol and trtol and 4x finer steps.
       ArcSimSetup tight = setup;
-      tight.simOptions = ArcSimSetup::tightSimOptions();
+      tight.tight = true;
       tight.tmaxDivisor = 4 * setup.tmaxDivisor;
       size_t ni = g.slews.size() - 1, nj = g.loads.size() - 1;
       std::vector<std::pair<size_t, size_t>> at = {{0, 0}, {0, nj}, {ni, 0}, {ni, nj}, {ni / 2, nj / 2}};
@@ -114,7 +114,7 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
         if (e > opt.convergenceTolerance)
           fail(430, "{} arc {} at {}: a rerun with {} and 4x finer steps moves a value by {:.2f} % "
                     "(> {:.1f} %) at slew {:.4g} s, load {:.4g} F: the point has not converged",
-               cell.name, setup.arc.name(), corner.name(), tight.simOptions, 100 * e, 100 * opt.convergenceTolerance,
+               cell.name, setup.arc.name(), corner.name(), tight.simOptions(), 100 * e, 100 * opt.convergenceTolerance,
                probes[p].slew, probes[p].load);
       }
       std::lock_guard<std::mutex> lock(m);

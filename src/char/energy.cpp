@@ -9,12 +9,12 @@
 
 namespace obleff {
 
-// The minimum-energy sweep keeps the options it was validated with (ngspice's default
-// gmin=1e-12). Measured in session 2: with char's gmin=1e-15 the static energy at
-// 0.25-0.3 V falls (gmin's 3e-13 A at 0.3 V dwarfed hd inv_1's own 2.5e-14 A) and hd
-// inv_1's minimum moves from 0.307 V to about 0.20 V. Redoing `mep` with it is open in
-// issue 3's note (its proofs must be rerun at the new corner first).
-static const char* kEnergySimOptions = "reltol=1e-5 abstol=1e-15 vntol=1e-8 method=gear trtol=0.2";
+// gmin=1e-15 as in char (ngspice's default 1e-12 S put 3e-13 A of junction shunt at 0.3 V
+// beside hd inv_1's own 2.5e-14 A of leakage and moved the minimum to 0.307 V); abstol 1e-16
+// for leakage charge. One deck sweeps VDD from 0.1 to 1.8 V, so one reltol: 1e-6; the
+// energies are charge integrals over whole cycles, checked against C.V^2 (docs/mep.md).
+// itl1=1000: see ArcSimSetup::defaultSimOptions (DC points below 0.6 V).
+static const char* kEnergySimOptions = "reltol=1e-6 abstol=1e-16 vntol=1e-9 gmin=1e-15 itl1=1000 method=gear trtol=0.1";
 
 namespace {
 
@@ -293,6 +293,29 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
     pending = std::move(again);
   }
   return out;
+}
+
+} // namespace obleff
+
+namespace obleff {
+
+std::optional<double> logicLevelFloor(const Subckt& cell, const std::string& process, double temperature,
+                                      const std::vector<double>& vdds, double fraction, SimContext& ctx) {
+  CellFunction f = recogniseFunction(cell);
+  auto leak = simulateLeakage(cell, process, temperature, vdds, ctx);
+  std::optional<double> floor;
+  for (size_t k = vdds.size(); k-- > 0;) {
+    bool holds = true;
+    for (unsigned v = 0; v < leak[k].size(); ++v) {
+      Logic want = f.eval(v);
+      if (want != Logic::Zero && want != Logic::One) continue;
+      double rail = want == Logic::One ? vdds[k] : 0.0;
+      holds = holds && std::abs(leak[k][v].outputLevel - rail) <= fraction * vdds[k];
+    }
+    if (!holds) break;
+    floor = vdds[k];
+  }
+  return floor;
 }
 
 } // namespace obleff

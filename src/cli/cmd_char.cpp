@@ -2,6 +2,7 @@
 // library's axes, writes a Makefile (one job per cell, a merge per library) and runs
 // make; `obleff char-cell` is the per-cell job the Makefile calls.
 #include "cli/commands.hpp"
+#include "cli/corner_choice.hpp"
 #include "char/characterize.hpp"
 #include "fit/mep.hpp"
 #include "kit/corner.hpp"
@@ -27,19 +28,13 @@ namespace fs = std::filesystem;
 
 struct CharCommand {
   std::string libs = "hd,hdll", cells = std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/cells.txt";
-  std::string vdd = "mep", process = "tt", netlist = "plain", out = "results";
-  double temp = 25;
+  std::string netlist = "plain";
+  CornerChoice corner;
   bool liberateStyle = false;
   double target = 0.02;
   int maxPoints = 32;
   std::string cornerFile, cell, fragment;   // char-cell
 };
-
-std::string selfPath() {
-  std::error_code ec;
-  auto p = fs::read_symlink("/proc/self/exe", ec);
-  return ec ? std::string("obleff") : p.string();
-}
 
 // Thresholds and derate of a library: its shipped headers, which must agree.
 Thresholds libraryThresholds(const CellLibrary& lib) {
@@ -58,8 +53,6 @@ Thresholds libraryThresholds(const CellLibrary& lib) {
   if (!first) fail(441, "library {}: no shipped Liberty header to take thresholds from", lib.name);
   return *first;
 }
-
-std::string vddTag(double vdd) { return fmt::format("{:.3f}", vdd); }
 
 nlohmann::json cornerJson(const std::string& lib, const Corner& c, const GridSpec& g, const LibraryAxes& ax,
                           const std::string& netlist, const std::string& libraryName) {
@@ -81,25 +74,6 @@ nlohmann::json cornerJson(const std::string& lib, const Corner& c, const GridSpe
   return j;
 }
 
-void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSpec* g, double* loadPerDrive) {
-  try {
-    auto j = nlohmann::json::parse(readFile(path));
-    *lib = j.at("library").get<std::string>();
-    c->process = j.at("process").get<std::string>();
-    c->vdd = j.at("vdd").get<double>();
-    c->temperature = j.at("temperature").get<double>();
-    c->liberateStyle = j.at("liberate_style").get<bool>();
-    auto t = j.at("thresholds").get<std::vector<double>>();
-    c->thresholds = {t.at(0), t.at(1), t.at(2), t.at(3), t.at(4), t.at(5), t.at(6), t.at(7), t.at(8)};
-    const auto& gj = j.at("grid");
-    g->slewMin = gj.at("slew_min"); g->slewMax = gj.at("slew_max"); g->loadMin = gj.at("load_min");
-    g->initialPoints = gj.at("initial_points"); g->maxPointsPerAxis = gj.at("max_points"); g->target = gj.at("target");
-    *loadPerDrive = j.at("load_per_drive").get<double>();
-  } catch (const nlohmann::json::exception& e) {
-    fail(442, "{}: malformed corner file ({}); run `obleff char` again", path, e.what());
-  }
-}
-
 LibertyLibrary headerModel(const std::string& name, const Corner& c, const std::string& provenance) {
   LibertyLibrary L;
   L.name = name;
@@ -116,17 +90,6 @@ LibertyLibrary headerModel(const std::string& name, const Corner& c, const std::
   return L;
 }
 
-SimContext makeContext(const Kit& kit, Cache& cache, const std::string& workDir) {
-  auto& co = commonOptions();
-  SimContext ctx;
-  ctx.kit = &kit;
-  ctx.cache = &cache;
-  ctx.jobs = co.jobs;
-  ctx.keepDecks = co.keepDecks;
-  ctx.workDir = workDir;
-  return ctx;
-}
-
 void runCharCell(const CharCommand& o) {
   std::string libName;
   Corner corner;
@@ -137,7 +100,7 @@ void runCharCell(const CharCommand& o) {
   const CellLibrary& lib = kit.library(libName);
   const Subckt& cell = libraryNetlist(lib).cell(lib.fullCellName(o.cell));
   Cache cache(commonOptions().cacheDir);
-  SimContext ctx = makeContext(kit, cache, fs::path(o.fragment).parent_path().string() + "/decks");
+  SimContext ctx = makeSimContext(kit, cache, fs::path(o.fragment).parent_path().string() + "/decks");
   CharOptions opt;
   opt.grid = grid;
   CellReport rep;
@@ -167,32 +130,26 @@ void runChar(const CharCommand& o) {
   auto libs = selectLibraries(kit, o.libs);
   auto twins = findTwins(libs, readCellList(o.cells));
   Cache cache(co.cacheDir);
-  if (o.temp < -40 || o.temp > 125)
-    logWarn(443, fmt::format("temperature {} C lies outside -40 to 125 C: the corner is flagged", o.temp));
+  if (o.corner.temp < -40 || o.corner.temp > 125)
+    logWarn(443, fmt::format("temperature {} C lies outside -40 to 125 C: the corner is flagged", o.corner.temp));
 
   std::string makefile;
   std::vector<std::string> targets;
   std::string rules;
-  std::string obleffBin = selfPath();
+  std::string obleffBin = selfExecutable();
   std::string dirTag;
   for (const auto* lib : libs) {
     Corner c;
-    c.process = o.process;
-    c.temperature = o.temp;
+    c.process = o.corner.process;
+    c.temperature = o.corner.temp;
     c.liberateStyle = o.liberateStyle;
-    if (o.vdd == "mep") {
-      c.vdd = readStoredMep(o.out, lib->name, "inv_1", o.process, o.temp).vdd;
-    } else {
-      auto v = parseSpiceNumber(o.vdd);
-      if (!v || *v <= 0 || *v > 2.0) fail(444, "--vdd '{}': give mep or a supply in volts (0 < VDD <= 2.0)", o.vdd);
-      c.vdd = *v;
-    }
+    c.vdd = resolveVdd(o.corner, lib->name);
     c.thresholds = o.liberateStyle ? liberateStyleThresholds() : libraryThresholds(*lib);
-    std::string tag = fmt::format("{}_{}_{}C_{}v", lib->name, o.process, formatDouble(o.temp), vddTag(c.vdd));
+    std::string tag = charTag(lib->name, c.process, c.temperature, c.vdd);
     std::string libraryName = "obleff_" + tag;
-    std::string dir = o.out + "/char/" + tag;
+    std::string dir = charDirectory(o.corner.out, tag);
     fs::create_directories(dir + "/cells");
-    SimContext ctx = makeContext(kit, cache, dir + "/decks");
+    SimContext ctx = makeSimContext(kit, cache, dir + "/decks");
     GridSpec g;
     g.slewMin = 6e-12;
     g.loadMin = 0.1e-15;
@@ -206,7 +163,7 @@ void runChar(const CharCommand& o) {
     std::string provenance = fmt::format(
         "obleff: {} at {} {} V {} C from this project's ngspice runs ({} netlists); thresholds {}; "
         "slews {:.3g}..{:.3g} ns, loads {:.3g} fF..{:.3g} fF per unit drive",
-        lib->name, o.process, c.vdd, o.temp, o.netlist,
+        lib->name, o.corner.process, c.vdd, o.corner.temp, o.netlist,
         o.liberateStyle ? "Liberate-style 20/80 slew, 50 % delay" : "from the shipped header", g.slewMin * 1e9,
         g.slewMax * 1e9, g.loadMin * 1e15, ax.loadPerDrive * 1e15);
     writeFileAtomic(dir + "/header.lib", writeLibertyHeader(headerModel(libraryName, c, provenance)));
@@ -220,7 +177,7 @@ void runChar(const CharCommand& o) {
                            "--cell {c} --fragment {d}/{f} --cache $(CACHE) --jobs $(CELL_JOBS)\n\n",
                            fmt::arg("d", dir), fmt::arg("f", frag), fmt::arg("c", full));
     }
-    std::string merged = dir + "/" + libraryName + ".lib";
+    std::string merged = charLibertyPath(o.corner.out, tag);
     std::string deps, tpls;
     for (const auto& f : split(trim(cellsVar), ' ')) {
       deps += " " + dir + "/" + f;
@@ -243,7 +200,7 @@ void runChar(const CharCommand& o) {
               std::to_string(cellJobs) + "\n\nall:";
   for (const auto& t : targets) makefile += " " + t;
   makefile += "\n\n" + rules;
-  std::string mk = o.out + "/char/Makefile." + dirTag;
+  std::string mk = o.corner.out + "/char/Makefile." + dirTag;
   writeFileAtomic(mk, makefile);
   logInfo(fmt::format("char: make -j{} -f {} ({} cell jobs, {} jobs each)", makeJobs, mk, cellsTotal, cellJobs));
   auto t0 = std::chrono::steady_clock::now();
@@ -263,11 +220,7 @@ void setupCharCommand(CLI::App& app, std::function<void()>& action) {
   auto* cmd = app.add_subcommand("char", "NLDM Liberty of the listed cells at a new corner (make runs one job per cell)");
   cmd->add_option("--libs", o.libs, "libraries, comma-separated")->capture_default_str();
   cmd->add_option("--cells", o.cells, "cell list file")->capture_default_str();
-  cmd->add_option("--vdd", o.vdd, "supply: mep (the stored `obleff mep` result of the library's inv_1) or volts")
-      ->capture_default_str();
-  cmd->add_option("--temp", o.temp, "temperature (C)")->capture_default_str();
-  cmd->add_option("--process", o.process, "process section of sky130.lib.spice")->capture_default_str()
-      ->check(CLI::IsMember({"tt", "ss", "ff", "sf", "fs"}));
+  addCornerOptions(cmd, o.corner);
   cmd->add_option("--netlist", o.netlist, "transistor netlists: plain (the kit's)")->capture_default_str()
       ->check(CLI::IsMember({"plain"}));
   cmd->add_flag("--liberate-style", o.liberateStyle, "20/80 % slews, 50 % delays, slews 6 ps to 0.3 ns");
@@ -275,7 +228,6 @@ void setupCharCommand(CLI::App& app, std::function<void()>& action) {
       ->capture_default_str();
   cmd->add_option("--max-points", o.maxPoints, "adaptive grid: most index points per axis")->capture_default_str()
       ->check(CLI::Range(3, static_cast<int>(kMaxIndexPoints)));
-  cmd->add_option("--out", o.out, "results folder (also where `obleff mep` stored its result)")->capture_default_str();
   addCommonSimOptions(cmd);
   cmd->callback([&action] { action = [] { runChar(o); }; });
 

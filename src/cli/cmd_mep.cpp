@@ -22,6 +22,7 @@ namespace {
 struct MepOptions {
   std::string libs = "hdll", cell = "inv_1", process = "tt", range = "0.15:1.8", cycle, load = "fo4";
   std::string out = "results";
+  std::string levelsOf = std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/cells.txt";
   double temp = 25, activity = 1.0, step = 0.05, resolution = 0.005;
   int depth = 20;
 };
@@ -53,16 +54,12 @@ void runMep(const MepOptions& o) {
                              "qualified for: results are flagged", o.temp));
   auto [lo, hi] = parseRange(o.range);
   Cache cache(co.cacheDir);
-  SimContext ctx;
-  ctx.kit = &kit;
-  ctx.cache = &cache;
-  ctx.jobs = co.jobs;
-  ctx.keepDecks = co.keepDecks;
-  ctx.workDir = o.out + "/decks";
+  SimContext ctx = makeSimContext(kit, cache, o.out + "/decks");
   auto t0 = std::chrono::steady_clock::now();
 
   auto twins = findTwins(libs, {o.cell});
   std::vector<std::pair<const CellLibrary*, MepResult>> results;
+  std::vector<std::pair<double, std::string>> floors;
   for (const auto* lib : libs) {
     const CellNetlist& nl = libraryNetlist(*lib);
     const Subckt& dut = nl.cell(twins[0].cellByLib.at(lib->name));
@@ -79,8 +76,25 @@ void runMep(const MepOptions& o) {
     bench.depth = o.depth;
     bench.fixedCycle = fixedCycle;
     bench.activity = o.activity;
+    // The cells that must hold logic levels at the minimum: below the highest of their
+    // floors the library is no use, whatever inv_1's energy does there.
+    double floor = 0;
+    std::string floorCell;
+    if (o.levelsOf != "none") {
+      std::vector<double> grid;
+      for (double v = lo; v < std::min(hi, 0.6) + 1e-9; v += 0.01) grid.push_back(std::round(v * 1e4) / 1e4);
+      for (double v = 0.7; v < hi + 1e-9; v += 0.1) grid.push_back(v);
+      for (const auto& t : findTwins({lib}, readCellList(o.levelsOf))) {
+        const Subckt& c = nl.cell(t.cellByLib.at(lib->name));
+        auto f = logicLevelFloor(c, o.process, o.temp, grid, 0.1, ctx);
+        if (!f) fail(314, "{}: {} holds no logic level (within 10 % of VDD) anywhere in {}..{} V; widen --vdd-range or "
+                          "leave it out of --levels-of", lib->name, c.name, lo, hi);
+        if (*f > floor) { floor = *f; floorCell = c.name; }
+      }
+      logInfo(fmt::format("mep: {} logic levels hold from {} V up (limited by {})", lib->name, floor, floorCell));
+    }
     MepSearch search;
-    search.vddLow = lo;
+    search.vddLow = std::max(lo, floor);
     search.vddHigh = hi;
     search.coarseStep = o.step;
     search.resolution = o.resolution;
@@ -109,8 +123,12 @@ void runMep(const MepOptions& o) {
     j["rise_above"] = r.riseAbove;
     j["load"] = o.load;
     j["activity"] = o.activity;
+    j["logic_level_floor"] = floor;
+    j["floor_cell"] = floorCell;
+    j["levels_of"] = o.levelsOf;
     j["cycle_definition"] = fixedCycle > 0 ? "fixed " + o.cycle : fmt::format("depth {} x mean delay", o.depth);
     writeFileAtomic(mepResultPath(o.out, lib->name, o.cell, o.process, o.temp), j.dump(2));
+    floors.push_back({floor, floorCell});
     results.emplace_back(lib, std::move(r));
   }
   cache.recordRun();
@@ -166,10 +184,22 @@ void runMep(const MepOptions& o) {
                       fmtE(m.edyn), fmtE(m.estat), fmtE(m.delay), 100 * r.riseBelow, 100 * r.riseAbove,
                       r.interior ? "yes" : "no");
   }
-  for (const auto& [lib, r] : results)
-    if (!r.interior)
+  if (o.levelsOf != "none") {
+    md += fmt::format("\nLogic levels (every static state within 10 % of its rail, DC) of the cells in `{}`:\n\n",
+                      o.levelsOf);
+    for (size_t k = 0; k < results.size(); ++k)
+      md += fmt::format("- {}: from {:.3f} V up, limited by {}{}\n", results[k].first->name, floors[k].first,
+                        floors[k].second,
+                        results[k].second.points[results[k].second.minimum].vdd < floors[k].first + o.step - 1e-9
+                            ? ": **the minimum lies within one step of this floor**" : "");
+  }
+  for (size_t k = 0; k < results.size(); ++k) {
+    const auto& [lib, r] = results[k];
+    bool onFloor = r.points[r.minimum].vdd < floors[k].first + o.step - 1e-9;   // nothing a step below
+    if (!r.interior && !onFloor)
       md += fmt::format("\n**{}: the least Etot is not an interior minimum (no higher Etot one step {} V on "
                         "both sides): widen --vdd-range.**\n", lib->name, o.step);
+  }
   md += "\nSupplies that did not switch (excluded, never given a value):\n\n";
   bool any = false;
   for (const auto& [lib, r] : results)
@@ -204,6 +234,8 @@ void setupMepCommand(CLI::App& app, std::function<void()>& action) {
   cmd->add_option("--load", o.load, "fo4 (four copies of the cell) or 20f (reference load)")->capture_default_str()
       ->check(CLI::IsMember({"fo4", "20f"}));
   cmd->add_option("--out", o.out, "results folder")->capture_default_str();
+  cmd->add_option("--levels-of", o.levelsOf, "cells that must hold logic levels at the minimum (cell list file, or none)")
+      ->capture_default_str();
   addCommonSimOptions(cmd);
   cmd->callback([&action] { action = [] { runMep(o); }; });
 }

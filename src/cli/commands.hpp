@@ -1,5 +1,8 @@
 // One file per command; each registers its subcommand and its action.
 #pragma once
+#include "kit/kit.hpp"
+#include "sim/cache.hpp"
+#include "sim/ngspice.hpp"
 #include <CLI/CLI.hpp>
 #include <functional>
 #include <string>
@@ -15,11 +18,17 @@ struct CommonOptions {
 };
 CommonOptions& commonOptions();
 void addCommonSimOptions(CLI::App* cmd);
+// A simulation context from the common options: decks and logs under workDir.
+SimContext makeSimContext(const Kit& kit, Cache& cache, const std::string& workDir);
+// This binary's path (the Makefile and `check` run obleff subcommands through it).
+std::string selfExecutable();
 
 void setupCornersCommand(CLI::App& app, std::function<void()>& action);
 void setupCellsCommand(CLI::App& app, std::function<void()>& action);
 void setupCacheCommand(CLI::App& app, std::function<void()>& action);
 void setupMepCommand(CLI::App& app, std::function<void()>& action);
 void setupCharCommand(CLI::App& app, std::function<void()>& action);
+void setupEffortCommand(CLI::App& app, std::function<void()>& action);
+void setupCheckCommand(CLI::App& app, std::function<void()>& action);
 
 } // namespace obleff

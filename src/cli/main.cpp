@@ -4,6 +4,7 @@
 #include "sim/pool.hpp"
 #include "util/error.hpp"
 
+#include <filesystem>
 #include <iostream>
 
 namespace obleff {
@@ -11,6 +12,23 @@ namespace obleff {
 CommonOptions& commonOptions() {
   static CommonOptions o;
   return o;
+}
+
+SimContext makeSimContext(const Kit& kit, Cache& cache, const std::string& workDir) {
+  auto& co = commonOptions();
+  SimContext ctx;
+  ctx.kit = &kit;
+  ctx.cache = &cache;
+  ctx.jobs = co.jobs;
+  ctx.keepDecks = co.keepDecks;
+  ctx.workDir = workDir;
+  return ctx;
+}
+
+std::string selfExecutable() {
+  std::error_code ec;
+  auto p = std::filesystem::read_symlink("/proc/self/exe", ec);
+  return ec ? std::string("obleff") : p.string();
 }
 
 void addCommonSimOptions(CLI::App* cmd) {
@@ -39,6 +57,8 @@ int main(int argc, char** argv) {
   setupCacheCommand(app, action);
   setupMepCommand(app, action);
   setupCharCommand(app, action);
+  setupEffortCommand(app, action);
+  setupCheckCommand(app, action);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

@@ -68,15 +68,22 @@ MepResult findMinimumEnergy(const MepSearch& s, const EnergyEvaluator& evaluate)
   r.minimum = *leastEnergy(r.points);
   r.bracketLow = lo;
   r.bracketHigh = hi;
-  // Interior: at one coarse step either side (nearest evaluated switching points), Etot is higher.
+  // Interior: Etot is higher one coarse step either side (nearest evaluated switching point).
+  // Near the lowest supply that still switches there may be no point a full step below; then
+  // the lowest switching point counts if it lies at least 4 resolution steps below (a rise
+  // measured there is the curve's, not the refinement's noise).
   const EnergyPoint& m = r.points[r.minimum];
   const EnergyPoint* below = nullptr;
   const EnergyPoint* above = nullptr;
+  const EnergyPoint* lowestSwitching = nullptr;
   for (const auto& p : r.points) {
     if (!p.switches) continue;
+    if (!lowestSwitching) lowestSwitching = &p;
     if (p.vdd <= m.vdd - s.coarseStep + 1e-9 && (!below || p.vdd > below->vdd)) below = &p;
     if (p.vdd >= m.vdd + s.coarseStep - 1e-9 && (!above || p.vdd < above->vdd)) above = &p;
   }
+  if (!below && lowestSwitching && lowestSwitching->vdd <= m.vdd - 4 * s.resolution + 1e-9)
+    below = lowestSwitching;
   if (below) r.riseBelow = below->etot / m.etot - 1;
   if (above) r.riseAbove = above->etot / m.etot - 1;
   r.interior = below && above && r.riseBelow > 0 && r.riseAbove > 0;

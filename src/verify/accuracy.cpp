@@ -84,6 +84,7 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
   if (!out) fail(460, "{}: the written cell has no pin {}", written.name, fn.output);
   std::mt19937 rng(seed);
   std::vector<ErrorSample> samples;
+  std::map<std::string, std::vector<double>> pinCharge;
   for (const auto& arc : enumerateArcs(fn)) {
     if (arc.timingType == "three_state_disable") continue;
     const TimingGroup* g = groupFor(*out, arc, arc.timingType);
@@ -101,7 +102,17 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
     setup.arc = arc;
     setup.corner = corner;
     auto direct = arc.isThreeState() ? simulateThreeStateArc(setup, pts, ctx) : simulateArc(setup, pts, ctx);
+    // STA reads the sense to pick the table of an input edge: input rise -> cell_rise for a
+    // positive-unate arc, cell_fall for a negative one. A written sense that differs from the
+    // cell's own is compared as STA would use it: the direct output edge against the table
+    // that sense selects (so a wrong sense shows as a value on its own arc).
+    bool senseFlipped = !arc.isThreeState() && g->timingSense != arc.timingSense;
     for (size_t k = 0; k < pts.size(); ++k) {
+      ArcValues d = direct[k];
+      if (senseFlipped) {
+        std::swap(d.cellRise, d.cellFall);
+        std::swap(d.riseTransition, d.fallTransition);
+      }
       const TableModel* tables[6] = {g->cellRise ? &*g->cellRise : nullptr, g->cellFall ? &*g->cellFall : nullptr,
                                      g->riseTransition ? &*g->riseTransition : nullptr,
                                      g->fallTransition ? &*g->fallTransition : nullptr,
@@ -116,11 +127,30 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
         s.slew = pts[k].slew;
         s.load = pts[k].load;
         s.table = tables[kind]->lookup(pts[k].slew, pts[k].load);
-        s.reference = tableValue(direct[k], kind);
+        s.reference = tableValue(d, kind);
         s.error = timingError(s.table, s.reference, s.slew);
         samples.push_back(s);
       }
+      if (!arc.isThreeState()) pinCharge[arc.relatedPin].push_back(0.5 * (d.riseCapacitance + d.fallCapacitance));
     }
+  }
+  // Pin capacitance against the charge of these direct runs, beyond the spread of the
+  // points themselves (a pin's charge depends on the side inputs' state: hd xnor2_1 B
+  // 3.26 / 3.45 fF at 1.8 V; the Liberty holds one value).
+  for (const auto& [pin, q] : pinCharge) {
+    const LibertyPin* p = findPin(written, pin);
+    if (!p || !p->capacitance) continue;
+    double lo = *std::min_element(q.begin(), q.end()), hi = *std::max_element(q.begin(), q.end());
+    double mean = 0;
+    for (double x : q) mean += x / q.size();
+    ErrorSample s;
+    s.cell = written.name;
+    s.arc = pin;
+    s.kind = "capacitance";
+    s.table = *p->capacitance;
+    s.reference = mean;
+    s.error = std::max(0.0, std::abs(s.table - mean) - 0.5 * (hi - lo)) / mean;
+    samples.push_back(s);
   }
   return samples;
 }

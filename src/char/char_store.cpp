@@ -1,0 +1,66 @@
+#include "char/char_store.hpp"
+#include "fit/mep.hpp"
+#include "util/error.hpp"
+#include "util/text.hpp"
+#include "liberty/reader.hpp"
+#include <filesystem>
+#include <nlohmann/json.hpp>
+
+namespace obleff {
+
+double resolveVdd(const CornerChoice& c, const std::string& lib) {
+  if (c.vdd == "mep") return readStoredMep(c.out, lib, "inv_1", c.process, c.temp).vdd;
+  auto v = parseSpiceNumber(c.vdd);
+  if (!v || *v <= 0 || *v > 2.0) fail(444, "--vdd '{}': give mep or a supply in volts (0 < VDD <= 2.0)", c.vdd);
+  return *v;
+}
+
+std::string charTag(const std::string& lib, const std::string& process, double temp, double vdd) {
+  return fmt::format("{}_{}_{}C_{:.3f}v", lib, process, formatDouble(temp), vdd);
+}
+
+std::string charDirectory(const std::string& out, const std::string& tag) { return out + "/char/" + tag; }
+
+std::string charLibertyPath(const std::string& out, const std::string& tag) {
+  return charDirectory(out, tag) + "/obleff_" + tag + ".lib";
+}
+
+void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSpec* g, double* loadPerDrive) {
+  try {
+    auto j = nlohmann::json::parse(readFile(path));
+    *lib = j.at("library").get<std::string>();
+    c->process = j.at("process").get<std::string>();
+    c->vdd = j.at("vdd").get<double>();
+    c->temperature = j.at("temperature").get<double>();
+    c->liberateStyle = j.at("liberate_style").get<bool>();
+    auto t = j.at("thresholds").get<std::vector<double>>();
+    c->thresholds = {t.at(0), t.at(1), t.at(2), t.at(3), t.at(4), t.at(5), t.at(6), t.at(7), t.at(8)};
+    const auto& gj = j.at("grid");
+    g->slewMin = gj.at("slew_min"); g->slewMax = gj.at("slew_max"); g->loadMin = gj.at("load_min");
+    g->initialPoints = gj.at("initial_points"); g->maxPointsPerAxis = gj.at("max_points"); g->target = gj.at("target");
+    *loadPerDrive = j.at("load_per_drive").get<double>();
+  } catch (const nlohmann::json::exception& e) {
+    fail(442, "{}: malformed corner file ({}); run `obleff char` again", path, e.what());
+  }
+}
+
+CharacterisedCorner loadCharacterisedCorner(const CornerChoice& c, const CellLibrary& lib) {
+  double vdd = resolveVdd(c, lib.name);
+  std::string tag = charTag(lib.name, c.process, c.temp, vdd);
+  CharacterisedCorner r;
+  r.path = charLibertyPath(c.out, tag);
+  std::string cornerFile = charDirectory(c.out, tag) + "/corner.json";
+  if (!std::filesystem::exists(r.path) || !std::filesystem::exists(cornerFile))
+    fail(621, "{} has not been characterised at {} {} C {} V (looked for {}): run `obleff char --libs {} --vdd {} "
+              "--temp {} --process {} --out {}` first", lib.name, c.process, formatDouble(c.temp), formatDouble(vdd),
+         r.path, lib.name, c.vdd, formatDouble(c.temp), c.process, c.out);
+  std::string libName;
+  GridSpec g;
+  double perDrive = 0;
+  readCornerJson(cornerFile, &libName, &r.corner, &g, &perDrive);
+  LibertyFile f = readLibertyFile(r.path);
+  r.model = libraryModel(f.library, r.path);
+  return r;
+}
+
+} // namespace obleff

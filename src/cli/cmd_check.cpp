@@ -1,0 +1,428 @@
+// obleff check: proves what obleff writes, afresh, on a fixed sample. It runs mep, char and
+// effort (as the user would, through this binary), then checks in three layers (shipped
+// corners against the shipped tables; the new corner against direct transistor runs; the
+// effort fit against held-out runs), the consumers (OpenSTA, Yosys), and with --plant all
+// plants six faults on copies and requires each to be caught by a value on its own arc.
+// Writes a Markdown report with text histograms and gnuplot PNGs.
+#include "cli/commands.hpp"
+#include "cli/corner_choice.hpp"
+#include "char/effort_runs.hpp"
+#include "char/energy.hpp"
+#include "kit/corner.hpp"
+#include "kit/function.hpp"
+#include "kit/twins.hpp"
+#include "liberty/reader.hpp"
+#include "sim/cache.hpp"
+#include "sim/pool.hpp"
+#include "util/error.hpp"
+#include "util/process.hpp"
+#include "util/text.hpp"
+#include "verify/accuracy.hpp"
+#include "verify/planted.hpp"
+#include "verify/plot.hpp"
+
+#include <chrono>
+#include <functional>
+#include <filesystem>
+#include <iostream>
+#include <sstream>
+
+namespace obleff {
+
+namespace {
+namespace fs = std::filesystem;
+
+struct CheckCommand {
+  std::string libs = "hd,hdll", sample = std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/check_sample.txt";
+  std::string mapSample;     // the cells Yosys maps onto (ABC needs a buffer and an AND-type gate)
+  std::string plant;         // "all" or empty
+  std::string shipped = "tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95";
+  CornerChoice corner;       // the new corner; --vdd mep runs `obleff mep` first
+  int offGridPoints = 6;
+  int shippedMaxPoints = 8;
+};
+
+// Bounds, each with its basis (written into the report).
+constexpr double kShippedMedianBound = 0.25;   // issue: plain netlists against the shipped tables
+constexpr double kOffGridBound = 0.05;         // issue: worst, per point, at the new corner
+constexpr double kOnGridBound = 0.005;         // = char's convergence tolerance: a rerun of an index point
+constexpr double kChargeRatioLow = 0.85, kChargeRatioHigh = 1.40;   // docs/mep.md (measured 0.976..1.265)
+
+// Runs an obleff subcommand; its progress goes to our stderr. Fails naming the command.
+void obleff(const std::string& args) {
+  std::string cmd = shellQuote(selfExecutable()) + " " + args;
+  logInfo("check: " + cmd);
+  int rc = std::system((cmd + " 1>&2").c_str());
+  if (rc != 0) fail(710, "check: `obleff {}` failed (exit {}); its errors are above", args, rc);
+}
+
+std::vector<std::string> complaints(const std::string& out) {
+  std::vector<std::string> bad;
+  std::istringstream in(out);
+  std::string line;
+  while (std::getline(in, line))
+    if (startsWith(line, "Warning") || startsWith(line, "Error")) bad.push_back(line);
+  return bad;
+}
+
+struct Finding {
+  std::string what;
+  bool ok = true;
+  std::string detail;
+};
+
+std::string pct(double x) { return fmt::format("{:.2f} %", 100 * x); }
+
+// OpenSTA reads the Liberty and times a chain of its cells; Yosys maps the adder onto it.
+std::vector<Finding> consumersAccept(const std::string& lib, const std::string& prefix, const std::string& dir,
+                                     const std::vector<std::string>& cells) {
+  std::vector<Finding> f;
+  fs::create_directories(dir);
+  // A chain through every single-output cell of the sample (inputs tied to primary inputs).
+  std::string netlist = dir + "/chain.v";
+  {
+    std::string v = "module chain (input a, input b, input c, output z);\n";
+    std::string prev = "a";
+    int k = 0;
+    for (const auto& c : cells) {
+      std::string full = prefix + c, out = "n" + std::to_string(++k);
+      v += "  wire " + out + ";\n";
+      std::string pins;
+      if (c.rfind("inv", 0) == 0) pins = ".A(" + prev + "), .Y(" + out + ")";
+      else if (c.rfind("buf", 0) == 0) pins = ".A(" + prev + "), .X(" + out + ")";
+      else if (c.rfind("nand3", 0) == 0) pins = ".A(" + prev + "), .B(b), .C(c), .Y(" + out + ")";
+      else if (c.rfind("nor2", 0) == 0 || c.rfind("xnor2", 0) == 0) pins = ".A(" + prev + "), .B(b), .Y(" + out + ")";
+      else if (c.rfind("einvp", 0) == 0) pins = ".A(" + prev + "), .TE(b), .Z(" + out + ")";
+      else continue;
+      v += "  " + full + " u" + std::to_string(k) + " (" + pins + ");\n";
+      prev = out;
+    }
+    v += "  assign z = " + prev + ";\nendmodule\n";
+    writeFileAtomic(netlist, v);
+  }
+  auto [rc, out] = runCommand("OBLEFF_LIB=" + shellQuote(lib) + " OBLEFF_NETLIST=" + shellQuote(netlist) +
+                              " OBLEFF_TOP=chain sta -no_init -no_splash -exit " OBLEFF_SOURCE_DIR "/tcl/sta_read_liberty.tcl");
+  auto bad = complaints(out);
+  f.push_back({"OpenSTA reads " + fs::path(lib).filename().string() + " and times a chain of its cells",
+               rc == 0 && bad.empty() && out.find("data arrival time") != std::string::npos,
+               bad.empty() ? (rc == 0 ? "no warning, no error" : "exit " + std::to_string(rc)) : bad.front()});
+  std::string mapped = dir + "/adder4_mapped.v";
+  std::tie(rc, out) = runCommand("OBLEFF_LIB=" + shellQuote(lib) + " OBLEFF_DESIGN=" OBLEFF_SOURCE_DIR
+                                 "/tests/cases/adder4.v OBLEFF_MAPPED=" + shellQuote(mapped) +
+                                 " yosys -c " OBLEFF_SOURCE_DIR "/tcl/yosys_map.tcl");
+  bad = complaints(out);
+  bool usesOurs = fs::exists(mapped) && readFile(mapped).find(prefix) != std::string::npos;
+  f.push_back({"Yosys maps tests/cases/adder4.v onto " + fs::path(lib).filename().string() + " (only its cells)",
+               rc == 0 && bad.empty() && usesOurs,
+               bad.empty() ? (rc == 0 ? (usesOurs ? "mapped" : "no written cell in the netlist") : "exit " + std::to_string(rc))
+                           : bad.front()});
+  return f;
+}
+
+std::string histogramSection(const std::string& title, const std::vector<ErrorSample>& s,
+                             const std::vector<double>& bins, const std::string& png) {
+  std::string md = "### " + title + "\n\n```\n" + textHistogram(s, bins) + "```\n\n";
+  md += "| kind | samples | median | p95 | worst | worst at |\n|---|---|---|---|---|---|\n";
+  for (const auto& [kind, sum] : summarize(s)) {
+    const ErrorSample* w = sum.worstSample;
+    md += fmt::format("| {} | {} | {} | {} | {} | {} {} slew {:.3g} load {:.3g} |\n", kind, sum.count, pct(sum.median),
+                      pct(sum.p95), pct(sum.worst), w->cell, w->arc, w->slew, w->load);
+  }
+  std::map<std::string, PlotSeries> byKind;
+  for (const auto& e : s) {
+    auto& ps = byKind[e.kind];
+    ps.title = e.kind;
+    ps.x.push_back(100 * e.error);
+    ps.y.push_back(1);
+  }
+  std::vector<PlotSeries> series;
+  for (auto& [k, v] : byKind) series.push_back(v);
+  if (plotHistogram(png, title, "relative error (%)", series, bins.size() > 1 ? bins[1] - bins[0] : 1))
+    md += fmt::format("\n![{}]({})\n", title, fs::path(png).filename().string());
+  return md + "\n";
+}
+
+void runCheck(const CheckCommand& o) {
+  auto& co = commonOptions();
+  auto t0 = std::chrono::steady_clock::now();
+  Kit kit = openKit(co.kit);
+  auto libs = selectLibraries(kit, o.libs);
+  auto sample = readCellList(o.sample);
+  auto twins = findTwins(libs, sample);
+  std::string out = o.corner.out;
+  std::string dir = out + "/check";
+  fs::create_directories(dir);
+  std::string common = fmt::format("--out {} --cache {} --jobs {}", shellQuote(out), shellQuote(co.cacheDir), co.jobs);
+  bool temperatureFlag = o.corner.temp < -40 || o.corner.temp > 125;
+
+  // 1. The models, written afresh by the commands a user runs.
+  if (o.corner.vdd == "mep")
+    obleff(fmt::format("mep --libs {} --cell inv_1 --process {} --temp {} --vdd-range 0.1:0.45 --levels-of {} {}", o.libs,
+                       o.corner.process, formatDouble(o.corner.temp), shellQuote(o.sample), common));
+  obleff(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} {}", o.libs, shellQuote(o.sample),
+                     o.corner.vdd, o.corner.process, formatDouble(o.corner.temp), common));
+  std::vector<std::string> shippedCorners = o.shipped.empty() ? std::vector<std::string>{} : split(o.shipped, ',');
+  struct Shipped { std::string process, file; double temp, vdd; };
+  std::vector<Shipped> shipped;
+  for (const auto& sc : shippedCorners) {
+    // tt_025C_1v80 -> tt, 25, 1.80
+    auto parts = split(sc, '_');
+    if (parts.size() != 3) fail(711, "--shipped '{}': corners are named like tt_025C_1v80", sc);
+    std::string t = parts[1].substr(0, parts[1].size() - 1);
+    double temp = t[0] == 'n' ? -std::stod(t.substr(1)) : std::stod(t);
+    std::string v = parts[2];
+    v[v.find('v')] = '.';
+    shipped.push_back({parts[0], sc, temp, std::stod(v)});
+    obleff(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --max-points {} {}", o.libs,
+                       shellQuote(o.mapSample.empty() ? o.sample : o.mapSample), formatDouble(shipped.back().vdd),
+                       parts[0], formatDouble(temp), o.shippedMaxPoints, common));
+  }
+  obleff(fmt::format("effort --libs {} --cells {} --vdd {} --process {} --temp {} {}", o.libs, shellQuote(o.sample),
+                     o.corner.vdd, o.corner.process, formatDouble(o.corner.temp), common));
+
+  Cache cache(co.cacheDir);
+  SimContext ctx = makeSimContext(kit, cache, dir + "/decks");
+
+  std::vector<Finding> findings;
+  std::string md = "# obleff check\n\n";
+  std::map<std::string, CharacterisedCorner> newCorner;
+  for (const auto* lib : libs) newCorner[lib->name] = loadCharacterisedCorner(o.corner, *lib);
+  {
+    const Corner& c = newCorner.begin()->second.corner;
+    md += fmt::format("New corner: process {}, temperature {} C{}, netlists plain; VDD {}. Thresholds from each library's "
+                      "shipped header (slew {:.0f}-{:.0f} %, delay {:.0f} %, derate {}). Sample: `{}`.\n\n",
+                      c.process, formatDouble(c.temperature), temperatureFlag ? " (**outside -40 to 125 C: flagged**)" : "",
+                      [&] { std::string s; for (auto& [l, cc] : newCorner) s += (s.empty() ? "" : ", ") + l + " " + formatDouble(cc.corner.vdd, 4) + " V"; return s; }(),
+                      100 * c.thresholds.slewLowerRise, 100 * c.thresholds.slewUpperRise, 100 * c.thresholds.inputRise,
+                      c.thresholds.slewDerate, o.sample);
+  }
+
+  // Layer 1: shipped corners.
+  md += "## Layer 1: shipped corners against the shipped tables\n\nBound: median <= 25 % per table kind (plain netlists "
+        "carry no wiring capacitance; the extraction issue tightens this). Errors relative to the shipped value, delays "
+        "with a floor of 0.1 x the input slew.\n\n";
+  for (const auto& sc : shipped)
+    for (const auto* lib : libs) {
+      CornerChoice cc = o.corner;
+      cc.vdd = formatDouble(sc.vdd);
+      cc.process = sc.process;
+      cc.temp = sc.temp;
+      CharacterisedCorner ours = loadCharacterisedCorner(cc, *lib);
+      std::string shippedPath = lib->libertyDir + "/" + lib->cellPrefix + sc.file + lib->libertySuffix;
+      LibertyFile sf = readLibertyFile(shippedPath);
+      LibertyLibrary sm = libraryModel(sf.library, shippedPath);
+      std::vector<ErrorSample> all;
+      for (const auto& oc : ours.model.cells) {
+        const LibertyCell* s = findCell(sm, oc.name);
+        if (!s) continue;
+        auto e = compareWithShipped(oc, *s);
+        all.insert(all.end(), e.begin(), e.end());
+      }
+      md += histogramSection(lib->name + " " + sc.file, all, {5, 10, 15, 20, 25, 50, 100},
+                             dir + "/shipped_" + lib->name + "_" + sc.file + ".png");
+      for (const auto& [kind, sum] : summarize(all))
+        if (kind != "all")
+          findings.push_back({fmt::format("layer 1 {} {} {} median <= 25 %", lib->name, sc.file, kind),
+                              sum.median <= kShippedMedianBound, pct(sum.median)});
+      for (auto& f : consumersAccept(ours.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_" + sc.file,
+                                     readCellList(o.mapSample.empty() ? o.sample : o.mapSample)))
+        findings.push_back(f);
+    }
+
+  // Layer 2: the new corner against direct runs.
+  md += fmt::format("## Layer 2: the new corner against direct transistor runs\n\nOn-grid (2 random index points per "
+                    "arc): the direct run must give the table's own value within {} (char's convergence tolerance). "
+                    "Off-grid ({} log-uniform points per arc, never within 1 % of an index): worst <= {} per point. "
+                    "Pin capacitance: the Liberty value against these runs' input charge, beyond the spread across "
+                    "the pin's sensitising states, <= {}.\n\n", pct(kOnGridBound), o.offGridPoints, pct(kOffGridBound),
+                    pct(kPinCapacitanceTolerance));
+  for (const auto* lib : libs) {
+    const CharacterisedCorner& nc = newCorner.at(lib->name);
+    std::vector<ErrorSample> on, off;
+    for (const auto& t : twins) {
+      std::string full = t.cellByLib.at(lib->name);
+      const LibertyCell* c = findCell(nc.model, full);
+      if (!c) fail(712, "check: {} is missing from {}", full, nc.path);
+      const Subckt& net = libraryNetlist(*lib).cell(full);
+      auto a = onGridCheck(*c, net, nc.corner, 2, 2026, ctx);
+      auto b = offGridCheck(*c, net, nc.corner, o.offGridPoints, 2027, ctx);
+      on.insert(on.end(), a.begin(), a.end());
+      off.insert(off.end(), b.begin(), b.end());
+    }
+    md += histogramSection(lib->name + " on-grid", on, {0.1, 0.2, 0.5, 1, 2, 5}, dir + "/ongrid_" + lib->name + ".png");
+    md += histogramSection(lib->name + " off-grid", off, {0.5, 1, 2, 3, 4, 5, 10}, dir + "/offgrid_" + lib->name + ".png");
+    for (const auto& [kind, sum] : summarize(on))
+      if (kind != "all")
+        findings.push_back({fmt::format("layer 2 {} on-grid {} worst <= {}", lib->name, kind,
+                                        pct(kind == "capacitance" ? kPinCapacitanceTolerance : kOnGridBound)),
+                            sum.worst <= (kind == "capacitance" ? kPinCapacitanceTolerance : kOnGridBound),
+                            pct(sum.worst)});
+    for (const auto& [kind, sum] : summarize(off))
+      if (kind != "all")
+        findings.push_back({fmt::format("layer 2 {} off-grid {} worst <= {}", lib->name, kind,
+                                        pct(kind == "capacitance" ? kPinCapacitanceTolerance : kOffGridBound)),
+                            sum.worst <= (kind == "capacitance" ? kPinCapacitanceTolerance : kOffGridBound),
+                            pct(sum.worst) + " (" + sum.worstSample->cell + " " + sum.worstSample->arc + ")"});
+    for (auto& f : consumersAccept(nc.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_new",
+                                   readCellList(o.mapSample.empty() ? o.sample : o.mapSample)))
+      findings.push_back(f);
+  }
+
+  // Layer 3: the effort fit, played back against held-out runs (effort's own CSV).
+  md += "## Layer 3: logical effort played back at held-out loads\n\nBound per arc and edge: 2 x the fit's worst "
+        "training residual + 0.5 % (see docs/effort.md), from the same runs.\n\n| library | cell | arc | edge | g | p | "
+        "fit residual | held-out worst | bound |\n|---|---|---|---|---|---|---|---|---|\n";
+  {
+    std::string tags;
+    for (const auto* lib : libs) {
+      const Corner& c = newCorner.at(lib->name).corner;
+      tags += (tags.empty() ? "" : "__") + charTag(lib->name, c.process, c.temperature, c.vdd);
+    }
+    auto lines = split(readFile(out + "/effort/" + tags + ".csv"), '\n');
+    for (size_t i = 1; i < lines.size(); ++i) {
+      auto f = split(lines[i], ',');
+      if (f.size() < 10) continue;
+      double worst = std::stod(f[8]), bound = std::stod(f[9]);
+      md += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", f[0], f[1], f[2], f[3], f[4], f[5],
+                        pct(std::stod(f[7])), pct(worst), pct(bound));
+      findings.push_back({fmt::format("layer 3 {} {} {} {} held-out <= bound", f[0], f[1], f[2], f[3]), worst <= bound,
+                          pct(worst) + " vs " + pct(bound)});
+    }
+    md += "\n";
+  }
+
+  // Planted faults.
+  std::vector<Finding> faults;
+  if (o.plant == "all") {
+    const CellLibrary& L = *libs.back();   // hdll when both: the twin whose Cin is planted from hd
+    const CharacterisedCorner& nc = newCorner.at(L.name);
+    auto worstOn = [&](const LibertyCell& cell, const Subckt& net, const std::string& arcName, const std::string& kindPrefix) {
+      double w = 0;
+      for (const auto& e : onGridCheck(cell, net, nc.corner, 2, 99, ctx))
+        if ((arcName.empty() || e.arc == arcName) && startsWith(e.kind, kindPrefix)) w = std::max(w, e.error);
+      return w;
+    };
+    // (1) rise and fall swapped, (3) a wrong timing_sense: on the most asymmetric arc.
+    auto onAsymmetricArc = [&](const std::string& what, const std::function<void(TimingGroup&)>& plant) {
+      for (const auto& t : twins) {
+        LibertyCell copy = *findCell(nc.model, t.cellByLib.at(L.name));
+        TimingGroup* g = mostAsymmetricGroup(copy, 1.1);
+        if (!g) continue;
+        std::string arcName;
+        for (const auto& a : enumerateArcs(recogniseFunction(libraryNetlist(L).cell(copy.name))))
+          if (a.relatedPin == g->relatedPin && a.when == g->when && !a.isThreeState()) arcName = a.name();
+        plant(*g);
+        double w = worstOn(copy, libraryNetlist(L).cell(copy.name), arcName, "cell_");
+        faults.push_back({what + " on " + copy.name + " " + arcName, w > kOnGridBound,
+                          "on-grid delay error (tables read as STA reads them) " + pct(w) + " > " + pct(kOnGridBound)});
+        return;
+      }
+      faults.push_back({what, false, "no arc whose rise and fall differ by 10 %"});
+    };
+    onAsymmetricArc("rise and fall swapped", swapRiseAndFall);
+    onAsymmetricArc("timing_sense flipped", flipTimingSense);
+    // (2) capacitance unit off by 1000 (the text says ff where the numbers are pf).
+    {
+      std::string text = plantCapacitanceUnit(readFile(nc.path));
+      std::string p = dir + "/planted_unit.lib";
+      writeFileAtomic(p, text);
+      LibertyFile f = readLibertyFile(p);
+      LibertyLibrary m = libraryModel(f.library, p);
+      const LibertyCell& c = m.cells.front();
+      double w = worstOn(c, libraryNetlist(L).cell(c.name), "", "capacitance");
+      faults.push_back({"capacitive_load_unit pf -> ff (every capacitance 1000x off) on " + c.name, w > kPinCapacitanceTolerance,
+                        "pin capacitance error " + pct(w) + " > " + pct(kPinCapacitanceTolerance) + " (layer 2 capacitance)"});
+      fs::remove(p);
+    }
+    // (4) one transistor's length doubled in a cell's netlist.
+    {
+      const auto& t = twins.size() > 1 ? twins[1] : twins[0];
+      const LibertyCell* c = findCell(nc.model, t.cellByLib.at(L.name));
+      const Subckt& net = libraryNetlist(L).cell(c->name);
+      std::string pin = recogniseFunction(net).inputs.front(), which;
+      Subckt planted = doubleOneLength(net, pin, &which);
+      double w = worstOn(*c, planted, "", "");
+      faults.push_back({"length doubled: " + c->name + " " + which, w > kOnGridBound,
+                        "on-grid error " + pct(w) + " > " + pct(kOnGridBound) + " (layer 2 on-grid)"});
+    }
+    // (5) Cin of an hdll cell taken from its hd twin.
+    if (libs.size() == 2) {
+      const CellLibrary& A = *libs[0];
+      const auto& t = twins.size() > 1 ? twins[1] : twins[0];
+      std::string fullB = t.cellByLib.at(L.name), fullA = t.cellByLib.at(A.name);
+      const LibertyCell* ca = findCell(newCorner.at(A.name).model, fullA);
+      EffortRequest r;
+      r.library = &L;
+      r.liberty = &nc.model;
+      r.corner = nc.corner;
+      r.cells = {fullB};
+      std::string pin = ca->pins.front().name;
+      for (const auto& p : ca->pins) if (p.direction == "input") { pin = p.name; break; }
+      r.cinOverride[fullB + "/" + pin] = *findPin(*ca, pin)->capacitance;
+      auto le = measureLibraryEffort(r, ctx);
+      double w = 0;
+      for (const auto& pc : le.pins) if (pc.cell == fullB && pc.pin == pin) w = pc.error;
+      faults.push_back({"Cin of " + fullB + " pin " + pin + " taken from " + fullA, w > kPinCapacitanceTolerance,
+                        "effort's pin check " + pct(w) + " > " + pct(kPinCapacitanceTolerance)});
+    }
+    // (6) the MEP energy integral over half the cycle.
+    {
+      const Subckt& inv = libraryNetlist(L).cell(L.fullCellName("inv_1"));
+      EnergyBench b;
+      b.dut = &inv;
+      b.driver = &inv;
+      b.arc = enumerateArcs(recogniseFunction(inv)).front();
+      b.process = nc.corner.process;
+      b.temperature = nc.corner.temperature;
+      b.plantHalfCycleWindow = true;
+      auto p = simulateEnergy(b, {nc.corner.vdd}, ctx);
+      double ratio = p[0].edyn / (p[0].switchedCapacitance * p[0].vdd * p[0].vdd);
+      faults.push_back({"MEP energy integral over half the cycle (" + inv.name + ")",
+                        ratio < kChargeRatioLow || ratio > kChargeRatioHigh,
+                        fmt::format("Edyn/(C.VDD^2) = {:.3f}, outside {}..{} (docs/mep.md)", ratio, kChargeRatioLow,
+                                    kChargeRatioHigh)});
+    }
+  }
+
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  int failed = 0, missed = 0;
+  md += "## Checks\n\n| check | result | value |\n|---|---|---|\n";
+  for (const auto& f : findings) {
+    md += fmt::format("| {} | {} | {} |\n", f.what, f.ok ? "pass" : "**FAIL**", f.detail);
+    failed += !f.ok;
+  }
+  if (!faults.empty()) {
+    md += "\n## Planted faults (each on a copy; caught = a value outside its tolerance)\n\n| fault | caught | by |\n|---|---|---|\n";
+    for (const auto& f : faults) {
+      md += fmt::format("| {} | {} | {} |\n", f.what, f.ok ? "yes" : "**NO**", f.detail);
+      missed += !f.ok;
+    }
+  }
+  md += fmt::format("\nRun: {:.0f} s wall on {} jobs.\n", wall, co.jobs);
+  writeFileAtomic(dir + "/report.md", md);
+  std::cout << md;
+  if (failed || missed)
+    fail(713, "check: {} check(s) failed and {} planted fault(s) not caught; see {}/report.md", failed, missed, dir);
+}
+
+} // namespace
+
+void setupCheckCommand(CLI::App& app, std::function<void()>& action) {
+  static CheckCommand o;
+  auto* cmd = app.add_subcommand("check", "prove what obleff writes: shipped corners, new corner, effort; planted faults");
+  cmd->add_option("--libs", o.libs, "libraries, comma-separated")->capture_default_str();
+  cmd->add_option("--sample", o.sample, "cell list of the fixed sample")->capture_default_str();
+  cmd->add_option("--map-sample", o.mapSample, "cells for the shipped corners and the Yosys map (default: the sample)");
+  cmd->add_option("--plant", o.plant, "all: plant the six faults on copies and require each caught")
+      ->check(CLI::IsMember({"", "all"}));
+  cmd->add_option("--shipped", o.shipped, "shipped corners to compare with (comma-separated, empty for none)")
+      ->capture_default_str();
+  cmd->add_option("--off-grid-points", o.offGridPoints, "random off-grid points per arc")->capture_default_str();
+  cmd->add_option("--shipped-max-points", o.shippedMaxPoints, "index points per axis at the shipped corners")
+      ->capture_default_str();
+  addCornerOptions(cmd, o.corner);
+  addCommonSimOptions(cmd);
+  cmd->callback([&action] { action = [] { runCheck(o); }; });
+}
+
+} // namespace obleff

@@ -1,0 +1,15 @@
+#include "cli/corner_choice.hpp"
+
+namespace obleff {
+
+void addCornerOptions(CLI::App* cmd, CornerChoice& c) {
+  cmd->add_option("--vdd", c.vdd, "supply: mep (the stored `obleff mep` result of the library's inv_1) or volts")
+      ->capture_default_str();
+  cmd->add_option("--temp", c.temp, "temperature (C)")->capture_default_str();
+  cmd->add_option("--process", c.process, "process section of sky130.lib.spice")->capture_default_str()
+      ->check(CLI::IsMember({"tt", "ss", "ff", "sf", "fs"}));
+  cmd->add_option("--out", c.out, "results folder (where `obleff mep` and `obleff char` store results)")
+      ->capture_default_str();
+}
+
+} // namespace obleff

@@ -1,0 +1,10 @@
+// The corner options every command that reads or writes char results shares.
+#pragma once
+#include "char/char_store.hpp"
+#include <CLI/CLI.hpp>
+
+namespace obleff {
+
+void addCornerOptions(CLI::App* cmd, CornerChoice& c);
+
+} // namespace obleff

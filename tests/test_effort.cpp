@@ -1,0 +1,111 @@
+// obleff effort: g, p, tau from real ngspice runs at 1.8 V tt, against the textbook, with
+// held-out playback and the planted hd-twin Cin caught as a value.
+#include "char/effort_runs.hpp"
+#include "char/char_store.hpp"
+#include "liberty/reader.hpp"
+#include "kit/twins.hpp"
+#include "support.hpp"
+#include "util/text.hpp"
+
+#include <gtest/gtest.h>
+#include <map>
+
+using namespace obleff;
+
+namespace {
+
+std::vector<std::map<std::string, std::string>> readCsv(const std::string& path) {
+  auto lines = split(readFile(path), '\n');
+  auto head = split(lines.at(0), ',');
+  std::vector<std::map<std::string, std::string>> rows;
+  for (size_t i = 1; i < lines.size(); ++i) {
+    if (trim(lines[i]).empty()) continue;
+    auto f = split(lines[i], ',');
+    std::map<std::string, std::string> r;
+    for (size_t k = 0; k < head.size() && k < f.size(); ++k) r[head[k]] = f[k];
+    rows.push_back(r);
+  }
+  return rows;
+}
+
+} // namespace
+
+TEST(Effort, BadInputNamesWhatToDo) {
+  std::string dir = test::scratchDir("effort_bad"), out;
+  std::string common = " --out " + dir + "/out --cache " + dir + "/cache";
+  EXPECT_NE(test::runObleff("effort --libs hd --vdd 1.8 --ref-load 20" + common, &out), 0);
+  EXPECT_NE(out.find("--ref-load '20'"), std::string::npos) << out;
+  EXPECT_NE(test::runObleff("effort --libs hd --vdd 1.8 --ref-load -5f" + common, &out), 0);
+  EXPECT_NE(out.find("must be positive"), std::string::npos) << out;
+  // Not characterised at that corner: the message names the char command.
+  EXPECT_NE(test::runObleff("effort --libs hd,hdll --vdd 1.7" + common, &out), 0);
+  EXPECT_NE(out.find("obleff char --libs hd --vdd 1.7"), std::string::npos) << out;
+}
+
+TEST(Effort, TermsAtShippedSupplyMatchTheoryAndPlayBack) {
+  std::string dir = test::scratchDir("effort_18"), out;
+  std::string common = " --out " + dir + "/out --cache " + dir + "/cache";
+  std::string cells = test::casePath("effort_sample.txt");
+  ASSERT_EQ(test::runObleff("char --libs hd,hdll --cells " + cells + " --vdd 1.8 --max-points 8" + common, &out), 0) << out;
+  ASSERT_EQ(test::runObleff("effort --libs hd,hdll --vdd 1.8 --cells " + cells + common, &out), 0) << out;
+  std::string csv = dir + "/out/effort/hd_tt_25C_1.800v__hdll_tt_25C_1.800v.csv";
+  auto rows = readCsv(csv);
+  ASSERT_EQ(rows.size(), 2u * 3u * (1 + 3 + 2)) << csv;   // libs x edges x arcs
+  for (const auto& r : rows) {
+    std::string what = r.at("library") + " " + r.at("cell") + " " + r.at("arc") + " " + r.at("edge");
+    double g = std::stod(r.at("g")), p = std::stod(r.at("p"));
+    // Held-out playback within the bound derived from the fit's own residual.
+    EXPECT_LE(std::stod(r.at("heldout_worst")), std::stod(r.at("heldout_bound"))) << what;
+    EXPECT_GT(g, 0.5) << what;
+    EXPECT_GT(p, 0.1) << what;
+    if (r.at("cell").find("inv_1") != std::string::npos && r.at("edge") == "average") {
+      EXPECT_NEAR(g, 1.0, 1e-9) << what;   // g = 1 by definition
+    }
+    // Textbook, per edge: 1/n <= g/g_theory <= 1 for an n-stack (5 % margin); the
+    // stacks are nand3's nfets (3) and nor2's pfets (2).
+    if (r.at("edge") != "average" && !r.at("g_theory").empty()) {
+      double ratio = std::stod(r.at("g_vs_inverter_edge")) / std::stod(r.at("g_theory"));
+      bool nandFall = r.at("cell").find("nand3") != std::string::npos && r.at("edge") == "fall";
+      bool norRise = r.at("cell").find("nor2") != std::string::npos && r.at("edge") == "rise";
+      int stack = nandFall ? 3 : norRise ? 2 : 1;
+      EXPECT_GE(ratio, 0.95 / stack) << what;
+      EXPECT_LE(ratio, 1.05) << what;
+      // A real stack is measurably faster than n devices in series at 1.8 V (velocity
+      // saturation): measured 0.50-0.55 (nand3 fall), 0.83-0.86 (nor2 rise).
+      if (stack > 1) {
+        EXPECT_LT(ratio, 0.95) << what;
+      }
+    }
+  }
+  // FO4 of both libraries at 1.8 V tt: tens of ps (measured hd 79 ps, hdll 92 ps).
+  std::string md = readFile(dir + "/out/effort/hd_tt_25C_1.800v__hdll_tt_25C_1.800v.md");
+  EXPECT_NE(md.find("FO4"), std::string::npos);
+
+  // Planted fault: hdll nand3_1's Cin taken from its hd twin is caught by the pin check.
+  const CellLibrary& hd = test::kit().library("hd");
+  const CellLibrary& hdll = test::kit().library("hdll");
+  CornerChoice cc;
+  cc.vdd = "1.8";
+  cc.out = dir + "/out";
+  CharacterisedCorner hdc = loadCharacterisedCorner(cc, hd), hdllc = loadCharacterisedCorner(cc, hdll);
+  const LibertyPin* hdA = findPin(*findCell(hdc.model, hd.fullCellName("nand3_1")), "A");
+  ASSERT_TRUE(hdA && hdA->capacitance);
+  test::SimFixture fx("effort_18_planted");
+  EffortRequest r;
+  r.library = &hdll;
+  r.liberty = &hdllc.model;
+  r.corner = hdllc.corner;
+  r.cells = {hdll.fullCellName("nand3_1")};
+  r.cinOverride[hdll.fullCellName("nand3_1") + "/A"] = *hdA->capacitance;
+  LibraryEffort planted = measureLibraryEffort(r, fx.ctx);
+  int caught = 0;
+  for (const auto& c : planted.pins) {
+    if (c.cell == hdll.fullCellName("nand3_1") && c.pin == "A") {
+      EXPECT_GT(c.error, kPinCapacitanceTolerance) << "planted Cin " << c.liberty << " measured " << c.measuredMean;
+      caught += c.error > kPinCapacitanceTolerance;
+    } else {
+      EXPECT_LE(c.error, kPinCapacitanceTolerance) << c.cell << " " << c.pin;
+    }
+  }
+  EXPECT_EQ(caught, 1);
+}

@@ -27,8 +27,10 @@ machine.
 | `obleff corners --kit sky130A --libs hd,hdll [--format text\|csv\|json]` | the shipped corners: PVT, delay/slew thresholds, `slew_derate_from_library`, units, read from each Liberty header (missing shows as `missing`) |
 | `obleff cells --libs hd,hdll --cells tests/cases/cells.txt` | each listed cell in every library, or its same-function twin |
 | `obleff cache stats\|prune [--cache DIR] [--max-age DAYS] [--max-size 500M]` | the cache of finished simulation points |
-| `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f]` | minimum-energy supply: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
+| `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f] [--levels-of cells.txt\|none]` | minimum-energy supply, searched no lower than where every cell of `--levels-of` (default: the mission set) holds its logic levels: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
 | `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--liberate-style]` | NLDM Liberty per library at the new corner: one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere); how each number is measured: `docs/char.md` |
+| `obleff effort --libs hd,hdll --ref-load 20f [--vdd mep\|VOLTS --temp 25] [--cells FILE]` | g, p, tau per arc and edge, hd and hdll side by side (Markdown and CSV under `results/effort/`), FO4, textbook comparison, held-out playback; `docs/effort.md` |
+| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--plant all]` | runs mep, char and effort afresh, then proves them in three layers with histograms (text and PNG) and, with `--plant all`, six planted faults each caught by a value; report `results/check/report.md` |
 
 `obleff --help` and `obleff <command> --help` list every option with its default.
 
@@ -39,9 +41,9 @@ machine.
 | `src/kit` | Liberty reader (generic tree), corner headers, netlist reader (hd SPICE, hdll CDL), LEF size, switch-level function recognition, twins |
 | `src/sim` | deck templates, ngspice runner, job pool, cache, hashes |
 | `src/char` | timing arcs, arc and three-state simulation, adaptive grids, energy bench, cell characterisation |
-| `src/fit` | minimum-energy search |
+| `src/fit` | minimum-energy search, logical-effort fits and the textbook's resistor-network effort |
 | `src/liberty` | Liberty model, writer, reader of tables |
-| `src/verify` | accuracy checks (on-grid, off-grid, against shipped tables), histograms, plots |
+| `src/verify` | accuracy checks (on-grid, off-grid, against shipped tables), planted faults, histograms, plots |
 | `tcl/` | OpenSTA and Yosys scripts the tests run on every written Liberty |
 | `src/cli` | one thin file per command |
 | `templates/` | SPICE deck templates (files; `{{name}}` placeholders; a `*@points-begin/end` block repeated per point inside one `.control` loop, so models load once per deck) |

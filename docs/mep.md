@@ -1,14 +1,26 @@
 # `obleff mep`: how the minimum-energy point is measured
 
-Measured on this machine (ngspice 45, sky130A tt, 25 C, FO4 load, depth 20):
+Measured on this machine (ngspice 45, sky130A tt, 25 C, FO4 load, depth 20, gmin=1e-15):
 
 | library | MEP VDD | Etot | Edyn | Estat | delay (50-50 %) | Etot rise one step (50 mV) below / above |
 |---|---|---|---|---|---|---|
-| hd inv_1 | 0.306 V | 7.68e-16 J | 5.44e-16 J | 2.24e-16 J | 113 us | 22.7 % / 31.6 % |
-| hdll inv_1 | 0.350 V | 9.74e-16 J | 7.94e-16 J | 1.80e-16 J | 70 us | 9.4 % / 17.4 % |
+| hd inv_1 | 0.202 V | 3.90e-16 J | 2.50e-16 J | 1.41e-16 J | 2.04 ms | 20.4 % / 50.5 % |
+| hdll inv_1 | 0.233 V | 5.19e-16 J | 3.58e-16 J | 1.62e-16 J | 1.98 ms | 8.9 % (at 0.200 V) / 17.2 % |
 
-(full sweep 0.15..1.8 V, 114 s on 8 cores, 143 decks, 364 points; 0.15 and 0.20 V hold no
-logic level and are excluded.)
+(sweep 0.10..0.70 V, 140 s on 8 cores, 143 decks, 301 points; hd 0.10 V and hdll 0.10, 0.15 V
+hold no logic level and are excluded.)
+
+## Simulator options: why the minimum moved from 0.31 V to 0.20 V
+The first version ran with ngspice's default `gmin=1e-12` S. ngspice puts gmin across every
+junction; at 0.3 V that is 3e-13 A per junction against hd inv_1's own off current of 2.5e-14 A,
+so the "leakage" was mostly gmin and the minimum sat at hd 0.307 V / hdll 0.337 V. With the
+options `char` uses (`gmin=1e-15`, reltol 1e-6; 1e-15 and 1e-18 agree within 0.003 %) the static
+energy at 0.2-0.3 V falls 2-3x and the minimum moves to hd 0.202 V / hdll 0.233 V. Both
+commands now use one set of options (`ArcSimSetup::defaultSimOptions`).
+
+When the lowest supply that still holds logic levels is less than one coarse step below the
+minimum (hdll: 0.200 V), the rise "below" is measured at that lowest switching supply, if it is
+at least 4 resolution steps away.
 
 ## Bench
 - `templates/mep_cycle.sp`: the library's own inv_1 drives the cell under test; the DUT has its
