@@ -18,6 +18,7 @@
 #include "util/process.hpp"
 #include "util/text.hpp"
 #include "verify/accuracy.hpp"
+#include "verify/path_check.hpp"
 #include "verify/planted.hpp"
 #include "verify/plot.hpp"
 
@@ -47,6 +48,10 @@ constexpr double kShippedMedianBound = 0.25;   // issue: plain netlists against 
 constexpr double kOffGridBound = 0.05;         // issue: worst, per point, at the new corner
 constexpr double kOnGridBound = 0.005;         // = char's convergence tolerance: a rerun of an index point
 constexpr double kChargeRatioLow = 0.85, kChargeRatioHigh = 1.40;   // docs/mep.md (measured 0.976..1.265)
+constexpr double kPathBound = 0.10;            // issue: whole timed paths, STA against one ngspice run
+constexpr double kSdfBound = 0.001;            // the SDF is written with 6 digits and read back
+// Local wires of a placed chain: 50 ohm per branch, 0.5 fF per net (~5 um of met1).
+constexpr double kWireRes = 50, kWireCap = 0.5e-15;
 
 // Runs an obleff subcommand; its progress goes to our stderr. Fails naming the command.
 void obleff(const std::string& args) {
@@ -266,6 +271,33 @@ void runCheck(const CheckCommand& o) {
     for (auto& f : consumersAccept(nc.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_new",
                                    readCellList(o.mapSample.empty() ? o.sample : o.mapSample)))
       findings.push_back(f);
+    // The timed path: at least 6 stages cycling through the sample's combinational cells,
+    // fan-outs 3, 1, 2, 1, 2, 1.
+    std::vector<PathStage> stages;
+    const int fanouts[] = {3, 1, 2, 1, 2, 1};
+    std::vector<std::string> combinational;
+    for (const auto& t : twins)
+      if (!recogniseFunction(libraryNetlist(*lib).cell(t.cellByLib.at(lib->name))).threeState())
+        combinational.push_back(t.cellByLib.at(lib->name));
+    for (size_t k = 0; k < 6 && !combinational.empty(); ++k)
+      stages.push_back({combinational[k % combinational.size()], fanouts[k]});
+    TimedPath tp = timePath(*lib, nc.path, nc.model, nc.corner, stages, kWireRes, kWireCap,
+                            dir + "/path_" + lib->name, ctx);
+    double eRise = std::abs(tp.staRise - tp.spiceRise) / tp.spiceRise;
+    double eFall = std::abs(tp.staFall - tp.spiceFall) / tp.spiceFall;
+    double eSdf = std::max(std::abs(tp.sdfRise / tp.staRise - 1), std::abs(tp.sdfFall / tp.staFall - 1));
+    md += fmt::format("### {} timed path\n\n{} (input slew {:.4g} s, output load {:.4g} F, wires {} ohm per branch and "
+                      "{:.3g} fF per net in `chain.spef`)\n\n| input edge | OpenSTA | OpenSTA after its SDF | ngspice | "
+                      "error |\n|---|---|---|---|---|\n| rise | {:.5g} s | {:.5g} s | {:.5g} s | {} |\n| fall | {:.5g} s | "
+                      "{:.5g} s | {:.5g} s | {} |\n\n", lib->name, tp.description, tp.inputSlew, tp.outputLoad, kWireRes,
+                      kWireCap * 1e15, tp.staRise, tp.sdfRise, tp.spiceRise, pct(eRise), tp.staFall, tp.sdfFall,
+                      tp.spiceFall, pct(eFall));
+    findings.push_back({fmt::format("layer 2 {} timed path (rise, fall) within {}", lib->name, pct(kPathBound)),
+                        eRise <= kPathBound && eFall <= kPathBound, pct(eRise) + ", " + pct(eFall)});
+    findings.push_back({fmt::format("layer 2 {} path after OpenSTA's own SDF within {}", lib->name, pct(kSdfBound)),
+                        eSdf <= kSdfBound, pct(eSdf)});
+    findings.push_back({fmt::format("OpenSTA reads {}, chain.spef and chain.sdf with no warning", fs::path(nc.path).filename().string()),
+                        tp.staComplaints.empty(), tp.staComplaints.empty() ? "none" : tp.staComplaints.front()});
   }
 
   // Layer 3: the effort fit, played back against held-out runs (effort's own CSV).

@@ -1,0 +1,42 @@
+* obleff timed-path deck: {{label}}
+* A chain of characterised cells with the wires of the path's SPEF (the same R and C, one
+* lumped C per wire node), timed from the input port to the output port: the input ramps
+* up in one transient and down in another, each from its own DC point.
+.lib "{{model_lib}}" {{process}}
+.temp {{temp}}
+.option {{sim_options}}
+.param vdd={{vdd}} tramp=1e-10 t1=1e-10 thold=1e-9 vstart=0 vend=1
+{{subckts}}
+Vvpwr vpwr 0 {vdd}
+Vvgnd vgnd 0 0
+Vin in 0 pwl({{in_ramp}})
+{{instances}}
+{{wires}}
+.control
+set noaskquit
+*@points-begin
+alterparam tramp = {{tramp}}
+alterparam t1 = {{t1}}
+alterparam thold = {{thold}}
+alterparam vstart = 0
+alterparam vend = {{vdd}}
+reset
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+meas tran delay_in_rise trig v(in) val={{in_th}} rise=1 targ v({{out_node}}) val={{out_th}} {{out_edge_for_rise}}=1
+meas tran vout_end1 find v({{out_node}}) at={{t_end}}
+echo "OBLEFF {{point}} delay_in_rise $&delay_in_rise"
+echo "OBLEFF {{point}} vout_end1 $&vout_end1"
+destroy all
+alterparam vstart = {{vdd}}
+alterparam vend = 0
+reset
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+meas tran delay_in_fall trig v(in) val={{in_th}} fall=1 targ v({{out_node}}) val={{out_th}} {{out_edge_for_fall}}=1
+meas tran vout_end2 find v({{out_node}}) at={{t_end}}
+echo "OBLEFF {{point}} delay_in_fall $&delay_in_fall"
+echo "OBLEFF {{point}} vout_end2 $&vout_end2"
+destroy all
+*@points-end
+quit
+.endc
+.end

@@ -21,8 +21,10 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
   each unate, with `when` and `sdf_cond`.
 
 ## One point
-- `templates/arc_delay.sp`: the related pin ramps (a linear PWL cut into 20 segments, so that a
-  slow ramp is resolved without a small step cap over the whole hold), side inputs held.
+- `templates/arc_delay.sp`: the related pin ramps (a linear PWL cut into 100 segments, so that a
+  slow ramp is resolved without a small step cap over the whole hold: with 20 segments the
+  convergence rerun of hd inv_1 at 0.21 V moved a value by 0.38 %, with 100 by 0.07 %), side
+  inputs held.
   The rising and the falling input edge are two transients, **each from its own DC point**:
   below 0.4 V internal nodes settle by leakage long after the output, and an edge that followed
   the other in one transient depended on the hold before it (hd xnor2_1 at 0.307 V:
@@ -31,16 +33,25 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
   learned from finished points; a point whose output has not settled (within 10 % of its rail,
   moving less than 0.2 % of VDD over the second half of the hold) is rerun with 8x the hold, up
   to 8^6; after that it is an error naming cell, arc, point and deck, never a value.
-- Options: `reltol=1e-6 abstol=1e-16 vntol=1e-9 gmin=1e-15 method=gear trtol=0.1`, step cap
-  hold/50. ngspice's default gmin (1e-12 S across every junction) is a leakage path as large as
-  the cells' own below 0.4 V: it moved hd inv_1's cell_rise by 3 % at 0.307 V (1e-15 and 1e-18
-  agree within 0.003 %).
+- Options (`ArcSimSetup::defaultSimOptions`, by supply), step cap hold/50:
+  - from 0.6 V up: `reltol=1e-6 abstol=1e-14`; below: `reltol=1e-7 abstol=1e-16`. Below
+    threshold reltol 1e-6 was not enough (hdll einvp_1's enable fall at 0.233 V, 6 ps, 0.1 fF:
+    49.5 us against 42.6 us at 1e-7 and 1e-8); at 1.8 V reltol 1e-8, and 1e-7 with abstol 1e-16,
+    stop with "timestep too small" on hd buf_1 and nor2_1 at 6 ps (Newton on a side-input
+    source's branch current), while abstol 1e-14 is still five decades below any current there.
+  - always `vntol=1e-9 gmin=1e-15 itl1=1000 method=gear`. ngspice's default gmin (1e-12 S across
+    every junction) is a leakage path as large as the cells' own below 0.4 V: it moved hd inv_1's
+    cell_rise by 3 % at 0.307 V (1e-15 and 1e-18 agree within 0.003 %). itl1=1000: below 0.6 V
+    the DC point can need more than ngspice's 100 Newton iterations, and its gmin-stepping
+    fallback then lands on a wrong point (hd nand3_1 at 0.21 V, A=B=1, C=0: 0.141 V instead of
+    the 0.2037 V that reltol 1e-6, abstol 1e-17 and itl1=1000 agree on).
 - Pin capacitance: the charge the input source delivers over each edge divided by VDD
   (`rise_capacitance`, `fall_capacitance`), median over the arc's table points; `capacitance`
   is their mean.
 
 ## Three-state (einvp)
 `templates/tristate.sp`, measured with the data input at each value in turn:
+Two transients per point, each from its own DC operating point (as for combinational arcs):
 - enable (`three_state_enable`, Z to 0/1): the output is held at the opposite rail by a
   behavioural switch that opens as the enable pin crosses its threshold; the load is the
   capacitor alone, as for a combinational arc. Delay from the enable-pin threshold to the output
@@ -48,9 +59,13 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
   the disabled einvp_1 leaks only 14x less than it drives (Ron 6.1e10, Roff 8.5e11 ohm at VDD/2),
   so no resistor holds a floating level that the enabled output then crosses between 20 % and
   80 %; and a released floating output drifts by leakage before the enable arrives.
-- disable (`three_state_disable`, 0/1 to Z): a pull resistor to the opposite rail, 20x the
-  enabled output's measured on-resistance, is switched in halfway through the enabled hold;
-  delay from the enable-pin threshold to the output leaving its (pulled) level by 10 % of VDD.
+- disable (`three_state_disable`, 0/1 to Z): starts enabled, with a pull resistor to the
+  opposite rail (20x the enabled output's measured on-resistance) connected from the DC point
+  on, so the pulled level is settled whatever the slew and load; delay from the enable-pin
+  threshold to the output leaving that level by 10 % of VDD. (The first version switched the pull
+  in halfway through the enabled hold of one transient: the pulled level was still moving when
+  the disable edge came, by an amount that depended on the hold each point happened to need,
+  and hdll einvp_1's disable_cell_fall missed off-grid by 5.5 %.)
   `rise_transition`/`fall_transition` of the disable group are scalar 0, as in the shipped
   libraries. This differs from how the shipped tables time disable, which is why disable is
   not compared with them.
@@ -59,17 +74,17 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
 - Lower ends: input slew 6 ps, load 0.1 fF. `--liberate-style`: slews 6 ps to 0.3 ns.
 - Upper ends by default: what the cells produce at the corner. Loads up to 64x the inv_1 input
   capacitance per unit of drive (`_1` 64 Cin, `_8` 512 Cin); slews up to the output transition of
-  inv_1 into that load when driven by such a slew itself (found self-consistently). At hd's MEP
-  (0.307 V): 89 fF, 3.0 ms.
+  inv_1 into that load when driven by such a slew itself (found self-consistently). At hd's
+  minimum-energy corner (0.21 V): 89 fF, 53 ms.
 - Adaptive bisection on both axes: start 3x3 (geometric), simulate the midpoint of every interval
   along every grid line, insert an index where linear interpolation misses a simulated midpoint by
   more than 2 % (|a-b| / max(|b|, 0.1 x input slew): delays change sign for slow inputs, where a
   tenth of the input transition is the scale), worst intervals first, until every checked
   midpoint is within it or an axis has 32 points (the cap; reported as `capped`).
 - Convergence: five index points of every arc (the table's four corners and its middle) rerun
-  with 10x tighter reltol and 4x finer steps must agree within 0.5 %. (vntol stays at 1e-9 in the
-  rerun: with reltol=1e-7 and vntol=1e-10, Newton fails on einvp's DC point at 0.307 V and the
-  stepping fallbacks land on another solution.)
+  with tighter options (reltol 1e-7 from 0.6 V up, 3e-8 below; trtol 0.05; 4x finer steps) must
+  agree within 0.5 %. Below 0.6 V reltol 1e-8 is not used: it stopped hd einvp_1's enable deck
+  at 0.202 V with "timestep too small"; 3e-8 agrees with 1e-8 where both run.
 - Shared `lu_table_template`s fix only the variables and the size (`obleff_delay_<n1>x<n2>`);
   every table carries its own `index_1`/`index_2`. Each cell writes the templates it names, one
   line each, and the merge takes them once (`sort -u`).
@@ -79,8 +94,16 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
 - Yosys maps `tests/cases/adder4.v` with `abc -liberty` (`tcl/yosys_map.tcl`). ABC's `&nf`
   mapper aborts (segfault, or the assertion `pDp->D < SCL_INFINITY` in giaNf.c) on a library
   that has no buffer or no two-input AND-type gate, whatever the tables hold: the shipped hd
-  tables with only inv_1, nand3_1 and xnor2_1 crash it the same way. So the mapped sample in
-  CI (`tests/cases/char_sample_comb.txt`) adds nor2_1 and buf_1.
+  tables with only inv_1, nand3_1 and xnor2_1 crash it the same way. So every mapped sample
+  holds nor2_1 and buf_1 (`tests/cases/check_sample.txt`, `char_sample_comb.txt`).
+
+## Supplies where cells hold no logic level
+At inv_1's own minimum-energy supply (hd 0.202 V) cells with one hvt pfet fighting a leaking
+nfet stack (a21oi_1) hold their high output below 90 % of VDD: their tables cannot be timed
+between 20 and 80 %. `obleff mep --levels-of cells.txt` (default: the mission set) starts the
+search where every listed cell holds its levels (DC, every static state within 10 % of its
+rail): hd 0.21 V, hdll 0.23 V (both set by a21oi_1). `char` at a supply below a cell's floor
+stops with an error naming the cell, arc, level and deck.
 
 ## Running
 - One ngspice per worker stays up between points and between rounds of the adaptive grid

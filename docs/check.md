@@ -1,0 +1,31 @@
+# `obleff check`: what it proves and how
+
+`obleff check [--libs hd,hdll] [--sample tests/cases/check_sample.txt] [--vdd mep --temp 25]
+[--shipped tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95] [--plant all]` writes the models afresh
+through the commands a user runs (`mep` with `--levels-of` the sample, `char` at the new
+corner and at each shipped corner, `effort`), then checks them. Report:
+`<out>/check/report.md`, with a text histogram and a gnuplot PNG per table kind and library.
+It exits non-zero if any check is outside its bound or any planted fault is not caught.
+`scripts/test.sh` (and so `.ci/run`) runs it after the unit tests with an empty cache.
+
+## Layers and bounds
+| layer | what | bound | basis |
+|---|---|---|---|
+| 1 | our tables at the shipped corners (plain netlists, 8 index points per axis) interpolated at the shipped index points, against the shipped tables; pin capacitances | median <= 25 % per kind | the issue; plain netlists carry no wiring or junction capacitance (measured at tt 1.8 V: medians 2.7-17.7 %) |
+| 2 on-grid | a direct run at 2 random index points per arc | <= 0.5 % | char's own convergence tolerance: an index point rerun must reproduce the table |
+| 2 off-grid | 6 log-uniform points per arc, none within 1 % of an index | worst <= 5 % per point | the issue; the grid targets 2 % at midpoints |
+| 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
+| 2 path | a 6-stage chain of the sample's combinational cells (fan-outs 3,1,2,1,2,1; 50 ohm per wire branch, 0.5 fF per net, in a SPEF), OpenSTA against one ngspice run of the transistor netlists with the same R and C | <= 10 % per input edge | the issue |
+| 2 SDF | OpenSTA again after writing its SDF and reading it back | <= 0.1 % | SDF written with 6 digits |
+| 3 | effort playback at held-out loads | 2 x training residual + 0.5 % per arc and edge | docs/effort.md |
+| consumers | OpenSTA reads every Liberty, SPEF and SDF; Yosys maps tests/cases/adder4.v onto each Liberty with only its cells | no line starting with Warning or Error | the issue |
+
+## Planted faults (on copies, never on sources)
+| fault | caught by |
+|---|---|
+| rise and fall swapped on the most asymmetric arc | on-grid delay error > 0.5 % on that arc |
+| `capacitive_load_unit` pf written as ff (every capacitance 1000x off) | pin capacitance error > 2 % |
+| `timing_sense` flipped on the most asymmetric arc | on-grid delay error > 0.5 %: the direct output edge is compared with the table that sense makes STA pick |
+| one transistor's length doubled in a cell's netlist | on-grid error > 0.5 % (direct runs of the planted netlist against the clean tables) |
+| Cin of an hdll cell taken from its hd twin | effort's pin check > 2 % (the twins differ by 8 %) |
+| the MEP energy integral over half the cycle | Edyn/(C.VDD^2) outside 0.85..1.40 (docs/mep.md) |
