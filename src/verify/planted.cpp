@@ -38,13 +38,17 @@ std::string plantCapacitanceUnit(const std::string& text) {
 }
 
 Subckt doubleOneLength(const Subckt& cell, const std::string& pin, std::string* which) {
+  // An nfet when there is one: near threshold the hvt pfets are the weak side, and a doubled
+  // pfet in a stack (hdll nor2_1 at 0.233 V) leaves the output at 0.047 V instead of high,
+  // which the deck reports as "no logic level" (an error) instead of a value to catch.
   Subckt s = cell;
-  for (auto& t : s.transistors)
-    if (t.gate == pin) {
-      t.l *= 2;
-      if (which) *which = t.name + " (" + t.model + ") l=" + std::to_string(t.l);
-      return s;
-    }
+  for (bool wantPfet : {false, true})
+    for (auto& t : s.transistors)
+      if (t.gate == pin && t.isPfet() == wantPfet) {
+        t.l *= 2;
+        if (which) *which = t.name + " (" + t.model + ") l=" + std::to_string(t.l);
+        return s;
+      }
   fail(701, "planted fault: {} has no transistor gated by {}", cell.name, pin);
 }
 

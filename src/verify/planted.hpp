@@ -19,7 +19,8 @@ void flipTimingSense(TimingGroup& g);
 // The Liberty text with its capacitive_load_unit 1000x smaller (pf -> ff): every
 // capacitance and load index now reads 1000x too small. Throws if the unit is not pf.
 std::string plantCapacitanceUnit(const std::string& libertyText);
-// A copy of the netlist with the length of the first transistor gated by `pin` doubled.
+// A copy of the netlist with the length of one transistor gated by `pin` doubled (an nfet
+// if there is one).
 Subckt doubleOneLength(const Subckt& cell, const std::string& pin, std::string* which);
 
 } // namespace obleff
