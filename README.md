@@ -30,7 +30,7 @@ machine.
 | `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f] [--levels-of cells.txt\|none]` | minimum-energy supply, searched no lower than where every cell of `--levels-of` (default: the mission set) holds its logic levels: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
 | `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--liberate-style]` | NLDM Liberty per library at the new corner: one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere); how each number is measured: `docs/char.md` |
 | `obleff effort --libs hd,hdll --ref-load 20f [--vdd mep\|VOLTS --temp 25] [--cells FILE]` | g, p, tau per arc and edge, hd and hdll side by side (Markdown and CSV under `results/effort/`), FO4, textbook comparison, held-out playback; `docs/effort.md` |
-| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--plant all]` | runs mep, char and effort afresh, then proves them in three layers with histograms (text and PNG) and, with `--plant all`, six planted faults each caught by a value; report `results/check/report.md` |
+| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--plant all]` | runs mep, char and effort afresh, then proves them in three layers with histograms (text and PNG) and, with `--plant all`, six planted faults each caught by a value; report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`) |
 
 `obleff --help` and `obleff <command> --help` list every option with its default.
 
@@ -48,7 +48,7 @@ machine.
 | `src/cli` | one thin file per command |
 | `templates/` | SPICE deck templates (files; `{{name}}` placeholders; a `*@points-begin/end` block repeated per point inside one `.control` loop, so models load once per deck) |
 | `bench/` | benchmarks that print figures: `build/bench_liberty`, `build/bench_sim`, `bench/bench_char.sh`, `build/bench_offgrid` |
-| `tests/` | GoogleTest; `tests/cases/` inputs written here (and `tests/cases/liberty/`, Liberty samples written by `obleff char` at each library's MEP corner), `tests/fixtures/` inputs from elsewhere |
+| `tests/` | GoogleTest; `tests/cases/` inputs written here (and `tests/cases/liberty/`, Liberty samples written by `obleff char` at each library's MEP corner by the landing check: inv_1, nor2_1, buf_1), `tests/fixtures/` inputs from elsewhere |
 
 ## Conventions
 
