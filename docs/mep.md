@@ -10,6 +10,24 @@ Measured on this machine (ngspice 45, sky130A tt, 25 C, FO4 load, depth 20, gmin
 (sweep 0.10..0.70 V, 140 s on 8 cores, 143 decks, 301 points; hd 0.10 V and hdll 0.10, 0.15 V
 hold no logic level and are excluded.)
 
+## Logic levels: the floor of the search
+inv_1's own minimum is no use if the cells the design needs hold no logic level there. `mep
+--levels-of FILE` (default: the mission set, `tests/cases/cells.txt`; `none` to switch off)
+first finds, per library, the lowest supply on a 0.01 V grid from which every static state of
+every listed cell drives its output within 10 % of its rail (DC operating points), and starts
+the search there. Measured (tt, 25 C):
+
+| cells | hd floor (set by) | hd MEP | hdll floor (set by) | hdll MEP |
+|---|---|---|---|---|
+| none (inv_1 alone) | - | 0.202 V | - | 0.233 V |
+| inv_1 nand3_1 xnor2_1 einvp_1 buf_1 | 0.200 V (xnor2_1) | 0.2025 V | 0.220 V (xnor2_1) | 0.2330 V |
+| the mission set (10 cells) | 0.210 V (a21oi_1) | 0.2100 V, on the floor | 0.230 V (a21oi_1) | 0.2331 V |
+| the check sample (inv_1 nor2_1 buf_1) | | 0.2025 V | | 0.2330 V |
+
+The weak side near threshold is one hvt pfet against a leaking nfet stack: at 0.202 V hd
+a21oi_1 cannot hold its high output within 10 %. When the minimum lies within one coarse step
+of the floor the report says so (it is then the floor, not an interior minimum).
+
 ## Simulator options: why the minimum moved from 0.31 V to 0.20 V
 The first version ran with ngspice's default `gmin=1e-12` S. ngspice puts gmin across every
 junction; at 0.3 V that is 3e-13 A per junction against hd inv_1's own off current of 2.5e-14 A,
