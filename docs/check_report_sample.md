@@ -1,3 +1,4 @@
+<!-- A report written by `obleff check` in the landing check (fresh clone, 8 jobs); its PNG histograms are not committed. -->
 # obleff check
 
 New corner: process tt, temperature 25 C, netlists plain; VDD hd 0.2025 V, hdll 0.233 V. Thresholds from each library's shipped header (slew 20-80 %, delay 50 %, derate 1). Sample: `/work/main/tests/cases/check_sample.txt`.
@@ -31,7 +32,6 @@ Bound: median <= 25 % per table kind (plain netlists carry no wiring capacitance
 | rise_capacitance | 4 | 17.77 % | 25.13 % | 25.13 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
 | rise_transition | 196 | 13.52 % | 28.86 % | 32.10 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.31e-11 load 5e-16 |
 
-![hd tt_025C_1v80](check_png_not_committed/shipped_hd_tt_025C_1v80.png)
 
 ### hdll tt_025C_1v80
 
@@ -58,7 +58,6 @@ Bound: median <= 25 % per table kind (plain netlists carry no wiring capacitance
 | rise_capacitance | 4 | 12.14 % | 20.83 % | 20.83 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
 | rise_transition | 98 | 13.81 % | 32.28 % | 34.14 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 2.31e-11 load 5e-16 |
 
-![hdll tt_025C_1v80](check_png_not_committed/shipped_hdll_tt_025C_1v80.png)
 
 ### hd ss_n40C_1v44
 
@@ -85,7 +84,6 @@ Bound: median <= 25 % per table kind (plain netlists carry no wiring capacitance
 | rise_capacitance | 4 | 18.79 % | 23.64 % | 23.64 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
 | rise_transition | 196 | 13.37 % | 28.89 % | 41.43 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.82e-11 load 5e-16 |
 
-![hd ss_n40C_1v44](check_png_not_committed/shipped_hd_ss_n40C_1v44.png)
 
 ### hdll ss_n40C_1v44
 
@@ -112,7 +110,6 @@ Bound: median <= 25 % per table kind (plain netlists carry no wiring capacitance
 | rise_capacitance | 4 | 13.63 % | 20.13 % | 20.13 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
 | rise_transition | 98 | 14.14 % | 46.10 % | 47.05 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.82e-11 load 1.58e-13 |
 
-![hdll ss_n40C_1v44](check_png_not_committed/shipped_hdll_ss_n40C_1v44.png)
 
 ### hd ff_100C_1v95
 
@@ -139,7 +136,6 @@ Bound: median <= 25 % per table kind (plain netlists carry no wiring capacitance
 | rise_capacitance | 4 | 13.89 % | 23.45 % | 23.45 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
 | rise_transition | 196 | 23.16 % | 56.86 % | 58.35 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 2.82e-10 load 2.49e-13 |
 
-![hd ff_100C_1v95](check_png_not_committed/shipped_hd_ff_100C_1v95.png)
 
 ### hdll ff_100C_1v95
 
@@ -166,7 +162,6 @@ Bound: median <= 25 % per table kind (plain netlists carry no wiring capacitance
 | rise_capacitance | 4 | 8.61 % | 19.15 % | 19.15 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
 | rise_transition | 98 | 19.72 % | 33.56 % | 34.07 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 6.51e-10 load 1.65e-13 |
 
-![hdll ff_100C_1v95](check_png_not_committed/shipped_hdll_ff_100C_1v95.png)
 
 ## Layer 2: the new corner against direct transistor runs
 
@@ -194,7 +189,6 @@ On-grid (2 random index points per arc): the direct run must give the table's ow
 | fall_transition | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 0.0177 load 2.34e-16 |
 | rise_transition | 8 | 0.00 % | 0.04 % | 0.04 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 0.00425 load 1e-16 |
 
-![hd on-grid](check_png_not_committed/ongrid_hd.png)
 
 ### hd off-grid
 
@@ -219,7 +213,6 @@ On-grid (2 random index points per arc): the direct run must give the table's ow
 | fall_transition | 24 | 0.01 % | 0.27 % | 0.48 % | sky130_fd_sc_hd__nor2_1 B_to_Y slew 3.86e-06 load 2.85e-16 |
 | rise_transition | 24 | 0.02 % | 0.10 % | 0.11 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 1.03e-10 load 1.02e-15 |
 
-![hd off-grid](check_png_not_committed/offgrid_hd.png)
 
 ### hd timed path
 
@@ -252,7 +245,6 @@ inv_1 (fo3) -> nor2_1 -> buf_1 (fo2) -> inv_1 -> nor2_1 (fo2) -> buf_1 (input sl
 | fall_transition | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hdll__nor2_1 B_to_Y slew 0.0482 load 5.57e-16 |
 | rise_transition | 8 | 0.00 % | 0.02 % | 0.02 % | sky130_fd_sc_hdll__nor2_1 A_to_Y slew 6.44e-07 load 4.76e-15 |
 
-![hdll on-grid](check_png_not_committed/ongrid_hdll.png)
 
 ### hdll off-grid
 
@@ -277,7 +269,6 @@ inv_1 (fo3) -> nor2_1 -> buf_1 (fo2) -> inv_1 -> nor2_1 (fo2) -> buf_1 (input sl
 | fall_transition | 24 | 0.00 % | 0.35 % | 0.37 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1.07e-10 load 1.05e-15 |
 | rise_transition | 24 | 0.01 % | 0.17 % | 0.20 % | sky130_fd_sc_hdll__nor2_1 B_to_Y slew 0.0225 load 3.9e-16 |
 
-![hdll off-grid](check_png_not_committed/offgrid_hdll.png)
 
 ### hdll timed path
 
