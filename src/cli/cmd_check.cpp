@@ -61,15 +61,6 @@ void obleff(const std::string& args) {
   if (rc != 0) fail(710, "check: `obleff {}` failed (exit {}); its errors are above", args, rc);
 }
 
-std::vector<std::string> complaints(const std::string& out) {
-  std::vector<std::string> bad;
-  std::istringstream in(out);
-  std::string line;
-  while (std::getline(in, line))
-    if (startsWith(line, "Warning") || startsWith(line, "Error")) bad.push_back(line);
-  return bad;
-}
-
 struct Finding {
   std::string what;
   bool ok = true;
@@ -107,7 +98,7 @@ std::vector<Finding> consumersAccept(const std::string& lib, const std::string& 
   }
   auto [rc, out] = runCommand("OBLEFF_LIB=" + shellQuote(lib) + " OBLEFF_NETLIST=" + shellQuote(netlist) +
                               " OBLEFF_TOP=chain sta -no_init -no_splash -exit " OBLEFF_SOURCE_DIR "/tcl/sta_read_liberty.tcl");
-  auto bad = complaints(out);
+  auto bad = toolComplaints(out);
   f.push_back({"OpenSTA reads " + fs::path(lib).filename().string() + " and times a chain of its cells",
                rc == 0 && bad.empty() && out.find("data arrival time") != std::string::npos,
                bad.empty() ? (rc == 0 ? "no warning, no error" : "exit " + std::to_string(rc)) : bad.front()});
@@ -115,7 +106,7 @@ std::vector<Finding> consumersAccept(const std::string& lib, const std::string& 
   std::tie(rc, out) = runCommand("OBLEFF_LIB=" + shellQuote(lib) + " OBLEFF_DESIGN=" OBLEFF_SOURCE_DIR
                                  "/tests/cases/adder4.v OBLEFF_MAPPED=" + shellQuote(mapped) +
                                  " yosys -c " OBLEFF_SOURCE_DIR "/tcl/yosys_map.tcl");
-  bad = complaints(out);
+  bad = toolComplaints(out);
   bool usesOurs = fs::exists(mapped) && readFile(mapped).find(prefix) != std::string::npos;
   f.push_back({"Yosys maps tests/cases/adder4.v onto " + fs::path(lib).filename().string() + " (only its cells)",
                rc == 0 && bad.empty() && usesOurs,
@@ -155,6 +146,7 @@ void runCheck(const CheckCommand& o) {
   auto sample = readCellList(o.sample);
   auto twins = findTwins(libs, sample);
   std::string out = o.corner.out;
+  const auto mapCells = readCellList(o.mapSample.empty() ? o.sample : o.mapSample);
   std::string dir = out + "/check";
   fs::create_directories(dir);
   std::string common = fmt::format("--out {} --cache {} --jobs {}", shellQuote(out), shellQuote(co.cacheDir), co.jobs);
@@ -230,7 +222,7 @@ void runCheck(const CheckCommand& o) {
           findings.push_back({fmt::format("layer 1 {} {} {} median <= 25 %", lib->name, sc.file, kind),
                               sum.median <= kShippedMedianBound, pct(sum.median)});
       for (auto& f : consumersAccept(ours.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_" + sc.file,
-                                     readCellList(o.mapSample.empty() ? o.sample : o.mapSample)))
+                                     mapCells))
         findings.push_back(f);
     }
 
@@ -269,7 +261,7 @@ void runCheck(const CheckCommand& o) {
                             sum.worst <= (kind == "capacitance" ? kPinCapacitanceTolerance : kOffGridBound),
                             pct(sum.worst) + " (" + sum.worstSample->cell + " " + sum.worstSample->arc + ")"});
     for (auto& f : consumersAccept(nc.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_new",
-                                   readCellList(o.mapSample.empty() ? o.sample : o.mapSample)))
+                                   mapCells))
       findings.push_back(f);
     // The timed path: at least 6 stages cycling through the sample's combinational cells,
     // fan-outs 3, 1, 2, 1, 2, 1.

@@ -1,4 +1,5 @@
 #include "util/process.hpp"
+#include <sstream>
 #include "util/error.hpp"
 
 #include <array>
@@ -17,6 +18,15 @@ std::pair<int, std::string> runCommand(const std::string& cmd) {
   int status = ::pclose(p);
   int code = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
   return {code, out};
+}
+
+std::vector<std::string> toolComplaints(const std::string& output) {
+  std::vector<std::string> bad;
+  std::istringstream in(output);
+  std::string line;
+  while (std::getline(in, line))
+    if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0) bad.push_back(line);
+  return bad;
 }
 
 } // namespace obleff

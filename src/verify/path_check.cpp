@@ -154,10 +154,7 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
       shellQuote(dir + "/chain.spef"), shellQuote(dir + "/chain.sdf"), r.inputSlew * 1e9, r.outputLoad * 1e12,
       OBLEFF_SOURCE_DIR));
   r.staLog = log;
-  std::istringstream in(log);
-  std::string line;
-  while (std::getline(in, line))
-    if (startsWith(line, "Warning") || startsWith(line, "Error")) r.staComplaints.push_back(line);
+  r.staComplaints = toolComplaints(log);
   if (rc != 0 && r.staComplaints.empty()) r.staComplaints.push_back("OpenSTA exit " + std::to_string(rc));
   r.staRise = parseTagged(log, "OBLEFF_STA rise", r.description) * 1e-9;
   r.staFall = parseTagged(log, "OBLEFF_STA fall", r.description) * 1e-9;
