@@ -1,5 +1,5 @@
-# OpenSTA: read a Liberty written by obleff, report its cells, and time a small
-# netlist made of them. Run: sta -no_init -no_splash -exit tcl/sta_read_liberty.tcl
+# OpenSTA: read a Liberty written by obleff, report its cells, time a small netlist made
+# of them and report its power. Run: sta -no_init -no_splash -exit tcl/sta_read_liberty.tcl
 # with the environment variables OBLEFF_LIB (Liberty) and OBLEFF_NETLIST (Verilog)
 # and OBLEFF_TOP (its top module). Every Warning or Error line fails the check.
 read_liberty $::env(OBLEFF_LIB)
@@ -17,5 +17,8 @@ if {[info exists ::env(OBLEFF_NETLIST)]} {
   set_load 0.005 [all_outputs]
   report_checks -path_delay max -digits 4
   report_checks -path_delay min -digits 4
+  # The power groups (internal_power, leakage_power) read and used.
+  set_power_activity -input -activity 0.1 -duty 0.5
+  report_power -digits 6
 }
 puts "OBLEFF_STA_DONE"

@@ -4,8 +4,9 @@
 * internal nodes settle by leakage long after the output has, so an edge that followed
 * the other within one transient depended on the hold before it (hd xnor2_1 at 0.307 V:
 * fall_transition 3.00e-5 s after a 1 ms hold, 2.77e-5 s after 30 ms). Side inputs are
-* held at the sensitising state. Each point alters the ramp, the load and the hold time,
-* and resets: the models load once per deck.
+* held at the sensitising state. The supply's charge over each edge, with its resting
+* currents before and after, gives the edge's internal energy. Each point alters the
+* ramp, the load and the hold time, and resets: the models load once per deck.
 .lib "{{model_lib}}" {{process}}
 .temp {{temp}}
 .option {{sim_options}}
@@ -37,12 +38,18 @@ meas tran vout_before1 find v(out) at={{t1}}
 meas tran vout_mid1 find v(out) at={{t_mid}}
 meas tran vout_before2 find v(out) at={{t_end}}
 meas tran qin1 integ i(vin) from={{t1}} to={{t_end}}
+meas tran qvdd1 integ i(vvpwr) from={{t1}} to={{t_end}}
+meas tran ivdd_before1 find i(vvpwr) at={{t1}}
+meas tran ivdd_after1 find i(vvpwr) at={{t_end}}
 echo "OBLEFF {{point}} delay1 $&delay1"
 echo "OBLEFF {{point}} trans1 $&trans1"
 echo "OBLEFF {{point}} vout_before1 $&vout_before1"
 echo "OBLEFF {{point}} vout_mid1 $&vout_mid1"
 echo "OBLEFF {{point}} vout_before2 $&vout_before2"
 echo "OBLEFF {{point}} qin1 $&qin1"
+echo "OBLEFF {{point}} qvdd1 $&qvdd1"
+echo "OBLEFF {{point}} ivdd_before1 $&ivdd_before1"
+echo "OBLEFF {{point}} ivdd_after1 $&ivdd_after1"
 destroy all
 alterparam vstart = {{in_v1end}}
 alterparam vend = {{in_v1start}}
@@ -53,11 +60,17 @@ meas tran trans2 trig v(out) val={{out_slew_from2}} {{out_edge2}}=1 targ v(out) 
 meas tran vout_mid2 find v(out) at={{t_mid}}
 meas tran vout_after2 find v(out) at={{t_end}}
 meas tran qin2 integ i(vin) from={{t1}} to={{t_end}}
+meas tran qvdd2 integ i(vvpwr) from={{t1}} to={{t_end}}
+meas tran ivdd_before2 find i(vvpwr) at={{t1}}
+meas tran ivdd_after2 find i(vvpwr) at={{t_end}}
 echo "OBLEFF {{point}} delay2 $&delay2"
 echo "OBLEFF {{point}} trans2 $&trans2"
 echo "OBLEFF {{point}} vout_mid2 $&vout_mid2"
 echo "OBLEFF {{point}} vout_after2 $&vout_after2"
 echo "OBLEFF {{point}} qin2 $&qin2"
+echo "OBLEFF {{point}} qvdd2 $&qvdd2"
+echo "OBLEFF {{point}} ivdd_before2 $&ivdd_before2"
+echo "OBLEFF {{point}} ivdd_after2 $&ivdd_after2"
 destroy all
 *@points-end
 quit

@@ -29,7 +29,10 @@ Cload out 0 {cload}
 * Switches as behavioural conductances (1 mS on, exactly 0 off; an ideal switch's
 * off-resistance would be a leakage path of its own, and its abrupt edges stopped ngspice
 * with "timestep too small"): the precharge until trel, the pull throughout when on.
-Vprecharge_ctl precharge_ctl 0 pwl(0 'precharge_on' 'trel-0.01*tramp' 'precharge_on' 'trel' 0)
+* The release lies inside one segment of the input ramp (its corners are every tramp/100,
+* and trel is one of them): two breakpoints a rounding error apart stopped ngspice with
+* "timestep too small" (timestep 3e-23 s, hd einvp_1 at 1.8 V).
+Vprecharge_ctl precharge_ctl 0 pwl(0 'precharge_on' 'trel+0.0025*tramp' 'precharge_on' 'trel+0.0075*tramp' 0)
 Bprecharge out {{pull_node}} I = 'v(out,{{pull_node}}) * 1e-3 * v(precharge_ctl)'
 Vpull_ctl pull_ctl 0 {pull_on}
 Rpull out pull_mid {rpull}

@@ -33,7 +33,14 @@ LibertyLibrary smallLibrary() {
   TableModel fall{{1e-11, 1e-10}, {1e-15, 1e-14}, {{0.5e-10, 1e-10}, {0.7e-10, 2e-10}}};
   t.cellRise = rise; t.riseTransition = rise; t.cellFall = fall; t.fallTransition = fall;
   y.timing.push_back(t);
+  PowerGroup pg;
+  pg.relatedPin = "A";
+  pg.risePower = TableModel{{1e-11, 1e-10}, {1e-15, 1e-14}, {{4.6e-15, 5.5e-15}, {4.5e-15, 5.4e-15}}};
+  pg.fallPower = TableModel{{1e-11, 1e-10}, {1e-15, 1e-14}, {{-1.8e-15, -1.3e-15}, {-2.1e-15, -1.4e-15}}};
+  y.internalPower.push_back(pg);
   c.pins = {a, y};
+  c.leakage = {{"!A", 2.25e-13}, {"A", 2.73e-12}};
+  c.cellLeakagePower = 1.4765e-12;
   L.cells.push_back(c);
   return L;
 }
@@ -56,6 +63,16 @@ TEST(LibertyWriter, RoundTripKeepsValuesUnitsAndEdges) {
   EXPECT_NEAR(t.cellRise->values[1][1], 5e-10, 1e-16);
   EXPECT_NEAR(t.cellFall->values[1][1], 2e-10, 1e-16);
   EXPECT_NEAR(t.cellRise->index2[1], 1e-14, 1e-20);
+  // Internal energy in pJ (1 V^2 x 1 pF), leakage in nW, both back in J and W.
+  const PowerGroup& p = findPin(*c, "Y")->internalPower.at(0);
+  EXPECT_EQ(p.relatedPin, "A");
+  EXPECT_NEAR(p.risePower->values[0][1], 5.5e-15, 1e-21);
+  EXPECT_NEAR(p.fallPower->values[1][0], -2.1e-15, 1e-21);
+  ASSERT_EQ(c->leakage.size(), 2u);
+  EXPECT_EQ(c->leakage[1].when, "A");
+  EXPECT_NEAR(c->leakage[1].power, 2.73e-12, 1e-18);
+  EXPECT_NEAR(*c->cellLeakagePower, 1.4765e-12, 1e-18);
+  EXPECT_NE(readFile(path).find("power_lut_template (\"obleff_power_2x2\")"), std::string::npos);
   // Bilinear interpolation at the centre of the cell is the mean of its corners.
   EXPECT_NEAR(t.cellRise->lookup(5.5e-11, 5.5e-15), (1e-10 + 3e-10 + 2e-10 + 5e-10) / 4, 1e-16);
 }

@@ -9,36 +9,37 @@
 namespace obleff {
 
 // Measured on hd inv_1 at 0.307 V (32 points, 6 ps..1 ms slews): a point costs ~0.03 s
-// against ~7 s of model loading, so the default is a tight setting, and how tight depends on
-// the supply:
-// - below 0.6 V (subthreshold: internal nodes set by leakage) reltol=1e-6 is not enough: at
-//   0.233 V hdll einvp_1's enable fall (6 ps, 0.1 fF) was 49.5 us against 42.6 us with 1e-7
-//   and 1e-8 (those agree within 0.01 %; tmax 16x finer changed nothing: the error is
-//   Newton's, on the DC point), and hd einvp_1's fall_transition at a 53 ms slew moved 0.6 %.
-// - at 1.8 V reltol=1e-8 (and 2e-8) stop with "timestep too small" (hd buf_1, nor2_1 at
-//   6 ps), while 1e-6 agrees with 1e-7 within 0.05 % (session 2). With abstol=1e-16 even
-//   1e-7 stopped there on hd nor2_1 (Newton on a side-input source's branch current); with
-//   abstol=1e-14 it runs. Above threshold the cells' currents are 1e-9 A and more, so
-//   1e-14 A is still five decades below anything measured; below 0.6 V leakage currents
-//   are 1e-14 A and abstol stays 1e-16.
-// - below 0.6 V the DC point needs more than ngspice's 100 Newton iterations (itl1): when
-//   they run out, its gmin-stepping fallback lands on a wrong point (hd nand3_1 at 0.21 V,
-//   A=B=1, C=0: out = 0.141 V instead of 0.2037 V; the same at 0.202 V with reltol 1e-8).
-//   With itl1=1000 Newton converges to 0.2037 V, which reltol 1e-6 and abstol 1e-17 agree on.
-// So: reltol 1e-6, abstol 1e-14 from 0.6 V up, the convergence check at 1e-7; below 0.6 V
-// 1e-7 and 1e-16, the check at 3e-8. Both checks also take trtol 0.05 and 4x finer steps.
+// against ~7 s of model loading, so the default is a tight setting:
+// - reltol 1e-7 at every supply. 1e-6 is not enough: at 0.233 V hdll einvp_1's enable fall
+//   (6 ps, 0.1 fF) was 49.5 us against 42.6 us with 1e-7 and 1e-8 (the error is Newton's, on
+//   the DC point), hd einvp_1's fall_transition at a 53 ms slew moved 0.6 %; at 1.8 V hdll
+//   mux2i_1 (extracted) S->Y when A0&!A1, 6 ps, 0.1 fF: 95.58 ps at 1e-6 against 94.60 ps at
+//   1e-7 (1.0 %; 4x finer steps and trtol 0.05 moved neither).
+// - nothing tighter, so the convergence check tightens the time axis only (trtol 0.05, 4x
+//   finer steps): at 1.8 V reltol 1e-8 and 2e-8 stop with "timestep too small" (hd buf_1,
+//   nor2_1, hdll mux2i_1 at 6 ps); below 0.6 V Newton cannot meet a reltol under 1e-7 on
+//   leakage currents of ~1e-14 A (the model's own rounding; itl1 1000 or 5000, abstol 1e-17
+//   alike), and ngspice falls back to gmin and source stepping, then to its 10 us "optran"
+//   transient, far too short below 0.4 V, which returns an unsettled state: hd nand3_1 at
+//   0.2025 V, A=0 B=C=1, out 0.0873 V at 3e-8 against 0.19962 V at 1e-7, 5e-8, 4e-8; hdll
+//   nand3_1 at 0.233 V 0.0998 V at 7e-8 and 5e-8 against 0.23055 V at 1e-7. Where 1e-8 runs
+//   it agrees with 1e-7 within 0.01 % (session 2).
+// - itl1=1000: below 0.6 V the DC point needs more than ngspice's 100 Newton iterations, and
+//   the fallback lands on a wrong point (hd nand3_1 at 0.21 V, A=B=1, C=0: 0.141 V instead of
+//   0.2037 V).
+// - abstol 1e-14 from 0.6 V up (currents there are 1e-9 A and more), 1e-16 below (leakage
+//   1e-14 A). At 1.8 V with abstol 1e-16 hd nor2_1 stopped with "timestep too small" (Newton
+//   on a side-input source's branch current).
 // gmin: ngspice's default 1e-12 S across every junction is a leakage path as large as the
 // cells' own below 0.4 V (it moved cell_rise by 3 %); 1e-15 and 1e-18 agree within 0.003 %.
 // vntol stays 1e-9 and abstol 1e-16: with vntol=1e-10 Newton fails on the DC point of hd
 // einvp_1 at 0.307 V, and abstol=1e-17 stops the three-state deck's measurements.
-std::string ArcSimSetup::defaultSimOptions(double vdd) {
-  return fmt::format("reltol={} abstol={} vntol=1e-9 gmin=1e-15 itl1=1000 method=gear trtol=0.1", vdd >= 0.6 ? "1e-6" : "1e-7",
-                     vdd >= 0.6 ? "1e-14" : "1e-16");
+static std::string simOptionsWith(double vdd, const char* trtol) {
+  const char* abstol = vdd >= 0.6 ? "1e-14" : "1e-16";
+  return fmt::format("reltol=1e-7 abstol={} vntol=1e-9 gmin=1e-15 itl1=1000 method=gear trtol={}", abstol, trtol);
 }
-std::string ArcSimSetup::tightSimOptions(double vdd) {
-  return fmt::format("reltol={} abstol={} vntol=1e-9 gmin=1e-15 itl1=1000 method=gear trtol=0.05", vdd >= 0.6 ? "1e-7" : "3e-8",
-                     vdd >= 0.6 ? "1e-14" : "1e-16");
-}
+std::string ArcSimSetup::defaultSimOptions(double vdd) { return simOptionsWith(vdd, "0.1"); }
+std::string ArcSimSetup::tightSimOptions(double vdd) { return simOptionsWith(vdd, "0.05"); }
 std::string ArcSimSetup::simOptions() const {
   return tight ? tightSimOptions(corner.vdd) : defaultSimOptions(corner.vdd);
 }
@@ -119,7 +120,13 @@ Params dutParams(const ArcSimSetup& setup, const std::map<std::string, int>& sid
   for (const auto& p : cell.pins) {
     pins += (pins.empty() ? "" : " ") + pinNode(p, a);
     auto it = side.find(p);
-    if (it != side.end()) sides += fmt::format("Vside_{} side_{} 0 {}\n", p, p, it->second ? "{vdd}" : "0");
+    // 1 ohm in series: an ideal source's branch current is a Newton unknown of its own, and
+    // on a gate it is only the Miller current; at reltol 1e-7 it stopped ngspice with
+    // "timestep too small" (hd xnor2_1 B->Y when A at 1.8 V, "trouble with vside_a#branch").
+    // With the resistor the values agree with abstol 1e-12 runs to 0.003 %.
+    if (it != side.end())
+      sides += fmt::format("Vside_{} side_{}_src 0 {}\nRside_{} side_{}_src side_{} 1\n", p, p,
+                           it->second ? "{vdd}" : "0", p, p, p);
   }
   common["dut_pins"] = pins;
   common["side_sources"] = sides;
@@ -197,7 +204,8 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
                   {"tmax", formatDouble(maxStep(h, tramp, setup.tmaxDivisor), 6)},
                   {"t_mid", formatDouble(t1 + tramp + h / 2, 10)},
                   {"t_end", formatDouble(tstop - 1e-3 * h, 10)}};
-      p.measures = {"vout_before1", "vout_mid1", "vout_before2", "vout_mid2", "vout_after2", "qin1", "qin2"};
+      p.measures = {"vout_before1", "vout_mid1", "vout_before2", "vout_mid2", "vout_after2", "qin1", "qin2",
+                    "qvdd1", "qvdd2", "ivdd_before1", "ivdd_after1", "ivdd_before2", "ivdd_after2"};
       sweep.points.push_back(p);
     }
     auto results = runSweep(sweep, ctx);
@@ -245,6 +253,28 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       // The source delivers current into the pin on the rising edge: i(vin) < 0 there.
       v.riseCapacitance = -m.at("qin1") / vdd;
       v.fallCapacitance = m.at("qin2") / vdd;
+      // Internal energy per output edge (the convention of the shipped sky130 tables): VDD
+      // times the supply's charge over t1..t_end, less the resting current over that window
+      // (the DC one before the output crosses its threshold, the settled one after; ngspice's
+      // source current is negative while the supply delivers), less half the load's C.VDD^2
+      // on either edge. STA adds C.VDD^2/2 per output edge, so a rise and a fall add up to
+      // the supply's whole energy over the cycle.
+      const SimPoint& sp = sweep.points[k];
+      double t1 = std::stod(sp.params.at("t1")), tEnd = std::stod(sp.params.at("t_end"));
+      double tramp = std::stod(sp.params.at("tramp"));
+      auto internalEnergy = [&](int edge, double delay, double inTh) {
+        std::string e = std::to_string(edge);
+        double tCross = std::clamp(t1 + inTh * tramp + delay, t1, tEnd);
+        double q = -m.at("qvdd" + e);
+        double leak = -m.at("ivdd_before" + e) * (tCross - t1) - m.at("ivdd_after" + e) * (tEnd - tCross);
+        return vdd * (q - leak) - 0.5 * samples[i].load * vdd * vdd;
+      };
+      double e1 = internalEnergy(1, m.at("delay1"), th.inputRise);
+      double e2 = internalEnergy(2, m.at("delay2"), th.inputFall);
+      v.risePower = outFallsFirst ? e2 : e1;
+      v.fallPower = outFallsFirst ? e1 : e2;
+      v.leakageInputLow = -m.at("ivdd_before1");
+      v.leakageInputHigh = -m.at("ivdd_before2");
       if (v.riseTransition <= 0 || v.fallTransition <= 0)
         fail(277, "{} arc {} at {}: non-positive transition; deck {}", cell.name, arc.name(),
              sweep.points[k].id, r.deck);

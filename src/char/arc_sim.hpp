@@ -22,6 +22,13 @@ struct ArcValues {
   // Three-state arcs only: the disable delays (output 0->Z is cell_rise, 1->Z cell_fall);
   // the fields above then hold the enable group's tables.
   double disableRise = 0, disableFall = 0;
+  // Internal energy of the output's rising and falling edge (J): the supply's charge over
+  // the edge times VDD, less the resting (leakage) current over the same window, less half
+  // the load's C.VDD^2 on either edge (as the shipped sky130 tables). Combinational arcs.
+  double risePower = 0, fallPower = 0;
+  // The supply current resting before the rising input edge and after it (A, drawn from VPWR):
+  // the leakage of the arc's two static states, as the transient's own DC points found them.
+  double leakageInputLow = 0, leakageInputHigh = 0;
 };
 
 struct ArcSimSetup {

@@ -65,6 +65,7 @@ std::vector<TimingArc> enumerateArcs(const CellFunction& f) {
       a.timingSense = senses.front().second;
       a.timingType = "combinational";
       a.sideInputs = sideOf(senses.front().first);
+      a.sensitisingWhen = whenOf(f.inputs, i, senses.front().first);
       arcs.push_back(a);
     } else {
       for (const auto& [v, sense] : senses) {
@@ -75,6 +76,7 @@ std::vector<TimingArc> enumerateArcs(const CellFunction& f) {
         a.timingType = "combinational";
         a.sideInputs = sideOf(v);
         a.when = whenOf(f.inputs, i, v);
+        a.sensitisingWhen = a.when;
         arcs.push_back(a);
       }
     }

@@ -16,6 +16,9 @@ struct TimingArc {
   std::string timingType;                // combinational | three_state_enable | three_state_disable
   std::map<std::string, int> sideInputs; // the sensitising state simulated
   std::string when;                      // set on non-unate splits: "!B", "A0&!A1"
+  // The simulated side-input state in `when` syntax, also on unate arcs ("!B" for nor2's A):
+  // the internal_power group's when, since its energy holds for that state only.
+  std::string sensitisingWhen;
   // Three-state arcs only: sideInputs drives the output to 1 once enabled, this to 0.
   std::map<std::string, int> sideInputsDrivenLow;
   bool enableHigh = true;                // the output drives while relatedPin is 1

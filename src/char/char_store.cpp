@@ -15,8 +15,9 @@ double resolveVdd(const CornerChoice& c, const std::string& lib) {
   return *v;
 }
 
-std::string charTag(const std::string& lib, const std::string& process, double temp, double vdd) {
-  return fmt::format("{}_{}_{}C_{:.3f}v", lib, process, formatDouble(temp), vdd);
+std::string charTag(const std::string& lib, const std::string& process, double temp, double vdd,
+                    const std::string& netlist) {
+  return fmt::format("{}_{}_{}C_{:.3f}v{}", lib, process, formatDouble(temp), vdd, netlist == "plain" ? "" : "_" + netlist);
 }
 
 std::string charDirectory(const std::string& out, const std::string& tag) { return out + "/char/" + tag; }
@@ -25,7 +26,8 @@ std::string charLibertyPath(const std::string& out, const std::string& tag) {
   return charDirectory(out, tag) + "/obleff_" + tag + ".lib";
 }
 
-void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSpec* g, double* loadPerDrive) {
+void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSpec* g, double* loadPerDrive,
+                    std::string* netlist) {
   try {
     auto j = nlohmann::json::parse(readFile(path));
     *lib = j.at("library").get<std::string>();
@@ -39,6 +41,7 @@ void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSp
     g->slewMin = gj.at("slew_min"); g->slewMax = gj.at("slew_max"); g->loadMin = gj.at("load_min");
     g->initialPoints = gj.at("initial_points"); g->maxPointsPerAxis = gj.at("max_points"); g->target = gj.at("target");
     *loadPerDrive = j.at("load_per_drive").get<double>();
+    if (netlist) *netlist = j.at("netlist").get<std::string>();
   } catch (const nlohmann::json::exception& e) {
     fail(442, "{}: malformed corner file ({}); run `obleff char` again", path, e.what());
   }
@@ -46,14 +49,14 @@ void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSp
 
 CharacterisedCorner loadCharacterisedCorner(const CornerChoice& c, const CellLibrary& lib) {
   double vdd = resolveVdd(c, lib.name);
-  std::string tag = charTag(lib.name, c.process, c.temp, vdd);
+  std::string tag = charTag(lib.name, c.process, c.temp, vdd, c.netlist);
   CharacterisedCorner r;
   r.path = charLibertyPath(c.out, tag);
   std::string cornerFile = charDirectory(c.out, tag) + "/corner.json";
   if (!std::filesystem::exists(r.path) || !std::filesystem::exists(cornerFile))
     fail(621, "{} has not been characterised at {} {} C {} V (looked for {}): run `obleff char --libs {} --vdd {} "
-              "--temp {} --process {} --out {}` first", lib.name, c.process, formatDouble(c.temp), formatDouble(vdd),
-         r.path, lib.name, c.vdd, formatDouble(c.temp), c.process, c.out);
+              "--temp {} --process {} --netlist {} --out {}` first", lib.name, c.process, formatDouble(c.temp),
+         formatDouble(vdd), r.path, lib.name, c.vdd, formatDouble(c.temp), c.process, c.netlist, c.out);
   std::string libName;
   GridSpec g;
   double perDrive = 0;

@@ -10,18 +10,22 @@ namespace obleff {
 
 struct CornerChoice {
   std::string vdd = "mep", process = "tt", out = "results";
+  std::string netlist = "plain";   // plain | extracted (Magic): char results are kept apart
   double temp = 25;
 };
 
 // VDD of a library at the chosen corner: volts, or the stored `obleff mep` result of its inv_1.
 double resolveVdd(const CornerChoice& c, const std::string& lib);
-// hd_tt_25C_0.202v: the folder and (after "obleff_") the library name of a char run.
-std::string charTag(const std::string& lib, const std::string& process, double temp, double vdd);
+// hd_tt_25C_0.202v: the folder and (after "obleff_") the library name of a char run;
+// hd_tt_25C_1.800v_extracted for cells re-extracted from their layouts.
+std::string charTag(const std::string& lib, const std::string& process, double temp, double vdd,
+                    const std::string& netlist = "plain");
 std::string charDirectory(const std::string& out, const std::string& tag);
 std::string charLibertyPath(const std::string& out, const std::string& tag);
 
 // The corner.json a char run writes beside its Liberty (what the cells were simulated at).
-void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSpec* g, double* loadPerDrive);
+void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSpec* g, double* loadPerDrive,
+                    std::string* netlist = nullptr);
 
 // What `char` wrote for a library at the chosen corner (Liberty model, corner.json), or an
 // error naming the `obleff char` command to run first.

@@ -2,6 +2,7 @@
 #include "kit/function.hpp"
 #include "kit/lef.hpp"
 #include "kit/verilog_model.hpp"
+#include "char/energy.hpp"
 #include "sim/pool.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
@@ -9,6 +10,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <functional>
 #include <mutex>
 
 namespace obleff {
@@ -36,14 +38,27 @@ std::string sdfCondition(const std::map<std::string, int>& side) {
 
 namespace {
 
-TableModel tableOf(const ArcGrid& g, int kind) {
+TableModel tableOf(const ArcGrid& g, const std::function<double(const ArcValues&)>& value) {
   TableModel t;
   t.index1 = g.slews;
   t.index2 = g.loads;
   t.values.assign(g.slews.size(), std::vector<double>(g.loads.size()));
   for (size_t i = 0; i < g.slews.size(); ++i)
-    for (size_t j = 0; j < g.loads.size(); ++j) t.values[i][j] = tableValue(g.values[i][j], kind);
+    for (size_t j = 0; j < g.loads.size(); ++j) t.values[i][j] = value(g.values[i][j]);
   return t;
+}
+TableModel tableOf(const ArcGrid& g, int kind) {
+  return tableOf(g, [kind](const ArcValues& v) { return tableValue(v, kind); });
+}
+
+// "A=0 B=1" (a leakage state) -> "!A&B" (its Liberty when).
+std::string whenOfState(const std::string& state) {
+  std::string w;
+  for (const auto& tok : splitWhitespace(state)) {
+    auto eq = tok.find('=');
+    w += (w.empty() ? "" : "&") + std::string(tok.substr(eq + 1) == "1" ? "" : "!") + tok.substr(0, eq);
+  }
+  return w;
 }
 
 double median(std::vector<double> v) {
@@ -171,6 +186,14 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
     t.riseTransition = tableOf(g, 2);
     t.fallTransition = tableOf(g, 3);
     out.timing.push_back(t);
+    if (arc.timingType == "combinational") {
+      PowerGroup pg;
+      pg.relatedPin = arc.relatedPin;
+      pg.when = arc.sensitisingWhen;
+      pg.risePower = tableOf(g, [](const ArcValues& v) { return v.risePower; });
+      pg.fallPower = tableOf(g, [](const ArcValues& v) { return v.fallPower; });
+      out.internalPower.push_back(pg);
+    }
     if (arc.timingType == "three_state_enable") {
       TimingGroup d;
       d.relatedPin = arc.relatedPin;
@@ -184,6 +207,17 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
   }
   out.maxTransition = maxTr;
   lc.pins.push_back(out);
+  // Leakage of every static input state: a DC run each, VDD times the supply current.
+  double sum = 0;
+  auto leakage = simulateLeakage(cell, corner.process, corner.temperature, {corner.vdd}, ctx);
+  for (const auto& st : leakage.front()) {
+    if (!(st.current > 0))
+      fail(432, "{} at {}: state {} draws {} A from VPWR: no leakage to write", cell.name, corner.name(), st.state,
+           st.current);
+    lc.leakage.push_back({whenOfState(st.state), st.current * corner.vdd});
+    sum += st.current * corner.vdd;
+  }
+  if (!lc.leakage.empty()) lc.cellLeakagePower = sum / static_cast<double>(lc.leakage.size());
   if (report) {
     report->cell = cell.name;
     report->function = out.function;

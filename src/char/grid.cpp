@@ -29,6 +29,17 @@ double tableValue(const ArcValues& v, int kind) {
   }
 }
 
+void setTableValue(ArcValues& v, int kind, double x) {
+  switch (kind) {
+    case 0: v.cellRise = x; break;
+    case 1: v.cellFall = x; break;
+    case 2: v.riseTransition = x; break;
+    case 3: v.fallTransition = x; break;
+    case 4: v.disableRise = x; break;
+    default: v.disableFall = x;
+  }
+}
+
 const char* tableKindName(int kind) {
   static const char* names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                 "disable_cell_rise", "disable_cell_fall"};
@@ -65,67 +76,118 @@ ArcGrid adaptiveGrid(const GridSpec& spec, const ArcEvaluator& evaluate) {
     g.simulated += static_cast<long>(fresh.size());
   };
   auto at = [&](double s, double l) { return known.at(key(s, l)); };
+  // The worst miss of interpolating between a and b (fraction t of the way) at m.
+  auto miss = [](const ArcValues& a, const ArcValues& b, const ArcValues& m, double t, double slew) {
+    double w = 0;
+    for (int k = 0; k < kTableKinds; ++k)
+      w = std::max(w, timingError(tableValue(a, k) + t * (tableValue(b, k) - tableValue(a, k)), tableValue(m, k), slew));
+    return w;
+  };
+  // The first, middle and last index of an axis: the lines an axis is refined along.
+  auto probeLines = [](const std::vector<double>& axis) {
+    std::vector<double> v = {axis.front(), axis[axis.size() / 2], axis.back()};
+    v.erase(std::unique(v.begin(), v.end()), v.end());
+    return v;
+  };
+  // Room left on an axis goes to the worst intervals first.
+  auto grow = [&](std::vector<double>& axis, std::vector<std::pair<double, double>>& add) {
+    std::sort(add.rbegin(), add.rend());
+    bool grew = false;
+    for (const auto& [m, v] : add) {
+      if (std::find(axis.begin(), axis.end(), v) != axis.end()) continue;
+      if (static_cast<int>(axis.size()) < spec.maxPointsPerAxis) { axis.push_back(v); grew = true; }
+      else g.capped = true;
+    }
+    std::sort(axis.begin(), axis.end());
+    return grew;
+  };
 
   for (int round = 0; round < 64; ++round) {
-    // The grid itself and every midpoint along every grid line, in one batch.
+    // Phase 1: each axis refined along three lines of the other (its first, middle and
+    // last index): the interval midpoints on those lines, bisected where linear
+    // interpolation misses by more than the target. Cheap: a few points per index.
+    for (int pass = 0; pass < 64; ++pass) {
+      std::vector<double> byLoad = probeLines(g.loads), bySlew = probeLines(g.slews);
+      std::vector<ArcSample> batch;
+      for (double l : byLoad) {
+        for (double s : g.slews) batch.push_back({s, l});
+        for (size_t i = 0; i + 1 < g.slews.size(); ++i) batch.push_back({mid(g.slews[i], g.slews[i + 1]), l});
+      }
+      for (double s : bySlew) {
+        for (double l : g.loads) batch.push_back({s, l});
+        for (size_t j = 0; j + 1 < g.loads.size(); ++j) batch.push_back({s, mid(g.loads[j], g.loads[j + 1])});
+      }
+      simulate(batch);
+      std::vector<std::pair<double, double>> addSlews, addLoads;   // (miss, value)
+      for (size_t i = 0; i + 1 < g.slews.size(); ++i) {
+        double sm = mid(g.slews[i], g.slews[i + 1]), t = (sm - g.slews[i]) / (g.slews[i + 1] - g.slews[i]), w = 0;
+        for (double l : byLoad) w = std::max(w, miss(at(g.slews[i], l), at(g.slews[i + 1], l), at(sm, l), t, sm));
+        g.worstMidpointMiss = std::max(g.worstMidpointMiss, w);
+        if (w > spec.target) addSlews.push_back({w, sm});
+      }
+      for (size_t j = 0; j + 1 < g.loads.size(); ++j) {
+        double lm = mid(g.loads[j], g.loads[j + 1]), u = (lm - g.loads[j]) / (g.loads[j + 1] - g.loads[j]), w = 0;
+        for (double s : bySlew) w = std::max(w, miss(at(s, g.loads[j]), at(s, g.loads[j + 1]), at(s, lm), u, s));
+        g.worstMidpointMiss = std::max(g.worstMidpointMiss, w);
+        if (w > spec.target) addLoads.push_back({w, lm});
+      }
+      bool grewS = grow(g.slews, addSlews), grewL = grow(g.loads, addLoads);
+      if (!grewS && !grewL) break;
+    }
+    // Phase 2: the whole table, then the 2-D midpoints of every other cell (a checkerboard)
+    // against bilinear interpolation: the check that no line of phase 1 saw. Where a cell
+    // misses, the midpoints of its four edges say which axis is short of an index (the one
+    // whose linear interpolation misses more; both when neither misses alone, the cross
+    // term); then phase 1 runs again.
     std::vector<ArcSample> batch;
     for (double s : g.slews) for (double l : g.loads) batch.push_back({s, l});
     for (size_t i = 0; i + 1 < g.slews.size(); ++i)
-      for (double l : g.loads) batch.push_back({mid(g.slews[i], g.slews[i + 1]), l});
-    for (size_t j = 0; j + 1 < g.loads.size(); ++j)
-      for (double s : g.slews) batch.push_back({s, mid(g.loads[j], g.loads[j + 1])});
+      for (size_t j = i % 2; j + 1 < g.loads.size(); j += 2)
+        batch.push_back({mid(g.slews[i], g.slews[i + 1]), mid(g.loads[j], g.loads[j + 1])});
     simulate(batch);
-
-    // Candidate index points with the worst miss they would cure.
-    std::vector<std::pair<double, double>> addSlews, addLoads;   // (miss, value)
-    double worst = 0;
-    for (size_t i = 0; i + 1 < g.slews.size(); ++i) {
-      double sm = mid(g.slews[i], g.slews[i + 1]);
-      double t = (sm - g.slews[i]) / (g.slews[i + 1] - g.slews[i]);
-      double miss = 0;
-      for (double l : g.loads) {
-        ArcValues a = at(g.slews[i], l), b = at(g.slews[i + 1], l), m = at(sm, l);
-        for (int k = 0; k < kTableKinds; ++k)
-          miss = std::max(miss, timingError(tableValue(a, k) + t * (tableValue(b, k) - tableValue(a, k)),
-                                            tableValue(m, k), sm));
+    g.worstMidpointMiss = 0;
+    std::vector<std::pair<size_t, size_t>> missed;
+    for (size_t i = 0; i + 1 < g.slews.size(); ++i)
+      for (size_t j = i % 2; j + 1 < g.loads.size(); j += 2) {
+        double sm = mid(g.slews[i], g.slews[i + 1]), lm = mid(g.loads[j], g.loads[j + 1]);
+        double t = (sm - g.slews[i]) / (g.slews[i + 1] - g.slews[i]), u = (lm - g.loads[j]) / (g.loads[j + 1] - g.loads[j]);
+        // Bilinear: along the load on both slew lines, then along the slew.
+        ArcValues a = at(g.slews[i], g.loads[j]), b = at(g.slews[i], g.loads[j + 1]);
+        ArcValues c = at(g.slews[i + 1], g.loads[j]), d = at(g.slews[i + 1], g.loads[j + 1]);
+        ArcValues lo = a, hi = c;
+        for (int k = 0; k < kTableKinds; ++k) {
+          setTableValue(lo, k, tableValue(a, k) + u * (tableValue(b, k) - tableValue(a, k)));
+          setTableValue(hi, k, tableValue(c, k) + u * (tableValue(d, k) - tableValue(c, k)));
+        }
+        double w = miss(lo, hi, at(sm, lm), t, sm);
+        g.worstMidpointMiss = std::max(g.worstMidpointMiss, w);
+        if (w > spec.target) missed.push_back({i, j});
       }
-      worst = std::max(worst, miss);
-      if (miss > spec.target) addSlews.push_back({miss, sm});
+    if (missed.empty()) break;
+    std::vector<ArcSample> edges;
+    for (auto [i, j] : missed) {
+      double sm = mid(g.slews[i], g.slews[i + 1]), lm = mid(g.loads[j], g.loads[j + 1]);
+      edges.insert(edges.end(), {{sm, g.loads[j]}, {sm, g.loads[j + 1]}, {g.slews[i], lm}, {g.slews[i + 1], lm}});
     }
-    for (size_t j = 0; j + 1 < g.loads.size(); ++j) {
-      double lm = mid(g.loads[j], g.loads[j + 1]);
-      double u = (lm - g.loads[j]) / (g.loads[j + 1] - g.loads[j]);
-      double miss = 0;
-      for (double s : g.slews) {
-        ArcValues a = at(s, g.loads[j]), b = at(s, g.loads[j + 1]), m = at(s, lm);
-        for (int k = 0; k < kTableKinds; ++k)
-          miss = std::max(miss, timingError(tableValue(a, k) + u * (tableValue(b, k) - tableValue(a, k)),
-                                            tableValue(m, k), s));
-      }
-      worst = std::max(worst, miss);
-      if (miss > spec.target) addLoads.push_back({miss, lm});
+    simulate(edges);
+    std::vector<std::pair<double, double>> addSlews, addLoads;
+    for (auto [i, j] : missed) {
+      double sm = mid(g.slews[i], g.slews[i + 1]), lm = mid(g.loads[j], g.loads[j + 1]);
+      double t = (sm - g.slews[i]) / (g.slews[i + 1] - g.slews[i]), u = (lm - g.loads[j]) / (g.loads[j + 1] - g.loads[j]);
+      double alongSlew = 0, alongLoad = 0;
+      for (size_t jj : {j, j + 1})
+        alongSlew = std::max(alongSlew, miss(at(g.slews[i], g.loads[jj]), at(g.slews[i + 1], g.loads[jj]),
+                                             at(sm, g.loads[jj]), t, sm));
+      for (size_t ii : {i, i + 1})
+        alongLoad = std::max(alongLoad, miss(at(g.slews[ii], g.loads[j]), at(g.slews[ii], g.loads[j + 1]),
+                                             at(g.slews[ii], lm), u, g.slews[ii]));
+      bool both = alongSlew <= spec.target && alongLoad <= spec.target;
+      if (both || alongSlew >= alongLoad) addSlews.push_back({alongSlew, sm});
+      if (both || alongLoad > alongSlew) addLoads.push_back({alongLoad, lm});
     }
-    g.worstMidpointMiss = worst;
-    if (addSlews.empty() && addLoads.empty()) break;
-    // Room left on an axis goes to the worst intervals first.
-    bool grew = false;
-    auto grow = [&](std::vector<double>& axis, std::vector<std::pair<double, double>>& add) {
-      std::sort(add.rbegin(), add.rend());
-      for (const auto& [miss, v] : add) {
-        if (static_cast<int>(axis.size()) < spec.maxPointsPerAxis) { axis.push_back(v); grew = true; }
-        else g.capped = true;
-      }
-    };
-    grow(g.slews, addSlews);
-    grow(g.loads, addLoads);
-    std::sort(g.slews.begin(), g.slews.end());
-    std::sort(g.loads.begin(), g.loads.end());
-    if (!grew) break;
+    bool grewS = grow(g.slews, addSlews), grewL = grow(g.loads, addLoads);
+    if (!grewS && !grewL) break;
   }
-  // Make sure every index point is simulated, then fill the table.
-  std::vector<ArcSample> all;
-  for (double s : g.slews) for (double l : g.loads) all.push_back({s, l});
-  simulate(all);
   g.values.assign(g.slews.size(), std::vector<ArcValues>(g.loads.size()));
   for (size_t i = 0; i < g.slews.size(); ++i)
     for (size_t j = 0; j < g.loads.size(); ++j) g.values[i][j] = at(g.slews[i], g.loads[j]);

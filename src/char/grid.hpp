@@ -1,7 +1,10 @@
-// Adaptive index grids: start coarse (geometric), simulate the midpoint of every
-// interval along every grid line, insert an index where linear interpolation misses
-// the simulated midpoint by more than the target, until every checked midpoint is
-// within it (or an axis reaches its cap, which is reported).
+// Adaptive index grids: start coarse (geometric); refine each axis by bisection along the
+// first, middle and last line of the other (insert an index where linear interpolation
+// misses the simulated interval midpoint by more than the target); then simulate the whole
+// table and check the 2-D midpoints of a checkerboard of its cells against bilinear
+// interpolation, bisecting both axes where one misses; until every checked midpoint is
+// within the target (or an axis reaches its cap, which is reported). Costs ~1.5x the final
+// table where checking every midpoint of every grid line cost ~2.9x (docs/char.md).
 #pragma once
 #include "char/arc_sim.hpp"
 #include <functional>
@@ -22,7 +25,7 @@ struct ArcGrid {
   std::vector<double> slews, loads;
   std::vector<std::vector<ArcValues>> values;  // [slew][load]
   long simulated = 0;                          // distinct points simulated (grid + midpoints)
-  double worstMidpointMiss = 0;                // of the last check round
+  double worstMidpointMiss = 0;                // of the last 2-D check
   bool capped = false;                         // an axis hit maxPointsPerAxis with misses left
 };
 
@@ -40,6 +43,7 @@ double timingError(double interpolated, double simulated, double inputSlew);
 // fall_transition, and for three-state arcs the disable delays (zero elsewhere).
 constexpr int kTableKinds = 6;
 double tableValue(const ArcValues& v, int kind);
+void setTableValue(ArcValues& v, int kind, double x);
 const char* tableKindName(int kind);
 
 } // namespace obleff

@@ -6,6 +6,7 @@
 #include "char/characterize.hpp"
 #include "fit/mep.hpp"
 #include "kit/corner.hpp"
+#include "kit/extraction.hpp"
 #include "kit/kit.hpp"
 #include "kit/twins.hpp"
 #include "liberty/writer.hpp"
@@ -28,7 +29,6 @@ namespace fs = std::filesystem;
 
 struct CharCommand {
   std::string libs = "hd,hdll", cells = std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/cells.txt";
-  std::string netlist = "plain";
   CornerChoice corner;
   bool liberateStyle = false;
   double target = 0.02;
@@ -95,10 +95,11 @@ void runCharCell(const CharCommand& o) {
   Corner corner;
   GridSpec grid;
   double loadPerDrive = 0;
-  readCornerJson(o.cornerFile, &libName, &corner, &grid, &loadPerDrive);
+  std::string netlist;
+  readCornerJson(o.cornerFile, &libName, &corner, &grid, &loadPerDrive, &netlist);
   Kit kit = openKit(commonOptions().kit);
   const CellLibrary& lib = kit.library(libName);
-  const Subckt& cell = libraryNetlist(lib).cell(lib.fullCellName(o.cell));
+  const Subckt& cell = cellNetlist(kit, lib, lib.fullCellName(o.cell), netlist, commonOptions().cacheDir);
   Cache cache(commonOptions().cacheDir);
   SimContext ctx = makeSimContext(kit, cache, fs::path(o.fragment).parent_path().string() + "/decks");
   CharOptions opt;
@@ -145,7 +146,7 @@ void runChar(const CharCommand& o) {
     c.liberateStyle = o.liberateStyle;
     c.vdd = resolveVdd(o.corner, lib->name);
     c.thresholds = o.liberateStyle ? liberateStyleThresholds() : libraryThresholds(*lib);
-    std::string tag = charTag(lib->name, c.process, c.temperature, c.vdd);
+    std::string tag = charTag(lib->name, c.process, c.temperature, c.vdd, o.corner.netlist);
     std::string libraryName = "obleff_" + tag;
     std::string dir = charDirectory(o.corner.out, tag);
     fs::create_directories(dir + "/cells");
@@ -159,11 +160,11 @@ void runChar(const CharCommand& o) {
     LibraryAxes ax = probeLibraryAxes(*lib, c, ctx);
     g.slewMax = o.liberateStyle ? 0.3e-9 : ax.slewMax;
     if (g.slewMax <= g.slewMin) g.slewMax = 10 * g.slewMin;
-    writeFileAtomic(dir + "/corner.json", cornerJson(lib->name, c, g, ax, o.netlist, libraryName).dump(2));
+    writeFileAtomic(dir + "/corner.json", cornerJson(lib->name, c, g, ax, o.corner.netlist, libraryName).dump(2));
     std::string provenance = fmt::format(
         "obleff: {} at {} {} V {} C from this project's ngspice runs ({} netlists); thresholds {}; "
         "slews {:.3g}..{:.3g} ns, loads {:.3g} fF..{:.3g} fF per unit drive",
-        lib->name, o.corner.process, c.vdd, o.corner.temp, o.netlist,
+        lib->name, o.corner.process, c.vdd, o.corner.temp, o.corner.netlist,
         o.liberateStyle ? "Liberate-style 20/80 slew, 50 % delay" : "from the shipped header", g.slewMin * 1e9,
         g.slewMax * 1e9, g.loadMin * 1e15, ax.loadPerDrive * 1e15);
     writeFileAtomic(dir + "/header.lib", writeLibertyHeader(headerModel(libraryName, c, provenance)));
@@ -174,8 +175,9 @@ void runChar(const CharCommand& o) {
       std::string frag = "cells/" + full + ".lib";
       cellsVar += " " + frag;
       rules += fmt::format("{d}/{f}: {d}/corner.json\n\t$(LAUNCH) $(OBLEFF) -q char-cell --corner {d}/corner.json "
-                           "--cell {c} --fragment {d}/{f} --cache $(CACHE) --jobs $(CELL_JOBS)\n\n",
-                           fmt::arg("d", dir), fmt::arg("f", frag), fmt::arg("c", full));
+                           "--cell {c} --fragment {d}/{f} --cache $(CACHE) --jobs $(CELL_JOBS){k}\n\n",
+                           fmt::arg("d", dir), fmt::arg("f", frag), fmt::arg("c", full),
+                           fmt::arg("k", co.keepDecks ? " --keep-decks" : ""));
     }
     std::string merged = charLibertyPath(o.corner.out, tag);
     std::string deps, tpls;
@@ -221,8 +223,9 @@ void setupCharCommand(CLI::App& app, std::function<void()>& action) {
   cmd->add_option("--libs", o.libs, "libraries, comma-separated")->capture_default_str();
   cmd->add_option("--cells", o.cells, "cell list file")->capture_default_str();
   addCornerOptions(cmd, o.corner);
-  cmd->add_option("--netlist", o.netlist, "transistor netlists: plain (the kit's)")->capture_default_str()
-      ->check(CLI::IsMember({"plain"}));
+  cmd->add_option("--netlist", o.corner.netlist,
+                  "transistor netlists: plain (the kit's) or extracted (each cell re-extracted from its layout with Magic)")
+      ->capture_default_str()->check(CLI::IsMember({"plain", "extracted"}));
   cmd->add_flag("--liberate-style", o.liberateStyle, "20/80 % slews, 50 % delays, slews 6 ps to 0.3 ns");
   cmd->add_option("--target", o.target, "adaptive grid: allowed miss of interpolation at midpoints")
       ->capture_default_str();

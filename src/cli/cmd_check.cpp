@@ -9,6 +9,7 @@
 #include "char/effort_runs.hpp"
 #include "char/energy.hpp"
 #include "kit/corner.hpp"
+#include "kit/extraction.hpp"
 #include "kit/function.hpp"
 #include "kit/twins.hpp"
 #include "liberty/reader.hpp"
@@ -39,19 +40,34 @@ struct CheckCommand {
   std::string plant;         // "all" or empty
   std::string shipped = "tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95";
   CornerChoice corner;       // the new corner; --vdd mep runs `obleff mep` first
+  std::string shippedNetlists = "plain,extracted";   // layer 1 runs each kind
+  std::string layers = "1,2,3";   // which layers to run (and the models they need)
   int offGridPoints = 6;
   int shippedMaxPoints = 8;
+  double target = 0.02;   // the new corner's grid target (char --target)
 };
 
 // Bounds, each with its basis (written into the report).
 constexpr double kShippedMedianBound = 0.25;   // issue: plain netlists against the shipped tables
+constexpr double kExtractedMedianBound = 0.10; // issue: hd cells re-extracted with Magic (hdll: reported)
 constexpr double kOffGridBound = 0.05;         // issue: worst, per point, at the new corner
 constexpr double kOnGridBound = 0.005;         // = char's convergence tolerance: a rerun of an index point
 constexpr double kChargeRatioLow = 0.85, kChargeRatioHigh = 1.40;   // docs/mep.md (measured 0.976..1.265)
 constexpr double kPathBound = 0.10;            // issue: whole timed paths, STA against one ngspice run
 constexpr double kSdfBound = 0.001;            // the SDF is written with 6 digits and read back
+constexpr double kPowerBound = 0.10;           // provisional
+constexpr double kLeakageBound = 0.02;         // issue: leakage per state against direct DC points            // the SDF is written with 6 digits and read back
 // Local wires of a placed chain: 50 ohm per branch, 0.5 fF per net (~5 um of met1).
 constexpr double kWireRes = 50, kWireCap = 0.5e-15;
+
+// The layer-2 bound of a kind of sample: timing tables, pin capacitance, internal energy
+// tables, leakage per state (the issue's 2 % against direct DC points).
+double boundFor(const std::string& kind, bool onGrid) {
+  if (kind == "capacitance") return kPinCapacitanceTolerance;
+  if (kind == "leakage_power") return kLeakageBound;
+  if (endsWith(kind, "_power")) return onGrid ? kOnGridBound : kOffGridBound;
+  return onGrid ? kOnGridBound : kOffGridBound;
+}
 
 // Runs an obleff subcommand; its progress goes to our stderr. Fails naming the command.
 void obleff(const std::string& args) {
@@ -152,13 +168,22 @@ void runCheck(const CheckCommand& o) {
   std::string common = fmt::format("--out {} --cache {} --jobs {}", shellQuote(out), shellQuote(co.cacheDir), co.jobs);
   bool temperatureFlag = o.corner.temp < -40 || o.corner.temp > 125;
 
+  auto layerOn = [&](char l) { return o.layers.find(l) != std::string::npos; };
+  bool layer1 = layerOn('1'), layer2 = layerOn('2'), layer3 = layerOn('3');
+  bool needNewCorner = layer2 || layer3 || o.plant == "all";
+  std::vector<std::string> shippedNetlists = split(o.shippedNetlists, ',');
+  for (const auto& k : shippedNetlists)
+    if (!isNetlistKind(k)) fail(714, "--shipped-netlists: '{}' is not plain or extracted", k);
+
   // 1. The models, written afresh by the commands a user runs.
-  if (o.corner.vdd == "mep")
+  if (needNewCorner && o.corner.vdd == "mep")
     obleff(fmt::format("mep --libs {} --cell inv_1 --process {} --temp {} --vdd-range 0.1:0.45 --levels-of {} {}", o.libs,
                        o.corner.process, formatDouble(o.corner.temp), shellQuote(o.sample), common));
-  obleff(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} {}", o.libs, shellQuote(o.sample),
-                     o.corner.vdd, o.corner.process, formatDouble(o.corner.temp), common));
-  std::vector<std::string> shippedCorners = o.shipped.empty() ? std::vector<std::string>{} : split(o.shipped, ',');
+  if (needNewCorner)
+    obleff(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --target {} {}", o.libs,
+                       shellQuote(o.sample), o.corner.vdd, o.corner.process, formatDouble(o.corner.temp),
+                       formatDouble(o.target), common));
+  std::vector<std::string> shippedCorners = o.shipped.empty() || !layer1 ? std::vector<std::string>{} : split(o.shipped, ',');
   struct Shipped { std::string process, file; double temp, vdd; };
   std::vector<Shipped> shipped;
   for (const auto& sc : shippedCorners) {
@@ -170,12 +195,14 @@ void runCheck(const CheckCommand& o) {
     std::string v = parts[2];
     v[v.find('v')] = '.';
     shipped.push_back({parts[0], sc, temp, std::stod(v)});
-    obleff(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --max-points {} {}", o.libs,
-                       shellQuote(o.mapSample.empty() ? o.sample : o.mapSample), formatDouble(shipped.back().vdd),
-                       parts[0], formatDouble(temp), o.shippedMaxPoints, common));
+    for (const auto& kind : shippedNetlists)
+      obleff(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --max-points {} --netlist {} {}",
+                         o.libs, shellQuote(o.mapSample.empty() ? o.sample : o.mapSample),
+                         formatDouble(shipped.back().vdd), parts[0], formatDouble(temp), o.shippedMaxPoints, kind, common));
   }
-  obleff(fmt::format("effort --libs {} --cells {} --vdd {} --process {} --temp {} {}", o.libs, shellQuote(o.sample),
-                     o.corner.vdd, o.corner.process, formatDouble(o.corner.temp), common));
+  if (layer3)
+    obleff(fmt::format("effort --libs {} --cells {} --vdd {} --process {} --temp {} {}", o.libs, shellQuote(o.sample),
+                       o.corner.vdd, o.corner.process, formatDouble(o.corner.temp), common));
 
   Cache cache(co.cacheDir);
   SimContext ctx = makeSimContext(kit, cache, dir + "/decks");
@@ -183,50 +210,82 @@ void runCheck(const CheckCommand& o) {
   std::vector<Finding> findings;
   std::string md = "# obleff check\n\n";
   std::map<std::string, CharacterisedCorner> newCorner;
-  for (const auto* lib : libs) newCorner[lib->name] = loadCharacterisedCorner(o.corner, *lib);
-  {
+  if (needNewCorner) {
+    for (const auto* lib : libs) newCorner[lib->name] = loadCharacterisedCorner(o.corner, *lib);
     const Corner& c = newCorner.begin()->second.corner;
     md += fmt::format("New corner: process {}, temperature {} C{}, netlists plain; VDD {}. Thresholds from each library's "
-                      "shipped header (slew {:.0f}-{:.0f} %, delay {:.0f} %, derate {}). Sample: `{}`.\n\n",
+                      "shipped header (slew {:.0f}-{:.0f} %, delay {:.0f} %, derate {}). Sample: `{}`; grid target {}.\n\n",
                       c.process, formatDouble(c.temperature), temperatureFlag ? " (**outside -40 to 125 C: flagged**)" : "",
                       [&] { std::string s; for (auto& [l, cc] : newCorner) s += (s.empty() ? "" : ", ") + l + " " + formatDouble(cc.corner.vdd, 4) + " V"; return s; }(),
                       100 * c.thresholds.slewLowerRise, 100 * c.thresholds.slewUpperRise, 100 * c.thresholds.inputRise,
-                      c.thresholds.slewDerate, o.sample);
+                      c.thresholds.slewDerate, o.sample, pct(o.target));
   }
 
-  // Layer 1: shipped corners.
-  md += "## Layer 1: shipped corners against the shipped tables\n\nBound: median <= 25 % per table kind (plain netlists "
-        "carry no wiring capacitance; the extraction issue tightens this). Errors relative to the shipped value, delays "
-        "with a floor of 0.1 x the input slew.\n\n";
-  for (const auto& sc : shipped)
-    for (const auto* lib : libs) {
-      CornerChoice cc = o.corner;
-      cc.vdd = formatDouble(sc.vdd);
-      cc.process = sc.process;
-      cc.temp = sc.temp;
-      CharacterisedCorner ours = loadCharacterisedCorner(cc, *lib);
-      std::string shippedPath = lib->libertyDir + "/" + lib->cellPrefix + sc.file + lib->libertySuffix;
-      LibertyFile sf = readLibertyFile(shippedPath);
-      LibertyLibrary sm = libraryModel(sf.library, shippedPath);
-      std::vector<ErrorSample> all;
-      for (const auto& oc : ours.model.cells) {
-        const LibertyCell* s = findCell(sm, oc.name);
-        if (!s) continue;
-        auto e = compareWithShipped(oc, *s);
-        all.insert(all.end(), e.begin(), e.end());
+  // Layer 1: shipped corners, each netlist kind, side by side.
+  if (!shipped.empty()) {
+    md += "## Layer 1: shipped corners against the shipped tables\n\nBounds: median <= 25 % per table kind with the "
+          "kit's plain netlists (they carry no wiring capacitance and no junction areas); median <= 10 % for hd cells "
+          "re-extracted from their layouts with Magic (hdll extracted: reported, no bound promised). Errors relative to "
+          "the shipped value, delays with a floor of 0.1 x the input slew. Index points per axis: " +
+          std::to_string(o.shippedMaxPoints) + "; compared at the shipped tables' own index points.\n\n";
+    std::string sideBySide = "### Plain and extracted side by side (medians; worst in brackets)\n\n| library | corner | "
+                             "kind |";
+    for (const auto& k : shippedNetlists) sideBySide += " " + k + " |";
+    sideBySide += "\n|---|---|---|";
+    for (size_t k = 0; k < shippedNetlists.size(); ++k) sideBySide += "---|";
+    sideBySide += "\n";
+    std::string histograms;
+    for (const auto& sc : shipped)
+      for (const auto* lib : libs) {
+        std::string shippedPath = lib->libertyDir + "/" + lib->cellPrefix + sc.file + lib->libertySuffix;
+        LibertyFile sf = readLibertyFile(shippedPath);
+        LibertyLibrary sm = libraryModel(sf.library, shippedPath);
+        std::map<std::string, std::map<std::string, ErrorSummary>> byNetlist;
+        std::vector<std::vector<ErrorSample>> keep;
+        for (const auto& kind : shippedNetlists) {
+          CornerChoice cc = o.corner;
+          cc.vdd = formatDouble(sc.vdd);
+          cc.process = sc.process;
+          cc.temp = sc.temp;
+          cc.netlist = kind;
+          CharacterisedCorner ours = loadCharacterisedCorner(cc, *lib);
+          std::vector<ErrorSample> all;
+          for (const auto& oc : ours.model.cells) {
+            const LibertyCell* s = findCell(sm, oc.name);
+            if (!s) continue;
+            auto e = compareWithShipped(oc, *s);
+            all.insert(all.end(), e.begin(), e.end());
+          }
+          keep.push_back(all);
+          histograms += histogramSection(lib->name + " " + sc.file + " " + kind, all, {5, 10, 15, 20, 25, 50, 100},
+                                         dir + "/shipped_" + lib->name + "_" + sc.file + "_" + kind + ".png");
+          byNetlist[kind] = summarize(keep.back());
+          double bound = kind == "plain" ? kShippedMedianBound : kExtractedMedianBound;
+          bool bounded = kind == "plain" || lib->name == "hd";
+          for (const auto& [k, sum] : byNetlist[kind])
+            if (k != "all" && bounded)
+              findings.push_back({fmt::format("layer 1 {} {} {} {} median <= {}", lib->name, sc.file, kind, k, pct(bound)),
+                                  sum.median <= bound, pct(sum.median)});
+          if (kind == shippedNetlists.front())
+            for (auto& f : consumersAccept(ours.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_" + sc.file,
+                                           mapCells))
+              findings.push_back(f);
+        }
+        for (const auto& [k, sum] : byNetlist.begin()->second) {
+          sideBySide += fmt::format("| {} | {} | {} |", lib->name, sc.file, k);
+          for (const auto& kind : shippedNetlists) {
+            auto it = byNetlist[kind].find(k);
+            sideBySide += it == byNetlist[kind].end() ? " - |"
+                                                      : fmt::format(" {} ({}) |", pct(it->second.median), pct(it->second.worst));
+          }
+          sideBySide += "\n";
+        }
       }
-      md += histogramSection(lib->name + " " + sc.file, all, {5, 10, 15, 20, 25, 50, 100},
-                             dir + "/shipped_" + lib->name + "_" + sc.file + ".png");
-      for (const auto& [kind, sum] : summarize(all))
-        if (kind != "all")
-          findings.push_back({fmt::format("layer 1 {} {} {} median <= 25 %", lib->name, sc.file, kind),
-                              sum.median <= kShippedMedianBound, pct(sum.median)});
-      for (auto& f : consumersAccept(ours.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_" + sc.file,
-                                     mapCells))
-        findings.push_back(f);
-    }
+    md += sideBySide + "\n" + histograms;
+  }
 
   // Layer 2: the new corner against direct runs.
+  if (layer2) {
   md += fmt::format("## Layer 2: the new corner against direct transistor runs\n\nOn-grid (2 random index points per "
                     "arc): the direct run must give the table's own value within {} (char's convergence tolerance). "
                     "Off-grid ({} log-uniform points per arc, never within 1 % of an index): worst <= {} per point. "
@@ -250,15 +309,12 @@ void runCheck(const CheckCommand& o) {
     md += histogramSection(lib->name + " off-grid", off, {0.5, 1, 2, 3, 4, 5, 10}, dir + "/offgrid_" + lib->name + ".png");
     for (const auto& [kind, sum] : summarize(on))
       if (kind != "all")
-        findings.push_back({fmt::format("layer 2 {} on-grid {} worst <= {}", lib->name, kind,
-                                        pct(kind == "capacitance" ? kPinCapacitanceTolerance : kOnGridBound)),
-                            sum.worst <= (kind == "capacitance" ? kPinCapacitanceTolerance : kOnGridBound),
-                            pct(sum.worst)});
+        findings.push_back({fmt::format("layer 2 {} on-grid {} worst <= {}", lib->name, kind, pct(boundFor(kind, true))),
+                            sum.worst <= boundFor(kind, true), pct(sum.worst)});
     for (const auto& [kind, sum] : summarize(off))
       if (kind != "all")
-        findings.push_back({fmt::format("layer 2 {} off-grid {} worst <= {}", lib->name, kind,
-                                        pct(kind == "capacitance" ? kPinCapacitanceTolerance : kOffGridBound)),
-                            sum.worst <= (kind == "capacitance" ? kPinCapacitanceTolerance : kOffGridBound),
+        findings.push_back({fmt::format("layer 2 {} off-grid {} worst <= {}", lib->name, kind, pct(boundFor(kind, false))),
+                            sum.worst <= boundFor(kind, false),
                             pct(sum.worst) + " (" + sum.worstSample->cell + " " + sum.worstSample->arc + ")"});
     for (auto& f : consumersAccept(nc.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_new",
                                    mapCells))
@@ -288,11 +344,22 @@ void runCheck(const CheckCommand& o) {
                         eRise <= kPathBound && eFall <= kPathBound, pct(eRise) + ", " + pct(eFall)});
     findings.push_back({fmt::format("layer 2 {} path after OpenSTA's own SDF within {}", lib->name, pct(kSdfBound)),
                         eSdf <= kSdfBound, pct(eSdf)});
+    double ePower = std::abs(tp.staEnergy() - tp.spiceEnergy) / tp.spiceEnergy;
+    md += fmt::format("Power of the same chain, input toggling once per {:.4g} s (OpenSTA: activity 1, duty 0.5): "
+                      "OpenSTA internal {:.4g} W, switching {:.4g} W, leakage {:.4g} W; energy per input cycle "
+                      "OpenSTA {:.5g} J, ngspice {:.5g} J: {}.\n\n", tp.halfCycle, tp.staInternal, tp.staSwitching,
+                      tp.staLeakage, tp.staEnergy(), tp.spiceEnergy, pct(ePower));
+    findings.push_back({fmt::format("layer 2 {} chain power (OpenSTA report_power against ngspice) within {}", lib->name,
+                                    pct(kPowerBound)),
+                        ePower <= kPowerBound, pct(ePower)});
     findings.push_back({fmt::format("OpenSTA reads {}, chain.spef and chain.sdf with no warning", fs::path(nc.path).filename().string()),
                         tp.staComplaints.empty(), tp.staComplaints.empty() ? "none" : tp.staComplaints.front()});
   }
 
+  }
+
   // Layer 3: the effort fit, played back against held-out runs (effort's own CSV).
+  if (layer3) {
   md += "## Layer 3: logical effort played back at held-out loads\n\nBound per arc and edge: 2 x the fit's worst "
         "training residual + 0.5 % (see docs/effort.md), from the same runs.\n\n| library | cell | arc | edge | g | p | "
         "fit residual | held-out worst | bound |\n|---|---|---|---|---|---|---|---|---|\n";
@@ -313,6 +380,7 @@ void runCheck(const CheckCommand& o) {
                           pct(worst) + " vs " + pct(bound)});
     }
     md += "\n";
+  }
   }
 
   // Planted faults.
@@ -440,6 +508,12 @@ void setupCheckCommand(CLI::App& app, std::function<void()>& action) {
   cmd->add_option("--plant", o.plant, "all: plant the six faults on copies and require each caught")
       ->check(CLI::IsMember({"", "all"}));
   cmd->add_option("--shipped", o.shipped, "shipped corners to compare with (comma-separated, empty for none)")
+      ->capture_default_str();
+  cmd->add_option("--shipped-netlists", o.shippedNetlists, "netlist kinds compared at the shipped corners")
+      ->capture_default_str();
+  cmd->add_option("--layers", o.layers, "layers to run: 1 shipped corners, 2 new corner, 3 effort (e.g. 1 or 1,2,3)")
+      ->capture_default_str();
+  cmd->add_option("--target", o.target, "grid target of char at the new corner (allowed midpoint miss)")
       ->capture_default_str();
   cmd->add_option("--off-grid-points", o.offGridPoints, "random off-grid points per arc")->capture_default_str();
   cmd->add_option("--shipped-max-points", o.shippedMaxPoints, "index points per axis at the shipped corners")

@@ -94,6 +94,13 @@ CellNetlist parseCellNetlist(const std::string& text, const std::string& path) {
     if (head[0] == '.') continue;  // .include, .global, .option ... outside cells
     if (!cur) continue;            // stray element outside a subckt: not a cell's
     char kind = static_cast<char>(std::toupper(static_cast<unsigned char>(head[0])));
+    if (kind == 'C' && tok.size() == 4) {
+      // Magic's ext2spice: "C12 Y VPWR 0.3171f" (a 0 is a coupling below its threshold).
+      auto v = parseSpiceNumber(tok[3]);
+      if (!v || *v < 0) fail(149, "{}:{}: capacitor {} of {}: bad value {}", path, lineNo, tok[0], cur->name, tok[3]);
+      if (*v > 0) cur->capacitors.push_back({tok[0], tok[1], tok[2], *v});
+      continue;
+    }
     if (kind != 'M' && kind != 'X') {
       // Resistors, diodes and hierarchical instances are kept out of the model; a cell that
       // has them is refused where it is used (see toNgspiceSubckt's callers via transistors).
@@ -135,6 +142,14 @@ CellNetlist parseCellNetlist(const std::string& text, const std::string& path) {
     t.w = num("w", true);
     t.l = num("l", true);
     t.m = num("m", false) * num("mult", false);
+    auto geometry = [&](const char* key) {
+      auto it = params.find(key);
+      if (it == params.end()) return 0.0;
+      auto v = parseSpiceNumber(it->second);   // 0 is a junction shared away: allowed
+      if (!v || *v < 0) fail(144, "{}:{}: device {} of {}: bad {}={}", path, lineNo, t.name, cur->name, key, it->second);
+      return *v;
+    };
+    t.ad = geometry("ad"); t.as = geometry("as"); t.pd = geometry("pd"); t.ps = geometry("ps");
     if (t.w < 0.01 || t.w > 1000 || t.l < 0.01 || t.l > 100)
       fail(145, "{}:{}: device {} of {}: w={} l={} are not microns", path, lineNo, t.name, cur->name, t.w, t.l);
     cur->transistors.push_back(t);
@@ -164,8 +179,12 @@ std::string toNgspiceSubckt(const Subckt& s) {
     out += fmt::format("X{} {} {} {} {} {} w={} l={}", name, t.drain, t.gate, t.source, t.bulk,
                        t.model, formatDouble(t.w), formatDouble(t.l));
     if (t.m != 1) out += " m=" + formatDouble(t.m);
+    // Junction areas and perimeters are microns too (scale=1u squares areas).
+    if (t.ad > 0 || t.as > 0) out += fmt::format(" ad={} as={} pd={} ps={}", formatDouble(t.ad), formatDouble(t.as),
+                                     formatDouble(t.pd), formatDouble(t.ps));
     out += "\n";
   }
+  for (const auto& c : s.capacitors) out += fmt::format("{} {} {} {}\n", c.name, c.a, c.b, formatDouble(c.farads));
   out += ".ends " + s.name + "\n";
   return out;
 }

@@ -15,7 +15,15 @@ struct Transistor {
   std::string model;   // full ngspice name: sky130_fd_pr__nfet_01v8
   double w = 0, l = 0; // microns
   double m = 1;        // multiplier
+  // Junction geometry from a layout extraction (um^2, um); 0 = not given (plain netlists).
+  double ad = 0, as = 0, pd = 0, ps = 0;
   bool isPfet() const;
+};
+
+// A parasitic capacitor from a layout extraction (Magic's ext2spice), farads.
+struct Capacitor {
+  std::string name, a, b;
+  double farads = 0;
 };
 
 struct Subckt {
@@ -23,6 +31,7 @@ struct Subckt {
   std::vector<std::string> pins;                     // order of the .subckt line
   std::map<std::string, PinDirection> pinInfo;       // from CDL *.PININFO, if present
   std::vector<Transistor> transistors;
+  std::vector<Capacitor> capacitors;                 // extracted netlists only
   std::string sourcePath;
   int sourceLine = 0;
 };
@@ -39,7 +48,8 @@ struct CellNetlist {
 CellNetlist readCellNetlist(const std::string& path);
 CellNetlist parseCellNetlist(const std::string& text, const std::string& pathForMessages);
 
-// The ngspice subcircuit text: every device an X instance of the sky130_fd_pr model.
+// The ngspice subcircuit text: every device an X instance of the sky130_fd_pr model,
+// with its junction geometry and the parasitic capacitors where the netlist has them.
 std::string toNgspiceSubckt(const Subckt& s);
 
 // The supply and ground pins of a sky130 cell (VPWR VGND VPB VNB), else Unknown.

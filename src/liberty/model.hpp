@@ -24,6 +24,19 @@ struct TimingGroup {
   std::optional<TableModel> cellRise, cellFall, riseTransition, fallTransition;
 };
 
+// internal_power of an output pin: energy per output edge (J), on the same index as the
+// arc's delay tables, for one related pin (and side-input state, when).
+struct PowerGroup {
+  std::string relatedPin, when;
+  std::optional<TableModel> risePower, fallPower;
+};
+
+// leakage_power of one static input state (W).
+struct LeakageState {
+  std::string when;
+  double power = 0;
+};
+
 struct LibertyPin {
   std::string name;
   std::string direction;        // input | output
@@ -31,6 +44,7 @@ struct LibertyPin {
   std::string function, threeState;
   std::optional<double> maxTransition, maxCapacitance;
   std::vector<TimingGroup> timing;
+  std::vector<PowerGroup> internalPower;
 };
 
 struct PgPin { std::string name, pgType, voltageName; };
@@ -41,6 +55,8 @@ struct LibertyCell {
   std::string footprint;
   std::vector<PgPin> pgPins;
   std::vector<LibertyPin> pins;
+  std::vector<LeakageState> leakage;
+  std::optional<double> cellLeakagePower;     // W, the mean over the states
 };
 
 struct LibertyLibrary {

@@ -2,6 +2,7 @@
 #include "util/error.hpp"
 #include "util/text.hpp"
 
+#include <cctype>
 #include <cstdlib>
 
 namespace obleff {
@@ -27,8 +28,24 @@ double capUnitOf(const LibertyGroup& lib, const std::string& path) {
   return std::atof(a->values[0].c_str()) * scale;
 }
 
+// leakage_power_unit: "1nW" -> 1e-9 (W).
+double leakageUnitOf(const LibertyGroup& lib, const std::string& path) {
+  auto u = lib.simple("leakage_power_unit");
+  if (!u) return 1e-9;   // Liberty's default is 1 uW, but every library read here states it
+  std::string t = toLower(trim(*u));
+  size_t n = 0;
+  while (n < t.size() && (std::isdigit(static_cast<unsigned char>(t[n])) || t[n] == '.')) ++n;
+  double mult = n ? std::atof(t.substr(0, n).c_str()) : 1;
+  std::string rest = t.substr(n);
+  static const std::pair<const char*, double> units[] = {{"w", 1}, {"mw", 1e-3}, {"uw", 1e-6}, {"nw", 1e-9},
+                                                         {"pw", 1e-12}, {"fw", 1e-15}};
+  for (auto [name, scale] : units)
+    if (rest == name) return mult * scale;
+  fail(456, "{}: leakage_power_unit \"{}\" not understood", path, *u);
+}
+
 std::optional<TableModel> table(const LibertyGroup& timing, const std::string& kind, double tu, double cu,
-                                const std::string& ctx) {
+                                const std::string& ctx, double valueUnit = 0) {
   const LibertyGroup* g = timing.group(kind);
   if (!g || g->name() == "scalar") return std::nullopt;
   const LibertyAttribute* i1 = g->attribute("index_1");
@@ -41,7 +58,7 @@ std::optional<TableModel> table(const LibertyGroup& timing, const std::string& k
   for (double x : parseLibertyNumberList(i2->values.at(0), ctx)) t.index2.push_back(x * cu);
   for (const auto& row : v->values) {
     std::vector<double> r;
-    for (double x : parseLibertyNumberList(row, ctx)) r.push_back(x * tu);
+    for (double x : parseLibertyNumberList(row, ctx)) r.push_back(x * (valueUnit ? valueUnit : tu));
     if (r.size() != t.index2.size())
       fail(455, "{} line {}: {} row of {} values for {} index_2 points", ctx, g->line, kind, r.size(), t.index2.size());
     t.values.push_back(r);
@@ -56,7 +73,9 @@ std::optional<TableModel> table(const LibertyGroup& timing, const std::string& k
 LibertyLibrary libraryModel(const LibertyGroup& lib, const std::string& path) {
   LibertyLibrary L;
   L.name = lib.name();
-  double tu = timeUnitOf(lib, path), cu = capUnitOf(lib, path);
+  double tu = timeUnitOf(lib, path), cu = capUnitOf(lib, path), lu = leakageUnitOf(lib, path);
+  // Internal energy: voltage_unit^2 x capacitive_load_unit (every library read here is in 1V).
+  double eu = cu;
   if (auto v = lib.number("nom_voltage")) L.voltage = *v;
   if (auto t = lib.number("nom_temperature")) L.temperature = *t;
   if (auto d = lib.number("slew_derate_from_library")) L.slewDerate = *d;
@@ -65,6 +84,9 @@ LibertyLibrary libraryModel(const LibertyGroup& lib, const std::string& path) {
     c.name = cg->name();
     if (auto a = cg->number("area")) c.area = *a;
     if (auto f = cg->simple("cell_footprint")) c.footprint = *f;
+    if (auto v = cg->number("cell_leakage_power")) c.cellLeakagePower = *v * lu;
+    for (const LibertyGroup* lg : cg->groupsOf("leakage_power"))
+      if (auto v = lg->number("value")) c.leakage.push_back({lg->simple("when").value_or(""), *v * lu});
     for (const LibertyGroup* pg : cg->groupsOf("pin")) {
       LibertyPin p;
       p.name = pg->name();
@@ -89,6 +111,18 @@ LibertyLibrary libraryModel(const LibertyGroup& lib, const std::string& path) {
         t.riseTransition = table(*tg, "rise_transition", tu, cu, ctx);
         t.fallTransition = table(*tg, "fall_transition", tu, cu, ctx);
         p.timing.push_back(t);
+      }
+      // Output pins' internal_power on slew x load (input pins' one-axis groups are not read).
+      for (const LibertyGroup* ig : pg->groupsOf("internal_power")) {
+        const LibertyGroup* rp = ig->group("rise_power");
+        if (!rp || !rp->attribute("index_2")) continue;
+        PowerGroup g;
+        g.relatedPin = ig->simple("related_pin").value_or("");
+        g.when = ig->simple("when").value_or("");
+        std::string ctx = fmt::format("{} cell {} pin {} internal_power", path, c.name, p.name);
+        g.risePower = table(*ig, "rise_power", tu, cu, ctx, eu);
+        g.fallPower = table(*ig, "fall_power", tu, cu, ctx, eu);
+        p.internalPower.push_back(g);
       }
       c.pins.push_back(p);
     }

@@ -19,13 +19,20 @@ std::string list(const std::vector<double>& v, double unit) {
 }
 
 std::string delayTemplateName(size_t n1, size_t n2) { return fmt::format("obleff_delay_{}x{}", n1, n2); }
+std::string powerTemplateName(size_t n1, size_t n2) { return fmt::format("obleff_power_{}x{}", n1, n2); }
 
-std::string writeTable(const std::string& kind, const TableModel& t, const std::string& ind) {
+// Energy in the unit Liberty takes for internal power: voltage_unit^2 x capacitive_load_unit.
+constexpr double kEnergyUnit = kCapUnit;   // 1 V^2 x 1 pF = 1 pJ
+
+std::string writeTable(const std::string& kind, const TableModel& t, const std::string& ind,
+                       bool power = false) {
   if (t.index1.size() > kMaxIndexPoints || t.index2.size() > kMaxIndexPoints)
     fail(413, "{} table of {}x{} points: at most {} per axis", kind, t.index1.size(), t.index2.size(), kMaxIndexPoints);
   if (t.values.size() != t.index1.size())
     fail(410, "{} table: {} rows for {} index_1 values", kind, t.values.size(), t.index1.size());
-  std::string s = fmt::format("{}{} (\"{}\") {{\n", ind, kind, delayTemplateName(t.index1.size(), t.index2.size()));
+  std::string s = fmt::format("{}{} (\"{}\") {{\n", ind, kind,
+                              power ? powerTemplateName(t.index1.size(), t.index2.size())
+                                    : delayTemplateName(t.index1.size(), t.index2.size()));
   s += fmt::format("{}  index_1 (\"{}\");\n", ind, list(t.index1, kTimeUnit));
   s += fmt::format("{}  index_2 (\"{}\");\n", ind, list(t.index2, kCapUnit));
   s += ind + "  values ( \\\n";
@@ -34,7 +41,8 @@ std::string writeTable(const std::string& kind, const TableModel& t, const std::
       fail(411, "{} table row {}: {} values for {} index_2 values", kind, i, t.values[i].size(), t.index2.size());
     for (double v : t.values[i])
       if (!std::isfinite(v)) fail(412, "{} table has a non-finite value", kind);
-    s += fmt::format("{}    \"{}\"{}\n", ind, list(t.values[i], kTimeUnit), i + 1 < t.values.size() ? ", \\" : " \\");
+    s += fmt::format("{}    \"{}\"{}\n", ind, list(t.values[i], power ? kEnergyUnit : kTimeUnit),
+                     i + 1 < t.values.size() ? ", \\" : " \\");
   }
   s += ind + "  );\n" + ind + "}\n";
   return s;
@@ -74,6 +82,14 @@ std::string writePin(const LibertyPin& p) {
   if (p.maxTransition) s += fmt::format("      max_transition : {};\n", num(*p.maxTransition / kTimeUnit));
   if (p.maxCapacitance) s += fmt::format("      max_capacitance : {};\n", num(*p.maxCapacitance / kCapUnit));
   for (const auto& t : p.timing) s += writeTiming(t);
+  for (const auto& g : p.internalPower) {
+    s += "      internal_power () {\n";
+    s += fmt::format("        related_pin : \"{}\";\n", g.relatedPin);
+    if (!g.when.empty()) s += fmt::format("        when : \"{}\";\n", g.when);
+    if (g.risePower) s += writeTable("rise_power", *g.risePower, "        ", true);
+    if (g.fallPower) s += writeTable("fall_power", *g.fallPower, "        ", true);
+    s += "      }\n";
+  }
   s += "    }\n";
   return s;
 }
@@ -111,6 +127,10 @@ std::string writeLibertyCell(const LibertyCell& c) {
   std::string s = fmt::format("  cell (\"{}\") {{\n", c.name);
   s += fmt::format("    area : {};\n", num(c.area));
   if (!c.footprint.empty()) s += fmt::format("    cell_footprint : \"{}\";\n", c.footprint);
+  if (c.cellLeakagePower) s += fmt::format("    cell_leakage_power : {};\n", num(*c.cellLeakagePower / kLeakageUnit));
+  for (const auto& l : c.leakage)
+    s += fmt::format("    leakage_power () {{\n      when : \"{}\";\n      value : {};\n    }}\n", l.when,
+                     num(l.power / kLeakageUnit));
   for (const auto& pg : c.pgPins)
     s += fmt::format("    pg_pin (\"{}\") {{\n      pg_type : {};\n      voltage_name : \"{}\";\n    }}\n", pg.name,
                      pg.pgType, pg.voltageName);
@@ -125,20 +145,27 @@ std::string writeTableTemplates(const LibertyCell& c) {
   // Every table carries its own index (adaptive grids differ per arc); a template only
   // fixes the variables and the size (ABC insists that a table's size match its
   // template's). One line each, so fragments' templates merge with `sort -u`.
-  std::set<std::pair<size_t, size_t>> sizes;
-  for (const auto& p : c.pins)
+  std::set<std::pair<size_t, size_t>> sizes, powerSizes;
+  for (const auto& p : c.pins) {
     for (const auto& t : p.timing)
       for (const auto* table : {&t.cellRise, &t.cellFall, &t.riseTransition, &t.fallTransition})
         if (*table) sizes.insert({(*table)->index1.size(), (*table)->index2.size()});
-  std::string s;
-  for (auto [n1, n2] : sizes) {
+    for (const auto& g : p.internalPower)
+      for (const auto* table : {&g.risePower, &g.fallPower})
+        if (*table) powerSizes.insert({(*table)->index1.size(), (*table)->index2.size()});
+  }
+  auto line = [](const char* group, const std::string& name, const char* variable1, size_t n1, size_t n2) {
     std::string i1, i2;
     for (size_t k = 1; k <= n1; ++k) i1 += (k > 1 ? ", " : "") + std::to_string(k);
     for (size_t k = 1; k <= n2; ++k) i2 += (k > 1 ? ", " : "") + std::to_string(k);
-    s += fmt::format("  lu_table_template (\"{}\") {{ variable_1 : input_net_transition; "
-                     "variable_2 : total_output_net_capacitance; index_1 (\"{}\"); index_2 (\"{}\"); }}\n",
-                     delayTemplateName(n1, n2), i1, i2);
-  }
+    return fmt::format("  {} (\"{}\") {{ variable_1 : {}; variable_2 : total_output_net_capacitance; "
+                       "index_1 (\"{}\"); index_2 (\"{}\"); }}\n", group, name, variable1, i1, i2);
+  };
+  std::string s;
+  for (auto [n1, n2] : sizes)
+    s += line("lu_table_template", delayTemplateName(n1, n2), "input_net_transition", n1, n2);
+  for (auto [n1, n2] : powerSizes)
+    s += line("power_lut_template", powerTemplateName(n1, n2), "input_transition_time", n1, n2);
   return s;
 }
 

@@ -16,6 +16,7 @@ std::string writeLiberty(const LibertyLibrary& lib);         // all of it
 // Unit scale factors the writer uses (value in SI / factor = value in the file).
 constexpr double kTimeUnit = 1e-9;
 constexpr double kCapUnit = 1e-12;
+constexpr double kLeakageUnit = 1e-9;   // leakage_power_unit 1nW
 // Tables have at most this many index points per axis (char's --max-points is capped by it).
 constexpr size_t kMaxIndexPoints = 32;
 

@@ -8,6 +8,7 @@
 #include <algorithm>
 #include <cmath>
 #include <random>
+#include <tuple>
 #include <set>
 
 namespace obleff {
@@ -55,6 +56,12 @@ namespace {
 const TimingGroup* groupFor(const LibertyPin& out, const TimingArc& arc, const std::string& type) {
   for (const auto& t : out.timing)
     if (t.relatedPin == arc.relatedPin && t.timingType == type && t.when == arc.when) return &t;
+  return nullptr;
+}
+
+const PowerGroup* powerGroupFor(const LibertyPin& out, const TimingArc& arc) {
+  for (const auto& g : out.internalPower)
+    if (g.relatedPin == arc.relatedPin && g.when == arc.sensitisingWhen) return &g;
   return nullptr;
 }
 
@@ -132,6 +139,47 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
         samples.push_back(s);
       }
       if (!arc.isThreeState()) pinCharge[arc.relatedPin].push_back(0.5 * (d.riseCapacitance + d.fallCapacitance));
+      if (arc.isThreeState()) continue;
+      // Internal energy against the written internal_power group of the arc. Energies pass
+      // through zero (a falling output can return charge), so the error is taken against at
+      // least a tenth of the load's C.VDD^2/2, the switching energy STA adds beside it.
+      const PowerGroup* pg = powerGroupFor(*out, arc);
+      if (!pg || !pg->risePower || !pg->fallPower)
+        fail(462, "{}: no written internal_power group for arc {}", written.name, arc.name());
+      double floor = 0.1 * 0.5 * pts[k].load * corner.vdd * corner.vdd;
+      for (auto [kind, table, value] : {std::make_tuple("rise_power", &*pg->risePower, direct[k].risePower),
+                                        std::make_tuple("fall_power", &*pg->fallPower, direct[k].fallPower)}) {
+        ErrorSample s;
+        s.cell = written.name;
+        s.arc = arc.name();
+        s.kind = kind;
+        s.slew = pts[k].slew;
+        s.load = pts[k].load;
+        s.table = table->lookup(pts[k].slew, pts[k].load);
+        s.reference = value;
+        s.error = std::abs(s.table - s.reference) / std::max(std::abs(s.reference), floor);
+        samples.push_back(s);
+      }
+      // Leakage of the arc's two static states, as each transient's own DC point drew it.
+      for (int level = 0; level < 2; ++level) {
+        std::string when;
+        for (const auto& in : fn.inputs) {
+          int v = in == arc.relatedPin ? level : arc.sideInputs.count(in) ? arc.sideInputs.at(in) : -1;
+          if (v < 0) { when.clear(); break; }
+          when += (when.empty() ? "" : "&") + std::string(v ? "" : "!") + in;
+        }
+        const LeakageState* ls = nullptr;
+        for (const auto& l : written.leakage) if (l.when == when) ls = &l;
+        if (!ls) fail(463, "{}: no written leakage_power for state {} (arc {})", written.name, when, arc.name());
+        ErrorSample s;
+        s.cell = written.name;
+        s.arc = when;
+        s.kind = "leakage_power";
+        s.table = ls->power;
+        s.reference = corner.vdd * (level ? direct[k].leakageInputHigh : direct[k].leakageInputLow);
+        s.error = std::abs(s.table - s.reference) / std::abs(s.reference);
+        samples.push_back(s);
+      }
     }
   }
   // Pin capacitance against the charge of these direct runs, beyond the spread of the

@@ -76,6 +76,7 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
           "*VERSION \"1\"\n*DESIGN_FLOW \"\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n"
           "*T_UNIT 1 NS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n";
   std::set<std::string> subckts = {invName};
+  std::string tiedLow, tiedHigh;      // side-input pins tied to constants (for the power check)
   std::string prevNet = "a";          // Verilog net feeding the next stage
   std::string prevNode = "in";        // its SPICE node at the load pin
   int inverting = 0;
@@ -90,7 +91,10 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
                      (stages[k].fanout > 1 ? fmt::format(" (fo{})", stages[k].fanout) : "");
     // Verilog instance: the chain input, side inputs tied to their sensitising constants.
     std::string pins = fmt::format(".{}({})", st.input, prevNet);
-    for (const auto& [side, v] : st.arc.sideInputs) pins += fmt::format(", .{}(1'b{})", side, v);
+    for (const auto& [side, v] : st.arc.sideInputs) {
+      pins += fmt::format(", .{}(1'b{})", side, v);
+      (v ? tiedHigh : tiedLow) += fmt::format(" {}/{}", u, side);
+    }
     pins += fmt::format(", .{}({})", st.output, net);
     verilog += fmt::format("  wire {};\n", net == "z" ? "unused_z" : net);
     verilog += fmt::format("  {} {} ({});\n", stages[k].cell, u, pins);
@@ -195,7 +199,7 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
     p.params = {{"tramp", formatDouble(tramp, 10)}, {"t1", formatDouble(t1, 10)}, {"thold", formatDouble(hold, 10)},
                 {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
                 {"tmax", formatDouble(hold / 200, 6)}, {"t_end", formatDouble(tstop - 1e-3 * hold, 10)}};
-    p.measures = {"vout_end1", "vout_end2"};
+    p.measures = {"vout_end1", "vout_end2", "qvdd1", "qvdd2"};
     sw.points.push_back(p);
     auto res = runSweep(sw, ctx);
     requireAll(sw, res);
@@ -206,7 +210,24 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
     if (settled && m.count("delay_in_rise") && m.count("delay_in_fall")) {
       r.spiceRise = m.at("delay_in_rise");
       r.spiceFall = m.at("delay_in_fall");
+      // ngspice's source current is negative while the supply delivers.
+      r.spiceEnergy = -corner.vdd * (m.at("qvdd1") + m.at("qvdd2"));
+      r.halfCycle = std::stod(p.params.at("t_end"));
       releaseDecks(res, ctx);
+      auto [prc, plog] = runCommand(fmt::format(
+          "OBLEFF_LIB={} OBLEFF_NETLIST={} OBLEFF_SPEF={} OBLEFF_SLEW={:.6g} OBLEFF_LOAD={:.6g} OBLEFF_PERIOD={:.9g} "
+          "OBLEFF_TIED_LOW={} OBLEFF_TIED_HIGH={} sta -no_init -no_splash -exit {}/tcl/sta_power.tcl",
+          shellQuote(libertyPath), shellQuote(dir + "/chain.v"), shellQuote(dir + "/chain.spef"), r.inputSlew * 1e9,
+          r.outputLoad * 1e12, r.halfCycle * 1e9, shellQuote(trim(tiedLow)), shellQuote(trim(tiedHigh)),
+          OBLEFF_SOURCE_DIR));
+      r.staLog += plog;
+      for (const auto& c : toolComplaints(plog)) r.staComplaints.push_back(c);
+      if (prc != 0 && r.staComplaints.empty()) r.staComplaints.push_back("OpenSTA exit " + std::to_string(prc));
+      auto at = plog.find("OBLEFF_POWER");
+      if (at == std::string::npos) fail(726, "path check: OpenSTA printed no power ({}):\n{}", r.description, plog);
+      std::istringstream in(plog.substr(at + 12));
+      if (!(in >> r.staInternal >> r.staSwitching >> r.staLeakage >> r.staPower))
+        fail(726, "path check: unreadable power from OpenSTA ({})", r.description);
       return r;
     }
     if (round == 4)

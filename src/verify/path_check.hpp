@@ -25,10 +25,17 @@ struct TimedPath {
   double spiceRise = 0, spiceFall = 0;             // s
   std::vector<std::string> staComplaints;          // OpenSTA lines starting with Warning or Error
   std::string staLog;
+  // Power of the chain over one input cycle (a rise and a fall, period 2 x halfCycle): OpenSTA
+  // from the Liberty's internal_power and leakage_power at activity 1 per half cycle, against
+  // the supply energy of the same ngspice runs.
+  double halfCycle = 0;                            // s
+  double staInternal = 0, staSwitching = 0, staLeakage = 0, staPower = 0;   // W
+  double spiceEnergy = 0;                          // J per input cycle
+  double staEnergy() const { return staPower * 2 * halfCycle; }
 };
 
 // Wires: each net is a star from the driver through a node carrying wireCap to every load,
-// wireRes on each branch.
+// wireRes on each branch. Also the chain's power, OpenSTA against ngspice.
 TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const LibertyLibrary& model,
                    const Corner& corner, const std::vector<PathStage>& stages, double wireRes, double wireCap,
                    const std::string& dir, SimContext& ctx);

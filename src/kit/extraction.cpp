@@ -1,0 +1,113 @@
+#include "kit/extraction.hpp"
+#include "kit/twins.hpp"
+#include "sim/deck_template.hpp"
+#include "sim/hash.hpp"
+#include "util/error.hpp"
+#include "util/process.hpp"
+#include "util/text.hpp"
+
+#include <cmath>
+#include <filesystem>
+#include <map>
+#include <mutex>
+#include <unistd.h>
+
+namespace obleff {
+
+namespace fs = std::filesystem;
+
+bool isNetlistKind(const std::string& kind) { return kind == "plain" || kind == "extracted"; }
+
+namespace {
+
+std::string magicVersion() {
+  static const std::string v = [] {
+    auto [rc, out] = runCommand("magic --version");
+    if (rc != 0) fail(150, "Magic is not usable (`magic --version` exit {}): `--netlist extracted` needs Magic on PATH", rc);
+    return trim(out);
+  }();
+  return v;
+}
+
+// Hash of a file's contents, read once per process (the hdll GDS is 3.6 MB).
+std::string fileHash(const std::string& path) {
+  static std::mutex m;
+  static std::map<std::string, std::string> memo;
+  std::lock_guard<std::mutex> lock(m);
+  auto it = memo.find(path);
+  if (it != memo.end()) return it->second;
+  if (!fs::exists(path)) fail(151, "layout file {} does not exist (is the kit complete?)", path);
+  return memo[path] = hashText(readFile(path));
+}
+
+} // namespace
+
+std::string extractCell(const Kit& kit, const CellLibrary& lib, const std::string& fullName, const std::string& cacheDir) {
+  bool fromMag = !lib.magDir.empty();
+  std::string layout = fromMag ? lib.magDir + "/" + fullName + ".mag" : lib.gdsPath;
+  if (layout.empty()) fail(152, "library {} has no layouts in the kit: {} cannot be extracted", lib.name, fullName);
+  if (fromMag && !fs::exists(layout))
+    fail(153, "cell {}: no Magic layout {} (check the cell name; `--netlist plain` needs none)", fullName, layout);
+  std::string scriptPath = templatesDir() + (fromMag ? "/magic_extract_mag.tcl" : "/magic_extract_gds.tcl");
+  std::string script = readFile(scriptPath);
+  std::string key = hashText(fmt::format("{}|{}|{}|{}|{}|{}", fullName, fileHash(layout), fileHash(kit.magicrc),
+                                         magicVersion(), script, fromMag ? "" : fileHash(lib.netlistPath)));
+  std::string dir = cacheDir + "/extracted/" + lib.name;
+  std::string spice = dir + "/" + fullName + "-" + key.substr(0, 16) + ".spice";
+  if (fs::exists(spice)) return spice;
+
+  fs::create_directories(dir);
+  std::string work = dir + "/work-" + fullName + "-" + std::to_string(::getpid());
+  fs::remove_all(work);
+  fs::create_directories(work);
+  std::string out = work + "/" + fullName + ".spice";
+  Params p = {{"layout_path", layout}, {"work_dir", work}, {"spice_path", out}, {"cell", fullName},
+              {"cdl_path", lib.netlistPath}};
+  std::string tcl = work + "/extract.tcl";
+  writeFileAtomic(tcl, fillTemplate(script, p, scriptPath));
+  std::string log = work + "/magic.log";
+  auto [rc, text] = runCommand(fmt::format("cd {} && magic -dnull -noconsole -rcfile {} {} < /dev/null", shellQuote(work),
+                                           shellQuote(kit.magicrc), shellQuote(tcl)));
+  writeFileAtomic(log, text);
+  bool wrote = fs::exists(out) && readFile(out).find(".subckt " + fullName + " ") != std::string::npos;
+  if (rc != 0 || !wrote)
+    fail(154, "cell {}: Magic extraction failed (exit {}{}); see its log {} (script {}). There is no fallback to the "
+              "plain netlist: fix the layout or Magic, or use --netlist plain",
+         fullName, rc, wrote ? "" : ", no subcircuit written", log, tcl);
+  // Renamed into place: a killed run leaves no half-written netlist that reads as valid.
+  fs::rename(out, spice);
+  fs::remove_all(work);
+  return spice;
+}
+
+const Subckt& cellNetlist(const Kit& kit, const CellLibrary& lib, const std::string& fullName, const std::string& kind,
+                          const std::string& cacheDir) {
+  const Subckt& plain = libraryNetlist(lib).cell(fullName);
+  if (kind == "plain") return plain;
+  if (kind != "extracted") fail(155, "netlist kind '{}' is not one of plain, extracted", kind);
+  static std::mutex m;
+  static std::map<std::string, CellNetlist> memo;
+  std::string path = extractCell(kit, lib, fullName, cacheDir);
+  std::lock_guard<std::mutex> lock(m);
+  auto it = memo.find(path);
+  if (it == memo.end()) it = memo.emplace(path, readCellNetlist(path)).first;
+  const Subckt& s = it->second.cell(fullName);
+  if (s.pins != plain.pins) {
+    std::string a, b;
+    for (const auto& x : s.pins) a += " " + x;
+    for (const auto& x : plain.pins) b += " " + x;
+    fail(156, "cell {}: the extracted pins ({}) are not the plain netlist's ({}) in order: {}", fullName, trim(a),
+         trim(b), path);
+  }
+  // The layout must hold the netlist's devices: total width per model within 1 %.
+  std::map<std::string, double> wPlain, wExt;
+  for (const auto& t : plain.transistors) wPlain[t.model] += t.w * t.m;
+  for (const auto& t : s.transistors) wExt[t.model] += t.w * t.m;
+  for (const auto& [model, w] : wPlain)
+    if (std::abs(wExt[model] - w) > 0.01 * w)
+      fail(157, "cell {}: the layout's {} devices total w={} um, the plain netlist's {} um: the extraction ({}) does "
+                "not match the netlist", fullName, model, formatDouble(wExt[model]), formatDouble(w), path);
+  return s;
+}
+
+} // namespace obleff

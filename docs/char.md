@@ -33,12 +33,15 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
   learned from finished points; a point whose output has not settled (within 10 % of its rail,
   moving less than 0.2 % of VDD over the second half of the hold) is rerun with 8x the hold, up
   to 8^6; after that it is an error naming cell, arc, point and deck, never a value.
-- Options (`ArcSimSetup::defaultSimOptions`, by supply), step cap hold/50:
-  - from 0.6 V up: `reltol=1e-6 abstol=1e-14`; below: `reltol=1e-7 abstol=1e-16`. Below
-    threshold reltol 1e-6 was not enough (hdll einvp_1's enable fall at 0.233 V, 6 ps, 0.1 fF:
-    49.5 us against 42.6 us at 1e-7 and 1e-8); at 1.8 V reltol 1e-8, and 1e-7 with abstol 1e-16,
-    stop with "timestep too small" on hd buf_1 and nor2_1 at 6 ps (Newton on a side-input
-    source's branch current), while abstol 1e-14 is still five decades below any current there.
+- Options (`ArcSimSetup::defaultSimOptions`), step cap hold/50:
+  - `reltol=1e-7` at every supply. 1e-6 was not enough: below threshold hdll einvp_1's enable
+    fall at 0.233 V (6 ps, 0.1 fF) was 49.5 us against 42.6 us at 1e-7 and 1e-8; at 1.8 V hdll
+    mux2i_1 (extracted) S->Y when A0&!A1 at 6 ps, 0.1 fF gave 95.58 ps against 94.60 ps at 1e-7
+    (1.0 %; finer steps moved neither). Tighter does not run: at 1.8 V 1e-8 stops with
+    "timestep too small" (hd buf_1, nor2_1 at 6 ps; hdll mux2i_1); below 0.6 V see the
+    convergence check below.
+  - `abstol` 1e-14 from 0.6 V up, 1e-16 below (leakage currents are ~1e-14 A there); at 1.8 V
+    abstol 1e-16 stopped hd nor2_1 with "timestep too small".
   - always `vntol=1e-9 gmin=1e-15 itl1=1000 method=gear`. ngspice's default gmin (1e-12 S across
     every junction) is a leakage path as large as the cells' own below 0.4 V: it moved hd inv_1's
     cell_rise by 3 % at 0.307 V (1e-15 and 1e-18 agree within 0.003 %). itl1=1000: below 0.6 V
@@ -59,6 +62,10 @@ Two transients per point, each from its own DC operating point (as for combinati
   the disabled einvp_1 leaks only 14x less than it drives (Ron 6.1e10, Roff 8.5e11 ohm at VDD/2),
   so no resistor holds a floating level that the enabled output then crosses between 20 % and
   80 %; and a released floating output drifts by leakage before the enable arrives.
+  The switch lets go inside one segment of the input ramp's PWL (a quarter to three quarters
+  of a segment after the threshold crossing, i.e. within 0.75 % of the ramp): released exactly
+  at the crossing, its breakpoint fell a rounding error from a ramp corner and ngspice stopped
+  with "timestep too small" (timestep 3e-23 s; hd einvp_1 at 1.8 V).
 - disable (`three_state_disable`, 0/1 to Z): starts enabled, with a pull resistor to the
   opposite rail (20x the enabled output's measured on-resistance) connected from the DC point
   on, so the pulled level is settled whatever the slew and load; delay from the enable-pin
@@ -76,15 +83,33 @@ Two transients per point, each from its own DC operating point (as for combinati
   capacitance per unit of drive (`_1` 64 Cin, `_8` 512 Cin); slews up to the output transition of
   inv_1 into that load when driven by such a slew itself (found self-consistently). At hd's
   minimum-energy corner (0.21 V): 89 fF, 53 ms.
-- Adaptive bisection on both axes: start 3x3 (geometric), simulate the midpoint of every interval
-  along every grid line, insert an index where linear interpolation misses a simulated midpoint by
-  more than 2 % (|a-b| / max(|b|, 0.1 x input slew): delays change sign for slow inputs, where a
-  tenth of the input transition is the scale), worst intervals first, until every checked
-  midpoint is within it or an axis has 32 points (the cap; reported as `capped`).
+- Adaptive bisection on both axes (`src/char/grid.cpp`), start 3x3 (geometric). The miss of a
+  midpoint is |a-b| / max(|b|, 0.1 x input slew) (delays change sign for slow inputs, where a
+  tenth of the input transition is the scale); the target is 2 % (`--target`).
+  1. Each axis is bisected along three lines of the other (its first, middle and last index):
+     an index goes in where linear interpolation misses the simulated interval midpoint by more
+     than the target, worst intervals first, until those lines are within it.
+  2. Then the whole table is simulated, and the 2-D midpoints of a checkerboard of its cells
+     against bilinear interpolation (what STA does). Where a cell misses, the midpoints of its
+     four edges decide the axis that is short of an index (the one whose linear interpolation
+     misses more; both if neither misses alone) and step 1 runs again.
+  Until every checked midpoint is within the target, or an axis has 32 points (the cap,
+  reported as `capped`). The first version checked the midpoint of every interval on every grid
+  line and cost ~2.9x the final table; this one ~2x, and it checks the 2-D midpoints bilinear
+  interpolation is worst at, which the per-line check never saw. Measured at hd's MEP corner
+  (0.2025 V): inv_1 32x23 (capped) in 2160 points before, 32x31 (capped) in 2383 now (the 2-D
+  check asks for more loads); with target 4 %: inv_1 28x21 in 1131 points, nand3_1 three arcs
+  19x15 to 24x19 in 2236 points (3644 before at 2 %), off-grid worst 2.39 % over 196 samples.
 - Convergence: five index points of every arc (the table's four corners and its middle) rerun
-  with tighter options (reltol 1e-7 from 0.6 V up, 3e-8 below; trtol 0.05; 4x finer steps) must
-  agree within 0.5 %. Below 0.6 V reltol 1e-8 is not used: it stopped hd einvp_1's enable deck
-  at 0.202 V with "timestep too small"; 3e-8 agrees with 1e-8 where both run.
+  with trtol 0.05 (against 0.1) and 4x finer steps must agree within 0.5 %. reltol stays 1e-7:
+  tighter does not run. At 1.8 V 1e-8 stops with "timestep too small". Below 0.6 V Newton
+  cannot meet a reltol under 1e-7 on leakage currents of ~1e-14 A (itl1 1000 or 5000, abstol
+  1e-16 or 1e-17 alike), and ngspice falls back to gmin and source stepping, then to its 10 us
+  "optran" transient, far too short below 0.4 V, which hands back an unsettled state: hd
+  nand3_1 at 0.2025 V (A=0, B=C=1) out 0.0873 V at reltol 3e-8 against 0.19962 V at 1e-7, 5e-8
+  and 4e-8; hdll nand3_1 at 0.233 V 0.0998 V at 7e-8 and 5e-8 against 0.23055 V at 1e-7. char
+  reports such a point as "holds no logic level" (an error, never a value). Where 1e-8 does
+  run it agrees with 1e-7 within 0.01 %.
 - Shared `lu_table_template`s fix only the variables and the size (`obleff_delay_<n1>x<n2>`);
   every table carries its own `index_1`/`index_2`. Each cell writes the templates it names, one
   line each, and the merge takes them once (`sort -u`).

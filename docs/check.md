@@ -1,9 +1,11 @@
 # `obleff check`: what it proves and how
 
 `obleff check [--libs hd,hdll] [--sample tests/cases/check_sample.txt] [--vdd mep --temp 25]
-[--shipped tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95] [--plant all]` writes the models afresh
-through the commands a user runs (`mep` with `--levels-of` the sample, `char` at the new
-corner and at each shipped corner, `effort`), then checks them. Report:
+[--shipped tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95] [--shipped-netlists plain,extracted]
+[--layers 1,2,3] [--target 0.02] [--plant all]` writes the models afresh through the commands a
+user runs (`mep` with `--levels-of` the sample, `char` at the new corner and at each shipped
+corner with each netlist kind, `effort`), then checks them. `--layers 1` runs only what layer 1
+needs (the shipped corners), and so on. Report:
 `<out>/check/report.md`, with a text histogram and a gnuplot PNG per table kind and library.
 It exits non-zero if any check is outside its bound or any planted fault is not caught.
 `scripts/test.sh` (and so `.ci/run`) runs it after the unit tests with an empty cache.
@@ -11,7 +13,7 @@ It exits non-zero if any check is outside its bound or any planted fault is not 
 ## Layers and bounds
 | layer | what | bound | basis |
 |---|---|---|---|
-| 1 | our tables at the shipped corners (plain netlists, 8 index points per axis) interpolated at the shipped index points, against the shipped tables; pin capacitances | median <= 25 % per kind | the issue; plain netlists carry no wiring or junction capacitance (measured at tt 1.8 V: medians 2.7-17.7 %) |
+| 1 | our tables at the shipped corners (8 index points per axis) interpolated at the shipped index points, against the shipped tables; pin capacitances; plain and extracted netlists side by side | median <= 25 % per kind (plain); <= 10 % (hd extracted); hdll extracted reported | the issues; plain netlists carry no wiring or junction capacitance; `--netlist extracted` re-extracts each cell with Magic (docs/extraction.md) |
 | 2 on-grid | a direct run at 2 random index points per arc | <= 0.5 % | char's own convergence tolerance: an index point rerun must reproduce the table |
 | 2 off-grid | 6 log-uniform points per arc, none within 1 % of an index | worst <= 5 % per point | the issue; the grid targets 2 % at midpoints |
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
