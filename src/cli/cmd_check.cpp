@@ -55,7 +55,9 @@ constexpr double kOnGridBound = 0.005;         // = char's convergence tolerance
 constexpr double kChargeRatioLow = 0.85, kChargeRatioHigh = 1.40;   // docs/mep.md (measured 0.976..1.265)
 constexpr double kPathBound = 0.10;            // issue: whole timed paths, STA against one ngspice run
 constexpr double kSdfBound = 0.001;            // the SDF is written with 6 digits and read back
-constexpr double kPowerBound = 0.10;           // provisional
+// Chain power, OpenSTA against ngspice: measured 0.15 % (hd) and 0.14 % (hdll) at 1.8 V; the
+// bound is the off-grid table bound, since STA reads the energies between index points.
+constexpr double kPowerBound = 0.05;
 constexpr double kLeakageBound = 0.02;         // issue: leakage per state against direct DC points            // the SDF is written with 6 digits and read back
 // Local wires of a placed chain: 50 ohm per branch, 0.5 fF per net (~5 um of met1).
 constexpr double kWireRes = 50, kWireCap = 0.5e-15;
