@@ -16,7 +16,7 @@ if ((${#missing[@]})); then
   $SUDO apt-get update -qq
   DEBIAN_FRONTEND=noninteractive $SUDO apt-get install -y -qq "${missing[@]}" >&2
 fi
-for tool in ngspice sta yosys iverilog vvp; do
+for tool in ngspice sta yosys magic iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH (it comes with the chip machine)" >&2; exit 1; }
 done
 : "${PDK_ROOT:?setup: PDK_ROOT is not set (the folder holding sky130A)}"

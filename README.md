@@ -16,9 +16,9 @@ Run the tests (what `.ci/run` runs):
 
 `scripts/setup.sh` installs the Debian packages obleff builds with (Eigen, GoogleTest,
 CLI11, fmt, nlohmann-json, zlib, xxhash, gnuplot) and builds into `build/`. ngspice,
-OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`, for the cross-check of each cell's
-function against the kit's Verilog model) and the sky130A kit (`$PDK_ROOT`) come with the
-machine.
+OpenSTA (`sta`), Yosys, Magic (for `--netlist extracted`), Icarus Verilog (`iverilog`, for
+the cross-check of each cell's function against the kit's Verilog model) and the sky130A kit
+(`$PDK_ROOT`) come with the machine.
 
 ## Commands
 
@@ -28,9 +28,9 @@ machine.
 | `obleff cells --libs hd,hdll --cells tests/cases/cells.txt` | each listed cell in every library, or its same-function twin |
 | `obleff cache stats\|prune [--cache DIR] [--max-age DAYS] [--max-size 500M]` | the cache of finished simulation points |
 | `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f] [--levels-of cells.txt\|none]` | minimum-energy supply, searched no lower than where every cell of `--levels-of` (default: the mission set) holds its logic levels: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
-| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--liberate-style]` | NLDM Liberty per library at the new corner: one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere); how each number is measured: `docs/char.md` |
+| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.02]` | NLDM Liberty per library at the new corner (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere); how each number is measured: `docs/char.md`, `docs/power.md`; `--netlist extracted` re-extracts each cell from its layout with Magic: `docs/extraction.md` |
 | `obleff effort --libs hd,hdll --ref-load 20f [--vdd mep\|VOLTS --temp 25] [--cells FILE]` | g, p, tau per arc and edge, hd and hdll side by side (Markdown and CSV under `results/effort/`), FO4, textbook comparison, held-out playback; `docs/effort.md` |
-| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--plant all]` | runs mep, char and effort afresh, then proves them in three layers with histograms (text and PNG) and, with `--plant all`, six planted faults each caught by a value; report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`) |
+| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers 1,2,3] [--plant all]` | runs mep, char and effort afresh, then proves them in three layers with histograms (text and PNG) and, with `--plant all`, six planted faults each caught by a value; report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`) |
 
 `obleff --help` and `obleff <command> --help` list every option with its default.
 
@@ -38,7 +38,7 @@ machine.
 
 | folder | stage |
 |---|---|
-| `src/kit` | Liberty reader (generic tree), corner headers, netlist reader (hd SPICE, hdll CDL), LEF size, switch-level function recognition, twins |
+| `src/kit` | Liberty reader (generic tree), corner headers, netlist reader (hd SPICE, hdll CDL, Magic's extracted SPICE), Magic extraction, LEF size, switch-level function recognition, twins |
 | `src/sim` | deck templates, ngspice runner, job pool, cache, hashes |
 | `src/char` | timing arcs, arc and three-state simulation, adaptive grids, energy bench, cell characterisation |
 | `src/fit` | minimum-energy search, logical-effort fits and the textbook's resistor-network effort |
