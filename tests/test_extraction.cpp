@@ -28,6 +28,11 @@ TEST(Extraction, MissionCellsKeepPinsDevicesAndFunctionAndGainParasitics) {
   auto libs = selectLibraries(test::kit(), "hd,hdll");
   auto twins = findTwins(libs, readCellList(test::casePath("cells.txt")));
   std::string cache = test::scratchDir("extraction");
+  for (const auto* lib : libs) {   // one Magic run per library
+    std::vector<std::string> names;
+    for (const auto& t : twins) names.push_back(t.cellByLib.at(lib->name));
+    extractCells(test::kit(), *lib, names, cache);
+  }
   for (const auto& t : twins)
     for (const auto* lib : libs) {
       const std::string& name = t.cellByLib.at(lib->name);

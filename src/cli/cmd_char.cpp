@@ -169,6 +169,13 @@ void runChar(const CharCommand& o) {
         g.slewMax * 1e9, g.loadMin * 1e15, ax.loadPerDrive * 1e15);
     writeFileAtomic(dir + "/header.lib", writeLibertyHeader(headerModel(libraryName, c, provenance)));
     writeFileAtomic(dir + "/footer.lib", writeLibertyFooter());
+    if (o.corner.netlist == "extracted") {
+      // Every cell's layout extracted up front, one Magic run per library (cached).
+      std::vector<std::string> names;
+      for (const auto& t : twins) names.push_back(t.cellByLib.at(lib->name));
+      logInfo(fmt::format("char: extracting {} {} cells with Magic", names.size(), lib->name));
+      extractCells(kit, *lib, names, co.cacheDir);
+    }
     std::string cellsVar;
     for (const auto& t : twins) {
       std::string full = t.cellByLib.at(lib->name);

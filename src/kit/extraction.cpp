@@ -42,42 +42,62 @@ std::string fileHash(const std::string& path) {
 
 } // namespace
 
-std::string extractCell(const Kit& kit, const CellLibrary& lib, const std::string& fullName, const std::string& cacheDir) {
+std::vector<std::string> extractCells(const Kit& kit, const CellLibrary& lib, const std::vector<std::string>& cells,
+                                      const std::string& cacheDir) {
   bool fromMag = !lib.magDir.empty();
-  std::string layout = fromMag ? lib.magDir + "/" + fullName + ".mag" : lib.gdsPath;
-  if (layout.empty()) fail(152, "library {} has no layouts in the kit: {} cannot be extracted", lib.name, fullName);
-  if (fromMag && !fs::exists(layout))
-    fail(153, "cell {}: no Magic layout {} (check the cell name; `--netlist plain` needs none)", fullName, layout);
+  if (!fromMag && lib.gdsPath.empty())
+    fail(152, "library {} has no layouts in the kit: its cells cannot be extracted", lib.name);
   std::string scriptPath = templatesDir() + (fromMag ? "/magic_extract_mag.tcl" : "/magic_extract_gds.tcl");
   std::string script = readFile(scriptPath);
-  std::string key = hashText(fmt::format("{}|{}|{}|{}|{}|{}", fullName, fileHash(layout), fileHash(kit.magicrc),
-                                         magicVersion(), script, fromMag ? "" : fileHash(lib.netlistPath)));
   std::string dir = cacheDir + "/extracted/" + lib.name;
-  std::string spice = dir + "/" + fullName + "-" + key.substr(0, 16) + ".spice";
-  if (fs::exists(spice)) return spice;
+  std::vector<std::string> spice(cells.size()), layouts(cells.size());
+  std::vector<size_t> todo;
+  for (size_t k = 0; k < cells.size(); ++k) {
+    layouts[k] = fromMag ? lib.magDir + "/" + cells[k] + ".mag" : lib.gdsPath;
+    if (fromMag && !fs::exists(layouts[k]))
+      fail(153, "cell {}: no Magic layout {} (check the cell name; `--netlist plain` needs none)", cells[k], layouts[k]);
+    std::string key = hashText(fmt::format("{}|{}|{}|{}|{}|{}", cells[k], fileHash(layouts[k]), fileHash(kit.magicrc),
+                                           magicVersion(), script, fromMag ? "" : fileHash(lib.netlistPath)));
+    spice[k] = dir + "/" + cells[k] + "-" + key.substr(0, 16) + ".spice";
+    if (!fs::exists(spice[k])) todo.push_back(k);
+  }
+  if (todo.empty()) return spice;
 
+  // One Magic run for every cell not yet in the cache (the hdll GDS is read once).
   fs::create_directories(dir);
-  std::string work = dir + "/work-" + fullName + "-" + std::to_string(::getpid());
+  std::string work = dir + "/work-" + std::to_string(::getpid()) + "-" + cells[todo.front()];
   fs::remove_all(work);
   fs::create_directories(work);
-  std::string out = work + "/" + fullName + ".spice";
-  Params p = {{"layout_path", layout}, {"work_dir", work}, {"spice_path", out}, {"cell", fullName},
-              {"cdl_path", lib.netlistPath}};
+  std::string layoutList, cellList, outList;
+  for (size_t k : todo) {
+    layoutList += " " + layouts[k];
+    cellList += " " + cells[k];
+    outList += " " + work + "/" + cells[k] + ".spice";
+  }
+  Params p = {{"layout_paths", trim(layoutList)}, {"layout_path", lib.gdsPath}, {"cells", trim(cellList)},
+              {"spice_paths", trim(outList)}, {"work_dir", work}, {"cdl_path", lib.netlistPath}};
   std::string tcl = work + "/extract.tcl";
   writeFileAtomic(tcl, fillTemplate(script, p, scriptPath));
   std::string log = work + "/magic.log";
   auto [rc, text] = runCommand(fmt::format("cd {} && magic -dnull -noconsole -rcfile {} {} < /dev/null", shellQuote(work),
                                            shellQuote(kit.magicrc), shellQuote(tcl)));
   writeFileAtomic(log, text);
-  bool wrote = fs::exists(out) && readFile(out).find(".subckt " + fullName + " ") != std::string::npos;
-  if (rc != 0 || !wrote)
-    fail(154, "cell {}: Magic extraction failed (exit {}{}); see its log {} (script {}). There is no fallback to the "
-              "plain netlist: fix the layout or Magic, or use --netlist plain",
-         fullName, rc, wrote ? "" : ", no subcircuit written", log, tcl);
-  // Renamed into place: a killed run leaves no half-written netlist that reads as valid.
-  fs::rename(out, spice);
+  for (size_t k : todo) {
+    std::string out = work + "/" + cells[k] + ".spice";
+    bool wrote = fs::exists(out) && readFile(out).find(".subckt " + cells[k] + " ") != std::string::npos;
+    if (rc != 0 || !wrote)
+      fail(154, "cell {}: Magic extraction failed (exit {}{}); see its log {} (script {}). There is no fallback to the "
+                "plain netlist: fix the layout or Magic, or use --netlist plain",
+           cells[k], rc, wrote ? "" : ", no subcircuit written", log, tcl);
+    // Renamed into place: a killed run leaves no half-written netlist that reads as valid.
+    fs::rename(out, spice[k]);
+  }
   fs::remove_all(work);
   return spice;
+}
+
+std::string extractCell(const Kit& kit, const CellLibrary& lib, const std::string& fullName, const std::string& cacheDir) {
+  return extractCells(kit, lib, {fullName}, cacheDir).front();
 }
 
 const Subckt& cellNetlist(const Kit& kit, const CellLibrary& lib, const std::string& fullName, const std::string& kind,

@@ -6,6 +6,7 @@
 #include "kit/kit.hpp"
 #include "kit/netlist.hpp"
 #include <string>
+#include <vector>
 
 namespace obleff {
 
@@ -17,6 +18,9 @@ bool isNetlistKind(const std::string& kind);
 // fallback to the plain netlist.
 std::string extractCell(const Kit& kit, const CellLibrary& lib, const std::string& fullName,
                         const std::string& cacheDir);
+// The same for several cells of one library, in one Magic run for those not yet extracted.
+std::vector<std::string> extractCells(const Kit& kit, const CellLibrary& lib, const std::vector<std::string>& cells,
+                                      const std::string& cacheDir);
 
 // The subcircuit of a cell from the netlist kind asked for (read once per process).
 // Extracted cells must have the plain netlist's pins in the same order.
