@@ -4,7 +4,7 @@
 * internal nodes settle by leakage long after the output has, so an edge that followed
 * the other within one transient depended on the hold before it (hd xnor2_1 at 0.307 V:
 * fall_transition 3.00e-5 s after a 1 ms hold, 2.77e-5 s after 30 ms). Side inputs are
-* held at the sensitising state. The supply's charge over each edge, with its resting
+* tied to the rails in the sensitising state. The supply's charge over each edge, with its resting
 * currents before and after, gives the edge's internal energy. Each point alters the
 * ramp, the load and the hold time, and resets: the models load once per deck.
 .lib "{{model_lib}}" {{process}}
@@ -18,7 +18,6 @@ Vvgnd vgnd 0 0
 * breakpoint ngspice must step on, so a slow ramp is resolved without a small step cap
 * over the whole hold.
 Vin in 0 pwl({{in_ramp}})
-{{side_sources}}
 Xdut {{dut_pins}} {{dut_cell}}
 Cload out 0 {cload}
 .control

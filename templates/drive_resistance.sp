@@ -9,7 +9,6 @@
 Vvpwr vpwr 0 {vdd}
 Vvgnd vgnd 0 0
 Vin in 0 {ven}
-{{side_sources}}
 Xdut {{dut_pins}} {{dut_cell}}
 Vprobe out 0 '{{vdd}}/2'
 .control

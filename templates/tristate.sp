@@ -23,7 +23,6 @@ Vvgnd vgnd 0 0
 * breakpoint ngspice must step on, so a slow ramp is resolved without a small step cap
 * over the whole hold.
 Vin in 0 pwl({{in_ramp}})
-{{side_sources}}
 Xdut {{dut_pins}} {{dut_cell}}
 Cload out 0 {cload}
 * Switches as behavioural conductances (1 mS on, exactly 0 off; an ideal switch's

@@ -116,20 +116,17 @@ Params dutParams(const ArcSimSetup& setup, const std::map<std::string, int>& sid
   common["dut_cell"] = cell.name;
   TimingArc a = setup.arc;
   a.sideInputs = side;
-  std::string pins, sides;
+  // Side inputs are tied to the rails themselves, as in a netlist. A source of their own
+  // (even through 1 ohm) leaves its branch current a Newton unknown that carries only the
+  // Miller current of the gate; at reltol 1e-7 it stopped ngspice with "timestep too small"
+  // (hd xnor2_1 B->Y when A at 1.8 V, hdll mux2i_1 S->Y at 1.44 V ss: "trouble with
+  // vside_a1#branch").
+  std::string pins;
   for (const auto& p : cell.pins) {
-    pins += (pins.empty() ? "" : " ") + pinNode(p, a);
     auto it = side.find(p);
-    // 1 ohm in series: an ideal source's branch current is a Newton unknown of its own, and
-    // on a gate it is only the Miller current; at reltol 1e-7 it stopped ngspice with
-    // "timestep too small" (hd xnor2_1 B->Y when A at 1.8 V, "trouble with vside_a#branch").
-    // With the resistor the values agree with abstol 1e-12 runs to 0.003 %.
-    if (it != side.end())
-      sides += fmt::format("Vside_{} side_{}_src 0 {}\nRside_{} side_{}_src side_{} 1\n", p, p,
-                           it->second ? "{vdd}" : "0", p, p, p);
+    pins += (pins.empty() ? "" : " ") + (it != side.end() ? std::string(it->second ? "vpwr" : "vgnd") : pinNode(p, a));
   }
   common["dut_pins"] = pins;
-  common["side_sources"] = sides;
   return common;
 }
 
