@@ -40,7 +40,7 @@ TEST(Power, InverterEnergyConventionAndLeakagePerState) {
   opt.grid.slewMin = 6e-12;
   opt.grid.slewMax = 1.5e-9;
   opt.grid.loadMin = 0.1e-15;
-  opt.grid.maxPointsPerAxis = 5;
+  opt.grid.maxPointsPerAxis = 3;   // a 3x3 table: its corners are what is asserted
   LibertyCell c = characterizeCell(hd, libraryNetlist(hd).cell("sky130_fd_sc_hd__inv_1"), corner, opt, 100e-15, fx.ctx, nullptr);
   const LibertyPin* y = findPin(c, "Y");
   ASSERT_NE(y, nullptr);
