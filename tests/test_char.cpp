@@ -2,6 +2,10 @@
 // direct runs, the shipped corners against the shipped tables) run in `obleff check`,
 // which scripts/test.sh runs after these tests.
 #include "char/characterize.hpp"
+#include "char/input_power.hpp"
+#include "kit/function.hpp"
+#include "liberty/writer.hpp"
+#include "util/text.hpp"
 #include "kit/corner.hpp"
 #include "kit/twins.hpp"
 #include "liberty/reader.hpp"
@@ -34,8 +38,7 @@ TEST(Power, InverterEnergyConventionAndLeakagePerState) {
   const CellLibrary& hd = test::kit().library("hd");
   Corner corner;
   corner.vdd = 1.8;
-  corner.thresholds = thresholdsFromHeader(readLibertyHeader(
-      readLibertyFile(hd.shippedLibertyFiles().front()).library, "hd", hd.shippedLibertyFiles().front()));
+  corner.thresholds = libraryThresholds(hd);
   CharOptions opt;
   opt.grid.slewMin = 6e-12;
   opt.grid.slewMax = 1.5e-9;
@@ -70,4 +73,64 @@ TEST(Power, InverterEnergyConventionAndLeakagePerState) {
   EXPECT_GT(lowOut, 3 * highOut);
   EXPECT_LT(lowOut, 1e-10);
   EXPECT_NEAR(*c.cellLeakagePower, 0.5 * (lowOut + highOut), 1e-18);
+}
+
+// Input pins' internal_power: a toggle that leaves the output put (nor2_1's A while B is 1)
+// still charges the cell's internal nodes from the supply. hd nor2_1 at 1.8 V tt.
+TEST(Power, InputPinEnergyWhereTheOutputStaysPut) {
+  const CellLibrary& hd = test::kit().library("hd");
+  const auto& net = libraryNetlist(hd);
+  // Which toggles exist: none on an inverter (every edge moves Y), one per side state that
+  // blocks the output elsewhere (nand3_1: 3 pins x 3 states), a floating output on einvp_1.
+  EXPECT_TRUE(enumerateInputToggles(recogniseFunction(net.cell("sky130_fd_sc_hd__inv_1"))).empty());
+  EXPECT_EQ(enumerateInputToggles(recogniseFunction(net.cell("sky130_fd_sc_hd__nand3_1"))).size(), 9u);
+  auto einvp = enumerateInputToggles(recogniseFunction(net.cell("sky130_fd_sc_hd__einvp_1")));
+  ASSERT_EQ(einvp.size(), 1u);
+  EXPECT_EQ(einvp[0].pin, "A");
+  EXPECT_EQ(einvp[0].when, "!TE");
+  EXPECT_TRUE(einvp[0].outputFloating);
+
+  test::SimFixture fx("power_input");
+  Corner corner;
+  corner.vdd = 1.8;
+  corner.thresholds = libraryThresholds(hd);
+  CharOptions opt;
+  opt.grid.slewMax = 1.5e-9;
+  opt.grid.maxPointsPerAxis = 3;
+  LibertyCell c = characterizeCell(hd, net.cell("sky130_fd_sc_hd__nor2_1"), corner, opt, 100e-15, fx.ctx, nullptr);
+  for (const char* pin : {"A", "B"}) {
+    const LibertyPin* p = findPin(c, pin);
+    ASSERT_NE(p, nullptr);
+    ASSERT_EQ(p->internalPower.size(), 1u) << pin;
+    const PowerGroup& g = p->internalPower[0];
+    EXPECT_EQ(g.when, std::string(pin) == "A" ? "B" : "A");
+    EXPECT_TRUE(g.relatedPin.empty());
+    ASSERT_TRUE(g.risePower && g.fallPower);
+    EXPECT_TRUE(g.risePower->index2.empty());
+    // Each edge moves about the pfet's gate-source charge: returned to VPWR as the input
+    // rises, drawn again as it falls (measured at 6 ps: A -3.03 / +3.25 fJ, B -1.28 / +2.05 fJ,
+    // the pin's C.VDD^2 6.6 fJ; the shipped hd nand3_1 A: -3.7 / +4.7 fJ). Over a full input
+    // cycle the nodes return to where they were, so what is left is dissipated: >= 0.
+    double cv2 = *p->capacitance * 1.8 * 1.8;
+    for (size_t i = 0; i < g.risePower->index1.size(); ++i) {
+      double cycle = g.risePower->values[i][0] + g.fallPower->values[i][0];
+      EXPECT_GT(cycle, -0.01 * cv2) << pin << " slew " << g.risePower->index1[i];
+      EXPECT_LT(std::abs(g.risePower->values[i][0]), cv2) << pin;
+      EXPECT_LT(std::abs(g.fallPower->values[i][0]), cv2) << pin;
+    }
+  }
+  // Written and read back: one-axis tables keep their index and values.
+  LibertyLibrary lib;
+  lib.name = "t";
+  lib.operatingConditions = "tt";
+  lib.cells.push_back(c);
+  std::string path = test::scratchDir("power_input") + "/t.lib";
+  writeFileAtomic(path, writeLiberty(lib));
+  LibertyLibrary back = libraryModel(readLibertyFile(path).library, path);
+  const PowerGroup& g0 = findPin(c, "A")->internalPower[0];
+  const PowerGroup& g1 = findPin(back.cells.at(0), "A")->internalPower.at(0);
+  ASSERT_TRUE(g1.risePower);
+  ASSERT_EQ(g1.risePower->index1.size(), g0.risePower->index1.size());
+  for (size_t i = 0; i < g0.risePower->index1.size(); ++i)
+    EXPECT_NEAR(g1.risePower->values[i][0], g0.risePower->values[i][0], 1e-6 * std::abs(g0.risePower->values[i][0]) + 1e-21);
 }

@@ -12,23 +12,6 @@
 
 using namespace obleff;
 
-namespace {
-
-std::vector<std::map<std::string, std::string>> readCsv(const std::string& path) {
-  auto lines = split(readFile(path), '\n');
-  auto head = split(lines.at(0), ',');
-  std::vector<std::map<std::string, std::string>> rows;
-  for (size_t i = 1; i < lines.size(); ++i) {
-    if (trim(lines[i]).empty()) continue;
-    auto f = split(lines[i], ',');
-    std::map<std::string, std::string> r;
-    for (size_t k = 0; k < head.size() && k < f.size(); ++k) r[head[k]] = f[k];
-    rows.push_back(r);
-  }
-  return rows;
-}
-
-} // namespace
 
 TEST(Effort, BadInputNamesWhatToDo) {
   std::string dir = test::scratchDir("effort_bad"), out;
@@ -49,7 +32,7 @@ TEST(Effort, TermsAtShippedSupplyMatchTheoryAndPlayBack) {
   ASSERT_EQ(test::runObleff("char --libs hd,hdll --cells " + cells + " --vdd 1.8 --max-points 8" + common, &out), 0) << out;
   ASSERT_EQ(test::runObleff("effort --libs hd,hdll --vdd 1.8 --cells " + cells + common, &out), 0) << out;
   std::string csv = dir + "/out/effort/hd_tt_25C_1.800v__hdll_tt_25C_1.800v.csv";
-  auto rows = readCsv(csv);
+  auto rows = test::readCsv(csv);
   ASSERT_EQ(rows.size(), 2u * 3u * (1 + 3 + 2)) << csv;   // libs x edges x arcs
   for (const auto& r : rows) {
     std::string what = r.at("library") + " " + r.at("cell") + " " + r.at("arc") + " " + r.at("edge");

@@ -102,7 +102,8 @@ std::string pinNode(const std::string& pin, const TimingArc& arc) {
   return "side_" + pin;
 }
 
-// The parameters every arc deck shares: corner, options, the DUT and its side inputs.
+} // namespace
+
 Params dutParams(const ArcSimSetup& setup, const std::map<std::string, int>& side, const std::string& label) {
   const Subckt& cell = *setup.cell;
   const Corner& c = setup.corner;
@@ -129,6 +130,8 @@ Params dutParams(const ArcSimSetup& setup, const std::map<std::string, int>& sid
   common["dut_pins"] = pins;
   return common;
 }
+
+namespace {
 
 // The values of a point, or the error naming cell, arc, point and deck.
 const Measures& pointValues(const PointResult& r, const Subckt& cell, const TimingArc& arc, const SimPoint& p,

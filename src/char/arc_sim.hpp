@@ -78,4 +78,8 @@ void learnHints(ArcSimSetup& setup, const std::vector<ArcSample>& samples, const
 
 std::string sanitizeName(const std::string& s);   // [A-Za-z0-9_] only
 
+// The parameters every deck of one cell shares: corner, options, the DUT with its related
+// pin on node `in`, its output on `out`, and `side` tied to the rails.
+Params dutParams(const ArcSimSetup& setup, const std::map<std::string, int>& side, const std::string& label);
+
 } // namespace obleff

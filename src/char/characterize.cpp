@@ -3,6 +3,7 @@
 #include "kit/lef.hpp"
 #include "kit/verilog_model.hpp"
 #include "char/energy.hpp"
+#include "char/input_power.hpp"
 #include "sim/pool.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
@@ -141,6 +142,27 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
     });
   runPool(std::move(tasks), arcThreads, cell.name);
 
+  // Input pins' internal_power: every toggle that leaves the output where it is, side by side.
+  std::vector<InputToggle> toggles = enumerateInputToggles(fn);
+  std::vector<InputPowerTable> inputPower(toggles.size());
+  {
+    int threads = std::max(1, std::min<int>(static_cast<int>(toggles.size()), ctx.jobs));
+    std::vector<std::function<void()>> ptasks;
+    for (size_t k = 0; k < toggles.size(); ++k)
+      ptasks.push_back([&, k] {
+        SimContext local = ctx;
+        local.jobs = std::max(1, ctx.jobs / threads);
+        local.simulatedPoints = 0;
+        local.decksRun = 0;
+        InputPowerTable t = inputPowerTable(cell, toggles[k], corner, spec, local);
+        std::lock_guard<std::mutex> lock(m);
+        inputPower[k] = std::move(t);
+        ctx.simulatedPoints += local.simulatedPoints;
+        ctx.decksRun += local.decksRun;
+      });
+    if (!ptasks.empty()) runPool(std::move(ptasks), threads, cell.name + " input power");
+  }
+
   LibertyCell lc;
   lc.name = cell.name;
   lc.area = readLefSize(lib.lefPath, cell.name).area();
@@ -161,6 +183,17 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
     p.riseCapacitance = median(rise);
     p.fallCapacitance = median(fall);
     p.capacitance = 0.5 * (*p.riseCapacitance + *p.fallCapacitance);
+    for (const auto& t : inputPower) {
+      if (t.toggle.pin != in) continue;
+      PowerGroup g;
+      g.when = t.toggle.when;
+      TableModel rise, fall;
+      rise.index1 = fall.index1 = t.slews;
+      for (const auto& v : t.values) { rise.values.push_back({v.rise}); fall.values.push_back({v.fall}); }
+      g.risePower = rise;
+      g.fallPower = fall;
+      p.internalPower.push_back(g);
+    }
     lc.pins.push_back(p);
   }
   LibertyPin out;
@@ -224,22 +257,24 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
     report->threeState = out.threeState;
     report->arcs = reports;
     for (const auto& r : reports) report->simulated += r.simulated;
+    for (const auto& t : inputPower) {
+      report->inputPower.push_back({t.toggle.pin + " when " + t.toggle.when, t.slews.size(), 0, t.simulated,
+                                    t.worstMidpointMiss, t.capped, 0});
+      report->simulated += t.simulated;
+    }
   }
   return lc;
 }
 
 } // namespace obleff
 
+#include "char/fo4_point.hpp"
 #include "kit/twins.hpp"
 
 namespace obleff {
 
 LibraryAxes probeLibraryAxes(const CellLibrary& lib, const Corner& corner, SimContext& ctx) {
-  const Subckt& inv = libraryNetlist(lib).cell(lib.fullCellName("inv_1"));
-  ArcSimSetup setup;
-  setup.cell = &inv;
-  setup.arc = enumerateArcs(recogniseFunction(inv)).front();
-  setup.corner = corner;
+  ArcSimSetup setup = inverterArc(lib, corner);
   LibraryAxes ax;
   // A first slew: a gate delay at this supply; then self-consistent twice.
   double slew = delayEstimate(corner.vdd);

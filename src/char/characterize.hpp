@@ -28,6 +28,7 @@ struct CellReport {
   std::string cell;
   std::string function, threeState;
   std::vector<ArcReport> arcs;
+  std::vector<ArcReport> inputPower;   // one per input toggle that leaves the output put (loads = 0)
   long simulated = 0;
 };
 

@@ -46,6 +46,21 @@ std::vector<ChainSlew> chainSlews(const Subckt& inverter, const LibertyCell& inv
                                   const std::vector<double>& h, SimContext& ctx, EffortCurve* curve) {
   const TimingGroup& t = firstCombinational(invLib);
   double cinv = inputCapacitance(invLib, t.relatedPin);
+  // The Liberty's own fixed point as a start: a few direct iterations then suffice.
+  std::vector<double> start(h.size());
+  for (size_t i = 0; i < h.size(); ++i) {
+    double s = t.riseTransition->lookup(t.riseTransition->index1.front(), h[i] * cinv);
+    for (int k = 0; k < 30; ++k)
+      s = 0.5 * (t.riseTransition->lookup(s, h[i] * cinv) + t.fallTransition->lookup(s, h[i] * cinv));
+    if (!(s > 0)) fail(612, "{}: no positive slew from the Liberty tables at h={}", inverter.name, h[i]);
+    start[i] = s;
+  }
+  return chainSlewsFrom(inverter, cinv, start, corner, h, ctx, curve);
+}
+
+std::vector<ChainSlew> chainSlewsFrom(const Subckt& inverter, double cinv, const std::vector<double>& start,
+                                      const Corner& corner, const std::vector<double>& h, SimContext& ctx,
+                                      EffortCurve* curve) {
   auto arcs = enumerateArcs(recogniseFunction(inverter));
   ArcSimSetup setup;
   setup.cell = &inverter;
@@ -53,17 +68,13 @@ std::vector<ChainSlew> chainSlews(const Subckt& inverter, const LibertyCell& inv
   setup.corner = corner;
   std::vector<ChainSlew> out(h.size());
   std::vector<ArcSample> pts(h.size());
-  // The Liberty's own fixed point as a start: a few direct iterations then suffice.
   for (size_t i = 0; i < h.size(); ++i) {
-    double s = t.riseTransition->lookup(t.riseTransition->index1.front(), h[i] * cinv);
-    for (int k = 0; k < 30; ++k)
-      s = 0.5 * (t.riseTransition->lookup(s, h[i] * cinv) + t.fallTransition->lookup(s, h[i] * cinv));
-    if (!(s > 0)) fail(612, "{}: no positive slew from the Liberty tables at h={}", inverter.name, h[i]);
     out[i].h = h[i];
-    out[i].slew = s;
-    pts[i] = {s, h[i] * cinv};
+    pts[i] = {start.at(i), h[i] * cinv};
   }
   std::vector<ArcValues> v;
+  // The output slew moves by a fraction of the input slew's change (~0.2-0.3 per run):
+  // from a start within 2x, 8 runs reach 1 %.
   const int maxIterations = 8;
   for (int it = 1;; ++it) {
     v = simulateArc(setup, pts, ctx);

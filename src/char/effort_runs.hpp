@@ -30,6 +30,11 @@ struct ChainSlew {
 std::vector<ChainSlew> chainSlews(const Subckt& inverter, const LibertyCell& inverterLiberty, const Corner& corner,
                                   const std::vector<double>& h, SimContext& ctx, EffortCurve* inverterCurve);
 
+// The same from given start slews and inv_1's input capacitance (no Liberty needed).
+std::vector<ChainSlew> chainSlewsFrom(const Subckt& inverter, double cinv, const std::vector<double>& start,
+                                      const Corner& corner, const std::vector<double>& h, SimContext& ctx,
+                                      EffortCurve* inverterCurve);
+
 // One arc at loads h x Cin, each driven by the chain slew of the same h.
 EffortCurve measureEffortCurve(const Subckt& cell, const TimingArc& arc, double cin, const Corner& corner,
                                const std::vector<ChainSlew>& slews, const std::vector<bool>& heldOut,

@@ -36,24 +36,6 @@ struct CharCommand {
   std::string cornerFile, cell, fragment;   // char-cell
 };
 
-// Thresholds and derate of a library: its shipped headers, which must agree.
-Thresholds libraryThresholds(const CellLibrary& lib) {
-  std::optional<Thresholds> first;
-  std::string firstFile;
-  for (const auto& f : lib.shippedLibertyFiles()) {
-    if (f.find("ccsnoise") != std::string::npos) continue;
-    LibertyFile lf = readLibertyFile(f);
-    Thresholds t = thresholdsFromHeader(readLibertyHeader(lf.library, lib.name, f));
-    if (!first) { first = t; firstFile = f; continue; }
-    if (t.slewLowerRise != first->slewLowerRise || t.slewUpperRise != first->slewUpperRise ||
-        t.inputRise != first->inputRise || t.slewDerate != first->slewDerate)
-      fail(440, "library {}: shipped headers disagree on thresholds ({} vs {})", lib.name, firstFile, f);
-    return *first;   // two agreeing headers are enough; all were checked by `obleff corners`
-  }
-  if (!first) fail(441, "library {}: no shipped Liberty header to take thresholds from", lib.name);
-  return *first;
-}
-
 nlohmann::json cornerJson(const std::string& lib, const Corner& c, const GridSpec& g, const LibraryAxes& ax,
                           const std::string& netlist, const std::string& libraryName) {
   nlohmann::json j;
@@ -119,6 +101,9 @@ void runCharCell(const CharCommand& o) {
     r["arcs"].push_back({{"arc", a.arc}, {"slews", a.slews}, {"loads", a.loads}, {"points", a.simulated},
                          {"worst_midpoint_miss", a.worstMidpointMiss}, {"capped", a.capped},
                          {"convergence_error", a.convergenceError}});
+  for (const auto& a : rep.inputPower)
+    r["input_power"].push_back({{"toggle", a.arc}, {"slews", a.slews}, {"points", a.simulated},
+                                {"worst_midpoint_miss", a.worstMidpointMiss}, {"capped", a.capped}});
   writeFileAtomic(o.fragment.substr(0, o.fragment.size() - 4) + ".json", r.dump(2));
   writeFileAtomic(o.fragment.substr(0, o.fragment.size() - 4) + ".tpl", writeTableTemplates(lc));
   writeFileAtomic(o.fragment, writeLibertyCell(lc));

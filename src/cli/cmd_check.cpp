@@ -71,13 +71,6 @@ double boundFor(const std::string& kind, bool onGrid) {
   return onGrid ? kOnGridBound : kOffGridBound;
 }
 
-// Runs an obleff subcommand; its progress goes to our stderr. Fails naming the command.
-void obleff(const std::string& args) {
-  std::string cmd = shellQuote(selfExecutable()) + " " + args;
-  logInfo("check: " + cmd);
-  int rc = std::system((cmd + " 1>&2").c_str());
-  if (rc != 0) fail(710, "check: `obleff {}` failed (exit {}); its errors are above", args, rc);
-}
 
 struct Finding {
   std::string what;
@@ -147,7 +140,6 @@ std::string histogramSection(const std::string& title, const std::vector<ErrorSa
     auto& ps = byKind[e.kind];
     ps.title = e.kind;
     ps.x.push_back(100 * e.error);
-    ps.y.push_back(1);
   }
   std::vector<PlotSeries> series;
   for (auto& [k, v] : byKind) series.push_back(v);
@@ -179,10 +171,10 @@ void runCheck(const CheckCommand& o) {
 
   // 1. The models, written afresh by the commands a user runs.
   if (needNewCorner && o.corner.vdd == "mep")
-    obleff(fmt::format("mep --libs {} --cell inv_1 --process {} --temp {} --vdd-range 0.1:0.45 --levels-of {} {}", o.libs,
+    runSubcommand(fmt::format("mep --libs {} --cell inv_1 --process {} --temp {} --vdd-range 0.1:0.45 --levels-of {} {}", o.libs,
                        o.corner.process, formatDouble(o.corner.temp), shellQuote(o.sample), common));
   if (needNewCorner)
-    obleff(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --target {} {}", o.libs,
+    runSubcommand(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --target {} {}", o.libs,
                        shellQuote(o.sample), o.corner.vdd, o.corner.process, formatDouble(o.corner.temp),
                        formatDouble(o.target), common));
   std::vector<std::string> shippedCorners = o.shipped.empty() || !layer1 ? std::vector<std::string>{} : split(o.shipped, ',');
@@ -198,12 +190,12 @@ void runCheck(const CheckCommand& o) {
     v[v.find('v')] = '.';
     shipped.push_back({parts[0], sc, temp, std::stod(v)});
     for (const auto& kind : shippedNetlists)
-      obleff(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --max-points {} --netlist {} {}",
+      runSubcommand(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --max-points {} --netlist {} {}",
                          o.libs, shellQuote(o.mapSample.empty() ? o.sample : o.mapSample),
                          formatDouble(shipped.back().vdd), parts[0], formatDouble(temp), o.shippedMaxPoints, kind, common));
   }
   if (layer3)
-    obleff(fmt::format("effort --libs {} --cells {} --vdd {} --process {} --temp {} {}", o.libs, shellQuote(o.sample),
+    runSubcommand(fmt::format("effort --libs {} --cells {} --vdd {} --process {} --temp {} {}", o.libs, shellQuote(o.sample),
                        o.corner.vdd, o.corner.process, formatDouble(o.corner.temp), common));
 
   Cache cache(co.cacheDir);

@@ -22,6 +22,8 @@ void addCommonSimOptions(CLI::App* cmd);
 SimContext makeSimContext(const Kit& kit, Cache& cache, const std::string& workDir);
 // This binary's path (the Makefile and `check` run obleff subcommands through it).
 std::string selfExecutable();
+// Runs `obleff <args>` (its progress goes to our stderr); fails naming the command.
+void runSubcommand(const std::string& args);
 
 void setupCornersCommand(CLI::App& app, std::function<void()>& action);
 void setupCellsCommand(CLI::App& app, std::function<void()>& action);
@@ -30,5 +32,6 @@ void setupMepCommand(CLI::App& app, std::function<void()>& action);
 void setupCharCommand(CLI::App& app, std::function<void()>& action);
 void setupEffortCommand(CLI::App& app, std::function<void()>& action);
 void setupCheckCommand(CLI::App& app, std::function<void()>& action);
+void setupCompareCommand(CLI::App& app, std::function<void()>& action);
 
 } // namespace obleff

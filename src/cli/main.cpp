@@ -3,6 +3,7 @@
 #include "sim/cache.hpp"
 #include "sim/pool.hpp"
 #include "util/error.hpp"
+#include "util/text.hpp"
 
 #include <filesystem>
 #include <iostream>
@@ -29,6 +30,13 @@ std::string selfExecutable() {
   std::error_code ec;
   auto p = std::filesystem::read_symlink("/proc/self/exe", ec);
   return ec ? std::string("obleff") : p.string();
+}
+
+void runSubcommand(const std::string& args) {
+  std::string cmd = shellQuote(selfExecutable()) + " " + args;
+  logInfo("running: " + cmd);
+  int rc = std::system((cmd + " 1>&2").c_str());
+  if (rc != 0) fail(710, "`obleff {}` failed (exit {}); its errors are above", args, rc);
 }
 
 void addCommonSimOptions(CLI::App* cmd) {
@@ -59,6 +67,7 @@ int main(int argc, char** argv) {
   setupCharCommand(app, action);
   setupEffortCommand(app, action);
   setupCheckCommand(app, action);
+  setupCompareCommand(app, action);
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& e) {

@@ -1,4 +1,5 @@
 #include "kit/corner.hpp"
+#include "kit/kit.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
 
@@ -92,6 +93,24 @@ Thresholds liberateStyleThresholds() {
   t.slewUpperRise = t.slewUpperFall = 0.8;
   t.slewDerate = 1.0;
   return t;
+}
+
+// Thresholds and derate of a library: its shipped headers, which must agree.
+Thresholds libraryThresholds(const CellLibrary& lib) {
+  std::optional<Thresholds> first;
+  std::string firstFile;
+  for (const auto& f : lib.shippedLibertyFiles()) {
+    if (f.find("ccsnoise") != std::string::npos) continue;
+    LibertyFile lf = readLibertyFile(f);
+    Thresholds t = thresholdsFromHeader(readLibertyHeader(lf.library, lib.name, f));
+    if (!first) { first = t; firstFile = f; continue; }
+    if (t.slewLowerRise != first->slewLowerRise || t.slewUpperRise != first->slewUpperRise ||
+        t.inputRise != first->inputRise || t.slewDerate != first->slewDerate)
+      fail(440, "library {}: shipped headers disagree on thresholds ({} vs {})", lib.name, firstFile, f);
+    return *first;   // two agreeing headers are enough; all were checked by `obleff corners`
+  }
+  if (!first) fail(441, "library {}: no shipped Liberty header to take thresholds from", lib.name);
+  return *first;
 }
 
 } // namespace obleff

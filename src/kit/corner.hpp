@@ -36,4 +36,8 @@ struct Thresholds {
 Thresholds thresholdsFromHeader(const LibertyHeader& h);
 Thresholds liberateStyleThresholds();
 
+struct CellLibrary;
+// Thresholds and derate of a library from its shipped Liberty headers, which must agree.
+Thresholds libraryThresholds(const CellLibrary& lib);
+
 } // namespace obleff

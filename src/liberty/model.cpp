@@ -16,7 +16,14 @@ size_t bracket(const std::vector<double>& axis, double x) {
 } // namespace
 
 double TableModel::lookup(double x1, double x2) const {
-  if (index1.empty() || index2.empty() || values.size() != index1.size())
+  if (index2.empty()) {   // one axis (input pins' internal_power): values[i][0]
+    if (index1.empty() || values.size() != index1.size()) fail(400, "table lookup on an empty or malformed table");
+    if (index1.size() == 1) return values[0][0];
+    size_t i = bracket(index1, x1);
+    double t = (x1 - index1[i]) / (index1[i + 1] - index1[i]);
+    return values[i][0] + t * (values[i + 1][0] - values[i][0]);
+  }
+  if (index1.empty() || values.size() != index1.size())
     fail(400, "table lookup on an empty or malformed table");
   if (index1.size() == 1 && index2.size() == 1) return values[0][0];
   size_t i = bracket(index1, x1), j = bracket(index2, x2);

@@ -9,11 +9,12 @@
 namespace obleff {
 
 // A two-dimensional NLDM table: index_1 = input_net_transition,
-// index_2 = total_output_net_capacitance, values[i1][i2].
+// index_2 = total_output_net_capacitance, values[i1][i2]. A one-axis table (an input
+// pin's internal_power on input_transition_time) has no index_2 and values[i1][0].
 struct TableModel {
   std::vector<double> index1, index2;
   std::vector<std::vector<double>> values;
-  double lookup(double x1, double x2) const;   // bilinear, extrapolating linearly at the ends like STA
+  double lookup(double x1, double x2 = 0) const;   // (bi)linear, extrapolating linearly at the ends like STA
 };
 
 struct TimingGroup {
@@ -25,7 +26,9 @@ struct TimingGroup {
 };
 
 // internal_power of an output pin: energy per output edge (J), on the same index as the
-// arc's delay tables, for one related pin (and side-input state, when).
+// arc's delay tables, for one related pin (and side-input state, when). On an input pin:
+// energy per edge of the pin itself in the state `when` that leaves the output where it
+// is, on input_transition_time alone, no related pin.
 struct PowerGroup {
   std::string relatedPin, when;
   std::optional<TableModel> risePower, fallPower;

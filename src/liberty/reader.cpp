@@ -51,6 +51,14 @@ std::optional<TableModel> table(const LibertyGroup& timing, const std::string& k
   const LibertyAttribute* i1 = g->attribute("index_1");
   const LibertyAttribute* i2 = g->attribute("index_2");
   const LibertyAttribute* v = g->attribute("values");
+  if (i1 && !i2 && v && v->values.size() == 1) {   // one axis (an input pin's internal_power)
+    TableModel t;
+    for (double x : parseLibertyNumberList(i1->values.at(0), ctx)) t.index1.push_back(x * tu);
+    for (double x : parseLibertyNumberList(v->values.at(0), ctx)) t.values.push_back({x * (valueUnit ? valueUnit : tu)});
+    if (t.values.size() != t.index1.size())
+      fail(455, "{} line {}: {} has {} values for {} index_1 points", ctx, g->line, kind, t.values.size(), t.index1.size());
+    return t;
+  }
   if (!i1 || !i2 || !v)
     fail(454, "{} line {}: {} without inline index_1/index_2/values (template indices are not read)", ctx, g->line, kind);
   TableModel t;
@@ -112,10 +120,10 @@ LibertyLibrary libraryModel(const LibertyGroup& lib, const std::string& path) {
         t.fallTransition = table(*tg, "fall_transition", tu, cu, ctx);
         p.timing.push_back(t);
       }
-      // Output pins' internal_power on slew x load (input pins' one-axis groups are not read).
+      // internal_power: output pins' on slew x load, input pins' on the slew alone.
       for (const LibertyGroup* ig : pg->groupsOf("internal_power")) {
         const LibertyGroup* rp = ig->group("rise_power");
-        if (!rp || !rp->attribute("index_2")) continue;
+        if (!rp || rp->name() == "scalar") continue;
         PowerGroup g;
         g.relatedPin = ig->simple("related_pin").value_or("");
         g.when = ig->simple("when").value_or("");

@@ -19,7 +19,9 @@ std::string list(const std::vector<double>& v, double unit) {
 }
 
 std::string delayTemplateName(size_t n1, size_t n2) { return fmt::format("obleff_delay_{}x{}", n1, n2); }
-std::string powerTemplateName(size_t n1, size_t n2) { return fmt::format("obleff_power_{}x{}", n1, n2); }
+std::string powerTemplateName(size_t n1, size_t n2) {
+  return n2 == 0 ? fmt::format("obleff_ipower_{}", n1) : fmt::format("obleff_power_{}x{}", n1, n2);
+}
 
 // Energy in the unit Liberty takes for internal power: voltage_unit^2 x capacitive_load_unit.
 constexpr double kEnergyUnit = kCapUnit;   // 1 V^2 x 1 pF = 1 pJ
@@ -34,6 +36,14 @@ std::string writeTable(const std::string& kind, const TableModel& t, const std::
                               power ? powerTemplateName(t.index1.size(), t.index2.size())
                                     : delayTemplateName(t.index1.size(), t.index2.size()));
   s += fmt::format("{}  index_1 (\"{}\");\n", ind, list(t.index1, kTimeUnit));
+  if (t.index2.empty()) {   // one axis: a single row of values
+    std::vector<double> row;
+    for (const auto& r : t.values) {
+      if (r.size() != 1 || !std::isfinite(r[0])) fail(411, "{} table: a one-axis table holds one finite value per index", kind);
+      row.push_back(r[0]);
+    }
+    return s + fmt::format("{}  values (\"{}\");\n{}}}\n", ind, list(row, power ? kEnergyUnit : kTimeUnit), ind);
+  }
   s += fmt::format("{}  index_2 (\"{}\");\n", ind, list(t.index2, kCapUnit));
   s += ind + "  values ( \\\n";
   for (size_t i = 0; i < t.values.size(); ++i) {
@@ -84,7 +94,7 @@ std::string writePin(const LibertyPin& p) {
   for (const auto& t : p.timing) s += writeTiming(t);
   for (const auto& g : p.internalPower) {
     s += "      internal_power () {\n";
-    s += fmt::format("        related_pin : \"{}\";\n", g.relatedPin);
+    if (!g.relatedPin.empty()) s += fmt::format("        related_pin : \"{}\";\n", g.relatedPin);
     if (!g.when.empty()) s += fmt::format("        when : \"{}\";\n", g.when);
     if (g.risePower) s += writeTable("rise_power", *g.risePower, "        ", true);
     if (g.fallPower) s += writeTable("fall_power", *g.fallPower, "        ", true);
@@ -158,6 +168,8 @@ std::string writeTableTemplates(const LibertyCell& c) {
     std::string i1, i2;
     for (size_t k = 1; k <= n1; ++k) i1 += (k > 1 ? ", " : "") + std::to_string(k);
     for (size_t k = 1; k <= n2; ++k) i2 += (k > 1 ? ", " : "") + std::to_string(k);
+    if (n2 == 0)
+      return fmt::format("  {} (\"{}\") {{ variable_1 : {}; index_1 (\"{}\"); }}\n", group, name, variable1, i1);
     return fmt::format("  {} (\"{}\") {{ variable_1 : {}; variable_2 : total_output_net_capacitance; "
                        "index_1 (\"{}\"); index_2 (\"{}\"); }}\n", group, name, variable1, i1, i2);
   };

@@ -1,6 +1,7 @@
 #include "verify/accuracy.hpp"
 #include "char/arcs.hpp"
 #include "char/grid.hpp"
+#include "char/input_power.hpp"
 #include "kit/function.hpp"
 #include "liberty/reader.hpp"
 #include "util/error.hpp"
@@ -178,6 +179,38 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
         s.table = ls->power;
         s.reference = corner.vdd * (level ? direct[k].leakageInputHigh : direct[k].leakageInputLow);
         s.error = std::abs(s.table - s.reference) / std::abs(s.reference);
+        samples.push_back(s);
+      }
+    }
+  }
+  // Input pins' internal_power: each toggle that leaves the output put, at slews on (or off)
+  // its own axis, against direct runs; the error against at least a tenth of the pin's own
+  // C.VDD^2/2 (the energies pass through zero).
+  for (const auto& toggle : enumerateInputToggles(fn)) {
+    const LibertyPin* ip = findPin(written, toggle.pin);
+    const PowerGroup* pg = nullptr;
+    if (ip)
+      for (const auto& g : ip->internalPower)
+        if (g.when == toggle.when) pg = &g;
+    if (!pg || !pg->risePower || !pg->fallPower)
+      fail(464, "{}: no written internal_power on pin {} when {}", written.name, toggle.pin, toggle.when);
+    const auto& axis = pg->risePower->index1;
+    std::vector<double> slews;
+    for (int k = 0; k < std::min(pointsPerArc, 2); ++k)
+      slews.push_back(onIndex ? axis[rng() % axis.size()] : offIndex(rng, axis));
+    auto direct = simulateInputEnergy(cell, toggle, corner, slews, ctx);
+    for (size_t k = 0; k < slews.size(); ++k) {
+      double floor = 0.1 * 0.5 * direct[k].pinCharge * corner.vdd;
+      for (auto [kind, table, value] : {std::make_tuple("input_rise_power", &*pg->risePower, direct[k].rise),
+                                        std::make_tuple("input_fall_power", &*pg->fallPower, direct[k].fall)}) {
+        ErrorSample s;
+        s.cell = written.name;
+        s.arc = toggle.pin + " when " + toggle.when;
+        s.kind = kind;
+        s.slew = slews[k];
+        s.table = table->lookup(slews[k]);
+        s.reference = value;
+        s.error = std::abs(s.table - s.reference) / std::max(std::abs(s.reference), floor);
         samples.push_back(s);
       }
     }

@@ -12,7 +12,12 @@ struct PlotMarker { double x, y; std::string label; };
 bool plotLogY(const std::string& png, const std::string& title, const std::string& xlabel,
               const std::string& ylabel, const std::vector<PlotSeries>& series,
               const std::vector<PlotMarker>& markers);
-// A histogram of values (bins of width binWidth) per series, linear axes.
+// Points on log-log axes: a series with a title is drawn as points, one without as a
+// thin line (joining a pair); markers label points.
+bool plotLogLog(const std::string& png, const std::string& title, const std::string& xlabel,
+                const std::string& ylabel, const std::vector<PlotSeries>& series,
+                const std::vector<PlotMarker>& markers);
+// A histogram of the values in each series' x (bins of width binWidth), linear axes.
 bool plotHistogram(const std::string& png, const std::string& title, const std::string& xlabel,
                    const std::vector<PlotSeries>& series, double binWidth);
 

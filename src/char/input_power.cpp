@@ -1,0 +1,181 @@
+#include "char/input_power.hpp"
+#include "util/error.hpp"
+#include "util/text.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace obleff {
+
+std::string InputToggle::name() const {
+  std::string n = pin + "__when";
+  for (const auto& [p, v] : sideInputs) n += "_" + std::string(v ? "" : "n") + p;
+  return n;
+}
+
+std::vector<InputToggle> enumerateInputToggles(const CellFunction& f) {
+  std::vector<InputToggle> out;
+  const size_t n = f.inputs.size();
+  for (size_t i = 0; i < n; ++i)
+    for (unsigned v = 0; v < (1u << n); ++v) {
+      if (v >> i & 1) continue;
+      Logic lo = f.eval(v), hi = f.eval(v | (1u << i));
+      if (lo != hi || lo == Logic::X) continue;
+      InputToggle t;
+      t.pin = f.inputs[i];
+      for (size_t j = 0; j < n; ++j) {
+        if (j == i) continue;
+        int bit = static_cast<int>(v >> j & 1);
+        t.sideInputs[f.inputs[j]] = bit;
+        t.when += (t.when.empty() ? "" : "&") + std::string(bit ? "" : "!") + f.inputs[j];
+      }
+      t.outputFloating = lo == Logic::Z;
+      t.outputLevel = lo == Logic::One ? 1 : 0;
+      out.push_back(t);
+    }
+  return out;
+}
+
+std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputToggle& toggle, const Corner& corner,
+                                             const std::vector<double>& slews, SimContext& ctx) {
+  const Thresholds& th = corner.thresholds;
+  const double vdd = corner.vdd;
+  CellFunction fn = recogniseFunction(cell);
+  ArcSimSetup setup;
+  setup.cell = &cell;
+  setup.corner = corner;
+  setup.arc.relatedPin = toggle.pin;
+  setup.arc.pin = fn.output;
+  const std::string what = cell.name + " input " + toggle.name();
+  Params common = dutParams(setup, toggle.sideInputs, what + " " + corner.name());
+  common["in_ramp"] = rampPwl();
+  // A small load (the smallest index load): a floating output needs a node capacitance.
+  common["cload"] = "1e-16";
+
+  std::vector<double> hold(slews.size());
+  for (size_t i = 0; i < slews.size(); ++i) hold[i] = std::max(20 * fullRampOf(slews[i], th), 40 * delayEstimate(vdd));
+  std::vector<InputEnergy> out(slews.size());
+  std::vector<size_t> pending(slews.size());
+  for (size_t i = 0; i < slews.size(); ++i) pending[i] = i;
+  const int maxRounds = 7;   // hold grows 8x a round
+  for (int round = 0; round < maxRounds && !pending.empty(); ++round) {
+    Sweep sweep;
+    sweep.templateName = "input_power";
+    sweep.common = common;
+    sweep.label = sanitizeName(cell.name + "__" + toggle.name() + "__" + corner.name());
+    std::vector<std::array<double, 4>> timing;   // t1, tramp, t_mid, t_end per point
+    for (size_t i : pending) {
+      if (!(slews[i] > 0)) fail(280, "{}: slew {} must be positive", what, slews[i]);
+      double tramp = fullRampOf(slews[i], th), t1 = tramp, h = hold[i];
+      double tstop = t1 + tramp + h, tMid = t1 + tramp + h / 2, tEnd = tstop - 1e-3 * h;
+      SimPoint p;
+      p.id = fmt::format("slew={:.4g} hold={:.3g}", slews[i], h);
+      p.params = {{"tramp", formatDouble(tramp, 10)}, {"t1", formatDouble(t1, 10)},
+                  {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
+                  {"tmax", formatDouble(std::min(h / 50, 1e6 * tramp), 6)},
+                  {"t_mid", formatDouble(tMid, 10)}, {"t_end", formatDouble(tEnd, 10)}};
+      for (const char* m : {"vout_before", "vout_after", "qin", "qvdd_mid", "qvdd", "ivdd_before", "ivdd_mid",
+                            "ivdd_after"})
+        for (const char* e : {"1", "2"}) p.measures.push_back(std::string(m) + e);
+      sweep.points.push_back(p);
+      timing.push_back({t1, tramp, tMid, tEnd});
+    }
+    auto results = runSweep(sweep, ctx);
+    std::vector<size_t> again;
+    for (size_t k = 0; k < pending.size(); ++k) {
+      size_t i = pending[k];
+      const PointResult& r = results[k];
+      if (!r.ok)
+        fail(281, "{} at {} (VDD={} V): {}; deck {}", what, sweep.points[k].id, vdd, r.problem, r.deck);
+      const Measures& m = r.values;
+      auto [t1, tramp, tMid, tEnd] = timing[k];
+      // Energy of edge e up to time t, with the resting current before the input threshold
+      // and the one at t after it removed (ngspice's source current is negative while the
+      // supply delivers).
+      auto energy = [&](const std::string& e, double inTh, const std::string& q, const std::string& iAfter, double t) {
+        double tCross = t1 + inTh * tramp;
+        double leak = -m.at("ivdd_before" + e) * (tCross - t1) - m.at(iAfter + e) * (t - tCross);
+        return vdd * (-m.at(q + e) - leak);
+      };
+      double rise = energy("1", th.inputRise, "qvdd", "ivdd_after", tEnd);
+      double fall = energy("2", th.inputFall, "qvdd", "ivdd_after", tEnd);
+      double riseMid = energy("1", th.inputRise, "qvdd_mid", "ivdd_mid", tMid);
+      double fallMid = energy("2", th.inputFall, "qvdd_mid", "ivdd_mid", tMid);
+      double pinCharge = 0.5 * (std::abs(m.at("qin1")) + std::abs(m.at("qin2")));
+      // The scale energies are judged against: a tenth of the pin's own C.VDD^2/2.
+      double floor = 0.1 * 0.5 * pinCharge * vdd;
+      if (!toggle.outputFloating) {
+        double level = toggle.outputLevel ? vdd : 0.0;
+        for (const char* v : {"vout_before1", "vout_after1", "vout_before2", "vout_after2"})
+          if (std::abs(m.at(v) - level) > 0.1 * vdd)
+            fail(282, "{} at VDD={} V: the output is at {:.4g} V ({}), not at its level {} V: the state "
+                      "moves the output or holds no logic level (point {}, deck {})", what, vdd, m.at(v), v, level,
+                 sweep.points[k].id, r.deck);
+      }
+      bool settled = std::abs(rise - riseMid) <= 0.01 * std::max(std::abs(rise), floor) &&
+                     std::abs(fall - fallMid) <= 0.01 * std::max(std::abs(fall), floor);
+      if (!settled) {
+        if (round + 1 == maxRounds)
+          fail(283, "{} at VDD={} V: the supply energy has not settled after a hold of {:.3g} s (rise {:.4g} J "
+                    "at mid-hold, {:.4g} J at the end); point {}, deck {}", what, vdd, hold[i], riseMid, rise,
+               sweep.points[k].id, r.deck);
+        hold[i] *= 8;
+        again.push_back(i);
+        continue;
+      }
+      out[i] = {rise, fall, pinCharge};
+    }
+    releaseDecks(results, ctx);
+    pending = std::move(again);
+  }
+  return out;
+}
+
+InputPowerTable inputPowerTable(const Subckt& cell, const InputToggle& toggle, const Corner& corner,
+                                const GridSpec& spec, SimContext& ctx) {
+  InputPowerTable t;
+  t.toggle = toggle;
+  std::map<long long, InputEnergy> known;
+  auto key = [](double s) { return std::llround(std::log(s) * 1e9); };
+  auto simulate = [&](const std::vector<double>& slews) {
+    std::vector<double> fresh;
+    for (double s : slews)
+      if (!known.count(key(s)) && std::find(fresh.begin(), fresh.end(), s) == fresh.end()) fresh.push_back(s);
+    if (fresh.empty()) return;
+    auto v = simulateInputEnergy(cell, toggle, corner, fresh, ctx);
+    for (size_t i = 0; i < fresh.size(); ++i) known[key(fresh[i])] = v[i];
+    t.simulated += static_cast<long>(fresh.size());
+  };
+  std::vector<double> axis = geometricAxis(spec.slewMin, spec.slewMax, spec.initialPoints);
+  for (int round = 0; round < 64; ++round) {
+    std::vector<double> batch = axis;
+    for (size_t i = 0; i + 1 < axis.size(); ++i) batch.push_back(std::sqrt(axis[i] * axis[i + 1]));
+    simulate(batch);
+    std::vector<std::pair<double, double>> add;   // (miss, slew)
+    t.worstMidpointMiss = 0;
+    for (size_t i = 0; i + 1 < axis.size(); ++i) {
+      double sm = std::sqrt(axis[i] * axis[i + 1]), u = (sm - axis[i]) / (axis[i + 1] - axis[i]);
+      const InputEnergy &a = known.at(key(axis[i])), &b = known.at(key(axis[i + 1])), &m = known.at(key(sm));
+      double floor = 0.1 * 0.5 * m.pinCharge * corner.vdd, w = 0;
+      for (auto [x, y, z] : {std::make_tuple(a.rise, b.rise, m.rise), std::make_tuple(a.fall, b.fall, m.fall)})
+        w = std::max(w, std::abs(x + u * (y - x) - z) / std::max(std::abs(z), floor));
+      t.worstMidpointMiss = std::max(t.worstMidpointMiss, w);
+      if (w > spec.target) add.push_back({w, sm});
+    }
+    if (add.empty()) break;
+    std::sort(add.rbegin(), add.rend());
+    bool grew = false;
+    for (const auto& [w, s] : add) {
+      if (static_cast<int>(axis.size()) >= spec.maxPointsPerAxis) { t.capped = true; break; }
+      axis.push_back(s);
+      grew = true;
+    }
+    std::sort(axis.begin(), axis.end());
+    if (!grew) break;
+  }
+  t.slews = axis;
+  for (double s : axis) t.values.push_back(known.at(key(s)));
+  return t;
+}
+
+} // namespace obleff
