@@ -5,7 +5,10 @@
 * the other within one transient depended on the hold before it (hd xnor2_1 at 0.307 V:
 * fall_transition 3.00e-5 s after a 1 ms hold, 2.77e-5 s after 30 ms). Side inputs are
 * tied to the rails in the sensitising state. The supply's charge over each edge, with its resting
-* currents before and after, gives the edge's internal energy. Each point alters the
+* currents before and after, gives the edge's internal energy: integrated from the input edge
+* to when the switching is done (the input ramp's end, or the output's threshold crossing plus
+* 6 of its transitions, whichever is later), not to the end of the hold: below 0.4 V the
+* leakage over a hold is hundreds of times the edge's own energy. Each point alters the
 * ramp, the load and the hold time, and resets: the models load once per deck.
 .lib "{{model_lib}}" {{process}}
 .temp {{temp}}
@@ -37,7 +40,15 @@ meas tran vout_before1 find v(out) at={{t1}}
 meas tran vout_mid1 find v(out) at={{t_mid}}
 meas tran vout_before2 find v(out) at={{t_end}}
 meas tran qin1 integ i(vin) from={{t1}} to={{t_end}}
-meas tran qvdd1 integ i(vvpwr) from={{t1}} to={{t_end}}
+let tw1 = {{t_in_end}} + 0
+let tx1 = {{t_in_th1}} + delay1 + 6 * trans1
+if tx1 > tw1
+  let tw1 = tx1
+end
+if tw1 > {{t_end}}
+  let tw1 = {{t_end}}
+end
+meas tran qvdd1 integ i(vvpwr) from={{t1}} to=$&tw1
 meas tran ivdd_before1 find i(vvpwr) at={{t1}}
 meas tran ivdd_after1 find i(vvpwr) at={{t_end}}
 echo "OBLEFF {{point}} delay1 $&delay1"
@@ -47,6 +58,7 @@ echo "OBLEFF {{point}} vout_mid1 $&vout_mid1"
 echo "OBLEFF {{point}} vout_before2 $&vout_before2"
 echo "OBLEFF {{point}} qin1 $&qin1"
 echo "OBLEFF {{point}} qvdd1 $&qvdd1"
+echo "OBLEFF {{point}} tw1 $&tw1"
 echo "OBLEFF {{point}} ivdd_before1 $&ivdd_before1"
 echo "OBLEFF {{point}} ivdd_after1 $&ivdd_after1"
 destroy all
@@ -59,7 +71,15 @@ meas tran trans2 trig v(out) val={{out_slew_from2}} {{out_edge2}}=1 targ v(out) 
 meas tran vout_mid2 find v(out) at={{t_mid}}
 meas tran vout_after2 find v(out) at={{t_end}}
 meas tran qin2 integ i(vin) from={{t1}} to={{t_end}}
-meas tran qvdd2 integ i(vvpwr) from={{t1}} to={{t_end}}
+let tw2 = {{t_in_end}} + 0
+let tx2 = {{t_in_th2}} + delay2 + 6 * trans2
+if tx2 > tw2
+  let tw2 = tx2
+end
+if tw2 > {{t_end}}
+  let tw2 = {{t_end}}
+end
+meas tran qvdd2 integ i(vvpwr) from={{t1}} to=$&tw2
 meas tran ivdd_before2 find i(vvpwr) at={{t1}}
 meas tran ivdd_after2 find i(vvpwr) at={{t_end}}
 echo "OBLEFF {{point}} delay2 $&delay2"
@@ -68,6 +88,7 @@ echo "OBLEFF {{point}} vout_mid2 $&vout_mid2"
 echo "OBLEFF {{point}} vout_after2 $&vout_after2"
 echo "OBLEFF {{point}} qin2 $&qin2"
 echo "OBLEFF {{point}} qvdd2 $&qvdd2"
+echo "OBLEFF {{point}} tw2 $&tw2"
 echo "OBLEFF {{point}} ivdd_before2 $&ivdd_before2"
 echo "OBLEFF {{point}} ivdd_after2 $&ivdd_after2"
 destroy all

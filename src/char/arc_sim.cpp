@@ -203,9 +203,12 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
                   {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
                   {"tmax", formatDouble(maxStep(h, tramp, setup.tmaxDivisor), 6)},
                   {"t_mid", formatDouble(t1 + tramp + h / 2, 10)},
-                  {"t_end", formatDouble(tstop - 1e-3 * h, 10)}};
+                  {"t_end", formatDouble(tstop - 1e-3 * h, 10)},
+                  {"t_in_end", formatDouble(t1 + tramp, 10)},
+                  {"t_in_th1", formatDouble(t1 + th.inputRise * tramp, 10)},
+                  {"t_in_th2", formatDouble(t1 + th.inputFall * tramp, 10)}};
       p.measures = {"vout_before1", "vout_mid1", "vout_before2", "vout_mid2", "vout_after2", "qin1", "qin2",
-                    "qvdd1", "qvdd2", "ivdd_before1", "ivdd_after1", "ivdd_before2", "ivdd_after2"};
+                    "qvdd1", "qvdd2", "tw1", "tw2", "ivdd_before1", "ivdd_after1", "ivdd_before2", "ivdd_after2"};
       sweep.points.push_back(p);
     }
     auto results = runSweep(sweep, ctx);
@@ -255,24 +258,34 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       v.fallCapacitance = m.at("qin2") / vdd;
       // Internal energy per output edge (the convention of the shipped sky130 tables): VDD
       // times the supply's charge over t1..t_end, less the resting current over that window
-      // (the DC one before the output crosses its threshold, the settled one after; ngspice's
-      // source current is negative while the supply delivers), less half the load's C.VDD^2
-      // on either edge. STA adds C.VDD^2/2 per output edge, so a rise and a fall add up to
-      // the supply's whole energy over the cycle.
+      // (ngspice's source current is negative while the supply delivers), less half the
+      // load's C.VDD^2 on either edge. STA adds C.VDD^2/2 per output edge, so a rise and a
+      // fall add up to the supply's whole energy over the cycle. The resting currents are the
+      // two states' DC points (each transient starts from one): before the output crosses its
+      // threshold the start state's, after it the end state's, which the other transient
+      // starts from. The window ends when the switching is done (templates/arc_delay.sp), not
+      // at the end of the hold: below 0.4 V the hold's leakage is hundreds of times the edge's
+      // energy, and integrating it made the energy depend on the hold (hdll nor2_1 A->Y at
+      // 0.233 V, 22.5 ms, 0.39 fF: fall_power 2.9e-18 J with one hold, 4.5e-20 J with 8x it,
+      // rise_power 1.8 % apart; the error floor there is 1.1e-18 J).
       const SimPoint& sp = sweep.points[k];
-      double t1 = std::stod(sp.params.at("t1")), tEnd = std::stod(sp.params.at("t_end"));
-      double tramp = std::stod(sp.params.at("tramp"));
-      auto internalEnergy = [&](int edge, double delay, double inTh) {
-        std::string e = std::to_string(edge);
-        double tCross = std::clamp(t1 + inTh * tramp + delay, t1, tEnd);
+      double t1 = std::stod(sp.params.at("t1")), tramp = std::stod(sp.params.at("tramp"));
+      auto internalEnergy = [&](int edge, double delay, double inTh, double* windowLeakage) {
+        std::string e = std::to_string(edge), other = edge == 1 ? "2" : "1";
+        double tWindow = m.at("tw" + e);
+        double tCross = std::clamp(t1 + inTh * tramp + delay, t1, tWindow);
         double q = -m.at("qvdd" + e);
-        double leak = -m.at("ivdd_before" + e) * (tCross - t1) - m.at("ivdd_after" + e) * (tEnd - tCross);
+        double leak = -m.at("ivdd_before" + e) * (tCross - t1) - m.at("ivdd_before" + other) * (tWindow - tCross);
+        *windowLeakage = std::abs(vdd * leak);
         return vdd * (q - leak) - 0.5 * samples[i].load * vdd * vdd;
       };
-      double e1 = internalEnergy(1, m.at("delay1"), th.inputRise);
-      double e2 = internalEnergy(2, m.at("delay2"), th.inputFall);
+      double l1 = 0, l2 = 0;
+      double e1 = internalEnergy(1, m.at("delay1"), th.inputRise, &l1);
+      double e2 = internalEnergy(2, m.at("delay2"), th.inputFall, &l2);
       v.risePower = outFallsFirst ? e2 : e1;
       v.fallPower = outFallsFirst ? e1 : e2;
+      v.riseWindowLeakage = outFallsFirst ? l2 : l1;
+      v.fallWindowLeakage = outFallsFirst ? l1 : l2;
       v.leakageInputLow = -m.at("ivdd_before1");
       v.leakageInputHigh = -m.at("ivdd_before2");
       if (v.riseTransition <= 0 || v.fallTransition <= 0)

@@ -92,7 +92,8 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
   std::mutex m;
   // Arcs side by side: each gets an equal share of the jobs.
   int arcThreads = std::max(1, std::min<int>(static_cast<int>(simulated.size()), ctx.jobs));
-  int jobsPerArc = std::max(1, ctx.jobs / arcThreads);
+  // Rounded up: under make's jobserver idle workers only wait for a slot.
+  int jobsPerArc = std::max(1, (ctx.jobs + arcThreads - 1) / arcThreads);
   std::vector<std::function<void()>> tasks;
   for (size_t a = 0; a < simulated.size(); ++a)
     tasks.push_back([&, a] {
@@ -151,7 +152,7 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
     for (size_t k = 0; k < toggles.size(); ++k)
       ptasks.push_back([&, k] {
         SimContext local = ctx;
-        local.jobs = std::max(1, ctx.jobs / threads);
+        local.jobs = std::max(1, (ctx.jobs + threads - 1) / threads);
         local.simulatedPoints = 0;
         local.decksRun = 0;
         InputPowerTable t = inputPowerTable(cell, toggles[k], corner, spec, local);

@@ -13,6 +13,10 @@ std::string InputToggle::name() const {
   return n;
 }
 
+double energyErrorFloor(double switchedCapacitance, double vdd, double windowLeakage) {
+  return std::max(0.1 * 0.5 * switchedCapacitance * vdd * vdd, 1e-3 * windowLeakage);
+}
+
 std::vector<InputToggle> enumerateInputToggles(const CellFunction& f) {
   std::vector<InputToggle> out;
   const size_t n = f.inputs.size();
@@ -52,33 +56,33 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
   // A small load (the smallest index load): a floating output needs a node capacitance.
   common["cload"] = "1e-16";
 
-  std::vector<double> hold(slews.size());
-  for (size_t i = 0; i < slews.size(); ++i) hold[i] = std::max(20 * fullRampOf(slews[i], th), 40 * delayEstimate(vdd));
+  // D: how long after the ramp the supply's charge is taken (a window of D and one of 2D
+  // must agree); it grows 8x a retry. Never the hold: its leakage would dwarf the energy.
+  std::vector<double> window(slews.size(), 20 * delayEstimate(vdd));
   std::vector<InputEnergy> out(slews.size());
   std::vector<size_t> pending(slews.size());
   for (size_t i = 0; i < slews.size(); ++i) pending[i] = i;
-  const int maxRounds = 7;   // hold grows 8x a round
+  const int maxRounds = 7;
   for (int round = 0; round < maxRounds && !pending.empty(); ++round) {
     Sweep sweep;
     sweep.templateName = "input_power";
     sweep.common = common;
     sweep.label = sanitizeName(cell.name + "__" + toggle.name() + "__" + corner.name());
-    std::vector<std::array<double, 4>> timing;   // t1, tramp, t_mid, t_end per point
+    std::vector<std::array<double, 4>> timing;   // t1, tramp, t_w1, t_w2 per point
     for (size_t i : pending) {
       if (!(slews[i] > 0)) fail(280, "{}: slew {} must be positive", what, slews[i]);
-      double tramp = fullRampOf(slews[i], th), t1 = tramp, h = hold[i];
-      double tstop = t1 + tramp + h, tMid = t1 + tramp + h / 2, tEnd = tstop - 1e-3 * h;
+      double tramp = fullRampOf(slews[i], th), t1 = tramp, d = window[i];
+      double tW1 = t1 + tramp + d, tW2 = t1 + tramp + 2 * d, tstop = tW2 + 0.01 * d;
       SimPoint p;
-      p.id = fmt::format("slew={:.4g} hold={:.3g}", slews[i], h);
+      p.id = fmt::format("slew={:.4g} window={:.3g}", slews[i], d);
       p.params = {{"tramp", formatDouble(tramp, 10)}, {"t1", formatDouble(t1, 10)},
                   {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
-                  {"tmax", formatDouble(std::min(h / 50, 1e6 * tramp), 6)},
-                  {"t_mid", formatDouble(tMid, 10)}, {"t_end", formatDouble(tEnd, 10)}};
-      for (const char* m : {"vout_before", "vout_after", "qin", "qvdd_mid", "qvdd", "ivdd_before", "ivdd_mid",
-                            "ivdd_after"})
+                  {"tmax", formatDouble(std::min(d / 50, 1e6 * tramp), 6)},
+                  {"t_w1", formatDouble(tW1, 10)}, {"t_w2", formatDouble(tW2, 10)}};
+      for (const char* m : {"vout_before", "vout_after", "qin", "qvdd_w1", "qvdd_w2", "ivdd_before"})
         for (const char* e : {"1", "2"}) p.measures.push_back(std::string(m) + e);
       sweep.points.push_back(p);
-      timing.push_back({t1, tramp, tMid, tEnd});
+      timing.push_back({t1, tramp, tW1, tW2});
     }
     auto results = runSweep(sweep, ctx);
     std::vector<size_t> again;
@@ -88,22 +92,23 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
       if (!r.ok)
         fail(281, "{} at {} (VDD={} V): {}; deck {}", what, sweep.points[k].id, vdd, r.problem, r.deck);
       const Measures& m = r.values;
-      auto [t1, tramp, tMid, tEnd] = timing[k];
-      // Energy of edge e up to time t, with the resting current before the input threshold
-      // and the one at t after it removed (ngspice's source current is negative while the
-      // supply delivers).
-      auto energy = [&](const std::string& e, double inTh, const std::string& q, const std::string& iAfter, double t) {
+      auto [t1, tramp, tW1, tW2] = timing[k];
+      // Energy of edge e up to the end of window w: the start state's resting current
+      // (its DC point) removed until the input's threshold, the end state's after it (the DC
+      // point the other transient starts from). ngspice's source current is negative while
+      // the supply delivers.
+      double windowLeakage = 0;
+      auto energy = [&](const std::string& e, double inTh, const std::string& w, double tEnd) {
+        std::string other = e == "1" ? "2" : "1";
         double tCross = t1 + inTh * tramp;
-        double leak = -m.at("ivdd_before" + e) * (tCross - t1) - m.at(iAfter + e) * (t - tCross);
-        return vdd * (-m.at(q + e) - leak);
+        double leak = -m.at("ivdd_before" + e) * (tCross - t1) - m.at("ivdd_before" + other) * (tEnd - tCross);
+        windowLeakage = std::max(windowLeakage, std::abs(vdd * leak));
+        return vdd * (-m.at("qvdd_" + w + e) - leak);
       };
-      double rise = energy("1", th.inputRise, "qvdd", "ivdd_after", tEnd);
-      double fall = energy("2", th.inputFall, "qvdd", "ivdd_after", tEnd);
-      double riseMid = energy("1", th.inputRise, "qvdd_mid", "ivdd_mid", tMid);
-      double fallMid = energy("2", th.inputFall, "qvdd_mid", "ivdd_mid", tMid);
+      double rise = energy("1", th.inputRise, "w1", tW1), fall = energy("2", th.inputFall, "w1", tW1);
+      double riseLong = energy("1", th.inputRise, "w2", tW2), fallLong = energy("2", th.inputFall, "w2", tW2);
       double pinCharge = 0.5 * (std::abs(m.at("qin1")) + std::abs(m.at("qin2")));
-      // The scale energies are judged against: a tenth of the pin's own C.VDD^2/2.
-      double floor = 0.1 * 0.5 * pinCharge * vdd;
+      double floor = energyErrorFloor(pinCharge / vdd, vdd, windowLeakage);
       if (!toggle.outputFloating) {
         double level = toggle.outputLevel ? vdd : 0.0;
         for (const char* v : {"vout_before1", "vout_after1", "vout_before2", "vout_after2"})
@@ -112,18 +117,18 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
                       "moves the output or holds no logic level (point {}, deck {})", what, vdd, m.at(v), v, level,
                  sweep.points[k].id, r.deck);
       }
-      bool settled = std::abs(rise - riseMid) <= 0.01 * std::max(std::abs(rise), floor) &&
-                     std::abs(fall - fallMid) <= 0.01 * std::max(std::abs(fall), floor);
+      bool settled = std::abs(rise - riseLong) <= 0.01 * std::max(std::abs(riseLong), floor) &&
+                     std::abs(fall - fallLong) <= 0.01 * std::max(std::abs(fallLong), floor);
       if (!settled) {
         if (round + 1 == maxRounds)
-          fail(283, "{} at VDD={} V: the supply energy has not settled after a hold of {:.3g} s (rise {:.4g} J "
-                    "at mid-hold, {:.4g} J at the end); point {}, deck {}", what, vdd, hold[i], riseMid, rise,
+          fail(283, "{} at VDD={} V: the supply energy has not settled {:.3g} s after the edge (rise {:.4g} J "
+                    "there, {:.4g} J at twice that); point {}, deck {}", what, vdd, window[i], rise, riseLong,
                sweep.points[k].id, r.deck);
-        hold[i] *= 8;
+        window[i] *= 8;
         again.push_back(i);
         continue;
       }
-      out[i] = {rise, fall, pinCharge};
+      out[i] = {rise, fall, pinCharge, windowLeakage};
     }
     releaseDecks(results, ctx);
     pending = std::move(again);
@@ -156,7 +161,7 @@ InputPowerTable inputPowerTable(const Subckt& cell, const InputToggle& toggle, c
     for (size_t i = 0; i + 1 < axis.size(); ++i) {
       double sm = std::sqrt(axis[i] * axis[i + 1]), u = (sm - axis[i]) / (axis[i + 1] - axis[i]);
       const InputEnergy &a = known.at(key(axis[i])), &b = known.at(key(axis[i + 1])), &m = known.at(key(sm));
-      double floor = 0.1 * 0.5 * m.pinCharge * corner.vdd, w = 0;
+      double floor = energyErrorFloor(m.pinCharge / corner.vdd, corner.vdd, m.windowLeakage), w = 0;
       for (auto [x, y, z] : {std::make_tuple(a.rise, b.rise, m.rise), std::make_tuple(a.fall, b.fall, m.fall)})
         w = std::max(w, std::abs(x + u * (y - x) - z) / std::max(std::abs(z), floor));
       t.worstMidpointMiss = std::max(t.worstMidpointMiss, w);

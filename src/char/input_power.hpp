@@ -27,11 +27,19 @@ std::vector<InputToggle> enumerateInputToggles(const CellFunction& f);
 struct InputEnergy {
   double rise = 0, fall = 0;   // J per input edge (resting leakage over the window removed)
   double pinCharge = 0;        // C, the input source's mean charge over the two edges
+  double windowLeakage = 0;    // J, the resting energy removed from the longer edge window
 };
 
-// One value per slew (library slews). A point whose energy has not settled (the
-// integral to the middle of the hold and to its end differ by more than 1 %) is rerun
-// with 8x the hold, up to 8^6; then it is an error naming cell, toggle, point and deck.
+// The energy an edge's value is judged against (its error is |a - b| / max(|b|, this)):
+// a tenth of the C.VDD^2/2 switched beside it (energies pass through zero), or 1e-3 of the
+// leakage removed over its window, ten times the 1e-4 to which ngspice's charge integral
+// repeats (measured at 0.233 V; docs/power.md), whichever is larger.
+double energyErrorFloor(double switchedCapacitance, double vdd, double windowLeakage);
+
+// One value per slew (library slews): the supply's energy from the edge to D after the
+// ramp (D = 20 gate delays at the supply). A point whose energy has not settled (the
+// windows D and 2D differ by more than 1 %) is rerun with 8x D, up to 8^6; then it is an
+// error naming cell, toggle, point and deck.
 // So is an output that moves by more than 10 % of VDD (the state would be sensitising).
 std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputToggle& toggle, const Corner& corner,
                                              const std::vector<double>& slews, SimContext& ctx);

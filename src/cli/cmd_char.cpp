@@ -166,7 +166,7 @@ void runChar(const CharCommand& o) {
       std::string full = t.cellByLib.at(lib->name);
       std::string frag = "cells/" + full + ".lib";
       cellsVar += " " + frag;
-      rules += fmt::format("{d}/{f}: {d}/corner.json\n\t$(LAUNCH) $(OBLEFF) -q char-cell --corner {d}/corner.json "
+      rules += fmt::format("{d}/{f}: {d}/corner.json\n\t+$(LAUNCH) $(OBLEFF) -q char-cell --corner {d}/corner.json "
                            "--cell {c} --fragment {d}/{f} --cache $(CACHE) --jobs $(CELL_JOBS){k}\n\n",
                            fmt::arg("d", dir), fmt::arg("f", frag), fmt::arg("c", full),
                            fmt::arg("k", co.keepDecks ? " --keep-decks" : ""));
@@ -185,9 +185,12 @@ void runChar(const CharCommand& o) {
   }
   int cellsTotal = static_cast<int>(twins.size() * libs.size());
   int makeJobs = std::max(1, std::min(co.jobs, cellsTotal));
-  // Twice the cores in ngspice runs at most: cells differ ~10x in cost (inv_1 against
-  // einvp_1), so a long cell uses the cores the short ones have left.
-  int cellJobs = std::min(co.jobs, std::max(1, (2 * co.jobs + makeJobs - 1) / makeJobs));
+  // Every cell job may use every core: cells differ ~10x in cost (inv_1 against einvp_1),
+  // and a fixed share left cores idle while the last cells ran (at the MEP corner nor2_1's
+  // two arcs on one ngspice each, 6 cores idle). The cell jobs take make's jobserver ('+'),
+  // and simulate a point only while holding a slot (src/sim/jobserver.hpp), so at most
+  // `make -j` points run at once.
+  int cellJobs = co.jobs;
   makefile = "# Written by obleff char. `make -j` runs the per-cell jobs and merges each library;\n"
              "# set LAUNCH (e.g. LAUNCH=srun) to send the cell jobs to other machines.\n";
   makefile += "LAUNCH ?=\nOBLEFF ?= " + obleffBin + "\nCACHE ?= " + co.cacheDir + "\nCELL_JOBS ?= " +

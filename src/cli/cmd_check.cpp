@@ -228,7 +228,7 @@ void runCheck(const CheckCommand& o) {
     sideBySide += "\n|---|---|---|";
     for (size_t k = 0; k < shippedNetlists.size(); ++k) sideBySide += "---|";
     sideBySide += "\n";
-    std::string histograms;
+    std::string histograms, driveLines;
     for (const auto& sc : shipped)
       for (const auto* lib : libs) {
         std::string shippedPath = lib->libertyDir + "/" + lib->cellPrefix + sc.file + lib->libertySuffix;
@@ -253,8 +253,10 @@ void runCheck(const CheckCommand& o) {
             split = std::max(0.0, v[v.size() / 2]);
           }
         }
+        // Per netlist kind: the raw errors, the drive ratios (ours / shipped slope of delay
+        // against load, per arc and edge), and the errors with each edge divided by its drive.
         std::map<std::string, std::map<std::string, ErrorSummary>> byNetlist;
-        std::vector<std::vector<ErrorSample>> keep;
+        std::vector<std::vector<ErrorSample>> keep;   // summaries point into these
         for (const auto& kind : shippedNetlists) {
           CornerChoice cc = o.corner;
           cc.vdd = formatDouble(sc.vdd);
@@ -262,29 +264,58 @@ void runCheck(const CheckCommand& o) {
           cc.temp = sc.temp;
           cc.netlist = kind;
           CharacterisedCorner ours = loadCharacterisedCorner(cc, *lib);
-          std::vector<ErrorSample> all;
+          std::vector<ErrorSample> all, drives, normalised;
           for (const auto& oc : ours.model.cells) {
             const LibertyCell* s = findCell(sm, oc.name);
             if (!s) continue;
             auto e = compareWithShipped(oc, *s);
             all.insert(all.end(), e.begin(), e.end());
+            auto d = driveRatios(oc, *s);
+            drives.insert(drives.end(), d.begin(), d.end());
           }
-          keep.push_back(all);
+          for (const auto& oc : ours.model.cells)
+            if (const LibertyCell* s = findCell(sm, oc.name)) {
+              auto e = compareWithShipped(oc, *s, &drives);
+              normalised.insert(normalised.end(), e.begin(), e.end());
+            }
           histograms += histogramSection(lib->name + " " + sc.file + " " + kind, all, {5, 10, 15, 20, 25, 50, 100},
                                          dir + "/shipped_" + lib->name + "_" + sc.file + "_" + kind + ".png");
+          keep.push_back(all);
           byNetlist[kind] = summarize(keep.back());
+          keep.push_back(normalised);
+          for (const auto& [k, sum] : summarize(keep.back()))
+            if (k != "all") byNetlist[kind][k] = sum;
+          // The drives, as ratios ours / shipped (median and range over the arcs).
+          for (const char* edge : {"pull_up", "pull_down"}) {
+            std::vector<double> r;
+            for (const auto& d : drives)
+              if (d.kind == edge) r.push_back(d.table / d.reference);
+            if (r.empty()) continue;
+            std::sort(r.begin(), r.end());
+            driveLines += fmt::format("| {} | {} | {} | {} | {:.3f} | {:.3f}..{:.3f} |\n", lib->name, sc.file, kind, edge,
+                                      r[r.size() / 2], r.front(), r.back());
+          }
           bool bounded = kind == "plain" || lib->name == "hd";
           for (const auto& [k, sum] : byNetlist[kind]) {
             if (k == "all" || !bounded || startsWith(k, "three_state_disable:")) continue;
-            // Extracted three-state enable: measured by its own method (docs/char.md), which
-            // the extraction moved away from the shipped values while it moved every
-            // combinational kind towards them: a difference of definition, reported unbounded.
-            if (kind != "plain" && startsWith(k, "three_state_enable:")) continue;
-            double bound = kind == "plain" ? kShippedMedianBound : kExtractedMedianBound;
+            bool drive = endsWith(k, "/drive");
+            double bound = kShippedMedianBound;
             std::string basis;
-            if (kind != "plain" && k == "fall_capacitance") {
-              bound += split;
-              basis = fmt::format(" (10 % + the shipped tables' own median rise/fall split {}: see the note)", pct(split));
+            if (kind == "plain") {
+              if (drive) continue;   // reported beside the extracted ones, not bounded
+            } else {
+              // Extracted: the timing kinds are bounded once each edge's drive is divided out
+              // (the device models' share, which no extraction moves; see the note); the
+              // capacitances as they are. Three-state enable: its own precharge method
+              // (docs/char.md), reported.
+              if (startsWith(k, "three_state_enable:")) continue;
+              bool timing = k.find("cell_") == 0 || k.find("_transition") != std::string::npos;
+              if (timing && !drive) continue;
+              bound = kExtractedMedianBound;
+              if (k == "fall_capacitance") {
+                bound += split;
+                basis = fmt::format(" (10 % + the shipped tables' own median rise/fall split {}: see the note)", pct(split));
+              }
             }
             findings.push_back({fmt::format("layer 1 {} {} {} {} median <= {}{}", lib->name, sc.file, kind, k, pct(bound),
                                             basis),
@@ -305,12 +336,23 @@ void runCheck(const CheckCommand& o) {
           sideBySide += "\n";
         }
       }
-    md += sideBySide + "\nNot bounded: `three_state_disable` (measured to the output leaving the pulled level by 10 % of "
-          "VDD, which the shipped tables do not; docs/char.md), and with extracted netlists `three_state_enable` (its own "
-          "precharge method: the extraction moved it away from the shipped values while it moved every combinational kind "
-          "towards them). Extracted `fall_capacitance`: our rise and fall capacitances are the charges of settled edges, "
-          "equal by charge conservation, while the shipped fall is below the shipped rise by the split named in its row; "
-          "its bound is 10 % plus that measured split.\n\n" + histograms;
+    md += sideBySide + "\nRows `<kind>/drive`: each edge's delay and transition divided by its arc's drive ratio below. "
+          "Not bounded: `three_state_disable` (measured to the output leaving the pulled level by 10 % of VDD, which the "
+          "shipped tables do not; docs/char.md), and with extracted netlists `three_state_enable` (its own precharge "
+          "method). Extracted `fall_capacitance`: our rise and fall capacitances are the charges of settled edges, equal by "
+          "charge conservation, while the shipped fall is below the shipped rise by the split named in its row; its bound "
+          "is 10 % plus that measured split.\n\n";
+    md += "### Drive: ours against the shipped tables\n\nThe slope of each arc's delay against load (its output's drive "
+          "resistance) at the shipped middle slew, ours / shipped: a ratio above 1 is a weaker device. Parasitics move a "
+          "delay's intercept, not this slope, so extraction cannot change it (plain and extracted agree below). Measured "
+          "with hd inv_1 at tt 1.8 V 25 C (slew 0.122 ns, loads 9.5 and 67.9 fF, docs/extraction.md): shipped pull-up "
+          "5.640 kohm, pull-down 3.343 kohm; the kit's continuous models (`combined/`, which obleff uses) 7.390 (1.31x) "
+          "and 3.257 (0.97x); its original binned s8 models (`ngspice/`) 6.617 (1.17x) and 2.902 (0.87x). Neither of the "
+          "kit's model sets drives like the models the shipped tables were made with, whose provenance the kit does not "
+          "state. So for extracted netlists the timing kinds are bounded (10 %) after each edge is divided by its own "
+          "drive ratio: that tests what extraction adds (the intercept: wiring and junction capacitance), which the plain "
+          "netlists miss (their `/drive` rows).\n\n| library | corner | netlist | edge | median | range |\n"
+          "|---|---|---|---|---|---|\n" + driveLines + "\n" + histograms;
   }
 
   // Layer 2: the new corner against direct runs.

@@ -5,6 +5,7 @@
 #include "util/error.hpp"
 #include "util/text.hpp"
 
+#include <chrono>
 #include <filesystem>
 #include <iostream>
 
@@ -23,6 +24,7 @@ SimContext makeSimContext(const Kit& kit, Cache& cache, const std::string& workD
   ctx.jobs = co.jobs;
   ctx.keepDecks = co.keepDecks;
   ctx.workDir = workDir;
+  ctx.slots = processCpuSlots();
   return ctx;
 }
 
@@ -35,8 +37,11 @@ std::string selfExecutable() {
 void runSubcommand(const std::string& args) {
   std::string cmd = shellQuote(selfExecutable()) + " " + args;
   logInfo("running: " + cmd);
+  auto t0 = std::chrono::steady_clock::now();
   int rc = std::system((cmd + " 1>&2").c_str());
   if (rc != 0) fail(710, "`obleff {}` failed (exit {}); its errors are above", args, rc);
+  logInfo(fmt::format("done in {:.0f} s: obleff {}", std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(),
+                      args.substr(0, args.find(" --"))));
 }
 
 void addCommonSimOptions(CLI::App* cmd) {

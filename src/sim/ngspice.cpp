@@ -107,8 +107,11 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
         ++ctx.decksRun;
       };
       std::string text = header, log, crashedAt;
-      size_t i;
-      while ((i = next++) < todo.size()) {
+      while (true) {
+        // A slot first (make's jobserver, if any), then a point: a waiting worker holds none.
+        CpuSlots::Slot slot = ctx.slots ? ctx.slots->acquire() : CpuSlots::Slot();
+        size_t i = next++;
+        if (i >= todo.size()) break;
         if (!session) openSession();   // only once there is a point to run: loading costs ~6 s
         size_t pi = todo[i];
         text += blocks[pi];

@@ -5,6 +5,7 @@
 #pragma once
 #include "sim/cache.hpp"
 #include "sim/deck_template.hpp"
+#include "sim/jobserver.hpp"
 #include "sim/session.hpp"
 #include <memory>
 #include <string>
@@ -45,6 +46,8 @@ struct SimContext {
   bool keepDecks = false;
   // Sessions kept between sweeps of the same circuit; a copy of the context shares them.
   std::shared_ptr<SessionPool> sessions = std::make_shared<SessionPool>();
+  // make's jobserver, when char's Makefile runs this process: a point runs only in a slot.
+  std::shared_ptr<CpuSlots> slots;
   long simulatedPoints = 0;              // counters of this context
   long decksRun = 0;                     // ngspice sessions started (model loads)
 };

@@ -141,15 +141,16 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
       }
       if (!arc.isThreeState()) pinCharge[arc.relatedPin].push_back(0.5 * (d.riseCapacitance + d.fallCapacitance));
       if (arc.isThreeState()) continue;
-      // Internal energy against the written internal_power group of the arc. Energies pass
-      // through zero (a falling output can return charge), so the error is taken against at
-      // least a tenth of the load's C.VDD^2/2, the switching energy STA adds beside it.
+      // Internal energy against the written internal_power group of the arc, the error
+      // against energyErrorFloor (energies pass through zero; below 0.4 V an edge's energy
+      // is a small difference against the leakage over its window).
       const PowerGroup* pg = powerGroupFor(*out, arc);
       if (!pg || !pg->risePower || !pg->fallPower)
         fail(462, "{}: no written internal_power group for arc {}", written.name, arc.name());
-      double floor = 0.1 * 0.5 * pts[k].load * corner.vdd * corner.vdd;
-      for (auto [kind, table, value] : {std::make_tuple("rise_power", &*pg->risePower, direct[k].risePower),
-                                        std::make_tuple("fall_power", &*pg->fallPower, direct[k].fallPower)}) {
+      for (auto [kind, table, value, leak] :
+           {std::make_tuple("rise_power", &*pg->risePower, direct[k].risePower, direct[k].riseWindowLeakage),
+            std::make_tuple("fall_power", &*pg->fallPower, direct[k].fallPower, direct[k].fallWindowLeakage)}) {
+        double floor = energyErrorFloor(pts[k].load, corner.vdd, leak);
         ErrorSample s;
         s.cell = written.name;
         s.arc = arc.name();
@@ -200,7 +201,7 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
       slews.push_back(onIndex ? axis[rng() % axis.size()] : offIndex(rng, axis));
     auto direct = simulateInputEnergy(cell, toggle, corner, slews, ctx);
     for (size_t k = 0; k < slews.size(); ++k) {
-      double floor = 0.1 * 0.5 * direct[k].pinCharge * corner.vdd;
+      double floor = energyErrorFloor(direct[k].pinCharge / corner.vdd, corner.vdd, direct[k].windowLeakage);
       for (auto [kind, table, value] : {std::make_tuple("input_rise_power", &*pg->risePower, direct[k].rise),
                                         std::make_tuple("input_fall_power", &*pg->fallPower, direct[k].fall)}) {
         ErrorSample s;
@@ -248,11 +249,57 @@ std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& c
   return gridCheck(written, cell, corner, pointsPerArc, seed, ctx, true);
 }
 
-std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped) {
+namespace {
+// Each shipped combinational timing group with ours for the same pin, type and when (a
+// shipped group without `when` goes with each of ours for that pin and type).
+template <typename F>
+void forMatchingGroups(const LibertyCell& ours, const LibertyCell& shipped, F&& f) {
+  for (const auto& sp : shipped.pins) {
+    const LibertyPin* op = findPin(ours, sp.name);
+    if (!op || sp.direction == "input") continue;
+    for (const auto& st : sp.timing)
+      for (const auto& ot : op->timing) {
+        if (ot.relatedPin != st.relatedPin || ot.timingType != st.timingType) continue;
+        if (!st.when.empty() && ot.when != st.when) continue;
+        f(sp, st, ot);
+      }
+  }
+}
+std::string arcLabel(const LibertyPin& sp, const TimingGroup& st, const TimingGroup& ot) {
+  return st.relatedPin + "_to_" + sp.name + (ot.when.empty() ? "" : " when " + ot.when);
+}
+} // namespace
+
+std::vector<ErrorSample> driveRatios(const LibertyCell& ours, const LibertyCell& shipped) {
+  std::vector<ErrorSample> out;
+  forMatchingGroups(ours, shipped, [&](const LibertyPin& sp, const TimingGroup& st, const TimingGroup& ot) {
+    if (st.timingType != "combinational") return;
+    for (auto [kind, s, o] : {std::make_tuple("pull_up", &st.cellRise, &ot.cellRise),
+                              std::make_tuple("pull_down", &st.cellFall, &ot.cellFall)}) {
+      if (!*s || !*o || (*s)->index2.size() < 4) continue;
+      const TableModel& sh = **s;
+      size_t i = sh.index1.size() / 2, a = 2, b = sh.index2.size() - 1;
+      double dl = sh.index2[b] - sh.index2[a];
+      ErrorSample e;
+      e.cell = ours.name;
+      e.arc = arcLabel(sp, st, ot);
+      e.kind = kind;
+      e.slew = sh.index1[i];
+      e.table = ((*o)->lookup(e.slew, sh.index2[b]) - (*o)->lookup(e.slew, sh.index2[a])) / dl;
+      e.reference = (sh.values[i][b] - sh.values[i][a]) / dl;
+      e.error = e.table / e.reference - 1;
+      out.push_back(e);
+    }
+  });
+  return out;
+}
+
+std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped,
+                                            const std::vector<ErrorSample>* drives) {
   std::vector<ErrorSample> samples;
   for (const auto& sp : shipped.pins) {
     const LibertyPin* op = findPin(ours, sp.name);
-    if (!op) continue;
+    if (!op || drives) continue;   // normalised: timing only
     if (sp.direction == "input") {
       const std::pair<const std::optional<double>*, const std::optional<double>*> caps[] = {
           {&op->capacitance, &sp.capacitance}, {&op->riseCapacitance, &sp.riseCapacitance},
@@ -271,34 +318,43 @@ std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const Liber
         }
       continue;
     }
-    for (const auto& st : sp.timing) {
-      // Ours: the group with the same pin, type and when; a shipped group without `when`
-      // is compared with each of ours for that pin and type.
-      for (const auto& ot : op->timing) {
-        if (ot.relatedPin != st.relatedPin || ot.timingType != st.timingType) continue;
-        if (!st.when.empty() && ot.when != st.when) continue;
-        const std::optional<TableModel>* ours4[4] = {&ot.cellRise, &ot.cellFall, &ot.riseTransition, &ot.fallTransition};
-        const std::optional<TableModel>* ship4[4] = {&st.cellRise, &st.cellFall, &st.riseTransition, &st.fallTransition};
-        for (int kind = 0; kind < 4; ++kind) {
-          if (!*ours4[kind] || !*ship4[kind]) continue;
-          const TableModel& sh = **ship4[kind];
-          for (size_t i = 0; i < sh.index1.size(); ++i)
-            for (size_t j = 0; j < sh.index2.size(); ++j) {
-              ErrorSample s;
-              s.cell = ours.name;
-              s.arc = st.relatedPin + "_to_" + sp.name + (ot.when.empty() ? "" : " when " + ot.when);
-              s.kind = std::string(st.timingType == "combinational" ? "" : st.timingType + ":") + tableKindName(kind);
-              s.slew = sh.index1[i];
-              s.load = sh.index2[j];
-              s.table = (*ours4[kind])->lookup(s.slew, s.load);
-              s.reference = sh.values[i][j];
-              s.error = timingError(s.table, s.reference, s.slew);
-              samples.push_back(s);
-            }
-        }
-      }
-    }
   }
+  forMatchingGroups(ours, shipped, [&](const LibertyPin& sp, const TimingGroup& st, const TimingGroup& ot) {
+    std::string arc = arcLabel(sp, st, ot);
+    // The edge's drive ratio (rise tables: the pull-up's, fall: the pull-down's), or 1.
+    double drive[2] = {1, 1};
+    if (drives) {
+      if (st.timingType != "combinational") return;
+      bool found[2] = {false, false};
+      for (const auto& d : *drives)
+        if (d.cell == ours.name && d.arc == arc) {
+          int e = d.kind == "pull_up" ? 0 : 1;
+          drive[e] = d.table / d.reference;
+          found[e] = true;
+        }
+      if (!found[0] || !found[1]) return;
+    }
+    const std::optional<TableModel>* ours4[4] = {&ot.cellRise, &ot.cellFall, &ot.riseTransition, &ot.fallTransition};
+    const std::optional<TableModel>* ship4[4] = {&st.cellRise, &st.cellFall, &st.riseTransition, &st.fallTransition};
+    for (int kind = 0; kind < 4; ++kind) {
+      if (!*ours4[kind] || !*ship4[kind]) continue;
+      const TableModel& sh = **ship4[kind];
+      for (size_t i = 0; i < sh.index1.size(); ++i)
+        for (size_t j = 0; j < sh.index2.size(); ++j) {
+          ErrorSample s;
+          s.cell = ours.name;
+          s.arc = arc;
+          s.kind = std::string(st.timingType == "combinational" ? "" : st.timingType + ":") + tableKindName(kind) +
+                   (drives ? "/drive" : "");
+          s.slew = sh.index1[i];
+          s.load = sh.index2[j];
+          s.table = (*ours4[kind])->lookup(s.slew, s.load) / drive[kind % 2];
+          s.reference = sh.values[i][j];
+          s.error = timingError(s.table, s.reference, s.slew);
+          samples.push_back(s);
+        }
+    }
+  });
   return samples;
 }
 

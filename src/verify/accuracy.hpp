@@ -37,8 +37,18 @@ std::vector<ErrorSample> offGridCheck(const LibertyCell& written, const Subckt& 
 std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& cell, const Corner& corner,
                                      int pointsPerArc, unsigned seed, SimContext& ctx);
 
+// The drive of each arc's output edge, ours against the shipped: the slope of the delay
+// against load (the output's drive resistance) at the shipped tables' middle slew, from
+// their third load to their last, ours interpolated at the same points. Parasitics move a
+// delay's intercept, not this slope: where it differs, the device models drive differently
+// (kind "pull_up" from cell_rise, "pull_down" from cell_fall; table = ours, reference = shipped).
+std::vector<ErrorSample> driveRatios(const LibertyCell& ours, const LibertyCell& shipped);
+
 // Our tables (interpolated) at the shipped tables' own index points, and pin capacitances.
-// Errors are relative to the shipped value (with the 0.1 x slew floor for delays).
-std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped);
+// Errors are relative to the shipped value (with the 0.1 x slew floor for delays). With
+// `drives` (from driveRatios), each edge's delay and transition are divided by its arc's
+// drive ratio first (kinds named "<kind>/drive"): what is left is the parasitics' share.
+std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped,
+                                            const std::vector<ErrorSample>* drives = nullptr);
 
 } // namespace obleff

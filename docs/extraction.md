@@ -38,5 +38,48 @@ inv_1 totals 1.563 fF (0.389 fF on Y), the C-only figure. Inside a standard cell
 are a few microns of li1/met1 (tens of ohms against kilo-ohms of channel), so the resistances
 would move delays by well under 1 % while the double count would move them by tens of percent.
 
-## Against the shipped tables
-(See the report below; `obleff check --layers 1` writes it.)
+## Against the shipped tables: what extraction fixes, and what it cannot
+`obleff check --layers 1` writes the comparison (histograms, medians, plain and extracted side
+by side). The landing check of session 5 (hd, inv_1 nor2_1 buf_1, 8 index points per axis)
+found, hd medians plain -> extracted:
+
+| corner | cell_fall | fall_transition | cell_rise | rise_transition | capacitance |
+|---|---|---|---|---|---|
+| tt 25 C 1.80 V | 10.2 -> 4.2 % | 7.1 -> 1.4 % | 13.2 -> **19.6 %** | 13.5 -> **20.2 %** | 13.4 -> 5.8 % |
+| ss -40 C 1.44 V | 24.0 -> 17.9 % | 22.0 -> 13.8 % | 12.1 -> 15.3 % | 13.4 -> 16.3 % | 14.8 -> 7.2 % |
+| ff 100 C 1.95 V | 5.3 -> 7.4 % | 5.8 -> 2.8 % | 23.3 -> **35.5 %** | 23.1 -> **32.1 %** | 10.0 -> 7.1 % |
+
+Extraction moves every intercept the right way (the delay at the smallest shipped load and
+slew, ours / shipped, at tt: fall 0.70-0.75 plain -> 0.95-1.16 extracted) but the rise kinds
+away from the shipped tables. Why, measured:
+
+- **The slope of a delay against load is the output's drive resistance**, and parasitics do
+  not change it. Ours / shipped, per arc (`check` reports them as "Drive"), identical for
+  plain and extracted: at tt pull-down 0.97-1.02, **pull-up 1.18-1.31**; at ss -40 C pull-down
+  **0.77-0.84**, pull-up 1.01-1.30; at ff 100 C pull-down 0.99-1.04, **pull-up 1.36-1.67**.
+  So the simulated devices drive differently from those behind the shipped tables, by up to
+  a factor that no parasitic can make up, and it differs per corner (process, temperature).
+- **Which models**: hd inv_1 at tt 1.8 V 25 C, slew 0.122 ns, loads 9.5 and 67.9 fF (a hand
+  deck, the same netlist, each model set of the kit):
+
+  | models | pull-up (ns/pF) | pull-down (ns/pF) |
+  |---|---|---|
+  | shipped table | 5.640 | 3.343 |
+  | kit `combined/` (continuous, what obleff uses) | 7.390 (1.31x) | 3.257 (0.97x) |
+  | kit `ngspice/` (the original binned s8 models) | 6.617 (1.17x) | 2.902 (0.87x) |
+
+  Neither of the kit's model sets reproduces the shipped pull-up; the shipped Liberty does not
+  say which models made it (public record: the open_pdks maintainer, asked how the sky130
+  Liberty files were made, answered that without a header naming the tool the provenance is
+  unknown). The input waveform does not explain it: the slope ratio is the same within 1 %
+  at the five fastest shipped slews, 10 to 282 ps (hd inv_1 pull-up 1.304-1.311, nor2_1 A
+  1.247-1.252, buf_1 1.174-1.180), and falls only at the two slowest, 0.65 and 1.5 ns, where
+  the input ramp itself limits the edge (inv_1 1.256, 1.168). `check` takes it at the middle
+  slew, 0.122 ns.
+- **So the check bounds what extraction is responsible for**: for hd extracted, each edge's
+  delay and transition are divided by its own arc's drive ratio (`<kind>/drive` rows), and the
+  median of that must be within 10 %; the raw medians and the drive ratios are reported beside
+  it. Plain netlists, divided the same way, stay outside (their intercepts are 0.63-0.86x of the
+  shipped ones): the rows show it, so the normalised check does not pass by construction.
+- Pin capacitance needs no normalisation (it is a charge, no drive in it): extracted within
+  10 % (fall_capacitance: 10 % plus the shipped tables' own rise/fall split, see docs/check.md).

@@ -22,8 +22,30 @@ templates.
   at 6 ps, 0.1 fF).
 - `related_pin` the arc's input; `when` the side-input state simulated, also on unate arcs
   (nor2_1's A: `!B`), since the energy holds for that state only.
-- Three-state arcs (einvp's TE) carry no internal_power yet; input pins carry none (an input
-  that toggles without moving the output: not yet measured).
+- Three-state arcs (einvp's TE) carry no internal_power: enabling and disabling move the
+  output against a precharge switch or a pull resistor (docs/char.md) whose energy is the
+  bench's, not the cell's.
+
+## internal_power (input pin, per side state that leaves the output put)
+- An input that toggles while the side inputs block it (nand3_1's A while B or C is 0; nor2_1's
+  A while B is 1; einvp_1's A while TE is 0, output floating) still moves charge between the
+  supply and the cell's internal nodes. `templates/input_power.sp`: the pin rises in one
+  transient and falls in a second, each from its own DC point, side inputs tied to the rails,
+  the output on 0.1 fF. `rise_power` / `fall_power` = VDD x (the supply's charge from the edge
+  to the end of the hold, less the resting current before the input's threshold crossing and
+  the settled one after it). No C.VDD^2 share: nothing outside the cell switches.
+- One `internal_power` group per such state, with its `when` (nand3_1: 3 pins x 3 states), no
+  `related_pin`, on a one-axis `power_lut_template` (`obleff_ipower_<n>`, `input_transition_time`).
+  The slew axis is bisected like the arcs' (target `--target`, misses taken against at least a
+  tenth of the pin's own C.VDD^2/2, since the energies pass through zero).
+- Settled: the energy up to mid-hold and to the end of the hold agree within 1 %; else the hold
+  grows 8x (up to 8^6), then it is an error naming cell, toggle, point and deck. An output that
+  moves by more than 10 % of VDD is an error too (the state would be sensitising).
+- Measured on hd nor2_1 at 1.8 V (6 ps): A when B -3.03 / +3.25 fJ (rise / fall), B when A
+  -1.28 / +2.05 fJ: the pfet's gate-source charge goes back to VPWR as the input rises and is
+  drawn again as it falls; the shipped hd nand3_1 A holds -3.7 / +4.7 fJ, the same sign and size.
+- Checked in layer 2 like the output tables (`input_rise_power`, `input_fall_power`: 0.5 %
+  on-grid, 5 % off-grid against direct runs).
 
 ## leakage_power and cell_leakage_power
 - Every static input state, a DC run each (`templates/leakage.sp`): VDD x the current drawn
@@ -43,3 +65,23 @@ templates.
   (17.9 % low on an inv_1/nor2_1 chain at 1.8 V); the tied pins are given activity 0 and their
   duty. Measured at 1.8 V tt: hd 0.15 %, hdll 0.14 % (inv_1 -> nor2_1 -> buf_1 -> ... with
   fan-outs 3,1,2,1,2,1). Bound 5 %, the off-grid bound of the tables STA reads between.
+
+## hd or hdll: `obleff compare`
+`obleff compare --libs hd,hdll --cells tests/cases/cells.txt --vdd mep --temp 25 [--temps ...]
+[--activity 1] [--depth 20] [--run-mep]` answers the users' question twin by twin, from direct
+runs (it needs no Liberty, so it can run at every temperature of `--temps`):
+- Each library at its own minimum-energy supply at each temperature (the stored `obleff mep`
+  result of its inv_1 with `--levels-of` the compared cells; missing ones are named, or run with
+  `--run-mep`).
+- Every cell at its fan-out-of-4 point: load 4 x its own mean input capacitance (a first run at 4
+  x inv_1's Cin measures it), input slew the one inv_1 produces at FO4 when driven by it itself
+  (the effort chain's fixed point at h = 4). Delay: mean of `cell_rise` and `cell_fall` over the
+  combinational arcs; energy per output cycle: `rise_power` + `fall_power` + C_load.VDD^2 (the
+  supply's energy over a low-high-low cycle); leakage: mean over every static state (DC).
+- Energy per operation = activity x energy per cycle + leakage x depth x the cell's delay (as
+  `obleff mep` holds Estat over the cycle); EDP = that x the delay. Verdict: the lower EDP wins,
+  `either` within 5 %; overall: the geometric mean of the pairs' EDP ratios.
+- Temperature: the overall ratio at every `--temps` corner; where it crosses 1 between two
+  corners, the flip temperature by linear interpolation (and each pair's own).
+- Bad input: two libraries exactly, an activity outside 0..1, a tie cell (no output that
+  switches) and a corner with no stored MEP are errors naming the thing.
