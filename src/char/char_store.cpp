@@ -40,6 +40,7 @@ void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSp
     const auto& gj = j.at("grid");
     g->slewMin = gj.at("slew_min"); g->slewMax = gj.at("slew_max"); g->loadMin = gj.at("load_min");
     g->initialPoints = gj.at("initial_points"); g->maxPointsPerAxis = gj.at("max_points"); g->target = gj.at("target");
+    g->indexFrom = gj.value("index_from", "");
     *loadPerDrive = j.at("load_per_drive").get<double>();
     if (netlist) *netlist = j.at("netlist").get<std::string>();
   } catch (const nlohmann::json::exception& e) {

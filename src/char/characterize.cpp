@@ -27,7 +27,9 @@ int driveStrength(const std::string& cellName) {
 
 GridSpec cellGrid(const GridSpec& library, const std::string& cellName, double loadPerDrive) {
   GridSpec g = library;
-  g.loadMax = loadPerDrive * driveStrength(cellName);
+  // Given index points: the table's own ends.
+  g.loadMax = g.fixedLoads.empty() ? loadPerDrive * driveStrength(cellName) : g.fixedLoads.back();
+  if (!g.fixedSlews.empty()) { g.slewMin = g.fixedSlews.front(); g.slewMax = g.fixedSlews.back(); }
   return g;
 }
 

@@ -57,6 +57,17 @@ std::pair<long long, long long> key(double s, double l) {
 
 ArcGrid adaptiveGrid(const GridSpec& spec, const ArcEvaluator& evaluate) {
   ArcGrid g;
+  if (!spec.fixedSlews.empty() && !spec.fixedLoads.empty()) {   // given index points: the table, nothing more
+    g.slews = spec.fixedSlews;
+    g.loads = spec.fixedLoads;
+    std::vector<ArcSample> pts;
+    for (double s : g.slews) for (double l : g.loads) pts.push_back({s, l});
+    auto v = evaluate(pts);
+    g.values.assign(g.slews.size(), std::vector<ArcValues>(g.loads.size()));
+    for (size_t k = 0; k < pts.size(); ++k) g.values[k / g.loads.size()][k % g.loads.size()] = v[k];
+    g.simulated = static_cast<long>(pts.size());
+    return g;
+  }
   g.slews = geometricAxis(spec.slewMin, spec.slewMax, spec.initialPoints);
   g.loads = geometricAxis(spec.loadMin, spec.loadMax, spec.initialPoints);
   std::map<std::pair<long long, long long>, ArcValues> known;

@@ -9,6 +9,7 @@
 #include "char/arc_sim.hpp"
 #include <functional>
 #include <map>
+#include <string>
 #include <vector>
 
 namespace obleff {
@@ -19,6 +20,10 @@ struct GridSpec {
   int initialPoints = 3;
   int maxPointsPerAxis = 32;
   double target = 0.02;                        // relative miss allowed at a midpoint
+  // `char --index-from CORNER`: a Liberty whose table of the cell gives the index points
+  // (the shipped one, to compare at its own points); then no refinement.
+  std::string indexFrom;
+  std::vector<double> fixedSlews, fixedLoads;  // filled per cell from indexFrom
 };
 
 struct ArcGrid {

@@ -152,7 +152,11 @@ InputPowerTable inputPowerTable(const Subckt& cell, const InputToggle& toggle, c
     t.simulated += static_cast<long>(fresh.size());
   };
   std::vector<double> axis = geometricAxis(spec.slewMin, spec.slewMax, spec.initialPoints);
-  for (int round = 0; round < 64; ++round) {
+  if (!spec.fixedSlews.empty()) {   // given index points: those, nothing more
+    axis = spec.fixedSlews;
+    simulate(axis);
+  }
+  for (int round = 0; round < 64 && spec.fixedSlews.empty(); ++round) {
     std::vector<double> batch = axis;
     for (size_t i = 0; i + 1 < axis.size(); ++i) batch.push_back(std::sqrt(axis[i] * axis[i + 1]));
     simulate(batch);

@@ -9,6 +9,7 @@
 #include "kit/extraction.hpp"
 #include "kit/kit.hpp"
 #include "kit/twins.hpp"
+#include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
 #include "sim/cache.hpp"
 #include "sim/pool.hpp"
@@ -33,6 +34,7 @@ struct CharCommand {
   bool liberateStyle = false;
   double target = 0.02;
   int maxPoints = 32;
+  std::string indexFrom;   // a shipped corner whose tables' index points are simulated
   std::string cornerFile, cell, fragment;   // char-cell
 };
 
@@ -50,7 +52,8 @@ nlohmann::json cornerJson(const std::string& lib, const Corner& c, const GridSpe
   j["thresholds"] = {t.inputRise, t.inputFall, t.outputRise, t.outputFall, t.slewLowerRise, t.slewUpperRise,
                      t.slewLowerFall, t.slewUpperFall, t.slewDerate};
   j["grid"] = {{"slew_min", g.slewMin}, {"slew_max", g.slewMax}, {"load_min", g.loadMin},
-               {"initial_points", g.initialPoints}, {"max_points", g.maxPointsPerAxis}, {"target", g.target}};
+               {"initial_points", g.initialPoints}, {"max_points", g.maxPointsPerAxis}, {"target", g.target},
+               {"index_from", g.indexFrom}};
   j["inverter_capacitance"] = ax.inverterCapacitance;
   j["load_per_drive"] = ax.loadPerDrive;
   return j;
@@ -86,6 +89,20 @@ void runCharCell(const CharCommand& o) {
   SimContext ctx = makeSimContext(kit, cache, fs::path(o.fragment).parent_path().string() + "/decks");
   CharOptions opt;
   opt.grid = grid;
+  if (!grid.indexFrom.empty()) {
+    // The cell's own table in that Liberty: its first timing group's cell_rise index.
+    LibertyFile f = readLibertyFile(grid.indexFrom);
+    LibertyLibrary shipped = libraryModel(f.library, grid.indexFrom);
+    const LibertyCell* sc = findCell(shipped, cell.name);
+    if (!sc) fail(447, "{} is not in {} (--index-from): no index points to take", cell.name, grid.indexFrom);
+    for (const auto& p : sc->pins)
+      for (const auto& t : p.timing)
+        if (opt.grid.fixedSlews.empty() && t.cellRise && t.cellRise->index1.size() > 1) {
+          opt.grid.fixedSlews = t.cellRise->index1;
+          opt.grid.fixedLoads = t.cellRise->index2;
+        }
+    if (opt.grid.fixedSlews.empty()) fail(448, "{} in {} has no cell_rise table to take index points from", cell.name, grid.indexFrom);
+  }
   CellReport rep;
   auto t0 = std::chrono::steady_clock::now();
   LibertyCell lc = characterizeCell(lib, cell, corner, opt, loadPerDrive, ctx, &rep);
@@ -141,17 +158,29 @@ void runChar(const CharCommand& o) {
     g.loadMin = 0.1e-15;
     g.target = o.target;
     g.maxPointsPerAxis = o.maxPoints;
-    logInfo(fmt::format("char: probing {} axes at {} ({} V)", lib->name, c.name(), c.vdd));
-    LibraryAxes ax = probeLibraryAxes(*lib, c, ctx);
+    if (!o.indexFrom.empty()) {
+      g.indexFrom = lib->libertyDir + "/" + lib->cellPrefix + o.indexFrom + lib->libertySuffix;
+      if (!fs::exists(g.indexFrom))
+        fail(446, "--index-from {}: {} has no such shipped corner ({} not found); `obleff corners` lists them",
+             o.indexFrom, lib->name, g.indexFrom);
+    }
+    // The upper ends from the library's own inv_1, unless the index points are given.
+    LibraryAxes ax;
+    if (g.indexFrom.empty()) {
+      logInfo(fmt::format("char: probing {} axes at {} ({} V)", lib->name, c.name(), c.vdd));
+      ax = probeLibraryAxes(*lib, c, ctx);
+    }
     g.slewMax = o.liberateStyle ? 0.3e-9 : ax.slewMax;
     if (g.slewMax <= g.slewMin) g.slewMax = 10 * g.slewMin;
     writeFileAtomic(dir + "/corner.json", cornerJson(lib->name, c, g, ax, o.corner.netlist, libraryName).dump(2));
+    std::string axes = g.indexFrom.empty()
+                           ? fmt::format("slews {:.3g}..{:.3g} ns, loads {:.3g} fF..{:.3g} fF per unit drive",
+                                         g.slewMin * 1e9, g.slewMax * 1e9, g.loadMin * 1e15, ax.loadPerDrive * 1e15)
+                           : "at the index points of " + fs::path(g.indexFrom).filename().string();
     std::string provenance = fmt::format(
-        "obleff: {} at {} {} V {} C from this project's ngspice runs ({} netlists); thresholds {}; "
-        "slews {:.3g}..{:.3g} ns, loads {:.3g} fF..{:.3g} fF per unit drive",
+        "obleff: {} at {} {} V {} C from this project's ngspice runs ({} netlists); thresholds {}; {}",
         lib->name, o.corner.process, c.vdd, o.corner.temp, o.corner.netlist,
-        o.liberateStyle ? "Liberate-style 20/80 slew, 50 % delay" : "from the shipped header", g.slewMin * 1e9,
-        g.slewMax * 1e9, g.loadMin * 1e15, ax.loadPerDrive * 1e15);
+        o.liberateStyle ? "Liberate-style 20/80 slew, 50 % delay" : "from the shipped header", axes);
     writeFileAtomic(dir + "/header.lib", writeLibertyHeader(headerModel(libraryName, c, provenance)));
     writeFileAtomic(dir + "/footer.lib", writeLibertyFooter());
     if (o.corner.netlist == "extracted") {
@@ -224,6 +253,8 @@ void setupCharCommand(CLI::App& app, std::function<void()>& action) {
   cmd->add_flag("--liberate-style", o.liberateStyle, "20/80 % slews, 50 % delays, slews 6 ps to 0.3 ns");
   cmd->add_option("--target", o.target, "adaptive grid: allowed miss of interpolation at midpoints")
       ->capture_default_str();
+  cmd->add_option("--index-from", o.indexFrom, "simulate each cell at the index points of the shipped tables of "
+                  "this corner (e.g. tt_025C_1v80) instead of an adaptive grid");
   cmd->add_option("--max-points", o.maxPoints, "adaptive grid: most index points per axis")->capture_default_str()
       ->check(CLI::Range(3, static_cast<int>(kMaxIndexPoints)));
   addCommonSimOptions(cmd);

@@ -43,7 +43,6 @@ struct CheckCommand {
   std::string shippedNetlists = "plain,extracted";   // layer 1 runs each kind
   std::string layers = "1,2,3";   // which layers to run (and the models they need)
   int offGridPoints = 6;
-  int shippedMaxPoints = 8;
   double target = 0.02;   // the new corner's grid target (char --target)
 };
 
@@ -190,9 +189,9 @@ void runCheck(const CheckCommand& o) {
     v[v.find('v')] = '.';
     shipped.push_back({parts[0], sc, temp, std::stod(v)});
     for (const auto& kind : shippedNetlists)
-      runSubcommand(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --max-points {} --netlist {} {}",
+      runSubcommand(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --index-from {} --netlist {} {}",
                          o.libs, shellQuote(o.mapSample.empty() ? o.sample : o.mapSample),
-                         formatDouble(shipped.back().vdd), parts[0], formatDouble(temp), o.shippedMaxPoints, kind, common));
+                         formatDouble(shipped.back().vdd), parts[0], formatDouble(temp), sc, kind, common));
   }
   if (layer3)
     runSubcommand(fmt::format("effort --libs {} --cells {} --vdd {} --process {} --temp {} {}", o.libs, shellQuote(o.sample),
@@ -220,8 +219,8 @@ void runCheck(const CheckCommand& o) {
     md += "## Layer 1: shipped corners against the shipped tables\n\nBounds: median <= 25 % per table kind with the "
           "kit's plain netlists (they carry no wiring capacitance and no junction areas); median <= 10 % for hd cells "
           "re-extracted from their layouts with Magic (hdll extracted: reported, no bound promised). Errors relative to "
-          "the shipped value, delays with a floor of 0.1 x the input slew. Index points per axis: " +
-          std::to_string(o.shippedMaxPoints) + "; compared at the shipped tables' own index points.\n\n";
+          "the shipped value, delays with a floor of 0.1 x the input slew. Our tables are simulated at the shipped tables' "
+          "own index points (`char --index-from`), so nothing is interpolated.\n\n";
     std::string sideBySide = "### Plain and extracted side by side (medians; worst in brackets)\n\n| library | corner | "
                              "kind |";
     for (const auto& k : shippedNetlists) sideBySide += " " + k + " |";
@@ -587,8 +586,6 @@ void setupCheckCommand(CLI::App& app, std::function<void()>& action) {
   cmd->add_option("--target", o.target, "grid target of char at the new corner (allowed midpoint miss)")
       ->capture_default_str();
   cmd->add_option("--off-grid-points", o.offGridPoints, "random off-grid points per arc")->capture_default_str();
-  cmd->add_option("--shipped-max-points", o.shippedMaxPoints, "index points per axis at the shipped corners")
-      ->capture_default_str();
   addCornerOptions(cmd, o.corner);
   addCommonSimOptions(cmd);
   cmd->callback([&action] { action = [] { runCheck(o); }; });

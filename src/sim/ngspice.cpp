@@ -86,7 +86,10 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
   // Workers take points from one queue (their costs differ by decades), each on its own
   // session; a session whose circuit matches an idle one's is reused, models and all.
   const std::string sessionKey = hashText(header);
-  const size_t workers = std::min(todo.size(), static_cast<size_t>(std::max(1, ctx.jobs)));
+  // A worker per 8 points at most: a session loads the models in ~5 s, as long as 16-50
+  // points take at 1.8 V (bench_sim), so a 5-point convergence rerun on 5 sessions spent
+  // 25 core-s loading for ~1 s of simulation.
+  const size_t workers = std::min((todo.size() + 7) / 8, static_cast<size_t>(std::max(1, ctx.jobs)));
   std::atomic<size_t> next{0};
   static std::atomic<long> deckSerial{0};
   std::mutex m;

@@ -79,6 +79,10 @@ Two transients per point, each from its own DC operating point (as for combinati
 
 ## Index grids
 - Lower ends: input slew 6 ps, load 0.1 fF. `--liberate-style`: slews 6 ps to 0.3 ns.
+- `--index-from CORNER` (e.g. `tt_025C_1v80`): each cell is simulated at the index points of
+  its own table in the library's shipped Liberty of that corner, with no refinement (the
+  convergence rerun still runs); `max_capacitance` is that table's last load. What `check`
+  uses at the shipped corners, so that ours and theirs meet at the same points.
 - Upper ends by default: what the cells produce at the corner. Loads up to 64x the inv_1 input
   capacitance per unit of drive (`_1` 64 Cin, `_8` 512 Cin); slews up to the output transition of
   inv_1 into that load when driven by such a slew itself (found self-consistently). At hd's

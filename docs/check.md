@@ -13,13 +13,13 @@ It exits non-zero if any check is outside its bound or any planted fault is not 
 ## Layers and bounds
 | layer | what | bound | basis |
 |---|---|---|---|
-| 1 | our tables at the shipped corners (8 index points per axis) interpolated at the shipped index points, against the shipped tables; pin capacitances; plain and extracted netlists side by side | median <= 25 % per kind (plain); <= 10 % (hd extracted); hdll extracted reported | the issues; plain netlists carry no wiring or junction capacitance; `--netlist extracted` re-extracts each cell with Magic (docs/extraction.md). Not bounded: `three_state_disable` (timed to 10 % of VDD from a pulled level, which the shipped tables do not), extracted `three_state_enable` (its own precharge method). Extracted `fall_capacitance`: 10 % + the shipped tables' own median (rise - fall)/fall, since our rise and fall are the charges of settled edges, equal by charge conservation |
+| 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables; pin capacitances; plain and extracted netlists side by side; each arc's drive ratio (ours / shipped slope of delay against load) | median <= 25 % per kind (plain); hd extracted: timing kinds <= 10 % once each edge is divided by its drive ratio (`<kind>/drive`), capacitances <= 10 %; hdll extracted reported | the issues; plain netlists carry no wiring or junction capacitance; `--netlist extracted` re-extracts each cell with Magic. The drive: the kit's devices drive differently from those behind the shipped tables (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss), by slopes no parasitic can change; measured with both of the kit's model sets (docs/extraction.md). Raw extracted medians and the drive ratios are reported beside. Not bounded: `three_state_disable` (timed to 10 % of VDD from a pulled level, which the shipped tables do not), extracted `three_state_enable` (its own precharge method). Extracted `fall_capacitance`: 10 % + the shipped tables' own median (rise - fall)/fall, since our rise and fall are the charges of settled edges, equal by charge conservation |
 | 2 on-grid | a direct run at 2 random index points per arc | <= 0.5 % | char's own convergence tolerance: an index point rerun must reproduce the table |
 | 2 off-grid | 6 log-uniform points per arc, none within 1 % of an index | worst <= 5 % per point | the issue; the grid targets 2 % at midpoints |
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
 | 2 path | a 6-stage chain of the sample's combinational cells (fan-outs 3,1,2,1,2,1; 50 ohm per wire branch, 0.5 fF per net, in a SPEF), OpenSTA against one ngspice run of the transistor netlists with the same R and C | <= 10 % per input edge | the issue |
 | 2 SDF | OpenSTA again after writing its SDF and reading it back | <= 0.1 % | SDF written with 6 digits |
-| 2 power tables | `rise_power`/`fall_power` against the same direct runs (on-grid, off-grid) | 0.5 % / 5 % | as the timing tables (docs/power.md) |
+| 2 power tables | `rise_power`/`fall_power` and the input pins' `input_rise_power`/`input_fall_power` against the same direct runs (on-grid, off-grid) | 0.5 % / 5 % | as the timing tables; errors against the energy floor of docs/power.md (a tenth of the C.VDD^2/2 beside the edge, or 1e-3 of the leakage over its window: 10x ngspice's measured repeatability) |
 | 2 leakage | `leakage_power` per state against the DC points of those direct runs | <= 2 % | the power issue |
 | 2 chain power | OpenSTA `report_power` of the timed chain (activity 1 per half cycle, tied pins given their constant) against the supply energy of one ngspice run of the chain over a full input cycle | <= 5 % | measured 0.15 % / 0.14 % at 1.8 V; the off-grid bound of the tables STA reads |
 | 3 | effort playback at held-out loads | 2 x training residual + 0.5 % per arc and edge | docs/effort.md |

@@ -40,7 +40,7 @@ would move delays by well under 1 % while the double count would move them by te
 
 ## Against the shipped tables: what extraction fixes, and what it cannot
 `obleff check --layers 1` writes the comparison (histograms, medians, plain and extracted side
-by side). The landing check of session 5 (hd, inv_1 nor2_1 buf_1, 8 index points per axis)
+by side). The landing check of session 5 (hd, inv_1 nor2_1 buf_1, adaptive grids of 8 points per axis)
 found, hd medians plain -> extracted:
 
 | corner | cell_fall | fall_transition | cell_rise | rise_transition | capacitance |

@@ -13,10 +13,26 @@ templates.
   edge to the end of the hold), and the supply current resting before the edge (the DC point)
   and after it (settled).
 - Convention, that of the shipped sky130 tables: for each output edge,
-  `E = VDD x (Q_supply - I_before x (t_cross - t1) - I_after x (t_end - t_cross)) - C_load x VDD^2 / 2`
+  `E = VDD x (Q_supply - I_before x (t_cross - t1) - I_after x (t_w - t_cross)) - C_load x VDD^2 / 2`
   where t_cross is the output's threshold crossing. Leakage over the window is removed (it is
   `leakage_power`'s), and half the load's C.VDD^2 on either edge (STA adds C.VDD^2/2 per output
-  transition as switching power). So `rise_power` + `fall_power` + C.VDD^2 is the supply's
+  transition as switching power).
+- The window [t1, t_w] ends when the switching is done: the later of the input ramp's end and
+  the output's threshold crossing plus 6 of its transitions (computed in the deck from the
+  point's own measured delay and transition), never the end of the hold. I_before and I_after
+  are the two static states' DC currents (each transient starts from one of them). Why,
+  measured: below 0.4 V the leakage over a hold is hundreds of times an edge's energy, and
+  integrating to the end of the hold made the energy depend on the hold (hdll nor2_1 A->Y at
+  0.233 V, 22.5 ms, 0.39 fF: fall_power 2.9e-18 J with one hold, 4.5e-20 J with 8x it;
+  rise_power 1.8 % apart). With the window: 0.04 % and 0.5 %. In the landing check's layer 2
+  the on-grid fall_power error fell from 1.21 % / 1.37 % (hd / hdll) to 0.08 % / 0.01 %.
+- Error scale of every energy check (`energyErrorFloor`): |table - direct| / max(|direct|,
+  floor), floor = the larger of a tenth of the C.VDD^2/2 switched beside the edge (energies pass
+  through zero) and 1e-3 of the leakage removed over the edge's window. The second term, measured:
+  ngspice's charge integral repeats to about 1e-4 of that leakage, not better (the same point,
+  hdll nor2_1 B toggling while A is 1, 69 ms at 0.233 V, gave 2.600e-18 J alone and 2.670e-18 J
+  when run after other points in one session; 7.4e-16 J of leakage over its window); 1e-3 is ten
+  times that. It matters only at the slowest slews below 0.4 V. So `rise_power` + `fall_power` + C.VDD^2 is the supply's
   energy over a full output cycle; a `fall_power` is usually negative, as in the shipped
   tables (hd inv_1 at 1.8 V: shipped fall_power -0.0020 pJ at 10 ps, 0.5 fF; ours -0.0018 pJ
   at 6 ps, 0.1 fF).
