@@ -22,6 +22,10 @@ TEST(Char, BadInputNamesTheCellOrPoint) {
   EXPECT_NE(out.find("'nand3_l'"), std::string::npos) << out;
   EXPECT_NE(test::runObleff("char --libs hd,xyz --vdd 1.8" + common, &out), 0);
   EXPECT_NE(out.find("unknown library 'xyz'"), std::string::npos) << out;
+  // A shipped corner that does not exist: named, with where to look.
+  EXPECT_NE(test::runObleff("char --libs hd --cells " + test::casePath("char_sample_comb.txt") +
+                            " --vdd 1.8 --index-from tt_099C_1v80" + common, &out), 0);
+  EXPECT_NE(out.find("--index-from tt_099C_1v80: hd has no such shipped corner"), std::string::npos) << out;
   // No stored minimum-energy result: the message names the command to run first.
   EXPECT_NE(test::runObleff("char --libs hd --cells " + test::casePath("char_sample_comb.txt") + " --vdd mep --temp 85" + common, &out), 0);
   EXPECT_NE(out.find("obleff mep --lib hd --cell inv_1"), std::string::npos) << out;
