@@ -138,3 +138,24 @@ TEST(Power, InputPinEnergyWhereTheOutputStaysPut) {
   for (size_t i = 0; i < g0.risePower->index1.size(); ++i)
     EXPECT_NEAR(g1.risePower->values[i][0], g0.risePower->values[i][0], 1e-6 * std::abs(g0.risePower->values[i][0]) + 1e-21);
 }
+
+// Regression: at hdll's minimum-energy supply (0.233 V) the DC point of mux2i_1 with S=0,
+// A0=0, A1=1 needs more than 1000 Newton iterations; with itl1=1000 ngspice's gmin and source
+// stepping failed too and the transient started from Y = 0.081 V ("holds no logic level"),
+// while the DC point is 0.2177 V (reltol 1e-6 leakage deck, and itl1=5000). Measured then:
+// cell_fall 1.14482 ms at slew 2.961 ms, 6.005 fF.
+TEST(Char, DcPointAtTheMinimumEnergySupplyConverges) {
+  test::SimFixture fx("dc_mux2i");
+  const CellLibrary& hdll = test::kit().library("hdll");
+  const Subckt& mux = libraryNetlist(hdll).cell("sky130_fd_sc_hdll__mux2i_1");
+  ArcSimSetup s;
+  s.cell = &mux;
+  s.corner.vdd = 0.233;
+  s.corner.thresholds = libraryThresholds(hdll);
+  for (const auto& a : enumerateArcs(recogniseFunction(mux)))
+    if (a.name() == "S_to_Y__when_nA0_A1") s.arc = a;
+  ASSERT_EQ(s.arc.name(), "S_to_Y__when_nA0_A1");
+  auto v = simulateArc(s, {{2.961e-3, 6.005e-15}}, fx.ctx).front();
+  EXPECT_NEAR(v.cellFall, 1.14482e-3, 0.01 * 1.14482e-3);
+  EXPECT_GT(v.cellRise, 0);
+}

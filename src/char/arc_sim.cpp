@@ -24,9 +24,12 @@ namespace obleff {
 //   0.2025 V, A=0 B=C=1, out 0.0873 V at 3e-8 against 0.19962 V at 1e-7, 5e-8, 4e-8; hdll
 //   nand3_1 at 0.233 V 0.0998 V at 7e-8 and 5e-8 against 0.23055 V at 1e-7. Where 1e-8 runs
 //   it agrees with 1e-7 within 0.01 % (session 2).
-// - itl1=1000: below 0.6 V the DC point needs more than ngspice's 100 Newton iterations, and
+// - itl1=5000: below 0.6 V the DC point needs more than ngspice's 100 Newton iterations, and
 //   the fallback lands on a wrong point (hd nand3_1 at 0.21 V, A=B=1, C=0: 0.141 V instead of
-//   0.2037 V).
+//   0.2037 V). 1000 was not enough for hdll mux2i_1 at 0.233 V (S=0, A0=0, A1=1): Newton, gmin
+//   and source stepping all failed and the transient started from Y = 0.081 V; with 5000
+//   Newton converges to 0.2177 V, the DC point of the leakage deck (reltol 1e-6). A point
+//   whose DC still fails is an error (PointResult::dcFailed), never a value.
 // - abstol 1e-14 from 0.6 V up (currents there are 1e-9 A and more), 1e-16 below (leakage
 //   1e-14 A). At 1.8 V with abstol 1e-16 hd nor2_1 stopped with "timestep too small" (Newton
 //   on a side-input source's branch current).
@@ -36,7 +39,7 @@ namespace obleff {
 // einvp_1 at 0.307 V, and abstol=1e-17 stops the three-state deck's measurements.
 static std::string simOptionsWith(double vdd, const char* trtol) {
   const char* abstol = vdd >= 0.6 ? "1e-14" : "1e-16";
-  return fmt::format("reltol=1e-7 abstol={} vntol=1e-9 gmin=1e-15 itl1=1000 method=gear trtol={}", abstol, trtol);
+  return fmt::format("reltol=1e-7 abstol={} vntol=1e-9 gmin=1e-15 itl1=5000 method=gear trtol={}", abstol, trtol);
 }
 std::string ArcSimSetup::defaultSimOptions(double vdd) { return simOptionsWith(vdd, "0.1"); }
 std::string ArcSimSetup::tightSimOptions(double vdd) { return simOptionsWith(vdd, "0.05"); }
@@ -138,6 +141,10 @@ const Measures& pointValues(const PointResult& r, const Subckt& cell, const Timi
                             double vdd) {
   if (!r.ok)
     fail(273, "{} arc {} at {} (VDD={} V): {}; deck {}", cell.name, arc.name(), p.id, vdd, r.problem, r.deck);
+  if (r.dcFailed)
+    fail(279, "{} arc {} at {} (VDD={} V): ngspice's DC operating point did not converge (Newton, gmin and source "
+              "stepping failed), so the transient started from a wrong state; deck {}", cell.name, arc.name(), p.id,
+         vdd, r.deck);
   return r.values;
 }
 

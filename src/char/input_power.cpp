@@ -91,6 +91,9 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
       const PointResult& r = results[k];
       if (!r.ok)
         fail(281, "{} at {} (VDD={} V): {}; deck {}", what, sweep.points[k].id, vdd, r.problem, r.deck);
+      if (r.dcFailed)
+        fail(284, "{} at {} (VDD={} V): ngspice's DC operating point did not converge (Newton, gmin and source "
+                  "stepping failed); deck {}", what, sweep.points[k].id, vdd, r.deck);
       const Measures& m = r.values;
       auto [t1, tramp, tW1, tW2] = timing[k];
       // Energy of edge e up to the end of window w: the start state's resting current

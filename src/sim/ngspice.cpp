@@ -133,13 +133,15 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
         PointResult& r = results[pi];
         r.deck = deckPath;
         r.values = got;
+        r.dcFailed = out.find("source stepping failed") != std::string::npos;
         std::string missing;
         for (const auto& name : sweep.points[pi].measures)
           if (!r.values.count(name)) missing += (missing.empty() ? "" : ", ") + name;
         if (missing.empty()) {
           r.ok = true;
-          // Cached at once: a later crash loses no finished point.
-          ctx.cache->put(keys[pi], r.values, sweep.label + " " + sweep.points[pi].id);
+          // Cached at once: a later crash loses no finished point (a failed DC point never:
+          // read back, it would lose its flag).
+          if (!r.dcFailed) ctx.cache->put(keys[pi], r.values, sweep.label + " " + sweep.points[pi].id);
           std::lock_guard<std::mutex> lock(m);
           ++ctx.simulatedPoints;
         } else {

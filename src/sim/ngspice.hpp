@@ -36,6 +36,9 @@ struct PointResult {
   std::string problem;                   // why not ok: missing measure, run failure
   std::string deck;                      // the deck that ran it (kept on failure)
   bool cached = false;
+  // ngspice said every DC method failed ("source stepping failed") and went on from
+  // whatever state it had: callers that start a transient from the DC point refuse it.
+  bool dcFailed = false;
 };
 
 struct SimContext {
