@@ -29,7 +29,10 @@ TEST(Effort, TermsAtShippedSupplyMatchTheoryAndPlayBack) {
   std::string dir = test::scratchDir("effort_18"), out;
   std::string common = " --out " + dir + "/out --cache " + dir + "/cache";
   std::string cells = test::casePath("effort_sample.txt");
-  ASSERT_EQ(test::runObleff("char --libs hd,hdll --cells " + cells + " --vdd 1.8 --max-points 8" + common, &out), 0) << out;
+  // The Liberty gives effort its Cin and the chain slews' start; at the shipped tables' own
+  // index points it costs a fixed 7 x 7 per arc (the adaptive grid cost 5x that on 2 cores).
+  ASSERT_EQ(test::runObleff("char --libs hd,hdll --cells " + cells + " --vdd 1.8 --index-from tt_025C_1v80" + common,
+                            &out), 0) << out;
   ASSERT_EQ(test::runObleff("effort --libs hd,hdll --vdd 1.8 --cells " + cells + common, &out), 0) << out;
   std::string csv = dir + "/out/effort/hd_tt_25C_1.800v__hdll_tt_25C_1.800v.csv";
   auto rows = test::readCsv(csv);

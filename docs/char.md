@@ -42,9 +42,14 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
     convergence check below.
   - `abstol` 1e-14 from 0.6 V up, 1e-16 below (leakage currents are ~1e-14 A there); at 1.8 V
     abstol 1e-16 stopped hd nor2_1 with "timestep too small".
-  - always `vntol=1e-9 gmin=1e-15 itl1=1000 method=gear`. ngspice's default gmin (1e-12 S across
+  - always `vntol=1e-8 gmin=1e-15 itl1=5000 method=gear`. vntol 1e-9 and itl1 1000 let the
+    DC point fail (Newton, gmin and source stepping) on hdll mux2i_1 at 0.233 V, where the
+    transient then started from a wrong state (Y 0.081 V instead of 0.2177 V), and on hd a21oi_1
+    at -40 C, 0.4325 V; with these both converge, and delays agree to 6 digits. A point whose
+    DC point still fails is an error naming the deck (ngspice says "source stepping failed"),
+    never a value, and is not cached. ngspice's default gmin (1e-12 S across
     every junction) is a leakage path as large as the cells' own below 0.4 V: it moved hd inv_1's
-    cell_rise by 3 % at 0.307 V (1e-15 and 1e-18 agree within 0.003 %). itl1=1000: below 0.6 V
+    cell_rise by 3 % at 0.307 V (1e-15 and 1e-18 agree within 0.003 %). More Newton iterations than the default: below 0.6 V
     the DC point can need more than ngspice's 100 Newton iterations, and its gmin-stepping
     fallback then lands on a wrong point (hd nand3_1 at 0.21 V, A=B=1, C=0: 0.141 V instead of
     the 0.2037 V that reltol 1e-6, abstol 1e-17 and itl1=1000 agree on).
