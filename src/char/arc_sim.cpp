@@ -35,15 +35,16 @@ namespace obleff {
 //   on a side-input source's branch current).
 // gmin: ngspice's default 1e-12 S across every junction is a leakage path as large as the
 // cells' own below 0.4 V (it moved cell_rise by 3 %); 1e-15 and 1e-18 agree within 0.003 %.
-// vntol=1e-8 (reltol x VDD is 2e-8 V at 0.2 V already; vntol only tightens nodes near 0 V):
-// with 1e-9 the DC point failed (Newton, gmin and source stepping) on hdll mux2i_1 at 0.233 V
-// (itl1 1000: a wrong state; 5000 converges) and on hd a21oi_1 at -40 C, 0.4325 V (even with
-// itl1 5000); with 1e-8 both converge, and delays agree with 1e-9's to 6 digits, transitions
-// within 1e-5, supply charge within 6e-5. Tighter fails sooner: with vntol=1e-10 Newton failed
-// on hd einvp_1 at 0.307 V. abstol=1e-17 stops the three-state deck's measurements.
+// vntol=1e-7 V (absolute; it binds only on nodes near 0 V, where reltol x V is smaller): the
+// DC point failed (Newton, gmin and source stepping) with 1e-9 on hdll mux2i_1 at 0.233 V
+// (itl1 1000: a wrong state, Y 0.081 V for 0.2177 V) and on hd a21oi_1 at -40 C, 0.4325 V; with
+// 1e-8 on hdll xnor2_1 at 0 C, 0.3125 V (a node at 0.2 mV); with 1e-7 all three converge.
+// Against 1e-8 and 1e-9: delays, transitions and supply charge within 1.3e-4 below 0.45 V,
+// identical at 1.8 V. Tighter fails sooner: with 1e-10 Newton failed on hd einvp_1 at 0.307 V.
+// abstol=1e-17 stops the three-state deck's measurements.
 static std::string simOptionsWith(double vdd, const char* trtol) {
   const char* abstol = vdd >= 0.6 ? "1e-14" : "1e-16";
-  return fmt::format("reltol=1e-7 abstol={} vntol=1e-8 gmin=1e-15 itl1=5000 method=gear trtol={}", abstol, trtol);
+  return fmt::format("reltol=1e-7 abstol={} vntol=1e-7 gmin=1e-15 itl1=5000 method=gear trtol={}", abstol, trtol);
 }
 std::string ArcSimSetup::defaultSimOptions(double vdd) { return simOptionsWith(vdd, "0.1"); }
 std::string ArcSimSetup::tightSimOptions(double vdd) { return simOptionsWith(vdd, "0.05"); }

@@ -42,10 +42,12 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
     convergence check below.
   - `abstol` 1e-14 from 0.6 V up, 1e-16 below (leakage currents are ~1e-14 A there); at 1.8 V
     abstol 1e-16 stopped hd nor2_1 with "timestep too small".
-  - always `vntol=1e-8 gmin=1e-15 itl1=5000 method=gear`. vntol 1e-9 and itl1 1000 let the
+  - always `vntol=1e-7 gmin=1e-15 itl1=5000 method=gear`. vntol 1e-9 and itl1 1000 let the
     DC point fail (Newton, gmin and source stepping) on hdll mux2i_1 at 0.233 V, where the
     transient then started from a wrong state (Y 0.081 V instead of 0.2177 V), and on hd a21oi_1
-    at -40 C, 0.4325 V; with these both converge, and delays agree to 6 digits. A point whose
+    at -40 C, 0.4325 V; vntol 1e-8 on hdll xnor2_1 at 0 C, 0.3125 V (a node at 0.2 mV, where the
+    absolute vntol binds); with 1e-7 all converge, and delays, transitions and supply charge
+    agree with the tighter settings within 1.3e-4 (identical at 1.8 V). A point whose
     DC point still fails is an error naming the deck (ngspice says "source stepping failed"),
     never a value, and is not cached. ngspice's default gmin (1e-12 S across
     every junction) is a leakage path as large as the cells' own below 0.4 V: it moved hd inv_1's
