@@ -135,8 +135,8 @@ void runCompare(const CompareCommand& o) {
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 
   const std::string A = libs[0]->name, B = libs[1]->name;
-  const TemperatureRun* main = nullptr;
-  for (const auto& r : runs) if (r.temperature == o.corner.temp) main = &r;
+  const TemperatureRun* atTemp = nullptr;   // the run at --temp (always among them)
+  for (const auto& r : runs) if (r.temperature == o.corner.temp) atTemp = &r;
   std::string stem = fmt::format("{}/compare/{}_{}_{}_{}C", o.corner.out, A, B, o.corner.process,
                                  formatDouble(o.corner.temp));
   fs::create_directories(o.corner.out + "/compare");
@@ -160,7 +160,7 @@ void runCompare(const CompareCommand& o) {
   std::vector<PlotMarker> markers;
   PlotSeries sa{A, {}, {}}, sb{B, {}, {}};
   for (size_t p = 0; p < twins.size(); ++p) {
-    const Fo4Point &a = main->points[p][0], &b = main->points[p][1];
+    const Fo4Point &a = atTemp->points[p][0], &b = atTemp->points[p][1];
     series.push_back({"", {a.delay, b.delay}, {energyPerOperation(a, op), energyPerOperation(b, op)}});
     sa.x.push_back(a.delay); sa.y.push_back(energyPerOperation(a, op));
     sb.x.push_back(b.delay); sb.y.push_back(energyPerOperation(b, op));
@@ -189,29 +189,29 @@ void runCompare(const CompareCommand& o) {
       o.corner.process, formatDouble(o.corner.temp), formatDouble(o.activity), o.depth, 100 * kVerdictBand);
   md += "| library | VDD | inv_1 FO4 delay | FO4 input slew | inv_1 Cin |\n|---|---|---|---|---|\n";
   for (size_t k = 0; k < libs.size(); ++k)
-    md += fmt::format("| {} | {:.4f} V | {} s | {} s | {:.3f} fF |\n", libs[k]->name, main->corners[k].vdd,
-                      e3(main->fo4[k].delay), e3(main->fo4[k].slew), main->fo4[k].cin * 1e15);
+    md += fmt::format("| {} | {:.4f} V | {} s | {} s | {:.3f} fF |\n", libs[k]->name, atTemp->corners[k].vdd,
+                      e3(atTemp->fo4[k].delay), e3(atTemp->fo4[k].slew), atTemp->fo4[k].cin * 1e15);
   md += fmt::format("\n| pair | area {0} / {1} (um^2) | Cin {0} / {1} (fF) | delay {0} / {1} (FO4 of own inv_1) | "
                     "delay {0} / {1} (s) | E/cycle {0} / {1} (J) | leakage {0} / {1} (W) | E/op {0} / {1} (J) | "
                     "EDP {1}/{0} | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n", A, B);
   for (size_t p = 0; p < twins.size(); ++p) {
-    const Fo4Point &a = main->points[p][0], &b = main->points[p][1];
-    const TwinRatios& r = main->ratios[p];
+    const Fo4Point &a = atTemp->points[p][0], &b = atTemp->points[p][1];
+    const TwinRatios& r = atTemp->ratios[p];
     md += fmt::format("| {} | {:.2f} / {:.2f} | {:.3f} / {:.3f} | {:.2f} / {:.2f} | {} / {} | {} / {} | {} / {} | "
                       "{} / {} | {:.3f} | {} |\n", twins[p].requested, a.area, b.area, a.cin * 1e15, b.cin * 1e15,
-                      a.delay / main->fo4[0].delay, b.delay / main->fo4[1].delay, e3(a.delay), e3(b.delay),
+                      a.delay / atTemp->fo4[0].delay, b.delay / atTemp->fo4[1].delay, e3(a.delay), e3(b.delay),
                       e3(a.energyPerCycle), e3(b.energyPerCycle), e3(a.leakage), e3(b.leakage),
                       e3(energyPerOperation(a, op)), e3(energyPerOperation(b, op)), r.edp, verdictOf(r.edp, A, B));
   }
   md += "\nOne line per pair:\n\n";
   for (size_t p = 0; p < twins.size(); ++p) {
-    const TwinRatios& r = main->ratios[p];
+    const TwinRatios& r = atTemp->ratios[p];
     std::string v = verdictOf(r.edp, A, B);
     md += fmt::format("- {}: **{}** — {} EDP {:.2f}x {} (energy {:.2f}x, delay {:.2f}x, leakage {:.2f}x, area {:.2f}x, "
                       "Cin {:.2f}x)\n", twins[p].requested, v, B, r.edp, A, r.energy, r.delay, r.leakage, r.area, r.cin);
   }
   md += fmt::format("\n**Overall at {} C: {}** — geometric mean of the pairs' EDP ratio {}/{} = {:.3f}.\n",
-                    formatDouble(o.corner.temp), verdictOf(main->overallEdp, A, B), B, A, main->overallEdp);
+                    formatDouble(o.corner.temp), verdictOf(atTemp->overallEdp, A, B), B, A, atTemp->overallEdp);
 
   // Temperature: the overall ratio and each pair's at every corner, and where it crosses 1.
   if (runs.size() > 1) {
