@@ -26,10 +26,8 @@ struct ArcValues {
   // the edge times VDD, less the resting (leakage) current over the same window, less half
   // the load's C.VDD^2 on either edge (as the shipped sky130 tables). Combinational arcs.
   double risePower = 0, fallPower = 0;
-  // The resting (leakage) energy removed from each edge's window (J): what the edge energy
-  // is a difference against. ngspice's charge integral repeats to ~1e-4 of it (the same
-  // point run after different points in one session), which sets the finest energy the
-  // checks can resolve (docs/power.md).
+  // The resting (leakage) energy removed from each edge's window (J): below 0.4 V an edge's
+  // energy is a small difference against it (reported with the energies).
   double riseWindowLeakage = 0, fallWindowLeakage = 0;
   // The supply current resting before the rising input edge and after it (A, drawn from VPWR):
   // the leakage of the arc's two static states, as the transient's own DC points found them.

@@ -13,8 +13,8 @@ std::string InputToggle::name() const {
   return n;
 }
 
-double energyErrorFloor(double switchedCapacitance, double vdd, double windowLeakage) {
-  return std::max(0.1 * 0.5 * switchedCapacitance * vdd * vdd, 1e-3 * windowLeakage);
+double energyErrorFloor(double switchedCapacitance, double vdd) {
+  return 0.1 * 0.5 * switchedCapacitance * vdd * vdd;
 }
 
 std::vector<InputToggle> enumerateInputToggles(const CellFunction& f) {
@@ -111,7 +111,7 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
       double rise = energy("1", th.inputRise, "w1", tW1), fall = energy("2", th.inputFall, "w1", tW1);
       double riseLong = energy("1", th.inputRise, "w2", tW2), fallLong = energy("2", th.inputFall, "w2", tW2);
       double pinCharge = 0.5 * (std::abs(m.at("qin1")) + std::abs(m.at("qin2")));
-      double floor = energyErrorFloor(pinCharge / vdd, vdd, windowLeakage);
+      double floor = energyErrorFloor(pinCharge / vdd, vdd);
       if (!toggle.outputFloating) {
         double level = toggle.outputLevel ? vdd : 0.0;
         for (const char* v : {"vout_before1", "vout_after1", "vout_before2", "vout_after2"})
@@ -168,7 +168,7 @@ InputPowerTable inputPowerTable(const Subckt& cell, const InputToggle& toggle, c
     for (size_t i = 0; i + 1 < axis.size(); ++i) {
       double sm = std::sqrt(axis[i] * axis[i + 1]), u = (sm - axis[i]) / (axis[i + 1] - axis[i]);
       const InputEnergy &a = known.at(key(axis[i])), &b = known.at(key(axis[i + 1])), &m = known.at(key(sm));
-      double floor = energyErrorFloor(m.pinCharge / corner.vdd, corner.vdd, m.windowLeakage), w = 0;
+      double floor = energyErrorFloor(m.pinCharge / corner.vdd, corner.vdd), w = 0;
       for (auto [x, y, z] : {std::make_tuple(a.rise, b.rise, m.rise), std::make_tuple(a.fall, b.fall, m.fall)})
         w = std::max(w, std::abs(x + u * (y - x) - z) / std::max(std::abs(z), floor));
       t.worstMidpointMiss = std::max(t.worstMidpointMiss, w);

@@ -30,11 +30,9 @@ struct InputEnergy {
   double windowLeakage = 0;    // J, the resting energy removed from the longer edge window
 };
 
-// The energy an edge's value is judged against (its error is |a - b| / max(|b|, this)):
-// a tenth of the C.VDD^2/2 switched beside it (energies pass through zero), or 1e-3 of the
-// leakage removed over its window, ten times the 1e-4 to which ngspice's charge integral
-// repeats (measured at 0.233 V; docs/power.md), whichever is larger.
-double energyErrorFloor(double switchedCapacitance, double vdd, double windowLeakage);
+// The energy an edge's value is judged against (its error is |a - b| / max(|b|, this)): a
+// tenth of the C.VDD^2/2 switched beside it, since energies pass through zero.
+double energyErrorFloor(double switchedCapacitance, double vdd);
 
 // One value per slew (library slews): the supply's energy from the edge to D after the
 // ramp (D = 20 gate delays at the supply). A point whose energy has not settled (the

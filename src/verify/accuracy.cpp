@@ -142,15 +142,13 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
       if (!arc.isThreeState()) pinCharge[arc.relatedPin].push_back(0.5 * (d.riseCapacitance + d.fallCapacitance));
       if (arc.isThreeState()) continue;
       // Internal energy against the written internal_power group of the arc, the error
-      // against energyErrorFloor (energies pass through zero; below 0.4 V an edge's energy
-      // is a small difference against the leakage over its window).
+      // against energyErrorFloor (energies pass through zero).
       const PowerGroup* pg = powerGroupFor(*out, arc);
       if (!pg || !pg->risePower || !pg->fallPower)
         fail(462, "{}: no written internal_power group for arc {}", written.name, arc.name());
-      for (auto [kind, table, value, leak] :
-           {std::make_tuple("rise_power", &*pg->risePower, direct[k].risePower, direct[k].riseWindowLeakage),
-            std::make_tuple("fall_power", &*pg->fallPower, direct[k].fallPower, direct[k].fallWindowLeakage)}) {
-        double floor = energyErrorFloor(pts[k].load, corner.vdd, leak);
+      for (auto [kind, table, value] : {std::make_tuple("rise_power", &*pg->risePower, direct[k].risePower),
+                                        std::make_tuple("fall_power", &*pg->fallPower, direct[k].fallPower)}) {
+        double floor = energyErrorFloor(pts[k].load, corner.vdd);
         ErrorSample s;
         s.cell = written.name;
         s.arc = arc.name();
@@ -201,7 +199,7 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
       slews.push_back(onIndex ? axis[rng() % axis.size()] : offIndex(rng, axis));
     auto direct = simulateInputEnergy(cell, toggle, corner, slews, ctx);
     for (size_t k = 0; k < slews.size(); ++k) {
-      double floor = energyErrorFloor(direct[k].pinCharge / corner.vdd, corner.vdd, direct[k].windowLeakage);
+      double floor = energyErrorFloor(direct[k].pinCharge / corner.vdd, corner.vdd);
       for (auto [kind, table, value] : {std::make_tuple("input_rise_power", &*pg->risePower, direct[k].rise),
                                         std::make_tuple("input_fall_power", &*pg->fallPower, direct[k].fall)}) {
         ErrorSample s;

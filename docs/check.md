@@ -19,7 +19,7 @@ It exits non-zero if any check is outside its bound or any planted fault is not 
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
 | 2 path | a 6-stage chain of the sample's combinational cells (fan-outs 3,1,2,1,2,1; 50 ohm per wire branch, 0.5 fF per net, in a SPEF), OpenSTA against one ngspice run of the transistor netlists with the same R and C | <= 10 % per input edge | the issue |
 | 2 SDF | OpenSTA again after writing its SDF and reading it back | <= 0.1 % | SDF written with 6 digits |
-| 2 power tables | `rise_power`/`fall_power` and the input pins' `input_rise_power`/`input_fall_power` against the same direct runs (on-grid, off-grid) | 0.5 % / 5 % | as the timing tables; errors against the energy floor of docs/power.md (a tenth of the C.VDD^2/2 beside the edge, or 1e-3 of the leakage over its window: 10x ngspice's measured repeatability) |
+| 2 power tables | `rise_power`/`fall_power` and the input pins' `input_rise_power`/`input_fall_power` against the same direct runs (on-grid, off-grid) | 0.5 % / 5 % | as the timing tables; errors against a tenth of the C.VDD^2/2 switched beside the edge (energies pass through zero); each edge's energy is integrated until its switching is done, not over the hold (docs/power.md) |
 | 2 leakage | `leakage_power` per state against the DC points of those direct runs | <= 2 % | the power issue |
 | 2 chain power | OpenSTA `report_power` of the timed chain (activity 1 per half cycle, tied pins given their constant) against the supply energy of one ngspice run of the chain over a full input cycle | <= 5 % | measured 0.15 % / 0.14 % at 1.8 V; the off-grid bound of the tables STA reads |
 | 3 | effort playback at held-out loads | 2 x training residual + 0.5 % per arc and edge | docs/effort.md |

@@ -27,12 +27,14 @@ templates.
   rise_power 1.8 % apart). With the window: 0.04 % and 0.5 %. In the landing check's layer 2
   the on-grid fall_power error fell from 1.21 % / 1.37 % (hd / hdll) to 0.08 % / 0.01 %.
 - Error scale of every energy check (`energyErrorFloor`): |table - direct| / max(|direct|,
-  floor), floor = the larger of a tenth of the C.VDD^2/2 switched beside the edge (energies pass
-  through zero) and 1e-3 of the leakage removed over the edge's window. The second term, measured:
-  ngspice's charge integral repeats to about 1e-4 of that leakage, not better (the same point,
-  hdll nor2_1 B toggling while A is 1, 69 ms at 0.233 V, gave 2.600e-18 J alone and 2.670e-18 J
-  when run after other points in one session; 7.4e-16 J of leakage over its window); 1e-3 is ten
-  times that. It matters only at the slowest slews below 0.4 V. So `rise_power` + `fall_power` + C.VDD^2 is the supply's
+  a tenth of the C.VDD^2/2 switched beside the edge), since energies pass through zero.
+- Repeatability, measured where it is hardest (hdll nor2_1, B toggling while A is 1, 69 ms
+  ramp at 0.233 V: 2.76e-18 J of edge energy against 6.06e-16 J of leakage removed over its
+  window): with the DC options of docs/char.md (vntol 1e-7) the point gives 2.76019e-18 J in any
+  session history (seven orders of points). With vntol 1e-9 / 1e-8, where DC points converged
+  only at the edge of their tolerances, it moved with the points run before it in the same
+  ngspice session (2.600e-18, 2.670e-18, 2.858e-18 J): that failed the on-grid check (3.39 %
+  against 0.5 %) until vntol was fixed; the bound was not widened. So `rise_power` + `fall_power` + C.VDD^2 is the supply's
   energy over a full output cycle; a `fall_power` is usually negative, as in the shipped
   tables (hd inv_1 at 1.8 V: shipped fall_power -0.0020 pJ at 10 ps, 0.5 fF; ours -0.0018 pJ
   at 6 ps, 0.1 fF).
