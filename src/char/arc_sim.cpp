@@ -42,9 +42,11 @@ namespace obleff {
 // Against 1e-8 and 1e-9: delays, transitions and supply charge within 1.3e-4 below 0.45 V,
 // identical at 1.8 V. Tighter fails sooner: with 1e-10 Newton failed on hd einvp_1 at 0.307 V.
 // abstol=1e-17 stops the three-state deck's measurements.
+double currentTolerance(double vdd, double current) { return (vdd >= 0.6 ? 1e-14 : 1e-16) + 1e-7 * std::abs(current); }
+
 static std::string simOptionsWith(double vdd, const char* trtol) {
-  const char* abstol = vdd >= 0.6 ? "1e-14" : "1e-16";
-  return fmt::format("reltol=1e-7 abstol={} vntol=1e-7 gmin=1e-15 itl1=5000 method=gear trtol={}", abstol, trtol);
+  return fmt::format("reltol=1e-7 abstol={:g} vntol=1e-7 gmin=1e-15 itl1=5000 method=gear trtol={}",
+                     currentTolerance(vdd, 0), trtol);
 }
 std::string ArcSimSetup::defaultSimOptions(double vdd) { return simOptionsWith(vdd, "0.1"); }
 std::string ArcSimSetup::tightSimOptions(double vdd) { return simOptionsWith(vdd, "0.05"); }

@@ -81,6 +81,9 @@ void learnHints(ArcSimSetup& setup, const std::vector<ArcSample>& samples, const
 
 std::string sanitizeName(const std::string& s);   // [A-Za-z0-9_] only
 
+// How well ngspice knows a current of the arc decks: abstol + reltol x |I| (their options).
+double currentTolerance(double vdd, double current);
+
 // The parameters every deck of one cell shares: corner, options, the DUT with its related
 // pin on node `in`, its output on `out`, and `side` tied to the rails.
 Params dutParams(const ArcSimSetup& setup, const std::map<std::string, int>& side, const std::string& label);

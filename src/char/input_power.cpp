@@ -120,8 +120,14 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
                       "moves the output or holds no logic level (point {}, deck {})", what, vdd, m.at(v), v, level,
                  sweep.points[k].id, r.deck);
       }
-      bool settled = std::abs(rise - riseLong) <= 0.01 * std::max(std::abs(riseLong), floor) &&
-                     std::abs(fall - fallLong) <= 0.01 * std::max(std::abs(fallLong), floor);
+      // Settled: the longer window adds less than 1 %, or less than the resting currents' own
+      // tolerance integrates to over it. Below 0.4 V an internal node settles by leakage for
+      // seconds, and the subtracted DC currents are known to abstol only: hd nand3_1, A while
+      // B=1 C=0, at 0.21 V grew by a constant 3.6e-18 A (abstol 1e-16 A) as D went to 6880 s.
+      double band = vdd * currentTolerance(vdd, std::max(std::abs(m.at("ivdd_before1")), std::abs(m.at("ivdd_before2")))) *
+                    (tW2 - t1);
+      bool settled = std::abs(rise - riseLong) <= 0.01 * std::max(std::abs(riseLong), floor) + band &&
+                     std::abs(fall - fallLong) <= 0.01 * std::max(std::abs(fallLong), floor) + band;
       if (!settled) {
         if (round + 1 == maxRounds)
           fail(283, "{} at VDD={} V: the supply energy has not settled {:.3g} s after the edge (rise {:.4g} J "
