@@ -2,6 +2,7 @@
 #include "util/error.hpp"
 
 #include <atomic>
+#include <sched.h>
 #include <exception>
 #include <mutex>
 #include <thread>
@@ -9,6 +10,11 @@
 namespace obleff {
 
 int defaultJobs() {
+  // The cores this process may run on, as nproc counts them (a taskset or a container's
+  // cpuset is less than the machine's hardware_concurrency).
+  cpu_set_t set;
+  CPU_ZERO(&set);
+  if (sched_getaffinity(0, sizeof(set), &set) == 0 && CPU_COUNT(&set) > 0) return CPU_COUNT(&set);
   unsigned n = std::thread::hardware_concurrency();
   return n ? static_cast<int>(n) : 2;
 }

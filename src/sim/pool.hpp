@@ -7,7 +7,7 @@
 
 namespace obleff {
 
-int defaultJobs();   // nproc
+int defaultJobs();   // nproc: the cores this process may run on
 void runPool(std::vector<std::function<void()>> tasks, int jobs, const std::string& what);
 
 } // namespace obleff
