@@ -88,6 +88,7 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
   for (const auto& a : arcs)
     if (a.timingType != "three_state_disable") simulated.push_back(a);
   GridSpec spec = cellGrid(opt.grid, cell.name, loadPerDrive);
+  spec.vdd = corner.vdd;   // the internal_power tables are refined as the delays are
 
   std::vector<ArcGrid> grids(simulated.size());
   std::vector<ArcReport> reports(simulated.size());

@@ -25,7 +25,9 @@ double tableValue(const ArcValues& v, int kind) {
     case 2: return v.riseTransition;
     case 3: return v.fallTransition;
     case 4: return v.disableRise;
-    default: return v.disableFall;
+    case 5: return v.disableFall;
+    case 6: return v.risePower;
+    default: return v.fallPower;
   }
 }
 
@@ -36,13 +38,15 @@ void setTableValue(ArcValues& v, int kind, double x) {
     case 2: v.riseTransition = x; break;
     case 3: v.fallTransition = x; break;
     case 4: v.disableRise = x; break;
-    default: v.disableFall = x;
+    case 5: v.disableFall = x; break;
+    case 6: v.risePower = x; break;
+    default: v.fallPower = x;
   }
 }
 
 const char* tableKindName(int kind) {
   static const char* names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                "disable_cell_rise", "disable_cell_fall"};
+                                "disable_cell_rise", "disable_cell_fall", "rise_power", "fall_power"};
   return names[kind];
 }
 
@@ -88,10 +92,17 @@ ArcGrid adaptiveGrid(const GridSpec& spec, const ArcEvaluator& evaluate) {
   };
   auto at = [&](double s, double l) { return known.at(key(s, l)); };
   // The worst miss of interpolating between a and b (fraction t of the way) at m.
-  auto miss = [](const ArcValues& a, const ArcValues& b, const ArcValues& m, double t, double slew) {
+  // Timing kinds against their slew floor; energies (with spec.vdd) against a tenth of the
+  // load's C.VDD^2/2, as the checks take them.
+  const int kinds = spec.vdd > 0 ? kRefinedKinds : kTableKinds;
+  auto miss = [&](const ArcValues& a, const ArcValues& b, const ArcValues& m, double t, double slew, double load) {
     double w = 0;
-    for (int k = 0; k < kTableKinds; ++k)
-      w = std::max(w, timingError(tableValue(a, k) + t * (tableValue(b, k) - tableValue(a, k)), tableValue(m, k), slew));
+    for (int k = 0; k < kinds; ++k) {
+      double interpolated = tableValue(a, k) + t * (tableValue(b, k) - tableValue(a, k)), simulated = tableValue(m, k);
+      w = std::max(w, k < kTableKinds ? timingError(interpolated, simulated, slew)
+                                      : std::abs(interpolated - simulated) /
+                                            std::max(std::abs(simulated), 0.1 * 0.5 * load * spec.vdd * spec.vdd));
+    }
     return w;
   };
   // The first, middle and last index of an axis: the lines an axis is refined along.
@@ -132,13 +143,13 @@ ArcGrid adaptiveGrid(const GridSpec& spec, const ArcEvaluator& evaluate) {
       std::vector<std::pair<double, double>> addSlews, addLoads;   // (miss, value)
       for (size_t i = 0; i + 1 < g.slews.size(); ++i) {
         double sm = mid(g.slews[i], g.slews[i + 1]), t = (sm - g.slews[i]) / (g.slews[i + 1] - g.slews[i]), w = 0;
-        for (double l : byLoad) w = std::max(w, miss(at(g.slews[i], l), at(g.slews[i + 1], l), at(sm, l), t, sm));
+        for (double l : byLoad) w = std::max(w, miss(at(g.slews[i], l), at(g.slews[i + 1], l), at(sm, l), t, sm, l));
         g.worstMidpointMiss = std::max(g.worstMidpointMiss, w);
         if (w > spec.target) addSlews.push_back({w, sm});
       }
       for (size_t j = 0; j + 1 < g.loads.size(); ++j) {
         double lm = mid(g.loads[j], g.loads[j + 1]), u = (lm - g.loads[j]) / (g.loads[j + 1] - g.loads[j]), w = 0;
-        for (double s : bySlew) w = std::max(w, miss(at(s, g.loads[j]), at(s, g.loads[j + 1]), at(s, lm), u, s));
+        for (double s : bySlew) w = std::max(w, miss(at(s, g.loads[j]), at(s, g.loads[j + 1]), at(s, lm), u, s, lm));
         g.worstMidpointMiss = std::max(g.worstMidpointMiss, w);
         if (w > spec.target) addLoads.push_back({w, lm});
       }
@@ -166,11 +177,11 @@ ArcGrid adaptiveGrid(const GridSpec& spec, const ArcEvaluator& evaluate) {
         ArcValues a = at(g.slews[i], g.loads[j]), b = at(g.slews[i], g.loads[j + 1]);
         ArcValues c = at(g.slews[i + 1], g.loads[j]), d = at(g.slews[i + 1], g.loads[j + 1]);
         ArcValues lo = a, hi = c;
-        for (int k = 0; k < kTableKinds; ++k) {
+        for (int k = 0; k < kinds; ++k) {
           setTableValue(lo, k, tableValue(a, k) + u * (tableValue(b, k) - tableValue(a, k)));
           setTableValue(hi, k, tableValue(c, k) + u * (tableValue(d, k) - tableValue(c, k)));
         }
-        double w = miss(lo, hi, at(sm, lm), t, sm);
+        double w = miss(lo, hi, at(sm, lm), t, sm, lm);
         g.worstMidpointMiss = std::max(g.worstMidpointMiss, w);
         if (w > spec.target) missed.push_back({i, j});
       }
@@ -188,10 +199,10 @@ ArcGrid adaptiveGrid(const GridSpec& spec, const ArcEvaluator& evaluate) {
       double alongSlew = 0, alongLoad = 0;
       for (size_t jj : {j, j + 1})
         alongSlew = std::max(alongSlew, miss(at(g.slews[i], g.loads[jj]), at(g.slews[i + 1], g.loads[jj]),
-                                             at(sm, g.loads[jj]), t, sm));
+                                             at(sm, g.loads[jj]), t, sm, g.loads[jj]));
       for (size_t ii : {i, i + 1})
         alongLoad = std::max(alongLoad, miss(at(g.slews[ii], g.loads[j]), at(g.slews[ii], g.loads[j + 1]),
-                                             at(g.slews[ii], lm), u, g.slews[ii]));
+                                             at(g.slews[ii], lm), u, g.slews[ii], lm));
       bool both = alongSlew <= spec.target && alongLoad <= spec.target;
       if (both || alongSlew >= alongLoad) addSlews.push_back({alongSlew, sm});
       if (both || alongLoad > alongSlew) addLoads.push_back({alongLoad, lm});

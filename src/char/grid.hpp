@@ -20,6 +20,9 @@ struct GridSpec {
   int initialPoints = 3;
   int maxPointsPerAxis = 32;
   double target = 0.02;                        // relative miss allowed at a midpoint
+  // > 0: the internal energies (rise_power, fall_power) are refined too, their misses taken
+  // against at least a tenth of the load's C.VDD^2/2 (energies pass through zero).
+  double vdd = 0;
   // `char --index-from CORNER`: a Liberty whose table of the cell gives the index points
   // (the shipped one, to compare at its own points); then no refinement.
   std::string indexFrom;
@@ -47,6 +50,8 @@ double timingError(double interpolated, double simulated, double inputSlew);
 // The NLDM quantities of an ArcValues by index: cell_rise, cell_fall, rise_transition,
 // fall_transition, and for three-state arcs the disable delays (zero elsewhere).
 constexpr int kTableKinds = 6;
+// The timing kinds and, after them, rise_power and fall_power: what the grid refines on.
+constexpr int kRefinedKinds = 8;
 double tableValue(const ArcValues& v, int kind);
 void setTableValue(ArcValues& v, int kind, double x);
 const char* tableKindName(int kind);

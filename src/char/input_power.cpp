@@ -17,6 +17,11 @@ double energyErrorFloor(double switchedCapacitance, double vdd) {
   return 0.1 * 0.5 * switchedCapacitance * vdd * vdd;
 }
 
+double energyError(double table, double direct, double floor, double windowLeakage) {
+  double beyond = std::max(0.0, std::abs(table - direct) - kEnergyPrecisionOfLeakage * windowLeakage);
+  return beyond / std::max(std::abs(direct), floor);
+}
+
 std::vector<InputToggle> enumerateInputToggles(const CellFunction& f) {
   std::vector<InputToggle> out;
   const size_t n = f.inputs.size();

@@ -141,13 +141,14 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
       }
       if (!arc.isThreeState()) pinCharge[arc.relatedPin].push_back(0.5 * (d.riseCapacitance + d.fallCapacitance));
       if (arc.isThreeState()) continue;
-      // Internal energy against the written internal_power group of the arc, the error
-      // against energyErrorFloor (energies pass through zero).
+      // Internal energy against the written internal_power group of the arc: the error beyond
+      // the energy's own precision, against energyErrorFloor (energies pass through zero).
       const PowerGroup* pg = powerGroupFor(*out, arc);
       if (!pg || !pg->risePower || !pg->fallPower)
         fail(462, "{}: no written internal_power group for arc {}", written.name, arc.name());
-      for (auto [kind, table, value] : {std::make_tuple("rise_power", &*pg->risePower, direct[k].risePower),
-                                        std::make_tuple("fall_power", &*pg->fallPower, direct[k].fallPower)}) {
+      for (auto [kind, table, value, leak] :
+           {std::make_tuple("rise_power", &*pg->risePower, direct[k].risePower, direct[k].riseWindowLeakage),
+            std::make_tuple("fall_power", &*pg->fallPower, direct[k].fallPower, direct[k].fallWindowLeakage)}) {
         double floor = energyErrorFloor(pts[k].load, corner.vdd);
         ErrorSample s;
         s.cell = written.name;
@@ -157,7 +158,7 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
         s.load = pts[k].load;
         s.table = table->lookup(pts[k].slew, pts[k].load);
         s.reference = value;
-        s.error = std::abs(s.table - s.reference) / std::max(std::abs(s.reference), floor);
+        s.error = energyError(s.table, s.reference, floor, leak);
         samples.push_back(s);
       }
       // Leakage of the arc's two static states, as each transient's own DC point drew it.
@@ -209,7 +210,7 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
         s.slew = slews[k];
         s.table = table->lookup(slews[k]);
         s.reference = value;
-        s.error = std::abs(s.table - s.reference) / std::max(std::abs(s.reference), floor);
+        s.error = energyError(s.table, s.reference, floor, direct[k].windowLeakage);
         samples.push_back(s);
       }
     }

@@ -28,13 +28,20 @@ templates.
   the on-grid fall_power error fell from 1.21 % / 1.37 % (hd / hdll) to 0.08 % / 0.01 %.
 - Error scale of every energy check (`energyErrorFloor`): |table - direct| / max(|direct|,
   a tenth of the C.VDD^2/2 switched beside the edge), since energies pass through zero.
-- Repeatability, measured where it is hardest (hdll nor2_1, B toggling while A is 1, 69 ms
-  ramp at 0.233 V: 2.76e-18 J of edge energy against 6.06e-16 J of leakage removed over its
-  window): with the DC options of docs/char.md (vntol 1e-7) the point gives 2.76019e-18 J in any
-  session history (seven orders of points). With vntol 1e-9 / 1e-8, where DC points converged
-  only at the edge of their tolerances, it moved with the points run before it in the same
-  ngspice session (2.600e-18, 2.670e-18, 2.858e-18 J): that failed the on-grid check (3.39 %
-  against 0.5 %) until vntol was fixed; the bound was not widened. So `rise_power` + `fall_power` + C.VDD^2 is the supply's
+- Precision, measured where it is worst (hdll nor2_1, B toggling while A is 1, 68.8 ms ramp at
+  0.2332 V: ~3e-18 J of edge energy against 6.04e-16 J of leakage removed over its window). The
+  same deck repeats exactly in any session history (seven orders of points; with the DC options
+  of docs/char.md), but the charge integral moves with the time-step sequence: moving the slew by
+  1e-7 to 1e-3 of itself spanned fall 2.97e-18..3.20e-18 J (rise the same absolute amount), 4e-4
+  of the window's leakage. A table's index point read back with 7 digits is such a move, so the
+  on-grid check of the first version failed there (3.39 %, 3.94 % against 0.5 %). The checks now
+  judge an energy's error beyond 5e-4 of its window's leakage (`energyError`,
+  `kEnergyPrecisionOfLeakage`), as the pin capacitance is judged beyond its states' spread. The
+  bounds (0.5 % on-grid, 5 % off-grid) are unchanged; at 1.8 V the leakage term is negligible.
+- The adaptive grid refines on `rise_power` and `fall_power` too (their midpoint misses against
+  a tenth of the load's C.VDD^2/2): at the check sample's MEP corner it costs 18 % more points
+  (10381 against 8776) and took the worst off-grid fall_power from 4.30 % to 1.99 % (hdll
+  nor2_1 B->Y) before the precision term, 0.26 % with it. So `rise_power` + `fall_power` + C.VDD^2 is the supply's
   energy over a full output cycle; a `fall_power` is usually negative, as in the shipped
   tables (hd inv_1 at 1.8 V: shipped fall_power -0.0020 pJ at 10 ps, 0.5 fF; ours -0.0018 pJ
   at 6 ps, 0.1 fF).
