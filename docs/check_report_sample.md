@@ -1,166 +1,444 @@
-<!-- A report written by `obleff check` in the landing check (fresh clone, 8 jobs); its PNG histograms are not committed. -->
+<!-- The report `obleff check` wrote in the landing check of `.ci/run` (fresh clone of commit 86eaae4, 2 cores, session 5); its PNG histograms are not committed. -->
 # obleff check
 
-New corner: process tt, temperature 25 C, netlists plain; VDD hd 0.2025 V, hdll 0.233 V. Thresholds from each library's shipped header (slew 20-80 %, delay 50 %, derate 1). Sample: `/work/main/tests/cases/check_sample.txt`.
+New corner: process tt, temperature 25 C, netlists plain; VDD hd 0.2037 V, hdll 0.233 V. Thresholds from each library's shipped header (slew 20-80 %, delay 50 %, derate 1). Sample: `tests/cases/check_sample.txt`; grid target 4.00 %.
 
 ## Layer 1: shipped corners against the shipped tables
 
-Bound: median <= 25 % per table kind (plain netlists carry no wiring capacitance; the extraction issue tightens this). Errors relative to the shipped value, delays with a floor of 0.1 x the input slew.
+Bounds: median <= 25 % per table kind with the kit's plain netlists (they carry no wiring capacitance and no junction areas); median <= 10 % for hd cells re-extracted from their layouts with Magic (hdll extracted: reported, no bound promised). Errors relative to the shipped value, delays with a floor of 0.1 x the input slew. Our tables are simulated at the shipped tables' own index points (`char --index-from`), so nothing is interpolated.
 
-### hd tt_025C_1v80
+### Plain and extracted side by side (medians; worst in brackets)
+
+| library | corner | kind | plain | extracted |
+|---|---|---|---|---|
+| hd | tt_025C_1v80 | all | 11.17 % (70.09 %) | 8.91 % (60.12 %) |
+| hd | tt_025C_1v80 | capacitance | 13.43 % (21.99 %) | 5.76 % (6.27 %) |
+| hd | tt_025C_1v80 | cell_fall | 9.20 % (70.09 %) | 3.42 % (36.09 %) |
+| hd | tt_025C_1v80 | cell_fall/drive | 8.82 % (70.04 %) | 1.94 % (36.62 %) |
+| hd | tt_025C_1v80 | cell_rise | 13.74 % (44.13 %) | 20.08 % (60.12 %) |
+| hd | tt_025C_1v80 | cell_rise/drive | 11.72 % (50.49 %) | 3.90 % (22.31 %) |
+| hd | tt_025C_1v80 | fall_capacitance | 8.79 % (18.58 %) | 10.17 % (13.36 %) |
+| hd | tt_025C_1v80 | fall_transition | 6.75 % (42.53 %) | 1.16 % (10.72 %) |
+| hd | tt_025C_1v80 | fall_transition/drive | 6.55 % (40.77 %) | 1.17 % (11.19 %) |
+| hd | tt_025C_1v80 | rise_capacitance | 17.77 % (25.12 %) | 1.10 % (1.99 %) |
+| hd | tt_025C_1v80 | rise_transition | 13.45 % (32.18 %) | 19.27 % (38.86 %) |
+| hd | tt_025C_1v80 | rise_transition/drive | 10.92 % (42.44 %) | 1.77 % (19.93 %) |
+| hdll | tt_025C_1v80 | all | 12.54 % (56.52 %) | 11.57 % (40.09 %) |
+| hdll | tt_025C_1v80 | capacitance | 6.05 % (16.78 %) | 11.63 % (14.14 %) |
+| hdll | tt_025C_1v80 | cell_fall | 7.95 % (56.52 %) | 6.88 % (24.66 %) |
+| hdll | tt_025C_1v80 | cell_fall/drive | 6.75 % (56.22 %) | 6.18 % (25.00 %) |
+| hdll | tt_025C_1v80 | cell_rise | 14.93 % (36.16 %) | 17.91 % (40.09 %) |
+| hdll | tt_025C_1v80 | cell_rise/drive | 14.42 % (44.83 %) | 4.76 % (12.01 %) |
+| hdll | tt_025C_1v80 | fall_capacitance | 1.77 % (12.27 %) | 17.80 % (24.16 %) |
+| hdll | tt_025C_1v80 | fall_transition | 10.01 % (47.13 %) | 1.77 % (7.69 %) |
+| hdll | tt_025C_1v80 | fall_transition/drive | 9.27 % (46.05 %) | 1.28 % (7.98 %) |
+| hdll | tt_025C_1v80 | rise_capacitance | 12.15 % (20.81 %) | 5.79 % (6.24 %) |
+| hdll | tt_025C_1v80 | rise_transition | 13.65 % (34.22 %) | 16.19 % (29.13 %) |
+| hdll | tt_025C_1v80 | rise_transition/drive | 12.98 % (45.90 %) | 2.77 % (21.14 %) |
+| hd | ss_n40C_1v44 | all | 17.50 % (58.23 %) | 15.94 % (43.96 %) |
+| hd | ss_n40C_1v44 | capacitance | 14.81 % (19.30 %) | 7.23 % (14.12 %) |
+| hd | ss_n40C_1v44 | cell_fall | 23.86 % (58.23 %) | 17.57 % (43.96 %) |
+| hd | ss_n40C_1v44 | cell_fall/drive | 9.22 % (45.81 %) | 4.74 % (35.50 %) |
+| hd | ss_n40C_1v44 | cell_rise | 12.10 % (41.97 %) | 14.98 % (30.01 %) |
+| hd | ss_n40C_1v44 | cell_rise/drive | 11.30 % (42.31 %) | 2.94 % (24.56 %) |
+| hd | ss_n40C_1v44 | fall_capacitance | 10.39 % (14.38 %) | 12.38 % (21.06 %) |
+| hd | ss_n40C_1v44 | fall_transition | 21.92 % (56.33 %) | 14.25 % (25.56 %) |
+| hd | ss_n40C_1v44 | fall_transition/drive | 9.65 % (43.33 %) | 4.74 % (34.70 %) |
+| hd | ss_n40C_1v44 | rise_capacitance | 18.81 % (23.63 %) | 2.52 % (7.98 %) |
+| hd | ss_n40C_1v44 | rise_transition | 13.32 % (41.50 %) | 16.17 % (40.38 %) |
+| hd | ss_n40C_1v44 | rise_transition/drive | 10.66 % (42.57 %) | 1.61 % (28.34 %) |
+| hdll | ss_n40C_1v44 | all | 23.09 % (59.73 %) | 13.77 % (48.96 %) |
+| hdll | ss_n40C_1v44 | capacitance | 8.52 % (15.04 %) | 13.32 % (18.52 %) |
+| hdll | ss_n40C_1v44 | cell_fall | 24.78 % (54.88 %) | 14.32 % (40.71 %) |
+| hdll | ss_n40C_1v44 | cell_fall/drive | 9.00 % (41.98 %) | 11.15 % (35.98 %) |
+| hdll | ss_n40C_1v44 | cell_rise | 17.80 % (47.05 %) | 15.12 % (48.61 %) |
+| hdll | ss_n40C_1v44 | cell_rise/drive | 22.04 % (44.78 %) | 9.33 % (28.03 %) |
+| hdll | ss_n40C_1v44 | fall_capacitance | 2.75 % (9.34 %) | 20.34 % (26.47 %) |
+| hdll | ss_n40C_1v44 | fall_transition | 24.86 % (59.73 %) | 16.28 % (24.81 %) |
+| hdll | ss_n40C_1v44 | fall_transition/drive | 8.93 % (48.21 %) | 2.98 % (27.29 %) |
+| hdll | ss_n40C_1v44 | rise_capacitance | 13.67 % (20.11 %) | 7.09 % (11.45 %) |
+| hdll | ss_n40C_1v44 | rise_transition | 13.58 % (47.04 %) | 9.83 % (48.96 %) |
+| hdll | ss_n40C_1v44 | rise_transition/drive | 11.37 % (48.70 %) | 1.45 % (33.53 %) |
+| hd | ff_100C_1v95 | all | 10.33 % (66.56 %) | 18.62 % (67.82 %) |
+| hd | ff_100C_1v95 | capacitance | 9.96 % (21.08 %) | 7.10 % (9.20 %) |
+| hd | ff_100C_1v95 | cell_fall | 5.19 % (37.19 %) | 8.39 % (41.84 %) |
+| hd | ff_100C_1v95 | cell_fall/drive | 6.46 % (36.99 %) | 5.77 % (39.49 %) |
+| hd | ff_100C_1v95 | cell_rise | 23.10 % (66.56 %) | 35.72 % (67.16 %) |
+| hd | ff_100C_1v95 | cell_rise/drive | 16.79 % (40.52 %) | 7.45 % (29.52 %) |
+| hd | ff_100C_1v95 | fall_capacitance | 6.17 % (18.54 %) | 10.50 % (15.92 %) |
+| hd | ff_100C_1v95 | fall_transition | 5.66 % (34.62 %) | 2.44 % (22.54 %) |
+| hd | ff_100C_1v95 | fall_transition/drive | 5.49 % (35.75 %) | 2.25 % (18.15 %) |
+| hd | ff_100C_1v95 | rise_capacitance | 13.89 % (23.44 %) | 2.95 % (5.02 %) |
+| hd | ff_100C_1v95 | rise_transition | 22.96 % (58.44 %) | 31.81 % (67.82 %) |
+| hd | ff_100C_1v95 | rise_transition/drive | 15.15 % (45.65 %) | 4.83 % (40.66 %) |
+| hdll | ff_100C_1v95 | all | 10.05 % (44.44 %) | 18.87 % (44.14 %) |
+| hdll | ff_100C_1v95 | capacitance | 2.70 % (15.90 %) | 13.62 % (16.89 %) |
+| hdll | ff_100C_1v95 | cell_fall | 4.68 % (34.77 %) | 10.44 % (30.28 %) |
+| hdll | ff_100C_1v95 | cell_fall/drive | 3.74 % (34.80 %) | 8.67 % (25.24 %) |
+| hdll | ff_100C_1v95 | cell_rise | 17.42 % (35.14 %) | 30.63 % (44.14 %) |
+| hdll | ff_100C_1v95 | cell_rise/drive | 8.56 % (37.13 %) | 2.13 % (16.47 %) |
+| hdll | ff_100C_1v95 | fall_capacitance | 4.63 % (12.39 %) | 19.30 % (27.00 %) |
+| hdll | ff_100C_1v95 | fall_transition | 5.93 % (44.44 %) | 5.65 % (19.19 %) |
+| hdll | ff_100C_1v95 | fall_transition/drive | 6.51 % (44.47 %) | 2.53 % (14.57 %) |
+| hdll | ff_100C_1v95 | rise_capacitance | 8.62 % (19.14 %) | 7.97 % (9.15 %) |
+| hdll | ff_100C_1v95 | rise_transition | 19.55 % (33.90 %) | 27.19 % (36.32 %) |
+| hdll | ff_100C_1v95 | rise_transition/drive | 12.47 % (42.50 %) | 1.01 % (29.06 %) |
+
+Rows `<kind>/drive`: each edge's delay and transition divided by its arc's drive ratio below. Not bounded: `three_state_disable` (measured to the output leaving the pulled level by 10 % of VDD, which the shipped tables do not; docs/char.md), and with extracted netlists `three_state_enable` (its own precharge method). Extracted `fall_capacitance`: our rise and fall capacitances are the charges of settled edges, equal by charge conservation, while the shipped fall is below the shipped rise by the split named in its row; its bound is 10 % plus that measured split.
+
+### Drive: ours against the shipped tables
+
+The slope of each arc's delay against load (its output's drive resistance) at the shipped middle slew, ours / shipped: a ratio above 1 is a weaker device. Parasitics move a delay's intercept, not this slope, so extraction cannot change it (plain and extracted agree below). Measured with hd inv_1 at tt 1.8 V 25 C (slew 0.122 ns, loads 9.5 and 67.9 fF, docs/extraction.md): shipped pull-up 5.640 kohm, pull-down 3.343 kohm; the kit's continuous models (`combined/`, which obleff uses) 7.390 (1.31x) and 3.257 (0.97x); its original binned s8 models (`ngspice/`) 6.617 (1.17x) and 2.902 (0.87x). Neither of the kit's model sets drives like the models the shipped tables were made with, whose provenance the kit does not state. So for extracted netlists the timing kinds are bounded (10 %) after each edge is divided by its own drive ratio: that tests what extraction adds (the intercept: wiring and junction capacitance), which the plain netlists miss (their `/drive` rows).
+
+| library | corner | netlist | edge | median | range |
+|---|---|---|---|---|---|
+| hd | tt_025C_1v80 | plain | pull_up | 1.251 | 1.178..1.310 |
+| hd | tt_025C_1v80 | plain | pull_down | 1.012 | 0.970..1.018 |
+| hd | tt_025C_1v80 | extracted | pull_up | 1.252 | 1.179..1.309 |
+| hd | tt_025C_1v80 | extracted | pull_down | 0.999 | 0.966..1.009 |
+| hdll | tt_025C_1v80 | plain | pull_up | 1.311 | 1.187..1.311 |
+| hdll | tt_025C_1v80 | plain | pull_down | 0.990 | 0.980..0.990 |
+| hdll | tt_025C_1v80 | extracted | pull_up | 1.312 | 1.188..1.312 |
+| hdll | tt_025C_1v80 | extracted | pull_down | 0.997 | 0.975..0.997 |
+| hd | ss_n40C_1v44 | plain | pull_up | 1.169 | 1.006..1.298 |
+| hd | ss_n40C_1v44 | plain | pull_down | 0.840 | 0.771..0.841 |
+| hd | ss_n40C_1v44 | extracted | pull_up | 1.169 | 1.006..1.298 |
+| hd | ss_n40C_1v44 | extracted | pull_down | 0.831 | 0.768..0.832 |
+| hdll | ss_n40C_1v44 | plain | pull_up | 1.488 | 1.103..1.488 |
+| hdll | ss_n40C_1v44 | plain | pull_down | 0.792 | 0.778..0.792 |
+| hdll | ss_n40C_1v44 | extracted | pull_up | 1.489 | 1.104..1.489 |
+| hdll | ss_n40C_1v44 | extracted | pull_down | 0.803 | 0.775..0.803 |
+| hd | ff_100C_1v95 | plain | pull_up | 1.474 | 1.358..1.670 |
+| hd | ff_100C_1v95 | plain | pull_down | 1.027 | 0.994..1.036 |
+| hd | ff_100C_1v95 | extracted | pull_up | 1.474 | 1.358..1.669 |
+| hd | ff_100C_1v95 | extracted | pull_down | 1.020 | 0.991..1.037 |
+| hdll | ff_100C_1v95 | plain | pull_up | 1.357 | 1.268..1.357 |
+| hdll | ff_100C_1v95 | plain | pull_down | 1.036 | 1.001..1.036 |
+| hdll | ff_100C_1v95 | extracted | pull_up | 1.356 | 1.268..1.356 |
+| hdll | ff_100C_1v95 | extracted | pull_down | 1.040 | 0.996..1.040 |
+
+### hd tt_025C_1v80 plain
 
 ```
        error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
-           0-5                 0                54                31                 0                75                 0                35
-          5-10                 0                42                37                 2                45                 0                32
-         10-15                 3                26                41                 1                27                 1                44
-         15-20                 0                24                32                 1                21                 2                31
-         20-25                 1                18                30                 0                12                 0                34
-         25-50                 0                26                25                 0                16                 1                20
-        50-100                 0                 6                 0                 0                 0                 0                 0
+           0-5                 0                64                28                 0                77                 0                34
+          5-10                 0                37                39                 2                43                 0                38
+         10-15                 3                30                40                 1                30                 1                39
+         15-20                 0                20                34                 1                21                 2                32
+         20-25                 1                16                31                 0                10                 0                32
+         25-50                 0                24                24                 0                15                 1                21
+        50-100                 0                 5                 0                 0                 0                 0                 0
           >100                 0                 0                 0                 0                 0                 0                 0
 ```
 
 | kind | samples | median | p95 | worst | worst at |
 |---|---|---|---|---|---|
-| all | 796 | 11.48 % | 30.14 % | 71.54 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 6.51e-10 load 5e-16 |
-| capacitance | 4 | 13.44 % | 22.00 % | 22.00 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| cell_fall | 196 | 10.21 % | 41.80 % | 71.54 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 6.51e-10 load 5e-16 |
-| cell_rise | 196 | 13.15 % | 30.04 % | 43.44 % | sky130_fd_sc_hd__buf_1 A_to_X slew 1.5e-09 load 5e-16 |
-| fall_capacitance | 4 | 8.81 % | 18.59 % | 18.59 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| fall_transition | 196 | 6.76 % | 29.57 % | 40.37 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-| rise_capacitance | 4 | 17.77 % | 25.13 % | 25.13 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| rise_transition | 196 | 13.52 % | 28.86 % | 32.10 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.31e-11 load 5e-16 |
+| all | 796 | 11.17 % | 29.96 % | 70.09 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 6.51e-10 load 5e-16 |
+| capacitance | 4 | 13.43 % | 21.99 % | 21.99 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| cell_fall | 196 | 9.20 % | 41.04 % | 70.09 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 6.51e-10 load 5e-16 |
+| cell_rise | 196 | 13.74 % | 29.21 % | 44.13 % | sky130_fd_sc_hd__buf_1 A_to_X slew 1.5e-09 load 5e-16 |
+| fall_capacitance | 4 | 8.79 % | 18.58 % | 18.58 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| fall_transition | 196 | 6.75 % | 29.43 % | 42.53 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+| rise_capacitance | 4 | 17.77 % | 25.12 % | 25.12 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| rise_transition | 196 | 13.45 % | 29.15 % | 32.18 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.31e-11 load 5e-16 |
 
 
-### hdll tt_025C_1v80
+
+### hd tt_025C_1v80 extracted
 
 ```
        error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
-           0-5                 0                29                12                 3                26                 0                12
-          5-10                 3                21                17                 0                22                 1                16
-         10-15                 0                14                24                 1                17                 2                28
-         15-20                 1                12                14                 0                 7                 0                11
-         20-25                 0                 6                14                 0                10                 1                12
-         25-50                 0                13                17                 0                16                 0                19
-        50-100                 0                 3                 0                 0                 0                 0                 0
+           0-5                 1               130                 3                 0               187                 4                 7
+          5-10                 3                27                17                 2                 7                 0                23
+         10-15                 0                26                21                 2                 2                 0                25
+         15-20                 0                 8                56                 0                 0                 0                46
+         20-25                 0                 0                68                 0                 0                 0                29
+         25-50                 0                 5                29                 0                 0                 0                66
+        50-100                 0                 0                 2                 0                 0                 0                 0
           >100                 0                 0                 0                 0                 0                 0                 0
 ```
 
 | kind | samples | median | p95 | worst | worst at |
 |---|---|---|---|---|---|
-| all | 404 | 12.63 % | 33.94 % | 59.11 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 6.51e-10 load 5e-16 |
-| capacitance | 4 | 6.05 % | 16.80 % | 16.80 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
-| cell_fall | 98 | 9.41 % | 44.11 % | 59.11 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 6.51e-10 load 5e-16 |
-| cell_rise | 98 | 14.07 % | 29.08 % | 39.01 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1.5e-09 load 5e-16 |
-| fall_capacitance | 4 | 1.77 % | 12.30 % | 12.30 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
-| fall_transition | 98 | 10.24 % | 39.15 % | 46.98 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-| rise_capacitance | 4 | 12.14 % | 20.83 % | 20.83 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
-| rise_transition | 98 | 13.81 % | 32.28 % | 34.14 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 2.31e-11 load 5e-16 |
+| all | 796 | 8.91 % | 29.85 % | 60.12 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1.5e-09 load 5e-16 |
+| capacitance | 4 | 5.76 % | 6.27 % | 6.27 % | sky130_fd_sc_hd__nor2_1 B slew 0 load 0 |
+| cell_fall | 196 | 3.42 % | 16.23 % | 36.09 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1.5e-09 load 5e-16 |
+| cell_rise | 196 | 20.08 % | 30.78 % | 60.12 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1.5e-09 load 5e-16 |
+| fall_capacitance | 4 | 10.17 % | 13.36 % | 13.36 % | sky130_fd_sc_hd__nor2_1 B slew 0 load 0 |
+| fall_transition | 196 | 1.16 % | 4.97 % | 10.72 % | sky130_fd_sc_hd__buf_1 A_to_X slew 5.31e-11 load 5e-16 |
+| rise_capacitance | 4 | 1.10 % | 1.99 % | 1.99 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| rise_transition | 196 | 19.27 % | 30.71 % | 38.86 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
 
 
-### hd ss_n40C_1v44
+
+### hdll tt_025C_1v80 plain
 
 ```
        error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
-           0-5                 0                 7                39                 0                16                 0                38
-          5-10                 0                 6                46                 2                36                 0                35
-         10-15                 2                12                40                 2                16                 1                48
-         15-20                 2                34                26                 0                12                 2                25
-         20-25                 0                48                14                 0                48                 1                13
-         25-50                 0                88                31                 0                65                 0                37
-        50-100                 0                 1                 0                 0                 3                 0                 0
+           0-5                 0                32                12                 3                27                 0                15
+          5-10                 3                23                17                 0                22                 1                14
+         10-15                 0                12                22                 1                15                 2                28
+         15-20                 1                10                14                 0                10                 0                10
+         20-25                 0                 8                18                 0                 8                 1                13
+         25-50                 0                12                15                 0                16                 0                18
+        50-100                 0                 1                 0                 0                 0                 0                 0
           >100                 0                 0                 0                 0                 0                 0                 0
 ```
 
 | kind | samples | median | p95 | worst | worst at |
 |---|---|---|---|---|---|
-| all | 796 | 17.68 % | 39.80 % | 56.32 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-| capacitance | 4 | 14.82 % | 19.31 % | 19.31 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| cell_fall | 196 | 23.99 % | 41.52 % | 55.12 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 5e-09 load 5e-16 |
-| cell_rise | 196 | 12.13 % | 32.73 % | 42.16 % | sky130_fd_sc_hd__buf_1 A_to_X slew 1e-11 load 5e-16 |
-| fall_capacitance | 4 | 10.42 % | 14.40 % | 14.40 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| fall_transition | 196 | 21.95 % | 47.25 % | 56.32 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-| rise_capacitance | 4 | 18.79 % | 23.64 % | 23.64 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| rise_transition | 196 | 13.37 % | 28.89 % | 41.43 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.82e-11 load 5e-16 |
+| all | 404 | 12.54 % | 32.51 % | 56.52 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 6.51e-10 load 5e-16 |
+| capacitance | 4 | 6.05 % | 16.78 % | 16.78 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| cell_fall | 98 | 7.95 % | 41.71 % | 56.52 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 6.51e-10 load 5e-16 |
+| cell_rise | 98 | 14.93 % | 28.77 % | 36.16 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1.5e-09 load 5e-16 |
+| fall_capacitance | 4 | 1.77 % | 12.27 % | 12.27 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| fall_transition | 98 | 10.01 % | 39.48 % | 47.13 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+| rise_capacitance | 4 | 12.15 % | 20.81 % | 20.81 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| rise_transition | 98 | 13.65 % | 32.51 % | 34.22 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 2.31e-11 load 5e-16 |
 
 
-### hdll ss_n40C_1v44
 
-```
-       error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
-           0-5                 0                 6                17                 3                 0                 0                19
-          5-10                 3                 7                13                 1                13                 0                21
-         10-15                 0                 5                15                 0                10                 3                11
-         15-20                 1                10                 7                 0                 4                 0                 5
-         20-25                 0                22                 8                 0                23                 1                 7
-         25-50                 0                47                38                 0                46                 0                35
-        50-100                 0                 1                 0                 0                 2                 0                 0
-          >100                 0                 0                 0                 0                 0                 0                 0
-```
-
-| kind | samples | median | p95 | worst | worst at |
-|---|---|---|---|---|---|
-| all | 404 | 23.16 % | 46.17 % | 59.39 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-| capacitance | 4 | 8.52 % | 15.06 % | 15.06 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
-| cell_fall | 98 | 24.84 % | 40.90 % | 56.08 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 5e-09 load 5e-16 |
-| cell_rise | 98 | 17.86 % | 46.21 % | 47.06 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.82e-11 load 1.58e-13 |
-| fall_capacitance | 4 | 2.79 % | 9.37 % | 9.37 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
-| fall_transition | 98 | 24.89 % | 48.12 % | 59.39 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-| rise_capacitance | 4 | 13.63 % | 20.13 % | 20.13 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
-| rise_transition | 98 | 14.14 % | 46.10 % | 47.05 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.82e-11 load 1.58e-13 |
-
-
-### hd ff_100C_1v95
+### hdll tt_025C_1v80 extracted
 
 ```
        error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
-           0-5                 0                93                32                 2                89                 0                33
-          5-10                 2                51                19                 1                41                 1                24
-         10-15                 1                17                18                 0                30                 2                17
-         15-20                 0                14                19                 1                18                 0                 7
-         20-25                 1                11                17                 0                11                 1                22
-         25-50                 0                10                76                 0                 7                 0                77
-        50-100                 0                 0                15                 0                 0                 0                16
-          >100                 0                 0                 0                 0                 0                 0                 0
-```
-
-| kind | samples | median | p95 | worst | worst at |
-|---|---|---|---|---|---|
-| all | 796 | 10.42 % | 45.15 % | 66.59 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 2.31e-11 load 2.49e-13 |
-| capacitance | 4 | 9.97 % | 21.09 % | 21.09 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| cell_fall | 196 | 5.61 % | 25.02 % | 39.74 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1.22e-10 load 5e-16 |
-| cell_rise | 196 | 22.53 % | 59.49 % | 66.59 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 2.31e-11 load 2.49e-13 |
-| fall_capacitance | 4 | 6.19 % | 18.55 % | 18.55 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| fall_transition | 196 | 5.87 % | 24.67 % | 31.90 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-| rise_capacitance | 4 | 13.89 % | 23.45 % | 23.45 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| rise_transition | 196 | 23.16 % | 56.86 % | 58.35 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 2.82e-10 load 2.49e-13 |
-
-
-### hdll ff_100C_1v95
-
-```
-       error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
-           0-5                 3                57                13                 2                37                 0                 9
-          5-10                 0                21                11                 1                23                 3                18
-         10-15                 0                 5                14                 1                12                 0                10
-         15-20                 1                 4                17                 0                 5                 1                12
-         20-25                 0                 5                19                 0                10                 0                15
-         25-50                 0                 6                24                 0                11                 0                34
+           0-5                 0                37                 0                 0                91                 1                10
+          5-10                 0                20                10                 0                 7                 3                 9
+         10-15                 4                21                17                 0                 0                 0                10
+         15-20                 0                14                32                 3                 0                 0                39
+         20-25                 0                 6                16                 1                 0                 0                 0
+         25-50                 0                 0                23                 0                 0                 0                30
         50-100                 0                 0                 0                 0                 0                 0                 0
           >100                 0                 0                 0                 0                 0                 0                 0
 ```
 
 | kind | samples | median | p95 | worst | worst at |
 |---|---|---|---|---|---|
-| all | 404 | 10.67 % | 32.56 % | 43.25 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-| capacitance | 4 | 2.71 % | 15.91 % | 15.91 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
-| cell_fall | 98 | 4.00 % | 26.39 % | 36.89 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1.22e-10 load 5e-16 |
-| cell_rise | 98 | 17.41 % | 33.60 % | 35.14 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.31e-11 load 1.65e-13 |
-| fall_capacitance | 4 | 4.61 % | 12.40 % | 12.40 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
-| fall_transition | 98 | 6.45 % | 30.93 % | 43.25 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-| rise_capacitance | 4 | 8.61 % | 19.15 % | 19.15 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
-| rise_transition | 98 | 19.72 % | 33.56 % | 34.07 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 6.51e-10 load 1.65e-13 |
+| all | 404 | 11.57 % | 28.25 % | 40.09 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1.5e-09 load 5e-16 |
+| capacitance | 4 | 11.63 % | 14.14 % | 14.14 % | sky130_fd_sc_hdll__nor2_1 B slew 0 load 0 |
+| cell_fall | 98 | 6.88 % | 21.36 % | 24.66 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1.5e-09 load 5e-16 |
+| cell_rise | 98 | 17.91 % | 30.06 % | 40.09 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1.5e-09 load 5e-16 |
+| fall_capacitance | 4 | 17.80 % | 24.16 % | 24.16 % | sky130_fd_sc_hdll__nor2_1 B slew 0 load 0 |
+| fall_transition | 98 | 1.77 % | 5.39 % | 7.69 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1e-11 load 5e-16 |
+| rise_capacitance | 4 | 5.79 % | 6.24 % | 6.24 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| rise_transition | 98 | 16.19 % | 28.45 % | 29.13 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.31e-11 load 5e-16 |
+
+
+
+### hd ss_n40C_1v44 plain
+
+```
+       error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
+           0-5                 0                 6                38                 0                20                 0                39
+          5-10                 0                 7                49                 2                32                 0                36
+         10-15                 2                12                41                 2                17                 1                45
+         15-20                 2                33                22                 0                10                 2                27
+         20-25                 0                50                15                 0                47                 1                11
+         25-50                 0                86                31                 0                66                 0                38
+        50-100                 0                 2                 0                 0                 4                 0                 0
+          >100                 0                 0                 0                 0                 0                 0                 0
+```
+
+| kind | samples | median | p95 | worst | worst at |
+|---|---|---|---|---|---|
+| all | 796 | 17.50 % | 39.95 % | 58.23 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 5e-09 load 5e-16 |
+| capacitance | 4 | 14.81 % | 19.30 % | 19.30 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| cell_fall | 196 | 23.86 % | 41.87 % | 58.23 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 5e-09 load 5e-16 |
+| cell_rise | 196 | 12.10 % | 33.06 % | 41.97 % | sky130_fd_sc_hd__buf_1 A_to_X slew 1e-11 load 5e-16 |
+| fall_capacitance | 4 | 10.39 % | 14.38 % | 14.38 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| fall_transition | 196 | 21.92 % | 47.44 % | 56.33 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+| rise_capacitance | 4 | 18.81 % | 23.63 % | 23.63 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| rise_transition | 196 | 13.32 % | 28.94 % | 41.50 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.82e-11 load 5e-16 |
+
+
+
+### hd ss_n40C_1v44 extracted
+
+```
+       error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
+           0-5                 1                24                22                 0                71                 3                61
+          5-10                 2                14                24                 1                15                 1                18
+         10-15                 1                27                52                 2                16                 0                 4
+         15-20                 0                68                62                 0                49                 0                63
+         20-25                 0                38                14                 1                37                 0                16
+         25-50                 0                25                22                 0                 8                 0                34
+        50-100                 0                 0                 0                 0                 0                 0                 0
+          >100                 0                 0                 0                 0                 0                 0                 0
+```
+
+| kind | samples | median | p95 | worst | worst at |
+|---|---|---|---|---|---|
+| all | 796 | 15.94 % | 29.73 % | 43.96 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 5e-09 load 5e-16 |
+| capacitance | 4 | 7.23 % | 14.12 % | 14.12 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| cell_fall | 196 | 17.57 % | 32.67 % | 43.96 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 5e-09 load 5e-16 |
+| cell_rise | 196 | 14.98 % | 28.96 % | 30.01 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 7.94e-11 load 2.12e-13 |
+| fall_capacitance | 4 | 12.38 % | 21.06 % | 21.06 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| fall_transition | 196 | 14.25 % | 24.88 % | 25.56 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 7.94e-11 load 2.82e-14 |
+| rise_capacitance | 4 | 2.52 % | 7.98 % | 7.98 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| rise_transition | 196 | 16.17 % | 32.20 % | 40.38 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+
+
+
+### hdll ss_n40C_1v44 plain
+
+```
+       error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
+           0-5                 0                 7                15                 3                 3                 0                19
+          5-10                 3                 6                15                 1                 9                 0                23
+         10-15                 0                 5                14                 0                 9                 3                 9
+         15-20                 1                11                 9                 0                 6                 0                 5
+         20-25                 0                21                 7                 0                24                 1                 7
+         25-50                 0                47                38                 0                45                 0                35
+        50-100                 0                 1                 0                 0                 2                 0                 0
+          >100                 0                 0                 0                 0                 0                 0                 0
+```
+
+| kind | samples | median | p95 | worst | worst at |
+|---|---|---|---|---|---|
+| all | 404 | 23.09 % | 46.04 % | 59.73 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+| capacitance | 4 | 8.52 % | 15.04 % | 15.04 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| cell_fall | 98 | 24.78 % | 40.86 % | 54.88 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 5e-09 load 5e-16 |
+| cell_rise | 98 | 17.80 % | 46.22 % | 47.05 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.82e-11 load 1.58e-13 |
+| fall_capacitance | 4 | 2.75 % | 9.34 % | 9.34 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| fall_transition | 98 | 24.86 % | 48.07 % | 59.73 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+| rise_capacitance | 4 | 13.67 % | 20.11 % | 20.11 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| rise_transition | 98 | 13.58 % | 46.10 % | 47.04 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.82e-11 load 1.58e-13 |
+
+
+
+### hdll ss_n40C_1v44 extracted
+
+```
+       error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
+           0-5                 0                32                19                 0                24                 1                11
+          5-10                 0                13                20                 0                12                 2                40
+         10-15                 3                 6                10                 0                10                 1                 9
+         15-20                 1                17                11                 2                12                 0                 0
+         20-25                 0                22                 7                 1                40                 0                 0
+         25-50                 0                 8                31                 1                 0                 0                38
+        50-100                 0                 0                 0                 0                 0                 0                 0
+          >100                 0                 0                 0                 0                 0                 0                 0
+```
+
+| kind | samples | median | p95 | worst | worst at |
+|---|---|---|---|---|---|
+| all | 404 | 13.77 % | 47.38 % | 48.96 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.82e-11 load 1.3e-15 |
+| capacitance | 4 | 13.32 % | 18.52 % | 18.52 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| cell_fall | 98 | 14.32 % | 29.98 % | 40.71 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 5e-09 load 5e-16 |
+| cell_rise | 98 | 15.12 % | 47.33 % | 48.61 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 7.94e-11 load 6.05e-14 |
+| fall_capacitance | 4 | 20.34 % | 26.47 % | 26.47 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| fall_transition | 98 | 16.28 % | 24.17 % | 24.81 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.24e-10 load 6.05e-14 |
+| rise_capacitance | 4 | 7.09 % | 11.45 % | 11.45 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| rise_transition | 98 | 9.83 % | 48.31 % | 48.96 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.82e-11 load 1.3e-15 |
+
+
+
+### hd ff_100C_1v95 plain
+
+```
+       error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
+           0-5                 0                95                30                 2                91                 0                29
+          5-10                 2                46                20                 1                40                 1                29
+         10-15                 1                25                19                 0                31                 2                15
+         15-20                 0                11                17                 1                17                 0                 8
+         20-25                 1                11                17                 0                 8                 1                22
+         25-50                 0                 8                78                 0                 9                 0                77
+        50-100                 0                 0                15                 0                 0                 0                16
+          >100                 0                 0                 0                 0                 0                 0                 0
+```
+
+| kind | samples | median | p95 | worst | worst at |
+|---|---|---|---|---|---|
+| all | 796 | 10.33 % | 45.75 % | 66.56 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 2.31e-11 load 2.49e-13 |
+| capacitance | 4 | 9.96 % | 21.08 % | 21.08 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| cell_fall | 196 | 5.19 % | 23.71 % | 37.19 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1.22e-10 load 5e-16 |
+| cell_rise | 196 | 23.10 % | 59.47 % | 66.56 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 2.31e-11 load 2.49e-13 |
+| fall_capacitance | 4 | 6.17 % | 18.54 % | 18.54 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| fall_transition | 196 | 5.66 % | 24.34 % | 34.62 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+| rise_capacitance | 4 | 13.89 % | 23.44 % | 23.44 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| rise_transition | 196 | 22.96 % | 56.87 % | 58.44 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 2.82e-10 load 2.49e-13 |
+
+
+
+### hd ff_100C_1v95 extracted
+
+```
+       error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
+           0-5                 0                69                 2                 0               143                 3                 3
+          5-10                 4                44                 3                 2                39                 1                 8
+         10-15                 0                25                 6                 1                 8                 0                 9
+         15-20                 0                16                 7                 1                 4                 0                10
+         20-25                 0                16                14                 0                 2                 0                 9
+         25-50                 0                26               143                 0                 0                 0               133
+        50-100                 0                 0                21                 0                 0                 0                24
+          >100                 0                 0                 0                 0                 0                 0                 0
+```
+
+| kind | samples | median | p95 | worst | worst at |
+|---|---|---|---|---|---|
+| all | 796 | 18.62 % | 52.78 % | 67.82 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+| capacitance | 4 | 7.10 % | 9.20 % | 9.20 % | sky130_fd_sc_hd__nor2_1 B slew 0 load 0 |
+| cell_fall | 196 | 8.39 % | 35.94 % | 41.84 % | sky130_fd_sc_hd__nor2_1 B_to_Y slew 2.82e-10 load 3.19e-15 |
+| cell_rise | 196 | 35.72 % | 63.36 % | 67.16 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 2.31e-11 load 2.49e-13 |
+| fall_capacitance | 4 | 10.50 % | 15.92 % | 15.92 % | sky130_fd_sc_hd__nor2_1 B slew 0 load 0 |
+| fall_transition | 196 | 2.44 % | 13.32 % | 22.54 % | sky130_fd_sc_hd__buf_1 A_to_X slew 1e-11 load 5e-16 |
+| rise_capacitance | 4 | 2.95 % | 5.02 % | 5.02 % | sky130_fd_sc_hd__inv_1 A slew 0 load 0 |
+| rise_transition | 196 | 31.81 % | 58.80 % | 67.82 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+
+
+
+### hdll ff_100C_1v95 plain
+
+```
+       error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
+           0-5                 3                53                12                 2                41                 0                 8
+          5-10                 0                25                14                 1                21                 3                19
+         10-15                 0                 6                13                 1                10                 0                11
+         15-20                 1                 5                13                 0                 7                 1                11
+         20-25                 0                 4                18                 0                 8                 0                16
+         25-50                 0                 5                28                 0                11                 0                33
+        50-100                 0                 0                 0                 0                 0                 0                 0
+          >100                 0                 0                 0                 0                 0                 0                 0
+```
+
+| kind | samples | median | p95 | worst | worst at |
+|---|---|---|---|---|---|
+| all | 404 | 10.05 % | 32.55 % | 44.44 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+| capacitance | 4 | 2.70 % | 15.90 % | 15.90 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| cell_fall | 98 | 4.68 % | 25.61 % | 34.77 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1.22e-10 load 5e-16 |
+| cell_rise | 98 | 17.42 % | 33.59 % | 35.14 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.31e-11 load 1.65e-13 |
+| fall_capacitance | 4 | 4.63 % | 12.39 % | 12.39 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| fall_transition | 98 | 5.93 % | 30.47 % | 44.44 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+| rise_capacitance | 4 | 8.62 % | 19.14 % | 19.14 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
+| rise_transition | 98 | 19.55 % | 33.55 % | 33.90 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 6.51e-10 load 1.65e-13 |
+
+
+
+### hdll ff_100C_1v95 extracted
+
+```
+       error %       capacitance         cell_fall         cell_rise  fall_capacitance   fall_transition  rise_capacitance   rise_transition
+           0-5                 0                28                 0                 0                48                 0                 5
+          5-10                 0                18                 0                 0                37                 4                 6
+         10-15                 3                15                 0                 0                 7                 0                13
+         15-20                 1                 7                 0                 3                 6                 0                 5
+         20-25                 0                13                11                 0                 0                 0                 5
+         25-50                 0                17                87                 1                 0                 0                64
+        50-100                 0                 0                 0                 0                 0                 0                 0
+          >100                 0                 0                 0                 0                 0                 0                 0
+```
+
+| kind | samples | median | p95 | worst | worst at |
+|---|---|---|---|---|---|
+| all | 404 | 18.87 % | 34.78 % | 44.14 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1.5e-09 load 2.03e-14 |
+| capacitance | 4 | 13.62 % | 16.89 % | 16.89 % | sky130_fd_sc_hdll__nor2_1 B slew 0 load 0 |
+| cell_fall | 98 | 10.44 % | 28.66 % | 30.28 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1e-11 load 5e-16 |
+| cell_rise | 98 | 30.63 % | 38.40 % | 44.14 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1.5e-09 load 2.03e-14 |
+| fall_capacitance | 4 | 19.30 % | 27.00 % | 27.00 % | sky130_fd_sc_hdll__nor2_1 B slew 0 load 0 |
+| fall_transition | 98 | 5.65 % | 16.11 % | 19.19 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1e-11 load 5e-16 |
+| rise_capacitance | 4 | 7.97 % | 9.15 % | 9.15 % | sky130_fd_sc_hdll__inv_1 A slew 0 load 0 |
+| rise_transition | 98 | 27.19 % | 35.34 % | 36.32 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
+
 
 
 ## Layer 2: the new corner against direct transistor runs
@@ -170,104 +448,130 @@ On-grid (2 random index points per arc): the direct run must give the table's ow
 ### hd on-grid
 
 ```
-       error %       capacitance         cell_fall         cell_rise   fall_transition   rise_transition
-         0-0.1                 4                 8                 8                 8                 8
-       0.1-0.2                 0                 0                 0                 0                 0
-       0.2-0.5                 0                 0                 0                 0                 0
-         0.5-1                 0                 0                 0                 0                 0
-           1-2                 0                 0                 0                 0                 0
-           2-5                 0                 0                 0                 0                 0
-            >5                 0                 0                 0                 0                 0
+       error %       capacitance         cell_fall         cell_rise        fall_power   fall_transition  input_fall_power  input_rise_power     leakage_power        rise_power   rise_transition
+         0-0.1                 4                 8                 8                 8                 8                 4                 4                16                 8                 8
+       0.1-0.2                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+       0.2-0.5                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+         0.5-1                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+           1-2                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+           2-5                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+            >5                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
 ```
 
 | kind | samples | median | p95 | worst | worst at |
 |---|---|---|---|---|---|
-| all | 36 | 0.00 % | 0.04 % | 0.04 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 5.58e-07 load 2.41e-15 |
-| capacitance | 4 | 0.00 % | 0.02 % | 0.02 % | sky130_fd_sc_hd__nor2_1 A slew 0 load 0 |
-| cell_fall | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hd__buf_1 A_to_X slew 0.000711 load 2.49e-14 |
-| cell_rise | 8 | 0.00 % | 0.04 % | 0.04 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 5.58e-07 load 2.41e-15 |
-| fall_transition | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 0.0177 load 2.34e-16 |
-| rise_transition | 8 | 0.00 % | 0.04 % | 0.04 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 0.00425 load 1e-16 |
+| all | 76 | 0.00 % | 0.03 % | 0.07 % | sky130_fd_sc_hd__nor2_1 !A&B slew 0 load 0 |
+| capacitance | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
+| cell_fall | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 0.0246 load 1e-16 |
+| cell_rise | 8 | 0.00 % | 0.03 % | 0.03 % | sky130_fd_sc_hd__buf_1 A_to_X slew 5.49e-07 load 4.57e-15 |
+| fall_power | 8 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__buf_1 A_to_X slew 0.012 load 1.07e-14 |
+| fall_transition | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 0.0246 load 1e-16 |
+| input_fall_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.0502 load 0 |
+| input_rise_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.0502 load 0 |
+| leakage_power | 16 | 0.02 % | 0.07 % | 0.07 % | sky130_fd_sc_hd__nor2_1 !A&B slew 0 load 0 |
+| rise_power | 8 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__buf_1 A_to_X slew 0.012 load 1.07e-14 |
+| rise_transition | 8 | 0.00 % | 0.03 % | 0.03 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 5.49e-07 load 1.95e-15 |
+
 
 
 ### hd off-grid
 
 ```
-       error %       capacitance         cell_fall         cell_rise   fall_transition   rise_transition
-         0-0.5                 4                24                24                24                24
-         0.5-1                 0                 0                 0                 0                 0
-           1-2                 0                 0                 0                 0                 0
-           2-3                 0                 0                 0                 0                 0
-           3-4                 0                 0                 0                 0                 0
-           4-5                 0                 0                 0                 0                 0
-          5-10                 0                 0                 0                 0                 0
-           >10                 0                 0                 0                 0                 0
+       error %       capacitance         cell_fall         cell_rise        fall_power   fall_transition  input_fall_power  input_rise_power     leakage_power        rise_power   rise_transition
+         0-0.5                 4                24                24                24                22                 4                 3                48                24                24
+         0.5-1                 0                 0                 0                 0                 2                 0                 0                 0                 0                 0
+           1-2                 0                 0                 0                 0                 0                 0                 1                 0                 0                 0
+           2-3                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+           3-4                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+           4-5                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+          5-10                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+           >10                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
 ```
 
 | kind | samples | median | p95 | worst | worst at |
 |---|---|---|---|---|---|
-| all | 100 | 0.01 % | 0.15 % | 0.48 % | sky130_fd_sc_hd__nor2_1 B_to_Y slew 3.86e-06 load 2.85e-16 |
+| all | 204 | 0.01 % | 0.13 % | 1.10 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.00033 load 0 |
 | capacitance | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| cell_fall | 24 | 0.01 % | 0.40 % | 0.45 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.52e-09 load 1.58e-15 |
-| cell_rise | 24 | 0.02 % | 0.14 % | 0.15 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.52e-09 load 1.58e-15 |
-| fall_transition | 24 | 0.01 % | 0.27 % | 0.48 % | sky130_fd_sc_hd__nor2_1 B_to_Y slew 3.86e-06 load 2.85e-16 |
-| rise_transition | 24 | 0.02 % | 0.10 % | 0.11 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 1.03e-10 load 1.02e-15 |
+| cell_fall | 24 | 0.01 % | 0.40 % | 0.45 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.5e-09 load 1.58e-15 |
+| cell_rise | 24 | 0.02 % | 0.13 % | 0.17 % | sky130_fd_sc_hd__nor2_1 B_to_Y slew 3.79e-06 load 2.85e-16 |
+| fall_power | 24 | 0.00 % | 0.11 % | 0.13 % | sky130_fd_sc_hd__buf_1 A_to_X slew 0.000123 load 7.67e-15 |
+| fall_transition | 24 | 0.01 % | 0.65 % | 0.70 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 0.00181 load 1.97e-14 |
+| input_fall_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__nor2_1 B when A slew 1.23e-08 load 0 |
+| input_rise_power | 4 | 0.00 % | 1.10 % | 1.10 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.00033 load 0 |
+| leakage_power | 48 | 0.01 % | 0.04 % | 0.05 % | sky130_fd_sc_hd__nor2_1 !A&B slew 0 load 0 |
+| rise_power | 24 | 0.00 % | 0.08 % | 0.13 % | sky130_fd_sc_hd__buf_1 A_to_X slew 1.03e-10 load 1.02e-15 |
+| rise_transition | 24 | 0.01 % | 0.09 % | 0.12 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 1.03e-10 load 1.02e-15 |
+
 
 
 ### hd timed path
 
-inv_1 (fo3) -> nor2_1 -> buf_1 (fo2) -> inv_1 -> nor2_1 (fo2) -> buf_1 (input slew 5.578e-07 s, output load 2.785e-15 F, wires 50 ohm per branch and 0.5 fF per net in `chain.spef`)
+inv_1 (fo3) -> nor2_1 -> buf_1 (fo2) -> inv_1 -> nor2_1 (fo2) -> buf_1 (input slew 5.487e-07 s, output load 2.786e-15 F, wires 50 ohm per branch and 0.5 fF per net in `chain.spef`)
 
 | input edge | OpenSTA | OpenSTA after its SDF | ngspice | error |
 |---|---|---|---|---|
-| rise | 0.013636 s | 0.013636 s | 0.013932 s | 2.12 % |
-| fall | 0.0084259 s | 0.0084259 s | 0.0084011 s | 0.30 % |
+| rise | 0.013236 s | 0.013236 s | 0.013519 s | 2.10 % |
+| fall | 0.0081923 s | 0.0081923 s | 0.0081672 s | 0.31 % |
+
+Power of the same chain, input toggling once per 0.2645 s (OpenSTA: activity 1, duty 0.5): OpenSTA internal 8.366e-16 W, switching 1.383e-15 W, leakage 4.78e-14 W; energy per input cycle OpenSTA 2.6455e-14 J, ngspice 2.6571e-14 J: 0.44 %.
 
 ### hdll on-grid
 
 ```
-       error %       capacitance         cell_fall         cell_rise   fall_transition   rise_transition
-         0-0.1                 4                 8                 8                 8                 8
-       0.1-0.2                 0                 0                 0                 0                 0
-       0.2-0.5                 0                 0                 0                 0                 0
-         0.5-1                 0                 0                 0                 0                 0
-           1-2                 0                 0                 0                 0                 0
-           2-5                 0                 0                 0                 0                 0
-            >5                 0                 0                 0                 0                 0
+       error %       capacitance         cell_fall         cell_rise        fall_power   fall_transition  input_fall_power  input_rise_power     leakage_power        rise_power   rise_transition
+         0-0.1                 4                 8                 8                 8                 8                 4                 4                16                 8                 8
+       0.1-0.2                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+       0.2-0.5                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+         0.5-1                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+           1-2                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+           2-5                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+            >5                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
 ```
 
 | kind | samples | median | p95 | worst | worst at |
 |---|---|---|---|---|---|
-| all | 36 | 0.00 % | 0.02 % | 0.03 % | sky130_fd_sc_hdll__nor2_1 A_to_Y slew 6.44e-07 load 4.76e-15 |
+| all | 76 | 0.00 % | 0.03 % | 0.05 % | sky130_fd_sc_hdll__nor2_1 !A&B slew 0 load 0 |
 | capacitance | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
-| cell_fall | 8 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 6.44e-07 load 3.1e-15 |
-| cell_rise | 8 | 0.00 % | 0.03 % | 0.03 % | sky130_fd_sc_hdll__nor2_1 A_to_Y slew 6.44e-07 load 4.76e-15 |
-| fall_transition | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hdll__nor2_1 B_to_Y slew 0.0482 load 5.57e-16 |
-| rise_transition | 8 | 0.00 % | 0.02 % | 0.02 % | sky130_fd_sc_hdll__nor2_1 A_to_Y slew 6.44e-07 load 4.76e-15 |
+| cell_fall | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 6.44e-07 load 2.02e-15 |
+| cell_rise | 8 | 0.00 % | 0.03 % | 0.03 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 6.44e-07 load 2.02e-15 |
+| fall_power | 8 | 0.00 % | 0.02 % | 0.02 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 0.000435 load 1e-16 |
+| fall_transition | 8 | 0.00 % | 0.02 % | 0.02 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 0.000435 load 1e-16 |
+| input_fall_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hdll__nor2_1 B when A slew 0.0692 load 0 |
+| input_rise_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hdll__nor2_1 B when A slew 0.0692 load 0 |
+| leakage_power | 16 | 0.01 % | 0.05 % | 0.05 % | sky130_fd_sc_hdll__nor2_1 !A&B slew 0 load 0 |
+| rise_power | 8 | 0.00 % | 0.05 % | 0.05 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 0.000435 load 1e-16 |
+| rise_transition | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hdll__nor2_1 A_to_Y slew 6.44e-07 load 2.02e-15 |
+
 
 
 ### hdll off-grid
 
 ```
-       error %       capacitance         cell_fall         cell_rise   fall_transition   rise_transition
-         0-0.5                 4                23                24                24                24
-         0.5-1                 0                 1                 0                 0                 0
-           1-2                 0                 0                 0                 0                 0
-           2-3                 0                 0                 0                 0                 0
-           3-4                 0                 0                 0                 0                 0
-           4-5                 0                 0                 0                 0                 0
-          5-10                 0                 0                 0                 0                 0
-           >10                 0                 0                 0                 0                 0
+       error %       capacitance         cell_fall         cell_rise        fall_power   fall_transition  input_fall_power  input_rise_power     leakage_power        rise_power   rise_transition
+         0-0.5                 4                22                22                24                21                 4                 3                48                22                24
+         0.5-1                 0                 0                 2                 0                 1                 0                 0                 0                 2                 0
+           1-2                 0                 0                 0                 0                 2                 0                 1                 0                 0                 0
+           2-3                 0                 2                 0                 0                 0                 0                 0                 0                 0                 0
+           3-4                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+           4-5                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+          5-10                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
+           >10                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
 ```
 
 | kind | samples | median | p95 | worst | worst at |
 |---|---|---|---|---|---|
-| all | 100 | 0.01 % | 0.28 % | 0.56 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 2.72e-09 load 1.62e-15 |
+| all | 204 | 0.00 % | 0.35 % | 2.60 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 2.72e-09 load 1.62e-15 |
 | capacitance | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
-| cell_fall | 24 | 0.01 % | 0.45 % | 0.56 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 2.72e-09 load 1.62e-15 |
-| cell_rise | 24 | 0.03 % | 0.12 % | 0.21 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1.07e-10 load 1.05e-15 |
-| fall_transition | 24 | 0.00 % | 0.35 % | 0.37 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1.07e-10 load 1.05e-15 |
-| rise_transition | 24 | 0.01 % | 0.17 % | 0.20 % | sky130_fd_sc_hdll__nor2_1 B_to_Y slew 0.0225 load 3.9e-16 |
+| cell_fall | 24 | 0.01 % | 2.14 % | 2.60 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 2.72e-09 load 1.62e-15 |
+| cell_rise | 24 | 0.02 % | 0.67 % | 0.75 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1.07e-10 load 1.05e-15 |
+| fall_power | 24 | 0.00 % | 0.05 % | 0.22 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 0.000155 load 8.04e-15 |
+| fall_transition | 24 | 0.00 % | 1.33 % | 1.44 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 2.72e-09 load 1.62e-15 |
+| input_fall_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hdll__nor2_1 B when A slew 1.37e-08 load 0 |
+| input_rise_power | 4 | 0.04 % | 1.02 % | 1.02 % | sky130_fd_sc_hdll__nor2_1 B when A slew 0.000423 load 0 |
+| leakage_power | 48 | 0.01 % | 0.03 % | 0.05 % | sky130_fd_sc_hdll__nor2_1 !A&B slew 0 load 0 |
+| rise_power | 24 | 0.00 % | 0.58 % | 0.60 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1.07e-10 load 1.05e-15 |
+| rise_transition | 24 | 0.01 % | 0.04 % | 0.05 % | sky130_fd_sc_hdll__nor2_1 A_to_Y slew 1.07e-10 load 1.05e-15 |
+
 
 
 ### hdll timed path
@@ -276,8 +580,10 @@ inv_1 (fo3) -> nor2_1 -> buf_1 (fo2) -> inv_1 -> nor2_1 (fo2) -> buf_1 (input sl
 
 | input edge | OpenSTA | OpenSTA after its SDF | ngspice | error |
 |---|---|---|---|---|
-| rise | 0.013651 s | 0.013651 s | 0.013895 s | 1.75 % |
-| fall | 0.0084582 s | 0.0084582 s | 0.0083595 s | 1.18 % |
+| rise | 0.013635 s | 0.013635 s | 0.013895 s | 1.87 % |
+| fall | 0.0084626 s | 0.0084626 s | 0.0083595 s | 1.23 % |
+
+Power of the same chain, input toggling once per 0.2724 s (OpenSTA: activity 1, duty 0.5): OpenSTA internal 1.059e-15 W, switching 1.87e-15 W, leakage 5.56e-14 W; energy per input cycle OpenSTA 3.189e-14 J, ngspice 3.1924e-14 J: 0.11 %.
 
 ## Layer 3: logical effort played back at held-out loads
 
@@ -285,153 +591,196 @@ Bound per arc and edge: 2 x the fit's worst training residual + 0.5 % (see docs/
 
 | library | cell | arc | edge | g | p | fit residual | held-out worst | bound |
 |---|---|---|---|---|---|---|---|---|
-| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | rise | 1.5401 | 0.8218 | 0.02 % | 0.02 % | 0.54 % |
-| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | fall | 0.45994 | 0.25486 | 0.07 % | 0.07 % | 0.64 % |
-| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | average | 1 | 0.53833 | 0.03 % | 0.03 % | 0.56 % |
-| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | rise | 2.7958 | 2.4667 | 0.09 % | 0.09 % | 0.69 % |
-| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | fall | 0.41694 | 0.32066 | 0.63 % | 0.64 % | 1.75 % |
-| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | average | 1.6064 | 1.3938 | 0.16 % | 0.16 % | 0.81 % |
-| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | rise | 2.9197 | 2.1819 | 0.03 % | 0.02 % | 0.57 % |
-| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | fall | 0.40984 | 0.29823 | 0.31 % | 0.30 % | 1.11 % |
-| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | average | 1.6648 | 1.2401 | 0.06 % | 0.05 % | 0.62 % |
-| hd | sky130_fd_sc_hd__buf_1 | A_to_X | rise | 0.75082 | 1.4141 | 8.68 % | 5.98 % | 17.86 % |
-| hd | sky130_fd_sc_hd__buf_1 | A_to_X | fall | 0.66033 | 1.82 | 4.23 % | 2.41 % | 8.95 % |
-| hd | sky130_fd_sc_hd__buf_1 | A_to_X | average | 0.70463 | 1.6228 | 6.42 % | 4.01 % | 13.34 % |
-| hdll | sky130_fd_sc_hdll__inv_1 | A_to_Y | rise | 1.63 | 0.80364 | 0.03 % | 0.04 % | 0.57 % |
-| hdll | sky130_fd_sc_hdll__inv_1 | A_to_Y | fall | 0.37001 | 0.19139 | 0.07 % | 0.06 % | 0.64 % |
-| hdll | sky130_fd_sc_hdll__inv_1 | A_to_Y | average | 1 | 0.49751 | 0.04 % | 0.04 % | 0.58 % |
-| hdll | sky130_fd_sc_hdll__nor2_1 | A_to_Y | rise | 2.9193 | 2.3456 | 0.12 % | 0.11 % | 0.73 % |
-| hdll | sky130_fd_sc_hdll__nor2_1 | A_to_Y | fall | 0.34191 | 0.24478 | 0.56 % | 0.57 % | 1.62 % |
-| hdll | sky130_fd_sc_hdll__nor2_1 | A_to_Y | average | 1.6306 | 1.2953 | 0.16 % | 0.16 % | 0.82 % |
-| hdll | sky130_fd_sc_hdll__nor2_1 | B_to_Y | rise | 3.0435 | 2.083 | 0.03 % | 0.03 % | 0.56 % |
-| hdll | sky130_fd_sc_hdll__nor2_1 | B_to_Y | fall | 0.33934 | 0.22745 | 0.27 % | 0.26 % | 1.05 % |
-| hdll | sky130_fd_sc_hdll__nor2_1 | B_to_Y | average | 1.6914 | 1.1552 | 0.05 % | 0.05 % | 0.59 % |
-| hdll | sky130_fd_sc_hdll__buf_1 | A_to_X | rise | 1.0326 | 1.4257 | 6.78 % | 4.78 % | 14.07 % |
-| hdll | sky130_fd_sc_hdll__buf_1 | A_to_X | fall | 0.67685 | 2.2375 | 2.20 % | 1.50 % | 4.91 % |
-| hdll | sky130_fd_sc_hdll__buf_1 | A_to_X | average | 0.85228 | 1.8424 | 4.61 % | 3.14 % | 9.72 % |
+| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | rise | 1.537 | 0.82116 | 0.03 % | 0.01 % | 0.56 % |
+| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | fall | 0.46299 | 0.25548 | 0.08 % | 0.05 % | 0.65 % |
+| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | average | 1 | 0.53832 | 0.04 % | 0.01 % | 0.58 % |
+| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | rise | 2.7852 | 2.4629 | 0.15 % | 0.12 % | 0.80 % |
+| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | fall | 0.42205 | 0.32094 | 0.61 % | 0.62 % | 1.72 % |
+| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | average | 1.6036 | 1.3921 | 0.21 % | 0.18 % | 0.91 % |
+| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | rise | 2.907 | 2.1736 | 0.01 % | 0.03 % | 0.53 % |
+| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | fall | 0.41549 | 0.29876 | 0.31 % | 0.28 % | 1.11 % |
+| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | average | 1.6612 | 1.2362 | 0.05 % | 0.04 % | 0.60 % |
+| hd | sky130_fd_sc_hd__buf_1 | A_to_X | rise | 0.75384 | 1.4103 | 8.70 % | 5.99 % | 17.90 % |
+| hd | sky130_fd_sc_hd__buf_1 | A_to_X | fall | 0.65843 | 1.8224 | 4.20 % | 2.40 % | 8.91 % |
+| hd | sky130_fd_sc_hd__buf_1 | A_to_X | average | 0.70516 | 1.6222 | 6.42 % | 4.03 % | 13.34 % |
+| hdll | sky130_fd_sc_hdll__inv_1 | A_to_Y | rise | 1.63 | 0.80409 | 0.04 % | 0.03 % | 0.58 % |
+| hdll | sky130_fd_sc_hdll__inv_1 | A_to_Y | fall | 0.37001 | 0.19145 | 0.07 % | 0.06 % | 0.64 % |
+| hdll | sky130_fd_sc_hdll__inv_1 | A_to_Y | average | 1 | 0.49777 | 0.04 % | 0.03 % | 0.59 % |
+| hdll | sky130_fd_sc_hdll__nor2_1 | A_to_Y | rise | 2.9197 | 2.346 | 0.13 % | 0.09 % | 0.77 % |
+| hdll | sky130_fd_sc_hdll__nor2_1 | A_to_Y | fall | 0.34191 | 0.24486 | 0.56 % | 0.56 % | 1.62 % |
+| hdll | sky130_fd_sc_hdll__nor2_1 | A_to_Y | average | 1.6308 | 1.2955 | 0.18 % | 0.13 % | 0.85 % |
+| hdll | sky130_fd_sc_hdll__nor2_1 | B_to_Y | rise | 3.0444 | 2.0819 | 0.02 % | 0.02 % | 0.54 % |
+| hdll | sky130_fd_sc_hdll__nor2_1 | B_to_Y | fall | 0.33935 | 0.22752 | 0.27 % | 0.25 % | 1.04 % |
+| hdll | sky130_fd_sc_hdll__nor2_1 | B_to_Y | average | 1.6919 | 1.1547 | 0.04 % | 0.05 % | 0.59 % |
+| hdll | sky130_fd_sc_hdll__buf_1 | A_to_X | rise | 1.0327 | 1.4257 | 6.77 % | 4.74 % | 14.04 % |
+| hdll | sky130_fd_sc_hdll__buf_1 | A_to_X | fall | 0.67684 | 2.2377 | 2.20 % | 1.50 % | 4.90 % |
+| hdll | sky130_fd_sc_hdll__buf_1 | A_to_X | average | 0.85228 | 1.8425 | 4.60 % | 3.12 % | 9.70 % |
 
 ## Checks
 
 | check | result | value |
 |---|---|---|
-| layer 1 hd tt_025C_1v80 capacitance median <= 25 % | pass | 13.44 % |
-| layer 1 hd tt_025C_1v80 cell_fall median <= 25 % | pass | 10.21 % |
-| layer 1 hd tt_025C_1v80 cell_rise median <= 25 % | pass | 13.15 % |
-| layer 1 hd tt_025C_1v80 fall_capacitance median <= 25 % | pass | 8.81 % |
-| layer 1 hd tt_025C_1v80 fall_transition median <= 25 % | pass | 6.76 % |
-| layer 1 hd tt_025C_1v80 rise_capacitance median <= 25 % | pass | 17.77 % |
-| layer 1 hd tt_025C_1v80 rise_transition median <= 25 % | pass | 13.52 % |
+| layer 1 hd tt_025C_1v80 plain capacitance median <= 25.00 % | pass | 13.43 % |
+| layer 1 hd tt_025C_1v80 plain cell_fall median <= 25.00 % | pass | 9.20 % |
+| layer 1 hd tt_025C_1v80 plain cell_rise median <= 25.00 % | pass | 13.74 % |
+| layer 1 hd tt_025C_1v80 plain fall_capacitance median <= 25.00 % | pass | 8.79 % |
+| layer 1 hd tt_025C_1v80 plain fall_transition median <= 25.00 % | pass | 6.75 % |
+| layer 1 hd tt_025C_1v80 plain rise_capacitance median <= 25.00 % | pass | 17.77 % |
+| layer 1 hd tt_025C_1v80 plain rise_transition median <= 25.00 % | pass | 13.45 % |
 | OpenSTA reads obleff_hd_tt_25C_1.800v.lib and times a chain of its cells | pass | no warning, no error |
 | Yosys maps tests/cases/adder4.v onto obleff_hd_tt_25C_1.800v.lib (only its cells) | pass | mapped |
-| layer 1 hdll tt_025C_1v80 capacitance median <= 25 % | pass | 6.05 % |
-| layer 1 hdll tt_025C_1v80 cell_fall median <= 25 % | pass | 9.41 % |
-| layer 1 hdll tt_025C_1v80 cell_rise median <= 25 % | pass | 14.07 % |
-| layer 1 hdll tt_025C_1v80 fall_capacitance median <= 25 % | pass | 1.77 % |
-| layer 1 hdll tt_025C_1v80 fall_transition median <= 25 % | pass | 10.24 % |
-| layer 1 hdll tt_025C_1v80 rise_capacitance median <= 25 % | pass | 12.14 % |
-| layer 1 hdll tt_025C_1v80 rise_transition median <= 25 % | pass | 13.81 % |
+| layer 1 hd tt_025C_1v80 extracted capacitance median <= 10.00 % | pass | 5.76 % |
+| layer 1 hd tt_025C_1v80 extracted cell_fall/drive median <= 10.00 % | pass | 1.94 % |
+| layer 1 hd tt_025C_1v80 extracted cell_rise/drive median <= 10.00 % | pass | 3.90 % |
+| layer 1 hd tt_025C_1v80 extracted fall_capacitance median <= 18.73 % (10 % + the shipped tables' own median rise/fall split 8.73 %: see the note) | pass | 10.17 % |
+| layer 1 hd tt_025C_1v80 extracted fall_transition/drive median <= 10.00 % | pass | 1.17 % |
+| layer 1 hd tt_025C_1v80 extracted rise_capacitance median <= 10.00 % | pass | 1.10 % |
+| layer 1 hd tt_025C_1v80 extracted rise_transition/drive median <= 10.00 % | pass | 1.77 % |
+| layer 1 hdll tt_025C_1v80 plain capacitance median <= 25.00 % | pass | 6.05 % |
+| layer 1 hdll tt_025C_1v80 plain cell_fall median <= 25.00 % | pass | 7.95 % |
+| layer 1 hdll tt_025C_1v80 plain cell_rise median <= 25.00 % | pass | 14.93 % |
+| layer 1 hdll tt_025C_1v80 plain fall_capacitance median <= 25.00 % | pass | 1.77 % |
+| layer 1 hdll tt_025C_1v80 plain fall_transition median <= 25.00 % | pass | 10.01 % |
+| layer 1 hdll tt_025C_1v80 plain rise_capacitance median <= 25.00 % | pass | 12.15 % |
+| layer 1 hdll tt_025C_1v80 plain rise_transition median <= 25.00 % | pass | 13.65 % |
 | OpenSTA reads obleff_hdll_tt_25C_1.800v.lib and times a chain of its cells | pass | no warning, no error |
 | Yosys maps tests/cases/adder4.v onto obleff_hdll_tt_25C_1.800v.lib (only its cells) | pass | mapped |
-| layer 1 hd ss_n40C_1v44 capacitance median <= 25 % | pass | 14.82 % |
-| layer 1 hd ss_n40C_1v44 cell_fall median <= 25 % | pass | 23.99 % |
-| layer 1 hd ss_n40C_1v44 cell_rise median <= 25 % | pass | 12.13 % |
-| layer 1 hd ss_n40C_1v44 fall_capacitance median <= 25 % | pass | 10.42 % |
-| layer 1 hd ss_n40C_1v44 fall_transition median <= 25 % | pass | 21.95 % |
-| layer 1 hd ss_n40C_1v44 rise_capacitance median <= 25 % | pass | 18.79 % |
-| layer 1 hd ss_n40C_1v44 rise_transition median <= 25 % | pass | 13.37 % |
+| layer 1 hd ss_n40C_1v44 plain capacitance median <= 25.00 % | pass | 14.81 % |
+| layer 1 hd ss_n40C_1v44 plain cell_fall median <= 25.00 % | pass | 23.86 % |
+| layer 1 hd ss_n40C_1v44 plain cell_rise median <= 25.00 % | pass | 12.10 % |
+| layer 1 hd ss_n40C_1v44 plain fall_capacitance median <= 25.00 % | pass | 10.39 % |
+| layer 1 hd ss_n40C_1v44 plain fall_transition median <= 25.00 % | pass | 21.92 % |
+| layer 1 hd ss_n40C_1v44 plain rise_capacitance median <= 25.00 % | pass | 18.81 % |
+| layer 1 hd ss_n40C_1v44 plain rise_transition median <= 25.00 % | pass | 13.32 % |
 | OpenSTA reads obleff_hd_ss_-40C_1.440v.lib and times a chain of its cells | pass | no warning, no error |
 | Yosys maps tests/cases/adder4.v onto obleff_hd_ss_-40C_1.440v.lib (only its cells) | pass | mapped |
-| layer 1 hdll ss_n40C_1v44 capacitance median <= 25 % | pass | 8.52 % |
-| layer 1 hdll ss_n40C_1v44 cell_fall median <= 25 % | pass | 24.84 % |
-| layer 1 hdll ss_n40C_1v44 cell_rise median <= 25 % | pass | 17.86 % |
-| layer 1 hdll ss_n40C_1v44 fall_capacitance median <= 25 % | pass | 2.79 % |
-| layer 1 hdll ss_n40C_1v44 fall_transition median <= 25 % | pass | 24.89 % |
-| layer 1 hdll ss_n40C_1v44 rise_capacitance median <= 25 % | pass | 13.63 % |
-| layer 1 hdll ss_n40C_1v44 rise_transition median <= 25 % | pass | 14.14 % |
+| layer 1 hd ss_n40C_1v44 extracted capacitance median <= 10.00 % | pass | 7.23 % |
+| layer 1 hd ss_n40C_1v44 extracted cell_fall/drive median <= 10.00 % | pass | 4.74 % |
+| layer 1 hd ss_n40C_1v44 extracted cell_rise/drive median <= 10.00 % | pass | 2.94 % |
+| layer 1 hd ss_n40C_1v44 extracted fall_capacitance median <= 21.30 % (10 % + the shipped tables' own median rise/fall split 11.30 %: see the note) | pass | 12.38 % |
+| layer 1 hd ss_n40C_1v44 extracted fall_transition/drive median <= 10.00 % | pass | 4.74 % |
+| layer 1 hd ss_n40C_1v44 extracted rise_capacitance median <= 10.00 % | pass | 2.52 % |
+| layer 1 hd ss_n40C_1v44 extracted rise_transition/drive median <= 10.00 % | pass | 1.61 % |
+| layer 1 hdll ss_n40C_1v44 plain capacitance median <= 25.00 % | pass | 8.52 % |
+| layer 1 hdll ss_n40C_1v44 plain cell_fall median <= 25.00 % | pass | 24.78 % |
+| layer 1 hdll ss_n40C_1v44 plain cell_rise median <= 25.00 % | pass | 17.80 % |
+| layer 1 hdll ss_n40C_1v44 plain fall_capacitance median <= 25.00 % | pass | 2.75 % |
+| layer 1 hdll ss_n40C_1v44 plain fall_transition median <= 25.00 % | pass | 24.86 % |
+| layer 1 hdll ss_n40C_1v44 plain rise_capacitance median <= 25.00 % | pass | 13.67 % |
+| layer 1 hdll ss_n40C_1v44 plain rise_transition median <= 25.00 % | pass | 13.58 % |
 | OpenSTA reads obleff_hdll_ss_-40C_1.440v.lib and times a chain of its cells | pass | no warning, no error |
 | Yosys maps tests/cases/adder4.v onto obleff_hdll_ss_-40C_1.440v.lib (only its cells) | pass | mapped |
-| layer 1 hd ff_100C_1v95 capacitance median <= 25 % | pass | 9.97 % |
-| layer 1 hd ff_100C_1v95 cell_fall median <= 25 % | pass | 5.61 % |
-| layer 1 hd ff_100C_1v95 cell_rise median <= 25 % | pass | 22.53 % |
-| layer 1 hd ff_100C_1v95 fall_capacitance median <= 25 % | pass | 6.19 % |
-| layer 1 hd ff_100C_1v95 fall_transition median <= 25 % | pass | 5.87 % |
-| layer 1 hd ff_100C_1v95 rise_capacitance median <= 25 % | pass | 13.89 % |
-| layer 1 hd ff_100C_1v95 rise_transition median <= 25 % | pass | 23.16 % |
+| layer 1 hd ff_100C_1v95 plain capacitance median <= 25.00 % | pass | 9.96 % |
+| layer 1 hd ff_100C_1v95 plain cell_fall median <= 25.00 % | pass | 5.19 % |
+| layer 1 hd ff_100C_1v95 plain cell_rise median <= 25.00 % | pass | 23.10 % |
+| layer 1 hd ff_100C_1v95 plain fall_capacitance median <= 25.00 % | pass | 6.17 % |
+| layer 1 hd ff_100C_1v95 plain fall_transition median <= 25.00 % | pass | 5.66 % |
+| layer 1 hd ff_100C_1v95 plain rise_capacitance median <= 25.00 % | pass | 13.89 % |
+| layer 1 hd ff_100C_1v95 plain rise_transition median <= 25.00 % | pass | 22.96 % |
 | OpenSTA reads obleff_hd_ff_100C_1.950v.lib and times a chain of its cells | pass | no warning, no error |
 | Yosys maps tests/cases/adder4.v onto obleff_hd_ff_100C_1.950v.lib (only its cells) | pass | mapped |
-| layer 1 hdll ff_100C_1v95 capacitance median <= 25 % | pass | 2.71 % |
-| layer 1 hdll ff_100C_1v95 cell_fall median <= 25 % | pass | 4.00 % |
-| layer 1 hdll ff_100C_1v95 cell_rise median <= 25 % | pass | 17.41 % |
-| layer 1 hdll ff_100C_1v95 fall_capacitance median <= 25 % | pass | 4.61 % |
-| layer 1 hdll ff_100C_1v95 fall_transition median <= 25 % | pass | 6.45 % |
-| layer 1 hdll ff_100C_1v95 rise_capacitance median <= 25 % | pass | 8.61 % |
-| layer 1 hdll ff_100C_1v95 rise_transition median <= 25 % | pass | 19.72 % |
+| layer 1 hd ff_100C_1v95 extracted capacitance median <= 10.00 % | pass | 7.10 % |
+| layer 1 hd ff_100C_1v95 extracted cell_fall/drive median <= 10.00 % | pass | 5.77 % |
+| layer 1 hd ff_100C_1v95 extracted cell_rise/drive median <= 10.00 % | pass | 7.45 % |
+| layer 1 hd ff_100C_1v95 extracted fall_capacitance median <= 16.62 % (10 % + the shipped tables' own median rise/fall split 6.62 %: see the note) | pass | 10.50 % |
+| layer 1 hd ff_100C_1v95 extracted fall_transition/drive median <= 10.00 % | pass | 2.25 % |
+| layer 1 hd ff_100C_1v95 extracted rise_capacitance median <= 10.00 % | pass | 2.95 % |
+| layer 1 hd ff_100C_1v95 extracted rise_transition/drive median <= 10.00 % | pass | 4.83 % |
+| layer 1 hdll ff_100C_1v95 plain capacitance median <= 25.00 % | pass | 2.70 % |
+| layer 1 hdll ff_100C_1v95 plain cell_fall median <= 25.00 % | pass | 4.68 % |
+| layer 1 hdll ff_100C_1v95 plain cell_rise median <= 25.00 % | pass | 17.42 % |
+| layer 1 hdll ff_100C_1v95 plain fall_capacitance median <= 25.00 % | pass | 4.63 % |
+| layer 1 hdll ff_100C_1v95 plain fall_transition median <= 25.00 % | pass | 5.93 % |
+| layer 1 hdll ff_100C_1v95 plain rise_capacitance median <= 25.00 % | pass | 8.62 % |
+| layer 1 hdll ff_100C_1v95 plain rise_transition median <= 25.00 % | pass | 19.55 % |
 | OpenSTA reads obleff_hdll_ff_100C_1.950v.lib and times a chain of its cells | pass | no warning, no error |
 | Yosys maps tests/cases/adder4.v onto obleff_hdll_ff_100C_1.950v.lib (only its cells) | pass | mapped |
-| layer 2 hd on-grid capacitance worst <= 2.00 % | pass | 0.02 % |
+| layer 2 hd on-grid capacitance worst <= 2.00 % | pass | 0.00 % |
 | layer 2 hd on-grid cell_fall worst <= 0.50 % | pass | 0.01 % |
-| layer 2 hd on-grid cell_rise worst <= 0.50 % | pass | 0.04 % |
+| layer 2 hd on-grid cell_rise worst <= 0.50 % | pass | 0.03 % |
+| layer 2 hd on-grid fall_power worst <= 0.50 % | pass | 0.00 % |
 | layer 2 hd on-grid fall_transition worst <= 0.50 % | pass | 0.01 % |
-| layer 2 hd on-grid rise_transition worst <= 0.50 % | pass | 0.04 % |
+| layer 2 hd on-grid input_fall_power worst <= 0.50 % | pass | 0.00 % |
+| layer 2 hd on-grid input_rise_power worst <= 0.50 % | pass | 0.00 % |
+| layer 2 hd on-grid leakage_power worst <= 2.00 % | pass | 0.07 % |
+| layer 2 hd on-grid rise_power worst <= 0.50 % | pass | 0.00 % |
+| layer 2 hd on-grid rise_transition worst <= 0.50 % | pass | 0.03 % |
 | layer 2 hd off-grid capacitance worst <= 2.00 % | pass | 0.00 % (sky130_fd_sc_hd__buf_1 A) |
 | layer 2 hd off-grid cell_fall worst <= 5.00 % | pass | 0.45 % (sky130_fd_sc_hd__buf_1 A_to_X) |
-| layer 2 hd off-grid cell_rise worst <= 5.00 % | pass | 0.15 % (sky130_fd_sc_hd__buf_1 A_to_X) |
-| layer 2 hd off-grid fall_transition worst <= 5.00 % | pass | 0.48 % (sky130_fd_sc_hd__nor2_1 B_to_Y) |
-| layer 2 hd off-grid rise_transition worst <= 5.00 % | pass | 0.11 % (sky130_fd_sc_hd__nor2_1 A_to_Y) |
-| OpenSTA reads obleff_hd_tt_25C_0.203v.lib and times a chain of its cells | pass | no warning, no error |
-| Yosys maps tests/cases/adder4.v onto obleff_hd_tt_25C_0.203v.lib (only its cells) | pass | mapped |
-| layer 2 hd timed path (rise, fall) within 10.00 % | pass | 2.12 %, 0.30 % |
+| layer 2 hd off-grid cell_rise worst <= 5.00 % | pass | 0.17 % (sky130_fd_sc_hd__nor2_1 B_to_Y) |
+| layer 2 hd off-grid fall_power worst <= 5.00 % | pass | 0.13 % (sky130_fd_sc_hd__buf_1 A_to_X) |
+| layer 2 hd off-grid fall_transition worst <= 5.00 % | pass | 0.70 % (sky130_fd_sc_hd__inv_1 A_to_Y) |
+| layer 2 hd off-grid input_fall_power worst <= 5.00 % | pass | 0.00 % (sky130_fd_sc_hd__nor2_1 B when A) |
+| layer 2 hd off-grid input_rise_power worst <= 5.00 % | pass | 1.10 % (sky130_fd_sc_hd__nor2_1 B when A) |
+| layer 2 hd off-grid leakage_power worst <= 2.00 % | pass | 0.05 % (sky130_fd_sc_hd__nor2_1 !A&B) |
+| layer 2 hd off-grid rise_power worst <= 5.00 % | pass | 0.13 % (sky130_fd_sc_hd__buf_1 A_to_X) |
+| layer 2 hd off-grid rise_transition worst <= 5.00 % | pass | 0.12 % (sky130_fd_sc_hd__nor2_1 A_to_Y) |
+| OpenSTA reads obleff_hd_tt_25C_0.204v.lib and times a chain of its cells | pass | no warning, no error |
+| Yosys maps tests/cases/adder4.v onto obleff_hd_tt_25C_0.204v.lib (only its cells) | pass | mapped |
+| layer 2 hd timed path (rise, fall) within 10.00 % | pass | 2.10 %, 0.31 % |
 | layer 2 hd path after OpenSTA's own SDF within 0.10 % | pass | 0.00 % |
-| OpenSTA reads obleff_hd_tt_25C_0.203v.lib, chain.spef and chain.sdf with no warning | pass | none |
+| layer 2 hd chain power (OpenSTA report_power against ngspice) within 5.00 % | pass | 0.44 % |
+| OpenSTA reads obleff_hd_tt_25C_0.204v.lib, chain.spef and chain.sdf with no warning | pass | none |
 | layer 2 hdll on-grid capacitance worst <= 2.00 % | pass | 0.00 % |
-| layer 2 hdll on-grid cell_fall worst <= 0.50 % | pass | 0.00 % |
+| layer 2 hdll on-grid cell_fall worst <= 0.50 % | pass | 0.01 % |
 | layer 2 hdll on-grid cell_rise worst <= 0.50 % | pass | 0.03 % |
-| layer 2 hdll on-grid fall_transition worst <= 0.50 % | pass | 0.01 % |
-| layer 2 hdll on-grid rise_transition worst <= 0.50 % | pass | 0.02 % |
+| layer 2 hdll on-grid fall_power worst <= 0.50 % | pass | 0.02 % |
+| layer 2 hdll on-grid fall_transition worst <= 0.50 % | pass | 0.02 % |
+| layer 2 hdll on-grid input_fall_power worst <= 0.50 % | pass | 0.00 % |
+| layer 2 hdll on-grid input_rise_power worst <= 0.50 % | pass | 0.00 % |
+| layer 2 hdll on-grid leakage_power worst <= 2.00 % | pass | 0.05 % |
+| layer 2 hdll on-grid rise_power worst <= 0.50 % | pass | 0.05 % |
+| layer 2 hdll on-grid rise_transition worst <= 0.50 % | pass | 0.01 % |
 | layer 2 hdll off-grid capacitance worst <= 2.00 % | pass | 0.00 % (sky130_fd_sc_hdll__buf_1 A) |
-| layer 2 hdll off-grid cell_fall worst <= 5.00 % | pass | 0.56 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
-| layer 2 hdll off-grid cell_rise worst <= 5.00 % | pass | 0.21 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
-| layer 2 hdll off-grid fall_transition worst <= 5.00 % | pass | 0.37 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
-| layer 2 hdll off-grid rise_transition worst <= 5.00 % | pass | 0.20 % (sky130_fd_sc_hdll__nor2_1 B_to_Y) |
+| layer 2 hdll off-grid cell_fall worst <= 5.00 % | pass | 2.60 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
+| layer 2 hdll off-grid cell_rise worst <= 5.00 % | pass | 0.75 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
+| layer 2 hdll off-grid fall_power worst <= 5.00 % | pass | 0.22 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
+| layer 2 hdll off-grid fall_transition worst <= 5.00 % | pass | 1.44 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
+| layer 2 hdll off-grid input_fall_power worst <= 5.00 % | pass | 0.00 % (sky130_fd_sc_hdll__nor2_1 B when A) |
+| layer 2 hdll off-grid input_rise_power worst <= 5.00 % | pass | 1.02 % (sky130_fd_sc_hdll__nor2_1 B when A) |
+| layer 2 hdll off-grid leakage_power worst <= 2.00 % | pass | 0.05 % (sky130_fd_sc_hdll__nor2_1 !A&B) |
+| layer 2 hdll off-grid rise_power worst <= 5.00 % | pass | 0.60 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
+| layer 2 hdll off-grid rise_transition worst <= 5.00 % | pass | 0.05 % (sky130_fd_sc_hdll__nor2_1 A_to_Y) |
 | OpenSTA reads obleff_hdll_tt_25C_0.233v.lib and times a chain of its cells | pass | no warning, no error |
 | Yosys maps tests/cases/adder4.v onto obleff_hdll_tt_25C_0.233v.lib (only its cells) | pass | mapped |
-| layer 2 hdll timed path (rise, fall) within 10.00 % | pass | 1.75 %, 1.18 % |
+| layer 2 hdll timed path (rise, fall) within 10.00 % | pass | 1.87 %, 1.23 % |
 | layer 2 hdll path after OpenSTA's own SDF within 0.10 % | pass | 0.00 % |
+| layer 2 hdll chain power (OpenSTA report_power against ngspice) within 5.00 % | pass | 0.11 % |
 | OpenSTA reads obleff_hdll_tt_25C_0.233v.lib, chain.spef and chain.sdf with no warning | pass | none |
-| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y rise held-out <= bound | pass | 0.02 % vs 0.54 % |
-| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y fall held-out <= bound | pass | 0.07 % vs 0.64 % |
-| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y average held-out <= bound | pass | 0.03 % vs 0.56 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y rise held-out <= bound | pass | 0.09 % vs 0.69 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y fall held-out <= bound | pass | 0.64 % vs 1.75 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y average held-out <= bound | pass | 0.16 % vs 0.81 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y rise held-out <= bound | pass | 0.02 % vs 0.57 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y fall held-out <= bound | pass | 0.30 % vs 1.11 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y average held-out <= bound | pass | 0.05 % vs 0.62 % |
-| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X rise held-out <= bound | pass | 5.98 % vs 17.86 % |
-| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X fall held-out <= bound | pass | 2.41 % vs 8.95 % |
-| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X average held-out <= bound | pass | 4.01 % vs 13.34 % |
-| layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y rise held-out <= bound | pass | 0.04 % vs 0.57 % |
+| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y rise held-out <= bound | pass | 0.01 % vs 0.56 % |
+| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y fall held-out <= bound | pass | 0.05 % vs 0.65 % |
+| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y average held-out <= bound | pass | 0.01 % vs 0.58 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y rise held-out <= bound | pass | 0.12 % vs 0.80 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y fall held-out <= bound | pass | 0.62 % vs 1.72 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y average held-out <= bound | pass | 0.18 % vs 0.91 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y rise held-out <= bound | pass | 0.03 % vs 0.53 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y fall held-out <= bound | pass | 0.28 % vs 1.11 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y average held-out <= bound | pass | 0.04 % vs 0.60 % |
+| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X rise held-out <= bound | pass | 5.99 % vs 17.90 % |
+| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X fall held-out <= bound | pass | 2.40 % vs 8.91 % |
+| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X average held-out <= bound | pass | 4.03 % vs 13.34 % |
+| layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y rise held-out <= bound | pass | 0.03 % vs 0.58 % |
 | layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y fall held-out <= bound | pass | 0.06 % vs 0.64 % |
-| layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y average held-out <= bound | pass | 0.04 % vs 0.58 % |
-| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y rise held-out <= bound | pass | 0.11 % vs 0.73 % |
-| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y fall held-out <= bound | pass | 0.57 % vs 1.62 % |
-| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y average held-out <= bound | pass | 0.16 % vs 0.82 % |
-| layer 3 hdll sky130_fd_sc_hdll__nor2_1 B_to_Y rise held-out <= bound | pass | 0.03 % vs 0.56 % |
-| layer 3 hdll sky130_fd_sc_hdll__nor2_1 B_to_Y fall held-out <= bound | pass | 0.26 % vs 1.05 % |
+| layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y average held-out <= bound | pass | 0.03 % vs 0.59 % |
+| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y rise held-out <= bound | pass | 0.09 % vs 0.77 % |
+| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y fall held-out <= bound | pass | 0.56 % vs 1.62 % |
+| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y average held-out <= bound | pass | 0.13 % vs 0.85 % |
+| layer 3 hdll sky130_fd_sc_hdll__nor2_1 B_to_Y rise held-out <= bound | pass | 0.02 % vs 0.54 % |
+| layer 3 hdll sky130_fd_sc_hdll__nor2_1 B_to_Y fall held-out <= bound | pass | 0.25 % vs 1.04 % |
 | layer 3 hdll sky130_fd_sc_hdll__nor2_1 B_to_Y average held-out <= bound | pass | 0.05 % vs 0.59 % |
-| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X rise held-out <= bound | pass | 4.78 % vs 14.07 % |
-| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X fall held-out <= bound | pass | 1.50 % vs 4.91 % |
-| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X average held-out <= bound | pass | 3.14 % vs 9.72 % |
+| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X rise held-out <= bound | pass | 4.74 % vs 14.04 % |
+| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X fall held-out <= bound | pass | 1.50 % vs 4.90 % |
+| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X average held-out <= bound | pass | 3.12 % vs 9.70 % |
 
 ## Planted faults (each on a copy; caught = a value outside its tolerance)
 
 | fault | caught | by |
 |---|---|---|
-| rise and fall swapped on sky130_fd_sc_hdll__inv_1 A_to_Y | yes | on-grid delay error (tables read as STA reads them) 2223.70 % > 0.50 % |
-| timing_sense flipped on sky130_fd_sc_hdll__inv_1 A_to_Y | yes | on-grid delay error (tables read as STA reads them) 2223.70 % > 0.50 % |
+| rise and fall swapped on sky130_fd_sc_hdll__inv_1 A_to_Y | yes | on-grid delay error (tables read as STA reads them) 2225.13 % > 0.50 % |
+| timing_sense flipped on sky130_fd_sc_hdll__inv_1 A_to_Y | yes | on-grid delay error (tables read as STA reads them) 2225.13 % > 0.50 % |
 | capacitive_load_unit pf -> ff (every capacitance 1000x off) on sky130_fd_sc_hdll__inv_1 | yes | pin capacitance error 99.89 % > 2.00 % (layer 2 capacitance) |
-| length doubled: sky130_fd_sc_hdll__nor2_1 MMN0 (sky130_fd_pr__nfet_01v8) l=0.300000 | yes | on-grid error 311.02 % > 0.50 % (layer 2 on-grid) |
-| Cin of sky130_fd_sc_hdll__nor2_1 pin A taken from sky130_fd_sc_hd__nor2_1 | yes | effort's pin check 7.53 % > 2.00 % |
+| length doubled: sky130_fd_sc_hdll__nor2_1 MMN0 (sky130_fd_pr__nfet_01v8) l=0.300000 | yes | on-grid error 311.00 % > 0.50 % (layer 2 on-grid) |
+| Cin of sky130_fd_sc_hdll__nor2_1 pin A taken from sky130_fd_sc_hd__nor2_1 | yes | effort's pin check 7.49 % > 2.00 % |
 | MEP energy integral over half the cycle (sky130_fd_sc_hdll__inv_1) | yes | Edyn/(C.VDD^2) = -0.054, outside 0.85..1.4 (docs/mep.md) |
 
-Run: 141 s wall on 8 jobs.
+Run: 1386 s wall on 2 jobs.
