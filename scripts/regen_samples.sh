@@ -3,6 +3,8 @@
 # nand3_1, xnor2_1, einvp_1 (and buf_1 and nor2_1, which ABC needs to map at all) at each library's
 # minimum-energy corner (tt, 25 C), from an empty cache. Run it whenever the code changes
 # what char writes. Usage: scripts/regen_samples.sh [jobs]
+# Grid target 4 % (the landing check's), so that each committed sample stays under 512 KiB
+# (at char's default 2 % they were 728 and 812 KiB).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 jobs=${1:-$(nproc)}
@@ -10,7 +12,7 @@ jobs=${1:-$(nproc)}
 out=${OBLEFF_SAMPLE_OUT:-$(mktemp -d)/obleff-samples}
 build/obleff mep --lib hd,hdll --cell inv_1 --temp 25 --vdd-range 0.1:0.45 --out "$out" --cache "$out/cache" \
   --jobs "$jobs" > /dev/null
-libs=$(build/obleff char --libs hd,hdll --cells tests/cases/char_sample.txt --vdd mep --temp 25 --out "$out" \
+libs=$(build/obleff char --libs hd,hdll --cells tests/cases/char_sample.txt --vdd mep --temp 25 --target 0.04 --out "$out" \
   --cache "$out/cache" --jobs "$jobs")
 rm -f tests/cases/liberty/*.lib
 for lib in $libs; do cp "$lib" tests/cases/liberty/; done
