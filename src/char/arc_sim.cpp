@@ -42,6 +42,13 @@ namespace obleff {
 // Against 1e-8 and 1e-9: delays, transitions and supply charge within 1.3e-4 below 0.45 V,
 // identical at 1.8 V. Tighter fails sooner: with 1e-10 Newton failed on hd einvp_1 at 0.307 V.
 // abstol=1e-17 stops the three-state deck's measurements.
+double edgeSupplyEnergy(double vdd, double charge, double iBefore, double iAfter, double t1, double tCross,
+                        double tEnd, double* leakage) {
+  double leak = -iBefore * (tCross - t1) - iAfter * (tEnd - tCross);
+  if (leakage) *leakage = std::abs(vdd * leak);
+  return vdd * (-charge - leak);
+}
+
 double currentTolerance(double vdd, double current) { return (vdd >= 0.6 ? 1e-14 : 1e-16) + 1e-7 * std::abs(current); }
 
 static std::string simOptionsWith(double vdd, const char* trtol) {
@@ -288,10 +295,8 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
         std::string e = std::to_string(edge), other = edge == 1 ? "2" : "1";
         double tWindow = m.at("tw" + e);
         double tCross = std::clamp(t1 + inTh * tramp + delay, t1, tWindow);
-        double q = -m.at("qvdd" + e);
-        double leak = -m.at("ivdd_before" + e) * (tCross - t1) - m.at("ivdd_before" + other) * (tWindow - tCross);
-        *windowLeakage = std::abs(vdd * leak);
-        return vdd * (q - leak) - 0.5 * samples[i].load * vdd * vdd;
+        return edgeSupplyEnergy(vdd, m.at("qvdd" + e), m.at("ivdd_before" + e), m.at("ivdd_before" + other), t1,
+                                tCross, tWindow, windowLeakage) - 0.5 * samples[i].load * vdd * vdd;
       };
       double l1 = 0, l2 = 0;
       double e1 = internalEnergy(1, m.at("delay1"), th.inputRise, &l1);

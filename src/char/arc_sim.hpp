@@ -81,6 +81,12 @@ void learnHints(ArcSimSetup& setup, const std::vector<ArcSample>& samples, const
 
 std::string sanitizeName(const std::string& s);   // [A-Za-z0-9_] only
 
+// An edge's energy from the supply (J): VDD x (the charge over [t1, tEnd] less the resting
+// currents, the start state's until tCross and the end state's after it). ngspice's source
+// currents are negative while the supply delivers. *leakage: the resting energy removed.
+double edgeSupplyEnergy(double vdd, double charge, double iBefore, double iAfter, double t1, double tCross,
+                        double tEnd, double* leakage);
+
 // How well ngspice knows a current of the arc decks: abstol + reltol x |I| (their options).
 double currentTolerance(double vdd, double current);
 

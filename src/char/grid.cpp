@@ -18,6 +18,15 @@ double timingError(double interpolated, double simulated, double inputSlew) {
   return std::abs(interpolated - simulated) / std::max(std::abs(simulated), 0.1 * inputSlew);
 }
 
+double energyErrorFloor(double switchedCapacitance, double vdd) {
+  return 0.1 * 0.5 * switchedCapacitance * vdd * vdd;
+}
+
+double energyError(double table, double direct, double floor, double windowLeakage) {
+  double beyond = std::max(0.0, std::abs(table - direct) - kEnergyPrecisionOfLeakage * windowLeakage);
+  return beyond / std::max(std::abs(direct), floor);
+}
+
 double tableValue(const ArcValues& v, int kind) {
   switch (kind) {
     case 0: return v.cellRise;
@@ -101,7 +110,7 @@ ArcGrid adaptiveGrid(const GridSpec& spec, const ArcEvaluator& evaluate) {
       double interpolated = tableValue(a, k) + t * (tableValue(b, k) - tableValue(a, k)), simulated = tableValue(m, k);
       w = std::max(w, k < kTableKinds ? timingError(interpolated, simulated, slew)
                                       : std::abs(interpolated - simulated) /
-                                            std::max(std::abs(simulated), 0.1 * 0.5 * load * spec.vdd * spec.vdd));
+                                            std::max(std::abs(simulated), energyErrorFloor(load, spec.vdd)));
     }
     return w;
   };

@@ -47,6 +47,18 @@ std::vector<double> geometricAxis(double lo, double hi, int n);
 // tenth of the input transition is the timing scale the error is taken against.
 double timingError(double interpolated, double simulated, double inputSlew);
 
+// The energy an edge's value is judged against (its error is |a - b| / max(|b|, this)): a
+// tenth of the C.VDD^2/2 switched beside it, since energies pass through zero.
+double energyErrorFloor(double switchedCapacitance, double vdd);
+
+// How precisely an edge's energy is known: a fraction of the leakage removed over its window.
+// The energy is a difference against that leakage, and ngspice's charge integral moves with
+// the time-step sequence: hdll nor2_1, B toggling while A is 1, 68.8 ms at 0.2332 V, spanned
+// 2.97e-18..3.20e-18 J (rise the same) as the slew moved by 1e-7..1e-3 of itself, 4e-4 of its
+// 6.04e-16 J of window leakage. The checks judge an energy's error beyond this.
+constexpr double kEnergyPrecisionOfLeakage = 5e-4;
+double energyError(double table, double direct, double floor, double windowLeakage);
+
 // The NLDM quantities of an ArcValues by index: cell_rise, cell_fall, rise_transition,
 // fall_transition, and for three-state arcs the disable delays (zero elsewhere).
 constexpr int kTableKinds = 6;

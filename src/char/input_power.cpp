@@ -13,15 +13,6 @@ std::string InputToggle::name() const {
   return n;
 }
 
-double energyErrorFloor(double switchedCapacitance, double vdd) {
-  return 0.1 * 0.5 * switchedCapacitance * vdd * vdd;
-}
-
-double energyError(double table, double direct, double floor, double windowLeakage) {
-  double beyond = std::max(0.0, std::abs(table - direct) - kEnergyPrecisionOfLeakage * windowLeakage);
-  return beyond / std::max(std::abs(direct), floor);
-}
-
 std::vector<InputToggle> enumerateInputToggles(const CellFunction& f) {
   std::vector<InputToggle> out;
   const size_t n = f.inputs.size();
@@ -108,10 +99,11 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
       double windowLeakage = 0;
       auto energy = [&](const std::string& e, double inTh, const std::string& w, double tEnd) {
         std::string other = e == "1" ? "2" : "1";
-        double tCross = t1 + inTh * tramp;
-        double leak = -m.at("ivdd_before" + e) * (tCross - t1) - m.at("ivdd_before" + other) * (tEnd - tCross);
-        windowLeakage = std::max(windowLeakage, std::abs(vdd * leak));
-        return vdd * (-m.at("qvdd_" + w + e) - leak);
+        double leak = 0;
+        double energy = edgeSupplyEnergy(vdd, m.at("qvdd_" + w + e), m.at("ivdd_before" + e), m.at("ivdd_before" + other),
+                                         t1, t1 + inTh * tramp, tEnd, &leak);
+        windowLeakage = std::max(windowLeakage, leak);
+        return energy;
       };
       double rise = energy("1", th.inputRise, "w1", tW1), fall = energy("2", th.inputFall, "w1", tW1);
       double riseLong = energy("1", th.inputRise, "w2", tW2), fallLong = energy("2", th.inputFall, "w2", tW2);

@@ -30,17 +30,7 @@ struct InputEnergy {
   double windowLeakage = 0;    // J, the resting energy removed from the longer edge window
 };
 
-// The energy an edge's value is judged against (its error is |a - b| / max(|b|, this)): a
-// tenth of the C.VDD^2/2 switched beside it, since energies pass through zero.
-double energyErrorFloor(double switchedCapacitance, double vdd);
 
-// How precisely an edge's energy is known: a fraction of the leakage removed over its window.
-// The energy is a difference against that leakage, and ngspice's charge integral moves with
-// the time-step sequence: hdll nor2_1, B toggling while A is 1, 68.8 ms at 0.2332 V, spanned
-// 2.97e-18..3.20e-18 J (rise the same) as the slew moved by 1e-7..1e-3 of itself, 4e-4 of its
-// 6.04e-16 J of window leakage. The checks judge an energy's error beyond this.
-constexpr double kEnergyPrecisionOfLeakage = 5e-4;
-double energyError(double table, double direct, double floor, double windowLeakage);
 
 // One value per slew (library slews): the supply's energy from the edge to D after the
 // ramp (D = 20 gate delays at the supply). A point whose energy has not settled (the
