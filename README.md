@@ -49,7 +49,7 @@ the cross-check of each cell's function against the kit's Verilog model) and the
 | `src/cli` | one thin file per command |
 | `templates/` | SPICE deck templates (files; `{{name}}` placeholders; a `*@points-begin/end` block repeated per point inside one `.control` loop, so models load once per deck) |
 | `bench/` | benchmarks that print figures: `build/bench_liberty`, `build/bench_sim`, `bench/bench_char.sh`, `build/bench_offgrid` |
-| `tests/` | GoogleTest; `tests/cases/` inputs written here (and `tests/cases/liberty/`, Liberty samples written by `obleff char` at each library's MEP corner by `scripts/regen_samples.sh`: inv_1, nand3_1, xnor2_1, einvp_1, buf_1, nor2_1), `tests/fixtures/` inputs from elsewhere |
+| `tests/` | GoogleTest; `tests/cases/` inputs written here (and `tests/cases/liberty/`, Liberty samples written by `obleff char` at each library's MEP corner by `scripts/regen_samples.sh`: inv_1, nand3_1, xnor2_1, einvp_1, at a 4 % grid target), `tests/fixtures/` inputs from elsewhere |
 
 ## Conventions
 
