@@ -86,7 +86,7 @@ void runMep(const MepOptions& o) {
       for (double v = 0.7; v < hi + 1e-9; v += 0.1) grid.push_back(v);
       for (const auto& t : findTwins({lib}, readCellList(o.levelsOf))) {
         const Subckt& c = nl.cell(t.cellByLib.at(lib->name));
-        auto f = logicLevelFloor(c, o.process, o.temp, grid, 0.1, ctx);
+        auto f = logicLevelFloor(c, o.process, o.temp, grid, ctx);
         if (!f) fail(314, "{}: {} holds no logic level (within 10 % of VDD) anywhere in {}..{} V; widen --vdd-range or "
                           "leave it out of --levels-of", lib->name, c.name, lo, hi);
         if (*f > floor) { floor = *f; floorCell = c.name; }
@@ -98,7 +98,8 @@ void runMep(const MepOptions& o) {
     search.vddHigh = hi;
     search.coarseStep = o.step;
     search.resolution = o.resolution;
-    search.pointsPerRound = std::max(2, co.jobs);
+    // pointsPerRound stays MepSearch's count: a refinement set by --jobs moved the minimum with the cores
+    // (hdll inv_1 0.2333 V at --jobs 1, 0.2344 V at --jobs 3).
     logInfo(fmt::format("mep: {} {} at {} {} C, VDD {}..{} V", lib->name, dut.name, o.process, o.temp, lo, hi));
     MepResult r = findMinimumEnergy(search, [&](const std::vector<double>& v) {
       logInfo(fmt::format("mep: {} evaluating {} supplies", lib->name, v.size()));

@@ -13,7 +13,8 @@ struct MepSearch {
   double vddLow = 0.15, vddHigh = 1.8;
   double coarseStep = 0.05;      // V
   double resolution = 0.005;     // V: stop when the bracket around the minimum is this narrow
-  int pointsPerRound = 8;        // VDDs evaluated together in each refinement round
+  int pointsPerRound = 8;        // VDDs a refinement round adds: a count, never the cores (results
+                                 // must not depend on the machine)
 };
 
 struct MepResult {
