@@ -3,6 +3,9 @@
 // which scripts/test.sh runs after these tests.
 #include "char/characterize.hpp"
 #include "char/input_power.hpp"
+#include "char/energy.hpp"
+#include "char/levels.hpp"
+#include "verify/planted.hpp"
 #include "kit/function.hpp"
 #include "liberty/writer.hpp"
 #include "util/text.hpp"
@@ -139,6 +142,19 @@ TEST(Power, InputPinEnergyWhereTheOutputStaysPut) {
     EXPECT_NEAR(g1.risePower->values[i][0], g0.risePower->values[i][0], 1e-6 * std::abs(g0.risePower->values[i][0]) + 1e-21);
 }
 
+namespace {
+// One arc of one hdll cell at a supply (tt, 25 C, the library's thresholds).
+ArcSimSetup hdllArc(const Subckt& cell, const std::string& arcName, double vdd) {
+  ArcSimSetup s;
+  s.cell = &cell;
+  s.corner.vdd = vdd;
+  s.corner.thresholds = libraryThresholds(test::kit().library("hdll"));
+  for (const auto& a : enumerateArcs(recogniseFunction(cell)))
+    if (a.name() == arcName) s.arc = a;
+  return s;
+}
+}  // namespace
+
 // Regression: at hdll's minimum-energy supply (0.233 V) the DC point of mux2i_1 with S=0,
 // A0=0, A1=1 needs more than 1000 Newton iterations; with itl1=1000 ngspice's gmin and source
 // stepping failed too and the transient started from Y = 0.081 V ("holds no logic level"),
@@ -148,14 +164,49 @@ TEST(Char, DcPointAtTheMinimumEnergySupplyConverges) {
   test::SimFixture fx("dc_mux2i");
   const CellLibrary& hdll = test::kit().library("hdll");
   const Subckt& mux = libraryNetlist(hdll).cell("sky130_fd_sc_hdll__mux2i_1");
-  ArcSimSetup s;
-  s.cell = &mux;
-  s.corner.vdd = 0.233;
-  s.corner.thresholds = libraryThresholds(hdll);
-  for (const auto& a : enumerateArcs(recogniseFunction(mux)))
-    if (a.name() == "S_to_Y__when_nA0_A1") s.arc = a;
+  ArcSimSetup s = hdllArc(mux, "S_to_Y__when_nA0_A1", 0.233);
   ASSERT_EQ(s.arc.name(), "S_to_Y__when_nA0_A1");
   auto v = simulateArc(s, {{2.961e-3, 6.005e-15}}, fx.ctx).front();
   EXPECT_NEAR(v.cellFall, 1.14482e-3, 0.01 * 1.14482e-3);
   EXPECT_GT(v.cellRise, 0);
+}
+
+// Issue 14: the landing check stopped at hdll nor2_1 A_to_Y, 0.232 V (slew 6.533e-7 s, load
+// 6.255e-14 F), "the output rests at 0.2087 V". The cell itself rests at 0.2204 V there (95.0 %
+// of VDD, also in mep's DC points); 0.2087 V was the planted copy with MMN0's length doubled.
+// mep's floor and char's check share one criterion (char/levels.hpp): at or above the floor,
+// char never stops for a level; the doubled copy loses its level and says so with the value.
+TEST(Char, NorAtOrAboveMepsLevelFloorNeverStopsForALevel) {
+  test::SimFixture fx("level_nor2");
+  const CellLibrary& hdll = test::kit().library("hdll");
+  const Subckt& nor = libraryNetlist(hdll).cell("sky130_fd_sc_hdll__nor2_1");
+  std::vector<double> grid;
+  for (int k = 20; k <= 25; ++k) grid.push_back(k / 100.0);
+  auto floor = logicLevelFloor(nor, "tt", 25, grid, fx.ctx);
+  ASSERT_TRUE(floor);
+  EXPECT_LE(*floor, 0.232);   // measured 0.22 V
+  ArcSimSetup s = hdllArc(nor, "A_to_Y", 0.232);
+  ASSERT_EQ(s.arc.name(), "A_to_Y");
+  std::vector<ArcValues> v;
+  ASSERT_NO_THROW(v = simulateArc(s, {{6.533e-7, 6.255e-14}}, fx.ctx));
+  EXPECT_GT(v.front().cellFall, 0);
+  EXPECT_GT(v.front().cellRise, v.front().cellFall);   // the hvt pfet stack pulls up
+  // At mep's floor itself: char simulates the arc and the level holds.
+  s.corner.vdd = *floor;
+  EXPECT_NO_THROW(simulateArc(s, {{6.533e-7, 6.255e-14}}, fx.ctx));
+  // The planted copy (MMN0 l=0.3) loses its level at 0.232 V: an error carrying the value.
+  std::string which;
+  Subckt planted = doubleOneLength(nor, "A", &which);
+  EXPECT_NE(which.find("MMN0"), std::string::npos) << which;
+  s.cell = &planted;
+  s.corner.vdd = 0.232;
+  try {
+    simulateArc(s, {{6.533e-7, 6.255e-14}}, fx.ctx);
+    ADD_FAILURE() << "the planted copy held its level";
+  } catch (const LogicLevelLost& e) {
+    EXPECT_EQ(e.id(), 274);
+    EXPECT_NEAR(e.level, 0.2087, 0.001);
+    EXPECT_GT(e.offRailFraction(), kLogicLevelFraction);
+    EXPECT_NE(std::string(e.what()).find("A_to_Y"), std::string::npos) << e.what();
+  }
 }

@@ -1,5 +1,6 @@
 // Minimum-energy point: physics checks on real ngspice runs of hd and hdll inv_1.
 #include "char/energy.hpp"
+#include "char/levels.hpp"
 #include "fit/mep.hpp"
 #include "kit/function.hpp"
 #include "kit/twins.hpp"
@@ -128,16 +129,26 @@ TEST(Mep, LogicLevelFloorOfStackedCellsLiesAboveTheInverters) {
   const CellNetlist& nl = libraryNetlist(L);
   std::vector<double> grid;
   for (int k = 10; k <= 40; ++k) grid.push_back(k / 100.0);
-  auto inv = logicLevelFloor(nl.cell(L.fullCellName("inv_1")), "tt", 25, grid, 0.1, fx.ctx);
-  auto aoi = logicLevelFloor(nl.cell(L.fullCellName("a21oi_1")), "tt", 25, grid, 0.1, fx.ctx);
+  auto inv = logicLevelFloor(nl.cell(L.fullCellName("inv_1")), "tt", 25, grid, fx.ctx);
+  auto aoi = logicLevelFloor(nl.cell(L.fullCellName("a21oi_1")), "tt", 25, grid, fx.ctx);
   ASSERT_TRUE(inv && aoi);
   EXPECT_GT(*inv, 0.10);             // 0.10 V holds no level (Mep.InverterMinimum... above)
   EXPECT_LE(*inv, *aoi);
   EXPECT_GE(*aoi, 0.18);
   EXPECT_LE(*aoi, 0.26);
-  // A tighter level (within 2 % of the rail) needs a higher supply: the floor is a real
-  // property of the DC levels, not of the grid.
-  auto aoiTight = logicLevelFloor(nl.cell(L.fullCellName("a21oi_1")), "tt", 25, grid, 0.02, fx.ctx);
-  ASSERT_TRUE(aoiTight);
-  EXPECT_GT(*aoiTight, *aoi);
+  // The floor is the criterion's own limit: at the floor every state is within 10 % of its
+  // rail; one grid step below, some state is not.
+  const Subckt& a = nl.cell(L.fullCellName("a21oi_1"));
+  auto leak = simulateLeakage(a, "tt", 25, {*aoi - 0.01, *aoi}, fx.ctx);
+  CellFunction f = recogniseFunction(a);
+  double worstBelow = 0, worstAt = 0;
+  for (unsigned v = 0; v < leak[0].size(); ++v) {
+    Logic want = f.eval(v);
+    if (want != Logic::Zero && want != Logic::One) continue;
+    double vBelow = *aoi - 0.01, vAt = *aoi;
+    worstBelow = std::max(worstBelow, offRail(leak[0][v].outputLevel, want == Logic::One ? vBelow : 0, vBelow));
+    worstAt = std::max(worstAt, offRail(leak[1][v].outputLevel, want == Logic::One ? vAt : 0, vAt));
+  }
+  EXPECT_LE(worstAt, kLogicLevelFraction);
+  EXPECT_GT(worstBelow, kLogicLevelFraction);
 }

@@ -1,4 +1,5 @@
 #include "char/arc_sim.hpp"
+#include "char/levels.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
 
@@ -247,10 +248,14 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
                      std::abs(m.at("vout_before2") - m.at("vout_mid1")) <= 0.2 * tol &&
                      std::abs(m.at("vout_after2") - m.at("vout_mid2")) <= 0.2 * tol &&
                      std::abs(m.at("vout_after2") - m.at("vout_before1")) <= tol;
-      if (std::abs(m.at("vout_before1") - vStart) > 0.1 * vdd)
-        fail(274, "{} arc {} at VDD={} V: the output rests at {:.4g} V, not at its rail {} V: the cell "
-                  "holds no logic level at this supply (point {}, deck {})", cell.name, arc.name(), vdd,
-             m.at("vout_before1"), vStart, sweep.points[k].id, r.deck);
+      if (!holdsLogicLevel(m.at("vout_before1"), vStart, vdd))
+        throw LogicLevelLost(
+            fmt::format("{} arc {} at VDD={} V: the output rests at {:.4g} V, {:.1f} % of VDD off its rail "
+                        "{} V (a logic level is within {:.0f} %): the cell holds no logic level at this supply; choose "
+                        "a supply at or above the floor `obleff mep --levels-of` reports (point {}, deck {})",
+                        cell.name, arc.name(), vdd, m.at("vout_before1"), 100 * offRail(m.at("vout_before1"), vStart, vdd),
+                        vStart, 100 * kLogicLevelFraction, sweep.points[k].id, r.deck),
+            m.at("vout_before1"), vStart, vdd);
       if (!settled) {
         if (round + 1 == maxRounds)
           fail(275, "{} arc {} at VDD={} V does not switch: after a hold of {:.3g} s the output is at "

@@ -1,4 +1,5 @@
 #include "char/energy.hpp"
+#include "char/levels.hpp"
 #include "char/arc_sim.hpp"
 #include "kit/function.hpp"
 #include "util/error.hpp"
@@ -300,7 +301,7 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
 namespace obleff {
 
 std::optional<double> logicLevelFloor(const Subckt& cell, const std::string& process, double temperature,
-                                      const std::vector<double>& vdds, double fraction, SimContext& ctx) {
+                                      const std::vector<double>& vdds, SimContext& ctx) {
   CellFunction f = recogniseFunction(cell);
   auto leak = simulateLeakage(cell, process, temperature, vdds, ctx);
   std::optional<double> floor;
@@ -310,7 +311,7 @@ std::optional<double> logicLevelFloor(const Subckt& cell, const std::string& pro
       Logic want = f.eval(v);
       if (want != Logic::Zero && want != Logic::One) continue;
       double rail = want == Logic::One ? vdds[k] : 0.0;
-      holds = holds && std::abs(leak[k][v].outputLevel - rail) <= fraction * vdds[k];
+      holds = holds && holdsLogicLevel(leak[k][v].outputLevel, rail, vdds[k]);
     }
     if (!holds) break;
     floor = vdds[k];

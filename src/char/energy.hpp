@@ -64,12 +64,12 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
 namespace obleff {
 
 // The lowest supply on `vdds` (ascending) from which on every static state of the cell
-// drives its output within `fraction` of VDD of its rail (DC operating points; states that
+// holds its logic level (char/levels.hpp: the criterion char's arcs check; DC operating points; states that
 // leave the output floating are skipped); nullopt if none does. Logic levels fail first in
 // cells whose one on-device fights a leaking stack: at hd inv_1's minimum-energy supply
 // (0.202 V) hd nand3_1 with one hvt pfet on and a three-nfet stack leaking holds its high
 // output at 0.148 V.
 std::optional<double> logicLevelFloor(const Subckt& cell, const std::string& process, double temperature,
-                                      const std::vector<double>& vdds, double fraction, SimContext& ctx);
+                                      const std::vector<double>& vdds, SimContext& ctx);
 
 } // namespace obleff
