@@ -8,6 +8,7 @@
 #include "cli/corner_choice.hpp"
 #include "char/effort_runs.hpp"
 #include "char/energy.hpp"
+#include "char/levels.hpp"
 #include "kit/corner.hpp"
 #include "kit/extraction.hpp"
 #include "kit/function.hpp"
@@ -39,7 +40,10 @@ struct CheckCommand {
   std::string mapSample;     // the cells Yosys maps onto (ABC needs a buffer and an AND-type gate)
   std::string plant;         // "all" or empty
   std::string shipped = "tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95";
-  CornerChoice corner;       // the new corner; --vdd mep runs `obleff mep` first
+  // The new corner; --vdd mep runs `obleff mep` first. The check's own folder is its --out:
+  // mep, char and effort write there, never over the results a user stored under results/
+  // (a later `char --vdd mep` would silently move: hd 0.210 -> 0.202 V).
+  CornerChoice corner = [] { CornerChoice c; c.out = "results/check"; return c; }();
   std::string shippedNetlists = "plain,extracted";   // layer 1 runs each kind
   std::string layers = "1,2,3";   // which layers to run (and the models they need)
   int offGridPoints = 6;
@@ -156,7 +160,7 @@ void runCheck(const CheckCommand& o) {
   auto twins = findTwins(libs, sample);
   std::string out = o.corner.out;
   const auto mapCells = readCellList(o.mapSample.empty() ? o.sample : o.mapSample);
-  std::string dir = out + "/check";
+  const std::string& dir = out;
   fs::create_directories(dir);
   std::string common = fmt::format("--out {} --cache {} --jobs {}", shellQuote(out), shellQuote(co.cacheDir), co.jobs);
   bool temperatureFlag = o.corner.temp < -40 || o.corner.temp > 125;
@@ -503,9 +507,18 @@ void runCheck(const CheckCommand& o) {
       const Subckt& net = libraryNetlist(L).cell(c->name);
       std::string pin = recogniseFunction(net).inputs.front(), which;
       Subckt planted = doubleOneLength(net, pin, &which);
-      double w = worstOn(*c, planted, "", "");
-      faults.push_back({"length doubled: " + c->name + " " + which, w > kOnGridBound,
-                        "on-grid error " + pct(w) + " > " + pct(kOnGridBound) + " (layer 2 on-grid)"});
+      try {
+        double w = worstOn(*c, planted, "", "");
+        faults.push_back({"length doubled: " + c->name + " " + which, w > kOnGridBound,
+                          "on-grid error " + pct(w) + " > " + pct(kOnGridBound) + " (layer 2 on-grid)"});
+      } catch (const LogicLevelLost& e) {
+        // The copy no longer holds its level at this supply (hdll nor2_1 with MMN0 at l=0.3 at
+        // 0.232 V: Y rests at 0.2087 V, 10.04 % off its rail): caught by that value, the
+        // criterion mep's floor and char share (char/levels.hpp).
+        faults.push_back({"length doubled: " + c->name + " " + which, e.offRailFraction() > kLogicLevelFraction,
+                          fmt::format("resting output {:.4g} V, {} of VDD off its rail {} V > {} (the logic level)",
+                                      e.level, pct(e.offRailFraction()), formatDouble(e.rail), pct(kLogicLevelFraction))});
+      }
     }
     // (5) Cin of an hdll cell taken from its hd twin.
     if (libs.size() == 2) {
@@ -563,6 +576,9 @@ void runCheck(const CheckCommand& o) {
   md += fmt::format("\nRun: {:.0f} s wall on {} jobs.\n", wall, co.jobs);
   writeFileAtomic(dir + "/report.md", md);
   std::cout << md;
+  // The closing line CI reads: every check and every planted fault counts once.
+  std::cout << fmt::format("\ncheck: {} passed, {} failed\n", findings.size() + faults.size() - failed - missed,
+                           failed + missed) << std::flush;
   if (failed || missed)
     fail(713, "check: {} check(s) failed and {} planted fault(s) not caught; see {}/report.md", failed, missed, dir);
 }

@@ -1,0 +1,39 @@
+// obleff check writes only under its own folder (--out, default results/check): the mep,
+// char and effort results it makes afresh never replace what a user stored under results/
+// (before: `obleff check` replaced results/mep/*.json, hd 0.210 -> 0.202 V, and a later
+// `char --vdd mep` moved silently).
+#include "support.hpp"
+#include "util/text.hpp"
+
+#include <gtest/gtest.h>
+#include <filesystem>
+
+using namespace obleff;
+namespace fs = std::filesystem;
+
+TEST(Check, WritesOnlyUnderItsOwnFolderAndLeavesStoredResultsAlone) {
+  std::string dir = test::scratchDir("check_folder"), out;
+  fs::create_directories(dir + "/work/results/mep");
+  const std::string stored = dir + "/work/results/mep/hd__inv_1__tt_25C.json";
+  const std::string mine = "{\"library\": \"hd\", \"mep_vdd\": 0.21, \"etot\": 1e-16, \"edyn\": 1e-16, "
+                           "\"estat\": 1e-17, \"delay\": 1e-3}\n";
+  writeFileAtomic(stored, mine);
+  writeFileAtomic(dir + "/sample.txt", "inv_1\nnor2_1\nbuf_1\n");
+  // Layer 1 at one shipped corner, plain netlists: char runs at the shipped index points.
+  int rc = test::runObleff("check --libs hd --sample " + dir + "/sample.txt --layers 1 --shipped tt_025C_1v80 "
+                           "--shipped-netlists plain --cache " + dir + "/cache",
+                           &out, "cd " + dir + "/work &&");
+  EXPECT_EQ(readFile(stored), mine);
+  ASSERT_TRUE(fs::exists(dir + "/work/results/check/report.md")) << out;
+  std::string report = readFile(dir + "/work/results/check/report.md");
+  EXPECT_NE(report.find("layer 1 hd tt_025C_1v80 plain cell_rise median"), std::string::npos) << report;
+  EXPECT_NE(out.find(" passed, "), std::string::npos) << out;
+  EXPECT_EQ(rc, 0) << out;
+  // Nothing beside the stored result and the check's folder.
+  for (const auto& e : fs::directory_iterator(dir + "/work/results"))
+    EXPECT_TRUE(e.path().filename() == "mep" || e.path().filename() == "check") << e.path();
+  for (const auto& e : fs::directory_iterator(dir + "/work/results/mep"))
+    EXPECT_EQ(e.path().string(), stored);
+  for (const auto& e : fs::directory_iterator(dir + "/work"))
+    EXPECT_EQ(e.path().filename(), "results") << e.path();
+}

@@ -6,7 +6,7 @@
 user runs (`mep` with `--levels-of` the sample, `char` at the new corner and at each shipped
 corner with each netlist kind, `effort`), then checks them. `--layers 1` runs only what layer 1
 needs (the shipped corners), and so on. Report:
-`<out>/check/report.md`, with a text histogram and a gnuplot PNG per table kind and library.
+`<out>/report.md` (default `results/check/report.md`; the check writes only under its `--out`: its mep, char and effort results too, never over those stored under `results/`), with a text histogram and a gnuplot PNG per table kind and library.
 It exits non-zero if any check is outside its bound or any planted fault is not caught.
 `scripts/test.sh` (and so `.ci/run`) runs it after the unit tests with an empty cache.
 
