@@ -1,18 +1,22 @@
 #!/usr/bin/env bash
-# Builds, then runs every test (unit tests and real ngspice runs) through ctest, then the
-# landing check (`obleff check`) on its fixed sample with every planted fault.
+# Builds, then runs every test (unit tests and real ngspice runs) through ctest, fails on a
+# skipped or disabled test that UNMET.md does not list, then runs the landing check
+# (`obleff check`) on its fixed sample with every planted fault.
+# Logs: $scratch/ctest.log and $scratch/check.log ($OBLEFF_SCRATCH when set, as .ci/run sets it).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 scripts/setup.sh
+scratch="${OBLEFF_SCRATCH:-$(mktemp -d)}"
 # A fresh cache per run: tests assert values from this run's own simulations.
-scratch="$(mktemp -d)"
 export OBLEFF_CACHE="$scratch/obleff-cache"
-ctest --test-dir build --output-on-failure -j "$(nproc)"
-# The landing check writes its models afresh (its own empty cache) and fails on any
-# check outside its bound or any planted fault not caught. Report: $scratch/check/check/report.md
+ctest --test-dir build --output-on-failure -j "$(nproc)" 2>&1 | tee "$scratch/ctest.log"
+# A test that did not run proves nothing: each one must be a row of UNMET.md.
+scripts/unmet.sh skips "$scratch/ctest.log"
+# The landing check writes its models afresh (its own empty cache) and fails on any check
+# outside its bound or any planted fault not caught; it ends on `check: N passed, M failed`.
 start=$(date +%s)
 # --target 0.04: the new corner's grid at a 4 % midpoint target (char's default is 2 %) so that
 # the check ends within 60 minutes on 2 cores; the off-grid bound it proves stays 5 %.
 build/obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --vdd mep --temp 25 --plant all --target 0.04 \
-  --out "$scratch/check" --cache "$scratch/check-cache" --jobs "${OBLEFF_JOBS:-$(nproc)}"
-echo "check: $(( $(date +%s) - start )) s on ${OBLEFF_JOBS:-$(nproc)} jobs; report $scratch/check/check/report.md" >&2
+  --out "$scratch/check" --cache "$scratch/check-cache" --jobs "${OBLEFF_JOBS:-$(nproc)}" 2>&1 | tee "$scratch/check.log"
+echo "test: the check took $(( $(date +%s) - start )) s on ${OBLEFF_JOBS:-$(nproc)} jobs; report $scratch/check/report.md" >&2

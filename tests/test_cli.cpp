@@ -34,8 +34,8 @@ TEST(Cli, CellsConfirmsTheTenPairs) {
 
 TEST(Cli, BadInputIsAClearErrorAndNonZeroExit) {
   std::string out;
-  EXPECT_NE(runObleff("corners --kit gf180mcuC", &out), 0);
-  EXPECT_NE(out.find("unknown kit 'gf180mcuC'"), std::string::npos) << out;
+  EXPECT_NE(runObleff("corners --kit nokit", &out), 0);
+  EXPECT_NE(out.find("unknown kit 'nokit'"), std::string::npos) << out;
   EXPECT_NE(runObleff("corners --libs hd,ms", &out), 0);
   EXPECT_NE(out.find("unknown library 'ms'"), std::string::npos) << out;
   EXPECT_NE(runObleff("cells --libs hd,hdll --cells " + casePath("cells_typo.txt"), &out), 0);

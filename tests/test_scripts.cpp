@@ -1,0 +1,197 @@
+// The shell scripts of scripts/: UNMET.md's table, the skipped-test gate of the test run, the
+// release's refusal while anything is unmet, and setup's check of what the machine provides.
+#include "support.hpp"
+
+#include <gtest/gtest.h>
+
+#include <array>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <sys/wait.h>
+
+namespace fs = std::filesystem;
+using obleff::test::casePath;
+using obleff::test::scratchDir;
+
+namespace {
+
+const std::string kScripts = std::string(OBLEFF_SOURCE_DIR) + "/scripts/";
+
+std::string q(const std::string& s) { return "'" + s + "'"; }
+
+// Runs a shell command; returns its exit status, stdout and stderr together in *out.
+int sh(const std::string& cmd, std::string* out) {
+  FILE* p = ::popen((cmd + " 2>&1").c_str(), "r");
+  std::array<char, 4096> buf;
+  size_t n;
+  std::string s;
+  while ((n = std::fread(buf.data(), 1, buf.size(), p)) > 0) s.append(buf.data(), n);
+  int st = ::pclose(p);
+  *out = s;
+  return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+}
+
+int unmet(const std::string& args, std::string* out) { return sh(kScripts + "unmet.sh " + args, out); }
+
+std::string unmetCase(const std::string& f) { return casePath("unmet/" + f); }
+
+// A throwaway git repository holding the release scripts and `unmetFixture` as its UNMET.md,
+// so that a release that went wrong could only ever tag or write there.
+std::string releaseRepo(const std::string& name, const std::string& unmetFixture) {
+  std::string d = scratchDir(name) + "/repo";
+  fs::remove_all(d);
+  fs::create_directories(d + "/scripts");
+  for (const char* s : {"release.sh", "unmet.sh"})
+    fs::copy_file(kScripts + s, d + "/scripts/" + s);
+  fs::copy_file(unmetCase(unmetFixture), d + "/UNMET.md");
+  std::string out;
+  int rc = sh("cd " + q(d) + " && git init -q && git add -A && "
+              "git -c user.name=obleff -c user.email=obleff@localhost commit -q -m fixture", &out);
+  EXPECT_EQ(rc, 0) << out;
+  return d;
+}
+
+}  // namespace
+
+TEST(Scripts, UnmetRowsCountsZeroOneAndThreeRows) {
+  std::string out;
+  for (auto [file, rows] : {std::pair{"unmet_0.md", "0\n"}, {"unmet_1.md", "1\n"}, {"unmet_3.md", "3\n"}}) {
+    EXPECT_EQ(unmet("rows " + q(unmetCase(file)), &out), 0) << file << "\n" << out;
+    EXPECT_EQ(out, rows) << file;
+  }
+}
+
+TEST(Scripts, UnmetRowsFailsOnAFileWithoutTheTable) {
+  std::string out;
+  EXPECT_NE(unmet("rows " + q(casePath("cells.txt")), &out), 0) << out;
+  EXPECT_NE(out.find("cells.txt has no table with the header | id | what | bound"), std::string::npos) << out;
+  EXPECT_NE(unmet("rows /nonexistent/UNMET.md", &out), 0) << out;
+  EXPECT_NE(out.find("/nonexistent/UNMET.md"), std::string::npos) << out;
+}
+
+TEST(Scripts, UnmetPrintShowsTheFileUnderATitle) {
+  std::string out;
+  ASSERT_EQ(unmet("print " + q(unmetCase("unmet_3.md")), &out), 0) << out;
+  EXPECT_EQ(out.rfind("==== UNMET.md (" + unmetCase("unmet_3.md") + "): 3 rows not met yet ====\n", 0), 0u) << out;
+  EXPECT_NE(out.find("| U3 | `Compare.FlipTemperatureIsFound` |"), std::string::npos) << out;
+}
+
+TEST(Scripts, SkipsFailsNamingASkippedTestNotListed) {
+  std::string out;
+  EXPECT_EQ(unmet("skips " + q(unmetCase("ctest_skipped.txt")) + " " + q(unmetCase("unmet_0.md")), &out), 1) << out;
+  EXPECT_NE(out.find("Error 914: Extraction.HdllCellsMatchTheirLayout was not run (ctest: Skipped)"), std::string::npos)
+      << out;
+}
+
+TEST(Scripts, SkipsPassesWhenTheSkippedTestIsListed) {
+  std::string out;
+  EXPECT_EQ(unmet("skips " + q(unmetCase("ctest_skipped.txt")) + " " + q(unmetCase("unmet_1.md")), &out), 0) << out;
+  EXPECT_NE(out.find("Extraction.HdllCellsMatchTheirLayout (ctest: Skipped) is listed"), std::string::npos) << out;
+}
+
+TEST(Scripts, SkipsFailsNamingADisabledTestNotListed) {
+  std::string out;
+  EXPECT_EQ(unmet("skips " + q(unmetCase("ctest_disabled.txt")) + " " + q(unmetCase("unmet_1.md")), &out), 1) << out;
+  EXPECT_NE(out.find("Error 914: Effort.HeldOutPlaybackMatches was not run (ctest: Not Run (Disabled))"),
+            std::string::npos) << out;
+  // unmet_3.md names the test in a why cell and below its table: neither lists it.
+  EXPECT_EQ(unmet("skips " + q(unmetCase("ctest_disabled.txt")) + " " + q(unmetCase("unmet_3.md")), &out), 1) << out;
+  EXPECT_NE(out.find("Effort.HeldOutPlaybackMatches"), std::string::npos) << out;
+}
+
+TEST(Scripts, SkipsPassesWhenNoTestWasSkipped) {
+  std::string out;
+  EXPECT_EQ(unmet("skips " + q(unmetCase("ctest_clean.txt")) + " " + q(unmetCase("unmet_0.md")), &out), 0) << out;
+  EXPECT_NE(out.find("unmet: no test was skipped or disabled"), std::string::npos) << out;
+}
+
+TEST(Scripts, SkipsMatchesWholeTestNamesAndTheSourcesDisabledName) {
+  std::string out;
+  // A row for ...LayoutAtMep does not list ...Layout.
+  EXPECT_EQ(unmet("skips " + q(unmetCase("ctest_skipped.txt")) + " " + q(unmetCase("unmet_names.md")), &out), 1) << out;
+  EXPECT_NE(out.find("Error 914: Extraction.HdllCellsMatchTheirLayout was not run"), std::string::npos) << out;
+  // ctest names Effort.DISABLED_HeldOutPlaybackMatches without its prefix; a row may name either.
+  EXPECT_EQ(unmet("skips " + q(unmetCase("ctest_disabled.txt")) + " " + q(unmetCase("unmet_names.md")), &out), 0) << out;
+  EXPECT_NE(out.find("Effort.HeldOutPlaybackMatches (ctest: Not Run (Disabled)) is listed"), std::string::npos) << out;
+}
+
+// The fixtures above copy ctest's lines; this proves them on the ctest and GoogleTest installed:
+// a throwaway project with one GTEST_SKIP() test and one DISABLED_ test.
+TEST(Scripts, SkipsCatchesWhatThisCtestPrintsForASkippedAndADisabledTest) {
+  std::string d = scratchDir("ctest_formats");
+  {
+    std::ofstream(d + "/CMakeLists.txt") << "cmake_minimum_required(VERSION 3.20)\nproject(formats CXX)\n"
+                                            "enable_testing()\nfind_package(GTest REQUIRED)\n"
+                                            "add_executable(t t.cpp)\ntarget_link_libraries(t PRIVATE GTest::gtest_main)\n"
+                                            "include(GoogleTest)\ngtest_discover_tests(t)\n";
+    std::ofstream(d + "/t.cpp") << "#include <gtest/gtest.h>\n"
+                                   "TEST(Formats, Runs) { EXPECT_EQ(1, 1); }\n"
+                                   "TEST(Formats, IsSkipped) { GTEST_SKIP() << \"not here\"; }\n"
+                                   "TEST(Formats, DISABLED_IsDisabled) { EXPECT_EQ(1, 1); }\n";
+  }
+  std::string out;
+  ASSERT_EQ(sh("cd " + q(d) + " && cmake -S . -B b >/dev/null && cmake --build b >/dev/null && "
+               "ctest --test-dir b > ctest.log", &out), 0) << out;
+  EXPECT_EQ(unmet("skips " + q(d + "/ctest.log") + " " + q(unmetCase("unmet_0.md")), &out), 1) << out;
+  EXPECT_NE(out.find("Formats.IsSkipped was not run (ctest: Skipped)"), std::string::npos) << out;
+  EXPECT_NE(out.find("Formats.IsDisabled was not run (ctest: Not Run (Disabled))"), std::string::npos) << out;
+  EXPECT_NE(out.find("2 of 2 skipped or disabled tests are not listed"), std::string::npos) << out;
+}
+
+TEST(Scripts, ReleaseRefusesWhileUnmetHoldsARow) {
+  std::string repo = releaseRepo("release_row", "unmet_1.md");
+  std::string out;
+  EXPECT_NE(sh(q(repo + "/scripts/release.sh") + " --version 0.0.1 --dry-run", &out), 0) << out;
+  EXPECT_NE(out.find("Error 925: " + repo + "/UNMET.md holds 1 row"), std::string::npos) << out;
+  EXPECT_NE(sh(q(repo + "/scripts/release.sh") + " --version 0.0.1 --unmet " + q(unmetCase("unmet_3.md")) + " --dry-run",
+               &out), 0) << out;
+  EXPECT_NE(out.find(unmetCase("unmet_3.md") + " holds 3 rows"), std::string::npos) << out;
+  // Refused without --dry-run too, before anything is made.
+  EXPECT_NE(sh(q(repo + "/scripts/release.sh") + " --version 0.0.1", &out), 0) << out;
+  EXPECT_NE(out.find("holds 1 row"), std::string::npos) << out;
+  EXPECT_FALSE(fs::exists(repo + "/dist"));
+  ASSERT_EQ(sh("git -C " + q(repo) + " tag -l", &out), 0) << out;
+  EXPECT_EQ(out, "");
+}
+
+TEST(Scripts, ReleaseDryRunPassesWithNoRowAndCreatesNothing) {
+  std::string repo = releaseRepo("release_norow", "unmet_0.md");
+  std::string out;
+  ASSERT_EQ(sh(q(repo + "/scripts/release.sh") + " --version 0.0.1 --dry-run", &out), 0) << out;
+  EXPECT_NE(out.find("would tag v0.0.1 at "), std::string::npos) << out;
+  EXPECT_NE(out.find("dist/obleff-0.0.1.tar.gz"), std::string::npos) << out;
+  EXPECT_FALSE(fs::exists(repo + "/dist"));
+  ASSERT_EQ(sh("git -C " + q(repo) + " tag -l", &out), 0) << out;
+  EXPECT_EQ(out, "");
+  ASSERT_EQ(sh("git -C " + q(repo) + " status --porcelain", &out), 0) << out;
+  EXPECT_EQ(out, "");
+}
+
+TEST(Scripts, ReleaseNeedsAPlainVersion) {
+  std::string repo = releaseRepo("release_version", "unmet_0.md");
+  std::string out;
+  EXPECT_NE(sh(q(repo + "/scripts/release.sh") + " --dry-run", &out), 0) << out;
+  EXPECT_NE(out.find("Error 922: --version is required"), std::string::npos) << out;
+  EXPECT_NE(sh(q(repo + "/scripts/release.sh") + " --version v1.0 --dry-run", &out), 0) << out;
+  EXPECT_NE(out.find("'v1.0' is not a version"), std::string::npos) << out;
+}
+
+TEST(Scripts, SetupNamesTheMissingKitUnderAnEmptyPdkRoot) {
+  std::string empty = scratchDir("setup_empty_pdk");
+  std::string out;
+  // --check-only: the machine's checks alone, never apt or the build (ctest runs this in parallel).
+  EXPECT_EQ(sh("env PDK_ROOT=" + q(empty) + " " + kScripts + "setup.sh --check-only", &out), 1) << out;
+  EXPECT_NE(out.find("Error 904: the sky130A kit is incomplete: " + empty +
+                     "/sky130A/libs.tech/combined/sky130.lib.spice is missing"), std::string::npos) << out;
+  EXPECT_NE(out.find(empty + "/sky130_fd_sc_hdll is missing"), std::string::npos) << out;
+  EXPECT_NE(out.find("it comes with the chip machine"), std::string::npos) << out;
+  EXPECT_EQ(sh("env -u PDK_ROOT " + kScripts + "setup.sh --check-only", &out), 1) << out;
+  EXPECT_NE(out.find("Error 903: PDK_ROOT is not set"), std::string::npos) << out;
+}
+
+TEST(Scripts, SetupFindsStaMagicAndTheKitOnThisMachine) {
+  std::string out;
+  EXPECT_EQ(sh(kScripts + "setup.sh --check-only", &out), 0) << out;
+  EXPECT_NE(out.find("setup: sta, magic and the sky130A kit at "), std::string::npos) << out;
+}

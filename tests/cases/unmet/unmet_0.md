@@ -1,0 +1,6 @@
+# Unmet
+
+What obleff does not meet yet, one row each. None today.
+
+| id | what | bound | measured | why | since |
+|---|---|---|---|---|---|
