@@ -10,15 +10,25 @@ Install, build and run the main job on the default case:
 
     scripts/setup.sh && build/obleff corners --kit sky130A --libs hd,hdll
 
-Run the tests (what `.ci/run` runs):
+Run the tests (what `.ci/run` runs; it needs no HOME):
 
     scripts/test.sh
 
-`scripts/setup.sh` installs the Debian packages obleff builds with (Eigen, GoogleTest,
-CLI11, fmt, nlohmann-json, zlib, xxhash, gnuplot) and builds into `build/`. ngspice,
-OpenSTA (`sta`), Yosys, Magic (for `--netlist extracted`), Icarus Verilog (`iverilog`, for
-the cross-check of each cell's function against the kit's Verilog model) and the sky130A kit
-(`$PDK_ROOT`) come with the machine.
+It builds, runs every unit test and real-run test through ctest (a test that ctest skips or
+leaves disabled fails it unless `UNMET.md` names it), then the landing check (`obleff check`
+on `tests/cases/check_sample.txt` with every planted fault), which ends on
+`check: N passed, M failed`. `.ci/run` prints `UNMET.md` at its end, green or red.
+
+`scripts/setup.sh` checks what only the `chip` machine provides (OpenSTA `sta`, Magic for
+`--netlist extracted`, the sky130A kit under `$PDK_ROOT` with hdll beside it) and names what is
+missing; then installs, by Debian name, every package obleff builds or runs with that is
+missing: ngspice, yosys, iverilog (the cross-check of each cell's function against the kit's
+Verilog model), gnuplot-nox, cmake, g++, Eigen, GoogleTest, CLI11, fmt, nlohmann-json, zlib,
+xxhash (on the `chip` machine the tools are already in `/usr/local/bin`); and builds into `build/`.
+
+`UNMET.md` is the one list of figures not yet met and of the parts of the users' brief not
+built yet; `scripts/release.sh --version X` (tag and tarball under `dist/`) refuses while it
+holds a row.
 
 ## Commands
 
@@ -31,7 +41,7 @@ the cross-check of each cell's function against the kit's Verilog model) and the
 | `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.02] [--index-from CORNER]` | NLDM Liberty per library at the new corner (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere; on one machine the cell jobs share make's jobserver, so any cell uses the cores the finished ones left and at most `-j` ngspice run at once); how each number is measured: `docs/char.md`, `docs/power.md`; `--netlist extracted` re-extracts each cell from its layout with Magic: `docs/extraction.md` |
 | `obleff effort --libs hd,hdll --ref-load 20f [--vdd mep\|VOLTS --temp 25] [--cells FILE]` | g, p, tau per arc and edge, hd and hdll side by side (Markdown and CSV under `results/effort/`), FO4, textbook comparison, held-out playback; `docs/effort.md` |
 | `obleff compare --libs hd,hdll [--cells cells.txt] --vdd mep\|VOLTS --temp 25 [--temps -40,0,25,85,125] [--activity 1] [--depth 20] [--run-mep]` | hd or hdll, twin by twin: each cell at its fan-out-of-4 point (direct runs) at each library's minimum-energy supply: area, Cin, delay (s and FO4), energy per output cycle, leakage, energy per operation and EDP, a verdict per pair and overall, and the temperature at which the overall verdict flips; Markdown, CSV and an energy-vs-delay PNG under `results/compare/` (`docs/power.md`) |
-| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers 1,2,3] [--plant all]` | runs mep, char and effort afresh, then proves them in three layers with histograms (text and PNG) and, with `--plant all`, six planted faults each caught by a value; report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`) |
+| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers 1,2,3] [--plant all]` | runs mep, char and effort afresh, then proves them in three layers with histograms (text and PNG) and, with `--plant all`, six planted faults each caught by a value; writes only under its `--out` (default `results/check`: its mep, char and effort results too, never over those stored under `results/`), report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`) |
 
 `obleff --help` and `obleff <command> --help` list every option with its default.
 

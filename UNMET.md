@@ -1,0 +1,39 @@
+# UNMET: what obleff does not meet yet
+
+The one list of figures not yet met (each with its measured value) and of every part of the
+users' brief not built yet. `.ci/run` prints it at its end, green or red; `scripts/release.sh`
+refuses while it holds a row; a test that ctest skips or leaves disabled fails CI unless a
+row's `what` names it. A row leaves only with the change that meets it. Measured values: the
+landing check of 2026-12-16 (`docs/check_report_sample.md`) unless the row says otherwise.
+
+| id | what | bound | measured | why | since |
+|---|---|---|---|---|---|
+| U1 | hd extracted `cell_rise` against the shipped tables, raw median | 10 % | tt 20.08 %, ss -40 C 14.98 %, ff 100 C 35.72 % | the kit's pull-up drives 1.18-1.67x weaker than the shipped tables' devices (drive ratio, docs/extraction.md); held by that measured reason: bounded after each edge is divided by its drive (tt 3.90 %, ss 2.94 %, ff 7.45 %); the missing stress parameters explain part (U7) | 2026-12-16, issue 5 |
+| U2 | hd extracted `rise_transition` against the shipped tables, raw median | 10 % | tt 19.27 %, ss 16.17 %, ff 31.81 % | as U1 (the pull-up drive); /drive: 1.77 / 1.61 / 4.83 % | 2026-12-16, issue 5 |
+| U3 | hd extracted `cell_fall` and `fall_transition` at ss -40 C, raw median | 10 % | 17.57 %, 14.25 % | the kit's pull-down drives 0.77-0.84x the shipped tables' there; /drive: 4.74 % each | 2026-12-16, issue 5 |
+| U4 | hd extracted `fall_capacitance` against the shipped tables, median | 10 % | tt 10.17 %, ss 12.38 %, ff 10.50 % | held by a measured reason, not met: the gate applies 10 % plus the shipped tables' own median rise/fall split (8.73 / 11.30 / 6.62 %); ours are settled-edge charges, equal by charge conservation | 2026-12-16, issue 5 |
+| U5 | hdll cells re-extracted (`--netlist extracted`) against the shipped tables | none promised | raw medians up to 30.63 % (ff `cell_rise`), `fall_capacitance` 17.80-20.34 % | reported, not bounded: no bound has been set or met for hdll extraction | 2026-12-16, issue 5 |
+| U6 | `three_state_disable` against the shipped tables; extracted `three_state_enable` | 25 % / 10 % | not compared; enable reported only | our disable is timed to the output leaving its pulled level by 10 % of VDD, which the shipped tables' definition is not; the enable uses its own precharge bench (docs/char.md) | 2026-12-16, issue 5 |
+| U7 | devices without their layout stress parameters (`sa`, `sb`, `sd`): hd SPICE netlists carry none, the CDL reader drops them, extraction does not add them | every device as laid out | hd inv_1 FO4 pull-up at 0.21 V: 2.67 ms without, 0.38 ms with the CDL's sa/sb/sd (7x) | not built; the hd-or-hdll answer (`compare`) and the MEPs are to be redone with them | 2026-12-17, issue 16 |
+| U8 | three-state arcs (einvp_1 TE) carry no `internal_power` | every arc has power | none written | their energy depends on the bench's precharge switch and pull resistor (docs/power.md) | 2026-12-16, issue 8 |
+| U9 | mission cell inv_2 proven at the new corner by the landing check | on-grid 0.5 %, off-grid 5 %, at two new corners | not in the landing check (it proves inv_1, nor2_1, buf_1) | cost: at the MEP every arc hit the 32-point grid cap (midpoint misses 2.4-5.5 % against 2 %) | 2026-12-17, issue 17 |
+| U10 | mission cell nand3_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
+| U11 | mission cell nor2_4 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
+| U12 | mission cell a21oi_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
+| U13 | mission cell o21ai_2 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
+| U14 | mission cell mux2i_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
+| U15 | mission cell xnor2_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
+| U16 | mission cell buf_8 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
+| U17 | mission cell einvp_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
+| U18 | grids that meet their target at the MEP without a cap | midpoint miss <= 2 % (`--target`) | every arc at the 32-point cap, worst miss 2.4-5.5 %; hd inv_1 at 0.4 V off-grid worst 9.3 % (rise_transition) | the cap binds; not yet fixed | 2026-12-17, issue 17 |
+| U19 | every gate tried just past its limit (each side, each kind) and the spec's values tested | one test per gate and side | none yet | not built | 2026-12-17, issue 15 |
+| U20 | D flip-flops (hd dfxtp_1, dfrtp_1 in hd and hdll): `ff` group, `rising_edge` CLK -> Q, `setup_rising`, `hold_rising`, `clear` | built and proven at the new corner | not built | phase 2 of the brief | 2026-12-17, issue 18 |
+| U21 | flip-flops' asynchronous pins and pulse widths (dfstp_1, `recovery_rising`, `removal_rising`, `preset`, `min_pulse_width`) | built and proven | not built | phase 2 of the brief | 2026-12-17, issue 21 |
+| U22 | latches (hd dlxtp_1, dlxtn_1 in hd and hdll) | built and proven | not built | phase 2 of the brief | 2026-12-17, issue 22 |
+| U23 | integrated clock gates (hd dlclkp_1, sdlclkp_1 in hd and hdll) | built and proven | not built | phase 2 of the brief | 2026-12-17, issue 22 |
+| U24 | scan flip-flops (sdfxtp_1 in hd and hdll) | built and proven | not built | phase 2 of the brief | 2026-12-17, issue 22 |
+| U25 | an independent check of every Liberty entry type and reported figure, tight enough to catch a factor of 2, a swapped edge or sense, min for max | every entry and figure | not yet for pin capacitance by another method (einvp_1 TE +3.06 %), `rise_power`/`fall_power` by another bench (median 7.4 % hd, 5.0 % hdll), mep, effort FO4, compare | not built | 2026-12-17, issue 20 |
+| U26 | the lvt/hvt comparison at the minimum-energy point, from sky130_fd_pr | built | not built | phase 2 of the brief | 2026-12-17, issue 24 |
+| U27 | `obleff size`: an inverter re-sized toward target rise and fall times by Gauss-Newton with a trust region | built | not built | phase 2 of the brief | 2026-12-17, issue 25 |
+| U28 | readable units at the MEP corner (`time_unit` 1ns gives delays of 3e5..3e7), full cell names in cell lists, readable histograms | what a new user reads | not built | not yet fixed | 2026-12-17, issue 23 |
+| U29 | bad input: a full disk and Ctrl-C during `char` each leave nothing computed lost and a numbered error | a test each | the cache's half-written entry is tested; a full disk and Ctrl-C are not | not yet tested | 2026-12-17, issue 14 |
