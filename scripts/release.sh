@@ -36,7 +36,7 @@ fi
 rows=$(scripts/unmet.sh rows "$unmet") || die 924 "cannot count the rows of $unmet (see above)"
 if [ "$rows" != 0 ]; then
   [ "$rows" = 1 ] && what="1 row" || what="$rows rows"
-  die 925 "$unmet holds $what: a release waits until every row is met (or the bound changed, and the row gone)"
+  die 925 "$unmet holds $what: a release waits until every row is met"
 fi
 
 # 2. A new tag and tarball, never overwritten.
