@@ -1,7 +1,7 @@
-<!-- The report `obleff check` wrote in the landing check of `.ci/run` (fresh clone of commit 86eaae4, 2 cores, session 5); its PNG histograms are not committed. -->
+<!-- The report `obleff check` wrote in the landing check of `.ci/run` (fresh clone of commit 11170ca, 3 cores, session 6; the 2- and 4-core runs wrote the same report but for the wall-time line); its PNG histograms are not committed. -->
 # obleff check
 
-New corner: process tt, temperature 25 C, netlists plain; VDD hd 0.2037 V, hdll 0.233 V. Thresholds from each library's shipped header (slew 20-80 %, delay 50 %, derate 1). Sample: `tests/cases/check_sample.txt`; grid target 4.00 %.
+New corner: process tt, temperature 25 C, netlists plain; VDD hd 0.2025 V, hdll 0.233 V. Thresholds from each library's shipped header (slew 20-80 %, delay 50 %, derate 1). Sample: `tests/cases/check_sample.txt`; grid target 4.00 %.
 
 ## Layer 1: shipped corners against the shipped tables
 
@@ -460,17 +460,17 @@ On-grid (2 random index points per arc): the direct run must give the table's ow
 
 | kind | samples | median | p95 | worst | worst at |
 |---|---|---|---|---|---|
-| all | 76 | 0.00 % | 0.03 % | 0.07 % | sky130_fd_sc_hd__nor2_1 !A&B slew 0 load 0 |
+| all | 76 | 0.00 % | 0.02 % | 0.03 % | sky130_fd_sc_hd__nor2_1 !A&B slew 0 load 0 |
 | capacitance | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| cell_fall | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 0.0246 load 1e-16 |
-| cell_rise | 8 | 0.00 % | 0.03 % | 0.03 % | sky130_fd_sc_hd__buf_1 A_to_X slew 5.49e-07 load 4.57e-15 |
-| fall_power | 8 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__buf_1 A_to_X slew 0.012 load 1.07e-14 |
-| fall_transition | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 0.0246 load 1e-16 |
-| input_fall_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.0502 load 0 |
-| input_rise_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.0502 load 0 |
-| leakage_power | 16 | 0.02 % | 0.07 % | 0.07 % | sky130_fd_sc_hd__nor2_1 !A&B slew 0 load 0 |
-| rise_power | 8 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__buf_1 A_to_X slew 0.012 load 1.07e-14 |
-| rise_transition | 8 | 0.00 % | 0.03 % | 0.03 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 5.49e-07 load 1.95e-15 |
+| cell_fall | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 0.00425 load 1.28e-15 |
+| cell_rise | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hd__nor2_1 B_to_Y slew 0.00355 load 4.72e-14 |
+| fall_power | 8 | 0.00 % | 0.02 % | 0.02 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 0.00122 load 1e-16 |
+| fall_transition | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 0.00425 load 1.28e-15 |
+| input_fall_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.0519 load 0 |
+| input_rise_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.0519 load 0 |
+| leakage_power | 16 | 0.01 % | 0.03 % | 0.03 % | sky130_fd_sc_hd__nor2_1 !A&B slew 0 load 0 |
+| rise_power | 8 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__buf_1 A_to_X slew 0.0124 load 1.07e-14 |
+| rise_transition | 8 | 0.01 % | 0.03 % | 0.03 % | sky130_fd_sc_hd__nor2_1 B_to_Y slew 0.00355 load 4.72e-14 |
 
 
 
@@ -478,8 +478,8 @@ On-grid (2 random index points per arc): the direct run must give the table's ow
 
 ```
        error %       capacitance         cell_fall         cell_rise        fall_power   fall_transition  input_fall_power  input_rise_power     leakage_power        rise_power   rise_transition
-         0-0.5                 4                24                24                24                22                 4                 3                48                24                24
-         0.5-1                 0                 0                 0                 0                 2                 0                 0                 0                 0                 0
+         0-0.5                 4                24                24                24                23                 4                 3                48                24                24
+         0.5-1                 0                 0                 0                 0                 1                 0                 0                 0                 0                 0
            1-2                 0                 0                 0                 0                 0                 0                 1                 0                 0                 0
            2-3                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
            3-4                 0                 0                 0                 0                 0                 0                 0                 0                 0                 0
@@ -490,30 +490,30 @@ On-grid (2 random index points per arc): the direct run must give the table's ow
 
 | kind | samples | median | p95 | worst | worst at |
 |---|---|---|---|---|---|
-| all | 204 | 0.01 % | 0.13 % | 1.10 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.00033 load 0 |
+| all | 204 | 0.01 % | 0.15 % | 1.37 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.000338 load 0 |
 | capacitance | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
-| cell_fall | 24 | 0.01 % | 0.40 % | 0.45 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.5e-09 load 1.58e-15 |
-| cell_rise | 24 | 0.02 % | 0.13 % | 0.17 % | sky130_fd_sc_hd__nor2_1 B_to_Y slew 3.79e-06 load 2.85e-16 |
-| fall_power | 24 | 0.00 % | 0.11 % | 0.13 % | sky130_fd_sc_hd__buf_1 A_to_X slew 0.000123 load 7.67e-15 |
-| fall_transition | 24 | 0.01 % | 0.65 % | 0.70 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 0.00181 load 1.97e-14 |
-| input_fall_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__nor2_1 B when A slew 1.23e-08 load 0 |
-| input_rise_power | 4 | 0.00 % | 1.10 % | 1.10 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.00033 load 0 |
-| leakage_power | 48 | 0.01 % | 0.04 % | 0.05 % | sky130_fd_sc_hd__nor2_1 !A&B slew 0 load 0 |
-| rise_power | 24 | 0.00 % | 0.08 % | 0.13 % | sky130_fd_sc_hd__buf_1 A_to_X slew 1.03e-10 load 1.02e-15 |
-| rise_transition | 24 | 0.01 % | 0.09 % | 0.12 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 1.03e-10 load 1.02e-15 |
+| cell_fall | 24 | 0.01 % | 0.40 % | 0.45 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.52e-09 load 1.58e-15 |
+| cell_rise | 24 | 0.02 % | 0.15 % | 0.18 % | sky130_fd_sc_hd__nor2_1 B_to_Y slew 3.86e-06 load 2.85e-16 |
+| fall_power | 24 | 0.00 % | 0.11 % | 0.13 % | sky130_fd_sc_hd__nor2_1 B_to_Y slew 3.86e-06 load 2.85e-16 |
+| fall_transition | 24 | 0.01 % | 0.48 % | 0.65 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 0.00187 load 1.97e-14 |
+| input_fall_power | 4 | 0.00 % | 0.00 % | 0.00 % | sky130_fd_sc_hd__nor2_1 B when A slew 1.25e-08 load 0 |
+| input_rise_power | 4 | 0.03 % | 1.37 % | 1.37 % | sky130_fd_sc_hd__nor2_1 B when A slew 0.000338 load 0 |
+| leakage_power | 48 | 0.01 % | 0.04 % | 0.04 % | sky130_fd_sc_hd__inv_1 A slew 0 load 0 |
+| rise_power | 24 | 0.00 % | 0.04 % | 0.08 % | sky130_fd_sc_hd__buf_1 A_to_X slew 1.03e-10 load 1.02e-15 |
+| rise_transition | 24 | 0.01 % | 0.09 % | 0.09 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 2.52e-09 load 3.46e-14 |
 
 
 
 ### hd timed path
 
-inv_1 (fo3) -> nor2_1 -> buf_1 (fo2) -> inv_1 -> nor2_1 (fo2) -> buf_1 (input slew 5.487e-07 s, output load 2.786e-15 F, wires 50 ohm per branch and 0.5 fF per net in `chain.spef`)
+inv_1 (fo3) -> nor2_1 -> buf_1 (fo2) -> inv_1 -> nor2_1 (fo2) -> buf_1 (input slew 5.578e-07 s, output load 2.785e-15 F, wires 50 ohm per branch and 0.5 fF per net in `chain.spef`)
 
 | input edge | OpenSTA | OpenSTA after its SDF | ngspice | error |
 |---|---|---|---|---|
-| rise | 0.013236 s | 0.013236 s | 0.013519 s | 2.10 % |
-| fall | 0.0081923 s | 0.0081923 s | 0.0081672 s | 0.31 % |
+| rise | 0.013639 s | 0.013639 s | 0.013932 s | 2.10 % |
+| fall | 0.0084331 s | 0.0084331 s | 0.0084008 s | 0.38 % |
 
-Power of the same chain, input toggling once per 0.2645 s (OpenSTA: activity 1, duty 0.5): OpenSTA internal 8.366e-16 W, switching 1.383e-15 W, leakage 4.78e-14 W; energy per input cycle OpenSTA 2.6455e-14 J, ngspice 2.6571e-14 J: 0.44 %.
+Power of the same chain, input toggling once per 0.2725 s (OpenSTA: activity 1, duty 0.5): OpenSTA internal 8.004e-16 W, switching 1.326e-15 W, leakage 4.744e-14 W; energy per input cycle OpenSTA 2.7014e-14 J, ngspice 2.7127e-14 J: 0.42 %.
 
 ### hdll on-grid
 
@@ -591,18 +591,18 @@ Bound per arc and edge: 2 x the fit's worst training residual + 0.5 % (see docs/
 
 | library | cell | arc | edge | g | p | fit residual | held-out worst | bound |
 |---|---|---|---|---|---|---|---|---|
-| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | rise | 1.537 | 0.82116 | 0.03 % | 0.01 % | 0.56 % |
-| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | fall | 0.46299 | 0.25548 | 0.08 % | 0.05 % | 0.65 % |
-| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | average | 1 | 0.53832 | 0.04 % | 0.01 % | 0.58 % |
-| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | rise | 2.7852 | 2.4629 | 0.15 % | 0.12 % | 0.80 % |
-| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | fall | 0.42205 | 0.32094 | 0.61 % | 0.62 % | 1.72 % |
-| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | average | 1.6036 | 1.3921 | 0.21 % | 0.18 % | 0.91 % |
-| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | rise | 2.907 | 2.1736 | 0.01 % | 0.03 % | 0.53 % |
-| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | fall | 0.41549 | 0.29876 | 0.31 % | 0.28 % | 1.11 % |
-| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | average | 1.6612 | 1.2362 | 0.05 % | 0.04 % | 0.60 % |
-| hd | sky130_fd_sc_hd__buf_1 | A_to_X | rise | 0.75384 | 1.4103 | 8.70 % | 5.99 % | 17.90 % |
-| hd | sky130_fd_sc_hd__buf_1 | A_to_X | fall | 0.65843 | 1.8224 | 4.20 % | 2.40 % | 8.91 % |
-| hd | sky130_fd_sc_hd__buf_1 | A_to_X | average | 0.70516 | 1.6222 | 6.42 % | 4.03 % | 13.34 % |
+| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | rise | 1.54 | 0.82231 | 0.03 % | 0.03 % | 0.56 % |
+| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | fall | 0.46001 | 0.25495 | 0.07 % | 0.06 % | 0.64 % |
+| hd | sky130_fd_sc_hd__inv_1 | A_to_Y | average | 1 | 0.53863 | 0.03 % | 0.03 % | 0.57 % |
+| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | rise | 2.7969 | 2.4654 | 0.09 % | 0.10 % | 0.67 % |
+| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | fall | 0.41699 | 0.32077 | 0.62 % | 0.64 % | 1.74 % |
+| hd | sky130_fd_sc_hd__nor2_1 | A_to_Y | average | 1.6069 | 1.3932 | 0.15 % | 0.14 % | 0.80 % |
+| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | rise | 2.9196 | 2.1829 | 0.04 % | 0.03 % | 0.58 % |
+| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | fall | 0.4099 | 0.29832 | 0.31 % | 0.30 % | 1.12 % |
+| hd | sky130_fd_sc_hd__nor2_1 | B_to_Y | average | 1.6648 | 1.2406 | 0.06 % | 0.06 % | 0.63 % |
+| hd | sky130_fd_sc_hd__buf_1 | A_to_X | rise | 0.75087 | 1.4147 | 8.68 % | 5.98 % | 17.86 % |
+| hd | sky130_fd_sc_hd__buf_1 | A_to_X | fall | 0.66038 | 1.8204 | 4.22 % | 2.41 % | 8.95 % |
+| hd | sky130_fd_sc_hd__buf_1 | A_to_X | average | 0.70469 | 1.6233 | 6.42 % | 4.00 % | 13.34 % |
 | hdll | sky130_fd_sc_hdll__inv_1 | A_to_Y | rise | 1.63 | 0.80409 | 0.04 % | 0.03 % | 0.58 % |
 | hdll | sky130_fd_sc_hdll__inv_1 | A_to_Y | fall | 0.37001 | 0.19145 | 0.07 % | 0.06 % | 0.64 % |
 | hdll | sky130_fd_sc_hdll__inv_1 | A_to_Y | average | 1 | 0.49777 | 0.04 % | 0.03 % | 0.59 % |
@@ -697,30 +697,30 @@ Bound per arc and edge: 2 x the fit's worst training residual + 0.5 % (see docs/
 | Yosys maps tests/cases/adder4.v onto obleff_hdll_ff_100C_1.950v.lib (only its cells) | pass | mapped |
 | layer 2 hd on-grid capacitance worst <= 2.00 % | pass | 0.00 % |
 | layer 2 hd on-grid cell_fall worst <= 0.50 % | pass | 0.01 % |
-| layer 2 hd on-grid cell_rise worst <= 0.50 % | pass | 0.03 % |
-| layer 2 hd on-grid fall_power worst <= 0.50 % | pass | 0.00 % |
+| layer 2 hd on-grid cell_rise worst <= 0.50 % | pass | 0.01 % |
+| layer 2 hd on-grid fall_power worst <= 0.50 % | pass | 0.02 % |
 | layer 2 hd on-grid fall_transition worst <= 0.50 % | pass | 0.01 % |
 | layer 2 hd on-grid input_fall_power worst <= 0.50 % | pass | 0.00 % |
 | layer 2 hd on-grid input_rise_power worst <= 0.50 % | pass | 0.00 % |
-| layer 2 hd on-grid leakage_power worst <= 2.00 % | pass | 0.07 % |
+| layer 2 hd on-grid leakage_power worst <= 2.00 % | pass | 0.03 % |
 | layer 2 hd on-grid rise_power worst <= 0.50 % | pass | 0.00 % |
 | layer 2 hd on-grid rise_transition worst <= 0.50 % | pass | 0.03 % |
 | layer 2 hd off-grid capacitance worst <= 2.00 % | pass | 0.00 % (sky130_fd_sc_hd__buf_1 A) |
 | layer 2 hd off-grid cell_fall worst <= 5.00 % | pass | 0.45 % (sky130_fd_sc_hd__buf_1 A_to_X) |
-| layer 2 hd off-grid cell_rise worst <= 5.00 % | pass | 0.17 % (sky130_fd_sc_hd__nor2_1 B_to_Y) |
-| layer 2 hd off-grid fall_power worst <= 5.00 % | pass | 0.13 % (sky130_fd_sc_hd__buf_1 A_to_X) |
-| layer 2 hd off-grid fall_transition worst <= 5.00 % | pass | 0.70 % (sky130_fd_sc_hd__inv_1 A_to_Y) |
+| layer 2 hd off-grid cell_rise worst <= 5.00 % | pass | 0.18 % (sky130_fd_sc_hd__nor2_1 B_to_Y) |
+| layer 2 hd off-grid fall_power worst <= 5.00 % | pass | 0.13 % (sky130_fd_sc_hd__nor2_1 B_to_Y) |
+| layer 2 hd off-grid fall_transition worst <= 5.00 % | pass | 0.65 % (sky130_fd_sc_hd__nor2_1 A_to_Y) |
 | layer 2 hd off-grid input_fall_power worst <= 5.00 % | pass | 0.00 % (sky130_fd_sc_hd__nor2_1 B when A) |
-| layer 2 hd off-grid input_rise_power worst <= 5.00 % | pass | 1.10 % (sky130_fd_sc_hd__nor2_1 B when A) |
-| layer 2 hd off-grid leakage_power worst <= 2.00 % | pass | 0.05 % (sky130_fd_sc_hd__nor2_1 !A&B) |
-| layer 2 hd off-grid rise_power worst <= 5.00 % | pass | 0.13 % (sky130_fd_sc_hd__buf_1 A_to_X) |
-| layer 2 hd off-grid rise_transition worst <= 5.00 % | pass | 0.12 % (sky130_fd_sc_hd__nor2_1 A_to_Y) |
-| OpenSTA reads obleff_hd_tt_25C_0.204v.lib and times a chain of its cells | pass | no warning, no error |
-| Yosys maps tests/cases/adder4.v onto obleff_hd_tt_25C_0.204v.lib (only its cells) | pass | mapped |
-| layer 2 hd timed path (rise, fall) within 10.00 % | pass | 2.10 %, 0.31 % |
+| layer 2 hd off-grid input_rise_power worst <= 5.00 % | pass | 1.37 % (sky130_fd_sc_hd__nor2_1 B when A) |
+| layer 2 hd off-grid leakage_power worst <= 2.00 % | pass | 0.04 % (sky130_fd_sc_hd__inv_1 A) |
+| layer 2 hd off-grid rise_power worst <= 5.00 % | pass | 0.08 % (sky130_fd_sc_hd__buf_1 A_to_X) |
+| layer 2 hd off-grid rise_transition worst <= 5.00 % | pass | 0.09 % (sky130_fd_sc_hd__nor2_1 A_to_Y) |
+| OpenSTA reads obleff_hd_tt_25C_0.203v.lib and times a chain of its cells | pass | no warning, no error |
+| Yosys maps tests/cases/adder4.v onto obleff_hd_tt_25C_0.203v.lib (only its cells) | pass | mapped |
+| layer 2 hd timed path (rise, fall) within 10.00 % | pass | 2.10 %, 0.38 % |
 | layer 2 hd path after OpenSTA's own SDF within 0.10 % | pass | 0.00 % |
-| layer 2 hd chain power (OpenSTA report_power against ngspice) within 5.00 % | pass | 0.44 % |
-| OpenSTA reads obleff_hd_tt_25C_0.204v.lib, chain.spef and chain.sdf with no warning | pass | none |
+| layer 2 hd chain power (OpenSTA report_power against ngspice) within 5.00 % | pass | 0.42 % |
+| OpenSTA reads obleff_hd_tt_25C_0.203v.lib, chain.spef and chain.sdf with no warning | pass | none |
 | layer 2 hdll on-grid capacitance worst <= 2.00 % | pass | 0.00 % |
 | layer 2 hdll on-grid cell_fall worst <= 0.50 % | pass | 0.01 % |
 | layer 2 hdll on-grid cell_rise worst <= 0.50 % | pass | 0.03 % |
@@ -747,18 +747,18 @@ Bound per arc and edge: 2 x the fit's worst training residual + 0.5 % (see docs/
 | layer 2 hdll path after OpenSTA's own SDF within 0.10 % | pass | 0.00 % |
 | layer 2 hdll chain power (OpenSTA report_power against ngspice) within 5.00 % | pass | 0.11 % |
 | OpenSTA reads obleff_hdll_tt_25C_0.233v.lib, chain.spef and chain.sdf with no warning | pass | none |
-| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y rise held-out <= bound | pass | 0.01 % vs 0.56 % |
-| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y fall held-out <= bound | pass | 0.05 % vs 0.65 % |
-| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y average held-out <= bound | pass | 0.01 % vs 0.58 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y rise held-out <= bound | pass | 0.12 % vs 0.80 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y fall held-out <= bound | pass | 0.62 % vs 1.72 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y average held-out <= bound | pass | 0.18 % vs 0.91 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y rise held-out <= bound | pass | 0.03 % vs 0.53 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y fall held-out <= bound | pass | 0.28 % vs 1.11 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y average held-out <= bound | pass | 0.04 % vs 0.60 % |
-| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X rise held-out <= bound | pass | 5.99 % vs 17.90 % |
-| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X fall held-out <= bound | pass | 2.40 % vs 8.91 % |
-| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X average held-out <= bound | pass | 4.03 % vs 13.34 % |
+| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y rise held-out <= bound | pass | 0.03 % vs 0.56 % |
+| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y fall held-out <= bound | pass | 0.06 % vs 0.64 % |
+| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y average held-out <= bound | pass | 0.03 % vs 0.57 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y rise held-out <= bound | pass | 0.10 % vs 0.67 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y fall held-out <= bound | pass | 0.64 % vs 1.74 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y average held-out <= bound | pass | 0.14 % vs 0.80 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y rise held-out <= bound | pass | 0.03 % vs 0.58 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y fall held-out <= bound | pass | 0.30 % vs 1.12 % |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y average held-out <= bound | pass | 0.06 % vs 0.63 % |
+| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X rise held-out <= bound | pass | 5.98 % vs 17.86 % |
+| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X fall held-out <= bound | pass | 2.41 % vs 8.95 % |
+| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X average held-out <= bound | pass | 4.00 % vs 13.34 % |
 | layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y rise held-out <= bound | pass | 0.03 % vs 0.58 % |
 | layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y fall held-out <= bound | pass | 0.06 % vs 0.64 % |
 | layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y average held-out <= bound | pass | 0.03 % vs 0.59 % |
@@ -780,7 +780,7 @@ Bound per arc and edge: 2 x the fit's worst training residual + 0.5 % (see docs/
 | timing_sense flipped on sky130_fd_sc_hdll__inv_1 A_to_Y | yes | on-grid delay error (tables read as STA reads them) 2225.13 % > 0.50 % |
 | capacitive_load_unit pf -> ff (every capacitance 1000x off) on sky130_fd_sc_hdll__inv_1 | yes | pin capacitance error 99.89 % > 2.00 % (layer 2 capacitance) |
 | length doubled: sky130_fd_sc_hdll__nor2_1 MMN0 (sky130_fd_pr__nfet_01v8) l=0.300000 | yes | on-grid error 311.00 % > 0.50 % (layer 2 on-grid) |
-| Cin of sky130_fd_sc_hdll__nor2_1 pin A taken from sky130_fd_sc_hd__nor2_1 | yes | effort's pin check 7.49 % > 2.00 % |
+| Cin of sky130_fd_sc_hdll__nor2_1 pin A taken from sky130_fd_sc_hd__nor2_1 | yes | effort's pin check 7.53 % > 2.00 % |
 | MEP energy integral over half the cycle (sky130_fd_sc_hdll__inv_1) | yes | Edyn/(C.VDD^2) = -0.054, outside 0.85..1.4 (docs/mep.md) |
 
-Run: 1386 s wall on 2 jobs.
+Run: 2872 s wall on 3 jobs.
