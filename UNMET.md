@@ -37,4 +37,4 @@ landing check of 2026-12-17 (`docs/check_report_sample.md`; layer 1 identical to
 | U27 | `obleff size`: an inverter re-sized toward target rise and fall times by Gauss-Newton with a trust region | built | not built | phase 2 of the brief | 2026-12-17, issue 25 |
 | U28 | readable units at the MEP corner (`time_unit` 1ns gives delays of 3e5..3e7), full cell names in cell lists, readable histograms | what a new user reads | not built | not yet fixed | 2026-12-17, issue 23 |
 | U29 | bad input: a full disk and Ctrl-C during `char` each leave nothing computed lost and a numbered error | a test each | the cache's half-written entry is tested; a full disk and Ctrl-C are not | not yet tested | 2026-12-17, issue 14 |
-| U30 | `.ci/run` (build, ctest, the landing check) within 60 min on 2 cores | 60 min | this machine, 2026-12-17, clean clone, `taskset` 2 cores: 93 min (ctest 935 s, landing check 4442 s: new-corner char 2839 s, six shipped-corner chars 1220 s); 3 cores 64 min, 4 cores 49 min; all green with the same figures | cost: a model load takes 6.6-8.0 s here (the brief measured ~2.6 s), a 1.8 V cell job loads the models 3-7 times (~75 % of its time), and at the MEP every arc's grid is 21-32 points an axis (10,640 points for 3 cells x 2 libraries, ~0.53 core-s each); the plan is issue 17 (one model load per cell job, grids that meet their target without a cap) | 2026-12-17, issue 14 |
+| U30 | `.ci/run` (build, ctest, the landing check) within 60 min on 2 cores | 60 min | this machine, 2026-12-17, clean clone, `taskset` 2 cores alone: 85.5 min (ctest 997 s, landing check 3900 s: mep 92 s, new-corner char 2408 s, six shipped-corner chars 1161 s, effort 58 s); beside other runs: 2 cores 93 min, 3 cores 64 min, 4 cores 49 min, 6 cores 35 min; all green with the same figures | cost: a model load takes 6.6-8.0 s here (the brief measured ~2.6 s), a 1.8 V cell job loads the models 3-7 times (~75 % of its time), and at the MEP every arc's grid is 21-32 points an axis (10,640 points for 3 cells x 2 libraries, ~0.53 core-s each); the plan is issue 17 (one model load per cell job, grids that meet their target without a cap) | 2026-12-17, issue 14 |
