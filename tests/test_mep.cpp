@@ -141,14 +141,7 @@ TEST(Mep, LogicLevelFloorOfStackedCellsLiesAboveTheInverters) {
   const Subckt& a = nl.cell(L.fullCellName("a21oi_1"));
   auto leak = simulateLeakage(a, "tt", 25, {*aoi - 0.01, *aoi}, fx.ctx);
   CellFunction f = recogniseFunction(a);
-  double worstBelow = 0, worstAt = 0;
-  for (unsigned v = 0; v < leak[0].size(); ++v) {
-    Logic want = f.eval(v);
-    if (want != Logic::Zero && want != Logic::One) continue;
-    double vBelow = *aoi - 0.01, vAt = *aoi;
-    worstBelow = std::max(worstBelow, offRail(leak[0][v].outputLevel, want == Logic::One ? vBelow : 0, vBelow));
-    worstAt = std::max(worstAt, offRail(leak[1][v].outputLevel, want == Logic::One ? vAt : 0, vAt));
-  }
+  double worstBelow = worstOffRail(f, leak[0], *aoi - 0.01), worstAt = worstOffRail(f, leak[1], *aoi);
   EXPECT_LE(worstAt, kLogicLevelFraction);
   EXPECT_GT(worstBelow, kLogicLevelFraction);
 }

@@ -300,20 +300,23 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
 
 namespace obleff {
 
+double worstOffRail(const CellFunction& f, const std::vector<StateLeakage>& states, double vdd) {
+  double worst = 0;
+  for (unsigned v = 0; v < states.size(); ++v) {
+    Logic want = f.eval(v);
+    if (want != Logic::Zero && want != Logic::One) continue;
+    worst = std::max(worst, offRail(states[v].outputLevel, want == Logic::One ? vdd : 0.0, vdd));
+  }
+  return worst;
+}
+
 std::optional<double> logicLevelFloor(const Subckt& cell, const std::string& process, double temperature,
                                       const std::vector<double>& vdds, SimContext& ctx) {
   CellFunction f = recogniseFunction(cell);
   auto leak = simulateLeakage(cell, process, temperature, vdds, ctx);
   std::optional<double> floor;
   for (size_t k = vdds.size(); k-- > 0;) {
-    bool holds = true;
-    for (unsigned v = 0; v < leak[k].size(); ++v) {
-      Logic want = f.eval(v);
-      if (want != Logic::Zero && want != Logic::One) continue;
-      double rail = want == Logic::One ? vdds[k] : 0.0;
-      holds = holds && holdsLogicLevel(leak[k][v].outputLevel, rail, vdds[k]);
-    }
-    if (!holds) break;
+    if (worstOffRail(f, leak[k], vdds[k]) > kLogicLevelFraction) break;
     floor = vdds[k];
   }
   return floor;

@@ -63,6 +63,10 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
 
 namespace obleff {
 
+// The largest distance of a static state's DC output from its rail, as a fraction of VDD
+// (states that leave the output floating are skipped): the logic-level criterion's measure.
+double worstOffRail(const CellFunction& f, const std::vector<StateLeakage>& states, double vdd);
+
 // The lowest supply on `vdds` (ascending) from which on every static state of the cell
 // holds its logic level (char/levels.hpp: the criterion char's arcs check; DC operating points; states that
 // leave the output floating are skipped); nullopt if none does. Logic levels fail first in

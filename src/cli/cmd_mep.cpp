@@ -1,6 +1,7 @@
 // obleff mep: the minimum-energy supply of a cell, hd against hdll.
 #include "cli/commands.hpp"
 #include "char/energy.hpp"
+#include "char/levels.hpp"
 #include "fit/mep.hpp"
 #include "kit/kit.hpp"
 #include "kit/twins.hpp"
@@ -87,8 +88,8 @@ void runMep(const MepOptions& o) {
       for (const auto& t : findTwins({lib}, readCellList(o.levelsOf))) {
         const Subckt& c = nl.cell(t.cellByLib.at(lib->name));
         auto f = logicLevelFloor(c, o.process, o.temp, grid, ctx);
-        if (!f) fail(314, "{}: {} holds no logic level (within 10 % of VDD) anywhere in {}..{} V; widen --vdd-range or "
-                          "leave it out of --levels-of", lib->name, c.name, lo, hi);
+        if (!f) fail(314, "{}: {} holds no logic level (within {:.0f} % of VDD) anywhere in {}..{} V; widen --vdd-range or "
+                          "leave it out of --levels-of", lib->name, c.name, 100 * kLogicLevelFraction, lo, hi);
         if (*f > floor) { floor = *f; floorCell = c.name; }
       }
       logInfo(fmt::format("mep: {} logic levels hold from {} V up (limited by {})", lib->name, floor, floorCell));
@@ -186,8 +187,8 @@ void runMep(const MepOptions& o) {
                       r.interior ? "yes" : "no");
   }
   if (o.levelsOf != "none") {
-    md += fmt::format("\nLogic levels (every static state within 10 % of its rail, DC) of the cells in `{}`:\n\n",
-                      o.levelsOf);
+    md += fmt::format("\nLogic levels (every static state within {:.0f} % of its rail, DC) of the cells in `{}`:\n\n",
+                      100 * kLogicLevelFraction, o.levelsOf);
     for (size_t k = 0; k < results.size(); ++k)
       md += fmt::format("- {}: from {:.3f} V up, limited by {}{}\n", results[k].first->name, floors[k].first,
                         floors[k].second,
