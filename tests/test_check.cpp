@@ -26,7 +26,9 @@ TEST(Check, WritesOnlyUnderItsOwnFolderAndLeavesStoredResultsAlone) {
   EXPECT_EQ(readFile(stored), mine);
   ASSERT_TRUE(fs::exists(dir + "/work/results/check/report.md")) << out;
   std::string report = readFile(dir + "/work/results/check/report.md");
-  EXPECT_NE(report.find("layer 1 hd tt_025C_1v80 plain cell_rise median"), std::string::npos) << report;
+  // Each check's row: the bound it applied (from src/verify/bounds.cpp) and the value it saw.
+  EXPECT_NE(report.find("| layer 1 hd tt_025C_1v80 plain cell_rise | median <= 25.00 % | "), std::string::npos) << report;
+  EXPECT_NE(report.find("| shipped_median_plain | "), std::string::npos) << report;
   EXPECT_NE(out.find(" passed, "), std::string::npos) << out;
   EXPECT_EQ(rc, 0) << out;
   // Nothing beside the stored result and the check's folder.

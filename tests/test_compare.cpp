@@ -9,9 +9,9 @@
 using namespace obleff;
 
 TEST(Compare, VerdictAndFlipTemperature) {
-  EXPECT_EQ(verdictOf(0.80, "hd", "hdll"), "hdll");
-  EXPECT_EQ(verdictOf(1.20, "hd", "hdll"), "hd");
-  EXPECT_EQ(verdictOf(1.04, "hd", "hdll"), "either");
+  EXPECT_EQ(verdictOf(0.80, "hd", "hdll", 0.05), "hdll");
+  EXPECT_EQ(verdictOf(1.20, "hd", "hdll", 0.05), "hd");
+  EXPECT_EQ(verdictOf(1.04, "hd", "hdll", 0.05), "either");
   EXPECT_NEAR(geometricMean({0.5, 2.0}), 1.0, 1e-12);
   // ln 0.9 at 25 C, ln 1.1 at 85 C: crosses 1 at 25 + 60 x 0.1054 / (0.1054 + 0.0953) = 56.5 C.
   auto f = flipTemperature({-40, 25, 85, 125}, {0.8, 0.9, 1.1, 1.3});

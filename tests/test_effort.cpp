@@ -6,6 +6,7 @@
 #include "kit/twins.hpp"
 #include "support.hpp"
 #include "util/text.hpp"
+#include "verify/bounds.hpp"
 
 #include <gtest/gtest.h>
 #include <map>
@@ -41,7 +42,9 @@ TEST(Effort, TermsAtShippedSupplyMatchTheoryAndPlayBack) {
     std::string what = r.at("library") + " " + r.at("cell") + " " + r.at("arc") + " " + r.at("edge");
     double g = std::stod(r.at("g")), p = std::stod(r.at("p"));
     // Held-out playback within the bound derived from the fit's own residual.
-    EXPECT_LE(std::stod(r.at("heldout_worst")), std::stod(r.at("heldout_bound"))) << what;
+    const Bound& playback = boundOf(BoundId::EffortPlayback);
+    EXPECT_TRUE(playback.passes(std::stod(r.at("heldout_worst")), std::stod(r.at("fit_residual")))) << what;
+    EXPECT_NEAR(std::stod(r.at("heldout_bound")), playback.upper(std::stod(r.at("fit_residual"))), 1e-5) << what;
     EXPECT_GT(g, 0.5) << what;
     EXPECT_GT(p, 0.1) << what;
     if (r.at("cell").find("inv_1") != std::string::npos && r.at("edge") == "average") {
@@ -85,12 +88,13 @@ TEST(Effort, TermsAtShippedSupplyMatchTheoryAndPlayBack) {
   r.cinOverride[hdll.fullCellName("nand3_1") + "/A"] = *hdA->capacitance;
   LibraryEffort planted = measureLibraryEffort(r, fx.ctx);
   int caught = 0;
+  const Bound& pinCap = boundOf(BoundId::PinCapacitance);
   for (const auto& c : planted.pins) {
     if (c.cell == hdll.fullCellName("nand3_1") && c.pin == "A") {
-      EXPECT_GT(c.error, kPinCapacitanceTolerance) << "planted Cin " << c.liberty << " measured " << c.measuredMean;
-      caught += c.error > kPinCapacitanceTolerance;
+      EXPECT_FALSE(pinCap.passes(c.error)) << "planted Cin " << c.liberty << " measured " << c.measuredMean;
+      caught += !pinCap.passes(c.error);
     } else {
-      EXPECT_LE(c.error, kPinCapacitanceTolerance) << c.cell << " " << c.pin;
+      EXPECT_TRUE(pinCap.passes(c.error)) << c.cell << " " << c.pin << " " << c.error;
     }
   }
   EXPECT_EQ(caught, 1);

@@ -6,6 +6,7 @@
 #include "kit/twins.hpp"
 #include "support.hpp"
 #include "util/error.hpp"
+#include "verify/bounds.hpp"
 
 #include <gtest/gtest.h>
 #include <cmath>
@@ -27,10 +28,9 @@ EnergyBench inverterBench(const std::string& lib) {
 // The charge cross-check, independent of the integral's window: over a full cycle the
 // supply delivers the switched capacitance (AC probe at the output, both rails averaged)
 // times VDD, plus short-circuit charge. Measured over 0.25..1.8 V for hd and hdll inv_1
-// FO4 (see docs/mep.md): Q/(C.V) from 0.976 to 1.265. The bound keeps 0.1 of margin on
-// each side: below 0.85 charge is missing (a window that misses an edge), above 1.40 the
-// integral counts what is not switching.
-constexpr double kChargeRatioLow = 0.85, kChargeRatioHigh = 1.40;
+// FO4 (see docs/mep.md): Q/(C.V) from 0.976 to 1.265; judged by the charge_ratio bound
+// (src/verify/bounds.cpp), whose limits tests/test_gates.cpp tries.
+const Bound& chargeBound() { return boundOf(BoundId::ChargeRatio); }
 
 double chargeRatio(const EnergyPoint& p) {
   return p.edyn / (p.switchedCapacitance * p.vdd * p.vdd);
@@ -49,12 +49,11 @@ TEST(Mep, ChargeMatchesSwitchedCapacitanceAndHalfCycleFaultIsCaught) {
     for (size_t i = 0; i < vdds.size(); ++i) {
       ASSERT_TRUE(clean[i].switches) << lib << " " << vdds[i] << ": " << clean[i].whyNot;
       double r = chargeRatio(clean[i]);
-      EXPECT_GE(r, kChargeRatioLow) << lib << " VDD=" << vdds[i];
-      EXPECT_LE(r, kChargeRatioHigh) << lib << " VDD=" << vdds[i];
+      EXPECT_TRUE(chargeBound().passes(r)) << lib << " VDD=" << vdds[i] << " ratio " << r;
       // The planted fault is caught as a value on the same arc, not as a simulator error.
       ASSERT_TRUE(planted[i].switches);
       double rp = chargeRatio(planted[i]);
-      EXPECT_TRUE(rp < kChargeRatioLow || rp > kChargeRatioHigh) << lib << " VDD=" << vdds[i] << " ratio " << rp;
+      EXPECT_FALSE(chargeBound().passes(rp)) << lib << " VDD=" << vdds[i] << " ratio " << rp;
     }
     // Switched capacitance of an inverter with four like loads: 4 to 15 fF.
     EXPECT_GT(clean[2].switchedCapacitance, 4e-15) << lib;

@@ -152,7 +152,6 @@ EffortTerms fitEdge(const EffortCurve& e, const std::vector<double>& d, double t
   Split train = pick(e, d, false), held = pick(e, d, true);
   EffortTerms t = effortTerms(fitLine(train.h, train.d), tau);
   t.heldOutWorst = playbackError(t, held.h, held.d);
-  t.bound = effortPlaybackBound(t.fitResidual);
   return t;
 }
 

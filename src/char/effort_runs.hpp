@@ -60,11 +60,10 @@ struct EffortArcResult {
 // A pin's Liberty capacitance against the charge the effort runs measured on it. A pin with
 // several sensitising states (xnor2's B when A / when !A) has one Liberty value but a
 // measured Cin per state (measured at 1.8 V: 3.26 and 3.45 fF on hd xnor2_1 B): the Liberty
-// value is out of tolerance only by what lies beyond the states' own spread.
-// Measured at 1.8 V on the CI sample: <= 0.13 % beyond the states' spread. hd and hdll
-// twins differ by 8 % (hdll's pfets are 0.18 um long, hd's 0.15), so an hdll cell given its
-// hd twin's Cin is caught.
-constexpr double kPinCapacitanceTolerance = 0.02;
+// value is off only by what lies beyond the states' own spread (judged by the pin_capacitance
+// bound, src/verify/bounds.cpp). Measured at 1.8 V on the CI sample: <= 0.13 % beyond the
+// spread. hd and hdll twins differ by 8 % (hdll's pfets are 0.18 um long, hd's 0.15), so an
+// hdll cell given its hd twin's Cin is caught.
 
 struct PinCapacitanceCheck {
   std::string cell, pin;

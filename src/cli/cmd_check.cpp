@@ -20,6 +20,7 @@
 #include "util/process.hpp"
 #include "util/text.hpp"
 #include "verify/accuracy.hpp"
+#include "verify/bounds.hpp"
 #include "verify/path_check.hpp"
 #include "verify/planted.hpp"
 #include "verify/plot.hpp"
@@ -50,38 +51,13 @@ struct CheckCommand {
   double target = 0.02;   // the new corner's grid target (char --target)
 };
 
-// Bounds, each with its basis (written into the report).
-constexpr double kShippedMedianBound = 0.25;   // issue: plain netlists against the shipped tables
-constexpr double kExtractedMedianBound = 0.10; // issue: hd cells re-extracted with Magic (hdll: reported)
-constexpr double kOffGridBound = 0.05;         // issue: worst, per point, at the new corner
-constexpr double kOnGridBound = 0.005;         // = char's convergence tolerance: a rerun of an index point
-constexpr double kChargeRatioLow = 0.85, kChargeRatioHigh = 1.40;   // docs/mep.md (measured 0.976..1.265)
-constexpr double kPathBound = 0.10;            // issue: whole timed paths, STA against one ngspice run
-constexpr double kSdfBound = 0.001;            // the SDF is written with 6 digits and read back
-// Chain power, OpenSTA against ngspice: measured 0.15 % (hd) and 0.14 % (hdll) at 1.8 V; the
-// bound is the off-grid table bound, since STA reads the energies between index points.
-constexpr double kPowerBound = 0.05;
-constexpr double kLeakageBound = 0.02;         // issue: leakage per state against direct DC points            // the SDF is written with 6 digits and read back
 // Local wires of a placed chain: 50 ohm per branch, 0.5 fF per net (~5 um of met1).
 constexpr double kWireRes = 50, kWireCap = 0.5e-15;
 
-// The layer-2 bound of a kind of sample: timing tables, pin capacitance, internal energy
-// tables, leakage per state (the issue's 2 % against direct DC points).
-double boundFor(const std::string& kind, bool onGrid) {
-  if (kind == "capacitance") return kPinCapacitanceTolerance;
-  if (kind == "leakage_power") return kLeakageBound;
-  if (endsWith(kind, "_power")) return onGrid ? kOnGridBound : kOffGridBound;
-  return onGrid ? kOnGridBound : kOffGridBound;
-}
-
-
-struct Finding {
-  std::string what;
-  bool ok = true;
-  std::string detail;
-};
-
 std::string pct(double x) { return fmt::format("{:.2f} %", 100 * x); }
+
+// What a consumer check requires of a tool's output.
+const std::string kNoComplaint = "exit 0, no line starting with Warning or Error";
 
 // OpenSTA reads the Liberty and times a chain of its cells; Yosys maps the adder onto it.
 std::vector<Finding> consumersAccept(const std::string& lib, const std::string& prefix, const std::string& dir,
@@ -114,7 +90,7 @@ std::vector<Finding> consumersAccept(const std::string& lib, const std::string& 
                               " OBLEFF_TOP=chain sta -no_init -no_splash -exit " OBLEFF_SOURCE_DIR "/tcl/sta_read_liberty.tcl");
   auto bad = toolComplaints(out);
   f.push_back({"OpenSTA reads " + fs::path(lib).filename().string() + " and times a chain of its cells",
-               rc == 0 && bad.empty() && out.find("data arrival time") != std::string::npos,
+               rc == 0 && bad.empty() && out.find("data arrival time") != std::string::npos, kNoComplaint,
                bad.empty() ? (rc == 0 ? "no warning, no error" : "exit " + std::to_string(rc)) : bad.front()});
   std::string mapped = dir + "/adder4_mapped.v";
   std::tie(rc, out) = runCommand("OBLEFF_LIB=" + shellQuote(lib) + " OBLEFF_DESIGN=" OBLEFF_SOURCE_DIR
@@ -123,7 +99,7 @@ std::vector<Finding> consumersAccept(const std::string& lib, const std::string& 
   bad = toolComplaints(out);
   bool usesOurs = fs::exists(mapped) && readFile(mapped).find(prefix) != std::string::npos;
   f.push_back({"Yosys maps tests/cases/adder4.v onto " + fs::path(lib).filename().string() + " (only its cells)",
-               rc == 0 && bad.empty() && usesOurs,
+               rc == 0 && bad.empty() && usesOurs, kNoComplaint,
                bad.empty() ? (rc == 0 ? (usesOurs ? "mapped" : "no written cell in the netlist") : "exit " + std::to_string(rc))
                            : bad.front()});
   return f;
@@ -220,11 +196,12 @@ void runCheck(const CheckCommand& o) {
 
   // Layer 1: shipped corners, each netlist kind, side by side.
   if (!shipped.empty()) {
-    md += "## Layer 1: shipped corners against the shipped tables\n\nBounds: median <= 25 % per table kind with the "
-          "kit's plain netlists (they carry no wiring capacitance and no junction areas); median <= 10 % for hd cells "
+    md += fmt::format("## Layer 1: shipped corners against the shipped tables\n\nBounds: median {} per table kind with the "
+          "kit's plain netlists (they carry no wiring capacitance and no junction areas); median {} for hd cells "
           "re-extracted from their layouts with Magic (hdll extracted: reported, no bound promised). Errors relative to "
           "the shipped value, delays with a floor of 0.1 x the input slew. Our tables are simulated at the shipped tables' "
-          "own index points (`char --index-from`), so nothing is interpolated.\n\n";
+          "own index points (`char --index-from`), so nothing is interpolated.\n\n",
+          boundOf(BoundId::ShippedMedianPlain).text(std::nullopt), boundOf(BoundId::ShippedMedianExtracted).text(std::nullopt));
     std::string sideBySide = "### Plain and extracted side by side (medians; worst in brackets)\n\n| library | corner | "
                              "kind |";
     for (const auto& k : shippedNetlists) sideBySide += " " + k + " |";
@@ -298,31 +275,14 @@ void runCheck(const CheckCommand& o) {
             driveLines += fmt::format("| {} | {} | {} | {} | {:.3f} | {:.3f}..{:.3f} |\n", lib->name, sc.file, kind, edge,
                                       r[r.size() / 2], r.front(), r.back());
           }
+          // Which kinds are bounded, and by what: src/verify/bounds.cpp (docs/check.md).
           bool bounded = kind == "plain" || lib->name == "hd";
           for (const auto& [k, sum] : byNetlist[kind]) {
-            if (k == "all" || !bounded || startsWith(k, "three_state_disable:")) continue;
-            bool drive = endsWith(k, "/drive");
-            double bound = kShippedMedianBound;
-            std::string basis;
-            if (kind == "plain") {
-              if (drive) continue;   // reported beside the extracted ones, not bounded
-            } else {
-              // Extracted: the timing kinds are bounded once each edge's drive is divided out
-              // (the device models' share, which no extraction moves; see the note); the
-              // capacitances as they are. Three-state enable: its own precharge method
-              // (docs/char.md), reported.
-              if (startsWith(k, "three_state_enable:")) continue;
-              bool timing = k.find("cell_") == 0 || k.find("_transition") != std::string::npos;
-              if (timing && !drive) continue;
-              bound = kExtractedMedianBound;
-              if (k == "fall_capacitance") {
-                bound += split;
-                basis = fmt::format(" (10 % + the shipped tables' own median rise/fall split {}: see the note)", pct(split));
-              }
-            }
-            findings.push_back({fmt::format("layer 1 {} {} {} {} median <= {}{}", lib->name, sc.file, kind, k, pct(bound),
-                                            basis),
-                                sum.median <= bound, pct(sum.median)});
+            if (k == "all") continue;
+            const Bound* b = layer1Bound(k, kind, bounded);
+            if (!b) continue;
+            double ref = b->id == BoundId::ShippedMedianExtractedFallCapacitance ? split : 0;
+            findings.push_back(judge(*b, fmt::format("layer 1 {} {} {} {}", lib->name, sc.file, kind, k), sum.median, ref));
           }
           if (kind == shippedNetlists.front())
             for (auto& f : consumersAccept(ours.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_" + sc.file,
@@ -361,11 +321,12 @@ void runCheck(const CheckCommand& o) {
   // Layer 2: the new corner against direct runs.
   if (layer2) {
   md += fmt::format("## Layer 2: the new corner against direct transistor runs\n\nOn-grid (2 random index points per "
-                    "arc): the direct run must give the table's own value within {} (char's convergence tolerance). "
-                    "Off-grid ({} log-uniform points per arc, never within 1 % of an index): worst <= {} per point. "
+                    "arc): the direct run must give the table's own value, worst {} (char's convergence tolerance). "
+                    "Off-grid ({} log-uniform points per arc, never within 1 % of an index): worst {} per point. "
                     "Pin capacitance: the Liberty value against these runs' input charge, beyond the spread across "
-                    "the pin's sensitising states, <= {}.\n\n", pct(kOnGridBound), o.offGridPoints, pct(kOffGridBound),
-                    pct(kPinCapacitanceTolerance));
+                    "the pin's sensitising states, {}; leakage per state {}.\n\n", boundOf(BoundId::OnGrid).text(std::nullopt),
+                    o.offGridPoints, boundOf(BoundId::OffGrid).text(std::nullopt),
+                    boundOf(BoundId::PinCapacitance).text(std::nullopt), boundOf(BoundId::Leakage).text(std::nullopt));
   for (const auto* lib : libs) {
     const CharacterisedCorner& nc = newCorner.at(lib->name);
     std::vector<ErrorSample> on, off;
@@ -383,13 +344,12 @@ void runCheck(const CheckCommand& o) {
     md += histogramSection(lib->name + " off-grid", off, {0.5, 1, 2, 3, 4, 5, 10}, dir + "/offgrid_" + lib->name + ".png");
     for (const auto& [kind, sum] : summarize(on))
       if (kind != "all")
-        findings.push_back({fmt::format("layer 2 {} on-grid {} worst <= {}", lib->name, kind, pct(boundFor(kind, true))),
-                            sum.worst <= boundFor(kind, true), pct(sum.worst)});
+        findings.push_back(judge(layer2Bound(kind, true), fmt::format("layer 2 {} on-grid {}", lib->name, kind),
+                                 sum.worst, 0, sum.worstSample->cell + " " + sum.worstSample->arc));
     for (const auto& [kind, sum] : summarize(off))
       if (kind != "all")
-        findings.push_back({fmt::format("layer 2 {} off-grid {} worst <= {}", lib->name, kind, pct(boundFor(kind, false))),
-                            sum.worst <= boundFor(kind, false),
-                            pct(sum.worst) + " (" + sum.worstSample->cell + " " + sum.worstSample->arc + ")"});
+        findings.push_back(judge(layer2Bound(kind, false), fmt::format("layer 2 {} off-grid {}", lib->name, kind),
+                                 sum.worst, 0, sum.worstSample->cell + " " + sum.worstSample->arc));
     for (auto& f : consumersAccept(nc.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_new",
                                    mapCells))
       findings.push_back(f);
@@ -414,44 +374,55 @@ void runCheck(const CheckCommand& o) {
                       "{:.5g} s | {:.5g} s | {} |\n\n", lib->name, tp.description, tp.inputSlew, tp.outputLoad, kWireRes,
                       kWireCap * 1e15, tp.staRise, tp.sdfRise, tp.spiceRise, pct(eRise), tp.staFall, tp.sdfFall,
                       tp.spiceFall, pct(eFall));
-    findings.push_back({fmt::format("layer 2 {} timed path (rise, fall) within {}", lib->name, pct(kPathBound)),
-                        eRise <= kPathBound && eFall <= kPathBound, pct(eRise) + ", " + pct(eFall)});
-    findings.push_back({fmt::format("layer 2 {} path after OpenSTA's own SDF within {}", lib->name, pct(kSdfBound)),
-                        eSdf <= kSdfBound, pct(eSdf)});
+    findings.push_back(judge(boundOf(BoundId::Path), fmt::format("layer 2 {} timed path, input rising", lib->name), eRise));
+    findings.push_back(judge(boundOf(BoundId::Path), fmt::format("layer 2 {} timed path, input falling", lib->name), eFall));
+    findings.push_back(judge(boundOf(BoundId::Sdf), fmt::format("layer 2 {} path after OpenSTA's own SDF", lib->name), eSdf));
     double ePower = std::abs(tp.staEnergy() - tp.spiceEnergy) / tp.spiceEnergy;
     md += fmt::format("Power of the same chain, input toggling once per {:.4g} s (OpenSTA: activity 1, duty 0.5): "
                       "OpenSTA internal {:.4g} W, switching {:.4g} W, leakage {:.4g} W; energy per input cycle "
                       "OpenSTA {:.5g} J, ngspice {:.5g} J: {}.\n\n", tp.halfCycle, tp.staInternal, tp.staSwitching,
                       tp.staLeakage, tp.staEnergy(), tp.spiceEnergy, pct(ePower));
-    findings.push_back({fmt::format("layer 2 {} chain power (OpenSTA report_power against ngspice) within {}", lib->name,
-                                    pct(kPowerBound)),
-                        ePower <= kPowerBound, pct(ePower)});
-    findings.push_back({fmt::format("OpenSTA reads {}, chain.spef and chain.sdf with no warning", fs::path(nc.path).filename().string()),
-                        tp.staComplaints.empty(), tp.staComplaints.empty() ? "none" : tp.staComplaints.front()});
+    findings.push_back(judge(boundOf(BoundId::ChainPower),
+                             fmt::format("layer 2 {} chain power (OpenSTA report_power against ngspice)", lib->name), ePower));
+    findings.push_back({fmt::format("OpenSTA reads {}, chain.spef and chain.sdf", fs::path(nc.path).filename().string()),
+                        tp.staComplaints.empty(), kNoComplaint, tp.staComplaints.empty() ? "none" : tp.staComplaints.front()});
   }
 
   }
 
   // Layer 3: the effort fit, played back against held-out runs (effort's own CSV).
   if (layer3) {
-  md += "## Layer 3: logical effort played back at held-out loads\n\nBound per arc and edge: 2 x the fit's worst "
-        "training residual + 0.5 % (see docs/effort.md), from the same runs.\n\n| library | cell | arc | edge | g | p | "
-        "fit residual | held-out worst | bound |\n|---|---|---|---|---|---|---|---|---|\n";
+  const Bound& playback = boundOf(BoundId::EffortPlayback);
+  md += fmt::format("## Layer 3: logical effort played back at held-out loads\n\nBound per arc and edge: {} {} (see "
+                    "docs/effort.md), from the same runs.\n\n| library | cell | arc | edge | g | p | fit residual | "
+                    "held-out worst | bound |\n|---|---|---|---|---|---|---|---|---|\n", playback.statistic,
+                    playback.text(std::nullopt));
   {
     std::string tags;
     for (const auto* lib : libs) {
       const Corner& c = newCorner.at(lib->name).corner;
       tags += (tags.empty() ? "" : "__") + charTag(lib->name, c.process, c.temperature, c.vdd);
     }
-    auto lines = split(readFile(out + "/effort/" + tags + ".csv"), '\n');
+    // effort's CSV, read by its column names; the bound from the table, not from the CSV.
+    std::string csvPath = out + "/effort/" + tags + ".csv";
+    auto lines = split(readFile(csvPath), '\n');
+    std::map<std::string, size_t> col;
+    if (!lines.empty()) {
+      auto head = split(lines[0], ',');
+      for (size_t c = 0; c < head.size(); ++c) col[head[c]] = c;
+    }
+    for (const char* name : {"library", "cell", "arc", "edge", "g", "p", "fit_residual", "heldout_worst"})
+      if (!col.count(name)) fail(715, "check: {} has no column {}: rerun `obleff effort`", csvPath, name);
     for (size_t i = 1; i < lines.size(); ++i) {
+      if (trim(lines[i]).empty()) continue;
       auto f = split(lines[i], ',');
-      if (f.size() < 10) continue;
-      double worst = std::stod(f[8]), bound = std::stod(f[9]);
-      md += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", f[0], f[1], f[2], f[3], f[4], f[5],
-                        pct(std::stod(f[7])), pct(worst), pct(bound));
-      findings.push_back({fmt::format("layer 3 {} {} {} {} held-out <= bound", f[0], f[1], f[2], f[3]), worst <= bound,
-                          pct(worst) + " vs " + pct(bound)});
+      if (f.size() < col.size()) fail(715, "check: {} line {} has {} fields for {} columns", csvPath, i + 1, f.size(), col.size());
+      auto at = [&](const char* name) { return f[col.at(name)]; };
+      double residual = std::stod(at("fit_residual")), worst = std::stod(at("heldout_worst"));
+      md += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", at("library"), at("cell"), at("arc"),
+                        at("edge"), at("g"), at("p"), pct(residual), pct(worst), playback.show(playback.upper(residual)));
+      findings.push_back(judge(playback, fmt::format("layer 3 {} {} {} {} held-out", at("library"), at("cell"), at("arc"),
+                                                     at("edge")), worst, residual));
     }
     md += "\n";
   }
@@ -479,11 +450,11 @@ void runCheck(const CheckCommand& o) {
           if (a.relatedPin == g->relatedPin && a.when == g->when && !a.isThreeState()) arcName = a.name();
         plant(*g);
         double w = worstOn(copy, libraryNetlist(L).cell(copy.name), arcName, "cell_");
-        faults.push_back({what + " on " + copy.name + " " + arcName, w > kOnGridBound,
-                          "on-grid delay error (tables read as STA reads them) " + pct(w) + " > " + pct(kOnGridBound)});
+        faults.push_back(caught(boundOf(BoundId::OnGrid), what + " on " + copy.name + " " + arcName, w, 0,
+                                "on-grid delay error, tables read as STA reads them"));
         return;
       }
-      faults.push_back({what, false, "no arc whose rise and fall differ by 10 %"});
+      faults.push_back({what, false, "a rise and fall that differ by 10 %", "no such arc"});
     };
     onAsymmetricArc("rise and fall swapped", swapRiseAndFall);
     onAsymmetricArc("timing_sense flipped", flipTimingSense);
@@ -496,8 +467,9 @@ void runCheck(const CheckCommand& o) {
       LibertyLibrary m = libraryModel(f.library, p);
       const LibertyCell& c = m.cells.front();
       double w = worstOn(c, libraryNetlist(L).cell(c.name), "", "capacitance");
-      faults.push_back({"capacitive_load_unit pf -> ff (every capacitance 1000x off) on " + c.name, w > kPinCapacitanceTolerance,
-                        "pin capacitance error " + pct(w) + " > " + pct(kPinCapacitanceTolerance) + " (layer 2 capacitance)"});
+      faults.push_back(caught(boundOf(BoundId::PinCapacitance),
+                              "capacitive_load_unit pf -> ff (every capacitance 1000x off) on " + c.name, w, 0,
+                              "layer 2 pin capacitance"));
       fs::remove(p);
     }
     // (4) one transistor's length doubled in a cell's netlist.
@@ -509,15 +481,15 @@ void runCheck(const CheckCommand& o) {
       Subckt planted = doubleOneLength(net, pin, &which);
       try {
         double w = worstOn(*c, planted, "", "");
-        faults.push_back({"length doubled: " + c->name + " " + which, w > kOnGridBound,
-                          "on-grid error " + pct(w) + " > " + pct(kOnGridBound) + " (layer 2 on-grid)"});
+        faults.push_back(caught(boundOf(BoundId::OnGrid), "length doubled: " + c->name + " " + which, w, 0,
+                                "layer 2 on-grid"));
       } catch (const LogicLevelLost& e) {
         // The copy no longer holds its level at this supply (hdll nor2_1 with MMN0 at l=0.3 at
         // 0.232 V: Y rests at 0.2087 V, 10.04 % off its rail): caught by that value, the
         // criterion mep's floor and char share (char/levels.hpp).
-        faults.push_back({"length doubled: " + c->name + " " + which, e.offRailFraction() > kLogicLevelFraction,
-                          fmt::format("resting output {:.4g} V, {} of VDD off its rail {} V > {} (the logic level)",
-                                      e.level, pct(e.offRailFraction()), formatDouble(e.rail), pct(kLogicLevelFraction))});
+        faults.push_back(caught(boundOf(BoundId::LogicLevel), "length doubled: " + c->name + " " + which,
+                                e.offRailFraction(), 0,
+                                fmt::format("resting output {:.4g} V against its rail {} V", e.level, formatDouble(e.rail))));
       }
     }
     // (5) Cin of an hdll cell taken from its hd twin.
@@ -537,8 +509,8 @@ void runCheck(const CheckCommand& o) {
       auto le = measureLibraryEffort(r, ctx);
       double w = 0;
       for (const auto& pc : le.pins) if (pc.cell == fullB && pc.pin == pin) w = pc.error;
-      faults.push_back({"Cin of " + fullB + " pin " + pin + " taken from " + fullA, w > kPinCapacitanceTolerance,
-                        "effort's pin check " + pct(w) + " > " + pct(kPinCapacitanceTolerance)});
+      faults.push_back(caught(boundOf(BoundId::PinCapacitance), "Cin of " + fullB + " pin " + pin + " taken from " + fullA,
+                              w, 0, "effort's pin check"));
     }
     // (6) the MEP energy integral over half the cycle.
     {
@@ -552,27 +524,28 @@ void runCheck(const CheckCommand& o) {
       b.plantHalfCycleWindow = true;
       auto p = simulateEnergy(b, {nc.corner.vdd}, ctx);
       double ratio = p[0].edyn / (p[0].switchedCapacitance * p[0].vdd * p[0].vdd);
-      faults.push_back({"MEP energy integral over half the cycle (" + inv.name + ")",
-                        ratio < kChargeRatioLow || ratio > kChargeRatioHigh,
-                        fmt::format("Edyn/(C.VDD^2) = {:.3f}, outside {}..{} (docs/mep.md)", ratio, kChargeRatioLow,
-                                    kChargeRatioHigh)});
+      faults.push_back(caught(boundOf(BoundId::ChargeRatio), "MEP energy integral over half the cycle (" + inv.name + ")",
+                              ratio, 0, "Edyn/(C.VDD^2)"));
     }
   }
 
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   int failed = 0, missed = 0;
-  md += "## Checks\n\n| check | result | value |\n|---|---|---|\n";
+  // Every bound and every value from the one table (src/verify/bounds.cpp).
+  md += "## Checks\n\n| check | bound | value | result |\n|---|---|---|---|\n";
   for (const auto& f : findings) {
-    md += fmt::format("| {} | {} | {} |\n", f.what, f.ok ? "pass" : "**FAIL**", f.detail);
+    md += fmt::format("| {} | {} | {} | {} |\n", f.what, f.bound, f.value, f.ok ? "pass" : "**FAIL**");
     failed += !f.ok;
   }
   if (!faults.empty()) {
-    md += "\n## Planted faults (each on a copy; caught = a value outside its tolerance)\n\n| fault | caught | by |\n|---|---|---|\n";
+    md += "\n## Planted faults (each on a copy; caught = a value outside its bound)\n\n| fault | caught when | value | "
+          "caught |\n|---|---|---|---|\n";
     for (const auto& f : faults) {
-      md += fmt::format("| {} | {} | {} |\n", f.what, f.ok ? "yes" : "**NO**", f.detail);
+      md += fmt::format("| {} | {} | {} | {} |\n", f.what, f.bound, f.value, f.ok ? "yes" : "**NO**");
       missed += !f.ok;
     }
   }
+  md += "\n## Bounds\n\nThe one table every check above reads (src/verify/bounds.cpp).\n\n" + boundTableMarkdown();
   md += fmt::format("\nRun: {:.0f} s wall on {} jobs.\n", wall, co.jobs);
   writeFileAtomic(dir + "/report.md", md);
   std::cout << md;

@@ -13,6 +13,7 @@
 #include "sim/pool.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
+#include "verify/bounds.hpp"
 #include "verify/plot.hpp"
 
 #include <chrono>
@@ -174,6 +175,9 @@ void runCompare(const CompareCommand& o) {
                                                                              : o.corner.vdd + " V"),
                             "delay at FO4 (s)", "energy per operation (J)", series, markers);
 
+  // The tie band is a bound of the one table (src/verify/bounds.cpp).
+  const Bound& band = boundOf(BoundId::VerdictBand);
+  auto verdict = [&](double edpRatio) { return verdictOf(edpRatio, A, B, band.high); };
   std::string md = fmt::format("# {} or {}: twin by twin at the minimum-energy corner\n\n", A, B);
   md += fmt::format(
       "Each library at its own supply{} ({} {} C). Every cell is measured at its fan-out-of-4 point by direct "
@@ -186,7 +190,7 @@ void runCompare(const CompareCommand& o) {
       "per operation wins; within {:.0f} % it is `either`.\n\n",
       o.corner.vdd == "mep" ? " (the minimum-energy supply `obleff mep` found for its inv_1, above the logic-level "
                               "floor of the compared cells)" : " " + o.corner.vdd + " V",
-      o.corner.process, formatDouble(o.corner.temp), formatDouble(o.activity), o.depth, 100 * kVerdictBand);
+      o.corner.process, formatDouble(o.corner.temp), formatDouble(o.activity), o.depth, 100 * band.high);
   md += "| library | VDD | inv_1 FO4 delay | FO4 input slew | inv_1 Cin |\n|---|---|---|---|---|\n";
   for (size_t k = 0; k < libs.size(); ++k)
     md += fmt::format("| {} | {:.4f} V | {} s | {} s | {:.3f} fF |\n", libs[k]->name, atTemp->corners[k].vdd,
@@ -201,17 +205,17 @@ void runCompare(const CompareCommand& o) {
                       "{} / {} | {:.3f} | {} |\n", twins[p].requested, a.area, b.area, a.cin * 1e15, b.cin * 1e15,
                       a.delay / atTemp->fo4[0].delay, b.delay / atTemp->fo4[1].delay, e3(a.delay), e3(b.delay),
                       e3(a.energyPerCycle), e3(b.energyPerCycle), e3(a.leakage), e3(b.leakage),
-                      e3(energyPerOperation(a, op)), e3(energyPerOperation(b, op)), r.edp, verdictOf(r.edp, A, B));
+                      e3(energyPerOperation(a, op)), e3(energyPerOperation(b, op)), r.edp, verdict(r.edp));
   }
   md += "\nOne line per pair:\n\n";
   for (size_t p = 0; p < twins.size(); ++p) {
     const TwinRatios& r = atTemp->ratios[p];
-    std::string v = verdictOf(r.edp, A, B);
+    std::string v = verdict(r.edp);
     md += fmt::format("- {}: **{}** — {} EDP {:.2f}x {} (energy {:.2f}x, delay {:.2f}x, leakage {:.2f}x, area {:.2f}x, "
                       "Cin {:.2f}x)\n", twins[p].requested, v, B, r.edp, A, r.energy, r.delay, r.leakage, r.area, r.cin);
   }
   md += fmt::format("\n**Overall at {} C: {}** — geometric mean of the pairs' EDP ratio {}/{} = {:.3f}.\n",
-                    formatDouble(o.corner.temp), verdictOf(atTemp->overallEdp, A, B), B, A, atTemp->overallEdp);
+                    formatDouble(o.corner.temp), verdict(atTemp->overallEdp), B, A, atTemp->overallEdp);
 
   // Temperature: the overall ratio and each pair's at every corner, and where it crosses 1.
   if (runs.size() > 1) {
@@ -225,7 +229,7 @@ void runCompare(const CompareCommand& o) {
     for (const auto& r : runs) {
       md += fmt::format("| {} C{} | {:.4f} V | {:.4f} V | {:.3f} | {} |", formatDouble(r.temperature),
                         r.temperature < -40 || r.temperature > 125 ? " (flagged)" : "", r.corners[0].vdd,
-                        r.corners[1].vdd, r.overallEdp, verdictOf(r.overallEdp, A, B));
+                        r.corners[1].vdd, r.overallEdp, verdict(r.overallEdp));
       for (const auto& x : r.ratios) md += fmt::format(" {:.3f} |", x.edp);
       md += "\n";
       ts.push_back(r.temperature);

@@ -10,6 +10,7 @@
 #include "sim/pool.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
+#include "verify/bounds.hpp"
 
 #include <chrono>
 #include <filesystem>
@@ -24,9 +25,6 @@ struct EffortCommand {
   std::string libs = "hd,hdll", cells, refLoad = "20f";
   CornerChoice corner;
 };
-
-// The textbook comparison holds above threshold only (the resistor picture of a device).
-constexpr double kTextbookMinVdd = 1.2;
 
 double parseRefLoad(const std::string& s) {
   auto v = parseQuantity(s, "F");
@@ -78,6 +76,10 @@ void runEffort(const EffortCommand& o) {
   std::string csv = "library,cell,arc,edge,g,p,tau_s,fit_residual,heldout_worst,heldout_bound,cin_liberty_F,"
                     "cin_measured_F,g_vs_inverter_edge,g_theory\n";
   std::vector<std::string> problems;
+  // The bounds every figure here is judged by (src/verify/bounds.cpp).
+  const Bound& playback = boundOf(BoundId::EffortPlayback);
+  const Bound& textbook = boundOf(BoundId::EffortTextbook);
+  const Bound& pinCap = boundOf(BoundId::PinCapacitance);
   for (const auto& L : results)
     for (const auto& a : L.arcs) {
       const EffortTerms* e3[3] = {&a.rise, &a.fall, &a.average};
@@ -88,30 +90,31 @@ void runEffort(const EffortCommand& o) {
                                          : k == 1 ? formatDouble(a.theory->fall, 4) : formatDouble(a.gAverageTheory, 4);
         csv += fmt::format("{},{},{},{},{:.5g},{:.5g},{:.5g},{:.5g},{:.5g},{:.5g},{:.5g},{:.5g},{:.5g},{}\n",
                            L.library, a.curve.cell, a.curve.arc, names[k], e3[k]->g, e3[k]->p, e3[k]->tau,
-                           e3[k]->fitResidual, e3[k]->heldOutWorst, e3[k]->bound, a.curve.cin, a.curve.cinMeasured,
-                           gVs, theory);
-        if (e3[k]->heldOutWorst > e3[k]->bound)
-          problems.push_back(fmt::format("{} {} {}: held-out playback misses by {} (bound {})", a.curve.cell,
-                                         a.curve.arc, names[k], pct(e3[k]->heldOutWorst), pct(e3[k]->bound)));
+                           e3[k]->fitResidual, e3[k]->heldOutWorst, playback.upper(e3[k]->fitResidual), a.curve.cin,
+                           a.curve.cinMeasured, gVs, theory);
+        if (!playback.passes(e3[k]->heldOutWorst, e3[k]->fitResidual))
+          problems.push_back(fmt::format("{} {} {}: held-out playback misses by {} (bound {} {})", a.curve.cell,
+                                         a.curve.arc, names[k], pct(e3[k]->heldOutWorst), playback.statistic,
+                                         playback.text(e3[k]->fitResidual)));
       }
-      if (a.theory && L.corner.vdd >= kTextbookMinVdd) {
+      if (a.theory && L.corner.vdd >= textbook.fromVdd) {
         const std::pair<double, double> edges[2] = {{a.gRiseVsInverter / a.theory->rise, a.theory->stackRise},
                                                     {a.gFallVsInverter / a.theory->fall, a.theory->stackFall}};
         for (int k = 0; k < 2; ++k) {
-          auto [lo, hi] = textbookBand(static_cast<int>(edges[k].second));
-          if (edges[k].first < lo || edges[k].first > hi)
-            problems.push_back(fmt::format("{} {} {}: g is {:.3f} of the textbook's, outside {:.3f}..{:.3f} for a "
-                                           "stack of {}", a.curve.cell, a.curve.arc, k ? "fall" : "rise",
-                                           edges[k].first, lo, hi, edges[k].second));
+          double perDevice = 1.0 / std::max(1, static_cast<int>(edges[k].second));
+          if (!textbook.passes(edges[k].first, perDevice))
+            problems.push_back(fmt::format("{} {} {}: g is {:.3f} of the textbook's, outside {} for a stack of {}",
+                                           a.curve.cell, a.curve.arc, k ? "fall" : "rise", edges[k].first,
+                                           textbook.text(perDevice), edges[k].second));
         }
       }
     }
   for (const auto& L : results)
     for (const auto& c : L.pins)
-      if (c.error > kPinCapacitanceTolerance)
+      if (!pinCap.passes(c.error))
         problems.push_back(fmt::format("{} pin {}: Liberty Cin {:.4g} F against {:.4g} F measured (state spread "
-                                       "+-{:.3g} F): {} > {}", c.cell, c.pin, c.liberty, c.measuredMean,
-                                       c.stateHalfSpread, pct(c.error), pct(kPinCapacitanceTolerance)));
+                                       "+-{:.3g} F): {}, bound {}", c.cell, c.pin, c.liberty, c.measuredMean,
+                                       c.stateHalfSpread, pct(c.error), pinCap.text(std::nullopt)));
 
   // The twin-by-twin table.
   std::string md = "# Logical effort, twin by twin\n\n";
@@ -148,7 +151,7 @@ void runEffort(const EffortCommand& o) {
           const EffortTerms& e = k == 0 ? m->rise : k == 1 ? m->fall : m->average;
           per.push_back(&e);
           md += fmt::format(" {:.3f} | {:.3f} | {} / {} ({}) |", e.g, e.p, pct(e.fitResidual), pct(e.heldOutWorst),
-                            pct(e.bound));
+                            pct(playback.upper(e.fitResidual)));
         }
         if (results.size() == 2) {
           if (per[0] && per[1])
@@ -165,10 +168,10 @@ void runEffort(const EffortCommand& o) {
       "\n## Against the textbook (single-stage arcs)\n\nPer edge, g against inv_1's same edge; theory: gate area of "
       "the pin against inv_1's, times the conducting network's resistance (W/L per device, series and parallel) "
       "against inv_1's: the textbook (n+2)/3 and (2n+1)/3 with the cells' own widths. Band for an n-device stack: "
-      "0.95/n to 1.05 of the theory (fully linear devices: 1; fully velocity-saturated: 1/n), enforced from {} V up. "
+      "{} of the theory (fully linear devices: 1; fully velocity-saturated: 1/n), enforced from {} V up. "
       "Average: measured g on the average edge against the per-edge theory weighted by inv_1's edges.\n\n"
       "| library | cell | arc | g rise | theory (stack) | g fall | theory (stack) | g average | theory |\n"
-      "|---|---|---|---|---|---|---|---|---|\n", kTextbookMinVdd);
+      "|---|---|---|---|---|---|---|---|---|\n", textbook.text(std::nullopt), textbook.fromVdd);
   for (const auto& L : results)
     for (const auto& a : L.arcs)
       if (a.theory)

@@ -22,9 +22,9 @@ TwinRatios twinRatios(const Fo4Point& a, const Fo4Point& b, const OperationModel
   return r;
 }
 
-std::string verdictOf(double edpRatio, const std::string& first, const std::string& second) {
+std::string verdictOf(double edpRatio, const std::string& first, const std::string& second, double band) {
   if (!(edpRatio > 0)) fail(810, "an energy-delay ratio of {} is not a comparison", edpRatio);
-  if (std::abs(edpRatio - 1) <= kVerdictBand) return "either";
+  if (std::abs(edpRatio - 1) <= band) return "either";
   return edpRatio < 1 ? second : first;
 }
 

@@ -23,9 +23,9 @@ struct TwinRatios {
 };
 TwinRatios twinRatios(const Fo4Point& first, const Fo4Point& second, const OperationModel& m);
 
-// Within +-band of 1 the twins tie; else the lower energy-delay product wins.
-constexpr double kVerdictBand = 0.05;
-std::string verdictOf(double edpRatio, const std::string& first, const std::string& second);
+// Within +-band of 1 the twins tie ("either"); else the lower energy-delay product wins. The
+// band is the verdict_band of src/verify/bounds.cpp.
+std::string verdictOf(double edpRatio, const std::string& first, const std::string& second, double band);
 
 // The geometric mean of the pairs' EDP ratios: the overall verdict's number.
 double geometricMean(const std::vector<double>& ratios);

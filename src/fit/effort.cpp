@@ -53,7 +53,6 @@ double playbackError(const EffortTerms& t, const std::vector<double>& h, const s
   return worst;
 }
 
-double effortPlaybackBound(double worstTrainingResidual) { return 2 * worstTrainingResidual + 0.005; }
 
 namespace {
 
@@ -178,7 +177,5 @@ std::optional<TheoreticalEffort> theoreticalEffort(const Subckt& cell, const Tim
   t.stackFall = stackDepth(cell, false, falling, arc.relatedPin, arc.pin, "VGND");
   return t;
 }
-
-std::pair<double, double> textbookBand(int stack) { return {0.95 / std::max(1, stack), 1.05}; }
 
 } // namespace obleff

@@ -21,19 +21,12 @@ struct EffortTerms {
   double g = 0, p = 0, tau = 0;
   double fitResidual = 0;      // worst relative residual over the training loads
   double heldOutWorst = 0;     // worst relative error of tau (g h + p) at the held-out loads
-  double bound = 0;            // what the playback must stay within (see effortPlaybackBound)
 };
 // g and p of a line d(h) with the library's tau.
 EffortTerms effortTerms(const LineFit& line, double tau);
 // Worst relative error of the model at (h, d) points it never saw.
 double playbackError(const EffortTerms& t, const std::vector<double>& h, const std::vector<double>& d);
 
-// The bound a held-out load must meet, from the fit's own training residual: a held-out
-// h lies between training loads, and d(h) is smooth and of one curvature over 1..8 (the
-// driving slew grows with h), so the line misses it by at most about the worst miss at the
-// training loads on either side; twice that covers a held-out h where the residual
-// changes sign between its neighbours; plus the 0.5 % each simulated delay is converged to.
-double effortPlaybackBound(double worstTrainingResidual);
 
 // Textbook logical effort of an input pin from the cell's own devices: gate width (x L)
 // against the reference inverter's, times the resistance of the conducting network from
@@ -43,12 +36,6 @@ double effortPlaybackBound(double worstTrainingResidual);
 // otherwise (buffers, xnor2's internal stage).
 // stackRise/stackFall: series devices on the conducting path through the pin's transistor.
 struct TheoreticalEffort { double rise = 0, fall = 0, cinRatio = 0; int stackRise = 1, stackFall = 1; };
-// The band a measured g (per edge, against inv_1's same edge) must land in, as a fraction of
-// the theory: an n-device stack is n x one device's resistance only while the devices are
-// in their linear region; fully velocity-saturated devices share VDS and the stack is no
-// slower than one device. So 1/n <= g/g_theory <= 1, with 5 % either side for what the
-// resistor picture leaves out (diffusion capacitance, slew).
-std::pair<double, double> textbookBand(int stack);
 std::optional<TheoreticalEffort> theoreticalEffort(const Subckt& cell, const TimingArc& arc,
                                                    const Subckt& inverter);
 

@@ -1,0 +1,150 @@
+// Every bound tried just past its limit: tests/cases/gates/limits.txt (hand-written) holds,
+// for each bound, each side and each kind of figure it judges, a value just past the limit
+// (must fail) and one just inside (must pass), routed as `check` routes its figures. No
+// simulator: the bounds are judged on the numbers alone.
+#include "char/levels.hpp"
+#include "fit/compare.hpp"
+#include "support.hpp"
+#include "util/error.hpp"
+#include "util/text.hpp"
+#include "verify/bounds.hpp"
+
+#include <gtest/gtest.h>
+#include <cmath>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+using namespace obleff;
+
+namespace {
+
+struct Row {
+  int line = 0;
+  std::string route, kind;
+  double value = 0, reference = 0;
+  std::string expect, bound;
+};
+
+std::vector<Row> readRows() {
+  std::ifstream in(test::casePath("gates/limits.txt"));
+  EXPECT_TRUE(in.good()) << "tests/cases/gates/limits.txt";
+  std::vector<Row> rows;
+  std::string line;
+  for (int n = 1; std::getline(in, line); ++n) {
+    if (trim(line).empty() || trim(line)[0] == '#') continue;
+    std::istringstream f(line);
+    Row r;
+    r.line = n;
+    f >> r.route >> r.kind >> r.value >> r.reference >> r.expect >> r.bound;
+    EXPECT_FALSE(f.fail()) << "limits.txt:" << n << ": " << line;
+    rows.push_back(r);
+  }
+  return rows;
+}
+
+// The bound a row's figure is judged by, picked as the check picks it.
+const Bound* route(const Row& r) {
+  if (r.route == "layer1:plain") return layer1Bound(r.kind, "plain", true);
+  if (r.route == "layer1:extracted") return layer1Bound(r.kind, "extracted", true);
+  if (r.route == "layer2:on") return &layer2Bound(r.kind, true);
+  if (r.route == "layer2:off") return &layer2Bound(r.kind, false);
+  if (startsWith(r.route, "bound:")) return &boundNamed(r.route.substr(6));
+  ADD_FAILURE() << "limits.txt:" << r.line << ": unknown route " << r.route;
+  return nullptr;
+}
+
+} // namespace
+
+TEST(Gates, EachBoundFailsJustPastItsLimitAndPassesJustInside) {
+  auto rows = readRows();
+  ASSERT_GT(rows.size(), 40u);
+  for (const auto& r : rows) {
+    const Bound* b = route(r);
+    std::string at = "limits.txt:" + std::to_string(r.line) + " " + r.route + " " + r.kind;
+    if (r.bound == "-") {
+      EXPECT_EQ(b, nullptr) << at << ": reported, not bounded, but judged by " << (b ? b->name : "");
+      continue;
+    }
+    ASSERT_NE(b, nullptr) << at << ": no bound picked";
+    EXPECT_EQ(b->name, r.bound) << at;
+    EXPECT_TRUE(b->appliesTo(figureKindOf(r.kind))) << at << ": " << b->name << " does not judge this kind";
+    EXPECT_EQ(b->passes(r.value, r.reference), r.expect == "pass")
+        << at << ": " << b->show(r.value) << " against " << b->text(r.reference) << " should " << r.expect;
+    // The judged finding the report prints: the bound from the table, the value seen.
+    Finding f = judge(*b, "x", r.value, r.reference);
+    EXPECT_EQ(f.ok, r.expect == "pass") << at;
+    EXPECT_NE(f.bound.find(b->text(r.reference)), std::string::npos) << at << ": " << f.bound;
+    EXPECT_EQ(f.value, b->show(r.value)) << at;
+    EXPECT_EQ(caught(*b, "x", r.value, r.reference).ok, r.expect == "fail") << at;
+  }
+}
+
+// Each bound of the table has rows for each kind it judges and each of its sides, and each
+// row lies within a hair (0.5 %) of the limit: a bound added without its rows fails here.
+TEST(Gates, EveryBoundSideAndKindHasARowJustEachWay) {
+  auto rows = readRows();
+  for (const auto& b : boundTable()) {
+    for (FigureKind k : b.kinds) {
+      for (int side = 0; side < 2; ++side) {
+        if (side == 0 && !std::isfinite(b.low)) continue;
+        if (side == 1 && !std::isfinite(b.high)) continue;
+        bool failPast = false, passInside = false;
+        for (const auto& r : rows) {
+          if (r.bound != b.name || figureKindOf(r.kind) != k) continue;
+          double limit = side == 0 ? b.lower(r.reference) : b.upper(r.reference);
+          bool nearLimit = std::abs(r.value / limit - 1) <= 0.005;
+          bool beyond = side == 0 ? r.value < limit : r.value > limit;
+          // Two-sided: the other side's rows count only for their own side.
+          if (b.twoSided() && std::abs(r.value - limit) > std::abs(r.value - (side == 0 ? b.upper(r.reference)
+                                                                                         : b.lower(r.reference))))
+            continue;
+          if (nearLimit && beyond && r.expect == "fail") failPast = true;
+          if (nearLimit && !beyond && r.expect == "pass") passInside = true;
+        }
+        std::string what = b.name + " " + figureKindName(k) + (side == 0 ? " lower" : " upper");
+        EXPECT_TRUE(failPast) << what << ": no row just past the limit that must fail";
+        EXPECT_TRUE(passInside) << what << ": no row just inside the limit that must pass";
+      }
+    }
+  }
+}
+
+// The report's bound texts come from the table: the limit and, where a bound scales with a
+// reference, what it comes to.
+TEST(Gates, ReportTextsComeFromTheTable) {
+  EXPECT_EQ(boundOf(BoundId::OffGrid).text(std::nullopt), "<= 5.00 %");
+  EXPECT_EQ(boundOf(BoundId::ChargeRatio).text(std::nullopt), "0.850..1.400");
+  Finding f = judge(boundOf(BoundId::OffGrid), "layer 2 hd off-grid cell_rise", 0.0501, 0, "hd inv_1 A_to_Y");
+  EXPECT_FALSE(f.ok);
+  EXPECT_EQ(f.bound, "worst <= 5.00 %");
+  EXPECT_EQ(f.value, "5.01 % (hd inv_1 A_to_Y)");
+  Finding e = judge(boundOf(BoundId::EffortPlayback), "effort", 0.02, 0.01);
+  EXPECT_TRUE(e.ok);
+  EXPECT_EQ(e.bound, "worst <= 0.50 % + 2 x the fit's worst training residual = 2.50 %");
+  std::string md = boundTableMarkdown();
+  for (const auto& b : boundTable()) EXPECT_NE(md.find("| " + b.name + " |"), std::string::npos) << b.name;
+  // A figure kind no bound knows is an error, never a silent pass.
+  try {
+    figureKindOf("nokind");
+    ADD_FAILURE() << "an unknown kind was given a bound";
+  } catch (const Error& err) {
+    EXPECT_EQ(err.id(), 730);
+  }
+  EXPECT_THROW(boundNamed("nobound"), Error);
+}
+
+// Where a bound is applied outside verify, it is the table's: compare's tie band and char's
+// logic level.
+TEST(Gates, CompareAndCharJudgeByTheSameLimits) {
+  double band = boundOf(BoundId::VerdictBand).high;
+  EXPECT_EQ(verdictOf(1.0501, "hd", "hdll", band), "hd");
+  EXPECT_EQ(verdictOf(1.0499, "hd", "hdll", band), "either");
+  EXPECT_EQ(verdictOf(0.9501, "hd", "hdll", band), "either");
+  EXPECT_EQ(verdictOf(0.9499, "hd", "hdll", band), "hdll");
+  const Bound& level = boundOf(BoundId::LogicLevel);
+  for (double off : {0.0999, 0.1001}) {
+    double vdd = 0.2, rail = vdd, resting = rail - off * vdd;
+    EXPECT_EQ(holdsLogicLevel(resting, rail, vdd), level.passes(offRail(resting, rail, vdd))) << off;
+  }
+}

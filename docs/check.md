@@ -11,6 +11,13 @@ It exits non-zero if any check is outside its bound or any planted fault is not 
 `scripts/test.sh` (and so `.ci/run`) runs it after the unit tests with an empty cache.
 
 ## Layers and bounds
+Every bound below lives in one table, `src/verify/bounds.cpp` (limits, the kinds of figure each
+judges, its basis); `check`, `effort` and `compare` judge through it, and the report prints, per
+check, the bound it applied and the value it saw, then the whole table (`## Bounds`).
+`tests/test_gates.cpp` tries each bound on each side and for each kind it judges, just past its
+limit (must fail) and just inside (must pass), from the hand-written limits of
+`tests/cases/gates/limits.txt`; no simulator is needed.
+
 | layer | what | bound | basis |
 |---|---|---|---|
 | 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables; pin capacitances; plain and extracted netlists side by side; each arc's drive ratio (ours / shipped slope of delay against load) | median <= 25 % per kind (plain); hd extracted: timing kinds <= 10 % once each edge is divided by its drive ratio (`<kind>/drive`), capacitances <= 10 %; hdll extracted reported | the issues; plain netlists carry no wiring or junction capacitance; `--netlist extracted` re-extracts each cell with Magic. The drive: the kit's devices drive differently from those behind the shipped tables (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss), by slopes no parasitic can change; measured with both of the kit's model sets (docs/extraction.md). Raw extracted medians and the drive ratios are reported beside. Not bounded: `three_state_disable` (timed to 10 % of VDD from a pulled level, which the shipped tables do not), extracted `three_state_enable` (its own precharge method). Extracted `fall_capacitance`: 10 % + the shipped tables' own median (rise - fall)/fall, since our rise and fall are the charges of settled edges, equal by charge conservation |
