@@ -393,17 +393,14 @@ void runCheck(const CheckCommand& o) {
     for (auto& f : consumersAccept(nc.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_new",
                                    mapCells))
       findings.push_back(f);
-    // The timed path: at least 6 stages cycling through the sample's combinational cells,
-    // fan-outs 3, 1, 2, 1, 2, 1.
-    std::vector<PathStage> stages;
-    const int fanouts[] = {3, 1, 2, 1, 2, 1};
+    // The timed path: one stage per fan-out of PathSpec, cycling through the sample's
+    // combinational cells.
+    const PathSpec pathSpec;
     std::vector<std::string> combinational;
     for (const auto& t : twins)
       if (!recogniseFunction(libraryNetlist(*lib).cell(t.cellByLib.at(lib->name))).threeState())
         combinational.push_back(t.cellByLib.at(lib->name));
-    for (size_t k = 0; k < 6 && !combinational.empty(); ++k)
-      stages.push_back({combinational[k % combinational.size()], fanouts[k]});
-    TimedPath tp = timePath(*lib, nc.path, nc.model, nc.corner, stages, kWireRes, kWireCap,
+    TimedPath tp = timePath(*lib, nc.path, nc.model, nc.corner, pathStages(combinational, pathSpec), pathSpec,
                             dir + "/path_" + lib->name, ctx);
     double eRise = std::abs(tp.staRise - tp.spiceRise) / tp.spiceRise;
     double eFall = std::abs(tp.staFall - tp.spiceFall) / tp.spiceFall;

@@ -48,11 +48,15 @@ double parseTagged(const std::string& log, const std::string& tag, const std::st
 
 } // namespace
 
-TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const LibertyLibrary& model,
-                   const Corner& corner, const std::vector<PathStage>& stages, double wireRes, double wireCap,
-                   const std::string& dir, SimContext& ctx) {
-  namespace fs = std::filesystem;
-  fs::create_directories(dir);
+std::vector<PathStage> pathStages(const std::vector<std::string>& combinationalCells, const PathSpec& spec) {
+  std::vector<PathStage> stages;
+  for (size_t k = 0; k < spec.fanouts.size() && !combinationalCells.empty(); ++k)
+    stages.push_back({combinationalCells[k % combinationalCells.size()], spec.fanouts[k]});
+  return stages;
+}
+
+PathNetwork buildPathNetwork(const CellLibrary& lib, const std::string& libertyPath, const LibertyLibrary& model,
+                             const std::vector<PathStage>& stages, const PathSpec& spec) {
   if (stages.size() < 5) fail(722, "path check: a timed path needs at least 5 stages, got {}", stages.size());
   std::string invName = lib.fullCellName("inv_1");
   const Subckt& inv = libraryNetlist(lib).cell(invName);
@@ -60,7 +64,7 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   const LibertyCell* invLib = findCell(model, invName);
   if (!invLib) fail(723, "path check: {} is not in {}", invName, libertyPath);
 
-  TimedPath r;
+  PathNetwork r;
   // Drive and load from inv_1's own table: its middle slew, 2x its input capacitance.
   const TimingGroup* g = nullptr;
   for (const auto& p : invLib->pins) for (const auto& t : p.timing) if (t.cellRise) g = &t;
@@ -70,13 +74,11 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   r.outputLoad = 2 * *findPin(*invLib, invF.inputs.front())->capacitance;
 
   // Netlists: Verilog for OpenSTA, instances and wires for ngspice; a SPEF with the wires.
-  std::string verilog = "module chain (input a, output z);\n";
-  std::string instances, wires, spef;
-  spef += "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"chain\"\n*DATE \"\"\n*VENDOR \"obleff\"\n*PROGRAM \"obleff check\"\n"
-          "*VERSION \"1\"\n*DESIGN_FLOW \"\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n"
-          "*T_UNIT 1 NS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n";
-  std::set<std::string> subckts = {invName};
-  std::string tiedLow, tiedHigh;      // side-input pins tied to constants (for the power check)
+  r.verilog = "module chain (input a, output z);\n";
+  r.spef = "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"chain\"\n*DATE \"\"\n*VENDOR \"obleff\"\n*PROGRAM \"obleff check\"\n"
+           "*VERSION \"1\"\n*DESIGN_FLOW \"\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n"
+           "*T_UNIT 1 NS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n";
+  r.subckts = {invName};
   std::string prevNet = "a";          // Verilog net feeding the next stage
   std::string prevNode = "in";        // its SPICE node at the load pin
   int inverting = 0;
@@ -84,7 +86,7 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   for (const auto& s : stages) info.push_back(stageInfo(lib, s.cell));
   for (size_t k = 0; k < stages.size(); ++k) {
     const StageInfo& st = info[k];
-    subckts.insert(stages[k].cell);
+    r.subckts.insert(stages[k].cell);
     inverting += st.arc.timingSense == "negative_unate";
     std::string u = "u" + std::to_string(k + 1), net = k + 1 == stages.size() ? "z" : "n" + std::to_string(k + 1);
     r.description += (k ? " -> " : "") + stages[k].cell.substr(lib.cellPrefix.size()) +
@@ -93,11 +95,11 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
     std::string pins = fmt::format(".{}({})", st.input, prevNet);
     for (const auto& [side, v] : st.arc.sideInputs) {
       pins += fmt::format(", .{}(1'b{})", side, v);
-      (v ? tiedHigh : tiedLow) += fmt::format(" {}/{}", u, side);
+      (v ? r.tiedHigh : r.tiedLow) += fmt::format(" {}/{}", u, side);
     }
     pins += fmt::format(", .{}({})", st.output, net);
-    verilog += fmt::format("  wire {};\n", net == "z" ? "unused_z" : net);
-    verilog += fmt::format("  {} {} ({});\n", stages[k].cell, u, pins);
+    r.verilog += fmt::format("  wire {};\n", net == "z" ? "unused_z" : net);
+    r.verilog += fmt::format("  {} {} ({});\n", stages[k].cell, u, pins);
     // SPICE instance, pins in .subckt order.
     std::string spicePins;
     for (const auto& p : st.subckt->pins) {
@@ -108,7 +110,7 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
       if (node.empty()) fail(724, "path check: {} pin {} has no node", stages[k].cell, p);
       spicePins += node + " ";
     }
-    instances += fmt::format("X{} {}{}\n", u, spicePins, stages[k].cell);
+    r.instances += fmt::format("X{} {}{}\n", u, spicePins, stages[k].cell);
     // The net this stage drives: the next stage and fanout-1 inv_1 loads, a star of wires.
     std::vector<std::pair<std::string, std::string>> loads;   // (SPEF pin, SPICE node)
     std::string nextNode = net == "z" ? "out" : net + "_next";
@@ -116,8 +118,8 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
     else loads.push_back({fmt::format("u{}:{}", k + 2, info[k + 1].input), nextNode});
     for (int f = 1; f < stages[k].fanout; ++f) {
       std::string lu = fmt::format("{}_fo{}", u, f);
-      verilog += fmt::format("  wire {}_y;\n  {} {} (.{}({}), .{}({}_y));\n", lu, invName, lu, invF.inputs.front(),
-                             net, invF.output, lu);
+      r.verilog += fmt::format("  wire {}_y;\n  {} {} (.{}({}), .{}({}_y));\n", lu, invName, lu, invF.inputs.front(),
+                               net, invF.output, lu);
       std::string node = lu + "_in", lp;
       for (const auto& p : inv.pins) {
         std::string n = railOf(p);
@@ -125,31 +127,46 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
         else if (p == invF.output) n = lu + "_y";
         lp += n + " ";
       }
-      instances += fmt::format("X{} {}{}\n", lu, lp, invName);
+      r.instances += fmt::format("X{} {}{}\n", lu, lp, invName);
       loads.push_back({lu + ":" + invF.inputs.front(), node});
     }
-    double total = wireCap * 1e15;
-    spef += fmt::format("*D_NET {} {:.6g}\n*CONN\n*I {}:{} O\n", net, total, u, st.output);
+    double total = spec.wireCap * 1e15;
+    r.spef += fmt::format("*D_NET {} {:.6g}\n*CONN\n*I {}:{} O\n", net, total, u, st.output);
     for (size_t l = 0; l < loads.size(); ++l)
-      spef += loads[l].first == "z" ? "*P z O\n" : fmt::format("*I {} I\n", loads[l].first);
-    spef += fmt::format("*CAP\n1 {}:1 {:.6g}\n*RES\n1 {}:{} {}:1 {:.6g}\n", net, wireCap * 1e15, u, st.output, net,
-                        wireRes);
-    wires += fmt::format("R{}_drv {}_out {}_mid {:.6g}\nC{}_mid {}_mid 0 {:.6g}\n", net, u, net, wireRes, net, net, wireCap);
+      r.spef += loads[l].first == "z" ? "*P z O\n" : fmt::format("*I {} I\n", loads[l].first);
+    r.spef += fmt::format("*CAP\n1 {}:1 {:.6g}\n*RES\n1 {}:{} {}:1 {:.6g}\n", net, total, u, st.output, net,
+                          spec.wireRes);
+    r.wires += fmt::format("R{}_drv {}_out {}_mid {:.6g}\nC{}_mid {}_mid 0 {:.6g}\n", net, u, net, spec.wireRes, net,
+                           net, spec.wireCap);
     for (size_t l = 0; l < loads.size(); ++l) {
-      spef += fmt::format("{} {}:1 {} {:.6g}\n", l + 2, net, loads[l].first, wireRes);
-      wires += fmt::format("R{}_{} {}_mid {} {:.6g}\n", net, l, net, loads[l].second, wireRes);
+      r.spef += fmt::format("{} {}:1 {} {:.6g}\n", l + 2, net, loads[l].first, spec.wireRes);
+      r.wires += fmt::format("R{}_{} {}_mid {} {:.6g}\n", net, l, net, loads[l].second, spec.wireRes);
     }
-    spef += "*END\n\n";
+    r.spef += "*END\n\n";
     prevNet = net;
     prevNode = nextNode;
   }
-  wires += fmt::format("Cout out 0 {:.6g}\n", r.outputLoad);
-  verilog += "endmodule\n";
+  r.wires += fmt::format("Cout out 0 {:.6g}\n", r.outputLoad);
+  r.verilog += "endmodule\n";
   // The output port: its net is z; drop the placeholder wire.
-  auto at = verilog.find("  wire unused_z;\n");
-  if (at != std::string::npos) verilog.erase(at, std::string("  wire unused_z;\n").size());
-  writeFileAtomic(dir + "/chain.v", verilog);
-  writeFileAtomic(dir + "/chain.spef", spef);
+  auto at = r.verilog.find("  wire unused_z;\n");
+  if (at != std::string::npos) r.verilog.erase(at, std::string("  wire unused_z;\n").size());
+  r.outInverts = inverting % 2 == 1;
+  return r;
+}
+
+TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const LibertyLibrary& model,
+                   const Corner& corner, const std::vector<PathStage>& stages, const PathSpec& spec,
+                   const std::string& dir, SimContext& ctx) {
+  namespace fs = std::filesystem;
+  fs::create_directories(dir);
+  PathNetwork chain = buildPathNetwork(lib, libertyPath, model, stages, spec);
+  TimedPath r;
+  r.description = chain.description;
+  r.inputSlew = chain.inputSlew;
+  r.outputLoad = chain.outputLoad;
+  writeFileAtomic(dir + "/chain.v", chain.verilog);
+  writeFileAtomic(dir + "/chain.spef", chain.spef);
 
   // OpenSTA, before and after its own SDF.
   auto [rc, log] = runCommand(fmt::format(
@@ -169,8 +186,8 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   // output has not settled.
   const Thresholds& th = corner.thresholds;
   std::string subcktText;
-  for (const auto& c : subckts) subcktText += toNgspiceSubckt(libraryNetlist(lib).cell(c)) + "\n";
-  bool outInverts = inverting % 2 == 1;
+  for (const auto& c : chain.subckts) subcktText += toNgspiceSubckt(libraryNetlist(lib).cell(c)) + "\n";
+  bool outInverts = chain.outInverts;
   Params common;
   common["label"] = "timed path " + r.description;
   common["process"] = corner.process;
@@ -178,8 +195,8 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   common["sim_options"] = ArcSimSetup::defaultSimOptions(corner.vdd);
   common["vdd"] = formatDouble(corner.vdd, 10);
   common["subckts"] = subcktText;
-  common["instances"] = instances;
-  common["wires"] = wires;
+  common["instances"] = chain.instances;
+  common["wires"] = chain.wires;
   common["in_ramp"] = rampPwl();
   common["out_node"] = "out";
   common["in_th"] = formatDouble(th.inputRise * corner.vdd, 10);
@@ -218,7 +235,7 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
           "OBLEFF_LIB={} OBLEFF_NETLIST={} OBLEFF_SPEF={} OBLEFF_SLEW={:.6g} OBLEFF_LOAD={:.6g} OBLEFF_PERIOD={:.9g} "
           "OBLEFF_TIED_LOW={} OBLEFF_TIED_HIGH={} sta -no_init -no_splash -exit {}/tcl/sta_power.tcl",
           shellQuote(libertyPath), shellQuote(dir + "/chain.v"), shellQuote(dir + "/chain.spef"), r.inputSlew * 1e9,
-          r.outputLoad * 1e12, r.halfCycle * 1e9, shellQuote(trim(tiedLow)), shellQuote(trim(tiedHigh)),
+          r.outputLoad * 1e12, r.halfCycle * 1e9, shellQuote(trim(chain.tiedLow)), shellQuote(trim(chain.tiedHigh)),
           OBLEFF_SOURCE_DIR));
       r.staLog += plog;
       for (const auto& c : toolComplaints(plog)) r.staComplaints.push_back(c);

@@ -7,6 +7,7 @@
 #include "kit/kit.hpp"
 #include "liberty/model.hpp"
 #include "sim/ngspice.hpp"
+#include <set>
 #include <string>
 #include <vector>
 
@@ -16,6 +17,38 @@ struct PathStage {
   std::string cell;      // full name
   int fanout = 1;        // the next stage plus fanout-1 inv_1 loads
 };
+
+// The chain's constraints, in one place for check and its test (docs/check.md, "2 path").
+struct PathSpec {
+  // Each stage's output net drives the next stage plus fanout-1 inv_1 loads, as nets of a
+  // placed netlist do; one stage per entry.
+  std::vector<int> fanouts = {3, 1, 2, 1, 2, 1};
+  // Local wires of a placed chain (~5 um of met1): ohm on each branch of a net's star (the
+  // driver's and one per load), F at its centre node, one per net.
+  double wireRes = 50;
+  double wireCap = 0.5e-15;
+};
+
+// One stage per fan-out, cycling through the cells (full names; empty cells, no stages).
+std::vector<PathStage> pathStages(const std::vector<std::string>& combinationalCells, const PathSpec& spec);
+
+// The chain as OpenSTA and ngspice read it, built before either runs. Drive and load come from
+// inv_1's own Liberty: the input transition is the geometric middle of its cell_rise index_1,
+// the output load 2x its input pin capacitance.
+struct PathNetwork {
+  std::string description;                         // "inv_1 (fo3) -> nand2_1 -> ..."
+  double inputSlew = 0, outputLoad = 0;            // library slew (s), F
+  std::string verilog, spef;                       // chain.v, chain.spef (C in fF, R in ohm)
+  std::string instances, wires;                    // SPICE instance lines; the SPEF's R and C as elements
+  std::set<std::string> subckts;                   // full names of the cells the deck needs
+  std::string tiedLow, tiedHigh;                   // side-input pins tied to constants, "u2/B ..."
+  bool outInverts = false;                         // an odd number of negative_unate stages
+};
+
+// Wires: each net is a star from the driver through a node carrying wireCap to every load,
+// wireRes on each branch; the last net is the port z, loaded by outputLoad.
+PathNetwork buildPathNetwork(const CellLibrary& lib, const std::string& libertyPath, const LibertyLibrary& model,
+                             const std::vector<PathStage>& stages, const PathSpec& spec);
 
 struct TimedPath {
   std::string description;
@@ -34,10 +67,10 @@ struct TimedPath {
   double staEnergy() const { return staPower * 2 * halfCycle; }
 };
 
-// Wires: each net is a star from the driver through a node carrying wireCap to every load,
-// wireRes on each branch. Also the chain's power, OpenSTA against ngspice.
+// The network of buildPathNetwork timed by OpenSTA and ngspice (chain.v, chain.spef under
+// dir). Also the chain's power, OpenSTA against ngspice.
 TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const LibertyLibrary& model,
-                   const Corner& corner, const std::vector<PathStage>& stages, double wireRes, double wireCap,
+                   const Corner& corner, const std::vector<PathStage>& stages, const PathSpec& spec,
                    const std::string& dir, SimContext& ctx);
 
 } // namespace obleff

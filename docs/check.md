@@ -17,7 +17,7 @@ It exits non-zero if any check is outside its bound or any planted fault is not 
 | 2 on-grid | a direct run at 2 random index points per arc | <= 0.5 % | char's own convergence tolerance: an index point rerun must reproduce the table |
 | 2 off-grid | 6 log-uniform points per arc, none within 1 % of an index | worst <= 5 % per point | the issue; the grid targets 2 % at midpoints |
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
-| 2 path | a 6-stage chain of the sample's combinational cells (fan-outs 3,1,2,1,2,1; 50 ohm per wire branch, 0.5 fF per net, in a SPEF), OpenSTA against one ngspice run of the transistor netlists with the same R and C | <= 10 % per input edge | the issue |
+| 2 path | a 6-stage chain of the sample's combinational cells (fan-outs 3,1,2,1,2,1; 50 ohm per wire branch, 0.5 fF per net, in a SPEF; input transition the geometric middle of inv_1's slew index, sqrt(first x last) of its cell_rise index_1; output load 2 x inv_1's input capacitance), OpenSTA against one ngspice run of the transistor netlists with the same R and C | <= 10 % per input edge | the issue |
 | 2 SDF | OpenSTA again after writing its SDF and reading it back | <= 0.1 % | SDF written with 6 digits |
 | 2 power tables | `rise_power`/`fall_power` and the input pins' `input_rise_power`/`input_fall_power` against the same direct runs (on-grid, off-grid) | 0.5 % / 5 % | as the timing tables; errors against a tenth of the C.VDD^2/2 switched beside the edge (energies pass through zero); each edge's energy is integrated until its switching is done, not over the hold (docs/power.md) |
 | 2 leakage | `leakage_power` per state against the DC points of those direct runs | <= 2 % | the power issue |
