@@ -51,9 +51,6 @@ struct CheckCommand {
   double target = 0.02;   // the new corner's grid target (char --target)
 };
 
-// Local wires of a placed chain: 50 ohm per branch, 0.5 fF per net (~5 um of met1).
-constexpr double kWireRes = 50, kWireCap = 0.5e-15;
-
 std::string pct(double x) { return fmt::format("{:.2f} %", 100 * x); }
 
 // What a consumer check requires of a tool's output.
@@ -368,8 +365,8 @@ void runCheck(const CheckCommand& o) {
     md += fmt::format("### {} timed path\n\n{} (input slew {:.4g} s, output load {:.4g} F, wires {} ohm per branch and "
                       "{:.3g} fF per net in `chain.spef`)\n\n| input edge | OpenSTA | OpenSTA after its SDF | ngspice | "
                       "error |\n|---|---|---|---|---|\n| rise | {:.5g} s | {:.5g} s | {:.5g} s | {} |\n| fall | {:.5g} s | "
-                      "{:.5g} s | {:.5g} s | {} |\n\n", lib->name, tp.description, tp.inputSlew, tp.outputLoad, kWireRes,
-                      kWireCap * 1e15, tp.staRise, tp.sdfRise, tp.spiceRise, pct(eRise), tp.staFall, tp.sdfFall,
+                      "{:.5g} s | {:.5g} s | {} |\n\n", lib->name, tp.description, tp.inputSlew, tp.outputLoad, pathSpec.wireRes,
+                      pathSpec.wireCap * 1e15, tp.staRise, tp.sdfRise, tp.spiceRise, pct(eRise), tp.staFall, tp.sdfFall,
                       tp.spiceFall, pct(eFall));
     findings.push_back(judge(boundOf(BoundId::Path), fmt::format("layer 2 {} timed path, input rising", lib->name), eRise));
     findings.push_back(judge(boundOf(BoundId::Path), fmt::format("layer 2 {} timed path, input falling", lib->name), eFall));
