@@ -18,7 +18,9 @@ std::string TimingArc::name() const {
 std::string Corner::name() const {
   int t = static_cast<int>(std::lround(temperature));
   int mv = static_cast<int>(std::lround(vdd * 100));
-  return fmt::format("{}_{}{:03d}C_{}v{:02d}", process, t < 0 ? "n" : "", std::abs(t), mv / 100, mv % 100);
+  // Three characters of temperature, n for minus: 025C, 100C, n40C (as the kit's files).
+  std::string temp = t < 0 ? fmt::format("n{:02d}", -t) : fmt::format("{:03d}", t);
+  return fmt::format("{}_{}C_{}v{:02d}", process, temp, mv / 100, mv % 100);
 }
 
 namespace {

@@ -48,6 +48,22 @@ void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSp
   }
 }
 
+LibertyLibrary headerModel(const std::string& name, const Corner& c, const std::string& provenance) {
+  LibertyLibrary L;
+  L.name = name;
+  L.operatingConditions = c.name();
+  L.voltage = c.vdd;
+  L.temperature = c.temperature;
+  const Thresholds& t = c.thresholds;
+  L.inputThresholdRise = 100 * t.inputRise; L.inputThresholdFall = 100 * t.inputFall;
+  L.outputThresholdRise = 100 * t.outputRise; L.outputThresholdFall = 100 * t.outputFall;
+  L.slewLowerRise = 100 * t.slewLowerRise; L.slewUpperRise = 100 * t.slewUpperRise;
+  L.slewLowerFall = 100 * t.slewLowerFall; L.slewUpperFall = 100 * t.slewUpperFall;
+  L.slewDerate = t.slewDerate;
+  L.comments = {provenance};
+  return L;
+}
+
 CharacterisedCorner loadCharacterisedCorner(const CornerChoice& c, const CellLibrary& lib) {
   double vdd = resolveVdd(c, lib.name);
   std::string tag = charTag(lib.name, c.process, c.temp, vdd, c.netlist);

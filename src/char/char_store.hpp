@@ -27,6 +27,10 @@ std::string charLibertyPath(const std::string& out, const std::string& tag);
 void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSpec* g, double* loadPerDrive,
                     std::string* netlist = nullptr);
 
+// The header of the Liberty a char run writes (header.lib): operating_conditions named
+// and valued as the corner, its thresholds and derate in percent, the provenance comment.
+LibertyLibrary headerModel(const std::string& name, const Corner& c, const std::string& provenance);
+
 // What `char` wrote for a library at the chosen corner (Liberty model, corner.json), or an
 // error naming the `obleff char` command to run first.
 struct CharacterisedCorner {

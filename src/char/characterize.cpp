@@ -205,13 +205,9 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
   out.direction = "output";
   out.function = fn.libertyFunction();
   if (fn.threeState()) out.threeState = fn.libertyThreeState();
-  out.maxCapacitance = spec.loadMax;
-  double maxTr = 0;
   for (size_t a = 0; a < simulated.size(); ++a) {
     const TimingArc& arc = simulated[a];
     const ArcGrid& g = grids[a];
-    for (const auto& row : g.values)
-      for (const auto& v : row) maxTr = std::max({maxTr, v.riseTransition, v.fallTransition});
     TimingGroup t;
     t.relatedPin = arc.relatedPin;
     t.timingSense = arc.timingSense;
@@ -242,7 +238,7 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
       out.timing.push_back(d);
     }
   }
-  out.maxTransition = maxTr;
+  setDesignLimits(out);
   lc.pins.push_back(out);
   // Leakage of every static input state: a DC run each, VDD times the supply current.
   double sum = 0;

@@ -14,6 +14,16 @@ std::vector<double> geometricAxis(double lo, double hi, int n) {
   return v;
 }
 
+GridSpec baseGridSpec(bool liberateStyle, double probedSlewMax) {
+  GridSpec g;
+  g.slewMin = kMinTransition;
+  g.loadMin = kMinOutputCap;
+  g.slewMax = liberateStyle ? kLiberateMaxTransition : probedSlewMax;
+  // No probed slew (--index-from skips the probe): a valid axis, which the given index points replace.
+  if (g.slewMax <= g.slewMin) g.slewMax = 10 * g.slewMin;
+  return g;
+}
+
 double timingError(double interpolated, double simulated, double inputSlew) {
   return std::abs(interpolated - simulated) / std::max(std::abs(simulated), 0.1 * inputSlew);
 }

@@ -14,9 +14,16 @@
 
 namespace obleff {
 
+// The index ends of the seed's Liberate template (its set_var min_transition,
+// max_transition and min_output_cap): every char grid starts at the two low ends;
+// --liberate-style ends its slews at max_transition too.
+constexpr double kMinTransition = 6e-12;            // s
+constexpr double kLiberateMaxTransition = 0.3e-9;   // s
+constexpr double kMinOutputCap = 0.1e-15;           // F
+
 struct GridSpec {
-  double slewMin = 6e-12, slewMax = 1.5e-9;   // library slews (s)
-  double loadMin = 0.1e-15, loadMax = 150e-15; // F
+  double slewMin = kMinTransition, slewMax = 1.5e-9;   // library slews (s)
+  double loadMin = kMinOutputCap, loadMax = 150e-15;   // F
   int initialPoints = 3;
   int maxPointsPerAxis = 32;
   double target = 0.02;                        // relative miss allowed at a midpoint
@@ -38,6 +45,11 @@ struct ArcGrid {
 };
 
 using ArcEvaluator = std::function<std::vector<ArcValues>(const std::vector<ArcSample>&)>;
+
+// The library-wide ends of a char run: slews from min_transition to max_transition
+// (--liberate-style) or to the slew probed on the library's inv_1; loads from
+// min_output_cap (their upper end is per cell: cellGrid).
+GridSpec baseGridSpec(bool liberateStyle, double probedSlewMax);
 
 ArcGrid adaptiveGrid(const GridSpec& spec, const ArcEvaluator& evaluate);
 std::vector<double> geometricAxis(double lo, double hi, int n);

@@ -59,22 +59,6 @@ nlohmann::json cornerJson(const std::string& lib, const Corner& c, const GridSpe
   return j;
 }
 
-LibertyLibrary headerModel(const std::string& name, const Corner& c, const std::string& provenance) {
-  LibertyLibrary L;
-  L.name = name;
-  L.operatingConditions = c.name();
-  L.voltage = c.vdd;
-  L.temperature = c.temperature;
-  const Thresholds& t = c.thresholds;
-  L.inputThresholdRise = 100 * t.inputRise; L.inputThresholdFall = 100 * t.inputFall;
-  L.outputThresholdRise = 100 * t.outputRise; L.outputThresholdFall = 100 * t.outputFall;
-  L.slewLowerRise = 100 * t.slewLowerRise; L.slewUpperRise = 100 * t.slewUpperRise;
-  L.slewLowerFall = 100 * t.slewLowerFall; L.slewUpperFall = 100 * t.slewUpperFall;
-  L.slewDerate = t.slewDerate;
-  L.comments = {provenance};
-  return L;
-}
-
 void runCharCell(const CharCommand& o) {
   std::string libName;
   Corner corner;
@@ -153,25 +137,23 @@ void runChar(const CharCommand& o) {
     std::string dir = charDirectory(o.corner.out, tag);
     fs::create_directories(dir + "/cells");
     SimContext ctx = makeSimContext(kit, cache, dir + "/decks");
-    GridSpec g;
-    g.slewMin = 6e-12;
-    g.loadMin = 0.1e-15;
-    g.target = o.target;
-    g.maxPointsPerAxis = o.maxPoints;
+    std::string indexFrom;
     if (!o.indexFrom.empty()) {
-      g.indexFrom = lib->libertyDir + "/" + lib->cellPrefix + o.indexFrom + lib->libertySuffix;
-      if (!fs::exists(g.indexFrom))
+      indexFrom = lib->libertyDir + "/" + lib->cellPrefix + o.indexFrom + lib->libertySuffix;
+      if (!fs::exists(indexFrom))
         fail(446, "--index-from {}: {} has no such shipped corner ({} not found); `obleff corners` lists them",
-             o.indexFrom, lib->name, g.indexFrom);
+             o.indexFrom, lib->name, indexFrom);
     }
     // The upper ends from the library's own inv_1, unless the index points are given.
     LibraryAxes ax;
-    if (g.indexFrom.empty()) {
+    if (indexFrom.empty()) {
       logInfo(fmt::format("char: probing {} axes at {} ({} V)", lib->name, c.name(), c.vdd));
       ax = probeLibraryAxes(*lib, c, ctx);
     }
-    g.slewMax = o.liberateStyle ? 0.3e-9 : ax.slewMax;
-    if (g.slewMax <= g.slewMin) g.slewMax = 10 * g.slewMin;
+    GridSpec g = baseGridSpec(o.liberateStyle, ax.slewMax);
+    g.target = o.target;
+    g.maxPointsPerAxis = o.maxPoints;
+    g.indexFrom = indexFrom;
     writeFileAtomic(dir + "/corner.json", cornerJson(lib->name, c, g, ax, o.corner.netlist, libraryName).dump(2));
     std::string axes = g.indexFrom.empty()
                            ? fmt::format("slews {:.3g}..{:.3g} ns, loads {:.3g} fF..{:.3g} fF per unit drive",

@@ -184,18 +184,12 @@ void runCheck(const CheckCommand& o) {
   struct Shipped { std::string process, file; double temp, vdd; };
   std::vector<Shipped> shipped;
   for (const auto& sc : shippedCorners) {
-    // tt_025C_1v80 -> tt, 25, 1.80
-    auto parts = split(sc, '_');
-    if (parts.size() != 3) fail(711, "--shipped '{}': corners are named like tt_025C_1v80", sc);
-    std::string t = parts[1].substr(0, parts[1].size() - 1);
-    double temp = t[0] == 'n' ? -std::stod(t.substr(1)) : std::stod(t);
-    std::string v = parts[2];
-    v[v.find('v')] = '.';
-    shipped.push_back({parts[0], sc, temp, std::stod(v)});
+    ShippedCorner c = shippedCornerOf(sc);
+    shipped.push_back({c.process, sc, c.temperature, c.vdd});
     for (const auto& kind : shippedNetlists)
       runSubcommand(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --index-from {} --netlist {} {}",
                          o.libs, shellQuote(o.mapSample.empty() ? o.sample : o.mapSample),
-                         formatDouble(shipped.back().vdd), parts[0], formatDouble(temp), sc, kind, common));
+                         formatDouble(shipped.back().vdd), c.process, formatDouble(c.temperature), sc, kind, common));
   }
   if (layer3)
     runSubcommand(fmt::format("effort --libs {} --cells {} --vdd {} --process {} --temp {} {}", o.libs, shellQuote(o.sample),

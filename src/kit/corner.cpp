@@ -3,6 +3,8 @@
 #include "util/error.hpp"
 #include "util/text.hpp"
 
+#include <algorithm>
+#include <cctype>
 #include <filesystem>
 
 namespace obleff {
@@ -60,6 +62,28 @@ LibertyHeader readLibertyHeader(const LibertyGroup& lib, const std::string& libN
     h.units[n] = v;  // capacitive_load_unit(1, "pf") -> "1 pf"
   }
   return h;
+}
+
+ShippedCorner shippedCornerOf(const std::string& name) {
+  auto digits = [](const std::string& s) {
+    return !s.empty() && std::all_of(s.begin(), s.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
+  };
+  auto parts = split(name, '_');
+  bool ok = parts.size() == 3 && !parts[0].empty() && parts[1].size() > 1 && parts[1].back() == 'C';
+  std::string temp = ok ? parts[1].substr(0, parts[1].size() - 1) : "";
+  bool negative = ok && temp[0] == 'n';
+  if (negative) temp = temp.substr(1);
+  auto v = ok ? parts[2].find('v') : std::string::npos;
+  if (!ok || !digits(temp) || v == std::string::npos || !digits(parts[2].substr(0, v)) || !digits(parts[2].substr(v + 1)))
+    fail(132, "'{}' is not a corner name: corners are named like tt_025C_1v80; `obleff corners` lists them", name);
+  std::string volts = parts[2];
+  volts[v] = '.';
+  ShippedCorner c;
+  c.name = name;
+  c.process = parts[0];
+  c.temperature = (negative ? -1 : 1) * std::stod(temp);
+  c.vdd = std::stod(volts);
+  return c;
 }
 
 Thresholds thresholdsFromHeader(const LibertyHeader& h) {

@@ -26,6 +26,15 @@ const std::vector<std::string>& unitAttributeNames();
 LibertyHeader readLibertyHeader(const LibertyGroup& library, const std::string& libName,
                                 const std::string& file);
 
+// A shipped corner by its name, as the kit names its Liberty files: process (a section
+// of sky130.lib.spice), temperature (n for minus), supply (v for the decimal point).
+struct ShippedCorner {
+  std::string name, process;
+  double temperature = 0, vdd = 0;   // C, V
+};
+// tt_025C_1v80 -> tt, 25 C, 1.80 V; ss_n40C_1v44 -> ss, -40 C, 1.44 V.
+ShippedCorner shippedCornerOf(const std::string& name);
+
 // Delay and slew thresholds as fractions of VDD, as decks need them.
 struct Thresholds {
   double inputRise = 0.5, inputFall = 0.5, outputRise = 0.5, outputFall = 0.5;

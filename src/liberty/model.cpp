@@ -42,4 +42,16 @@ double TableModel::lookup(double x1, double x2) const {
          t * u * at(i + 1, j + 1);
 }
 
+void setDesignLimits(LibertyPin& output) {
+  std::optional<double> lastSlew, lastLoad;
+  for (const auto& t : output.timing)
+    for (const auto* table : {&t.cellRise, &t.cellFall, &t.riseTransition, &t.fallTransition}) {
+      if (!*table) continue;
+      for (double s : (*table)->index1) lastSlew = std::max(lastSlew.value_or(s), s);
+      for (double l : (*table)->index2) lastLoad = std::max(lastLoad.value_or(l), l);
+    }
+  if (lastSlew) output.maxTransition = lastSlew;
+  if (lastLoad) output.maxCapacitance = lastLoad;
+}
+
 } // namespace obleff

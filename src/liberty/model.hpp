@@ -50,6 +50,15 @@ struct LibertyPin {
   std::vector<PowerGroup> internalPower;
 };
 
+// An output pin's max_transition and max_capacitance: the last index_1
+// (input_net_transition) and the last index_2 (total_output_net_capacitance) its timing
+// tables cover. Past them every reader extrapolates: a larger load is outside the cell's
+// tables, a larger output slew outside those of the cells it drives (one slew axis a library).
+// Nothing is set for a pin without timing tables. (The shipped hd inv_1 at tt_025C_1v80,
+// pin Y: max_capacitance 0.181284 pF is its last index_2; max_transition 1.49835 ns is its
+// largest rise_transition value, not its last index_1 of 1.5 ns.)
+void setDesignLimits(LibertyPin& output);
+
 struct PgPin { std::string name, pgType, voltageName; };
 
 struct LibertyCell {

@@ -85,7 +85,14 @@ Two transients per point, each from its own DC operating point (as for combinati
   not compared with them.
 
 ## Index grids
-- Lower ends: input slew 6 ps, load 0.1 fF. `--liberate-style`: slews 6 ps to 0.3 ns.
+- Lower ends: input slew 6 ps, load 0.1 fF. `--liberate-style`: slews 6 ps to 0.3 ns. These are
+  the seed's Liberate `set_var` min_transition, min_output_cap and max_transition
+  (`baseGridSpec`, `src/char/grid.hpp`).
+- An output pin's `max_transition` and `max_capacitance` are the last index_1 and index_2 of
+  its timing tables (`setDesignLimits`, `src/liberty/model.hpp`): past them every reader
+  extrapolates. The shipped libraries set `max_capacitance` so, but `max_transition` to the
+  largest transition value of the tables (hd inv_1 at tt_025C_1v80: 1.49835 ns, its last
+  index_1 1.5 ns).
 - `--index-from CORNER` (e.g. `tt_025C_1v80`): each cell is simulated at the index points of
   its own table in the library's shipped Liberty of that corner, with no refinement (the
   convergence rerun still runs); `max_capacitance` is that table's last load. What `check`
