@@ -26,7 +26,6 @@ landing check of 2026-12-17 (`docs/check_report_sample.md`; layer 1 identical to
 | U16 | mission cell buf_8 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
 | U17 | mission cell einvp_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
 | U18 | grids that meet their target at the MEP without a cap | midpoint miss <= 2 % (`--target`) | every arc at the 32-point cap, worst miss 2.4-5.5 %; hd inv_1 at 0.4 V off-grid worst 9.3 % (rise_transition) | the cap binds; not yet fixed | 2026-12-17, issue 17 |
-| U19 | every gate tried just past its limit (each side, each kind) and the spec's values tested | one test per gate and side | none yet | not built | 2026-12-17, issue 15 |
 | U20 | D flip-flops (hd dfxtp_1, dfrtp_1 in hd and hdll): `ff` group, `rising_edge` CLK -> Q, `setup_rising`, `hold_rising`, `clear` | built and proven at the new corner | not built | phase 2 of the brief | 2026-12-17, issue 18 |
 | U21 | flip-flops' asynchronous pins and pulse widths (dfstp_1, `recovery_rising`, `removal_rising`, `preset`, `min_pulse_width`) | built and proven | not built | phase 2 of the brief | 2026-12-17, issue 21 |
 | U22 | latches (hd dlxtp_1, dlxtn_1 in hd and hdll) | built and proven | not built | phase 2 of the brief | 2026-12-17, issue 22 |
