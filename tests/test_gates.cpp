@@ -148,3 +148,12 @@ TEST(Gates, CompareAndCharJudgeByTheSameLimits) {
     EXPECT_EQ(holdsLogicLevel(resting, rail, vdd), level.passes(offRail(resting, rail, vdd))) << off;
   }
 }
+
+// docs/check.md carries the table as the code has it (`obleff check --list-bounds`).
+TEST(Gates, DocsCarryTheCodesTable) {
+  std::string doc = readFile(std::string(OBLEFF_SOURCE_DIR) + "/docs/check.md");
+  std::string table = boundTableMarkdown();
+  EXPECT_NE(doc.find(table), std::string::npos)
+      << "docs/check.md's Bounds section differs from the code's table; replace it with `obleff check "
+         "--list-bounds`:\n" << table;
+}

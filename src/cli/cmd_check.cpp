@@ -49,6 +49,7 @@ struct CheckCommand {
   std::string layers = "1,2,3";   // which layers to run (and the models they need)
   int offGridPoints = 6;
   double target = 0.02;   // the new corner's grid target (char --target)
+  bool listBounds = false;
 };
 
 std::string pct(double x) { return fmt::format("{:.2f} %", 100 * x); }
@@ -565,7 +566,13 @@ void setupCheckCommand(CLI::App& app, std::function<void()>& action) {
   cmd->add_option("--off-grid-points", o.offGridPoints, "random off-grid points per arc")->capture_default_str();
   addCornerOptions(cmd, o.corner);
   addCommonSimOptions(cmd);
-  cmd->callback([&action] { action = [] { runCheck(o); }; });
+  cmd->add_flag("--list-bounds", o.listBounds, "print the bounds every check is judged by (Markdown) and exit");
+  cmd->callback([&action] {
+    action = [] {
+      if (o.listBounds) std::cout << boundTableMarkdown();
+      else runCheck(o);
+    };
+  });
 }
 
 } // namespace obleff

@@ -5,7 +5,8 @@
 [--layers 1,2,3] [--target 0.02] [--plant all]` writes the models afresh through the commands a
 user runs (`mep` with `--levels-of` the sample, `char` at the new corner and at each shipped
 corner with each netlist kind, `effort`), then checks them. `--layers 1` runs only what layer 1
-needs (the shipped corners), and so on. Report:
+needs (the shipped corners), and so on. `obleff check --list-bounds` prints the bounds every
+check is judged by, and exits. Report:
 `<out>/report.md` (default `results/check/report.md`; the check writes only under its `--out`: its mep, char and effort results too, never over those stored under `results/`), with a text histogram and a gnuplot PNG per table kind and library.
 It exits non-zero if any check is outside its bound or any planted fault is not caught.
 `scripts/test.sh` (and so `.ci/run`) runs it after the unit tests with an empty cache.
@@ -41,3 +42,25 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 | one transistor's length doubled in a cell's netlist | on-grid error > 0.5 % (direct runs of the planted netlist against the clean tables) |
 | Cin of an hdll cell taken from its hd twin | effort's pin check > 2 % (the twins differ by 8 %) |
 | the MEP energy integral over half the cycle | Edyn/(C.VDD^2) outside 0.85..1.40 (docs/mep.md) |
+
+## Bounds: the code's table
+Printed by `obleff check --list-bounds` and at the end of every report; `tests/test_gates.cpp`
+requires this copy to equal it, so the page cannot drift from what the checks apply.
+
+| bound | figure | kinds | limit | basis |
+|---|---|---|---|---|
+| shipped_median_plain | layer 1: our tables at the shipped index points against the shipped tables, kit's plain netlists | delay, transition, capacitance | median <= 25.00 % | the issues: plain netlists carry no wiring and no junction capacitance |
+| shipped_median_extracted | layer 1: hd cells re-extracted with Magic, timing kinds with each edge's drive ratio divided out | delay, transition, capacitance | median <= 10.00 % | the issues; the drive (device models) is no parasitic's doing (docs/extraction.md); hdll extracted reported |
+| shipped_median_extracted_fall_capacitance | layer 1: extracted fall_capacitance against the shipped | capacitance | median <= 10.00 % + 1 x the shipped tables' median (rise - fall)/fall split | our rise and fall capacitances are the charges of settled edges, equal by charge conservation; the shipped fall is below the shipped rise by that split |
+| on_grid | layer 2: a direct run at an index point against the table's own value | delay, transition, energy | worst <= 0.50 % | = char's convergence tolerance (char/characterize.hpp): a rerun of an index point must reproduce it |
+| off_grid | layer 2: a direct run off the index points against the table's interpolation | delay, transition, energy | worst <= 5.00 % | the issue; the grid targets 2 % at its midpoints |
+| pin_capacitance | Liberty capacitance against the input charge of direct runs, beyond the spread across sensitising states | capacitance | worst <= 2.00 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
+| leakage | leakage_power per state against the DC points of direct runs | leakage | worst <= 2.00 % | the power issue |
+| path | a timed path, OpenSTA against one ngspice run of the same chain, per input edge | path | value <= 10.00 % | the issue |
+| sdf | the timed path after OpenSTA writes its SDF and reads it back | path | value <= 0.10 % | the SDF is written with 6 digits |
+| chain_power | OpenSTA report_power of the timed chain against the supply energy of one ngspice run | energy | value <= 5.00 % | the off-grid bound of the tables STA reads (measured 0.15 % hd, 0.14 % hdll at 1.8 V) |
+| charge_ratio | MEP bench: Edyn / (C VDD^2) over one full output cycle | ratio | value 0.850..1.400 | docs/mep.md: measured 0.976..1.265; below 0.85 charge is missing (a window that misses an edge), above 1.40 the integral counts what is not switching |
+| effort_playback | logical effort tau (g h + p) at held-out loads against direct runs, per arc and edge | delay | worst <= 0.50 % + 2 x the fit's worst training residual | a held-out h lies between training loads and d(h) is smooth and of one curvature over 1..8, so the line misses it by about the worst miss at the training loads beside it; twice that where the residual changes sign between them; plus the 0.5 % each simulated delay is converged to (docs/effort.md) |
+| effort_textbook | g of a single-stage arc, per edge against inv_1's, over the textbook's from the cell's own devices | ratio | value 0.95 x 1/n (n devices in the stack)..1.050 | an n-device stack is n x one device's resistance only while its devices are linear; velocity-saturated ones share VDS and the stack is no slower than one device: 1/n..1, 5 % either side for what the resistor picture leaves out (diffusion capacitance, slew); enforced from 1.2 V (the picture holds above threshold) |
+| logic_level | a resting output's distance from its rail, as a fraction of VDD | level | value <= 10.00 % | char/levels.hpp: the one criterion mep's floor and char's resting levels share |
+| verdict_band | compare: abs(EDP ratio - 1) within which the answer is either library | ratio | value <= 5.00 % | closer than 5 % the twins' energy-delay products do not decide |
