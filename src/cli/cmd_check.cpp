@@ -155,15 +155,14 @@ void runCheck(const CheckCommand& o) {
                        shellQuote(o.sample), o.corner.vdd, o.corner.process, formatDouble(o.corner.temp),
                        formatDouble(o.target), common));
   std::vector<std::string> shippedCorners = o.shipped.empty() || !layer1 ? std::vector<std::string>{} : split(o.shipped, ',');
-  struct Shipped { std::string process, file; double temp, vdd; };
-  std::vector<Shipped> shipped;
+  // Each shipped corner paired with its model section, temperature and supply by its name.
+  std::vector<ShippedCorner> shipped;
   for (const auto& sc : shippedCorners) {
-    ShippedCorner c = shippedCornerOf(sc);
-    shipped.push_back({c.process, sc, c.temperature, c.vdd});
+    const ShippedCorner& c = shipped.emplace_back(shippedCornerOf(sc));
     for (const auto& kind : shippedNetlists)
       runSubcommand(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --index-from {} --netlist {} {}",
-                         o.libs, shellQuote(o.mapSample.empty() ? o.sample : o.mapSample),
-                         formatDouble(shipped.back().vdd), c.process, formatDouble(c.temperature), sc, kind, common));
+                         o.libs, shellQuote(o.mapSample.empty() ? o.sample : o.mapSample), formatDouble(c.vdd),
+                         c.process, formatDouble(c.temperature), c.name, kind, common));
   }
   if (layer3)
     runSubcommand(fmt::format("effort --libs {} --cells {} --vdd {} --process {} --temp {} {}", o.libs, shellQuote(o.sample),
@@ -203,7 +202,7 @@ void runCheck(const CheckCommand& o) {
     std::string histograms, driveLines;
     for (const auto& sc : shipped)
       for (const auto* lib : libs) {
-        std::string shippedPath = lib->libertyDir + "/" + lib->cellPrefix + sc.file + lib->libertySuffix;
+        std::string shippedPath = lib->libertyDir + "/" + lib->cellPrefix + sc.name + lib->libertySuffix;
         LibertyFile sf = readLibertyFile(shippedPath);
         LibertyLibrary sm = libraryModel(sf.library, shippedPath);
         // The shipped tables' own split of a pin's capacitance: (rise - fall) / fall, median
@@ -233,7 +232,7 @@ void runCheck(const CheckCommand& o) {
           CornerChoice cc = o.corner;
           cc.vdd = formatDouble(sc.vdd);
           cc.process = sc.process;
-          cc.temp = sc.temp;
+          cc.temp = sc.temperature;
           cc.netlist = kind;
           CharacterisedCorner ours = loadCharacterisedCorner(cc, *lib);
           std::vector<ErrorSample> all, drives, normalised;
@@ -250,8 +249,8 @@ void runCheck(const CheckCommand& o) {
               auto e = compareWithShipped(oc, *s, &drives);
               normalised.insert(normalised.end(), e.begin(), e.end());
             }
-          histograms += histogramSection(lib->name + " " + sc.file + " " + kind, all, {5, 10, 15, 20, 25, 50, 100},
-                                         dir + "/shipped_" + lib->name + "_" + sc.file + "_" + kind + ".png");
+          histograms += histogramSection(lib->name + " " + sc.name + " " + kind, all, {5, 10, 15, 20, 25, 50, 100},
+                                         dir + "/shipped_" + lib->name + "_" + sc.name + "_" + kind + ".png");
           keep.push_back(all);
           byNetlist[kind] = summarize(keep.back());
           keep.push_back(normalised);
@@ -264,7 +263,7 @@ void runCheck(const CheckCommand& o) {
               if (d.kind == edge) r.push_back(d.table / d.reference);
             if (r.empty()) continue;
             std::sort(r.begin(), r.end());
-            driveLines += fmt::format("| {} | {} | {} | {} | {:.3f} | {:.3f}..{:.3f} |\n", lib->name, sc.file, kind, edge,
+            driveLines += fmt::format("| {} | {} | {} | {} | {:.3f} | {:.3f}..{:.3f} |\n", lib->name, sc.name, kind, edge,
                                       r[r.size() / 2], r.front(), r.back());
           }
           // Which kinds are bounded, and by what: src/verify/bounds.cpp (docs/check.md).
@@ -274,15 +273,15 @@ void runCheck(const CheckCommand& o) {
             const Bound* b = layer1Bound(k, kind, bounded);
             if (!b) continue;
             double ref = b->id == BoundId::ShippedMedianExtractedFallCapacitance ? split : 0;
-            findings.push_back(judge(*b, fmt::format("layer 1 {} {} {} {}", lib->name, sc.file, kind, k), sum.median, ref));
+            findings.push_back(judge(*b, fmt::format("layer 1 {} {} {} {}", lib->name, sc.name, kind, k), sum.median, ref));
           }
           if (kind == shippedNetlists.front())
-            for (auto& f : consumersAccept(ours.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_" + sc.file,
+            for (auto& f : consumersAccept(ours.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_" + sc.name,
                                            mapCells))
               findings.push_back(f);
         }
         for (const auto& [k, sum] : byNetlist.begin()->second) {
-          sideBySide += fmt::format("| {} | {} | {} |", lib->name, sc.file, k);
+          sideBySide += fmt::format("| {} | {} | {} |", lib->name, sc.name, k);
           for (const auto& kind : shippedNetlists) {
             auto it = byNetlist[kind].find(k);
             sideBySide += it == byNetlist[kind].end() ? " - |"

@@ -1,5 +1,6 @@
 #include "verify/path_check.hpp"
 #include "char/arc_sim.hpp"
+#include "char/levels.hpp"
 #include "kit/function.hpp"
 #include "kit/twins.hpp"
 #include "liberty/reader.hpp"
@@ -222,8 +223,9 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
     requireAll(sw, res);
     const Measures& m = res[0].values;
     double endRise = outInverts ? 0 : corner.vdd, endFall = outInverts ? corner.vdd : 0;
-    bool settled = std::abs(m.at("vout_end1") - endRise) <= 0.1 * corner.vdd &&
-                   std::abs(m.at("vout_end2") - endFall) <= 0.1 * corner.vdd;
+    // Settled: each edge's end holds its logic level (char/levels.hpp, the one criterion).
+    bool settled = holdsLogicLevel(m.at("vout_end1"), endRise, corner.vdd) &&
+                   holdsLogicLevel(m.at("vout_end2"), endFall, corner.vdd);
     if (settled && m.count("delay_in_rise") && m.count("delay_in_fall")) {
       r.spiceRise = m.at("delay_in_rise");
       r.spiceFall = m.at("delay_in_fall");
