@@ -1,11 +1,11 @@
-<!-- The report `obleff check` wrote in the landing check of `.ci/run` (fresh clone of commit 11170ca, 3 cores, session 6; the 2- and 4-core runs wrote the same report but for the wall-time line); its PNG histograms are not committed. -->
+<!-- The report `obleff check` wrote in the landing check of `.ci/run` (fresh clone of commit b312185, 8 cores, session 7: each check's bound and value from src/verify/bounds.cpp); its PNG histograms are not committed. -->
 # obleff check
 
 New corner: process tt, temperature 25 C, netlists plain; VDD hd 0.2025 V, hdll 0.233 V. Thresholds from each library's shipped header (slew 20-80 %, delay 50 %, derate 1). Sample: `tests/cases/check_sample.txt`; grid target 4.00 %.
 
 ## Layer 1: shipped corners against the shipped tables
 
-Bounds: median <= 25 % per table kind with the kit's plain netlists (they carry no wiring capacitance and no junction areas); median <= 10 % for hd cells re-extracted from their layouts with Magic (hdll extracted: reported, no bound promised). Errors relative to the shipped value, delays with a floor of 0.1 x the input slew. Our tables are simulated at the shipped tables' own index points (`char --index-from`), so nothing is interpolated.
+Bounds: median <= 25.00 % per table kind with the kit's plain netlists (they carry no wiring capacitance and no junction areas); median <= 10.00 % for hd cells re-extracted from their layouts with Magic (hdll extracted: reported, no bound promised). Errors relative to the shipped value, delays with a floor of 0.1 x the input slew. Our tables are simulated at the shipped tables' own index points (`char --index-from`), so nothing is interpolated.
 
 ### Plain and extracted side by side (medians; worst in brackets)
 
@@ -143,7 +143,6 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | rise_transition | 196 | 13.45 % | 29.15 % | 32.18 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.31e-11 load 5e-16 |
 
 
-
 ### hd tt_025C_1v80 extracted
 
 ```
@@ -168,7 +167,6 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | fall_transition | 196 | 1.16 % | 4.97 % | 10.72 % | sky130_fd_sc_hd__buf_1 A_to_X slew 5.31e-11 load 5e-16 |
 | rise_capacitance | 4 | 1.10 % | 1.99 % | 1.99 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
 | rise_transition | 196 | 19.27 % | 30.71 % | 38.86 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-
 
 
 ### hdll tt_025C_1v80 plain
@@ -197,7 +195,6 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | rise_transition | 98 | 13.65 % | 32.51 % | 34.22 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 2.31e-11 load 5e-16 |
 
 
-
 ### hdll tt_025C_1v80 extracted
 
 ```
@@ -222,7 +219,6 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | fall_transition | 98 | 1.77 % | 5.39 % | 7.69 % | sky130_fd_sc_hdll__buf_1 A_to_X slew 1e-11 load 5e-16 |
 | rise_capacitance | 4 | 5.79 % | 6.24 % | 6.24 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
 | rise_transition | 98 | 16.19 % | 28.45 % | 29.13 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.31e-11 load 5e-16 |
-
 
 
 ### hd ss_n40C_1v44 plain
@@ -251,7 +247,6 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | rise_transition | 196 | 13.32 % | 28.94 % | 41.50 % | sky130_fd_sc_hd__buf_1 A_to_X slew 2.82e-11 load 5e-16 |
 
 
-
 ### hd ss_n40C_1v44 extracted
 
 ```
@@ -276,7 +271,6 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | fall_transition | 196 | 14.25 % | 24.88 % | 25.56 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 7.94e-11 load 2.82e-14 |
 | rise_capacitance | 4 | 2.52 % | 7.98 % | 7.98 % | sky130_fd_sc_hd__buf_1 A slew 0 load 0 |
 | rise_transition | 196 | 16.17 % | 32.20 % | 40.38 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-
 
 
 ### hdll ss_n40C_1v44 plain
@@ -305,7 +299,6 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | rise_transition | 98 | 13.58 % | 46.10 % | 47.04 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.82e-11 load 1.58e-13 |
 
 
-
 ### hdll ss_n40C_1v44 extracted
 
 ```
@@ -330,7 +323,6 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | fall_transition | 98 | 16.28 % | 24.17 % | 24.81 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.24e-10 load 6.05e-14 |
 | rise_capacitance | 4 | 7.09 % | 11.45 % | 11.45 % | sky130_fd_sc_hdll__buf_1 A slew 0 load 0 |
 | rise_transition | 98 | 9.83 % | 48.31 % | 48.96 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 2.82e-11 load 1.3e-15 |
-
 
 
 ### hd ff_100C_1v95 plain
@@ -359,7 +351,6 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | rise_transition | 196 | 22.96 % | 56.87 % | 58.44 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 2.82e-10 load 2.49e-13 |
 
 
-
 ### hd ff_100C_1v95 extracted
 
 ```
@@ -384,7 +375,6 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | fall_transition | 196 | 2.44 % | 13.32 % | 22.54 % | sky130_fd_sc_hd__buf_1 A_to_X slew 1e-11 load 5e-16 |
 | rise_capacitance | 4 | 2.95 % | 5.02 % | 5.02 % | sky130_fd_sc_hd__inv_1 A slew 0 load 0 |
 | rise_transition | 196 | 31.81 % | 58.80 % | 67.82 % | sky130_fd_sc_hd__inv_1 A_to_Y slew 1e-11 load 5e-16 |
-
 
 
 ### hdll ff_100C_1v95 plain
@@ -413,7 +403,6 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | rise_transition | 98 | 19.55 % | 33.55 % | 33.90 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 6.51e-10 load 1.65e-13 |
 
 
-
 ### hdll ff_100C_1v95 extracted
 
 ```
@@ -440,10 +429,9 @@ The slope of each arc's delay against load (its output's drive resistance) at th
 | rise_transition | 98 | 27.19 % | 35.34 % | 36.32 % | sky130_fd_sc_hdll__inv_1 A_to_Y slew 1e-11 load 5e-16 |
 
 
-
 ## Layer 2: the new corner against direct transistor runs
 
-On-grid (2 random index points per arc): the direct run must give the table's own value within 0.50 % (char's convergence tolerance). Off-grid (6 log-uniform points per arc, never within 1 % of an index): worst <= 5.00 % per point. Pin capacitance: the Liberty value against these runs' input charge, beyond the spread across the pin's sensitising states, <= 2.00 %.
+On-grid (2 random index points per arc): the direct run must give the table's own value, worst <= 0.50 % (char's convergence tolerance). Off-grid (6 log-uniform points per arc, never within 1 % of an index): worst <= 5.00 % per point. Pin capacitance: the Liberty value against these runs' input charge, beyond the spread across the pin's sensitising states, <= 2.00 %; leakage per state <= 2.00 %.
 
 ### hd on-grid
 
@@ -473,7 +461,6 @@ On-grid (2 random index points per arc): the direct run must give the table's ow
 | rise_transition | 8 | 0.01 % | 0.03 % | 0.03 % | sky130_fd_sc_hd__nor2_1 B_to_Y slew 0.00355 load 4.72e-14 |
 
 
-
 ### hd off-grid
 
 ```
@@ -501,7 +488,6 @@ On-grid (2 random index points per arc): the direct run must give the table's ow
 | leakage_power | 48 | 0.01 % | 0.04 % | 0.04 % | sky130_fd_sc_hd__inv_1 A slew 0 load 0 |
 | rise_power | 24 | 0.00 % | 0.04 % | 0.08 % | sky130_fd_sc_hd__buf_1 A_to_X slew 1.03e-10 load 1.02e-15 |
 | rise_transition | 24 | 0.01 % | 0.09 % | 0.09 % | sky130_fd_sc_hd__nor2_1 A_to_Y slew 2.52e-09 load 3.46e-14 |
-
 
 
 ### hd timed path
@@ -543,7 +529,6 @@ Power of the same chain, input toggling once per 0.2725 s (OpenSTA: activity 1, 
 | rise_transition | 8 | 0.00 % | 0.01 % | 0.01 % | sky130_fd_sc_hdll__nor2_1 A_to_Y slew 6.44e-07 load 2.02e-15 |
 
 
-
 ### hdll off-grid
 
 ```
@@ -573,7 +558,6 @@ Power of the same chain, input toggling once per 0.2725 s (OpenSTA: activity 1, 
 | rise_transition | 24 | 0.01 % | 0.04 % | 0.05 % | sky130_fd_sc_hdll__nor2_1 A_to_Y slew 1.07e-10 load 1.05e-15 |
 
 
-
 ### hdll timed path
 
 inv_1 (fo3) -> nor2_1 -> buf_1 (fo2) -> inv_1 -> nor2_1 (fo2) -> buf_1 (input slew 6.442e-07 s, output load 3.002e-15 F, wires 50 ohm per branch and 0.5 fF per net in `chain.spef`)
@@ -587,7 +571,7 @@ Power of the same chain, input toggling once per 0.2724 s (OpenSTA: activity 1, 
 
 ## Layer 3: logical effort played back at held-out loads
 
-Bound per arc and edge: 2 x the fit's worst training residual + 0.5 % (see docs/effort.md), from the same runs.
+Bound per arc and edge: worst <= 0.50 % + 2 x the fit's worst training residual (see docs/effort.md), from the same runs.
 
 | library | cell | arc | edge | g | p | fit residual | held-out worst | bound |
 |---|---|---|---|---|---|---|---|---|
@@ -618,169 +602,193 @@ Bound per arc and edge: 2 x the fit's worst training residual + 0.5 % (see docs/
 
 ## Checks
 
-| check | result | value |
-|---|---|---|
-| layer 1 hd tt_025C_1v80 plain capacitance median <= 25.00 % | pass | 13.43 % |
-| layer 1 hd tt_025C_1v80 plain cell_fall median <= 25.00 % | pass | 9.20 % |
-| layer 1 hd tt_025C_1v80 plain cell_rise median <= 25.00 % | pass | 13.74 % |
-| layer 1 hd tt_025C_1v80 plain fall_capacitance median <= 25.00 % | pass | 8.79 % |
-| layer 1 hd tt_025C_1v80 plain fall_transition median <= 25.00 % | pass | 6.75 % |
-| layer 1 hd tt_025C_1v80 plain rise_capacitance median <= 25.00 % | pass | 17.77 % |
-| layer 1 hd tt_025C_1v80 plain rise_transition median <= 25.00 % | pass | 13.45 % |
-| OpenSTA reads obleff_hd_tt_25C_1.800v.lib and times a chain of its cells | pass | no warning, no error |
-| Yosys maps tests/cases/adder4.v onto obleff_hd_tt_25C_1.800v.lib (only its cells) | pass | mapped |
-| layer 1 hd tt_025C_1v80 extracted capacitance median <= 10.00 % | pass | 5.76 % |
-| layer 1 hd tt_025C_1v80 extracted cell_fall/drive median <= 10.00 % | pass | 1.94 % |
-| layer 1 hd tt_025C_1v80 extracted cell_rise/drive median <= 10.00 % | pass | 3.90 % |
-| layer 1 hd tt_025C_1v80 extracted fall_capacitance median <= 18.73 % (10 % + the shipped tables' own median rise/fall split 8.73 %: see the note) | pass | 10.17 % |
-| layer 1 hd tt_025C_1v80 extracted fall_transition/drive median <= 10.00 % | pass | 1.17 % |
-| layer 1 hd tt_025C_1v80 extracted rise_capacitance median <= 10.00 % | pass | 1.10 % |
-| layer 1 hd tt_025C_1v80 extracted rise_transition/drive median <= 10.00 % | pass | 1.77 % |
-| layer 1 hdll tt_025C_1v80 plain capacitance median <= 25.00 % | pass | 6.05 % |
-| layer 1 hdll tt_025C_1v80 plain cell_fall median <= 25.00 % | pass | 7.95 % |
-| layer 1 hdll tt_025C_1v80 plain cell_rise median <= 25.00 % | pass | 14.93 % |
-| layer 1 hdll tt_025C_1v80 plain fall_capacitance median <= 25.00 % | pass | 1.77 % |
-| layer 1 hdll tt_025C_1v80 plain fall_transition median <= 25.00 % | pass | 10.01 % |
-| layer 1 hdll tt_025C_1v80 plain rise_capacitance median <= 25.00 % | pass | 12.15 % |
-| layer 1 hdll tt_025C_1v80 plain rise_transition median <= 25.00 % | pass | 13.65 % |
-| OpenSTA reads obleff_hdll_tt_25C_1.800v.lib and times a chain of its cells | pass | no warning, no error |
-| Yosys maps tests/cases/adder4.v onto obleff_hdll_tt_25C_1.800v.lib (only its cells) | pass | mapped |
-| layer 1 hd ss_n40C_1v44 plain capacitance median <= 25.00 % | pass | 14.81 % |
-| layer 1 hd ss_n40C_1v44 plain cell_fall median <= 25.00 % | pass | 23.86 % |
-| layer 1 hd ss_n40C_1v44 plain cell_rise median <= 25.00 % | pass | 12.10 % |
-| layer 1 hd ss_n40C_1v44 plain fall_capacitance median <= 25.00 % | pass | 10.39 % |
-| layer 1 hd ss_n40C_1v44 plain fall_transition median <= 25.00 % | pass | 21.92 % |
-| layer 1 hd ss_n40C_1v44 plain rise_capacitance median <= 25.00 % | pass | 18.81 % |
-| layer 1 hd ss_n40C_1v44 plain rise_transition median <= 25.00 % | pass | 13.32 % |
-| OpenSTA reads obleff_hd_ss_-40C_1.440v.lib and times a chain of its cells | pass | no warning, no error |
-| Yosys maps tests/cases/adder4.v onto obleff_hd_ss_-40C_1.440v.lib (only its cells) | pass | mapped |
-| layer 1 hd ss_n40C_1v44 extracted capacitance median <= 10.00 % | pass | 7.23 % |
-| layer 1 hd ss_n40C_1v44 extracted cell_fall/drive median <= 10.00 % | pass | 4.74 % |
-| layer 1 hd ss_n40C_1v44 extracted cell_rise/drive median <= 10.00 % | pass | 2.94 % |
-| layer 1 hd ss_n40C_1v44 extracted fall_capacitance median <= 21.30 % (10 % + the shipped tables' own median rise/fall split 11.30 %: see the note) | pass | 12.38 % |
-| layer 1 hd ss_n40C_1v44 extracted fall_transition/drive median <= 10.00 % | pass | 4.74 % |
-| layer 1 hd ss_n40C_1v44 extracted rise_capacitance median <= 10.00 % | pass | 2.52 % |
-| layer 1 hd ss_n40C_1v44 extracted rise_transition/drive median <= 10.00 % | pass | 1.61 % |
-| layer 1 hdll ss_n40C_1v44 plain capacitance median <= 25.00 % | pass | 8.52 % |
-| layer 1 hdll ss_n40C_1v44 plain cell_fall median <= 25.00 % | pass | 24.78 % |
-| layer 1 hdll ss_n40C_1v44 plain cell_rise median <= 25.00 % | pass | 17.80 % |
-| layer 1 hdll ss_n40C_1v44 plain fall_capacitance median <= 25.00 % | pass | 2.75 % |
-| layer 1 hdll ss_n40C_1v44 plain fall_transition median <= 25.00 % | pass | 24.86 % |
-| layer 1 hdll ss_n40C_1v44 plain rise_capacitance median <= 25.00 % | pass | 13.67 % |
-| layer 1 hdll ss_n40C_1v44 plain rise_transition median <= 25.00 % | pass | 13.58 % |
-| OpenSTA reads obleff_hdll_ss_-40C_1.440v.lib and times a chain of its cells | pass | no warning, no error |
-| Yosys maps tests/cases/adder4.v onto obleff_hdll_ss_-40C_1.440v.lib (only its cells) | pass | mapped |
-| layer 1 hd ff_100C_1v95 plain capacitance median <= 25.00 % | pass | 9.96 % |
-| layer 1 hd ff_100C_1v95 plain cell_fall median <= 25.00 % | pass | 5.19 % |
-| layer 1 hd ff_100C_1v95 plain cell_rise median <= 25.00 % | pass | 23.10 % |
-| layer 1 hd ff_100C_1v95 plain fall_capacitance median <= 25.00 % | pass | 6.17 % |
-| layer 1 hd ff_100C_1v95 plain fall_transition median <= 25.00 % | pass | 5.66 % |
-| layer 1 hd ff_100C_1v95 plain rise_capacitance median <= 25.00 % | pass | 13.89 % |
-| layer 1 hd ff_100C_1v95 plain rise_transition median <= 25.00 % | pass | 22.96 % |
-| OpenSTA reads obleff_hd_ff_100C_1.950v.lib and times a chain of its cells | pass | no warning, no error |
-| Yosys maps tests/cases/adder4.v onto obleff_hd_ff_100C_1.950v.lib (only its cells) | pass | mapped |
-| layer 1 hd ff_100C_1v95 extracted capacitance median <= 10.00 % | pass | 7.10 % |
-| layer 1 hd ff_100C_1v95 extracted cell_fall/drive median <= 10.00 % | pass | 5.77 % |
-| layer 1 hd ff_100C_1v95 extracted cell_rise/drive median <= 10.00 % | pass | 7.45 % |
-| layer 1 hd ff_100C_1v95 extracted fall_capacitance median <= 16.62 % (10 % + the shipped tables' own median rise/fall split 6.62 %: see the note) | pass | 10.50 % |
-| layer 1 hd ff_100C_1v95 extracted fall_transition/drive median <= 10.00 % | pass | 2.25 % |
-| layer 1 hd ff_100C_1v95 extracted rise_capacitance median <= 10.00 % | pass | 2.95 % |
-| layer 1 hd ff_100C_1v95 extracted rise_transition/drive median <= 10.00 % | pass | 4.83 % |
-| layer 1 hdll ff_100C_1v95 plain capacitance median <= 25.00 % | pass | 2.70 % |
-| layer 1 hdll ff_100C_1v95 plain cell_fall median <= 25.00 % | pass | 4.68 % |
-| layer 1 hdll ff_100C_1v95 plain cell_rise median <= 25.00 % | pass | 17.42 % |
-| layer 1 hdll ff_100C_1v95 plain fall_capacitance median <= 25.00 % | pass | 4.63 % |
-| layer 1 hdll ff_100C_1v95 plain fall_transition median <= 25.00 % | pass | 5.93 % |
-| layer 1 hdll ff_100C_1v95 plain rise_capacitance median <= 25.00 % | pass | 8.62 % |
-| layer 1 hdll ff_100C_1v95 plain rise_transition median <= 25.00 % | pass | 19.55 % |
-| OpenSTA reads obleff_hdll_ff_100C_1.950v.lib and times a chain of its cells | pass | no warning, no error |
-| Yosys maps tests/cases/adder4.v onto obleff_hdll_ff_100C_1.950v.lib (only its cells) | pass | mapped |
-| layer 2 hd on-grid capacitance worst <= 2.00 % | pass | 0.00 % |
-| layer 2 hd on-grid cell_fall worst <= 0.50 % | pass | 0.01 % |
-| layer 2 hd on-grid cell_rise worst <= 0.50 % | pass | 0.01 % |
-| layer 2 hd on-grid fall_power worst <= 0.50 % | pass | 0.02 % |
-| layer 2 hd on-grid fall_transition worst <= 0.50 % | pass | 0.01 % |
-| layer 2 hd on-grid input_fall_power worst <= 0.50 % | pass | 0.00 % |
-| layer 2 hd on-grid input_rise_power worst <= 0.50 % | pass | 0.00 % |
-| layer 2 hd on-grid leakage_power worst <= 2.00 % | pass | 0.03 % |
-| layer 2 hd on-grid rise_power worst <= 0.50 % | pass | 0.00 % |
-| layer 2 hd on-grid rise_transition worst <= 0.50 % | pass | 0.03 % |
-| layer 2 hd off-grid capacitance worst <= 2.00 % | pass | 0.00 % (sky130_fd_sc_hd__buf_1 A) |
-| layer 2 hd off-grid cell_fall worst <= 5.00 % | pass | 0.45 % (sky130_fd_sc_hd__buf_1 A_to_X) |
-| layer 2 hd off-grid cell_rise worst <= 5.00 % | pass | 0.18 % (sky130_fd_sc_hd__nor2_1 B_to_Y) |
-| layer 2 hd off-grid fall_power worst <= 5.00 % | pass | 0.13 % (sky130_fd_sc_hd__nor2_1 B_to_Y) |
-| layer 2 hd off-grid fall_transition worst <= 5.00 % | pass | 0.65 % (sky130_fd_sc_hd__nor2_1 A_to_Y) |
-| layer 2 hd off-grid input_fall_power worst <= 5.00 % | pass | 0.00 % (sky130_fd_sc_hd__nor2_1 B when A) |
-| layer 2 hd off-grid input_rise_power worst <= 5.00 % | pass | 1.37 % (sky130_fd_sc_hd__nor2_1 B when A) |
-| layer 2 hd off-grid leakage_power worst <= 2.00 % | pass | 0.04 % (sky130_fd_sc_hd__inv_1 A) |
-| layer 2 hd off-grid rise_power worst <= 5.00 % | pass | 0.08 % (sky130_fd_sc_hd__buf_1 A_to_X) |
-| layer 2 hd off-grid rise_transition worst <= 5.00 % | pass | 0.09 % (sky130_fd_sc_hd__nor2_1 A_to_Y) |
-| OpenSTA reads obleff_hd_tt_25C_0.203v.lib and times a chain of its cells | pass | no warning, no error |
-| Yosys maps tests/cases/adder4.v onto obleff_hd_tt_25C_0.203v.lib (only its cells) | pass | mapped |
-| layer 2 hd timed path (rise, fall) within 10.00 % | pass | 2.10 %, 0.38 % |
-| layer 2 hd path after OpenSTA's own SDF within 0.10 % | pass | 0.00 % |
-| layer 2 hd chain power (OpenSTA report_power against ngspice) within 5.00 % | pass | 0.42 % |
-| OpenSTA reads obleff_hd_tt_25C_0.203v.lib, chain.spef and chain.sdf with no warning | pass | none |
-| layer 2 hdll on-grid capacitance worst <= 2.00 % | pass | 0.00 % |
-| layer 2 hdll on-grid cell_fall worst <= 0.50 % | pass | 0.01 % |
-| layer 2 hdll on-grid cell_rise worst <= 0.50 % | pass | 0.03 % |
-| layer 2 hdll on-grid fall_power worst <= 0.50 % | pass | 0.02 % |
-| layer 2 hdll on-grid fall_transition worst <= 0.50 % | pass | 0.02 % |
-| layer 2 hdll on-grid input_fall_power worst <= 0.50 % | pass | 0.00 % |
-| layer 2 hdll on-grid input_rise_power worst <= 0.50 % | pass | 0.00 % |
-| layer 2 hdll on-grid leakage_power worst <= 2.00 % | pass | 0.05 % |
-| layer 2 hdll on-grid rise_power worst <= 0.50 % | pass | 0.05 % |
-| layer 2 hdll on-grid rise_transition worst <= 0.50 % | pass | 0.01 % |
-| layer 2 hdll off-grid capacitance worst <= 2.00 % | pass | 0.00 % (sky130_fd_sc_hdll__buf_1 A) |
-| layer 2 hdll off-grid cell_fall worst <= 5.00 % | pass | 2.60 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
-| layer 2 hdll off-grid cell_rise worst <= 5.00 % | pass | 0.75 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
-| layer 2 hdll off-grid fall_power worst <= 5.00 % | pass | 0.22 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
-| layer 2 hdll off-grid fall_transition worst <= 5.00 % | pass | 1.44 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
-| layer 2 hdll off-grid input_fall_power worst <= 5.00 % | pass | 0.00 % (sky130_fd_sc_hdll__nor2_1 B when A) |
-| layer 2 hdll off-grid input_rise_power worst <= 5.00 % | pass | 1.02 % (sky130_fd_sc_hdll__nor2_1 B when A) |
-| layer 2 hdll off-grid leakage_power worst <= 2.00 % | pass | 0.05 % (sky130_fd_sc_hdll__nor2_1 !A&B) |
-| layer 2 hdll off-grid rise_power worst <= 5.00 % | pass | 0.60 % (sky130_fd_sc_hdll__buf_1 A_to_X) |
-| layer 2 hdll off-grid rise_transition worst <= 5.00 % | pass | 0.05 % (sky130_fd_sc_hdll__nor2_1 A_to_Y) |
-| OpenSTA reads obleff_hdll_tt_25C_0.233v.lib and times a chain of its cells | pass | no warning, no error |
-| Yosys maps tests/cases/adder4.v onto obleff_hdll_tt_25C_0.233v.lib (only its cells) | pass | mapped |
-| layer 2 hdll timed path (rise, fall) within 10.00 % | pass | 1.87 %, 1.23 % |
-| layer 2 hdll path after OpenSTA's own SDF within 0.10 % | pass | 0.00 % |
-| layer 2 hdll chain power (OpenSTA report_power against ngspice) within 5.00 % | pass | 0.11 % |
-| OpenSTA reads obleff_hdll_tt_25C_0.233v.lib, chain.spef and chain.sdf with no warning | pass | none |
-| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y rise held-out <= bound | pass | 0.03 % vs 0.56 % |
-| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y fall held-out <= bound | pass | 0.06 % vs 0.64 % |
-| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y average held-out <= bound | pass | 0.03 % vs 0.57 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y rise held-out <= bound | pass | 0.10 % vs 0.67 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y fall held-out <= bound | pass | 0.64 % vs 1.74 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y average held-out <= bound | pass | 0.14 % vs 0.80 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y rise held-out <= bound | pass | 0.03 % vs 0.58 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y fall held-out <= bound | pass | 0.30 % vs 1.12 % |
-| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y average held-out <= bound | pass | 0.06 % vs 0.63 % |
-| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X rise held-out <= bound | pass | 5.98 % vs 17.86 % |
-| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X fall held-out <= bound | pass | 2.41 % vs 8.95 % |
-| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X average held-out <= bound | pass | 4.00 % vs 13.34 % |
-| layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y rise held-out <= bound | pass | 0.03 % vs 0.58 % |
-| layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y fall held-out <= bound | pass | 0.06 % vs 0.64 % |
-| layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y average held-out <= bound | pass | 0.03 % vs 0.59 % |
-| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y rise held-out <= bound | pass | 0.09 % vs 0.77 % |
-| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y fall held-out <= bound | pass | 0.56 % vs 1.62 % |
-| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y average held-out <= bound | pass | 0.13 % vs 0.85 % |
-| layer 3 hdll sky130_fd_sc_hdll__nor2_1 B_to_Y rise held-out <= bound | pass | 0.02 % vs 0.54 % |
-| layer 3 hdll sky130_fd_sc_hdll__nor2_1 B_to_Y fall held-out <= bound | pass | 0.25 % vs 1.04 % |
-| layer 3 hdll sky130_fd_sc_hdll__nor2_1 B_to_Y average held-out <= bound | pass | 0.05 % vs 0.59 % |
-| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X rise held-out <= bound | pass | 4.74 % vs 14.04 % |
-| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X fall held-out <= bound | pass | 1.50 % vs 4.90 % |
-| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X average held-out <= bound | pass | 3.12 % vs 9.70 % |
+| check | bound | value | result |
+|---|---|---|---|
+| layer 1 hd tt_025C_1v80 plain capacitance | median <= 25.00 % | 13.43 % | pass |
+| layer 1 hd tt_025C_1v80 plain cell_fall | median <= 25.00 % | 9.20 % | pass |
+| layer 1 hd tt_025C_1v80 plain cell_rise | median <= 25.00 % | 13.74 % | pass |
+| layer 1 hd tt_025C_1v80 plain fall_capacitance | median <= 25.00 % | 8.79 % | pass |
+| layer 1 hd tt_025C_1v80 plain fall_transition | median <= 25.00 % | 6.75 % | pass |
+| layer 1 hd tt_025C_1v80 plain rise_capacitance | median <= 25.00 % | 17.77 % | pass |
+| layer 1 hd tt_025C_1v80 plain rise_transition | median <= 25.00 % | 13.45 % | pass |
+| OpenSTA reads obleff_hd_tt_25C_1.800v.lib and times a chain of its cells | exit 0, no line starting with Warning or Error | no warning, no error | pass |
+| Yosys maps tests/cases/adder4.v onto obleff_hd_tt_25C_1.800v.lib (only its cells) | exit 0, no line starting with Warning or Error | mapped | pass |
+| layer 1 hd tt_025C_1v80 extracted capacitance | median <= 10.00 % | 5.76 % | pass |
+| layer 1 hd tt_025C_1v80 extracted cell_fall/drive | median <= 10.00 % | 1.94 % | pass |
+| layer 1 hd tt_025C_1v80 extracted cell_rise/drive | median <= 10.00 % | 3.90 % | pass |
+| layer 1 hd tt_025C_1v80 extracted fall_capacitance | median <= 10.00 % + 1 x the shipped tables' median (rise - fall)/fall split = 18.73 % | 10.17 % | pass |
+| layer 1 hd tt_025C_1v80 extracted fall_transition/drive | median <= 10.00 % | 1.17 % | pass |
+| layer 1 hd tt_025C_1v80 extracted rise_capacitance | median <= 10.00 % | 1.10 % | pass |
+| layer 1 hd tt_025C_1v80 extracted rise_transition/drive | median <= 10.00 % | 1.77 % | pass |
+| layer 1 hdll tt_025C_1v80 plain capacitance | median <= 25.00 % | 6.05 % | pass |
+| layer 1 hdll tt_025C_1v80 plain cell_fall | median <= 25.00 % | 7.95 % | pass |
+| layer 1 hdll tt_025C_1v80 plain cell_rise | median <= 25.00 % | 14.93 % | pass |
+| layer 1 hdll tt_025C_1v80 plain fall_capacitance | median <= 25.00 % | 1.77 % | pass |
+| layer 1 hdll tt_025C_1v80 plain fall_transition | median <= 25.00 % | 10.01 % | pass |
+| layer 1 hdll tt_025C_1v80 plain rise_capacitance | median <= 25.00 % | 12.15 % | pass |
+| layer 1 hdll tt_025C_1v80 plain rise_transition | median <= 25.00 % | 13.65 % | pass |
+| OpenSTA reads obleff_hdll_tt_25C_1.800v.lib and times a chain of its cells | exit 0, no line starting with Warning or Error | no warning, no error | pass |
+| Yosys maps tests/cases/adder4.v onto obleff_hdll_tt_25C_1.800v.lib (only its cells) | exit 0, no line starting with Warning or Error | mapped | pass |
+| layer 1 hd ss_n40C_1v44 plain capacitance | median <= 25.00 % | 14.81 % | pass |
+| layer 1 hd ss_n40C_1v44 plain cell_fall | median <= 25.00 % | 23.86 % | pass |
+| layer 1 hd ss_n40C_1v44 plain cell_rise | median <= 25.00 % | 12.10 % | pass |
+| layer 1 hd ss_n40C_1v44 plain fall_capacitance | median <= 25.00 % | 10.39 % | pass |
+| layer 1 hd ss_n40C_1v44 plain fall_transition | median <= 25.00 % | 21.92 % | pass |
+| layer 1 hd ss_n40C_1v44 plain rise_capacitance | median <= 25.00 % | 18.81 % | pass |
+| layer 1 hd ss_n40C_1v44 plain rise_transition | median <= 25.00 % | 13.32 % | pass |
+| OpenSTA reads obleff_hd_ss_-40C_1.440v.lib and times a chain of its cells | exit 0, no line starting with Warning or Error | no warning, no error | pass |
+| Yosys maps tests/cases/adder4.v onto obleff_hd_ss_-40C_1.440v.lib (only its cells) | exit 0, no line starting with Warning or Error | mapped | pass |
+| layer 1 hd ss_n40C_1v44 extracted capacitance | median <= 10.00 % | 7.23 % | pass |
+| layer 1 hd ss_n40C_1v44 extracted cell_fall/drive | median <= 10.00 % | 4.74 % | pass |
+| layer 1 hd ss_n40C_1v44 extracted cell_rise/drive | median <= 10.00 % | 2.94 % | pass |
+| layer 1 hd ss_n40C_1v44 extracted fall_capacitance | median <= 10.00 % + 1 x the shipped tables' median (rise - fall)/fall split = 21.30 % | 12.38 % | pass |
+| layer 1 hd ss_n40C_1v44 extracted fall_transition/drive | median <= 10.00 % | 4.74 % | pass |
+| layer 1 hd ss_n40C_1v44 extracted rise_capacitance | median <= 10.00 % | 2.52 % | pass |
+| layer 1 hd ss_n40C_1v44 extracted rise_transition/drive | median <= 10.00 % | 1.61 % | pass |
+| layer 1 hdll ss_n40C_1v44 plain capacitance | median <= 25.00 % | 8.52 % | pass |
+| layer 1 hdll ss_n40C_1v44 plain cell_fall | median <= 25.00 % | 24.78 % | pass |
+| layer 1 hdll ss_n40C_1v44 plain cell_rise | median <= 25.00 % | 17.80 % | pass |
+| layer 1 hdll ss_n40C_1v44 plain fall_capacitance | median <= 25.00 % | 2.75 % | pass |
+| layer 1 hdll ss_n40C_1v44 plain fall_transition | median <= 25.00 % | 24.86 % | pass |
+| layer 1 hdll ss_n40C_1v44 plain rise_capacitance | median <= 25.00 % | 13.67 % | pass |
+| layer 1 hdll ss_n40C_1v44 plain rise_transition | median <= 25.00 % | 13.58 % | pass |
+| OpenSTA reads obleff_hdll_ss_-40C_1.440v.lib and times a chain of its cells | exit 0, no line starting with Warning or Error | no warning, no error | pass |
+| Yosys maps tests/cases/adder4.v onto obleff_hdll_ss_-40C_1.440v.lib (only its cells) | exit 0, no line starting with Warning or Error | mapped | pass |
+| layer 1 hd ff_100C_1v95 plain capacitance | median <= 25.00 % | 9.96 % | pass |
+| layer 1 hd ff_100C_1v95 plain cell_fall | median <= 25.00 % | 5.19 % | pass |
+| layer 1 hd ff_100C_1v95 plain cell_rise | median <= 25.00 % | 23.10 % | pass |
+| layer 1 hd ff_100C_1v95 plain fall_capacitance | median <= 25.00 % | 6.17 % | pass |
+| layer 1 hd ff_100C_1v95 plain fall_transition | median <= 25.00 % | 5.66 % | pass |
+| layer 1 hd ff_100C_1v95 plain rise_capacitance | median <= 25.00 % | 13.89 % | pass |
+| layer 1 hd ff_100C_1v95 plain rise_transition | median <= 25.00 % | 22.96 % | pass |
+| OpenSTA reads obleff_hd_ff_100C_1.950v.lib and times a chain of its cells | exit 0, no line starting with Warning or Error | no warning, no error | pass |
+| Yosys maps tests/cases/adder4.v onto obleff_hd_ff_100C_1.950v.lib (only its cells) | exit 0, no line starting with Warning or Error | mapped | pass |
+| layer 1 hd ff_100C_1v95 extracted capacitance | median <= 10.00 % | 7.10 % | pass |
+| layer 1 hd ff_100C_1v95 extracted cell_fall/drive | median <= 10.00 % | 5.77 % | pass |
+| layer 1 hd ff_100C_1v95 extracted cell_rise/drive | median <= 10.00 % | 7.45 % | pass |
+| layer 1 hd ff_100C_1v95 extracted fall_capacitance | median <= 10.00 % + 1 x the shipped tables' median (rise - fall)/fall split = 16.62 % | 10.50 % | pass |
+| layer 1 hd ff_100C_1v95 extracted fall_transition/drive | median <= 10.00 % | 2.25 % | pass |
+| layer 1 hd ff_100C_1v95 extracted rise_capacitance | median <= 10.00 % | 2.95 % | pass |
+| layer 1 hd ff_100C_1v95 extracted rise_transition/drive | median <= 10.00 % | 4.83 % | pass |
+| layer 1 hdll ff_100C_1v95 plain capacitance | median <= 25.00 % | 2.70 % | pass |
+| layer 1 hdll ff_100C_1v95 plain cell_fall | median <= 25.00 % | 4.68 % | pass |
+| layer 1 hdll ff_100C_1v95 plain cell_rise | median <= 25.00 % | 17.42 % | pass |
+| layer 1 hdll ff_100C_1v95 plain fall_capacitance | median <= 25.00 % | 4.63 % | pass |
+| layer 1 hdll ff_100C_1v95 plain fall_transition | median <= 25.00 % | 5.93 % | pass |
+| layer 1 hdll ff_100C_1v95 plain rise_capacitance | median <= 25.00 % | 8.62 % | pass |
+| layer 1 hdll ff_100C_1v95 plain rise_transition | median <= 25.00 % | 19.55 % | pass |
+| OpenSTA reads obleff_hdll_ff_100C_1.950v.lib and times a chain of its cells | exit 0, no line starting with Warning or Error | no warning, no error | pass |
+| Yosys maps tests/cases/adder4.v onto obleff_hdll_ff_100C_1.950v.lib (only its cells) | exit 0, no line starting with Warning or Error | mapped | pass |
+| layer 2 hd on-grid capacitance | worst <= 2.00 % | 0.00 % (sky130_fd_sc_hd__buf_1 A) | pass |
+| layer 2 hd on-grid cell_fall | worst <= 0.50 % | 0.01 % (sky130_fd_sc_hd__inv_1 A_to_Y) | pass |
+| layer 2 hd on-grid cell_rise | worst <= 0.50 % | 0.01 % (sky130_fd_sc_hd__nor2_1 B_to_Y) | pass |
+| layer 2 hd on-grid fall_power | worst <= 0.50 % | 0.02 % (sky130_fd_sc_hd__inv_1 A_to_Y) | pass |
+| layer 2 hd on-grid fall_transition | worst <= 0.50 % | 0.01 % (sky130_fd_sc_hd__inv_1 A_to_Y) | pass |
+| layer 2 hd on-grid input_fall_power | worst <= 0.50 % | 0.00 % (sky130_fd_sc_hd__nor2_1 B when A) | pass |
+| layer 2 hd on-grid input_rise_power | worst <= 0.50 % | 0.00 % (sky130_fd_sc_hd__nor2_1 B when A) | pass |
+| layer 2 hd on-grid leakage_power | worst <= 2.00 % | 0.03 % (sky130_fd_sc_hd__nor2_1 !A&B) | pass |
+| layer 2 hd on-grid rise_power | worst <= 0.50 % | 0.00 % (sky130_fd_sc_hd__buf_1 A_to_X) | pass |
+| layer 2 hd on-grid rise_transition | worst <= 0.50 % | 0.03 % (sky130_fd_sc_hd__nor2_1 B_to_Y) | pass |
+| layer 2 hd off-grid capacitance | worst <= 2.00 % | 0.00 % (sky130_fd_sc_hd__buf_1 A) | pass |
+| layer 2 hd off-grid cell_fall | worst <= 5.00 % | 0.45 % (sky130_fd_sc_hd__buf_1 A_to_X) | pass |
+| layer 2 hd off-grid cell_rise | worst <= 5.00 % | 0.18 % (sky130_fd_sc_hd__nor2_1 B_to_Y) | pass |
+| layer 2 hd off-grid fall_power | worst <= 5.00 % | 0.13 % (sky130_fd_sc_hd__nor2_1 B_to_Y) | pass |
+| layer 2 hd off-grid fall_transition | worst <= 5.00 % | 0.65 % (sky130_fd_sc_hd__nor2_1 A_to_Y) | pass |
+| layer 2 hd off-grid input_fall_power | worst <= 5.00 % | 0.00 % (sky130_fd_sc_hd__nor2_1 B when A) | pass |
+| layer 2 hd off-grid input_rise_power | worst <= 5.00 % | 1.37 % (sky130_fd_sc_hd__nor2_1 B when A) | pass |
+| layer 2 hd off-grid leakage_power | worst <= 2.00 % | 0.04 % (sky130_fd_sc_hd__inv_1 A) | pass |
+| layer 2 hd off-grid rise_power | worst <= 5.00 % | 0.08 % (sky130_fd_sc_hd__buf_1 A_to_X) | pass |
+| layer 2 hd off-grid rise_transition | worst <= 5.00 % | 0.09 % (sky130_fd_sc_hd__nor2_1 A_to_Y) | pass |
+| OpenSTA reads obleff_hd_tt_25C_0.203v.lib and times a chain of its cells | exit 0, no line starting with Warning or Error | no warning, no error | pass |
+| Yosys maps tests/cases/adder4.v onto obleff_hd_tt_25C_0.203v.lib (only its cells) | exit 0, no line starting with Warning or Error | mapped | pass |
+| layer 2 hd timed path, input rising | value <= 10.00 % | 2.10 % | pass |
+| layer 2 hd timed path, input falling | value <= 10.00 % | 0.38 % | pass |
+| layer 2 hd path after OpenSTA's own SDF | value <= 0.10 % | 0.00 % | pass |
+| layer 2 hd chain power (OpenSTA report_power against ngspice) | value <= 5.00 % | 0.42 % | pass |
+| OpenSTA reads obleff_hd_tt_25C_0.203v.lib, chain.spef and chain.sdf | exit 0, no line starting with Warning or Error | none | pass |
+| layer 2 hdll on-grid capacitance | worst <= 2.00 % | 0.00 % (sky130_fd_sc_hdll__buf_1 A) | pass |
+| layer 2 hdll on-grid cell_fall | worst <= 0.50 % | 0.01 % (sky130_fd_sc_hdll__inv_1 A_to_Y) | pass |
+| layer 2 hdll on-grid cell_rise | worst <= 0.50 % | 0.03 % (sky130_fd_sc_hdll__inv_1 A_to_Y) | pass |
+| layer 2 hdll on-grid fall_power | worst <= 0.50 % | 0.02 % (sky130_fd_sc_hdll__buf_1 A_to_X) | pass |
+| layer 2 hdll on-grid fall_transition | worst <= 0.50 % | 0.02 % (sky130_fd_sc_hdll__buf_1 A_to_X) | pass |
+| layer 2 hdll on-grid input_fall_power | worst <= 0.50 % | 0.00 % (sky130_fd_sc_hdll__nor2_1 B when A) | pass |
+| layer 2 hdll on-grid input_rise_power | worst <= 0.50 % | 0.00 % (sky130_fd_sc_hdll__nor2_1 B when A) | pass |
+| layer 2 hdll on-grid leakage_power | worst <= 2.00 % | 0.05 % (sky130_fd_sc_hdll__nor2_1 !A&B) | pass |
+| layer 2 hdll on-grid rise_power | worst <= 0.50 % | 0.05 % (sky130_fd_sc_hdll__buf_1 A_to_X) | pass |
+| layer 2 hdll on-grid rise_transition | worst <= 0.50 % | 0.01 % (sky130_fd_sc_hdll__nor2_1 A_to_Y) | pass |
+| layer 2 hdll off-grid capacitance | worst <= 2.00 % | 0.00 % (sky130_fd_sc_hdll__buf_1 A) | pass |
+| layer 2 hdll off-grid cell_fall | worst <= 5.00 % | 2.60 % (sky130_fd_sc_hdll__buf_1 A_to_X) | pass |
+| layer 2 hdll off-grid cell_rise | worst <= 5.00 % | 0.75 % (sky130_fd_sc_hdll__buf_1 A_to_X) | pass |
+| layer 2 hdll off-grid fall_power | worst <= 5.00 % | 0.22 % (sky130_fd_sc_hdll__buf_1 A_to_X) | pass |
+| layer 2 hdll off-grid fall_transition | worst <= 5.00 % | 1.44 % (sky130_fd_sc_hdll__buf_1 A_to_X) | pass |
+| layer 2 hdll off-grid input_fall_power | worst <= 5.00 % | 0.00 % (sky130_fd_sc_hdll__nor2_1 B when A) | pass |
+| layer 2 hdll off-grid input_rise_power | worst <= 5.00 % | 1.02 % (sky130_fd_sc_hdll__nor2_1 B when A) | pass |
+| layer 2 hdll off-grid leakage_power | worst <= 2.00 % | 0.05 % (sky130_fd_sc_hdll__nor2_1 !A&B) | pass |
+| layer 2 hdll off-grid rise_power | worst <= 5.00 % | 0.60 % (sky130_fd_sc_hdll__buf_1 A_to_X) | pass |
+| layer 2 hdll off-grid rise_transition | worst <= 5.00 % | 0.05 % (sky130_fd_sc_hdll__nor2_1 A_to_Y) | pass |
+| OpenSTA reads obleff_hdll_tt_25C_0.233v.lib and times a chain of its cells | exit 0, no line starting with Warning or Error | no warning, no error | pass |
+| Yosys maps tests/cases/adder4.v onto obleff_hdll_tt_25C_0.233v.lib (only its cells) | exit 0, no line starting with Warning or Error | mapped | pass |
+| layer 2 hdll timed path, input rising | value <= 10.00 % | 1.87 % | pass |
+| layer 2 hdll timed path, input falling | value <= 10.00 % | 1.23 % | pass |
+| layer 2 hdll path after OpenSTA's own SDF | value <= 0.10 % | 0.00 % | pass |
+| layer 2 hdll chain power (OpenSTA report_power against ngspice) | value <= 5.00 % | 0.11 % | pass |
+| OpenSTA reads obleff_hdll_tt_25C_0.233v.lib, chain.spef and chain.sdf | exit 0, no line starting with Warning or Error | none | pass |
+| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y rise held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.56 % | 0.03 % | pass |
+| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y fall held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.64 % | 0.06 % | pass |
+| layer 3 hd sky130_fd_sc_hd__inv_1 A_to_Y average held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.57 % | 0.03 % | pass |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y rise held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.67 % | 0.10 % | pass |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y fall held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 1.74 % | 0.64 % | pass |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 A_to_Y average held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.80 % | 0.14 % | pass |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y rise held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.58 % | 0.03 % | pass |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y fall held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 1.12 % | 0.30 % | pass |
+| layer 3 hd sky130_fd_sc_hd__nor2_1 B_to_Y average held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.63 % | 0.06 % | pass |
+| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X rise held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 17.86 % | 5.98 % | pass |
+| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X fall held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 8.95 % | 2.41 % | pass |
+| layer 3 hd sky130_fd_sc_hd__buf_1 A_to_X average held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 13.34 % | 4.00 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y rise held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.58 % | 0.03 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y fall held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.64 % | 0.06 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__inv_1 A_to_Y average held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.59 % | 0.03 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y rise held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.77 % | 0.09 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y fall held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 1.62 % | 0.56 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__nor2_1 A_to_Y average held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.85 % | 0.13 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__nor2_1 B_to_Y rise held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.54 % | 0.02 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__nor2_1 B_to_Y fall held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 1.04 % | 0.25 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__nor2_1 B_to_Y average held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 0.59 % | 0.05 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X rise held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 14.04 % | 4.74 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X fall held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 4.90 % | 1.50 % | pass |
+| layer 3 hdll sky130_fd_sc_hdll__buf_1 A_to_X average held-out | worst <= 0.50 % + 2 x the fit's worst training residual = 9.70 % | 3.12 % | pass |
 
-## Planted faults (each on a copy; caught = a value outside its tolerance)
+## Planted faults (each on a copy; caught = a value outside its bound)
 
-| fault | caught | by |
-|---|---|---|
-| rise and fall swapped on sky130_fd_sc_hdll__inv_1 A_to_Y | yes | on-grid delay error (tables read as STA reads them) 2225.13 % > 0.50 % |
-| timing_sense flipped on sky130_fd_sc_hdll__inv_1 A_to_Y | yes | on-grid delay error (tables read as STA reads them) 2225.13 % > 0.50 % |
-| capacitive_load_unit pf -> ff (every capacitance 1000x off) on sky130_fd_sc_hdll__inv_1 | yes | pin capacitance error 99.89 % > 2.00 % (layer 2 capacitance) |
-| length doubled: sky130_fd_sc_hdll__nor2_1 MMN0 (sky130_fd_pr__nfet_01v8) l=0.300000 | yes | on-grid error 311.00 % > 0.50 % (layer 2 on-grid) |
-| Cin of sky130_fd_sc_hdll__nor2_1 pin A taken from sky130_fd_sc_hd__nor2_1 | yes | effort's pin check 7.53 % > 2.00 % |
-| MEP energy integral over half the cycle (sky130_fd_sc_hdll__inv_1) | yes | Edyn/(C.VDD^2) = -0.054, outside 0.85..1.4 (docs/mep.md) |
+| fault | caught when | value | caught |
+|---|---|---|---|
+| rise and fall swapped on sky130_fd_sc_hdll__inv_1 A_to_Y | outside <= 0.50 % | 2225.13 % (on-grid delay error, tables read as STA reads them) | yes |
+| timing_sense flipped on sky130_fd_sc_hdll__inv_1 A_to_Y | outside <= 0.50 % | 2225.13 % (on-grid delay error, tables read as STA reads them) | yes |
+| capacitive_load_unit pf -> ff (every capacitance 1000x off) on sky130_fd_sc_hdll__inv_1 | outside <= 2.00 % | 99.89 % (layer 2 pin capacitance) | yes |
+| length doubled: sky130_fd_sc_hdll__nor2_1 MMN0 (sky130_fd_pr__nfet_01v8) l=0.300000 | outside <= 0.50 % | 311.00 % (layer 2 on-grid) | yes |
+| Cin of sky130_fd_sc_hdll__nor2_1 pin A taken from sky130_fd_sc_hd__nor2_1 | outside <= 2.00 % | 7.53 % (effort's pin check) | yes |
+| MEP energy integral over half the cycle (sky130_fd_sc_hdll__inv_1) | outside 0.850..1.400 | -0.054 (Edyn/(C.VDD^2)) | yes |
 
-Run: 2872 s wall on 3 jobs.
+## Bounds
+
+The one table every check above reads (src/verify/bounds.cpp).
+
+| bound | figure | kinds | limit | basis |
+|---|---|---|---|---|
+| shipped_median_plain | layer 1: our tables at the shipped index points against the shipped tables, kit's plain netlists | delay, transition, capacitance | median <= 25.00 % | the issues: plain netlists carry no wiring and no junction capacitance |
+| shipped_median_extracted | layer 1: hd cells re-extracted with Magic, timing kinds with each edge's drive ratio divided out | delay, transition, capacitance | median <= 10.00 % | the issues; the drive (device models) is no parasitic's doing (docs/extraction.md); hdll extracted reported |
+| shipped_median_extracted_fall_capacitance | layer 1: extracted fall_capacitance against the shipped | capacitance | median <= 10.00 % + 1 x the shipped tables' median (rise - fall)/fall split | our rise and fall capacitances are the charges of settled edges, equal by charge conservation; the shipped fall is below the shipped rise by that split |
+| on_grid | layer 2: a direct run at an index point against the table's own value | delay, transition, energy | worst <= 0.50 % | = char's convergence tolerance (char/characterize.hpp): a rerun of an index point must reproduce it |
+| off_grid | layer 2: a direct run off the index points against the table's interpolation | delay, transition, energy | worst <= 5.00 % | the issue; the grid targets 2 % at its midpoints |
+| pin_capacitance | Liberty capacitance against the input charge of direct runs, beyond the spread across sensitising states | capacitance | worst <= 2.00 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
+| leakage | leakage_power per state against the DC points of direct runs | leakage | worst <= 2.00 % | the power issue |
+| path | a timed path, OpenSTA against one ngspice run of the same chain, per input edge | path | value <= 10.00 % | the issue |
+| sdf | the timed path after OpenSTA writes its SDF and reads it back | path | value <= 0.10 % | the SDF is written with 6 digits |
+| chain_power | OpenSTA report_power of the timed chain against the supply energy of one ngspice run | energy | value <= 5.00 % | the off-grid bound of the tables STA reads (measured 0.15 % hd, 0.14 % hdll at 1.8 V) |
+| charge_ratio | MEP bench: Edyn / (C VDD^2) over one full output cycle | ratio | value 0.850..1.400 | docs/mep.md: measured 0.976..1.265; below 0.85 charge is missing (a window that misses an edge), above 1.40 the integral counts what is not switching |
+| effort_playback | logical effort tau (g h + p) at held-out loads against direct runs, per arc and edge | delay | worst <= 0.50 % + 2 x the fit's worst training residual | a held-out h lies between training loads and d(h) is smooth and of one curvature over 1..8, so the line misses it by about the worst miss at the training loads beside it; twice that where the residual changes sign between them; plus the 0.5 % each simulated delay is converged to (docs/effort.md) |
+| effort_textbook | g of a single-stage arc, per edge against inv_1's, over the textbook's from the cell's own devices | ratio | value 0.95 x 1/n (n devices in the stack)..1.050 | an n-device stack is n x one device's resistance only while its devices are linear; velocity-saturated ones share VDS and the stack is no slower than one device: 1/n..1, 5 % either side for what the resistor picture leaves out (diffusion capacitance, slew); enforced from 1.2 V (the picture holds above threshold) |
+| logic_level | a resting output's distance from its rail, as a fraction of VDD | level | value <= 10.00 % | char/levels.hpp: the one criterion mep's floor and char's resting levels share |
+| verdict_band | compare: abs(EDP ratio - 1) within which the answer is either library | ratio | value <= 5.00 % | closer than 5 % the twins' energy-delay products do not decide |
+
+Run: 1390 s wall on 8 jobs.
