@@ -18,20 +18,6 @@ int runObleff(const std::string& args, std::string* out, const std::string& envP
   return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
 }
 
-std::vector<std::map<std::string, std::string>> readCsv(const std::string& path) {
-  auto lines = split(readFile(path), '\n');
-  auto head = split(lines.at(0), ',');
-  std::vector<std::map<std::string, std::string>> rows;
-  for (size_t i = 1; i < lines.size(); ++i) {
-    if (trim(lines[i]).empty()) continue;
-    auto f = split(lines[i], ',');
-    std::map<std::string, std::string> r;
-    for (size_t k = 0; k < head.size() && k < f.size(); ++k) r[head[k]] = f[k];
-    rows.push_back(r);
-  }
-  return rows;
-}
-
 } // namespace obleff::test
 
 #include <filesystem>

@@ -40,8 +40,6 @@ struct SimFixture {
 
 inline std::string casePath(const std::string& f) { return std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/" + f; }
 
-// A CSV with a header line: one map per row, column name -> field.
-std::vector<std::map<std::string, std::string>> readCsv(const std::string& path);
 
 // Runs the obleff binary; returns exit status, output in *out (stdout+stderr).
 int runObleff(const std::string& args, std::string* out, const std::string& envPrefix = "");

@@ -31,7 +31,7 @@ TEST(Compare, TwinsAtShippedSupplyFromTheirOwnRuns) {
   std::string common = " --out " + dir + "/out --cache " + dir + "/cache";
   ASSERT_EQ(test::runObleff("compare --libs hd,hdll --cells " + test::casePath("compare_sample.txt") +
                                 " --vdd 1.8 --temp 25 --temps 25" + common, &out), 0) << out;
-  auto rows = test::readCsv(dir + "/out/compare/hd_hdll_tt_25C.csv");
+  auto rows = readCsv(dir + "/out/compare/hd_hdll_tt_25C.csv");
   ASSERT_EQ(rows.size(), 4u);   // inv_1 and nand3_1, each in hd and hdll
   std::map<std::string, std::map<std::string, double>> v;   // "hd inv_1" -> column -> value
   for (const auto& r : rows)

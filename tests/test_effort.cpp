@@ -36,7 +36,7 @@ TEST(Effort, TermsAtShippedSupplyMatchTheoryAndPlayBack) {
                             &out), 0) << out;
   ASSERT_EQ(test::runObleff("effort --libs hd,hdll --vdd 1.8 --cells " + cells + common, &out), 0) << out;
   std::string csv = dir + "/out/effort/hd_tt_25C_1.800v__hdll_tt_25C_1.800v.csv";
-  auto rows = test::readCsv(csv);
+  auto rows = readCsv(csv);
   ASSERT_EQ(rows.size(), 2u * 3u * (1 + 3 + 2)) << csv;   // libs x edges x arcs
   for (const auto& r : rows) {
     std::string what = r.at("library") + " " + r.at("cell") + " " + r.at("arc") + " " + r.at("edge");

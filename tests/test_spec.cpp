@@ -61,17 +61,13 @@ std::pair<double, std::string> unitOf(const std::string& s) {
   return {std::atof(s.substr(0, n).c_str()), trim(s.substr(n))};
 }
 
-std::string shippedPath(const CellLibrary& lib, const std::string& corner) {
-  return lib.libertyDir + "/" + lib.cellPrefix + corner + lib.libertySuffix;
-}
-
 // Shipped headers are read once for the tests that compare with them (hd's files are large).
 const LibertyHeader& shippedHeader(const std::string& libName, const std::string& corner) {
   static std::map<std::string, LibertyHeader> read;
   auto key = libName + "/" + corner;
   auto it = read.find(key);
   if (it != read.end()) return it->second;
-  std::string path = shippedPath(test::kit().library(libName), corner);
+  std::string path = test::kit().library(libName).shippedLibertyPath(corner);
   LibertyFile f = readLibertyFile(path);
   return read[key] = readLibertyHeader(f.library, libName, path);
 }
@@ -144,7 +140,7 @@ TEST(Spec, ShippedCornerNamesGiveProcessTemperatureSupply) {
   // A name that parses is not yet a corner the kit ships.
   ShippedCorner made = shippedCornerOf("nokit_025C_1v80");
   EXPECT_EQ(made.process, "nokit");
-  EXPECT_FALSE(std::filesystem::exists(shippedPath(test::kit().library("hd"), "nokit_025C_1v80")));
+  EXPECT_FALSE(std::filesystem::exists(test::kit().library("hd").shippedLibertyPath("nokit_025C_1v80")));
 }
 
 TEST(Spec, MalformedCornerNameIsANumberedError) {
@@ -276,7 +272,7 @@ TEST(Spec, DesignLimitsAreTheLastIndexOfTheTables) {
 // libraries take max_transition from the table values, obleff from the index.
 TEST(Spec, ShippedInv1DesignLimits) {
   const LibertyPin shipped =
-      pinOf(shippedPath(test::kit().library("hd"), "tt_025C_1v80"), "sky130_fd_sc_hd__inv_1", "Y");
+      pinOf(test::kit().library("hd").shippedLibertyPath("tt_025C_1v80"), "sky130_fd_sc_hd__inv_1", "Y");
   LibertyPin ours = shipped;
   setDesignLimits(ours);
   EXPECT_TRUE(Near(shipped.maxCapacitance, 0.181284e-12));

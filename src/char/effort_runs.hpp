@@ -64,7 +64,6 @@ struct EffortArcResult {
 // bound, src/verify/bounds.cpp). Measured at 1.8 V on the CI sample: <= 0.13 % beyond the
 // spread. hd and hdll twins differ by 8 % (hdll's pfets are 0.18 um long, hd's 0.15), so an
 // hdll cell given its hd twin's Cin is caught.
-
 struct PinCapacitanceCheck {
   std::string cell, pin;
   double liberty = 0, measuredMean = 0, stateHalfSpread = 0;

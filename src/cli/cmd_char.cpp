@@ -139,7 +139,7 @@ void runChar(const CharCommand& o) {
     SimContext ctx = makeSimContext(kit, cache, dir + "/decks");
     std::string indexFrom;
     if (!o.indexFrom.empty()) {
-      indexFrom = lib->libertyDir + "/" + lib->cellPrefix + o.indexFrom + lib->libertySuffix;
+      indexFrom = lib->shippedLibertyPath(o.indexFrom);
       if (!fs::exists(indexFrom))
         fail(446, "--index-from {}: {} has no such shipped corner ({} not found); `obleff corners` lists them",
              o.indexFrom, lib->name, indexFrom);

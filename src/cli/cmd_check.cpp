@@ -202,7 +202,7 @@ void runCheck(const CheckCommand& o) {
     std::string histograms, driveLines;
     for (const auto& sc : shipped)
       for (const auto* lib : libs) {
-        std::string shippedPath = lib->libertyDir + "/" + lib->cellPrefix + sc.name + lib->libertySuffix;
+        std::string shippedPath = lib->shippedLibertyPath(sc.name);
         LibertyFile sf = readLibertyFile(shippedPath);
         LibertyLibrary sm = libraryModel(sf.library, shippedPath);
         // The shipped tables' own split of a pin's capacitance: (rise - fall) / fall, median
@@ -393,19 +393,10 @@ void runCheck(const CheckCommand& o) {
     }
     // effort's CSV, read by its column names; the bound from the table, not from the CSV.
     std::string csvPath = out + "/effort/" + tags + ".csv";
-    auto lines = split(readFile(csvPath), '\n');
-    std::map<std::string, size_t> col;
-    if (!lines.empty()) {
-      auto head = split(lines[0], ',');
-      for (size_t c = 0; c < head.size(); ++c) col[head[c]] = c;
-    }
-    for (const char* name : {"library", "cell", "arc", "edge", "g", "p", "fit_residual", "heldout_worst"})
-      if (!col.count(name)) fail(715, "check: {} has no column {}: rerun `obleff effort`", csvPath, name);
-    for (size_t i = 1; i < lines.size(); ++i) {
-      if (trim(lines[i]).empty()) continue;
-      auto f = split(lines[i], ',');
-      if (f.size() < col.size()) fail(715, "check: {} line {} has {} fields for {} columns", csvPath, i + 1, f.size(), col.size());
-      auto at = [&](const char* name) { return f[col.at(name)]; };
+    for (const auto& row : readCsv(csvPath)) {
+      for (const char* name : {"library", "cell", "arc", "edge", "g", "p", "fit_residual", "heldout_worst"})
+        if (!row.count(name)) fail(715, "check: {} has a row without {}: rerun `obleff effort`", csvPath, name);
+      auto at = [&](const char* name) { return row.at(name); };
       double residual = std::stod(at("fit_residual")), worst = std::stod(at("heldout_worst"));
       md += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", at("library"), at("cell"), at("arc"),
                         at("edge"), at("g"), at("p"), pct(residual), pct(worst), playback.show(playback.upper(residual)));

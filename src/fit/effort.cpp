@@ -53,7 +53,6 @@ double playbackError(const EffortTerms& t, const std::vector<double>& h, const s
   return worst;
 }
 
-
 namespace {
 
 // Conductance between `from` and `to` through the transistors of one type that conduct in

@@ -27,7 +27,6 @@ EffortTerms effortTerms(const LineFit& line, double tau);
 // Worst relative error of the model at (h, d) points it never saw.
 double playbackError(const EffortTerms& t, const std::vector<double>& h, const std::vector<double>& d);
 
-
 // Textbook logical effort of an input pin from the cell's own devices: gate width (x L)
 // against the reference inverter's, times the resistance of the conducting network from
 // the output to the rail through the pin's transistor, against the inverter's (each device

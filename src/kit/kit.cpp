@@ -25,6 +25,10 @@ std::vector<std::string> CellLibrary::shippedLibertyFiles() const {
   return out;
 }
 
+std::string CellLibrary::shippedLibertyPath(const std::string& corner) const {
+  return libertyDir + "/" + cellPrefix + corner + libertySuffix;
+}
+
 const CellLibrary& Kit::library(const std::string& n) const {
   for (const auto& l : libraries)
     if (l.name == n) return l;

@@ -19,6 +19,8 @@ struct CellLibrary {
 
   std::string fullCellName(const std::string& shortName) const;
   std::vector<std::string> shippedLibertyFiles() const;   // sorted
+  // The shipped Liberty of a corner (tt_025C_1v80), whether or not it exists.
+  std::string shippedLibertyPath(const std::string& corner) const;
 };
 
 struct Kit {

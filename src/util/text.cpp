@@ -170,4 +170,19 @@ std::string shellQuote(const std::string& s) {
   return r + "'";
 }
 
+std::vector<std::map<std::string, std::string>> readCsv(const std::string& path) {
+  auto lines = split(readFile(path), '\n');
+  std::vector<std::map<std::string, std::string>> rows;
+  if (lines.empty()) return rows;
+  auto head = split(lines[0], ',');
+  for (size_t i = 1; i < lines.size(); ++i) {
+    if (trim(lines[i]).empty()) continue;
+    auto f = split(lines[i], ',');
+    std::map<std::string, std::string> r;
+    for (size_t k = 0; k < head.size() && k < f.size(); ++k) r[head[k]] = f[k];
+    rows.push_back(r);
+  }
+  return rows;
+}
+
 } // namespace obleff

@@ -1,5 +1,6 @@
 // Small text helpers shared by the readers and writers.
 #pragma once
+#include <map>
 #include <optional>
 #include <string>
 #include <string_view>
@@ -13,6 +14,9 @@ std::string trim(std::string_view s);
 std::string toLower(std::string_view s);
 std::vector<std::string> split(std::string_view s, char sep);
 std::vector<std::string> splitWhitespace(std::string_view s);
+// A CSV with a header line and no quoting (what obleff writes): one map per row, column
+// name -> field; blank lines skipped, an empty file gives no rows.
+std::vector<std::map<std::string, std::string>> readCsv(const std::string& path);
 bool startsWith(std::string_view s, std::string_view prefix);
 bool endsWith(std::string_view s, std::string_view suffix);
 // A SPICE number with an engineering suffix (f p n u m k meg g t; "mil"); nullopt if not one.
