@@ -9,6 +9,15 @@
 namespace obleff {
 namespace fs = std::filesystem;
 
+std::string Devices::tag() const {
+  return (models == "combined" ? "" : "_" + models) + (stress ? "" : "_nostress");
+}
+
+std::string Devices::describe() const {
+  return models + " models (libs.tech/" + (models == "combined" ? "combined" : "ngspice") + "), " +
+         (stress ? "layout stress (sa/sb/sd) on every device" : "no layout stress (sa/sb/sd dropped)");
+}
+
 std::string CellLibrary::fullCellName(const std::string& shortName) const {
   return startsWith(shortName, cellPrefix) ? shortName : cellPrefix + shortName;
 }
@@ -37,7 +46,7 @@ const CellLibrary& Kit::library(const std::string& n) const {
   fail(121, "unknown library '{}' in kit {} (known: {})", n, name, known);
 }
 
-Kit openKit(const std::string& kitName) {
+Kit openKit(const std::string& kitName, const Devices& devices) {
   if (kitName != "sky130A")
     fail(122, "unknown kit '{}': obleff supports only sky130A (the process on this machine)", kitName);
   const char* root = std::getenv("PDK_ROOT");
@@ -48,8 +57,13 @@ Kit openKit(const std::string& kitName) {
   kit.pdkRoot = root;
   std::string a = kit.pdkRoot + "/sky130A";
   if (!fs::is_directory(a)) fail(124, "kit {} not found at {}: check PDK_ROOT", kitName, a);
-  kit.modelLib = a + "/libs.tech/combined/sky130.lib.spice";
-  kit.spinit = a + "/libs.tech/combined/spinit";
+  if (devices.models != "combined" && devices.models != "binned")
+    fail(127, "--models '{}': the kit has two model sets, combined (libs.tech/combined) and binned (libs.tech/ngspice)",
+         devices.models);
+  kit.devices = devices;
+  std::string models = a + "/libs.tech/" + (devices.models == "combined" ? "combined" : "ngspice");
+  kit.modelLib = models + "/sky130.lib.spice";
+  kit.spinit = models + "/spinit";
   kit.magicrc = a + "/libs.tech/magic/sky130A.magicrc";
 
   CellLibrary hd;
@@ -58,10 +72,14 @@ Kit openKit(const std::string& kitName) {
   std::string hdRef = a + "/libs.ref/sky130_fd_sc_hd";
   hd.libertyDir = hdRef + "/lib";
   hd.libertySuffix = ".lib";
-  hd.netlistPath = hdRef + "/spice/sky130_fd_sc_hd.spice";
+  // The CDL, not the SPICE netlist: same pins and devices (all 437 cells), and the CDL
+  // keeps the kit's sa/sb/sd, which the SPICE netlist lacks.
+  hd.netlistPath = hdRef + "/cdl/sky130_fd_sc_hd.cdl";
   hd.lefPath = hdRef + "/lef/sky130_fd_sc_hd.lef";
   hd.verilogPath = hdRef + "/verilog/sky130_fd_sc_hd.v";
   hd.magDir = hdRef + "/mag";
+  hd.gdsPath = hdRef + "/gds/sky130_fd_sc_hd.gds";
+  hd.devices = devices;
   kit.libraries.push_back(hd);
 
   std::string ll = kit.pdkRoot + "/sky130_fd_sc_hdll";
@@ -72,10 +90,10 @@ Kit openKit(const std::string& kitName) {
     hdll.libertyDir = ll + "/nldm";
     hdll.libertySuffix = ".lib.gz";
     hdll.netlistPath = ll + "/cdl/sky130_fd_sc_hdll.cdl";
-    hdll.netlistIsCdl = true;
     hdll.lefPath = ll + "/lef/sky130_fd_sc_hdll_merged.lef";
     hdll.verilogPath = ll + "/verilog/sky130_fd_sc_hdll.v";
     hdll.gdsPath = ll + "/gds/sky130_fd_sc_hdll.gds";
+    hdll.devices = devices;
     kit.libraries.push_back(hdll);
   }
   for (const auto& f : {kit.modelLib, kit.spinit})

@@ -5,17 +5,32 @@
 
 namespace obleff {
 
+// Which of the kit's device descriptions a run simulates: the model set and whether each
+// device keeps its layout stress parameters (sa, sb, sd: BSIM4's length of diffusion, which
+// moves the hvt pfet's |Vth| by ~0.11 V at a cell's 0.26 um). Both reach every deck's text,
+// hence every cache key; the tag keeps results apart, describe() goes in headers and reports.
+struct Devices {
+  std::string models = "combined";  // combined (libs.tech/combined) | binned (libs.tech/ngspice)
+  bool stress = true;               // false: sa/sb/sd dropped, the devices of obleff <= 0.7
+  // "" for the default; "_binned", "_nostress", "_binned_nostress" otherwise.
+  std::string tag() const;
+  // "combined models, layout stress (sa/sb/sd)" for headers and reports.
+  std::string describe() const;
+};
+
 struct CellLibrary {
   std::string name;          // "hd", "hdll"
   std::string cellPrefix;    // "sky130_fd_sc_hd__"
   std::string libertyDir;    // shipped Liberty files (reference only)
   std::string libertySuffix; // ".lib" or ".lib.gz"
-  std::string netlistPath;   // hd SPICE or hdll CDL
-  bool netlistIsCdl = false;
+  std::string netlistPath;   // the kit's CDL (hd's SPICE netlist has no sa/sb/sd)
   std::string lefPath;
   std::string verilogPath;
   std::string magDir;        // hd layouts (Magic)
-  std::string gdsPath;       // hdll layouts
+  std::string gdsPath;       // the library's GDS (the layout geometry of sa/sb/sd)
+  // The kit's device choice, copied here so that a netlist read through the library alone
+  // is read as the run simulates it.
+  Devices devices;
 
   std::string fullCellName(const std::string& shortName) const;
   std::vector<std::string> shippedLibertyFiles() const;   // sorted
@@ -26,8 +41,9 @@ struct CellLibrary {
 struct Kit {
   std::string name;          // "sky130A"
   std::string pdkRoot;
-  std::string modelLib;      // libs.tech/combined/sky130.lib.spice
-  std::string spinit;        // libs.tech/combined/spinit
+  Devices devices;
+  std::string modelLib;      // libs.tech/{combined|ngspice}/sky130.lib.spice, as devices.models
+  std::string spinit;        // its spinit
   std::string magicrc;
   std::vector<CellLibrary> libraries;
 
@@ -35,7 +51,7 @@ struct Kit {
 };
 
 // Reads $PDK_ROOT; errors name the kit and what to set.
-Kit openKit(const std::string& kitName = "sky130A");
+Kit openKit(const std::string& kitName = "sky130A", const Devices& devices = {});
 // "hd,hdll" -> libraries, each checked to exist in the kit.
 std::vector<const CellLibrary*> selectLibraries(const Kit& kit, const std::string& list);
 

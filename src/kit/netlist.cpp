@@ -150,6 +150,7 @@ CellNetlist parseCellNetlist(const std::string& text, const std::string& path) {
       return *v;
     };
     t.ad = geometry("ad"); t.as = geometry("as"); t.pd = geometry("pd"); t.ps = geometry("ps");
+    t.sa = geometry("sa"); t.sb = geometry("sb"); t.sd = geometry("sd");
     if (t.w < 0.01 || t.w > 1000 || t.l < 0.01 || t.l > 100)
       fail(145, "{}:{}: device {} of {}: w={} l={} are not microns", path, lineNo, t.name, cur->name, t.w, t.l);
     cur->transistors.push_back(t);
@@ -182,11 +183,19 @@ std::string toNgspiceSubckt(const Subckt& s) {
     // Junction areas and perimeters are microns too (scale=1u squares areas).
     if (t.ad > 0 || t.as > 0) out += fmt::format(" ad={} as={} pd={} ps={}", formatDouble(t.ad), formatDouble(t.as),
                                      formatDouble(t.pd), formatDouble(t.ps));
+    // BSIM4 reads sa/sb only both > 0 (else the stress term is off); sd only with nf > 1.
+    if (t.sa > 0 && t.sb > 0) out += fmt::format(" sa={} sb={}", formatDouble(t.sa), formatDouble(t.sb));
+    if (t.sd > 0) out += " sd=" + formatDouble(t.sd);
     out += "\n";
   }
   for (const auto& c : s.capacitors) out += fmt::format("{} {} {} {}\n", c.name, c.a, c.b, formatDouble(c.farads));
   out += ".ends " + s.name + "\n";
   return out;
+}
+
+Subckt withoutStress(Subckt s) {
+  for (auto& t : s.transistors) t.sa = t.sb = t.sd = 0;
+  return s;
 }
 
 } // namespace obleff

@@ -17,6 +17,10 @@ struct Transistor {
   double m = 1;        // multiplier
   // Junction geometry from a layout extraction (um^2, um); 0 = not given (plain netlists).
   double ad = 0, as = 0, pd = 0, ps = 0;
+  // Length of diffusion (BSIM4 LOD stress): gate edge to diffusion edge on each side and the
+  // finger spacing (um); 0 = not given. The kit's CDLs carry sa=sb=0.265 sd=0.28 on every
+  // device; an extraction gives each device its own from the layout (kit/layout_stress).
+  double sa = 0, sb = 0, sd = 0;
   bool isPfet() const;
 };
 
@@ -44,13 +48,18 @@ struct CellNetlist {
 };
 
 // Reads hd SPICE (X devices, sky130_fd_pr__ names, "650000u" widths) or CDL
-// (M devices, short names, microns, CDL-only parameters dropped).
+// (M devices, short names, microns; sa/sb/sd kept, CDL-only parameters such as
+// topography, area and perim dropped).
 CellNetlist readCellNetlist(const std::string& path);
 CellNetlist parseCellNetlist(const std::string& text, const std::string& pathForMessages);
 
 // The ngspice subcircuit text: every device an X instance of the sky130_fd_pr model,
-// with its junction geometry and the parasitic capacitors where the netlist has them.
+// with its junction geometry, its stress parameters and the parasitic capacitors where the
+// netlist has them.
 std::string toNgspiceSubckt(const Subckt& s);
+
+// The same cell with sa/sb/sd dropped (`--no-stress`: the devices as obleff <= 0.7 ran them).
+Subckt withoutStress(Subckt s);
 
 // The supply and ground pins of a sky130 cell (VPWR VGND VPB VNB), else Unknown.
 PinDirection powerPinKind(const std::string& pin);

@@ -34,8 +34,14 @@ const CellNetlist& libraryNetlist(const CellLibrary& lib) {
   static std::mutex m;
   static std::map<std::string, CellNetlist> memo;
   std::lock_guard<std::mutex> lock(m);
-  auto it = memo.find(lib.netlistPath);
-  if (it == memo.end()) it = memo.emplace(lib.netlistPath, readCellNetlist(lib.netlistPath)).first;
+  std::string key = lib.netlistPath + (lib.devices.stress ? "" : " no stress");
+  auto it = memo.find(key);
+  if (it == memo.end()) {
+    CellNetlist nl = readCellNetlist(lib.netlistPath);
+    if (!lib.devices.stress)
+      for (auto& [name, s] : nl.subckts) s = withoutStress(std::move(s));
+    it = memo.emplace(key, std::move(nl)).first;
+  }
   return it->second;
 }
 

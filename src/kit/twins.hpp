@@ -17,7 +17,8 @@ struct TwinEntry {
   std::map<std::string, std::string> noteByLib; // substitution notes
 };
 
-// Netlists are read once and shared by whoever asks (readers are costly on big kits).
+// Netlists are read once and shared by whoever asks (readers are costly on big kits), as
+// the library's device choice asks: without sa/sb/sd under `--no-stress`.
 const CellNetlist& libraryNetlist(const CellLibrary& lib);
 
 std::vector<TwinEntry> findTwins(const std::vector<const CellLibrary*>& libs,
