@@ -112,10 +112,10 @@ TEST(Mep, CommandWritesResultAndRejectsBadInput) {
                             "--levels-of none" + common, &out), 0) << out;
   EXPECT_NE(out.find("outside -40 to 125 C"), std::string::npos) << out;
   EXPECT_NE(out.find("| hd |"), std::string::npos) << out;
-  StoredMep m = readStoredMep(dir + "/out", "hd", "inv_1", "tt", 300);
+  StoredMep m = readStoredMep(dir + "/out", test::kit().library("hd"), "inv_1", "tt", 300);
   EXPECT_GE(m.vdd, 0.5 - 1e-9);
   EXPECT_LE(m.vdd, 0.6 + 1e-9);
-  EXPECT_THROW(readStoredMep(dir + "/out", "hdll", "inv_1", "tt", 25), Error);
+  EXPECT_THROW(readStoredMep(dir + "/out", test::kit().library("hdll"), "inv_1", "tt", 25), Error);
 }
 
 // The supply below which a cell holds no logic level (DC, every static state within 10 % of

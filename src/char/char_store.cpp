@@ -8,16 +8,17 @@
 
 namespace obleff {
 
-double resolveVdd(const CornerChoice& c, const std::string& lib) {
+double resolveVdd(const CornerChoice& c, const CellLibrary& lib) {
   if (c.vdd == "mep") return readStoredMep(c.out, lib, "inv_1", c.process, c.temp).vdd;
   auto v = parseSpiceNumber(c.vdd);
   if (!v || *v <= 0 || *v > 2.0) fail(444, "--vdd '{}': give mep or a supply in volts (0 < VDD <= 2.0)", c.vdd);
   return *v;
 }
 
-std::string charTag(const std::string& lib, const std::string& process, double temp, double vdd,
+std::string charTag(const CellLibrary& lib, const std::string& process, double temp, double vdd,
                     const std::string& netlist) {
-  return fmt::format("{}_{}_{}C_{:.3f}v{}", lib, process, formatDouble(temp), vdd, netlist == "plain" ? "" : "_" + netlist);
+  return fmt::format("{}_{}_{}C_{:.3f}v{}{}", lib.name, process, formatDouble(temp), vdd,
+                     netlist == "plain" ? "" : "_" + netlist, lib.devices.tag());
 }
 
 std::string charDirectory(const std::string& out, const std::string& tag) { return out + "/char/" + tag; }
@@ -27,7 +28,7 @@ std::string charLibertyPath(const std::string& out, const std::string& tag) {
 }
 
 void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSpec* g, double* loadPerDrive,
-                    std::string* netlist) {
+                    std::string* netlist, Devices* devices) {
   try {
     auto j = nlohmann::json::parse(readFile(path));
     *lib = j.at("library").get<std::string>();
@@ -43,6 +44,10 @@ void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSp
     g->indexFrom = gj.value("index_from", "");
     *loadPerDrive = j.at("load_per_drive").get<double>();
     if (netlist) *netlist = j.at("netlist").get<std::string>();
+    if (devices) {
+      devices->models = j.at("models").get<std::string>();
+      devices->stress = j.at("stress").get<bool>();
+    }
   } catch (const nlohmann::json::exception& e) {
     fail(442, "{}: malformed corner file ({}); run `obleff char` again", path, e.what());
   }
@@ -65,15 +70,15 @@ LibertyLibrary headerModel(const std::string& name, const Corner& c, const std::
 }
 
 CharacterisedCorner loadCharacterisedCorner(const CornerChoice& c, const CellLibrary& lib) {
-  double vdd = resolveVdd(c, lib.name);
-  std::string tag = charTag(lib.name, c.process, c.temp, vdd, c.netlist);
+  double vdd = resolveVdd(c, lib);
+  std::string tag = charTag(lib, c.process, c.temp, vdd, c.netlist);
   CharacterisedCorner r;
   r.path = charLibertyPath(c.out, tag);
   std::string cornerFile = charDirectory(c.out, tag) + "/corner.json";
   if (!std::filesystem::exists(r.path) || !std::filesystem::exists(cornerFile))
     fail(621, "{} has not been characterised at {} {} C {} V (looked for {}): run `obleff char --libs {} --vdd {} "
-              "--temp {} --process {} --netlist {} --out {}` first", lib.name, c.process, formatDouble(c.temp),
-         formatDouble(vdd), r.path, lib.name, c.vdd, formatDouble(c.temp), c.process, c.netlist, c.out);
+              "--temp {} --process {} --netlist {}{} --out {}` first", lib.name, c.process, formatDouble(c.temp),
+         formatDouble(vdd), r.path, lib.name, c.vdd, formatDouble(c.temp), c.process, c.netlist, lib.devices.flags(), c.out);
   std::string libName;
   GridSpec g;
   double perDrive = 0;

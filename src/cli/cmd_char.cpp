@@ -39,11 +39,13 @@ struct CharCommand {
 };
 
 nlohmann::json cornerJson(const std::string& lib, const Corner& c, const GridSpec& g, const LibraryAxes& ax,
-                          const std::string& netlist, const std::string& libraryName) {
+                          const std::string& netlist, const Devices& devices, const std::string& libraryName) {
   nlohmann::json j;
   j["library"] = lib;
   j["library_name"] = libraryName;
   j["netlist"] = netlist;
+  j["models"] = devices.models;
+  j["stress"] = devices.stress;
   j["process"] = c.process;
   j["vdd"] = c.vdd;
   j["temperature"] = c.temperature;
@@ -65,8 +67,10 @@ void runCharCell(const CharCommand& o) {
   GridSpec grid;
   double loadPerDrive = 0;
   std::string netlist;
-  readCornerJson(o.cornerFile, &libName, &corner, &grid, &loadPerDrive, &netlist);
-  Kit kit = openKit(commonOptions().kit);
+  Devices devices;
+  readCornerJson(o.cornerFile, &libName, &corner, &grid, &loadPerDrive, &netlist, &devices);
+  // The devices char chose for the whole library, not this job's options.
+  Kit kit = openKit(commonOptions().kit, devices);
   const CellLibrary& lib = kit.library(libName);
   const Subckt& cell = cellNetlist(kit, lib, lib.fullCellName(o.cell), netlist, commonOptions().cacheDir);
   Cache cache(commonOptions().cacheDir);
@@ -113,7 +117,7 @@ void runCharCell(const CharCommand& o) {
 
 void runChar(const CharCommand& o) {
   auto& co = commonOptions();
-  Kit kit = openKit(co.kit);
+  Kit kit = openChosenKit();
   auto libs = selectLibraries(kit, o.libs);
   auto twins = findTwins(libs, readCellList(o.cells));
   Cache cache(co.cacheDir);
@@ -130,9 +134,9 @@ void runChar(const CharCommand& o) {
     c.process = o.corner.process;
     c.temperature = o.corner.temp;
     c.liberateStyle = o.liberateStyle;
-    c.vdd = resolveVdd(o.corner, lib->name);
+    c.vdd = resolveVdd(o.corner, *lib);
     c.thresholds = o.liberateStyle ? liberateStyleThresholds() : libraryThresholds(*lib);
-    std::string tag = charTag(lib->name, c.process, c.temperature, c.vdd, o.corner.netlist);
+    std::string tag = charTag(*lib, c.process, c.temperature, c.vdd, o.corner.netlist);
     std::string libraryName = "obleff_" + tag;
     std::string dir = charDirectory(o.corner.out, tag);
     fs::create_directories(dir + "/cells");
@@ -154,14 +158,14 @@ void runChar(const CharCommand& o) {
     g.target = o.target;
     g.maxPointsPerAxis = o.maxPoints;
     g.indexFrom = indexFrom;
-    writeFileAtomic(dir + "/corner.json", cornerJson(lib->name, c, g, ax, o.corner.netlist, libraryName).dump(2));
+    writeFileAtomic(dir + "/corner.json", cornerJson(lib->name, c, g, ax, o.corner.netlist, kit.devices, libraryName).dump(2));
     std::string axes = g.indexFrom.empty()
                            ? fmt::format("slews {:.3g}..{:.3g} ns, loads {:.3g} fF..{:.3g} fF per unit drive",
                                          g.slewMin * 1e9, g.slewMax * 1e9, g.loadMin * 1e15, ax.loadPerDrive * 1e15)
                            : "at the index points of " + fs::path(g.indexFrom).filename().string();
     std::string provenance = fmt::format(
-        "obleff: {} at {} {} V {} C from this project's ngspice runs ({} netlists); thresholds {}; {}",
-        lib->name, o.corner.process, c.vdd, o.corner.temp, o.corner.netlist,
+        "obleff: {} at {} {} V {} C from this project's ngspice runs ({} netlists, {}); thresholds {}; {}",
+        lib->name, o.corner.process, c.vdd, o.corner.temp, o.corner.netlist, kit.devices.describe(),
         o.liberateStyle ? "Liberate-style 20/80 slew, 50 % delay" : "from the shipped header", axes);
     writeFileAtomic(dir + "/header.lib", writeLibertyHeader(headerModel(libraryName, c, provenance)));
     writeFileAtomic(dir + "/footer.lib", writeLibertyFooter());

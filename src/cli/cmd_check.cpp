@@ -128,7 +128,7 @@ std::string histogramSection(const std::string& title, const std::vector<ErrorSa
 void runCheck(const CheckCommand& o) {
   auto& co = commonOptions();
   auto t0 = std::chrono::steady_clock::now();
-  Kit kit = openKit(co.kit);
+  Kit kit = openChosenKit();
   auto libs = selectLibraries(kit, o.libs);
   auto sample = readCellList(o.sample);
   auto twins = findTwins(libs, sample);
@@ -136,7 +136,8 @@ void runCheck(const CheckCommand& o) {
   const auto mapCells = readCellList(o.mapSample.empty() ? o.sample : o.mapSample);
   const std::string& dir = out;
   fs::create_directories(dir);
-  std::string common = fmt::format("--out {} --cache {} --jobs {}", shellQuote(out), shellQuote(co.cacheDir), co.jobs);
+  std::string common = fmt::format("--out {} --cache {} --jobs {}{}", shellQuote(out), shellQuote(co.cacheDir), co.jobs,
+                                   co.devices.flags());
   bool temperatureFlag = o.corner.temp < -40 || o.corner.temp > 125;
 
   auto layerOn = [&](char l) { return o.layers.find(l) != std::string::npos; };
@@ -172,7 +173,7 @@ void runCheck(const CheckCommand& o) {
   SimContext ctx = makeSimContext(kit, cache, dir + "/decks");
 
   std::vector<Finding> findings;
-  std::string md = "# obleff check\n\n";
+  std::string md = "# obleff check\n\nDevices: " + kit.devices.describe() + ".\n\n";
   std::map<std::string, CharacterisedCorner> newCorner;
   if (needNewCorner) {
     for (const auto* lib : libs) newCorner[lib->name] = loadCharacterisedCorner(o.corner, *lib);
@@ -389,7 +390,7 @@ void runCheck(const CheckCommand& o) {
     std::string tags;
     for (const auto* lib : libs) {
       const Corner& c = newCorner.at(lib->name).corner;
-      tags += (tags.empty() ? "" : "__") + charTag(lib->name, c.process, c.temperature, c.vdd);
+      tags += (tags.empty() ? "" : "__") + charTag(*lib, c.process, c.temperature, c.vdd);
     }
     // effort's CSV, read by its column names; the bound from the table, not from the CSV.
     std::string csvPath = out + "/effort/" + tags + ".csv";

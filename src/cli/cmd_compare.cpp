@@ -49,8 +49,8 @@ struct TemperatureRun {
 std::string mepCommand(const CompareCommand& o, const std::string& lib, double temp) {
   auto& co = commonOptions();
   return fmt::format("mep --libs {} --cell inv_1 --process {} --temp {} --vdd-range 0.1:0.6 --levels-of {} --out {} "
-                     "--cache {} --jobs {}", lib, o.corner.process, formatDouble(temp), shellQuote(o.cells),
-                     shellQuote(o.corner.out), shellQuote(co.cacheDir), co.jobs);
+                     "--cache {} --jobs {}{}", lib, o.corner.process, formatDouble(temp), shellQuote(o.cells),
+                     shellQuote(o.corner.out), shellQuote(co.cacheDir), co.jobs, co.devices.flags());
 }
 
 std::string e3(double v) { return fmt::format("{:.3e}", v); }
@@ -59,7 +59,7 @@ void runCompare(const CompareCommand& o) {
   auto& co = commonOptions();
   if (!(o.activity >= 0 && o.activity <= 1))
     fail(820, "--activity {}: a switching activity lies in 0..1 (output cycles per operation)", o.activity);
-  Kit kit = openKit(co.kit);
+  Kit kit = openChosenKit();
   auto libs = selectLibraries(kit, o.libs);
   if (libs.size() != 2) fail(821, "--libs '{}': compare takes two libraries (e.g. hd,hdll)", o.libs);
   auto twins = findTwins(libs, readCellList(o.cells));
@@ -81,7 +81,7 @@ void runCompare(const CompareCommand& o) {
     std::vector<std::string> missing;
     for (double t : temps)
       for (const auto* lib : libs)
-        if (!fs::exists(mepResultPath(o.corner.out, lib->name, "inv_1", o.corner.process, t))) {
+        if (!fs::exists(mepResultPath(o.corner.out, *lib, "inv_1", o.corner.process, t))) {
           if (o.runMep) runSubcommand(mepCommand(o, lib->name, t));
           else missing.push_back("obleff " + mepCommand(o, lib->name, t));
         }
@@ -106,7 +106,7 @@ void runCompare(const CompareCommand& o) {
       Corner c;
       c.process = o.corner.process;
       c.temperature = t;
-      c.vdd = resolveVdd(cc, lib->name);
+      c.vdd = resolveVdd(cc, *lib);
       c.thresholds = libraryThresholds(*lib);
       logInfo(fmt::format("compare: {} at {} ({} V): inv_1 at FO4", lib->name, c.name(), c.vdd));
       run.corners.push_back(c);
@@ -138,8 +138,8 @@ void runCompare(const CompareCommand& o) {
   const std::string A = libs[0]->name, B = libs[1]->name;
   const TemperatureRun* atTemp = nullptr;   // the run at --temp (always among them)
   for (const auto& r : runs) if (r.temperature == o.corner.temp) atTemp = &r;
-  std::string stem = fmt::format("{}/compare/{}_{}_{}_{}C", o.corner.out, A, B, o.corner.process,
-                                 formatDouble(o.corner.temp));
+  std::string stem = fmt::format("{}/compare/{}_{}_{}_{}C{}", o.corner.out, A, B, o.corner.process,
+                                 formatDouble(o.corner.temp), kit.devices.tag());
   fs::create_directories(o.corner.out + "/compare");
 
   // CSV: every temperature, pair and library.
@@ -178,7 +178,8 @@ void runCompare(const CompareCommand& o) {
   // The tie band is a bound of the one table (src/verify/bounds.cpp).
   const Bound& band = boundOf(BoundId::VerdictBand);
   auto verdict = [&](double edpRatio) { return verdictOf(edpRatio, A, B, band.high); };
-  std::string md = fmt::format("# {} or {}: twin by twin at the minimum-energy corner\n\n", A, B);
+  std::string md = fmt::format("# {} or {}: twin by twin at the minimum-energy corner\n\nDevices: {}.\n\n", A, B,
+                               kit.devices.describe());
   md += fmt::format(
       "Each library at its own supply{} ({} {} C). Every cell is measured at its fan-out-of-4 point by direct "
       "ngspice runs: load = 4 x its own mean input capacitance, input slew = the slew the library's inv_1 produces at "

@@ -42,7 +42,7 @@ namespace {
 void runEffort(const EffortCommand& o) {
   auto& co = commonOptions();
   double refLoad = parseRefLoad(o.refLoad);
-  Kit kit = openKit(co.kit);
+  Kit kit = openChosenKit();
   auto libs = selectLibraries(kit, o.libs);
   std::vector<CharacterisedCorner> corners;
   for (const auto* lib : libs) corners.push_back(loadCharacterisedCorner(o.corner, *lib));
@@ -68,7 +68,7 @@ void runEffort(const EffortCommand& o) {
     r.refLoad = refLoad;
     for (const auto& t : twins) r.cells.push_back(t.cellByLib.at(libs[k]->name));
     results.push_back(measureLibraryEffort(r, ctx));
-    tags += (tags.empty() ? "" : "__") + charTag(libs[k]->name, r.corner.process, r.corner.temperature, r.corner.vdd);
+    tags += (tags.empty() ? "" : "__") + charTag(*libs[k], r.corner.process, r.corner.temperature, r.corner.vdd);
   }
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
 
@@ -117,7 +117,7 @@ void runEffort(const EffortCommand& o) {
                                        c.stateHalfSpread, pct(c.error), pinCap.text(std::nullopt)));
 
   // The twin-by-twin table.
-  std::string md = "# Logical effort, twin by twin\n\n";
+  std::string md = "# Logical effort, twin by twin\n\nDevices: " + kit.devices.describe() + ".\n\n";
   md += fmt::format("Reference load {:.3g} fF. d = tau (g h + p), h = Cout / Cin, Cin from the characterised Liberty. "
                     "tau and p_inv from each library's inv_1 (g = 1 on the average edge). Each stage is driven by the "
                     "slew its library's inv_1 produces at the same h when driven by that slew itself (a chain of like "

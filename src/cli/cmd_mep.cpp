@@ -40,7 +40,7 @@ std::string fmtE(double v) { return fmt::format("{:.4e}", v); }
 
 void runMep(const MepOptions& o) {
   auto& co = commonOptions();
-  Kit kit = openKit(co.kit);
+  Kit kit = openChosenKit();
   auto libs = selectLibraries(kit, o.libs);
   if (o.activity <= 0 || o.activity > 1) fail(311, "--activity {}: give a value in (0, 1]", o.activity);
   double fixedCycle = 0;
@@ -129,7 +129,7 @@ void runMep(const MepOptions& o) {
     j["floor_cell"] = floorCell;
     j["levels_of"] = o.levelsOf;
     j["cycle_definition"] = fixedCycle > 0 ? "fixed " + o.cycle : fmt::format("depth {} x mean delay", o.depth);
-    writeFileAtomic(mepResultPath(o.out, lib->name, o.cell, o.process, o.temp), j.dump(2));
+    writeFileAtomic(mepResultPath(o.out, *lib, o.cell, o.process, o.temp), j.dump(2));
     floors.push_back({floor, floorCell});
     results.emplace_back(lib, std::move(r));
   }
@@ -139,7 +139,7 @@ void runMep(const MepOptions& o) {
   std::string stem = fmt::format("{}/mep/{}__{}_{}C", o.out, o.cell, o.process, formatDouble(o.temp));
   std::string libTag;
   for (const auto& [lib, r] : results) libTag += (libTag.empty() ? "" : "_") + lib->name;
-  stem += "__" + libTag;
+  stem += "__" + libTag + kit.devices.tag();
   // CSV: every evaluated supply, side by side per library.
   std::string csv = "library,vdd_V,switches,edyn_J,estat_J,etot_J,delay_s,leakage_W,cycle_s,switched_capacitance_F,charge_first_C,charge_second_C\n";
   for (const auto& [lib, r] : results)
@@ -169,7 +169,8 @@ void runMep(const MepOptions& o) {
   bool plotted = plotLogY(plot, fmt::format("Energy per operation, {} {} {} C", o.cell, o.process, o.temp),
                           "VDD (V)", "energy (J)", series, markers);
 
-  std::string md = fmt::format("# Minimum-energy point: {} ({}, {} C)\n\n", o.cell, o.process, o.temp);
+  std::string md = fmt::format("# Minimum-energy point: {} ({}, {} C)\n\nDevices: {}.\n\n", o.cell, o.process, o.temp,
+                               kit.devices.describe());
   if (tempOutside) md += "**Flag: the temperature lies outside -40 to 125 C, the models' qualified range.**\n\n";
   md += fmt::format("- Bench: a same-library inv_1 drives the cell; load: {}; only the cell's own supply is integrated.\n",
                     o.load == "fo4" ? "fan-out of 4 copies of the cell" : "20 fF");

@@ -12,11 +12,14 @@ namespace obleff {
 // Options every simulating command shares.
 struct CommonOptions {
   std::string kit = "sky130A";
+  Devices devices;          // --models, --no-stress
   std::string cacheDir;
   int jobs = 0;
   bool keepDecks = false;
 };
 CommonOptions& commonOptions();
+// The kit with the devices the options chose.
+Kit openChosenKit();
 void addCommonSimOptions(CLI::App* cmd);
 // A simulation context from the common options: decks and logs under workDir.
 SimContext makeSimContext(const Kit& kit, Cache& cache, const std::string& workDir);

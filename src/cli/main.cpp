@@ -16,6 +16,11 @@ CommonOptions& commonOptions() {
   return o;
 }
 
+Kit openChosenKit() {
+  const auto& co = commonOptions();
+  return openKit(co.kit, co.devices);
+}
+
 SimContext makeSimContext(const Kit& kit, Cache& cache, const std::string& workDir) {
   auto& co = commonOptions();
   SimContext ctx;
@@ -49,6 +54,12 @@ void addCommonSimOptions(CLI::App* cmd) {
   o.cacheDir = Cache::defaultDir();
   o.jobs = defaultJobs();
   cmd->add_option("--kit", o.kit, "process kit under $PDK_ROOT")->capture_default_str();
+  cmd->add_option("--models", o.devices.models,
+                  "the kit's model set: combined (libs.tech/combined) or binned (libs.tech/ngspice)")
+      ->capture_default_str()->check(CLI::IsMember({"combined", "binned"}));
+  cmd->add_flag("--no-stress{false}", o.devices.stress,
+                "drop every device's layout stress parameters (sa, sb, sd): the devices as obleff <= 0.7 simulated "
+                "them, for comparison");
   cmd->add_option("--cache", o.cacheDir, "cache directory of finished simulation points")->capture_default_str();
   cmd->add_option("--jobs,-j", o.jobs, "parallel ngspice runs (default: nproc)")->capture_default_str()
       ->check(CLI::Range(1, 1024));

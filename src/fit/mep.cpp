@@ -98,18 +98,19 @@ MepResult findMinimumEnergy(const MepSearch& s, const EnergyEvaluator& evaluate)
 
 namespace obleff {
 
-std::string mepResultPath(const std::string& outDir, const std::string& lib, const std::string& cell,
+std::string mepResultPath(const std::string& outDir, const CellLibrary& lib, const std::string& cell,
                           const std::string& process, double temperature) {
-  return fmt::format("{}/mep/{}__{}__{}_{}C.json", outDir, lib, cell, process, formatDouble(temperature));
+  return fmt::format("{}/mep/{}{}__{}__{}_{}C.json", outDir, lib.name, lib.devices.tag(), cell, process,
+                     formatDouble(temperature));
 }
 
-StoredMep readStoredMep(const std::string& outDir, const std::string& lib, const std::string& cell,
+StoredMep readStoredMep(const std::string& outDir, const CellLibrary& lib, const std::string& cell,
                         const std::string& process, double temperature) {
   std::string p = mepResultPath(outDir, lib, cell, process, temperature);
   if (!std::filesystem::exists(p))
     fail(303, "no minimum-energy result for {} {} at {} {} C (looked for {}): run `obleff mep --lib {} "
-              "--cell {} --process {} --temp {} --out {}` first", lib, cell, process, formatDouble(temperature), p,
-         lib, cell, process, formatDouble(temperature), outDir);
+              "--cell {} --process {} --temp {}{} --out {}` first", lib.name, cell, process, formatDouble(temperature), p,
+         lib.name, cell, process, formatDouble(temperature), lib.devices.flags(), outDir);
   try {
     auto j = nlohmann::json::parse(readFile(p));
     StoredMep m;

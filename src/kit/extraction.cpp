@@ -109,8 +109,14 @@ const Subckt& cellNetlist(const Kit& kit, const CellLibrary& lib, const std::str
   static std::map<std::string, CellNetlist> memo;
   std::string path = extractCell(kit, lib, fullName, cacheDir);
   std::lock_guard<std::mutex> lock(m);
-  auto it = memo.find(path);
-  if (it == memo.end()) it = memo.emplace(path, readCellNetlist(path)).first;
+  std::string key = path + (lib.devices.stress ? "" : " no stress");
+  auto it = memo.find(key);
+  if (it == memo.end()) {
+    CellNetlist nl = readCellNetlist(path);
+    if (!lib.devices.stress)
+      for (auto& [name, s] : nl.subckts) s = withoutStress(std::move(s));
+    it = memo.emplace(key, std::move(nl)).first;
+  }
   const Subckt& s = it->second.cell(fullName);
   if (s.pins != plain.pins) {
     std::string a, b;

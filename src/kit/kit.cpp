@@ -18,6 +18,10 @@ std::string Devices::describe() const {
          (stress ? "layout stress (sa/sb/sd) on every device" : "no layout stress (sa/sb/sd dropped)");
 }
 
+std::string Devices::flags() const {
+  return (models == "combined" ? "" : " --models " + models) + (stress ? "" : " --no-stress");
+}
+
 std::string CellLibrary::fullCellName(const std::string& shortName) const {
   return startsWith(shortName, cellPrefix) ? shortName : cellPrefix + shortName;
 }

@@ -16,6 +16,8 @@ struct Devices {
   std::string tag() const;
   // "combined models, layout stress (sa/sb/sd)" for headers and reports.
   std::string describe() const;
+  // The options that choose these devices: "" for the default, else " --models binned --no-stress".
+  std::string flags() const;
 };
 
 struct CellLibrary {
