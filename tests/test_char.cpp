@@ -210,3 +210,34 @@ TEST(Char, NorAtOrAboveMepsLevelFloorNeverStopsForALevel) {
     EXPECT_NE(std::string(e.what()).find("A_to_Y"), std::string::npos) << e.what();
   }
 }
+
+// The layout stress parameters (sa, sb, sd) lower the hvt pfet's |Vth|: with them (the default)
+// the pull-up of hd inv_1 drives faster; --no-stress reproduces the devices without them.
+// Each choice is kept apart (its own folder, Liberty name and header) and named in the header.
+TEST(Char, StressParametersSpeedThePullUpAndAreKeptApart) {
+  std::string dir = test::scratchDir("char_stress"), out;
+  writeFileAtomic(dir + "/cells.txt", "inv_1\n");
+  std::string common = " --libs hd --cells " + dir + "/cells.txt --vdd 1.8 --index-from tt_025C_1v80 --out " + dir +
+                       "/out --cache " + dir + "/cache --jobs 2";
+  ASSERT_EQ(test::runObleff("char" + common, &out), 0) << out;
+  ASSERT_EQ(test::runObleff("char --no-stress" + common, &out), 0) << out;
+  std::string withPath = dir + "/out/char/hd_tt_25C_1.800v/obleff_hd_tt_25C_1.800v.lib";
+  std::string withoutPath = dir + "/out/char/hd_tt_25C_1.800v_nostress/obleff_hd_tt_25C_1.800v_nostress.lib";
+  std::string withText = readFile(withPath), withoutText = readFile(withoutPath);
+  EXPECT_NE(withText.find("layout stress (sa/sb/sd) on every device"), std::string::npos);
+  EXPECT_NE(withoutText.find("no layout stress (sa/sb/sd dropped)"), std::string::npos);
+  auto middle = [](const std::string& path, bool rise) {
+    LibertyLibrary m = libraryModel(readLibertyFile(path).library, path);
+    const TimingGroup& g = findPin(*findCell(m, "sky130_fd_sc_hd__inv_1"), "Y")->timing.at(0);
+    const TableModel& t = rise ? *g.cellRise : *g.cellFall;
+    return t.values[t.index1.size() / 2][t.index2.size() / 2];
+  };
+  double riseWith = middle(withPath, true), riseWithout = middle(withoutPath, true);
+  double fallWith = middle(withPath, false), fallWithout = middle(withoutPath, false);
+  std::printf("hd inv_1 tt 1.8 V middle point, with / without stress: cell_rise %.4g / %.4g s, cell_fall %.4g / %.4g s\n",
+              riseWith, riseWithout, fallWith, fallWithout);
+  // Measured 2026-12-17: cell_rise 123.6 / 137.0 ps (0.90x), cell_fall 85.4 / 80.4 ps (1.06x).
+  EXPECT_LT(riseWith, 0.95 * riseWithout) << riseWith << " " << riseWithout;
+  EXPECT_GT(riseWith, 0.70 * riseWithout) << riseWith << " " << riseWithout;
+  EXPECT_LT(std::abs(fallWith / fallWithout - 1), std::abs(riseWith / riseWithout - 1)) << fallWith << " " << fallWithout;
+}

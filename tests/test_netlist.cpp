@@ -25,12 +25,50 @@ TEST(Netlist, HdllCdlBecomesMicronsWithFullModelNames) {
   EXPECT_NE(text.find("sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18"), std::string::npos) << text;
 }
 
-TEST(Netlist, HdSpiceWidthsInMicrons) {
-  const auto& nl = libraryNetlist(test::kit().library("hd"));
-  const Subckt& inv = nl.cell("sky130_fd_sc_hd__inv_1");
+TEST(Netlist, HdReadFromItsCdlWithTheKitsStressParameters) {
+  const CellLibrary& hd = test::kit().library("hd");
+  EXPECT_NE(hd.netlistPath.find("/cdl/"), std::string::npos) << hd.netlistPath;
+  const Subckt& inv = libraryNetlist(hd).cell("sky130_fd_sc_hd__inv_1");
+  ASSERT_EQ(inv.transistors.size(), 2u);
   for (const auto& t : inv.transistors) {
     EXPECT_DOUBLE_EQ(t.l, 0.15);
-    EXPECT_DOUBLE_EQ(t.w, t.isPfet() ? 1.0 : 0.65);   // 1e+06u and 650000u
+    EXPECT_DOUBLE_EQ(t.w, t.isPfet() ? 1.0 : 0.65);
+    // The CDL's constant on every device (the hd SPICE netlist has none).
+    EXPECT_DOUBLE_EQ(t.sa, 0.265);
+    EXPECT_DOUBLE_EQ(t.sb, 0.265);
+    EXPECT_DOUBLE_EQ(t.sd, 0.28);
+  }
+  std::string text = toNgspiceSubckt(inv);
+  EXPECT_NE(text.find("w=1 l=0.15 sa=0.265 sb=0.265 sd=0.28"), std::string::npos) << text;
+  EXPECT_EQ(text.find("topography"), std::string::npos) << text;   // CDL-only parameters dropped
+
+  // --no-stress: the same devices without them, read as the library's devices ask.
+  Devices none;
+  none.stress = false;
+  Kit bare = openKit("sky130A", none);
+  const Subckt& plainInv = libraryNetlist(bare.library("hd")).cell("sky130_fd_sc_hd__inv_1");
+  for (const auto& t : plainInv.transistors) EXPECT_EQ(t.sa + t.sb + t.sd, 0) << t.name;
+  EXPECT_EQ(toNgspiceSubckt(plainInv).find("sa="), std::string::npos);
+  EXPECT_EQ(bare.devices.tag(), "_nostress");
+  EXPECT_EQ(test::kit().devices.tag(), "");
+}
+
+TEST(Netlist, TheKitsTwoModelSets) {
+  EXPECT_NE(test::kit().modelLib.find("libs.tech/combined/sky130.lib.spice"), std::string::npos);
+  Devices binned;
+  binned.models = "binned";
+  Kit k = openKit("sky130A", binned);
+  EXPECT_NE(k.modelLib.find("libs.tech/ngspice/sky130.lib.spice"), std::string::npos);
+  EXPECT_NE(k.spinit.find("libs.tech/ngspice/spinit"), std::string::npos);
+  EXPECT_EQ(k.devices.tag(), "_binned");
+  EXPECT_EQ(k.devices.flags(), " --models binned");
+  Devices wrong;
+  wrong.models = "nokit";
+  try {
+    openKit("sky130A", wrong);
+    FAIL() << "no error";
+  } catch (const Error& e) {
+    EXPECT_EQ(e.id(), 127);
   }
 }
 

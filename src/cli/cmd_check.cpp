@@ -507,6 +507,16 @@ void runCheck(const CheckCommand& o) {
       faults.push_back(caught(boundOf(BoundId::ChargeRatio), "MEP energy integral over half the cycle (" + inv.name + ")",
                               ratio, 0, "Edyn/(C.VDD^2)"));
     }
+    // (7) one device's stress parameters dropped (sa = 0): the pull-up's drive changes.
+    if (kit.devices.stress) {
+      const auto& t = twins.size() > 1 ? twins[1] : twins[0];
+      const LibertyCell* c = findCell(nc.model, t.cellByLib.at(L.name));
+      const Subckt& net = libraryNetlist(L).cell(c->name);
+      std::string which;
+      Subckt planted = dropOneStress(net, recogniseFunction(net).inputs.front(), &which);
+      faults.push_back(caught(boundOf(BoundId::OnGrid), "stress dropped: " + c->name + " " + which,
+                              worstOn(*c, planted, "", "cell_"), 0, "layer 2 on-grid delay"));
+    }
   }
 
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();

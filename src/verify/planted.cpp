@@ -1,5 +1,6 @@
 #include "verify/planted.hpp"
 #include "util/error.hpp"
+#include "util/text.hpp"
 
 #include <cmath>
 
@@ -50,6 +51,17 @@ Subckt doubleOneLength(const Subckt& cell, const std::string& pin, std::string* 
         return s;
       }
   fail(701, "planted fault: {} has no transistor gated by {}", cell.name, pin);
+}
+
+Subckt dropOneStress(const Subckt& cell, const std::string& pin, std::string* which) {
+  Subckt s = cell;
+  for (auto& t : s.transistors)
+    if (t.gate == pin && t.isPfet() && t.sa > 0) {
+      if (which) *which = fmt::format("{} ({}) sa={} sb={} -> 0", t.name, t.model, formatDouble(t.sa), formatDouble(t.sb));
+      t.sa = t.sb = t.sd = 0;
+      return s;
+    }
+  fail(702, "planted fault: {} has no pfet gated by {} with stress parameters (run without --no-stress)", cell.name, pin);
 }
 
 } // namespace obleff

@@ -22,5 +22,9 @@ std::string plantCapacitanceUnit(const std::string& libertyText);
 // A copy of the netlist with the length of one transistor gated by `pin` doubled (an nfet
 // if there is one).
 Subckt doubleOneLength(const Subckt& cell, const std::string& pin, std::string* which);
+// A copy of the netlist with the stress parameters of the pfet gated by `pin` dropped
+// (sa = sb = sd = 0, BSIM4's stress term off): the hvt pull-up loses the ~0.11 V of |Vth| its
+// short diffusions give it.
+Subckt dropOneStress(const Subckt& cell, const std::string& pin, std::string* which);
 
 } // namespace obleff
