@@ -1,4 +1,5 @@
 #include "kit/extraction.hpp"
+#include "kit/layout_stress.hpp"
 #include "kit/twins.hpp"
 #include "sim/deck_template.hpp"
 #include "sim/hash.hpp"
@@ -45,8 +46,9 @@ std::string fileHash(const std::string& path) {
 std::vector<std::string> extractCells(const Kit& kit, const CellLibrary& lib, const std::vector<std::string>& cells,
                                       const std::string& cacheDir) {
   bool fromMag = !lib.magDir.empty();
-  if (!fromMag && lib.gdsPath.empty())
-    fail(152, "library {} has no layouts in the kit: its cells cannot be extracted", lib.name);
+  if (lib.gdsPath.empty())
+    fail(152, "library {} has no GDS in the kit: its cells cannot be extracted (the devices' sa/sb/sd are measured on "
+              "it); use --netlist plain", lib.name);
   std::string scriptPath = templatesDir() + (fromMag ? "/magic_extract_mag.tcl" : "/magic_extract_gds.tcl");
   std::string script = readFile(scriptPath);
   std::string dir = cacheDir + "/extracted/" + lib.name;
@@ -56,8 +58,10 @@ std::vector<std::string> extractCells(const Kit& kit, const CellLibrary& lib, co
     layouts[k] = fromMag ? lib.magDir + "/" + cells[k] + ".mag" : lib.gdsPath;
     if (fromMag && !fs::exists(layouts[k]))
       fail(153, "cell {}: no Magic layout {} (check the cell name; `--netlist plain` needs none)", cells[k], layouts[k]);
-    std::string key = hashText(fmt::format("{}|{}|{}|{}|{}|{}", cells[k], fileHash(layouts[k]), fileHash(kit.magicrc),
-                                           magicVersion(), script, fromMag ? "" : fileHash(lib.netlistPath)));
+    std::string key = hashText(fmt::format("{}|{}|{}|{}|{}|{}|{}|{}", cells[k], fileHash(layouts[k]),
+                                           fileHash(kit.magicrc), magicVersion(), script,
+                                           fromMag ? "" : fileHash(lib.netlistPath), fileHash(lib.gdsPath),
+                                           kLayoutStressVersion));
     spice[k] = dir + "/" + cells[k] + "-" + key.substr(0, 16) + ".spice";
     if (!fs::exists(spice[k])) todo.push_back(k);
   }
@@ -89,8 +93,14 @@ std::vector<std::string> extractCells(const Kit& kit, const CellLibrary& lib, co
       fail(154, "cell {}: Magic extraction failed (exit {}{}); see its log {} (script {}). There is no fallback to the "
                 "plain netlist: fix the layout or Magic, or use --netlist plain",
            cells[k], rc, wrote ? "" : ", no subcircuit written", log, tcl);
-    // Renamed into place: a killed run leaves no half-written netlist that reads as valid.
-    fs::rename(out, spice[k]);
+    // ext2spice's subcircuit with each device's sa/sb/sd measured on the GDS, written
+    // atomically: a killed run leaves no half-written netlist that reads as valid.
+    CellNetlist raw = readCellNetlist(out);
+    Subckt s = raw.cell(cells[k]);
+    applyLayoutStress(s, work + "/" + cells[k] + ".ext", lib.gdsPath);
+    writeFileAtomic(spice[k], fmt::format("* {} extracted by Magic {} from {}; sa/sb/sd from {} ({})\n", cells[k],
+                                          magicVersion(), layouts[k], lib.gdsPath, kLayoutStressVersion) +
+                                  toNgspiceSubckt(s));
   }
   fs::remove_all(work);
   return spice;

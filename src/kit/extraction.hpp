@@ -1,7 +1,8 @@
 // Cells re-extracted from their layouts with Magic (`--netlist extracted`): device junction
-// geometry and parasitic capacitances the kit's plain netlists lack. Extracted netlists
-// live in the cache folder, keyed by the layout, the magicrc, Magic's version and the
-// script; never in the repo.
+// geometry and parasitic capacitances the kit's plain netlists lack, and each device's own
+// sa/sb/sd measured on the library's GDS (kit/layout_stress). Extracted netlists live in
+// the cache folder, keyed by the layout, the GDS, the magicrc, Magic's version, the script
+// and the stress code's version; never in the repo.
 #pragma once
 #include "kit/kit.hpp"
 #include "kit/netlist.hpp"

@@ -18,9 +18,24 @@ layout and characterises that netlist instead.
   `ad/as/pd/ps` (junction areas and perimeters, in microns like `w`/`l`: `sky130.lib.spice`'s
   `scale=1u` squares the areas). The `.ext` files go to a work folder in the cache; the kit is
   read where it lies and never written.
+- Each device's length-of-diffusion stress (BSIM4 `sa`, `sb`, `sd`), which ext2spice does not
+  give, is measured on the library's GDS (`src/kit/layout_stress.cpp`, GDS reader
+  `src/kit/gds.cpp`): the gates are diff (65/20) AND poly (66/20), one device per connected gate
+  region; `sa`/`sb` run from the gate's edge to the diffusion's edge along the channel, across
+  the diffusion's other gates (hd nand2_1's stacked devices: 0.26 um on the contact side, 0.68 um
+  across the other gate); where the diffusion edge is not straight (einvp_1), BSIM4's
+  irregular-LOD rule gives the effective values; `sd` is the spacing to the nearest other gate
+  of the diffusion (BSIM4 reads it with nf > 1 only). ext2spice numbers its devices in an order
+  of its own, so each is matched to its line in Magic's `.ext` (model, w, l, gate net, the two
+  junctions' nets, areas and perimeters), and the gate holding that line's position must have
+  the device's w and l: this also proves that hd's `.mag` and hd's GDS are one layout. Cells
+  whose GDS structure places other structures (hd macro_sparecell, hdll tap and muxb) are
+  refused, not flattened; no mission cell has any.
 - The result lives in the cache folder (`<cache>/extracted/<lib>/<cell>-<key>.spice`), keyed by
-  the hash of the layout file, the magicrc, `magic --version`, the script and (hdll) the CDL;
-  written to a temporary and renamed, so a killed run leaves nothing that reads as valid.
+  the hash of the layout file, the GDS, the magicrc, `magic --version`, the script, (hdll) the
+  CDL and the stress code's version (`kLayoutStressVersion`); obleff writes it
+  (`toNgspiceSubckt`, one comment line first) to a temporary and renames it, so a killed run
+  leaves nothing that reads as valid.
 - Checks on every extracted cell (`cellNetlist`): the pins are the plain netlist's, in its
   order; the total gate width per device model equals the plain netlist's within 1 %; an error
   names the cell and the file otherwise. A failed Magic run (exit code, or no subcircuit
@@ -28,6 +43,10 @@ layout and characterises that netlist instead.
   plain netlist.
 - `tests/test_extraction.cpp`: all 20 mission cells (hd and hdll) keep pins, device widths and
   function and gain junction geometry on every device and 0.1-5 fF of wiring on the output.
+  `tests/test_layout_stress.cpp`: sa/sb/sd of inv_1 and nand2_1 (both libraries) and of
+  einvp_1's irregular diffusion as measured; every device of 13 mission cells in both
+  libraries has sa, sb > 0 and its gate's w and l; malformed GDS and misplaced devices are
+  errors.
 
 ## C only, no resistances
 Resistances are left out (no `--netlist extracted-rc`). Magic's R+C extraction of hd inv_1 was
