@@ -68,29 +68,31 @@ TEST(Mep, InverterMinimumIsInteriorNearThreshold) {
   for (const char* lib : {"hd", "hdll"}) {
     EnergyBench b = inverterBench(lib);
     MepSearch s;
-    s.vddLow = 0.10;   // its low end holds no logic level: reported and excluded
+    s.vddLow = 0.07;   // its low end holds no logic level: reported and excluded
     s.vddHigh = 0.7;
     s.coarseStep = 0.05;
     s.resolution = 0.005;
     s.pointsPerRound = 6;
     MepResult r = findMinimumEnergy(s, [&](const std::vector<double>& v) { return simulateEnergy(b, v, fx.ctx); });
     const EnergyPoint& m = r.points[r.minimum];
-    // Measured with gmin=1e-15 (docs/mep.md): hd 0.202 V, hdll 0.233 V, both above the lowest
-    // supply with logic levels (hd 0.15 V, hdll 0.20 V) and well below the 0.3-0.4 V that
-    // ngspice's default gmin=1e-12 gave (its junction shunts tripled the leakage). The band
-    // 0.17..0.30 V fails either regression: a minimum pushed to the edge of logic levels, or
-    // the spurious leakage back.
-    EXPECT_GE(m.vdd, 0.17) << lib;
+    std::printf("%s inv_1 minimum-energy supply %.4f V (interior %d), Etot rise below / above %.1f %% / %.1f %%\n", lib,
+                m.vdd, r.interior, 100 * r.riseBelow, 100 * r.riseAbove);
+    // Measured with gmin=1e-15 and each device's stress parameters (docs/mep.md): hd 0.1506 V,
+    // hdll 0.1466 V (2026-12-17); without the stress parameters hd 0.202 V, hdll 0.233 V; ngspice's default
+    // gmin=1e-12 gave 0.3-0.4 V (its junction shunts tripled the leakage). The band 0.13..0.30 V
+    // fails either regression: a minimum pushed below where inverters hold levels, or the
+    // spurious leakage back.
+    EXPECT_GE(m.vdd, 0.13) << lib;
     EXPECT_LE(m.vdd, 0.30) << lib;
     EXPECT_TRUE(r.interior) << lib;
-    // A true minimum: Etot rises by a measured margin one step either side (measured
-    // 8.9 % to 50 %; asserted 3 %).
+    // A true minimum: Etot rises by a measured margin one step either side (asserted 3 %).
     EXPECT_GT(r.riseBelow, 0.03) << lib;
     EXPECT_GT(r.riseAbove, 0.03) << lib;
     EXPECT_LE(r.bracketHigh - r.bracketLow, 2 * s.resolution + 1e-9) << lib;
-    // 0.10 V holds no logic level: excluded, never given a value.
+    // 0.07 V holds no logic level: excluded, never given a value (with stress both inverters
+    // still hold their levels at 0.10 V: hd 0.097 / 0.0097 V).
     ASSERT_FALSE(r.points.front().switches) << lib;
-    EXPECT_NEAR(r.points.front().vdd, 0.10, 1e-9);
+    EXPECT_NEAR(r.points.front().vdd, 0.07, 1e-9);
     EXPECT_EQ(r.points.front().etot, 0.0);
     // Near the minimum the two energies are of one order: neither dominates.
     EXPECT_GT(m.estat, 0.05 * m.edyn) << lib;
@@ -120,20 +122,22 @@ TEST(Mep, CommandWritesResultAndRejectsBadInput) {
 
 // The supply below which a cell holds no logic level (DC, every static state within 10 % of
 // its rail): the minimum-energy search starts no lower than the highest floor of the cells
-// that will be used. Measured on hd (0.01 V grid): inv_1 and nand3_1 hold from 0.16-0.20 V,
-// a21oi_1 (one hvt pfet path against a leaking nfet stack) from 0.21 V.
+// that will be used. Measured on hd (0.01 V grid, 2026-12-17, each device's stress parameters):
+// inv_1 holds from 0.10 V, a21oi_1 (one hvt pfet path against a leaking nfet stack) from
+// 0.16 V; without the stress parameters 0.16-0.20 V and 0.21 V.
 TEST(Mep, LogicLevelFloorOfStackedCellsLiesAboveTheInverters) {
   test::SimFixture fx("mep_floor");
   const CellLibrary& L = test::kit().library("hd");
   const CellNetlist& nl = libraryNetlist(L);
   std::vector<double> grid;
-  for (int k = 10; k <= 40; ++k) grid.push_back(k / 100.0);
+  for (int k = 5; k <= 40; ++k) grid.push_back(k / 100.0);
   auto inv = logicLevelFloor(nl.cell(L.fullCellName("inv_1")), "tt", 25, grid, fx.ctx);
   auto aoi = logicLevelFloor(nl.cell(L.fullCellName("a21oi_1")), "tt", 25, grid, fx.ctx);
   ASSERT_TRUE(inv && aoi);
-  EXPECT_GT(*inv, 0.10);             // 0.10 V holds no level (Mep.InverterMinimum... above)
-  EXPECT_LE(*inv, *aoi);
-  EXPECT_GE(*aoi, 0.18);
+  std::printf("hd logic-level floors: inv_1 %.2f V, a21oi_1 %.2f V\n", *inv, *aoi);
+  EXPECT_GT(*inv, 0.05);             // 0.05 V holds no level
+  EXPECT_LT(*inv, *aoi);
+  EXPECT_GE(*aoi, 0.13);
   EXPECT_LE(*aoi, 0.26);
   // The floor is the criterion's own limit: at the floor every state is within 10 % of its
   // rail; one grid step below, some state is not.

@@ -9,7 +9,7 @@
 namespace obleff {
 
 double resolveVdd(const CornerChoice& c, const CellLibrary& lib) {
-  if (c.vdd == "mep") return readStoredMep(c.out, lib, "inv_1", c.process, c.temp).vdd;
+  if (c.vdd == "mep") return readStoredMep(c.out, lib, "inv_1", c.process, c.temp, c.netlist).vdd;
   auto v = parseSpiceNumber(c.vdd);
   if (!v || *v <= 0 || *v > 2.0) fail(444, "--vdd '{}': give mep or a supply in volts (0 < VDD <= 2.0)", c.vdd);
   return *v;

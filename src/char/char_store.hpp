@@ -15,7 +15,7 @@ struct CornerChoice {
 };
 
 // VDD of a library at the chosen corner: volts, or the stored `obleff mep` result of its inv_1
-// (with the library's devices).
+// (with the library's devices and the same netlist kind).
 double resolveVdd(const CornerChoice& c, const CellLibrary& lib);
 // hd_tt_25C_0.202v: the folder and (after "obleff_") the library name of a char run;
 // hd_tt_25C_1.800v_extracted for cells re-extracted from their layouts, then the devices'

@@ -234,7 +234,7 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
                   {"t_start", formatDouble(t1, 10)}, {"t_mid", formatDouble(tMid, 10)},
                   {"t_end", formatDouble(tEnd * (1 - 1e-6), 10)},
                   {"v_half", formatDouble(vdds[k] / 2, 10)}};
-      p.measures = {"q_first", "q_second", "v_start", "v_mid", "v_end"};
+      p.measures = {"q_first", "q_second", "v_start", "v_mid", "v_end", "v_dc_0", "v_dc_1"};
       sweep.points.push_back(p);
     }
     auto results = runSweep(sweep, ctx);
@@ -248,8 +248,11 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
              r.problem, r.deck);
       const Measures& m = r.values;
       double vdd = vdds[k], tol = b.settleTolerance * vdd;
-      double vLow = leak[k][restLow].outputLevel, vHigh = leak[k][restHigh].outputLevel;
-      // Settled: within 1 % of VDD of the DC level of the state it rests in.
+      // Settled: within 1 % of VDD of the bench's own DC level in the state it rests in. Not
+      // the cell's level with a rail on its input: the driver leaves some of its supply there
+      // (hd inv_1 with stress at 0.10 V: 9.7 mV, moving the DUT's high level 1.2 mV, more
+      // than the 1 mV tolerance, so no hold was ever long enough).
+      double vLow = m.at(in0Start ? "v_dc_1" : "v_dc_0"), vHigh = m.at(in0Start ? "v_dc_0" : "v_dc_1");
       bool settled = std::abs(m.at("v_start") - vLow) <= tol && std::abs(m.at("v_mid") - vHigh) <= tol &&
                      std::abs(m.at("v_end") - vLow) <= tol;
       bool measured = m.count("delay_rise") && m.count("delay_fall");

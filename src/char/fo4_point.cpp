@@ -16,9 +16,11 @@ ArcSimSetup inverterArc(const CellLibrary& lib, const Corner& corner) {
   return setup;
 }
 
-InverterFo4 measureInverterFo4(const CellLibrary& lib, const Corner& corner, SimContext& ctx) {
-  ArcSimSetup setup = inverterArc(lib, corner);
-  const Subckt& inv = *setup.cell;
+InverterFo4 measureInverterFo4(const Subckt& inv, const Corner& corner, SimContext& ctx) {
+  ArcSimSetup setup;
+  setup.cell = &inv;
+  setup.arc = enumerateArcs(recogniseFunction(inv)).front();
+  setup.corner = corner;
   // A first run gives inv_1's Cin and a start slew near the fixed point.
   double guess = delayEstimate(corner.vdd);
   auto first = simulateArc(setup, {{guess, 4 * 1.5e-15}}, ctx).front();

@@ -18,7 +18,7 @@ struct InverterFo4 {
   double slew = 0;     // library slew (s): the input slew of every cell measured at FO4
   double delay = 0;    // s, mean of cell_rise and cell_fall at h = 4
 };
-InverterFo4 measureInverterFo4(const CellLibrary& lib, const Corner& corner, SimContext& ctx);
+InverterFo4 measureInverterFo4(const Subckt& inv, const Corner& corner, SimContext& ctx);
 
 struct Fo4Point {
   std::string cell;

@@ -233,9 +233,7 @@ void setupCharCommand(CLI::App& app, std::function<void()>& action) {
   cmd->add_option("--libs", o.libs, "libraries, comma-separated")->capture_default_str();
   cmd->add_option("--cells", o.cells, "cell list file")->capture_default_str();
   addCornerOptions(cmd, o.corner);
-  cmd->add_option("--netlist", o.corner.netlist,
-                  "transistor netlists: plain (the kit's) or extracted (each cell re-extracted from its layout with Magic)")
-      ->capture_default_str()->check(CLI::IsMember({"plain", "extracted"}));
+  addNetlistOption(cmd, o.corner.netlist);
   cmd->add_flag("--liberate-style", o.liberateStyle, "20/80 % slews, 50 % delays, slews 6 ps to 0.3 ns");
   cmd->add_option("--target", o.target, "adaptive grid: allowed miss of interpolation at midpoints")
       ->capture_default_str();

@@ -8,6 +8,7 @@
 #include "fit/compare.hpp"
 #include "fit/mep.hpp"
 #include "kit/corner.hpp"
+#include "kit/extraction.hpp"
 #include "kit/twins.hpp"
 #include "sim/cache.hpp"
 #include "sim/pool.hpp"
@@ -49,8 +50,8 @@ struct TemperatureRun {
 std::string mepCommand(const CompareCommand& o, const std::string& lib, double temp) {
   auto& co = commonOptions();
   return fmt::format("mep --libs {} --cell inv_1 --process {} --temp {} --vdd-range 0.1:0.6 --levels-of {} --out {} "
-                     "--cache {} --jobs {}{}", lib, o.corner.process, formatDouble(temp), shellQuote(o.cells),
-                     shellQuote(o.corner.out), shellQuote(co.cacheDir), co.jobs, co.devices.flags());
+                     "--netlist {} --cache {} --jobs {}{}", lib, o.corner.process, formatDouble(temp), shellQuote(o.cells),
+                     shellQuote(o.corner.out), o.corner.netlist, shellQuote(co.cacheDir), co.jobs, co.devices.flags());
 }
 
 std::string e3(double v) { return fmt::format("{:.3e}", v); }
@@ -81,7 +82,7 @@ void runCompare(const CompareCommand& o) {
     std::vector<std::string> missing;
     for (double t : temps)
       for (const auto* lib : libs)
-        if (!fs::exists(mepResultPath(o.corner.out, *lib, "inv_1", o.corner.process, t))) {
+        if (!fs::exists(mepResultPath(o.corner.out, *lib, "inv_1", o.corner.process, t, o.corner.netlist))) {
           if (o.runMep) runSubcommand(mepCommand(o, lib->name, t));
           else missing.push_back("obleff " + mepCommand(o, lib->name, t));
         }
@@ -92,6 +93,16 @@ void runCompare(const CompareCommand& o) {
     }
   }
 
+  // The cells as the chosen netlists give them (extracted: one Magic run per library, cached).
+  if (o.corner.netlist == "extracted")
+    for (const auto* lib : libs) {
+      std::vector<std::string> names = {lib->fullCellName("inv_1")};
+      for (const auto& t : twins) names.push_back(t.cellByLib.at(lib->name));
+      extractCells(kit, *lib, names, co.cacheDir);
+    }
+  auto cellOf = [&](const CellLibrary& lib, const std::string& name) -> const Subckt& {
+    return cellNetlist(kit, lib, name, o.corner.netlist, co.cacheDir);
+  };
   Cache cache(co.cacheDir);
   auto t0 = std::chrono::steady_clock::now();
   std::vector<TemperatureRun> runs;
@@ -110,7 +121,7 @@ void runCompare(const CompareCommand& o) {
       c.thresholds = libraryThresholds(*lib);
       logInfo(fmt::format("compare: {} at {} ({} V): inv_1 at FO4", lib->name, c.name(), c.vdd));
       run.corners.push_back(c);
-      run.fo4.push_back(measureInverterFo4(*lib, c, ctx));
+      run.fo4.push_back(measureInverterFo4(cellOf(*lib, lib->fullCellName("inv_1")), c, ctx));
     }
     run.points.assign(twins.size(), std::vector<Fo4Point>(libs.size()));
     std::vector<std::function<void()>> tasks;
@@ -120,7 +131,7 @@ void runCompare(const CompareCommand& o) {
           SimContext local = ctx;
           local.jobs = 1;
           const CellLibrary& lib = *libs[k];
-          const Subckt& cell = libraryNetlist(lib).cell(twins[p].cellByLib.at(lib.name));
+          const Subckt& cell = cellOf(lib, twins[p].cellByLib.at(lib.name));
           run.points[p][k] = measureFo4Point(lib, cell, run.corners[k], run.fo4[k], local);
         });
     runPool(std::move(tasks), co.jobs, fmt::format("compare at {} C", formatDouble(t)));
@@ -138,8 +149,9 @@ void runCompare(const CompareCommand& o) {
   const std::string A = libs[0]->name, B = libs[1]->name;
   const TemperatureRun* atTemp = nullptr;   // the run at --temp (always among them)
   for (const auto& r : runs) if (r.temperature == o.corner.temp) atTemp = &r;
-  std::string stem = fmt::format("{}/compare/{}_{}_{}_{}C{}", o.corner.out, A, B, o.corner.process,
-                                 formatDouble(o.corner.temp), kit.devices.tag());
+  std::string stem = fmt::format("{}/compare/{}_{}_{}_{}C{}{}", o.corner.out, A, B, o.corner.process,
+                                 formatDouble(o.corner.temp), o.corner.netlist == "plain" ? "" : "_" + o.corner.netlist,
+                                 kit.devices.tag());
   fs::create_directories(o.corner.out + "/compare");
 
   // CSV: every temperature, pair and library.
@@ -178,8 +190,8 @@ void runCompare(const CompareCommand& o) {
   // The tie band is a bound of the one table (src/verify/bounds.cpp).
   const Bound& band = boundOf(BoundId::VerdictBand);
   auto verdict = [&](double edpRatio) { return verdictOf(edpRatio, A, B, band.high); };
-  std::string md = fmt::format("# {} or {}: twin by twin at the minimum-energy corner\n\nDevices: {}.\n\n", A, B,
-                               kit.devices.describe());
+  std::string md = fmt::format("# {} or {}: twin by twin at the minimum-energy corner\n\nDevices: {}; {} netlists.\n\n",
+                               A, B, kit.devices.describe(), o.corner.netlist);
   md += fmt::format(
       "Each library at its own supply{} ({} {} C). Every cell is measured at its fan-out-of-4 point by direct "
       "ngspice runs: load = 4 x its own mean input capacitance, input slew = the slew the library's inv_1 produces at "
@@ -267,6 +279,7 @@ void setupCompareCommand(CLI::App& app, std::function<void()>& action) {
       ->check(CLI::PositiveNumber);
   cmd->add_flag("--run-mep", o.runMep, "run `obleff mep` for corners that have no stored result");
   addCornerOptions(cmd, o.corner);
+  addNetlistOption(cmd, o.corner.netlist);
   addCommonSimOptions(cmd);
   cmd->callback([&action] { action = [] { runCompare(o); }; });
 }

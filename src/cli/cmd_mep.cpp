@@ -1,8 +1,10 @@
 // obleff mep: the minimum-energy supply of a cell, hd against hdll.
 #include "cli/commands.hpp"
+#include "cli/corner_choice.hpp"
 #include "char/energy.hpp"
 #include "char/levels.hpp"
 #include "fit/mep.hpp"
+#include "kit/extraction.hpp"
 #include "kit/kit.hpp"
 #include "kit/twins.hpp"
 #include "kit/function.hpp"
@@ -22,7 +24,7 @@ namespace {
 
 struct MepOptions {
   std::string libs = "hdll", cell = "inv_1", process = "tt", range = "0.15:1.8", cycle, load = "fo4";
-  std::string out = "results";
+  std::string out = "results", netlist = "plain";
   std::string levelsOf = std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/cells.txt";
   double temp = 25, activity = 1.0, step = 0.05, resolution = 0.005;
   int depth = 20;
@@ -62,9 +64,16 @@ void runMep(const MepOptions& o) {
   std::vector<std::pair<const CellLibrary*, MepResult>> results;
   std::vector<std::pair<double, std::string>> floors;
   for (const auto* lib : libs) {
-    const CellNetlist& nl = libraryNetlist(*lib);
-    const Subckt& dut = nl.cell(twins[0].cellByLib.at(lib->name));
-    const Subckt& drv = nl.cell(lib->fullCellName("inv_1"));
+    std::vector<std::string> needed = {twins[0].cellByLib.at(lib->name), lib->fullCellName("inv_1")};
+    std::vector<TwinEntry> levelCells;
+    if (o.levelsOf != "none") levelCells = findTwins({lib}, readCellList(o.levelsOf));
+    for (const auto& t : levelCells) needed.push_back(t.cellByLib.at(lib->name));
+    if (o.netlist == "extracted") extractCells(kit, *lib, needed, co.cacheDir);   // one Magic run, cached
+    auto cellOf = [&](const std::string& name) -> const Subckt& {
+      return cellNetlist(kit, *lib, name, o.netlist, co.cacheDir);
+    };
+    const Subckt& dut = cellOf(needed[0]);
+    const Subckt& drv = cellOf(needed[1]);
     EnergyBench bench;
     bench.dut = &dut;
     bench.driver = &drv;
@@ -85,8 +94,8 @@ void runMep(const MepOptions& o) {
       std::vector<double> grid;
       for (double v = lo; v < std::min(hi, 0.6) + 1e-9; v += 0.01) grid.push_back(std::round(v * 1e4) / 1e4);
       for (double v = 0.7; v < hi + 1e-9; v += 0.1) grid.push_back(v);
-      for (const auto& t : findTwins({lib}, readCellList(o.levelsOf))) {
-        const Subckt& c = nl.cell(t.cellByLib.at(lib->name));
+      for (const auto& t : levelCells) {
+        const Subckt& c = cellOf(t.cellByLib.at(lib->name));
         auto f = logicLevelFloor(c, o.process, o.temp, grid, ctx);
         if (!f) fail(314, "{}: {} holds no logic level (within {:.0f} % of VDD) anywhere in {}..{} V; widen --vdd-range or "
                           "leave it out of --levels-of", lib->name, c.name, 100 * kLogicLevelFraction, lo, hi);
@@ -112,6 +121,9 @@ void runMep(const MepOptions& o) {
     j["cell"] = dut.name;
     j["process"] = o.process;
     j["temperature"] = o.temp;
+    j["netlist"] = o.netlist;
+    j["models"] = kit.devices.models;
+    j["stress"] = kit.devices.stress;
     j["temperature_outside_qualified_range"] = tempOutside;
     j["mep_vdd"] = m.vdd;
     j["etot"] = m.etot;
@@ -129,7 +141,7 @@ void runMep(const MepOptions& o) {
     j["floor_cell"] = floorCell;
     j["levels_of"] = o.levelsOf;
     j["cycle_definition"] = fixedCycle > 0 ? "fixed " + o.cycle : fmt::format("depth {} x mean delay", o.depth);
-    writeFileAtomic(mepResultPath(o.out, *lib, o.cell, o.process, o.temp), j.dump(2));
+    writeFileAtomic(mepResultPath(o.out, *lib, o.cell, o.process, o.temp, o.netlist), j.dump(2));
     floors.push_back({floor, floorCell});
     results.emplace_back(lib, std::move(r));
   }
@@ -139,7 +151,7 @@ void runMep(const MepOptions& o) {
   std::string stem = fmt::format("{}/mep/{}__{}_{}C", o.out, o.cell, o.process, formatDouble(o.temp));
   std::string libTag;
   for (const auto& [lib, r] : results) libTag += (libTag.empty() ? "" : "_") + lib->name;
-  stem += "__" + libTag + kit.devices.tag();
+  stem += "__" + libTag + (o.netlist == "plain" ? "" : "_" + o.netlist) + kit.devices.tag();
   // CSV: every evaluated supply, side by side per library.
   std::string csv = "library,vdd_V,switches,edyn_J,estat_J,etot_J,delay_s,leakage_W,cycle_s,switched_capacitance_F,charge_first_C,charge_second_C\n";
   for (const auto& [lib, r] : results)
@@ -169,8 +181,8 @@ void runMep(const MepOptions& o) {
   bool plotted = plotLogY(plot, fmt::format("Energy per operation, {} {} {} C", o.cell, o.process, o.temp),
                           "VDD (V)", "energy (J)", series, markers);
 
-  std::string md = fmt::format("# Minimum-energy point: {} ({}, {} C)\n\nDevices: {}.\n\n", o.cell, o.process, o.temp,
-                               kit.devices.describe());
+  std::string md = fmt::format("# Minimum-energy point: {} ({}, {} C)\n\nDevices: {}; {} netlists.\n\n", o.cell,
+                               o.process, o.temp, kit.devices.describe(), o.netlist);
   if (tempOutside) md += "**Flag: the temperature lies outside -40 to 125 C, the models' qualified range.**\n\n";
   md += fmt::format("- Bench: a same-library inv_1 drives the cell; load: {}; only the cell's own supply is integrated.\n",
                     o.load == "fo4" ? "fan-out of 4 copies of the cell" : "20 fF");
@@ -237,6 +249,7 @@ void setupMepCommand(CLI::App& app, std::function<void()>& action) {
   cmd->add_option("--load", o.load, "fo4 (four copies of the cell) or 20f (reference load)")->capture_default_str()
       ->check(CLI::IsMember({"fo4", "20f"}));
   cmd->add_option("--out", o.out, "results folder")->capture_default_str();
+  addNetlistOption(cmd, o.netlist);
   cmd->add_option("--levels-of", o.levelsOf, "cells that must hold logic levels at the minimum (cell list file, or none)")
       ->capture_default_str();
   addCommonSimOptions(cmd);

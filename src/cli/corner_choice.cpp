@@ -12,4 +12,11 @@ void addCornerOptions(CLI::App* cmd, CornerChoice& c) {
       ->capture_default_str();
 }
 
+void addNetlistOption(CLI::App* cmd, std::string& netlist) {
+  cmd->add_option("--netlist", netlist,
+                  "transistor netlists: plain (the kit's CDL, its sa/sb/sd constant on every device) or extracted (each "
+                  "cell re-extracted from its layout with Magic: wiring capacitance, junctions, each device's own sa/sb/sd)")
+      ->capture_default_str()->check(CLI::IsMember({"plain", "extracted"}));
+}
+
 } // namespace obleff

@@ -6,5 +6,7 @@
 namespace obleff {
 
 void addCornerOptions(CLI::App* cmd, CornerChoice& c);
+// --netlist plain|extracted, for the commands that simulate cells (char, mep, compare).
+void addNetlistOption(CLI::App* cmd, std::string& netlist);
 
 } // namespace obleff

@@ -99,18 +99,19 @@ MepResult findMinimumEnergy(const MepSearch& s, const EnergyEvaluator& evaluate)
 namespace obleff {
 
 std::string mepResultPath(const std::string& outDir, const CellLibrary& lib, const std::string& cell,
-                          const std::string& process, double temperature) {
-  return fmt::format("{}/mep/{}{}__{}__{}_{}C.json", outDir, lib.name, lib.devices.tag(), cell, process,
-                     formatDouble(temperature));
+                          const std::string& process, double temperature, const std::string& netlist) {
+  return fmt::format("{}/mep/{}{}{}__{}__{}_{}C.json", outDir, lib.name, netlist == "plain" ? "" : "_" + netlist,
+                     lib.devices.tag(), cell, process, formatDouble(temperature));
 }
 
 StoredMep readStoredMep(const std::string& outDir, const CellLibrary& lib, const std::string& cell,
-                        const std::string& process, double temperature) {
-  std::string p = mepResultPath(outDir, lib, cell, process, temperature);
+                        const std::string& process, double temperature, const std::string& netlist) {
+  std::string p = mepResultPath(outDir, lib, cell, process, temperature, netlist);
   if (!std::filesystem::exists(p))
     fail(303, "no minimum-energy result for {} {} at {} {} C (looked for {}): run `obleff mep --lib {} "
-              "--cell {} --process {} --temp {}{} --out {}` first", lib.name, cell, process, formatDouble(temperature), p,
-         lib.name, cell, process, formatDouble(temperature), lib.devices.flags(), outDir);
+              "--cell {} --process {} --temp {} --netlist {}{} --out {}` first", lib.name, cell, process,
+         formatDouble(temperature), p, lib.name, cell, process, formatDouble(temperature), netlist, lib.devices.flags(),
+         outDir);
   try {
     auto j = nlohmann::json::parse(readFile(p));
     StoredMep m;

@@ -37,15 +37,15 @@ std::optional<size_t> leastEnergy(const std::vector<EnergyPoint>& sortedPoints);
 namespace obleff {
 
 // The stored result that `char --vdd mep` reads:
-// <out>/mep/<lib><devices tag>__<cell>__<process>_<temp>C.json
+// <out>/mep/<lib>[_extracted]<devices tag>__<cell>__<process>_<temp>C.json
 std::string mepResultPath(const std::string& outDir, const CellLibrary& lib, const std::string& cell,
-                          const std::string& process, double temperature);
+                          const std::string& process, double temperature, const std::string& netlist = "plain");
 struct StoredMep {
   double vdd = 0, etot = 0, edyn = 0, estat = 0, delay = 0;
   std::string path;
 };
 // Error naming the `obleff mep` command to run when there is none.
 StoredMep readStoredMep(const std::string& outDir, const CellLibrary& lib, const std::string& cell,
-                        const std::string& process, double temperature);
+                        const std::string& process, double temperature, const std::string& netlist = "plain");
 
 } // namespace obleff

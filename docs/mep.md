@@ -45,9 +45,11 @@ at least 4 resolution steps away.
   own supply source `Vdut`, the driver `Vdrv` and the four load copies `Vload`.
 - The driver's ideal input ramp is set self-consistently to one measured gate delay; the hold after
   each edge to at least 20 delays (a point is rerun until both hold).
-- Settled means within 1 % of VDD of the DC output level of the state the cell rests in (taken
-  from the leakage operating points): at 0.25 V hd's high level is 0.23 V, not 0.25 V, so the
-  rail itself would never be reached.
+- Settled means within 1 % of VDD of the bench's own DC output level in the state it rests in (a
+  `dc` sweep of the driver's input over its two levels, in the same deck): at 0.25 V hd's high
+  level is 0.23 V, not 0.25 V, so the rail itself would never be reached; and the DUT's input is
+  the driver's output, not a rail (hd inv_1 with stress at 0.10 V: 9.7 mV, which moves the DUT's
+  high level 1.2 mV from its level with a rail input, more than the 1 mV tolerance).
 - A supply where either resting level is more than 10 % of VDD from its rail holds no logic level:
   it is reported as not switching and excluded.
 
