@@ -13,7 +13,8 @@ ctest --test-dir build --output-on-failure -j "$(nproc)" 2>&1 | tee "$scratch/ct
 # A test that did not run proves nothing: each one must be a row of UNMET.md.
 scripts/unmet.sh skips "$scratch/ctest.log"
 # The landing check writes its models afresh (its own empty cache) and fails on any check
-# outside its bound or any planted fault not caught; it ends on `check: N passed, M failed`.
+# outside its bound that UNMET.md does not list, or any planted fault not caught; it ends on
+# `check: N passed, M unmet (UNMET.md rows ...), K failed`.
 start=$(date +%s)
 # --target 0.04: the new corner's grid at a 4 % midpoint target (char's default is 2 %) so that
 # the check ends within 60 minutes on 2 cores; the off-grid bound it proves stays 5 %.

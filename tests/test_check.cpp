@@ -7,6 +7,7 @@
 
 #include <gtest/gtest.h>
 #include <filesystem>
+#include <set>
 
 using namespace obleff;
 namespace fs = std::filesystem;
@@ -21,7 +22,8 @@ TEST(Check, WritesOnlyUnderItsOwnFolderAndLeavesStoredResultsAlone) {
   writeFileAtomic(dir + "/sample.txt", "inv_1\nnor2_1\nbuf_1\n");
   // Layer 1 at one shipped corner, plain netlists: char runs at the shipped index points.
   int rc = test::runObleff("check --libs hd --sample " + dir + "/sample.txt --layers 1 --shipped tt_025C_1v80 "
-                           "--shipped-netlists plain --cache " + dir + "/cache",
+                           "--shipped-netlists plain --cache " + dir + "/cache --unmet " +
+                               test::casePath("unmet/check_unmet.md"),
                            &out, "cd " + dir + "/work &&");
   EXPECT_EQ(readFile(stored), mine);
   ASSERT_TRUE(fs::exists(dir + "/work/results/check/report.md")) << out;
@@ -29,8 +31,30 @@ TEST(Check, WritesOnlyUnderItsOwnFolderAndLeavesStoredResultsAlone) {
   // Each check's row: the bound it applied (from src/verify/bounds.cpp) and the value it saw.
   EXPECT_NE(report.find("| layer 1 hd tt_025C_1v80 plain cell_rise | median <= 25.00 % | "), std::string::npos) << report;
   EXPECT_NE(report.find("| shipped_median_plain | "), std::string::npos) << report;
-  EXPECT_NE(out.find(" passed, "), std::string::npos) << out;
+  EXPECT_NE(out.find("\ncheck: "), std::string::npos) << out;
+  EXPECT_NE(out.find(" passed, 0 unmet, 0 failed\n"), std::string::npos) << out;
+  // A check that passes while the (made-up) UNMET file lists it: a note, not a failure.
+  EXPECT_NE(out.find("check: met: UNMET row U2 can go (layer 1 hd tt_025C_1v80 plain capacitance: "), std::string::npos)
+      << out;
+  EXPECT_NE(report.find("| pass; met: UNMET row U2 can go |"), std::string::npos) << report;
   EXPECT_EQ(rc, 0) << out;
+  // Every layer-1 median, and the drive offsets, beside the report.
+  auto rows = readCsv(dir + "/work/results/check/layer1.csv");
+  std::set<std::string> kinds;
+  for (const auto& r : rows) {
+    EXPECT_EQ(r.at("library") + " " + r.at("corner") + " " + r.at("netlist") + " " + r.at("models") + " " + r.at("stress"),
+              "hd tt_025C_1v80 plain combined on");
+    kinds.insert(r.at("kind"));
+    if (r.at("kind") == "cell_rise") {
+      EXPECT_EQ(r.at("bound"), "0.25");
+    }
+    if (startsWith(r.at("kind"), "drive_")) {
+      EXPECT_EQ(r.at("result") + r.at("bound"), "reported");
+    }
+  }
+  for (const char* k : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "capacitance", "drive_pull_up",
+                        "drive_pull_down"})
+    EXPECT_TRUE(kinds.count(k)) << k;
   // Nothing beside the stored result and the check's folder.
   for (const auto& e : fs::directory_iterator(dir + "/work/results"))
     EXPECT_TRUE(e.path().filename() == "mep" || e.path().filename() == "check") << e.path();

@@ -47,6 +47,7 @@ std::vector<Row> readRows() {
 const Bound* route(const Row& r) {
   if (r.route == "layer1:plain") return layer1Bound(r.kind, "plain", true);
   if (r.route == "layer1:extracted") return layer1Bound(r.kind, "extracted", true);
+  if (r.route == "layer1:hdll-extracted") return layer1Bound(r.kind, "extracted", false);   // reported
   if (r.route == "layer2:on") return &layer2Bound(r.kind, true);
   if (r.route == "layer2:off") return &layer2Bound(r.kind, false);
   if (startsWith(r.route, "bound:")) return &boundNamed(r.route.substr(6));
@@ -132,6 +133,8 @@ TEST(Gates, ReportTextsComeFromTheTable) {
     EXPECT_EQ(err.id(), 730);
   }
   EXPECT_THROW(boundNamed("nobound"), Error);
+  // Layer 1 judges raw medians: no kind has a drive divided out.
+  EXPECT_THROW(figureKindOf("cell_rise/drive"), Error);
 }
 
 // Where a bound is applied outside verify, it is the table's: compare's tie band and char's

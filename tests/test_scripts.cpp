@@ -1,6 +1,7 @@
 // The shell scripts of scripts/: UNMET.md's table, the skipped-test gate of the test run, the
 // release's refusal while anything is unmet, and setup's check of what the machine provides.
 #include "support.hpp"
+#include "util/text.hpp"
 
 #include <gtest/gtest.h>
 
@@ -175,6 +176,61 @@ TEST(Scripts, ReleaseNeedsAPlainVersion) {
   EXPECT_NE(out.find("Error 922: --version is required"), std::string::npos) << out;
   EXPECT_NE(sh(q(repo + "/scripts/release.sh") + " --version v1.0 --dry-run", &out), 0) << out;
   EXPECT_NE(out.find("'v1.0' is not a version"), std::string::npos) << out;
+}
+
+// The join of scripts/layer1_models.sh alone (no simulation): four made-up layer1.csv, one per
+// device choice, into one page written whole.
+TEST(Scripts, Layer1ModelsJoinsFourRunsIntoOnePage) {
+  std::string md = scratchDir("layer1_models") + "/layer1_models.md", out;
+  std::string script = "env OBLEFF=" + q(OBLEFF_BINARY) + " " + kScripts + "layer1_models.sh";
+  std::string csvs;
+  for (const char* f : {"combined.csv", "combined_nostress.csv", "binned.csv", "binned_nostress.csv"})
+    csvs += " " + q(casePath(std::string("layer1/") + f));
+  ASSERT_EQ(sh(script + " --join " + q(md) + csvs, &out), 0) << out;
+  EXPECT_NE(out.find("layer1_models: " + md + " from 4 runs"), std::string::npos) << out;
+  std::string page = obleff::readFile(md);
+  EXPECT_EQ(page.rfind("# Layer 1 by device choice\n", 0), 0u) << page;
+  EXPECT_NE(page.find("| corner | kind | bound | combined, stress | combined, no stress | binned, stress | binned, no "
+                      "stress |"), std::string::npos) << page;
+  EXPECT_NE(page.find("| tt_025C_1v80 | cell_rise | 10.00 % | 20.08 % (70.04 %) unmet U1 |"), std::string::npos) << page;
+  EXPECT_NE(page.find("| tt_025C_1v80 | pull-up | 1.300 (1.440) | 1.350 (1.500) |"), std::string::npos) << page;
+  // A CSV that cannot be read, or one obleff refuses: an error, and the page left as it was.
+  EXPECT_EQ(sh(script + " --join " + q(md) + " /nonexistent/layer1.csv", &out), 2) << out;
+  EXPECT_NE(out.find("Error 932: /nonexistent/layer1.csv cannot be read"), std::string::npos) << out;
+  EXPECT_EQ(sh(script + " --join " + q(md) + " " + q(casePath("layer1/bad_number.csv")), &out), 2) << out;
+  EXPECT_NE(out.find("Error 933:"), std::string::npos) << out;
+  EXPECT_EQ(obleff::readFile(md), page);
+  EXPECT_EQ(sh(script + " --join " + q(md), &out), 2) << out;
+  EXPECT_NE(out.find("Error 931:"), std::string::npos) << out;
+  EXPECT_EQ(sh(script + " --bogus", &out), 2) << out;
+  EXPECT_NE(out.find("Error 930: unknown argument '--bogus'"), std::string::npos) << out;
+}
+
+// The runs themselves, through a stand-in for obleff that records its arguments and writes the
+// made-up CSV of the device choice it was given (the join goes to the real binary): one check
+// per choice, each into its own folder, one cache; a run whose checks fail still counts.
+TEST(Scripts, Layer1ModelsRunsCheckOncePerDeviceChoice) {
+  std::string d = scratchDir("layer1_models_runs"), out;
+  std::ofstream(d + "/obleff") << "#!/usr/bin/env bash\n"
+                                  "[ \"$2\" = --join-layer1 ] && exec " << q(OBLEFF_BINARY) << " \"$@\"\n"
+                                  "echo \"$@\" >> " << q(d + "/args.log") << "\n"
+                                  "f=combined; o=\n"
+                                  "while [ $# -gt 0 ]; do case $1 in --out) o=$2; shift ;; --models) f=$2; shift ;;\n"
+                                  "  --no-stress) f=${f}_nostress ;; esac; shift; done\n"
+                                  "mkdir -p \"$o\" && cp " << q(casePath("layer1")) << "/$f.csv \"$o/layer1.csv\"\n"
+                                  "echo 'check: 1 passed, 0 unmet, 0 failed'\n"
+                                  "[ $f != binned ]\n";
+  fs::permissions(d + "/obleff", fs::perms::owner_all);
+  ASSERT_EQ(sh("env OBLEFF=" + q(d + "/obleff") + " " + kScripts + "layer1_models.sh --out " + q(d + "/out") +
+               " --cache " + q(d + "/cache") + " --jobs 3 --md " + q(d + "/page.md"), &out), 0) << out;
+  std::string args = obleff::readFile(d + "/args.log");
+  const std::string common = "check --libs hd,hdll --layers 1 --shipped tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95 "
+                             "--shipped-netlists plain,extracted --models ";
+  for (const char* choice : {"combined --out", "combined --no-stress --out", "binned --out", "binned --no-stress --out"})
+    EXPECT_NE(args.find(common + choice), std::string::npos) << choice << "\n" << args;
+  EXPECT_NE(args.find("--out " + d + "/out/binned_nostress --cache " + d + "/cache --jobs 3\n"), std::string::npos) << args;
+  EXPECT_NE(out.find("check (binned) exit 1"), std::string::npos) << out;
+  EXPECT_NE(obleff::readFile(d + "/page.md").find("| 8.00 % (40.00 %) | 15.00 % (45.00 %) |"), std::string::npos);
 }
 
 TEST(Scripts, SetupNamesTheMissingKitUnderAnEmptyPdkRoot) {

@@ -21,9 +21,11 @@
 #include "util/text.hpp"
 #include "verify/accuracy.hpp"
 #include "verify/bounds.hpp"
+#include "verify/layer1.hpp"
 #include "verify/path_check.hpp"
 #include "verify/planted.hpp"
 #include "verify/plot.hpp"
+#include "verify/unmet.hpp"
 
 #include <chrono>
 #include <functional>
@@ -49,7 +51,10 @@ struct CheckCommand {
   std::string layers = "1,2,3";   // which layers to run (and the models they need)
   int offGridPoints = 6;
   double target = 0.02;   // the new corner's grid target (char --target)
+  // A failed check that a row of this file lists is unmet, not a failure (verify/unmet.hpp).
+  std::string unmet = std::string(OBLEFF_SOURCE_DIR) + "/UNMET.md";
   bool listBounds = false;
+  std::string joinLayer1;   // layer1.csv files to join into one page (and nothing run)
 };
 
 std::string pct(double x) { return fmt::format("{:.2f} %", 100 * x); }
@@ -128,6 +133,7 @@ std::string histogramSection(const std::string& title, const std::vector<ErrorSa
 void runCheck(const CheckCommand& o) {
   auto& co = commonOptions();
   auto t0 = std::chrono::steady_clock::now();
+  const auto unmetRows = readUnmet(o.unmet);
   Kit kit = openChosenKit();
   auto libs = selectLibraries(kit, o.libs);
   auto sample = readCellList(o.sample);
@@ -173,7 +179,9 @@ void runCheck(const CheckCommand& o) {
   SimContext ctx = makeSimContext(kit, cache, dir + "/decks");
 
   std::vector<Finding> findings;
-  std::string md = "# obleff check\n\nDevices: " + kit.devices.describe() + ".\n\n";
+  std::string md = fmt::format("# obleff check\n\nDevices: {}. Not met yet: `{}` ({} rows; a failed check a row lists "
+                               "by its text is reported unmet, not failed).\n\n", kit.devices.describe(), o.unmet,
+                               unmetRows.size());
   std::map<std::string, CharacterisedCorner> newCorner;
   if (needNewCorner) {
     for (const auto* lib : libs) newCorner[lib->name] = loadCharacterisedCorner(o.corner, *lib);
@@ -186,13 +194,17 @@ void runCheck(const CheckCommand& o) {
                       c.thresholds.slewDerate, o.sample, pct(o.target));
   }
 
-  // Layer 1: shipped corners, each netlist kind, side by side.
+  // Layer 1: shipped corners, each netlist kind, side by side; every median and drive offset
+  // also as a row of <out>/layer1.csv (its result filled in once UNMET.md is read).
+  std::vector<Layer1Row> layer1Rows;
+  std::vector<int> layer1Finding;   // per row: its finding's index, -1 where reported
   if (!shipped.empty()) {
-    md += fmt::format("## Layer 1: shipped corners against the shipped tables\n\nBounds: median {} per table kind with the "
-          "kit's plain netlists (they carry no wiring capacitance and no junction areas); median {} for hd cells "
-          "re-extracted from their layouts with Magic (hdll extracted: reported, no bound promised). Errors relative to "
-          "the shipped value, delays with a floor of 0.1 x the input slew. Our tables are simulated at the shipped tables' "
-          "own index points (`char --index-from`), so nothing is interpolated.\n\n",
+    md += fmt::format("## Layer 1: shipped corners against the shipped tables\n\nBounds on the raw medians: {} per "
+          "table kind with the kit's plain netlists (they carry no wiring capacitance and no junction areas); {} for hd "
+          "cells re-extracted from their layouts with Magic (hdll extracted: reported, no bound promised). Errors "
+          "relative to the shipped value, delays with a floor of 0.1 x the input slew; nothing divided out. Our tables "
+          "are simulated at the shipped tables' own index points (`char --index-from`), so nothing is interpolated. "
+          "Every median and drive offset below is also a row of `layer1.csv`.\n\n",
           boundOf(BoundId::ShippedMedianPlain).text(std::nullopt), boundOf(BoundId::ShippedMedianExtracted).text(std::nullopt));
     std::string sideBySide = "### Plain and extracted side by side (medians; worst in brackets)\n\n| library | corner | "
                              "kind |";
@@ -225,8 +237,8 @@ void runCheck(const CheckCommand& o) {
             split = std::max(0.0, v[v.size() / 2]);
           }
         }
-        // Per netlist kind: the raw errors, the drive ratios (ours / shipped slope of delay
-        // against load, per arc and edge), and the errors with each edge divided by its drive.
+        // Per netlist kind: the raw errors and the drive ratios (ours / shipped slope of delay
+        // against load, per arc and edge).
         std::map<std::string, std::map<std::string, ErrorSummary>> byNetlist;
         std::vector<std::vector<ErrorSample>> keep;   // summaries point into these
         for (const auto& kind : shippedNetlists) {
@@ -236,7 +248,7 @@ void runCheck(const CheckCommand& o) {
           cc.temp = sc.temperature;
           cc.netlist = kind;
           CharacterisedCorner ours = loadCharacterisedCorner(cc, *lib);
-          std::vector<ErrorSample> all, drives, normalised;
+          std::vector<ErrorSample> all, drives;
           for (const auto& oc : ours.model.cells) {
             const LibertyCell* s = findCell(sm, oc.name);
             if (!s) continue;
@@ -245,36 +257,40 @@ void runCheck(const CheckCommand& o) {
             auto d = driveRatios(oc, *s);
             drives.insert(drives.end(), d.begin(), d.end());
           }
-          for (const auto& oc : ours.model.cells)
-            if (const LibertyCell* s = findCell(sm, oc.name)) {
-              auto e = compareWithShipped(oc, *s, &drives);
-              normalised.insert(normalised.end(), e.begin(), e.end());
-            }
           histograms += histogramSection(lib->name + " " + sc.name + " " + kind, all, {5, 10, 15, 20, 25, 50, 100},
                                          dir + "/shipped_" + lib->name + "_" + sc.name + "_" + kind + ".png");
           keep.push_back(all);
           byNetlist[kind] = summarize(keep.back());
-          keep.push_back(normalised);
-          for (const auto& [k, sum] : summarize(keep.back()))
-            if (k != "all") byNetlist[kind][k] = sum;
-          // The drives, as ratios ours / shipped (median and range over the arcs).
-          for (const char* edge : {"pull_up", "pull_down"}) {
-            std::vector<double> r;
-            for (const auto& d : drives)
-              if (d.kind == edge) r.push_back(d.table / d.reference);
-            if (r.empty()) continue;
-            std::sort(r.begin(), r.end());
-            driveLines += fmt::format("| {} | {} | {} | {} | {:.3f} | {:.3f}..{:.3f} |\n", lib->name, sc.name, kind, edge,
-                                      r[r.size() / 2], r.front(), r.back());
-          }
+          const Layer1Row base{lib->name, sc.name, kind, kit.devices.models, kit.devices.stress ? "on" : "off", "", 0, 0,
+                               std::nullopt, "reported"};
           // Which kinds are bounded, and by what: src/verify/bounds.cpp (docs/check.md).
           bool bounded = kind == "plain" || lib->name == "hd";
           for (const auto& [k, sum] : byNetlist[kind]) {
             if (k == "all") continue;
-            const Bound* b = layer1Bound(k, kind, bounded);
-            if (!b) continue;
-            double ref = b->id == BoundId::ShippedMedianExtractedFallCapacitance ? split : 0;
-            findings.push_back(judge(*b, fmt::format("layer 1 {} {} {} {}", lib->name, sc.name, kind, k), sum.median, ref));
+            Layer1Row row = base;
+            row.kind = k;
+            row.median = sum.median;
+            row.worst = sum.worst;
+            int at = -1;
+            if (const Bound* b = layer1Bound(k, kind, bounded)) {
+              double ref = b->id == BoundId::ShippedMedianExtractedFallCapacitance ? split : 0;
+              row.bound = b->upper(ref);
+              at = static_cast<int>(findings.size());
+              findings.push_back(judge(*b, fmt::format("layer 1 {} {} {} {}", lib->name, sc.name, kind, k), sum.median, ref));
+            }
+            layer1Rows.push_back(row);
+            layer1Finding.push_back(at);
+          }
+          // The drive offset of each edge: one number, reported.
+          for (const auto& d : driveOffsets(drives)) {
+            driveLines += fmt::format("| {} | {} | {} | {} | {:.3f} | {:.3f}..{:.3f} | {} |\n", lib->name, sc.name, kind,
+                                      d.edge, d.median, d.low, d.high, d.arcs);
+            Layer1Row row = base;
+            row.kind = "drive_" + d.edge;
+            row.median = d.median;
+            row.worst = d.farthest;
+            layer1Rows.push_back(row);
+            layer1Finding.push_back(-1);
           }
           if (kind == shippedNetlists.front())
             for (auto& f : consumersAccept(ours.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_" + sc.name,
@@ -291,23 +307,18 @@ void runCheck(const CheckCommand& o) {
           sideBySide += "\n";
         }
       }
-    md += sideBySide + "\nRows `<kind>/drive`: each edge's delay and transition divided by its arc's drive ratio below. "
-          "Not bounded: `three_state_disable` (measured to the output leaving the pulled level by 10 % of VDD, which the "
-          "shipped tables do not; docs/char.md), and with extracted netlists `three_state_enable` (its own precharge "
-          "method). Extracted `fall_capacitance`: our rise and fall capacitances are the charges of settled edges, equal by "
-          "charge conservation, while the shipped fall is below the shipped rise by the split named in its row; its bound "
-          "is 10 % plus that measured split.\n\n";
-    md += "### Drive: ours against the shipped tables\n\nThe slope of each arc's delay against load (its output's drive "
-          "resistance) at the shipped middle slew, ours / shipped: a ratio above 1 is a weaker device. Parasitics move a "
-          "delay's intercept, not this slope, so extraction cannot change it (plain and extracted agree below). Measured "
-          "with hd inv_1 at tt 1.8 V 25 C (slew 0.122 ns, loads 9.5 and 67.9 fF, docs/extraction.md): shipped pull-up "
-          "5.640 kohm, pull-down 3.343 kohm; the kit's continuous models (`combined/`, which obleff uses) 7.390 (1.31x) "
-          "and 3.257 (0.97x); its original binned s8 models (`ngspice/`) 6.617 (1.17x) and 2.902 (0.87x). Neither of the "
-          "kit's model sets drives like the models the shipped tables were made with, whose provenance the kit does not "
-          "state. So for extracted netlists the timing kinds are bounded (10 %) after each edge is divided by its own "
-          "drive ratio: that tests what extraction adds (the intercept: wiring and junction capacitance), which the plain "
-          "netlists miss (their `/drive` rows).\n\n| library | corner | netlist | edge | median | range |\n"
-          "|---|---|---|---|---|---|\n" + driveLines + "\n" + histograms;
+    md += sideBySide + "\nNot bounded: `three_state_disable` (measured to the output leaving the pulled level by 10 % of "
+          "VDD, which the shipped tables do not; docs/char.md), and with extracted netlists `three_state_enable` (its own "
+          "precharge method). Extracted `fall_capacitance`: our rise and fall capacitances are the charges of settled "
+          "edges, equal by charge conservation, while the shipped fall is below the shipped rise by the split named in its "
+          "row; its bound is 10 % plus that measured split.\n\n";
+    md += "### Drive offset: ours against the shipped tables (model generation)\n\nThe slope of each arc's delay "
+          "against load (its output's drive resistance) at the shipped middle slew, ours / shipped, per edge: the median "
+          "over the arcs, one number (a ratio above 1 is a weaker device). Parasitics move a delay's intercept, not this "
+          "slope, so extraction cannot change it. The shipped tables were made with device models the kit does not ship "
+          "(docs/extraction.md): this is that model-generation offset, reported, divided out of nothing.\n\n"
+          "| library | corner | netlist | edge | median | range | arcs |\n|---|---|---|---|---|---|---|\n" + driveLines +
+          "\n" + histograms;
   }
 
   // Layer 2: the new corner against direct runs.
@@ -510,13 +521,15 @@ void runCheck(const CheckCommand& o) {
   }
 
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-  int failed = 0, missed = 0;
+  // A failed check that UNMET.md lists is unmet, not failed; a listed one that passes gets a note.
+  const auto listed = listedBy(findings, unmetRows);
+  const CheckTally tl = tally(findings, listed, faults);
+  int missed = 0;
   // Every bound and every value from the one table (src/verify/bounds.cpp).
   md += "## Checks\n\n| check | bound | value | result |\n|---|---|---|---|\n";
-  for (const auto& f : findings) {
-    md += fmt::format("| {} | {} | {} | {} |\n", f.what, f.bound, f.value, f.ok ? "pass" : "**FAIL**");
-    failed += !f.ok;
-  }
+  for (size_t i = 0; i < findings.size(); ++i)
+    md += fmt::format("| {} | {} | {} | {} |\n", findings[i].what, findings[i].bound, findings[i].value,
+                      resultText(findings[i], listed[i]));
   if (!faults.empty()) {
     md += "\n## Planted faults (each on a copy; caught = a value outside its bound)\n\n| fault | caught when | value | "
           "caught |\n|---|---|---|---|\n";
@@ -525,15 +538,24 @@ void runCheck(const CheckCommand& o) {
       missed += !f.ok;
     }
   }
+  if (!tl.metNotes.empty()) {
+    md += "\n## Notes\n\n";
+    for (const auto& n : tl.metNotes) md += "- " + n + "\n";
+  }
   md += "\n## Bounds\n\nThe one table every check above reads (src/verify/bounds.cpp).\n\n" + boundTableMarkdown();
   md += fmt::format("\nRun: {:.0f} s wall on {} jobs.\n", wall, co.jobs);
+  for (size_t i = 0; i < layer1Rows.size(); ++i)
+    if (layer1Finding[i] >= 0) layer1Rows[i].result = resultWord(findings[layer1Finding[i]], listed[layer1Finding[i]]);
+  if (!layer1Rows.empty()) writeLayer1Csv(dir + "/layer1.csv", layer1Rows);
   writeFileAtomic(dir + "/report.md", md);
   std::cout << md;
-  // The closing line CI reads: every check and every planted fault counts once.
-  std::cout << fmt::format("\ncheck: {} passed, {} failed\n", findings.size() + faults.size() - failed - missed,
-                           failed + missed) << std::flush;
-  if (failed || missed)
-    fail(713, "check: {} check(s) failed and {} planted fault(s) not caught; see {}/report.md", failed, missed, dir);
+  // The closing lines CI reads: every check and every planted fault counts once.
+  std::cout << "\ncheck: " << tl.line() << "\n";
+  for (const auto& n : tl.metNotes) std::cout << "check: " << n << "\n";
+  std::cout << std::flush;
+  if (tl.failed)
+    fail(713, "check: {} check(s) failed (not listed in {}) and {} planted fault(s) not caught; see {}/report.md",
+         tl.failed - missed, o.unmet, missed, dir);
 }
 
 } // namespace
@@ -557,10 +579,15 @@ void setupCheckCommand(CLI::App& app, std::function<void()>& action) {
   cmd->add_option("--off-grid-points", o.offGridPoints, "random off-grid points per arc")->capture_default_str();
   addCornerOptions(cmd, o.corner);
   addCommonSimOptions(cmd);
+  cmd->add_option("--unmet", o.unmet, "UNMET.md: a failed check a row's what names verbatim is unmet, not failed")
+      ->capture_default_str();
   cmd->add_flag("--list-bounds", o.listBounds, "print the bounds every check is judged by (Markdown) and exit");
+  cmd->add_option("--join-layer1", o.joinLayer1,
+                  "layer1.csv files of several checks (comma-separated): print them as one Markdown page and exit");
   cmd->callback([&action] {
     action = [] {
       if (o.listBounds) std::cout << boundTableMarkdown();
+      else if (!o.joinLayer1.empty()) std::cout << layer1ModelsMarkdown(readLayer1Csvs(split(o.joinLayer1, ',')));
       else runCheck(o);
     };
   });

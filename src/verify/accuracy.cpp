@@ -293,46 +293,29 @@ std::vector<ErrorSample> driveRatios(const LibertyCell& ours, const LibertyCell&
   return out;
 }
 
-std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped,
-                                            const std::vector<ErrorSample>* drives) {
+std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped) {
   std::vector<ErrorSample> samples;
   for (const auto& sp : shipped.pins) {
     const LibertyPin* op = findPin(ours, sp.name);
-    if (!op || drives) continue;   // normalised: timing only
-    if (sp.direction == "input") {
-      const std::pair<const std::optional<double>*, const std::optional<double>*> caps[] = {
-          {&op->capacitance, &sp.capacitance}, {&op->riseCapacitance, &sp.riseCapacitance},
-          {&op->fallCapacitance, &sp.fallCapacitance}};
-      const char* names[] = {"capacitance", "rise_capacitance", "fall_capacitance"};
-      for (int k = 0; k < 3; ++k)
-        if (*caps[k].first && *caps[k].second) {
-          ErrorSample s;
-          s.cell = ours.name;
-          s.arc = sp.name;
-          s.kind = names[k];
-          s.table = **caps[k].first;
-          s.reference = **caps[k].second;
-          s.error = std::abs(s.table - s.reference) / std::abs(s.reference);
-          samples.push_back(s);
-        }
-      continue;
-    }
+    if (!op || sp.direction != "input") continue;
+    const std::pair<const std::optional<double>*, const std::optional<double>*> caps[] = {
+        {&op->capacitance, &sp.capacitance}, {&op->riseCapacitance, &sp.riseCapacitance},
+        {&op->fallCapacitance, &sp.fallCapacitance}};
+    const char* names[] = {"capacitance", "rise_capacitance", "fall_capacitance"};
+    for (int k = 0; k < 3; ++k)
+      if (*caps[k].first && *caps[k].second) {
+        ErrorSample s;
+        s.cell = ours.name;
+        s.arc = sp.name;
+        s.kind = names[k];
+        s.table = **caps[k].first;
+        s.reference = **caps[k].second;
+        s.error = std::abs(s.table - s.reference) / std::abs(s.reference);
+        samples.push_back(s);
+      }
   }
   forMatchingGroups(ours, shipped, [&](const LibertyPin& sp, const TimingGroup& st, const TimingGroup& ot) {
     std::string arc = arcLabel(sp, st, ot);
-    // The edge's drive ratio (rise tables: the pull-up's, fall: the pull-down's), or 1.
-    double drive[2] = {1, 1};
-    if (drives) {
-      if (st.timingType != "combinational") return;
-      bool found[2] = {false, false};
-      for (const auto& d : *drives)
-        if (d.cell == ours.name && d.arc == arc) {
-          int e = d.kind == "pull_up" ? 0 : 1;
-          drive[e] = d.table / d.reference;
-          found[e] = true;
-        }
-      if (!found[0] || !found[1]) return;
-    }
     const std::optional<TableModel>* ours4[4] = {&ot.cellRise, &ot.cellFall, &ot.riseTransition, &ot.fallTransition};
     const std::optional<TableModel>* ship4[4] = {&st.cellRise, &st.cellFall, &st.riseTransition, &st.fallTransition};
     for (int kind = 0; kind < 4; ++kind) {
@@ -343,11 +326,10 @@ std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const Liber
           ErrorSample s;
           s.cell = ours.name;
           s.arc = arc;
-          s.kind = std::string(st.timingType == "combinational" ? "" : st.timingType + ":") + tableKindName(kind) +
-                   (drives ? "/drive" : "");
+          s.kind = std::string(st.timingType == "combinational" ? "" : st.timingType + ":") + tableKindName(kind);
           s.slew = sh.index1[i];
           s.load = sh.index2[j];
-          s.table = (*ours4[kind])->lookup(s.slew, s.load) / drive[kind % 2];
+          s.table = (*ours4[kind])->lookup(s.slew, s.load);
           s.reference = sh.values[i][j];
           s.error = timingError(s.table, s.reference, s.slew);
           samples.push_back(s);

@@ -45,10 +45,8 @@ std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& c
 std::vector<ErrorSample> driveRatios(const LibertyCell& ours, const LibertyCell& shipped);
 
 // Our tables (interpolated) at the shipped tables' own index points, and pin capacitances.
-// Errors are relative to the shipped value (with the 0.1 x slew floor for delays). With
-// `drives` (from driveRatios), each edge's delay and transition are divided by its arc's
-// drive ratio first (kinds named "<kind>/drive"): what is left is the parasitics' share.
-std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped,
-                                            const std::vector<ErrorSample>* drives = nullptr);
+// Errors are relative to the shipped value (with the 0.1 x slew floor for delays): raw, nothing
+// divided out.
+std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped);
 
 } // namespace obleff

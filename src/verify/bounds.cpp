@@ -31,9 +31,8 @@ const char* figureKindName(FigureKind k) {
 FigureKind figureKindOf(const std::string& kind) {
   for (K k : {K::Delay, K::Transition, K::Capacitance, K::Energy, K::Leakage, K::Path, K::Ratio, K::Level})
     if (kind == figureKindName(k)) return k;
-  // A table kind: drop a timing_type prefix (three_state_enable:cell_rise) and a /drive suffix.
+  // A table kind: drop a timing_type prefix (three_state_enable:cell_rise).
   std::string k = kind.substr(kind.find(':') == std::string::npos ? 0 : kind.find(':') + 1);
-  if (endsWith(k, "/drive")) k = k.substr(0, k.size() - 6);
   if (k == "capacitance" || k == "rise_capacitance" || k == "fall_capacitance") return K::Capacitance;
   if (k == "leakage_power") return K::Leakage;
   if (k == "rise_power" || k == "fall_power" || k == "input_rise_power" || k == "input_fall_power") return K::Energy;
@@ -50,9 +49,10 @@ const std::vector<Bound>& boundTable() {
        {K::Delay, K::Transition, K::Capacitance}, -kOpen, 0.25, 0, 0, "", true,
        "the issues: plain netlists carry no wiring and no junction capacitance"},
       {BoundId::ShippedMedianExtracted, "shipped_median_extracted",
-       "layer 1: hd cells re-extracted with Magic, timing kinds with each edge's drive ratio divided out", "median",
+       "layer 1: hd cells re-extracted with Magic against the shipped tables, raw", "median",
        {K::Delay, K::Transition, K::Capacitance}, -kOpen, 0.10, 0, 0, "", true,
-       "the issues; the drive (device models) is no parasitic's doing (docs/extraction.md); hdll extracted reported"},
+       "the issues; nothing divided out: the drive offset (ours / shipped slope of delay against load, from "
+       "device models the kit does not ship) is reported beside (docs/extraction.md); hdll extracted reported"},
       {BoundId::ShippedMedianExtractedFallCapacitance, "shipped_median_extracted_fall_capacitance",
        "layer 1: extracted fall_capacitance against the shipped", "median", {K::Capacitance}, -kOpen, 0.10, 0, 1,
        "the shipped tables' median (rise - fall)/fall split", true,
@@ -163,16 +163,13 @@ const Bound& layer2Bound(const std::string& sampleKind, bool onGrid) {
 }
 
 const Bound* layer1Bound(const std::string& kind, const std::string& netlist, bool boundedLibrary) {
+  figureKindOf(kind);   // a kind no bound knows is an error (730), never left unbounded
   if (!boundedLibrary || startsWith(kind, "three_state_disable:")) return nullptr;
-  bool drive = endsWith(kind, "/drive");
-  FigureKind k = figureKindOf(kind);
-  if (netlist == "plain") return drive ? nullptr : &boundOf(BoundId::ShippedMedianPlain);
+  if (netlist == "plain") return &boundOf(BoundId::ShippedMedianPlain);
   if (netlist != "extracted") fail(733, "layer 1: no bound for netlists '{}' (plain or extracted)", netlist);
   if (startsWith(kind, "three_state_enable:")) return nullptr;
-  if (k == K::Capacitance)
-    return &boundOf(kind == "fall_capacitance" ? BoundId::ShippedMedianExtractedFallCapacitance
-                                               : BoundId::ShippedMedianExtracted);
-  return drive ? &boundOf(BoundId::ShippedMedianExtracted) : nullptr;
+  return &boundOf(kind == "fall_capacitance" ? BoundId::ShippedMedianExtractedFallCapacitance
+                                             : BoundId::ShippedMedianExtracted);
 }
 
 Finding judge(const Bound& b, const std::string& what, double value, double ref, const std::string& where) {

@@ -1,0 +1,126 @@
+#include "verify/unmet.hpp"
+#include "util/error.hpp"
+#include "util/text.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+
+namespace obleff {
+
+namespace {
+
+// A table line split into its cells; "\|" stays inside its cell, as |.
+std::vector<std::string> cells(const std::string& line) {
+  std::vector<std::string> out;
+  std::string cur;
+  for (size_t i = 0; i < line.size(); ++i) {
+    if (line[i] == '\\' && i + 1 < line.size() && line[i + 1] == '|') {
+      cur += '|';
+      ++i;
+    } else if (line[i] == '|') {
+      out.push_back(trim(cur));
+      cur.clear();
+    } else {
+      cur += line[i];
+    }
+  }
+  out.push_back(trim(cur));
+  return out;   // out[0] is what stands before the first |
+}
+
+std::string withoutBlanks(const std::string& s) {
+  std::string out;
+  for (char c : s)
+    if (c != ' ' && c != '\t') out += c;
+  return out;
+}
+
+bool nameChar(char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '/'; }
+
+} // namespace
+
+std::vector<UnmetRow> readUnmet(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) fail(740, "{} cannot be read: check reads UNMET.md (--unmet) for the checks not met yet", path);
+  std::vector<UnmetRow> rows;
+  // The header (any spacing), then its |---| line, then rows until the first line that is not
+  // the table's: as scripts/unmet.sh reads it.
+  int state = 0;
+  std::string line;
+  while (std::getline(in, line)) {
+    if (state == 0) {
+      if (withoutBlanks(line) == "|id|what|bound|measured|why|since|") state = 1;
+    } else if (state == 1) {
+      state = 2;
+    } else if (trim(line).rfind('|', 0) == 0) {
+      auto c = cells(line);
+      if (c.size() > 2) rows.push_back({c[1], c[2]});
+    } else {
+      break;
+    }
+  }
+  if (state == 0) fail(741, "{} has no table with the header | id | what | bound | measured | why | since |", path);
+  return rows;
+}
+
+const UnmetRow* rowListing(const std::vector<UnmetRow>& rows, const std::string& findingWhat) {
+  if (findingWhat.empty()) return nullptr;
+  for (const auto& r : rows)
+    for (size_t at = r.what.find(findingWhat); at != std::string::npos; at = r.what.find(findingWhat, at + 1)) {
+      size_t end = at + findingWhat.size();
+      bool pre = at > 0 && (nameChar(r.what[at - 1]) || r.what[at - 1] == '.');
+      bool post = end < r.what.size() && nameChar(r.what[end]);
+      if (!pre && !post) return &r;
+    }
+  return nullptr;
+}
+
+std::vector<std::string> listedBy(const std::vector<Finding>& findings, const std::vector<UnmetRow>& rows) {
+  std::vector<std::string> ids;
+  for (const auto& f : findings) {
+    const UnmetRow* r = rowListing(rows, f.what);
+    ids.push_back(r ? r->id : "");
+  }
+  return ids;
+}
+
+std::string resultWord(const Finding& f, const std::string& row) {
+  if (f.ok) return "pass";
+  return row.empty() ? "fail" : "unmet " + row;
+}
+
+std::string resultText(const Finding& f, const std::string& row) {
+  if (f.ok) return row.empty() ? "pass" : "pass; met: UNMET row " + row + " can go";
+  return row.empty() ? "**FAIL**" : "unmet (" + row + ")";
+}
+
+CheckTally tally(const std::vector<Finding>& findings, const std::vector<std::string>& listed,
+                 const std::vector<Finding>& faults) {
+  CheckTally t;
+  for (size_t i = 0; i < findings.size(); ++i) {
+    const Finding& f = findings[i];
+    const std::string& row = listed.at(i);
+    if (f.ok) {
+      ++t.passed;
+      if (!row.empty()) t.metNotes.push_back("met: UNMET row " + row + " can go (" + f.what + ": " + f.value + ")");
+    } else if (!row.empty()) {
+      ++t.unmet;
+      if (std::find(t.unmetRows.begin(), t.unmetRows.end(), row) == t.unmetRows.end()) t.unmetRows.push_back(row);
+    } else {
+      ++t.failed;
+    }
+  }
+  for (const auto& f : faults) ++(f.ok ? t.passed : t.failed);
+  return t;
+}
+
+std::string CheckTally::line() const {
+  std::string rows;
+  for (const auto& r : unmetRows) rows += (rows.empty() ? "" : ", ") + r;
+  return fmt::format("{} passed, {} unmet{}, {} failed", passed, unmet,
+                     rows.empty() ? "" : " (UNMET.md row" + std::string(unmetRows.size() > 1 ? "s " : " ") + rows + ")",
+                     failed);
+}
+
+} // namespace obleff

@@ -3,14 +3,16 @@
 The one list of figures not yet met (each with its measured value) and of every part of the
 users' brief not built yet. `.ci/run` prints it at its end, green or red; `scripts/release.sh`
 refuses while it holds a row; a test that ctest skips or leaves disabled fails CI unless a
-row's `what` names it. A row leaves only with the change that meets it. Measured values: the
-landing check of 2026-12-17 (`docs/check_report_sample.md`; layer 1 identical to 2026-12-16's) unless the row says otherwise.
+row's `what` names it; `obleff check` fails on a check outside its bound unless a row's `what`
+names it verbatim (the report's `check` text: it is then reported unmet, with its value; a listed
+check that passes is reported as a row that can go). A row leaves only with the change that meets
+it. Measured values: the landing check of 2026-12-17 (`docs/check_report_sample.md`; layer 1 identical to 2026-12-16's) unless the row says otherwise.
 
 | id | what | bound | measured | why | since |
 |---|---|---|---|---|---|
-| U1 | hd extracted `cell_rise` against the shipped tables, raw median | 10 % | tt 20.08 %, ss -40 C 14.98 %, ff 100 C 35.72 % | the kit's pull-up drives 1.18-1.67x weaker than the shipped tables' devices (drive ratio, docs/extraction.md); held by that measured reason: bounded after each edge is divided by its drive (tt 3.90 %, ss 2.94 %, ff 7.45 %); the missing stress parameters explain part (U7) | 2026-12-16, issue 5 |
-| U2 | hd extracted `rise_transition` against the shipped tables, raw median | 10 % | tt 19.27 %, ss 16.17 %, ff 31.81 % | as U1 (the pull-up drive); /drive: 1.77 / 1.61 / 4.83 % | 2026-12-16, issue 5 |
-| U3 | hd extracted `cell_fall` and `fall_transition` at ss -40 C, raw median | 10 % | 17.57 %, 14.25 % | the kit's pull-down drives 0.77-0.84x the shipped tables' there; /drive: 4.74 % each | 2026-12-16, issue 5 |
+| U1 | hd extracted `cell_rise` against the shipped tables, raw median: `layer 1 hd tt_025C_1v80 extracted cell_rise`, `layer 1 hd ss_n40C_1v44 extracted cell_rise`, `layer 1 hd ff_100C_1v95 extracted cell_rise` | 10 % | tt 20.08 %, ss -40 C 14.98 %, ff 100 C 35.72 % (without layout stress) | the kit's pull-up drives 1.18-1.67x weaker than the shipped tables' devices (docs/extraction.md): a model-generation offset (the shipped tables were made with models the kit does not ship), which check reports per corner and edge and, since issue 16, divides out of nothing (divided out, the medians were tt 3.90 %, ss 2.94 %, ff 7.45 %); the missing stress parameters explain part (U7) | 2026-12-16, issue 5 |
+| U2 | hd extracted `rise_transition` against the shipped tables, raw median: `layer 1 hd tt_025C_1v80 extracted rise_transition`, `layer 1 hd ss_n40C_1v44 extracted rise_transition`, `layer 1 hd ff_100C_1v95 extracted rise_transition` | 10 % | tt 19.27 %, ss 16.17 %, ff 31.81 % (without layout stress) | as U1 (the pull-up drive); with the drive divided out: 1.77 / 1.61 / 4.83 % | 2026-12-16, issue 5 |
+| U3 | hd extracted `cell_fall` and `fall_transition` at ss -40 C, raw median: `layer 1 hd ss_n40C_1v44 extracted cell_fall`, `layer 1 hd ss_n40C_1v44 extracted fall_transition` | 10 % | 17.57 %, 14.25 % (without layout stress) | the kit's pull-down drives 0.77-0.84x the shipped tables' there (the model-generation offset); with the drive divided out: 4.74 % each | 2026-12-16, issue 5 |
 | U4 | hd extracted `fall_capacitance` against the shipped tables, median | 10 % | tt 10.17 %, ss 12.38 %, ff 10.50 % | held by a measured reason, not met: the gate applies 10 % plus the shipped tables' own median rise/fall split (8.73 / 11.30 / 6.62 %); ours are settled-edge charges, equal by charge conservation | 2026-12-16, issue 5 |
 | U5 | hdll cells re-extracted (`--netlist extracted`) against the shipped tables | none promised | raw medians up to 30.63 % (ff `cell_rise`), `fall_capacitance` 17.80-20.34 % | reported, not bounded: no bound has been set or met for hdll extraction | 2026-12-16, issue 5 |
 | U6 | `three_state_disable` against the shipped tables; extracted `three_state_enable` | 25 % / 10 % | not compared; enable reported only | our disable is timed to the output leaving its pulled level by 10 % of VDD, which the shipped tables' definition is not; the enable uses its own precharge bench (docs/char.md) | 2026-12-16, issue 5 |

@@ -2,13 +2,23 @@
 
 `obleff check [--libs hd,hdll] [--sample tests/cases/check_sample.txt] [--vdd mep --temp 25]
 [--shipped tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95] [--shipped-netlists plain,extracted]
-[--layers 1,2,3] [--target 0.02] [--plant all]` writes the models afresh through the commands a
+[--layers 1,2,3] [--target 0.02] [--plant all] [--unmet UNMET.md]` writes the models afresh through the commands a
 user runs (`mep` with `--levels-of` the sample, `char` at the new corner and at each shipped
 corner with each netlist kind, `effort`), then checks them. `--layers 1` runs only what layer 1
 needs (the shipped corners), and so on. `obleff check --list-bounds` prints the bounds every
 check is judged by, and exits. Report:
 `<out>/report.md` (default `results/check/report.md`; the check writes only under its `--out`: its mep, char and effort results too, never over those stored under `results/`), with a text histogram and a gnuplot PNG per table kind and library.
-It exits non-zero if any check is outside its bound or any planted fault is not caught.
+It exits non-zero if any check is outside its bound and not listed in `UNMET.md`, or any planted fault is not
+caught. `UNMET.md` (`--unmet FILE`, default the repository's) is read as `scripts/unmet.sh` reads it: a failed
+check whose text (the report's `check` column, e.g. `layer 1 hd tt_025C_1v80 extracted cell_rise`) stands
+verbatim, as whole words, in some row's `what` is reported `unmet (U<n>)` with its measured value, counted apart,
+and does not fail the check (the rule `scripts/test.sh` applies to a skipped test); a listed check that passes gets
+the note `met: UNMET row U<n> can go`. The closing line: `check: N passed, M unmet (UNMET.md rows ...), K failed`.
+Layer 1 also writes every median it reports and each drive offset to `<out>/layer1.csv` (columns library, corner,
+netlist, models, stress, kind, median, worst, bound, result; errors and bounds as fractions, offsets as ratios;
+result pass, fail, `unmet U<n>` or reported); `scripts/layer1_models.sh` runs layer 1 under each of the four device
+choices (`--models combined|binned`, with and without `--no-stress`) and joins their CSVs into
+`docs/layer1_models.md` (`obleff check --join-layer1 a.csv,b.csv,...` prints that page).
 `scripts/test.sh` (and so `.ci/run`) runs it after the unit tests with an empty cache.
 
 ## Layers and bounds
@@ -21,7 +31,7 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 
 | layer | what | bound | basis |
 |---|---|---|---|
-| 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables; pin capacitances; plain and extracted netlists side by side; each arc's drive ratio (ours / shipped slope of delay against load) | median <= 25 % per kind (plain); hd extracted: timing kinds <= 10 % once each edge is divided by its drive ratio (`<kind>/drive`), capacitances <= 10 %; hdll extracted reported | the issues; plain netlists carry no wiring or junction capacitance; `--netlist extracted` re-extracts each cell with Magic. The drive: the kit's devices drive differently from those behind the shipped tables (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss), by slopes no parasitic can change; measured with both of the kit's model sets (docs/extraction.md). Raw extracted medians and the drive ratios are reported beside. Not bounded: `three_state_disable` (timed to 10 % of VDD from a pulled level, which the shipped tables do not), extracted `three_state_enable` (its own precharge method). Extracted `fall_capacitance`: 10 % + the shipped tables' own median (rise - fall)/fall, since our rise and fall are the charges of settled edges, equal by charge conservation |
+| 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables; pin capacitances; plain and extracted netlists side by side; per library, corner, netlist kind and edge the drive offset (the median over arcs of ours / shipped slope of delay against load) | raw median <= 25 % per kind (plain); hd extracted: raw median <= 10 % per kind; hdll extracted reported; the drive offset reported | the issues; plain netlists carry no wiring or junction capacitance; `--netlist extracted` re-extracts each cell with Magic. Nothing is divided out of the medians. The drive offset is a model-generation offset: the shipped tables were made with device models the kit does not ship, and neither of its model sets drives like them (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss, measured without the layout stress parameters; docs/extraction.md), by slopes no parasitic can change; it is reported as one number per edge, beside the medians. Not bounded: `three_state_disable` (timed to 10 % of VDD from a pulled level, which the shipped tables do not), extracted `three_state_enable` (its own precharge method). Extracted `fall_capacitance`: 10 % + the shipped tables' own median (rise - fall)/fall, since our rise and fall are the charges of settled edges, equal by charge conservation |
 | 2 on-grid | a direct run at 2 random index points per arc | <= 0.5 % | char's own convergence tolerance: an index point rerun must reproduce the table |
 | 2 off-grid | 6 log-uniform points per arc, none within 1 % of an index | worst <= 5 % per point | the issue; the grid targets 2 % at midpoints |
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
@@ -50,7 +60,7 @@ requires this copy to equal it, so the page cannot drift from what the checks ap
 | bound | figure | kinds | limit | basis |
 |---|---|---|---|---|
 | shipped_median_plain | layer 1: our tables at the shipped index points against the shipped tables, kit's plain netlists | delay, transition, capacitance | median <= 25.00 % | the issues: plain netlists carry no wiring and no junction capacitance |
-| shipped_median_extracted | layer 1: hd cells re-extracted with Magic, timing kinds with each edge's drive ratio divided out | delay, transition, capacitance | median <= 10.00 % | the issues; the drive (device models) is no parasitic's doing (docs/extraction.md); hdll extracted reported |
+| shipped_median_extracted | layer 1: hd cells re-extracted with Magic against the shipped tables, raw | delay, transition, capacitance | median <= 10.00 % | the issues; nothing divided out: the drive offset (ours / shipped slope of delay against load, from device models the kit does not ship) is reported beside (docs/extraction.md); hdll extracted reported |
 | shipped_median_extracted_fall_capacitance | layer 1: extracted fall_capacitance against the shipped | capacitance | median <= 10.00 % + 1 x the shipped tables' median (rise - fall)/fall split | our rise and fall capacitances are the charges of settled edges, equal by charge conservation; the shipped fall is below the shipped rise by that split |
 | on_grid | layer 2: a direct run at an index point against the table's own value | delay, transition, energy | worst <= 0.50 % | = char's convergence tolerance (char/characterize.hpp): a rerun of an index point must reproduce it |
 | off_grid | layer 2: a direct run off the index points against the table's interpolation | delay, transition, energy | worst <= 5.00 % | the issue; the grid targets 2 % at its midpoints |

@@ -76,10 +76,13 @@ away from the shipped tables. Why, measured:
   1.247-1.252, buf_1 1.174-1.180), and falls only at the two slowest, 0.65 and 1.5 ns, where
   the input ramp itself limits the edge (inv_1 1.256, 1.168). `check` takes it at the middle
   slew, 0.122 ns.
-- **So the check bounds what extraction is responsible for**: for hd extracted, each edge's
-  delay and transition are divided by its own arc's drive ratio (`<kind>/drive` rows), and the
-  median of that must be within 10 %; the raw medians and the drive ratios are reported beside
-  it. Plain netlists, divided the same way, stay outside (their intercepts are 0.63-0.86x of the
-  shipped ones): the rows show it, so the normalised check does not pass by construction.
-- Pin capacitance needs no normalisation (it is a charge, no drive in it): extracted within
+- **So the check reports it as one number and divides it out of nothing** (since issue 16):
+  layer 1 bounds the raw medians (hd extracted within 10 %), and gives per library, corner,
+  netlist kind and edge the median drive ratio ours / shipped as the model-generation offset
+  (the report's drive table, and rows `drive_pull_up` / `drive_pull_down` of `layer1.csv`).
+  Where the offset keeps a raw median outside its bound, UNMET.md lists it with its value (U1-U3);
+  with each edge divided by its drive, as the check did before, those medians were within 10 %
+  (1.6-7.5 %). `scripts/layer1_models.sh` runs layer 1 under both model sets, with and without
+  the layout stress parameters, into `docs/layer1_models.md`.
+- Pin capacitance has no drive in it (it is a charge): extracted within
   10 % (fall_capacitance: 10 % plus the shipped tables' own rise/fall split, see docs/check.md).
