@@ -15,7 +15,15 @@ namespace obleff {
 // for leakage charge. One deck sweeps VDD from 0.1 to 1.8 V, so one reltol: 1e-6; the
 // energies are charge integrals over whole cycles, checked against C.V^2 (docs/mep.md).
 // itl1=1000: see ArcSimSetup::defaultSimOptions (DC points below 0.6 V).
-static const char* kEnergySimOptions = "reltol=1e-6 abstol=1e-16 vntol=1e-9 gmin=1e-15 itl1=1000 method=gear trtol=0.1";
+// vntol=1e-6 V: at 1e-9 V (and at 1e-7 V) Newton never met it on extracted cells with stress
+// near 0.2 V (hd nor2_4 at 0.20 and 0.26 V: every stepping failed, and the transient-op fallback
+// left a false solution, 0.0497 V where the output rests at 3.2e-5 V); 1 uV is 5e-6 of the
+// lowest supply searched and moves a cycle's charge by ~1e-21 C of its ~1e-15 C.
+static const char* kEnergySimOptions = "reltol=1e-6 abstol=1e-16 vntol=1e-6 gmin=1e-15 itl1=1000 method=gear trtol=0.1";
+// A DC solution carries one current: what the supply gives, the ground takes (the inputs' gate
+// current is orders below). Converged points agree within 0.5 %; ngspice's transient-op
+// fallback, when it stops short of DC, left them 2x apart.
+constexpr double kDcCurrentBalance = 0.05;
 
 namespace {
 
@@ -115,8 +123,13 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
   std::vector<std::vector<StateLeakage>> out(vdds.size());
   for (size_t k = 0; k < vdds.size(); ++k)
     for (unsigned v = 0; v < nStates; ++v) {
-      const auto& m = results[k * nStates + v].values;
-      out[k].push_back({stateName(f, v), m.at("ileak"), m.at("vout")});
+      const PointResult& r = results[k * nStates + v];
+      const auto& m = r.values;
+      double supply = m.at("ileak"), ground = m.at("ignd");
+      if (std::abs(supply - ground) > kDcCurrentBalance * std::max(std::abs(supply), std::abs(ground)) + 1e-18)
+        fail(287, "{} at {}: not a DC solution (the supply gives {:.4g} A, the ground takes {:.4g} A); deck {}",
+             cell.name, sweep.points[k * nStates + v].id, supply, ground, r.deck);
+      out[k].push_back({stateName(f, v), supply, m.at("vout")});
     }
   releaseDecks(results, ctx);
   return out;

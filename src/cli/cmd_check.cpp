@@ -315,7 +315,8 @@ void runCheck(const CheckCommand& o) {
     md += "### Drive offset: ours against the shipped tables (model generation)\n\nThe slope of each arc's delay "
           "against load (its output's drive resistance) at the shipped middle slew, ours / shipped, per edge: the median "
           "over the arcs, one number (a ratio above 1 is a weaker device). Parasitics move a delay's intercept, not this "
-          "slope, so extraction cannot change it. The shipped tables were made with device models the kit does not ship "
+          "slope; extraction changes it only through each device's own stress parameters (sa/sb from the layout, "
+          "against the CDL's one constant). The shipped tables were made with device models the kit does not ship "
           "(docs/extraction.md): this is that model-generation offset, reported, divided out of nothing.\n\n"
           "| library | corner | netlist | edge | median | range | arcs |\n|---|---|---|---|---|---|---|\n" + driveLines +
           "\n" + histograms;

@@ -6,17 +6,16 @@ refuses while it holds a row; a test that ctest skips or leaves disabled fails C
 row's `what` names it; `obleff check` fails on a check outside its bound unless a row's `what`
 names it verbatim (the report's `check` text: it is then reported unmet, with its value; a listed
 check that passes is reported as a row that can go). A row leaves only with the change that meets
-it. Measured values: the landing check of 2026-12-17 (`docs/check_report_sample.md`; layer 1 identical to 2026-12-16's) unless the row says otherwise.
+it. Measured values: the landing check of 2026-12-17 (`docs/check_report_sample.md`; layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the row says otherwise.
 
 | id | what | bound | measured | why | since |
 |---|---|---|---|---|---|
-| U1 | hd extracted `cell_rise` against the shipped tables, raw median: `layer 1 hd tt_025C_1v80 extracted cell_rise`, `layer 1 hd ss_n40C_1v44 extracted cell_rise`, `layer 1 hd ff_100C_1v95 extracted cell_rise` | 10 % | tt 20.08 %, ss -40 C 14.98 %, ff 100 C 35.72 % (without layout stress) | the kit's pull-up drives 1.18-1.67x weaker than the shipped tables' devices (docs/extraction.md): a model-generation offset (the shipped tables were made with models the kit does not ship), which check reports per corner and edge and, since issue 16, divides out of nothing (divided out, the medians were tt 3.90 %, ss 2.94 %, ff 7.45 %); the missing stress parameters explain part (U7) | 2026-12-16, issue 5 |
-| U2 | hd extracted `rise_transition` against the shipped tables, raw median: `layer 1 hd tt_025C_1v80 extracted rise_transition`, `layer 1 hd ss_n40C_1v44 extracted rise_transition`, `layer 1 hd ff_100C_1v95 extracted rise_transition` | 10 % | tt 19.27 %, ss 16.17 %, ff 31.81 % (without layout stress) | as U1 (the pull-up drive); with the drive divided out: 1.77 / 1.61 / 4.83 % | 2026-12-16, issue 5 |
-| U3 | hd extracted `cell_fall` and `fall_transition` at ss -40 C, raw median: `layer 1 hd ss_n40C_1v44 extracted cell_fall`, `layer 1 hd ss_n40C_1v44 extracted fall_transition` | 10 % | 17.57 %, 14.25 % (without layout stress) | the kit's pull-down drives 0.77-0.84x the shipped tables' there (the model-generation offset); with the drive divided out: 4.74 % each | 2026-12-16, issue 5 |
-| U4 | hd extracted `fall_capacitance` against the shipped tables, median | 10 % | tt 10.17 %, ss 12.38 %, ff 10.50 % | held by a measured reason, not met: the gate applies 10 % plus the shipped tables' own median rise/fall split (8.73 / 11.30 / 6.62 %); ours are settled-edge charges, equal by charge conservation | 2026-12-16, issue 5 |
-| U5 | hdll cells re-extracted (`--netlist extracted`) against the shipped tables | none promised | raw medians up to 30.63 % (ff `cell_rise`), `fall_capacitance` 17.80-20.34 % | reported, not bounded: no bound has been set or met for hdll extraction | 2026-12-16, issue 5 |
+| U1 | hd extracted `cell_rise` against the shipped tables, raw median: `layer 1 hd ff_100C_1v95 extracted cell_rise` | 10 % | ff 100 C 28.74 % (tt 8.97 % and ss -40 C 6.42 % are met since the layout stress parameters, issue 16; without them tt 20.08 %, ss 14.98 %, ff 35.72 %) | the model-generation offset: at ff our pull-up drives 1.374x weaker than the shipped tables' devices (extracted; plain 1.329), which check reports per corner and edge and divides out of nothing; `docs/layer1_models.md` shows that neither of the kit's model sets, with or without stress, removes it | 2026-12-16, issue 5 |
+| U2 | hd extracted `rise_transition` against the shipped tables, raw median: `layer 1 hd tt_025C_1v80 extracted rise_transition`, `layer 1 hd ff_100C_1v95 extracted rise_transition` | 10 % | tt 11.38 %, ff 100 C 26.43 % (ss -40 C 6.75 % met since issue 16; without stress 19.27 / 16.17 / 31.81 %) | as U1: the pull-up offset (extracted tt 1.129, ff 1.374) | 2026-12-16, issue 5 |
+| U3 | hd extracted `cell_fall` and `fall_transition` against the shipped tables, raw median: `layer 1 hd ss_n40C_1v44 extracted cell_fall`, `layer 1 hd ss_n40C_1v44 extracted fall_transition`, `layer 1 hd ff_100C_1v95 extracted cell_fall` | 10 % | ss -40 C 13.00 %, 11.94 %; ff 100 C `cell_fall` 11.01 % (without stress: ss 17.57 %, 14.25 %, ff 7.4 %) | the pull-down offset: ss 0.862x (ours drives stronger), ff 1.051x; the nfet's stress parameters weaken its pull-down by ~5 % (plain tt 1.002 -> 1.056), which moved ff `cell_fall` past 10 % | 2026-12-16, issue 5 |
+| U4 | hd extracted `fall_capacitance` against the shipped tables, median | 10 % | tt 11.14 %, ss 13.68 %, ff 11.42 % (with stress; 10.17 / 12.38 / 10.50 % without) | held by a measured reason, not met: the gate applies 10 % plus the shipped tables' own median rise/fall split (8.73 / 11.30 / 6.62 %); ours are settled-edge charges, equal by charge conservation | 2026-12-16, issue 5 |
+| U5 | hdll cells re-extracted (`--netlist extracted`) against the shipped tables | none promised | raw medians up to 20.41 % (ff `rise_transition`; 20.00 % `cell_rise`), `fall_capacitance` 18.89-21.81 % (with stress) | reported, not bounded: no bound has been set or met for hdll extraction | 2026-12-16, issue 5 |
 | U6 | `three_state_disable` against the shipped tables; extracted `three_state_enable` | 25 % / 10 % | not compared; enable reported only | our disable is timed to the output leaving its pulled level by 10 % of VDD, which the shipped tables' definition is not; the enable uses its own precharge bench (docs/char.md) | 2026-12-16, issue 5 |
-| U7 | devices without their layout stress parameters (`sa`, `sb`, `sd`): hd SPICE netlists carry none, the CDL reader drops them, extraction does not add them | every device as laid out | hd inv_1 FO4 pull-up at 0.21 V: 2.67 ms without, 0.38 ms with the CDL's sa/sb/sd (7x) | not built; the hd-or-hdll answer (`compare`) and the MEPs are to be redone with them | 2026-12-17, issue 16 |
 | U8 | three-state arcs (einvp_1 TE) carry no `internal_power` | every arc has power | none written | their energy depends on the bench's precharge switch and pull resistor (docs/power.md) | 2026-12-16, issue 8 |
 | U9 | mission cell inv_2 proven at the new corner by the landing check | on-grid 0.5 %, off-grid 5 %, at two new corners | not in the landing check (it proves inv_1, nor2_1, buf_1) | cost: at the MEP every arc hit the 32-point grid cap (midpoint misses 2.4-5.5 % against 2 %) | 2026-12-17, issue 17 |
 | U10 | mission cell nand3_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
