@@ -7,6 +7,7 @@
 #include "support.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
+#include "char/energy.hpp"
 #include "verify/bounds.hpp"
 
 #include <gtest/gtest.h>
@@ -159,4 +160,17 @@ TEST(Gates, DocsCarryTheCodesTable) {
   EXPECT_NE(doc.find(table), std::string::npos)
       << "docs/check.md's Bounds section differs from the code's table; replace it with `obleff check "
          "--list-bounds`:\n" << table;
+}
+
+// The DC acceptance of a leakage point (char/energy.hpp): supply and ground currents within
+// 5 % of each other, either side of the limit, and the false solution it was made for.
+TEST(Gates, DcSolutionBalancesItsCurrentsWithinItsLimit) {
+  const double i = 1e-14, k = kDcCurrentBalance;
+  EXPECT_TRUE(isDcSolution(i, i));
+  EXPECT_TRUE(isDcSolution(i, i * (1 - 0.995 * k)));    // just inside, ground below
+  EXPECT_FALSE(isDcSolution(i, i * (1 - 1.005 * k)));   // just past
+  EXPECT_TRUE(isDcSolution(i * (1 - 0.995 * k), i));    // just inside, supply below
+  EXPECT_FALSE(isDcSolution(i * (1 - 1.005 * k), i));   // just past
+  EXPECT_FALSE(isDcSolution(1.63102e-12, 3.57404e-12)); // hd nor2_4 extracted, 0.20 V, transient-op fallback
+  EXPECT_TRUE(isDcSolution(7.2364e-15, 7.2586e-15));    // the same point converged
 }

@@ -20,10 +20,7 @@ namespace obleff {
 // left a false solution, 0.0497 V where the output rests at 3.2e-5 V); 1 uV is 5e-6 of the
 // lowest supply searched and moves a cycle's charge by ~1e-21 C of its ~1e-15 C.
 static const char* kEnergySimOptions = "reltol=1e-6 abstol=1e-16 vntol=1e-6 gmin=1e-15 itl1=1000 method=gear trtol=0.1";
-// A DC solution carries one current: what the supply gives, the ground takes (the inputs' gate
-// current is orders below). Converged points agree within 0.5 %; ngspice's transient-op
-// fallback, when it stops short of DC, left them 2x apart.
-constexpr double kDcCurrentBalance = 0.05;
+
 
 namespace {
 
@@ -126,7 +123,7 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
       const PointResult& r = results[k * nStates + v];
       const auto& m = r.values;
       double supply = m.at("ileak"), ground = m.at("ignd");
-      if (std::abs(supply - ground) > kDcCurrentBalance * std::max(std::abs(supply), std::abs(ground)) + 1e-18)
+      if (!isDcSolution(supply, ground))
         fail(287, "{} at {}: not a DC solution (the supply gives {:.4g} A, the ground takes {:.4g} A); deck {}",
              cell.name, sweep.points[k * nStates + v].id, supply, ground, r.deck);
       out[k].push_back({stateName(f, v), supply, m.at("vout")});
@@ -315,6 +312,11 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
 } // namespace obleff
 
 namespace obleff {
+
+bool isDcSolution(double supplyCurrent, double groundCurrent) {
+  return std::abs(supplyCurrent - groundCurrent) <=
+         kDcCurrentBalance * std::max(std::abs(supplyCurrent), std::abs(groundCurrent)) + 1e-18;
+}
 
 double worstOffRail(const CellFunction& f, const std::vector<StateLeakage>& states, double vdd) {
   double worst = 0;

@@ -76,4 +76,10 @@ double worstOffRail(const CellFunction& f, const std::vector<StateLeakage>& stat
 std::optional<double> logicLevelFloor(const Subckt& cell, const std::string& process, double temperature,
                                       const std::vector<double>& vdds, SimContext& ctx);
 
+// A DC solution carries one current: what the supply gives, the ground takes (the inputs' gate
+// current is orders below). Converged points agree within 0.5 %; ngspice's transient-op
+// fallback, when it stops short of DC, left them 2x apart (hd nor2_4 extracted at 0.20 V).
+constexpr double kDcCurrentBalance = 0.05;
+bool isDcSolution(double supplyCurrent, double groundCurrent);
+
 } // namespace obleff
