@@ -28,12 +28,15 @@ alterparam t1 = {{t1}}
 alterparam thold = {{thold}}
 reset
 * The bench's own resting levels (the DUT's input is the driver's output, not a rail);
-* lower case: names typed to a running session are not folded.
+* lower case: names typed to a running session are not folded. With the leakage decks' options:
+* at the transient's reltol Newton can fail near 0.2 V, and ngspice's fallback is no DC solution.
+option {{dc_options}}
 dc vin 0 {{vdd}} {{vdd}}
 let v_dc_0 = v(out)[0]
 let v_dc_1 = v(out)[1]
 echo "OBLEFF {{point}} v_dc_0 $&v_dc_0"
 echo "OBLEFF {{point}} v_dc_1 $&v_dc_1"
+option {{sim_options}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran q_first integ i(Vdut) from={{t_start}} to={{t_mid}}
 meas tran q_second integ i(Vdut) from={{t_mid}} to={{t_end}}

@@ -20,6 +20,10 @@ namespace obleff {
 // left a false solution, 0.0497 V where the output rests at 3.2e-5 V); 1 uV is 5e-6 of the
 // lowest supply searched and moves a cycle's charge by ~1e-21 C of its ~1e-15 C.
 static const char* kEnergySimOptions = "reltol=1e-6 abstol=1e-16 vntol=1e-6 gmin=1e-15 itl1=1000 method=gear trtol=0.1";
+// DC operating points (leakage, logic levels) at reltol 1e-5: at 1e-6 Newton failed again at
+// -40 C (hd inv_1 with stress at 0.16 V) and the fallback left the supply and ground currents 8 %
+// apart; 1e-5 of a leakage current is far inside the 2 % it is checked to.
+static const char* kLeakageSimOptions = "reltol=1e-5 abstol=1e-16 vntol=1e-6 gmin=1e-15 itl1=1000";
 
 
 namespace {
@@ -84,7 +88,7 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
   common["label"] = cell.name + " leakage";
   common["process"] = process;
   common["temp"] = formatDouble(temperature);
-  common["sim_options"] = kEnergySimOptions;
+  common["sim_options"] = kLeakageSimOptions;
   common["dut_subckt"] = toNgspiceSubckt(cell);
   common["dut_cell"] = cell.name;
   std::string params, sources;
@@ -151,6 +155,7 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
   common["process"] = b.process;
   common["temp"] = formatDouble(b.temperature);
   common["sim_options"] = kEnergySimOptions;
+  common["dc_options"] = kLeakageSimOptions;
   common["driver_subckt"] = b.driver->name == b.dut->name ? "" : toNgspiceSubckt(*b.driver);
   common["dut_subckt"] = toNgspiceSubckt(*b.dut);
   common["in0_v0"] = in0Start ? "{vdd}" : "0";

@@ -38,13 +38,39 @@ holds a row.
 | `obleff corners --kit sky130A --libs hd,hdll [--format text\|csv\|json]` | the shipped corners: PVT, delay/slew thresholds, `slew_derate_from_library`, units, read from each Liberty header (missing shows as `missing`) |
 | `obleff cells --libs hd,hdll --cells tests/cases/cells.txt` | each listed cell in every library, or its same-function twin |
 | `obleff cache stats\|prune [--cache DIR] [--max-age DAYS] [--max-size 500M]` | the cache of finished simulation points |
-| `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f] [--levels-of cells.txt\|none]` | minimum-energy supply, searched no lower than where every cell of `--levels-of` (default: the mission set) holds its logic levels: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
+| `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f] [--levels-of cells.txt\|none] [--netlist plain\|extracted]` | minimum-energy supply, searched no lower than where every cell of `--levels-of` (default: the mission set) holds its logic levels: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
 | `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.02] [--index-from CORNER]` | NLDM Liberty per library at the new corner (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere; on one machine the cell jobs share make's jobserver, so any cell uses the cores the finished ones left and at most `-j` ngspice run at once); how each number is measured: `docs/char.md`, `docs/power.md`; `--netlist extracted` re-extracts each cell from its layout with Magic: `docs/extraction.md` |
 | `obleff effort --libs hd,hdll --ref-load 20f [--vdd mep\|VOLTS --temp 25] [--cells FILE]` | g, p, tau per arc and edge, hd and hdll side by side (Markdown and CSV under `results/effort/`), FO4, textbook comparison, held-out playback; `docs/effort.md` |
-| `obleff compare --libs hd,hdll [--cells cells.txt] --vdd mep\|VOLTS --temp 25 [--temps -40,0,25,85,125] [--activity 1] [--depth 20] [--run-mep]` | hd or hdll, twin by twin: each cell at its fan-out-of-4 point (direct runs) at each library's minimum-energy supply: area, Cin, delay (s and FO4), energy per output cycle, leakage, energy per operation and EDP, a verdict per pair and overall, and the temperature at which the overall verdict flips; Markdown, CSV and an energy-vs-delay PNG under `results/compare/` (`docs/power.md`) |
+| `obleff compare --libs hd,hdll [--cells cells.txt] --vdd mep\|VOLTS --temp 25 [--temps -40,0,25,85,125] [--activity 1] [--depth 20] [--run-mep] [--netlist plain\|extracted]` | hd or hdll, twin by twin: each cell at its fan-out-of-4 point (direct runs) at each library's minimum-energy supply: area, Cin, delay (s and FO4), energy per output cycle, leakage, energy per operation and EDP, a verdict per pair and overall, and the temperature at which the overall verdict flips; Markdown, CSV and an energy-vs-delay PNG under `results/compare/` (`docs/power.md`) |
 | `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers 1,2,3] [--plant all]` | runs mep, char and effort afresh, then proves them in three layers with histograms (text and PNG) and, with `--plant all`, seven planted faults each caught by a value; writes only under its `--out` (default `results/check`: its mep, char and effort results too, never over those stored under `results/`), report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`); `--list-bounds` prints the one table of bounds every check is judged by (`src/verify/bounds.cpp`); a failed check that a row of `UNMET.md` (`--unmet`) names is reported unmet, not failed; layer 1 writes every median and each drive offset to `<out>/layer1.csv` (`scripts/layer1_models.sh`: layer 1 under each device choice, joined into `docs/layer1_models.md`) |
 
 `obleff --help` and `obleff <command> --help` list every option with its default.
+
+## Devices: which netlists and models every run simulates
+
+Every simulating command (`mep`, `char`, `effort`, `compare`, `check`) simulates the kit's own
+devices, as the kit describes them, and names its choice in the Liberty header, `corner.json`,
+every report's `Devices:` line and its result folders (the choice reaches every deck's text, so
+every cache key):
+
+- `--netlist plain` (default): the kit's CDL netlists, hd's too. They carry the kit's
+  length-of-diffusion stress parameters on every device (`sa=0.265 sb=0.265 sd=0.28`); hd's SPICE
+  netlist has the same pins and devices (all 437 cells) but none of them, so hd is read from its CDL.
+- `--netlist extracted`: each cell re-extracted from its layout with Magic (wiring capacitance,
+  junction areas), each device with its own `sa`/`sb`/`sd` measured on the library's GDS
+  (docs/extraction.md): a stacked device sees 0.26 um on its contact side and 0.6-3 um on the other,
+  which the CDL's one constant does not say.
+- `--no-stress` drops `sa`/`sb`/`sd` from every device (the devices obleff simulated before issue 16),
+  for comparison. The stress term lowers the hvt pfet's |Vth| by ~0.11 V at a cell's 0.26 um: hd
+  inv_1's `cell_rise` at tt 1.8 V is 0.90x, its `cell_fall` 1.06x; near 0.2 V the pull-up is several
+  times faster.
+- `--models combined` (default, `libs.tech/combined`, the continuous models the users asked for)
+  or `binned` (`libs.tech/ngspice`, the kit's original binned models).
+
+The hd-or-hdll verdict (`docs/compare_report_sample.md`) and the minimum-energy supplies
+(`docs/mep.md`) are given with the defaults (combined models, the kit's CDL with its stress
+parameters), because they are the kit's own description of its devices and what every user
+runs by default; the layout-extracted netlists and the old devices (no stress) are beside them.
 
 ## Layout
 
