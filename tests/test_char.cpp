@@ -158,17 +158,23 @@ ArcSimSetup hdllArc(const Subckt& cell, const std::string& arcName, double vdd) 
 // Regression: at hdll's minimum-energy supply (0.233 V) the DC point of mux2i_1 with S=0,
 // A0=0, A1=1 needs more than 1000 Newton iterations; with itl1=1000 ngspice's gmin and source
 // stepping failed too and the transient started from Y = 0.081 V ("holds no logic level"),
-// while the DC point is 0.2177 V (reltol 1e-6 leakage deck, and itl1=5000). Measured then:
-// cell_fall 1.14482 ms at slew 2.961 ms, 6.005 fF.
+// while the DC point is 0.2177 V (reltol 1e-6 leakage deck, and itl1=5000). Measured then, on
+// the devices without their stress parameters (as they were): cell_fall 1.14482 ms at slew
+// 2.961 ms, 6.005 fF. With the CDL's sa/sb/sd (the default since issue 16) the same point gives
+// 2.00792 ms: the nfet's stress raises its threshold, slow in subthreshold.
 TEST(Char, DcPointAtTheMinimumEnergySupplyConverges) {
   test::SimFixture fx("dc_mux2i");
   const CellLibrary& hdll = test::kit().library("hdll");
   const Subckt& mux = libraryNetlist(hdll).cell("sky130_fd_sc_hdll__mux2i_1");
-  ArcSimSetup s = hdllArc(mux, "S_to_Y__when_nA0_A1", 0.233);
-  ASSERT_EQ(s.arc.name(), "S_to_Y__when_nA0_A1");
-  auto v = simulateArc(s, {{2.961e-3, 6.005e-15}}, fx.ctx).front();
-  EXPECT_NEAR(v.cellFall, 1.14482e-3, 0.01 * 1.14482e-3);
-  EXPECT_GT(v.cellRise, 0);
+  const Subckt bare = withoutStress(mux);
+  for (const Subckt* cell : {&bare, &mux}) {
+    ArcSimSetup s = hdllArc(*cell, "S_to_Y__when_nA0_A1", 0.233);
+    ASSERT_EQ(s.arc.name(), "S_to_Y__when_nA0_A1");
+    auto v = simulateArc(s, {{2.961e-3, 6.005e-15}}, fx.ctx).front();
+    double measured = cell == &bare ? 1.14482e-3 : 2.00792e-3;
+    EXPECT_NEAR(v.cellFall, measured, 0.01 * measured) << (cell == &bare ? "no stress" : "stress");
+    EXPECT_GT(v.cellRise, 0);
+  }
 }
 
 // Issue 14: the landing check stopped at hdll nor2_1 A_to_Y, 0.232 V (slew 6.533e-7 s, load
@@ -176,10 +182,12 @@ TEST(Char, DcPointAtTheMinimumEnergySupplyConverges) {
 // of VDD, also in mep's DC points); 0.2087 V was the planted copy with MMN0's length doubled.
 // mep's floor and char's check share one criterion (char/levels.hpp): at or above the floor,
 // char never stops for a level; the doubled copy loses its level and says so with the value.
+// On the devices as measured then, without their stress parameters: with them (the default
+// since issue 16) the stronger hvt pull-up holds even the doubled copy's level at 0.232 V.
 TEST(Char, NorAtOrAboveMepsLevelFloorNeverStopsForALevel) {
   test::SimFixture fx("level_nor2");
   const CellLibrary& hdll = test::kit().library("hdll");
-  const Subckt& nor = libraryNetlist(hdll).cell("sky130_fd_sc_hdll__nor2_1");
+  const Subckt nor = withoutStress(libraryNetlist(hdll).cell("sky130_fd_sc_hdll__nor2_1"));
   std::vector<double> grid;
   for (int k = 20; k <= 25; ++k) grid.push_back(k / 100.0);
   auto floor = logicLevelFloor(nor, "tt", 25, grid, fx.ctx);

@@ -20,10 +20,13 @@ namespace obleff {
 // left a false solution, 0.0497 V where the output rests at 3.2e-5 V); 1 uV is 5e-6 of the
 // lowest supply searched and moves a cycle's charge by ~1e-21 C of its ~1e-15 C.
 static const char* kEnergySimOptions = "reltol=1e-6 abstol=1e-16 vntol=1e-6 gmin=1e-15 itl1=1000 method=gear trtol=0.1";
-// DC operating points (leakage, logic levels) at reltol 1e-5: at 1e-6 Newton failed again at
-// -40 C (hd inv_1 with stress at 0.16 V) and the fallback left the supply and ground currents 8 %
-// apart; 1e-5 of a leakage current is far inside the 2 % it is checked to.
-static const char* kLeakageSimOptions = "reltol=1e-5 abstol=1e-16 vntol=1e-6 gmin=1e-15 itl1=1000";
+// DC operating points (leakage, logic levels) at reltol 1e-5, vntol 10 uV: tighter, Newton
+// failed at -40 C (hd inv_1 at 0.16-0.22 V, with and without stress) and ngspice's transient-op
+// fallback left the supply and ground currents 8 % to 3.5x apart. 1e-5 of a leakage current is
+// far inside the 2 % it is checked to; 10 uV moves a subthreshold current by ~0.03 %. A point
+// that still gives no DC solution (isDcSolution) is run once more at the retry's tolerances.
+static const char* kLeakageSimOptions = "reltol=1e-5 abstol=1e-16 vntol=1e-5 gmin=1e-15 itl1=1000";
+static const char* kLeakageRetryOptions = "reltol=1e-4 abstol=1e-16 vntol=1e-4 gmin=1e-15 itl1=5000";
 
 
 namespace {
@@ -121,6 +124,23 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
     }
   auto results = runSweep(sweep, ctx);
   requireAll(sweep, results);
+  auto balanced = [](const PointResult& r) { return isDcSolution(r.values.at("ileak"), r.values.at("ignd")); };
+  Sweep retry = sweep;
+  retry.common["sim_options"] = kLeakageRetryOptions;
+  retry.label += "__retry";
+  retry.points.clear();
+  std::vector<size_t> again;
+  for (size_t i = 0; i < results.size(); ++i)
+    if (!balanced(results[i])) {
+      again.push_back(i);
+      retry.points.push_back(sweep.points[i]);
+    }
+  if (!again.empty()) {
+    auto second = runSweep(retry, ctx);
+    requireAll(retry, second);
+    for (size_t j = 0; j < again.size(); ++j)
+      if (balanced(second[j])) results[again[j]] = second[j];
+  }
   std::vector<std::vector<StateLeakage>> out(vdds.size());
   for (size_t k = 0; k < vdds.size(); ++k)
     for (unsigned v = 0; v < nStates; ++v) {
@@ -128,8 +148,9 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
       const auto& m = r.values;
       double supply = m.at("ileak"), ground = m.at("ignd");
       if (!isDcSolution(supply, ground))
-        fail(287, "{} at {}: not a DC solution (the supply gives {:.4g} A, the ground takes {:.4g} A); deck {}",
-             cell.name, sweep.points[k * nStates + v].id, supply, ground, r.deck);
+        fail(287, "{} at {}: not a DC solution (the supply gives {:.4g} A, the ground takes {:.4g} A), also at the "
+                  "retry's looser tolerances ({}); deck {}", cell.name, sweep.points[k * nStates + v].id, supply, ground,
+             kLeakageRetryOptions, r.deck);
       out[k].push_back({stateName(f, v), supply, m.at("vout")});
     }
   releaseDecks(results, ctx);
