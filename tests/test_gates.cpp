@@ -165,7 +165,7 @@ TEST(Gates, DocsCarryTheCodesTable) {
 // The DC acceptance of a leakage point (char/energy.hpp): supply and ground currents within
 // 5 % of each other, either side of the limit, and the false solution it was made for.
 TEST(Gates, DcSolutionBalancesItsCurrentsWithinItsLimit) {
-  const double i = 1e-14, k = kDcCurrentBalance;
+  const double i = 1e-12, k = kDcCurrentBalance;   // far above the floor
   EXPECT_TRUE(isDcSolution(i, i));
   EXPECT_TRUE(isDcSolution(i, i * (1 - 0.995 * k)));    // just inside, ground below
   EXPECT_FALSE(isDcSolution(i, i * (1 - 1.005 * k)));   // just past
@@ -173,4 +173,8 @@ TEST(Gates, DcSolutionBalancesItsCurrentsWithinItsLimit) {
   EXPECT_FALSE(isDcSolution(i * (1 - 1.005 * k), i));   // just past
   EXPECT_FALSE(isDcSolution(1.63102e-12, 3.57404e-12)); // hd nor2_4 extracted, 0.20 V, transient-op fallback
   EXPECT_TRUE(isDcSolution(7.2364e-15, 7.2586e-15));    // the same point converged
+  // Below abstol nothing is resolved: the floor, either side of it.
+  EXPECT_TRUE(isDcSolution(1.047e-16, 9.726e-17));      // hd nand3_1 extracted, -40 C, 0.12 V
+  EXPECT_TRUE(isDcSolution(0.995 * kDcCurrentFloor, 0));
+  EXPECT_FALSE(isDcSolution(1.005 * kDcCurrentFloor / (1 - kDcCurrentBalance), 0));
 }

@@ -341,7 +341,7 @@ namespace obleff {
 
 bool isDcSolution(double supplyCurrent, double groundCurrent) {
   return std::abs(supplyCurrent - groundCurrent) <=
-         kDcCurrentBalance * std::max(std::abs(supplyCurrent), std::abs(groundCurrent)) + 1e-18;
+         kDcCurrentBalance * std::max(std::abs(supplyCurrent), std::abs(groundCurrent)) + kDcCurrentFloor;
 }
 
 double worstOffRail(const CellFunction& f, const std::vector<StateLeakage>& states, double vdd) {

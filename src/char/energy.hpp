@@ -80,6 +80,9 @@ std::optional<double> logicLevelFloor(const Subckt& cell, const std::string& pro
 // current is orders below). Converged points agree within 0.5 %; ngspice's transient-op
 // fallback, when it stops short of DC, left them 2x apart (hd nor2_4 extracted at 0.20 V).
 constexpr double kDcCurrentBalance = 0.05;
+// Below the leakage decks' abstol (1e-16 A) Newton resolves no current: a difference that small
+// is no evidence (hd nand3_1 extracted at -40 C, 0.12 V: 1.047e-16 against 9.73e-17 A).
+constexpr double kDcCurrentFloor = 1e-16;
 bool isDcSolution(double supplyCurrent, double groundCurrent);
 
 } // namespace obleff
