@@ -24,9 +24,11 @@ static const char* kEnergySimOptions = "reltol=1e-6 abstol=1e-16 vntol=1e-6 gmin
 // failed at -40 C (hd inv_1 at 0.16-0.22 V, with and without stress) and ngspice's transient-op
 // fallback left the supply and ground currents 8 % to 3.5x apart. 1e-5 of a leakage current is
 // far inside the 2 % it is checked to; 10 uV moves a subthreshold current by ~0.03 %. A point
-// that still gives no DC solution (isDcSolution) is run once more at the retry's tolerances.
+// that still gives no DC solution (isDcSolution) is run again at each looser step of the
+// ladder (hd a21oi_1 extracted at -40 C, 0.49 V: only reltol 1e-3 converged).
 static const char* kLeakageSimOptions = "reltol=1e-5 abstol=1e-16 vntol=1e-5 gmin=1e-15 itl1=1000";
-static const char* kLeakageRetryOptions = "reltol=1e-4 abstol=1e-16 vntol=1e-4 gmin=1e-15 itl1=5000";
+static const char* kLeakageRetryOptions[] = {"reltol=1e-4 abstol=1e-16 vntol=1e-4 gmin=1e-15 itl1=5000",
+                                             "reltol=1e-3 abstol=1e-16 vntol=1e-4 gmin=1e-15 itl1=5000"};
 
 
 namespace {
@@ -125,17 +127,19 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
   auto results = runSweep(sweep, ctx);
   requireAll(sweep, results);
   auto balanced = [](const PointResult& r) { return isDcSolution(r.values.at("ileak"), r.values.at("ignd")); };
-  Sweep retry = sweep;
-  retry.common["sim_options"] = kLeakageRetryOptions;
-  retry.label += "__retry";
-  retry.points.clear();
-  std::vector<size_t> again;
-  for (size_t i = 0; i < results.size(); ++i)
-    if (!balanced(results[i])) {
-      again.push_back(i);
-      retry.points.push_back(sweep.points[i]);
-    }
-  if (!again.empty()) {
+  int step = 0;
+  for (const char* options : kLeakageRetryOptions) {
+    Sweep retry = sweep;
+    retry.common["sim_options"] = options;
+    retry.label += "__retry" + std::to_string(++step);
+    retry.points.clear();
+    std::vector<size_t> again;
+    for (size_t i = 0; i < results.size(); ++i)
+      if (!balanced(results[i])) {
+        again.push_back(i);
+        retry.points.push_back(sweep.points[i]);
+      }
+    if (again.empty()) break;
     auto second = runSweep(retry, ctx);
     requireAll(retry, second);
     for (size_t j = 0; j < again.size(); ++j)
@@ -149,8 +153,8 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
       double supply = m.at("ileak"), ground = m.at("ignd");
       if (!isDcSolution(supply, ground))
         fail(287, "{} at {}: not a DC solution (the supply gives {:.4g} A, the ground takes {:.4g} A), also at the "
-                  "retry's looser tolerances ({}); deck {}", cell.name, sweep.points[k * nStates + v].id, supply, ground,
-             kLeakageRetryOptions, r.deck);
+                  "loosest retry ({}); deck {}", cell.name, sweep.points[k * nStates + v].id, supply, ground,
+             kLeakageRetryOptions[1], r.deck);
       out[k].push_back({stateName(f, v), supply, m.at("vout")});
     }
   releaseDecks(results, ctx);
