@@ -122,9 +122,10 @@ TEST(Mep, CommandWritesResultAndRejectsBadInput) {
 
 // The supply below which a cell holds no logic level (DC, every static state within 10 % of
 // its rail): the minimum-energy search starts no lower than the highest floor of the cells
-// that will be used. Measured on hd (0.01 V grid, 2026-12-17, each device's stress parameters):
-// inv_1 holds from 0.10 V, a21oi_1 (one hvt pfet path against a leaking nfet stack) from
-// 0.16 V; without the stress parameters 0.16-0.20 V and 0.21 V.
+// that will be used; each input at the edge of a level (10 % inside its rail), as another cell's
+// output may be. Measured on hd (0.01 V grid, 2026-12-17, each device's stress parameters):
+// inv_1 holds from 0.12 V, a21oi_1 (one hvt pfet path against a leaking nfet stack) from
+// 0.18 V; with rail inputs 0.10 and 0.16 V; with rail inputs and no stress 0.16-0.20 V and 0.21 V.
 TEST(Mep, LogicLevelFloorOfStackedCellsLiesAboveTheInverters) {
   test::SimFixture fx("mep_floor");
   const CellLibrary& L = test::kit().library("hd");
@@ -139,10 +140,10 @@ TEST(Mep, LogicLevelFloorOfStackedCellsLiesAboveTheInverters) {
   EXPECT_LT(*inv, *aoi);
   EXPECT_GE(*aoi, 0.13);
   EXPECT_LE(*aoi, 0.26);
-  // The floor is the criterion's own limit: at the floor every state is within 10 % of its
-  // rail; one grid step below, some state is not.
+  // The floor is the criterion's own limit: at the floor every state (inputs 10 % inside their
+  // rails) is within 10 % of its rail; one grid step below, some state is not.
   const Subckt& a = nl.cell(L.fullCellName("a21oi_1"));
-  auto leak = simulateLeakage(a, "tt", 25, {*aoi - 0.01, *aoi}, fx.ctx);
+  auto leak = simulateLeakage(a, "tt", 25, {*aoi - 0.01, *aoi}, fx.ctx, kLogicLevelFraction);
   CellFunction f = recogniseFunction(a);
   double worstBelow = worstOffRail(f, leak[0], *aoi - 0.01), worstAt = worstOffRail(f, leak[1], *aoi);
   EXPECT_LE(worstAt, kLogicLevelFraction);

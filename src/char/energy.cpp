@@ -87,7 +87,7 @@ std::string stateName(const CellFunction& f, unsigned v) {
 
 std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const std::string& process,
                                                        double temperature, const std::vector<double>& vdds,
-                                                       SimContext& ctx) {
+                                                       SimContext& ctx, double inputOffRail) {
   CellFunction f = recogniseFunction(cell);
   Params common;
   common["label"] = cell.name + " leakage";
@@ -119,7 +119,8 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
       p.id = fmt::format("VDD={:.4g} {}", vdd, stateName(f, v));
       std::string alters;
       for (size_t i = 0; i < f.inputs.size(); ++i)
-        alters += fmt::format("alterparam v_{} = {}\n", toLower(f.inputs[i]), (v >> i & 1) ? formatDouble(vdd, 10) : "0");
+        alters += fmt::format("alterparam v_{} = {}\n", toLower(f.inputs[i]),
+                              formatDouble((v >> i & 1) ? vdd * (1 - inputOffRail) : vdd * inputOffRail, 10));
       p.params = {{"vdd", formatDouble(vdd, 10)}, {"state_alters", alters}};
       p.measures = {"ileak", "ignd", "vout"};
       sweep.points.push_back(p);
@@ -361,7 +362,11 @@ double worstOffRail(const CellFunction& f, const std::vector<StateLeakage>& stat
 std::optional<double> logicLevelFloor(const Subckt& cell, const std::string& process, double temperature,
                                       const std::vector<double>& vdds, SimContext& ctx) {
   CellFunction f = recogniseFunction(cell);
-  auto leak = simulateLeakage(cell, process, temperature, vdds, ctx);
+  // Inputs at the edge of a logic level, not at the rails: a cell's inputs are other cells'
+  // outputs, so levels hold along a chain only if a level at its limit gives one back (at the
+  // MEP with stress, 0.147 V, hdll nor2_1 held within 10 % with rail inputs but rested 19.7 %
+  // off its rail inside an inverter chain).
+  auto leak = simulateLeakage(cell, process, temperature, vdds, ctx, kLogicLevelFraction);
   std::optional<double> floor;
   for (size_t k = vdds.size(); k-- > 0;) {
     if (worstOffRail(f, leak[k], vdds[k]) > kLogicLevelFraction) break;

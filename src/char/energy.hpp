@@ -54,10 +54,11 @@ struct EnergyPoint {
 std::vector<EnergyPoint> simulateEnergy(const EnergyBench& bench, const std::vector<double>& vdds,
                                         SimContext& ctx);
 
-// Leakage current of every static input state at each VDD (one deck).
+// Leakage current of every static input state at each VDD (one deck). Inputs at their rails,
+// or `inputOffRail` x VDD inside them (a 0 at that level, a 1 at VDD minus it).
 std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const std::string& process,
                                                        double temperature, const std::vector<double>& vdds,
-                                                       SimContext& ctx);
+                                                       SimContext& ctx, double inputOffRail = 0);
 
 } // namespace obleff
 

@@ -38,3 +38,4 @@ it. Measured values: the landing check of 2026-12-17 (`docs/check_report_sample.
 | U28 | readable units at the MEP corner (`time_unit` 1ns gives delays of 3e5..3e7), full cell names in cell lists, readable histograms | what a new user reads | not built | not yet fixed | 2026-12-17, issue 23 |
 | U29 | bad input: a full disk and Ctrl-C during `char` each leave nothing computed lost and a numbered error | a test each | the cache's half-written entry is tested; a full disk and Ctrl-C are not | not yet tested | 2026-12-17, issue 14 |
 | U30 | `.ci/run` (build, ctest, the landing check) within 60 min on 2 cores | 60 min | this machine, 2026-12-17, clean clone, `taskset` 2 cores alone: 85.5 min (ctest 997 s, landing check 3900 s: mep 92 s, new-corner char 2408 s, six shipped-corner chars 1161 s, effort 58 s); beside other runs: 2 cores 93 min, 3 cores 64 min, 4 cores 49 min, 6 cores 35 min; all green with the same figures | cost: a model load takes 6.6-8.0 s here (the brief measured ~2.6 s), a 1.8 V cell job loads the models 3-7 times (~75 % of its time), and at the MEP every arc's grid is 21-32 points an axis (10,640 points for 3 cells x 2 libraries, ~0.53 core-s each); the plan is issue 17 (one model load per cell job, grids that meet their target without a cap) | 2026-12-17, issue 14 |
+| U31 | leakage (and so Estat, the MEP and compare) at -40 C resolved down to the devices' own currents | the devices' leakage, not the simulator's shunts | hd a21oi_1 extracted, -40 C, 0.49 V, A1=A2=B1=1: 5.0e-16 A at gmin 1e-15 S (= gmin x VDD), 3.5e-18 A at gmin 1e-18 S (below the decks' abstol of 1e-16 A, unresolved) | at -40 C a static state's leakage can lie below what gmin=1e-15 S shunts across a junction; the DC decks keep gmin 1e-15 and abstol 1e-16 (docs/mep.md), so such states carry gmin's current | 2026-12-17, issue 16 |
