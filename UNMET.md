@@ -10,7 +10,7 @@ it. Measured values: the landing check of 2026-12-17 (`docs/check_report_sample.
 
 | id | what | bound | measured | why | since |
 |---|---|---|---|---|---|
-| U1 | hd extracted `cell_rise` against the shipped tables, raw median: `layer 1 hd ff_100C_1v95 extracted cell_rise` | 10 % | ff 100 C 28.74 % (tt 8.97 % and ss -40 C 6.42 % are met since the layout stress parameters, issue 16; without them tt 20.08 %, ss 14.98 %, ff 35.72 %) | the model-generation offset: at ff our pull-up drives 1.374x weaker than the shipped tables' devices (extracted; plain 1.329), which check reports per corner and edge and divides out of nothing; `docs/layer1_models.md` shows that neither of the kit's model sets, with or without stress, removes it | 2026-12-16, issue 5 |
+| U1 | hd extracted `cell_rise` against the shipped tables, raw median: `layer 1 hd ff_100C_1v95 extracted cell_rise` | 10 % | ff 100 C 28.74 % (tt 8.97 % and ss -40 C 6.42 % are met since the layout stress parameters, issue 16; without them tt 20.08 %, ss 14.98 %, ff 35.72 %) | the model-generation offset: at ff our pull-up drives 1.374x weaker than the shipped tables' devices (extracted; plain 1.329), which check reports per corner and edge and divides out of nothing; the kit's binned models with the layout stress reproduce the shipped tables (ff `cell_rise` 2.69 %, every hd extracted timing median 2.2-7.7 %, `docs/layer1_models.md`) but move pin capacitance 12-18 % off, and the users chose the continuous models (the default) | 2026-12-16, issue 5 |
 | U2 | hd extracted `rise_transition` against the shipped tables, raw median: `layer 1 hd tt_025C_1v80 extracted rise_transition`, `layer 1 hd ff_100C_1v95 extracted rise_transition` | 10 % | tt 11.38 %, ff 100 C 26.43 % (ss -40 C 6.75 % met since issue 16; without stress 19.27 / 16.17 / 31.81 %) | as U1: the pull-up offset (extracted tt 1.129, ff 1.374) | 2026-12-16, issue 5 |
 | U3 | hd extracted `cell_fall` and `fall_transition` against the shipped tables, raw median: `layer 1 hd ss_n40C_1v44 extracted cell_fall`, `layer 1 hd ss_n40C_1v44 extracted fall_transition`, `layer 1 hd ff_100C_1v95 extracted cell_fall` | 10 % | ss -40 C 13.00 %, 11.94 %; ff 100 C `cell_fall` 11.01 % (without stress: ss 17.57 %, 14.25 %, ff 7.4 %) | the pull-down offset: ss 0.862x (ours drives stronger), ff 1.051x; the nfet's stress parameters weaken its pull-down by ~5 % (plain tt 1.002 -> 1.056), which moved ff `cell_fall` past 10 % | 2026-12-16, issue 5 |
 | U4 | hd extracted `fall_capacitance` against the shipped tables, median | 10 % | tt 11.14 %, ss 13.68 %, ff 11.42 % (with stress; 10.17 / 12.38 / 10.50 % without) | held by a measured reason, not met: the gate applies 10 % plus the shipped tables' own median rise/fall split (8.73 / 11.30 / 6.62 %); ours are settled-edge charges, equal by charge conservation | 2026-12-16, issue 5 |

@@ -57,51 +57,50 @@ inv_1 totals 1.563 fF (0.389 fF on Y), the C-only figure. Inside a standard cell
 are a few microns of li1/met1 (tens of ohms against kilo-ohms of channel), so the resistances
 would move delays by well under 1 % while the double count would move them by tens of percent.
 
-## Against the shipped tables: what extraction fixes, and what it cannot
+## Against the shipped tables: what the devices explain, and what is left
 `obleff check --layers 1` writes the comparison (histograms, medians, plain and extracted side
-by side). The landing check of session 5 (hd, inv_1 nor2_1 buf_1, adaptive grids of 8 points per axis)
-found, hd medians plain -> extracted:
+by side, the drive offset per edge); `scripts/layer1_models.sh` runs it under both model sets of
+the kit, with and without the layout stress parameters, into `docs/layer1_models.md`. hd
+medians (inv_1 nor2_1 buf_1, the shipped tables' own index points), plain -> extracted:
 
-| corner | cell_fall | fall_transition | cell_rise | rise_transition | capacitance |
-|---|---|---|---|---|---|
-| tt 25 C 1.80 V | 10.2 -> 4.2 % | 7.1 -> 1.4 % | 13.2 -> **19.6 %** | 13.5 -> **20.2 %** | 13.4 -> 5.8 % |
-| ss -40 C 1.44 V | 24.0 -> 17.9 % | 22.0 -> 13.8 % | 12.1 -> 15.3 % | 13.4 -> 16.3 % | 14.8 -> 7.2 % |
-| ff 100 C 1.95 V | 5.3 -> 7.4 % | 5.8 -> 2.8 % | 23.3 -> **35.5 %** | 23.1 -> **32.1 %** | 10.0 -> 7.1 % |
+| corner | devices | cell_fall | fall_transition | cell_rise | rise_transition | capacitance |
+|---|---|---|---|---|---|---|
+| tt 25 C 1.80 V | combined, no stress (before issue 16) | 9.2 -> 3.4 % | 6.8 -> 1.2 % | 13.7 -> **20.1 %** | 13.5 -> **19.3 %** | 13.4 -> 5.8 % |
+| tt 25 C 1.80 V | combined, stress (default) | 6.1 -> 4.4 % | 5.2 -> 2.5 % | 6.7 -> 9.0 % | 6.7 -> **11.4 %** | 12.2 -> 6.7 % |
+| tt 25 C 1.80 V | binned, stress | 13.4 -> 5.9 % | 12.9 -> 7.2 % | 10.7 -> 2.6 % | 9.9 -> 2.2 % | 6.9 -> **11.8 %** |
+| ss -40 C 1.44 V | combined, no stress | 23.9 -> **17.6 %** | 21.9 -> **14.3 %** | 12.1 -> **15.0 %** | 13.3 -> **16.2 %** | 14.8 -> 7.2 % |
+| ss -40 C 1.44 V | combined, stress (default) | 18.3 -> **13.0 %** | 15.8 -> **11.9 %** | 19.6 -> 6.4 % | 22.0 -> 6.8 % | 13.3 -> 8.5 % |
+| ss -40 C 1.44 V | binned, stress | 10.7 -> 3.6 % | 12.7 -> 7.5 % | 9.1 -> 4.5 % | 10.4 -> 5.9 % | 4.0 -> **18.0 %** |
+| ff 100 C 1.95 V | combined, no stress | 5.2 -> 8.4 % | 5.7 -> 2.4 % | 23.1 -> **35.7 %** | 23.0 -> **31.8 %** | 10.0 -> 7.1 % |
+| ff 100 C 1.95 V | combined, stress (default) | 9.3 -> **11.0 %** | 6.8 -> 4.7 % | 19.7 -> **28.7 %** | 16.8 -> **26.4 %** | 8.9 -> 8.0 % |
+| ff 100 C 1.95 V | binned, stress | 13.3 -> 7.7 % | 11.2 -> 6.3 % | 10.4 -> 2.7 % | 10.3 -> 2.3 % | 8.1 -> 8.9 % |
 
-Extraction moves every intercept the right way (the delay at the smallest shipped load and
-slew, ours / shipped, at tt: fall 0.70-0.75 plain -> 0.95-1.16 extracted) but the rise kinds
-away from the shipped tables. Why, measured:
+What it shows, measured:
 
-- **The slope of a delay against load is the output's drive resistance**, and parasitics do
-  not change it. Ours / shipped, per arc (`check` reports them as "Drive"), identical for
-  plain and extracted: at tt pull-down 0.97-1.02, **pull-up 1.18-1.31**; at ss -40 C pull-down
-  **0.77-0.84**, pull-up 1.01-1.30; at ff 100 C pull-down 0.99-1.04, **pull-up 1.36-1.67**.
-  So the simulated devices drive differently from those behind the shipped tables, by up to
-  a factor that no parasitic can make up, and it differs per corner (process, temperature).
-- **Which models**: hd inv_1 at tt 1.8 V 25 C, slew 0.122 ns, loads 9.5 and 67.9 fF (a hand
-  deck, the same netlist, each model set of the kit):
-
-  | models | pull-up (ns/pF) | pull-down (ns/pF) |
-  |---|---|---|
-  | shipped table | 5.640 | 3.343 |
-  | kit `combined/` (continuous, what obleff uses) | 7.390 (1.31x) | 3.257 (0.97x) |
-  | kit `ngspice/` (the original binned s8 models) | 6.617 (1.17x) | 2.902 (0.87x) |
-
-  Neither of the kit's model sets reproduces the shipped pull-up; the shipped Liberty does not
-  say which models made it (public record: the open_pdks maintainer, asked how the sky130
-  Liberty files were made, answered that without a header naming the tool the provenance is
-  unknown). The input waveform does not explain it: the slope ratio is the same within 1 %
-  at the five fastest shipped slews, 10 to 282 ps (hd inv_1 pull-up 1.304-1.311, nor2_1 A
-  1.247-1.252, buf_1 1.174-1.180), and falls only at the two slowest, 0.65 and 1.5 ns, where
-  the input ramp itself limits the edge (inv_1 1.256, 1.168). `check` takes it at the middle
-  slew, 0.122 ns.
-- **So the check reports it as one number and divides it out of nothing** (since issue 16):
-  layer 1 bounds the raw medians (hd extracted within 10 %), and gives per library, corner,
-  netlist kind and edge the median drive ratio ours / shipped as the model-generation offset
-  (the report's drive table, and rows `drive_pull_up` / `drive_pull_down` of `layer1.csv`).
-  Where the offset keeps a raw median outside its bound, UNMET.md lists it with its value (U1-U3);
-  with each edge divided by its drive, as the check did before, those medians were within 10 %
-  (1.6-7.5 %). `scripts/layer1_models.sh` runs layer 1 under both model sets, with and without
-  the layout stress parameters, into `docs/layer1_models.md`.
-- Pin capacitance has no drive in it (it is a charge): extracted within
-  10 % (fall_capacitance: 10 % plus the shipped tables' own rise/fall split, see docs/check.md).
+- **The slope of a delay against load is the output's drive resistance**; parasitics do not
+  change it, so what is left of a timing error after extraction is the devices' drive. `check`
+  gives it per library, corner, netlist kind and edge as one number (the drive offset, ours /
+  shipped; rows `drive_pull_up` / `drive_pull_down` of `layer1.csv`) and divides it out of
+  nothing. Default devices, hd extracted: pull-up tt 1.129, ss 0.921, ff 1.374; pull-down tt
+  1.032, ss 0.862, ff 1.051. Without stress the pull-up was 1.18-1.31 at tt and 1.36-1.67 at ff.
+- **The layout stress parameters explain most of the pull-up gap at tt and ss**: with them hd
+  extracted `cell_rise` is within 10 % at tt (20.1 -> 9.0 %) and ss (15.0 -> 6.4 %). They also
+  weaken the nfet by ~5 % (plain pull-down offset at tt 1.002 -> 1.056), which moved ff
+  `cell_fall` past 10 % (8.4 -> 11.0 %).
+- **The kit's binned models with the layout stress reproduce the shipped timing tables**: every
+  hd extracted timing median at all three corners is within 2.2-7.7 %, where the continuous
+  (`combined/`) models leave ff `cell_rise` at 28.7 %. So the shipped tables look made with the
+  binned s8 models on layout-extracted netlists with their stress parameters; the shipped
+  Liberty does not say (public record: the open_pdks maintainer, asked how the sky130 Liberty
+  files were made, answered that without a header naming the tool the provenance is unknown).
+  With binned models our pin capacitances move 12-18 % away from the shipped ones (hd extracted
+  tt 11.8 %, ss 18.0 %), where the combined models are within 6.7-8.5 %.
+- obleff keeps the continuous models as its default (the users' choice; `--models binned` runs
+  the other set). Where the default misses its 10 % (hd extracted ff `cell_rise` and
+  `rise_transition`, tt `rise_transition`, ss `cell_fall` and `fall_transition`, ff `cell_fall`),
+  UNMET.md lists the check with its measured value (U1-U3).
+- The input waveform does not explain the pull-up offset: the slope ratio is the same within
+  1 % at the five fastest shipped slews, 10 to 282 ps (hd inv_1, no stress, 1.304-1.311), and
+  falls only at the two slowest, 0.65 and 1.5 ns, where the input ramp itself limits the edge.
+- Pin capacitance has no drive in it (it is a charge): extracted within 10 %
+  (`fall_capacitance`: 10 % plus the shipped tables' own rise/fall split, see docs/check.md).

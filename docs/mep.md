@@ -14,8 +14,13 @@ hold no logic level and are excluded.)
 inv_1's own minimum is no use if the cells the design needs hold no logic level there. `mep
 --levels-of FILE` (default: the mission set, `tests/cases/cells.txt`; `none` to switch off)
 first finds, per library, the lowest supply on a 0.01 V grid from which every static state of
-every listed cell drives its output within 10 % of its rail (DC operating points), and starts
-the search there. Measured (tt, 25 C):
+every listed cell drives its output within 10 % of its rail (DC operating points) with each input
+at the edge of a level, 10 % inside its rail (since issue 16: a cell's inputs are other cells'
+outputs, so a level at its limit must give one back, or levels fade along a chain; with rail
+inputs the landing check's stressed MEP fell to 0.147 V, where hdll nor2_1 inside an inverter
+chain rested 19.7 % off its rail), and starts the search there. Measured before issue 16 (tt,
+25 C, rail inputs, devices without stress; the current figures are in the section "Devices"
+below):
 
 | cells | hd floor (set by) | hd MEP | hdll floor (set by) | hdll MEP |
 |---|---|---|---|---|
