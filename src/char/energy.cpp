@@ -363,9 +363,9 @@ std::optional<double> logicLevelFloor(const Subckt& cell, const std::string& pro
                                       const std::vector<double>& vdds, SimContext& ctx) {
   CellFunction f = recogniseFunction(cell);
   // Inputs at the edge of a logic level, not at the rails: a cell's inputs are other cells'
-  // outputs, so levels hold along a chain only if a level at its limit gives one back (at the
-  // MEP with stress, 0.147 V, hdll nor2_1 held within 10 % with rail inputs but rested 19.7 %
-  // off its rail inside an inverter chain).
+  // outputs, so levels hold along a chain only if a level at its limit gives one back (a static
+  // noise margin at the 10 % levels). It raises the floors a little: hd inv_1 0.10 -> 0.12 V,
+  // a21oi_1 0.16 -> 0.18 V (with stress); hdll nor2_1 without stress 0.22 -> 0.26 V.
   auto leak = simulateLeakage(cell, process, temperature, vdds, ctx, kLogicLevelFraction);
   std::optional<double> floor;
   for (size_t k = vdds.size(); k-- > 0;) {

@@ -526,8 +526,16 @@ void runCheck(const CheckCommand& o) {
       const Subckt& net = libraryNetlist(L).cell(c->name);
       std::string which;
       Subckt planted = dropOneStress(net, recogniseFunction(net).inputs.front(), &which);
-      faults.push_back(caught(boundOf(BoundId::OnGrid), "stress dropped: " + c->name + " " + which,
-                              worstOn(*c, planted, "", "cell_"), 0, "layer 2 on-grid delay"));
+      try {
+        faults.push_back(caught(boundOf(BoundId::OnGrid), "stress dropped: " + c->name + " " + which,
+                                worstOn(*c, planted, "", "cell_"), 0, "layer 2 on-grid delay"));
+      } catch (const LogicLevelLost& e) {
+        // Near the MEP the weaker pull-up may lose the level outright (hdll nor2_1 with MMP0's
+        // stress dropped at 0.1467 V: Y rests at 0.1178 V, 19.7 % off its rail): caught by that.
+        faults.push_back(caught(boundOf(BoundId::LogicLevel), "stress dropped: " + c->name + " " + which,
+                                e.offRailFraction(), 0,
+                                fmt::format("resting output {:.4g} V against its rail {} V", e.level, formatDouble(e.rail))));
+      }
     }
   }
 

@@ -52,7 +52,7 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 | one transistor's length doubled in a cell's netlist | on-grid error > 0.5 % (direct runs of the planted netlist against the clean tables) |
 | Cin of an hdll cell taken from its hd twin | effort's pin check > 2 % (the twins differ by 8 %) |
 | the MEP energy integral over half the cycle | Edyn/(C.VDD^2) outside 0.85..1.40 (docs/mep.md) |
-| one pfet's layout stress parameters dropped (sa = sb = sd = 0) in a cell's netlist (not planted under `--no-stress`, which has none to drop) | on-grid delay error > 0.5 % (the pull-up's drive it changes) |
+| one pfet's layout stress parameters dropped (sa = sb = sd = 0) in a cell's netlist (not planted under `--no-stress`, which has none to drop) | on-grid delay error > 0.5 % (the pull-up's drive it changes); near the MEP the copy may lose its level outright, caught by its resting output > 10 % off its rail (hdll nor2_1 at 0.147 V: 19.7 %) |
 
 ## Bounds: the code's table
 Printed by `obleff check --list-bounds` and at the end of every report; `tests/test_gates.cpp`

@@ -16,9 +16,9 @@ inv_1's own minimum is no use if the cells the design needs hold no logic level 
 first finds, per library, the lowest supply on a 0.01 V grid from which every static state of
 every listed cell drives its output within 10 % of its rail (DC operating points) with each input
 at the edge of a level, 10 % inside its rail (since issue 16: a cell's inputs are other cells'
-outputs, so a level at its limit must give one back, or levels fade along a chain; with rail
-inputs the landing check's stressed MEP fell to 0.147 V, where hdll nor2_1 inside an inverter
-chain rested 19.7 % off its rail), and starts the search there. Measured before issue 16 (tt,
+outputs, so a level at its limit must give one back, or levels fade along a chain: a static noise
+margin at the 10 % levels; it raises hd inv_1's floor from 0.10 to 0.12 V and a21oi_1's from 0.16
+to 0.18 V with stress), and starts the search there. Measured before issue 16 (tt,
 25 C, rail inputs, devices without stress; the current figures are in the section "Devices"
 below):
 
