@@ -70,7 +70,11 @@ every cache key):
 The hd-or-hdll verdict (`docs/compare_report_sample.md`) and the minimum-energy supplies
 (`docs/mep.md`) are given with the defaults (combined models, the kit's CDL with its stress
 parameters), because they are the kit's own description of its devices and what every user
-runs by default; the layout-extracted netlists and the old devices (no stress) are beside them.
+runs by default; the old devices (no stress) are beside them. **The verdict does not change:
+hd** at 25 C, each library at its own minimum-energy supply (with stress hd 0.20 V, hdll 0.18 V;
+overall EDP hdll/hd 2.255, was 1.616 without stress), and with stress it flips to `either` only
+near -39 C. The extracted netlists' comparison (`compare --netlist extracted`) was not run to
+its end for the sample.
 
 ## Layout
 

@@ -1,5 +1,36 @@
 # `obleff mep`: how the minimum-energy point is measured
 
+## Devices (since issue 16)
+Every device now keeps its layout stress parameters (`sa`, `sb`, `sd`: the kit's CDL constant with
+`--netlist plain`, each device's own from the layout with `--netlist extracted`; README, "Devices").
+The stress term lowers the hvt pfet's |Vth|, so near threshold the pull-ups are several times
+stronger and every cell holds its levels at a lower supply. Measured (tt, 25 C, FO4 load, depth 20,
+combined models, plain netlists; the level floor with each input at the edge of a level, 10 %
+inside its rail, see "Logic levels" below):
+
+| devices | library | floor of the mission set (set by) | MEP VDD | Etot | Edyn | Estat | inv_1 delay |
+|---|---|---|---|---|---|---|---|
+| with stress (default) | hd | 0.20 V (nand3_1) | 0.2000 V, on the floor | 2.92e-16 J | 2.52e-16 J | 4.03e-17 J | 0.60 ms |
+| with stress (default) | hdll | 0.18 V (nand3_1) | 0.1800 V, on the floor | 2.79e-16 J | 2.17e-16 J | 6.24e-17 J | 1.22 ms |
+| `--no-stress` | hd | 0.24 V (a21oi_1) | 0.2400 V, on the floor | 4.23e-16 J | 3.62e-16 J | 6.03e-17 J | 0.70 ms |
+| `--no-stress` | hdll | 0.26 V (nor2_4) | 0.2600 V, on the floor | 5.42e-16 J | 4.52e-16 J | 8.99e-17 J | 0.96 ms |
+
+inv_1 alone (`--levels-of none`, sweep from 0.07 V; `tests/test_mep.cpp`): with stress hd
+0.1506 V, hdll 0.1466 V, both interior minima; without, 0.202 / 0.233 V (below). So with stress
+the mission set's floor, not inv_1's own energy, sets both libraries' supply. Before issue 16
+(rail inputs in the floor, no stress) the mission floors were hd 0.21 V, hdll 0.23 V. Against
+temperature (`docs/compare_report_sample.md`), with stress: hd 0.3525 / 0.23 / 0.20 / 0.31 /
+0.39 V and hdll 0.36 / 0.23 / 0.18 / 0.25 / 0.31 V at -40 / 0 / 25 / 85 / 125 C. At -40 C some
+static states leak less than gmin's shunt (UNMET U31).
+
+The DC points (leakage, levels) run at reltol 1e-5 and vntol 10 uV, and a point whose supply
+and ground currents differ by more than 5 % (above 1e-16 A) is no DC solution: it is run again at
+looser tolerances, then an error (287). Tighter, Newton failed on extracted cells near 0.2 V and
+at -40 C, and ngspice's transient-op fallback returned states that were not DC (hd nor2_4
+extracted at 0.20 V: 0.0497 V where the output rests at 3.2e-5 V).
+
+The sections below were measured before issue 16, without the stress parameters.
+
 Measured on this machine (ngspice 45, sky130A tt, 25 C, FO4 load, depth 20, gmin=1e-15):
 
 | library | MEP VDD | Etot | Edyn | Estat | delay (50-50 %) | Etot rise one step (50 mV) below / above |
