@@ -1,7 +1,7 @@
 <!-- The report `obleff check` wrote in the landing check of `.ci/run` (fresh clone of commit dd88679, 8 cores, session 8: layout stress parameters on every device, layer 1 on raw medians, a failed check that UNMET.md lists reported unmet; 877 s; its PNG histograms are not committed). -->
 # obleff check
 
-Devices: combined models (libs.tech/combined), layout stress (sa/sb/sd) on every device. Not met yet: `/tmp/tmp.eF4cMCmOq7/x/UNMET.md` (29 rows; a failed check a row lists by its text is reported unmet, not failed).
+Devices: combined models (libs.tech/combined), layout stress (sa/sb/sd) on every device. Not met yet: `UNMET.md` (29 rows; a failed check a row lists by its text is reported unmet, not failed).
 
 New corner: process tt, temperature 25 C, netlists plain; VDD hd 0.1504 V, hdll 0.1474 V. Thresholds from each library's shipped header (slew 20-80 %, delay 50 %, derate 1). Sample: `tests/cases/check_sample.txt`; grid target 4.00 %.
 
