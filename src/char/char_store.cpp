@@ -1,5 +1,6 @@
 #include "char/char_store.hpp"
 #include "fit/mep.hpp"
+#include "kit/extraction.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
 #include "liberty/reader.hpp"
@@ -18,7 +19,7 @@ double resolveVdd(const CornerChoice& c, const CellLibrary& lib) {
 std::string charTag(const CellLibrary& lib, const std::string& process, double temp, double vdd,
                     const std::string& netlist) {
   return fmt::format("{}_{}_{}C_{:.3f}v{}{}", lib.name, process, formatDouble(temp), vdd,
-                     netlist == "plain" ? "" : "_" + netlist, lib.devices.tag());
+                     netlistTag(netlist), lib.devices.tag());
 }
 
 std::string charDirectory(const std::string& out, const std::string& tag) { return out + "/char/" + tag; }

@@ -274,7 +274,7 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
 namespace obleff {
 
 LibraryAxes probeLibraryAxes(const CellLibrary& lib, const Corner& corner, SimContext& ctx) {
-  ArcSimSetup setup = inverterArc(lib, corner);
+  ArcSimSetup setup = inverterArc(libraryNetlist(lib).cell(lib.fullCellName("inv_1")), corner);
   LibraryAxes ax;
   // A first slew: a gate delay at this supply; then self-consistent twice.
   double slew = delayEstimate(corner.vdd);

@@ -8,19 +8,16 @@
 
 namespace obleff {
 
-ArcSimSetup inverterArc(const CellLibrary& lib, const Corner& corner) {
+ArcSimSetup inverterArc(const Subckt& inv, const Corner& corner) {
   ArcSimSetup setup;
-  setup.cell = &libraryNetlist(lib).cell(lib.fullCellName("inv_1"));
+  setup.cell = &inv;
   setup.arc = enumerateArcs(recogniseFunction(*setup.cell)).front();
   setup.corner = corner;
   return setup;
 }
 
 InverterFo4 measureInverterFo4(const Subckt& inv, const Corner& corner, SimContext& ctx) {
-  ArcSimSetup setup;
-  setup.cell = &inv;
-  setup.arc = enumerateArcs(recogniseFunction(inv)).front();
-  setup.corner = corner;
+  ArcSimSetup setup = inverterArc(inv, corner);
   // A first run gives inv_1's Cin and a start slew near the fixed point.
   double guess = delayEstimate(corner.vdd);
   auto first = simulateArc(setup, {{guess, 4 * 1.5e-15}}, ctx).front();

@@ -9,7 +9,7 @@
 namespace obleff {
 
 // The library's inv_1 and its A->Y arc at a corner (the reference of axes, FO4 and effort).
-ArcSimSetup inverterArc(const CellLibrary& lib, const Corner& corner);
+ArcSimSetup inverterArc(const Subckt& inv, const Corner& corner);
 
 // The library's FO4 reference: inv_1 driving four copies of itself, driven by the slew
 // it produces there itself (the effort chain's fixed point at h = 4).

@@ -150,7 +150,7 @@ void runCompare(const CompareCommand& o) {
   const TemperatureRun* atTemp = nullptr;   // the run at --temp (always among them)
   for (const auto& r : runs) if (r.temperature == o.corner.temp) atTemp = &r;
   std::string stem = fmt::format("{}/compare/{}_{}_{}_{}C{}{}", o.corner.out, A, B, o.corner.process,
-                                 formatDouble(o.corner.temp), o.corner.netlist == "plain" ? "" : "_" + o.corner.netlist,
+                                 formatDouble(o.corner.temp), netlistTag(o.corner.netlist),
                                  kit.devices.tag());
   fs::create_directories(o.corner.out + "/compare");
 

@@ -151,7 +151,7 @@ void runMep(const MepOptions& o) {
   std::string stem = fmt::format("{}/mep/{}__{}_{}C", o.out, o.cell, o.process, formatDouble(o.temp));
   std::string libTag;
   for (const auto& [lib, r] : results) libTag += (libTag.empty() ? "" : "_") + lib->name;
-  stem += "__" + libTag + (o.netlist == "plain" ? "" : "_" + o.netlist) + kit.devices.tag();
+  stem += "__" + libTag + netlistTag(o.netlist) + kit.devices.tag();
   // CSV: every evaluated supply, side by side per library.
   std::string csv = "library,vdd_V,switches,edyn_J,estat_J,etot_J,delay_s,leakage_W,cycle_s,switched_capacitance_F,charge_first_C,charge_second_C\n";
   for (const auto& [lib, r] : results)

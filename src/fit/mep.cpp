@@ -1,4 +1,5 @@
 #include "fit/mep.hpp"
+#include "kit/extraction.hpp"
 #include "util/error.hpp"
 
 #include <algorithm>
@@ -100,7 +101,7 @@ namespace obleff {
 
 std::string mepResultPath(const std::string& outDir, const CellLibrary& lib, const std::string& cell,
                           const std::string& process, double temperature, const std::string& netlist) {
-  return fmt::format("{}/mep/{}{}{}__{}__{}_{}C.json", outDir, lib.name, netlist == "plain" ? "" : "_" + netlist,
+  return fmt::format("{}/mep/{}{}{}__{}__{}_{}C.json", outDir, lib.name, netlistTag(netlist),
                      lib.devices.tag(), cell, process, formatDouble(temperature));
 }
 

@@ -19,6 +19,8 @@ namespace fs = std::filesystem;
 
 bool isNetlistKind(const std::string& kind) { return kind == "plain" || kind == "extracted"; }
 
+std::string netlistTag(const std::string& kind) { return kind == "plain" ? "" : "_" + kind; }
+
 namespace {
 
 std::string magicVersion() {
@@ -123,9 +125,7 @@ const Subckt& cellNetlist(const Kit& kit, const CellLibrary& lib, const std::str
   auto it = memo.find(key);
   if (it == memo.end()) {
     CellNetlist nl = readCellNetlist(path);
-    if (!lib.devices.stress)
-      for (auto& [name, s] : nl.subckts) s = withoutStress(std::move(s));
-    it = memo.emplace(key, std::move(nl)).first;
+    it = memo.emplace(key, lib.devices.stress ? std::move(nl) : withoutStress(std::move(nl))).first;
   }
   const Subckt& s = it->second.cell(fullName);
   if (s.pins != plain.pins) {

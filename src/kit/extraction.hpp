@@ -13,6 +13,8 @@ namespace obleff {
 
 // "plain" (the kit's netlists) or "extracted" (Magic, C only).
 bool isNetlistKind(const std::string& kind);
+// What a netlist kind adds to result names: "" for plain, "_extracted".
+std::string netlistTag(const std::string& kind);
 
 // The Magic extraction of one cell: the path of its SPICE subcircuit in the cache folder,
 // extracted now if not there yet. Errors name the cell and Magic's log; there is no

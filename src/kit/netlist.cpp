@@ -198,4 +198,9 @@ Subckt withoutStress(Subckt s) {
   return s;
 }
 
+CellNetlist withoutStress(CellNetlist nl) {
+  for (auto& [name, s] : nl.subckts) s = withoutStress(std::move(s));
+  return nl;
+}
+
 } // namespace obleff

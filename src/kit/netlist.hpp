@@ -60,6 +60,7 @@ std::string toNgspiceSubckt(const Subckt& s);
 
 // The same cell with sa/sb/sd dropped (`--no-stress`: the devices as obleff <= 0.7 ran them).
 Subckt withoutStress(Subckt s);
+CellNetlist withoutStress(CellNetlist nl);
 
 // The supply and ground pins of a sky130 cell (VPWR VGND VPB VNB), else Unknown.
 PinDirection powerPinKind(const std::string& pin);

@@ -38,9 +38,7 @@ const CellNetlist& libraryNetlist(const CellLibrary& lib) {
   auto it = memo.find(key);
   if (it == memo.end()) {
     CellNetlist nl = readCellNetlist(lib.netlistPath);
-    if (!lib.devices.stress)
-      for (auto& [name, s] : nl.subckts) s = withoutStress(std::move(s));
-    it = memo.emplace(key, std::move(nl)).first;
+    it = memo.emplace(key, lib.devices.stress ? std::move(nl) : withoutStress(std::move(nl))).first;
   }
   return it->second;
 }
