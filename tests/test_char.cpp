@@ -232,8 +232,8 @@ TEST(Char, StressParametersSpeedThePullUpAndAreKeptApart) {
                        "/out --cache " + dir + "/cache --jobs 2";
   ASSERT_EQ(test::runObleff("char" + common, &out), 0) << out;
   ASSERT_EQ(test::runObleff("char --no-stress" + common, &out), 0) << out;
-  std::string withPath = dir + "/out/char/hd_tt_25C_1.800v/obleff_hd_tt_25C_1.800v.lib";
-  std::string withoutPath = dir + "/out/char/hd_tt_25C_1.800v_nostress/obleff_hd_tt_25C_1.800v_nostress.lib";
+  std::string withPath = dir + "/out/char/hd_tt_25C_1.800v_jct/obleff_hd_tt_25C_1.800v_jct.lib";
+  std::string withoutPath = dir + "/out/char/hd_tt_25C_1.800v_nostress_jct/obleff_hd_tt_25C_1.800v_nostress_jct.lib";
   std::string withText = readFile(withPath), withoutText = readFile(withoutPath);
   EXPECT_NE(withText.find("layout stress (sa/sb/sd) on every device"), std::string::npos);
   EXPECT_NE(withoutText.find("no layout stress (sa/sb/sd dropped)"), std::string::npos);

@@ -35,7 +35,7 @@ TEST(Effort, TermsAtShippedSupplyMatchTheoryAndPlayBack) {
   ASSERT_EQ(test::runObleff("char --libs hd,hdll --cells " + cells + " --vdd 1.8 --index-from tt_025C_1v80" + common,
                             &out), 0) << out;
   ASSERT_EQ(test::runObleff("effort --libs hd,hdll --vdd 1.8 --cells " + cells + common, &out), 0) << out;
-  std::string csv = dir + "/out/effort/hd_tt_25C_1.800v__hdll_tt_25C_1.800v.csv";
+  std::string csv = dir + "/out/effort/hd_tt_25C_1.800v_jct__hdll_tt_25C_1.800v_jct.csv";
   auto rows = readCsv(csv);
   ASSERT_EQ(rows.size(), 2u * 3u * (1 + 3 + 2)) << csv;   // libs x edges x arcs
   for (const auto& r : rows) {
@@ -67,7 +67,7 @@ TEST(Effort, TermsAtShippedSupplyMatchTheoryAndPlayBack) {
     }
   }
   // FO4 of both libraries at 1.8 V tt: tens of ps (measured hd 79 ps, hdll 92 ps).
-  std::string md = readFile(dir + "/out/effort/hd_tt_25C_1.800v__hdll_tt_25C_1.800v.md");
+  std::string md = readFile(dir + "/out/effort/hd_tt_25C_1.800v_jct__hdll_tt_25C_1.800v_jct.md");
   EXPECT_NE(md.find("FO4"), std::string::npos);
 
   // Planted fault: hdll nand3_1's Cin taken from its hd twin is caught by the pin check.

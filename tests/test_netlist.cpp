@@ -39,7 +39,7 @@ TEST(Netlist, HdReadFromItsCdlWithTheKitsStressParameters) {
     EXPECT_DOUBLE_EQ(t.sd, 0.28);
   }
   std::string text = toNgspiceSubckt(inv);
-  EXPECT_NE(text.find("w=1 l=0.15 sa=0.265 sb=0.265 sd=0.28"), std::string::npos) << text;
+  EXPECT_NE(text.find("w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28"), std::string::npos) << text;
   EXPECT_EQ(text.find("topography"), std::string::npos) << text;   // CDL-only parameters dropped
 
   // --no-stress: the same devices without them, read as the library's devices ask.
@@ -49,8 +49,8 @@ TEST(Netlist, HdReadFromItsCdlWithTheKitsStressParameters) {
   const Subckt& plainInv = libraryNetlist(bare.library("hd")).cell("sky130_fd_sc_hd__inv_1");
   for (const auto& t : plainInv.transistors) EXPECT_EQ(t.sa + t.sb + t.sd, 0) << t.name;
   EXPECT_EQ(toNgspiceSubckt(plainInv).find("sa="), std::string::npos);
-  EXPECT_EQ(bare.devices.tag(), "_nostress");
-  EXPECT_EQ(test::kit().devices.tag(), "");
+  EXPECT_EQ(bare.devices.tag(), "_nostress_jct");
+  EXPECT_EQ(test::kit().devices.tag(), "_jct");
 }
 
 TEST(Netlist, TheKitsTwoModelSets) {
@@ -60,7 +60,7 @@ TEST(Netlist, TheKitsTwoModelSets) {
   Kit k = openKit("sky130A", binned);
   EXPECT_NE(k.modelLib.find("libs.tech/ngspice/sky130.lib.spice"), std::string::npos);
   EXPECT_NE(k.spinit.find("libs.tech/ngspice/spinit"), std::string::npos);
-  EXPECT_EQ(k.devices.tag(), "_binned");
+  EXPECT_EQ(k.devices.tag(), "_binned_jct");
   EXPECT_EQ(k.devices.flags(), " --models binned");
   Devices wrong;
   wrong.models = "nokit";

@@ -100,6 +100,7 @@ std::vector<std::string> extractCells(const Kit& kit, const CellLibrary& lib, co
     CellNetlist raw = readCellNetlist(out);
     Subckt s = raw.cell(cells[k]);
     applyLayoutStress(s, work + "/" + cells[k] + ".ext", lib.gdsPath);
+    s = withSharedJunctionsSplit(std::move(s));
     writeFileAtomic(spice[k], fmt::format("* {} extracted by Magic {} from {}; sa/sb/sd from {} ({})\n", cells[k],
                                           magicVersion(), layouts[k], lib.gdsPath, kLayoutStressVersion) +
                                   toNgspiceSubckt(s));

@@ -10,12 +10,14 @@ namespace obleff {
 namespace fs = std::filesystem;
 
 std::string Devices::tag() const {
-  return (models == "combined" ? "" : "_" + models) + (stress ? "" : "_nostress");
+  return (models == "combined" ? "" : "_" + models) + (stress ? "" : "_nostress") + "_jct";
 }
 
 std::string Devices::describe() const {
   return models + " models (libs.tech/" + (models == "combined" ? "combined" : "ngspice") + "), " +
-         (stress ? "layout stress (sa/sb/sd) on every device" : "no layout stress (sa/sb/sd dropped)");
+         (stress ? "layout stress (sa/sb/sd) on every device" : "no layout stress (sa/sb/sd dropped)") +
+         ", junctions (ad/as/pd/ps) on every device (extracted: the layout's; plain: the kit's schematic "
+         "convention, 0.29 um of diffusion each side)";
 }
 
 std::string Devices::flags() const {

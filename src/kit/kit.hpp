@@ -7,12 +7,16 @@ namespace obleff {
 
 // Which of the kit's device descriptions a run simulates: the model set and whether each
 // device keeps its layout stress parameters (sa, sb, sd: BSIM4's length of diffusion, which
-// moves the hvt pfet's |Vth| by ~0.11 V at a cell's 0.26 um). Both reach every deck's text,
-// hence every cache key; the tag keeps results apart, describe() goes in headers and reports.
+// moves the hvt pfet's |Vth| by ~0.11 V at a cell's 0.26 um). Every device has junction geometry
+// (no choice: without it BSIM4 gives each junction a fixed 1e-14 A). All of it reaches every
+// deck's text, hence every cache key; the tag keeps results apart, describe() goes in headers
+// and reports.
 struct Devices {
   std::string models = "combined";  // combined (libs.tech/combined) | binned (libs.tech/ngspice)
   bool stress = true;               // false: sa/sb/sd dropped, the devices of obleff <= 0.7
-  // "" for the default; "_binned", "_nostress", "_binned_nostress" otherwise.
+  // "_jct" for the default; "_binned_jct", "_nostress_jct", "_binned_nostress_jct" otherwise.
+  // "_jct": junction geometry on every device (there is no choice without it); results made
+  // before, whose junctions took BSIM4's fixed default, carried no such tag.
   std::string tag() const;
   // "combined models, layout stress (sa/sb/sd)" for headers and reports.
   std::string describe() const;

@@ -7,8 +7,9 @@
 
 namespace obleff {
 
-// Bumped whenever what applyLayoutStress writes may change: part of the extraction cache key.
-inline constexpr const char* kLayoutStressVersion = "layout-stress 1";
+// Bumped whenever what an extraction writes may change: part of the extraction cache key.
+// Version 2: junctions left at zero area and perimeter are split with their node's (withSharedJunctionsSplit).
+inline constexpr const char* kLayoutStressVersion = "layout-stress 2";
 
 struct LayoutRect {
   double x0 = 0, y0 = 0, x1 = 0, y1 = 0;   // microns

@@ -3,6 +3,7 @@
 #include "util/text.hpp"
 
 #include <sstream>
+#include <tuple>
 
 namespace obleff {
 
@@ -170,6 +171,13 @@ std::string toNgspiceSubckt(const Subckt& s) {
            s.name, s.sourcePath, s.sourceLine, k.substr(15));
   if (s.transistors.empty())
     fail(148, "cell {} ({}:{}) has no transistors", s.name, s.sourcePath, s.sourceLine);
+  for (const auto& t : s.transistors)
+    for (auto [side, area, perim] : {std::tuple{"source", t.as, t.ps}, std::tuple{"drain", t.ad, t.pd}})
+      if (area <= 0 && perim <= 0)
+        fail(158, "cell {} ({}:{}): device {} has a {} junction without area or perimeter: BSIM4 would give it a fixed "
+                  "1e-14 A at any size and temperature (read plain netlists through libraryNetlist, which gives "
+                  "every device the kit's schematic junctions; extracted ones through cellNetlist)",
+             s.name, s.sourcePath, s.sourceLine, t.name, side);
   std::string out = ".subckt " + s.name;
   for (const auto& p : s.pins) out += " " + p;
   out += "\n";
@@ -181,8 +189,8 @@ std::string toNgspiceSubckt(const Subckt& s) {
                        t.model, formatDouble(t.w), formatDouble(t.l));
     if (t.m != 1) out += " m=" + formatDouble(t.m);
     // Junction areas and perimeters are microns too (scale=1u squares areas).
-    if (t.ad > 0 || t.as > 0) out += fmt::format(" ad={} as={} pd={} ps={}", formatDouble(t.ad), formatDouble(t.as),
-                                     formatDouble(t.pd), formatDouble(t.ps));
+    out += fmt::format(" ad={} as={} pd={} ps={}", formatDouble(t.ad), formatDouble(t.as), formatDouble(t.pd),
+                       formatDouble(t.ps));
     // BSIM4 reads sa/sb only both > 0 (else the stress term is off); sd only with nf > 1.
     if (t.sa > 0 && t.sb > 0) out += fmt::format(" sa={} sb={}", formatDouble(t.sa), formatDouble(t.sb));
     if (t.sd > 0) out += " sd=" + formatDouble(t.sd);
@@ -191,6 +199,57 @@ std::string toNgspiceSubckt(const Subckt& s) {
   for (const auto& c : s.capacitors) out += fmt::format("{} {} {} {}\n", c.name, c.a, c.b, formatDouble(c.farads));
   out += ".ends " + s.name + "\n";
   return out;
+}
+
+Subckt withSchematicJunctions(Subckt s) {
+  const double x = kSchematicDiffusionExtension;
+  for (auto& t : s.transistors)
+    if (t.ad == 0 && t.as == 0 && t.pd == 0 && t.ps == 0) {
+      // One finger a device (the kit's CDLs give none a nf=): int((nf+1)/2) = int((nf+2)/2) = 1.
+      t.ad = t.as = t.w * x;
+      t.pd = t.ps = 2 * (t.w + x);
+    }
+  return s;
+}
+
+CellNetlist withSchematicJunctions(CellNetlist nl) {
+  for (auto& [name, s] : nl.subckts) s = withSchematicJunctions(std::move(s));
+  return nl;
+}
+
+Subckt withSharedJunctionsSplit(Subckt s) {
+  struct Junction {
+    double* area;
+    double* perim;
+    double width;
+  };
+  // One diffusion node: the net, the polarity (an n diffusion and a p diffusion on one net are
+  // two junctions) and the bulk.
+  std::map<std::tuple<std::string, bool, std::string>, std::vector<Junction>> nodes;
+  for (auto& t : s.transistors) {
+    nodes[{t.source, t.isPfet(), t.bulk}].push_back({&t.as, &t.ps, t.w * t.m});
+    nodes[{t.drain, t.isPfet(), t.bulk}].push_back({&t.ad, &t.pd, t.w * t.m});
+  }
+  for (auto& [node, junctions] : nodes) {
+    bool bare = false;
+    double area = 0, perim = 0, width = 0;
+    for (const auto& j : junctions) {
+      bare = bare || (*j.area <= 0 && *j.perim <= 0);
+      area += *j.area;
+      perim += *j.perim;
+      width += j.width;
+    }
+    if (!bare) continue;
+    if (area <= 0 && perim <= 0)
+      fail(159, "cell {} ({}): node {} ({} diffusion, bulk {}) has no junction area or perimeter on any of its {} "
+                "devices: the extraction lost its diffusion; extract again (Magic's .ext of the cell shows the node)",
+           s.name, s.sourcePath, std::get<0>(node), std::get<1>(node) ? "p" : "n", std::get<2>(node), junctions.size());
+    for (auto& j : junctions) {
+      *j.area = area * j.width / width;
+      *j.perim = perim * j.width / width;
+    }
+  }
+  return s;
 }
 
 Subckt withoutStress(Subckt s) {

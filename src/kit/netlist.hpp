@@ -15,7 +15,10 @@ struct Transistor {
   std::string model;   // full ngspice name: sky130_fd_pr__nfet_01v8
   double w = 0, l = 0; // microns
   double m = 1;        // multiplier
-  // Junction geometry from a layout extraction (um^2, um); 0 = not given (plain netlists).
+  // Junction geometry (um^2, um; perimeters include the gate edge, BSIM4's permod=1): from the
+  // layout extraction, or the kit's schematic convention on plain netlists (withSchematicJunctions).
+  // A junction with neither area nor perimeter takes BSIM4's fixed 1e-14 A saturation current
+  // whatever its size and temperature: toNgspiceSubckt refuses one.
   double ad = 0, as = 0, pd = 0, ps = 0;
   // Length of diffusion (BSIM4 LOD stress): gate edge to diffusion edge on each side and the
   // finger spacing (um); 0 = not given. The kit's CDLs carry sa=sb=0.265 sd=0.28 on every
@@ -55,8 +58,24 @@ CellNetlist parseCellNetlist(const std::string& text, const std::string& pathFor
 
 // The ngspice subcircuit text: every device an X instance of the sky130_fd_pr model,
 // with its junction geometry, its stress parameters and the parasitic capacitors where the
-// netlist has them.
+// netlist has them. A device whose source or drain has neither area nor perimeter is an error
+// (158): BSIM4 would give that junction a fixed 1e-14 A.
 std::string toNgspiceSubckt(const Subckt& s);
+
+// The kit's schematic convention for junctions (its xschem device symbols, libs.tech/xschem):
+// each finger's diffusion reaches 0.29 um beyond the gate on each side; for one finger
+// ad = as = 0.29 w, pd = ps = 2 (w + 0.29). Plain netlists (the kit's CDLs) carry no junction
+// geometry, so every plain device takes this (libraryNetlist); a device that has some keeps it.
+inline constexpr double kSchematicDiffusionExtension = 0.29;   // um
+Subckt withSchematicJunctions(Subckt s);
+CellNetlist withSchematicJunctions(CellNetlist nl);
+
+// An extraction's junctions with none left at zero area and perimeter: where Magic gave a
+// shared diffusion wholly to some of the devices on a node (of one polarity and bulk), the
+// node's total area and perimeter are split over all of its junctions in proportion to their
+// widths (w x m), the node's totals unchanged. A node with no area nor perimeter at all is an
+// error naming the cell and the node.
+Subckt withSharedJunctionsSplit(Subckt s);
 
 // The same cell with sa/sb/sd dropped (`--no-stress`: the devices as obleff <= 0.7 ran them).
 Subckt withoutStress(Subckt s);

@@ -37,7 +37,8 @@ const CellNetlist& libraryNetlist(const CellLibrary& lib) {
   std::string key = lib.netlistPath + (lib.devices.stress ? "" : " no stress");
   auto it = memo.find(key);
   if (it == memo.end()) {
-    CellNetlist nl = readCellNetlist(lib.netlistPath);
+    // The kit's CDLs carry no junction geometry: every device takes the schematic convention.
+    CellNetlist nl = withSchematicJunctions(readCellNetlist(lib.netlistPath));
     it = memo.emplace(key, lib.devices.stress ? std::move(nl) : withoutStress(std::move(nl))).first;
   }
   return it->second;
