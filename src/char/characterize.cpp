@@ -78,6 +78,20 @@ std::string footprintOf(const CellLibrary& lib, const std::string& cellName) {
 
 } // namespace
 
+void characterizeLeakage(const Subckt& cell, const Corner& corner, SimContext& ctx, LibertyCell& lc) {
+  // Leakage of every static input state: a DC run each, VDD times the supply current.
+  double sum = 0;
+  auto leakage = simulateLeakage(cell, corner.process, corner.temperature, {corner.vdd}, ctx);
+  for (const auto& st : leakage.front()) {
+    if (!(st.current > 0))
+      fail(432, "{} at {}: state {} draws {} A from VPWR: no leakage to write", cell.name, corner.name(), st.state,
+           st.current);
+    lc.leakage.push_back({whenOfState(st.state), st.current * corner.vdd});
+    sum += st.current * corner.vdd;
+  }
+  if (!lc.leakage.empty()) lc.cellLeakagePower = sum / static_cast<double>(lc.leakage.size());
+}
+
 LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const Corner& corner,
                              const CharOptions& opt, double loadPerDrive, SimContext& ctx, CellReport* report) {
   CellFunction fn = recogniseFunction(cell);
@@ -240,17 +254,7 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
   }
   setDesignLimits(out);
   lc.pins.push_back(out);
-  // Leakage of every static input state: a DC run each, VDD times the supply current.
-  double sum = 0;
-  auto leakage = simulateLeakage(cell, corner.process, corner.temperature, {corner.vdd}, ctx);
-  for (const auto& st : leakage.front()) {
-    if (!(st.current > 0))
-      fail(432, "{} at {}: state {} draws {} A from VPWR: no leakage to write", cell.name, corner.name(), st.state,
-           st.current);
-    lc.leakage.push_back({whenOfState(st.state), st.current * corner.vdd});
-    sum += st.current * corner.vdd;
-  }
-  if (!lc.leakage.empty()) lc.cellLeakagePower = sum / static_cast<double>(lc.leakage.size());
+  characterizeLeakage(cell, corner, ctx, lc);
   if (report) {
     report->cell = cell.name;
     report->function = out.function;

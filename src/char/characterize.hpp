@@ -37,6 +37,9 @@ struct CellReport {
 GridSpec cellGrid(const GridSpec& library, const std::string& cellName, double loadPerDrive);
 int driveStrength(const std::string& cellName);
 
+// The cell's leakage_power groups (one per static input state, its `when`) and its
+// cell_leakage_power (their mean), as char writes them: VDD x the supply current of each DC state.
+void characterizeLeakage(const Subckt& cell, const Corner& corner, SimContext& ctx, LibertyCell& lc);
 LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const Corner& corner,
                              const CharOptions& opt, double loadPerDrive, SimContext& ctx, CellReport* report);
 
