@@ -190,7 +190,7 @@ TEST(Char, NorAtOrAboveMepsLevelFloorNeverStopsForALevel) {
   const Subckt nor = withoutStress(libraryNetlist(hdll).cell("sky130_fd_sc_hdll__nor2_1"));
   std::vector<double> grid;
   for (int k = 20; k <= 34; ++k) grid.push_back(k / 100.0);
-  auto floor = logicLevelFloor(nor, "tt", 25, grid, fx.ctx);
+  auto floor = logicLevelFloor(nor, "tt", 25, Shunts{}, grid, fx.ctx);
   ASSERT_TRUE(floor);
   std::printf("hdll nor2_1 (no stress) logic-level floor %.2f V\n", *floor);
   // Measured 0.22 V with rail inputs; 0.26 V with each input at the edge of a level (since

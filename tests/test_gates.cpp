@@ -165,16 +165,26 @@ TEST(Gates, DocsCarryTheCodesTable) {
 // The DC acceptance of a leakage point (char/energy.hpp): supply and ground currents within
 // 5 % of each other, either side of the limit, and the false solution it was made for.
 TEST(Gates, DcSolutionBalancesItsCurrentsWithinItsLimit) {
-  const double i = 1e-12, k = kDcCurrentBalance;   // far above the floor
-  EXPECT_TRUE(isDcSolution(i, i));
-  EXPECT_TRUE(isDcSolution(i, i * (1 - 0.995 * k)));    // just inside, ground below
-  EXPECT_FALSE(isDcSolution(i, i * (1 - 1.005 * k)));   // just past
-  EXPECT_TRUE(isDcSolution(i * (1 - 0.995 * k), i));    // just inside, supply below
-  EXPECT_FALSE(isDcSolution(i * (1 - 1.005 * k), i));   // just past
-  EXPECT_FALSE(isDcSolution(1.63102e-12, 3.57404e-12)); // hd nor2_4 extracted, 0.20 V, transient-op fallback
-  EXPECT_TRUE(isDcSolution(7.2364e-15, 7.2586e-15));    // the same point converged
+  const double i = 1e-12, k = kDcCurrentBalance, f = 1e-16;   // far above the floor
+  EXPECT_TRUE(isDcSolution(i, i, f));
+  EXPECT_TRUE(isDcSolution(i, i * (1 - 0.995 * k), f));    // just inside, ground below
+  EXPECT_FALSE(isDcSolution(i, i * (1 - 1.005 * k), f));   // just past
+  EXPECT_TRUE(isDcSolution(i * (1 - 0.995 * k), i, f));    // just inside, supply below
+  EXPECT_FALSE(isDcSolution(i * (1 - 1.005 * k), i, f));   // just past
+  EXPECT_FALSE(isDcSolution(1.63102e-12, 3.57404e-12, f)); // hd nor2_4 extracted, 0.20 V, transient-op fallback
+  EXPECT_TRUE(isDcSolution(7.2364e-15, 7.2586e-15, f));    // the same point converged
   // Below abstol nothing is resolved: the floor, either side of it.
-  EXPECT_TRUE(isDcSolution(1.047e-16, 9.726e-17));      // hd nand3_1 extracted, -40 C, 0.12 V
-  EXPECT_TRUE(isDcSolution(0.995 * kDcCurrentFloor, 0));
-  EXPECT_FALSE(isDcSolution(1.005 * kDcCurrentFloor / (1 - kDcCurrentBalance), 0));
+  EXPECT_TRUE(isDcSolution(1.047e-16, 9.726e-17, f));      // hd nand3_1 extracted, -40 C, 0.12 V (abstol 1e-16)
+  EXPECT_TRUE(isDcSolution(0.995 * f, 0, f));
+  EXPECT_FALSE(isDcSolution(1.005 * f / (1 - kDcCurrentBalance), 0, f));
+}
+
+// The floor follows the chosen shunts: abstol, or the doubles' rounding at that VDD if more.
+TEST(Gates, DcFloorIsTheChosenAbstolOrTheRoundingAtThatSupply) {
+  Shunts warm;   // 1e-16 A: the rounding at 1.8 V (9e-17 A) is below it
+  EXPECT_EQ(warm.dcFloor(1.8), 1e-16);
+  Shunts cold{1e-23, 1e-23};
+  EXPECT_DOUBLE_EQ(cold.dcFloor(0.35), kRoundingPerVolt * 0.35);
+  EXPECT_TRUE(isDcSolution(0.995 * cold.dcFloor(0.35), 0, cold.dcFloor(0.35)));
+  EXPECT_FALSE(isDcSolution(1.005 * cold.dcFloor(0.35) / (1 - kDcCurrentBalance), 0, cold.dcFloor(0.35)));
 }

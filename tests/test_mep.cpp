@@ -132,8 +132,8 @@ TEST(Mep, LogicLevelFloorOfStackedCellsLiesAboveTheInverters) {
   const CellNetlist& nl = libraryNetlist(L);
   std::vector<double> grid;
   for (int k = 5; k <= 40; ++k) grid.push_back(k / 100.0);
-  auto inv = logicLevelFloor(nl.cell(L.fullCellName("inv_1")), "tt", 25, grid, fx.ctx);
-  auto aoi = logicLevelFloor(nl.cell(L.fullCellName("a21oi_1")), "tt", 25, grid, fx.ctx);
+  auto inv = logicLevelFloor(nl.cell(L.fullCellName("inv_1")), "tt", 25, Shunts{}, grid, fx.ctx);
+  auto aoi = logicLevelFloor(nl.cell(L.fullCellName("a21oi_1")), "tt", 25, Shunts{}, grid, fx.ctx);
   ASSERT_TRUE(inv && aoi);
   std::printf("hd logic-level floors: inv_1 %.2f V, a21oi_1 %.2f V\n", *inv, *aoi);
   EXPECT_GT(*inv, 0.05);             // 0.05 V holds no level
@@ -143,7 +143,7 @@ TEST(Mep, LogicLevelFloorOfStackedCellsLiesAboveTheInverters) {
   // The floor is the criterion's own limit: at the floor every state (inputs 10 % inside their
   // rails) is within 10 % of its rail; one grid step below, some state is not.
   const Subckt& a = nl.cell(L.fullCellName("a21oi_1"));
-  auto leak = simulateLeakage(a, "tt", 25, {*aoi - 0.01, *aoi}, fx.ctx, kLogicLevelFraction);
+  auto leak = simulateLeakage(a, "tt", 25, Shunts{}, {*aoi - 0.01, *aoi}, fx.ctx, kLogicLevelFraction);
   CellFunction f = recogniseFunction(a);
   double worstBelow = worstOffRail(f, leak[0], *aoi - 0.01), worstAt = worstOffRail(f, leak[1], *aoi);
   EXPECT_LE(worstAt, kLogicLevelFraction);

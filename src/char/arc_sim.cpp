@@ -34,8 +34,11 @@ namespace obleff {
 // - abstol 1e-14 from 0.6 V up (currents there are 1e-9 A and more), 1e-16 below (leakage
 //   1e-14 A). At 1.8 V with abstol 1e-16 hd nor2_1 stopped with "timestep too small" (Newton
 //   on a side-input source's branch current).
-// gmin: ngspice's default 1e-12 S across every junction is a leakage path as large as the
-// cells' own below 0.4 V (it moved cell_rise by 3 %); 1e-15 and 1e-18 agree within 0.003 %.
+// gmin: the corner's (Corner::shunts, char/shunts.hpp), set from the off currents of the
+// smallest devices there and confirmed on inv_1 one decade lower; a fixed 1e-15 S moved
+// transitions by 12-14 % at ss -40 C 0.35 V, where the devices conduct ~1e-20 A. The
+// transient abstol stays by supply (below): the count rule's arc point moved by under 0.1 %
+// with gmin alone lowered.
 // vntol=1e-7 V (absolute; it binds only on nodes near 0 V, where reltol x V is smaller): the
 // DC point failed (Newton, gmin and source stepping) with 1e-9 on hdll mux2i_1 at 0.233 V
 // (itl1 1000: a wrong state, Y 0.081 V for 0.2177 V) and on hd a21oi_1 at -40 C, 0.4325 V; with
@@ -52,15 +55,13 @@ double edgeSupplyEnergy(double vdd, double charge, double iBefore, double iAfter
 
 double currentTolerance(double vdd, double current) { return (vdd >= 0.6 ? 1e-14 : 1e-16) + 1e-7 * std::abs(current); }
 
-static std::string simOptionsWith(double vdd, const char* trtol) {
-  return fmt::format("reltol=1e-7 abstol={:g} vntol=1e-7 gmin=1e-15 itl1=5000 method=gear trtol={}",
-                     currentTolerance(vdd, 0), trtol);
+static std::string simOptionsWith(const Corner& c, const char* trtol) {
+  return fmt::format("reltol=1e-7 abstol={:g} vntol=1e-7 gmin={:g} itl1=5000 method=gear trtol={}",
+                     currentTolerance(c.vdd, 0), c.shunts.gmin, trtol);
 }
-std::string ArcSimSetup::defaultSimOptions(double vdd) { return simOptionsWith(vdd, "0.1"); }
-std::string ArcSimSetup::tightSimOptions(double vdd) { return simOptionsWith(vdd, "0.05"); }
-std::string ArcSimSetup::simOptions() const {
-  return tight ? tightSimOptions(corner.vdd) : defaultSimOptions(corner.vdd);
-}
+std::string ArcSimSetup::defaultSimOptions(const Corner& c) { return simOptionsWith(c, "0.1"); }
+std::string ArcSimSetup::tightSimOptions(const Corner& c) { return simOptionsWith(c, "0.05"); }
+std::string ArcSimSetup::simOptions() const { return tight ? tightSimOptions(corner) : defaultSimOptions(corner); }
 
 std::string sanitizeName(const std::string& s) {
   std::string r;

@@ -47,8 +47,8 @@ struct ArcSimSetup {
   double holdFor(double slew, double load) const;
   double settleTolerance = 0.01;     // of VDD: the output must be this close to its rail
   std::string simOptions() const;
-  static std::string defaultSimOptions(double vdd);
-  static std::string tightSimOptions(double vdd);
+  static std::string defaultSimOptions(const Corner& c);
+  static std::string tightSimOptions(const Corner& c);
 };
 
 // Throws naming cell, arc, point and deck when a point fails, after the retries

@@ -1,6 +1,7 @@
 // Timing arcs of a cell, found from its function: which input moves the output,
 // in which sense, under which side-input states.
 #pragma once
+#include "char/shunts.hpp"
 #include "kit/corner.hpp"
 #include "kit/function.hpp"
 #include <map>
@@ -38,6 +39,9 @@ struct Corner {
   double temperature = 25;
   Thresholds thresholds;
   bool liberateStyle = false;
+  // gmin and the DC abstol of every deck at this corner (char/shunts.hpp): chosen once per
+  // corner and library by chooseShunts; the default is what every deck ran at before.
+  Shunts shunts;
   std::string name() const;              // tt_025C_0v40 (as the kit names corners)
 };
 

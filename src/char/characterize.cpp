@@ -242,7 +242,7 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
   lc.pins.push_back(out);
   // Leakage of every static input state: a DC run each, VDD times the supply current.
   double sum = 0;
-  auto leakage = simulateLeakage(cell, corner.process, corner.temperature, {corner.vdd}, ctx);
+  auto leakage = simulateLeakage(cell, corner.process, corner.temperature, corner.shunts, {corner.vdd}, ctx);
   for (const auto& st : leakage.front()) {
     if (!(st.current > 0))
       fail(432, "{} at {}: state {} draws {} A from VPWR: no leakage to write", cell.name, corner.name(), st.state,

@@ -10,25 +10,34 @@
 
 namespace obleff {
 
-// gmin=1e-15 as in char (ngspice's default 1e-12 S put 3e-13 A of junction shunt at 0.3 V
-// beside hd inv_1's own 2.5e-14 A of leakage and moved the minimum to 0.307 V); abstol 1e-16
-// for leakage charge. One deck sweeps VDD from 0.1 to 1.8 V, so one reltol: 1e-6; the
-// energies are charge integrals over whole cycles, checked against C.V^2 (docs/mep.md).
+// gmin and abstol: the bench's (EnergyBench::shunts, char/shunts.hpp), chosen from the device
+// currents at the lowest supply the deck sweeps, where they are smallest (a fixed gmin=1e-15
+// was 2e-16 A at 0.2 V, above an off nfet's whole 1.5e-18 A at -40 C; ngspice's default
+// 1e-12 S had moved hd inv_1's minimum to 0.307 V). One deck sweeps VDD from 0.1 to 1.8 V,
+// so one reltol: 1e-6; the energies are charge integrals over whole cycles, checked against
+// C.V^2 (docs/mep.md).
 // itl1=1000: see ArcSimSetup::defaultSimOptions (DC points below 0.6 V).
 // vntol=1e-6 V: at 1e-9 V (and at 1e-7 V) Newton never met it on extracted cells with stress
 // near 0.2 V (hd nor2_4 at 0.20 and 0.26 V: every stepping failed, and the transient-op fallback
 // left a false solution, 0.0497 V where the output rests at 3.2e-5 V); 1 uV is 5e-6 of the
 // lowest supply searched and moves a cycle's charge by ~1e-21 C of its ~1e-15 C.
-static const char* kEnergySimOptions = "reltol=1e-6 abstol=1e-16 vntol=1e-6 gmin=1e-15 itl1=1000 method=gear trtol=0.1";
+static std::string energySimOptions(const Shunts& s) {
+  return fmt::format("reltol=1e-6 abstol={:g} vntol=1e-6 gmin={:g} itl1=1000 method=gear trtol=0.1", s.dcAbstol,
+                     s.gmin);
+}
 // DC operating points (leakage, logic levels) at reltol 1e-5, vntol 10 uV: tighter, Newton
 // failed at -40 C (hd inv_1 at 0.16-0.22 V, with and without stress) and ngspice's transient-op
 // fallback left the supply and ground currents 8 % to 3.5x apart. 1e-5 of a leakage current is
 // far inside the 2 % it is checked to; 10 uV moves a subthreshold current by ~0.03 %. A point
 // that still gives no DC solution (isDcSolution) is run again at each looser step of the
 // ladder (hd a21oi_1 extracted at -40 C, 0.49 V: only reltol 1e-3 converged).
-static const char* kLeakageSimOptions = "reltol=1e-5 abstol=1e-16 vntol=1e-5 gmin=1e-15 itl1=1000";
-static const char* kLeakageRetryOptions[] = {"reltol=1e-4 abstol=1e-16 vntol=1e-4 gmin=1e-15 itl1=5000",
-                                             "reltol=1e-3 abstol=1e-16 vntol=1e-4 gmin=1e-15 itl1=5000"};
+static std::string leakageSimOptions(const Shunts& s, int retry) {
+  struct Step { const char *reltol, *vntol, *itl1; };
+  static const Step kSteps[] = {{"1e-5", "1e-5", "1000"}, {"1e-4", "1e-4", "5000"}, {"1e-3", "1e-4", "5000"}};
+  const Step& k = kSteps[retry];
+  return fmt::format("reltol={} abstol={:g} vntol={} gmin={:g} itl1={}", k.reltol, s.dcAbstol, k.vntol, s.gmin, k.itl1);
+}
+constexpr int kLeakageRetries = 2;
 
 
 namespace {
@@ -86,14 +95,15 @@ std::string stateName(const CellFunction& f, unsigned v) {
 } // namespace
 
 std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const std::string& process,
-                                                       double temperature, const std::vector<double>& vdds,
-                                                       SimContext& ctx, double inputOffRail) {
+                                                       double temperature, const Shunts& shunts,
+                                                       const std::vector<double>& vdds, SimContext& ctx,
+                                                       double inputOffRail) {
   CellFunction f = recogniseFunction(cell);
   Params common;
   common["label"] = cell.name + " leakage";
   common["process"] = process;
   common["temp"] = formatDouble(temperature);
-  common["sim_options"] = kLeakageSimOptions;
+  common["sim_options"] = leakageSimOptions(shunts, 0);
   common["dut_subckt"] = toNgspiceSubckt(cell);
   common["dut_cell"] = cell.name;
   std::string params, sources;
@@ -127,16 +137,18 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
     }
   auto results = runSweep(sweep, ctx);
   requireAll(sweep, results);
-  auto balanced = [](const PointResult& r) { return isDcSolution(r.values.at("ileak"), r.values.at("ignd")); };
-  int step = 0;
-  for (const char* options : kLeakageRetryOptions) {
+  auto floorAt = [&](size_t i) { return shunts.dcFloor(std::stod(sweep.points[i].params.at("vdd"))); };
+  auto balanced = [](const PointResult& r, double floor) {
+    return isDcSolution(r.values.at("ileak"), r.values.at("ignd"), floor);
+  };
+  for (int step = 1; step <= kLeakageRetries; ++step) {
     Sweep retry = sweep;
-    retry.common["sim_options"] = options;
-    retry.label += "__retry" + std::to_string(++step);
+    retry.common["sim_options"] = leakageSimOptions(shunts, step);
+    retry.label += "__retry" + std::to_string(step);
     retry.points.clear();
     std::vector<size_t> again;
     for (size_t i = 0; i < results.size(); ++i)
-      if (!balanced(results[i])) {
+      if (!balanced(results[i], floorAt(i))) {
         again.push_back(i);
         retry.points.push_back(sweep.points[i]);
       }
@@ -144,7 +156,7 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
     auto second = runSweep(retry, ctx);
     requireAll(retry, second);
     for (size_t j = 0; j < again.size(); ++j)
-      if (balanced(second[j])) results[again[j]] = second[j];
+      if (balanced(second[j], floorAt(again[j]))) results[again[j]] = second[j];
   }
   std::vector<std::vector<StateLeakage>> out(vdds.size());
   for (size_t k = 0; k < vdds.size(); ++k)
@@ -152,10 +164,10 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
       const PointResult& r = results[k * nStates + v];
       const auto& m = r.values;
       double supply = m.at("ileak"), ground = m.at("ignd");
-      if (!isDcSolution(supply, ground))
+      if (!isDcSolution(supply, ground, shunts.dcFloor(vdds[k])))
         fail(287, "{} at {}: not a DC solution (the supply gives {:.4g} A, the ground takes {:.4g} A), also at the "
                   "loosest retry ({}); deck {}", cell.name, sweep.points[k * nStates + v].id, supply, ground,
-             kLeakageRetryOptions[1], r.deck);
+             leakageSimOptions(shunts, kLeakageRetries), r.deck);
       out[k].push_back({stateName(f, v), supply, m.at("vout")});
     }
   releaseDecks(results, ctx);
@@ -180,8 +192,8 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
   common["load_kind"] = b.load == "fo4" ? "fan-out of 4 copies of the cell" : "20 fF";
   common["process"] = b.process;
   common["temp"] = formatDouble(b.temperature);
-  common["sim_options"] = kEnergySimOptions;
-  common["dc_options"] = kLeakageSimOptions;
+  common["sim_options"] = energySimOptions(b.shunts);
+  common["dc_options"] = leakageSimOptions(b.shunts, 0);
   common["driver_subckt"] = b.driver->name == b.dut->name ? "" : toNgspiceSubckt(*b.driver);
   common["dut_subckt"] = toNgspiceSubckt(*b.dut);
   common["in0_v0"] = in0Start ? "{vdd}" : "0";
@@ -198,7 +210,7 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
   common["dut_in_edge_for_out_fall"] = dutInverts ? "rise" : "fall";
 
   // Leakage of every static state, and the switched capacitance by AC probe.
-  auto leak = simulateLeakage(*b.dut, b.process, b.temperature, vdds, ctx);
+  auto leak = simulateLeakage(*b.dut, b.process, b.temperature, b.shunts, vdds, ctx);
 
   Params capCommon = common;
   capCommon["label"] = b.dut->name + " switched capacitance";
@@ -344,9 +356,9 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
 
 namespace obleff {
 
-bool isDcSolution(double supplyCurrent, double groundCurrent) {
+bool isDcSolution(double supplyCurrent, double groundCurrent, double floor) {
   return std::abs(supplyCurrent - groundCurrent) <=
-         kDcCurrentBalance * std::max(std::abs(supplyCurrent), std::abs(groundCurrent)) + kDcCurrentFloor;
+         kDcCurrentBalance * std::max(std::abs(supplyCurrent), std::abs(groundCurrent)) + floor;
 }
 
 double worstOffRail(const CellFunction& f, const std::vector<StateLeakage>& states, double vdd) {
@@ -360,13 +372,13 @@ double worstOffRail(const CellFunction& f, const std::vector<StateLeakage>& stat
 }
 
 std::optional<double> logicLevelFloor(const Subckt& cell, const std::string& process, double temperature,
-                                      const std::vector<double>& vdds, SimContext& ctx) {
+                                      const Shunts& shunts, const std::vector<double>& vdds, SimContext& ctx) {
   CellFunction f = recogniseFunction(cell);
   // Inputs at the edge of a logic level, not at the rails: a cell's inputs are other cells'
   // outputs, so levels hold along a chain only if a level at its limit gives one back (a static
   // noise margin at the 10 % levels). It raises the floors a little: hd inv_1 0.10 -> 0.12 V,
   // a21oi_1 0.16 -> 0.18 V (with stress); hdll nor2_1 without stress 0.22 -> 0.26 V.
-  auto leak = simulateLeakage(cell, process, temperature, vdds, ctx, kLogicLevelFraction);
+  auto leak = simulateLeakage(cell, process, temperature, shunts, vdds, ctx, kLogicLevelFraction);
   std::optional<double> floor;
   for (size_t k = vdds.size(); k-- > 0;) {
     if (worstOffRail(f, leak[k], vdds[k]) > kLogicLevelFraction) break;

@@ -18,6 +18,9 @@ struct EnergyBench {
   TimingArc arc;                      // the DUT arc the driver moves (first arc of the cell)
   std::string process = "tt";
   double temperature = 25;
+  // gmin and abstol of every deck of the bench: chosen at the lowest supply it sweeps, where
+  // the devices' currents are smallest (char/shunts.hpp).
+  Shunts shunts;
   std::string load = "fo4";           // "fo4": four copies of the DUT; "20f": the reference load
   int depth = 20;                     // cycle = depth x the DUT's own mean delay ...
   double fixedCycle = 0;              // ... unless this is > 0 (s)
@@ -57,8 +60,9 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& bench, const std::vec
 // Leakage current of every static input state at each VDD (one deck). Inputs at their rails,
 // or `inputOffRail` x VDD inside them (a 0 at that level, a 1 at VDD minus it).
 std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const std::string& process,
-                                                       double temperature, const std::vector<double>& vdds,
-                                                       SimContext& ctx, double inputOffRail = 0);
+                                                       double temperature, const Shunts& shunts,
+                                                       const std::vector<double>& vdds, SimContext& ctx,
+                                                       double inputOffRail = 0);
 
 } // namespace obleff
 
@@ -75,15 +79,15 @@ double worstOffRail(const CellFunction& f, const std::vector<StateLeakage>& stat
 // (0.202 V) hd nand3_1 with one hvt pfet on and a three-nfet stack leaking holds its high
 // output at 0.148 V.
 std::optional<double> logicLevelFloor(const Subckt& cell, const std::string& process, double temperature,
-                                      const std::vector<double>& vdds, SimContext& ctx);
+                                      const Shunts& shunts, const std::vector<double>& vdds, SimContext& ctx);
 
 // A DC solution carries one current: what the supply gives, the ground takes (the inputs' gate
 // current is orders below). Converged points agree within 0.5 %; ngspice's transient-op
 // fallback, when it stops short of DC, left them 2x apart (hd nor2_4 extracted at 0.20 V).
 constexpr double kDcCurrentBalance = 0.05;
-// Below the leakage decks' abstol (1e-16 A) Newton resolves no current: a difference that small
-// is no evidence (hd nand3_1 extracted at -40 C, 0.12 V: 1.047e-16 against 9.73e-17 A).
-constexpr double kDcCurrentFloor = 1e-16;
-bool isDcSolution(double supplyCurrent, double groundCurrent);
+// `floor`: the deck's Shunts::dcFloor at that VDD. Below the leakage decks' abstol Newton
+// resolves no current, nor below the doubles' rounding: a difference that small is no evidence
+// (hd nand3_1 extracted at -40 C, 0.12 V, abstol 1e-16 A: 1.047e-16 against 9.73e-17 A).
+bool isDcSolution(double supplyCurrent, double groundCurrent, double floor);
 
 } // namespace obleff

@@ -72,7 +72,7 @@ Fo4Point measureFo4Point(const CellLibrary& lib, const Subckt& cell, const Corne
     p.delay += 0.5 * (x.cellRise + x.cellFall) / v.size();
     p.energyPerCycle += (x.risePower + x.fallPower + p.load * corner.vdd * corner.vdd) / v.size();
   }
-  auto states = simulateLeakage(cell, corner.process, corner.temperature, {corner.vdd}, ctx).front();
+  auto states = simulateLeakage(cell, corner.process, corner.temperature, corner.shunts, {corner.vdd}, ctx).front();
   for (const auto& s : states) p.leakage += s.current * corner.vdd / states.size();
   return p;
 }

@@ -193,7 +193,7 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   common["label"] = "timed path " + r.description;
   common["process"] = corner.process;
   common["temp"] = formatDouble(corner.temperature);
-  common["sim_options"] = ArcSimSetup::defaultSimOptions(corner.vdd);
+  common["sim_options"] = ArcSimSetup::defaultSimOptions(corner);
   common["vdd"] = formatDouble(corner.vdd, 10);
   common["subckts"] = subcktText;
   common["instances"] = chain.instances;
