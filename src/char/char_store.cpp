@@ -37,6 +37,9 @@ void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSp
     c->vdd = j.at("vdd").get<double>();
     c->temperature = j.at("temperature").get<double>();
     c->liberateStyle = j.at("liberate_style").get<bool>();
+    // Required: a corner.json without them was written before the shunts were chosen per corner.
+    c->shunts.gmin = j.at("shunts").at("gmin").get<double>();
+    c->shunts.dcAbstol = j.at("shunts").at("dc_abstol").get<double>();
     auto t = j.at("thresholds").get<std::vector<double>>();
     c->thresholds = {t.at(0), t.at(1), t.at(2), t.at(3), t.at(4), t.at(5), t.at(6), t.at(7), t.at(8)};
     const auto& gj = j.at("grid");

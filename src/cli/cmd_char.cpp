@@ -4,6 +4,7 @@
 #include "cli/commands.hpp"
 #include "cli/corner_choice.hpp"
 #include "char/characterize.hpp"
+#include "char/shunts.hpp"
 #include "fit/mep.hpp"
 #include "kit/corner.hpp"
 #include "kit/extraction.hpp"
@@ -50,6 +51,7 @@ nlohmann::json cornerJson(const std::string& lib, const Corner& c, const GridSpe
   j["vdd"] = c.vdd;
   j["temperature"] = c.temperature;
   j["liberate_style"] = c.liberateStyle;
+  j["shunts"] = {{"gmin", c.shunts.gmin}, {"dc_abstol", c.shunts.dcAbstol}, {"dc_floor", c.shunts.dcFloor(c.vdd)}};
   const Thresholds& t = c.thresholds;
   j["thresholds"] = {t.inputRise, t.inputFall, t.outputRise, t.outputFall, t.slewLowerRise, t.slewUpperRise,
                      t.slewLowerFall, t.slewUpperFall, t.slewDerate};
@@ -141,6 +143,8 @@ void runChar(const CharCommand& o) {
     std::string dir = charDirectory(o.corner.out, tag);
     fs::create_directories(dir + "/cells");
     SimContext ctx = makeSimContext(kit, cache, dir + "/decks");
+    // Once per corner and library, before any deck of it: every cell job reads them from corner.json.
+    c.shunts = chooseShunts(cellNetlist(kit, *lib, lib->fullCellName("inv_1"), o.corner.netlist, co.cacheDir), c, ctx);
     std::string indexFrom;
     if (!o.indexFrom.empty()) {
       indexFrom = lib->shippedLibertyPath(o.indexFrom);
@@ -164,9 +168,11 @@ void runChar(const CharCommand& o) {
                                          g.slewMin * 1e9, g.slewMax * 1e9, g.loadMin * 1e15, ax.loadPerDrive * 1e15)
                            : "at the index points of " + fs::path(g.indexFrom).filename().string();
     std::string provenance = fmt::format(
-        "obleff: {} at {} {} V {} C from this project's ngspice runs ({} netlists, {}); thresholds {}; {}",
+        "obleff: {} at {} {} V {} C from this project's ngspice runs ({} netlists, {}); thresholds {}; {}; "
+        "simulator shunts {} (chosen from the devices' off currents, confirmed on inv_1 a decade lower)",
         lib->name, o.corner.process, c.vdd, o.corner.temp, o.corner.netlist, kit.devices.describe(),
-        o.liberateStyle ? "Liberate-style 20/80 slew, 50 % delay" : "from the shipped header", axes);
+        o.liberateStyle ? "Liberate-style 20/80 slew, 50 % delay" : "from the shipped header", axes,
+        c.shunts.describe(c.vdd));
     writeFileAtomic(dir + "/header.lib", writeLibertyHeader(headerModel(libraryName, c, provenance)));
     writeFileAtomic(dir + "/footer.lib", writeLibertyFooter());
     if (o.corner.netlist == "extracted") {

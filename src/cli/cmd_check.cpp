@@ -513,6 +513,7 @@ void runCheck(const CheckCommand& o) {
       b.arc = enumerateArcs(recogniseFunction(inv)).front();
       b.process = nc.corner.process;
       b.temperature = nc.corner.temperature;
+      b.shunts = nc.corner.shunts;
       b.plantHalfCycleWindow = true;
       auto p = simulateEnergy(b, {nc.corner.vdd}, ctx);
       double ratio = p[0].edyn / (p[0].switchedCapacitance * p[0].vdd * p[0].vdd);

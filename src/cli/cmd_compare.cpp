@@ -4,6 +4,7 @@
 // the temperature at which the overall verdict flips, from the corners of --temps.
 #include "cli/commands.hpp"
 #include "cli/corner_choice.hpp"
+#include "char/shunts.hpp"
 #include "char/fo4_point.hpp"
 #include "fit/compare.hpp"
 #include "fit/mep.hpp"
@@ -119,9 +120,11 @@ void runCompare(const CompareCommand& o) {
       c.temperature = t;
       c.vdd = resolveVdd(cc, *lib);
       c.thresholds = libraryThresholds(*lib);
+      const Subckt& inv = cellOf(*lib, lib->fullCellName("inv_1"));
+      c.shunts = chooseShunts(inv, c, ctx);   // once per temperature and library, before its decks
       logInfo(fmt::format("compare: {} at {} ({} V): inv_1 at FO4", lib->name, c.name(), c.vdd));
       run.corners.push_back(c);
-      run.fo4.push_back(measureInverterFo4(cellOf(*lib, lib->fullCellName("inv_1")), c, ctx));
+      run.fo4.push_back(measureInverterFo4(inv, c, ctx));
     }
     run.points.assign(twins.size(), std::vector<Fo4Point>(libs.size()));
     std::vector<std::function<void()>> tasks;

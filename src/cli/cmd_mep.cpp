@@ -3,6 +3,8 @@
 #include "cli/corner_choice.hpp"
 #include "char/energy.hpp"
 #include "char/levels.hpp"
+#include "char/shunts.hpp"
+#include "kit/corner.hpp"
 #include "fit/mep.hpp"
 #include "kit/extraction.hpp"
 #include "kit/kit.hpp"
@@ -86,6 +88,14 @@ void runMep(const MepOptions& o) {
     bench.depth = o.depth;
     bench.fixedCycle = fixedCycle;
     bench.activity = o.activity;
+    // One set of shunts for every deck of the sweep, chosen at its lowest supply, where the
+    // devices conduct least (tt -40 C: an off nfet 1.5e-18 A at 0.2 V against 2.1e-17 A at 1.8 V).
+    Corner lowest;
+    lowest.process = o.process;
+    lowest.temperature = o.temp;
+    lowest.vdd = lo;
+    lowest.thresholds = libraryThresholds(*lib);
+    bench.shunts = chooseShunts(drv, lowest, ctx);
     // The cells that must hold logic levels at the minimum: below the highest of their
     // floors the library is no use, whatever inv_1's energy does there.
     double floor = 0;
@@ -96,7 +106,7 @@ void runMep(const MepOptions& o) {
       for (double v = 0.7; v < hi + 1e-9; v += 0.1) grid.push_back(v);
       for (const auto& t : levelCells) {
         const Subckt& c = cellOf(t.cellByLib.at(lib->name));
-        auto f = logicLevelFloor(c, o.process, o.temp, grid, ctx);
+        auto f = logicLevelFloor(c, o.process, o.temp, bench.shunts, grid, ctx);
         if (!f) fail(314, "{}: {} holds no logic level (within {:.0f} % of VDD) anywhere in {}..{} V; widen --vdd-range or "
                           "leave it out of --levels-of", lib->name, c.name, 100 * kLogicLevelFraction, lo, hi);
         if (*f > floor) { floor = *f; floorCell = c.name; }
@@ -140,6 +150,7 @@ void runMep(const MepOptions& o) {
     j["logic_level_floor"] = floor;
     j["floor_cell"] = floorCell;
     j["levels_of"] = o.levelsOf;
+    j["shunts"] = {{"chosen_at_vdd", lo}, {"gmin", bench.shunts.gmin}, {"dc_abstol", bench.shunts.dcAbstol}};
     j["cycle_definition"] = fixedCycle > 0 ? "fixed " + o.cycle : fmt::format("depth {} x mean delay", o.depth);
     writeFileAtomic(mepResultPath(o.out, *lib, o.cell, o.process, o.temp, o.netlist), j.dump(2));
     floors.push_back({floor, floorCell});
