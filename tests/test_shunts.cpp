@@ -195,7 +195,8 @@ TEST(ShuntsReal, ColdCornerTableHoldsADecadeAndTwoDecadesLower) {
       r.push_back({"rise_transition" + at, v[k].riseTransition, false});
       r.push_back({"fall_transition" + at, v[k].fallTransition, false});
     }
-    for (const auto& st : simulateLeakage(inv, c.process, c.temperature, s, {c.vdd}, fx.ctx).front())
+    auto leak = simulateLeakage(inv, c.process, c.temperature, s, {c.vdd}, fx.ctx);
+    for (const auto& st : leak.front())
       r.push_back({"leakage " + st.state, st.current, true});
     return r;
   };

@@ -37,8 +37,8 @@ namespace obleff {
 // gmin: the corner's (Corner::shunts, char/shunts.hpp), set from the off currents of the
 // smallest devices there and confirmed on inv_1 one decade lower; a fixed 1e-15 S moved
 // transitions by 12-14 % at ss -40 C 0.35 V, where the devices conduct ~1e-20 A. The
-// transient abstol stays by supply (below): the count rule's arc point moved by under 0.1 %
-// with gmin alone lowered.
+// transient abstol stays by supply (below): with gmin alone lowered a decade and two, hd
+// inv_1's table there moved by 0.019 % at most (a lower transient abstol was not tried).
 // vntol=1e-7 V (absolute; it binds only on nodes near 0 V, where reltol x V is smaller): the
 // DC point failed (Newton, gmin and source stepping) with 1e-9 on hdll mux2i_1 at 0.233 V
 // (itl1 1000: a wrong state, Y 0.081 V for 0.2177 V) and on hd a21oi_1 at -40 C, 0.4325 V; with

@@ -2,6 +2,8 @@
 #include "char/arc_sim.hpp"
 #include "char/energy.hpp"
 #include "char/fo4_point.hpp"
+#include "char/levels.hpp"
+#include "kit/function.hpp"
 #include "kit/kit.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
@@ -121,6 +123,16 @@ ProbeValues inverterProbe(const Subckt& inv, const Corner& corner, const Shunts&
   ProbeValues r;
   auto leak = simulateLeakage(inv, corner.process, corner.temperature, s, {corner.vdd}, ctx).front();
   for (const auto& st : leak) r.push_back({"leakage " + st.state, st.current, true});
+  // Where inv_1 holds no logic level no arc is timed (char stops there: LogicLevelLost), only DC decks
+  // run (mep's level floors from its lowest supply up): the leakage alone is what they use. hd
+  // inv_1 at tt -40 C 0.2 V (plain netlist): its high output rests at 0.14 V.
+  double off = worstOffRail(recogniseFunction(inv), leak, corner.vdd);
+  if (off > kLogicLevelFraction) {
+    logWarn(294, fmt::format("shunts at {} ({} V): {} holds no logic level ({:.1f} % off its rail), so the count "
+                             "rule compares its leakage only", corner.name(), formatDouble(corner.vdd, 4), inv.name,
+                             100 * off));
+    return r;
+  }
   Corner c = corner;
   c.shunts = s;
   ArcSimSetup setup = inverterArc(inv, c);

@@ -89,7 +89,8 @@ Shunts settleShunts(const Shunts& start, const std::function<ProbeValues(const S
                     const std::string& cornerName, double vdd, int* probesRun = nullptr);
 
 // The inverter probe at a corner: leakage in both input states and one arc point (slew = a gate
-// delay at VDD, 4 fF): cell_rise, cell_fall, rise_transition, fall_transition.
+// delay at VDD, 4 fF): cell_rise, cell_fall, rise_transition, fall_transition. The arc point only
+// where the inverter holds its logic levels (a warning says so otherwise): no arc is timed below.
 ProbeValues inverterProbe(const Subckt& inv, const Corner& corner, const Shunts& s, SimContext& ctx);
 
 // Both rules at a corner (corner.shunts is ignored): the currents' rule, then the count rule

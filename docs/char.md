@@ -42,22 +42,81 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
     convergence check below.
   - `abstol` 1e-14 from 0.6 V up, 1e-16 below (leakage currents are ~1e-14 A there); at 1.8 V
     abstol 1e-16 stopped hd nor2_1 with "timestep too small".
-  - always `vntol=1e-7 gmin=1e-15 itl1=5000 method=gear`. vntol 1e-9 and itl1 1000 let the
+  - always `vntol=1e-7 itl1=5000 method=gear`, and the corner's `gmin` (see "Simulator
+    shunts" below). vntol 1e-9 and itl1 1000 let the
     DC point fail (Newton, gmin and source stepping) on hdll mux2i_1 at 0.233 V, where the
     transient then started from a wrong state (Y 0.081 V instead of 0.2177 V), and on hd a21oi_1
     at -40 C, 0.4325 V; vntol 1e-8 on hdll xnor2_1 at 0 C, 0.3125 V (a node at 0.2 mV, where the
     absolute vntol binds); with 1e-7 all converge, and delays, transitions and supply charge
     agree with the tighter settings within 1.3e-4 (identical at 1.8 V). A point whose
     DC point still fails is an error naming the deck (ngspice says "source stepping failed"),
-    never a value, and is not cached. ngspice's default gmin (1e-12 S across
-    every junction) is a leakage path as large as the cells' own below 0.4 V: it moved hd inv_1's
-    cell_rise by 3 % at 0.307 V (1e-15 and 1e-18 agree within 0.003 %). More Newton iterations than the default: below 0.6 V
+    never a value, and is not cached. More Newton iterations than the default: below 0.6 V
     the DC point can need more than ngspice's 100 Newton iterations, and its gmin-stepping
     fallback then lands on a wrong point (hd nand3_1 at 0.21 V, A=B=1, C=0: 0.141 V instead of
     the 0.2037 V that reltol 1e-6, abstol 1e-17 and itl1=1000 agree on).
 - Pin capacitance: the charge the input source delivers over each edge divided by VDD
   (`rise_capacitance`, `fall_capacitance`), median over the arc's table points; `capacitance`
   is their mean.
+
+## Simulator shunts
+Every deck sets `gmin` (ngspice's conductance across every junction) and the DC decks (leakage,
+logic levels, the energy bench's DC points) an `abstol`. Both are chosen per corner and library
+(`src/char/shunts.cpp`), once, before any other deck of the corner; `corner.json`, the Liberty
+header's provenance comment and the MEP result record them, and they are in every deck's text,
+so in every cache key.
+
+- **From the currents.** One deck (`templates/off_current.sp`, ~5-7 s, mostly model loading)
+  biases the smallest devices the cells use off with the drain at VDD: `nfet_01v8` and
+  `pfet_01v8_hvt`, w 0.42 l 0.15, the CDLs' `sa=sb=0.265 sd=0.28` (none with `--no-stress`),
+  junctions by the kit's 0.29 um convention (`ad=as=0.1218 pd=ps=1.42`). It reads each model's
+  own currents into the drain (`@m...[id]` + `[ibd]` + `[igidl]`), not the source's terminal
+  current: that one passes the 50 ohm body resistors and rounds in steps of 2^-52 x VDD / 50 ohm
+  (the off nfet at ss -40 C read 0, 1.1e-19, 2.2e-19, 4.3e-19 and 1.7e-18 A at 0.1, 0.2, 0.35 and
+  1.8 V, whatever gmin; its model's own current was 2.4e-20 A). With Imin the smaller of the two:
+  gmin = the decade at or below 1e-3 x Imin / VDD, abstol = the decade at or below 1e-3 x Imin,
+  never above the former fixed 1e-15 S and 1e-16 A. Why 1e-3: a shunt of 1e-18 S at 0.2 V
+  (0.13 of the off nfet's 1.52e-18 A at tt -40 C) raised that current by 7 %, about half the
+  ratio, so 1e-3 moves it by ~0.05 %, inside the count rule's 0.1 %.
+- **By count.** The library's inv_1 at the corner: its leakage in both input states and one arc
+  point (a gate delay's slew at VDD, 4 fF: cell_rise, cell_fall, both transitions) at the chosen
+  shunts and one decade lower (gmin/10, abstol/10). If a value moves by more than 0.1 %, one
+  decade down and again, at most 3 steps, then error 292 naming the corner and the values. The
+  0.1 %: inv_1 at ss -40 C 0.35 V moved its transitions by 12-14 % between 1e-15 and 1e-18 S,
+  by 1.2 % at 1e-16, 0.1 % at 1e-17 and under 0.01 % between 1e-18 and 1e-21 S.
+- **The DC floor.** Supply and ground currents of a leakage point closer than the floor are no
+  evidence (`isDcSolution`): the chosen abstol, or what the doubles resolve at that VDD if more,
+  5e-17 A per volt (3x the largest rounding of one device's terminal current measured,
+  5.85e-18 A at 0.35 V: a rail carries several devices). The count rule judges a leakage's move
+  beside the same floor.
+- `mep` sweeps VDD 0.1..1.8 V in one deck at one temperature: it chooses at the lowest supply of
+  its `--vdd-range`, where the currents are smallest, and uses those shunts at every supply.
+  `compare` chooses per temperature and library, `char` per corner and library (its cell jobs
+  and `effort` read them from `corner.json`), `check` through the `mep` and `char` it runs.
+- The transient abstol of the arc decks stays by supply (1e-14 A from 0.6 V, 1e-16 A below):
+  the count rule lowers gmin in them, not that abstol, and it was not measured against a lower one.
+
+Chosen (sky130A combined models, CDL stress; `chooseShunts` run from a scratch test at commit 2ec25dd
+plus the warning for a level-less inverter; the currents and shunts are each corner's `shunts at` log line):
+
+| corner | off nfet (A) | off pfet_hvt (A) | gmin (S) | DC abstol (A) | DC floor (A) | count rule | cost (s) |
+|---|---|---|---|---|---|---|---|
+| tt 25 C 1.8 V | 1.46e-14 | 2.27e-12 | 1e-18 | 1e-17 | 9e-17 | kept, 2 probes | 30 |
+| tt 25 C 0.2 V | 1.99e-15 | 5.31e-15 | 1e-18 | 1e-18 | 1e-17 | kept, 2 probes | 21-25 |
+| tt -40 C 0.2 V | 1.36e-18 | 8.34e-19 | 1e-21 | 1e-22 | 1e-17 | kept, leakage only (warning 294) | 10-17 |
+| ss -40 C 0.35 V | 2.42e-20 | 3.16e-20 | 1e-23 | 1e-23 | 1.75e-17 | kept, 2 probes | 20-28 |
+| ff 100 C 1.95 V | 1.55e-11 | 1.88e-10 | 1e-15 | 1e-16 | 1e-16 | kept (ceilings), 2 probes | 25 |
+
+hd and hdll give the same shunts at each corner (the same devices); the cost is the off-current
+deck (~5-6 s, 0 when a session of the same process and temperature is up) and two inverter
+probes (a leakage and an arc deck each), 4 cores. At tt -40 C 0.2 V inv_1 of either library
+holds no logic level with the plain netlists (hd's high output rests at 0.14 V, 30 % off its
+rail), so no arc can be timed there and the count rule compares its leakage only.
+
+At ss -40 C 0.35 V hd inv_1's table (2 slews x 2 loads) and its leakage at the chosen shunts
+agree with a decade and two decades lower within 0.019 % (`ShuntsReal.ColdCornerTableHoldsADecadeAndTwoDecadesLower`).
+With the plain netlists (no junction areas, so BSIM4 gives each junction 1e-14 A) that cell
+leaks 1.0e-14 A there; the off-current deck's devices carry junction areas, so their shunts are
+those of cells that do too.
 
 ## Three-state (einvp)
 `templates/tristate.sp`, measured with the data input at each value in turn:
