@@ -13,6 +13,7 @@
 #include "char/arcs.hpp"
 #include "char/energy.hpp"
 #include "char/levels.hpp"
+#include "char/shunts.hpp"
 #include "kit/extraction.hpp"
 #include "kit/function.hpp"
 #include "kit/twins.hpp"
@@ -60,16 +61,25 @@ std::pair<double, double> junctionTotals(const Subckt& s, bool pfet) {
   return {a, p};
 }
 
-double meanLeakage(const Subckt& cell, double temperature, double vdd, SimContext& ctx) {
-  auto states = simulateLeakage(cell, "tt", temperature, {vdd}, ctx).front();
+// The shunts char would choose at a corner (char/shunts.hpp), with the library's inv_1.
+Shunts shuntsAt(const CellLibrary& lib, double temperature, double vdd, SimContext& ctx) {
+  Corner corner;
+  corner.vdd = vdd;
+  corner.temperature = temperature;
+  return chooseShunts(libraryNetlist(lib).cell(lib.fullCellName("inv_1")), corner, ctx);
+}
+
+double meanLeakage(const Subckt& cell, const Shunts& shunts, double temperature, double vdd, SimContext& ctx) {
+  auto states = simulateLeakage(cell, "tt", temperature, shunts, {vdd}, ctx).front();
   double sum = 0;
   for (const auto& s : states) sum += s.current;
   return sum / states.size();
 }
 
 // The cell's first arc at one point: a slew of the supply's delay estimate, 2 fF.
-double firstArcDelay(const Subckt& cell, double vdd, SimContext& ctx) {
+double firstArcDelay(const Subckt& cell, const Shunts& shunts, double vdd, SimContext& ctx) {
   ArcSimSetup setup;
+  setup.corner.shunts = shunts;
   setup.cell = &cell;
   setup.arc = enumerateArcs(recogniseFunction(cell)).front();
   setup.corner.vdd = vdd;
@@ -112,6 +122,7 @@ int main(int argc, char** argv) {
       for (const auto& t : twins) {
         const std::string& full = t.cellByLib.at(lib->name);
         auto vs = variantsOf(kit, *lib, full, cache.dir());
+        Shunts s25 = shuntsAt(*lib, 25, vdd, ctx), s40 = shuntsAt(*lib, -40, vdd, ctx), s18 = shuntsAt(*lib, 25, 1.8, ctx);
         auto [an, pn] = junctionTotals(vs[1].cell, false);
         auto [aln, pln] = junctionTotals(vs[0].cell, false);
         auto [ap, pp] = junctionTotals(vs[1].cell, true);
@@ -120,9 +131,10 @@ int main(int argc, char** argv) {
         double ref25 = 0, ref40 = 0, refD18 = 0, refDv = 0;
         for (size_t k = 0; k < vs.size(); ++k) {
           const Subckt& c = vs[k].cell;
-          double l25 = meanLeakage(c, 25, vdd, ctx), l40 = meanLeakage(c, -40, vdd, ctx);
-          auto floor = logicLevelFloor(c, "tt", 25, grid, ctx);
-          double d18 = firstArcDelay(c, 1.8, ctx), dv = firstArcDelay(c, vdd, ctx);
+          double l25 = meanLeakage(c, s25, 25, vdd, ctx), l40 = meanLeakage(c, s40, -40, vdd, ctx);
+          // The floor's grid starts at 0.10 V, where currents are smallest: the shunts chosen there.
+          auto floor = logicLevelFloor(c, "tt", 25, shuntsAt(*lib, 25, grid.front(), ctx), grid, ctx);
+          double d18 = firstArcDelay(c, s18, 1.8, ctx), dv = firstArcDelay(c, s25, vdd, ctx);
           if (k == 0) { ref25 = l25; ref40 = l40; refD18 = d18; refDv = dv; }
           bool rel = k >= 1;   // each other netlist against the layout's
           std::cout << fmt::format("| {} | {} | {} | {} | {} | {:.3g}{} | {:.3g}{} | {} | {:.4g}{} | {:.4g}{} |\n",

@@ -2,7 +2,9 @@
 // the states' range) at one supply and a list of temperatures, in each library, as char
 // measures it. Usage: bench_leakage CELLS_FILE VDD TEMPS [--netlist plain|extracted] [--jobs N]
 // (TEMPS: -40,25; cache: $OBLEFF_CACHE or the default).
+#include "char/arcs.hpp"
 #include "char/energy.hpp"
+#include "char/shunts.hpp"
 #include "kit/extraction.hpp"
 #include "kit/twins.hpp"
 #include "sim/cache.hpp"
@@ -52,7 +54,12 @@ int main(int argc, char** argv) {
         const Subckt& cell = cellNetlist(kit, *lib, full, netlist, cache.dir());
         std::cout << fmt::format("| {} | {} |", lib->name, full.substr(lib->cellPrefix.size()));
         for (double t : temps) {
-          auto states = simulateLeakage(cell, "tt", t, {vdd}, ctx).front();
+          // The shunts char would choose at this corner (char/shunts.hpp), with the library's inv_1.
+          Corner corner;
+          corner.vdd = vdd;
+          corner.temperature = t;
+          Shunts shunts = chooseShunts(libraryNetlist(*lib).cell(lib->fullCellName("inv_1")), corner, ctx);
+          auto states = simulateLeakage(cell, "tt", t, shunts, {vdd}, ctx).front();
           double sum = 0, lo = 1e300, hi = 0;
           for (const auto& s : states) {
             double p = s.current * vdd;

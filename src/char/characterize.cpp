@@ -81,7 +81,7 @@ std::string footprintOf(const CellLibrary& lib, const std::string& cellName) {
 void characterizeLeakage(const Subckt& cell, const Corner& corner, SimContext& ctx, LibertyCell& lc) {
   // Leakage of every static input state: a DC run each, VDD times the supply current.
   double sum = 0;
-  auto leakage = simulateLeakage(cell, corner.process, corner.temperature, {corner.vdd}, ctx);
+  auto leakage = simulateLeakage(cell, corner.process, corner.temperature, corner.shunts, {corner.vdd}, ctx);
   for (const auto& st : leakage.front()) {
     if (!(st.current > 0))
       fail(432, "{} at {}: state {} draws {} A from VPWR: no leakage to write", cell.name, corner.name(), st.state,
