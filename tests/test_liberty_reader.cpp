@@ -1,5 +1,6 @@
 #include "kit/corner.hpp"
 #include "kit/liberty_ast.hpp"
+#include "liberty/boolean.hpp"
 #include "support.hpp"
 #include "util/error.hpp"
 
@@ -69,4 +70,45 @@ TEST(LibertyReader, MissingThresholdIsAnErrorNotADefault) {
   LibertyHeader h = readLibertyHeader(lib, "hd", "x.lib");
   EXPECT_FALSE(h.thresholds.at("output_threshold_pct_fall").has_value());
   EXPECT_THROW(thresholdsFromHeader(h), Error);
+}
+
+// `when` and `function` read as logic (liberty/boolean.hpp): one state spelled many ways has
+// one truth table; precedence as Liberty has it; what is not an expression is error 459.
+TEST(LibertyBoolean, OneStateSpelledManyWaysHasOneLogic) {
+  const std::vector<std::string> vars = {"A", "B"};
+  const auto want = truthTable("!A&B", vars, "t");
+  EXPECT_EQ(want, (std::vector<bool>{false, false, true, false}));   // bit 0 is A, bit 1 is B
+  for (const char* s : {"B&!A", "A' B", "B*A'", "(!A)&(B)", "!(A|!B)", " B  !A ", "!A&B&1", "!A&B|0"})
+    EXPECT_EQ(truthTable(s, vars, "t"), want) << s;
+  EXPECT_NE(truthTable("A&!B", vars, "t"), want);
+  EXPECT_EQ(booleanVariables("B&!A", "t"), (std::vector<std::string>{"B", "A"}));
+  EXPECT_TRUE(booleanVariables("", "t").empty());
+  EXPECT_TRUE(evaluateBoolean("", {}, "t"));   // a state without when holds always
+}
+
+TEST(LibertyBoolean, PrecedenceNotThenXorThenAndThenOr) {
+  std::map<std::string, bool> v = {{"A", true}, {"B", false}, {"C", true}};
+  EXPECT_TRUE(evaluateBoolean("A|B&C", v, "t"));      // A | (B & C)
+  EXPECT_FALSE(evaluateBoolean("(A|B)&!C", v, "t"));
+  EXPECT_FALSE(evaluateBoolean("A^B&A^B", {{"A", true}, {"B", true}}, "t"));   // (A^B) & (A^B)
+  EXPECT_TRUE(evaluateBoolean("!A''", {{"A", false}}, "t"));
+  EXPECT_TRUE(evaluateBoolean("A+B", v, "t"));
+}
+
+TEST(LibertyBoolean, WhatIsNotAnExpressionIsAnError) {
+  for (const char* s : {"A&&B", "(A&B", "A&", "A=1", "A)"}) {
+    try {
+      booleanVariables(s, "cell x when");
+      ADD_FAILURE() << s << " was read";
+    } catch (const Error& e) {
+      EXPECT_EQ(e.id(), 459) << s;
+      EXPECT_NE(std::string(e.what()).find("cell x when"), std::string::npos) << e.what();
+    }
+  }
+  try {
+    evaluateBoolean("A&C", {{"A", true}}, "t");
+    ADD_FAILURE() << "an unassigned input was evaluated";
+  } catch (const Error& e) {
+    EXPECT_EQ(e.id(), 459);
+  }
 }
