@@ -34,7 +34,7 @@ FigureKind figureKindOf(const std::string& kind) {
   // A table kind: drop a timing_type prefix (three_state_enable:cell_rise).
   std::string k = kind.substr(kind.find(':') == std::string::npos ? 0 : kind.find(':') + 1);
   if (k == "capacitance" || k == "rise_capacitance" || k == "fall_capacitance") return K::Capacitance;
-  if (k == "leakage_power") return K::Leakage;
+  if (k == "leakage_power" || k == "cell_leakage_power") return K::Leakage;
   if (k == "rise_power" || k == "fall_power" || k == "input_rise_power" || k == "input_fall_power") return K::Energy;
   if (k == "rise_transition" || k == "fall_transition") return K::Transition;
   if (k == "cell_rise" || k == "cell_fall" || k == "disable_cell_rise" || k == "disable_cell_fall") return K::Delay;
@@ -46,11 +46,11 @@ const std::vector<Bound>& boundTable() {
   static const std::vector<Bound> table = {
       {BoundId::ShippedMedianPlain, "shipped_median_plain",
        "layer 1: our tables at the shipped index points against the shipped tables, kit's plain netlists", "median",
-       {K::Delay, K::Transition, K::Capacitance}, -kOpen, 0.25, 0, 0, "", true,
+       {K::Delay, K::Transition, K::Capacitance, K::Leakage}, -kOpen, 0.25, 0, 0, "", true,
        "the issues: plain netlists carry no wiring and no junction capacitance"},
       {BoundId::ShippedMedianExtracted, "shipped_median_extracted",
        "layer 1: hd cells re-extracted with Magic against the shipped tables, raw", "median",
-       {K::Delay, K::Transition, K::Capacitance}, -kOpen, 0.10, 0, 0, "", true,
+       {K::Delay, K::Transition, K::Capacitance, K::Leakage}, -kOpen, 0.10, 0, 0, "", true,
        "the issues; nothing divided out: the drive offset (ours / shipped slope of delay against load, from "
        "device models the kit does not ship) is reported beside (docs/extraction.md); hdll extracted reported"},
       {BoundId::ShippedMedianExtractedFallCapacitance, "shipped_median_extracted_fall_capacitance",

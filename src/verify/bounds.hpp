@@ -15,7 +15,7 @@ namespace obleff {
 enum class FigureKind { Delay, Transition, Capacitance, Energy, Leakage, Path, Ratio, Level };
 const char* figureKindName(FigureKind k);
 // The kind of an error sample (cell_rise, rise_transition, fall_capacitance, rise_power,
-// input_fall_power, leakage_power, three_state_enable:cell_fall, ...) or a
+// input_fall_power, leakage_power, cell_leakage_power, three_state_enable:cell_fall, ...) or a
 // figure kind by its own name (path, ratio, level). An unknown kind is an error (730).
 FigureKind figureKindOf(const std::string& kind);
 
@@ -73,8 +73,9 @@ const Bound& boundNamed(const std::string& name);   // error 731 if none
 const Bound& layer2Bound(const std::string& sampleKind, bool onGrid);
 // The layer-1 bound of a table kind's raw median at a shipped corner, or nullptr where the
 // kind is reported, not bounded (see docs/check.md): plain netlists bound every kind but
-// three_state_disable; extracted ones (hd only) every kind but three_state_disable and
-// three_state_enable, fall_capacitance with the shipped tables' own rise/fall split added.
+// three_state_disable (leakage_power and cell_leakage_power too); extracted ones (hd only)
+// every kind but three_state_disable and three_state_enable, fall_capacitance with the shipped
+// tables' own rise/fall split added.
 const Bound* layer1Bound(const std::string& kind, const std::string& netlist, bool boundedLibrary);
 
 // One judged figure as the report prints it: what, the bound applied (from the table), the

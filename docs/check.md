@@ -60,8 +60,8 @@ requires this copy to equal it, so the page cannot drift from what the checks ap
 
 | bound | figure | kinds | limit | basis |
 |---|---|---|---|---|
-| shipped_median_plain | layer 1: our tables at the shipped index points against the shipped tables, kit's plain netlists | delay, transition, capacitance | median <= 25.00 % | the issues: plain netlists carry no wiring and no junction capacitance |
-| shipped_median_extracted | layer 1: hd cells re-extracted with Magic against the shipped tables, raw | delay, transition, capacitance | median <= 10.00 % | the issues; nothing divided out: the drive offset (ours / shipped slope of delay against load, from device models the kit does not ship) is reported beside (docs/extraction.md); hdll extracted reported |
+| shipped_median_plain | layer 1: our tables at the shipped index points against the shipped tables, kit's plain netlists | delay, transition, capacitance, leakage | median <= 25.00 % | the issues: plain netlists carry no wiring and no junction capacitance |
+| shipped_median_extracted | layer 1: hd cells re-extracted with Magic against the shipped tables, raw | delay, transition, capacitance, leakage | median <= 10.00 % | the issues; nothing divided out: the drive offset (ours / shipped slope of delay against load, from device models the kit does not ship) is reported beside (docs/extraction.md); hdll extracted reported |
 | shipped_median_extracted_fall_capacitance | layer 1: extracted fall_capacitance against the shipped | capacitance | median <= 10.00 % + 1 x the shipped tables' median (rise - fall)/fall split | our rise and fall capacitances are the charges of settled edges, equal by charge conservation; the shipped fall is below the shipped rise by that split |
 | on_grid | layer 2: a direct run at an index point against the table's own value | delay, transition, energy | worst <= 0.50 % | = char's convergence tolerance (char/characterize.hpp): a rerun of an index point must reproduce it |
 | off_grid | layer 2: a direct run off the index points against the table's interpolation | delay, transition, energy | worst <= 5.00 % | the issue; the grid targets 2 % at its midpoints |
