@@ -1,12 +1,18 @@
 // Layer 1's figures as data (verify/layer1.hpp): the layer1.csv check writes and reads back,
 // the drive offset per edge, and the page that joins several runs' CSVs (one per device
-// choice). On hand-written numbers and tests/cases/layer1/; no simulator.
+// choice), and leakage against the shipped. On hand-written numbers and tests/cases/layer1/; no
+// simulator.
+#include "kit/liberty_ast.hpp"
+#include "liberty/reader.hpp"
 #include "support.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
+#include "verify/bounds.hpp"
 #include "verify/layer1.hpp"
 
 #include <gtest/gtest.h>
+#include <algorithm>
+#include <functional>
 
 using namespace obleff;
 
@@ -106,4 +112,152 @@ TEST(CheckLayer1, JoinPutsEachDeviceChoiceInItsColumn) {
   EXPECT_NE(md.find("| tt_025C_1v80 | pull-down | 0.970 (0.900) |"), std::string::npos) << md;
   EXPECT_EQ(md.find("drive_pull"), std::string::npos) << md;
   EXPECT_LT(md.find("## hd, plain netlists"), md.find("## hd, extracted netlists"));
+}
+
+// Leakage against the shipped (compareLeakageWithShipped): tests/cases/layer1/leak_*.lib, two
+// tiny hand-written cells whose states are spelled differently and whose units differ.
+namespace {
+
+LibertyCell leakCell(const std::string& file) {
+  std::string path = layer1Case(file);
+  LibertyFile f = readLibertyFile(path);
+  LibertyLibrary lib = libraryModel(f.library, path);
+  EXPECT_EQ(lib.cells.size(), 1u) << file;
+  return lib.cells.at(0);
+}
+
+const ErrorSample& sampleAt(const std::vector<ErrorSample>& v, const std::string& kind, const std::string& arc) {
+  for (const auto& s : v)
+    if (s.kind == kind && s.arc == arc) return s;
+  throw std::runtime_error("no sample " + kind + " " + arc);
+}
+
+int errorId(const std::function<void()>& f) {
+  try {
+    f();
+  } catch (const Error& e) {
+    return e.id();
+  }
+  return 0;
+}
+
+} // namespace
+
+TEST(CheckLayer1, LeakageStatesMatchByTheirLogicInEachLibrarysUnit) {
+  LibertyCell ours = leakCell("leak_ours_pw.lib"), shipped = leakCell("leak_shipped_nw.lib");
+  // Each header's own unit: 5000 pW and 4.0 nW are both in W here.
+  EXPECT_NEAR(ours.leakage.back().power, 5e-9, 1e-21);
+  EXPECT_NEAR(shipped.leakage.front().power, 4e-9, 1e-21);
+  auto v = compareLeakageWithShipped(ours, shipped);
+  ASSERT_EQ(v.size(), 5u);
+  // One sample per shipped state, in the shipped order, named by the shipped when (ours beside
+  // where it is spelled otherwise).
+  EXPECT_EQ(v[0].arc, "!A&B (ours B&!A)");
+  EXPECT_NEAR(sampleAt(v, "leakage_power", "!A&B (ours B&!A)").error, 0.25, 1e-12);
+  EXPECT_NEAR(sampleAt(v, "leakage_power", "!A&!B (ours A' B')").error, 0.10, 1e-12);
+  EXPECT_NEAR(sampleAt(v, "leakage_power", "A&B (ours (A*B))").error, 0.10, 1e-12);
+  EXPECT_NEAR(sampleAt(v, "leakage_power", "A&!B (ours A*!B)").error, 0.50, 1e-12);
+  const ErrorSample& cell = sampleAt(v, "cell_leakage_power", "cell");
+  EXPECT_NEAR(cell.error, 0.10, 1e-12);
+  EXPECT_NEAR(cell.table, 1.53e-9, 1e-21);
+  EXPECT_NEAR(cell.reference, 1.7e-9, 1e-21);
+  // Layer 1 takes them in its one comparison, routed to the shipped-median bounds.
+  auto all = compareWithShipped(ours, shipped);
+  auto sum = summarize(all);
+  ASSERT_TRUE(sum.count("leakage_power"));
+  EXPECT_NEAR(sum.at("leakage_power").median, 0.175, 1e-12);   // 0.10 0.10 0.25 0.50
+  EXPECT_NEAR(sum.at("cell_leakage_power").median, 0.10, 1e-12);
+  EXPECT_EQ(layer1Bound("leakage_power", "plain", true)->name, "shipped_median_plain");
+  EXPECT_EQ(layer1Bound("cell_leakage_power", "extracted", true)->name, "shipped_median_extracted");
+  EXPECT_EQ(layer1Bound("leakage_power", "extracted", false), nullptr);   // hdll extracted: reported
+}
+
+// The worst state is the largest error whichever order either side lists its states in.
+TEST(CheckLayer1, WorstLeakageStateIsTheLargestInEitherOrder) {
+  LibertyCell ours = leakCell("leak_ours_pw.lib"), shipped = leakCell("leak_shipped_nw.lib");
+  for (int order = 0; order < 2; ++order) {
+    if (order == 1) {
+      std::reverse(ours.leakage.begin(), ours.leakage.end());
+      std::reverse(shipped.leakage.begin(), shipped.leakage.end());
+    }
+    auto v = compareLeakageWithShipped(ours, shipped);
+    auto sum = summarize(v);
+    EXPECT_NEAR(sum.at("leakage_power").worst, 0.50, 1e-12) << order;
+    EXPECT_EQ(sum.at("leakage_power").worstSample->arc, "A&!B (ours A*!B)") << order;
+    EXPECT_NEAR(sum.at("leakage_power").median, 0.175, 1e-12) << order;
+  }
+}
+
+// The signed median keeps the direction the judged |error| drops: ours below the shipped is
+// negative, whichever order the samples come in.
+TEST(CheckLayer1, SignedMedianKeepsWhichSideIsHigherInEitherOrder) {
+  auto at = [](double ours, double shipped) {
+    ErrorSample s;
+    s.kind = "leakage_power";
+    s.table = ours;
+    s.reference = shipped;
+    return s;
+  };
+  std::vector<ErrorSample> v = {at(0.5, 1), at(0.8, 1), at(3, 1)};   // -50 %, -20 %, +200 %
+  EXPECT_NEAR(signedMedians(v).at("leakage_power"), -0.2, 1e-12);
+  std::reverse(v.begin(), v.end());
+  EXPECT_NEAR(signedMedians(v).at("leakage_power"), -0.2, 1e-12);
+  v.push_back(at(1.1, 1));   // even count: the mean of the middle two, -20 % and +10 %
+  EXPECT_NEAR(signedMedians(v).at("leakage_power"), -0.05, 1e-12);
+  std::reverse(v.begin(), v.end());
+  EXPECT_NEAR(signedMedians(v).at("all"), -0.05, 1e-12);
+}
+
+TEST(CheckLayer1, LeakageStateOnOneSideOnlyFails) {
+  LibertyCell lacking = leakCell("leak_ours_missing_state.lib"), shipped = leakCell("leak_shipped_nw.lib");
+  try {
+    compareLeakageWithShipped(lacking, shipped);
+    ADD_FAILURE() << "a shipped state ours lacks was compared";
+  } catch (const Error& e) {
+    EXPECT_EQ(e.id(), 750) << e.what();
+    EXPECT_NE(std::string(e.what()).find("\"A&!B\""), std::string::npos) << e.what();
+  }
+  // The other way round: a state of ours the shipped cell lacks.
+  try {
+    compareLeakageWithShipped(shipped, lacking);
+    ADD_FAILURE() << "a state of ours the shipped cell lacks was compared";
+  } catch (const Error& e) {
+    EXPECT_EQ(e.id(), 751) << e.what();
+    EXPECT_NE(std::string(e.what()).find("\"A&!B\""), std::string::npos) << e.what();
+  }
+  // Through layer 1's one comparison too: never left out.
+  EXPECT_EQ(errorId([&] { compareWithShipped(lacking, shipped); }), 750);
+}
+
+TEST(CheckLayer1, LeakageWithoutItsUnitIsNeverRead) {
+  try {
+    leakCell("leak_no_unit.lib");
+    ADD_FAILURE() << "leakage read without a leakage_power_unit";
+  } catch (const Error& e) {
+    EXPECT_EQ(e.id(), 457) << e.what();
+    EXPECT_NE(std::string(e.what()).find("leak_nor2"), std::string::npos) << e.what();
+  }
+}
+
+TEST(CheckLayer1, LeakageComparisonsThatCannotRunFail) {
+  const LibertyCell ours = leakCell("leak_ours_pw.lib"), shipped = leakCell("leak_shipped_nw.lib");
+  LibertyCell noCell = ours;
+  noCell.cellLeakagePower.reset();
+  EXPECT_EQ(errorId([&] { compareLeakageWithShipped(noCell, shipped); }), 752);
+  EXPECT_EQ(errorId([&] { compareLeakageWithShipped(ours, noCell); }), 752);
+  LibertyCell twice = ours;
+  twice.leakage.push_back({"!B&!A", 1e-12});   // the same inputs as A' B'
+  EXPECT_EQ(errorId([&] { compareLeakageWithShipped(twice, shipped); }), 753);
+  LibertyCell zero = shipped;
+  zero.leakage[1].power = 0;
+  EXPECT_EQ(errorId([&] { compareLeakageWithShipped(ours, zero); }), 754);
+  LibertyCell none = ours;
+  none.leakage.clear();
+  LibertyCell noneShipped = shipped;
+  noneShipped.leakage.clear();
+  EXPECT_EQ(errorId([&] { compareLeakageWithShipped(none, noneShipped); }), 756);
+  EXPECT_EQ(errorId([&] { compareLeakageWithShipped(none, shipped); }), 750);
+  LibertyCell garbled = ours;
+  garbled.leakage[0].when = "A&&B";
+  EXPECT_EQ(errorId([&] { compareLeakageWithShipped(garbled, shipped); }), 459);
 }

@@ -4,6 +4,7 @@
 
 #include <cctype>
 #include <cstdlib>
+#include <optional>
 
 namespace obleff {
 
@@ -28,10 +29,10 @@ double capUnitOf(const LibertyGroup& lib, const std::string& path) {
   return std::atof(a->values[0].c_str()) * scale;
 }
 
-// leakage_power_unit: "1nW" -> 1e-9 (W).
-double leakageUnitOf(const LibertyGroup& lib, const std::string& path) {
+// leakage_power_unit: "1nW" -> 1e-9 (W); none when the header states none.
+std::optional<double> leakageUnitOf(const LibertyGroup& lib, const std::string& path) {
   auto u = lib.simple("leakage_power_unit");
-  if (!u) return 1e-9;   // Liberty's default is 1 uW, but every library read here states it
+  if (!u) return std::nullopt;
   std::string t = toLower(trim(*u));
   size_t n = 0;
   while (n < t.size() && (std::isdigit(static_cast<unsigned char>(t[n])) || t[n] == '.')) ++n;
@@ -81,7 +82,16 @@ std::optional<TableModel> table(const LibertyGroup& timing, const std::string& k
 LibertyLibrary libraryModel(const LibertyGroup& lib, const std::string& path) {
   LibertyLibrary L;
   L.name = lib.name();
-  double tu = timeUnitOf(lib, path), cu = capUnitOf(lib, path), lu = leakageUnitOf(lib, path);
+  double tu = timeUnitOf(lib, path), cu = capUnitOf(lib, path);
+  const std::optional<double> leakageUnit = leakageUnitOf(lib, path);
+  // A leakage value is read only in its header's unit: guessing one (Liberty's 1 uW, or the
+  // kit's 1 nW) would put a library 1000x off without a word.
+  auto leakage = [&](double v, const std::string& cell) {
+    if (!leakageUnit)
+      fail(457, "{}: cell {} has leakage values but the header states no leakage_power_unit: add one "
+                "(e.g. leakage_power_unit : \"1nW\";)", path, cell);
+    return v * *leakageUnit;
+  };
   // Internal energy: voltage_unit^2 x capacitive_load_unit (every library read here is in 1V).
   double eu = cu;
   if (auto v = lib.number("nom_voltage")) L.voltage = *v;
@@ -92,9 +102,14 @@ LibertyLibrary libraryModel(const LibertyGroup& lib, const std::string& path) {
     c.name = cg->name();
     if (auto a = cg->number("area")) c.area = *a;
     if (auto f = cg->simple("cell_footprint")) c.footprint = *f;
-    if (auto v = cg->number("cell_leakage_power")) c.cellLeakagePower = *v * lu;
-    for (const LibertyGroup* lg : cg->groupsOf("leakage_power"))
-      if (auto v = lg->number("value")) c.leakage.push_back({lg->simple("when").value_or(""), *v * lu});
+    if (auto v = cg->number("cell_leakage_power")) c.cellLeakagePower = leakage(*v, c.name);
+    for (const LibertyGroup* lg : cg->groupsOf("leakage_power")) {
+      auto v = lg->number("value");
+      if (!v)
+        fail(458, "{} line {}: cell {} has a leakage_power group (when \"{}\") without a value: give it one or "
+                  "drop the group", path, lg->line, c.name, lg->simple("when").value_or(""));
+      c.leakage.push_back({lg->simple("when").value_or(""), leakage(*v, c.name)});
+    }
     for (const LibertyGroup* pg : cg->groupsOf("pin")) {
       LibertyPin p;
       p.name = pg->name();

@@ -1,6 +1,7 @@
 // The Liberty model from the generic tree (kit/liberty_ast): the cells, pins and NLDM
-// timing tables of a written or a shipped library, in SI units (time_unit and
-// capacitive_load_unit read from the header).
+// timing tables of a written or a shipped library, in SI units (time_unit,
+// capacitive_load_unit and leakage_power_unit read from the header; leakage values under a
+// header without leakage_power_unit are error 457, never read in a default unit).
 #pragma once
 #include "kit/liberty_ast.hpp"
 #include "liberty/model.hpp"

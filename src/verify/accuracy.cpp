@@ -3,6 +3,7 @@
 #include "char/grid.hpp"
 #include "char/input_power.hpp"
 #include "kit/function.hpp"
+#include "liberty/boolean.hpp"
 #include "liberty/reader.hpp"
 #include "util/error.hpp"
 
@@ -314,6 +315,8 @@ std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const Liber
         samples.push_back(s);
       }
   }
+  auto leakage = compareLeakageWithShipped(ours, shipped);
+  samples.insert(samples.end(), leakage.begin(), leakage.end());
   forMatchingGroups(ours, shipped, [&](const LibertyPin& sp, const TimingGroup& st, const TimingGroup& ot) {
     std::string arc = arcLabel(sp, st, ot);
     const std::optional<TableModel>* ours4[4] = {&ot.cellRise, &ot.cellFall, &ot.riseTransition, &ot.fallTransition};
@@ -337,6 +340,95 @@ std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const Liber
     }
   });
   return samples;
+}
+
+std::vector<ErrorSample> compareLeakageWithShipped(const LibertyCell& ours, const LibertyCell& shipped) {
+  if (ours.leakage.empty() && shipped.leakage.empty())
+    fail(756, "{}: neither our Liberty nor the shipped one has a leakage_power state: no leakage to compare; rerun "
+              "`obleff char` for the cell (it writes one per static input state)", ours.name);
+  // Every input either side names: a state is the set of their assignments it holds for.
+  std::vector<std::string> vars;
+  for (const LibertyCell* c : {&ours, &shipped})
+    for (const auto& l : c->leakage)
+      for (const auto& v : booleanVariables(l.when, c->name + " leakage_power when"))
+        if (std::find(vars.begin(), vars.end(), v) == vars.end()) vars.push_back(v);
+  std::sort(vars.begin(), vars.end());
+  auto logicOf = [&](const LibertyCell& c, const char* side) {
+    std::vector<std::vector<bool>> t;
+    for (const auto& l : c.leakage) {
+      t.push_back(truthTable(l.when, vars, c.name + " leakage_power when"));
+      for (size_t k = 0; k + 1 < t.size(); ++k)
+        if (t[k] == t.back())
+          fail(753, "{} ({}): leakage_power states \"{}\" and \"{}\" hold for the same inputs: one value per state; "
+                    "drop one", c.name, side, c.leakage[k].when, l.when);
+    }
+    return t;
+  };
+  const auto ourLogic = logicOf(ours, "ours"), shippedLogic = logicOf(shipped, "shipped");
+  auto whens = [](const LibertyCell& c) {
+    std::string w;
+    for (const auto& l : c.leakage) w += (w.empty() ? "\"" : ", \"") + l.when + "\"";
+    return w.empty() ? std::string("none") : w;
+  };
+  std::vector<ErrorSample> samples;
+  std::vector<bool> matched(ours.leakage.size(), false);
+  for (size_t i = 0; i < shipped.leakage.size(); ++i) {
+    const LeakageState& sl = shipped.leakage[i];
+    size_t j = std::find(ourLogic.begin(), ourLogic.end(), shippedLogic[i]) - ourLogic.begin();
+    if (j == ourLogic.size())
+      fail(750, "{}: the shipped leakage_power state \"{}\" has no state of ours with the same inputs (ours: {}): "
+                "rerun `obleff char` for the cell, which writes one state per static input assignment",
+           ours.name, sl.when, whens(ours));
+    matched[j] = true;
+    if (sl.power == 0)
+      fail(754, "{}: the shipped leakage_power when \"{}\" is 0: no relative error against it; compare this cell "
+                "at another corner or drop it from the sample", ours.name, sl.when);
+    ErrorSample s;
+    s.cell = ours.name;
+    s.arc = sl.when + (ours.leakage[j].when == sl.when ? "" : " (ours " + ours.leakage[j].when + ")");
+    s.kind = "leakage_power";
+    s.table = ours.leakage[j].power;
+    s.reference = sl.power;
+    s.error = std::abs(s.table - s.reference) / std::abs(s.reference);
+    samples.push_back(s);
+  }
+  for (size_t j = 0; j < ours.leakage.size(); ++j)
+    if (!matched[j])
+      fail(751, "{}: our leakage_power state \"{}\" has no shipped state with the same inputs (shipped: {}): the "
+                "cells differ in their inputs; check that the sample names the shipped cell", ours.name,
+           ours.leakage[j].when, whens(shipped));
+  for (auto [side, c] : {std::make_pair("ours", &ours), std::make_pair("the shipped", &shipped)})
+    if (!c->cellLeakagePower)
+      fail(752, "{}: {} Liberty has no cell_leakage_power: {}", ours.name, side,
+           c == &ours ? "rerun `obleff char` for the cell (it writes the mean over the states)"
+                      : "compare with a shipped library that states it");
+  if (*shipped.cellLeakagePower == 0)
+    fail(754, "{}: the shipped cell_leakage_power is 0: no relative error against it; compare this cell at another "
+              "corner or drop it from the sample", ours.name);
+  ErrorSample s;
+  s.cell = ours.name;
+  s.arc = "cell";
+  s.kind = "cell_leakage_power";
+  s.table = *ours.cellLeakagePower;
+  s.reference = *shipped.cellLeakagePower;
+  s.error = std::abs(s.table - s.reference) / std::abs(s.reference);
+  samples.push_back(s);
+  return samples;
+}
+
+std::map<std::string, double> signedMedians(const std::vector<ErrorSample>& samples) {
+  std::map<std::string, std::vector<double>> byKind;
+  for (const auto& s : samples) {
+    double e = (s.table - s.reference) / s.reference;
+    byKind[s.kind].push_back(e);
+    byKind["all"].push_back(e);
+  }
+  std::map<std::string, double> out;
+  for (auto& [k, v] : byKind) {
+    std::sort(v.begin(), v.end());
+    out[k] = v.size() % 2 ? v[v.size() / 2] : 0.5 * (v[v.size() / 2 - 1] + v[v.size() / 2]);
+  }
+  return out;
 }
 
 } // namespace obleff

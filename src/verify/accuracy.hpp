@@ -44,9 +44,22 @@ std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& c
 // (kind "pull_up" from cell_rise, "pull_down" from cell_fall; table = ours, reference = shipped).
 std::vector<ErrorSample> driveRatios(const LibertyCell& ours, const LibertyCell& shipped);
 
-// Our tables (interpolated) at the shipped tables' own index points, and pin capacitances.
-// Errors are relative to the shipped value (with the 0.1 x slew floor for delays): raw, nothing
-// divided out.
+// Our tables (interpolated) at the shipped tables' own index points, pin capacitances, and
+// leakage (compareLeakageWithShipped). Errors are relative to the shipped value (with the
+// 0.1 x slew floor for delays): raw, nothing divided out.
 std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped);
+
+// Leakage against the shipped: each leakage_power state (kind leakage_power, arc: the shipped
+// `when`) with ours of the same logic, whatever its spelling (`!A&B`, `B&!A`, `A' B`: both
+// parsed into the input assignments they hold for), and cell_leakage_power (its own kind).
+// Both sides in W, each read in its own header's leakage_power_unit. Error |ours - shipped| /
+// shipped. Errors: 750 a shipped state ours lacks, 751 a state of ours the shipped cell lacks,
+// 752 cell_leakage_power missing on a side, 753 two states of one cell with the same logic,
+// 754 a shipped value of 0 (no relative error), 756 no leakage_power state on either side.
+std::vector<ErrorSample> compareLeakageWithShipped(const LibertyCell& ours, const LibertyCell& shipped);
+
+// Per kind (and "all"): the median signed error (ours - shipped) / shipped, from each sample's
+// table and reference; the sign says which side is higher, which the judged |error| drops.
+std::map<std::string, double> signedMedians(const std::vector<ErrorSample>& samples);
 
 } // namespace obleff
