@@ -200,7 +200,7 @@ void runCheck(const CheckCommand& o) {
   std::vector<int> layer1Finding;   // per row: its finding's index, -1 where reported
   if (!shipped.empty()) {
     md += fmt::format("## Layer 1: shipped corners against the shipped tables\n\nBounds on the raw medians: {} per "
-          "table kind with the kit's plain netlists (they carry no wiring capacitance and no junction areas); {} for hd "
+          "table kind (delay, transition, pin capacitance, leakage_power per state, cell_leakage_power) with the kit's plain netlists (they carry no wiring capacitance and no junction areas); {} for hd "
           "cells re-extracted from their layouts with Magic (hdll extracted: reported, no bound promised). Errors "
           "relative to the shipped value, delays with a floor of 0.1 x the input slew; nothing divided out. Our tables "
           "are simulated at the shipped tables' own index points (`char --index-from`), so nothing is interpolated. "
@@ -212,7 +212,7 @@ void runCheck(const CheckCommand& o) {
     sideBySide += "\n|---|---|---|";
     for (size_t k = 0; k < shippedNetlists.size(); ++k) sideBySide += "---|";
     sideBySide += "\n";
-    std::string histograms, driveLines;
+    std::string histograms, driveLines, leakageLines;
     for (const auto& sc : shipped)
       for (const auto* lib : libs) {
         std::string shippedPath = lib->shippedLibertyPath(sc.name);
@@ -251,7 +251,9 @@ void runCheck(const CheckCommand& o) {
           std::vector<ErrorSample> all, drives;
           for (const auto& oc : ours.model.cells) {
             const LibertyCell* s = findCell(sm, oc.name);
-            if (!s) continue;
+            if (!s)
+              fail(755, "check: layer 1: {} is in our {} but not in the shipped {}: name only cells the kit ships in "
+                        "the sample ({})", oc.name, ours.path, shippedPath, o.mapSample.empty() ? o.sample : o.mapSample);
             auto e = compareWithShipped(oc, *s);
             all.insert(all.end(), e.begin(), e.end());
             auto d = driveRatios(oc, *s);
@@ -261,6 +263,12 @@ void runCheck(const CheckCommand& o) {
                                          dir + "/shipped_" + lib->name + "_" + sc.name + "_" + kind + ".png");
           keep.push_back(all);
           byNetlist[kind] = summarize(keep.back());
+          // Leakage's direction, which the judged |error| drops: ours above the shipped or below.
+          const auto sign = signedMedians(all);
+          for (const char* k : {"leakage_power", "cell_leakage_power"})
+            if (sign.count(k))
+              leakageLines += fmt::format("| {} | {} | {} | {} | {} | {} |\n", lib->name, sc.name, kind, k,
+                                          pct(byNetlist[kind].at(k).median), pct(sign.at(k)));
           const Layer1Row base{lib->name, sc.name, kind, kit.devices.models, kit.devices.stress ? "on" : "off", "", 0, 0,
                                std::nullopt, "reported"};
           // Which kinds are bounded, and by what: src/verify/bounds.cpp (docs/check.md).
@@ -319,7 +327,12 @@ void runCheck(const CheckCommand& o) {
           "against the CDL's one constant). The shipped tables were made with device models the kit does not ship "
           "(docs/extraction.md): this is that model-generation offset, reported, divided out of nothing.\n\n"
           "| library | corner | netlist | edge | median | range | arcs |\n|---|---|---|---|---|---|---|\n" + driveLines +
-          "\n" + histograms;
+          "\n";
+    md += "### Leakage: ours against the shipped, signed\n\nEach shipped `leakage_power` state with ours of the same "
+          "inputs (both `when`s parsed into the input assignments they hold for, not compared as text), each side in "
+          "its own header's `leakage_power_unit`; `cell_leakage_power` apart. The judged median is of |ours - shipped| "
+          "/ shipped; the signed median (ours - shipped) / shipped says which side is higher.\n\n| library | corner | "
+          "netlist | kind | median | signed median |\n|---|---|---|---|---|---|\n" + leakageLines + "\n" + histograms;
   }
 
   // Layer 2: the new corner against direct runs.

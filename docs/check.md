@@ -21,6 +21,22 @@ choices (`--models combined|binned`, with and without `--no-stress`) and joins t
 `docs/layer1_models.md` (`obleff check --join-layer1 a.csv,b.csv,...` prints that page).
 `scripts/test.sh` (and so `.ci/run`) runs it after the unit tests with an empty cache.
 
+Layer 1 judges leakage as it judges the tables: every `leakage_power` state of a shipped cell against ours of the
+same inputs, and `cell_leakage_power` as its own kind, by the median of |ours - shipped| / shipped per library,
+corner and netlist kind (rows `layer 1 hd tt_025C_1v80 plain leakage_power` and `... cell_leakage_power`, in the
+report and in `layer1.csv`), under the same bounds: 25 % plain, 10 % hd extracted, hdll extracted reported. States
+are matched by their logic, not their text: both `when`s are parsed as Liberty boolean expressions (`!A&B`, `B&!A`,
+`A' B`, brackets, `*`, `|`; `src/liberty/boolean.hpp`) into the input assignments they hold for, and two states are
+the same when those sets are. A shipped state ours lacks (750), one of ours the shipped cell lacks (751), a
+`cell_leakage_power` missing on a side (752), two states of one cell with the same logic (753), a shipped value of
+0 (754), a `when` that does not parse (459) are errors that stop the check, never a state left out; so is a cell
+of ours the shipped library lacks (755). Units: each library's values are read in its own header's
+`leakage_power_unit` (the kit's hd and hdll state "1nW" at every shipped corner; ours writes "1nW"); a library
+with leakage values and no `leakage_power_unit` is error 457, never read in a default unit. The report adds the
+signed median (ours - shipped) / shipped per kind, which says which side is higher. With the plain netlists the
+devices have no junction areas, so each junction leaks a fixed amount of its own whatever the layout; the plain
+leakage medians measure that as well as the devices' channel leakage.
+
 ## Layers and bounds
 Every bound below lives in one table, `src/verify/bounds.cpp` (limits, the kinds of figure each
 judges, its basis); `check`, `effort` and `compare` judge through it, and the report prints, per
@@ -31,7 +47,7 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 
 | layer | what | bound | basis |
 |---|---|---|---|
-| 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables; pin capacitances; plain and extracted netlists side by side; per library, corner, netlist kind and edge the drive offset (the median over arcs of ours / shipped slope of delay against load) | raw median <= 25 % per kind (plain); hd extracted: raw median <= 10 % per kind; hdll extracted reported; the drive offset reported | the issues; plain netlists carry no wiring or junction capacitance; `--netlist extracted` re-extracts each cell with Magic. Nothing is divided out of the medians. The drive offset is a model-generation offset: the shipped tables were made with device models the kit does not ship, and neither of its model sets drives like them (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss, measured without the layout stress parameters; with them, hd extracted pull-up tt 1.129, ss 0.921, ff 1.374 and pull-down 1.032 / 0.862 / 1.051; the kit's binned models with stress bring every hd extracted timing median within 2.2-7.7 %; docs/extraction.md, docs/layer1_models.md), by slopes no parasitic can change; it is reported as one number per edge, beside the medians. Not bounded: `three_state_disable` (timed to 10 % of VDD from a pulled level, which the shipped tables do not), extracted `three_state_enable` (its own precharge method). Extracted `fall_capacitance`: 10 % + the shipped tables' own median (rise - fall)/fall, since our rise and fall are the charges of settled edges, equal by charge conservation |
+| 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables; pin capacitances; `leakage_power` per state and `cell_leakage_power` (each its own kind); plain and extracted netlists side by side; per library, corner, netlist kind and edge the drive offset (the median over arcs of ours / shipped slope of delay against load) | raw median <= 25 % per kind (plain); hd extracted: raw median <= 10 % per kind; hdll extracted reported; the drive offset reported | the issues; plain netlists carry no wiring or junction capacitance; `--netlist extracted` re-extracts each cell with Magic. Nothing is divided out of the medians. The drive offset is a model-generation offset: the shipped tables were made with device models the kit does not ship, and neither of its model sets drives like them (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss, measured without the layout stress parameters; with them, hd extracted pull-up tt 1.129, ss 0.921, ff 1.374 and pull-down 1.032 / 0.862 / 1.051; the kit's binned models with stress bring every hd extracted timing median within 2.2-7.7 %; docs/extraction.md, docs/layer1_models.md), by slopes no parasitic can change; it is reported as one number per edge, beside the medians. Not bounded: `three_state_disable` (timed to 10 % of VDD from a pulled level, which the shipped tables do not), extracted `three_state_enable` (its own precharge method). Extracted `fall_capacitance`: 10 % + the shipped tables' own median (rise - fall)/fall, since our rise and fall are the charges of settled edges, equal by charge conservation |
 | 2 on-grid | a direct run at 2 random index points per arc | <= 0.5 % | char's own convergence tolerance: an index point rerun must reproduce the table |
 | 2 off-grid | 6 log-uniform points per arc, none within 1 % of an index | worst <= 5 % per point | the issue; the grid targets 2 % at midpoints |
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
