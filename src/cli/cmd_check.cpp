@@ -200,7 +200,8 @@ void runCheck(const CheckCommand& o) {
   std::vector<int> layer1Finding;   // per row: its finding's index, -1 where reported
   if (!shipped.empty()) {
     md += fmt::format("## Layer 1: shipped corners against the shipped tables\n\nBounds on the raw medians: {} per "
-          "table kind (delay, transition, pin capacitance, leakage_power per state, cell_leakage_power) with the kit's plain netlists (they carry no wiring capacitance and no junction areas); {} for hd "
+          "table kind (delay, transition, pin capacitance, leakage_power per state, cell_leakage_power) with the "
+          "kit's plain netlists (they carry no wiring capacitance and no junction areas); {} for hd "
           "cells re-extracted from their layouts with Magic (hdll extracted: reported, no bound promised). Errors "
           "relative to the shipped value, delays with a floor of 0.1 x the input slew; nothing divided out. Our tables "
           "are simulated at the shipped tables' own index points (`char --index-from`), so nothing is interpolated. "
