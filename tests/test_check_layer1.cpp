@@ -255,8 +255,10 @@ TEST(CheckLayer1, LeakageComparisonsThatCannotRunFail) {
   none.leakage.clear();
   LibertyCell noneShipped = shipped;
   noneShipped.leakage.clear();
+  // A side with no state at all (the kit's hdll ss_n40C_1v44 for most cells): named as such.
   EXPECT_EQ(errorId([&] { compareLeakageWithShipped(none, noneShipped); }), 756);
-  EXPECT_EQ(errorId([&] { compareLeakageWithShipped(none, shipped); }), 750);
+  EXPECT_EQ(errorId([&] { compareLeakageWithShipped(none, shipped); }), 756);
+  EXPECT_EQ(errorId([&] { compareLeakageWithShipped(ours, noneShipped); }), 756);
   LibertyCell garbled = ours;
   garbled.leakage[0].when = "A&&B";
   EXPECT_EQ(errorId([&] { compareLeakageWithShipped(garbled, shipped); }), 459);

@@ -255,7 +255,14 @@ void runCheck(const CheckCommand& o) {
             if (!s)
               fail(755, "check: layer 1: {} is in our {} but not in the shipped {}: name only cells the kit ships in "
                         "the sample ({})", oc.name, ours.path, shippedPath, o.mapSample.empty() ? o.sample : o.mapSample);
-            auto e = compareWithShipped(oc, *s);
+            std::vector<ErrorSample> e;
+            try {
+              e = compareWithShipped(oc, *s);
+            } catch (const Error& err) {
+              // The same error, naming the two libraries it could not compare.
+              throw Error(err.id(), fmt::format("layer 1 {} {} {}: {} against {}: {}", lib->name, sc.name, kind,
+                                                ours.path, shippedPath, err.what()));
+            }
             all.insert(all.end(), e.begin(), e.end());
             auto d = driveRatios(oc, *s);
             drives.insert(drives.end(), d.begin(), d.end());

@@ -343,9 +343,14 @@ std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const Liber
 }
 
 std::vector<ErrorSample> compareLeakageWithShipped(const LibertyCell& ours, const LibertyCell& shipped) {
-  if (ours.leakage.empty() && shipped.leakage.empty())
-    fail(756, "{}: neither our Liberty nor the shipped one has a leakage_power state: no leakage to compare; rerun "
-              "`obleff char` for the cell (it writes one per static input state)", ours.name);
+  // A side without any state says nothing to compare with: named apart from a single missing state.
+  if (shipped.leakage.empty())
+    fail(756, "{}: the shipped Liberty has no leakage_power state for the cell (its cell_leakage_power: {}): its "
+              "leakage cannot be judged at this corner; leave the corner out of --shipped for this library",
+         ours.name, shipped.cellLeakagePower ? fmt::format("{:g} W", *shipped.cellLeakagePower) : "none");
+  if (ours.leakage.empty())
+    fail(756, "{}: our Liberty has no leakage_power state for the cell: rerun `obleff char` for it (it writes one "
+              "per static input state)", ours.name);
   // Every input either side names: a state is the set of their assignments it holds for.
   std::vector<std::string> vars;
   for (const LibertyCell* c : {&ours, &shipped})

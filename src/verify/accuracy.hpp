@@ -55,7 +55,8 @@ std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const Liber
 // Both sides in W, each read in its own header's leakage_power_unit. Error |ours - shipped| /
 // shipped. Errors: 750 a shipped state ours lacks, 751 a state of ours the shipped cell lacks,
 // 752 cell_leakage_power missing on a side, 753 two states of one cell with the same logic,
-// 754 a shipped value of 0 (no relative error), 756 no leakage_power state on either side.
+// 754 a shipped value of 0 (no relative error), 756 a side with no leakage_power state at all
+// (the kit's hdll ss_n40C_1v44 states none for 290 of its 324 cells, cell_leakage_power 0).
 std::vector<ErrorSample> compareLeakageWithShipped(const LibertyCell& ours, const LibertyCell& shipped);
 
 // Per kind (and "all"): the median signed error (ours - shipped) / shipped, from each sample's

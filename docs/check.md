@@ -29,8 +29,11 @@ are matched by their logic, not their text: both `when`s are parsed as Liberty b
 `A' B`, brackets, `*`, `|`; `src/liberty/boolean.hpp`) into the input assignments they hold for, and two states are
 the same when those sets are. A shipped state ours lacks (750), one of ours the shipped cell lacks (751), a
 `cell_leakage_power` missing on a side (752), two states of one cell with the same logic (753), a shipped value of
-0 (754), a `when` that does not parse (459) are errors that stop the check, never a state left out; so is a cell
-of ours the shipped library lacks (755). Units: each library's values are read in its own header's
+0 (754), a `when` that does not parse (459), a side with no `leakage_power` state at all (756) are errors that stop
+the check, naming the two libraries, never a state left out; so is a cell of ours the shipped library lacks (755).
+The kit's hdll `ss_n40C_1v44` states no leakage for 290 of its 324 cells (no `leakage_power` state,
+`cell_leakage_power : 0`; the sample's inv_1, nor2_1 and buf_1 among them), so layer 1 with hdll at that corner
+stops on 756; hd states it for 416 of 428 cells there, and both libraries at tt and ff. Units: each library's values are read in its own header's
 `leakage_power_unit` (the kit's hd and hdll state "1nW" at every shipped corner; ours writes "1nW"); a library
 with leakage values and no `leakage_power_unit` is error 457, never read in a default unit. The report adds the
 signed median (ours - shipped) / shipped per kind, which says which side is higher. With the plain netlists the
