@@ -6,6 +6,7 @@
 #include "util/text.hpp"
 
 #include <gtest/gtest.h>
+#include <fmt/format.h>
 #include <filesystem>
 #include <set>
 
@@ -32,20 +33,26 @@ TEST(Check, WritesOnlyUnderItsOwnFolderAndLeavesStoredResultsAlone) {
   EXPECT_NE(report.find("| layer 1 hd tt_025C_1v80 plain cell_rise | median <= 25.00 % | "), std::string::npos) << report;
   EXPECT_NE(report.find("| shipped_median_plain | "), std::string::npos) << report;
   EXPECT_NE(out.find("\ncheck: "), std::string::npos) << out;
-  EXPECT_NE(out.find(" passed, 0 unmet, 0 failed\n"), std::string::npos) << out;
   // A check that passes while the (made-up) UNMET file lists it: a note, not a failure.
   EXPECT_NE(out.find("check: met: UNMET row U2 can go (layer 1 hd tt_025C_1v80 plain capacitance: "), std::string::npos)
       << out;
   EXPECT_NE(report.find("| pass; met: UNMET row U2 can go |"), std::string::npos) << report;
-  EXPECT_EQ(rc, 0) << out;
   // Every layer-1 median, and the drive offsets, beside the report.
   auto rows = readCsv(dir + "/work/results/check/layer1.csv");
   std::set<std::string> kinds;
+  // Leakage is judged by the same bound; with the plain netlists it fails today (hd tt medians
+  // 80.56 % per state, 72.58 % cell_leakage_power), which the check reports and counts as
+  // failed: every other row must pass, and the exit code and closing line must say so.
+  int failed = 0;
   for (const auto& r : rows) {
+    if (r.at("result") == "fail") {
+      ++failed;
+      EXPECT_TRUE(r.at("kind") == "leakage_power" || r.at("kind") == "cell_leakage_power") << r.at("kind");
+    }
     EXPECT_EQ(r.at("library") + " " + r.at("corner") + " " + r.at("netlist") + " " + r.at("models") + " " + r.at("stress"),
               "hd tt_025C_1v80 plain combined on");
     kinds.insert(r.at("kind"));
-    if (r.at("kind") == "cell_rise") {
+    if (r.at("kind") == "cell_rise" || r.at("kind") == "leakage_power" || r.at("kind") == "cell_leakage_power") {
       EXPECT_EQ(r.at("bound"), "0.25");
     }
     if (startsWith(r.at("kind"), "drive_")) {
@@ -53,8 +60,14 @@ TEST(Check, WritesOnlyUnderItsOwnFolderAndLeavesStoredResultsAlone) {
     }
   }
   for (const char* k : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "capacitance", "drive_pull_up",
-                        "drive_pull_down"})
+                        "drive_pull_down", "leakage_power", "cell_leakage_power"})
     EXPECT_TRUE(kinds.count(k)) << k;
+  EXPECT_NE(report.find("| layer 1 hd tt_025C_1v80 plain leakage_power | median <= 25.00 % | "), std::string::npos)
+      << report;
+  EXPECT_NE(report.find("| layer 1 hd tt_025C_1v80 plain cell_leakage_power | median <= 25.00 % | "), std::string::npos)
+      << report;
+  EXPECT_NE(out.find(fmt::format(" passed, 0 unmet, {} failed\n", failed)), std::string::npos) << out;
+  EXPECT_EQ(rc == 0, failed == 0) << out;
   // Nothing beside the stored result and the check's folder.
   for (const auto& e : fs::directory_iterator(dir + "/work/results"))
     EXPECT_TRUE(e.path().filename() == "mep" || e.path().filename() == "check") << e.path();

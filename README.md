@@ -42,7 +42,7 @@ holds a row.
 | `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.02] [--index-from CORNER]` | NLDM Liberty per library at the new corner (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere; on one machine the cell jobs share make's jobserver, so any cell uses the cores the finished ones left and at most `-j` ngspice run at once); how each number is measured: `docs/char.md`, `docs/power.md`; `--netlist extracted` re-extracts each cell from its layout with Magic: `docs/extraction.md` |
 | `obleff effort --libs hd,hdll --ref-load 20f [--vdd mep\|VOLTS --temp 25] [--cells FILE]` | g, p, tau per arc and edge, hd and hdll side by side (Markdown and CSV under `results/effort/`), FO4, textbook comparison, held-out playback; `docs/effort.md` |
 | `obleff compare --libs hd,hdll [--cells cells.txt] --vdd mep\|VOLTS --temp 25 [--temps -40,0,25,85,125] [--activity 1] [--depth 20] [--run-mep] [--netlist plain\|extracted]` | hd or hdll, twin by twin: each cell at its fan-out-of-4 point (direct runs) at each library's minimum-energy supply: area, Cin, delay (s and FO4), energy per output cycle, leakage, energy per operation and EDP, a verdict per pair and overall, and the temperature at which the overall verdict flips; Markdown, CSV and an energy-vs-delay PNG under `results/compare/` (`docs/power.md`) |
-| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers 1,2,3] [--plant all]` | runs mep, char and effort afresh, then proves them in three layers with histograms (text and PNG) and, with `--plant all`, seven planted faults each caught by a value; writes only under its `--out` (default `results/check`: its mep, char and effort results too, never over those stored under `results/`), report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`); `--list-bounds` prints the one table of bounds every check is judged by (`src/verify/bounds.cpp`); a failed check that a row of `UNMET.md` (`--unmet`) names is reported unmet, not failed; layer 1 writes every median and each drive offset to `<out>/layer1.csv` (`scripts/layer1_models.sh`: layer 1 under each device choice, joined into `docs/layer1_models.md`) |
+| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers 1,2,3] [--plant all]` | runs mep, char and effort afresh, then proves them in three layers with histograms (text and PNG) and, with `--plant all`, seven planted faults each caught by a value; writes only under its `--out` (default `results/check`: its mep, char and effort results too, never over those stored under `results/`), report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`); `--list-bounds` prints the one table of bounds every check is judged by (`src/verify/bounds.cpp`); a failed check that a row of `UNMET.md` (`--unmet`) names is reported unmet, not failed; layer 1 (timing, pin capacitance, `leakage_power` per state and `cell_leakage_power` against the shipped) writes every median and each drive offset to `<out>/layer1.csv` (`scripts/layer1_models.sh`: layer 1 under each device choice, joined into `docs/layer1_models.md`) |
 
 `obleff --help` and `obleff <command> --help` list every option with its default.
 
