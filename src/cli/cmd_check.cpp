@@ -250,14 +250,18 @@ void runCheck(const CheckCommand& o) {
           cc.netlist = kind;
           CharacterisedCorner ours = loadCharacterisedCorner(cc, *lib);
           std::vector<ErrorSample> all, drives;
+          std::vector<std::string> noLeakage;   // cells the shipped library gives no leakage state
           for (const auto& oc : ours.model.cells) {
             const LibertyCell* s = findCell(sm, oc.name);
             if (!s)
               fail(755, "check: layer 1: {} is in our {} but not in the shipped {}: name only cells the kit ships in "
                         "the sample ({})", oc.name, ours.path, shippedPath, o.mapSample.empty() ? o.sample : o.mapSample);
             std::vector<ErrorSample> e;
+            // The kit's hdll ss_n40C_1v44 states no leakage for 290 of its 324 cells
+            // (cell_leakage_power 0): nothing to judge ours by, which fails as a check of its own.
+            if (s->leakage.empty()) noLeakage.push_back(oc.name.substr(lib->cellPrefix.size()));
             try {
-              e = compareWithShipped(oc, *s);
+              e = compareWithShipped(oc, *s, !s->leakage.empty());
             } catch (const Error& err) {
               // The same error, naming the two libraries it could not compare.
               throw Error(err.id(), fmt::format("layer 1 {} {} {}: {} against {}: {}", lib->name, sc.name, kind,
@@ -266,6 +270,14 @@ void runCheck(const CheckCommand& o) {
             all.insert(all.end(), e.begin(), e.end());
             auto d = driveRatios(oc, *s);
             drives.insert(drives.end(), d.begin(), d.end());
+          }
+          if (!noLeakage.empty()) {
+            std::string cells;
+            for (const auto& c : noLeakage) cells += (cells.empty() ? "" : ", ") + c;
+            findings.push_back({fmt::format("layer 1 {} {} {} leakage_power: a reference", lib->name, sc.name, kind), false,
+                                "every sample cell has leakage_power states in the kit's table",
+                                fmt::format("none for {} of {} ({}; {})", noLeakage.size(), ours.model.cells.size(), cells,
+                                            shippedPath)});
           }
           histograms += histogramSection(lib->name + " " + sc.name + " " + kind, all, {5, 10, 15, 20, 25, 50, 100},
                                          dir + "/shipped_" + lib->name + "_" + sc.name + "_" + kind + ".png");

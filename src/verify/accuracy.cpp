@@ -294,7 +294,7 @@ std::vector<ErrorSample> driveRatios(const LibertyCell& ours, const LibertyCell&
   return out;
 }
 
-std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped) {
+std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped, bool leakage) {
   std::vector<ErrorSample> samples;
   for (const auto& sp : shipped.pins) {
     const LibertyPin* op = findPin(ours, sp.name);
@@ -315,8 +315,10 @@ std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const Liber
         samples.push_back(s);
       }
   }
-  auto leakage = compareLeakageWithShipped(ours, shipped);
-  samples.insert(samples.end(), leakage.begin(), leakage.end());
+  if (leakage) {
+    auto l = compareLeakageWithShipped(ours, shipped);
+    samples.insert(samples.end(), l.begin(), l.end());
+  }
   forMatchingGroups(ours, shipped, [&](const LibertyPin& sp, const TimingGroup& st, const TimingGroup& ot) {
     std::string arc = arcLabel(sp, st, ot);
     const std::optional<TableModel>* ours4[4] = {&ot.cellRise, &ot.cellFall, &ot.riseTransition, &ot.fallTransition};

@@ -47,7 +47,9 @@ std::vector<ErrorSample> driveRatios(const LibertyCell& ours, const LibertyCell&
 // Our tables (interpolated) at the shipped tables' own index points, pin capacitances, and
 // leakage (compareLeakageWithShipped). Errors are relative to the shipped value (with the
 // 0.1 x slew floor for delays): raw, nothing divided out.
-std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped);
+// leakage=false leaves leakage out: the caller has found the shipped cell without any state
+// and reports that as a failed check of its own.
+std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped, bool leakage = true);
 
 // Leakage against the shipped: each leakage_power state (kind leakage_power, arc: the shipped
 // `when`) with ours of the same logic, whatever its spelling (`!A&B`, `B&!A`, `A' B`: both
