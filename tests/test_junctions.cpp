@@ -1,5 +1,8 @@
 // Junction geometry on every device: the kit's schematic convention on plain netlists, an
 // extraction's own (none left at zero) on extracted ones, and what reaches ngspice, in microns.
+#include "char/arcs.hpp"
+#include "char/characterize.hpp"
+#include "char/shunts.hpp"
 #include "kit/netlist.hpp"
 #include "kit/twins.hpp"
 #include "support.hpp"
@@ -8,6 +11,7 @@
 #include "util/text.hpp"
 
 #include <gtest/gtest.h>
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <iostream>
@@ -213,5 +217,103 @@ TEST(Junctions, GeometryReachesTheDeckInMicronsAndTheDefaultIsTellableApart) {
   for (double temp : {25.0, -40.0}) {
     EXPECT_GT(at("bare", temp), 0.95e-14) << temp;
     EXPECT_LT(at("bare", temp), 1.05e-14) << temp;
+  }
+}
+
+namespace {
+
+// The cell's devices as this test writes them, for its own decks: with the geometry the
+// netlist gives, or without any (as the kit's netlists come).
+std::string ownSubckt(const Subckt& s, bool geometry) {
+  std::string out = ".subckt own_" + s.name;
+  for (const auto& p : s.pins) out += " " + p;
+  out += "\n";
+  for (const auto& t : s.transistors) {
+    out += fmt::format("X{} {} {} {} {} {} w={} l={} m={} sa={} sb={} sd={}", t.name, t.drain, t.gate, t.source, t.bulk,
+                       t.model, t.w, t.l, t.m, t.sa, t.sb, t.sd);
+    if (geometry) out += fmt::format(" ad={} as={} pd={} ps={}", t.ad, t.as, t.pd, t.ps);
+    out += "\n";
+  }
+  return out + ".ends\n";
+}
+
+// Every static state of a cell whose inputs are `inputs`, each in its own copy with its own
+// supply: the current each supply source gives (A), by state ("A=1 B=0 ...").
+std::map<std::string, double> ownStateCurrents(const Subckt& s, const std::vector<std::string>& inputs, bool geometry,
+                                               double vdd, double temperature, const std::string& options) {
+  std::string body = ownSubckt(s, geometry) + fmt::format("Vhi hi 0 {}\n", vdd);
+  std::vector<std::string> states;
+  for (unsigned v = 0; v < (1u << inputs.size()); ++v) {
+    std::string state, pins;
+    for (size_t i = 0; i < inputs.size(); ++i) state += (i ? " " : "") + inputs[i] + "=" + std::to_string(v >> i & 1);
+    for (const auto& p : s.pins) {
+      auto it = std::find(inputs.begin(), inputs.end(), p);
+      if (p == "VPWR" || p == "VPB") pins += fmt::format(" vdd{}", v);
+      else if (p == "VGND" || p == "VNB") pins += " 0";
+      else if (it != inputs.end()) pins += (v >> (it - inputs.begin()) & 1) ? " hi" : " 0";
+      else pins += fmt::format(" out{}", v);
+    }
+    body += fmt::format("X{}{} own_{}\nVdd{} vdd{} 0 {}\n", v, pins, s.name, v, v, vdd);
+    states.push_back(state);
+  }
+  body += fmt::format(".control\noption {}\nset temp={}\nop\n", options, temperature);
+  for (size_t v = 0; v < states.size(); ++v) body += fmt::format("echo J s{} $&i(vdd{})\n", v, v);
+  body += "quit\n.endc";
+  auto j = runOwnDeck(fmt::format("{}_{}_{}", s.name, geometry ? "geometry" : "bare", temperature), body);
+  std::map<std::string, double> out;
+  for (size_t v = 0; v < states.size(); ++v) {
+    std::string key = fmt::format("s{}", v);
+    if (!j.count(key)) throw std::runtime_error("the own deck printed no " + key);
+    out[states[v]] = -j.at(key);
+  }
+  return out;
+}
+
+} // namespace
+
+// A mission cell's leakage_power, as char writes it, is its devices' own: at -40 C and 0.2 V every
+// state lies far below one default junction's 1e-14 A and far below its own 25 C value, while the
+// test's own deck of the same devices without geometry shows the default; at 25 C, where a
+// supply source resolves it, each state agrees with the test's own deck of the devices with their
+// geometry. The planted fault tests/faults/junctions_of_one_device_dropped.patch must fail here.
+TEST(Junctions, MissionCellLeakageIsTheDevicesOwnAtMinus40) {
+  test::SimFixture f("junction_leakage");
+  const CellLibrary& hd = test::kit().library("hd");
+  const Subckt& nand = libraryNetlist(hd).cell("sky130_fd_sc_hd__nand3_1");
+  const Subckt& inv = libraryNetlist(hd).cell("sky130_fd_sc_hd__inv_1");
+  const double vdd = 0.2;
+  std::map<double, LibertyCell> at;
+  for (double temp : {-40.0, 25.0}) {
+    Corner corner;
+    corner.vdd = vdd;
+    corner.temperature = temp;
+    corner.shunts = chooseShunts(inv, corner, f.ctx);
+    at[temp].name = nand.name;
+    characterizeLeakage(nand, corner, f.ctx, at[temp]);
+    ASSERT_EQ(at[temp].leakage.size(), 8u);
+  }
+  const double oneDefaultJunction = 1e-14 * vdd;   // W: BSIM4's fixed saturation current at VDD
+  for (const auto& s : at[-40].leakage) {
+    std::cout << fmt::format("hd nand3_1 leakage_power when {} at 0.2 V: -40 C {:.4g} W\n", s.when, s.power);
+    EXPECT_LT(s.power, 0.01 * oneDefaultJunction)
+        << "caught: leakage_power of " << nand.name << " when " << s.when << " at -40 C: " << s.power << " W";
+  }
+  EXPECT_GT(*at[25].cellLeakagePower, 100 * *at[-40].cellLeakagePower);
+  // The same devices without geometry, in the test's own deck: the default is there to see.
+  std::vector<std::string> inputs = {"A", "B", "C"};
+  auto bare = ownStateCurrents(nand, inputs, false, vdd, -40, "gmin=1e-15 abstol=1e-16 reltol=1e-5");
+  EXPECT_GT(bare.at("A=1 B=1 C=1"), 0.9e-14);
+  // 25 C: every state against the test's own deck of the devices with their geometry.
+  auto own = ownStateCurrents(nand, inputs, true, vdd, 25, "gmin=1e-18 abstol=1e-18 reltol=1e-6");
+  for (const auto& s : at[25].leakage) {
+    std::string state;
+    for (const auto& in : inputs) {
+      bool high = ("&" + s.when + "&").find("&" + in + "&") != std::string::npos;
+      state += (state.empty() ? "" : " ") + in + "=" + (high ? "1" : "0");
+    }
+    double ownPower = own.at(state) * vdd;
+    std::cout << fmt::format("  25 C when {}: {:.5g} W, own deck {:.5g} W\n", s.when, s.power, ownPower);
+    EXPECT_NEAR(s.power, ownPower, 0.02 * ownPower + 2e-17 * vdd)
+        << "caught: leakage_power of " << nand.name << " when " << s.when << " at 25 C";
   }
 }
