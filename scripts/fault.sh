@@ -50,4 +50,4 @@ if ! printf '%s\n' "$out" | grep -qE "$expect"; then
   echo "Error 918: fault $name: $filter failed, but not on the value that must catch it (/$expect/)" >&2
   exit 1
 fi
-echo "fault $name: caught: $(printf '%s\n' "$out" | grep -E "$expect" | head -n 1)"
+echo "fault $name: $(printf '%s\n' "$out" | grep -E "$expect" | head -n 1)"
