@@ -6,7 +6,7 @@
 //   layout+cs  the same devices with the CDL's stress constant instead of the layout's
 // and prints, as Markdown: junction area and perimeter totals (convention against layout), the
 // mean leakage over the static states at VDD (25 C and -40 C), the logic-level floor (mep's
-// criterion) at 25 C, and one arc's delay at 1.8 V and at VDD. layout vs layout+cj isolates the
+// criterion) at 25 C, and one arc's delay at 1.8 V. layout vs layout+cj isolates the
 // junction convention, layout vs layout+cs the stress constant.
 // Usage: bench_junctions CELLS_FILE [VDD] [--jobs N]   (cache: $OBLEFF_CACHE or the default)
 #include "char/arc_sim.hpp"
@@ -23,6 +23,7 @@
 #include "util/text.hpp"
 
 #include <cmath>
+#include <functional>
 #include <filesystem>
 #include <iostream>
 
@@ -109,15 +110,16 @@ int main(int argc, char** argv) {
       if (std::string(argv[i]) == "--jobs") ctx.jobs = std::stoi(argv[i + 1]);
     ctx.workDir = std::filesystem::temp_directory_path().string() + "/obleff_bench_junctions";
     std::vector<double> grid;
-    for (double v = 0.10; v < 0.4 + 1e-9; v += 0.01) grid.push_back(std::round(v * 1e4) / 1e4);
+    for (double v = 0.10; v < 0.3 + 1e-9; v += 0.01) grid.push_back(std::round(v * 1e4) / 1e4);
     auto libs = selectLibraries(kit, "hd,hdll");
     auto twins = findTwins(libs, readCellList(argv[1]));
     std::cout << fmt::format("# Junction convention and stress constant against the layout\n\nDevices: {}; tt; "
-                             "leakage at {} V; floors on a 10 mV grid at 25 C; arc: the first, slew delayEstimate(VDD), "
-                             "2 fF.\n\n", kit.devices.describe(), vdd);
+                             "leakage at {} V; floors on a 10 mV grid (0.10-0.30 V) at 25 C; arc: the first, slew "
+                             "delayEstimate(1.8 V), 2 fF, at 1.8 V; a figure that could not be measured shows its error "
+                             "number.\n\n", kit.devices.describe(), vdd);
     std::cout << "| lib | cell | junctions n: area, perim (conv / layout) | p: area, perim | netlist | leak 25 C (A) "
-                 "| leak -40 C (A) | floor 25 C (V) | delay 1.8 V | delay " << vdd << " V |\n"
-              << "|---|---|---|---|---|---|---|---|---|---|\n";
+                 "| leak -40 C (A) | floor 25 C (V) | delay 1.8 V |\n"
+              << "|---|---|---|---|---|---|---|---|---|\n";
     for (const auto* lib : libs)
       for (const auto& t : twins) {
         const std::string& full = t.cellByLib.at(lib->name);
@@ -128,21 +130,34 @@ int main(int argc, char** argv) {
         auto [ap, pp] = junctionTotals(vs[1].cell, true);
         auto [alp, plp] = junctionTotals(vs[0].cell, true);
         std::string jn = fmt::format("{:.2f} {:.2f}", an / aln, pn / pln), jp = fmt::format("{:.2f} {:.2f}", ap / alp, pp / plp);
-        double ref25 = 0, ref40 = 0, refD18 = 0, refDv = 0;
+        double ref[3] = {0, 0, 0};
         for (size_t k = 0; k < vs.size(); ++k) {
           const Subckt& c = vs[k].cell;
-          double l25 = meanLeakage(c, s25, 25, vdd, ctx), l40 = meanLeakage(c, s40, -40, vdd, ctx);
-          // The floor's grid starts at 0.10 V, where currents are smallest: the shunts chosen there.
-          auto floor = logicLevelFloor(c, "tt", 25, shuntsAt(*lib, 25, grid.front(), ctx), grid, ctx);
-          double d18 = firstArcDelay(c, s18, 1.8, ctx), dv = firstArcDelay(c, s25, vdd, ctx);
-          if (k == 0) { ref25 = l25; ref40 = l40; refD18 = d18; refDv = dv; }
-          bool rel = k >= 1;   // each other netlist against the layout's
-          std::cout << fmt::format("| {} | {} | {} | {} | {} | {:.3g}{} | {:.3g}{} | {} | {:.4g}{} | {:.4g}{} |\n",
-                                   k == 0 ? lib->name : "", k == 0 ? full.substr(lib->cellPrefix.size()) : "",
-                                   k == 0 ? jn : "", k == 0 ? jp : "", vs[k].name, l25, rel ? " (" + pct(l25, ref25) + ")" : "",
-                                   l40, rel ? " (" + pct(l40, ref40) + ")" : "",
-                                   floor ? fmt::format("{:.2f}", *floor) : "none", d18,
-                                   rel ? " (" + pct(d18, refD18) + ")" : "", dv, rel ? " (" + pct(dv, refDv) + ")" : "");
+          // Each figure on its own: one that fails shows its error number, the others go on.
+          auto figure = [&](int i, const std::function<double()>& f, const char* format) -> std::string {
+            try {
+              double v = f();
+              if (k == 0) ref[i] = v;
+              return fmt::format(fmt::runtime(format), v) + (k > 0 && ref[i] != 0 ? " (" + pct(v, ref[i]) + ")" : "");
+            } catch (const Error& e) {
+              return fmt::format("error {}", e.id());
+            }
+          };
+          std::string l25 = figure(0, [&] { return meanLeakage(c, s25, 25, vdd, ctx); }, "{:.3g}");
+          std::string l40 = figure(1, [&] { return meanLeakage(c, s40, -40, vdd, ctx); }, "{:.3g}");
+          std::string d18 = figure(2, [&] { return firstArcDelay(c, s18, 1.8, ctx); }, "{:.4g}");
+          std::string floor;
+          try {
+            // The grid starts at 0.10 V, where currents are smallest: the shunts chosen there.
+            auto f = logicLevelFloor(c, "tt", 25, shuntsAt(*lib, 25, grid.front(), ctx), grid, ctx);
+            floor = f ? fmt::format("{:.2f}", *f) : "none";
+          } catch (const Error& e) {
+            floor = fmt::format("error {}", e.id());
+          }
+          std::cout << fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", k == 0 ? lib->name : "",
+                                   k == 0 ? full.substr(lib->cellPrefix.size()) : "", k == 0 ? jn : "", k == 0 ? jp : "",
+                                   vs[k].name, l25, l40, floor, d18)
+                    << std::flush;
         }
       }
   } catch (const Error& e) {

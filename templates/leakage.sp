@@ -1,15 +1,19 @@
 * obleff leakage deck: {{label}}
 * The cell alone, every input held by a DC source; each point is one supply and one
-* static input state; its leakage is the current into the cell's supply nets (VPWR, VPB),
-* summed over the devices' own terminal currents (ileak), the ground's likewise (ignd); the
-* supply source's branch current (isource) is reported beside it as a cross-check.
+* static input state; the DUT supply current of an operating point is its leakage.
+* The supply rail is the deck's 0 V and the ground rail sits at -VDD: every device's bulk
+* current reaches a rail through BSIM4's 50 ohm body resistors, and a resistor's current is
+* the difference of two node voltages, which a double resolves to 2^-52 of the rail's own
+* voltage: near 0 V that is nothing, at 0.2 V it is ~6e-19 A a resistor (a cold cell's whole
+* leakage). So the supply current carries no such rounding and the ground current, for the DC check,
+* carries it (Shunts::dcFloor). Inputs and the output are read against the ground rail.
 .lib "{{model_lib}}" {{process}}
 .temp {{temp}}
 .option {{sim_options}}
 .param vdd=1.8 {{state_params}}
 {{dut_subckt}}
-Vvpwr vpwr 0 {vdd}
-Vvgnd vgnd 0 0
+Vvpwr vpwr 0 0
+Vvgnd vgnd 0 {-vdd}
 {{input_sources}}
 Xdut {{dut_pins}} {{dut_cell}}
 .control
@@ -20,14 +24,11 @@ alterparam vdd = {{vdd}}
 {{state_alters}}
 reset
 op
-{{supply_current}}
-{{ground_current}}
-let ignd = -ignd_in
-let isource = -i(Vvpwr)
-let vout = v(out)
+let ileak = -i(Vvpwr)
+let ignd = i(Vvgnd)
+let vout = v(out) - v(vgnd)
 echo "OBLEFF {{point}} ileak $&ileak"
 echo "OBLEFF {{point}} ignd $&ignd"
-echo "OBLEFF {{point}} isource $&isource"
 echo "OBLEFF {{point}} vout $&vout"
 destroy all
 *@points-end

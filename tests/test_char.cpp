@@ -161,7 +161,9 @@ ArcSimSetup hdllArc(const Subckt& cell, const std::string& arcName, double vdd) 
 // while the DC point is 0.2177 V (reltol 1e-6 leakage deck, and itl1=5000). Measured then, on
 // the devices without their stress parameters (as they were): cell_fall 1.14482 ms at slew
 // 2.961 ms, 6.005 fF. With the CDL's sa/sb/sd (the default since issue 16) the same point gives
-// 2.00792 ms: the nfet's stress raises its threshold, slow in subthreshold.
+// 2.00792 ms: the nfet's stress raises its threshold, slow in subthreshold. With each device's
+// junction geometry (issue 36; gmin 1e-15, measured 2026-12-17): 1.37635 ms and 2.30884 ms (the
+// junctions' capacitance on every node).
 TEST(Char, DcPointAtTheMinimumEnergySupplyConverges) {
   test::SimFixture fx("dc_mux2i");
   const CellLibrary& hdll = test::kit().library("hdll");
@@ -171,7 +173,7 @@ TEST(Char, DcPointAtTheMinimumEnergySupplyConverges) {
     ArcSimSetup s = hdllArc(*cell, "S_to_Y__when_nA0_A1", 0.233);
     ASSERT_EQ(s.arc.name(), "S_to_Y__when_nA0_A1");
     auto v = simulateArc(s, {{2.961e-3, 6.005e-15}}, fx.ctx).front();
-    double measured = cell == &bare ? 1.14482e-3 : 2.00792e-3;
+    double measured = cell == &bare ? 1.37635e-3 : 2.30884e-3;
     EXPECT_NEAR(v.cellFall, measured, 0.01 * measured) << (cell == &bare ? "no stress" : "stress");
     EXPECT_GT(v.cellRise, 0);
   }
@@ -205,18 +207,33 @@ TEST(Char, NorAtOrAboveMepsLevelFloorNeverStopsForALevel) {
   // At mep's floor itself: char simulates the arc and the level holds.
   s.corner.vdd = *floor;
   EXPECT_NO_THROW(simulateArc(s, {{6.533e-7, 6.255e-14}}, fx.ctx));
-  // The planted copy (MMN0 l=0.3) loses its level at 0.232 V: an error carrying the value.
+  // The planted copy (MMN0 l=0.3) loses its level: an error carrying the value. Measured at
+  // 0.232 V before junction geometry (issue 36): it rested at 0.2087 V there; with the devices'
+  // own junctions its leakage falls and it holds there, so the supply is the highest of the grid
+  // where its DC level (rail inputs, the arc deck's start) is lost, and the error must carry
+  // that DC level.
   std::string which;
   Subckt planted = doubleOneLength(nor, "A", &which);
   EXPECT_NE(which.find("MMN0"), std::string::npos) << which;
+  CellFunction fp = recogniseFunction(planted);
+  auto levels = simulateLeakage(planted, "tt", 25, Shunts{}, grid, fx.ctx);
+  double lost = 0, restsAt = 0;
+  for (size_t k = 0; k < grid.size(); ++k)
+    if (worstOffRail(fp, levels[k], grid[k]) > kLogicLevelFraction) {
+      lost = grid[k];
+      for (const auto& st : levels[k])
+        if (st.state == "A=0 B=0") restsAt = st.outputLevel;
+    }
+  ASSERT_GT(lost, 0) << "the planted copy holds its level on the whole grid";
+  std::printf("planted copy: loses its level up to %.2f V (A=B=0 rests at %.5f V)\n", lost, restsAt);
   s.cell = &planted;
-  s.corner.vdd = 0.232;
+  s.corner.vdd = lost;
   try {
     simulateArc(s, {{6.533e-7, 6.255e-14}}, fx.ctx);
-    ADD_FAILURE() << "the planted copy held its level";
+    ADD_FAILURE() << "the planted copy held its level at " << lost << " V";
   } catch (const LogicLevelLost& e) {
     EXPECT_EQ(e.id(), 274);
-    EXPECT_NEAR(e.level, 0.2087, 0.001);
+    EXPECT_NEAR(e.level, restsAt, 0.001);
     EXPECT_GT(e.offRailFraction(), kLogicLevelFraction);
     EXPECT_NE(std::string(e.what()).find("A_to_Y"), std::string::npos) << e.what();
   }

@@ -63,12 +63,12 @@ TEST(Mep, ChargeMatchesSwitchedCapacitanceAndHalfCycleFaultIsCaught) {
   }
 }
 
-TEST(Mep, InverterMinimumIsInteriorNearThreshold) {
+TEST(Mep, InverterMinimumLiesAtItsLowestLevelsWithJunctions) {
   test::SimFixture fx("mep_min");
   for (const char* lib : {"hd", "hdll"}) {
     EnergyBench b = inverterBench(lib);
     MepSearch s;
-    s.vddLow = 0.07;   // its low end holds no logic level: reported and excluded
+    s.vddLow = 0.07;   // hd's inverter holds no logic level there: reported and excluded
     s.vddHigh = 0.7;
     s.coarseStep = 0.05;
     s.resolution = 0.005;
@@ -77,23 +77,38 @@ TEST(Mep, InverterMinimumIsInteriorNearThreshold) {
     const EnergyPoint& m = r.points[r.minimum];
     std::printf("%s inv_1 minimum-energy supply %.4f V (interior %d), Etot rise below / above %.1f %% / %.1f %%\n", lib,
                 m.vdd, r.interior, 100 * r.riseBelow, 100 * r.riseAbove);
-    // Measured with gmin=1e-15 and each device's stress parameters (docs/mep.md): hd 0.1506 V,
-    // hdll 0.1466 V (2026-12-17); without the stress parameters hd 0.202 V, hdll 0.233 V; ngspice's default
-    // gmin=1e-12 gave 0.3-0.4 V (its junction shunts tripled the leakage). The band 0.13..0.30 V
-    // fails either regression: a minimum pushed below where inverters hold levels, or the
-    // spurious leakage back.
-    EXPECT_GE(m.vdd, 0.13) << lib;
-    EXPECT_LE(m.vdd, 0.30) << lib;
-    EXPECT_TRUE(r.interior) << lib;
-    // A true minimum: Etot rises by a measured margin one step either side (asserted 3 %).
-    EXPECT_GT(r.riseBelow, 0.03) << lib;
-    EXPECT_GT(r.riseAbove, 0.03) << lib;
+    for (const auto& p : r.points)
+      std::printf("  %.4f V: %s Etot %.4g J (Edyn %.4g, Estat %.4g)\n", p.vdd, p.switches ? "switches" : p.whyNot.c_str(),
+                  p.etot, p.edyn, p.estat);
+    // With each device's junction geometry (issue 36; gmin 1e-15, 2026-12-17) the inverter's
+    // leakage falls 2-3x near 0.2 V and its energy keeps falling towards where it holds its levels:
+    // hd 0.1200 V, the lowest supply of the search at which it switches (0.07 V holds none),
+    // hdll 0.0914 V, interior but shallow (2.1 % rise below, 51 % above). Before them (BSIM4's fixed
+    // 1e-14 A junctions) hd 0.1506 V, hdll 0.1466 V, both interior; ngspice's default gmin=1e-12
+    // gave 0.3-0.4 V. The band 0.08..0.15 V fails either regression: the fixed junctions back
+    // (their leakage lifts the minimum above 0.145 V) or the spurious shunts back.
+    EXPECT_GE(m.vdd, 0.08) << lib;
+    EXPECT_LE(m.vdd, 0.15) << lib;
+    // Energy rises by a measured margin above (asserted 20 %), and below the minimum it either
+    // rises or the inverter no longer switches.
+    EXPECT_GT(r.riseAbove, 0.20) << lib;
+    if (std::string(lib) == "hdll") {
+      EXPECT_TRUE(r.interior) << lib;
+      EXPECT_GT(r.riseBelow, 0.005) << lib;
+    } else {
+      ASSERT_GT(r.minimum, 0u);
+      EXPECT_FALSE(r.points[r.minimum - 1].switches) << lib << ": the point below the minimum";
+    }
     EXPECT_LE(r.bracketHigh - r.bracketLow, 2 * s.resolution + 1e-9) << lib;
-    // 0.07 V holds no logic level: excluded, never given a value (with stress both inverters
-    // still hold their levels at 0.10 V: hd 0.097 / 0.0097 V).
-    ASSERT_FALSE(r.points.front().switches) << lib;
+    // 0.07 V: hd's inverter holds no logic level there (excluded, never given a value); hdll's,
+    // with its junctions, still does.
     EXPECT_NEAR(r.points.front().vdd, 0.07, 1e-9);
-    EXPECT_EQ(r.points.front().etot, 0.0);
+    if (std::string(lib) == "hd") {
+      ASSERT_FALSE(r.points.front().switches) << lib;
+      EXPECT_EQ(r.points.front().etot, 0.0);
+    } else {
+      EXPECT_TRUE(r.points.front().switches) << lib;
+    }
     // Near the minimum the two energies are of one order: neither dominates.
     EXPECT_GT(m.estat, 0.05 * m.edyn) << lib;
   }

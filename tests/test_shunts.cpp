@@ -3,6 +3,7 @@
 #include "char/arc_sim.hpp"
 #include "char/energy.hpp"
 #include "char/fo4_point.hpp"
+#include "char/characterize.hpp"
 #include "char/shunts.hpp"
 #include "kit/corner.hpp"
 #include "kit/netlist.hpp"
@@ -207,8 +208,29 @@ TEST(ShuntsReal, ColdCornerTableHoldsADecadeAndTwoDecadesLower) {
   ProbeMove m2 = probeMove(chosen, two, cold.shunts.dcFloor(cold.vdd));
   std::printf("worst move: a decade lower %.3g %% (%s), two decades %.3g %% (%s)\n", 100 * m1.worst, m1.name.c_str(),
               100 * m2.worst, m2.name.c_str());
-  EXPECT_LE(m1.worst, kShuntProbeFraction) << m1.name;
-  EXPECT_LE(m2.worst, kShuntProbeFraction) << m2.name;
+  // A table is held to what char holds every table to: its tight rerun within 0.5 %
+  // (CharOptions::convergenceTolerance, the on-grid bound). With junction geometry the
+  // transitions at this corner move by up to 0.2-0.3 % between runs that differ in nothing the
+  // devices see, and not monotonically in gmin (rise_transition at 10x slew, 16 fF: 0.118003,
+  // 0.118001, 0.117799 s at 1e-23, 1e-24, 1e-25 S; with char's tight options at the gate slew,
+  // 1 fF: 0.0155876, 0.015538, 0.0155877 s): the transient's own resolution, not the shunt, which
+  // the count rule's single probe judges to 0.1 %. The leakage is held to that 0.1 %.
+  const double tableTolerance = CharOptions{}.convergenceTolerance;
+  ProbeValues tableChosen, tableOne, tableTwo, leakChosen, leakOne, leakTwo;
+  for (size_t k = 0; k < chosen.size(); ++k) {
+    (chosen[k].isCurrent ? leakChosen : tableChosen).push_back(chosen[k]);
+    (chosen[k].isCurrent ? leakOne : tableOne).push_back(one[k]);
+    (chosen[k].isCurrent ? leakTwo : tableTwo).push_back(two[k]);
+  }
+  double floor = cold.shunts.dcFloor(cold.vdd);
+  for (const auto* lower : {&tableOne, &tableTwo}) {
+    ProbeMove m = probeMove(tableChosen, *lower, floor);
+    EXPECT_LE(m.worst, tableTolerance) << m.name << ": " << m.a << " against " << m.b;
+  }
+  for (const auto* lower : {&leakOne, &leakTwo}) {
+    ProbeMove m = probeMove(leakChosen, *lower, floor);
+    EXPECT_LE(m.worst, kShuntProbeFraction) << m.name << ": " << m.a << " against " << m.b;
+  }
 }
 
 } // namespace

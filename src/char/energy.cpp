@@ -7,7 +7,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <set>
 
 namespace obleff {
 
@@ -46,12 +45,6 @@ static std::string leakageSimOptions(const Shunts& s, int retry) {
 }
 static std::string leakageOpPrelude(int retry) { return retry == 3 ? "optran 1 1 1 1 1e4 0" : ""; }
 constexpr int kLeakageRetries = 3;
-// The supply source against the devices' sum: compared where the source's current is 1000x
-// its deck's DC floor (its rounding then below 0.1 %), to within 1 % (tt 25 C, 0.2 V: hd
-// nand3_1 2.50008e-15 A summed against 2.50928e-15 A from the source, the difference the
-// source's own rounding of ~1e-17 A).
-constexpr double kSourceResolution = 1e3;
-constexpr double kSourceAgreement = 0.01;
 
 
 namespace {
@@ -99,40 +92,6 @@ std::string loadInstances(const EnergyBench& b) {
   return s;
 }
 
-// ngspice lines that set `var` to the current flowing into the cell `inst` from the nets `nets`
-// (of the cell's own subcircuit), summed over every device terminal on them from each model's
-// own currents: channel id, junctions ibd/ibs, GIDL/GISL. A source's branch current cannot carry
-// a cold cell's leakage: each device's bulk current reaches it through BSIM4's 50 ohm body
-// resistors, whose voltage drop (1e-20 A x 50 ohm) is below a double's resolution of the rail
-// (tt -40 C, 0.2 V: hd nand3_1's states read -9.8e-19..5.7e-18 A through the supply source).
-// Currents into a terminal, with tau = +1 (nfet) or -1 (pfet) and c = id x sign(vds): BSIM4 gives
-// id as a magnitude in its own orientation, which it swaps where a device conducts "backwards"
-// (hd nor2_4's pull-up with its drain on VPWR), and vds as tau (V(d) - V(s)):
-//   drain tau (c + igidl - ibd), source tau (-c + igisl - ibs), bulk tau (ibd + ibs - igidl - igisl);
-// each checked against a device's source currents at 1.8 V, either way round; the gate draws
-// none (igcmod = igbmod = 0 in the kit's cards).
-std::string terminalCurrentSum(const Subckt& cell, const std::string& inst, const std::set<std::string>& nets,
-                               const std::string& var) {
-  std::string out = "let " + var + " = 0\n";
-  for (const auto& t : cell.transistors) {
-    std::string name = t.name;
-    if (!name.empty() && (name[0] == 'X' || name[0] == 'x')) name = name.substr(1);
-    // toNgspiceSubckt's instance "X<name>"; inside it the kit's wrapper names its M after the model.
-    std::string dev = toLower(fmt::format("@m.{}.x{}.m{}", inst, name, t.model));
-    auto q = [&](const char* k) { return dev + "[" + k + "]"; };
-    const char* tau = t.isPfet() ? "-1" : "1";
-    // ngspice's control language has no sgn(): vds / (|vds| + 1e-300) is its sign, 0 at 0.
-    std::string channel = fmt::format("{}*{}/(abs({})+1e-300)", q("id"), q("vds"), q("vds"));
-    if (nets.count(t.drain))
-      out += fmt::format("let {0} = {0} + {1}*({2}+{3}-{4})\n", var, tau, channel, q("igidl"), q("ibd"));
-    if (nets.count(t.source))
-      out += fmt::format("let {0} = {0} + {1}*(-{2}+{3}-{4})\n", var, tau, channel, q("igisl"), q("ibs"));
-    if (nets.count(t.bulk))
-      out += fmt::format("let {0} = {0} + {1}*({2}+{3}-{4}-{5})\n", var, tau, q("ibd"), q("ibs"), q("igidl"), q("igisl"));
-  }
-  return out;
-}
-
 std::string stateName(const CellFunction& f, unsigned v) {
   std::string s;
   for (size_t i = 0; i < f.inputs.size(); ++i)
@@ -160,15 +119,14 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
   for (const auto& in : f.inputs) {
     // Lower case: ngspice folds a deck's names, but not those typed to a running session.
     params += " v_" + toLower(in) + "=0";
-    sources += fmt::format("V_{} in_{} 0 {{v_{}}}\n", in, in, toLower(in));
+    // Against the ground rail at -VDD (templates/leakage.sp).
+    sources += fmt::format("V_{} in_{} 0 {{v_{}-vdd}}\n", in, in, toLower(in));
     sig[in] = "in_" + in;
   }
   sig[f.output] = "out";
   common["state_params"] = params;
   common["input_sources"] = sources;
   common["dut_pins"] = instancePins(cell, sig, "vpwr");
-  common["supply_current"] = terminalCurrentSum(cell, "xdut", {"VPWR", "VPB"}, "ileak");
-  common["ground_current"] = terminalCurrentSum(cell, "xdut", {"VGND", "VNB"}, "ignd_in");
   Sweep sweep;
   sweep.templateName = "leakage";
   sweep.common = common;
@@ -183,7 +141,7 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
         alters += fmt::format("alterparam v_{} = {}\n", toLower(f.inputs[i]),
                               formatDouble((v >> i & 1) ? vdd * (1 - inputOffRail) : vdd * inputOffRail, 10));
       p.params = {{"vdd", formatDouble(vdd, 10)}, {"state_alters", alters}};
-      p.measures = {"ileak", "ignd", "vout", "isource"};
+      p.measures = {"ileak", "ignd", "vout"};
       sweep.points.push_back(p);
     }
   auto results = runSweep(sweep, ctx);
@@ -220,13 +178,6 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
         fail(287, "{} at {}: not a DC solution (the supply gives {:.4g} A, the ground takes {:.4g} A), also at the "
                   "loosest retry ({}); deck {}", cell.name, sweep.points[k * nStates + v].id, supply, ground,
              leakageSimOptions(shunts, kLeakageRetries) + ", " + leakageOpPrelude(kLeakageRetries), r.deck);
-      // Where the supply source resolves the current, the devices' sum must be it: a wrong
-      // device path or sign in terminalCurrentSum would show here.
-      double source = m.at("isource"), resolved = kSourceResolution * shunts.dcFloor(vdds[k]);
-      if (std::abs(source) > resolved && std::abs(supply - source) > kSourceAgreement * std::abs(source))
-        fail(289, "{} at {}: the devices' own currents sum to {:.6g} A into the supply nets, the supply source gives "
-                  "{:.6g} A: the leakage deck's device terms do not add up (a model's instance names or the sum's "
-                  "signs); deck {}", cell.name, sweep.points[k * nStates + v].id, supply, source, r.deck);
       out[k].push_back({stateName(f, v), supply, m.at("vout")});
     }
   releaseDecks(results, ctx);

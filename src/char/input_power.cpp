@@ -58,7 +58,10 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
   std::vector<InputEnergy> out(slews.size());
   std::vector<size_t> pending(slews.size());
   for (size_t i = 0; i < slews.size(); ++i) pending[i] = i;
-  const int maxRounds = 7;
+  // Up to 8^8 x the first window (10 ms at 1.8 V): with junction geometry a floating internal node
+  // settles by the devices' own leakage, slower than by BSIM4's fixed 1e-14 A junctions (hd nor2_1,
+  // A while B=1, at tt 25 C 1.8 V: still 1.6 % short at 157 us, 8^6 x).
+  const int maxRounds = 9;
   for (int round = 0; round < maxRounds && !pending.empty(); ++round) {
     Sweep sweep;
     sweep.templateName = "input_power";
