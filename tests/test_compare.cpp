@@ -31,7 +31,7 @@ TEST(Compare, TwinsAtShippedSupplyFromTheirOwnRuns) {
   std::string common = " --out " + dir + "/out --cache " + dir + "/cache";
   ASSERT_EQ(test::runObleff("compare --libs hd,hdll --cells " + test::casePath("compare_sample.txt") +
                                 " --vdd 1.8 --temp 25 --temps 25" + common, &out), 0) << out;
-  auto rows = readCsv(dir + "/out/compare/hd_hdll_tt_25C.csv");
+  auto rows = readCsv(dir + "/out/compare/hd_hdll_tt_25C_jct.csv");
   ASSERT_EQ(rows.size(), 4u);   // inv_1 and nand3_1, each in hd and hdll
   std::map<std::string, std::map<std::string, double>> v;   // "hd inv_1" -> column -> value
   for (const auto& r : rows)
@@ -60,7 +60,7 @@ TEST(Compare, TwinsAtShippedSupplyFromTheirOwnRuns) {
   EXPECT_NEAR(v["hd nand3_1"].at("area_um2"), 5.0048, 1e-3);
   EXPECT_NEAR(v["hdll nand3_1"].at("area_um2"), 6.256, 1e-3);
   // At 1.8 V energy and delay both favour hd: every pair's verdict and the overall one.
-  std::string md = readFile(dir + "/out/compare/hd_hdll_tt_25C.md");
+  std::string md = readFile(dir + "/out/compare/hd_hdll_tt_25C_jct.md");
   EXPECT_NE(md.find("- inv_1: **hd**"), std::string::npos) << md;
   EXPECT_NE(md.find("**Overall at 25 C: hd**"), std::string::npos) << md;
 }

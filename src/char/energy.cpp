@@ -164,9 +164,11 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
       }
     if (again.empty()) break;
     auto second = runSweep(retry, ctx);
-    requireAll(retry, second);
+    // A retry that gives no value (the transient operating point can stop with "timestep too
+    // small": hd o21ai_2 extracted at -40 C, 0.2 V) leaves the point to the next step, and to
+    // error 287 after the last, which names the point and its deck.
     for (size_t j = 0; j < again.size(); ++j)
-      if (balanced(second[j], floorAt(again[j]))) results[again[j]] = second[j];
+      if (second[j].ok && balanced(second[j], floorAt(again[j]))) results[again[j]] = second[j];
   }
   std::vector<std::vector<StateLeakage>> out(vdds.size());
   for (size_t k = 0; k < vdds.size(); ++k)
