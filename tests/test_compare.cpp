@@ -42,12 +42,15 @@ TEST(Compare, TwinsAtShippedSupplyFromTheirOwnRuns) {
     // inv_1 is the FO4 reference: its own delay is one FO4 (same runs, same point).
     EXPECT_NEAR(inv.at("delay_fo4"), 1.0, 0.01) << lib;
     // The supply's energy over a cycle is the load's C.VDD^2 plus the cell's own (measured
-    // at 1.8 V: hd 30.0 fJ against 26.6 fJ of load).
+    // at 1.8 V: hd 30.0 fJ against 26.6 fJ of load). The cell's own includes its junctions'
+    // capacitance, which every device carries since issue 36: nand3_1's output has three pfet
+    // drains, 1.46x (hd, 38.9 against 26.6 fJ) and 1.43x (hdll) its load's C.VDD^2 (1.4x held
+    // without junction geometry); the band below 1.6x still fails a cycle counted twice (2x).
     for (const char* cell : {" inv_1", " nand3_1"}) {
       auto& c = v[std::string(lib) + cell];
       double cv2 = c.at("load_F") * 1.8 * 1.8;
       EXPECT_GT(c.at("energy_cycle_J"), cv2) << lib << cell;
-      EXPECT_LT(c.at("energy_cycle_J"), 1.4 * cv2) << lib << cell;
+      EXPECT_LT(c.at("energy_cycle_J"), 1.6 * cv2) << lib << cell;
       EXPECT_NEAR(c.at("load_F") / (4 * c.at("cin_F")), 1.0, 1e-4) << lib << cell;   // CSV keeps 6 digits
     }
   }

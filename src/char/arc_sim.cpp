@@ -257,6 +257,21 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
                         cell.name, arc.name(), vdd, m.at("vout_before1"), 100 * offRail(m.at("vout_before1"), vStart, vdd),
                         vStart, 100 * kLogicLevelFraction, sweep.points[k].id, r.deck),
             m.at("vout_before1"), vStart, vdd);
+      // The first edge's output came more than half-way, then stopped short of its level: the
+      // end state rests outside it, and no longer hold helps (hd inv_1 at 0.05 V with junction
+      // geometry: the low output rests at 0.0151 V, 30 % of VDD; each 8x longer hold only cost
+      // more, over 12 minutes before error 275).
+      if (!settled && std::abs(m.at("vout_before2") - vStart) > 0.5 * vdd &&
+          std::abs(m.at("vout_before2") - m.at("vout_mid1")) <= 0.2 * tol &&
+          !holdsLogicLevel(m.at("vout_before2"), vMid, vdd))
+        throw LogicLevelLost(
+            fmt::format("{} arc {} at VDD={} V: after its first edge the output rests at {:.4g} V, {:.1f} % of VDD off "
+                        "its rail {} V (a logic level is within {:.0f} %): the cell holds no logic level at this "
+                        "supply; choose a supply at or above the floor `obleff mep --levels-of` reports (point {}, "
+                        "deck {})",
+                        cell.name, arc.name(), vdd, m.at("vout_before2"), 100 * offRail(m.at("vout_before2"), vMid, vdd),
+                        vMid, 100 * kLogicLevelFraction, sweep.points[k].id, r.deck),
+            m.at("vout_before2"), vMid, vdd);
       if (!settled) {
         if (round + 1 == maxRounds)
           fail(275, "{} arc {} at VDD={} V does not switch: after a hold of {:.3g} s the output is at "
