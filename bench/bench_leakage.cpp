@@ -1,7 +1,8 @@
 // Report: each cell's leakage (cell_leakage_power, the mean over its static input states, and
 // the states' range) at one supply and a list of temperatures, in each library, as char
 // measures it. Usage: bench_leakage CELLS_FILE VDD TEMPS [--netlist plain|extracted] [--jobs N]
-// (TEMPS: -40,25; cache: $OBLEFF_CACHE or the default).
+// (TEMPS: -40,25; cache: $OBLEFF_CACHE or the default). A figure that could not be measured
+// shows its error number.
 #include "char/arcs.hpp"
 #include "char/energy.hpp"
 #include "char/shunts.hpp"
@@ -59,7 +60,13 @@ int main(int argc, char** argv) {
           corner.vdd = vdd;
           corner.temperature = t;
           Shunts shunts = chooseShunts(libraryNetlist(*lib).cell(lib->fullCellName("inv_1")), corner, ctx);
-          auto states = simulateLeakage(cell, "tt", t, shunts, {vdd}, ctx).front();
+          std::vector<StateLeakage> states;
+          try {
+            states = simulateLeakage(cell, "tt", t, shunts, {vdd}, ctx).front();
+          } catch (const Error& e) {   // a cell without a DC point shows its error; the others go on
+            std::cout << fmt::format(" error {} | |", e.id());
+            continue;
+          }
           double sum = 0, lo = 1e300, hi = 0;
           for (const auto& s : states) {
             double p = s.current * vdd;

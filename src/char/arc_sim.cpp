@@ -20,8 +20,9 @@ namespace obleff {
 //   finer steps): at 1.8 V reltol 1e-8 and 2e-8 stop with "timestep too small" (hd buf_1,
 //   nor2_1, hdll mux2i_1 at 6 ps); below 0.6 V Newton cannot meet a reltol under 1e-7 on
 //   leakage currents of ~1e-14 A (the model's own rounding; itl1 1000 or 5000, abstol 1e-17
-//   alike), and ngspice falls back to gmin and source stepping, then to its 10 us "optran"
-//   transient, far too short below 0.4 V, which returns an unsettled state: hd nand3_1 at
+//   alike), and ngspice falls back to gmin and source stepping, then to its "optran"
+//   transient, whose default 10 us is far too short below 0.4 V (every deck now runs it for
+//   1e4 s: templates' `optran` line), and returned an unsettled state: hd nand3_1 at
 //   0.2025 V, A=0 B=C=1, out 0.0873 V at 3e-8 against 0.19962 V at 1e-7, 5e-8, 4e-8; hdll
 //   nand3_1 at 0.233 V 0.0998 V at 7e-8 and 5e-8 against 0.23055 V at 1e-7. Where 1e-8 runs
 //   it agrees with 1e-7 within 0.01 % (session 2).
@@ -235,6 +236,7 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       sweep.points.push_back(p);
     }
     auto results = runSweep(sweep, ctx);
+    retryDcFailures(sweep, results, ctx);
     std::vector<size_t> again;
     for (size_t k = 0; k < pending.size(); ++k) {
       size_t i = pending[k];
@@ -423,6 +425,7 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
         sweep.points.push_back(p);
       }
       auto results = runSweep(sweep, ctx);
+      retryDcFailures(sweep, results, ctx);
       std::vector<size_t> again;
       double railZ = driven ? 0.0 : vdd, railOn = driven ? vdd : 0.0;
       const double tol = setup.settleTolerance * vdd;

@@ -84,6 +84,7 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
       timing.push_back({t1, tramp, tW1, tW2});
     }
     auto results = runSweep(sweep, ctx);
+    retryDcFailures(sweep, results, ctx);
     std::vector<size_t> again;
     for (size_t k = 0; k < pending.size(); ++k) {
       size_t i = pending[k];

@@ -1,4 +1,5 @@
 #include "sim/ngspice.hpp"
+#include <regex>
 #include "kit/kit.hpp"
 #include "sim/hash.hpp"
 #include "sim/pool.hpp"
@@ -133,7 +134,15 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
         PointResult& r = results[pi];
         r.deck = deckPath;
         r.values = got;
-        r.dcFailed = out.find("source stepping failed") != std::string::npos;
+        // Every DC method failed unless the transient operating point (every deck's `optran`
+        // fallback, run long enough to settle a cold node) then finished: once for each failure
+        // (a point of the arc deck runs two transients, each from its own DC point).
+        auto count = [&out](const char* what) {
+          size_t n = 0;
+          for (size_t at = out.find(what); at != std::string::npos; at = out.find(what, at + 1)) ++n;
+          return n;
+        };
+        r.dcFailed = count("source stepping failed") > count("Transient op finished successfully");
         std::string missing;
         for (const auto& name : sweep.points[pi].measures)
           if (!r.values.count(name)) missing += (missing.empty() ? "" : ", ") + name;
@@ -178,6 +187,36 @@ void releaseDecks(const std::vector<PointResult>& results, const SimContext& ctx
     std::error_code ec;
     fs::remove(d, ec);
     fs::remove(d.substr(0, d.size() - 3) + ".log", ec);
+  }
+}
+
+void retryDcFailures(const Sweep& sweep, std::vector<PointResult>& results, SimContext& ctx) {
+  static const std::regex gminRe("gmin=([0-9.eE+-]+)");
+  std::smatch m;
+  const std::string& options = sweep.common.at("sim_options");
+  if (!std::regex_search(options, m, gminRe))
+    fail(206, "internal: {} has no gmin= in its options '{}'", sweep.label, options);
+  double gmin = std::stod(m[1]);
+  int step = 0;
+  for (;;) {
+    std::vector<size_t> again;
+    for (size_t i = 0; i < results.size(); ++i)
+      if (results[i].dcFailed) again.push_back(i);
+    gmin *= 1e3;
+    if (again.empty() || gmin > 1e-12 * (1 + 1e-9)) return;
+    Sweep retry = sweep;
+    retry.common["sim_options"] = std::regex_replace(options, gminRe, fmt::format("gmin={:g}", gmin));
+    retry.label += "__dcgmin" + std::to_string(++step);
+    retry.points.clear();
+    for (size_t i : again) retry.points.push_back(sweep.points[i]);
+    auto second = runSweep(retry, ctx);
+    for (size_t j = 0; j < again.size(); ++j)
+      if (!second[j].dcFailed) {
+        logWarn(296, fmt::format("{} point {}: its DC operating point converged only with gmin={:g} S (the "
+                                 "corner's {}); deck {}", sweep.label, sweep.points[again[j]].id, gmin, m[1].str(),
+                                 second[j].deck));
+        results[again[j]] = second[j];
+      }
   }
 }
 

@@ -64,6 +64,15 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx);
 // once they have judged every point: a deck that an error names stays on disk.
 void releaseDecks(const std::vector<PointResult>& results, const SimContext& ctx);
 
+// Transient decks (arc, input energy, three-state): a point whose DC operating point failed
+// (PointResult::dcFailed) runs again with its deck's `gmin=` (in common "sim_options") 1000x
+// larger, up to 1e-12 S, until its DC converges; each such point is named in a warning (296)
+// with the gmin it took. At ss -40 C, 1.44 V the off stack of nor2_1 with both inputs high leaves
+// a node that GIDL (~1e-13 A) drives beyond its rail, where only junctions of ~1e-22 A saturation
+// current hold it: Newton and both steppings fail below gmin 1e-14 S, which is ~1e-13 A on a
+// node there against switching currents of ~1e-4 A. A point still failing at 1e-12 S stays failed.
+void retryDcFailures(const Sweep& sweep, std::vector<PointResult>& results, SimContext& ctx);
+
 // Throws naming deck and point for the first point that is not ok.
 void requireAll(const Sweep& sweep, const std::vector<PointResult>& results);
 

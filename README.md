@@ -56,10 +56,15 @@ every cache key):
 - `--netlist plain` (default): the kit's CDL netlists, hd's too. They carry the kit's
   length-of-diffusion stress parameters on every device (`sa=0.265 sb=0.265 sd=0.28`); hd's SPICE
   netlist has the same pins and devices (all 437 cells) but none of them, so hd is read from its CDL.
+  Neither carries junction geometry, so every plain device takes the kit's schematic convention
+  (its xschem device symbols: 0.29 um of diffusion each side, `ad = as = 0.29 w`,
+  `pd = ps = 2 (w + 0.29)`); without any, BSIM4 gives each junction a fixed 1e-14 A (docs/junctions.md).
 - `--netlist extracted`: each cell re-extracted from its layout with Magic (wiring capacitance,
-  junction areas), each device with its own `sa`/`sb`/`sd` measured on the library's GDS
-  (docs/extraction.md): a stacked device sees 0.26 um on its contact side and 0.6-3 um on the other,
-  which the CDL's one constant does not say.
+  each device's junction areas and perimeters), each device with its own `sa`/`sb`/`sd` measured
+  on the library's GDS (docs/extraction.md): a stacked device sees 0.26 um on its contact side and
+  0.6-3 um on the other, which the CDL's one constant does not say.
+- Every device has junction geometry; there is no option without it. Result names end in the
+  devices tag `_jct` (`hd_tt_25C_0.200v_jct`), which results made before did not carry.
 - `--no-stress` drops `sa`/`sb`/`sd` from every device (the devices obleff simulated before issue 16),
   for comparison. The stress term lowers the hvt pfet's |Vth| by ~0.11 V at a cell's 0.26 um: hd
   inv_1's `cell_rise` at tt 1.8 V is 0.90x, its `cell_fall` 1.06x; near 0.2 V the pull-up is several

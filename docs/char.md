@@ -109,14 +109,23 @@ plus the warning for a level-less inverter; the currents and shunts are each cor
 hd and hdll give the same shunts at each corner (the same devices); the cost is the off-current
 deck (~5-6 s, 0 when a session of the same process and temperature is up) and two inverter
 probes (a leakage and an arc deck each), 4 cores. At tt -40 C 0.2 V inv_1 of either library
-holds no logic level with the plain netlists (hd's high output rests at 0.14 V, 30 % off its
-rail), so no arc can be timed there and the count rule compares its leakage only.
+held no logic level with the plain netlists then (hd's high output rested at 0.14 V, 30 % off its
+rail), so no arc could be timed there and the count rule compared its leakage only.
+
+With junction geometry on every device (issue 36; the `shunts at` lines of
+`build/bench_leakage tests/cases/cells.txt 0.2 25,-40` and `build/bench_junctions`, 2026-12-17):
+tt 25 C 0.2 V keeps 1e-18 S / 1e-18 A, tt 25 C 0.1 V takes 1e-17 S / 1e-18 A, and at tt -40 C
+0.2 V the count rule keeps hd's 1e-21 S / 1e-22 A (2 probes) but steps hdll down to 1e-22 S /
+1e-23 A (3 probes): hdll inv_1's probe moved by more than 0.1 % a decade below 1e-21 S.
 
 At ss -40 C 0.35 V hd inv_1's table (2 slews x 2 loads) and its leakage at the chosen shunts
 agree with a decade and two decades lower within 0.019 % (`ShuntsReal.ColdCornerTableHoldsADecadeAndTwoDecadesLower`).
-With the plain netlists (no junction areas, so BSIM4 gives each junction 1e-14 A) that cell
-leaks 1.0e-14 A there; the off-current deck's devices carry junction areas, so their shunts are
-those of cells that do too.
+Then, with the plain netlists (no junction areas, so BSIM4 gave each junction 1e-14 A), that cell
+leaked 1.0e-14 A there. With junction geometry (issue 36) it leaks 1.97e-18 A (A=0) and 7.8e-20 A
+(A=1), the table and the leakage held at the chosen shunts against one and two decades lower:
+the leakage within 0.005 %, the table within char's own 0.5 % (its transitions move by up to
+0.2-0.3 % from run to run, not monotonically in gmin: the transient's resolution, below the
+tables' convergence tolerance).
 
 ## Three-state (einvp)
 `templates/tristate.sp`, measured with the data input at each value in turn:

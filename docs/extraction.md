@@ -1,8 +1,9 @@
 # `--netlist extracted`: cells re-extracted from their layouts with Magic
 
-The kit's plain netlists hold the transistors and nothing else: no wiring capacitance and
-no source/drain junction areas, so plain characterisation lands within 25 % of the shipped
-tables but not closer. `obleff char --netlist extracted` re-extracts every cell from its
+The kit's plain netlists hold the transistors and nothing else: no wiring capacitance and no
+source/drain junction areas (obleff gives their devices the kit's schematic convention for
+junctions, docs/junctions.md), so plain characterisation lands within 25 % of the shipped tables
+but not closer. `obleff char --netlist extracted` re-extracts every cell from its
 layout and characterises that netlist instead.
 
 ## How a cell is extracted
@@ -16,8 +17,10 @@ layout and characterises that netlist instead.
 - `extract all`, then `ext2spice lvs` (ngspice format, subcircuit, no renumbering) with
   `ext2spice cthresh 0` (every parasitic capacitance, coupling and to substrate). Devices keep
   `ad/as/pd/ps` (junction areas and perimeters, in microns like `w`/`l`: `sky130.lib.spice`'s
-  `scale=1u` squares the areas). The `.ext` files go to a work folder in the cache; the kit is
-  read where it lies and never written.
+  `scale=1u` squares the areas). A junction Magic leaves at zero area and perimeter (a shared
+  diffusion given wholly to another device) is split with its node, in proportion to the widths,
+  the node's totals unchanged (docs/junctions.md); none of the mission cells has one. The `.ext`
+  files go to a work folder in the cache; the kit is read where it lies and never written.
 - Each device's length-of-diffusion stress (BSIM4 `sa`, `sb`, `sd`), which ext2spice does not
   give, is measured on the library's GDS (`src/kit/layout_stress.cpp`, GDS reader
   `src/kit/gds.cpp`): the gates are diff (65/20) AND poly (66/20), one device per connected gate

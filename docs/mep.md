@@ -1,5 +1,25 @@
 # `obleff mep`: how the minimum-energy point is measured
 
+## Junctions (since issue 36)
+Every device now has junction geometry (docs/junctions.md): the layout's on extracted netlists,
+the kit's schematic convention (0.29 um of diffusion each side) on plain ones; before, BSIM4 gave
+every junction a fixed 1e-14 A. Leakage near 0.2 V fell 2.3-4.8x at 25 C, and the supplies moved
+down. Measured with `scripts/regen_samples.sh 4` (its `obleff mep --lib hd,hdll --cell inv_1
+--temp 25 --vdd-range 0.1:0.45`, commit ae93731, 4 cores beside other runs, 2026-12-17, 273 s;
+tt, 25 C, FO4 load, depth 20, combined models, plain netlists with stress, shunts chosen at 0.1 V):
+
+| library | floor of the mission set (set by) | MEP VDD | Etot | Edyn | Estat | inv_1 delay |
+|---|---|---|---|---|---|---|
+| hd | 0.19 V (nand3_1) | 0.1900 V, on the floor | 2.749e-16 J | 2.516e-16 J | 2.336e-17 J | 0.85 ms |
+| hdll | 0.16 V (nand3_1) | 0.1600 V, on the floor | 2.225e-16 J | 1.901e-16 J | 3.242e-17 J | 2.23 ms |
+
+Before (the table below, issue 16): hd 0.20 V, hdll 0.18 V, both on nand3_1's floor. inv_1 alone
+(`tests/test_mep.cpp`, sweep from 0.07 V): hd 0.1200 V, the lowest supply of the search at which it
+switches (it holds no logic level at 0.07 V), hdll 0.0914 V, interior but shallow (2.1 % rise one
+point below); before, 0.1506 / 0.1466 V. The floors' temperature sweep and the verdict are
+re-measured in the next issue; with `--netlist extracted` (each device's own stress) hd's mission
+floor is 0.21 V (nor2_4), `build/bench_junctions`, docs/junctions.md.
+
 ## Devices (since issue 16)
 Every device now keeps its layout stress parameters (`sa`, `sb`, `sd`: the kit's CDL constant with
 `--netlist plain`, each device's own from the layout with `--netlist extracted`; README, "Devices").

@@ -76,6 +76,9 @@ templates.
 - Every static input state, a DC run each (`templates/leakage.sp`): VDD x the current drawn
   from VPWR; `when` the state (`!A&B`); `cell_leakage_power` the mean over the states (equal
   state probabilities).
+- The deck's supply rail is its 0 V and the ground rail sits at -VDD, so the supply current does
+  not round through the devices' body resistors (at 0.2 V that rounding, ~6e-19 A a resistor, is a
+  cold cell's whole leakage); every device carries its junction geometry (docs/junctions.md).
 
 ## Checks (`obleff check`, layer 2)
 - On-grid and off-grid: internal energies against direct runs at the same points as the
