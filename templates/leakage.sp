@@ -18,9 +18,7 @@ Vvgnd vgnd 0 {-vdd}
 Xdut {{dut_pins}} {{dut_cell}}
 .control
 set noaskquit
-* Where Newton and both steppings fail, ngspice's transient operating point runs 1e4 s in 1 s
-* steps (an off stack's middle node at -40 C charges through ~1e-18 S; docs/junctions.md)
-optran 1 1 1 1 1e4 0
+{{op_prelude}}
 *@points-begin
 alterparam vdd = {{vdd}}
 {{state_alters}}

@@ -31,13 +31,22 @@ static std::string energySimOptions(const Shunts& s) {
 // far inside the 2 % it is checked to; 10 uV moves a subthreshold current by ~0.03 %. A point
 // that still gives no DC solution (isDcSolution) is run again at each looser step of the
 // ladder (hd a21oi_1 extracted at -40 C, 0.49 V: only reltol 1e-3 converged).
+// The last step keeps the first's tolerances and lets ngspice's transient operating point run
+// for 1e4 s (1 s steps) where Newton and both steppings fail: near 0.2 V at -40 C an off stack's
+// middle node charges through ~1e-18 S (time constants of minutes), and every tolerance failed
+// on hdll nor2_4 with both inputs high (the ground took 3.7e-14 A for the supply's 5e-19 A);
+// with 1e4 s of transient both came inside the deck's floor. Only there: as every step's fallback
+// it stopped on "timestep too small" where the default 10 us fallback and a looser step succeed
+// (hd nand3_1 at tt -40 C, 0.2 V, all inputs low).
 static std::string leakageSimOptions(const Shunts& s, int retry) {
   struct Step { const char *reltol, *vntol, *itl1; };
-  static const Step kSteps[] = {{"1e-5", "1e-5", "1000"}, {"1e-4", "1e-4", "5000"}, {"1e-3", "1e-4", "5000"}};
+  static const Step kSteps[] = {{"1e-5", "1e-5", "1000"}, {"1e-4", "1e-4", "5000"}, {"1e-3", "1e-4", "5000"},
+                                {"1e-5", "1e-5", "1000"}};
   const Step& k = kSteps[retry];
   return fmt::format("reltol={} abstol={:g} vntol={} gmin={:g} itl1={}", k.reltol, s.dcAbstol, k.vntol, s.gmin, k.itl1);
 }
-constexpr int kLeakageRetries = 2;
+static std::string leakageOpPrelude(int retry) { return retry == 3 ? "optran 1 1 1 1 1e4 0" : ""; }
+constexpr int kLeakageRetries = 3;
 
 
 namespace {
@@ -104,6 +113,7 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
   common["process"] = process;
   common["temp"] = formatDouble(temperature);
   common["sim_options"] = leakageSimOptions(shunts, 0);
+  common["op_prelude"] = leakageOpPrelude(0);
   common["dut_subckt"] = toNgspiceSubckt(cell);
   common["dut_cell"] = cell.name;
   std::string params, sources;
@@ -136,15 +146,16 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
       p.measures = {"ileak", "ignd", "vout"};
       sweep.points.push_back(p);
     }
+  // A point without a value (its DC fallback stopped) is retried like an unbalanced one.
   auto results = runSweep(sweep, ctx);
-  requireAll(sweep, results);
   auto floorAt = [&](size_t i) { return shunts.dcFloor(std::stod(sweep.points[i].params.at("vdd"))); };
   auto balanced = [](const PointResult& r, double floor) {
-    return isDcSolution(r.values.at("ileak"), r.values.at("ignd"), floor);
+    return r.ok && isDcSolution(r.values.at("ileak"), r.values.at("ignd"), floor);
   };
   for (int step = 1; step <= kLeakageRetries; ++step) {
     Sweep retry = sweep;
     retry.common["sim_options"] = leakageSimOptions(shunts, step);
+    retry.common["op_prelude"] = leakageOpPrelude(step);
     retry.label += "__retry" + std::to_string(step);
     retry.points.clear();
     std::vector<size_t> again;
@@ -165,12 +176,16 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
   for (size_t k = 0; k < vdds.size(); ++k)
     for (unsigned v = 0; v < nStates; ++v) {
       const PointResult& r = results[k * nStates + v];
+      if (!r.ok)
+        fail(287, "{} at {}: no DC solution ({}), also at the loosest retry ({}); deck {}", cell.name,
+             sweep.points[k * nStates + v].id, r.problem,
+             leakageSimOptions(shunts, kLeakageRetries) + ", " + leakageOpPrelude(kLeakageRetries), r.deck);
       const auto& m = r.values;
       double supply = m.at("ileak"), ground = m.at("ignd");
       if (!isDcSolution(supply, ground, shunts.dcFloor(vdds[k])))
         fail(287, "{} at {}: not a DC solution (the supply gives {:.4g} A, the ground takes {:.4g} A), also at the "
                   "loosest retry ({}); deck {}", cell.name, sweep.points[k * nStates + v].id, supply, ground,
-             leakageSimOptions(shunts, kLeakageRetries), r.deck);
+             leakageSimOptions(shunts, kLeakageRetries) + ", " + leakageOpPrelude(kLeakageRetries), r.deck);
       out[k].push_back({stateName(f, v), supply, m.at("vout")});
     }
   releaseDecks(results, ctx);
