@@ -149,8 +149,10 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
   // A point without a value (its DC fallback stopped) is retried like an unbalanced one.
   auto results = runSweep(sweep, ctx);
   auto floorAt = [&](size_t i) { return shunts.dcFloor(std::stod(sweep.points[i].params.at("vdd"))); };
+  // A static state draws its leakage from the supply: a supply current below minus the floor
+  // is a false solution (hd buf_1 at ss -40 C, 1.44 V, A=1: -2.07e-8 A from both rails).
   auto balanced = [](const PointResult& r, double floor) {
-    return r.ok && isDcSolution(r.values.at("ileak"), r.values.at("ignd"), floor);
+    return r.ok && r.values.at("ileak") > -floor && isDcSolution(r.values.at("ileak"), r.values.at("ignd"), floor);
   };
   for (int step = 1; step <= kLeakageRetries; ++step) {
     Sweep retry = sweep;
@@ -182,7 +184,7 @@ std::vector<std::vector<StateLeakage>> simulateLeakage(const Subckt& cell, const
              leakageSimOptions(shunts, kLeakageRetries) + ", " + leakageOpPrelude(kLeakageRetries), r.deck);
       const auto& m = r.values;
       double supply = m.at("ileak"), ground = m.at("ignd");
-      if (!isDcSolution(supply, ground, shunts.dcFloor(vdds[k])))
+      if (!(supply > -shunts.dcFloor(vdds[k])) || !isDcSolution(supply, ground, shunts.dcFloor(vdds[k])))
         fail(287, "{} at {}: not a DC solution (the supply gives {:.4g} A, the ground takes {:.4g} A), also at the "
                   "loosest retry ({}); deck {}", cell.name, sweep.points[k * nStates + v].id, supply, ground,
              leakageSimOptions(shunts, kLeakageRetries) + ", " + leakageOpPrelude(kLeakageRetries), r.deck);
