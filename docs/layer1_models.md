@@ -150,3 +150,185 @@ Drive offset, ours / shipped:
 | ss_n40C_1v44 | pull-down | 0.840 (0.835) | 0.789 (0.775) | 0.885 (0.882) | 0.830 (0.811) |
 | ff_100C_1v95 | pull-up | 1.197 (1.205) | 1.312 (1.356) | 0.968 (0.938) | 1.059 (1.121) |
 | ff_100C_1v95 | pull-down | 1.055 (1.066) | 1.018 (1.040) | 0.911 (0.905) | 0.884 (0.884) |
+
+
+## With junction geometry on every device (issue 36)
+
+`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 4` (this session,
+2026-12-17, 4 of 8 cores beside other runs; joined with `obleff check --join-layer1`): the default
+devices only (combined models, stress), now with junction geometry on every device (plain: the
+kit's schematic convention; extracted: the layout's, as before) and the shunts chosen per corner,
+and with leakage judged (per `when` state and `cell_leakage_power`). The three other device
+choices were not run again; the tables above are the run before, beside. Against it: hd plain tt
+`cell_rise` 6.70 -> 4.67 %, `cell_fall` 6.05 -> 5.41 %, ss `cell_rise` 19.61 -> 14.25 %, `cell_fall`
+18.29 -> 14.12 % (the junctions' capacitance); the extracted columns moved by a few tenths of a point at most (their
+devices had their junctions already; ss `cell_rise` 6.42 -> 6.28 %). Every leakage median misses its bound (UNMET.md U33-U35): ours lies below
+the shipped tables at every corner.
+
+### hd, plain netlists
+
+| corner | kind | bound | combined, stress |
+|---|---|---|---|
+| tt_025C_1v80 | capacitance | 25.00 % | 12.22 % (20.96 %) |
+| tt_025C_1v80 | cell_fall | 25.00 % | 5.41 % (28.77 %) |
+| tt_025C_1v80 | cell_leakage_power | 25.00 % | 72.96 % (135.54 %) fail |
+| tt_025C_1v80 | cell_rise | 25.00 % | 4.67 % (15.79 %) |
+| tt_025C_1v80 | fall_capacitance | 25.00 % | 7.51 % (17.51 %) |
+| tt_025C_1v80 | fall_transition | 25.00 % | 2.77 % (17.18 %) |
+| tt_025C_1v80 | leakage_power | 25.00 % | 81.62 % (793.90 %) fail |
+| tt_025C_1v80 | rise_capacitance | 25.00 % | 16.62 % (24.14 %) |
+| tt_025C_1v80 | rise_transition | 25.00 % | 6.91 % (13.93 %) |
+| ss_n40C_1v44 | capacitance | 25.00 % | 13.21 % (17.93 %) |
+| ss_n40C_1v44 | cell_fall | 25.00 % | 14.12 % (40.75 %) |
+| ss_n40C_1v44 | cell_leakage_power | 25.00 % | 38.52 % (196.41 %) fail |
+| ss_n40C_1v44 | cell_rise | 25.00 % | 14.25 % (35.55 %) |
+| ss_n40C_1v44 | fall_capacitance | 25.00 % | 8.64 % (12.93 %) |
+| ss_n40C_1v44 | fall_transition | 25.00 % | 10.95 % (36.26 %) |
+| ss_n40C_1v44 | leakage_power | 25.00 % | 98.66 % (196.41 %) fail |
+| ss_n40C_1v44 | rise_capacitance | 25.00 % | 17.35 % (22.34 %) |
+| ss_n40C_1v44 | rise_transition | 25.00 % | 17.24 % (35.68 %) |
+| ff_100C_1v95 | capacitance | 25.00 % | 8.90 % (20.20 %) |
+| ff_100C_1v95 | cell_fall | 25.00 % | 8.81 % (77.48 %) |
+| ff_100C_1v95 | cell_leakage_power | 25.00 % | 78.13 % (84.49 %) fail |
+| ff_100C_1v95 | cell_rise | 25.00 % | 21.90 % (70.67 %) |
+| ff_100C_1v95 | fall_capacitance | 25.00 % | 5.08 % (17.63 %) |
+| ff_100C_1v95 | fall_transition | 25.00 % | 3.80 % (11.77 %) |
+| ff_100C_1v95 | leakage_power | 25.00 % | 78.13 % (95.82 %) fail |
+| ff_100C_1v95 | rise_capacitance | 25.00 % | 12.86 % (22.58 %) |
+| ff_100C_1v95 | rise_transition | 25.00 % | 21.22 % (43.85 %) |
+
+Drive offset, ours / shipped:
+
+| corner | edge | combined, stress |
+|---|---|---|
+| tt_025C_1v80 | pull-up | 1.073 (1.132) |
+| tt_025C_1v80 | pull-down | 1.051 (1.067) |
+| ss_n40C_1v44 | pull-up | 0.823 (0.742) |
+| ss_n40C_1v44 | pull-down | 0.883 (0.843) |
+| ff_100C_1v95 | pull-up | 1.328 (1.508) |
+| ff_100C_1v95 | pull-down | 1.069 (1.082) |
+
+### hd, extracted netlists
+
+| corner | kind | bound | combined, stress |
+|---|---|---|---|
+| tt_025C_1v80 | capacitance | 10.00 % | 6.69 % (7.03 %) |
+| tt_025C_1v80 | cell_fall | 10.00 % | 4.37 % (17.90 %) |
+| tt_025C_1v80 | cell_leakage_power | 10.00 % | 72.92 % (131.81 %) fail |
+| tt_025C_1v80 | cell_rise | 10.00 % | 8.97 % (20.70 %) |
+| tt_025C_1v80 | fall_capacitance | 18.73 % | 11.14 % (14.16 %) |
+| tt_025C_1v80 | fall_transition | 10.00 % | 2.45 % (10.78 %) |
+| tt_025C_1v80 | leakage_power | 10.00 % | 82.97 % (791.31 %) fail |
+| tt_025C_1v80 | rise_capacitance | 10.00 % | 1.63 % (2.60 %) |
+| tt_025C_1v80 | rise_transition | 10.00 % | 11.38 % (22.20 %) unmet U2 |
+| ss_n40C_1v44 | capacitance | 10.00 % | 8.48 % (14.95 %) |
+| ss_n40C_1v44 | cell_fall | 10.00 % | 13.00 % (27.05 %) unmet U3 |
+| ss_n40C_1v44 | cell_leakage_power | 10.00 % | 38.52 % (196.41 %) fail |
+| ss_n40C_1v44 | cell_rise | 10.00 % | 6.28 % (19.38 %) |
+| ss_n40C_1v44 | fall_capacitance | 21.30 % | 13.68 % (21.95 %) |
+| ss_n40C_1v44 | fall_transition | 10.00 % | 11.94 % (18.49 %) unmet U3 |
+| ss_n40C_1v44 | leakage_power | 10.00 % | 98.98 % (196.41 %) fail |
+| ss_n40C_1v44 | rise_capacitance | 10.00 % | 3.71 % (8.77 %) |
+| ss_n40C_1v44 | rise_transition | 10.00 % | 6.75 % (16.76 %) |
+| ff_100C_1v95 | capacitance | 10.00 % | 8.00 % (9.88 %) |
+| ff_100C_1v95 | cell_fall | 10.00 % | 11.01 % (66.57 %) unmet U3 |
+| ff_100C_1v95 | cell_leakage_power | 10.00 % | 86.39 % (88.54 %) fail |
+| ff_100C_1v95 | cell_rise | 10.00 % | 28.74 % (78.20 %) unmet U1 |
+| ff_100C_1v95 | fall_capacitance | 16.62 % | 11.42 % (16.64 %) |
+| ff_100C_1v95 | fall_transition | 10.00 % | 4.74 % (21.46 %) |
+| ff_100C_1v95 | leakage_power | 10.00 % | 87.29 % (94.98 %) fail |
+| ff_100C_1v95 | rise_capacitance | 10.00 % | 3.63 % (6.08 %) |
+| ff_100C_1v95 | rise_transition | 10.00 % | 26.43 % (53.49 %) unmet U2 |
+
+Drive offset, ours / shipped:
+
+| corner | edge | combined, stress |
+|---|---|---|
+| tt_025C_1v80 | pull-up | 1.129 (1.131) |
+| tt_025C_1v80 | pull-down | 1.032 (1.046) |
+| ss_n40C_1v44 | pull-up | 0.921 (0.828) |
+| ss_n40C_1v44 | pull-down | 0.862 (0.835) |
+| ff_100C_1v95 | pull-up | 1.374 (1.504) |
+| ff_100C_1v95 | pull-down | 1.051 (1.065) |
+
+### hdll, plain netlists
+
+| corner | kind | bound | combined, stress |
+|---|---|---|---|
+| tt_025C_1v80 | capacitance | 25.00 % | 4.59 % (15.63 %) |
+| tt_025C_1v80 | cell_fall | 25.00 % | 3.80 % (15.50 %) |
+| tt_025C_1v80 | cell_leakage_power | 25.00 % | 67.45 % (80.52 %) fail |
+| tt_025C_1v80 | cell_rise | 25.00 % | 3.87 % (15.77 %) |
+| tt_025C_1v80 | fall_capacitance | 25.00 % | 2.97 % (11.06 %) |
+| tt_025C_1v80 | fall_transition | 25.00 % | 3.86 % (20.92 %) |
+| tt_025C_1v80 | leakage_power | 25.00 % | 78.02 % (532.47 %) fail |
+| tt_025C_1v80 | rise_capacitance | 25.00 % | 10.80 % (19.72 %) |
+| tt_025C_1v80 | rise_transition | 25.00 % | 4.71 % (17.05 %) |
+| ss_n40C_1v44 | capacitance | 25.00 % | 6.54 % (13.49 %) |
+| ss_n40C_1v44 | cell_fall | 25.00 % | 17.15 % (39.55 %) |
+| ss_n40C_1v44 | cell_rise | 25.00 % | 16.48 % (34.13 %) |
+| ss_n40C_1v44 | fall_capacitance | 25.00 % | 0.94 % (7.69 %) |
+| ss_n40C_1v44 | fall_transition | 25.00 % | 17.05 % (39.16 %) |
+| ss_n40C_1v44 | rise_capacitance | 25.00 % | 11.89 % (18.65 %) |
+| ss_n40C_1v44 | rise_transition | 25.00 % | 13.66 % (35.73 %) |
+| ff_100C_1v95 | capacitance | 25.00 % | 1.43 % (14.90 %) |
+| ff_100C_1v95 | cell_fall | 25.00 % | 5.09 % (35.63 %) |
+| ff_100C_1v95 | cell_leakage_power | 25.00 % | 96.89 % (97.63 %) fail |
+| ff_100C_1v95 | cell_rise | 25.00 % | 13.17 % (39.30 %) |
+| ff_100C_1v95 | fall_capacitance | 25.00 % | 5.97 % (11.34 %) |
+| ff_100C_1v95 | fall_transition | 25.00 % | 5.47 % (16.47 %) |
+| ff_100C_1v95 | leakage_power | 25.00 % | 96.24 % (98.13 %) fail |
+| ff_100C_1v95 | rise_capacitance | 25.00 % | 7.42 % (18.18 %) |
+| ff_100C_1v95 | rise_transition | 25.00 % | 12.04 % (20.97 %) |
+
+Drive offset, ours / shipped:
+
+| corner | edge | combined, stress |
+|---|---|---|
+| tt_025C_1v80 | pull-up | 1.073 (1.120) |
+| tt_025C_1v80 | pull-down | 1.039 (1.043) |
+| ss_n40C_1v44 | pull-up | 0.927 (0.798) |
+| ss_n40C_1v44 | pull-down | 0.854 (0.851) |
+| ff_100C_1v95 | pull-up | 1.170 (1.203) |
+| ff_100C_1v95 | pull-down | 1.065 (1.083) |
+
+### hdll, extracted netlists
+
+| corner | kind | bound | combined, stress |
+|---|---|---|---|
+| tt_025C_1v80 | capacitance | - | 12.67 % (14.87 %) |
+| tt_025C_1v80 | cell_fall | - | 5.91 % (14.58 %) |
+| tt_025C_1v80 | cell_leakage_power | - | 67.27 % (82.41 %) |
+| tt_025C_1v80 | cell_rise | - | 9.37 % (18.75 %) |
+| tt_025C_1v80 | fall_capacitance | - | 18.89 % (24.95 %) |
+| tt_025C_1v80 | fall_transition | - | 1.48 % (6.19 %) |
+| tt_025C_1v80 | leakage_power | - | 74.40 % (527.82 %) |
+| tt_025C_1v80 | rise_capacitance | - | 6.56 % (7.33 %) |
+| tt_025C_1v80 | rise_transition | - | 7.75 % (13.81 %) |
+| ss_n40C_1v44 | capacitance | - | 14.71 % (19.42 %) |
+| ss_n40C_1v44 | cell_fall | - | 12.28 % (26.43 %) |
+| ss_n40C_1v44 | cell_rise | - | 7.90 % (17.51 %) |
+| ss_n40C_1v44 | fall_capacitance | - | 21.81 % (27.43 %) |
+| ss_n40C_1v44 | fall_transition | - | 16.37 % (18.67 %) |
+| ss_n40C_1v44 | rise_capacitance | - | 8.40 % (12.30 %) |
+| ss_n40C_1v44 | rise_transition | - | 6.69 % (11.14 %) |
+| ff_100C_1v95 | capacitance | - | 14.43 % (17.54 %) |
+| ff_100C_1v95 | cell_fall | - | 15.78 % (37.91 %) |
+| ff_100C_1v95 | cell_leakage_power | - | 97.66 % (97.75 %) |
+| ff_100C_1v95 | cell_rise | - | 20.00 % (52.35 %) |
+| ff_100C_1v95 | fall_capacitance | - | 20.14 % (27.71 %) |
+| ff_100C_1v95 | fall_transition | - | 5.15 % (18.36 %) |
+| ff_100C_1v95 | leakage_power | - | 97.75 % (98.21 %) |
+| ff_100C_1v95 | rise_capacitance | - | 8.45 % (10.34 %) |
+| ff_100C_1v95 | rise_transition | - | 20.41 % (24.70 %) |
+
+Drive offset, ours / shipped:
+
+| corner | edge | combined, stress |
+|---|---|---|
+| tt_025C_1v80 | pull-up | 1.107 (1.123) |
+| tt_025C_1v80 | pull-down | 1.028 (1.029) |
+| ss_n40C_1v44 | pull-up | 0.986 (0.909) |
+| ss_n40C_1v44 | pull-down | 0.840 (0.835) |
+| ff_100C_1v95 | pull-up | 1.197 (1.205) |
+| ff_100C_1v95 | pull-down | 1.055 (1.066) |
