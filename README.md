@@ -76,10 +76,11 @@ The hd-or-hdll verdict (`docs/compare_report_sample.md`) and the minimum-energy 
 (`docs/mep.md`) are given with the defaults (combined models, the kit's CDL with its stress
 parameters), because they are the kit's own description of its devices and what every user
 runs by default; the old devices (no stress) are beside them. **The verdict does not change:
-hd** at 25 C, each library at its own minimum-energy supply (with stress hd 0.20 V, hdll 0.18 V;
-overall EDP hdll/hd 2.255, was 1.616 without stress), and with stress it flips to `either` only
-near -39 C. The extracted netlists' comparison (`compare --netlist extracted`) was not run to
-its end for the sample.
+hd** at 25 C, each library at its own minimum-energy supply (with junction geometry on every
+device, issue 36: hd 0.19 V, hdll 0.16 V, overall EDP hdll/hd 2.261; before it, hd 0.20 V, hdll
+0.18 V, 2.255; 1.616 without stress). The flip to `either` near -39 C that session 8 found rested
+on BSIM4's fixed junction current at -40 C and has not been re-measured. The extracted netlists'
+comparison (`compare --netlist extracted`) was not run to its end for the sample.
 
 ## Layout
 

@@ -1,4 +1,26 @@
 <!-- Written by `obleff compare --libs hd,hdll --cells tests/cases/cells.txt --vdd mep --temp 25 --temps=-40,0,25,85,125 --run-mep --jobs 3` (session 8, 2026-12-17, this machine, beside other runs; its PNG and CSV are not committed), and the same with `--no-stress` for the section at the end. -->
+## With junction geometry on every device (issue 36): how far the figures moved, 25 C only
+
+`obleff compare --libs hd,hdll --cells tests/cases/cells.txt --vdd mep --temp 25 --temps 25 --jobs 2`
+on the MEP results of `scripts/regen_samples.sh` (commit ae93731 and its leakage fixes, 2 cores beside
+other runs, 2026-12-17; 341 s). The other temperatures were not run again: the hd-or-hdll answer is
+redone in the next issue. The page below is the run before (session 8).
+
+| figure | before (session 8) | with junction geometry |
+|---|---|---|
+| supplies (mission floors) | hd 0.20 V, hdll 0.18 V | hd 0.19 V, hdll 0.16 V (nand3_1 both) |
+| inv_1 FO4 delay | hd 0.795 ms, hdll 1.693 ms | hd 1.114 ms, hdll 2.986 ms |
+| inv_1 leakage | hd 3.379e-15 W, hdll 2.551e-15 W | hd 1.378e-15 W, hdll 7.267e-16 W |
+| inv_1 E/op | hd 3.028e-16 J, hdll 2.980e-16 J | hd 2.808e-16 J, hdll 2.304e-16 J |
+| pairs' EDP hdll/hd | 1.96 (nand3_1) .. 2.47 (buf_8) | 1.93 (nand3_1) .. 2.48 (buf_8) |
+| overall at 25 C | **hd**, 2.255 | **hd**, 2.261 |
+
+Every pair is still **hd**. hdll now spends 0.82-0.94x hd's energy per operation (0.98-1.10x
+before: its leakage fell further, 0.53-0.60x hd's against 0.75-0.82x) but is 2.3-2.9x slower
+(1.8-2.3x before), because its supply fell by 20 mV more. The flip to `either` near -39 C below
+rested on the leakage at -40 C, which was BSIM4's fixed junction current (hd and hdll nand3_1 read
+the same 7.80e-15 W there); with the devices' own leakage it has not been re-measured.
+
 # hd or hdll: twin by twin at the minimum-energy corner
 
 Devices: combined models (libs.tech/combined), layout stress (sa/sb/sd) on every device; plain netlists.
