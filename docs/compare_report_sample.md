@@ -15,9 +15,9 @@ redone in the next issue. The page below is the run before (session 8).
 | pairs' EDP hdll/hd | 1.96 (nand3_1) .. 2.47 (buf_8) | 1.93 (nand3_1) .. 2.48 (buf_8) |
 | overall at 25 C | **hd**, 2.255 | **hd**, 2.261 |
 
-Every pair is still **hd**. hdll now spends 0.82-0.94x hd's energy per operation (0.98-1.10x
-before: its leakage fell further, 0.53-0.60x hd's against 0.75-0.82x) but is 2.3-2.9x slower
-(1.8-2.3x before), because its supply fell by 20 mV more. The flip to `either` near -39 C below
+Every pair is still **hd**. hdll now spends 0.82-0.94x hd's energy per operation (0.98-1.23x
+before: its leakage fell further, 0.53-0.60x hd's against 0.75-0.82x) but is 2.25-2.92x slower
+(1.78-2.29x before), its supply 30 mV below hd's (20 mV before). The flip to `either` near -39 C below
 rested on the leakage at -40 C, which was BSIM4's fixed junction current (hd and hdll nand3_1 read
 the same 7.80e-15 W there); with the devices' own leakage it has not been re-measured.
 
