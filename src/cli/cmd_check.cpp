@@ -154,9 +154,12 @@ void runCheck(const CheckCommand& o) {
     if (!isNetlistKind(k)) fail(714, "--shipped-netlists: '{}' is not plain or extracted", k);
 
   // 1. The models, written afresh by the commands a user runs.
+  // The supply a user gets: mep's own floor, the mission set's (its default --levels-of), not the
+  // sample's. With junction geometry the sample alone holds its levels down to hd 0.111 V, hdll
+  // 0.120 V, a corner no user's `obleff mep` gives (the mission set's floor: hd 0.19, hdll 0.16 V).
   if (needNewCorner && o.corner.vdd == "mep")
-    runSubcommand(fmt::format("mep --libs {} --cell inv_1 --process {} --temp {} --vdd-range 0.1:0.45 --levels-of {} {}", o.libs,
-                       o.corner.process, formatDouble(o.corner.temp), shellQuote(o.sample), common));
+    runSubcommand(fmt::format("mep --libs {} --cell inv_1 --process {} --temp {} --vdd-range 0.1:0.45 {}", o.libs,
+                       o.corner.process, formatDouble(o.corner.temp), common));
   if (needNewCorner)
     runSubcommand(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --target {} {}", o.libs,
                        shellQuote(o.sample), o.corner.vdd, o.corner.process, formatDouble(o.corner.temp),

@@ -3,7 +3,8 @@
 `obleff check [--libs hd,hdll] [--sample tests/cases/check_sample.txt] [--vdd mep --temp 25]
 [--shipped tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95] [--shipped-netlists plain,extracted]
 [--layers 1,2,3] [--target 0.02] [--plant all] [--unmet UNMET.md]` writes the models afresh through the commands a
-user runs (`mep` with `--levels-of` the sample, `char` at the new corner and at each shipped
+user runs (`mep` with its default `--levels-of`, the mission set, so the new corner is the supply a
+user's `obleff mep` gives, `char` at the new corner and at each shipped
 corner with each netlist kind, `effort`), then checks them. `--layers 1` runs only what layer 1
 needs (the shipped corners), and so on. `obleff check --list-bounds` prints the bounds every
 check is judged by, and exits. Report:
