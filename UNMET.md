@@ -43,3 +43,4 @@ it. Measured values: the landing check of 2026-12-17 (`docs/check_report_sample.
 | U33 | `leakage_power` and `cell_leakage_power` against the shipped tables, plain netlists, raw median: `layer 1 hd tt_025C_1v80 plain leakage_power`, `layer 1 hd tt_025C_1v80 plain cell_leakage_power`, `layer 1 hdll tt_025C_1v80 plain leakage_power`, `layer 1 hdll tt_025C_1v80 plain cell_leakage_power`, `layer 1 hd ss_n40C_1v44 plain leakage_power`, `layer 1 hd ss_n40C_1v44 plain cell_leakage_power`, `layer 1 hd ff_100C_1v95 plain leakage_power`, `layer 1 hd ff_100C_1v95 plain cell_leakage_power`, `layer 1 hdll ff_100C_1v95 plain leakage_power`, `layer 1 hdll ff_100C_1v95 plain cell_leakage_power` | 25 % | per state / cell: hd tt 81.62 / 72.96 %, hdll tt 78.02 / 67.45 %, hd ss 98.66 / 38.52 %, hd ff 78.13 / 78.13 %, hdll ff 96.24 / 96.89 %; ours below the shipped at every corner (signed medians -18 to -97 %); before junction geometry (commit 047bddf) hd tt 80.56 / 72.58 %, hd ss 114.40 / 14.59 % (ours above) | not found yet: our leakage (the devices' channel, junction and GIDL currents, combined models) lies below the shipped tables' everywhere, by 4-30x at ff 100 C; the shipped tables' own devices and method are not known; measured by `obleff check --layers 1` on the landing sample (this session, 2026-12-17, 4 cores) | 2026-12-17, issue 36 |
 | U34 | `leakage_power` and `cell_leakage_power` against the shipped tables, hd extracted, raw median: `layer 1 hd tt_025C_1v80 extracted leakage_power`, `layer 1 hd tt_025C_1v80 extracted cell_leakage_power`, `layer 1 hd ss_n40C_1v44 extracted leakage_power`, `layer 1 hd ss_n40C_1v44 extracted cell_leakage_power`, `layer 1 hd ff_100C_1v95 extracted leakage_power`, `layer 1 hd ff_100C_1v95 extracted cell_leakage_power` | 10 % | per state / cell: tt 82.97 / 72.92 %, ss 98.98 / 38.52 %, ff 87.29 / 86.39 % (ours below the shipped); hdll extracted reported: tt 74.40 / 67.27 %, ff 97.75 / 97.66 % | as U33 | 2026-12-17, issue 36 |
 | U35 | leakage against the shipped tables at hdll ss -40 C: `layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference`, `layer 1 hdll ss_n40C_1v44 extracted leakage_power: a reference` | a reference state for every sample cell | none for 3 of 3 (inv_1, nor2_1, buf_1) | the kit's `sky130_fd_sc_hdll__ss_n40C_1v44` Liberty states no `leakage_power` for 290 of its 324 cells (`cell_leakage_power : 0`): nothing to judge ours by at that corner | 2026-12-17, issue 36 |
+| U36 | char converges at every supply where its cells hold their levels | the tight rerun within 0.5 % (`CharOptions::convergenceTolerance`) | hd buf_1 `A_to_X` at 0.111 V (the landing sample's own floor with junction geometry): 0.70 % at slew 14 ms, 7 fF (error 430); a direct run of that point moves `fall_transition` 0.41 % and again 0.40 % at each 4x finer time step (0.0181019, 0.0180269, 0.017955 s) | the time axis does not converge there at the tight setting's cost; the landing check's new corner is now the mission set's floor (hd 0.19 V, hdll 0.16 V), what a user's `obleff mep` gives | 2026-12-17, issue 36 |
