@@ -1,4 +1,5 @@
 #include "char/input_power.hpp"
+#include "char/levels.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
 
@@ -115,11 +116,15 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
       double floor = energyErrorFloor(pinCharge / vdd, vdd);
       if (!toggle.outputFloating) {
         double level = toggle.outputLevel ? vdd : 0.0;
+        // The logic-level criterion char's arcs and mep's floor share (char/levels.hpp), carrying
+        // its value: a planted copy that loses its level here is caught by it (hdll nor2_1 with
+        // MMN0 at l=0.3 at 0.16 V with junction geometry: Y rests at 0.0307 V, 19 % off its rail).
         for (const char* v : {"vout_before1", "vout_after1", "vout_before2", "vout_after2"})
-          if (std::abs(m.at(v) - level) > 0.1 * vdd)
-            fail(282, "{} at VDD={} V: the output is at {:.4g} V ({}), not at its level {} V: the state "
-                      "moves the output or holds no logic level (point {}, deck {})", what, vdd, m.at(v), v, level,
-                 sweep.points[k].id, r.deck);
+          if (!holdsLogicLevel(m.at(v), level, vdd))
+            throw LogicLevelLost(fmt::format("{} at VDD={} V: the output is at {:.4g} V ({}), not at its level {} V: "
+                                             "the state moves the output or holds no logic level (point {}, deck {})",
+                                             what, vdd, m.at(v), v, level, sweep.points[k].id, r.deck),
+                                 m.at(v), level, vdd);
       }
       // Settled: the longer window adds less than 1 %, or less than the resting currents' own
       // tolerance integrates to over it. Below 0.4 V an internal node settles by leakage for
