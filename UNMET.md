@@ -44,3 +44,4 @@ it. Measured values: the landing check of 2026-12-17 (`docs/check_report_sample.
 | U34 | `leakage_power` and `cell_leakage_power` against the shipped tables, hd extracted, raw median: `layer 1 hd tt_025C_1v80 extracted leakage_power`, `layer 1 hd tt_025C_1v80 extracted cell_leakage_power`, `layer 1 hd ss_n40C_1v44 extracted leakage_power`, `layer 1 hd ss_n40C_1v44 extracted cell_leakage_power`, `layer 1 hd ff_100C_1v95 extracted leakage_power`, `layer 1 hd ff_100C_1v95 extracted cell_leakage_power` | 10 % | per state / cell: tt 82.97 / 72.92 %, ss 98.98 / 38.52 %, ff 87.29 / 86.39 % (ours below the shipped); hdll extracted reported: tt 74.40 / 67.27 %, ff 97.75 / 97.66 % | as U33 | 2026-12-17, issue 36 |
 | U35 | leakage against the shipped tables at hdll ss -40 C: `layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference`, `layer 1 hdll ss_n40C_1v44 extracted leakage_power: a reference` | a reference state for every sample cell | none for 3 of 3 (inv_1, nor2_1, buf_1) | the kit's `sky130_fd_sc_hdll__ss_n40C_1v44` Liberty states no `leakage_power` for 290 of its 324 cells (`cell_leakage_power : 0`): nothing to judge ours by at that corner | 2026-12-17, issue 36 |
 | U36 | char converges at every supply where its cells hold their levels | the tight rerun within 0.5 % (`CharOptions::convergenceTolerance`) | hd buf_1 `A_to_X` at 0.111 V (the landing sample's own floor with junction geometry): 0.70 % at slew 14 ms, 7 fF (error 430); a direct run of that point moves `fall_transition` 0.41 % and again 0.40 % at each 4x finer time step (0.0181019, 0.0180269, 0.017955 s) | the time axis does not converge there at the tight setting's cost; the landing check's new corner is now the mission set's floor (hd 0.19 V, hdll 0.16 V), what a user's `obleff mep` gives | 2026-12-17, issue 36 |
+| U37 | `fall_power` at the new corner against direct runs: `layer 2 hd on-grid fall_power`, `layer 2 hd off-grid fall_power`, `layer 2 hdll off-grid fall_power` | on-grid 0.5 %, off-grid 5 % | hd on-grid 1.72 % (inv_1 A_to_Y), hd off-grid 5.47 % (nor2_1 A_to_Y), hdll off-grid 7.75 % (nor2_1 A_to_Y), at the landing check's new corner with junction geometry (hd 0.190 V, hdll 0.160 V; `obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --vdd mep --temp 25 --plant all --target 0.04 --jobs 2`, 2026-12-17, on the results of a clean-clone run) | not found yet: with the devices' junctions a falling edge's energy near 0.19 V is a small difference between the supply's charge and the resting leakage over the window (negative at some points: hd buf_1 at 0.111 V, -1.76e-17 J), so a direct run whose hold differs from the table's moves it; every other kind passes there | 2026-12-17, issue 36 |
