@@ -27,7 +27,7 @@ missing: ngspice, yosys, iverilog (the cross-check of each cell's function again
 Verilog model), gnuplot-nox, cmake, g++, Eigen, GoogleTest, CLI11, fmt, nlohmann-json, zlib,
 xxhash (on the `chip` machine the tools are already in `/usr/local/bin`); and builds into `build/`.
 
-`UNMET.md` is the one list of figures not yet met and of the parts of the users' brief not
+`UNMET.md` is the one list of figures not yet met and of the parts of the specification not
 built yet; `scripts/release.sh --version X` (tag and tarball under `dist/`) refuses while it
 holds a row.
 
