@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Builds, then runs every test (unit tests and real ngspice runs) through ctest, fails on a
 # skipped or disabled test that UNMET.md does not list, then runs the landing check
-# (`obleff check`) on its fixed sample with every planted fault.
-# Logs: $scratch/ctest.log and $scratch/check.log ($OBLEFF_SCRATCH when set, as .ci/run sets it).
+# (`obleff check`) on its fixed sample, then the planted faults against the same steps.
+# Logs: $scratch/ctest.log, $scratch/check.log and $scratch/faults.log ($OBLEFF_SCRATCH when set,
+# as .ci/run sets it).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 scripts/setup.sh
@@ -12,12 +13,16 @@ export OBLEFF_CACHE="$scratch/obleff-cache"
 ctest --test-dir build --output-on-failure -j "$(nproc)" 2>&1 | tee "$scratch/ctest.log"
 # A test that did not run proves nothing: each one must be a row of UNMET.md.
 scripts/unmet.sh skips "$scratch/ctest.log"
-# The landing check writes its models afresh (its own empty cache) and fails on any check
-# outside its bound that UNMET.md does not list, or any planted fault not caught; it ends on
-# `check: N passed, M unmet (UNMET.md rows ...), K failed`.
+# The landing check writes its models afresh (its own empty cache), with the defaults a user
+# gets (char's grid target included), and fails on any check outside its bound that
+# data/unproven.md does not list; it ends on `check: N passed, M listed misses (...), K failed`.
 start=$(date +%s)
-# --target 0.04: the new corner's grid at a 4 % midpoint target (char's default is 2 %) so that
-# the check ends within 60 minutes on 2 cores; the off-grid bound it proves stays 5 %.
-build/obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --vdd mep --temp 25 --plant all --target 0.04 \
-  --out "$scratch/check" --cache "$scratch/check-cache" --jobs "${OBLEFF_JOBS:-$(nproc)}" 2>&1 | tee "$scratch/check.log"
+build/obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --map-sample tests/cases/check_map_sample.txt \
+  --vdd mep --temp 25 --out "$scratch/check" --cache "$scratch/check-cache" --jobs "${OBLEFF_JOBS:-$(nproc)}" 2>&1 |
+  tee "$scratch/check.log"
 echo "test: the check took $(( $(date +%s) - start )) s on ${OBLEFF_JOBS:-$(nproc)} jobs; report $scratch/check/report.md" >&2
+# The planted faults: each a patch on a copy of the sources, caught by the same check's steps on
+# the same sample and cache (scripts/faults.sh); it ends on `faults: N of 7 caught`.
+start=$(date +%s)
+scripts/faults.sh "$scratch/check-cache" "$scratch/faults" "${OBLEFF_JOBS:-$(nproc)}" 2>&1 | tee "$scratch/faults.log"
+echo "test: the planted faults took $(( $(date +%s) - start )) s on ${OBLEFF_JOBS:-$(nproc)} jobs; table $scratch/faults/faults.md" >&2

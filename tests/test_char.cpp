@@ -5,7 +5,6 @@
 #include "char/input_power.hpp"
 #include "char/energy.hpp"
 #include "char/levels.hpp"
-#include "verify/planted.hpp"
 #include "kit/function.hpp"
 #include "liberty/writer.hpp"
 #include "util/text.hpp"
@@ -186,6 +185,22 @@ TEST(Char, DcPointAtTheMinimumEnergySupplyConverges) {
 // char never stops for a level; the doubled copy loses its level and says so with the value.
 // On the devices as measured then, without their stress parameters: with them (the default
 // since issue 16) the stronger hvt pull-up holds even the doubled copy's level at 0.232 V.
+namespace {
+// A test input, made here: a copy of the cell with the length of the first nfet gated by `pin`
+// doubled (near threshold the hvt pfets are the weak side).
+Subckt withOneLengthDoubled(const Subckt& cell, const std::string& pin, std::string* which) {
+  Subckt s = cell;
+  for (auto& t : s.transistors)
+    if (t.gate == pin && !t.isPfet()) {
+      t.l *= 2;
+      *which = t.name + " l=" + std::to_string(t.l);
+      return s;
+    }
+  ADD_FAILURE() << cell.name << " has no nfet gated by " << pin;
+  return s;
+}
+} // namespace
+
 TEST(Char, NorAtOrAboveMepsLevelFloorNeverStopsForALevel) {
   test::SimFixture fx("level_nor2");
   const CellLibrary& hdll = test::kit().library("hdll");
@@ -213,7 +228,7 @@ TEST(Char, NorAtOrAboveMepsLevelFloorNeverStopsForALevel) {
   // where its DC level (rail inputs, the arc deck's start) is lost, and the error must carry
   // that DC level.
   std::string which;
-  Subckt planted = doubleOneLength(nor, "A", &which);
+  Subckt planted = withOneLengthDoubled(nor, "A", &which);
   EXPECT_NE(which.find("MMN0"), std::string::npos) << which;
   CellFunction fp = recogniseFunction(planted);
   auto levels = simulateLeakage(planted, "tt", 25, Shunts{}, grid, fx.ctx);

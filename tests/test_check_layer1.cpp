@@ -167,9 +167,8 @@ TEST(CheckLayer1, LeakageStatesMatchByTheirLogicInEachLibrarysUnit) {
   ASSERT_TRUE(sum.count("leakage_power"));
   EXPECT_NEAR(sum.at("leakage_power").median, 0.175, 1e-12);   // 0.10 0.10 0.25 0.50
   EXPECT_NEAR(sum.at("cell_leakage_power").median, 0.10, 1e-12);
-  EXPECT_EQ(layer1Bound("leakage_power", "plain", true)->name, "shipped_median_plain");
-  EXPECT_EQ(layer1Bound("cell_leakage_power", "extracted", true)->name, "shipped_median_extracted");
-  EXPECT_EQ(layer1Bound("leakage_power", "extracted", false), nullptr);   // hdll extracted: reported
+  EXPECT_EQ(layer1Bound("leakage_power", "plain").name, "shipped_median_plain");
+  EXPECT_EQ(layer1Bound("cell_leakage_power", "extracted").name, "shipped_median_extracted");
 }
 
 // The worst state is the largest error whichever order either side lists its states in.

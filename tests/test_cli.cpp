@@ -55,6 +55,25 @@ TEST(Cli, HelpListsOptionsWithDefaults) {
   for (const char* c : {"corners", "cells", "cache"}) EXPECT_NE(out.find(c), std::string::npos) << c;
 }
 
+// A configuration data/unproven.md lists is refused before anything is simulated, naming the
+// row and its value; `--help` lists no fault option (planted faults are patches, tests/faults/).
+TEST(Cli, CharRefusesAListedConfigurationAndHelpHasNoFaultOption) {
+  std::string out;
+  EXPECT_NE(runObleff("char --libs hd --cells " + casePath("check_sample.txt") +
+                          " --netlist extracted --process ff --temp 100 --vdd 1.95 --cache " +
+                          obleff::test::scratchDir("cli_unproven") + " --out " + obleff::test::scratchDir("cli_unproven"),
+                      &out),
+            0);
+  EXPECT_NE(out.find("Error 764"), std::string::npos) << out;
+  EXPECT_NE(out.find("U1 `layer 1 hd ff_100C_1v95 extracted cell_rise` "), std::string::npos) << out;
+  EXPECT_EQ(out.find("char: probing"), std::string::npos) << out;   // nothing simulated
+  for (const char* cmd : {"--help", "check --help", "char --help", "mep --help", "effort --help"}) {
+    ASSERT_EQ(runObleff(cmd, &out), 0) << cmd;
+    EXPECT_EQ(out.find("plant"), std::string::npos) << cmd << ":\n" << out;
+    EXPECT_EQ(out.find(" fault"), std::string::npos) << cmd << ":\n" << out;   // not "default"
+  }
+}
+
 TEST(Cli, MissingPdkRootIsNamed) {
   std::string out;
   EXPECT_NE(runObleff("corners", &out, "env -u PDK_ROOT"), 0);

@@ -1,5 +1,5 @@
 // obleff effort: g, p, tau from real ngspice runs at 1.8 V tt, against the textbook, with
-// held-out playback and the planted hd-twin Cin caught as a value.
+// held-out playback.
 #include "char/effort_runs.hpp"
 #include "char/char_store.hpp"
 #include "liberty/reader.hpp"
@@ -70,32 +70,6 @@ TEST(Effort, TermsAtShippedSupplyMatchTheoryAndPlayBack) {
   std::string md = readFile(dir + "/out/effort/hd_tt_25C_1.800v_jct__hdll_tt_25C_1.800v_jct.md");
   EXPECT_NE(md.find("FO4"), std::string::npos);
 
-  // Planted fault: hdll nand3_1's Cin taken from its hd twin is caught by the pin check.
-  const CellLibrary& hd = test::kit().library("hd");
-  const CellLibrary& hdll = test::kit().library("hdll");
-  CornerChoice cc;
-  cc.vdd = "1.8";
-  cc.out = dir + "/out";
-  CharacterisedCorner hdc = loadCharacterisedCorner(cc, hd), hdllc = loadCharacterisedCorner(cc, hdll);
-  const LibertyPin* hdA = findPin(*findCell(hdc.model, hd.fullCellName("nand3_1")), "A");
-  ASSERT_TRUE(hdA && hdA->capacitance);
-  test::SimFixture fx("effort_18_planted");
-  EffortRequest r;
-  r.library = &hdll;
-  r.liberty = &hdllc.model;
-  r.corner = hdllc.corner;
-  r.cells = {hdll.fullCellName("nand3_1")};
-  r.cinOverride[hdll.fullCellName("nand3_1") + "/A"] = *hdA->capacitance;
-  LibraryEffort planted = measureLibraryEffort(r, fx.ctx);
-  int caught = 0;
-  const Bound& pinCap = boundOf(BoundId::PinCapacitance);
-  for (const auto& c : planted.pins) {
-    if (c.cell == hdll.fullCellName("nand3_1") && c.pin == "A") {
-      EXPECT_FALSE(pinCap.passes(c.error)) << "planted Cin " << c.liberty << " measured " << c.measuredMean;
-      caught += !pinCap.passes(c.error);
-    } else {
-      EXPECT_TRUE(pinCap.passes(c.error)) << c.cell << " " << c.pin << " " << c.error;
-    }
-  }
-  EXPECT_EQ(caught, 1);
+  // hdll nand3_1's Cin taken from its hd twin: a fault planted as a patch on a copy of the
+  // sources (tests/faults/cin_of_hdll_from_hd_twin.patch), caught by the landing check's steps.
 }

@@ -46,9 +46,8 @@ std::vector<Row> readRows() {
 
 // The bound a row's figure is judged by, picked as the check picks it.
 const Bound* route(const Row& r) {
-  if (r.route == "layer1:plain") return layer1Bound(r.kind, "plain", true);
-  if (r.route == "layer1:extracted") return layer1Bound(r.kind, "extracted", true);
-  if (r.route == "layer1:hdll-extracted") return layer1Bound(r.kind, "extracted", false);   // reported
+  if (r.route == "layer1:plain") return &layer1Bound(r.kind, "plain");
+  if (r.route == "layer1:extracted") return &layer1Bound(r.kind, "extracted");
   if (r.route == "layer2:on") return &layer2Bound(r.kind, true);
   if (r.route == "layer2:off") return &layer2Bound(r.kind, false);
   if (startsWith(r.route, "bound:")) return &boundNamed(r.route.substr(6));
@@ -64,10 +63,6 @@ TEST(Gates, EachBoundFailsJustPastItsLimitAndPassesJustInside) {
   for (const auto& r : rows) {
     const Bound* b = route(r);
     std::string at = "limits.txt:" + std::to_string(r.line) + " " + r.route + " " + r.kind;
-    if (r.bound == "-") {
-      EXPECT_EQ(b, nullptr) << at << ": reported, not bounded, but judged by " << (b ? b->name : "");
-      continue;
-    }
     ASSERT_NE(b, nullptr) << at << ": no bound picked";
     EXPECT_EQ(b->name, r.bound) << at;
     EXPECT_TRUE(b->appliesTo(figureKindOf(r.kind))) << at << ": " << b->name << " does not judge this kind";
@@ -78,7 +73,6 @@ TEST(Gates, EachBoundFailsJustPastItsLimitAndPassesJustInside) {
     EXPECT_EQ(f.ok, r.expect == "pass") << at;
     EXPECT_NE(f.bound.find(b->text(r.reference)), std::string::npos) << at << ": " << f.bound;
     EXPECT_EQ(f.value, b->show(r.value)) << at;
-    EXPECT_EQ(caught(*b, "x", r.value, r.reference).ok, r.expect == "fail") << at;
   }
 }
 

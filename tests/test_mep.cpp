@@ -38,22 +38,18 @@ double chargeRatio(const EnergyPoint& p) {
 
 } // namespace
 
-TEST(Mep, ChargeMatchesSwitchedCapacitanceAndHalfCycleFaultIsCaught) {
+// The integral over half the cycle is a fault planted as a patch on a copy of the sources
+// (tests/faults/energy_integral_half_cycle.patch), caught by the landing check's own ratio.
+TEST(Mep, ChargeMatchesSwitchedCapacitance) {
   test::SimFixture fx("mep_charge");
   for (const char* lib : {"hd", "hdll"}) {
     EnergyBench b = inverterBench(lib);
     std::vector<double> vdds = {0.35, 0.6, 1.2, 1.8};
     auto clean = simulateEnergy(b, vdds, fx.ctx);
-    b.plantHalfCycleWindow = true;
-    auto planted = simulateEnergy(b, vdds, fx.ctx);
     for (size_t i = 0; i < vdds.size(); ++i) {
       ASSERT_TRUE(clean[i].switches) << lib << " " << vdds[i] << ": " << clean[i].whyNot;
       double r = chargeRatio(clean[i]);
       EXPECT_TRUE(chargeBound().passes(r)) << lib << " VDD=" << vdds[i] << " ratio " << r;
-      // The planted fault is caught as a value on the same arc, not as a simulator error.
-      ASSERT_TRUE(planted[i].switches);
-      double rp = chargeRatio(planted[i]);
-      EXPECT_FALSE(chargeBound().passes(rp)) << lib << " VDD=" << vdds[i] << " ratio " << rp;
     }
     // Switched capacitance of an inverter with four like loads: 4 to 15 fF.
     EXPECT_GT(clean[2].switchedCapacitance, 4e-15) << lib;

@@ -251,3 +251,69 @@ TEST(Scripts, SetupFindsStaMagicAndTheKitOnThisMachine) {
   EXPECT_EQ(sh(kScripts + "setup.sh --check-only", &out), 0) << out;
   EXPECT_NE(out.find("setup: sta, magic and the sky130A kit at "), std::string::npos) << out;
 }
+
+namespace {
+
+// The runner's fixed list, read from the script itself (the `faults=(...)` array).
+std::vector<std::string> faultList() {
+  std::string s = obleff::readFile(kScripts + "faults.sh");
+  auto a = s.find("faults=("), b = s.find(')', a);
+  std::vector<std::string> out;
+  for (const auto& t : obleff::splitWhitespace(s.substr(a + 8, b - a - 8))) out.push_back(t);
+  return out;
+}
+
+// A copy of scripts/faults.sh and the fault patches in a folder of its own, one patch altered.
+std::string faultsCopy(const std::string& name, const std::string& patch, const std::string& text) {
+  std::string d = scratchDir(name);
+  fs::create_directories(d + "/scripts");
+  fs::create_directories(d + "/tests/faults");
+  fs::copy_file(kScripts + "faults.sh", d + "/scripts/faults.sh", fs::copy_options::overwrite_existing);
+  for (const auto& f : faultList())
+    fs::copy_file(std::string(OBLEFF_SOURCE_DIR) + "/tests/faults/" + f + ".patch", d + "/tests/faults/" + f + ".patch",
+                  fs::copy_options::overwrite_existing);
+  std::string p = d + "/tests/faults/" + patch + ".patch";
+  if (text.empty()) fs::remove(p);
+  else std::ofstream(p) << text;
+  return d;
+}
+
+} // namespace
+
+// The fixed list of the specification, each patch present, saying on its first line that it is
+// a deliberate test bug, naming its layers and the rows that must catch it, and applying to the
+// sources as they stand (git apply --check: nothing is changed).
+TEST(Faults, TheSevenPatchesApplyAndSayWhatMustCatchThem) {
+  auto list = faultList();
+  EXPECT_EQ(list, (std::vector<std::string>{"rise_fall_swapped", "unit_off_by_1000", "timing_sense_flipped",
+                                            "length_doubled", "cin_of_hdll_from_hd_twin", "energy_integral_half_cycle",
+                                            "stress_dropped"}));
+  for (const auto& f : list) {
+    std::string p = std::string(OBLEFF_SOURCE_DIR) + "/tests/faults/" + f + ".patch";
+    std::string text = obleff::readFile(p);
+    EXPECT_EQ(text.rfind("Deliberate test bug", 0), 0u) << p;
+    EXPECT_NE(text.find("\nCheck: --layers "), std::string::npos) << p;
+    EXPECT_NE(text.find("\nExpect: ^"), std::string::npos) << p;
+    EXPECT_NE(text.find("\nCaught by: "), std::string::npos) << p;
+    std::string out;
+    EXPECT_EQ(sh("cd " + q(OBLEFF_SOURCE_DIR) + " && git apply --check " + q(p), &out), 0) << f << ": " << out;
+  }
+}
+
+// The runner refuses a list it cannot run before it builds anything: a missing patch, one that
+// does not say it is a deliberate test bug, one without the rows that must catch it.
+TEST(Faults, TheRunnerFailsOnAMissingOrGarbledPatchBeforeItBuilds) {
+  const std::string good = obleff::readFile(std::string(OBLEFF_SOURCE_DIR) + "/tests/faults/rise_fall_swapped.patch");
+  std::string noExpect, out;
+  for (const auto& line : obleff::split(good, '\n'))
+    if (line.rfind("Expect: ", 0) != 0) noExpect += line + "\n";
+  for (auto [name, text, id] : {std::tuple{"faults_missing", std::string(), "961"},
+                                {"faults_unsaid", "A patch\n" + good, "962"},
+                                {"faults_no_expect", noExpect, "963"}}) {
+    std::string d = faultsCopy(name, "rise_fall_swapped", text);
+    EXPECT_EQ(sh("bash " + q(d + "/scripts/faults.sh") + " " + q(d + "/cache") + " " + q(d + "/out"), &out), 1) << out;
+    EXPECT_NE(out.find(std::string("Error ") + id + ":"), std::string::npos) << name << ": " << out;
+    EXPECT_NE(out.find("rise_fall_swapped"), std::string::npos) << out;
+    EXPECT_EQ(out.find("building a copy"), std::string::npos) << out;
+  }
+}

@@ -166,7 +166,7 @@ LibraryEffort measureLibraryEffort(const EffortRequest& r, SimContext& ctx) {
                     invName, r.liberty->name);
   const Subckt& inv = nl.cell(invName);
 
-  // Every arc, with its Cin (Liberty, or a planted replacement) and its h sets.
+  // Every arc, with its Cin (from the Liberty) and its h sets.
   struct Job { const Subckt* cell; TimingArc arc; double cin; std::vector<double> h; std::vector<bool> heldOut; };
   std::vector<Job> jobs;
   std::vector<std::string> cells = {invName};
@@ -182,8 +182,6 @@ LibraryEffort measureLibraryEffort(const EffortRequest& r, SimContext& ctx) {
       const LibertyPin* p = findPin(*lc, arc.relatedPin);
       if (!p || !p->capacitance) fail(611, "{}: pin {} has no capacitance in {}", name, arc.relatedPin, r.liberty->name);
       double cin = *p->capacitance;
-      auto o = r.cinOverride.find(name + "/" + arc.relatedPin);
-      if (o != r.cinOverride.end()) cin = o->second;
       Job j{&sc, arc, cin, {}, {}};
       for (double h : r.trainingH) { j.h.push_back(h); j.heldOut.push_back(false); }
       j.h.push_back(r.refLoad / cin);

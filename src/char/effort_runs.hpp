@@ -88,8 +88,6 @@ struct EffortRequest {
   double refLoad = 20e-15;
   std::vector<double> trainingH = {1, 2, 4, 6, 8};   // plus the reference load's h
   std::vector<double> heldOutH = {1.5, 3, 5, 7};
-  // Planted faults only (`check --plant`): a pin's Cin replaced, "cell/pin" -> F.
-  std::map<std::string, double> cinOverride;
 };
 
 LibraryEffort measureLibraryEffort(const EffortRequest& r, SimContext& ctx);

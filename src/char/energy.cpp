@@ -354,8 +354,8 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
       // one static state: its leakage over the half is removed, so Edyn is switching alone.
       e.chargeFirstHalf = -m.at("q_first") - leak[k][restHigh].current * (tMid - t1);
       e.chargeSecondHalf = -m.at("q_second") - leak[k][restLow].current * (tEnd - tMid);
-      double charge = b.plantHalfCycleWindow ? e.chargeSecondHalf : e.chargeFirstHalf + e.chargeSecondHalf;
-      e.window = b.plantHalfCycleWindow ? tEnd - tMid : tEnd - t1;
+      double charge = e.chargeFirstHalf + e.chargeSecondHalf;
+      e.window = tEnd - t1;
       e.driverRamp = ramp[k];
       e.switches = true;
       e.delayRise = m.at("delay_rise");

@@ -26,7 +26,6 @@ struct EnergyBench {
   double fixedCycle = 0;              // ... unless this is > 0 (s)
   double activity = 1.0;
   double settleTolerance = 0.01;      // of VDD: settled means within 1 % of the rail
-  bool plantHalfCycleWindow = false;  // planted fault: integrate only the second half of the cycle
 };
 
 struct StateLeakage {

@@ -21,12 +21,18 @@ constexpr double kMinTransition = 6e-12;            // s
 constexpr double kLiberateMaxTransition = 0.3e-9;   // s
 constexpr double kMinOutputCap = 0.1e-15;           // F
 
+// The midpoint miss a grid refines to unless --target says otherwise: what the landing check
+// proves (`obleff check` runs char with it), under the off-grid bound of 5 % (verify/bounds.cpp).
+// At 0.02 the new corner's char alone took ~2x the landing check's whole 60-minute budget on
+// 2 cores (U30), so the default is the target the check can prove.
+constexpr double kDefaultGridTarget = 0.04;
+
 struct GridSpec {
   double slewMin = kMinTransition, slewMax = 1.5e-9;   // library slews (s)
   double loadMin = kMinOutputCap, loadMax = 150e-15;   // F
   int initialPoints = 3;
   int maxPointsPerAxis = 32;
-  double target = 0.02;                        // relative miss allowed at a midpoint
+  double target = kDefaultGridTarget;          // relative miss allowed at a midpoint
   // > 0: the internal energies (rise_power, fall_power) are refined too, their misses taken
   // against at least a tenth of the load's C.VDD^2/2 (energies pass through zero).
   double vdd = 0;

@@ -2,6 +2,7 @@
 // library's axes, writes a Makefile (one job per cell, a merge per library) and runs
 // make; `obleff char-cell` is the per-cell job the Makefile calls.
 #include "cli/commands.hpp"
+#include "cli/char_run.hpp"
 #include "cli/corner_choice.hpp"
 #include "char/characterize.hpp"
 #include "char/shunts.hpp"
@@ -16,6 +17,7 @@
 #include "sim/pool.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
+#include "verify/unproven.hpp"
 
 #include <nlohmann/json.hpp>
 #include <chrono>
@@ -28,16 +30,6 @@ namespace obleff {
 
 namespace {
 namespace fs = std::filesystem;
-
-struct CharCommand {
-  std::string libs = "hd,hdll", cells = std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/cells.txt";
-  CornerChoice corner;
-  bool liberateStyle = false;
-  double target = 0.02;
-  int maxPoints = 32;
-  std::string indexFrom;   // a shipped corner whose tables' index points are simulated
-  std::string cornerFile, cell, fragment;   // char-cell
-};
 
 nlohmann::json cornerJson(const std::string& lib, const Corner& c, const GridSpec& g, const LibraryAxes& ax,
                           const std::string& netlist, const Devices& devices, const std::string& libraryName) {
@@ -117,7 +109,9 @@ void runCharCell(const CharCommand& o) {
   cache.recordRun();
 }
 
-void runChar(const CharCommand& o) {
+} // namespace
+
+std::vector<std::string> runCharacterisation(const CharCommand& o) {
   auto& co = commonOptions();
   Kit kit = openChosenKit();
   auto libs = selectLibraries(kit, o.libs);
@@ -173,6 +167,7 @@ void runChar(const CharCommand& o) {
         lib->name, o.corner.process, c.vdd, o.corner.temp, o.corner.netlist, kit.devices.describe(),
         o.liberateStyle ? "Liberate-style 20/80 slew, 50 % delay" : "from the shipped header", axes,
         c.shunts.describe(c.vdd));
+    if (!o.notProven.empty()) provenance += "; NOT PROVEN: " + o.notProven;
     writeFileAtomic(dir + "/header.lib", writeLibertyHeader(headerModel(libraryName, c, provenance)));
     writeFileAtomic(dir + "/footer.lib", writeLibertyFooter());
     if (o.corner.netlist == "extracted") {
@@ -227,8 +222,22 @@ void runChar(const CharCommand& o) {
     fail(445, "characterisation failed (make exit {}): the errors above name the cell, arc and deck; finished "
               "cells are kept and make continues from them on the next run ({})", rc, mk);
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-  for (const auto& t : targets) std::cout << t << "\n";
   logInfo(fmt::format("char: {} cells in {:.1f} s", cellsTotal, wall));
+  return targets;
+}
+
+namespace {
+
+// A configuration data/unproven.md lists is refused before anything is simulated.
+void runChar(const CharCommand& o) {
+  Kit kit = openChosenKit();
+  const std::string list = defaultUnprovenPath();
+  const auto rows = readUnproven(list);
+  for (const auto* lib : selectLibraries(kit, o.libs))
+    refuseUnproven(unprovenRowsFor(rows, lib->name, o.corner.netlist, kit.devices.models, kit.devices.stress,
+                                   o.corner.process, o.corner.temp, resolveVdd(o.corner, *lib)),
+                   list);
+  for (const auto& t : runCharacterisation(o)) std::cout << t << "\n";
 }
 
 } // namespace

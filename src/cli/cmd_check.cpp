@@ -1,14 +1,18 @@
 // obleff check: proves what obleff writes, afresh, on a fixed sample. It runs mep, char and
-// effort (as the user would, through this binary), then checks in three layers (shipped
-// corners against the shipped tables; the new corner against direct transistor runs; the
-// effort fit against held-out runs), the consumers (OpenSTA, Yosys), and with --plant all
-// plants six faults on copies and requires each to be caught by a value on its own arc.
-// Writes a Markdown report with text histograms and gnuplot PNGs.
+// effort (as the user would, through this binary, with a user's defaults), then checks in three
+// layers (shipped corners against the shipped tables; the new corner against direct transistor
+// runs of the check's own; the effort fit against held-out runs), the MEP bench's charge, and
+// the consumers (OpenSTA, Yosys). A check outside its bound fails, unless data/unproven.md lists
+// it (a listed miss: char refuses that configuration, and check measures it here). Planted
+// faults are patches on a copy of the sources (tests/faults/, scripts/faults.sh): the product
+// has none. Writes a Markdown report with text histograms and gnuplot PNGs.
 #include "cli/commands.hpp"
+#include "cli/char_run.hpp"
 #include "cli/corner_choice.hpp"
 #include "char/effort_runs.hpp"
 #include "char/energy.hpp"
 #include "char/levels.hpp"
+#include "fit/mep.hpp"
 #include "kit/corner.hpp"
 #include "kit/extraction.hpp"
 #include "kit/function.hpp"
@@ -23,10 +27,10 @@
 #include "verify/bounds.hpp"
 #include "verify/layer1.hpp"
 #include "verify/path_check.hpp"
-#include "verify/planted.hpp"
 #include "verify/plot.hpp"
-#include "verify/unmet.hpp"
+#include "verify/unproven.hpp"
 
+#include <algorithm>
 #include <chrono>
 #include <functional>
 #include <filesystem>
@@ -41,18 +45,17 @@ namespace fs = std::filesystem;
 struct CheckCommand {
   std::string libs = "hd,hdll", sample = std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/check_sample.txt";
   std::string mapSample;     // the cells Yosys maps onto (ABC needs a buffer and an AND-type gate)
-  std::string plant;         // "all" or empty
   std::string shipped = "tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95";
   // The new corner; --vdd mep runs `obleff mep` first. The check's own folder is its --out:
   // mep, char and effort write there, never over the results a user stored under results/
   // (a later `char --vdd mep` would silently move: hd 0.210 -> 0.202 V).
   CornerChoice corner = [] { CornerChoice c; c.out = "results/check"; return c; }();
   std::string shippedNetlists = "plain,extracted";   // layer 1 runs each kind
-  std::string layers = "1,2,3";   // which layers to run (and the models they need)
+  std::string layers = "mep,1,2,3";   // which layers to run (and the models they need)
   int offGridPoints = 6;
-  double target = 0.02;   // the new corner's grid target (char --target)
-  // A failed check that a row of this file lists is unmet, not a failure (verify/unmet.hpp).
-  std::string unmet = std::string(OBLEFF_SOURCE_DIR) + "/UNMET.md";
+  double target = kDefaultGridTarget;   // the new corner's grid target: char's own default
+  // The configurations not proven: their misses are listed, not failed (verify/unproven.hpp).
+  std::string unproven = defaultUnprovenPath();
   bool listBounds = false;
   std::string joinLayer1;   // layer1.csv files to join into one page (and nothing run)
 };
@@ -82,7 +85,10 @@ std::vector<Finding> consumersAccept(const std::string& lib, const std::string& 
       else if (c.rfind("nand3", 0) == 0) pins = ".A(" + prev + "), .B(b), .C(c), .Y(" + out + ")";
       else if (c.rfind("nor2", 0) == 0 || c.rfind("xnor2", 0) == 0) pins = ".A(" + prev + "), .B(b), .Y(" + out + ")";
       else if (c.rfind("einvp", 0) == 0) pins = ".A(" + prev + "), .TE(b), .Z(" + out + ")";
-      else continue;
+      else
+        fail(716, "check: the consumer chain has no pin plan for '{}' (inv, buf, nand3, nor2, xnor2, einvp): a cell it "
+                  "does not know is never left out of the chain; add its pins in cmd_check.cpp or take it out of the "
+                  "sample", c);
       v += "  " + full + " u" + std::to_string(k) + " (" + pins + ");\n";
       prev = out;
     }
@@ -133,7 +139,7 @@ std::string histogramSection(const std::string& title, const std::vector<ErrorSa
 void runCheck(const CheckCommand& o) {
   auto& co = commonOptions();
   auto t0 = std::chrono::steady_clock::now();
-  const auto unmetRows = readUnmet(o.unmet);
+  const auto unproven = readUnproven(o.unproven);
   Kit kit = openChosenKit();
   auto libs = selectLibraries(kit, o.libs);
   auto sample = readCellList(o.sample);
@@ -146,9 +152,15 @@ void runCheck(const CheckCommand& o) {
                                    co.devices.flags());
   bool temperatureFlag = o.corner.temp < -40 || o.corner.temp > 125;
 
-  auto layerOn = [&](char l) { return o.layers.find(l) != std::string::npos; };
-  bool layer1 = layerOn('1'), layer2 = layerOn('2'), layer3 = layerOn('3');
-  bool needNewCorner = layer2 || layer3 || o.plant == "all";
+  const auto layerList = split(o.layers, ',');
+  for (const auto& l : layerList)
+    if (l != "1" && l != "2" && l != "3" && l != "mep")
+      fail(718, "--layers: '{}' is no layer (1 shipped corners, 2 new corner, 3 effort, mep the minimum-energy bench)", l);
+  auto layerOn = [&](const char* l) { return std::count(layerList.begin(), layerList.end(), l) > 0; };
+  bool layer1 = layerOn("1"), layer2 = layerOn("2"), layer3 = layerOn("3");
+  bool needNewCorner = layer2 || layer3;
+  // mep runs for the new corner's supply (--vdd mep), or alone for its bench's own check.
+  bool runMep = o.corner.vdd == "mep" && (needNewCorner || layerOn("mep"));
   std::vector<std::string> shippedNetlists = split(o.shippedNetlists, ',');
   for (const auto& k : shippedNetlists)
     if (!isNetlistKind(k)) fail(714, "--shipped-netlists: '{}' is not plain or extracted", k);
@@ -157,22 +169,57 @@ void runCheck(const CheckCommand& o) {
   // The supply a user gets: mep's own floor, the mission set's (its default --levels-of), not the
   // sample's. With junction geometry the sample alone holds its levels down to hd 0.111 V, hdll
   // 0.120 V, a corner no user's `obleff mep` gives (the mission set's floor: hd 0.19, hdll 0.16 V).
-  if (needNewCorner && o.corner.vdd == "mep")
+  if (runMep)
     runSubcommand(fmt::format("mep --libs {} --cell inv_1 --process {} --temp {} --vdd-range 0.1:0.45 {}", o.libs,
                        o.corner.process, formatDouble(o.corner.temp), common));
-  if (needNewCorner)
-    runSubcommand(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --target {} {}", o.libs,
-                       shellQuote(o.sample), o.corner.vdd, o.corner.process, formatDouble(o.corner.temp),
-                       formatDouble(o.target), common));
+  // A shipped corner as the corner options name it, with a netlist kind.
+  auto shippedChoice = [&](const ShippedCorner& c, const std::string& kind) {
+    CornerChoice cc = o.corner;
+    cc.vdd = formatDouble(c.vdd);
+    cc.process = c.process;
+    cc.temp = c.temperature;
+    cc.netlist = kind;
+    return cc;
+  };
+  // char as a user runs it, for the libraries whose configuration is proven; those that
+  // data/unproven.md lists (which the char command refuses) through the same run in this
+  // process, their Liberty headers saying so: every listed configuration is measured each run.
+  auto characterise = [&](const CornerChoice& cc, const std::string& cells, const std::string& indexFrom) {
+    std::string proven, listed, rows;
+    for (const auto* lib : libs) {
+      auto r = unprovenRowsFor(unproven, lib->name, cc.netlist, kit.devices.models, kit.devices.stress, cc.process,
+                               cc.temp, resolveVdd(cc, *lib));
+      std::string& into = r.empty() ? proven : listed;
+      into += (into.empty() ? "" : ",") + lib->name;
+      for (const auto* row : r) rows += fmt::format("{}{} `{}` {}", rows.empty() ? "" : "; ", row->id, row->checkText(),
+                                                  row->measured);
+    }
+    std::string flags = fmt::format("--vdd {} --process {} --temp {} --netlist {}", cc.vdd, cc.process,
+                                    formatDouble(cc.temp), cc.netlist);
+    if (!indexFrom.empty()) flags += " --index-from " + indexFrom;
+    else if (o.target != kDefaultGridTarget) flags += " --target " + formatDouble(o.target);
+    if (!proven.empty())
+      runSubcommand(fmt::format("char --libs {} --cells {} {} {}", proven, shellQuote(cells), flags, common));
+    if (!listed.empty()) {
+      logInfo(fmt::format("check: char {} {} (listed in {}, refused by the char command: measured here)", listed,
+                          flags, o.unproven));
+      CharCommand c;
+      c.libs = listed;
+      c.cells = cells;
+      c.corner = cc;
+      c.indexFrom = indexFrom;
+      c.notProven = fmt::format("{} lists {}; written by obleff check to measure it", o.unproven, rows);
+      runCharacterisation(c);
+    }
+  };
+  if (needNewCorner) characterise(o.corner, o.sample, "");
   std::vector<std::string> shippedCorners = o.shipped.empty() || !layer1 ? std::vector<std::string>{} : split(o.shipped, ',');
   // Each shipped corner paired with its model section, temperature and supply by its name.
   std::vector<ShippedCorner> shipped;
   for (const auto& sc : shippedCorners) {
     const ShippedCorner& c = shipped.emplace_back(shippedCornerOf(sc));
     for (const auto& kind : shippedNetlists)
-      runSubcommand(fmt::format("char --libs {} --cells {} --vdd {} --process {} --temp {} --index-from {} --netlist {} {}",
-                         o.libs, shellQuote(o.mapSample.empty() ? o.sample : o.mapSample), formatDouble(c.vdd),
-                         c.process, formatDouble(c.temperature), c.name, kind, common));
+      characterise(shippedChoice(c, kind), o.mapSample.empty() ? o.sample : o.mapSample, c.name);
   }
   if (layer3)
     runSubcommand(fmt::format("effort --libs {} --cells {} --vdd {} --process {} --temp {} {}", o.libs, shellQuote(o.sample),
@@ -182,9 +229,10 @@ void runCheck(const CheckCommand& o) {
   SimContext ctx = makeSimContext(kit, cache, dir + "/decks");
 
   std::vector<Finding> findings;
-  std::string md = fmt::format("# obleff check\n\nDevices: {}. Not met yet: `{}` ({} rows; a failed check a row lists "
-                               "by its text is reported unmet, not failed).\n\n", kit.devices.describe(), o.unmet,
-                               unmetRows.size());
+  std::string md = fmt::format("# obleff check\n\nDevices: {}. Not proven: `{}` ({} rows: a check a row names by "
+                               "its text is a listed miss, not a failure, and `char` refuses its configuration; any "
+                               "other check outside its bound fails).\n\n", kit.devices.describe(), o.unproven,
+                               unproven.size());
   std::map<std::string, CharacterisedCorner> newCorner;
   if (needNewCorner) {
     for (const auto* lib : libs) newCorner[lib->name] = loadCharacterisedCorner(o.corner, *lib);
@@ -197,6 +245,30 @@ void runCheck(const CheckCommand& o) {
                       c.thresholds.slewDerate, o.sample, pct(o.target));
   }
 
+  // The MEP bench's own test of its integral: over one full output cycle the supply delivers
+  // about C.VDD^2 (C by the AC probe, independent of the integral); judged at the least and the
+  // greatest ratio of the sweep, so that a window that misses an edge, or counts what is not
+  // switching, shows at the supply where it does most.
+  if (runMep) {
+    const Bound& b = boundOf(BoundId::ChargeRatio);
+    md += fmt::format("## The minimum-energy bench\n\nEdyn / (C VDD^2) of `obleff mep`'s inverter over every switching "
+                      "supply of its sweep (C by an AC probe at the output): {}.\n\n| library | supplies | least | at | "
+                      "greatest | at |\n|---|---|---|---|---|---|\n", b.text(std::nullopt));
+    for (const auto* lib : libs) {
+      StoredMep m = readStoredMep(out, *lib, "inv_1", o.corner.process, o.corner.temp, o.corner.netlist);
+      auto [lo, hi] = std::minmax_element(m.points.begin(), m.points.end(), [](const auto& a, const auto& c) {
+        return a.chargeRatio() < c.chargeRatio();
+      });
+      md += fmt::format("| {} | {} | {:.3f} | {} V | {:.3f} | {} V |\n", lib->name, m.points.size(), lo->chargeRatio(),
+                        formatDouble(lo->vdd, 4), hi->chargeRatio(), formatDouble(hi->vdd, 4));
+      findings.push_back(judge(b, fmt::format("mep {} inv_1 Edyn/(C VDD^2), least", lib->name), lo->chargeRatio(), 0,
+                               fmt::format("at {} V", formatDouble(lo->vdd, 4))));
+      findings.push_back(judge(b, fmt::format("mep {} inv_1 Edyn/(C VDD^2), greatest", lib->name), hi->chargeRatio(), 0,
+                               fmt::format("at {} V", formatDouble(hi->vdd, 4))));
+    }
+    md += "\n";
+  }
+
   // Layer 1: shipped corners, each netlist kind, side by side; every median and drive offset
   // also as a row of <out>/layer1.csv (its result filled in once UNMET.md is read).
   std::vector<Layer1Row> layer1Rows;
@@ -204,8 +276,8 @@ void runCheck(const CheckCommand& o) {
   if (!shipped.empty()) {
     md += fmt::format("## Layer 1: shipped corners against the shipped tables\n\nBounds on the raw medians: {} per "
           "table kind (delay, transition, pin capacitance, leakage_power per state, cell_leakage_power) with the "
-          "kit's plain netlists (they carry no wiring capacitance and no junction areas); {} for hd "
-          "cells re-extracted from their layouts with Magic (hdll extracted: reported, no bound promised). Errors "
+          "kit's plain netlists (they carry no wiring capacitance); {} for cells re-extracted from their layouts "
+          "with Magic, hd and hdll alike, three-state tables included. Errors "
           "relative to the shipped value, delays with a floor of 0.1 x the input slew; nothing divided out. Our tables "
           "are simulated at the shipped tables' own index points (`char --index-from`), so nothing is interpolated. "
           "Every median and drive offset below is also a row of `layer1.csv`.\n\n",
@@ -246,12 +318,7 @@ void runCheck(const CheckCommand& o) {
         std::map<std::string, std::map<std::string, ErrorSummary>> byNetlist;
         std::vector<std::vector<ErrorSample>> keep;   // summaries point into these
         for (const auto& kind : shippedNetlists) {
-          CornerChoice cc = o.corner;
-          cc.vdd = formatDouble(sc.vdd);
-          cc.process = sc.process;
-          cc.temp = sc.temperature;
-          cc.netlist = kind;
-          CharacterisedCorner ours = loadCharacterisedCorner(cc, *lib);
+          CharacterisedCorner ours = loadCharacterisedCorner(shippedChoice(sc, kind), *lib);
           std::vector<ErrorSample> all, drives;
           std::vector<std::string> noLeakage;   // cells the shipped library gives no leakage state
           for (const auto& oc : ours.model.cells) {
@@ -294,8 +361,7 @@ void runCheck(const CheckCommand& o) {
                                           pct(byNetlist[kind].at(k).median), pct(sign.at(k)));
           const Layer1Row base{lib->name, sc.name, kind, kit.devices.models, kit.devices.stress ? "on" : "off", "", 0, 0,
                                std::nullopt, "reported"};
-          // Which kinds are bounded, and by what: src/verify/bounds.cpp (docs/check.md).
-          bool bounded = kind == "plain" || lib->name == "hd";
+          // Every kind is bounded, in every library: src/verify/bounds.cpp (docs/check.md).
           for (const auto& [k, sum] : byNetlist[kind]) {
             if (k == "all") continue;
             Layer1Row row = base;
@@ -303,11 +369,12 @@ void runCheck(const CheckCommand& o) {
             row.median = sum.median;
             row.worst = sum.worst;
             int at = -1;
-            if (const Bound* b = layer1Bound(k, kind, bounded)) {
-              double ref = b->id == BoundId::ShippedMedianExtractedFallCapacitance ? split : 0;
-              row.bound = b->upper(ref);
+            {
+              const Bound& b = layer1Bound(k, kind);
+              double ref = b.id == BoundId::ShippedMedianExtractedFallCapacitance ? split : 0;
+              row.bound = b.upper(ref);
               at = static_cast<int>(findings.size());
-              findings.push_back(judge(*b, fmt::format("layer 1 {} {} {} {}", lib->name, sc.name, kind, k), sum.median, ref));
+              findings.push_back(judge(b, fmt::format("layer 1 {} {} {} {}", lib->name, sc.name, kind, k), sum.median, ref));
             }
             layer1Rows.push_back(row);
             layer1Finding.push_back(at);
@@ -338,9 +405,9 @@ void runCheck(const CheckCommand& o) {
           sideBySide += "\n";
         }
       }
-    md += sideBySide + "\nNot bounded: `three_state_disable` (measured to the output leaving the pulled level by 10 % of "
-          "VDD, which the shipped tables do not; docs/char.md), and with extracted netlists `three_state_enable` (its own "
-          "precharge method). Extracted `fall_capacitance`: our rise and fall capacitances are the charges of settled "
+    md += sideBySide + "\nEvery kind is judged, three-state tables too (`three_state_disable` is timed to the output "
+          "leaving the pulled level by 10 % of VDD, docs/char.md; where that misses, data/unproven.md lists it). "
+          "Extracted `fall_capacitance`: our rise and fall capacitances are the charges of settled "
           "edges, equal by charge conservation, while the shipped fall is below the shipped rise by the split named in its "
           "row; its bound is 10 % plus that measured split.\n\n";
     md += "### Drive offset: ours against the shipped tables (model generation)\n\nThe slope of each arc's delay "
@@ -390,8 +457,9 @@ void runCheck(const CheckCommand& o) {
       if (kind != "all")
         findings.push_back(judge(layer2Bound(kind, false), fmt::format("layer 2 {} off-grid {}", lib->name, kind),
                                  sum.worst, 0, sum.worstSample->cell + " " + sum.worstSample->arc));
-    for (auto& f : consumersAccept(nc.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_new",
-                                   mapCells))
+    // The new corner's Liberty holds the sample's cells (the map sample may add cells only the
+    // shipped corners are characterised for).
+    for (auto& f : consumersAccept(nc.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_new", sample))
       findings.push_back(f);
     // The timed path: one stage per fan-out of PathSpec, cycling through the sample's
     // combinational cells.
@@ -442,7 +510,11 @@ void runCheck(const CheckCommand& o) {
     }
     // effort's CSV, read by its column names; the bound from the table, not from the CSV.
     std::string csvPath = out + "/effort/" + tags + ".csv";
-    for (const auto& row : readCsv(csvPath)) {
+    const auto rows = readCsv(csvPath);
+    if (rows.empty())
+      fail(717, "check: layer 3: {} holds no arc: effort wrote no fit to play back, and no rows prove nothing; rerun "
+                "`obleff effort` (its log names the arc it stopped on)", csvPath);
+    for (const auto& row : rows) {
       for (const char* name : {"library", "cell", "arc", "edge", "g", "p", "fit_residual", "heldout_worst"})
         if (!row.count(name)) fail(715, "check: {} has a row without {}: rerun `obleff effort`", csvPath, name);
       auto at = [&](const char* name) { return row.at(name); };
@@ -456,144 +528,27 @@ void runCheck(const CheckCommand& o) {
   }
   }
 
-  // Planted faults.
-  std::vector<Finding> faults;
-  if (o.plant == "all") {
-    const CellLibrary& L = *libs.back();   // hdll when both: the twin whose Cin is planted from hd
-    const CharacterisedCorner& nc = newCorner.at(L.name);
-    auto worstOn = [&](const LibertyCell& cell, const Subckt& net, const std::string& arcName, const std::string& kindPrefix) {
-      double w = 0;
-      for (const auto& e : onGridCheck(cell, net, nc.corner, 2, 99, ctx))
-        if ((arcName.empty() || e.arc == arcName) && startsWith(e.kind, kindPrefix)) w = std::max(w, e.error);
-      return w;
-    };
-    // (1) rise and fall swapped, (3) a wrong timing_sense: on the most asymmetric arc.
-    auto onAsymmetricArc = [&](const std::string& what, const std::function<void(TimingGroup&)>& plant) {
-      for (const auto& t : twins) {
-        LibertyCell copy = *findCell(nc.model, t.cellByLib.at(L.name));
-        TimingGroup* g = mostAsymmetricGroup(copy, 1.1);
-        if (!g) continue;
-        std::string arcName;
-        for (const auto& a : enumerateArcs(recogniseFunction(libraryNetlist(L).cell(copy.name))))
-          if (a.relatedPin == g->relatedPin && a.when == g->when && !a.isThreeState()) arcName = a.name();
-        plant(*g);
-        double w = worstOn(copy, libraryNetlist(L).cell(copy.name), arcName, "cell_");
-        faults.push_back(caught(boundOf(BoundId::OnGrid), what + " on " + copy.name + " " + arcName, w, 0,
-                                "on-grid delay error, tables read as STA reads them"));
-        return;
-      }
-      faults.push_back({what, false, "a rise and fall that differ by 10 %", "no such arc"});
-    };
-    onAsymmetricArc("rise and fall swapped", swapRiseAndFall);
-    onAsymmetricArc("timing_sense flipped", flipTimingSense);
-    // (2) capacitance unit off by 1000 (the text says ff where the numbers are pf).
-    {
-      std::string text = plantCapacitanceUnit(readFile(nc.path));
-      std::string p = dir + "/planted_unit.lib";
-      writeFileAtomic(p, text);
-      LibertyFile f = readLibertyFile(p);
-      LibertyLibrary m = libraryModel(f.library, p);
-      const LibertyCell& c = m.cells.front();
-      double w = worstOn(c, libraryNetlist(L).cell(c.name), "", "capacitance");
-      faults.push_back(caught(boundOf(BoundId::PinCapacitance),
-                              "capacitive_load_unit pf -> ff (every capacitance 1000x off) on " + c.name, w, 0,
-                              "layer 2 pin capacitance"));
-      fs::remove(p);
-    }
-    // (4) one transistor's length doubled in a cell's netlist.
-    {
-      const auto& t = twins.size() > 1 ? twins[1] : twins[0];
-      const LibertyCell* c = findCell(nc.model, t.cellByLib.at(L.name));
-      const Subckt& net = libraryNetlist(L).cell(c->name);
-      std::string pin = recogniseFunction(net).inputs.front(), which;
-      Subckt planted = doubleOneLength(net, pin, &which);
-      try {
-        double w = worstOn(*c, planted, "", "");
-        faults.push_back(caught(boundOf(BoundId::OnGrid), "length doubled: " + c->name + " " + which, w, 0,
-                                "layer 2 on-grid"));
-      } catch (const LogicLevelLost& e) {
-        // The copy no longer holds its level at this supply (hdll nor2_1 with MMN0 at l=0.3 at
-        // 0.232 V: Y rests at 0.2087 V, 10.04 % off its rail): caught by that value, the
-        // criterion mep's floor and char share (char/levels.hpp).
-        faults.push_back(caught(boundOf(BoundId::LogicLevel), "length doubled: " + c->name + " " + which,
-                                e.offRailFraction(), 0,
-                                fmt::format("resting output {:.4g} V against its rail {} V", e.level, formatDouble(e.rail))));
-      }
-    }
-    // (5) Cin of an hdll cell taken from its hd twin.
-    if (libs.size() == 2) {
-      const CellLibrary& A = *libs[0];
-      const auto& t = twins.size() > 1 ? twins[1] : twins[0];
-      std::string fullB = t.cellByLib.at(L.name), fullA = t.cellByLib.at(A.name);
-      const LibertyCell* ca = findCell(newCorner.at(A.name).model, fullA);
-      EffortRequest r;
-      r.library = &L;
-      r.liberty = &nc.model;
-      r.corner = nc.corner;
-      r.cells = {fullB};
-      std::string pin = ca->pins.front().name;
-      for (const auto& p : ca->pins) if (p.direction == "input") { pin = p.name; break; }
-      r.cinOverride[fullB + "/" + pin] = *findPin(*ca, pin)->capacitance;
-      auto le = measureLibraryEffort(r, ctx);
-      double w = 0;
-      for (const auto& pc : le.pins) if (pc.cell == fullB && pc.pin == pin) w = pc.error;
-      faults.push_back(caught(boundOf(BoundId::PinCapacitance), "Cin of " + fullB + " pin " + pin + " taken from " + fullA,
-                              w, 0, "effort's pin check"));
-    }
-    // (6) the MEP energy integral over half the cycle.
-    {
-      const Subckt& inv = libraryNetlist(L).cell(L.fullCellName("inv_1"));
-      EnergyBench b;
-      b.dut = &inv;
-      b.driver = &inv;
-      b.arc = enumerateArcs(recogniseFunction(inv)).front();
-      b.process = nc.corner.process;
-      b.temperature = nc.corner.temperature;
-      b.shunts = nc.corner.shunts;
-      b.plantHalfCycleWindow = true;
-      auto p = simulateEnergy(b, {nc.corner.vdd}, ctx);
-      double ratio = p[0].edyn / (p[0].switchedCapacitance * p[0].vdd * p[0].vdd);
-      faults.push_back(caught(boundOf(BoundId::ChargeRatio), "MEP energy integral over half the cycle (" + inv.name + ")",
-                              ratio, 0, "Edyn/(C.VDD^2)"));
-    }
-    // (7) one device's stress parameters dropped (sa = 0): the pull-up's drive changes.
-    if (kit.devices.stress) {
-      const auto& t = twins.size() > 1 ? twins[1] : twins[0];
-      const LibertyCell* c = findCell(nc.model, t.cellByLib.at(L.name));
-      const Subckt& net = libraryNetlist(L).cell(c->name);
-      std::string which;
-      Subckt planted = dropOneStress(net, recogniseFunction(net).inputs.front(), &which);
-      try {
-        faults.push_back(caught(boundOf(BoundId::OnGrid), "stress dropped: " + c->name + " " + which,
-                                worstOn(*c, planted, "", "cell_"), 0, "layer 2 on-grid delay"));
-      } catch (const LogicLevelLost& e) {
-        // Near the MEP the weaker pull-up may lose the level outright (hdll nor2_1 with MMP0's
-        // stress dropped at 0.1467 V: Y rests at 0.1178 V, 19.7 % off its rail): caught by that.
-        faults.push_back(caught(boundOf(BoundId::LogicLevel), "stress dropped: " + c->name + " " + which,
-                                e.offRailFraction(), 0,
-                                fmt::format("resting output {:.4g} V against its rail {} V", e.level, formatDouble(e.rail))));
-      }
-    }
+  // Every listed configuration this run covers is measured: a row whose check no finding
+  // names fails (a list that no longer matches the check's words would excuse nothing).
+  for (const auto& r : unproven) {
+    bool covered = r.models == kit.devices.models && r.stress == kit.devices.stress &&
+                   std::any_of(libs.begin(), libs.end(), [&](const CellLibrary* l) { return l->name == r.library; }) &&
+                   std::count(shippedCorners.begin(), shippedCorners.end(), r.corner) &&
+                   std::count(shippedNetlists.begin(), shippedNetlists.end(), r.netlist);
+    if (covered && std::none_of(findings.begin(), findings.end(), [&](const Finding& f) { return f.what == r.checkText(); }))
+      findings.push_back({fmt::format("{} row {} `{}` measured", o.unproven, r.id, r.checkText()), false,
+                          "a finding of this run with the row's text", "none: the row names no check of this run"});
   }
 
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-  // A failed check that UNMET.md lists is unmet, not failed; a listed one that passes gets a note.
-  const auto listed = listedBy(findings, unmetRows);
-  const CheckTally tl = tally(findings, listed, faults);
-  int missed = 0;
+  // A check data/unproven.md lists is a listed miss, not a failure; a listed one that passes gets a note.
+  const auto listed = listedBy(findings, unproven);
+  const CheckTally tl = tally(findings, listed);
   // Every bound and every value from the one table (src/verify/bounds.cpp).
   md += "## Checks\n\n| check | bound | value | result |\n|---|---|---|---|\n";
   for (size_t i = 0; i < findings.size(); ++i)
     md += fmt::format("| {} | {} | {} | {} |\n", findings[i].what, findings[i].bound, findings[i].value,
                       resultText(findings[i], listed[i]));
-  if (!faults.empty()) {
-    md += "\n## Planted faults (each on a copy; caught = a value outside its bound)\n\n| fault | caught when | value | "
-          "caught |\n|---|---|---|---|\n";
-    for (const auto& f : faults) {
-      md += fmt::format("| {} | {} | {} | {} |\n", f.what, f.bound, f.value, f.ok ? "yes" : "**NO**");
-      missed += !f.ok;
-    }
-  }
   if (!tl.metNotes.empty()) {
     md += "\n## Notes\n\n";
     for (const auto& n : tl.metNotes) md += "- " + n + "\n";
@@ -605,37 +560,35 @@ void runCheck(const CheckCommand& o) {
   if (!layer1Rows.empty()) writeLayer1Csv(dir + "/layer1.csv", layer1Rows);
   writeFileAtomic(dir + "/report.md", md);
   std::cout << md;
-  // The closing lines CI reads: every check and every planted fault counts once.
+  // The closing lines CI reads: every check counts once.
   std::cout << "\ncheck: " << tl.line() << "\n";
   for (const auto& n : tl.metNotes) std::cout << "check: " << n << "\n";
   std::cout << std::flush;
   if (tl.failed)
-    fail(713, "check: {} check(s) failed (not listed in {}) and {} planted fault(s) not caught; see {}/report.md",
-         tl.failed - missed, o.unmet, missed, dir);
+    fail(713, "check: {} check(s) outside their bounds and not listed in {}; see {}/report.md", tl.failed, o.unproven,
+         dir);
 }
 
 } // namespace
 
 void setupCheckCommand(CLI::App& app, std::function<void()>& action) {
   static CheckCommand o;
-  auto* cmd = app.add_subcommand("check", "prove what obleff writes: shipped corners, new corner, effort; planted faults");
+  auto* cmd = app.add_subcommand("check", "prove what obleff writes: shipped corners, new corner, effort, the MEP bench, consumers");
   cmd->add_option("--libs", o.libs, "libraries, comma-separated")->capture_default_str();
   cmd->add_option("--sample", o.sample, "cell list of the fixed sample")->capture_default_str();
   cmd->add_option("--map-sample", o.mapSample, "cells for the shipped corners and the Yosys map (default: the sample)");
-  cmd->add_option("--plant", o.plant, "all: plant the six faults on copies and require each caught")
-      ->check(CLI::IsMember({"", "all"}));
   cmd->add_option("--shipped", o.shipped, "shipped corners to compare with (comma-separated, empty for none)")
       ->capture_default_str();
   cmd->add_option("--shipped-netlists", o.shippedNetlists, "netlist kinds compared at the shipped corners")
       ->capture_default_str();
-  cmd->add_option("--layers", o.layers, "layers to run: 1 shipped corners, 2 new corner, 3 effort (e.g. 1 or 1,2,3)")
+  cmd->add_option("--layers", o.layers, "layers to run: mep the minimum-energy bench, 1 shipped corners, 2 new corner, 3 effort (e.g. 1 or mep,1,2,3)")
       ->capture_default_str();
   cmd->add_option("--target", o.target, "grid target of char at the new corner (allowed midpoint miss)")
       ->capture_default_str();
   cmd->add_option("--off-grid-points", o.offGridPoints, "random off-grid points per arc")->capture_default_str();
   addCornerOptions(cmd, o.corner);
   addCommonSimOptions(cmd);
-  cmd->add_option("--unmet", o.unmet, "UNMET.md: a failed check a row's what names verbatim is unmet, not failed")
+  cmd->add_option("--unproven", o.unproven, "the configurations not proven: a check a row names is a listed miss")
       ->capture_default_str();
   cmd->add_flag("--list-bounds", o.listBounds, "print the bounds every check is judged by (Markdown) and exit");
   cmd->add_option("--join-layer1", o.joinLayer1,

@@ -148,6 +148,11 @@ void runMep(const MepOptions& o) {
     j["load"] = o.load;
     j["activity"] = o.activity;
     j["logic_level_floor"] = floor;
+    // Each switching supply's Edyn and switched capacitance (AC probe): check judges their
+    // ratio, the bench's own test of its integral (a window that misses an edge shows there).
+    for (const auto& p : r.points)
+      if (p.switches)
+        j["points"].push_back({{"vdd", p.vdd}, {"edyn", p.edyn}, {"switched_capacitance", p.switchedCapacitance}});
     j["floor_cell"] = floorCell;
     j["levels_of"] = o.levelsOf;
     j["shunts"] = {{"chosen_at_vdd", lo}, {"gmin", bench.shunts.gmin}, {"dc_abstol", bench.shunts.dcAbstol}};

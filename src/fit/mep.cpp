@@ -122,6 +122,10 @@ StoredMep readStoredMep(const std::string& outDir, const CellLibrary& lib, const
     m.edyn = j.at("edyn").get<double>();
     m.estat = j.at("estat").get<double>();
     m.delay = j.at("delay").get<double>();
+    for (const auto& p : j.at("points"))
+      m.points.push_back({p.at("vdd").get<double>(), p.at("edyn").get<double>(),
+                          p.at("switched_capacitance").get<double>()});
+    if (m.points.empty()) fail(305, "{}: no switching supply in the minimum-energy result; run `obleff mep` again", p);
     return m;
   } catch (const nlohmann::json::exception& e) {
     fail(304, "{}: malformed minimum-energy result ({}); run `obleff mep` again", p, e.what());

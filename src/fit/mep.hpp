@@ -42,6 +42,11 @@ std::string mepResultPath(const std::string& outDir, const CellLibrary& lib, con
                           const std::string& process, double temperature, const std::string& netlist = "plain");
 struct StoredMep {
   double vdd = 0, etot = 0, edyn = 0, estat = 0, delay = 0;
+  struct Point {
+    double vdd = 0, edyn = 0, switchedCapacitance = 0;
+    double chargeRatio() const { return edyn / (switchedCapacitance * vdd * vdd); }
+  };
+  std::vector<Point> points;   // every switching supply of the sweep
   std::string path;
 };
 // Error naming the `obleff mep` command to run when there is none.

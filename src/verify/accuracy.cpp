@@ -250,20 +250,48 @@ std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& c
 }
 
 namespace {
-// Each shipped combinational timing group with ours for the same pin, type and when (a
-// shipped group without `when` goes with each of ours for that pin and type).
+// Each shipped timing group with ours for the same pin, type and when (a shipped group without
+// `when` goes with each of ours for that pin and type). Nothing is skipped: an output pin, or a
+// group of either side, without its counterpart is an error (757, 758), never a smaller sample.
 template <typename F>
 void forMatchingGroups(const LibertyCell& ours, const LibertyCell& shipped, F&& f) {
+  for (const LibertyCell* side : {&shipped, &ours})
+    for (const auto& p : side->pins) {
+      if (p.direction == "input") continue;
+      const LibertyCell& other = side == &ours ? shipped : ours;
+      if (!findPin(other, p.name))
+        fail(757, "{}: {} Liberty has output pin {} and {} has none: the two cells are not the same cell", ours.name,
+             side == &ours ? "our" : "the shipped", p.name, side == &ours ? "the shipped one" : "ours");
+    }
+  std::vector<std::vector<bool>> oursUsed;
+  for (const auto& op : ours.pins) oursUsed.emplace_back(op.timing.size(), false);
   for (const auto& sp : shipped.pins) {
+    if (sp.direction == "input") continue;
     const LibertyPin* op = findPin(ours, sp.name);
-    if (!op || sp.direction == "input") continue;
-    for (const auto& st : sp.timing)
-      for (const auto& ot : op->timing) {
+    auto& used = oursUsed[op - ours.pins.data()];
+    for (const auto& st : sp.timing) {
+      bool any = false;
+      for (size_t k = 0; k < op->timing.size(); ++k) {
+        const TimingGroup& ot = op->timing[k];
         if (ot.relatedPin != st.relatedPin || ot.timingType != st.timingType) continue;
         if (!st.when.empty() && ot.when != st.when) continue;
+        any = used[k] = true;
         f(sp, st, ot);
       }
+      if (!any)
+        fail(758, "{} pin {}: the shipped timing group (related_pin {}, {}{}) has none of ours with the same pin, "
+                  "type and when: our Liberty lacks an arc the kit's has; rerun `obleff char` for the cell",
+             ours.name, sp.name, st.relatedPin, st.timingType, st.when.empty() ? "" : ", when " + st.when);
+    }
   }
+  for (size_t p = 0; p < ours.pins.size(); ++p)
+    for (size_t k = 0; k < ours.pins[p].timing.size(); ++k)
+      if (!oursUsed[p][k]) {
+        const TimingGroup& ot = ours.pins[p].timing[k];
+        fail(758, "{} pin {}: our timing group (related_pin {}, {}{}) has no shipped group with the same pin, type "
+                  "and when: the two Liberty files time different arcs", ours.name, ours.pins[p].name, ot.relatedPin,
+             ot.timingType, ot.when.empty() ? "" : ", when " + ot.when);
+      }
 }
 std::string arcLabel(const LibertyPin& sp, const TimingGroup& st, const TimingGroup& ot) {
   return st.relatedPin + "_to_" + sp.name + (ot.when.empty() ? "" : " when " + ot.when);
@@ -297,14 +325,20 @@ std::vector<ErrorSample> driveRatios(const LibertyCell& ours, const LibertyCell&
 std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const LibertyCell& shipped, bool leakage) {
   std::vector<ErrorSample> samples;
   for (const auto& sp : shipped.pins) {
+    if (sp.direction != "input") continue;
     const LibertyPin* op = findPin(ours, sp.name);
-    if (!op || sp.direction != "input") continue;
+    if (!op)
+      fail(757, "{}: the shipped Liberty has input pin {} and ours has none: the two cells are not the same cell",
+           ours.name, sp.name);
     const std::pair<const std::optional<double>*, const std::optional<double>*> caps[] = {
         {&op->capacitance, &sp.capacitance}, {&op->riseCapacitance, &sp.riseCapacitance},
         {&op->fallCapacitance, &sp.fallCapacitance}};
     const char* names[] = {"capacitance", "rise_capacitance", "fall_capacitance"};
-    for (int k = 0; k < 3; ++k)
-      if (*caps[k].first && *caps[k].second) {
+    for (int k = 0; k < 3; ++k) {
+      if (caps[k].first->has_value() != caps[k].second->has_value())
+        fail(759, "{} pin {}: {} has {} and {} has none: a figure on one side only cannot be compared", ours.name,
+             sp.name, *caps[k].first ? "our Liberty" : "the shipped Liberty", names[k], *caps[k].first ? "the shipped" : "ours");
+      if (*caps[k].first) {
         ErrorSample s;
         s.cell = ours.name;
         s.arc = sp.name;
@@ -314,7 +348,12 @@ std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const Liber
         s.error = std::abs(s.table - s.reference) / std::abs(s.reference);
         samples.push_back(s);
       }
+    }
   }
+  for (const auto& op : ours.pins)
+    if (op.direction == "input" && !findPin(shipped, op.name))
+      fail(757, "{}: our Liberty has input pin {} and the shipped one has none: the two cells are not the same cell",
+           ours.name, op.name);
   if (leakage) {
     auto l = compareLeakageWithShipped(ours, shipped);
     samples.insert(samples.end(), l.begin(), l.end());
@@ -324,7 +363,11 @@ std::vector<ErrorSample> compareWithShipped(const LibertyCell& ours, const Liber
     const std::optional<TableModel>* ours4[4] = {&ot.cellRise, &ot.cellFall, &ot.riseTransition, &ot.fallTransition};
     const std::optional<TableModel>* ship4[4] = {&st.cellRise, &st.cellFall, &st.riseTransition, &st.fallTransition};
     for (int kind = 0; kind < 4; ++kind) {
-      if (!*ours4[kind] || !*ship4[kind]) continue;
+      if (ours4[kind]->has_value() != ship4[kind]->has_value())
+        fail(759, "{} {}: {} has a {} table and {} has none: a table on one side only cannot be compared", ours.name,
+             arc, *ours4[kind] ? "our Liberty" : "the shipped Liberty", tableKindName(kind),
+             *ours4[kind] ? "the shipped one" : "ours");
+      if (!*ours4[kind]) continue;
       const TableModel& sh = **ship4[kind];
       for (size_t i = 0; i < sh.index1.size(); ++i)
         for (size_t j = 0; j < sh.index2.size(); ++j) {

@@ -49,10 +49,10 @@ const std::vector<Bound>& boundTable() {
        {K::Delay, K::Transition, K::Capacitance, K::Leakage}, -kOpen, 0.25, 0, 0, "", true,
        "the issues: plain netlists carry no wiring and no junction capacitance"},
       {BoundId::ShippedMedianExtracted, "shipped_median_extracted",
-       "layer 1: hd cells re-extracted with Magic against the shipped tables, raw", "median",
+       "layer 1: cells re-extracted with Magic against the shipped tables, raw", "median",
        {K::Delay, K::Transition, K::Capacitance, K::Leakage}, -kOpen, 0.10, 0, 0, "", true,
        "the issues; nothing divided out: the drive offset (ours / shipped slope of delay against load, from "
-       "device models the kit does not ship) is reported beside (docs/extraction.md); hdll extracted reported"},
+       "device models the kit does not ship) is reported beside (docs/extraction.md); hd and hdll alike"},
       {BoundId::ShippedMedianExtractedFallCapacitance, "shipped_median_extracted_fall_capacitance",
        "layer 1: extracted fall_capacitance against the shipped", "median", {K::Capacitance}, -kOpen, 0.10, 0, 1,
        "the shipped tables' median (rise - fall)/fall split", true,
@@ -63,7 +63,7 @@ const std::vector<Bound>& boundTable() {
        "= char's convergence tolerance (char/characterize.hpp): a rerun of an index point must reproduce it"},
       {BoundId::OffGrid, "off_grid", "layer 2: a direct run off the index points against the table's interpolation",
        "worst", {K::Delay, K::Transition, K::Energy}, -kOpen, 0.05, 0, 0, "", true,
-       "the issue; the grid targets 2 % at its midpoints"},
+       "the issue; char's grid targets 4 % at its midpoints by default (kDefaultGridTarget), inside this bound"},
       {BoundId::PinCapacitance, "pin_capacitance",
        "Liberty capacitance against the input charge of direct runs, beyond the spread across sensitising states",
        "worst", {K::Capacitance}, -kOpen, 0.02, 0, 0, "", true, "measured <= 0.13 % at 1.8 V (docs/effort.md)"},
@@ -162,23 +162,22 @@ const Bound& layer2Bound(const std::string& sampleKind, bool onGrid) {
   fail(732, "layer 2 judges table samples, not '{}'", sampleKind);
 }
 
-const Bound* layer1Bound(const std::string& kind, const std::string& netlist, bool boundedLibrary) {
+const Bound& layer1Bound(const std::string& kind, const std::string& netlist) {
   figureKindOf(kind);   // a kind no bound knows is an error (730), never left unbounded
-  if (!boundedLibrary || startsWith(kind, "three_state_disable:")) return nullptr;
-  if (netlist == "plain") return &boundOf(BoundId::ShippedMedianPlain);
+  if (netlist == "plain") return boundOf(BoundId::ShippedMedianPlain);
   if (netlist != "extracted") fail(733, "layer 1: no bound for netlists '{}' (plain or extracted)", netlist);
-  if (startsWith(kind, "three_state_enable:")) return nullptr;
-  return &boundOf(kind == "fall_capacitance" ? BoundId::ShippedMedianExtractedFallCapacitance
-                                             : BoundId::ShippedMedianExtracted);
+  // The one bound wider than 10 % with extracted netlists, by a measured reason: our rise and
+  // fall capacitances are the charges of settled edges, equal by charge conservation (within
+  // 0.1 %), while the shipped tables' fall is below their rise by a split of their own (hd
+  // median 8.73 % at tt, 11.30 % at ss -40 C, 6.62 % at ff 100 C; the landing check of
+  // 2026-12-17), which no model of ours can follow: 10 % plus that split, measured each run.
+  return boundOf(kind == "fall_capacitance" ? BoundId::ShippedMedianExtractedFallCapacitance
+                                            : BoundId::ShippedMedianExtracted);
 }
 
 Finding judge(const Bound& b, const std::string& what, double value, double ref, const std::string& where) {
   return {what, b.passes(value, ref), b.statistic + " " + b.text(ref),
           b.show(value) + (where.empty() ? "" : " (" + where + ")")};
-}
-
-Finding caught(const Bound& b, const std::string& what, double value, double ref, const std::string& by) {
-  return {what, !b.passes(value, ref), "outside " + b.text(ref), b.show(value) + (by.empty() ? "" : " (" + by + ")")};
 }
 
 std::string boundTableMarkdown() {

@@ -71,12 +71,10 @@ const Bound& boundNamed(const std::string& name);   // error 731 if none
 // The layer-2 bound of an error sample: timing and internal-energy tables on-grid (a rerun
 // of an index point) or off-grid, pin capacitance, leakage per state.
 const Bound& layer2Bound(const std::string& sampleKind, bool onGrid);
-// The layer-1 bound of a table kind's raw median at a shipped corner, or nullptr where the
-// kind is reported, not bounded (see docs/check.md): plain netlists bound every kind but
-// three_state_disable (leakage_power and cell_leakage_power too); extracted ones (hd only)
-// every kind but three_state_disable and three_state_enable, fall_capacitance with the shipped
-// tables' own rise/fall split added.
-const Bound* layer1Bound(const std::string& kind, const std::string& netlist, bool boundedLibrary);
+// The layer-1 bound of a table kind's raw median at a shipped corner: every kind, every library,
+// three-state tables included (see docs/check.md): plain netlists 25 %, extracted ones 10 %,
+// extracted fall_capacitance with the shipped tables' own rise/fall split added.
+const Bound& layer1Bound(const std::string& kind, const std::string& netlist);
 
 // One judged figure as the report prints it: what, the bound applied (from the table), the
 // value seen, pass or fail.
@@ -88,8 +86,6 @@ struct Finding {
 };
 // The figure judged by its bound: ok when it passes.
 Finding judge(const Bound& b, const std::string& what, double value, double ref = 0, const std::string& where = "");
-// A planted fault judged by the bound its value must leave: ok (caught) when it does not pass.
-Finding caught(const Bound& b, const std::string& what, double value, double ref = 0, const std::string& by = "");
 // The whole table as Markdown (name, figure, kinds, bound, basis), for the reports.
 std::string boundTableMarkdown();
 

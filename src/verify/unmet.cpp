@@ -55,7 +55,7 @@ std::vector<UnmetRow> readUnmet(const std::string& path) {
       state = 2;
     } else if (trim(line).rfind('|', 0) == 0) {
       auto c = cells(line);
-      if (c.size() > 2) rows.push_back({c[1], c[2]});
+      if (c.size() > 2) rows.push_back({c[1], c[2], c.size() > 4 ? c[4] : ""});
     } else {
       break;
     }
@@ -74,53 +74,6 @@ const UnmetRow* rowListing(const std::vector<UnmetRow>& rows, const std::string&
       if (!pre && !post) return &r;
     }
   return nullptr;
-}
-
-std::vector<std::string> listedBy(const std::vector<Finding>& findings, const std::vector<UnmetRow>& rows) {
-  std::vector<std::string> ids;
-  for (const auto& f : findings) {
-    const UnmetRow* r = rowListing(rows, f.what);
-    ids.push_back(r ? r->id : "");
-  }
-  return ids;
-}
-
-std::string resultWord(const Finding& f, const std::string& row) {
-  if (f.ok) return "pass";
-  return row.empty() ? "fail" : "unmet " + row;
-}
-
-std::string resultText(const Finding& f, const std::string& row) {
-  if (f.ok) return row.empty() ? "pass" : "pass; met: UNMET row " + row + " can go";
-  return row.empty() ? "**FAIL**" : "unmet (" + row + ")";
-}
-
-CheckTally tally(const std::vector<Finding>& findings, const std::vector<std::string>& listed,
-                 const std::vector<Finding>& faults) {
-  CheckTally t;
-  for (size_t i = 0; i < findings.size(); ++i) {
-    const Finding& f = findings[i];
-    const std::string& row = listed.at(i);
-    if (f.ok) {
-      ++t.passed;
-      if (!row.empty()) t.metNotes.push_back("met: UNMET row " + row + " can go (" + f.what + ": " + f.value + ")");
-    } else if (!row.empty()) {
-      ++t.unmet;
-      if (std::find(t.unmetRows.begin(), t.unmetRows.end(), row) == t.unmetRows.end()) t.unmetRows.push_back(row);
-    } else {
-      ++t.failed;
-    }
-  }
-  for (const auto& f : faults) ++(f.ok ? t.passed : t.failed);
-  return t;
-}
-
-std::string CheckTally::line() const {
-  std::string rows;
-  for (const auto& r : unmetRows) rows += (rows.empty() ? "" : ", ") + r;
-  return fmt::format("{} passed, {} unmet{}, {} failed", passed, unmet,
-                     rows.empty() ? "" : " (UNMET.md row" + std::string(unmetRows.size() > 1 ? "s " : " ") + rows + ")",
-                     failed);
 }
 
 } // namespace obleff

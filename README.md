@@ -16,9 +16,12 @@ Run the tests (what `.ci/run` runs; it needs no HOME):
 
 It builds, runs every unit test and real-run test through ctest (a test that ctest skips or
 leaves disabled fails it unless `UNMET.md` names it), then the landing check (`obleff check`
-on `tests/cases/check_sample.txt` with every planted fault), which ends on
-`check: N passed, M unmet (UNMET.md rows ...), K failed` and fails only on a check that `UNMET.md`
-does not list by its text. `.ci/run` prints `UNMET.md` at its end, green or red.
+on `tests/cases/check_sample.txt`, with a user's defaults), which ends on
+`check: N passed, M listed misses (not proven, data/unproven.md rows ...), K failed` and fails on any check
+outside its bound that `data/unproven.md` (the configurations not proven, which `char` refuses) does not list,
+then the seven planted faults (`scripts/faults.sh`: each a patch in `tests/faults/` applied to a copy of the
+sources and caught by the same check's value on its own arc), which end on `faults: N of 7 caught`. `.ci/run`
+prints `UNMET.md` at its end, green or red.
 
 `scripts/setup.sh` checks what only the `chip` machine provides (OpenSTA `sta`, Magic for
 `--netlist extracted`, the sky130A kit under `$PDK_ROOT` with hdll beside it) and names what is
@@ -39,10 +42,10 @@ holds a row.
 | `obleff cells --libs hd,hdll --cells tests/cases/cells.txt` | each listed cell in every library, or its same-function twin |
 | `obleff cache stats\|prune [--cache DIR] [--max-age DAYS] [--max-size 500M]` | the cache of finished simulation points |
 | `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f] [--levels-of cells.txt\|none] [--netlist plain\|extracted]` | minimum-energy supply, searched no lower than where every cell of `--levels-of` (default: the mission set) holds its logic levels: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
-| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.02] [--index-from CORNER]` | NLDM Liberty per library at the new corner (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere; on one machine the cell jobs share make's jobserver, so any cell uses the cores the finished ones left and at most `-j` ngspice run at once); how each number is measured: `docs/char.md`, `docs/power.md`; `--netlist extracted` re-extracts each cell from its layout with Magic: `docs/extraction.md` |
+| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.04] [--index-from CORNER]` | NLDM Liberty per library at the new corner (refused, error 764, for a configuration `data/unproven.md` lists as not proven) (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere; on one machine the cell jobs share make's jobserver, so any cell uses the cores the finished ones left and at most `-j` ngspice run at once); how each number is measured: `docs/char.md`, `docs/power.md`; `--netlist extracted` re-extracts each cell from its layout with Magic: `docs/extraction.md` |
 | `obleff effort --libs hd,hdll --ref-load 20f [--vdd mep\|VOLTS --temp 25] [--cells FILE]` | g, p, tau per arc and edge, hd and hdll side by side (Markdown and CSV under `results/effort/`), FO4, textbook comparison, held-out playback; `docs/effort.md` |
 | `obleff compare --libs hd,hdll [--cells cells.txt] --vdd mep\|VOLTS --temp 25 [--temps -40,0,25,85,125] [--activity 1] [--depth 20] [--run-mep] [--netlist plain\|extracted]` | hd or hdll, twin by twin: each cell at its fan-out-of-4 point (direct runs) at each library's minimum-energy supply: area, Cin, delay (s and FO4), energy per output cycle, leakage, energy per operation and EDP, a verdict per pair and overall, and the temperature at which the overall verdict flips; Markdown, CSV and an energy-vs-delay PNG under `results/compare/` (`docs/power.md`) |
-| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers 1,2,3] [--plant all]` | runs mep, char and effort afresh, then proves them in three layers with histograms (text and PNG) and, with `--plant all`, seven planted faults each caught by a value; writes only under its `--out` (default `results/check`: its mep, char and effort results too, never over those stored under `results/`), report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`); `--list-bounds` prints the one table of bounds every check is judged by (`src/verify/bounds.cpp`); a failed check that a row of `UNMET.md` (`--unmet`) names is reported unmet, not failed; layer 1 (timing, pin capacitance, `leakage_power` per state and `cell_leakage_power` against the shipped) writes every median and each drive offset to `<out>/layer1.csv` (`scripts/layer1_models.sh`: layer 1 under each device choice, joined into `docs/layer1_models.md`) |
+| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers mep,1,2,3]` | runs mep, char and effort afresh with a user's defaults, then proves them in three layers and the minimum-energy bench, with histograms (text and PNG); writes only under its `--out` (default `results/check`: its mep, char and effort results too, never over those stored under `results/`), report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`); `--list-bounds` prints the one table of bounds every check is judged by (`src/verify/bounds.cpp`); a check outside its bound that `data/unproven.md` (`--unproven`) lists is reported as a listed miss with its value, any other fails; layer 1 (timing, pin capacitance, `leakage_power` per state and `cell_leakage_power` against the shipped) writes every median and each drive offset to `<out>/layer1.csv` (`scripts/layer1_models.sh`: layer 1 under each device choice, joined into `docs/layer1_models.md`) |
 
 `obleff --help` and `obleff <command> --help` list every option with its default.
 
@@ -91,7 +94,7 @@ comparison (`compare --netlist extracted`) was not run to its end for the sample
 | `src/char` | timing arcs, arc and three-state simulation, adaptive grids, energy bench, cell characterisation |
 | `src/fit` | minimum-energy search, logical-effort fits and the textbook's resistor-network effort |
 | `src/liberty` | Liberty model, writer, reader of tables |
-| `src/verify` | the one table of bounds (`bounds.cpp`), accuracy checks (on-grid, off-grid, against shipped tables), layer 1's CSV, its reader and the page joining several (`layer1.cpp`), UNMET.md as check reads it (`unmet.cpp`), timed paths, planted faults, histograms, plots |
+| `src/verify` | the one table of bounds (`bounds.cpp`), accuracy checks (on-grid, off-grid, against shipped tables), layer 1's CSV, its reader and the page joining several (`layer1.cpp`), the configurations not proven (`unproven.cpp`, `data/unproven.md`) and UNMET.md as the tests read it (`unmet.cpp`), timed paths, histograms, plots; the planted faults are patches (`tests/faults/`, run by `scripts/faults.sh`), not code of the product |
 | `tcl/` | OpenSTA and Yosys scripts the tests run on every written Liberty |
 | `src/cli` | one thin file per command |
 | `templates/` | SPICE deck templates (files; `{{name}}` placeholders; a `*@points-begin/end` block repeated per point inside one `.control` loop, so models load once per deck) |

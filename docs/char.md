@@ -171,7 +171,11 @@ Two transients per point, each from its own DC operating point (as for combinati
   minimum-energy corner (0.21 V): 89 fF, 53 ms.
 - Adaptive bisection on both axes (`src/char/grid.cpp`), start 3x3 (geometric). The miss of a
   midpoint is |a-b| / max(|b|, 0.1 x input slew) (delays change sign for slow inputs, where a
-  tenth of the input transition is the scale); the target is 2 % (`--target`).
+  tenth of the input transition is the scale); the target is 4 % by default (`--target`;
+  `kDefaultGridTarget`), the target the landing check runs char with and proves under its 5 %
+  off-grid bound. It was 2 % until issue 30: at the minimum-energy corner that default cost the
+  new corner's char about twice what the landing check could prove within its time (UNMET U30),
+  so the default became what the check proves rather than the check proving a default no user had.
   1. Each axis is bisected along three lines of the other (its first, middle and last index):
      an index goes in where linear interpolation misses the simulated interval midpoint by more
      than the target, worst intervals first, until those lines are within it.

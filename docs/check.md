@@ -1,23 +1,30 @@
 # `obleff check`: what it proves and how
 
-`obleff check [--libs hd,hdll] [--sample tests/cases/check_sample.txt] [--vdd mep --temp 25]
+`obleff check [--libs hd,hdll] [--sample tests/cases/check_sample.txt] [--map-sample FILE] [--vdd mep --temp 25]
 [--shipped tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95] [--shipped-netlists plain,extracted]
-[--layers 1,2,3] [--target 0.02] [--plant all] [--unmet UNMET.md]` writes the models afresh through the commands a
-user runs (`mep` with its default `--levels-of`, the mission set, so the new corner is the supply a
-user's `obleff mep` gives, `char` at the new corner and at each shipped
-corner with each netlist kind, `effort`), then checks them. `--layers 1` runs only what layer 1
-needs (the shipped corners), and so on. `obleff check --list-bounds` prints the bounds every
-check is judged by, and exits. Report:
+[--layers mep,1,2,3] [--unproven data/unproven.md]` writes the models afresh through the commands a
+user runs, with a user's defaults (`mep` with its default `--levels-of`, the mission set, so the new corner is the
+supply a user's `obleff mep` gives; `char` at the new corner with its default grid target, and at each shipped
+corner with each netlist kind; `effort`), then checks them. `--layers 1` runs only what layer 1
+needs (the shipped corners), `--layers mep` only the minimum-energy bench, and so on. `obleff check --list-bounds`
+prints the bounds every check is judged by, and exits. Report:
 `<out>/report.md` (default `results/check/report.md`; the check writes only under its `--out`: its mep, char and effort results too, never over those stored under `results/`), with a text histogram and a gnuplot PNG per table kind and library.
-It exits non-zero if any check is outside its bound and not listed in `UNMET.md`, or any planted fault is not
-caught. `UNMET.md` (`--unmet FILE`, default the repository's) is read as `scripts/unmet.sh` reads it: a failed
-check whose text (the report's `check` column, e.g. `layer 1 hd tt_025C_1v80 extracted cell_rise`) stands
-verbatim, as whole words, in some row's `what` is reported `unmet (U<n>)` with its measured value, counted apart,
-and does not fail the check (the rule `scripts/test.sh` applies to a skipped test); a listed check that passes gets
-the note `met: UNMET row U<n> can go`. The closing line: `check: N passed, M unmet (UNMET.md rows ...), K failed`.
+
+**Nothing excuses a check but the list of configurations not proven.** `data/unproven.md` names each
+configuration (library, netlist kind, devices, corner) where a check misses its accuracy bound, with the check
+(its table kind) and its measured value. `obleff char` refuses to write a Liberty for a listed configuration
+(error 764, naming every row of it and its value); the check measures each listed configuration on every run all
+the same (through the same char run, in its own folder, the Liberty's header saying `NOT PROVEN` and naming the
+rows) and reports each listed check as `listed miss (U<n>)` with its value, counted apart, without failing. Any
+other check outside its bound fails the check (error 713): layer 1, layer 2, the timed paths and the consumers
+alike; UNMET.md excuses none of them. A listed check that passes gets the note `listed U<n> passes: its row can
+leave`; a listed row of a configuration the run covers that names no check of the run fails (the list must keep
+the check's words). UNMET.md carries the same rows (`CheckUnproven.TheListAndUnmetHoldTheSameRows`). The closing
+line: `check: N passed, M listed misses (not proven, data/unproven.md rows ...), K failed`.
+
 Layer 1 also writes every median it reports and each drive offset to `<out>/layer1.csv` (columns library, corner,
 netlist, models, stress, kind, median, worst, bound, result; errors and bounds as fractions, offsets as ratios;
-result pass, fail, `unmet U<n>` or reported); `scripts/layer1_models.sh` runs layer 1 under each of the four device
+result pass, fail, `listed miss U<n>` or reported); `scripts/layer1_models.sh` runs layer 1 under each of the four device
 choices (`--models combined|binned`, with and without `--no-stress`) and joins their CSVs into
 `docs/layer1_models.md` (`obleff check --join-layer1 a.csv,b.csv,...` prints that page).
 `scripts/test.sh` (and so `.ci/run`) runs it after the unit tests with an empty cache.
@@ -25,7 +32,7 @@ choices (`--models combined|binned`, with and without `--no-stress`) and joins t
 Layer 1 judges leakage as it judges the tables: every `leakage_power` state of a shipped cell against ours of the
 same inputs, and `cell_leakage_power` as its own kind, by the median of |ours - shipped| / shipped per library,
 corner and netlist kind (rows `layer 1 hd tt_025C_1v80 plain leakage_power` and `... cell_leakage_power`, in the
-report and in `layer1.csv`), under the same bounds: 25 % plain, 10 % hd extracted, hdll extracted reported. States
+report and in `layer1.csv`), under the same bounds: 25 % plain, 10 % extracted (hd and hdll). States
 are matched by their logic, not their text: both `when`s are parsed as Liberty boolean expressions (`!A&B`, `B&!A`,
 `A' B`, brackets, `*`, `|`; `src/liberty/boolean.hpp`) into the input assignments they hold for, and two states are
 the same when those sets are. A shipped state ours lacks (750), one of ours the shipped cell lacks (751), a
@@ -33,8 +40,9 @@ the same when those sets are. A shipped state ours lacks (750), one of ours the 
 0 (754), a `when` that does not parse (459), a side with no `leakage_power` state at all (756) are errors that stop
 the check, naming the two libraries, never a state left out; so is a cell of ours the shipped library lacks (755).
 The kit's hdll `ss_n40C_1v44` states no leakage for 290 of its 324 cells (no `leakage_power` state,
-`cell_leakage_power : 0`; the sample's inv_1, nor2_1 and buf_1 among them), so layer 1 with hdll at that corner
-stops on 756; hd states it for 416 of 428 cells there, and both libraries at tt and ff. Units: each library's values are read in its own header's
+`cell_leakage_power : 0`; the sample's inv_1, nor2_1 and buf_1 among them): nothing to judge ours by, which is a
+failed check of its own (`layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference`, listed in data/unproven.md);
+hd states it for 416 of 428 cells there, and both libraries at tt and ff. Units: each library's values are read in its own header's
 `leakage_power_unit` (the kit's hd and hdll state "1nW" at every shipped corner; ours writes "1nW"); a library
 with leakage values and no `leakage_power_unit` is error 457, never read in a default unit. The report adds the
 signed median (ours - shipped) / shipped per kind, which says which side is higher. With the plain netlists the
@@ -51,9 +59,9 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 
 | layer | what | bound | basis |
 |---|---|---|---|
-| 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables; pin capacitances; `leakage_power` per state and `cell_leakage_power` (each its own kind); plain and extracted netlists side by side; per library, corner, netlist kind and edge the drive offset (the median over arcs of ours / shipped slope of delay against load) | raw median <= 25 % per kind (plain); hd extracted: raw median <= 10 % per kind; hdll extracted reported; the drive offset reported | the issues; plain netlists carry no wiring or junction capacitance; `--netlist extracted` re-extracts each cell with Magic. Nothing is divided out of the medians. The drive offset is a model-generation offset: the shipped tables were made with device models the kit does not ship, and neither of its model sets drives like them (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss, measured without the layout stress parameters; with them, hd extracted pull-up tt 1.129, ss 0.921, ff 1.374 and pull-down 1.032 / 0.862 / 1.051; the kit's binned models with stress bring every hd extracted timing median within 2.2-7.7 %; docs/extraction.md, docs/layer1_models.md), by slopes no parasitic can change; it is reported as one number per edge, beside the medians. Not bounded: `three_state_disable` (timed to 10 % of VDD from a pulled level, which the shipped tables do not), extracted `three_state_enable` (its own precharge method). Extracted `fall_capacitance`: 10 % + the shipped tables' own median (rise - fall)/fall, since our rise and fall are the charges of settled edges, equal by charge conservation |
+| 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables, on the map sample (`tests/cases/check_map_sample.txt`: the new corner's sample and einvp_1, so the three-state tables are judged too); pin capacitances; `leakage_power` per state and `cell_leakage_power` (each its own kind); plain and extracted netlists side by side; per library, corner, netlist kind and edge the drive offset (the median over arcs of ours / shipped slope of delay against load) | raw median <= 25 % per kind (plain); extracted (hd and hdll): raw median <= 10 % per kind; the drive offset reported | the issues; plain netlists carry no wiring capacitance; `--netlist extracted` re-extracts each cell with Magic. Nothing is divided out of the medians. Every kind is judged, `three_state_enable` and `three_state_disable` too (the disable is timed to 10 % of VDD from a pulled level, which the shipped tables' definition is not: where that misses, the list names it). The drive offset is a model-generation offset: the shipped tables were made with device models the kit does not ship, and neither of its model sets drives like them (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss, measured without the layout stress parameters; with them, hd extracted pull-up tt 1.129, ss 0.921, ff 1.374 and pull-down 1.032 / 0.862 / 1.051; the kit's binned models with stress bring every hd extracted timing median within 2.2-7.7 %; docs/extraction.md, docs/layer1_models.md), by slopes no parasitic can change; it is reported as one number per edge, beside the medians. Extracted `fall_capacitance` is the one bound wider than 10 %, by a measured reason written beside it in `src/verify/bounds.cpp`: 10 % + the shipped tables' own median (rise - fall)/fall (hd 8.73 % tt, 11.30 % ss -40 C, 6.62 % ff 100 C in the landing check of 2026-12-17), since our rise and fall are the charges of settled edges, equal by charge conservation within 0.1 %, which no model of ours can split |
 | 2 on-grid | a direct run at 2 random index points per arc | <= 0.5 % | char's own convergence tolerance: an index point rerun must reproduce the table |
-| 2 off-grid | 6 log-uniform points per arc, none within 1 % of an index | worst <= 5 % per point | the issue; the grid targets 2 % at midpoints |
+| 2 off-grid | 6 log-uniform points per arc, none within 1 % of an index | worst <= 5 % per point | the issue; char's grid targets 4 % at its midpoints by default, and the check runs char with that default |
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
 | 2 path | a 6-stage chain of the sample's combinational cells (fan-outs 3,1,2,1,2,1; 50 ohm per wire branch, 0.5 fF per net, in a SPEF; input transition the geometric middle of inv_1's slew index, sqrt(first x last) of its cell_rise index_1; output load 2 x inv_1's input capacitance), OpenSTA against one ngspice run of the transistor netlists with the same R and C | <= 10 % per input edge | the issue |
 | 2 SDF | OpenSTA again after writing its SDF and reading it back | <= 0.1 % | SDF written with 6 digits |
@@ -63,16 +71,43 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 | 3 | effort playback at held-out loads | 2 x training residual + 0.5 % per arc and edge | docs/effort.md |
 | consumers | OpenSTA reads every Liberty, SPEF and SDF; Yosys maps tests/cases/adder4.v onto each Liberty with only its cells | no line starting with Warning or Error | the issue |
 
-## Planted faults (on copies, never on sources)
-| fault | caught by |
-|---|---|
-| rise and fall swapped on the most asymmetric arc | on-grid delay error > 0.5 % on that arc |
-| `capacitive_load_unit` pf written as ff (every capacitance 1000x off) | pin capacitance error > 2 % |
-| `timing_sense` flipped on the most asymmetric arc | on-grid delay error > 0.5 %: the direct output edge is compared with the table that sense makes STA pick |
-| one transistor's length doubled in a cell's netlist | on-grid error > 0.5 % (direct runs of the planted netlist against the clean tables) |
-| Cin of an hdll cell taken from its hd twin | effort's pin check > 2 % (the twins differ by 8 %) |
-| the MEP energy integral over half the cycle | Edyn/(C.VDD^2) outside 0.85..1.40 (docs/mep.md) |
-| one pfet's layout stress parameters dropped (sa = sb = sd = 0) in a cell's netlist (not planted under `--no-stress`, which has none to drop) | on-grid delay error > 0.5 % (the pull-up's drive it changes); near the MEP the copy may lose its level outright, caught by its resting output > 10 % off its rail (hdll nor2_1 at 0.147 V: 19.7 %) |
+## The minimum-energy bench
+`obleff mep` stores, per library, every switching supply's Edyn and switched capacitance (an AC probe at the
+output, independent of the integral). The check judges Edyn / (C VDD^2) at the least and at the greatest ratio of
+the sweep (`mep <lib> inv_1 Edyn/(C VDD^2), least` and `..., greatest`) by `charge_ratio` (0.85..1.40): over one
+full output cycle the supply delivers about C VDD^2, so a window that misses an edge shows at the least ratio and
+one that counts what is not switching at the greatest.
+
+## Planted faults: patches on a copy, never switches in the product
+The product has no fault option, field or module. Each fault is a patch in `tests/faults/` whose first line says
+it is a deliberate test bug, then what it breaks (`Breaks:`), what must catch it (`Caught by:`), the check's
+layers (`Check:`) and, per library it touches, the report row that must fail (`Expect:`, a regular expression on
+the report's `Checks` table: the check's name, its value and the arc it was worst on). `scripts/faults.sh`
+(run by `scripts/test.sh` after the landing check) copies the sources once into a scratch folder and builds them
+there; then for each fault of its fixed list it applies the patch to the copy, rebuilds what the patch touched,
+runs the landing check's own command (`--libs hd,hdll --sample tests/cases/check_sample.txt --vdd mep --temp 25`,
+the patch's `--layers`) in a folder of its own with the landing check's cache, and takes the patch off again. A
+fault is caught only when the check stops on error 713 (checks outside their bounds) and every `Expect:` row is
+in its report; a patch that no longer applies, a copy that does not build, a check that stops on any other error,
+or a report without the rows is a fault not caught, and fails CI. It writes `faults.md` (fault, expected rows, the
+rows found) and ends on `faults: N of 7 caught`.
+
+| fault | breaks | caught by (each library it touches) |
+|---|---|---|
+| rise and fall swapped (`rise_fall_swapped`) | the writer swaps cell_rise/cell_fall and the transitions of nor2_1 A_to_Y (at the new corner its rise is several times its fall) | layer 2 on-grid cell_rise or cell_fall > 0.5 %, worst on nor2_1 A_to_Y |
+| a unit off by 1000 (`unit_off_by_1000`) | the header says `capacitive_load_unit (1, ff)`, the values stay in pF | layer 2 on-grid capacitance > 2 % |
+| a wrong timing sense (`timing_sense_flipped`) | nor2_1 A_to_Y written positive_unate | layer 2 on-grid cell_rise or cell_fall > 0.5 % on nor2_1 A_to_Y: the check's own runs read through the written sense, as STA reads it |
+| one transistor's length doubled in what char simulates (`length_doubled`) | buf_1's output nfet MMIN2 at l = 0.30 um in `libraryNetlist` | layer 2 on-grid cell_fall or fall_transition > 0.5 % on buf_1 A_to_X |
+| Cin of an hdll cell taken from its hd twin (`cin_of_hdll_from_hd_twin`) | after char writes both libraries, hdll nor2_1's input capacitances replaced by hd nor2_1's | layer 2 on-grid capacitance > 2 % on hdll nor2_1 |
+| the energy integral over half the cycle (`energy_integral_half_cycle`) | the MEP bench integrates the output's fall only | `mep <lib> inv_1 Edyn/(C VDD^2), least` < 0.85 |
+| one device's layout stress parameters dropped in what char simulates (`stress_dropped`) | buf_1's output pfet MMIP2 with sa = sb = sd = 0 in `libraryNetlist` | layer 2 on-grid cell_rise or rise_transition > 0.5 % on buf_1 A_to_X |
+
+Faults 4 and 7 change what char simulates; they can be caught only because the check's timing runs do not read
+it (below). `scripts/fault.sh` runs one more patch the same way through the unit tests (ctest
+`Fault.JunctionsOfOneDeviceDropped`, docs/junctions.md).
+
+### Which code each side shares
+<!-- reference-sharing -->
 
 ## Bounds: the code's table
 Printed by `obleff check --list-bounds` and at the end of every report; `tests/test_gates.cpp`
@@ -81,10 +116,10 @@ requires this copy to equal it, so the page cannot drift from what the checks ap
 | bound | figure | kinds | limit | basis |
 |---|---|---|---|---|
 | shipped_median_plain | layer 1: our tables at the shipped index points against the shipped tables, kit's plain netlists | delay, transition, capacitance, leakage | median <= 25.00 % | the issues: plain netlists carry no wiring and no junction capacitance |
-| shipped_median_extracted | layer 1: hd cells re-extracted with Magic against the shipped tables, raw | delay, transition, capacitance, leakage | median <= 10.00 % | the issues; nothing divided out: the drive offset (ours / shipped slope of delay against load, from device models the kit does not ship) is reported beside (docs/extraction.md); hdll extracted reported |
+| shipped_median_extracted | layer 1: cells re-extracted with Magic against the shipped tables, raw | delay, transition, capacitance, leakage | median <= 10.00 % | the issues; nothing divided out: the drive offset (ours / shipped slope of delay against load, from device models the kit does not ship) is reported beside (docs/extraction.md); hd and hdll alike |
 | shipped_median_extracted_fall_capacitance | layer 1: extracted fall_capacitance against the shipped | capacitance | median <= 10.00 % + 1 x the shipped tables' median (rise - fall)/fall split | our rise and fall capacitances are the charges of settled edges, equal by charge conservation; the shipped fall is below the shipped rise by that split |
 | on_grid | layer 2: a direct run at an index point against the table's own value | delay, transition, energy | worst <= 0.50 % | = char's convergence tolerance (char/characterize.hpp): a rerun of an index point must reproduce it |
-| off_grid | layer 2: a direct run off the index points against the table's interpolation | delay, transition, energy | worst <= 5.00 % | the issue; the grid targets 2 % at its midpoints |
+| off_grid | layer 2: a direct run off the index points against the table's interpolation | delay, transition, energy | worst <= 5.00 % | the issue; char's grid targets 4 % at its midpoints by default (kDefaultGridTarget), inside this bound |
 | pin_capacitance | Liberty capacitance against the input charge of direct runs, beyond the spread across sensitising states | capacitance | worst <= 2.00 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
 | leakage | leakage_power per state against the DC points of direct runs | leakage | worst <= 2.00 % | the power issue |
 | path | a timed path, OpenSTA against one ngspice run of the same chain, per input edge | path | value <= 10.00 % | the issue |
