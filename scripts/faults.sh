@@ -51,7 +51,7 @@ if ! { cmake -S "$copy" -B "$copy/build" -DCMAKE_BUILD_TYPE=Release >"$copy/cmak
   exit 1
 fi
 
-table="| fault | caught when the report has | found | caught |"$'\n'"|---|---|---|---|"$'\n'
+table="| fault | caught by | the report's failed rows | caught |"$'\n'"|---|---|---|---|"$'\n'
 missed=0
 for f in "${faults[@]}"; do
   patch=$(realpath "tests/faults/$f.patch")
@@ -95,8 +95,8 @@ for f in "${faults[@]}"; do
   [ -n "$verdict" ] || verdict=yes
   [ "$verdict" = yes ] || missed=$((missed + 1))
   echo "fault $f: $verdict ($(( $(date +%s) - start )) s)" >&2
-  expect_text=$(printf '%s<br>' "${expects[@]}" | sed -e 's/|/\\|/g; s/<br>$//')
-  table+="| $f | \`--layers $layers\`: ${expect_text} | ${found:-none} | ${verdict} |"$'\n'
+  caught_by=$(sed -n '/^Caught by: /,/^Check: /p' "$patch" | sed -e '$d' -e 's/^Caught by: //' | tr '\n' ' ' | sed -e 's/ *$//; s/|/\\|/g')
+  table+="| $f | ${caught_by} (\`--layers $layers\`) | ${found:-none} | ${verdict//|/\\|} |"$'\n'
 done
 printf '%s' "$table" | tee "$out/faults.md"
 echo "faults: $(( ${#faults[@]} - missed )) of ${#faults[@]} caught"

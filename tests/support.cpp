@@ -1,10 +1,23 @@
 #include "support.hpp"
+#include "util/error.hpp"
 #include "util/text.hpp"
+
+#include <gtest/gtest.h>
 #include <array>
 #include <cstdio>
 #include <sys/wait.h>
 
 namespace obleff::test {
+
+void expectError(const std::function<void()>& f, int id, const std::string& mustName) {
+  try {
+    f();
+    ADD_FAILURE() << "no error " << id << " (" << mustName << ")";
+  } catch (const Error& e) {
+    EXPECT_EQ(e.id(), id) << e.what();
+    EXPECT_NE(std::string(e.what()).find(mustName), std::string::npos) << e.what();
+  }
+}
 
 int runObleff(const std::string& args, std::string* out, const std::string& envPrefix) {
   std::string cmd = envPrefix + " " + std::string(OBLEFF_BINARY) + " " + args + " 2>&1";

@@ -7,6 +7,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <vector>
 #include <string>
@@ -40,6 +41,9 @@ struct SimFixture {
 
 inline std::string casePath(const std::string& f) { return std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/" + f; }
 
+
+// Expects f to stop with error `id` whose message names `mustName` (a test failure otherwise).
+void expectError(const std::function<void()>& f, int id, const std::string& mustName);
 
 // Runs the obleff binary; returns exit status, output in *out (stdout+stderr).
 int runObleff(const std::string& args, std::string* out, const std::string& envPrefix = "");

@@ -15,6 +15,7 @@
 #include <regex>
 
 using namespace obleff;
+using obleff::test::expectError;
 
 namespace {
 
@@ -24,26 +25,19 @@ Finding extracted(const std::string& corner, const std::string& kind, double med
   return judge(boundOf(BoundId::ShippedMedianExtracted), "layer 1 hd " + corner + " extracted " + kind, median);
 }
 
-void expectError(const std::function<void()>& f, int id, const std::string& mustName) {
-  try {
-    f();
-    ADD_FAILURE() << "no error " << id << " (" << mustName << ")";
-  } catch (const Error& e) {
-    EXPECT_EQ(e.id(), id) << e.what();
-    EXPECT_NE(std::string(e.what()).find(mustName), std::string::npos) << e.what();
-  }
-}
 
 } // namespace
 
 TEST(CheckUnproven, ReadsEveryRowOfTheList) {
   auto rows = fixture();
-  ASSERT_EQ(rows.size(), 4u);
+  ASSERT_EQ(rows.size(), 5u);
   EXPECT_EQ(rows[0].checkText(), "layer 1 hd ff_100C_1v95 extracted cell_rise");
   EXPECT_EQ(rows[0].measured, "28.74 %");
   EXPECT_EQ(rows[2].checkText(), "layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference");
   EXPECT_EQ(rows[3].models, "binned");
   EXPECT_FALSE(rows[3].stress);
+  // A check of the new corner: layer 2's text names no corner; the row's corner is the run's.
+  EXPECT_EQ(rows[4].checkText(), "layer 2 hd on-grid fall_power");
   // The repository's own list reads.
   EXPECT_FALSE(readUnproven(defaultUnprovenPath()).empty());
 }
@@ -127,6 +121,9 @@ TEST(CheckUnproven, CharRefusesAListedConfigurationByRowAndValue) {
   EXPECT_TRUE(at("hd", "extracted", "combined", true, "ff", 100, 1.8).empty());
   EXPECT_EQ(at("hdll", "plain", "combined", true, "ss", -40, 1.44).size(), 1u);
   EXPECT_EQ(at("hd", "plain", "binned", false, "tt", 25, 1.8).size(), 1u);
+  EXPECT_EQ(at("hd", "plain", "combined", true, "tt", 25, 0.19).size(), 1u);
+  EXPECT_TRUE(at("hd", "plain", "combined", true, "tt", 25, 0.2).empty());
+  EXPECT_TRUE(at("hdll", "plain", "combined", true, "tt", 25, 0.19).empty());
 }
 
 // The one list and UNMET.md hold the same rows: each listed check stands verbatim, with its

@@ -9,6 +9,7 @@
 #include "verify/bounds.hpp"
 
 #include <gtest/gtest.h>
+#include <algorithm>
 #include <cmath>
 
 using namespace obleff;
@@ -159,4 +160,25 @@ TEST(Mep, LogicLevelFloorOfStackedCellsLiesAboveTheInverters) {
   double worstBelow = worstOffRail(f, leak[0], *aoi - 0.01), worstAt = worstOffRail(f, leak[1], *aoi);
   EXPECT_LE(worstAt, kLogicLevelFraction);
   EXPECT_GT(worstBelow, kLogicLevelFraction);
+}
+
+// The check judges the least and the greatest ratio of mep's sweep: on unequal points, in both
+// orders, the least is the least and the greatest the greatest (a swap of min and max fails).
+TEST(Mep, ChargeRatioExtremesAreTheLeastAndTheGreatestInEitherOrder) {
+  std::vector<StoredMep::Point> p = {{0.2, 1.0e-16, 1.0e-15}, {0.3, 0.9e-16, 1.0e-15}, {0.4, 1.9e-16, 1.0e-15}};
+  // ratios 2.5, 1.0, 1.1875
+  for (int order = 0; order < 2; ++order) {
+    if (order) std::reverse(p.begin(), p.end());
+    auto [lo, hi] = chargeRatioExtremes(p);
+    EXPECT_DOUBLE_EQ(lo->vdd, 0.3) << order;
+    EXPECT_DOUBLE_EQ(hi->vdd, 0.2) << order;
+    EXPECT_NEAR(lo->chargeRatio(), 1.0, 1e-12);
+    EXPECT_NEAR(hi->chargeRatio(), 2.5, 1e-12);
+  }
+  try {
+    chargeRatioExtremes({});
+    ADD_FAILURE() << "no points judged";
+  } catch (const Error& e) {
+    EXPECT_EQ(e.id(), 306);
+  }
 }

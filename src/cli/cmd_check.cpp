@@ -25,8 +25,10 @@
 #include "util/text.hpp"
 #include "verify/accuracy.hpp"
 #include "verify/bounds.hpp"
+#include "verify/consumers.hpp"
 #include "verify/layer1.hpp"
 #include "verify/path_check.hpp"
+#include "verify/playback.hpp"
 #include "verify/plot.hpp"
 #include "verify/unproven.hpp"
 
@@ -61,58 +63,6 @@ struct CheckCommand {
 };
 
 std::string pct(double x) { return fmt::format("{:.2f} %", 100 * x); }
-
-// What a consumer check requires of a tool's output.
-const std::string kNoComplaint = "exit 0, no line starting with Warning or Error";
-
-// OpenSTA reads the Liberty and times a chain of its cells; Yosys maps the adder onto it.
-std::vector<Finding> consumersAccept(const std::string& lib, const std::string& prefix, const std::string& dir,
-                                     const std::vector<std::string>& cells) {
-  std::vector<Finding> f;
-  fs::create_directories(dir);
-  // A chain through every single-output cell of the sample (inputs tied to primary inputs).
-  std::string netlist = dir + "/chain.v";
-  {
-    std::string v = "module chain (input a, input b, input c, output z);\n";
-    std::string prev = "a";
-    int k = 0;
-    for (const auto& c : cells) {
-      std::string full = prefix + c, out = "n" + std::to_string(++k);
-      v += "  wire " + out + ";\n";
-      std::string pins;
-      if (c.rfind("inv", 0) == 0) pins = ".A(" + prev + "), .Y(" + out + ")";
-      else if (c.rfind("buf", 0) == 0) pins = ".A(" + prev + "), .X(" + out + ")";
-      else if (c.rfind("nand3", 0) == 0) pins = ".A(" + prev + "), .B(b), .C(c), .Y(" + out + ")";
-      else if (c.rfind("nor2", 0) == 0 || c.rfind("xnor2", 0) == 0) pins = ".A(" + prev + "), .B(b), .Y(" + out + ")";
-      else if (c.rfind("einvp", 0) == 0) pins = ".A(" + prev + "), .TE(b), .Z(" + out + ")";
-      else
-        fail(716, "check: the consumer chain has no pin plan for '{}' (inv, buf, nand3, nor2, xnor2, einvp): a cell it "
-                  "does not know is never left out of the chain; add its pins in cmd_check.cpp or take it out of the "
-                  "sample", c);
-      v += "  " + full + " u" + std::to_string(k) + " (" + pins + ");\n";
-      prev = out;
-    }
-    v += "  assign z = " + prev + ";\nendmodule\n";
-    writeFileAtomic(netlist, v);
-  }
-  auto [rc, out] = runCommand("OBLEFF_LIB=" + shellQuote(lib) + " OBLEFF_NETLIST=" + shellQuote(netlist) +
-                              " OBLEFF_TOP=chain sta -no_init -no_splash -exit " OBLEFF_SOURCE_DIR "/tcl/sta_read_liberty.tcl");
-  auto bad = toolComplaints(out);
-  f.push_back({"OpenSTA reads " + fs::path(lib).filename().string() + " and times a chain of its cells",
-               rc == 0 && bad.empty() && out.find("data arrival time") != std::string::npos, kNoComplaint,
-               bad.empty() ? (rc == 0 ? "no warning, no error" : "exit " + std::to_string(rc)) : bad.front()});
-  std::string mapped = dir + "/adder4_mapped.v";
-  std::tie(rc, out) = runCommand("OBLEFF_LIB=" + shellQuote(lib) + " OBLEFF_DESIGN=" OBLEFF_SOURCE_DIR
-                                 "/tests/cases/adder4.v OBLEFF_MAPPED=" + shellQuote(mapped) +
-                                 " yosys -c " OBLEFF_SOURCE_DIR "/tcl/yosys_map.tcl");
-  bad = toolComplaints(out);
-  bool usesOurs = fs::exists(mapped) && readFile(mapped).find(prefix) != std::string::npos;
-  f.push_back({"Yosys maps tests/cases/adder4.v onto " + fs::path(lib).filename().string() + " (only its cells)",
-               rc == 0 && bad.empty() && usesOurs, kNoComplaint,
-               bad.empty() ? (rc == 0 ? (usesOurs ? "mapped" : "no written cell in the netlist") : "exit " + std::to_string(rc))
-                           : bad.front()});
-  return f;
-}
 
 std::string histogramSection(const std::string& title, const std::vector<ErrorSample>& s,
                              const std::vector<double>& bins, const std::string& png) {
@@ -256,9 +206,7 @@ void runCheck(const CheckCommand& o) {
                       "greatest | at |\n|---|---|---|---|---|---|\n", b.text(std::nullopt));
     for (const auto* lib : libs) {
       StoredMep m = readStoredMep(out, *lib, "inv_1", o.corner.process, o.corner.temp, o.corner.netlist);
-      auto [lo, hi] = std::minmax_element(m.points.begin(), m.points.end(), [](const auto& a, const auto& c) {
-        return a.chargeRatio() < c.chargeRatio();
-      });
+      auto [lo, hi] = chargeRatioExtremes(m.points);
       md += fmt::format("| {} | {} | {:.3f} | {} V | {:.3f} | {} V |\n", lib->name, m.points.size(), lo->chargeRatio(),
                         formatDouble(lo->vdd, 4), hi->chargeRatio(), formatDouble(hi->vdd, 4));
       findings.push_back(judge(b, fmt::format("mep {} inv_1 Edyn/(C VDD^2), least", lib->name), lo->chargeRatio(), 0,
@@ -510,19 +458,11 @@ void runCheck(const CheckCommand& o) {
     }
     // effort's CSV, read by its column names; the bound from the table, not from the CSV.
     std::string csvPath = out + "/effort/" + tags + ".csv";
-    const auto rows = readCsv(csvPath);
-    if (rows.empty())
-      fail(717, "check: layer 3: {} holds no arc: effort wrote no fit to play back, and no rows prove nothing; rerun "
-                "`obleff effort` (its log names the arc it stopped on)", csvPath);
-    for (const auto& row : rows) {
-      for (const char* name : {"library", "cell", "arc", "edge", "g", "p", "fit_residual", "heldout_worst"})
-        if (!row.count(name)) fail(715, "check: {} has a row without {}: rerun `obleff effort`", csvPath, name);
-      auto at = [&](const char* name) { return row.at(name); };
-      double residual = std::stod(at("fit_residual")), worst = std::stod(at("heldout_worst"));
-      md += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", at("library"), at("cell"), at("arc"),
-                        at("edge"), at("g"), at("p"), pct(residual), pct(worst), playback.show(playback.upper(residual)));
-      findings.push_back(judge(playback, fmt::format("layer 3 {} {} {} {} held-out", at("library"), at("cell"), at("arc"),
-                                                     at("edge")), worst, residual));
+    for (const auto& r : readPlaybackRows(csvPath)) {
+      md += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", r.library, r.cell, r.arc, r.edge, r.g, r.p,
+                        pct(r.fitResidual), pct(r.heldOutWorst), playback.show(playback.upper(r.fitResidual)));
+      findings.push_back(judge(playback, fmt::format("layer 3 {} {} {} {} held-out", r.library, r.cell, r.arc, r.edge),
+                               r.heldOutWorst, r.fitResidual));
     }
     md += "\n";
   }
@@ -531,10 +471,14 @@ void runCheck(const CheckCommand& o) {
   // Every listed configuration this run covers is measured: a row whose check no finding
   // names fails (a list that no longer matches the check's words would excuse nothing).
   for (const auto& r : unproven) {
-    bool covered = r.models == kit.devices.models && r.stress == kit.devices.stress &&
-                   std::any_of(libs.begin(), libs.end(), [&](const CellLibrary* l) { return l->name == r.library; }) &&
-                   std::count(shippedCorners.begin(), shippedCorners.end(), r.corner) &&
-                   std::count(shippedNetlists.begin(), shippedNetlists.end(), r.netlist);
+    auto lib = std::find_if(libs.begin(), libs.end(), [&](const CellLibrary* l) { return l->name == r.library; });
+    bool covered = r.models == kit.devices.models && r.stress == kit.devices.stress && lib != libs.end();
+    if (r.isNewCorner())
+      covered = covered && layer2 && !unprovenRowsFor({r}, r.library, o.corner.netlist, r.models, r.stress,
+                                                     o.corner.process, o.corner.temp, resolveVdd(o.corner, **lib)).empty();
+    else
+      covered = covered && std::count(shippedCorners.begin(), shippedCorners.end(), r.corner) &&
+                std::count(shippedNetlists.begin(), shippedNetlists.end(), r.netlist);
     if (covered && std::none_of(findings.begin(), findings.end(), [&](const Finding& f) { return f.what == r.checkText(); }))
       findings.push_back({fmt::format("{} row {} `{}` measured", o.unproven, r.id, r.checkText()), false,
                           "a finding of this run with the row's text", "none: the row names no check of this run"});

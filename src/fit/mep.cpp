@@ -105,6 +105,14 @@ std::string mepResultPath(const std::string& outDir, const CellLibrary& lib, con
                      lib.devices.tag(), cell, process, formatDouble(temperature));
 }
 
+std::pair<const StoredMep::Point*, const StoredMep::Point*> chargeRatioExtremes(const std::vector<StoredMep::Point>& p) {
+  if (p.empty()) fail(306, "no switching supply to judge the minimum-energy bench's charge by");
+  auto [lo, hi] = std::minmax_element(p.begin(), p.end(), [](const auto& a, const auto& b) {
+    return a.chargeRatio() < b.chargeRatio();
+  });
+  return {&*lo, &*hi};
+}
+
 StoredMep readStoredMep(const std::string& outDir, const CellLibrary& lib, const std::string& cell,
                         const std::string& process, double temperature, const std::string& netlist) {
   std::string p = mepResultPath(outDir, lib, cell, process, temperature, netlist);

@@ -49,6 +49,9 @@ struct StoredMep {
   std::vector<Point> points;   // every switching supply of the sweep
   std::string path;
 };
+// The points of least and of greatest Edyn / (C VDD^2) (the first of equal ones); error 306 on
+// no point.
+std::pair<const StoredMep::Point*, const StoredMep::Point*> chargeRatioExtremes(const std::vector<StoredMep::Point>& p);
 // Error naming the `obleff mep` command to run when there is none.
 StoredMep readStoredMep(const std::string& outDir, const CellLibrary& lib, const std::string& cell,
                         const std::string& process, double temperature, const std::string& netlist = "plain");

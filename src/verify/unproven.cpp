@@ -36,7 +36,13 @@ std::string withoutBlanks(const std::string& s) {
 
 } // namespace
 
-std::string UnprovenRow::checkText() const { return fmt::format("layer 1 {} {} {} {}", library, corner, netlist, check); }
+std::string UnprovenRow::checkText() const {
+  // Layer 2 names no corner in its text: the run's new corner is the row's corner.
+  if (isNewCorner()) return fmt::format("layer 2 {} {}", library, check);
+  return fmt::format("layer 1 {} {} {} {}", library, corner, netlist, check);
+}
+
+bool UnprovenRow::isNewCorner() const { return startsWith(check, "on-grid ") || startsWith(check, "off-grid "); }
 
 std::string defaultUnprovenPath() { return std::string(OBLEFF_SOURCE_DIR) + "/data/unproven.md"; }
 
@@ -82,7 +88,7 @@ std::vector<UnprovenRow> readUnproven(const std::string& path) {
     if (c[5] != "on" && c[5] != "off") garbled("stress '" + c[5] + "'");
     r.stress = c[5] == "on";
     if (!std::regex_match(r.corner, std::regex("[a-z]+_n?[0-9]+C_[0-9]+v[0-9]+"))) garbled("corner '" + r.corner + "'");
-    if (!std::regex_match(r.check, std::regex("[a-z_:]+( [a-z ]+)?"))) garbled("check '" + r.check + "'");
+    if (!std::regex_match(r.check, std::regex("((on|off)-grid )?[a-z_:]+( [a-z ]+)?"))) garbled("check '" + r.check + "'");
     if (!std::regex_match(r.measured, std::regex("[0-9]+\\.[0-9]+ %|none for [0-9]+ of [0-9]+")))
       garbled("measured '" + r.measured + "' (a value like 28.74 %, or none for N of M)");
     for (const auto& o : rows)

@@ -19,11 +19,13 @@ struct UnprovenRow {
   std::string models;      // combined, binned (Devices::models)
   bool stress = true;      // Devices::stress
   std::string corner;      // a corner name as the kit spells them: ff_100C_1v95
-  std::string check;       // the table kind that misses: cell_rise, leakage_power: a reference
+  std::string check;       // what misses: cell_rise, leakage_power: a reference, on-grid fall_power
   std::string measured;    // "28.74 %": as the check reports it
   int line = 0;            // in the list
-  // The check's own text: "layer 1 hd ff_100C_1v95 extracted cell_rise".
+  // The check's own text: "layer 1 hd ff_100C_1v95 extracted cell_rise"; for a check of the
+  // new corner (check "on-grid fall_power", corner tt_025C_0v190) "layer 2 hd on-grid fall_power".
   std::string checkText() const;
+  bool isNewCorner() const;
 };
 
 // The list the binary reads: OBLEFF_SOURCE_DIR/data/unproven.md.

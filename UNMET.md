@@ -3,10 +3,12 @@
 The one list of figures not yet met (each with its measured value) and of every part of the
 specification not built yet. `.ci/run` prints it at its end, green or red; `scripts/release.sh`
 refuses while it holds a row; a test that ctest skips or leaves disabled fails CI unless a
-row's `what` names it; `obleff check` fails on a check outside its bound unless a row's `what`
-names it verbatim (the report's `check` text: it is then reported unmet, with its value; a listed
-check that passes is reported as a row that can go). A row leaves only with the change that meets
-it. Measured values: the landing check of 2026-12-17 (`docs/check_report_sample.md`; layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the row says otherwise; U1-U3 and U33-U35 re-measured with junction geometry on every device by `obleff check --layers 1` on the landing sample (2026-12-17, issue 36; the U1-U3 values did not move).
+row's `what` names it. It excuses no check of `obleff check`: an accuracy check that misses
+fails CI unless `data/unproven.md` lists its configuration, which `char` then refuses to write;
+the rows here that name a check (`layer 1 ...`) are that list's rows, with the same values
+(`CheckUnproven.TheListAndUnmetHoldTheSameRows` keeps the two equal). A row leaves only with the
+change that meets it. Measured values: the landing check of 2026-12-17 (`docs/check_report_sample.md`;
+layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the row says otherwise.
 
 | id | what | bound | measured | why | since |
 |---|---|---|---|---|---|
