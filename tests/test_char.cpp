@@ -26,7 +26,7 @@ TEST(Char, BadInputNamesTheCellOrPoint) {
   EXPECT_NE(out.find("unknown library 'xyz'"), std::string::npos) << out;
   // A shipped corner that does not exist: named, with where to look.
   EXPECT_NE(test::runObleff("char --libs hd --cells " + test::casePath("char_sample_comb.txt") +
-                            " --vdd 1.8 --index-from tt_099C_1v80" + common, &out), 0);
+                            " --vdd 1.75 --index-from tt_099C_1v80" + common, &out), 0);
   EXPECT_NE(out.find("--index-from tt_099C_1v80: hd has no such shipped corner"), std::string::npos) << out;
   // No stored minimum-energy result: the message names the command to run first.
   EXPECT_NE(test::runObleff("char --libs hd --cells " + test::casePath("char_sample_comb.txt") + " --vdd mep --temp 85" + common, &out), 0);
@@ -257,15 +257,17 @@ TEST(Char, NorAtOrAboveMepsLevelFloorNeverStopsForALevel) {
 // The layout stress parameters (sa, sb, sd) lower the hvt pfet's |Vth|: with them (the default)
 // the pull-up of hd inv_1 drives faster; --no-stress reproduces the devices without them.
 // Each choice is kept apart (its own folder, Liberty name and header) and named in the header.
+// At 1.75 V on the shipped tt index points: tt 25 C 1.8 V with the default devices is listed in
+// data/unproven.md (its leakage against the kit's tables), which char refuses.
 TEST(Char, StressParametersSpeedThePullUpAndAreKeptApart) {
   std::string dir = test::scratchDir("char_stress"), out;
   writeFileAtomic(dir + "/cells.txt", "inv_1\n");
-  std::string common = " --libs hd --cells " + dir + "/cells.txt --vdd 1.8 --index-from tt_025C_1v80 --out " + dir +
+  std::string common = " --libs hd --cells " + dir + "/cells.txt --vdd 1.75 --index-from tt_025C_1v80 --out " + dir +
                        "/out --cache " + dir + "/cache --jobs 2";
   ASSERT_EQ(test::runObleff("char" + common, &out), 0) << out;
   ASSERT_EQ(test::runObleff("char --no-stress" + common, &out), 0) << out;
-  std::string withPath = dir + "/out/char/hd_tt_25C_1.800v_jct/obleff_hd_tt_25C_1.800v_jct.lib";
-  std::string withoutPath = dir + "/out/char/hd_tt_25C_1.800v_nostress_jct/obleff_hd_tt_25C_1.800v_nostress_jct.lib";
+  std::string withPath = dir + "/out/char/hd_tt_25C_1.750v_jct/obleff_hd_tt_25C_1.750v_jct.lib";
+  std::string withoutPath = dir + "/out/char/hd_tt_25C_1.750v_nostress_jct/obleff_hd_tt_25C_1.750v_nostress_jct.lib";
   std::string withText = readFile(withPath), withoutText = readFile(withoutPath);
   EXPECT_NE(withText.find("layout stress (sa/sb/sd) on every device"), std::string::npos);
   EXPECT_NE(withoutText.find("no layout stress (sa/sb/sd dropped)"), std::string::npos);
@@ -277,9 +279,9 @@ TEST(Char, StressParametersSpeedThePullUpAndAreKeptApart) {
   };
   double riseWith = middle(withPath, true), riseWithout = middle(withoutPath, true);
   double fallWith = middle(withPath, false), fallWithout = middle(withoutPath, false);
-  std::printf("hd inv_1 tt 1.8 V middle point, with / without stress: cell_rise %.4g / %.4g s, cell_fall %.4g / %.4g s\n",
+  std::printf("hd inv_1 tt 1.75 V middle point, with / without stress: cell_rise %.4g / %.4g s, cell_fall %.4g / %.4g s\n",
               riseWith, riseWithout, fallWith, fallWithout);
-  // Measured 2026-12-17: cell_rise 123.6 / 137.0 ps (0.90x), cell_fall 85.4 / 80.4 ps (1.06x).
+  // Measured 2026-12-17 at 1.8 V: cell_rise 123.6 / 137.0 ps (0.90x), cell_fall 85.4 / 80.4 ps (1.06x).
   EXPECT_LT(riseWith, 0.95 * riseWithout) << riseWith << " " << riseWithout;
   EXPECT_GT(riseWith, 0.70 * riseWithout) << riseWith << " " << riseWithout;
   EXPECT_LT(std::abs(fallWith / fallWithout - 1), std::abs(riseWith / riseWithout - 1)) << fallWith << " " << fallWithout;

@@ -49,9 +49,9 @@ TEST(Determinism, CharWritesTheSameLibertyAtOneAndThreeJobs) {
   int k = 0;
   for (int jobs : {1, 3}) {
     std::string run = dir + "/j" + std::to_string(jobs);
-    ASSERT_EQ(test::runObleff("char --libs hd --cells " + dir + "/cells.txt --vdd 1.8 --target 0.04 --max-points 5 --out " +
+    ASSERT_EQ(test::runObleff("char --libs hd --cells " + dir + "/cells.txt --vdd 1.75 --target 0.04 --max-points 5 --out " +
                                   run + " --cache " + run + "/cache --jobs " + std::to_string(jobs), &out), 0) << out;
-    lib[k++] = readFile(run + "/char/hd_tt_25C_1.800v_jct/obleff_hd_tt_25C_1.800v_jct.lib");
+    lib[k++] = readFile(run + "/char/hd_tt_25C_1.750v_jct/obleff_hd_tt_25C_1.750v_jct.lib");
   }
   EXPECT_EQ(lib[0], lib[1]);
   EXPECT_NE(lib[0].find("cell_rise"), std::string::npos);

@@ -1,4 +1,4 @@
-// obleff effort: g, p, tau from real ngspice runs at 1.8 V tt, against the textbook, with
+// obleff effort: g, p, tau from real ngspice runs at 1.75 V tt, against the textbook, with
 // held-out playback.
 #include "char/effort_runs.hpp"
 #include "char/char_store.hpp"
@@ -26,16 +26,18 @@ TEST(Effort, BadInputNamesWhatToDo) {
   EXPECT_NE(out.find("obleff char --libs hd --vdd 1.7"), std::string::npos) << out;
 }
 
-TEST(Effort, TermsAtShippedSupplyMatchTheoryAndPlayBack) {
+TEST(Effort, TermsNearTheShippedSupplyMatchTheoryAndPlayBack) {
   std::string dir = test::scratchDir("effort_18"), out;
   std::string common = " --out " + dir + "/out --cache " + dir + "/cache";
   std::string cells = test::casePath("effort_sample.txt");
   // The Liberty gives effort its Cin and the chain slews' start; at the shipped tables' own
   // index points it costs a fixed 7 x 7 per arc (the adaptive grid cost 5x that on 2 cores).
-  ASSERT_EQ(test::runObleff("char --libs hd,hdll --cells " + cells + " --vdd 1.8 --index-from tt_025C_1v80" + common,
+  // 1.75 V: tt 25 C 1.8 V with the default devices is listed in data/unproven.md (its leakage
+  // against the kit's tables), which char refuses.
+  ASSERT_EQ(test::runObleff("char --libs hd,hdll --cells " + cells + " --vdd 1.75 --index-from tt_025C_1v80" + common,
                             &out), 0) << out;
-  ASSERT_EQ(test::runObleff("effort --libs hd,hdll --vdd 1.8 --cells " + cells + common, &out), 0) << out;
-  std::string csv = dir + "/out/effort/hd_tt_25C_1.800v_jct__hdll_tt_25C_1.800v_jct.csv";
+  ASSERT_EQ(test::runObleff("effort --libs hd,hdll --vdd 1.75 --cells " + cells + common, &out), 0) << out;
+  std::string csv = dir + "/out/effort/hd_tt_25C_1.750v_jct__hdll_tt_25C_1.750v_jct.csv";
   auto rows = readCsv(csv);
   ASSERT_EQ(rows.size(), 2u * 3u * (1 + 3 + 2)) << csv;   // libs x edges x arcs
   for (const auto& r : rows) {
@@ -66,8 +68,8 @@ TEST(Effort, TermsAtShippedSupplyMatchTheoryAndPlayBack) {
       }
     }
   }
-  // FO4 of both libraries at 1.8 V tt: tens of ps (measured hd 79 ps, hdll 92 ps).
-  std::string md = readFile(dir + "/out/effort/hd_tt_25C_1.800v_jct__hdll_tt_25C_1.800v_jct.md");
+  // FO4 of both libraries near 1.8 V tt: tens of ps (measured at 1.8 V: hd 79 ps, hdll 92 ps).
+  std::string md = readFile(dir + "/out/effort/hd_tt_25C_1.750v_jct__hdll_tt_25C_1.750v_jct.md");
   EXPECT_NE(md.find("FO4"), std::string::npos);
 
   // hdll nand3_1's Cin taken from its hd twin: a fault planted as a patch on a copy of the

@@ -233,7 +233,9 @@ void runChar(const CharCommand& o) {
   Kit kit = openChosenKit();
   const std::string list = defaultUnprovenPath();
   const auto rows = readUnproven(list);
-  for (const auto* lib : selectLibraries(kit, o.libs))
+  const auto libs = selectLibraries(kit, o.libs);
+  findTwins(libs, readCellList(o.cells));   // a misspelt cell is named before the refusal
+  for (const auto* lib : libs)
     refuseUnproven(unprovenRowsFor(rows, lib->name, o.corner.netlist, kit.devices.models, kit.devices.stress,
                                    o.corner.process, o.corner.temp, resolveVdd(o.corner, *lib)),
                    list);
