@@ -3,6 +3,7 @@
 #include "kit/kit.hpp"
 #include "kit/liberty_ast.hpp"
 #include "util/error.hpp"
+#include "util/process.hpp"
 #include "util/text.hpp"
 
 #include <chrono>
@@ -43,6 +44,7 @@ int main(int argc, char** argv) {
     }
     double sta = 1e9;
     for (int i = 0; i < 3; ++i) {
+      requireTool("sta");
       FILE* p = ::popen(("sta -no_init -no_splash -exit " + tcl + " 2>&1").c_str(), "r");
       char line[4096];
       while (p && std::fgets(line, sizeof line, p))

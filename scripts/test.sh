@@ -9,7 +9,9 @@ scripts/setup.sh
 scratch="${OBLEFF_SCRATCH:-$(mktemp -d)}"
 # A fresh cache per run: tests assert values from this run's own simulations.
 export OBLEFF_CACHE="$scratch/obleff-cache"
-ctest --test-dir build --output-on-failure -j "$(nproc)" 2>&1 | tee "$scratch/ctest.log"
+# --no-tests=error: a build that registered no test (a failed discovery, a wrong folder) fails here,
+# never passes with nothing run (ctest 3.18 and newer; CMakeLists.txt asks for 3.20).
+ctest --test-dir build --output-on-failure --no-tests=error -j "$(nproc)" 2>&1 | tee "$scratch/ctest.log"
 # A test that did not run proves nothing: each one must be a row of UNMET.md.
 scripts/unmet.sh skips "$scratch/ctest.log"
 # The landing check writes its models afresh (its own empty cache) and fails on any check

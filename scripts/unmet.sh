@@ -18,15 +18,31 @@ usage() { sed -n '5,8s/^# \{0,1\}//p' "$0" >&2; exit 2; }
 # The table's rows, one per line; fails when FILE has no table with the expected header.
 table_rows() {
   [ -f "$1" ] && [ -r "$1" ] || die 911 "$1 cannot be read: UNMET.md lists what obleff does not meet yet"
+  local rc=0
   awk '
     # The header row (any spacing), then the |---| line, then rows until the first non-table line.
     function norm(s) { gsub(/[ \t]/, "", s); return s }
     state == 0 && norm($0) == "|id|what|bound|measured|why|since|" { state = 1; next }
     state == 1 { state = 2; next }
-    state == 2 && /^[ \t]*\|/ { print; next }
+    # A row is six cells between pipes (an escaped \| inside a cell), an id U<n> and a what, as
+    # check reads it (src/verify/unmet.cpp, error 934): a row read any other way is an error.
+    state == 2 && /^[ \t]*\|/ {
+      r = $0; gsub(/\\\|/, "\001", r); n = split(r, c, "|")
+      id = c[2]; gsub(/^[ \t]+|[ \t]+$/, "", id); what = c[3]; gsub(/[ \t]/, "", what)
+      tail = c[n]; gsub(/[ \t]/, "", tail)
+      if (n != 8 || tail != "" || id !~ /^U[0-9]+$/ || what == "") {
+        printf "Error 935: %s:%d: a row of the UNMET table that does not parse (%d cells, id \"%s\"): write it as " \
+               "| U<n> | what | bound | measured | why | since | (a | inside a cell as \\|)\n", FILENAME, NR, n - 2, id > "/dev/stderr"
+        bad = 1; exit 4 }
+      print; next }
     state == 2 { exit }
-    END { if (state == 0) exit 3 }
-  ' "$1" || die 912 "$1 has no table with the header | id | what | bound | measured | why | since |"
+    END { if (bad) exit 4; if (state == 0) exit 3 }
+  ' "$1" || rc=$?
+  case $rc in
+    0) ;;
+    4) exit 2 ;;   # awk named the file and line
+    *) die 912 "$1 has no table with the header | id | what | bound | measured | why | since |" ;;
+  esac
 }
 
 # The `what` cell of each row; an escaped pipe (\|) stays inside its cell.
@@ -48,6 +64,8 @@ case "$cmd" in
     ;;
   print)
     file="${1:-$repo/UNMET.md}"
+    # Checked in its own step: set -e does not reach into the $(...) below.
+    table_rows "$file" > /dev/null
     n=$(count_rows "$file")
     echo "==== UNMET.md ($file): $(plural "$n") not met yet ===="
     cat "$file"

@@ -1,10 +1,21 @@
 #include "support.hpp"
+#include "util/error.hpp"
 #include "util/text.hpp"
 #include <array>
 #include <cstdio>
 #include <sys/wait.h>
 
 namespace obleff::test {
+
+int errorId(const std::function<void()>& f, std::string* message) {
+  try {
+    f();
+  } catch (const Error& e) {
+    if (message) *message = e.what();
+    return e.id();
+  }
+  return 0;
+}
 
 int runObleff(const std::string& args, std::string* out, const std::string& envPrefix) {
   std::string cmd = envPrefix + " " + std::string(OBLEFF_BINARY) + " " + args + " 2>&1";

@@ -7,6 +7,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <vector>
 #include <string>
@@ -40,6 +41,9 @@ struct SimFixture {
 
 inline std::string casePath(const std::string& f) { return std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/" + f; }
 
+
+// The id of the obleff Error a call throws (0 if none); its message in *message when given.
+int errorId(const std::function<void()>& f, std::string* message = nullptr);
 
 // Runs the obleff binary; returns exit status, output in *out (stdout+stderr).
 int runObleff(const std::string& args, std::string* out, const std::string& envPrefix = "");

@@ -103,3 +103,17 @@ TEST(CheckUnmet, ARowListsAFindingByItsWholeTextOnly) {
   EXPECT_EQ(rowListing(rows, ""), nullptr);
   EXPECT_EQ(rowListing(rows, "layer 1 hd ss_n40C_1v44 extracted cell_rise")->id, "U1");
 }
+
+TEST(CheckUnmet, AGarbledRowIsAnErrorNamingFileAndLine) {
+  // unmet_garbled.md is unmet_3.md with one pipe lost in row U2 (line 10): read as two rows, U2's
+  // failure would be counted failed (or another check unmet) without a word.
+  const std::string file = test::casePath("unmet/unmet_garbled.md");
+  try {
+    readUnmet(file);
+    ADD_FAILURE() << file << " was read";
+  } catch (const Error& e) {
+    EXPECT_EQ(e.id(), 934) << e.what();
+    EXPECT_EQ(std::string(e.what()).rfind(file + ":10: a row of the UNMET table that does not parse", 0), 0u) << e.what();
+  }
+  EXPECT_EQ(readUnmet(test::casePath("unmet/unmet_3.md")).size(), 3u);   // the clean copy reads
+}

@@ -15,6 +15,7 @@
 #include <tuple>
 
 using namespace obleff;
+using obleff::test::errorId;
 
 namespace {
 
@@ -53,16 +54,6 @@ std::string extLine(const Transistor& t, double x, double y) {
   return fmt::format("device msubckt {} {} {} {} {} l={} w={} \"{}\" \"{}\" {} 0 \"{}\" {} {},{} \"{}\" {} {},{}\n",
                      t.model, u(x), u(y), u(x) + 1, u(y) + 1, u(t.l), u(t.w), t.bulk, t.gate, 2 * u(t.l), t.source,
                      u(t.w), a(t.as), u(t.ps), t.drain, u(t.w), a(t.ad), u(t.pd));
-}
-
-int errorId(const std::function<void()>& f, std::string* message) {
-  try {
-    f();
-  } catch (const Error& e) {
-    *message = e.what();
-    return e.id();
-  }
-  return 0;
 }
 
 } // namespace

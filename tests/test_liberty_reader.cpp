@@ -1,8 +1,10 @@
 #include "kit/corner.hpp"
 #include "kit/liberty_ast.hpp"
 #include "liberty/boolean.hpp"
+#include "liberty/reader.hpp"
 #include "support.hpp"
 #include "util/error.hpp"
+#include "util/text.hpp"
 
 #include <gtest/gtest.h>
 
@@ -70,6 +72,61 @@ TEST(LibertyReader, MissingThresholdIsAnErrorNotADefault) {
   LibertyHeader h = readLibertyHeader(lib, "hd", "x.lib");
   EXPECT_FALSE(h.thresholds.at("output_threshold_pct_fall").has_value());
   EXPECT_THROW(thresholdsFromHeader(h), Error);
+}
+
+namespace {
+// A copy of a written sample (tests/cases/liberty) with every line holding `unit` dropped, or
+// its text replaced: garbled on a copy under the scratch folder, never on the fixture.
+std::string garbledSample(const std::string& name, const std::string& unit, const std::string& replacement = "") {
+  const std::string sample = test::casePath("liberty/obleff_hd_tt_25C_0.190v_jct.lib");
+  std::string out;
+  for (const auto& line : split(readFile(sample), '\n'))
+    if (line.find(unit) == std::string::npos) out += line + "\n";
+    else if (!replacement.empty()) out += replacement + "\n";
+  std::string path = test::scratchDir("liberty_units") + "/" + name + ".lib";
+  writeFileAtomic(path, out);
+  return path;
+}
+
+LibertyLibrary readModel(const std::string& path) { return libraryModel(readLibertyFile(path).library, path); }
+} // namespace
+
+TEST(LibertyUnits, EachUnitObleffReadsIsAnErrorWhenTheHeaderLacksIt) {
+  // The sample reads, and states all six units, as every Liberty obleff writes does.
+  const std::string sample = test::casePath("liberty/obleff_hd_tt_25C_0.190v_jct.lib");
+  LibertyLibrary clean = readModel(sample);
+  EXPECT_DOUBLE_EQ(clean.voltage, 0.19);
+  LibertyHeader h = readLibertyHeader(readLibertyFile(sample).library, "hd", sample);
+  for (const auto& n : unitAttributeNames()) EXPECT_TRUE(h.units.at(n).has_value()) << n;
+  // Read where its quantity is: time (450), capacitance (452), voltage and internal energy (936),
+  // leakage (457); Liberty's defaults (1 uW leakage, ...) are never taken in its place.
+  for (auto [unit, id] : {std::pair{"time_unit", 450}, {"capacitive_load_unit", 452}, {"voltage_unit", 936},
+                          {"leakage_power_unit", 457}}) {
+    std::string path = garbledSample(std::string("no_") + unit, unit), what;
+    try {
+      readModel(path);
+      ADD_FAILURE() << path << " was read without its " << unit;
+    } catch (const Error& e) {
+      what = e.what();
+      EXPECT_EQ(e.id(), id) << what;
+    }
+    EXPECT_EQ(what.rfind(path + ":", 0), 0u) << what;
+    EXPECT_NE(what.find(unit), std::string::npos) << what;
+  }
+  // obleff reads no current and no resistance: without those units the library still reads.
+  for (const char* unit : {"current_unit", "pulling_resistance_unit"})
+    EXPECT_NO_THROW(readModel(garbledSample(std::string("no_") + unit, unit))) << unit;
+}
+
+TEST(LibertyUnits, VoltageIsReadInTheHeadersVoltageUnit) {
+  LibertyLibrary mv = readModel(garbledSample("voltage_in_mv", "voltage_unit", "  voltage_unit : \"1mV\";"));
+  EXPECT_DOUBLE_EQ(mv.voltage, 0.19e-3);
+  try {
+    readModel(garbledSample("voltage_in_volts", "voltage_unit", "  voltage_unit : \"1volt\";"));
+    ADD_FAILURE() << "voltage_unit 1volt was read";
+  } catch (const Error& e) {
+    EXPECT_EQ(e.id(), 937) << e.what();
+  }
 }
 
 // `when` and `function` read as logic (liberty/boolean.hpp): one state spelled many ways has

@@ -251,3 +251,28 @@ TEST(Scripts, SetupFindsStaMagicAndTheKitOnThisMachine) {
   EXPECT_EQ(sh(kScripts + "setup.sh --check-only", &out), 0) << out;
   EXPECT_NE(out.find("setup: sta, magic and the sky130A kit at "), std::string::npos) << out;
 }
+
+TEST(Scripts, UnmetRefusesAGarbledRowNamingItsLine) {
+  // unmet_garbled.md is unmet_3.md with one pipe lost in row U2 (line 10): an error, not 2 rows.
+  std::string out;
+  for (const std::string& args : {"rows " + q(unmetCase("unmet_garbled.md")), "print " + q(unmetCase("unmet_garbled.md")),
+                                   "skips " + q(unmetCase("ctest_clean.txt")) + " " + q(unmetCase("unmet_garbled.md"))}) {
+    EXPECT_NE(unmet(args, &out), 0) << args << "\n" << out;
+    EXPECT_NE(out.find("Error 935: " + unmetCase("unmet_garbled.md") + ":10: a row of the UNMET table that does not parse"),
+              std::string::npos) << args << "\n" << out;
+  }
+}
+
+TEST(Scripts, TestShFailsWhenCtestFindsNoTest) {
+  // The ctest line of scripts/test.sh, run on a folder that holds no test: a run of nothing fails.
+  std::string line;
+  for (const auto& l : obleff::split(obleff::readFile(kScripts + "test.sh"), '\n'))
+    if (l.rfind("ctest ", 0) == 0) line = l;
+  ASSERT_NE(line.find("--no-tests=error"), std::string::npos) << line;
+  const std::string empty = scratchDir("ctest_no_tests");
+  std::string cmd = line.substr(0, line.find(" 2>&1 | tee"));
+  cmd.replace(cmd.find("--test-dir build"), 16, "--test-dir " + q(empty));
+  std::string out;
+  EXPECT_NE(sh("cd " + q(empty) + " && " + cmd, &out), 0) << cmd << "\n" << out;
+  EXPECT_NE(out.find("No tests were found"), std::string::npos) << out;
+}

@@ -15,6 +15,7 @@
 #include "sim/cache.hpp"
 #include "sim/pool.hpp"
 #include "util/error.hpp"
+#include "util/process.hpp"
 #include "util/text.hpp"
 
 #include <nlohmann/json.hpp>
@@ -222,6 +223,7 @@ void runChar(const CharCommand& o) {
   writeFileAtomic(mk, makefile);
   logInfo(fmt::format("char: make -j{} -f {} ({} cell jobs, {} jobs each)", makeJobs, mk, cellsTotal, cellJobs));
   auto t0 = std::chrono::steady_clock::now();
+  requireTool("make");
   int rc = std::system(fmt::format("make --no-print-directory -j{} -f {} all 1>&2", makeJobs, shellQuote(mk)).c_str());
   if (rc != 0)
     fail(445, "characterisation failed (make exit {}): the errors above name the cell, arc and deck; finished "

@@ -25,6 +25,7 @@ namespace {
 
 std::string magicVersion() {
   static const std::string v = [] {
+    requireTool("magic");
     auto [rc, out] = runCommand("magic --version");
     if (rc != 0) fail(150, "Magic is not usable (`magic --version` exit {}): `--netlist extracted` needs Magic on PATH", rc);
     return trim(out);
@@ -85,6 +86,7 @@ std::vector<std::string> extractCells(const Kit& kit, const CellLibrary& lib, co
   std::string tcl = work + "/extract.tcl";
   writeFileAtomic(tcl, fillTemplate(script, p, scriptPath));
   std::string log = work + "/magic.log";
+  requireTool("magic");
   auto [rc, text] = runCommand(fmt::format("cd {} && magic -dnull -noconsole -rcfile {} {} < /dev/null", shellQuote(work),
                                            shellQuote(kit.magicrc), shellQuote(tcl)));
   writeFileAtomic(log, text);

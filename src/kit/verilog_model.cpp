@@ -47,6 +47,8 @@ std::vector<Logic> verilogTruthTable(const CellLibrary& lib, const std::string& 
       n - 1, cellName, ports, shape.output, 1u << n);
   writeFileAtomic(stem + "_tb.v", bench);
   std::string primitives = fs::path(lib.verilogPath).parent_path().string() + "/primitives.v";
+  requireTool("iverilog");
+  requireTool("vvp");
   auto [code, out] = runCommand(fmt::format("iverilog -o {0}.vvp {1} {0}.v {0}_tb.v && vvp -n {0}.vvp </dev/null",
                                             shellQuote(stem), shellQuote(primitives)));
   if (code != 0)

@@ -4,6 +4,7 @@
 
 #include <cctype>
 #include <cstdlib>
+#include <initializer_list>
 #include <optional>
 
 namespace obleff {
@@ -12,7 +13,7 @@ namespace {
 
 double timeUnitOf(const LibertyGroup& lib, const std::string& path) {
   auto u = lib.simple("time_unit");
-  if (!u) fail(450, "{}: no time_unit", path);
+  if (!u) fail(450, "{}: the header states no time_unit: add one (e.g. time_unit : \"1ns\";), no default is guessed", path);
   std::string s = toLower(*u);
   double scale = s.find("ps") != std::string::npos ? 1e-12 : s.find("ns") != std::string::npos ? 1e-9 :
                  s.find("us") != std::string::npos ? 1e-6 : 0;
@@ -22,27 +23,44 @@ double timeUnitOf(const LibertyGroup& lib, const std::string& path) {
 
 double capUnitOf(const LibertyGroup& lib, const std::string& path) {
   const LibertyAttribute* a = lib.attribute("capacitive_load_unit");
-  if (!a || a->values.size() != 2) fail(452, "{}: no capacitive_load_unit", path);
+  if (!a || a->values.size() != 2)
+    fail(452, "{}: the header states no capacitive_load_unit: add one (e.g. capacitive_load_unit (1, pf);), no default "
+              "is guessed", path);
   std::string u = toLower(a->values[1]);
   double scale = u == "pf" ? 1e-12 : u == "ff" ? 1e-15 : 0;
   if (scale == 0) fail(453, "{}: capacitive_load_unit unit \"{}\" not understood", path, a->values[1]);
   return std::atof(a->values[0].c_str()) * scale;
 }
 
-// leakage_power_unit: "1nW" -> 1e-9 (W); none when the header states none.
-std::optional<double> leakageUnitOf(const LibertyGroup& lib, const std::string& path) {
-  auto u = lib.simple("leakage_power_unit");
+// A unit attribute "<number><unit>" ("1nW", "1mV") in SI by its table of units; none when the
+// header states none; error `notUnderstood` for a unit outside the table.
+using UnitTable = std::initializer_list<std::pair<const char*, double>>;
+std::optional<double> unitOf(const LibertyGroup& lib, const std::string& attribute, UnitTable units,
+                             int notUnderstood, const std::string& path) {
+  auto u = lib.simple(attribute);
   if (!u) return std::nullopt;
   std::string t = toLower(trim(*u));
   size_t n = 0;
   while (n < t.size() && (std::isdigit(static_cast<unsigned char>(t[n])) || t[n] == '.')) ++n;
   double mult = n ? std::atof(t.substr(0, n).c_str()) : 1;
   std::string rest = t.substr(n);
-  static const std::pair<const char*, double> units[] = {{"w", 1}, {"mw", 1e-3}, {"uw", 1e-6}, {"nw", 1e-9},
-                                                         {"pw", 1e-12}, {"fw", 1e-15}};
-  for (auto [name, scale] : units)
+  std::string known;
+  for (auto [name, scale] : units) {
     if (rest == name) return mult * scale;
-  fail(456, "{}: leakage_power_unit \"{}\" not understood", path, *u);
+    known += (known.empty() ? "" : ", ") + std::string(name);
+  }
+  fail(notUnderstood, "{}: {} \"{}\" not understood (obleff reads units of {})", path, attribute, *u, known);
+}
+
+// voltage_unit: "1V" -> 1, "1mV" -> 1e-3 (V).
+std::optional<double> voltageUnitOf(const LibertyGroup& lib, const std::string& path) {
+  return unitOf(lib, "voltage_unit", {{"v", 1}, {"mv", 1e-3}}, 937, path);
+}
+
+// leakage_power_unit: "1nW" -> 1e-9 (W).
+std::optional<double> leakageUnitOf(const LibertyGroup& lib, const std::string& path) {
+  return unitOf(lib, "leakage_power_unit", {{"w", 1}, {"mw", 1e-3}, {"uw", 1e-6}, {"nw", 1e-9}, {"pw", 1e-12}, {"fw", 1e-15}},
+                456, path);
 }
 
 std::optional<TableModel> table(const LibertyGroup& timing, const std::string& kind, double tu, double cu,
@@ -92,9 +110,16 @@ LibertyLibrary libraryModel(const LibertyGroup& lib, const std::string& path) {
                 "(e.g. leakage_power_unit : \"1nW\";)", path, cell);
     return v * *leakageUnit;
   };
-  // Internal energy: voltage_unit^2 x capacitive_load_unit (every library read here is in 1V).
-  double eu = cu;
-  if (auto v = lib.number("nom_voltage")) L.voltage = *v;
+  // A voltage (nom_voltage) and internal energy (voltage_unit^2 x capacitive_load_unit) are read
+  // only in the header's voltage_unit: a missing one is not taken as 1V.
+  const std::optional<double> voltageUnitStated = voltageUnitOf(lib, path);
+  auto voltageUnit = [&](const std::string& what) {
+    if (!voltageUnitStated)
+      fail(936, "{}: {} is read in voltage_unit, which the header does not state: add one (e.g. voltage_unit : "
+                "\"1V\";), no default is guessed", path, what);
+    return *voltageUnitStated;
+  };
+  if (auto v = lib.number("nom_voltage")) L.voltage = *v * voltageUnit("nom_voltage");
   if (auto t = lib.number("nom_temperature")) L.temperature = *t;
   if (auto d = lib.number("slew_derate_from_library")) L.slewDerate = *d;
   for (const LibertyGroup* cg : lib.groupsOf("cell")) {
@@ -143,6 +168,8 @@ LibertyLibrary libraryModel(const LibertyGroup& lib, const std::string& path) {
         g.relatedPin = ig->simple("related_pin").value_or("");
         g.when = ig->simple("when").value_or("");
         std::string ctx = fmt::format("{} cell {} pin {} internal_power", path, c.name, p.name);
+        const double vu = voltageUnit("the internal_power of cell " + c.name + " pin " + p.name);
+        const double eu = vu * vu * cu;
         g.risePower = table(*ig, "rise_power", tu, cu, ctx, eu);
         g.fallPower = table(*ig, "fall_power", tu, cu, ctx, eu);
         p.internalPower.push_back(g);

@@ -1,7 +1,9 @@
 // The Liberty model from the generic tree (kit/liberty_ast): the cells, pins and NLDM
-// timing tables of a written or a shipped library, in SI units (time_unit,
-// capacitive_load_unit and leakage_power_unit read from the header; leakage values under a
-// header without leakage_power_unit are error 457, never read in a default unit).
+// timing tables of a written or a shipped library, in SI units, each read in its header's unit
+// and never in a default one (Liberty's defaults are not what a reader would guess): time_unit
+// (450) and capacitive_load_unit (452) always; voltage_unit where nom_voltage or an
+// internal_power table is read (936); leakage_power_unit where a leakage value is (457).
+// current_unit and pulling_resistance_unit are not read: obleff reads no current or resistance.
 #pragma once
 #include "kit/liberty_ast.hpp"
 #include "liberty/model.hpp"

@@ -9,10 +9,12 @@
 
 #include <array>
 #include <atomic>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <mutex>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <sys/wait.h>
@@ -25,6 +27,7 @@ std::string ngspiceVersion() {
   static std::once_flag once;
   static std::string version;
   static std::string error;
+  requireTool("ngspice");
   std::call_once(once, [] {
     auto [code, out] = runCommand("ngspice -v </dev/null");
     for (const auto& line : split(out, '\n'))
@@ -35,6 +38,49 @@ std::string ngspiceVersion() {
   });
   if (!error.empty()) fail(201, "{}", error);
   return version;
+}
+
+namespace {
+
+// ngspice's prompt in pipe mode ("ngspice 12 -> "), before the command it echoes or an output line.
+std::string_view withoutPrompt(std::string_view line) {
+  while (line.rfind("ngspice ", 0) == 0) {
+    size_t i = 8;
+    while (i < line.size() && std::isdigit(static_cast<unsigned char>(line[i]))) ++i;
+    if (i == 8 || line.compare(i, 4, " -> ") != 0) break;
+    line.remove_prefix(i + 4);
+  }
+  return line;
+}
+
+} // namespace
+
+Measures parseResultLines(const std::string& out, size_t point, const std::string& deck, const std::string& pointId) {
+  Measures got;
+  const std::string where = fmt::format("deck {} point {} ({})", deck, point, pointId);
+  for (const auto& raw : split(out, '\n')) {
+    const std::string trimmed = trim(raw);
+    const std::string_view line = withoutPrompt(trimmed);
+    // The command's own echo ("echo \"OBLEFF ...") is not a result; a result line starts with the tag.
+    if (line.rfind("OBLEFF ", 0) != 0) continue;
+    auto tok = splitWhitespace(line);
+    // A `.meas` that failed leaves no vector: ngspice says so and echoes an empty value. That
+    // measure stays missing, for the caller's retry or error 205, never a number.
+    bool measureFailed = tok.size() == 3 &&
+                         out.find("Error: &" + tok[2] + ": no such variable.") != std::string::npos;
+    if (measureFailed && tok[1] == std::to_string(point)) continue;
+    if (tok.size() != 4 || tok[1] != std::to_string(point) || got.count(tok[2]))
+      fail(931, "ngspice printed a malformed result line on {}: \"{}\" (expected one \"OBLEFF {} <measure> <value>\" "
+                "per measure); fix the deck template's echo lines",
+           where, std::string(line), point);
+    auto v = parseSpiceNumber(tok[3]);
+    if (!v || !std::isfinite(*v))
+      fail(932, "ngspice printed {} = \"{}\", not a finite number, on {}: the measurement is undefined there (a "
+                "0/0, a log of 0 or a diverged run); fix the deck or the point",
+           tok[2], tok[3], where);
+    got[tok[2]] = *v;
+  }
+  return got;
 }
 
 std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
@@ -80,9 +126,9 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
   // thread per ngspice: the pool already runs one ngspice per core, and ngspice's own
   // threads on top made 8 parallel runs 8-17x slower here (measured: 94-200 s against
   // 11.7 s for 8 copies of one deck on 8 cores).
-  std::string spiceinit = ctx.workDir + "/.spiceinit";
-  if (!fs::exists(spiceinit))
-    writeFileAtomic(spiceinit, readFile(ctx.kit->spinit) + "\n* obleff: the job pool owns the cores\nset num_threads=1\n");
+  const std::string spiceinit =
+      readFile(ctx.kit->spinit) + "\n* obleff: the job pool owns the cores\nset num_threads=1\n";
+  static std::atomic<long> runSerial{0};
 
   // Workers take points from one queue (their costs differ by decades), each on its own
   // session; a session whose circuit matches an idle one's is reused, models and all.
@@ -98,19 +144,31 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
   for (size_t w = 0; w < workers; ++w) {
     tasks.push_back([&] {
       std::string stem = fmt::format("{}_{}_{}", sweep.label, ::getpid(), deckSerial++);
-      std::string deckPath = ctx.workDir + "/" + stem + ".sp";
+      std::string deckPath;   // in the session's run folder, once it has one
       std::unique_ptr<NgspiceSession> session;
       auto openSession = [&] {
         session = ctx.sessions->take(sessionKey);
-        if (session) return;
-        // The session's deck: the circuit, then READY; points come on stdin.
-        std::string loader = stem + "_session.sp";
-        writeFileAtomic(ctx.workDir + "/" + loader, header + "echo \"OBLEFF_READY\"\n.endc\n.end\n");
-        session = std::make_unique<NgspiceSession>(ctx.workDir, loader);
-        std::lock_guard<std::mutex> lock(m);
-        ++ctx.decksRun;
+        if (!session) {
+          // A run folder per session: its own .spiceinit, decks and logs; only the cache is shared.
+          std::string runDir = fmt::format("{}/run_{}_{}", ctx.workDir, ::getpid(), runSerial++);
+          std::error_code dirEc;
+          fs::create_directories(runDir, dirEc);
+          if (dirEc) fail(203, "cannot create the run folder {}: {}", runDir, dirEc.message());
+          writeFileAtomic(runDir + "/.spiceinit", spiceinit);
+          // The session's deck: the circuit, then READY; points come on stdin.
+          const std::string loader = stem + "_session.sp";
+          writeFileAtomic(runDir + "/" + loader, header + "echo \"OBLEFF_READY\"\n.endc\n.end\n");
+          session = std::make_unique<NgspiceSession>(runDir, loader);
+          // Loaded: the loader is not read again (one that failed to load stays, named by 208).
+          std::error_code rmEc;
+          fs::remove(runDir + "/" + loader, rmEc);
+          std::lock_guard<std::mutex> lock(m);
+          ++ctx.decksRun;
+        }
+        deckPath = session->runDir() + "/" + stem + ".sp";
       };
       std::string text = header, log, crashedAt;
+      std::optional<Error> garbled;   // a result line that did not parse: an error once the deck is written
       while (true) {
         // A slot first (make's jobserver, if any), then a point: a waiting worker holds none.
         CpuSlots::Slot slot = ctx.slots ? ctx.slots->acquire() : CpuSlots::Slot();
@@ -121,18 +179,16 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
         text += blocks[pi];
         std::string out = session->runBlock(blocks[pi]);
         log += out;
-        Measures got;
-        std::string tag = "OBLEFF " + std::to_string(pi) + " ";
-        for (const auto& line : split(out, '\n')) {
-          auto at = line.find(tag);
-          if (at == std::string::npos) continue;
-          auto tok = splitWhitespace(std::string_view(line).substr(at));
-          if (tok.size() != 4) continue;
-          auto v = parseSpiceNumber(tok[3]);
-          if (v && std::isfinite(*v)) got[tok[2]] = *v;
-        }
         PointResult& r = results[pi];
         r.deck = deckPath;
+        Measures got;
+        try {
+          got = parseResultLines(out, pi, deckPath, sweep.points[pi].id);
+        } catch (const Error& e) {
+          garbled = e;
+          r.problem = e.what();
+          break;
+        }
         r.values = got;
         // Every DC method failed unless the transient operating point (every deck's `optran`
         // fallback, run long enough to settle a cold node) then finished: once for each failure
@@ -164,13 +220,13 @@ std::vector<PointResult> runSweep(const Sweep& sweep, SimContext& ctx) {
         }
       }
       if (!session) return;
+      const std::string logPath = session->runDir() + "/" + stem + ".log";
       writeFileAtomic(deckPath, text + footer);
-      writeFileAtomic(ctx.workDir + "/" + stem + ".log", log);
-      std::error_code rmEc;
-      fs::remove(ctx.workDir + "/" + stem + "_session.sp", rmEc);
+      writeFileAtomic(logPath, log);
+      if (garbled) throw *garbled;
       if (!session->alive())
-        fail(204, "ngspice failed on deck {} at point {} ({}); log: {}/{}.log", deckPath, crashedAt,
-             session->exitReason(), ctx.workDir, stem);
+        fail(204, "ngspice stopped answering deck {} at point {} ({}): its answer to that point is cut short; "
+                  "log: {}", deckPath, crashedAt, session->exitReason(), logPath);
       ctx.sessions->give(sessionKey, std::move(session));
     });
   }

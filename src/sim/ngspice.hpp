@@ -55,6 +55,14 @@ struct SimContext {
   long decksRun = 0;                     // ngspice sessions started (model loads)
 };
 
+// The measures of point `point` in what ngspice printed for it: its lines
+// "OBLEFF <point> <measure> <value>" (after ngspice's prompt; the echoed commands are not results).
+// A measure whose `.meas` failed (ngspice: "Error: &<name>: no such variable.", an empty value)
+// is left out, for the caller (a retry, or error 205 naming it). Error 931 for a result line that
+// is not one of those (a token missing or extra, another point's number, a measure twice), 932
+// for a value that is not a finite number (nan, inf, a word): each names the deck and the point.
+Measures parseResultLines(const std::string& out, size_t point, const std::string& deck, const std::string& pointId);
+
 // Runs every point not in the cache, over the pool. Never throws for a point's own
 // failure (the caller decides: retry with a longer stop time, or error); throws for
 // a deck that could not run at all, after keeping what finished.

@@ -1,9 +1,11 @@
 #include "sim/session.hpp"
 #include "util/error.hpp"
+#include "util/process.hpp"
 
 #include <cerrno>
 #include <csignal>
 #include <cstring>
+#include <filesystem>
 #include <fcntl.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -25,7 +27,10 @@ void writeAll(int fd, const std::string& s) {
 }
 } // namespace
 
-NgspiceSession::NgspiceSession(const std::string& workDir, const std::string& deckFile) : deck_(deckFile) {
+NgspiceSession::NgspiceSession(const std::string& runDir, const std::string& deckFile)
+    : runDir_(runDir), deck_(deckFile) {
+  // Named here: a child that cannot exec ngspice would only say "exit 127".
+  requireTool("ngspice");
   // A dead ngspice must show up as EOF on its pipe, not kill us on write.
   std::signal(SIGPIPE, SIG_IGN);
   int in[2], out[2];
@@ -37,7 +42,7 @@ NgspiceSession::NgspiceSession(const std::string& workDir, const std::string& de
     ::dup2(in[0], 0);
     ::dup2(out[1], 1);
     ::dup2(out[1], 2);
-    if (::chdir(workDir.c_str()) != 0) ::_exit(126);
+    if (::chdir(runDir.c_str()) != 0) ::_exit(126);
     ::execlp("ngspice", "ngspice", "-p", deckFile.c_str(), static_cast<char*>(nullptr));
     ::_exit(127);
   }
@@ -47,9 +52,14 @@ NgspiceSession::NgspiceSession(const std::string& workDir, const std::string& de
   toChild_ = in[1];
   fromChild_ = out[0];
   std::string log = readUntil(kReady);
-  if (!alive())
-    fail(208, "ngspice did not load deck {}/{} ({}):\n{}", workDir, deckFile, exitReason_,
+  if (!alive()) {
+    // The destructor does not run for a constructor that throws: the pipes close here.
+    ::close(toChild_);
+    ::close(fromChild_);
+    toChild_ = fromChild_ = -1;
+    fail(208, "ngspice did not load deck {}/{} ({}):\n{}", runDir, deckFile, exitReason_,
          log.size() > 4000 ? log.substr(log.size() - 4000) : log);
+  }
 }
 
 NgspiceSession::~NgspiceSession() {
@@ -57,10 +67,20 @@ NgspiceSession::~NgspiceSession() {
     writeAll(toChild_, "quit\n");
     ::close(toChild_);
     toChild_ = -1;
+    // Its stdin closed, ngspice (or anything in its place) reads EOF and exits.
     reap();
   }
   if (toChild_ >= 0) ::close(toChild_);
   if (fromChild_ >= 0) ::close(fromChild_);
+  removeRunDirIfSpent();
+}
+
+void NgspiceSession::removeRunDirIfSpent() {
+  namespace fs = std::filesystem;
+  std::error_code ec;
+  for (const auto& e : fs::directory_iterator(runDir_, ec))
+    if (e.path().filename() != ".spiceinit") return;   // a kept deck or log: the folder stays
+  if (!ec) fs::remove_all(runDir_, ec);
 }
 
 void NgspiceSession::reap() {
@@ -95,7 +115,22 @@ std::string NgspiceSession::readUntil(const std::string& marker) {
     ssize_t n = ::read(fromChild_, buf, sizeof buf);
     if (n < 0 && errno == EINTR) continue;
     if (n <= 0) {
-      reap();
+      // EOF before the marker: ngspice exited, or closed its output and lives on. The latter
+      // would never answer again and a wait for its exit would never end: it is killed.
+      // (A process on its way out closes its files before it can be waited for: killed then, its
+      // own exit status or signal still shows, not ours.)
+      int status = 0;
+      if (::waitpid(pid_, &status, WNOHANG) == 0) {
+        ::kill(pid_, SIGKILL);
+        reap();
+        if (exitReason_ == "ngspice was killed by signal " + std::to_string(SIGKILL))
+          exitReason_ = "ngspice closed its output without exiting (killed)";
+      } else {
+        if (WIFEXITED(status)) exitReason_ = "ngspice exited with status " + std::to_string(WEXITSTATUS(status));
+        else if (WIFSIGNALED(status)) exitReason_ = "ngspice was killed by signal " + std::to_string(WTERMSIG(status));
+        pid_ = -1;
+      }
+      exitReason_ += " before printing " + marker + (marker == kDone ? " " + std::to_string(serial_) : "");
       std::string got;
       got.swap(pending_);
       return got;
@@ -105,7 +140,9 @@ std::string NgspiceSession::readUntil(const std::string& marker) {
 }
 
 std::string NgspiceSession::runBlock(const std::string& block) {
-  if (!alive()) return "";
+  if (!alive())
+    fail(933, "internal: a point was sent to the ngspice session of deck {}/{}, which had ended ({})", runDir_, deck_,
+         exitReason_);
   ++serial_;
   writeAll(toChild_, block + "\necho \"" + kDone + " " + std::to_string(serial_) + "\"\n");
   return readUntil(kDone);

@@ -170,6 +170,7 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   writeFileAtomic(dir + "/chain.spef", chain.spef);
 
   // OpenSTA, before and after its own SDF.
+  requireTool("sta");
   auto [rc, log] = runCommand(fmt::format(
       "OBLEFF_LIB={} OBLEFF_NETLIST={} OBLEFF_SPEF={} OBLEFF_SDF={} OBLEFF_SLEW={:.6g} OBLEFF_LOAD={:.6g} "
       "sta -no_init -no_splash -exit {}/tcl/sta_path.tcl", shellQuote(libertyPath), shellQuote(dir + "/chain.v"),

@@ -47,15 +47,25 @@ std::vector<UnmetRow> readUnmet(const std::string& path) {
   // The header (any spacing), then its |---| line, then rows until the first line that is not
   // the table's: as scripts/unmet.sh reads it.
   int state = 0;
+  int lineNo = 0;
   std::string line;
   while (std::getline(in, line)) {
+    ++lineNo;
     if (state == 0) {
       if (withoutBlanks(line) == "|id|what|bound|measured|why|since|") state = 1;
     } else if (state == 1) {
       state = 2;
     } else if (trim(line).rfind('|', 0) == 0) {
+      // Six cells between pipes, an id U<n> and a what: a row read any other way could list a
+      // failed check it does not mean, or none it does.
       auto c = cells(line);
-      if (c.size() > 2) rows.push_back({c[1], c[2]});
+      bool idOk = c.size() > 1 && c[1].size() > 1 && c[1][0] == 'U' &&
+                  std::all_of(c[1].begin() + 1, c[1].end(), [](char ch) { return std::isdigit(static_cast<unsigned char>(ch)); });
+      if (c.size() != 8 || !c.front().empty() || !c.back().empty() || !idOk || c[2].empty())
+        fail(934, "{}:{}: a row of the UNMET table that does not parse ({} cells, id \"{}\"): write it as "
+                  "| U<n> | what | bound | measured | why | since | (a | inside a cell as \\|)",
+             path, lineNo, c.size() >= 2 ? c.size() - 2 : 0, c.size() > 1 ? c[1] : "");
+      rows.push_back({c[1], c[2]});
     } else {
       break;
     }

@@ -16,7 +16,8 @@ struct UnmetRow {
 };
 
 // The rows of the table (none when it has none); error 740 when the file cannot be read, 741
-// when it holds no such table.
+// when it holds no such table, 934 (naming file and line) for a row that does not parse: not six
+// cells, an id that is not U<n>, or an empty what.
 std::vector<UnmetRow> readUnmet(const std::string& path);
 
 // The first row whose `what` holds the finding's text verbatim, as whole words (as unmet.sh
