@@ -103,8 +103,15 @@ comparison (`compare --netlist extracted`) was not run to its end for the sample
 - Device `w`/`l` are bare numbers in microns: `sky130.lib.spice` sets `.option scale=1u`
   (hd's `w=650000u` and hdll's CDL `w=0.65` both become `w=0.65`).
 - Decks run `ngspice deck.sp` with a `.control … quit` block (no `-b`), beside a copy of the
-  kit's `combined/spinit` as `.spiceinit`. Results come back as `OBLEFF <point> <measure> <value>`
-  lines; a missing value is an error naming the deck and the point, never a default.
+  kit's `combined/spinit` as `.spiceinit`: each ngspice session in a run folder of its own
+  (`<decks>/run_<pid>_<n>`: its `.spiceinit`, decks and logs; nothing but the cache is shared),
+  removed when the session closes with no deck kept in it. Results come back as
+  `OBLEFF <point> <measure> <value>` lines; a missing value is an error naming the deck and the
+  point, never a default, and so is a garbled result line (931) or a value that is not a finite
+  number (932). A session ends on what it sees, never on a clock: ngspice exiting or closing its
+  output before its answer ends is error 204 naming the deck; ngspice's own work is bounded by
+  its iteration and step counts (`src/sim/session.hpp`). A tool obleff runs (ngspice, sta, yosys,
+  iverilog, magic, make) missing from PATH is error 930 naming where it comes from.
 - The cache (default `$OBLEFF_CACHE`, else `$XDG_CACHE_HOME/obleff`, else `~/.cache/obleff`) keeps
   one JSON file per finished point, keyed by the hash of the point's deck text, every model file
   under `libs.tech/combined` and `ngspice -v`; entries are written to a temporary and renamed, so a

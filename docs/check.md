@@ -10,7 +10,9 @@ needs (the shipped corners), and so on. `obleff check --list-bounds` prints the 
 check is judged by, and exits. Report:
 `<out>/report.md` (default `results/check/report.md`; the check writes only under its `--out`: its mep, char and effort results too, never over those stored under `results/`), with a text histogram and a gnuplot PNG per table kind and library.
 It exits non-zero if any check is outside its bound and not listed in `UNMET.md`, or any planted fault is not
-caught. `UNMET.md` (`--unmet FILE`, default the repository's) is read as `scripts/unmet.sh` reads it: a failed
+caught. `UNMET.md` (`--unmet FILE`, default the repository's) is read as `scripts/unmet.sh` reads it (a row that
+does not parse, not six cells or an id not `U<n>`, is an error naming the file and line: 934 in check, 935 in the
+script; never a row dropped): a failed
 check whose text (the report's `check` column, e.g. `layer 1 hd tt_025C_1v80 extracted cell_rise`) stands
 verbatim, as whole words, in some row's `what` is reported `unmet (U<n>)` with its measured value, counted apart,
 and does not fail the check (the rule `scripts/test.sh` applies to a skipped test); a listed check that passes gets
