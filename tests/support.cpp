@@ -9,14 +9,21 @@
 
 namespace obleff::test {
 
-void expectError(const std::function<void()>& f, int id, const std::string& mustName) {
+int errorId(const std::function<void()>& f, std::string* message) {
   try {
     f();
-    ADD_FAILURE() << "no error " << id << " (" << mustName << ")";
   } catch (const Error& e) {
-    EXPECT_EQ(e.id(), id) << e.what();
-    EXPECT_NE(std::string(e.what()).find(mustName), std::string::npos) << e.what();
+    if (message) *message = e.what();
+    return e.id();
   }
+  return 0;
+}
+
+void expectError(const std::function<void()>& f, int id, const std::string& mustName) {
+  std::string message;
+  int got = errorId(f, &message);
+  EXPECT_EQ(got, id) << (got ? message : "no error (" + mustName + ")");
+  if (got) EXPECT_NE(message.find(mustName), std::string::npos) << message;
 }
 
 int runObleff(const std::string& args, std::string* out, const std::string& envPrefix) {

@@ -42,6 +42,8 @@ struct SimFixture {
 inline std::string casePath(const std::string& f) { return std::string(OBLEFF_SOURCE_DIR) + "/tests/cases/" + f; }
 
 
+// The id of the obleff Error a call throws (0 if none); its message in *message when given.
+int errorId(const std::function<void()>& f, std::string* message = nullptr);
 // Expects f to stop with error `id` whose message names `mustName` (a test failure otherwise).
 void expectError(const std::function<void()>& f, int id, const std::string& mustName);
 

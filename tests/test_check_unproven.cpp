@@ -161,3 +161,11 @@ TEST(CheckUnproven, ReadsUnmetAsUnmetShReadsIt) {
   for (auto [file, id] : {std::pair{std::string("/nonexistent/UNMET.md"), 740}, {test::casePath("cells.txt"), 741}})
     expectError([&] { readUnmet(file); }, id, file);
 }
+
+TEST(CheckUnproven, AGarbledUnmetRowIsAnErrorNamingFileAndLine) {
+  // unmet_garbled.md is unmet_3.md with one pipe lost in row U2 (line 10): read as two rows, the
+  // row's check would stand in another column or none, without a word.
+  const std::string file = test::casePath("unmet/unmet_garbled.md");
+  expectError([&] { readUnmet(file); }, 934, file + ":10: a row of the UNMET table that does not parse");
+  EXPECT_EQ(readUnmet(test::casePath("unmet/unmet_3.md")).size(), 3u);   // the clean copy reads
+}

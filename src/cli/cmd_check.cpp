@@ -90,6 +90,9 @@ void runCheck(const CheckCommand& o) {
   auto& co = commonOptions();
   auto t0 = std::chrono::steady_clock::now();
   const auto unproven = readUnproven(o.unproven);
+  // Every tool the check runs, before anything is run: a missing one is error 930, never a
+  // layer, a consumer check or a report picture left out.
+  for (const char* tool : {"ngspice", "sta", "yosys", "iverilog", "gnuplot", "make"}) requireTool(tool);
   Kit kit = openChosenKit();
   auto libs = selectLibraries(kit, o.libs);
   auto sample = readCellList(o.sample);

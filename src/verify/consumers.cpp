@@ -40,6 +40,8 @@ std::vector<Finding> consumersAccept(const std::string& lib, const std::string& 
   fs::create_directories(dir);
   std::string netlist = dir + "/chain.v";
   writeFileAtomic(netlist, consumerChainVerilog(cells, prefix));
+  requireTool("sta");
+  requireTool("yosys");
   auto [rc, out] = runCommand("OBLEFF_LIB=" + shellQuote(lib) + " OBLEFF_NETLIST=" + shellQuote(netlist) +
                               " OBLEFF_TOP=chain sta -no_init -no_splash -exit " OBLEFF_SOURCE_DIR "/tcl/sta_read_liberty.tcl");
   auto bad = toolComplaints(out);
