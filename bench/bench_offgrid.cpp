@@ -33,7 +33,8 @@ int main(int argc, char** argv) {
     for (const auto& cell : readCellList(argv[3])) {
       const LibertyCell* c = findCell(model, L.fullCellName(cell));
       if (!c) fail(1, "{} not in {}", cell, argv[1]);
-      auto s = offGridCheck(*c, libraryNetlist(L).cell(c->name), corner, argc > 4 ? std::atoi(argv[4]) : 4, 2026, ctx);
+      auto s = offGridCheck(*c, libraryNetlist(L).cell(c->name), referenceCellOf(L, c->name), corner,
+                            argc > 4 ? std::atoi(argv[4]) : 4, 2026, ctx);
       all.insert(all.end(), s.begin(), s.end());
     }
     std::cout << argv[1] << ": " << all.size() << " off-grid samples\n" << textHistogram(all, {0.5, 1, 2, 3, 4, 5, 10, 20});

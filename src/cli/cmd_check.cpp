@@ -364,7 +364,12 @@ void runCheck(const CheckCommand& o) {
                     "arc): the direct run must give the table's own value, worst {} (char's convergence tolerance). "
                     "Off-grid ({} log-uniform points per arc, never within 1 % of an index): worst {} per point. "
                     "Pin capacitance: the Liberty value against these runs' input charge, beyond the spread across "
-                    "the pin's sensitising states, {}; leakage per state {}.\n\n", boundOf(BoundId::OnGrid).text(std::nullopt),
+                    "the pin's sensitising states, {}; leakage per state {}. The direct runs of `cell_rise`, "
+                    "`cell_fall`, `rise_transition`, `fall_transition` and pin capacitance (combinational arcs) are the "
+                    "check's own reference: the kit's CDL read by `src/verify/reference_netlist.cpp` and timed by "
+                    "`src/verify/reference_arc.cpp` (`templates/reference_arc.sp`), no netlist or deck code shared with "
+                    "char; power, leakage and three-state arcs are rerun on char's own bench (docs/check.md).\n\n",
+                    boundOf(BoundId::OnGrid).text(std::nullopt),
                     o.offGridPoints, boundOf(BoundId::OffGrid).text(std::nullopt),
                     boundOf(BoundId::PinCapacitance).text(std::nullopt), boundOf(BoundId::Leakage).text(std::nullopt));
   for (const auto* lib : libs) {
@@ -375,8 +380,11 @@ void runCheck(const CheckCommand& o) {
       const LibertyCell* c = findCell(nc.model, full);
       if (!c) fail(712, "check: {} is missing from {}", full, nc.path);
       const Subckt& net = libraryNetlist(*lib).cell(full);
-      auto a = onGridCheck(*c, net, nc.corner, 2, 2026, ctx);
-      auto b = offGridCheck(*c, net, nc.corner, o.offGridPoints, 2027, ctx);
+      // Timing and pin capacitance against the check's own reference (the kit's CDL, its own
+      // bench); power, leakage and three-state arcs against char's bench (docs/check.md).
+      const ReferenceCell reference = referenceCellOf(*lib, full);
+      auto a = onGridCheck(*c, net, reference, nc.corner, 2, 2026, ctx);
+      auto b = offGridCheck(*c, net, reference, nc.corner, o.offGridPoints, 2027, ctx);
       on.insert(on.end(), a.begin(), a.end());
       off.insert(off.end(), b.begin(), b.end());
     }
@@ -463,7 +471,7 @@ void runCheck(const CheckCommand& o) {
     const CharacterisedCorner& nc = newCorner.at(L.name);
     auto worstOn = [&](const LibertyCell& cell, const Subckt& net, const std::string& arcName, const std::string& kindPrefix) {
       double w = 0;
-      for (const auto& e : onGridCheck(cell, net, nc.corner, 2, 99, ctx))
+      for (const auto& e : onGridCheck(cell, net, referenceCellOf(L, cell.name), nc.corner, 2, 99, ctx))
         if ((arcName.empty() || e.arc == arcName) && startsWith(e.kind, kindPrefix)) w = std::max(w, e.error);
       return w;
     };
@@ -564,8 +572,10 @@ void runCheck(const CheckCommand& o) {
       std::string which;
       Subckt planted = dropOneStress(net, recogniseFunction(net).inputs.front(), &which);
       try {
+        // The planted netlist is the direct side's char bench, which gives power and leakage;
+        // timing comes from the reference (the kit's CDL), so every kind is read, as in (4).
         faults.push_back(caught(boundOf(BoundId::OnGrid), "stress dropped: " + c->name + " " + which,
-                                worstOn(*c, planted, "", "cell_"), 0, "layer 2 on-grid delay"));
+                                worstOn(*c, planted, "", ""), 0, "layer 2 on-grid"));
       } catch (const LogicLevelLost& e) {
         // Near the MEP the weaker pull-up may lose the level outright (hdll nor2_1 with MMP0's
         // stress dropped at 0.1467 V: Y rests at 0.1178 V, 19.7 % off its rail): caught by that.

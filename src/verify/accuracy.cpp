@@ -6,6 +6,7 @@
 #include "liberty/boolean.hpp"
 #include "liberty/reader.hpp"
 #include "util/error.hpp"
+#include "verify/reference_arc.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -86,8 +87,14 @@ double offIndex(std::mt19937& rng, const std::vector<double>& axis) {
 } // namespace
 
 namespace {
-std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cell, const Corner& corner,
-                                   int pointsPerArc, unsigned seed, SimContext& ctx, bool onIndex) {
+std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cell, const ReferenceCell& reference,
+                                   const Corner& corner, int pointsPerArc, unsigned seed, SimContext& ctx,
+                                   bool onIndex) {
+  if (reference.cellName != written.name)
+    fail(485, "{}: the reference cell is {} ({}): the check compares a cell with its own reference", written.name,
+         reference.cellName, reference.cdlPath);
+  // The reference side: the cell's transistors from the kit's CDL by the check's own reader.
+  const ReferenceCircuit refCircuit = readReferenceCircuit(reference);
   CellFunction fn = recogniseFunction(cell);
   const LibertyPin* out = findPin(written, fn.output);
   if (!out) fail(460, "{}: the written cell has no pin {}", written.name, fn.output);
@@ -110,7 +117,23 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
     setup.cell = &cell;
     setup.arc = arc;
     setup.corner = corner;
+    // Char's own bench: power and leakage of combinational arcs, everything of three-state ones.
     auto direct = arc.isThreeState() ? simulateThreeStateArc(setup, pts, ctx) : simulateArc(setup, pts, ctx);
+    // The reference bench: timing and pin charge of combinational arcs.
+    if (!arc.isThreeState()) {
+      std::vector<ReferencePoint> refPoints;
+      for (const auto& p : pts) refPoints.push_back({p.slew, p.load});
+      auto ref = simulateReferenceArc(refCircuit, {arc.relatedPin, arc.pin, arc.sideInputs, arc.name()}, corner,
+                                      refPoints, ctx);
+      for (size_t k = 0; k < pts.size(); ++k) {
+        direct[k].cellRise = ref[k].cellRise;
+        direct[k].cellFall = ref[k].cellFall;
+        direct[k].riseTransition = ref[k].riseTransition;
+        direct[k].fallTransition = ref[k].fallTransition;
+        direct[k].riseCapacitance = ref[k].riseCapacitance;
+        direct[k].fallCapacitance = ref[k].fallCapacitance;
+      }
+    }
     // STA reads the sense to pick the table of an input edge: input rise -> cell_rise for a
     // positive-unate arc, cell_fall for a negative one. A written sense that differs from the
     // cell's own is compared as STA would use it: the direct output edge against the table
@@ -239,14 +262,14 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
 
 } // namespace
 
-std::vector<ErrorSample> offGridCheck(const LibertyCell& written, const Subckt& cell, const Corner& corner,
-                                      int pointsPerArc, unsigned seed, SimContext& ctx) {
-  return gridCheck(written, cell, corner, pointsPerArc, seed, ctx, false);
+std::vector<ErrorSample> offGridCheck(const LibertyCell& written, const Subckt& cell, const ReferenceCell& reference,
+                                      const Corner& corner, int pointsPerArc, unsigned seed, SimContext& ctx) {
+  return gridCheck(written, cell, reference, corner, pointsPerArc, seed, ctx, false);
 }
 
-std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& cell, const Corner& corner,
-                                     int pointsPerArc, unsigned seed, SimContext& ctx) {
-  return gridCheck(written, cell, corner, pointsPerArc, seed, ctx, true);
+std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& cell, const ReferenceCell& reference,
+                                     const Corner& corner, int pointsPerArc, unsigned seed, SimContext& ctx) {
+  return gridCheck(written, cell, reference, corner, pointsPerArc, seed, ctx, true);
 }
 
 namespace {

@@ -4,6 +4,7 @@
 #include "char/arc_sim.hpp"
 #include "liberty/model.hpp"
 #include "sim/ngspice.hpp"
+#include "verify/reference_netlist.hpp"
 #include <map>
 #include <string>
 #include <vector>
@@ -29,13 +30,20 @@ std::string textHistogram(const std::vector<ErrorSample>& samples, const std::ve
 
 // Random off-grid points (log-uniform inside each table's index range, none on an index)
 // simulated directly and compared with the table's bilinear interpolation.
-std::vector<ErrorSample> offGridCheck(const LibertyCell& written, const Subckt& cell, const Corner& corner,
-                                      int pointsPerArc, unsigned seed, SimContext& ctx);
+// Which code each side shares: the timing kinds (cell_rise, cell_fall, rise_transition,
+// fall_transition) and the pin capacitance of combinational arcs come from the reference
+// (`reference`: the kit's CDL read by verify/reference_netlist, timed by verify/reference_arc),
+// which shares no netlist or deck code with char; rise_power/fall_power, the input pins'
+// internal power, leakage_power and three-state arcs still come from char's own benches on
+// `cell` (char's netlist). Both sides share the arcs found from `cell`'s function, the corner
+// (thresholds, shunts), the ngspice runner and the cache.
+std::vector<ErrorSample> offGridCheck(const LibertyCell& written, const Subckt& cell, const ReferenceCell& reference,
+                                      const Corner& corner, int pointsPerArc, unsigned seed, SimContext& ctx);
 
 // The same at index points of the tables (random ones, `pointsPerArc` of them): a
 // direct run there must give the table's own value (units, axes and edges right).
-std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& cell, const Corner& corner,
-                                     int pointsPerArc, unsigned seed, SimContext& ctx);
+std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& cell, const ReferenceCell& reference,
+                                     const Corner& corner, int pointsPerArc, unsigned seed, SimContext& ctx);
 
 // The drive of each arc's output edge, ours against the shipped: the slope of the delay
 // against load (the output's drive resistance) at the shipped tables' middle slew, from
