@@ -206,3 +206,38 @@ TEST(Reference, GarbledOrMissingCdlCellIsANumberedError) {
   EXPECT_EQ(errorOf({garbled("MMP0", "RR1 Y VPWR 1k\nMMP0"), "c_inv", true}), 474);
   EXPECT_EQ(errorOf({writeScratch("empty.cdl", ".SUBCKT c_inv A Y\n.ENDS c_inv\n"), "c_inv", true}), 475);
 }
+
+// What the reference is for: a fault planted in what char simulates changes char's side
+// only. hd nor2_1 A->Y at 1.8 V: char's bench on its netlist with one A-gated length doubled,
+// and with the A-gated pfet's stress parameters dropped, against the reference on the kit's
+// CDL: some delay or transition moves by more than the on-grid bound.
+TEST(Reference, BenchSeesAFaultPlantedInCharsNetlist) {
+  test::SimFixture fx("reference_planted");
+  const CellLibrary& hd = test::kit().library("hd");
+  const std::string full = hd.fullCellName("nor2_1");
+  const Subckt& net = libraryNetlist(hd).cell(full);
+  ReferenceCircuit ref = readReferenceCircuit(referenceCellOf(hd, full));
+  const TimingArc arc = enumerateArcs(recogniseFunction(net)).front();
+  ASSERT_EQ(arc.relatedPin, "A");
+  ArcSimSetup s;
+  s.arc = arc;
+  s.corner.thresholds = libraryThresholds(hd);
+  const std::vector<ReferencePoint> point = {{50e-12, 5e-15}};
+  auto refs = simulateReferenceArc(ref, {arc.relatedPin, arc.pin, arc.sideInputs, arc.name()}, s.corner, point, fx.ctx);
+  std::string doubled, dropped;
+  const std::vector<std::pair<std::string, Subckt>> netlists = {
+      {"clean", net}, {"", doubleOneLength(net, "A", &doubled)}, {"", dropOneStress(net, "A", &dropped)}};
+  for (size_t k = 0; k < netlists.size(); ++k) {
+    const Subckt& planted = netlists[k].second;
+    const std::string which = k == 0 ? "clean" : k == 1 ? "length doubled: " + doubled : "stress dropped: " + dropped;
+    s.cell = &planted;
+    ArcValues v = simulateArc(s, {{point[0].slew, point[0].load}}, fx.ctx).front();
+    double worst = std::max({timingError(v.cellRise, refs[0].cellRise, point[0].slew),
+                             timingError(v.cellFall, refs[0].cellFall, point[0].slew),
+                             timingError(v.riseTransition, refs[0].riseTransition, point[0].slew),
+                             timingError(v.fallTransition, refs[0].fallTransition, point[0].slew)});
+    std::printf("%s: worst %.3f %%\n", which.c_str(), 100 * worst);
+    if (k == 0) EXPECT_LE(worst, 0.005);
+    else EXPECT_GT(worst, 0.005) << which;
+  }
+}

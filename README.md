@@ -91,7 +91,7 @@ comparison (`compare --netlist extracted`) was not run to its end for the sample
 | `src/char` | timing arcs, arc and three-state simulation, adaptive grids, energy bench, cell characterisation |
 | `src/fit` | minimum-energy search, logical-effort fits and the textbook's resistor-network effort |
 | `src/liberty` | Liberty model, writer, reader of tables |
-| `src/verify` | the one table of bounds (`bounds.cpp`), accuracy checks (on-grid, off-grid, against shipped tables), layer 1's CSV, its reader and the page joining several (`layer1.cpp`), UNMET.md as check reads it (`unmet.cpp`), timed paths, planted faults, histograms, plots |
+| `src/verify` | the one table of bounds (`bounds.cpp`), accuracy checks (on-grid, off-grid, against shipped tables), the check's own reference for layer 2 (the kit's CDL read by `reference_netlist.cpp`, timed by `reference_arc.cpp`: docs/check.md), layer 1's CSV, its reader and the page joining several (`layer1.cpp`), UNMET.md as check reads it (`unmet.cpp`), timed paths, planted faults, histograms, plots |
 | `tcl/` | OpenSTA and Yosys scripts the tests run on every written Liberty |
 | `src/cli` | one thin file per command |
 | `templates/` | SPICE deck templates (files; `{{name}}` placeholders; a `*@points-begin/end` block repeated per point inside one `.control` loop, so models load once per deck) |

@@ -52,7 +52,7 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 | layer | what | bound | basis |
 |---|---|---|---|
 | 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables; pin capacitances; `leakage_power` per state and `cell_leakage_power` (each its own kind); plain and extracted netlists side by side; per library, corner, netlist kind and edge the drive offset (the median over arcs of ours / shipped slope of delay against load) | raw median <= 25 % per kind (plain); hd extracted: raw median <= 10 % per kind; hdll extracted reported; the drive offset reported | the issues; plain netlists carry no wiring or junction capacitance; `--netlist extracted` re-extracts each cell with Magic. Nothing is divided out of the medians. The drive offset is a model-generation offset: the shipped tables were made with device models the kit does not ship, and neither of its model sets drives like them (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss, measured without the layout stress parameters; with them, hd extracted pull-up tt 1.129, ss 0.921, ff 1.374 and pull-down 1.032 / 0.862 / 1.051; the kit's binned models with stress bring every hd extracted timing median within 2.2-7.7 %; docs/extraction.md, docs/layer1_models.md), by slopes no parasitic can change; it is reported as one number per edge, beside the medians. Not bounded: `three_state_disable` (timed to 10 % of VDD from a pulled level, which the shipped tables do not), extracted `three_state_enable` (its own precharge method). Extracted `fall_capacitance`: 10 % + the shipped tables' own median (rise - fall)/fall, since our rise and fall are the charges of settled edges, equal by charge conservation |
-| 2 on-grid | a direct run at 2 random index points per arc | <= 0.5 % | char's own convergence tolerance: an index point rerun must reproduce the table |
+| 2 on-grid | a direct run at 2 random index points per arc (timing and pin capacitance on the check's own reference bench and netlist, see "Which code each side shares") | <= 0.5 % | char's own convergence tolerance: an index point rerun must reproduce the table |
 | 2 off-grid | 6 log-uniform points per arc, none within 1 % of an index | worst <= 5 % per point | the issue; the grid targets 2 % at midpoints |
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
 | 2 path | a 6-stage chain of the sample's combinational cells (fan-outs 3,1,2,1,2,1; 50 ohm per wire branch, 0.5 fF per net, in a SPEF; input transition the geometric middle of inv_1's slew index, sqrt(first x last) of its cell_rise index_1; output load 2 x inv_1's input capacitance), OpenSTA against one ngspice run of the transistor netlists with the same R and C | <= 10 % per input edge | the issue |
@@ -63,16 +63,64 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 | 3 | effort playback at held-out loads | 2 x training residual + 0.5 % per arc and edge | docs/effort.md |
 | consumers | OpenSTA reads every Liberty, SPEF and SDF; Yosys maps tests/cases/adder4.v onto each Liberty with only its cells | no line starting with Warning or Error | the issue |
 
+## Which code each side shares
+Layer 2 compares what `char` wrote with direct runs. For the timing kinds and pin capacitance
+those runs are the check's own reference, so that a fault in what char simulates (a device's
+length, its stress parameters, its junctions, a deck's step or ramp) changes one side only;
+power, leakage and three-state arcs are still rerun on char's own benches.
+
+| | reference side | char's side |
+|---|---|---|
+| kinds | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` and pin `capacitance` of combinational arcs | `rise_power`, `fall_power`, input pins' `input_rise_power`/`input_fall_power`, `leakage_power` (the DC points of char's arc transients), every kind of three-state arcs |
+| netlist | the kit's CDL read by `src/verify/reference_netlist.cpp` (`readReferenceCircuit`, `referenceSubckt`): its own parser of `.SUBCKT`, `+` lines, `M` devices, `.ENDS`; the kit's schematic junctions (ad = as = 0.29 w, pd = ps = 2 (w + 0.29) a copy) and the CDL's sa/sb/sd, dropped only under `--no-stress` | `libraryNetlist` (`src/kit/twins.cpp`) -> `readCellNetlist`, `withSchematicJunctions`, `toNgspiceSubckt` (`src/kit/netlist.cpp`) |
+| bench | `src/verify/reference_arc.cpp` (`simulateReferenceArc`), `templates/reference_arc.sp`: one input edge a transient from its own DC point, a two-corner linear ramp of full length slew x derate / (upper - lower slew threshold), the output's direction read from its own levels, crossings found with `when`, the input crossing taken on the ramp itself; a scout run finds the switching time, the measured run holds 20x it with a step cap of 1/200 of it | `simulateArc` (`src/char/arc_sim.cpp`), `templates/arc_delay.sp`: a 100-segment PWL ramp, the step cap hold / 50, both edges from the arc's sense |
+| shared | the arc (related pin, output, sensitising side-input state) from the function of char's netlist (`recogniseFunction`, `enumerateArcs`); the `Corner` (process, temperature, VDD, thresholds, derate, gmin); the simulator options' values (`reltol=1e-7`, abstol by supply, `vntol=1e-7`, `itl1=5000`, gear, `trtol=0.1`, written by `referenceSimOptions`); the ngspice runner, sessions and cache (`src/sim`); the Liberty model and reader; `util/` | |
+
+A length doubled or a pfet's sa/sb dropped in char's netlist makes the two netlists differ
+(`Reference.NetlistHasTheDevicesCharSimulatesForEveryMissionCell`, every mission cell of hd and
+hdll, with and without stress, compared as values), and makes char's bench disagree with the
+reference on hd nor2_1 A->Y at 1.8 V by 36.9 % and 6.8 % (`Reference.BenchSeesAFaultPlantedInCharsNetlist`).
+The reference converges: 4x finer steps (800 across the switching) moved none of its 72 values of
+`Reference.BenchAgreesWithCharsArcsWithinHalfAPercent` (hd inv_1, nor2_1 at 1.8 V and 0.19 V) by
+more than 0.012 %, and there it agrees with `simulateArc` within 0.07 %. trtol 0.05 (char's
+convergence rerun's) stopped hd nor2_1 B->Y at 1.8 V (20 ps, 2 fF) with "timestep too small" on
+the drive's branch at the ramp's start; the reference is tighter by its step cap instead.
+Errors 470-485 (an unreadable CDL, a missing or garbled cell, a measurement missing, an output
+that does not reach its level, with its value) stop the check; nothing is defaulted.
+
+Measured at the landing check's new corner (tt, 25 C, hd 0.190 V, hdll 0.160 V; inv_1, nor2_1,
+buf_1): `obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --vdd mep --temp 25
+--layers 2 --target 0.04 --jobs 3`, commit 18b9ff3, 3 cores (`taskset -c 2-4`), 2026-12-18, the
+layer-2 worst per kind against the reference (against char's own bench in the same run at
+2f2d40e in brackets):
+
+| library | kind | on-grid worst | off-grid worst |
+|---|---|---|---|
+| hd | cell_rise | 0.01 % (0.00 %) | 1.48 % (1.47 %) |
+| hd | cell_fall | 0.05 % (0.01 %) | 0.54 % (0.59 %) |
+| hd | rise_transition | 0.12 % (0.00 %) | 0.47 % (0.50 %) |
+| hd | fall_transition | 0.06 % (0.00 %) | 0.27 % (0.26 %) |
+| hd | capacitance | 0.04 % (0.03 %) | 0.03 % (0.00 %) |
+| hdll | cell_rise | 0.03 % (0.00 %) | 1.83 % (1.82 %) |
+| hdll | cell_fall | 0.11 % (0.02 %) | 0.69 % (0.71 %) |
+| hdll | rise_transition | 0.20 % (0.02 %) | 1.22 % (1.14 %) |
+| hdll | fall_transition | 0.14 % (0.01 %) | 1.54 % (1.42 %) |
+| hdll | capacitance | 0.05 % (0.01 %) | 0.04 % (0.00 %) |
+
+Against char's own bench an on-grid point reran char's deck and gave back its table value to
+0.02 %; the reference, a different deck and step, lands within 0.20 %: the remainder is char's
+own time discretisation, inside its 0.5 % convergence tolerance.
+
 ## Planted faults (on copies, never on sources)
 | fault | caught by |
 |---|---|
 | rise and fall swapped on the most asymmetric arc | on-grid delay error > 0.5 % on that arc |
 | `capacitive_load_unit` pf written as ff (every capacitance 1000x off) | pin capacitance error > 2 % |
 | `timing_sense` flipped on the most asymmetric arc | on-grid delay error > 0.5 %: the direct output edge is compared with the table that sense makes STA pick |
-| one transistor's length doubled in a cell's netlist | on-grid error > 0.5 % (direct runs of the planted netlist against the clean tables) |
+| one transistor's length doubled in a cell's netlist | on-grid error > 0.5 % (char's bench on the planted netlist against the clean tables: its power and leakage, since timing now comes from the reference; a length doubled in char's own netlist differs from the reference, see "Which code each side shares") |
 | Cin of an hdll cell taken from its hd twin | effort's pin check > 2 % (the twins differ by 8 %) |
 | the MEP energy integral over half the cycle | Edyn/(C.VDD^2) outside 0.85..1.40 (docs/mep.md) |
-| one pfet's layout stress parameters dropped (sa = sb = sd = 0) in a cell's netlist (not planted under `--no-stress`, which has none to drop) | on-grid delay error > 0.5 % (the pull-up's drive it changes); near the MEP the copy may lose its level outright, caught by its resting output > 10 % off its rail (hdll nor2_1 at 0.147 V: 19.7 %) |
+| one pfet's layout stress parameters dropped (sa = sb = sd = 0) in a cell's netlist (not planted under `--no-stress`, which has none to drop) | on-grid error > 0.5 % (char's bench on the planted netlist: its power and leakage, which the pull-up's threshold moves; timing comes from the reference); near the MEP the copy may lose its level outright, caught by its resting output > 10 % off its rail (hdll nor2_1 at 0.147 V: 19.7 %) |
 
 ## Bounds: the code's table
 Printed by `obleff check --list-bounds` and at the end of every report; `tests/test_gates.cpp`
