@@ -36,7 +36,8 @@ std::string textHistogram(const std::vector<ErrorSample>& samples, const std::ve
 // which shares no netlist or deck code with char; rise_power/fall_power, the input pins'
 // internal power, leakage_power and three-state arcs still come from char's own benches on
 // `cell` (char's netlist). Both sides share the arcs found from `cell`'s function, the corner
-// (thresholds, shunts), the ngspice runner and the cache.
+// (thresholds, shunts), the ngspice runner and the cache. A reference naming another cell than
+// `written` is error 485.
 std::vector<ErrorSample> offGridCheck(const LibertyCell& written, const Subckt& cell, const ReferenceCell& reference,
                                       const Corner& corner, int pointsPerArc, unsigned seed, SimContext& ctx);
 
