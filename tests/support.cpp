@@ -26,6 +26,31 @@ void expectError(const std::function<void()>& f, int id, const std::string& must
   if (got) EXPECT_NE(message.find(mustName), std::string::npos) << message;
 }
 
+Subckt withOneLengthDoubled(const Subckt& cell, const std::string& pin, std::string* which) {
+  Subckt s = cell;
+  for (bool wantPfet : {false, true})
+    for (auto& t : s.transistors)
+      if (t.gate == pin && t.isPfet() == wantPfet) {
+        t.l *= 2;
+        *which = t.name + " (" + t.model + ") l=" + std::to_string(t.l);
+        return s;
+      }
+  ADD_FAILURE() << cell.name << " has no transistor gated by " << pin;
+  return s;
+}
+
+Subckt withOneStressDropped(const Subckt& cell, const std::string& pin, std::string* which) {
+  Subckt s = cell;
+  for (auto& t : s.transistors)
+    if (t.gate == pin && t.isPfet() && t.sa > 0) {
+      *which = t.name + " (" + t.model + ") sa=" + std::to_string(t.sa) + " sb=" + std::to_string(t.sb) + " -> 0";
+      t.sa = t.sb = t.sd = 0;
+      return s;
+    }
+  ADD_FAILURE() << cell.name << " has no pfet gated by " << pin << " with stress parameters";
+  return s;
+}
+
 int runObleff(const std::string& args, std::string* out, const std::string& envPrefix) {
   std::string cmd = envPrefix + " " + std::string(OBLEFF_BINARY) + " " + args + " 2>&1";
   FILE* p = ::popen(cmd.c_str(), "r");
