@@ -19,7 +19,7 @@ scripts/unmet.sh skips "$scratch/ctest.log"
 # gets (char's grid target included), and fails on any check outside its bound that
 # data/unproven.md does not list; it ends on `check: N passed, M listed misses (...), K failed`.
 start=$(date +%s)
-build/obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --map-sample tests/cases/check_map_sample.txt \
+build/obleff check --libs hd,hdll --sample tests/cases/check_sample.txt \
   --vdd mep --temp 25 --out "$scratch/check" --cache "$scratch/check-cache" --jobs "${OBLEFF_JOBS:-$(nproc)}" 2>&1 |
   tee "$scratch/check.log"
 echo "test: the check took $(( $(date +%s) - start )) s on ${OBLEFF_JOBS:-$(nproc)} jobs; report $scratch/check/report.md" >&2

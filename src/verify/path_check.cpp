@@ -38,9 +38,16 @@ std::string railOf(const std::string& pin) {
   return (pin == "VPWR" || pin == "VPB") ? "vpwr" : (pin == "VGND" || pin == "VNB") ? "vgnd" : "";
 }
 
-double parseTagged(const std::string& log, const std::string& tag, const std::string& what) {
+// A tagged value of sta_path.tcl, in ns. A tag OpenSTA did not print (it timed no such path:
+// a Liberty whose timing_sense is wrong gives the chain's output the other edge) is NaN with a
+// complaint, so that the path's check fails with its reason; a tag it printed unreadably stops.
+double parseTagged(const std::string& log, const std::string& tag, const std::string& what,
+                   std::vector<std::string>* complaints) {
   auto at = log.find(tag);
-  if (at == std::string::npos) fail(721, "path check: OpenSTA printed no `{}` ({}):\n{}", tag, what, log);
+  if (at == std::string::npos) {
+    complaints->push_back(fmt::format("OpenSTA timed no path for `{}` ({})", tag, what));
+    return std::nan("");
+  }
   std::istringstream in(log.substr(at + tag.size()));
   double v = 0;
   if (!(in >> v)) fail(721, "path check: unreadable `{}` from OpenSTA ({})", tag, what);
@@ -179,10 +186,12 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   r.staLog = log;
   r.staComplaints = toolComplaints(log);
   if (rc != 0 && r.staComplaints.empty()) r.staComplaints.push_back("OpenSTA exit " + std::to_string(rc));
-  r.staRise = parseTagged(log, "OBLEFF_STA rise", r.description) * 1e-9;
-  r.staFall = parseTagged(log, "OBLEFF_STA fall", r.description) * 1e-9;
-  r.sdfRise = parseTagged(log, "OBLEFF_SDF rise", r.description) * 1e-9;
-  r.sdfFall = parseTagged(log, "OBLEFF_SDF fall", r.description) * 1e-9;
+  r.staRise = parseTagged(log, "OBLEFF_STA rise", r.description, &r.staComplaints) * 1e-9;
+  r.staFall = parseTagged(log, "OBLEFF_STA fall", r.description, &r.staComplaints) * 1e-9;
+  r.sdfRise = parseTagged(log, "OBLEFF_SDF rise", r.description, &r.staComplaints) * 1e-9;
+  r.sdfFall = parseTagged(log, "OBLEFF_SDF fall", r.description, &r.staComplaints) * 1e-9;
+  if (!std::isfinite(r.staRise) && !std::isfinite(r.staFall))
+    fail(721, "path check: OpenSTA timed the chain for neither input edge ({}):\n{}", r.description, log);
 
   // One ngspice run of the same chain: the hold from STA's own estimate, grown if the
   // output has not settled.
@@ -205,7 +214,7 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   common["out_th"] = formatDouble((outInverts ? th.outputFall : th.outputRise) * corner.vdd, 10);
   common["out_edge_for_rise"] = outInverts ? "fall" : "rise";
   common["out_edge_for_fall"] = outInverts ? "rise" : "fall";
-  double hold = 20 * std::max(r.staRise, r.staFall);
+  double hold = 20 * std::max(std::isfinite(r.staRise) ? r.staRise : 0.0, std::isfinite(r.staFall) ? r.staFall : 0.0);
   double tramp = fullRampOf(r.inputSlew, th);
   for (int round = 0; round < 5; ++round, hold *= 8) {
     Sweep sw;

@@ -15,9 +15,8 @@ layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the r
 | U1 | hd extracted `cell_rise` against the shipped tables, raw median: `layer 1 hd ff_100C_1v95 extracted cell_rise` | 10 % | ff 100 C 28.74 % (tt 8.97 % and ss -40 C 6.42 % are met since the layout stress parameters, issue 16; without them tt 20.08 %, ss 14.98 %, ff 35.72 %) | the model-generation offset: at ff our pull-up drives 1.374x weaker than the shipped tables' devices (extracted; plain 1.329), which check reports per corner and edge and divides out of nothing; the kit's binned models with the layout stress reproduce the shipped tables (ff `cell_rise` 2.69 %, every hd extracted timing median 2.2-7.7 %, `docs/layer1_models.md`) but move pin capacitance 12-18 % off, and the users chose the continuous models (the default) | 2026-12-16, issue 5 |
 | U2 | hd extracted `rise_transition` against the shipped tables, raw median: `layer 1 hd tt_025C_1v80 extracted rise_transition`, `layer 1 hd ff_100C_1v95 extracted rise_transition` | 10 % | tt 11.38 %, ff 100 C 26.43 % (ss -40 C 6.75 % met since issue 16; without stress 19.27 / 16.17 / 31.81 %) | as U1: the pull-up offset (extracted tt 1.129, ff 1.374) | 2026-12-16, issue 5 |
 | U3 | hd extracted `cell_fall` and `fall_transition` against the shipped tables, raw median: `layer 1 hd ss_n40C_1v44 extracted cell_fall`, `layer 1 hd ss_n40C_1v44 extracted fall_transition`, `layer 1 hd ff_100C_1v95 extracted cell_fall` | 10 % | ss -40 C 13.00 %, 11.94 %; ff 100 C `cell_fall` 11.01 % (without stress: ss 17.57 %, 14.25 %, ff 7.4 %) | the pull-down offset: ss 0.862x (ours drives stronger), ff 1.051x; the nfet's stress parameters weaken its pull-down by ~5 % (plain tt 1.002 -> 1.056), which moved ff `cell_fall` past 10 % | 2026-12-16, issue 5 |
-| U4 | hd extracted `fall_capacitance` against the shipped tables, median | 10 % | tt 11.14 %, ss 13.68 %, ff 11.42 % (with stress; 10.17 / 12.38 / 10.50 % without) | held by a measured reason, not met: the gate applies 10 % plus the shipped tables' own median rise/fall split (8.73 / 11.30 / 6.62 %); ours are settled-edge charges, equal by charge conservation | 2026-12-16, issue 5 |
 | U5 | hdll cells re-extracted (`--netlist extracted`) against the shipped tables | none promised | raw medians up to 20.41 % (ff `rise_transition`; 20.00 % `cell_rise`), `fall_capacitance` 18.89-21.81 % (with stress) | reported, not bounded: no bound has been set or met for hdll extraction | 2026-12-16, issue 5 |
-| U6 | `three_state_disable` against the shipped tables; extracted `three_state_enable` | 25 % / 10 % | not compared; enable reported only | our disable is timed to the output leaving its pulled level by 10 % of VDD, which the shipped tables' definition is not; the enable uses its own precharge bench (docs/char.md) | 2026-12-16, issue 5 |
+| U6 | the three-state tables (einvp_1's `three_state_enable` and `three_state_disable`) judged against the kit's in the landing check | judged by the layer-1 bounds (25 % plain, 10 % extracted), or listed in data/unproven.md | not judged: the landing sample holds no three-state cell (the check bounds every three-state kind since issue 30); with einvp_1 in the layer-1 sample, char stops at hdll ss_n40C_1v44 plain: error 287, A=0 TE=0 no DC solution (the supply gives 2.685e-08 A, the ground takes 1.398e-08 A, after the whole retry ladder) (`obleff check --layers 1` on inv_1, nor2_1, buf_1, einvp_1, 2026-12-18, 2 cores) | near either rail ngspice cannot solve a node held only by off devices (~3e-17 S) at gmin 1e-23 S: the disabled einvp's Z and stack middles; two off nfets in series solve with their lower rail at 0 V and fail with it at -1.44 V (the leakage deck puts ground at -VDD) or +1.44 V; the 2.685e-08 A is the end of ngspice's 10 us transient fallback, the gap flowing into the input sources; held at the solved voltages the state leaks ~1.9e-19 A; hdll nand3_1 with every input low fails the same way there; A=0 TE=1 gives 1.190e-13 A at reltol 1e-4 and 1.079e-13 A at 1e-5, both accepted by the balance test (ngspice-45 on the failing decks, 2026-12-18) | 2026-12-16, issue 5; 2026-12-18, issue 30 |
 | U8 | three-state arcs (einvp_1 TE) carry no `internal_power` | every arc has power | none written | their energy depends on the bench's precharge switch and pull resistor (docs/power.md) | 2026-12-16, issue 8 |
 | U9 | mission cell inv_2 proven at the new corner by the landing check | on-grid 0.5 %, off-grid 5 %, at two new corners | not in the landing check (it proves inv_1, nor2_1, buf_1) | cost: at the MEP every arc hit the 32-point grid cap (midpoint misses 2.4-5.5 % against 2 %) | 2026-12-17, issue 17 |
 | U10 | mission cell nand3_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
@@ -28,7 +27,7 @@ layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the r
 | U15 | mission cell xnor2_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
 | U16 | mission cell buf_8 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
 | U17 | mission cell einvp_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
-| U18 | grids that meet their target at the MEP without a cap | midpoint miss <= 2 % (`--target`) | every arc at the 32-point cap, worst miss 2.4-5.5 %; hd inv_1 at 0.4 V off-grid worst 9.3 % (rise_transition) | the cap binds; not yet fixed | 2026-12-17, issue 17 |
+| U18 | grids that meet their target at the MEP without a cap | midpoint miss <= the grid target (`--target`; 4 % by default since issue 30, 2 % before) | at 2 %: every arc at the 32-point cap, worst miss 2.4-5.5 %; hd inv_1 at 0.4 V off-grid worst 9.3 % (rise_transition) (2026-12-17, e9c1abd) | the cap binds; not yet fixed | 2026-12-17, issue 17 |
 | U20 | D flip-flops (hd dfxtp_1, dfrtp_1 in hd and hdll): `ff` group, `rising_edge` CLK -> Q, `setup_rising`, `hold_rising`, `clear` | built and proven at the new corner | not built | phase 2 of the specification | 2026-12-17, issue 18 |
 | U21 | flip-flops' asynchronous pins and pulse widths (dfstp_1, `recovery_rising`, `removal_rising`, `preset`, `min_pulse_width`) | built and proven | not built | phase 2 of the specification | 2026-12-17, issue 21 |
 | U22 | latches (hd dlxtp_1, dlxtn_1 in hd and hdll) | built and proven | not built | phase 2 of the specification | 2026-12-17, issue 22 |

@@ -59,7 +59,7 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 
 | layer | what | bound | basis |
 |---|---|---|---|
-| 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables, on the map sample (`tests/cases/check_map_sample.txt`: the new corner's sample and einvp_1, so the three-state tables are judged too); pin capacitances; `leakage_power` per state and `cell_leakage_power` (each its own kind); plain and extracted netlists side by side; per library, corner, netlist kind and edge the drive offset (the median over arcs of ours / shipped slope of delay against load) | raw median <= 25 % per kind (plain); extracted (hd and hdll): raw median <= 10 % per kind; the drive offset reported | the issues; plain netlists carry no wiring capacitance; `--netlist extracted` re-extracts each cell with Magic. Nothing is divided out of the medians. Every kind is judged, `three_state_enable` and `three_state_disable` too (the disable is timed to 10 % of VDD from a pulled level, which the shipped tables' definition is not: where that misses, the list names it). The drive offset is a model-generation offset: the shipped tables were made with device models the kit does not ship, and neither of its model sets drives like them (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss, measured without the layout stress parameters; with them, hd extracted pull-up tt 1.129, ss 0.921, ff 1.374 and pull-down 1.032 / 0.862 / 1.051; the kit's binned models with stress bring every hd extracted timing median within 2.2-7.7 %; docs/extraction.md, docs/layer1_models.md), by slopes no parasitic can change; it is reported as one number per edge, beside the medians. Extracted `fall_capacitance` is the one bound wider than 10 %, by a measured reason written beside it in `src/verify/bounds.cpp`: 10 % + the shipped tables' own median (rise - fall)/fall (hd 8.73 % tt, 11.30 % ss -40 C, 6.62 % ff 100 C in the landing check of 2026-12-17), since our rise and fall are the charges of settled edges, equal by charge conservation within 0.1 %, which no model of ours can split |
+| 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables, on the map sample (the new corner's sample unless `--map-sample` names another); pin capacitances; `leakage_power` per state and `cell_leakage_power` (each its own kind); plain and extracted netlists side by side; per library, corner, netlist kind and edge the drive offset (the median over arcs of ours / shipped slope of delay against load) | raw median <= 25 % per kind (plain); extracted (hd and hdll): raw median <= 10 % per kind; the drive offset reported | the issues; plain netlists carry no wiring capacitance; `--netlist extracted` re-extracts each cell with Magic. Nothing is divided out of the medians. Every kind is judged, `three_state_enable` and `three_state_disable` too, in any sample that holds a three-state cell (the disable is timed to 10 % of VDD from a pulled level, which the shipped tables' definition is not: where that misses, the list names it); the landing sample holds none (UNMET U6: with einvp_1, char stops at hdll ss -40 C on a DC point). The drive offset is a model-generation offset: the shipped tables were made with device models the kit does not ship, and neither of its model sets drives like them (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss, measured without the layout stress parameters; with them, hd extracted pull-up tt 1.129, ss 0.921, ff 1.374 and pull-down 1.032 / 0.862 / 1.051; the kit's binned models with stress bring every hd extracted timing median within 2.2-7.7 %; docs/extraction.md, docs/layer1_models.md), by slopes no parasitic can change; it is reported as one number per edge, beside the medians. Extracted `fall_capacitance` is the one bound wider than 10 %, by a measured reason written beside it in `src/verify/bounds.cpp`: 10 % + the shipped tables' own median (rise - fall)/fall (hd 8.73 % tt, 11.30 % ss -40 C, 6.62 % ff 100 C in the landing check of 2026-12-17), since our rise and fall are the charges of settled edges, equal by charge conservation within 0.1 %, which no model of ours can split |
 | 2 on-grid | a direct run at 2 random index points per arc (timing and pin capacitance on the check's own reference bench and netlist, see "Which code each side shares") | <= 0.5 % | char's own convergence tolerance: an index point rerun must reproduce the table |
 | 2 off-grid | 6 log-uniform points per arc, none within 1 % of an index | worst <= 5 % per point | the issue; char's grid targets 4 % at its midpoints by default, and the check runs char with that default |
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
