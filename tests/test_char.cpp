@@ -4,6 +4,8 @@
 #include "char/characterize.hpp"
 #include "char/input_power.hpp"
 #include "char/energy.hpp"
+#include "char/grid.hpp"
+#include "char/arc_sim.hpp"
 #include "char/levels.hpp"
 #include "verify/planted.hpp"
 #include "kit/function.hpp"
@@ -140,6 +142,65 @@ TEST(Power, InputPinEnergyWhereTheOutputStaysPut) {
   ASSERT_EQ(g1.risePower->index1.size(), g0.risePower->index1.size());
   for (size_t i = 0; i < g0.risePower->index1.size(); ++i)
     EXPECT_NEAR(g1.risePower->values[i][0], g0.risePower->values[i][0], 1e-6 * std::abs(g0.risePower->values[i][0]) + 1e-21);
+}
+
+// Regression (UNMET U37): at the new corner a falling edge's energy is a small difference against
+// the supply's charge (hd inv_1 at 0.19 V, 0.1 fF: 1.1e-18 J of 5.8e-18 J), so the charge must
+// not move with where the time steps fall. With `meas integ` (trapezoids over the solved
+// currents) it jumped between 1.125e-18 and 1.146e-18 J for slews 1.38..1.41 ns, and the
+// landing check's rerun of the index point 1.392559 ns (read back with 7 digits) missed the
+// table's own value by 1.72 %; with the supply's charge integrated on Cqvdd the same slews
+// span 1.1186..1.1196e-18 J (templates/arc_delay.sp). The table's run and the reruns differ as
+// char and the check differ: a learned hold against the first guess, full digits against 7.
+TEST(Power, RerunOfAnIndexPointReproducesItsFallPowerAtTheNewCorner) {
+  test::SimFixture fx("power_rerun");
+  const CellLibrary& hd = test::kit().library("hd");
+  ArcSimSetup table;
+  table.cell = &libraryNetlist(hd).cell("sky130_fd_sc_hd__inv_1");
+  table.corner.vdd = 0.19;
+  table.corner.thresholds = libraryThresholds(hd);
+  table.corner.shunts.gmin = 1e-17;   // the corner's, as char chose it there (corner.json)
+  table.arc = enumerateArcs(recogniseFunction(*table.cell)).at(0);
+  table.holdHint = 9.9e-3;            // 20 x the slowest delay + transition, as learnHints sets it
+  const double load = 1e-16, index = std::sqrt(6e-12 * 3.232037e-7);   // a midpoint of the slew axis
+  const ArcValues own = simulateArc(table, {{index, load}}, fx.ctx).at(0);
+  ArcSimSetup rerun = table;
+  rerun.holdHint = 0;                 // the check's first guess
+  std::vector<ArcSample> points = {{1.392559e-9, load}};
+  for (int k = 0; k <= 12; ++k) points.push_back({1.38e-9 + k * 2.5e-12, load});
+  const auto direct = simulateArc(rerun, points, fx.ctx);
+  const double floor = energyErrorFloor(load, table.corner.vdd);
+  for (size_t k = 0; k < points.size(); ++k) {
+    // The table is flat in slew here (1.1249e-18 J at 6 ps and 1.1247e-18 J at 21 ns in char's table).
+    EXPECT_LE(energyError(own.fallPower, direct[k].fallPower, floor, direct[k].fallWindowLeakage), 0.005)
+        << "slew " << points[k].slew << ": " << direct[k].fallPower << " J against " << own.fallPower << " J";
+    EXPECT_LE(energyError(own.risePower, direct[k].risePower, floor, direct[k].riseWindowLeakage), 0.005)
+        << "slew " << points[k].slew;
+  }
+}
+
+// The window of an edge's energy: the first after which 4x as many transitions add nothing
+// beyond the resting currents' precision. Measured on hdll nor2_1 A->Y fall at 0.16 V (2.52 ns,
+// 1.62 fF; energies after 6, 24, 96 transitions, J): 6 -> 24 moves it by 1.1e-18 J, so 6 is not
+// settled; 24 -> 96 by 8e-21 J, inside 0.1 % of 2.45e-18 J plus 5e-4 of the 9.4e-17 J of resting
+// energy the longer window removes (the resting currents' precision, kEnergyPrecisionOfLeakage).
+TEST(Power, AnEdgesEnergyIsTakenOverTheFirstWindowAfterWhichItNoLongerMoves) {
+  const double floor = 2.1e-18;
+  std::vector<EnergyWindow> w = {{0.0108, -3.542e-18, 9.85e-18, false},
+                                 {0.0394, -2.448e-18, 3.34e-17, false},
+                                 {0.1544, -2.440e-18, 1.28e-16, false}};
+  size_t chosen = 99;
+  EXPECT_EQ(settledWindow(w, floor, &chosen), Settle::Settled);
+  EXPECT_EQ(chosen, 1u);
+  // The window that would decide ends past the hold: a longer hold, never a value from a cut window.
+  w[2].cut = true;
+  EXPECT_EQ(settledWindow(w, floor, &chosen), Settle::NeedsLongerHold);
+  // Still moving at the last window, none cut: no value.
+  w[2] = {0.1544, -1.0e-18, 1.28e-16, false};
+  EXPECT_EQ(settledWindow(w, floor, &chosen), Settle::Never);
+  // A ramp slower than every window: one window, the ramp's end.
+  EXPECT_EQ(settledWindow({{0.2, 1e-17, 1e-16, false}}, floor, &chosen), Settle::Settled);
+  EXPECT_EQ(chosen, 0u);
 }
 
 namespace {

@@ -1,4 +1,5 @@
 #include "char/arc_sim.hpp"
+#include "char/grid.hpp"
 #include "char/levels.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
@@ -54,6 +55,26 @@ double edgeSupplyEnergy(double vdd, double charge, double iBefore, double iAfter
   return vdd * (-charge - leak);
 }
 
+Settle settledWindow(const std::vector<EnergyWindow>& windows, double floor, size_t* chosen) {
+  for (size_t j = 0; j + 1 < windows.size(); ++j) {
+    const EnergyWindow &w = windows[j], &next = windows[j + 1];
+    if (w.cut || next.cut) return Settle::NeedsLongerHold;
+    double band = kEnergySettleFraction * std::max(std::abs(w.energy), floor) +
+                  kEnergyPrecisionOfLeakage * std::abs(next.leakage - w.leakage);
+    if (std::abs(next.energy - w.energy) <= band) {
+      *chosen = j;
+      return Settle::Settled;
+    }
+  }
+  // One window only: every candidate ends at the input ramp's end, 1536 transitions after the
+  // output's crossing, where nothing of the edge is left to settle.
+  if (windows.size() == 1 && !windows[0].cut) {
+    *chosen = 0;
+    return Settle::Settled;
+  }
+  return windows.empty() || windows.back().cut ? Settle::NeedsLongerHold : Settle::Never;
+}
+
 double currentTolerance(double vdd, double current) { return (vdd >= 0.6 ? 1e-14 : 1e-16) + 1e-7 * std::abs(current); }
 
 static std::string simOptionsWith(const Corner& c, const char* trtol) {
@@ -82,7 +103,8 @@ void learnHints(ArcSimSetup& setup, const std::vector<ArcSample>& samples, const
   for (size_t i = 0; i < values.size(); ++i) {
     const ArcValues& v = values[i];
     double slowest = std::max({v.cellRise + v.riseTransition, v.cellFall + v.fallTransition, v.disableRise, v.disableFall});
-    setup.known.push_back({samples[i].slew, samples[i].load, 20 * slowest});
+    // The windows that decide an edge's energy end in the first half of the hold (simulateArc).
+    setup.known.push_back({samples[i].slew, samples[i].load, std::max(20 * slowest, 2.5 * v.energyWindow)});
   }
 }
 
@@ -226,13 +248,19 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
                   {"t1", formatDouble(t1, 10)}, {"thold", formatDouble(h, 10)},
                   {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
                   {"tmax", formatDouble(maxStep(h, tramp, setup.tmaxDivisor), 6)},
+                  {"t_rest", formatDouble(t1 / 2, 10)},
                   {"t_mid", formatDouble(t1 + tramp + h / 2, 10)},
                   {"t_end", formatDouble(tstop - 1e-3 * h, 10)},
                   {"t_in_end", formatDouble(t1 + tramp, 10)},
                   {"t_in_th1", formatDouble(t1 + th.inputRise * tramp, 10)},
                   {"t_in_th2", formatDouble(t1 + th.inputFall * tramp, 10)}};
       p.measures = {"vout_before1", "vout_mid1", "vout_before2", "vout_mid2", "vout_after2", "qin1", "qin2",
-                    "qvdd1", "qvdd2", "tw1", "tw2", "ivdd_before1", "ivdd_after1", "ivdd_before2", "ivdd_after2"};
+                    "ivdd_before1", "ivdd_after1", "ivdd_before2", "ivdd_after2"};
+      for (const char* e : {"1", "2"}) {
+        p.measures.push_back(fmt::format("qrest{}", e));
+        for (int n : kEnergyWindowTransitions)
+          for (const char* what : {"qvdd", "tw"}) p.measures.push_back(fmt::format("{}{}_{}", what, e, n));
+      }
       sweep.points.push_back(p);
     }
     auto results = runSweep(sweep, ctx);
@@ -301,29 +329,71 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       v.riseCapacitance = -m.at("qin1") / vdd;
       v.fallCapacitance = m.at("qin2") / vdd;
       // Internal energy per output edge (the convention of the shipped sky130 tables): VDD
-      // times the supply's charge over t1..t_end, less the resting current over that window
-      // (ngspice's source current is negative while the supply delivers), less half the
-      // load's C.VDD^2 on either edge. STA adds C.VDD^2/2 per output edge, so a rise and a
-      // fall add up to the supply's whole energy over the cycle. The resting currents are the
-      // two states' DC points (each transient starts from one): before the output crosses its
-      // threshold the start state's, after it the end state's, which the other transient
-      // starts from. The window ends when the switching is done (templates/arc_delay.sp), not
-      // at the end of the hold: below 0.4 V the hold's leakage is hundreds of times the edge's
-      // energy, and integrating it made the energy depend on the hold (hdll nor2_1 A->Y at
-      // 0.233 V, 22.5 ms, 0.39 fF: fall_power 2.9e-18 J with one hold, 4.5e-20 J with 8x it,
-      // rise_power 1.8 % apart; the error floor there is 1.1e-18 J).
+      // times the supply's charge over a window from the input edge, less the resting current
+      // over that window (ngspice's source current is negative while the supply delivers), less
+      // half the load's C.VDD^2 on either edge. STA adds C.VDD^2/2 per output edge, so a rise and
+      // a fall add up to the supply's whole energy over the cycle. The resting current before
+      // the output crosses its threshold is the transient's DC point; after it, the same
+      // transient's own, its supply charge over the second half of the hold over that time. The
+      // other transient's DC point (the end state's) differs from it by up to 9e-4 (hdll inv_1
+      // at 0.16 V, 6 ms, 0.1 fF: 3.99959e-15 A against 3.99746e-15 A at the end of the hold;
+      // ngspice resolves DC currents to its abstol, 1e-16 A), which over windows of hundreds of
+      // transitions kept the energy from settling. The window is not the hold: a point's hold depends on the points finished
+      // before it (learnHints), and below 0.4 V the hold's leakage is hundreds of times the
+      // edge's energy (hdll nor2_1 A->Y at 0.233 V, 22.5 ms, 0.39 fF: fall_power 2.9e-18 J with
+      // one hold, 4.5e-20 J with 8x it, when the charge was still summed by `meas integ`).
       const SimPoint& sp = sweep.points[k];
       double t1 = std::stod(sp.params.at("t1")), tramp = std::stod(sp.params.at("tramp"));
+      double tEnd = std::stod(sp.params.at("t_end")), tMid = std::stod(sp.params.at("t_mid"));
+      double floor = energyErrorFloor(samples[i].load, vdd);
+      // Each edge's energy over the candidate windows of the deck (each from the point's own delay
+      // and transition, never from its hold), taken over the first one after which the supply
+      // current has settled. Why not a fixed window: the supply current can come back to rest many
+      // transitions after the output (hdll nor2_1 A->Y fall at 0.16 V, 2.52 ns, 1.62 fF: 24 % above
+      // its resting value 6 transitions after the crossing, within 0.1 % after 48). Ended at 6
+      // transitions, fall_power was -3.54e-18 J against -2.45e-18 J settled, and, the transition
+      // growing with the load, bent against the load where the table interpolates linearly: the
+      // landing check's off-grid point there missed by 8.5 %.
+      Settle settle = Settle::Settled;
+      double windowEnd = 0;
       auto internalEnergy = [&](int edge, double delay, double inTh, double* windowLeakage) {
-        std::string e = std::to_string(edge), other = edge == 1 ? "2" : "1";
-        double tWindow = m.at("tw" + e);
-        double tCross = std::clamp(t1 + inTh * tramp + delay, t1, tWindow);
-        return edgeSupplyEnergy(vdd, m.at("qvdd" + e), m.at("ivdd_before" + e), m.at("ivdd_before" + other), t1,
-                                tCross, tWindow, windowLeakage) - 0.5 * samples[i].load * vdd * vdd;
+        std::string e = std::to_string(edge);
+        std::vector<EnergyWindow> windows;
+        for (int n : kEnergyWindowTransitions) {
+          EnergyWindow w;
+          w.end = m.at(fmt::format("tw{}_{}", e, n));
+          if (!windows.empty() && w.end <= windows.back().end) continue;
+          w.cut = w.end > tMid;
+          double tCross = std::clamp(t1 + inTh * tramp + delay, t1, w.end);
+          w.energy = edgeSupplyEnergy(vdd, m.at(fmt::format("qvdd{}_{}", e, n)), m.at("ivdd_before" + e),
+                                      m.at("qrest" + e) / (tEnd - tMid), t1, tCross, w.end, &w.leakage) -
+                     0.5 * samples[i].load * vdd * vdd;
+          windows.push_back(w);
+        }
+        size_t j = 0;
+        Settle s = settledWindow(windows, floor, &j);
+        if (s != Settle::Settled) {
+          if (settle != Settle::Never) settle = s;
+          return 0.0;
+        }
+        windowEnd = std::max(windowEnd, windows[std::min(j + 1, windows.size() - 1)].end - t1);
+        *windowLeakage = windows[j].leakage;
+        return windows[j].energy;
       };
       double l1 = 0, l2 = 0;
       double e1 = internalEnergy(1, m.at("delay1"), th.inputRise, &l1);
       double e2 = internalEnergy(2, m.at("delay2"), th.inputFall, &l2);
+      if (settle == Settle::Never || (settle == Settle::NeedsLongerHold && round + 1 == maxRounds))
+        fail(288, "{} arc {} at VDD={} V: the supply's energy over an edge does not settle within {} of the output's "
+                  "transitions after its crossing (hold {:.3g} s); point {}, deck {}", cell.name, arc.name(), vdd,
+             *std::rbegin(kEnergyWindowTransitions),
+             hold[i], sp.id, r.deck);
+      if (settle == Settle::NeedsLongerHold) {
+        hold[i] *= 8;
+        again.push_back(i);
+        continue;
+      }
+      v.energyWindow = windowEnd;
       v.risePower = outFallsFirst ? e2 : e1;
       v.fallPower = outFallsFirst ? e1 : e2;
       v.riseWindowLeakage = outFallsFirst ? l2 : l1;

@@ -29,6 +29,9 @@ struct ArcValues {
   // The resting (leakage) energy removed from each edge's window (J): below 0.4 V an edge's
   // energy is a small difference against it (reported with the energies).
   double riseWindowLeakage = 0, fallWindowLeakage = 0;
+  // How long after the input edge the longer of the two windows that showed both edges' energy
+  // settled ends (s): the hold a point of this arc needs (learnHints).
+  double energyWindow = 0;
   // The supply current resting before the rising input edge and after it (A, drawn from VPWR):
   // the leakage of the arc's two static states, as the transient's own DC points found them.
   double leakageInputLow = 0, leakageInputHigh = 0;
@@ -86,6 +89,25 @@ std::string sanitizeName(const std::string& s);   // [A-Za-z0-9_] only
 // currents are negative while the supply delivers. *leakage: the resting energy removed.
 double edgeSupplyEnergy(double vdd, double charge, double iBefore, double iAfter, double t1, double tCross,
                         double tEnd, double* leakage);
+
+// One candidate window of an edge's energy: its end (s), the energy over it and the resting
+// energy removed from it (J), and whether the hold cut it short (it ends at the hold's end).
+struct EnergyWindow {
+  double end = 0, energy = 0, leakage = 0;
+  bool cut = false;
+};
+// The window ends the arc deck measures: the output's threshold crossing plus these many of its
+// transitions (or the input ramp's end, if later).
+constexpr int kEnergyWindowTransitions[] = {6, 24, 96, 384, 1536};
+// An edge's energy is settled over a window when the next window (4x as many transitions) adds
+// less than this fraction of the energy (or of its floor), beyond what the resting currents'
+// own precision integrates to over the extension (kEnergyPrecisionOfLeakage).
+constexpr double kEnergySettleFraction = 1e-3;
+enum class Settle { Settled, NeedsLongerHold, Never };
+// The first window (in order, equal ends once) after which the energy no longer moves: `chosen`
+// is its index. NeedsLongerHold: the windows the decision needs end past the hold; Never: none
+// of them settles.
+Settle settledWindow(const std::vector<EnergyWindow>& windows, double floor, size_t* chosen);
 
 // How well ngspice knows a current of the arc decks: abstol + reltol x |I| (their options).
 double currentTolerance(double vdd, double current);

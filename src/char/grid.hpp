@@ -64,10 +64,12 @@ double timingError(double interpolated, double simulated, double inputSlew);
 double energyErrorFloor(double switchedCapacitance, double vdd);
 
 // How precisely an edge's energy is known: a fraction of the leakage removed over its window.
-// The energy is a difference against that leakage, and ngspice's charge integral moves with
-// the time-step sequence: hdll nor2_1, B toggling while A is 1, 68.8 ms at 0.2332 V, spanned
-// 2.97e-18..3.20e-18 J (rise the same) as the slew moved by 1e-7..1e-3 of itself, 4e-4 of its
-// 6.04e-16 J of window leakage. The checks judge an energy's error beyond this.
+// The energy is a difference against that leakage, removed with the two states' resting
+// currents, which ngspice's DC points give to its abstol (1e-16 A below 0.6 V) only: in one deck
+// of hd inv_1 at 0.19 V (13 slews) they spanned 2.8e-18 of 5.5e-15 A and 3.5e-18 of 9.0e-15 A,
+// hdll nor2_1's at 0.16 V 3.0e-18 of 5.1e-15 A: within +-3e-4 of their means. (The supply's charge
+// itself is integrated on a capacitor, templates/arc_delay.sp, and no longer moves with the
+// time steps: 1.5e-21 C across those slews.) The checks judge an energy's error beyond this.
 constexpr double kEnergyPrecisionOfLeakage = 5e-4;
 double energyError(double table, double direct, double floor, double windowLeakage);
 

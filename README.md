@@ -95,7 +95,7 @@ comparison (`compare --netlist extracted`) was not run to its end for the sample
 | `tcl/` | OpenSTA and Yosys scripts the tests run on every written Liberty |
 | `src/cli` | one thin file per command |
 | `templates/` | SPICE deck templates (files; `{{name}}` placeholders; a `*@points-begin/end` block repeated per point inside one `.control` loop, so models load once per deck) |
-| `bench/` | benchmarks and reports that print figures: `build/bench_liberty`, `build/bench_sim`, `bench/bench_char.sh`, `build/bench_offgrid`, `build/bench_leakage` (each cell's leakage at one supply and several temperatures), `build/bench_junctions` (the plain netlists' junction convention and stress constant against the layout, docs/junctions.md) |
+| `bench/` | benchmarks and reports that print figures: `build/bench_liberty`, `build/bench_sim`, `bench/bench_char.sh`, `build/bench_offgrid`, `build/bench_leakage` (each cell's leakage at one supply and several temperatures), `build/bench_junctions` (the plain netlists' junction convention and stress constant against the layout, docs/junctions.md), `build/bench_energy` (an arc's internal energy at a char run's index points rerun as the landing check reruns them, with other holds, or the check's own on- and off-grid samples; docs/power.md) |
 | `tests/` | GoogleTest; `tests/cases/` inputs written here (and `tests/cases/liberty/`, Liberty samples written by `obleff char` at each library's MEP corner by `scripts/regen_samples.sh`: inv_1, nand3_1, xnor2_1, einvp_1, at a 4 % grid target), `tests/fixtures/` inputs from elsewhere |
 
 ## Conventions

@@ -9,35 +9,74 @@ templates.
 
 ## internal_power (output pin, per arc)
 - Measured in the arc's own deck (`templates/arc_delay.sp`), on the same slew x load points as
-  its delay tables: the supply's charge over each transient (`integ i(vvpwr)` from the input
-  edge to the end of the hold), and the supply current resting before the edge (the DC point)
-  and after it (settled).
+  its delay tables: the supply's charge, integrated by ngspice itself (a copy of the supply
+  current charges `Cqvdd`, which the transient integrates with the same formula as every charge
+  of the cell), the supply current resting before the edge (the transient's DC point, read
+  halfway through the input's first level) and after it (the same transient's supply charge
+  over the second half of its hold, over that time).
 - Convention, that of the shipped sky130 tables: for each output edge,
   `E = VDD x (Q_supply - I_before x (t_cross - t1) - I_after x (t_w - t_cross)) - C_load x VDD^2 / 2`
   where t_cross is the output's threshold crossing. Leakage over the window is removed (it is
   `leakage_power`'s), and half the load's C.VDD^2 on either edge (STA adds C.VDD^2/2 per output
   transition as switching power).
-- The window [t1, t_w] ends when the switching is done: the later of the input ramp's end and
-  the output's threshold crossing plus 6 of its transitions (computed in the deck from the
-  point's own measured delay and transition), never the end of the hold. I_before and I_after
-  are the two static states' DC currents (each transient starts from one of them). Why,
-  measured: below 0.4 V the leakage over a hold is hundreds of times an edge's energy, and
-  integrating to the end of the hold made the energy depend on the hold (hdll nor2_1 A->Y at
-  0.233 V, 22.5 ms, 0.39 fF: fall_power 2.9e-18 J with one hold, 4.5e-20 J with 8x it;
-  rise_power 1.8 % apart). With the window: 0.04 % and 0.5 %. In the landing check's layer 2
-  the on-grid fall_power error fell from 1.21 % / 1.37 % (hd / hdll) to 0.08 % / 0.01 %.
+- The window [t1, t_w]: the deck measures the energy over candidate windows ending at the later
+  of the input ramp's end and the output's crossing plus 6, 24, 96, 384 or 1536 of its
+  transitions (each from the point's own delay and transition, never from its hold); char
+  takes the first one after which the next (4x as many transitions) adds less than 0.1 % of
+  the energy (or of its floor) beyond 5e-4 of the resting energy the longer window removes
+  (`settledWindow`, `kEnergySettleFraction`). A window that the decision needs must end in the
+  first half of the hold, else the point reruns with 8x the hold (a point of this arc then
+  starts with 2.5x the window it needed, `learnHints`); none settling by 1536 transitions is
+  error 288, never a value.
+- Why, measured (2026-12-18, 3 cores, `taskset -c 5-7`, on commit 2f2d40e plus this change, small
+  decks of hd inv_1 at 0.19 V and hdll nor2_1 at 0.16 V and `build/bench_energy`):
+  - `meas integ i(vvpwr)`, as before, sums the solved currents by trapezoids, and across each
+    corner of the input ramp that sum depends on where the time steps fall: hd inv_1 A->Y, 0.1 fF,
+    slews 1.38..1.41 ns, gave fall_power 1.125e-18 or 1.146e-18 J (the charge 1.1e-19 C apart),
+    and the table's index point 1.392559585 ns (1.146e-18 J) read back with 7 digits gave
+    1.125e-18 J: the landing check's on-grid 1.72 %. On `Cqvdd` the same slews span 1.5e-21 C
+    (fall_power 1.1186..1.1196e-18 J). The hold did not matter: holds 1e-4x to 8x the first
+    guess moved it by 2e-22 J.
+  - The supply current can come back to rest long after the output: hdll nor2_1 A->Y fall
+    (2.52 ns, 1.62 fF) was 24 % above its resting value 6 transitions after the crossing and
+    within 0.1 % after 48. Ended at 6 transitions the fall_power was -3.54e-18 J against
+    -2.45e-18 J settled, and since the transition grows with the load it bent against the load
+    (2.9e-19 J off the straight line at 1.62 fF between the index loads 0.1 and 3.1 fF, 8e-21 J
+    settled) where STA interpolates linearly: the landing check's off-grid 7.75 % (hdll) and
+    5.47 % (hd nor2_1 A->Y, 1.89 ns, 1.57 fF).
+  - The other transient's DC point (the end state's resting current, used before) differed from
+    this transient's own resting current by up to 9e-4 (hdll inv_1 at 0.16 V, 6 ms, 0.1 fF:
+    3.99959e-15 A against 3.99746e-15 A), which over windows of hundreds of transitions kept
+    the energy from settling. With the transient's own, hdll nor2_1's fall there:
+    -2.4561e-18 / -2.4562e-18 / -2.4561e-18 J with holds of 1x, 0.01x and 65x the first guess.
 - Error scale of every energy check (`energyErrorFloor`): |table - direct| / max(|direct|,
   a tenth of the C.VDD^2/2 switched beside the edge), since energies pass through zero.
-- Precision, measured where it is worst (hdll nor2_1, B toggling while A is 1, 68.8 ms ramp at
-  0.2332 V: ~3e-18 J of edge energy against 6.04e-16 J of leakage removed over its window). The
-  same deck repeats exactly in any session history (seven orders of points; with the DC options
-  of docs/char.md), but the charge integral moves with the time-step sequence: moving the slew by
-  1e-7 to 1e-3 of itself spanned fall 2.97e-18..3.20e-18 J (rise the same absolute amount), 4e-4
-  of the window's leakage. A table's index point read back with 7 digits is such a move, so the
-  on-grid check of the first version failed there (3.39 %, 3.94 % against 0.5 %). The checks now
-  judge an energy's error beyond 5e-4 of its window's leakage (`energyError`,
-  `kEnergyPrecisionOfLeakage`), as the pin capacitance is judged beyond its states' spread. The
+- Precision: the charge no longer moves with the time steps; the resting currents removed are
+  ngspice's DC currents, resolved to its abstol (1e-16 A below 0.6 V): within one deck of hd
+  inv_1 at 0.19 V one state's spanned 2.8e-18 of 5.5e-15 A and the other's 3.5e-18 of 9.0e-15 A,
+  hdll nor2_1's at 0.16 V 3.0e-18 of 5.1e-15 A (+-3e-4 about their means). The checks judge an
+  energy's error beyond 5e-4 of its window's leakage (`energyError`,
+  `kEnergyPrecisionOfLeakage`), as the pin capacitance is judged beyond its states' spread; the
   bounds (0.5 % on-grid, 5 % off-grid) are unchanged; at 1.8 V the leakage term is negligible.
+  (It was first set against the trapezoid sum's move with the time steps, which is gone: hdll
+  nor2_1, B toggling while A is 1, 68.8 ms at 0.2332 V, spanned 2.97e-18..3.20e-18 J as the
+  slew moved by 1e-7..1e-3 of itself.)
+- The landing check's layer 2 at the new corner (hd 0.190 V, hdll 0.160 V), `taskset -c 5-7
+  build/obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --vdd mep --temp 25
+  --layers 2 --target 0.04 --out <scratch> --cache <scratch cache> --jobs 3`, 3 cores,
+  2026-12-18, worst per kind, before (2f2d40e) / after (this change):
+
+  | kind | hd on-grid | hd off-grid | hdll on-grid | hdll off-grid |
+  |---|---|---|---|---|
+  | fall_power | 1.72 % / 0.00 % | 5.47 % / 0.27 % | 0.03 % / 0.02 % | 7.75 % / 0.25 % |
+  | rise_power | 0.04 % / 0.00 % | 0.12 % / 0.12 % | 0.01 % / 0.00 % | 0.17 % / 0.15 % |
+  | input_rise_power | 0.00 % / 0.00 % | 0.00 % / 0.02 % | 0.00 % / 0.18 % | 0.17 % / 0.54 % |
+  | input_fall_power | 0.00 % / 0.00 % | 0.00 % / 0.10 % | 0.15 % / 0.00 % | 0.39 % / 0.16 % |
+
+  Every other layer-2 check passed in both (after: `check: 54 passed, 0 unmet, 0 failed`). The
+  cost: char's cell jobs 631 s of wall time summed before, 1143 s after (4544 and 4332 points:
+  hd inv_1's grid is no longer capped at 32 slews by a jumping fall_power, 1251 points then,
+  681 now; the longer holds and the reruns for them are the rest).
 - The adaptive grid refines on `rise_power` and `fall_power` too (their midpoint misses against
   a tenth of the load's C.VDD^2/2): at the check sample's MEP corner it costs 18 % more points
   (10381 against 8776) and took the worst off-grid fall_power from 4.30 % to 1.99 % (hdll
