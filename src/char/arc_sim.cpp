@@ -372,8 +372,13 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
         }
         size_t j = 0;
         Settle s = settledWindow(windows, floor, &j);
-        if (s != Settle::Settled) {
-          if (settle != Settle::Never) settle = s;
+        // Still moving after 1536 transitions, none cut: a stacked node recharging by subthreshold
+        // current (hd nor2_1 A->Y fall at 1.8 V, 6 ps, 0.1 fF: 3.9e-10 A drawn 77 ns after the
+        // edge against 1.6e-13 A at rest). The energy is taken over that last window, which
+        // follows from the point's own transition as every other window does.
+        if (s == Settle::Never) j = windows.size() - 1;
+        else if (s != Settle::Settled) {
+          settle = s;
           return 0.0;
         }
         windowEnd = std::max(windowEnd, windows[std::min(j + 1, windows.size() - 1)].end - t1);
@@ -383,11 +388,9 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       double l1 = 0, l2 = 0;
       double e1 = internalEnergy(1, m.at("delay1"), th.inputRise, &l1);
       double e2 = internalEnergy(2, m.at("delay2"), th.inputFall, &l2);
-      if (settle == Settle::Never || (settle == Settle::NeedsLongerHold && round + 1 == maxRounds))
-        fail(288, "{} arc {} at VDD={} V: the supply's energy over an edge does not settle within {} of the output's "
-                  "transitions after its crossing (hold {:.3g} s); point {}, deck {}", cell.name, arc.name(), vdd,
-             *std::rbegin(kEnergyWindowTransitions),
-             hold[i], sp.id, r.deck);
+      if (settle == Settle::NeedsLongerHold && round + 1 == maxRounds)
+        fail(288, "{} arc {} at VDD={} V: the windows that decide an edge's energy end past the first half of the "
+                  "hold even at {:.3g} s; point {}, deck {}", cell.name, arc.name(), vdd, hold[i], sp.id, r.deck);
       if (settle == Settle::NeedsLongerHold) {
         hold[i] *= 8;
         again.push_back(i);

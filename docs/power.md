@@ -26,9 +26,12 @@ templates.
   the energy (or of its floor) beyond 5e-4 of the resting energy the longer window removes
   (`settledWindow`, `kEnergySettleFraction`). A window that the decision needs must end in the
   first half of the hold, else the point reruns with 8x the hold (a point of this arc then
-  starts with 2.5x the window it needed, `learnHints`); none settling by 1536 transitions is
-  error 288, never a value.
-- Why, measured (2026-12-18, 3 cores, `taskset -c 5-7`, on commit 2f2d40e plus this change, small
+  starts with 2.5x the window it needed, `learnHints`; still cut after 8^6 is error 288). Where
+  the current still moves after 1536 transitions the energy is taken over that window: a stacked
+  node recharging by subthreshold current (hd nor2_1 A->Y fall at 1.8 V, 6 ps, 0.1 fF: 3.9e-10 A
+  drawn 77 ns after the edge against 1.6e-13 A at rest, in `Power.InputPinEnergyWhereTheOutputStaysPut`).
+  No point of the landing check's new corner took it (the run below stopped on any such point).
+- Why, measured (2026-12-18, 3 cores, `taskset -c 5-7`, on commits 2f2d40e and 67c6f6f, small
   decks of hd inv_1 at 0.19 V and hdll nor2_1 at 0.16 V and `build/bench_energy`):
   - `meas integ i(vvpwr)`, as before, sums the solved currents by trapezoids, and across each
     corner of the input ramp that sum depends on where the time steps fall: hd inv_1 A->Y, 0.1 fF,
@@ -64,7 +67,7 @@ templates.
 - The landing check's layer 2 at the new corner (hd 0.190 V, hdll 0.160 V), `taskset -c 5-7
   build/obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --vdd mep --temp 25
   --layers 2 --target 0.04 --out <scratch> --cache <scratch cache> --jobs 3`, 3 cores,
-  2026-12-18, worst per kind, before (2f2d40e) / after (this change):
+  2026-12-18, worst per kind, before (2f2d40e) / after (67c6f6f):
 
   | kind | hd on-grid | hd off-grid | hdll on-grid | hdll off-grid |
   |---|---|---|---|---|
