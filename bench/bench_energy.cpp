@@ -17,6 +17,7 @@
 #include "util/error.hpp"
 #include "util/text.hpp"
 #include "verify/accuracy.hpp"
+#include "verify/reference_netlist.hpp"
 
 #include <filesystem>
 #include <iostream>
@@ -72,7 +73,9 @@ int main(int argc, char** argv) {
     const LibertyPin* out = findPin(*c, fn.output);
     std::cout << fmt::format("{} {} at {} V ({})\n", full, fn.output, corner.vdd, libPath);
     if (!check.empty()) {
-      auto samples = check == "on" ? onGridCheck(*c, net, corner, 2, 2026, ctx) : offGridCheck(*c, net, corner, 6, 2027, ctx);
+      const ReferenceCell reference = referenceCellOf(L, full);
+      auto samples = check == "on" ? onGridCheck(*c, net, reference, corner, 2, 2026, ctx)
+                                   : offGridCheck(*c, net, reference, corner, 6, 2027, ctx);
       for (const auto& s : samples)
         if (s.kind.find("power") != std::string::npos)
           std::cout << fmt::format("{} {} {} slew {:.7g} load {:.7g}: table {:.6g} direct {:.6g} error {:.3f} %\n", s.kind,

@@ -110,3 +110,17 @@ TEST(CheckInputs, TheConsumerChainStopsOnACellItHasNoPinsFor) {
   EXPECT_NE(v.find("sky130_fd_sc_hd__einvp_1 u3 (.A(n2), .TE(b), .Z(n3));"), std::string::npos) << v;
   expectError([] { consumerChainVerilog({"inv_1", "dfxtp_1"}, "sky130_fd_sc_hd__"); }, 716, "'dfxtp_1'");
 }
+
+// A group's `when` is compared as logic: the kit's hdll nor2_1 writes `(!B)` where ours writes
+// none (one state sensitises A) or `!B`; a `when` of other inputs is a group the other side lacks.
+TEST(CheckInputs, LayerOneMatchesTimingGroupsByTheLogicOfTheirWhen) {
+  for (auto [ourWhen, shippedWhen, matches] :
+       {std::tuple{"", "(!B)", true}, {"!B&C", "(C & !B)", true}, {"B' C", "!B&C", true}, {"B&C", "!B&C", false}}) {
+    SCOPED_TRACE(std::string(ourWhen) + " against " + shippedWhen);
+    LibertyCell ours = nandCell(), shipped = nandCell();
+    pin(ours, "Y").timing.front().when = ourWhen;
+    pin(shipped, "Y").timing.front().when = shippedWhen;
+    if (matches) EXPECT_FALSE(compareWithShipped(ours, shipped, false).empty());
+    else expectError([&] { compareWithShipped(ours, shipped, false); }, 758, "when");
+  }
+}

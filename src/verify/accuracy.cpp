@@ -273,9 +273,20 @@ std::vector<ErrorSample> onGridCheck(const LibertyCell& written, const Subckt& c
 }
 
 namespace {
-// Each shipped timing group with ours for the same pin, type and when (a shipped group without
-// `when` goes with each of ours for that pin and type). Nothing is skipped: an output pin, or a
-// group of either side, without its counterpart is an error (757, 758), never a smaller sample.
+// Two timing groups' `when`s hold for the same inputs: compared as logic, not text (the kit's
+// hdll writes `(!B)` where ours has `!B`); a group without `when` holds in every state, so it
+// goes with any `when` of the other side.
+bool sameWhen(const std::string& a, const std::string& b, const std::string& cell) {
+  if (a.empty() || b.empty()) return true;
+  std::vector<std::string> vars = booleanVariables(a, cell + " timing when");
+  for (const auto& v : booleanVariables(b, cell + " timing when"))
+    if (std::find(vars.begin(), vars.end(), v) == vars.end()) vars.push_back(v);
+  return truthTable(a, vars, cell + " timing when") == truthTable(b, vars, cell + " timing when");
+}
+
+// Each shipped timing group with ours for the same pin, type and when (sameWhen). Nothing is
+// skipped: an output pin, or a group of either side, without its counterpart is an error (757,
+// 758), never a smaller sample.
 template <typename F>
 void forMatchingGroups(const LibertyCell& ours, const LibertyCell& shipped, F&& f) {
   for (const LibertyCell* side : {&shipped, &ours})
@@ -297,7 +308,7 @@ void forMatchingGroups(const LibertyCell& ours, const LibertyCell& shipped, F&& 
       for (size_t k = 0; k < op->timing.size(); ++k) {
         const TimingGroup& ot = op->timing[k];
         if (ot.relatedPin != st.relatedPin || ot.timingType != st.timingType) continue;
-        if (!st.when.empty() && ot.when != st.when) continue;
+        if (!sameWhen(st.when, ot.when, ours.name)) continue;
         any = used[k] = true;
         f(sp, st, ot);
       }

@@ -15,7 +15,7 @@ layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the r
 | U1 | hd extracted `cell_rise` against the shipped tables, raw median: `layer 1 hd ff_100C_1v95 extracted cell_rise` | 10 % | ff 100 C 28.74 % (tt 8.97 % and ss -40 C 6.42 % are met since the layout stress parameters, issue 16; without them tt 20.08 %, ss 14.98 %, ff 35.72 %) | the model-generation offset: at ff our pull-up drives 1.374x weaker than the shipped tables' devices (extracted; plain 1.329), which check reports per corner and edge and divides out of nothing; the kit's binned models with the layout stress reproduce the shipped tables (ff `cell_rise` 2.69 %, every hd extracted timing median 2.2-7.7 %, `docs/layer1_models.md`) but move pin capacitance 12-18 % off, and the users chose the continuous models (the default) | 2026-12-16, issue 5 |
 | U2 | hd extracted `rise_transition` against the shipped tables, raw median: `layer 1 hd tt_025C_1v80 extracted rise_transition`, `layer 1 hd ff_100C_1v95 extracted rise_transition` | 10 % | tt 11.38 %, ff 100 C 26.43 % (ss -40 C 6.75 % met since issue 16; without stress 19.27 / 16.17 / 31.81 %) | as U1: the pull-up offset (extracted tt 1.129, ff 1.374) | 2026-12-16, issue 5 |
 | U3 | hd extracted `cell_fall` and `fall_transition` against the shipped tables, raw median: `layer 1 hd ss_n40C_1v44 extracted cell_fall`, `layer 1 hd ss_n40C_1v44 extracted fall_transition`, `layer 1 hd ff_100C_1v95 extracted cell_fall` | 10 % | ss -40 C 13.00 %, 11.94 %; ff 100 C `cell_fall` 11.01 % (without stress: ss 17.57 %, 14.25 %, ff 7.4 %) | the pull-down offset: ss 0.862x (ours drives stronger), ff 1.051x; the nfet's stress parameters weaken its pull-down by ~5 % (plain tt 1.002 -> 1.056), which moved ff `cell_fall` past 10 % | 2026-12-16, issue 5 |
-| U5 | hdll cells re-extracted (`--netlist extracted`) against the shipped tables | none promised | raw medians up to 20.41 % (ff `rise_transition`; 20.00 % `cell_rise`), `fall_capacitance` 18.89-21.81 % (with stress) | reported, not bounded: no bound has been set or met for hdll extraction | 2026-12-16, issue 5 |
+| U5 | hdll cells re-extracted (`--netlist extracted`) against the shipped tables, raw median, judged by the same 10 % as hd since issue 30: `layer 1 hdll tt_025C_1v80 extracted capacitance`, `layer 1 hdll ss_n40C_1v44 extracted capacitance`, `layer 1 hdll ss_n40C_1v44 extracted cell_fall`, `layer 1 hdll ss_n40C_1v44 extracted fall_transition`, `layer 1 hdll ff_100C_1v95 extracted capacitance`, `layer 1 hdll ff_100C_1v95 extracted cell_fall`, `layer 1 hdll ff_100C_1v95 extracted cell_rise`, `layer 1 hdll ff_100C_1v95 extracted rise_transition` | 10 % | tt `capacitance` 12.67 %; ss `capacitance` 14.71 %, `cell_fall` 12.28 %, `fall_transition` 16.37 %; ff `capacitance` 14.43 %, `cell_fall` 15.78 %, `cell_rise` 20.00 %, `rise_transition` 20.41 % | not found yet: hdll's layouts against its shipped tables; as U1-U3 the shipped tables' devices drive unlike the kit's models (docs/extraction.md), and hdll's extracted pin capacitance lies 12-15 % above the shipped | 2026-12-16, issue 5; judged since 2026-12-18, issue 30 |
 | U6 | the three-state tables (einvp_1's `three_state_enable` and `three_state_disable`) judged against the kit's in the landing check | judged by the layer-1 bounds (25 % plain, 10 % extracted), or listed in data/unproven.md | not judged: the landing sample holds no three-state cell (the check bounds every three-state kind since issue 30); with einvp_1 in the layer-1 sample, char stops at hdll ss_n40C_1v44 plain: error 287, A=0 TE=0 no DC solution (the supply gives 2.685e-08 A, the ground takes 1.398e-08 A, after the whole retry ladder) (`obleff check --layers 1` on inv_1, nor2_1, buf_1, einvp_1, 2026-12-18, 2 cores) | near either rail ngspice cannot solve a node held only by off devices (~3e-17 S) at gmin 1e-23 S: the disabled einvp's Z and stack middles; two off nfets in series solve with their lower rail at 0 V and fail with it at -1.44 V (the leakage deck puts ground at -VDD) or +1.44 V; the 2.685e-08 A is the end of ngspice's 10 us transient fallback, the gap flowing into the input sources; held at the solved voltages the state leaks ~1.9e-19 A; hdll nand3_1 with every input low fails the same way there; A=0 TE=1 gives 1.190e-13 A at reltol 1e-4 and 1.079e-13 A at 1e-5, both accepted by the balance test (ngspice-45 on the failing decks, 2026-12-18) | 2026-12-16, issue 5; 2026-12-18, issue 30 |
 | U8 | three-state arcs (einvp_1 TE) carry no `internal_power` | every arc has power | none written | their energy depends on the bench's precharge switch and pull resistor (docs/power.md) | 2026-12-16, issue 8 |
 | U9 | mission cell inv_2 proven at the new corner by the landing check | on-grid 0.5 %, off-grid 5 %, at two new corners | not in the landing check (it proves inv_1, nor2_1, buf_1) | cost: at the MEP every arc hit the 32-point grid cap (midpoint misses 2.4-5.5 % against 2 %) | 2026-12-17, issue 17 |
@@ -45,4 +45,4 @@ layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the r
 | U34 | `leakage_power` and `cell_leakage_power` against the shipped tables, hd extracted, raw median: `layer 1 hd tt_025C_1v80 extracted leakage_power`, `layer 1 hd tt_025C_1v80 extracted cell_leakage_power`, `layer 1 hd ss_n40C_1v44 extracted leakage_power`, `layer 1 hd ss_n40C_1v44 extracted cell_leakage_power`, `layer 1 hd ff_100C_1v95 extracted leakage_power`, `layer 1 hd ff_100C_1v95 extracted cell_leakage_power` | 10 % | per state / cell: tt 82.97 / 72.92 %, ss 98.98 / 38.52 %, ff 87.29 / 86.39 % (ours below the shipped); hdll extracted reported: tt 74.40 / 67.27 %, ff 97.75 / 97.66 % | as U33 | 2026-12-17, issue 36 |
 | U35 | leakage against the shipped tables at hdll ss -40 C: `layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference`, `layer 1 hdll ss_n40C_1v44 extracted leakage_power: a reference` | a reference state for every sample cell | none for 3 of 3 (inv_1, nor2_1, buf_1) | the kit's `sky130_fd_sc_hdll__ss_n40C_1v44` Liberty states no `leakage_power` for 290 of its 324 cells (`cell_leakage_power : 0`): nothing to judge ours by at that corner | 2026-12-17, issue 36 |
 | U36 | char converges at every supply where its cells hold their levels | the tight rerun within 0.5 % (`CharOptions::convergenceTolerance`) | hd buf_1 `A_to_X` at 0.111 V (the landing sample's own floor with junction geometry): 0.70 % at slew 14 ms, 7 fF (error 430); a direct run of that point moves `fall_transition` 0.41 % and again 0.40 % at each 4x finer time step (0.0181019, 0.0180269, 0.017955 s) | the time axis does not converge there at the tight setting's cost; the landing check's new corner is now the mission set's floor (hd 0.19 V, hdll 0.16 V), what a user's `obleff mep` gives | 2026-12-17, issue 36 |
-| U37 | `fall_power` at the new corner against direct runs: `layer 2 hd on-grid fall_power`, `layer 2 hd off-grid fall_power`, `layer 2 hdll off-grid fall_power` | on-grid 0.5 %, off-grid 5 % | hd on-grid 1.72 % (inv_1 A_to_Y), hd off-grid 5.47 % (nor2_1 A_to_Y), hdll off-grid 7.75 % (nor2_1 A_to_Y), at the landing check's new corner with junction geometry (hd 0.190 V, hdll 0.160 V; `obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --vdd mep --temp 25 --plant all --target 0.04 --jobs 2`, 2026-12-17, on the results of a clean-clone run) | not found yet: with the devices' junctions a falling edge's energy near 0.19 V is a small difference between the supply's charge and the resting leakage over the window (negative at some points: hd buf_1 at 0.111 V, -1.76e-17 J), so a direct run whose hold differs from the table's moves it; every other kind passes there | 2026-12-17, issue 36 |
+| U38 | a ngspice session that stops answering while its process stays alive and keeps its output open ends as an error | never a hang | not detected: a session ends on what it can see (ngspice exiting or closing its output is error 204, a point sent to an ended session 933); ngspice's own counts bound each block (itl1 5000, gmin and source stepping, itl4, delmin = 1e-11 x the step cap), so a block that runs ends answered or failed, but a process stopped inside ngspice itself would be waited on | the project's limits are counts, never seconds, and no count of ours sees inside a live process that prints nothing; not yet built | 2026-12-18, issue 30 |

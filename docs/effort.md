@@ -11,8 +11,9 @@ states has one Liberty value but one measured Cin per state (hd xnor2_1 B at 1.8
 3.45 fF), so the pin is out of tolerance only by what lies beyond the states' spread.
 Tolerance 2 %: measured at 1.8 V on inv_1, nand3_1, nor2_1, xnor2_1, buf_1 of both libraries,
 every pin lies within 0.13 % beyond its spread. hd and hdll twins differ by 8 % (hdll's pfets
-are 0.18 um long, hd's 0.15 um), so an hdll cell given its hd twin's Cin is caught (planted
-fault: hdll nand3_1 A with hd's 2.056 fF for its own 2.223 fF).
+are 0.18 um long, hd's 0.15 um), so an hdll cell given its hd twin's Cin is caught (a fault
+planted as a patch on a copy of the sources, `tests/faults/cin_of_hdll_from_hd_twin.patch`, run by
+`scripts/faults.sh`: measured with hdll nand3_1 A given hd's 2.056 fF for its own 2.223 fF).
 
 ## Drive: a chain of like stages
 Logical effort assumes each stage is driven by a like stage. A fixed, fast input slew would
