@@ -12,10 +12,10 @@ layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the r
 
 | id | what | bound | measured | why | since |
 |---|---|---|---|---|---|
-| U1 | hd extracted `cell_rise` against the shipped tables, raw median: `layer 1 hd ff_100C_1v95 extracted cell_rise` | 10 % | ff 100 C 28.74 % (tt 8.97 % and ss -40 C 6.42 % are met since the layout stress parameters, issue 16; without them tt 20.08 %, ss 14.98 %, ff 35.72 %) | the model-generation offset: at ff our pull-up drives 1.374x weaker than the shipped tables' devices (extracted; plain 1.329), which check reports per corner and edge and divides out of nothing; the kit's binned models with the layout stress reproduce the shipped tables (ff `cell_rise` 2.69 %, every hd extracted timing median 2.2-7.7 %, `docs/layer1_models.md`) but move pin capacitance 12-18 % off, and the users chose the continuous models (the default) | 2026-12-16, issue 5 |
-| U2 | hd extracted `rise_transition` against the shipped tables, raw median: `layer 1 hd tt_025C_1v80 extracted rise_transition`, `layer 1 hd ff_100C_1v95 extracted rise_transition` | 10 % | tt 11.38 %, ff 100 C 26.43 % (ss -40 C 6.75 % met since issue 16; without stress 19.27 / 16.17 / 31.81 %) | as U1: the pull-up offset (extracted tt 1.129, ff 1.374) | 2026-12-16, issue 5 |
-| U3 | hd extracted `cell_fall` and `fall_transition` against the shipped tables, raw median: `layer 1 hd ss_n40C_1v44 extracted cell_fall`, `layer 1 hd ss_n40C_1v44 extracted fall_transition`, `layer 1 hd ff_100C_1v95 extracted cell_fall` | 10 % | ss -40 C 13.00 %, 11.94 %; ff 100 C `cell_fall` 11.01 % (without stress: ss 17.57 %, 14.25 %, ff 7.4 %) | the pull-down offset: ss 0.862x (ours drives stronger), ff 1.051x; the nfet's stress parameters weaken its pull-down by ~5 % (plain tt 1.002 -> 1.056), which moved ff `cell_fall` past 10 % | 2026-12-16, issue 5 |
-| U5 | hdll cells re-extracted (`--netlist extracted`) against the shipped tables, raw median, judged by the same 10 % as hd since issue 30: `layer 1 hdll tt_025C_1v80 extracted capacitance`, `layer 1 hdll ss_n40C_1v44 extracted capacitance`, `layer 1 hdll ss_n40C_1v44 extracted cell_fall`, `layer 1 hdll ss_n40C_1v44 extracted fall_transition`, `layer 1 hdll ff_100C_1v95 extracted capacitance`, `layer 1 hdll ff_100C_1v95 extracted cell_fall`, `layer 1 hdll ff_100C_1v95 extracted cell_rise`, `layer 1 hdll ff_100C_1v95 extracted rise_transition` | 10 % | tt `capacitance` 12.67 %; ss `capacitance` 14.71 %, `cell_fall` 12.28 %, `fall_transition` 16.37 %; ff `capacitance` 14.43 %, `cell_fall` 15.78 %, `cell_rise` 20.00 %, `rise_transition` 20.41 % | not found yet: hdll's layouts against its shipped tables; as U1-U3 the shipped tables' devices drive unlike the kit's models (docs/extraction.md), and hdll's extracted pin capacitance lies 12-15 % above the shipped | 2026-12-16, issue 5; judged since 2026-12-18, issue 30 |
+| U1 | hd extracted `cell_rise` against the shipped tables, raw median, listed in data/unproven.md: `layer 1 hd ff_100C_1v95 extracted cell_rise` | 10 % | `layer 1 hd ff_100C_1v95 extracted cell_rise` 28.74 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | the model-generation offset: at ff our pull-up drives 1.374x weaker than the shipped tables' devices (extracted; plain 1.329), which check reports per corner and edge and divides out of nothing; the kit's binned models with the layout stress reproduce the shipped tables (ff `cell_rise` 2.69 %, every hd extracted timing median 2.2-7.7 %, `docs/layer1_models.md`) but move pin capacitance 12-18 % off, and the users chose the continuous models (the default) | 2026-12-16, issue 5 |
+| U2 | hd extracted `rise_transition` against the shipped tables, raw median, listed in data/unproven.md: `layer 1 hd tt_025C_1v80 extracted rise_transition`, `layer 1 hd ff_100C_1v95 extracted rise_transition` | 10 % | `layer 1 hd tt_025C_1v80 extracted rise_transition` 11.38 %; `layer 1 hd ff_100C_1v95 extracted rise_transition` 26.43 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | as U1: the pull-up offset (extracted tt 1.129, ff 1.374) | 2026-12-16, issue 5 |
+| U3 | hd extracted `cell_fall` and `fall_transition` against the shipped tables, raw median, listed in data/unproven.md: `layer 1 hd ss_n40C_1v44 extracted cell_fall`, `layer 1 hd ss_n40C_1v44 extracted fall_transition`, `layer 1 hd ff_100C_1v95 extracted cell_fall` | 10 % | `layer 1 hd ss_n40C_1v44 extracted cell_fall` 13.00 %; `layer 1 hd ss_n40C_1v44 extracted fall_transition` 11.94 %; `layer 1 hd ff_100C_1v95 extracted cell_fall` 11.01 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | the pull-down offset: ss 0.862x (ours drives stronger), ff 1.051x; the nfet's stress parameters weaken its pull-down by ~5 % (plain tt 1.002 -> 1.056), which moved ff `cell_fall` past 10 % | 2026-12-16, issue 5 |
+| U5 | hdll cells re-extracted (`--netlist extracted`) against the shipped tables, raw median, judged by the same 10 % as hd since issue 30, listed in data/unproven.md: `layer 1 hdll tt_025C_1v80 extracted capacitance`, `layer 1 hdll tt_025C_1v80 extracted rise_transition`, `layer 1 hdll ss_n40C_1v44 extracted capacitance`, `layer 1 hdll ss_n40C_1v44 extracted cell_fall`, `layer 1 hdll ff_100C_1v95 extracted capacitance`, `layer 1 hdll ff_100C_1v95 extracted cell_fall`, `layer 1 hdll ff_100C_1v95 extracted cell_rise`, `layer 1 hdll ff_100C_1v95 extracted fall_capacitance`, `layer 1 hdll ff_100C_1v95 extracted rise_transition` | 10 % | `layer 1 hdll tt_025C_1v80 extracted capacitance` 12.67 %; `layer 1 hdll tt_025C_1v80 extracted rise_transition` 10.42 %; `layer 1 hdll ss_n40C_1v44 extracted capacitance` 14.71 %; `layer 1 hdll ss_n40C_1v44 extracted cell_fall` 11.55 %; `layer 1 hdll ff_100C_1v95 extracted capacitance` 14.49 %; `layer 1 hdll ff_100C_1v95 extracted cell_fall` 15.74 %; `layer 1 hdll ff_100C_1v95 extracted cell_rise` 20.80 %; `layer 1 hdll ff_100C_1v95 extracted fall_capacitance` 20.14 %; `layer 1 hdll ff_100C_1v95 extracted rise_transition` 21.28 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | not found yet: hdll's layouts against its shipped tables; as U1-U3 the shipped tables' devices drive unlike the kit's models (docs/extraction.md), and hdll's extracted pin capacitance lies 12-15 % above the shipped; ff `fall_capacitance` lies 0.05 % past its bound (10 % + the shipped tables' own rise/fall split, 20.09 %). Since issue 30 layer 1 also compares hdll nor2_1's timing, whose shipped groups say `when : "(!B)"` and were skipped before (the `when`s now compared as logic) | 2026-12-16, issue 5; judged since 2026-12-18, issue 30 |
 | U6 | the three-state tables (einvp_1's `three_state_enable` and `three_state_disable`) judged against the kit's in the landing check | judged by the layer-1 bounds (25 % plain, 10 % extracted), or listed in data/unproven.md | not judged: the landing sample holds no three-state cell (the check bounds every three-state kind since issue 30); with einvp_1 in the layer-1 sample, char stops at hdll ss_n40C_1v44 plain: error 287, A=0 TE=0 no DC solution (the supply gives 2.685e-08 A, the ground takes 1.398e-08 A, after the whole retry ladder) (`obleff check --layers 1` on inv_1, nor2_1, buf_1, einvp_1, 2026-12-18, 2 cores) | near either rail ngspice cannot solve a node held only by off devices (~3e-17 S) at gmin 1e-23 S: the disabled einvp's Z and stack middles; two off nfets in series solve with their lower rail at 0 V and fail with it at -1.44 V (the leakage deck puts ground at -VDD) or +1.44 V; the 2.685e-08 A is the end of ngspice's 10 us transient fallback, the gap flowing into the input sources; held at the solved voltages the state leaks ~1.9e-19 A; hdll nand3_1 with every input low fails the same way there; A=0 TE=1 gives 1.190e-13 A at reltol 1e-4 and 1.079e-13 A at 1e-5, both accepted by the balance test (ngspice-45 on the failing decks, 2026-12-18) | 2026-12-16, issue 5; 2026-12-18, issue 30 |
 | U8 | three-state arcs (einvp_1 TE) carry no `internal_power` | every arc has power | none written | their energy depends on the bench's precharge switch and pull resistor (docs/power.md) | 2026-12-16, issue 8 |
 | U9 | mission cell inv_2 proven at the new corner by the landing check | on-grid 0.5 %, off-grid 5 %, at two new corners | not in the landing check (it proves inv_1, nor2_1, buf_1) | cost: at the MEP every arc hit the 32-point grid cap (midpoint misses 2.4-5.5 % against 2 %) | 2026-12-17, issue 17 |
@@ -41,8 +41,8 @@ layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the r
 | U30 | `.ci/run` (build, ctest, the landing check) within 60 min on 2 cores | 60 min | this machine, 2026-12-17, clean clone, `taskset` 2 cores alone: 85.5 min (ctest 997 s, landing check 3900 s: mep 92 s, new-corner char 2408 s, six shipped-corner chars 1161 s, effort 58 s); beside other runs: 2 cores 93 min, 3 cores 64 min, 4 cores 49 min, 6 cores 35 min; all green with the same figures | cost: a model load takes 6.6-8.0 s here (the kit facts measured so far give ~2.6-8 s, machine by machine), a 1.8 V cell job loads the models 3-7 times (~75 % of its time), and at the MEP every arc's grid is 21-32 points an axis (10,640 points for 3 cells x 2 libraries, ~0.53 core-s each); the plan is issue 17 (one model load per cell job, grids that meet their target without a cap) | 2026-12-17, issue 14 |
 | U31 | leakage DC points at -40 C and 0.2 V for every mission cell | a DC solution per static state | hd and hdll mux2i_1 and xnor2_1 (plain netlists): no DC solution in some state (error 287) at tt -40 C, 0.2 V, after the looser tolerances and a 1e4 s transient operating point; on the extracted netlists hd nor2_4, o21ai_2, mux2i_1 and xnor2_1 too (`build/bench_leakage tests/cases/cells.txt 0.2 25,-40` and `build/bench_junctions`, 2026-12-17) | near 0.2 V at -40 C Newton and ngspice's steppings fail on an off stack whose middle node charges through ~1e-18 S; every other mission cell's leakage there is now its devices' own (docs/junctions.md); 0.2 V lies below these cells' floors at -40 C (~0.35 V), so no corner the project writes is affected | 2026-12-17, issue 36 |
 | U32 | plain netlists' devices with each device's own junctions and layout stress | the layout's, as `--netlist extracted` has them | plain devices take the kit's schematic convention for junctions (1.1-2.0x the layout's area; leakage at 25 C and 0.2 V +0.5..+13.6 %, delay at 1.8 V -0.1..+13.0 %, floors unchanged) and the CDL's one stress constant (floors move up to 0.11 V: hd nand3_1 0.19 V against the layout's 0.12 V, nor2_4 0.10 against 0.21 V; the mission set's floor 0.19 V against 0.21 V) | not built: it needs each CDL device matched to its layout device (the Netgen LVS of issue 31); docs/junctions.md | 2026-12-17, issue 36 |
-| U33 | `leakage_power` and `cell_leakage_power` against the shipped tables, plain netlists, raw median: `layer 1 hd tt_025C_1v80 plain leakage_power`, `layer 1 hd tt_025C_1v80 plain cell_leakage_power`, `layer 1 hdll tt_025C_1v80 plain leakage_power`, `layer 1 hdll tt_025C_1v80 plain cell_leakage_power`, `layer 1 hd ss_n40C_1v44 plain leakage_power`, `layer 1 hd ss_n40C_1v44 plain cell_leakage_power`, `layer 1 hd ff_100C_1v95 plain leakage_power`, `layer 1 hd ff_100C_1v95 plain cell_leakage_power`, `layer 1 hdll ff_100C_1v95 plain leakage_power`, `layer 1 hdll ff_100C_1v95 plain cell_leakage_power` | 25 % | per state / cell: hd tt 81.62 / 72.96 %, hdll tt 78.02 / 67.45 %, hd ss 98.66 / 38.52 %, hd ff 78.13 / 78.13 %, hdll ff 96.24 / 96.89 %; ours below the shipped at every corner (signed medians -18 to -97 %); before junction geometry (commit 047bddf) hd tt 80.56 / 72.58 %, hd ss 114.40 / 14.59 % (ours above) | not found yet: our leakage (the devices' channel, junction and GIDL currents, combined models) lies below the shipped tables' everywhere, by 4-30x at ff 100 C; the shipped tables' own devices and method are not known; measured by `obleff check --layers 1` on the landing sample (this session, 2026-12-17, 4 cores) | 2026-12-17, issue 36 |
-| U34 | `leakage_power` and `cell_leakage_power` against the shipped tables, hd extracted, raw median: `layer 1 hd tt_025C_1v80 extracted leakage_power`, `layer 1 hd tt_025C_1v80 extracted cell_leakage_power`, `layer 1 hd ss_n40C_1v44 extracted leakage_power`, `layer 1 hd ss_n40C_1v44 extracted cell_leakage_power`, `layer 1 hd ff_100C_1v95 extracted leakage_power`, `layer 1 hd ff_100C_1v95 extracted cell_leakage_power` | 10 % | per state / cell: tt 82.97 / 72.92 %, ss 98.98 / 38.52 %, ff 87.29 / 86.39 % (ours below the shipped); hdll extracted reported: tt 74.40 / 67.27 %, ff 97.75 / 97.66 % | as U33 | 2026-12-17, issue 36 |
-| U35 | leakage against the shipped tables at hdll ss -40 C: `layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference`, `layer 1 hdll ss_n40C_1v44 extracted leakage_power: a reference` | a reference state for every sample cell | none for 3 of 3 (inv_1, nor2_1, buf_1) | the kit's `sky130_fd_sc_hdll__ss_n40C_1v44` Liberty states no `leakage_power` for 290 of its 324 cells (`cell_leakage_power : 0`): nothing to judge ours by at that corner | 2026-12-17, issue 36 |
+| U33 | `leakage_power` and `cell_leakage_power` against the shipped tables, plain netlists, raw median, listed in data/unproven.md: `layer 1 hd tt_025C_1v80 plain cell_leakage_power`, `layer 1 hd tt_025C_1v80 plain leakage_power`, `layer 1 hd ss_n40C_1v44 plain cell_leakage_power`, `layer 1 hd ss_n40C_1v44 plain leakage_power`, `layer 1 hd ff_100C_1v95 plain cell_leakage_power`, `layer 1 hd ff_100C_1v95 plain leakage_power`, `layer 1 hdll tt_025C_1v80 plain cell_leakage_power`, `layer 1 hdll tt_025C_1v80 plain leakage_power`, `layer 1 hdll ff_100C_1v95 plain cell_leakage_power`, `layer 1 hdll ff_100C_1v95 plain leakage_power` | 25 % | `layer 1 hd tt_025C_1v80 plain cell_leakage_power` 72.96 %; `layer 1 hd tt_025C_1v80 plain leakage_power` 81.62 %; `layer 1 hd ss_n40C_1v44 plain cell_leakage_power` 38.52 %; `layer 1 hd ss_n40C_1v44 plain leakage_power` 98.66 %; `layer 1 hd ff_100C_1v95 plain cell_leakage_power` 78.13 %; `layer 1 hd ff_100C_1v95 plain leakage_power` 78.13 %; `layer 1 hdll tt_025C_1v80 plain cell_leakage_power` 67.45 %; `layer 1 hdll tt_025C_1v80 plain leakage_power` 78.02 %; `layer 1 hdll ff_100C_1v95 plain cell_leakage_power` 96.89 %; `layer 1 hdll ff_100C_1v95 plain leakage_power` 96.24 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | not found yet: our leakage (the devices' channel, junction and GIDL currents, combined models) lies below the shipped tables' everywhere, by 4-30x at ff 100 C; the shipped tables' own devices and method are not known; measured by `obleff check --layers 1` on the landing sample (this session, 2026-12-17, 4 cores) | 2026-12-17, issue 36 |
+| U34 | `leakage_power` and `cell_leakage_power` against the shipped tables, extracted netlists (hd and hdll), raw median, listed in data/unproven.md: `layer 1 hd tt_025C_1v80 extracted cell_leakage_power`, `layer 1 hd tt_025C_1v80 extracted leakage_power`, `layer 1 hd ss_n40C_1v44 extracted cell_leakage_power`, `layer 1 hd ss_n40C_1v44 extracted leakage_power`, `layer 1 hd ff_100C_1v95 extracted cell_leakage_power`, `layer 1 hd ff_100C_1v95 extracted leakage_power`, `layer 1 hdll tt_025C_1v80 extracted cell_leakage_power`, `layer 1 hdll tt_025C_1v80 extracted leakage_power`, `layer 1 hdll ff_100C_1v95 extracted cell_leakage_power`, `layer 1 hdll ff_100C_1v95 extracted leakage_power` | 10 % | `layer 1 hd tt_025C_1v80 extracted cell_leakage_power` 72.92 %; `layer 1 hd tt_025C_1v80 extracted leakage_power` 82.97 %; `layer 1 hd ss_n40C_1v44 extracted cell_leakage_power` 38.52 %; `layer 1 hd ss_n40C_1v44 extracted leakage_power` 98.98 %; `layer 1 hd ff_100C_1v95 extracted cell_leakage_power` 86.39 %; `layer 1 hd ff_100C_1v95 extracted leakage_power` 87.29 %; `layer 1 hdll tt_025C_1v80 extracted cell_leakage_power` 67.27 %; `layer 1 hdll tt_025C_1v80 extracted leakage_power` 74.40 %; `layer 1 hdll ff_100C_1v95 extracted cell_leakage_power` 97.66 %; `layer 1 hdll ff_100C_1v95 extracted leakage_power` 97.75 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | as U33 | 2026-12-17, issue 36 |
+| U35 | leakage against the shipped tables at hdll ss -40 C, listed in data/unproven.md: `layer 1 hdll ss_n40C_1v44 extracted leakage_power: a reference`, `layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference` | a reference state for every sample cell | `layer 1 hdll ss_n40C_1v44 extracted leakage_power: a reference` none for 3 of 3; `layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference` none for 3 of 3 (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | the kit's `sky130_fd_sc_hdll__ss_n40C_1v44` Liberty states no `leakage_power` for 290 of its 324 cells (`cell_leakage_power : 0`): nothing to judge ours by at that corner | 2026-12-17, issue 36 |
 | U36 | char converges at every supply where its cells hold their levels | the tight rerun within 0.5 % (`CharOptions::convergenceTolerance`) | hd buf_1 `A_to_X` at 0.111 V (the landing sample's own floor with junction geometry): 0.70 % at slew 14 ms, 7 fF (error 430); a direct run of that point moves `fall_transition` 0.41 % and again 0.40 % at each 4x finer time step (0.0181019, 0.0180269, 0.017955 s) | the time axis does not converge there at the tight setting's cost; the landing check's new corner is now the mission set's floor (hd 0.19 V, hdll 0.16 V), what a user's `obleff mep` gives | 2026-12-17, issue 36 |
 | U38 | a ngspice session that stops answering while its process stays alive and keeps its output open ends as an error | never a hang | not detected: a session ends on what it can see (ngspice exiting or closing its output is error 204, a point sent to an ended session 933); ngspice's own counts bound each block (itl1 5000, gmin and source stepping, itl4, delmin = 1e-11 x the step cap), so a block that runs ends answered or failed, but a process stopped inside ngspice itself would be waited on | the project's limits are counts, never seconds, and no count of ours sees inside a live process that prints nothing; not yet built | 2026-12-18, issue 30 |

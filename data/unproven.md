@@ -9,10 +9,25 @@ list does not hold, and says when a listed check passes, so that its row can lea
 carries the same rows (the test `CheckUnproven.TheListAndUnmetHoldTheSameRows` keeps them
 equal); the row id is UNMET.md's. A row leaves only with the change that meets it.
 
-Measured by the landing check's layer 1 (see UNMET.md for each row's run).
+Measured by `obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18.
 
 | row | library | netlist | models | stress | corner | check | measured |
 |---|---|---|---|---|---|---|---|
+| U1 | hd | extracted | combined | on | ff_100C_1v95 | cell_rise | 28.74 % |
+| U2 | hd | extracted | combined | on | tt_025C_1v80 | rise_transition | 11.38 % |
+| U2 | hd | extracted | combined | on | ff_100C_1v95 | rise_transition | 26.43 % |
+| U3 | hd | extracted | combined | on | ss_n40C_1v44 | cell_fall | 13.00 % |
+| U3 | hd | extracted | combined | on | ss_n40C_1v44 | fall_transition | 11.94 % |
+| U3 | hd | extracted | combined | on | ff_100C_1v95 | cell_fall | 11.01 % |
+| U5 | hdll | extracted | combined | on | tt_025C_1v80 | capacitance | 12.67 % |
+| U5 | hdll | extracted | combined | on | tt_025C_1v80 | rise_transition | 10.42 % |
+| U5 | hdll | extracted | combined | on | ss_n40C_1v44 | capacitance | 14.71 % |
+| U5 | hdll | extracted | combined | on | ss_n40C_1v44 | cell_fall | 11.55 % |
+| U5 | hdll | extracted | combined | on | ff_100C_1v95 | capacitance | 14.49 % |
+| U5 | hdll | extracted | combined | on | ff_100C_1v95 | cell_fall | 15.74 % |
+| U5 | hdll | extracted | combined | on | ff_100C_1v95 | cell_rise | 20.80 % |
+| U5 | hdll | extracted | combined | on | ff_100C_1v95 | fall_capacitance | 20.14 % |
+| U5 | hdll | extracted | combined | on | ff_100C_1v95 | rise_transition | 21.28 % |
 | U33 | hd | plain | combined | on | tt_025C_1v80 | cell_leakage_power | 72.96 % |
 | U33 | hd | plain | combined | on | tt_025C_1v80 | leakage_power | 81.62 % |
 | U33 | hd | plain | combined | on | ss_n40C_1v44 | cell_leakage_power | 38.52 % |
@@ -23,29 +38,15 @@ Measured by the landing check's layer 1 (see UNMET.md for each row's run).
 | U33 | hdll | plain | combined | on | tt_025C_1v80 | leakage_power | 78.02 % |
 | U33 | hdll | plain | combined | on | ff_100C_1v95 | cell_leakage_power | 96.89 % |
 | U33 | hdll | plain | combined | on | ff_100C_1v95 | leakage_power | 96.24 % |
-| U35 | hdll | plain | combined | on | ss_n40C_1v44 | leakage_power: a reference | none for 3 of 3 |
-| U35 | hdll | extracted | combined | on | ss_n40C_1v44 | leakage_power: a reference | none for 3 of 3 |
-| U2 | hd | extracted | combined | on | tt_025C_1v80 | rise_transition | 11.38 % |
 | U34 | hd | extracted | combined | on | tt_025C_1v80 | cell_leakage_power | 72.92 % |
 | U34 | hd | extracted | combined | on | tt_025C_1v80 | leakage_power | 82.97 % |
-| U3 | hd | extracted | combined | on | ss_n40C_1v44 | cell_fall | 13.00 % |
-| U3 | hd | extracted | combined | on | ss_n40C_1v44 | fall_transition | 11.94 % |
 | U34 | hd | extracted | combined | on | ss_n40C_1v44 | cell_leakage_power | 38.52 % |
 | U34 | hd | extracted | combined | on | ss_n40C_1v44 | leakage_power | 98.98 % |
-| U1 | hd | extracted | combined | on | ff_100C_1v95 | cell_rise | 28.74 % |
-| U2 | hd | extracted | combined | on | ff_100C_1v95 | rise_transition | 26.43 % |
-| U3 | hd | extracted | combined | on | ff_100C_1v95 | cell_fall | 11.01 % |
 | U34 | hd | extracted | combined | on | ff_100C_1v95 | cell_leakage_power | 86.39 % |
 | U34 | hd | extracted | combined | on | ff_100C_1v95 | leakage_power | 87.29 % |
-| U5 | hdll | extracted | combined | on | tt_025C_1v80 | capacitance | 12.67 % |
 | U34 | hdll | extracted | combined | on | tt_025C_1v80 | cell_leakage_power | 67.27 % |
 | U34 | hdll | extracted | combined | on | tt_025C_1v80 | leakage_power | 74.40 % |
-| U5 | hdll | extracted | combined | on | ss_n40C_1v44 | capacitance | 14.71 % |
-| U5 | hdll | extracted | combined | on | ss_n40C_1v44 | cell_fall | 12.28 % |
-| U5 | hdll | extracted | combined | on | ss_n40C_1v44 | fall_transition | 16.37 % |
-| U5 | hdll | extracted | combined | on | ff_100C_1v95 | capacitance | 14.43 % |
-| U5 | hdll | extracted | combined | on | ff_100C_1v95 | cell_fall | 15.78 % |
-| U5 | hdll | extracted | combined | on | ff_100C_1v95 | cell_rise | 20.00 % |
-| U5 | hdll | extracted | combined | on | ff_100C_1v95 | rise_transition | 20.41 % |
 | U34 | hdll | extracted | combined | on | ff_100C_1v95 | cell_leakage_power | 97.66 % |
 | U34 | hdll | extracted | combined | on | ff_100C_1v95 | leakage_power | 97.75 % |
+| U35 | hdll | extracted | combined | on | ss_n40C_1v44 | leakage_power: a reference | none for 3 of 3 |
+| U35 | hdll | plain | combined | on | ss_n40C_1v44 | leakage_power: a reference | none for 3 of 3 |

@@ -29,6 +29,12 @@ choices (`--models combined|binned`, with and without `--no-stress`) and joins t
 `docs/layer1_models.md` (`obleff check --join-layer1 a.csv,b.csv,...` prints that page).
 `scripts/test.sh` (and so `.ci/run`) runs it after the unit tests with an empty cache.
 
+Layer 1 pairs each shipped timing group with ours of the same pin, `related_pin`, `timing_type` and `when`, the
+`when`s compared as logic (the kit's hdll nor2_1 writes `when : "(!B)"`, ours none: one state sensitises A; until
+issue 30 a text comparison skipped those groups without a word), and a group without `when` goes with any. An
+output or input pin, a timing group, a table or a pin capacitance on one side only stops the check (757, 758, 759),
+naming the cell and the two libraries: never a smaller sample.
+
 Layer 1 judges leakage as it judges the tables: every `leakage_power` state of a shipped cell against ours of the
 same inputs, and `cell_leakage_power` as its own kind, by the median of |ours - shipped| / shipped per library,
 corner and netlist kind (rows `layer 1 hd tt_025C_1v80 plain leakage_power` and `... cell_leakage_power`, in the
