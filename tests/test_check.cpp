@@ -23,8 +23,8 @@ TEST(Check, WritesOnlyUnderItsOwnFolderAndLeavesStoredResultsAlone) {
   writeFileAtomic(dir + "/sample.txt", "inv_1\nnor2_1\nbuf_1\n");
   // Layer 1 at one shipped corner, plain netlists: char runs at the shipped index points.
   int rc = test::runObleff("check --libs hd --sample " + dir + "/sample.txt --layers 1 --shipped tt_025C_1v80 "
-                           "--shipped-netlists plain --cache " + dir + "/cache --unmet " +
-                               test::casePath("unmet/check_unmet.md"),
+                           "--shipped-netlists plain --cache " + dir + "/cache --unproven " +
+                               test::casePath("unproven/check_folder.md"),
                            &out, "cd " + dir + "/work &&");
   EXPECT_EQ(readFile(stored), mine);
   ASSERT_TRUE(fs::exists(dir + "/work/results/check/report.md")) << out;
@@ -33,21 +33,31 @@ TEST(Check, WritesOnlyUnderItsOwnFolderAndLeavesStoredResultsAlone) {
   EXPECT_NE(report.find("| layer 1 hd tt_025C_1v80 plain cell_rise | median <= 25.00 % | "), std::string::npos) << report;
   EXPECT_NE(report.find("| shipped_median_plain | "), std::string::npos) << report;
   EXPECT_NE(out.find("\ncheck: "), std::string::npos) << out;
-  // A check that passes while the (made-up) UNMET file lists it: a note, not a failure.
-  EXPECT_NE(out.find("check: met: UNMET row U2 can go (layer 1 hd tt_025C_1v80 plain capacitance: "), std::string::npos)
-      << out;
-  EXPECT_NE(report.find("| pass; met: UNMET row U2 can go |"), std::string::npos) << report;
+  // A check that passes while the (made-up) list names it: a note, not a failure.
+  EXPECT_NE(out.find("check: listed U8 passes: its row can leave (layer 1 hd tt_025C_1v80 plain capacitance: "),
+            std::string::npos) << out;
+  EXPECT_NE(report.find("| pass; listed as U8: its row can leave |"), std::string::npos) << report;
+  // A listed configuration is measured all the same, by char's own run in this process, its
+  // Liberty's header saying it is not proven.
+  EXPECT_NE(report.find("| listed miss (U9) |"), std::string::npos) << report;
+  EXPECT_NE(readFile(dir + "/work/results/check/char/hd_tt_25C_1.800v_jct/obleff_hd_tt_25C_1.800v_jct.lib")
+                .find("NOT PROVEN: " + test::casePath("unproven/check_folder.md") + " lists U8"),
+            std::string::npos);
   // Every layer-1 median, and the drive offsets, beside the report.
   auto rows = readCsv(dir + "/work/results/check/layer1.csv");
   std::set<std::string> kinds;
-  // Leakage is judged by the same bound; with the plain netlists it fails today (hd tt medians
-  // 80.56 % per state, 72.58 % cell_leakage_power), which the check reports and counts as
-  // failed: every other row must pass, and the exit code and closing line must say so.
+  // Leakage is judged by the same bound; with the plain netlists it misses (hd tt medians 81.62 %
+  // per state, 72.96 % cell_leakage_power; data/unproven.md U33): leakage_power is listed here,
+  // cell_leakage_power is not and fails; every other row must pass, and the exit code and
+  // closing line must say so.
   int failed = 0;
   for (const auto& r : rows) {
     if (r.at("result") == "fail") {
       ++failed;
-      EXPECT_TRUE(r.at("kind") == "leakage_power" || r.at("kind") == "cell_leakage_power") << r.at("kind");
+      EXPECT_EQ(r.at("kind"), "cell_leakage_power");
+    }
+    if (r.at("kind") == "leakage_power") {
+      EXPECT_EQ(r.at("result"), "listed miss U9");
     }
     EXPECT_EQ(r.at("library") + " " + r.at("corner") + " " + r.at("netlist") + " " + r.at("models") + " " + r.at("stress"),
               "hd tt_025C_1v80 plain combined on");
@@ -66,8 +76,9 @@ TEST(Check, WritesOnlyUnderItsOwnFolderAndLeavesStoredResultsAlone) {
       << report;
   EXPECT_NE(report.find("| layer 1 hd tt_025C_1v80 plain cell_leakage_power | median <= 25.00 % | "), std::string::npos)
       << report;
-  EXPECT_NE(out.find(fmt::format(" passed, 0 unmet, {} failed\n", failed)), std::string::npos) << out;
-  EXPECT_EQ(rc == 0, failed == 0) << out;
+  EXPECT_EQ(failed, 1);
+  EXPECT_NE(out.find(" passed, 1 listed misses (not proven: row U9), 1 failed\n"), std::string::npos) << out;
+  EXPECT_NE(rc, 0) << out;
   // Nothing beside the stored result and the check's folder.
   for (const auto& e : fs::directory_iterator(dir + "/work/results"))
     EXPECT_TRUE(e.path().filename() == "mep" || e.path().filename() == "check") << e.path();

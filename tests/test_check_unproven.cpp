@@ -76,7 +76,7 @@ TEST(CheckUnproven, AListedMissIsReportedWithItsValueAndDoesNotFailCheck) {
   CheckTally t = tally(f, listed);
   EXPECT_EQ(t.failed, 0u);            // check exits 0
   EXPECT_EQ(t.listed, 2u);
-  EXPECT_EQ(t.line(), "1 passed, 2 listed misses (not proven, data/unproven.md row U1), 0 failed");
+  EXPECT_EQ(t.line(), "1 passed, 2 listed misses (not proven: row U1), 0 failed");
   EXPECT_TRUE(t.metNotes.empty());
 }
 
@@ -87,7 +87,7 @@ TEST(CheckUnproven, AListedCheckThatPassesSaysItsRowCanLeave) {
   auto listed = listedBy(f, fixture());
   EXPECT_EQ(resultText(f[0], listed[0]), "pass; listed as U1: its row can leave");
   CheckTally t = tally(f, listed);
-  EXPECT_EQ(t.line(), "1 passed, 1 listed misses (not proven, data/unproven.md row U1), 0 failed");
+  EXPECT_EQ(t.line(), "1 passed, 1 listed misses (not proven: row U1), 0 failed");
   ASSERT_EQ(t.metNotes.size(), 1u);
   EXPECT_EQ(t.metNotes[0], "listed U1 passes: its row can leave (layer 1 hd ff_100C_1v95 extracted cell_rise: 9.99 %)");
 }

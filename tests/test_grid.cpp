@@ -86,6 +86,7 @@ TEST(Grid, OffGridErrorStaysNearTheTargetAtLessThanTwiceTheTableCost) {
 TEST(Grid, CappedAxisIsReported) {
   GridSpec spec = subthresholdAxes();
   spec.maxPointsPerAxis = 4;
+  spec.target = 0.02;   // tighter than 4 points an axis can meet on this table (4 % can)
   ArcGrid g = adaptiveGrid(spec, [](const std::vector<ArcSample>& pts) {
     std::vector<ArcValues> v;
     for (const auto& p : pts) v.push_back(nldmLike(p.slew, p.load));

@@ -104,17 +104,20 @@ void learnHints(ArcSimSetup& setup, const std::vector<ArcSample>& samples, const
     const ArcValues& v = values[i];
     double slowest = std::max({v.cellRise + v.riseTransition, v.cellFall + v.fallTransition, v.disableRise, v.disableFall});
     // The windows that decide an edge's energy end in the first half of the hold (simulateArc).
-    setup.known.push_back({samples[i].slew, samples[i].load, std::max(20 * slowest, 2.5 * v.energyWindow)});
+    setup.known.push_back({samples[i].slew, samples[i].load, std::max(20 * slowest, 2.5 * v.energyWindow), 20 * slowest});
   }
 }
 
-double ArcSimSetup::holdFor(double slew, double load) const {
+static double knownHold(const ArcSimSetup& s, double slew, double load, size_t column) {
   double best = 0;
-  for (const auto& k : known)
-    if (k[0] >= slew * 0.999 && k[1] >= load * 0.999 && (best == 0 || k[2] < best)) best = k[2];
+  for (const auto& k : s.known)
+    if (k[0] >= slew * 0.999 && k[1] >= load * 0.999 && (best == 0 || k[column] < best)) best = k[column];
   if (best > 0) return best;
-  return holdHint > 0 ? holdHint : 40 * delayEstimate(corner.vdd);
+  return s.holdHint > 0 ? s.holdHint : 40 * delayEstimate(s.corner.vdd);
 }
+
+double ArcSimSetup::holdFor(double slew, double load) const { return knownHold(*this, slew, load, 2); }
+double ArcSimSetup::switchingHoldFor(double slew, double load) const { return knownHold(*this, slew, load, 3); }
 
 // ngspice's smallest step follows the largest: a cap far above the input ramp makes
 // the ramp's breakpoints fail with "timestep too small" (seen at 1e9 ramps; 1e6 is safe).
@@ -222,8 +225,11 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
   common["out_slew_to2"] = outFallsFirst ? riseTo : fallTo;
 
   const double vStart = outFallsFirst ? vdd : 0.0, vMid = outFallsFirst ? 0.0 : vdd;
-  std::vector<double> hold(samples.size());
-  for (size_t i = 0; i < samples.size(); ++i) hold[i] = setup.holdFor(samples[i].slew, samples[i].load);
+  std::vector<double> hold(samples.size()), switching(samples.size());
+  for (size_t i = 0; i < samples.size(); ++i) {
+    hold[i] = setup.holdFor(samples[i].slew, samples[i].load);
+    switching[i] = setup.switchingHoldFor(samples[i].slew, samples[i].load);
+  }
   std::vector<ArcValues> out(samples.size());
   std::vector<size_t> pending(samples.size());
   for (size_t i = 0; i < samples.size(); ++i) pending[i] = i;
@@ -247,7 +253,7 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       p.params = {{"tramp", formatDouble(tramp, 10)}, {"cload", formatDouble(s.load, 10)},
                   {"t1", formatDouble(t1, 10)}, {"thold", formatDouble(h, 10)},
                   {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
-                  {"tmax", formatDouble(maxStep(h, tramp, setup.tmaxDivisor), 6)},
+                  {"tmax", formatDouble(maxStep(std::min(h, std::max(switching[i], 20 * tramp)), tramp, setup.tmaxDivisor), 6)},
                   {"t_rest", formatDouble(t1 / 2, 10)},
                   {"t_mid", formatDouble(t1 + tramp + h / 2, 10)},
                   {"t_end", formatDouble(tstop - 1e-3 * h, 10)},
@@ -309,6 +315,7 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
                cell.name, arc.name(), vdd, hold[i], m.at("vout_before2"), m.at("vout_after2"), vMid, vStart,
                setup.settleTolerance * 100, sweep.points[k].id, r.deck);
         hold[i] *= 8;
+        switching[i] *= 8;   // the switching itself is slower than guessed
         again.push_back(i);
         continue;
       }

@@ -42,12 +42,17 @@ struct ArcSimSetup {
   TimingArc arc;
   Corner corner;
   bool tight = false;                // the convergence check's options (tighter reltol, trtol)
-  double tmaxDivisor = 50;           // largest time step = hold / this
+  double tmaxDivisor = 50;           // largest time step = the switching's hold / this
   double holdHint = 0;               // s; 0: a first guess from VDD (or from `known`)
-  // Finished points of this arc: (slew, load, hold it needed). Delay grows with slew and
-  // load, so a finished point with larger slew and load bounds a new point's hold.
-  std::vector<std::array<double, 3>> known;
+  // Finished points of this arc: (slew, load, hold it needed, hold its switching needed). Delay
+  // grows with slew and load, so a finished point with larger slew and load bounds a new
+  // point's hold.
+  std::vector<std::array<double, 4>> known;
   double holdFor(double slew, double load) const;
+  // The hold of the switching alone (20 x its delay and transition), which sets the step cap:
+  // a hold lengthened for an edge's energy to settle (below 0.3 V at -40 C many times the
+  // switching's) must not coarsen the steps the delays and transitions are timed with.
+  double switchingHoldFor(double slew, double load) const;
   double settleTolerance = 0.01;     // of VDD: the output must be this close to its rail
   std::string simOptions() const;
   static std::string defaultSimOptions(const Corner& c);

@@ -169,8 +169,7 @@ std::string CheckTally::line() const {
   std::string rows;
   for (const auto& r : listedRows) rows += (rows.empty() ? "" : ", ") + r;
   return fmt::format("{} passed, {} listed misses{}, {} failed", passed, listed,
-                     rows.empty() ? "" : " (not proven, data/unproven.md row" +
-                                             std::string(listedRows.size() > 1 ? "s " : " ") + rows + ")",
+                     rows.empty() ? "" : " (not proven: row" + std::string(listedRows.size() > 1 ? "s " : " ") + rows + ")",
                      failed);
 }
 

@@ -61,7 +61,7 @@ struct CheckTally {
   size_t passed = 0, listed = 0, failed = 0;
   std::vector<std::string> listedRows;   // the rows behind the listed misses, each once
   std::vector<std::string> metNotes;     // "listed U1 passes: its row can leave (<what>: <value>)"
-  // "N passed, M listed misses (not proven, data/unproven.md rows U1, U2), K failed".
+  // "N passed, M listed misses (not proven: rows U1, U2), K failed".
   std::string line() const;
 };
 CheckTally tally(const std::vector<Finding>& findings, const std::vector<std::string>& listed);

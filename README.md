@@ -17,7 +17,7 @@ Run the tests (what `.ci/run` runs; it needs no HOME):
 It builds, runs every unit test and real-run test through ctest (a test that ctest skips or
 leaves disabled fails it unless `UNMET.md` names it), then the landing check (`obleff check`
 on `tests/cases/check_sample.txt`, with a user's defaults), which ends on
-`check: N passed, M listed misses (not proven, data/unproven.md rows ...), K failed` and fails on any check
+`check: N passed, M listed misses (not proven: rows ...), K failed` and fails on any check
 outside its bound that `data/unproven.md` (the configurations not proven, which `char` refuses) does not list,
 then the seven planted faults (`scripts/faults.sh`: each a patch in `tests/faults/` applied to a copy of the
 sources and caught by the same check's value on its own arc), which end on `faults: N of 7 caught`. `.ci/run`

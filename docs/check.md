@@ -20,7 +20,7 @@ other check outside its bound fails the check (error 713): layer 1, layer 2, the
 alike; UNMET.md excuses none of them. A listed check that passes gets the note `listed U<n> passes: its row can
 leave`; a listed row of a configuration the run covers that names no check of the run fails (the list must keep
 the check's words). UNMET.md carries the same rows (`CheckUnproven.TheListAndUnmetHoldTheSameRows`). The closing
-line: `check: N passed, M listed misses (not proven, data/unproven.md rows ...), K failed`. A garbled list is an error naming the file and line (762), as is a garbled UNMET.md row (934 in the tests, 935 in `scripts/unmet.sh`): never a row dropped.
+line: `check: N passed, M listed misses (not proven: rows ...), K failed`. A garbled list is an error naming the file and line (762), as is a garbled UNMET.md row (934 in the tests, 935 in `scripts/unmet.sh`): never a row dropped.
 
 Layer 1 also writes every median it reports and each drive offset to `<out>/layer1.csv` (columns library, corner,
 netlist, models, stress, kind, median, worst, bound, result; errors and bounds as fractions, offsets as ratios;
