@@ -23,7 +23,9 @@ void expectError(const std::function<void()>& f, int id, const std::string& must
   std::string message;
   int got = errorId(f, &message);
   EXPECT_EQ(got, id) << (got ? message : "no error (" + mustName + ")");
-  if (got) EXPECT_NE(message.find(mustName), std::string::npos) << message;
+  if (got) {
+    EXPECT_NE(message.find(mustName), std::string::npos) << message;
+  }
 }
 
 Subckt withOneLengthDoubled(const Subckt& cell, const std::string& pin, std::string* which) {

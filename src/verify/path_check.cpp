@@ -190,8 +190,13 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   r.staFall = parseTagged(log, "OBLEFF_STA fall", r.description, &r.staComplaints) * 1e-9;
   r.sdfRise = parseTagged(log, "OBLEFF_SDF rise", r.description, &r.staComplaints) * 1e-9;
   r.sdfFall = parseTagged(log, "OBLEFF_SDF fall", r.description, &r.staComplaints) * 1e-9;
-  if (!std::isfinite(r.staRise) && !std::isfinite(r.staFall))
-    fail(721, "path check: OpenSTA timed the chain for neither input edge ({}):\n{}", r.description, log);
+  if (!std::isfinite(r.staRise) && !std::isfinite(r.staFall)) {
+    // Nothing to time the transistor run by, nor to compare it with: every figure of the path
+    // is NaN, so each of its checks fails with the complaints above as its reason (a Liberty
+    // whose timing_sense is wrong gives the chain's output the other edge for both inputs).
+    r.spiceRise = r.spiceFall = r.spiceEnergy = r.staPower = std::nan("");
+    return r;
+  }
 
   // One ngspice run of the same chain: the hold from STA's own estimate, grown if the
   // output has not settled.

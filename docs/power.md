@@ -26,7 +26,11 @@ templates.
   the energy (or of its floor) beyond 5e-4 of the resting energy the longer window removes
   (`settledWindow`, `kEnergySettleFraction`). A window that the decision needs must end in the
   first half of the hold, else the point reruns with 8x the hold (a point of this arc then
-  starts with 2.5x the window it needed, `learnHints`; still cut after 8^6 is error 288). Where
+  starts with 2.5x the window it needed, `learnHints`; still cut after 8^6 is error 288). The
+  step cap stays the switching's (hold of 20 x its delay and transition, / 50): with it following
+  a hold lengthened for the energy, hd inv_1 at -40 C, 0.2 V moved `rise_transition` by 2.7 % per
+  decade of gmin and the shunts did not settle (`Junctions.MissionCellLeakageIsTheDevicesOwnAtMinus40`,
+  520 s, at e92e19a in the clean-clone CI; with the switching's cap it passes in 84 s, 8 cores, 2026-12-18). Where
   the current still moves after 1536 transitions the energy is taken over that window: a stacked
   node recharging by subthreshold current (hd nor2_1 A->Y fall at 1.8 V, 6 ps, 0.1 fF: 3.9e-10 A
   drawn 77 ns after the edge against 1.6e-13 A at rest, in `Power.InputPinEnergyWhereTheOutputStaysPut`).
