@@ -1,4 +1,4 @@
-// The values the brief and the kit state, against what obleff writes and uses, without a
+// The values the specification and the kit state, against what obleff writes and uses, without a
 // simulator. Every expected number is written here (never taken from the code under test),
 // and each comparison is exact or within 1e-9 relative, so a value moved by a hair fails.
 #include "char/char_store.hpp"
