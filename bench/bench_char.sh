@@ -27,5 +27,5 @@ print(f"mep (hd,hdll inv_1):             {t1 - t0:.1f} s")
 print(f"char of {len(glob.glob(work + '/char/*/cells/*.json'))} cells, {len(arcs)} arcs: {wall:.1f} s wall on {cores} cores")
 print(f"simulated points (with retries): {points}, {points / wall / cores:.2f} simulations/s/core")
 print(f"points per arc: table {sum(a[2] for a in arcs) / len(arcs):.1f} index points, "
-      f"{sum(a[3] for a in arcs) / len(arcs):.1f} simulated (grid + midpoint checks); a full 7x7 grid is 49")
+      f"{sum(a[3] for a in arcs) / len(arcs):.1f} simulated (grid + its check points); a full 7x7 grid is 49")
 PY

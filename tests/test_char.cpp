@@ -51,7 +51,10 @@ TEST(Power, InverterEnergyConventionAndLeakagePerState) {
   opt.grid.slewMin = 6e-12;
   opt.grid.slewMax = 1.5e-9;
   opt.grid.loadMin = 0.1e-15;
-  opt.grid.maxPointsPerAxis = 3;   // a 3x3 table: its corners are what is asserted
+  // A 3x3 table: its corners are what is asserted. No refinement asked (target 1): a grid
+  // capped with a checked point past 5 % is an error (422), never a table.
+  opt.grid.maxPointsPerAxis = 3;
+  opt.grid.target = 1;
   LibertyCell c = characterizeCell(hd, libraryNetlist(hd).cell("sky130_fd_sc_hd__inv_1"), corner, opt, 100e-15, fx.ctx, nullptr);
   const LibertyPin* y = findPin(c, "Y");
   ASSERT_NE(y, nullptr);
@@ -105,6 +108,7 @@ TEST(Power, InputPinEnergyWhereTheOutputStaysPut) {
   CharOptions opt;
   opt.grid.slewMax = 1.5e-9;
   opt.grid.maxPointsPerAxis = 3;
+  opt.grid.target = 1;   // the 3x3 table, unrefined: capped past 5 % would be error 422
   LibertyCell c = characterizeCell(hd, net.cell("sky130_fd_sc_hd__nor2_1"), corner, opt, 100e-15, fx.ctx, nullptr);
   for (const char* pin : {"A", "B"}) {
     const LibertyPin* p = findPin(c, pin);

@@ -49,7 +49,9 @@ TEST(Determinism, CharWritesTheSameLibertyAtOneAndThreeJobs) {
   int k = 0;
   for (int jobs : {1, 3}) {
     std::string run = dir + "/j" + std::to_string(jobs);
-    ASSERT_EQ(test::runObleff("char --libs hd --cells " + dir + "/cells.txt --vdd 1.75 --target 0.04 --max-points 5 --out " +
+    // A small refined table (4x3 at 1.75 V: one index goes in), reached without a cap: a table
+    // capped past 5 % is error 422 (`--max-points 5` left a 23 % miss there).
+    ASSERT_EQ(test::runObleff("char --libs hd --cells " + dir + "/cells.txt --vdd 1.75 --target 0.5 --out " +
                                   run + " --cache " + run + "/cache --jobs " + std::to_string(jobs), &out), 0) << out;
     lib[k++] = readFile(run + "/char/hd_tt_25C_1.750v_jct/obleff_hd_tt_25C_1.750v_jct.lib");
   }

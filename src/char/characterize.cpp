@@ -128,6 +128,9 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
         return v;
       };
       ArcGrid g = adaptiveGrid(spec, eval);
+      refuseCappedMiss(cell.name, "arc " + setup.arc.name(), corner.name(), g.capped, g.worstCheckedMiss,
+                       fmt::format("slew {:.4g} s, load {:.4g} F", g.worstCheckedSlew, g.worstCheckedLoad),
+                       spec.maxPointsPerAxis);
       // Convergence: a sample of index points (the four corners of the table and its
       // middle) again with tighter reltol and trtol and 4x finer steps.
       ArcSimSetup tight = setup;
@@ -154,7 +157,7 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
       std::lock_guard<std::mutex> lock(m);
       grids[a] = std::move(g);
       reports[a] = {setup.arc.name(), grids[a].slews.size(), grids[a].loads.size(), grids[a].simulated,
-                    grids[a].worstMidpointMiss, grids[a].capped, worst};
+                    grids[a].worstCheckedMiss, grids[a].capped, worst};
       ctx.simulatedPoints += local.simulatedPoints;
       ctx.decksRun += local.decksRun;
     });
@@ -173,6 +176,9 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
         local.simulatedPoints = 0;
         local.decksRun = 0;
         InputPowerTable t = inputPowerTable(cell, toggles[k], corner, spec, local);
+        refuseCappedMiss(cell.name, toggles[k].pin + " when " + toggles[k].when + " internal_power", corner.name(),
+                         t.capped, t.worstCheckedMiss, fmt::format("slew {:.4g} s", t.worstCheckedSlew),
+                         spec.maxPointsPerAxis);
         std::lock_guard<std::mutex> lock(m);
         inputPower[k] = std::move(t);
         ctx.simulatedPoints += local.simulatedPoints;
@@ -263,7 +269,7 @@ LibertyCell characterizeCell(const CellLibrary& lib, const Subckt& cell, const C
     for (const auto& r : reports) report->simulated += r.simulated;
     for (const auto& t : inputPower) {
       report->inputPower.push_back({t.toggle.pin + " when " + t.toggle.when, t.slews.size(), 0, t.simulated,
-                                    t.worstMidpointMiss, t.capped, 0});
+                                    t.worstCheckedMiss, t.capped, 0});
       report->simulated += t.simulated;
     }
   }

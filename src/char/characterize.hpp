@@ -19,7 +19,7 @@ struct ArcReport {
   std::string arc;
   size_t slews = 0, loads = 0;
   long simulated = 0;
-  double worstMidpointMiss = 0;
+  double worstCheckedMiss = 0;
   bool capped = false;
   double convergenceError = 0;         // worst of the tight rerun against the table point
 };

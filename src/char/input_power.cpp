@@ -173,18 +173,28 @@ InputPowerTable inputPowerTable(const Subckt& cell, const InputToggle& toggle, c
   }
   for (int round = 0; round < 64 && spec.fixedSlews.empty(); ++round) {
     std::vector<double> batch = axis;
-    for (size_t i = 0; i + 1 < axis.size(); ++i) batch.push_back(std::sqrt(axis[i] * axis[i + 1]));
+    for (size_t i = 0; i + 1 < axis.size(); ++i)
+      for (double c : intervalCheckPoints(axis[i], axis[i + 1])) batch.push_back(c);
     simulate(batch);
-    std::vector<std::pair<double, double>> add;   // (miss, slew)
-    t.worstMidpointMiss = 0;
+    std::vector<std::pair<double, double>> add;   // (miss, slew): each interval's worst check point
+    t.worstCheckedMiss = 0;
     for (size_t i = 0; i + 1 < axis.size(); ++i) {
-      double sm = std::sqrt(axis[i] * axis[i + 1]), u = (sm - axis[i]) / (axis[i + 1] - axis[i]);
-      const InputEnergy &a = known.at(key(axis[i])), &b = known.at(key(axis[i + 1])), &m = known.at(key(sm));
-      double floor = energyErrorFloor(m.pinCharge / corner.vdd, corner.vdd), w = 0;
-      for (auto [x, y, z] : {std::make_tuple(a.rise, b.rise, m.rise), std::make_tuple(a.fall, b.fall, m.fall)})
-        w = std::max(w, std::abs(x + u * (y - x) - z) / std::max(std::abs(z), floor));
-      t.worstMidpointMiss = std::max(t.worstMidpointMiss, w);
-      if (w > spec.target) add.push_back({w, sm});
+      const InputEnergy &a = known.at(key(axis[i])), &b = known.at(key(axis[i + 1]));
+      double worst = 0, where = 0;
+      for (double c : intervalCheckPoints(axis[i], axis[i + 1])) {
+        double u = (c - axis[i]) / (axis[i + 1] - axis[i]);
+        const InputEnergy& m = known.at(key(c));
+        double floor = energyErrorFloor(m.pinCharge / corner.vdd, corner.vdd), w = 0;
+        // Beyond the point's own precision, as the check judges it (energyError).
+        for (auto [x, y, z] : {std::make_tuple(a.rise, b.rise, m.rise), std::make_tuple(a.fall, b.fall, m.fall)})
+          w = std::max(w, energyError(x + u * (y - x), z, floor, m.windowLeakage));
+        if (w > worst || std::isnan(w)) { worst = w; where = c; }
+      }
+      if (worst > t.worstCheckedMiss || std::isnan(worst)) {
+        t.worstCheckedMiss = worst;
+        t.worstCheckedSlew = where;
+      }
+      if (worst > spec.target) add.push_back({worst, where});
     }
     if (add.empty()) break;
     std::sort(add.rbegin(), add.rend());

@@ -45,14 +45,17 @@ struct InputPowerTable {
   std::vector<double> slews;
   std::vector<InputEnergy> values;
   long simulated = 0;
-  double worstMidpointMiss = 0;
+  double worstCheckedMiss = 0;
+  double worstCheckedSlew = 0;   // where it was
   bool capped = false;
 };
 
-// Adaptive slew axis (bisection, as the arcs' grid along one axis): an index goes in where
-// linear interpolation misses the simulated geometric midpoint by more than spec.target,
-// the miss taken against at least a tenth of the pin's own C.VDD^2/2 (energies pass
-// through zero), until every midpoint is within it or the axis has spec.maxPointsPerAxis.
+// Adaptive slew axis (as the arcs' grid along one axis): where linear interpolation misses a
+// simulated check point of an interval (intervalCheckPoints) by more than spec.target, the
+// interval's worst check point goes in as an index; the miss taken against at least a tenth of
+// the pin's own C.VDD^2/2 (energies pass through zero), beyond the point's own precision (as
+// the check judges it, energyError); until every check point is within it or the axis has
+// spec.maxPointsPerAxis.
 InputPowerTable inputPowerTable(const Subckt& cell, const InputToggle& toggle, const Corner& corner,
                                 const GridSpec& spec, SimContext& ctx);
 

@@ -99,11 +99,11 @@ void runCharCell(const CharCommand& o) {
   r["wall_s"] = wall;
   for (const auto& a : rep.arcs)
     r["arcs"].push_back({{"arc", a.arc}, {"slews", a.slews}, {"loads", a.loads}, {"points", a.simulated},
-                         {"worst_midpoint_miss", a.worstMidpointMiss}, {"capped", a.capped},
+                         {"worst_checked_miss", a.worstCheckedMiss}, {"capped", a.capped},
                          {"convergence_error", a.convergenceError}});
   for (const auto& a : rep.inputPower)
     r["input_power"].push_back({{"toggle", a.arc}, {"slews", a.slews}, {"points", a.simulated},
-                                {"worst_midpoint_miss", a.worstMidpointMiss}, {"capped", a.capped}});
+                                {"worst_checked_miss", a.worstCheckedMiss}, {"capped", a.capped}});
   writeFileAtomic(o.fragment.substr(0, o.fragment.size() - 4) + ".json", r.dump(2));
   writeFileAtomic(o.fragment.substr(0, o.fragment.size() - 4) + ".tpl", writeTableTemplates(lc));
   writeFileAtomic(o.fragment, writeLibertyCell(lc));
@@ -254,7 +254,7 @@ void setupCharCommand(CLI::App& app, std::function<void()>& action) {
   addCornerOptions(cmd, o.corner);
   addNetlistOption(cmd, o.corner.netlist);
   cmd->add_flag("--liberate-style", o.liberateStyle, "20/80 % slews, 50 % delays, slews 6 ps to 0.3 ns");
-  cmd->add_option("--target", o.target, "adaptive grid: allowed miss of interpolation at midpoints")
+  cmd->add_option("--target", o.target, "adaptive grid: allowed miss of interpolation at its check points")
       ->capture_default_str();
   cmd->add_option("--index-from", o.indexFrom, "simulate each cell at the index points of the shipped tables of "
                   "this corner (e.g. tt_025C_1v80) instead of an adaptive grid");

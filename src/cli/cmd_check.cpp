@@ -538,7 +538,7 @@ void setupCheckCommand(CLI::App& app, std::function<void()>& action) {
       ->capture_default_str();
   cmd->add_option("--layers", o.layers, "layers to run: mep the minimum-energy bench, 1 shipped corners, 2 new corner, 3 effort (e.g. 1 or mep,1,2,3)")
       ->capture_default_str();
-  cmd->add_option("--target", o.target, "grid target of char at the new corner (allowed midpoint miss)")
+  cmd->add_option("--target", o.target, "grid target of char at the new corner (allowed miss at a check point)")
       ->capture_default_str();
   cmd->add_option("--off-grid-points", o.offGridPoints, "random off-grid points per arc")->capture_default_str();
   addCornerOptions(cmd, o.corner);

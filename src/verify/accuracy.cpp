@@ -73,16 +73,27 @@ double logUniform(std::mt19937& rng, double lo, double hi) {
   return std::exp(u(rng));
 }
 
-// A point strictly between index points (never on one): redraw if within 1 % of an index.
-double offIndex(std::mt19937& rng, const std::vector<double>& axis) {
+} // namespace
+
+double offIndex(std::mt19937& rng, const std::vector<double>& axis, bool linear) {
+  if (axis.size() < 2) fail(486, "an index axis of {} point(s) has no point off its index", axis.size());
   for (int k = 0; k < 100; ++k) {
     double x = logUniform(rng, axis.front(), axis.back());
+    if (linear) {   // the same interval, a position uniform in the index value
+      size_t i = static_cast<size_t>(std::upper_bound(axis.begin(), axis.end(), x) - axis.begin());
+      i = std::min(std::max<size_t>(i, 1), axis.size() - 1);
+      std::uniform_real_distribution<double> u(axis[i - 1], axis[i]);
+      x = u(rng);
+    }
     bool near = false;
     for (double a : axis) near = near || std::abs(x / a - 1) < 0.01;
     if (!near) return x;
   }
-  return std::sqrt(axis[0] * axis[1]);
+  fail(486, "no point off the index found in 100 draws on an axis of {} points ({}..{}): its intervals are "
+            "narrower than 2 %", axis.size(), axis.front(), axis.back());
 }
+
+namespace {
 
 } // namespace
 
@@ -111,7 +122,7 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
     const auto& i2 = g->cellRise->index2;
     for (int k = 0; k < pointsPerArc; ++k) {
       if (onIndex) pts.push_back({i1[rng() % i1.size()], i2[rng() % i2.size()]});
-      else pts.push_back({offIndex(rng, i1), offIndex(rng, i2)});
+      else pts.push_back({offIndex(rng, i1, k % 2 == 1), offIndex(rng, i2, k % 2 == 1)});
     }
     ArcSimSetup setup;
     setup.cell = &cell;
@@ -221,7 +232,7 @@ std::vector<ErrorSample> gridCheck(const LibertyCell& written, const Subckt& cel
     const auto& axis = pg->risePower->index1;
     std::vector<double> slews;
     for (int k = 0; k < std::min(pointsPerArc, 2); ++k)
-      slews.push_back(onIndex ? axis[rng() % axis.size()] : offIndex(rng, axis));
+      slews.push_back(onIndex ? axis[rng() % axis.size()] : offIndex(rng, axis, k % 2 == 1));
     auto direct = simulateInputEnergy(cell, toggle, corner, slews, ctx);
     for (size_t k = 0; k < slews.size(); ++k) {
       double floor = energyErrorFloor(direct[k].pinCharge / corner.vdd, corner.vdd);

@@ -6,6 +6,7 @@
 #include "sim/ngspice.hpp"
 #include "verify/reference_netlist.hpp"
 #include <map>
+#include <random>
 #include <string>
 #include <vector>
 
@@ -28,8 +29,15 @@ std::map<std::string, ErrorSummary> summarize(const std::vector<ErrorSample>& sa
 // A text histogram of relative errors (bins in percent), one column per kind.
 std::string textHistogram(const std::vector<ErrorSample>& samples, const std::vector<double>& binEdgesPercent);
 
-// Random off-grid points (log-uniform inside each table's index range, none on an index)
-// simulated directly and compared with the table's bilinear interpolation.
+// A point off an index axis (never within 1 % of an index): an interval drawn with the odds
+// of its log width, then a position in it, log-uniform (`linear` false) or uniform in the index
+// value (`linear` true). A reader interpolates in the index value, so a wide interval's largest
+// miss can lie high in its upper part, where log-uniform draws seldom fall (issue 40: hdll
+// o21ai_2 at 0.16 V, 557 ns..51.8 ms, 38.7 % at 10 ms). Error 486 for an axis with no room.
+double offIndex(std::mt19937& rng, const std::vector<double>& axis, bool linear);
+
+// Random off-grid points (offIndex on both axes, log-uniform and uniform in the index value by
+// turns) simulated directly and compared with the table's bilinear interpolation.
 // Which code each side shares: the timing kinds (cell_rise, cell_fall, rise_transition,
 // fall_transition) and the pin capacitance of combinational arcs come from the reference
 // (`reference`: the kit's CDL read by verify/reference_netlist, timed by verify/reference_arc),

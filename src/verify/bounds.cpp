@@ -62,8 +62,9 @@ const std::vector<Bound>& boundTable() {
        {K::Delay, K::Transition, K::Energy}, -kOpen, CharOptions{}.convergenceTolerance, 0, 0, "", true,
        "= char's convergence tolerance (char/characterize.hpp): a rerun of an index point must reproduce it"},
       {BoundId::OffGrid, "off_grid", "layer 2: a direct run off the index points against the table's interpolation",
-       "worst", {K::Delay, K::Transition, K::Energy}, -kOpen, 0.05, 0, 0, "", true,
-       "the issue; char's grid targets 4 % at its midpoints by default (kDefaultGridTarget), inside this bound"},
+       "worst", {K::Delay, K::Transition, K::Energy}, -kOpen, kOffGridFigure, 0, 0, "", true,
+       "the issue; char's grid targets 4 % at its check points by default (kDefaultGridTarget), inside this bound, "
+       "and a grid capped with a checked point past it is an error (422)"},
       {BoundId::PinCapacitance, "pin_capacitance",
        "Liberty capacitance against the input charge of direct runs, beyond the spread across sensitising states",
        "worst", {K::Capacitance}, -kOpen, 0.02, 0, 0, "", true, "measured <= 0.13 % at 1.8 V (docs/effort.md)"},

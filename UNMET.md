@@ -27,7 +27,7 @@ layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the r
 | U15 | mission cell xnor2_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
 | U16 | mission cell buf_8 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
 | U17 | mission cell einvp_1 proven at the new corner by the landing check | as U9 | not in the landing check | as U9 | 2026-12-17, issue 17 |
-| U18 | grids that meet their target at the MEP without a cap | midpoint miss <= the grid target (`--target`; 4 % by default since issue 30, 2 % before) | at 2 %: every arc at the 32-point cap, worst miss 2.4-5.5 %; hd inv_1 at 0.4 V off-grid worst 9.3 % (rise_transition) (2026-12-17, e9c1abd) | the cap binds; not yet fixed | 2026-12-17, issue 17 |
+| U18 | grids that meet their target at the MEP without a cap | the miss at a check point <= the grid target (`--target`; 4 % by default since issue 30, 2 % before) | at 2 %: every arc at the 32-point cap, worst miss 2.4-5.5 %; hd inv_1 at 0.4 V off-grid worst 9.3 % (rise_transition) (2026-12-17, e9c1abd) | the cap binds; not yet fixed | 2026-12-17, issue 17 |
 | U20 | D flip-flops (hd dfxtp_1, dfrtp_1 in hd and hdll): `ff` group, `rising_edge` CLK -> Q, `setup_rising`, `hold_rising`, `clear` | built and proven at the new corner | not built | phase 2 of the specification | 2026-12-17, issue 18 |
 | U21 | flip-flops' asynchronous pins and pulse widths (dfstp_1, `recovery_rising`, `removal_rising`, `preset`, `min_pulse_width`) | built and proven | not built | phase 2 of the specification | 2026-12-17, issue 21 |
 | U22 | latches (hd dlxtp_1, dlxtn_1 in hd and hdll) | built and proven | not built | phase 2 of the specification | 2026-12-17, issue 22 |
@@ -46,3 +46,4 @@ layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the r
 | U35 | leakage against the shipped tables at hdll ss -40 C, listed in data/unproven.md: `layer 1 hdll ss_n40C_1v44 extracted leakage_power: a reference`, `layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference` | a reference state for every sample cell | `layer 1 hdll ss_n40C_1v44 extracted leakage_power: a reference` none for 3 of 3; `layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference` none for 3 of 3 (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | the kit's `sky130_fd_sc_hdll__ss_n40C_1v44` Liberty states no `leakage_power` for 290 of its 324 cells (`cell_leakage_power : 0`): nothing to judge ours by at that corner | 2026-12-17, issue 36 |
 | U36 | char converges at every supply where its cells hold their levels | the tight rerun within 0.5 % (`CharOptions::convergenceTolerance`) | hd buf_1 `A_to_X` at 0.111 V (the landing sample's own floor with junction geometry): 0.70 % at slew 14 ms, 7 fF (error 430); a direct run of that point moves `fall_transition` 0.41 % and again 0.40 % at each 4x finer time step (0.0181019, 0.0180269, 0.017955 s) | the time axis does not converge there at the tight setting's cost; the landing check's new corner is now the mission set's floor (hd 0.19 V, hdll 0.16 V), what a user's `obleff mep` gives | 2026-12-17, issue 36 |
 | U38 | a ngspice session that stops answering while its process stays alive and keeps its output open ends as an error | never a hang | not detected: a session ends on what it can see (ngspice exiting or closing its output is error 204, a point sent to an ended session 933); ngspice's own counts bound each block (itl1 5000, gmin and source stepping, itl4, delmin = 1e-11 x the step cap), so a block that runs ends answered or failed, but a process stopped inside ngspice itself would be waited on | the project's limits are counts, never seconds, and no count of ours sees inside a live process that prints nothing; not yet built | 2026-12-18, issue 30 |
+| U39 | hd einvp_1 at its minimum-energy supply (tt 25 C, 0.19 V): `char` leaves it out (error 422) | every table within 5 % of the simulated values at its check points (`kOffGridFigure`) | pin A `when !TE` `internal_power` (output floating): 12.56 % at slew 5.08 ms with 32 slews, the cap (`obleff char --libs hd --cells <einvp_1> --vdd 0.19 --temp 25`, 2026-12-18, 2 cores); its `rise_power` is -1.2e-17 J flat within +-4 % up to 3.4 ms, then -1.38e-17, -1.29e-17 and -1.11e-17 J at 5.9, 10.1 and 17.4 ms (41 slews, one deck each) | not found yet: from ~6 ms on the supply's charge settles in a 0.37 s window, below it only in a 2.7 s one (the window leakage 7.7e-16 J against 1.1e-16 J); the two windows' energies differ by ~1.4e-18 J, beyond the 3.9e-19 J precision the check grants (5e-4 of the window leakage); before issue 40 the grid checked log-middles only and wrote 4 slews, which the run at 5.9 ms misses by 13 % (beyond that precision) | 2026-12-18, issue 40 |

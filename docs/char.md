@@ -169,27 +169,55 @@ Two transients per point, each from its own DC operating point (as for combinati
   capacitance per unit of drive (`_1` 64 Cin, `_8` 512 Cin); slews up to the output transition of
   inv_1 into that load when driven by such a slew itself (found self-consistently). At hd's
   minimum-energy corner (0.21 V): 89 fF, 53 ms.
-- Adaptive bisection on both axes (`src/char/grid.cpp`), start 3x3 (geometric). The miss of a
-  midpoint is |a-b| / max(|b|, 0.1 x input slew) (delays change sign for slow inputs, where a
+- Adaptive refinement on both axes (`src/char/grid.cpp`), start 3x3 (geometric). The miss at a
+  check point is |a-b| / max(|b|, 0.1 x input slew) (delays change sign for slow inputs, where a
   tenth of the input transition is the scale); the target is 4 % by default (`--target`;
   `kDefaultGridTarget`), the target the landing check runs char with and proves under its 5 %
   off-grid bound. It was 2 % until issue 30: at the minimum-energy corner that default cost the
   new corner's char about twice what the landing check could prove within its time (UNMET U30),
   so the default became what the check proves rather than the check proving a default no user had.
-  1. Each axis is bisected along three lines of the other (its first, middle and last index):
-     an index goes in where linear interpolation misses the simulated interval midpoint by more
-     than the target, worst intervals first, until those lines are within it.
-  2. Then the whole table is simulated, and the 2-D midpoints of a checkerboard of its cells
-     against bilinear interpolation (what STA does). Where a cell misses, the midpoints of its
-     four edges decide the axis that is short of an index (the one whose linear interpolation
-     misses more; both if neither misses alone) and step 1 runs again.
-  Until every checked midpoint is within the target, or an axis has 32 points (the cap,
-  reported as `capped`). The first version checked the midpoint of every interval on every grid
-  line and cost ~2.9x the final table; this one ~2x, and it checks the 2-D midpoints bilinear
-  interpolation is worst at, which the per-line check never saw. Measured at hd's MEP corner
-  (0.2025 V): inv_1 32x23 (capped) in 2160 points before, 32x31 (capped) in 2383 now (the 2-D
-  check asks for more loads); with target 4 %: inv_1 28x21 in 1131 points, nand3_1 three arcs
-  19x15 to 24x19 in 2236 points (3644 before at 2 %), off-grid worst 2.39 % over 196 samples.
+  - Check points of an interval [a, b] (`intervalCheckPoints`): its log-middle; where b/a > 4,
+    also its linear middle and every power of 4 (in SI units) inside it, so that no two
+    neighbours, the ends included, lie more than 4x apart. Readers interpolate linearly in the
+    index value, so on a wide interval the largest miss can lie high in its upper part, far
+    above the log-middle. Until issue 40 only log-middles were checked: hdll o21ai_2 A2 -> Y at
+    0.16 V kept the slews 6 ps, 557 ns, 51.8 ms (log-middle of the last interval 0.17 ms, miss
+    1.1 %) and missed direct runs by 38.7 % at 10 ms (`cell_rise`, 0.1 fF: table 2.28 ms, run
+    3.72 ms); hdll xnor2_1 and hd mux2i_1 groups with 3 slews missed by 22-32 %. A delay's knee
+    (where the ramp's part overtakes the step response) misses linear interpolation over about
+    two decades around it (a hyperbola's 41 % at the knee is still 34 % a factor 2 away), so
+    checks at most 4x apart see at least ~0.8 of the worst miss.
+  1. Each axis is refined along three lines of the other, its first, middle and last index as
+     the grid starts (fixed, so each line is simulated once): where linear interpolation misses
+     a check point of an interval by more than the target, the interval's worst check point goes
+     in as an index, worst intervals first, until those lines are within it.
+  2. Then the whole table is simulated, and every other cell (a checkerboard: a cell is checked
+     when its lower slew and lower load carry the same mark; marks alternate along the starting
+     axes and an index takes the opposite of the one below it, so an insertion changes the
+     pattern only in the band it splits) at its check points, the two axes' points paired in
+     order, against bilinear interpolation (what STA does). Where a cell misses, the same point
+     on its four edges decides the axis that is short of an index (the one whose linear
+     interpolation misses more; both if neither misses alone) and step 1 runs again.
+  Until every checked point is within the target, or an axis has 32 points (the cap, reported as
+  `capped`); a capped table with a checked point still past 5 % (the off-grid figure,
+  `kOffGridFigure`) is error 422 and its cell is not written. The input pins' `internal_power`
+  axes (`inputPowerTable`) are refined the same way along their one axis.
+  Measured (`obleff char --temp 25 --vdd 0.19|0.16` on one cell each, plain netlists, 1-7 jobs
+  on this machine, 2026-12-18; the grid as committed with issue 40 against the one before it, each
+  from its own cache; off-grid against the check's own reference bench, verify/reference_arc):
+  | cell, supply | log-middles only (before) | with the check points |
+  |---|---|---|
+  | hd inv_1, 0.19 V | 23x15 in 672 points | 28x14 in 1035 points |
+  | hdll o21ai_2, 0.16 V, arcs | 937 points: A1 18x11, A2 3x6, B1 15x11 | 1436 points: A1 13x10, A2 12x9, B1 15x11 |
+  | the same on the issue's 16 points per arc (the log-middles of the first, a middle and the last interval of each axis, and the linear middle of the last) | worst A1 2.57 %, A2 27.43 %, B1 2.02 % | A1 2.11 %, A2 1.43 %, B1 2.61 % |
+  | the same at the issue's six points of A2 -> Y (slews 5, 10, 26 ms) | 18.8-38.7 % | 0.33-0.73 % |
+  | hd mux2i_1 S when A0&!A1, 0.19 V | 3 slews, 23.3 % at 8.7 ms (as issue 40 reports it) | 7x5, worst 2.85 % on the 16 points, 0.57 % at 8.7 ms |
+  | hd and hdll xnor2_1 (the four groups each) | 3 slews in six groups, 22.0-32.0 % (as issue 40 reports them) | 7-14 slews, worst 2.19-4.46 % on the 16 points |
+  | hd and hdll nand3_1 | | worst 1.24-2.85 % on the 16 points |
+  On known functions (`Grid.EveryPointInsideTheTableIsWithinTheOffGridBoundWhereverTheKneeLies`:
+  a saturating, a hyperbolic and a load-axis knee, each at ten places on its axis) every point of
+  every interval, at tenths of it in the log and in the linear index value, is within 4.7 %; with
+  log-middles alone up to 33.4 %.
 - Convergence: five index points of every arc (the table's four corners and its middle) rerun
   with trtol 0.05 (against 0.1) and 4x finer steps must agree within 0.5 %. reltol stays 1e-7:
   tighter does not run. At 1.8 V 1e-8 stops with "timestep too small". Below 0.6 V Newton

@@ -67,7 +67,7 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 |---|---|---|---|
 | 1 | our tables at the shipped corners, simulated at the shipped tables' own index points (`char --index-from`: 7 x 7 per arc, nothing interpolated), against the shipped tables, on the map sample (the new corner's sample unless `--map-sample` names another); pin capacitances; `leakage_power` per state and `cell_leakage_power` (each its own kind); plain and extracted netlists side by side; per library, corner, netlist kind and edge the drive offset (the median over arcs of ours / shipped slope of delay against load) | raw median <= 25 % per kind (plain); extracted (hd and hdll): raw median <= 10 % per kind; the drive offset reported | the issues; plain netlists carry no wiring capacitance; `--netlist extracted` re-extracts each cell with Magic. Nothing is divided out of the medians. Every kind is judged, `three_state_enable` and `three_state_disable` too, in any sample that holds a three-state cell (the disable is timed to 10 % of VDD from a pulled level, which the shipped tables' definition is not: where that misses, the list names it); the landing sample holds none (UNMET U6: with einvp_1, char stops at hdll ss -40 C on a DC point). The drive offset is a model-generation offset: the shipped tables were made with device models the kit does not ship, and neither of its model sets drives like them (hd pull-up 1.18-1.31x weaker at tt, 1.36-1.67x at ff; pull-down 0.77-0.84x at ss, measured without the layout stress parameters; with them, hd extracted pull-up tt 1.129, ss 0.921, ff 1.374 and pull-down 1.032 / 0.862 / 1.051; the kit's binned models with stress bring every hd extracted timing median within 2.2-7.7 %; docs/extraction.md, docs/layer1_models.md), by slopes no parasitic can change; it is reported as one number per edge, beside the medians. Extracted `fall_capacitance` is the one bound wider than 10 %, by a measured reason written beside it in `src/verify/bounds.cpp`: 10 % + the shipped tables' own median (rise - fall)/fall (hd 8.73 % tt, 11.30 % ss -40 C, 6.62 % ff 100 C in the landing check of 2026-12-17), since our rise and fall are the charges of settled edges, equal by charge conservation within 0.1 %, which no model of ours can split |
 | 2 on-grid | a direct run at 2 random index points per arc (timing and pin capacitance on the check's own reference bench and netlist, see "Which code each side shares") | <= 0.5 % | char's own convergence tolerance: an index point rerun must reproduce the table |
-| 2 off-grid | 6 log-uniform points per arc, none within 1 % of an index | worst <= 5 % per point | the issue; char's grid targets 4 % at its midpoints by default, and the check runs char with that default |
+| 2 off-grid | 6 points per arc, none within 1 % of an index: on each axis an interval drawn with the odds of its log width, then a position in it, log-uniform and uniform in the index value by turns (a reader interpolates in the index value, so a wide interval misses most high in its upper part, issue 40) | worst <= 5 % per point | the issue; char's grid targets 4 % at its check points by default (log-middle, linear middle, powers of 4: docs/char.md), and the check runs char with that default |
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
 | 2 path | a 6-stage chain of the sample's combinational cells (fan-outs 3,1,2,1,2,1; 50 ohm per wire branch, 0.5 fF per net, in a SPEF; input transition the geometric middle of inv_1's slew index, sqrt(first x last) of its cell_rise index_1; output load 2 x inv_1's input capacitance), OpenSTA against one ngspice run of the transistor netlists with the same R and C | <= 10 % per input edge | the issue |
 | 2 SDF | OpenSTA again after writing its SDF and reading it back | <= 0.1 % | SDF written with 6 digits |
@@ -170,7 +170,7 @@ requires this copy to equal it, so the page cannot drift from what the checks ap
 | shipped_median_extracted | layer 1: cells re-extracted with Magic against the shipped tables, raw | delay, transition, capacitance, leakage | median <= 10.00 % | the issues; nothing divided out: the drive offset (ours / shipped slope of delay against load, from device models the kit does not ship) is reported beside (docs/extraction.md); hd and hdll alike |
 | shipped_median_extracted_fall_capacitance | layer 1: extracted fall_capacitance against the shipped | capacitance | median <= 10.00 % + 1 x the shipped tables' median (rise - fall)/fall split | our rise and fall capacitances are the charges of settled edges, equal by charge conservation; the shipped fall is below the shipped rise by that split |
 | on_grid | layer 2: a direct run at an index point against the table's own value | delay, transition, energy | worst <= 0.50 % | = char's convergence tolerance (char/characterize.hpp): a rerun of an index point must reproduce it |
-| off_grid | layer 2: a direct run off the index points against the table's interpolation | delay, transition, energy | worst <= 5.00 % | the issue; char's grid targets 4 % at its midpoints by default (kDefaultGridTarget), inside this bound |
+| off_grid | layer 2: a direct run off the index points against the table's interpolation | delay, transition, energy | worst <= 5.00 % | the issue; char's grid targets 4 % at its check points by default (kDefaultGridTarget), inside this bound, and a grid capped with a checked point past it is an error (422) |
 | pin_capacitance | Liberty capacitance against the input charge of direct runs, beyond the spread across sensitising states | capacitance | worst <= 2.00 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
 | leakage | leakage_power per state against the DC points of direct runs | leakage | worst <= 2.00 % | the power issue |
 | path | a timed path, OpenSTA against one ngspice run of the same chain, per input edge | path | value <= 10.00 % | the issue |

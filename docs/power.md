@@ -84,8 +84,8 @@ templates.
   cost: char's cell jobs 631 s of wall time summed before, 1143 s after (4544 and 4332 points:
   hd inv_1's grid is no longer capped at 32 slews by a jumping fall_power, 1251 points then,
   681 now; the longer holds and the reruns for them are the rest).
-- The adaptive grid refines on `rise_power` and `fall_power` too (their midpoint misses against
-  a tenth of the load's C.VDD^2/2): at the check sample's MEP corner it costs 18 % more points
+- The adaptive grid refines on `rise_power` and `fall_power` too (their misses at the check points against
+  a tenth of the load's C.VDD^2/2, beyond the point's own precision as the check judges it, since issue 40): at the check sample's MEP corner it costs 18 % more points
   (10381 against 8776) and took the worst off-grid fall_power from 4.30 % to 1.99 % (hdll
   nor2_1 B->Y) before the precision term, 0.26 % with it. So `rise_power` + `fall_power` + C.VDD^2 is the supply's
   energy over a full output cycle; a `fall_power` is usually negative, as in the shipped
