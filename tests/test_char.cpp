@@ -51,10 +51,10 @@ TEST(Power, InverterEnergyConventionAndLeakagePerState) {
   opt.grid.slewMin = 6e-12;
   opt.grid.slewMax = 1.5e-9;
   opt.grid.loadMin = 0.1e-15;
-  // A 3x3 table: its corners are what is asserted. No refinement asked (target 1): a grid
-  // capped with a checked point past 5 % is an error (422), never a table.
-  opt.grid.maxPointsPerAxis = 3;
-  opt.grid.target = 1;
+  // A 3x3 table: its corners are what is asserted. Given as index points (no refinement), the
+  // table the 3-point start gives: capped at 3 with a checked point past 5 % is error 422.
+  opt.grid.fixedSlews = geometricAxis(6e-12, 1.5e-9, 3);
+  opt.grid.fixedLoads = geometricAxis(0.1e-15, 100e-15, 3);
   LibertyCell c = characterizeCell(hd, libraryNetlist(hd).cell("sky130_fd_sc_hd__inv_1"), corner, opt, 100e-15, fx.ctx, nullptr);
   const LibertyPin* y = findPin(c, "Y");
   ASSERT_NE(y, nullptr);
@@ -106,9 +106,10 @@ TEST(Power, InputPinEnergyWhereTheOutputStaysPut) {
   corner.vdd = 1.8;
   corner.thresholds = libraryThresholds(hd);
   CharOptions opt;
-  opt.grid.slewMax = 1.5e-9;
-  opt.grid.maxPointsPerAxis = 3;
-  opt.grid.target = 1;   // the 3x3 table, unrefined: capped past 5 % would be error 422
+  // The 3x3 table the 3-point start gives, as index points: capped at 3 with a checked point
+  // past 5 % is error 422.
+  opt.grid.fixedSlews = geometricAxis(6e-12, 1.5e-9, 3);
+  opt.grid.fixedLoads = geometricAxis(0.1e-15, 100e-15, 3);
   LibertyCell c = characterizeCell(hd, net.cell("sky130_fd_sc_hd__nor2_1"), corner, opt, 100e-15, fx.ctx, nullptr);
   for (const char* pin : {"A", "B"}) {
     const LibertyPin* p = findPin(c, pin);
