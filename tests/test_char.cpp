@@ -15,6 +15,8 @@
 #include "liberty/reader.hpp"
 #include "support.hpp"
 
+#include "verify/unproven.hpp"
+
 #include <gtest/gtest.h>
 
 using namespace obleff;
@@ -315,12 +317,26 @@ TEST(Char, StressParametersSpeedThePullUpAndAreKeptApart) {
   std::string common = " --libs hd --cells " + dir + "/cells.txt --vdd 1.75 --index-from tt_025C_1v80 --out " + dir +
                        "/out --cache " + dir + "/cache --jobs 2";
   ASSERT_EQ(test::runObleff("char" + common, &out), 0) << out;
+  EXPECT_NE(out.find("Warning 765: char: hd at "), std::string::npos) << out;   // NOT PROVEN (issue 41)
   ASSERT_EQ(test::runObleff("char --no-stress" + common, &out), 0) << out;
+  EXPECT_EQ(out.find("Warning 765"), std::string::npos) << out;
   std::string withPath = dir + "/out/char/hd_tt_25C_1.750v_jct/obleff_hd_tt_25C_1.750v_jct.lib";
   std::string withoutPath = dir + "/out/char/hd_tt_25C_1.750v_nostress_jct/obleff_hd_tt_25C_1.750v_nostress_jct.lib";
   std::string withText = readFile(withPath), withoutText = readFile(withoutPath);
   EXPECT_NE(withText.find("layout stress (sa/sb/sd) on every device"), std::string::npos);
   EXPECT_NE(withoutText.find("no layout stress (sa/sb/sd dropped)"), std::string::npos);
+  // Issue 41: 1.75 V is no corner data/unproven.md names, but the default devices miss there
+  // (leakage against the shipped tables): the header says NOT PROVEN with every row and value,
+  // and char warns (765); the devices without stress are listed nowhere and carry no mark.
+  const auto list = readUnproven(defaultUnprovenPath());
+  const auto rows = unprovenRowsOfDevices(list, "hd", "plain", "combined", true);
+  ASSERT_FALSE(rows.empty());
+  EXPECT_NE(withText.find("NOT PROVEN: these devices (hd plain netlists, combined models, stress on) miss their bounds "
+                          "where data/unproven.md measured them: "),
+            std::string::npos);
+  for (const auto* r : rows)
+    EXPECT_NE(withText.find("`" + r->checkText() + "` " + r->measured), std::string::npos) << r->checkText();
+  EXPECT_EQ(withoutText.find("NOT PROVEN"), std::string::npos);
   auto middle = [](const std::string& path, bool rise) {
     LibertyLibrary m = libraryModel(readLibertyFile(path).library, path);
     const TimingGroup& g = findPin(*findCell(m, "sky130_fd_sc_hd__inv_1"), "Y")->timing.at(0);

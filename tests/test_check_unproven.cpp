@@ -126,6 +126,34 @@ TEST(CheckUnproven, CharRefusesAListedConfigurationByRowAndValue) {
   EXPECT_TRUE(at("hdll", "plain", "combined", true, "tt", 25, 0.19).empty());
 }
 
+// Devices listed at one corner are not proven at any (issue 41: `--vdd 1.8` was refused and
+// `--vdd 1.79` wrote the same devices unmarked): every row of the devices, whatever its corner,
+// goes into the mark char writes and warns with; one term of the devices changed, none does.
+TEST(CheckUnproven, DevicesListedAtOneCornerAreMarkedAtEveryCorner) {
+  auto rows = fixture();
+  auto of = [&](const std::string& lib, const std::string& netlist, const std::string& models, bool stress) {
+    return unprovenRowsOfDevices(rows, lib, netlist, models, stress);
+  };
+  auto hd = of("hd", "extracted", "combined", true);
+  ASSERT_EQ(hd.size(), 2u);   // U1 at ff_100C_1v95 and at tt_025C_1v80
+  std::string mark = notProvenMark(hd, "list.md");
+  EXPECT_EQ(mark, "NOT PROVEN: these devices (hd extracted netlists, combined models, stress on) miss their bounds "
+                  "where list.md measured them: U1 `layer 1 hd ff_100C_1v95 extracted cell_rise` 28.74 %; U1 `layer 1 "
+                  "hd tt_025C_1v80 extracted cell_rise` 20.08 %");
+  EXPECT_EQ(notProvenMark({}, "list.md"), "");
+  EXPECT_TRUE(of("hdll", "extracted", "combined", true).empty());
+  EXPECT_TRUE(of("hd", "extracted", "binned", true).empty());
+  EXPECT_TRUE(of("hd", "extracted", "combined", false).empty());
+  EXPECT_EQ(of("hd", "plain", "combined", true).size(), 1u);   // U4, a row of the new corner
+  EXPECT_EQ(of("hd", "plain", "binned", false).size(), 1u);
+  EXPECT_EQ(of("hdll", "plain", "combined", true).size(), 1u);
+  // The repository's own list: both netlist kinds of both libraries with the default devices.
+  const auto own = readUnproven(defaultUnprovenPath());
+  for (const char* lib : {"hd", "hdll"})
+    for (const char* netlist : {"plain", "extracted"})
+      EXPECT_FALSE(unprovenRowsOfDevices(own, lib, netlist, "combined", true).empty()) << lib << " " << netlist;
+}
+
 // The one list and UNMET.md hold the same rows: each listed check stands verbatim, with its
 // value, in the UNMET.md row of the same id, and each check an UNMET.md row names is listed.
 TEST(CheckUnproven, TheListAndUnmetHoldTheSameRows) {

@@ -20,6 +20,9 @@ struct CharCommand {
   // Set by `check` alone, for a configuration data/unproven.md lists: said in the Liberty's
   // header, so that the file never reads as a proven one.
   std::string notProven;
+  // The list of configurations not proven (data/unproven.md; check's --unproven): devices it
+  // names at any corner are marked NOT PROVEN in every Liberty written of them (notProvenMark).
+  std::string unprovenList;
 };
 
 // The char command's run, without its refusal of listed configurations: probes, writes the

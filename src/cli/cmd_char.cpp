@@ -126,6 +126,8 @@ std::vector<std::string> runCharacterisation(const CharCommand& o) {
   std::string rules;
   std::string obleffBin = selfExecutable();
   std::string dirTag;
+  const std::string unprovenList = o.unprovenList.empty() ? defaultUnprovenPath() : o.unprovenList;
+  const auto unproven = readUnproven(unprovenList);
   for (const auto* lib : libs) {
     Corner c;
     c.process = o.corner.process;
@@ -169,6 +171,15 @@ std::vector<std::string> runCharacterisation(const CharCommand& o) {
         o.liberateStyle ? "Liberate-style 20/80 slew, 50 % delay" : "from the shipped header", axes,
         c.shunts.describe(c.vdd));
     if (!o.notProven.empty()) provenance += "; NOT PROVEN: " + o.notProven;
+    // Devices that miss a bound where they were measured are not proven at any corner: each
+    // Liberty of them says so, with every row and value, wherever it is written (issue 41).
+    const std::string mark = notProvenMark(unprovenRowsOfDevices(unproven, lib->name, o.corner.netlist, kit.devices.models,
+                                                                 kit.devices.stress),
+                                           unprovenList == defaultUnprovenPath() ? "data/unproven.md" : unprovenList);
+    if (!mark.empty()) {
+      provenance += "; " + mark;
+      logWarn(765, fmt::format("char: {} at {}: {}; the Liberty's header says so", lib->name, c.name(), mark));
+    }
     writeFileAtomic(dir + "/header.lib", writeLibertyHeader(headerModel(libraryName, c, provenance)));
     writeFileAtomic(dir + "/footer.lib", writeLibertyFooter());
     if (o.corner.netlist == "extracted") {

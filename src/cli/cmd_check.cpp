@@ -162,6 +162,7 @@ void runCheck(const CheckCommand& o) {
       c.corner = cc;
       c.indexFrom = indexFrom;
       c.notProven = fmt::format("{} lists {}; written by obleff check to measure it", o.unproven, rows);
+      c.unprovenList = o.unproven;
       runCharacterisation(c);
     }
   };

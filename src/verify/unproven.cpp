@@ -126,6 +126,25 @@ void refuseUnproven(const std::vector<const UnprovenRow*>& rows, const std::stri
        r.library, r.netlist, r.corner, r.models, r.stress ? "on" : "off", listPath, misses);
 }
 
+std::vector<const UnprovenRow*> unprovenRowsOfDevices(const std::vector<UnprovenRow>& rows, const std::string& library,
+                                                      const std::string& netlist, const std::string& models,
+                                                      bool stress) {
+  std::vector<const UnprovenRow*> out;
+  for (const auto& r : rows)
+    if (r.library == library && r.netlist == netlist && r.models == models && r.stress == stress) out.push_back(&r);
+  return out;
+}
+
+std::string notProvenMark(const std::vector<const UnprovenRow*>& rows, const std::string& listPath) {
+  if (rows.empty()) return "";
+  std::string misses;
+  for (const auto* r : rows) misses += fmt::format("{}{} `{}` {}", misses.empty() ? "" : "; ", r->id, r->checkText(), r->measured);
+  const UnprovenRow& r = *rows.front();
+  return fmt::format("NOT PROVEN: these devices ({} {} netlists, {} models, stress {}) miss their bounds where {} "
+                     "measured them: {}",
+                     r.library, r.netlist, r.models, r.stress ? "on" : "off", listPath, misses);
+}
+
 std::vector<std::string> listedBy(const std::vector<Finding>& findings, const std::vector<UnprovenRow>& rows) {
   std::vector<std::string> ids;
   for (const auto& f : findings) {

@@ -46,6 +46,20 @@ std::vector<const UnprovenRow*> unprovenRowsFor(const std::vector<UnprovenRow>& 
 // and what would let the row leave. Returns when none names it.
 void refuseUnproven(const std::vector<const UnprovenRow*>& rows, const std::string& listPath);
 
+// Every row naming these devices (library, netlist kind, models, stress), at whatever corner:
+// the same models are not proven at any corner `char` writes them at, only measured where the
+// rows' corners are (issue 41: `--vdd 1.8` was refused and `--vdd 1.79` wrote the same devices
+// with no word).
+std::vector<const UnprovenRow*> unprovenRowsOfDevices(const std::vector<UnprovenRow>& rows, const std::string& library,
+                                                      const std::string& netlist, const std::string& models,
+                                                      bool stress);
+
+// What `char` writes into the Liberty header of such devices, at every corner it writes them
+// at, and warns with (765): "NOT PROVEN: these devices (hd plain netlists, combined models,
+// stress on) miss their bounds where <list> measured them: U33 `layer 1 hd tt_025C_1v80 plain
+// leakage_power` 81.62 %; ...". "" when no row names them.
+std::string notProvenMark(const std::vector<const UnprovenRow*>& rows, const std::string& listPath);
+
 // Per finding, the id of the row whose check text is the finding's `what` exactly ("" where
 // none is).
 std::vector<std::string> listedBy(const std::vector<Finding>& findings, const std::vector<UnprovenRow>& rows);

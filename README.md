@@ -42,7 +42,7 @@ holds a row.
 | `obleff cells --libs hd,hdll --cells tests/cases/cells.txt` | each listed cell in every library, or its same-function twin |
 | `obleff cache stats\|prune [--cache DIR] [--max-age DAYS] [--max-size 500M]` | the cache of finished simulation points |
 | `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f] [--levels-of cells.txt\|none] [--netlist plain\|extracted]` | minimum-energy supply, searched no lower than where every cell of `--levels-of` (default: the mission set) holds its logic levels: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
-| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.04] [--index-from CORNER]` | NLDM Liberty per library at the new corner (refused, error 764, for a configuration `data/unproven.md` lists as not proven; a cell whose table reaches 32 index points on an axis with a checked point still more than 5 % off is error 422 and is not written: hd einvp_1 at its minimum-energy supply, UNMET U39) (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere; on one machine the cell jobs share make's jobserver, so any cell uses the cores the finished ones left and at most `-j` ngspice run at once); how each number is measured: `docs/char.md`, `docs/power.md`; `--netlist extracted` re-extracts each cell from its layout with Magic: `docs/extraction.md` |
+| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.04] [--index-from CORNER]` | NLDM Liberty per library at the new corner (refused, error 764, for a configuration `data/unproven.md` lists as not proven, and at any other corner written with `NOT PROVEN` and every row of the same devices in its header, warning 765: see "What misses the specification's figures"; a cell whose table reaches 32 index points on an axis with a checked point still more than 5 % off is error 422 and is not written: hd einvp_1 at its minimum-energy supply, UNMET U39) (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere; on one machine the cell jobs share make's jobserver, so any cell uses the cores the finished ones left and at most `-j` ngspice run at once); how each number is measured: `docs/char.md`, `docs/power.md`; `--netlist extracted` re-extracts each cell from its layout with Magic: `docs/extraction.md` |
 | `obleff effort --libs hd,hdll --ref-load 20f [--vdd mep\|VOLTS --temp 25] [--cells FILE]` | g, p, tau per arc and edge, hd and hdll side by side (Markdown and CSV under `results/effort/`), FO4, textbook comparison, held-out playback; `docs/effort.md` |
 | `obleff compare --libs hd,hdll [--cells cells.txt] --vdd mep\|VOLTS --temp 25 [--temps -40,0,25,85,125] [--activity 1] [--depth 20] [--run-mep] [--netlist plain\|extracted]` | hd or hdll, twin by twin: each cell at its fan-out-of-4 point (direct runs) at each library's minimum-energy supply: area, Cin, delay (s and FO4), energy per output cycle, leakage, energy per operation and EDP, a verdict per pair and overall, and the temperature at which the overall verdict flips; Markdown, CSV and an energy-vs-delay PNG under `results/compare/` (`docs/power.md`) |
 | `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers mep,1,2,3]` | runs mep, char and effort afresh with a user's defaults, then proves them in three layers and the minimum-energy bench, with histograms (text and PNG); writes only under its `--out` (default `results/check`: its mep, char and effort results too, never over those stored under `results/`), report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`); `--list-bounds` prints the one table of bounds every check is judged by (`src/verify/bounds.cpp`); a check outside its bound that `data/unproven.md` (`--unproven`) lists is reported as a listed miss with its value, any other fails; layer 1 (timing, pin capacitance, `leakage_power` per state and `cell_leakage_power` against the shipped) writes every median and each drive offset to `<out>/layer1.csv` (`scripts/layer1_models.sh`: layer 1 under each device choice, joined into `docs/layer1_models.md`) |
@@ -84,6 +84,28 @@ device, issue 36: hd 0.19 V, hdll 0.16 V, overall EDP hdll/hd 2.261; before it, 
 0.18 V, 2.255; 1.616 without stress). The flip to `either` near -39 C that session 8 found rested
 on BSIM4's fixed junction current at -40 C and has not been re-measured. The extracted netlists'
 comparison (`compare --netlist extracted`) was not run to its end for the sample.
+
+## What misses the specification's figures
+
+At the kit's shipped corners (tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95) `obleff check` compares
+the tables obleff writes with the kit's own, median per kind: within 25 % for plain netlists and
+10 % for cells re-extracted with Magic (the specification gives 10 % for hd; hdll is held to the
+same). `data/unproven.md` and `UNMET.md` list every miss with its value (the layer-1 run of
+c78a4cd, 8 cores, 2026-12-18, `obleff check --libs hd,hdll --sample tests/cases/check_sample.txt
+--layers 1 --jobs 8`):
+
+| devices | what misses | measured median | rows |
+|---|---|---|---|
+| hd, `--netlist extracted` | `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`: the extracted tables miss the specification's 10 % | ff `cell_rise` 28.74 %, `rise_transition` 26.43 %, `cell_fall` 11.01 %; tt `rise_transition` 11.38 %; ss `cell_fall` 13.00 %, `fall_transition` 11.94 % | U1, U2, U3 |
+| hdll, `--netlist extracted` | pin `capacitance`, `fall_capacitance` and the timing kinds | `capacitance` 12.67-14.71 %, `cell_rise` 20.80 %, `cell_fall` 11.55-15.74 %, `rise_transition` 10.42-21.28 %, `fall_capacitance` 20.14 % | U5 |
+| every library and netlist kind, default devices | `leakage_power` and `cell_leakage_power`: ours lies below the shipped values (the shipped values' own devices and method are not known; at the new corner our leakage agrees with direct runs within 0.18 %, layer 2 of the landing check on a clean clone of 7753ff1, 8 cores, 2026-12-18) | plain 38.52-98.66 %, extracted 38.52-98.98 %; hdll ss -40 C has no shipped leakage to compare with | U33, U34, U35 |
+
+Plain netlists' timing and pin capacitance meet 25 % at every shipped corner (`docs/layer1_models.md`).
+What `char` does with devices that miss: at a corner a row names it refuses them (error 764), and
+at every other corner (`--vdd 1.79`, the minimum-energy supply) it writes them with `NOT PROVEN:`
+in the Liberty header, naming each row and value, and warns (765). With the default devices every
+Liberty obleff writes is so marked (leakage); every `--netlist extracted` Liberty names its
+timing misses too.
 
 ## Layout
 

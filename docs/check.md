@@ -13,7 +13,10 @@ prints the bounds every check is judged by, and exits. Report:
 **Nothing excuses a check but the list of configurations not proven.** `data/unproven.md` names each
 configuration (library, netlist kind, devices, corner) where a check misses its accuracy bound, with the check
 (its table kind) and its measured value. `obleff char` refuses to write a Liberty for a listed configuration
-(error 764, naming every row of it and its value); the check measures each listed configuration on every run all
+(error 764, naming every row of it and its value), and writes the same devices (library, netlist kind, models,
+stress) at every other corner with `NOT PROVEN: these devices ... miss their bounds where data/unproven.md measured
+them: <every row and value>` in the Liberty header, and warning 765 (issue 41: the refusal was keyed to the corner's
+name, and `--vdd 1.79` wrote the devices refused at 1.8 V with no word); the check measures each listed configuration on every run all
 the same (through the same char run, in its own folder, the Liberty's header saying `NOT PROVEN` and naming the
 rows) and reports each listed check as `listed miss (U<n>)` with its value, counted apart, without failing. Any
 other check outside its bound fails the check (error 713): layer 1, layer 2, the timed paths and the consumers
