@@ -9,7 +9,7 @@ work=${OBLEFF_BENCH_DIR:-$(mktemp -d)/obleff-bench-char}   # regen_samples.sh ca
 cells=${1:-tests/cases/cells.txt}
 export OBLEFF_CACHE=$work/cache
 t0=$(date +%s.%N)
-build/obleff -q mep --lib hd,hdll --cell inv_1 --temp 25 --vdd-range 0.1:0.45 --out "$work" > /dev/null
+build/obleff -q mep --lib hd,hdll --cell inv_1 --temp 25 --out "$work" > /dev/null
 t1=$(date +%s.%N)
 build/obleff -q char --libs hd,hdll --cells "$cells" --vdd mep --temp 25 --out "$work" > /dev/null
 t2=$(date +%s.%N)

@@ -10,7 +10,7 @@ cd "$(dirname "$0")/.."
 jobs=${1:-$(nproc)}
 # OBLEFF_SAMPLE_OUT: reuse a folder (its mep result and its cache), e.g. bench_char.sh's.
 out=${OBLEFF_SAMPLE_OUT:-$(mktemp -d)/obleff-samples}
-build/obleff mep --lib hd,hdll --cell inv_1 --temp 25 --vdd-range 0.1:0.45 --out "$out" --cache "$out/cache" \
+build/obleff mep --lib hd,hdll --cell inv_1 --temp 25 --out "$out" --cache "$out/cache" \
   --jobs "$jobs" > /dev/null
 libs=$(build/obleff char --libs hd,hdll --cells tests/cases/char_sample.txt --vdd mep --temp 25 --target 0.04 --out "$out" \
   --cache "$out/cache" --jobs "$jobs")

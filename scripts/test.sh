@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Builds, then runs every test (unit tests and real ngspice runs) through ctest, fails on a
-# skipped or disabled test that UNMET.md does not list, then runs the landing check
+# skipped or disabled test that UNMET.md does not list, then the cases the issues named, then the landing check
 # (`obleff check`) on its fixed sample, then the planted faults against the same steps.
-# Logs: $scratch/ctest.log, $scratch/check.log and $scratch/faults.log ($OBLEFF_SCRATCH when set,
+# Logs: $scratch/ctest.log, $scratch/cases.log, $scratch/check.log and $scratch/faults.log ($OBLEFF_SCRATCH when set,
 # as .ci/run sets it).
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -15,6 +15,9 @@ export OBLEFF_CACHE="$scratch/obleff-cache"
 ctest --test-dir build --output-on-failure --no-tests=error -j "$(nproc)" 2>&1 | tee "$scratch/ctest.log"
 # A test that did not run proves nothing: each one must be a row of UNMET.md.
 scripts/unmet.sh skips "$scratch/ctest.log"
+# The cases the issues named (../shared/cases), from their committed copies, each as the issue
+# runs it; it ends on `cases: N of M passed` (scripts/cases.sh).
+scripts/cases.sh 2>&1 | tee "$scratch/cases.log"
 # The landing check writes its models afresh (its own empty cache), with the defaults a user
 # gets (char's grid target included), and fails on any check outside its bound that
 # data/unproven.md does not list; it ends on `check: N passed, M listed misses (...), K failed`.

@@ -1,4 +1,5 @@
 // Minimum-energy point: physics checks on real ngspice runs of hd and hdll inv_1.
+#include "char/arc_sim.hpp"
 #include "char/energy.hpp"
 #include "char/levels.hpp"
 #include "fit/mep.hpp"
@@ -181,4 +182,20 @@ TEST(Mep, ChargeRatioExtremesAreTheLeastAndTheGreatestInEitherOrder) {
   } catch (const Error& e) {
     EXPECT_EQ(e.id(), 306);
   }
+}
+
+// The cycle's transient abstol by supply (issue 42): the shunts chosen at the lowest supply of
+// the range below 0.6 V (so the decks there, and their cache keys, are as before), char's arc
+// abstol from 0.6 V up, never below the chosen one; just past 0.6 V on each side.
+TEST(Mep, TheCycleTransientAbstolFollowsTheSupply) {
+  Shunts low;
+  low.gmin = 1e-17;
+  low.dcAbstol = 1e-18;   // chosen at 0.15 V (tt 25 C)
+  EXPECT_DOUBLE_EQ(cycleTransientAbstol(low, 0.15), 1e-18);
+  EXPECT_DOUBLE_EQ(cycleTransientAbstol(low, 0.5999), 1e-18);
+  EXPECT_DOUBLE_EQ(cycleTransientAbstol(low, 0.6), currentTolerance(0.6, 0));
+  EXPECT_DOUBLE_EQ(cycleTransientAbstol(low, 1.8), 1e-14);
+  Shunts high = low;
+  high.dcAbstol = 1e-13;  // a chosen abstol above char's is kept
+  EXPECT_DOUBLE_EQ(cycleTransientAbstol(high, 1.8), 1e-13);
 }

@@ -342,3 +342,73 @@ TEST(Scripts, TestShFailsWhenCtestFindsNoTest) {
   EXPECT_NE(sh("cd " + q(empty) + " && " + cmd, &out), 0) << cmd << "\n" << out;
   EXPECT_NE(out.find("No tests were found"), std::string::npos) << out;
 }
+
+namespace {
+// A case folder as scripts/cases.sh reads one: <dir>/<name>/run.sh exiting with `rc`.
+void writeCase(const std::string& dir, const std::string& name, int rc) {
+  fs::create_directories(dir + "/" + name);
+  std::ofstream(dir + "/" + name + "/run.sh") << "#!/usr/bin/env bash\necho \"case " << name << " ran\"\nexit " << rc << "\n";
+  std::ofstream(dir + "/" + name + "/README.md") << "# " << name << "\n";
+}
+int cases(const std::string& committed, const std::string& shared, std::string* out) {
+  return sh("OBLEFF_CASES=" + q(committed) + " OBLEFF_SHARED_CASES=" + q(shared) + " " + kScripts + "cases.sh", out);
+}
+}  // namespace
+
+// The cases the issues named run from their committed copies and are counted; one that fails
+// fails the run, naming it (issue 42: `.ci/run` must run ../shared/cases/c-mep-range).
+TEST(Scripts, CasesRunsEveryCommittedCaseAndFailsOnOneThatFails) {
+  std::string d = scratchDir("cases_run"), out;
+  fs::remove_all(d);
+  writeCase(d + "/mine", "good", 0);
+  writeCase(d + "/shared", "good", 0);
+  EXPECT_EQ(cases(d + "/mine", d + "/shared", &out), 0) << out;
+  EXPECT_NE(out.find("case good ran"), std::string::npos) << out;
+  EXPECT_NE(out.find("cases: 1 of 1 passed"), std::string::npos) << out;
+  writeCase(d + "/mine", "bad", 3);
+  writeCase(d + "/shared", "bad", 3);
+  EXPECT_NE(cases(d + "/mine", d + "/shared", &out), 0) << out;
+  EXPECT_NE(out.find("cases: 1 of 2 passed (failed: bad)"), std::string::npos) << out;
+}
+
+// A committed copy that differs from the shared case, or a shared case with no copy, stops the
+// run before any case runs; an empty or missing case folder is an error, never a pass.
+TEST(Scripts, CasesStopsOnACopyUnlikeTheSharedCaseOrNone) {
+  std::string d = scratchDir("cases_copy"), out;
+  fs::remove_all(d);
+  writeCase(d + "/mine", "one", 0);
+  writeCase(d + "/shared", "one", 0);
+  std::ofstream(d + "/shared/one/run.sh", std::ios::app) << "# changed\n";
+  EXPECT_NE(cases(d + "/mine", d + "/shared", &out), 0) << out;
+  EXPECT_NE(out.find("Error 973"), std::string::npos) << out;
+  EXPECT_EQ(out.find("case one ran"), std::string::npos) << out;
+  writeCase(d + "/shared", "one", 0);
+  writeCase(d + "/shared", "two", 0);
+  EXPECT_NE(cases(d + "/mine", d + "/shared", &out), 0) << out;
+  EXPECT_NE(out.find("Error 972: shared case two"), std::string::npos) << out;
+  EXPECT_NE(cases(d + "/none", d + "/shared", &out), 0) << out;
+  EXPECT_NE(out.find("Error 970"), std::string::npos) << out;
+  fs::create_directories(d + "/empty");
+  EXPECT_NE(cases(d + "/empty", d + "/empty", &out), 0) << out;
+  EXPECT_NE(out.find("Error 970"), std::string::npos) << out;
+}
+
+// The project's committed copies are the shared cases as they stand, where those are reachable.
+TEST(Scripts, TheCommittedCasesEqualTheSharedOnes) {
+  // Beside this checkout, or beside the repository it was cloned from (as scripts/cases.sh looks).
+  std::string shared = std::string(OBLEFF_SOURCE_DIR) + "/../shared/cases", origin;
+  if (!fs::exists(shared) && sh("git -C " + q(OBLEFF_SOURCE_DIR) + " config --get remote.origin.url", &origin) == 0)
+    shared = obleff::trim(origin) + "/../shared/cases";
+  if (!fs::exists(shared)) {
+    // A clean clone has no ../shared: the copies are what it has (scripts/cases.sh says so).
+    EXPECT_TRUE(fs::exists(std::string(OBLEFF_SOURCE_DIR) + "/tests/fixtures/cases/c-mep-range/run.sh"));
+    return;
+  }
+  for (const auto& c : fs::directory_iterator(shared))
+    for (const auto& f : fs::directory_iterator(c.path())) {
+      std::string mine = std::string(OBLEFF_SOURCE_DIR) + "/tests/fixtures/cases/" + c.path().filename().string() + "/" +
+                         f.path().filename().string();
+      ASSERT_TRUE(fs::exists(mine)) << mine;
+      EXPECT_EQ(obleff::readFile(mine), obleff::readFile(f.path().string())) << mine;
+    }
+}

@@ -75,7 +75,9 @@ Settle settledWindow(const std::vector<EnergyWindow>& windows, double floor, siz
   return windows.empty() || windows.back().cut ? Settle::NeedsLongerHold : Settle::Never;
 }
 
-double currentTolerance(double vdd, double current) { return (vdd >= 0.6 ? 1e-14 : 1e-16) + 1e-7 * std::abs(current); }
+double currentTolerance(double vdd, double current) {
+  return (vdd >= kArcAbstolSupply ? 1e-14 : 1e-16) + 1e-7 * std::abs(current);
+}
 
 static std::string simOptionsWith(const Corner& c, const char* trtol) {
   return fmt::format("reltol=1e-7 abstol={:g} vntol=1e-7 gmin={:g} itl1=5000 method=gear trtol={}",

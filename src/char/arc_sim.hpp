@@ -115,6 +115,8 @@ enum class Settle { Settled, NeedsLongerHold, Never };
 Settle settledWindow(const std::vector<EnergyWindow>& windows, double floor, size_t* chosen);
 
 // How well ngspice knows a current of the arc decks: abstol + reltol x |I| (their options).
+// Their transient abstol is 1e-14 A from kArcAbstolSupply up, 1e-16 A below.
+constexpr double kArcAbstolSupply = 0.6;   // V
 double currentTolerance(double vdd, double current);
 
 // The parameters every deck of one cell shares: corner, options, the DUT with its related

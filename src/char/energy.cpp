@@ -21,9 +21,18 @@ namespace obleff {
 // near 0.2 V (hd nor2_4 at 0.20 and 0.26 V: every stepping failed, and the transient-op fallback
 // left a false solution, 0.0497 V where the output rests at 3.2e-5 V); 1 uV is 5e-6 of the
 // lowest supply searched and moves a cycle's charge by ~1e-21 C of its ~1e-15 C.
-static std::string energySimOptions(const Shunts& s) {
-  return fmt::format("reltol=1e-6 abstol={:g} vntol=1e-6 gmin={:g} itl1=1000 method=gear trtol=0.1", s.dcAbstol,
-                     s.gmin);
+// abstol: the transient's, by supply. Below 0.6 V the bench's shunt abstol, chosen from the off
+// currents at the lowest supply searched; from 0.6 V up the abstol char's arcs take there
+// (currentTolerance, char/arc_sim.cpp: 1e-14 A, where the currents are 1e-9 A and more). The
+// lowest supply's abstol at every supply stopped `obleff mep` over its own default range
+// (issue 42): hdll inv_1 at 1.01 V, hd at 0.94 V with abstol 1e-18 A ended on "timestep too
+// small ... initial timepoint" (error 285).
+double cycleTransientAbstol(const Shunts& s, double vdd) {
+  return vdd >= kArcAbstolSupply ? std::max(s.dcAbstol, currentTolerance(vdd, 0)) : s.dcAbstol;
+}
+static std::string energySimOptions(const Shunts& s, double vdd) {
+  return fmt::format("reltol=1e-6 abstol={:g} vntol=1e-6 gmin={:g} itl1=1000 method=gear trtol=0.1",
+                     cycleTransientAbstol(s, vdd), s.gmin);
 }
 // DC operating points (leakage, logic levels) at reltol 1e-5, vntol 10 uV: tighter, Newton
 // failed at -40 C (hd inv_1 at 0.16-0.22 V, with and without stress) and ngspice's transient-op
@@ -212,7 +221,7 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
   common["load_kind"] = b.load == "fo4" ? "fan-out of 4 copies of the cell" : "20 fF";
   common["process"] = b.process;
   common["temp"] = formatDouble(b.temperature);
-  common["sim_options"] = energySimOptions(b.shunts);
+  common["sim_options"] = energySimOptions(b.shunts, 0);   // the header's; each point sets its own
   common["dc_options"] = leakageSimOptions(b.shunts, 0);
   common["driver_subckt"] = b.driver->name == b.dut->name ? "" : toNgspiceSubckt(*b.driver);
   common["dut_subckt"] = toNgspiceSubckt(*b.dut);
@@ -306,7 +315,7 @@ std::vector<EnergyPoint> simulateEnergy(const EnergyBench& b, const std::vector<
                   {"tmax", formatDouble(std::min(h / 100, tramp), 6)},
                   {"t_start", formatDouble(t1, 10)}, {"t_mid", formatDouble(tMid, 10)},
                   {"t_end", formatDouble(tEnd * (1 - 1e-6), 10)},
-                  {"v_half", formatDouble(vdds[k] / 2, 10)}};
+                  {"v_half", formatDouble(vdds[k] / 2, 10)}, {"sim_options", energySimOptions(b.shunts, vdds[k])}};
       p.measures = {"q_first", "q_second", "v_start", "v_mid", "v_end", "v_dc_0", "v_dc_1"};
       sweep.points.push_back(p);
     }

@@ -53,6 +53,11 @@ struct EnergyPoint {
 
 // One point per VDD; a point that does not switch is returned with switches=false
 // (never a value). Throws for a simulation that fails outright, naming the deck.
+// The abstol of the cycle's transient at a supply: the bench's shunt abstol below
+// kArcAbstolSupply (0.6 V), char's arc abstol (1e-14 A) from there up (issue 42: the lowest
+// supply's 1e-18 A stopped ngspice from 0.94 V up).
+double cycleTransientAbstol(const Shunts& shunts, double vdd);
+
 std::vector<EnergyPoint> simulateEnergy(const EnergyBench& bench, const std::vector<double>& vdds,
                                         SimContext& ctx);
 

@@ -122,9 +122,11 @@ void runCheck(const CheckCommand& o) {
   // The supply a user gets: mep's own floor, the mission set's (its default --levels-of), not the
   // sample's. With junction geometry the sample alone holds its levels down to hd 0.111 V, hdll
   // 0.120 V, a corner no user's `obleff mep` gives (the mission set's floor: hd 0.19, hdll 0.16 V).
+  // mep's default supply range too (0.15..1.8 V): with 0.1..0.45 V the check never saw mep stop
+  // over the range a user gets (issue 42, error 285 from 0.94 V up).
   if (runMep)
-    runSubcommand(fmt::format("mep --libs {} --cell inv_1 --process {} --temp {} --vdd-range 0.1:0.45 {}", o.libs,
-                       o.corner.process, formatDouble(o.corner.temp), common));
+    runSubcommand(fmt::format("mep --libs {} --cell inv_1 --process {} --temp {} {}", o.libs, o.corner.process,
+                              formatDouble(o.corner.temp), common));
   // A shipped corner as the corner options name it, with a netlist kind.
   auto shippedChoice = [&](const ShippedCorner& c, const std::string& kind) {
     CornerChoice cc = o.corner;

@@ -15,7 +15,10 @@ Run the tests (what `.ci/run` runs; it needs no HOME):
     scripts/test.sh
 
 It builds, runs every unit test and real-run test through ctest (a test that ctest skips or
-leaves disabled fails it unless `UNMET.md` names it), then the landing check (`obleff check`
+leaves disabled fails it unless `UNMET.md` names it), then the cases the issues named
+(`scripts/cases.sh`: each `../shared/cases/<name>/run.sh` from its committed copy under
+`tests/fixtures/cases/`, which must equal the shared one wherever that is reachable; it ends on
+`cases: N of M passed`), then the landing check (`obleff check`
 on `tests/cases/check_sample.txt`, with a user's defaults), which ends on
 `check: N passed, M listed misses (not proven: rows ...), K failed` and fails on any check
 outside its bound that `data/unproven.md` (the configurations not proven, which `char` refuses) does not list,

@@ -3,7 +3,7 @@
 `obleff check [--libs hd,hdll] [--sample tests/cases/check_sample.txt] [--map-sample FILE] [--vdd mep --temp 25]
 [--shipped tt_025C_1v80,ss_n40C_1v44,ff_100C_1v95] [--shipped-netlists plain,extracted]
 [--layers mep,1,2,3] [--unproven data/unproven.md]` writes the models afresh through the commands a
-user runs, with a user's defaults (`mep` with its default `--levels-of`, the mission set, so the new corner is the
+user runs, with a user's defaults (`mep` with its default `--levels-of`, the mission set, and its default supply range, 0.15..1.8 V, so the new corner is the
 supply a user's `obleff mep` gives; `char` at the new corner with its default grid target, and at each shipped
 corner with each netlist kind; `effort`), then checks them. `--layers 1` runs only what layer 1
 needs (the shipped corners), `--layers mep` only the minimum-energy bench, and so on. `obleff check --list-bounds`

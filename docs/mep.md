@@ -1,5 +1,19 @@
 # `obleff mep`: how the minimum-energy point is measured
 
+## The default supply range and the transient's abstol (since issue 42)
+The shunts (gmin, the DC abstol) are chosen once, at the lowest supply of the range, where the
+devices conduct least; until issue 42 the cycle's transient took that abstol at every supply, and
+`obleff mep --lib hd,hdll --cell inv_1 --temp 25` (the default range, 0.15..1.8 V) stopped with
+error 285 (hdll inv_1 at 1.01 V, hd at 0.94 V: abstol 1e-18 A, ngspice's "timestep too small ...
+initial timepoint"; `obleff mep --lib hdll --cell inv_1 --temp 25 --levels-of none --step 0.3` at
+68d4a6c: 1.05 V). From 0.6 V up the transient now takes the abstol char's arcs take there (1e-14 A,
+`currentTolerance`), below it the chosen one, so the decks below 0.6 V and their cache keys are
+unchanged. Measured (this machine, 2 jobs beside a CI run, 2026-12-18): the default range for both
+libraries in 240 s, hd 0.1900 V (Etot 2.7494e-16 J), hdll 0.1600 V (2.2252e-16 J), the same as with
+`--vdd-range 0.1:0.45`; Edyn / (C VDD^2) 1.00..1.24 (hd) and 0.98..1.22 (hdll) over the 50 switching
+supplies. The landing check and `scripts/regen_samples.sh` now run mep over the default range, and
+`.ci/run` runs the issue's case (`tests/fixtures/cases/c-mep-range`, scripts/cases.sh).
+
 ## Junctions (since issue 36)
 Every device now has junction geometry (docs/junctions.md): the layout's on extracted netlists,
 the kit's schematic convention (0.29 um of diffusion each side) on plain ones; before, BSIM4 gave
