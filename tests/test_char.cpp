@@ -15,6 +15,10 @@
 #include "liberty/reader.hpp"
 #include "support.hpp"
 
+#include "util/process.hpp"
+#include "char/char_store.hpp"
+#include "verify/reference_arc.hpp"
+#include "verify/reference_netlist.hpp"
 #include "verify/unproven.hpp"
 
 #include <gtest/gtest.h>
@@ -351,4 +355,74 @@ TEST(Char, StressParametersSpeedThePullUpAndAreKeptApart) {
   EXPECT_LT(riseWith, 0.95 * riseWithout) << riseWith << " " << riseWithout;
   EXPECT_GT(riseWith, 0.70 * riseWithout) << riseWith << " " << riseWithout;
   EXPECT_LT(std::abs(fallWith / fallWithout - 1), std::abs(riseWith / riseWithout - 1)) << fallWith << " " << fallWithout;
+}
+
+// Issue 43: an input with several sensitising states gets one timing group per state, with its
+// `when` and `sdf_cond`, each the cell's own delay in that state, and OpenSTA times a cell whose
+// side inputs are tied to constants by the group of that state (it disables the others). hd
+// o21ai_2's B1 at 1.8 V, char's cell on a 3x3 table given as index points, written as char
+// writes it: before, one group (A1=1, A2=0) stood for all three states. The groups' cell_fall at
+// the middle point differ (the pull-down through one or two parallel A nfets), so taking another
+// state's group shows.
+TEST(Char, EachSensitisingStateHasItsOwnGroupAndOpenStaTakesTheTiedOne) {
+  test::SimFixture fx("char_states");
+  const CellLibrary& hd = test::kit().library("hd");
+  const std::string name = "sky130_fd_sc_hd__o21ai_2";
+  Corner corner;
+  corner.vdd = 1.8;
+  corner.thresholds = libraryThresholds(hd);
+  CharOptions opt;
+  opt.grid.fixedSlews = geometricAxis(6e-12, 1.5e-9, 3);
+  opt.grid.fixedLoads = geometricAxis(0.1e-15, 50e-15, 3);
+  LibertyCell cell = characterizeCell(hd, libraryNetlist(hd).cell(name), corner, opt, 50e-15, fx.ctx, nullptr);
+  const std::string dir = test::scratchDir("char_states"), lib = dir + "/states.lib";
+  writeFileAtomic(lib, writeLibertyHeader(headerModel("obleff_states", corner, "test")) + writeTableTemplates(cell) +
+                           writeLibertyCell(cell) + writeLibertyFooter());
+  LibertyLibrary model = libraryModel(readLibertyFile(lib).library, lib);
+  const LibertyCell* written = findCell(model, name);
+  ASSERT_NE(written, nullptr);
+  ReferenceCircuit ref = readReferenceCircuit(referenceCellOf(hd, name));
+  struct State { std::string when, sdf; int a1, a2; };
+  const std::vector<State> states = {{"A1&!A2", "A1 == 1'b1 && A2 == 1'b0", 1, 0},
+                                     {"!A1&A2", "A1 == 1'b0 && A2 == 1'b1", 0, 1},
+                                     {"A1&A2", "A1 == 1'b1 && A2 == 1'b1", 1, 1}};
+  std::map<std::string, double> fall;
+  for (const auto& st : states) {
+    SCOPED_TRACE(st.when);
+    const TimingGroup* g = nullptr;
+    int groups = 0;
+    for (const auto& t : findPin(*written, "Y")->timing)
+      if (t.relatedPin == "B1") {
+        ++groups;
+        if (t.when == st.when) g = &t;
+      }
+    EXPECT_EQ(groups, 3);
+    ASSERT_NE(g, nullptr);
+    EXPECT_EQ(g->sdfCond, st.sdf);
+    const TableModel& t = *g->cellFall;
+    const size_t i = t.index1.size() / 2, j = t.index2.size() / 2;
+    const double slew = t.index1[i], load = t.index2[j];
+    fall[st.when] = t.values[i][j];
+    // The group is the cell's own delay in its state: a direct run of the check's reference
+    // bench there gives it within the on-grid bound.
+    auto d = simulateReferenceArc(ref, {"B1", "Y", {{"A1", st.a1}, {"A2", st.a2}}, "B1_to_Y"}, corner, {{slew, load}},
+                                  fx.ctx);
+    EXPECT_LE(std::abs(d.at(0).cellFall / t.values[i][j] - 1), 0.005) << d.at(0).cellFall << " s against " << t.values[i][j];
+    // OpenSTA with A1 and A2 tied as the state ties them times B1 -> Y by this group.
+    writeFileAtomic(dir + "/top.v", fmt::format("module top (input a, output z);\n  {} u1 (.A1(1'b{}), .A2(1'b{}), "
+                                                ".B1(a), .Y(z));\nendmodule\n", name, st.a1, st.a2));
+    auto [rc, log] = runCommand(fmt::format("OBLEFF_LIB={} OBLEFF_NETLIST={} OBLEFF_SLEW={:.9g} OBLEFF_LOAD={:.9g} sta "
+                                            "-no_init -no_splash -exit {}",
+                                            lib, dir + "/top.v", slew * 1e9, load * 1e12,
+                                            test::casePath("sta_when/sta_when.tcl")));
+    ASSERT_EQ(rc, 0) << log;
+    EXPECT_EQ(log.find("Warning"), std::string::npos) << log;
+    auto at = log.find("OBLEFF_STA rise ");
+    ASSERT_NE(at, std::string::npos) << log;
+    double sta = std::stod(log.substr(at + 16)) * 1e-9;   // input rise: Y falls (negative_unate)
+    EXPECT_NEAR(sta / t.values[i][j], 1, 1e-4) << log;
+  }
+  // The states differ beyond the on-grid bound: a group of another state would be caught above.
+  EXPECT_GT(fall["A1&!A2"] / fall["A1&A2"] - 1, 0.02) << fall["A1&!A2"] << " against " << fall["A1&A2"];
+  EXPECT_GT(fall["!A1&A2"] / fall["A1&A2"] - 1, 0.02) << fall["!A1&A2"] << " against " << fall["A1&A2"];
 }

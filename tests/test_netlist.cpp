@@ -6,6 +6,7 @@
 #include "kit/twins.hpp"
 #include "support.hpp"
 #include "util/error.hpp"
+#include <set>
 #include "util/text.hpp"
 
 #include <gtest/gtest.h>
@@ -160,6 +161,53 @@ TEST(Arcs, NonUnateArcsSplitByWhen) {
   int tri = 0;
   for (const auto& a : einv) tri += a.isThreeState();
   EXPECT_EQ(tri, 2);
+}
+
+// An input with several sensitising states gives one arc per state, each with its `when`, whether
+// or not the sense changes (issue 43: o21ai_2's B1 was one table, with A1=1 A2=0, for all three
+// states); one state gives one arc without `when`. For every mission cell of both libraries the
+// arcs of an input hold each sensitising state of the function once.
+TEST(Arcs, EverySensitisingStateHasItsOwnArc) {
+  const auto& hd = libraryNetlist(test::kit().library("hd"));
+  auto o21 = enumerateArcs(recogniseFunction(hd.cell("sky130_fd_sc_hd__o21ai_2")));
+  std::vector<std::string> b1;
+  for (const auto& a : o21)
+    if (a.relatedPin == "B1") {
+      b1.push_back(a.when);
+      EXPECT_EQ(a.timingSense, "negative_unate");
+      EXPECT_EQ(a.sensitisingWhen, a.when);
+    } else {
+      EXPECT_TRUE(a.when.empty()) << a.name();   // A1 and A2: one state each (B1=1, the other A low)
+    }
+  EXPECT_EQ(b1, (std::vector<std::string>{"A1&!A2", "!A1&A2", "A1&A2"}));
+  for (const char* lib : {"hd", "hdll"}) {
+    const CellLibrary& L = test::kit().library(lib);
+    for (const auto& name : readCellList(test::casePath("cells.txt"))) {
+      const Subckt& cell = libraryNetlist(L).cell(L.fullCellName(name));
+      CellFunction f = recogniseFunction(cell);
+      auto arcs = enumerateArcs(f);
+      for (size_t i = 0; i < f.inputs.size(); ++i) {
+        std::set<std::map<std::string, int>> states;
+        size_t n = 0;
+        for (const auto& a : arcs)
+          if (a.relatedPin == f.inputs[i] && !a.isThreeState()) {
+            states.insert(a.sideInputs);
+            ++n;
+          }
+        size_t sensitising = 0;
+        for (unsigned v = 0; v < (1u << f.inputs.size()); ++v) {
+          if (v >> i & 1) continue;
+          Logic lo = f.eval(v), hi = f.eval(v | (1u << i));
+          bool driven = (lo == Logic::Zero || lo == Logic::One) && (hi == Logic::Zero || hi == Logic::One);
+          sensitising += driven && lo != hi;
+        }
+        EXPECT_EQ(states.size(), n) << cell.name << " " << f.inputs[i];   // no state twice
+        EXPECT_EQ(n, sensitising) << cell.name << " " << f.inputs[i];
+        for (const auto& a : arcs)
+          if (a.relatedPin == f.inputs[i] && !a.isThreeState()) EXPECT_EQ(a.when.empty(), n == 1) << a.name();
+      }
+    }
+  }
 }
 
 // hd and hdll inv_1 both switch in ngspice through the project's own netlist writer.

@@ -58,9 +58,11 @@ std::vector<TimingArc> enumerateArcs(const CellFunction& f) {
         if (j != i) side[f.inputs[j]] = static_cast<int>(v >> j & 1);
       return side;
     };
-    bool allSame = !senses.empty();
-    for (const auto& s : senses) allSame = allSame && s.second == senses.front().second;
-    if (allSame) {
+    // One sensitising state: one group, without `when`. Several (o21ai_2's B1 with A1 and A2 in
+    // three states): one group per state, each with its `when`, whether or not the sense changes
+    // (issue 43: one table for every state was up to 93 % off a direct run in another state at
+    // the minimum-energy corner, and 31 % optimistic in one).
+    if (senses.size() == 1) {
       TimingArc a;
       a.relatedPin = f.inputs[i];
       a.pin = f.output;

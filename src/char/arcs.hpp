@@ -27,9 +27,9 @@ struct TimingArc {
   std::string name() const;              // A_to_Y, or A_to_Y__when_B for a split
 };
 
-// Every arc of the function. Unate arcs with several sensitising states are simulated
-// in the first state (in vector order); arcs whose sense depends on the state are
-// split into one unate arc per state, each with its `when`.
+// Every arc of the function: an input with one sensitising state gives one arc (no `when`);
+// an input with several, one unate arc per state, each with its `when` (in vector order),
+// whether its sense depends on the state (xnor2_1) or not (o21ai_2's B1).
 std::vector<TimingArc> enumerateArcs(const CellFunction& f);
 
 // A new corner: process section of sky130.lib.spice, supply, temperature, thresholds.

@@ -86,7 +86,9 @@ hd** at 25 C, each library at its own minimum-energy supply (with junction geome
 device, issue 36: hd 0.19 V, hdll 0.16 V, overall EDP hdll/hd 2.261; before it, hd 0.20 V, hdll
 0.18 V, 2.255; 1.616 without stress). The flip to `either` near -39 C that session 8 found rested
 on BSIM4's fixed junction current at -40 C and has not been re-measured. The extracted netlists'
-comparison (`compare --netlist extracted`) was not run to its end for the sample.
+comparison (`compare --netlist extracted`) was not run to its end for the sample. Since issue 43 a
+cell's FO4 delay and energy average every sensitising state of its arcs (o21ai_2's and a21oi_1's B1
+gained two states, mux2i_1's A0 and A1 one each); the verdict has not been run again since.
 
 ## What misses the specification's figures
 

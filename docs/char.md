@@ -17,8 +17,23 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
 - The function comes from the transistor netlist (switch-level evaluation) and is checked against
   the kit's functional Verilog model over every input vector (Icarus, with the kit's
   `primitives.v`; Yosys cannot read the UDPs the models use). A mismatch stops the cell.
-- Non-unate arcs (xnor2, mux2i's select) are one timing group per sensitising side-input state,
-  each unate, with `when` and `sdf_cond`.
+- An input with several sensitising side-input states has one timing group (and one
+  `internal_power` group) per state, each unate, with `when` and `sdf_cond`: the non-unate ones
+  (xnor2, mux2i's select) and, since issue 43, the unate ones too (o21ai_2's and a21oi_1's B1 in
+  three states, mux2i_1's A0 and A1 in two). An input with one sensitising state has one group,
+  without `when`. Before issue 43 a unate input was characterised in its first state alone and
+  its one table stood for every state: at the minimum-energy corner other states lay up to 93 %
+  off it (hd o21ai_2 B1 with A1 = A2 = 1) and a table was 31 % optimistic (hd mux2i_1 A0 with
+  A1 = 1), as issue 43 reports. OpenSTA disables a conditional group whose `when` is
+  false under the netlist's constants, so a cell with tied side inputs is timed by its own
+  state's table (`Char.EachSensitisingStateHasItsOwnGroupAndOpenStaTakesTheTiedOne`); with no
+  constants it times every state and takes the worst. Measured (hdll o21ai_2 at 0.16 V, tt 25 C,
+  2026-12-18, each group on the 16 points of issue 40's set against the check's reference bench
+  in its own state): B1 when A1&!A2 15x11, worst 2.61 %; when !A1&A2 13x9, 3.85 %; when A1&A2
+  13x9, 3.82 %; the cell's arcs cost 2290 points against 1436 with B1 in one state. hd mux2i_1
+  at 0.19 V: A0 when A1&!S 17x12, worst 3.27 %, and at the issue's point (slew 14.9 ms, 0.55 fF)
+  `cell_rise` 1.5059 ms against a run of 1.5149 ms (0.59 %; the one table gave 1.037 ms, 31.4 %
+  optimistic); A1 when A0&S 0.59 % there; the cell's arcs 2598 points against 1529.
 
 ## One point
 - `templates/arc_delay.sp`: the related pin ramps (a linear PWL cut into 100 segments, so that a
