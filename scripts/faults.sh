@@ -25,7 +25,7 @@ fi
 cache=$(realpath -m "$1") out=$(realpath -m "$2") jobs=${3:-$(nproc)}
 # The fixed list, in the order of the specification: every design runs all of them.
 faults=(rise_fall_swapped unit_off_by_1000 timing_sense_flipped length_doubled cin_of_hdll_from_hd_twin
-        energy_integral_half_cycle stress_dropped)
+        energy_integral_half_cycle stress_dropped max_capacitance_time_unit)
 # The landing check's own command (scripts/test.sh), less its layers, out and cache.
 check_args=(--libs hd,hdll --sample tests/cases/check_sample.txt --vdd mep --temp 25)
 

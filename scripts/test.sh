@@ -27,7 +27,7 @@ build/obleff check --libs hd,hdll --sample tests/cases/check_sample.txt \
   tee "$scratch/check.log"
 echo "test: the check took $(( $(date +%s) - start )) s on ${OBLEFF_JOBS:-$(nproc)} jobs; report $scratch/check/report.md" >&2
 # The planted faults: each a patch on a copy of the sources, caught by the same check's steps on
-# the same sample and cache (scripts/faults.sh); it ends on `faults: N of 7 caught`.
+# the same sample and cache (scripts/faults.sh); it ends on `faults: N of 8 caught`.
 start=$(date +%s)
 scripts/faults.sh "$scratch/check-cache" "$scratch/faults" "${OBLEFF_JOBS:-$(nproc)}" 2>&1 | tee "$scratch/faults.log"
 echo "test: the planted faults took $(( $(date +%s) - start )) s on ${OBLEFF_JOBS:-$(nproc)} jobs; table $scratch/faults/faults.md" >&2

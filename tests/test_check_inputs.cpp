@@ -9,6 +9,10 @@
 #include "util/text.hpp"
 #include "verify/accuracy.hpp"
 #include "verify/consumers.hpp"
+#include "verify/limits.hpp"
+#include "liberty/writer.hpp"
+#include "kit/corner.hpp"
+#include "kit/liberty_ast.hpp"
 #include "verify/playback.hpp"
 
 #include <gtest/gtest.h>
@@ -122,5 +126,117 @@ TEST(CheckInputs, LayerOneMatchesTimingGroupsByTheLogicOfTheirWhen) {
     pin(shipped, "Y").timing.front().when = shippedWhen;
     if (matches) EXPECT_FALSE(compareWithShipped(ours, shipped, false).empty());
     else expectError([&] { compareWithShipped(ours, shipped, false); }, 758, "when");
+  }
+}
+
+namespace {
+// The committed hd sample with its text edited on a copy (the fixture stays as it is): each
+// `replace` pair once, in order; "" as the new text drops the line holding the old.
+std::string editedSample(const std::string& name, const std::vector<std::pair<std::string, std::string>>& edits) {
+  std::string text = readFile(test::casePath("liberty/obleff_hd_tt_25C_0.190v_jct.lib"));
+  for (const auto& [from, to] : edits) {
+    auto at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    if (at == std::string::npos) continue;
+    if (to.empty()) {
+      auto begin = text.rfind('\n', at) + 1, end = text.find('\n', at);
+      text.erase(begin, end - begin + 1);
+    } else {
+      text.replace(at, from.size(), to);
+    }
+  }
+  std::string p = test::scratchDir("written_limits") + "/" + name + ".lib";
+  writeFileAtomic(p, text);
+  return p;
+}
+LibertyHeader shippedHd() {
+  const std::string p = test::kit().library("hd").shippedLibertyPath("tt_025C_1v80");
+  static LibertyHeader h = readLibertyHeader(readLibertyFile(p).library, "hd", p);
+  return h;
+}
+} // namespace
+
+// Issue 44: each written output pin's max_transition and max_capacitance are read back against
+// the last index of its own tables, and the header against the shipped one. The committed
+// sample passes; one pin's limit just past 0.01 % either way fails while the others pass (and
+// just inside passes); every limit 1000 times too small (the issue's slip), a limit missing, a
+// threshold or the derate changed or missing each fail, naming what.
+TEST(CheckInputs, WrittenLimitsAreTheTablesLastIndexAndTheHeaderTheShippedOne) {
+  const std::string sample = test::casePath("liberty/obleff_hd_tt_25C_0.190v_jct.lib");
+  WrittenLimits clean = readWrittenLimits(sample, shippedHd());
+  EXPECT_EQ(clean.pins, 3);   // inv_1 Y, nand3_1 Y, xnor2_1 Y
+  EXPECT_EQ(clean.worstTransition, 0);
+  EXPECT_EQ(clean.worstCapacitance, 0);
+  EXPECT_EQ(clean.worstHeader, 0);
+  for (const auto& f : writtenLimitsFindings(sample, shippedHd(), "sample")) EXPECT_TRUE(f.ok) << f.what << " " << f.value;
+  const Bound& b = boundOf(BoundId::WrittenLimits);
+  // One pin (the first: inv_1 Y) just past and just inside, on either side.
+  for (auto [factor, pass] : {std::pair{1.0002, false}, {0.9998, false}, {1.00005, true}, {0.99995, true}}) {
+    std::string v = fmt::format("{:.9g}", 0.08889718 * factor);
+    WrittenLimits w = readWrittenLimits(editedSample("cap_" + v, {{"max_capacitance : 0.08889718;", "max_capacitance : " + v + ";"}}),
+                                        shippedHd());
+    EXPECT_EQ(b.passes(w.worstCapacitance), pass) << v << ": " << w.capacitanceAt;
+    EXPECT_NE(w.capacitanceAt.find("sky130_fd_sc_hd__inv_1 Y max_capacitance"), std::string::npos) << w.capacitanceAt;
+    EXPECT_EQ(w.worstTransition, 0);   // the other limit and the other pins untouched
+    std::string t = fmt::format("{:.9g}", 1.74105e+07 * factor);
+    WrittenLimits u = readWrittenLimits(editedSample("slew_" + t, {{"max_transition : 1.74105e+07;", "max_transition : " + t + ";"}}),
+                                        shippedHd());
+    EXPECT_EQ(b.passes(u.worstTransition), pass) << t << ": " << u.transitionAt;
+    EXPECT_EQ(u.worstCapacitance, 0);
+  }
+  // The issue's slip: every max_capacitance 1000 times too small.
+  std::vector<std::pair<std::string, std::string>> all(3, {"max_capacitance : 0.08889718;", "max_capacitance : 8.889718e-05;"});
+  auto slip = writtenLimitsFindings(editedSample("slip", all), shippedHd(), "slip");
+  ASSERT_EQ(slip.size(), 3u);
+  EXPECT_TRUE(slip[0].ok);
+  EXPECT_FALSE(slip[1].ok);
+  EXPECT_EQ(slip[1].what, "slip max_capacitance");
+  EXPECT_NE(slip[1].value.find("99.90 %"), std::string::npos) << slip[1].value;
+  EXPECT_TRUE(slip[2].ok);
+  // A limit missing from one pin.
+  WrittenLimits missing = readWrittenLimits(editedSample("missing", {{"max_transition : 1.74105e+07;", ""}}), shippedHd());
+  EXPECT_FALSE(b.passes(missing.worstTransition));
+  EXPECT_NE(missing.transitionAt.find("missing"), std::string::npos) << missing.transitionAt;
+  // The header: a threshold just past and just inside, the derate, one missing.
+  for (auto [line, to, pass] : {std::tuple{"input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 50.011;", false},
+                                {"input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 50.004;", true},
+                                {"slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : 79.99;", false},
+                                {"slew_derate_from_library : 1;", "slew_derate_from_library : 0.6;", false},
+                                {"output_threshold_pct_fall : 50;", "", false}}) {
+    WrittenLimits h = readWrittenLimits(editedSample(std::string("header_") + (to[0] ? to : "none"), {{line, to}}), shippedHd());
+    EXPECT_EQ(b.passes(h.worstHeader), pass) << to << ": " << h.headerAt;
+    std::string attr = std::string(line).substr(0, std::string(line).find(' '));
+    EXPECT_NE(h.headerAt.find(attr), std::string::npos) << h.headerAt;
+  }
+}
+
+// The limit is the greatest last index over a pin's tables, whichever table holds it and in
+// whichever order the groups stand: a pin whose cell_fall ends at a larger load than its
+// cell_rise is judged against the larger, in both orders; a limit at the smaller fails.
+TEST(CheckInputs, AWrittenLimitIsTheGreatestLastIndexOfThePinsTablesInEitherOrder) {
+  const std::string p = test::casePath("liberty/obleff_hd_tt_25C_0.190v_jct.lib");
+  LibertyLibrary lib = libraryModel(readLibertyFile(p).library, p);
+  LibertyCell inv = *findCell(lib, "sky130_fd_sc_hd__inv_1");
+  LibertyPin& y = pin(inv, "Y");
+  ASSERT_EQ(y.timing.size(), 1u);
+  TimingGroup second = y.timing.front();
+  for (auto* t : {&second.cellRise, &second.cellFall, &second.riseTransition, &second.fallTransition})
+    if (*t) (*t)->index2.back() *= 1.5;   // the second group's tables end at 1.5x the first's load
+  const double small = y.timing.front().cellRise->index2.back(), large = second.cellRise->index2.back();
+  for (bool secondFirst : {false, true}) {
+    LibertyCell c = inv;
+    LibertyPin& out = pin(c, "Y");
+    if (secondFirst) out.timing.insert(out.timing.begin(), second);
+    else out.timing.push_back(second);
+    for (auto [limit, pass] : {std::pair{large, true}, {small, false}}) {
+      out.maxCapacitance = limit;
+      LibertyLibrary one = lib;
+      one.cells = {c};
+      std::string path = test::scratchDir("written_limits") + fmt::format("/order_{}_{}.lib", secondFirst, pass);
+      writeFileAtomic(path, writeLibertyHeader(one) + writeTableTemplates(c) + writeLibertyCell(c) + writeLibertyFooter());
+      WrittenLimits w = readWrittenLimits(path, shippedHd());
+      EXPECT_EQ(boundOf(BoundId::WrittenLimits).passes(w.worstCapacitance), pass)
+          << (secondFirst ? "larger first" : "larger last") << ": " << w.capacitanceAt;
+    }
   }
 }

@@ -283,11 +283,11 @@ std::string faultsCopy(const std::string& name, const std::string& patch, const 
 // The fixed list of the specification, each patch present, saying on its first line that it is
 // a deliberate test bug, naming its layers and the rows that must catch it, and applying to the
 // sources as they stand (git apply --check: nothing is changed).
-TEST(Faults, TheSevenPatchesApplyAndSayWhatMustCatchThem) {
+TEST(Faults, TheEightPatchesApplyAndSayWhatMustCatchThem) {
   auto list = faultList();
   EXPECT_EQ(list, (std::vector<std::string>{"rise_fall_swapped", "unit_off_by_1000", "timing_sense_flipped",
                                             "length_doubled", "cin_of_hdll_from_hd_twin", "energy_integral_half_cycle",
-                                            "stress_dropped"}));
+                                            "stress_dropped", "max_capacitance_time_unit"}));
   for (const auto& f : list) {
     std::string p = std::string(OBLEFF_SOURCE_DIR) + "/tests/faults/" + f + ".patch";
     std::string text = obleff::readFile(p);

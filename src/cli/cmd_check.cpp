@@ -26,6 +26,7 @@
 #include "verify/accuracy.hpp"
 #include "verify/bounds.hpp"
 #include "verify/consumers.hpp"
+#include "verify/limits.hpp"
 #include "verify/layer1.hpp"
 #include "verify/path_check.hpp"
 #include "verify/playback.hpp"
@@ -348,6 +349,10 @@ void runCheck(const CheckCommand& o) {
             for (auto& f : consumersAccept(ours.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_" + sc.name,
                                            mapCells))
               findings.push_back(f);
+          // The file as written: its output pins' limits against its own tables, its header against the kit's.
+          for (auto& f : writtenLimitsFindings(ours.path, readLibertyHeader(sf.library, lib->name, shippedPath),
+                                               fmt::format("layer 1 {} {} {} written", lib->name, sc.name, kind)))
+            findings.push_back(f);
         }
         for (const auto& [k, sum] : byNetlist.begin()->second) {
           sideBySide += fmt::format("| {} | {} | {} |", lib->name, sc.name, k);
@@ -423,6 +428,15 @@ void runCheck(const CheckCommand& o) {
     // shipped corners are characterised for).
     for (auto& f : consumersAccept(nc.path, lib->cellPrefix, dir + "/consumers_" + lib->name + "_new", sample))
       findings.push_back(f);
+    // The file as written: its output pins' limits against its own tables, its header against the
+    // kit's (the shipped tt_025C_1v80 header: the kit's corners share their thresholds).
+    {
+      const std::string shippedPath = lib->shippedLibertyPath("tt_025C_1v80");
+      for (auto& f : writtenLimitsFindings(nc.path, readLibertyHeader(readLibertyFile(shippedPath).library, lib->name,
+                                                                      shippedPath),
+                                           fmt::format("layer 2 {} written", lib->name)))
+        findings.push_back(f);
+    }
     // The timed path: one stage per fan-out of PathSpec, cycling through the sample's
     // combinational cells.
     const PathSpec pathSpec;

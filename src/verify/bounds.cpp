@@ -101,6 +101,14 @@ const std::vector<Bound>& boundTable() {
       {BoundId::VerdictBand, "verdict_band",
        "compare: abs(EDP ratio - 1) within which the answer is either library", "value", {K::Ratio}, -kOpen, 0.05, 0, 0,
        "", true, "closer than 5 % the twins' energy-delay products do not decide"},
+      {BoundId::WrittenLimits, "written_limits",
+       "a written Liberty read back: each output pin's max_transition and max_capacitance against the last index_1 "
+       "and index_2 of its own tables; the header's thresholds and slew_derate_from_library against the library's "
+       "shipped header",
+       "worst", {K::Transition, K::Capacitance, K::Ratio}, -kOpen, 1e-4, 0, 0, "", true,
+       "docs/char.md, \"Index grids\": the limits are the tables' last index, the thresholds the shipped header's; "
+       "both sides are written with 7 digits from the same number, so 0.01 % is 1000x their rounding (issue 44: a "
+       "max_capacitance 1000 times too small passed)"},
   };
   return table;
 }

@@ -35,6 +35,7 @@ enum class BoundId {
   EffortTextbook,
   LogicLevel,
   VerdictBand,
+  WrittenLimits,
 };
 
 // A figure passes when lower(reference) <= value <= upper(reference). The reference is

@@ -175,7 +175,10 @@ Two transients per point, each from its own DC operating point (as for combinati
   its timing tables (`setDesignLimits`, `src/liberty/model.hpp`): past them every reader
   extrapolates. The shipped libraries set `max_capacitance` so, but `max_transition` to the
   largest transition value of the tables (hd inv_1 at tt_025C_1v80: 1.49835 ns, its last
-  index_1 1.5 ns).
+  index_1 1.5 ns). `obleff check` reads every Liberty it writes back and compares each output
+  pin's two limits with its own tables, and the header's thresholds and derate with the kit's
+  (`written_limits`, 0.01 %; issue 44: a `max_capacitance` written 1000 times too small had
+  passed every test).
 - `--index-from CORNER` (e.g. `tt_025C_1v80`): each cell is simulated at the index points of
   its own table in the library's shipped Liberty of that corner, with no refinement (the
   convergence rerun still runs); `max_capacitance` is that table's last load. What `check`

@@ -76,6 +76,7 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 | 2 SDF | OpenSTA again after writing its SDF and reading it back | <= 0.1 % | SDF written with 6 digits |
 | 2 power tables | `rise_power`/`fall_power` and the input pins' `input_rise_power`/`input_fall_power` against the same direct runs (on-grid, off-grid) | 0.5 % / 5 % | as the timing tables; errors against a tenth of the C.VDD^2/2 switched beside the edge (energies pass through zero); each edge's energy is integrated until its switching is done, not over the hold (docs/power.md) |
 | 2 leakage | `leakage_power` per state against the DC points of those direct runs | <= 2 % | the power issue |
+| 1, 2 written limits | every Liberty the check writes (the new corner's, each shipped corner's of each netlist kind), read back: each output pin's `max_transition` and `max_capacitance` against the last index_1 and index_2 of its own tables (the largest over them), and the header's delay and slew thresholds and `slew_derate_from_library` against the library's shipped header | worst <= 0.01 % | docs/char.md, "Index grids" (the limits are the tables' last index); issue 44: a `max_capacitance` 1000 times too small passed every test |
 | 2 chain power | OpenSTA `report_power` of the timed chain (activity 1 per half cycle, tied pins given their constant) against the supply energy of one ngspice run of the chain over a full input cycle | <= 5 % | measured 0.15 % / 0.14 % at 1.8 V; the off-grid bound of the tables STA reads |
 | 3 | effort playback at held-out loads | 2 x training residual + 0.5 % per arc and edge | docs/effort.md |
 | consumers | OpenSTA reads every Liberty, SPEF and SDF; Yosys maps tests/cases/adder4.v onto each Liberty with only its cells | no line starting with Warning or Error | the issue |
@@ -99,7 +100,7 @@ the patch's `--layers`) in a folder of its own with the landing check's cache, a
 fault is caught only when the check stops on error 713 (checks outside their bounds) and every `Expect:` row is
 in its report; a patch that no longer applies, a copy that does not build, a check that stops on any other error,
 or a report without the rows is a fault not caught, and fails CI. It writes `faults.md` (fault, expected rows, the
-rows found) and ends on `faults: N of 7 caught`.
+rows found) and ends on `faults: N of 8 caught`.
 
 | fault | breaks | caught by (each library it touches) |
 |---|---|---|
@@ -110,6 +111,7 @@ rows found) and ends on `faults: N of 7 caught`.
 | Cin of an hdll cell taken from its hd twin (`cin_of_hdll_from_hd_twin`) | after char writes both libraries, hdll nor2_1's input capacitances replaced by hd nor2_1's | layer 2 on-grid capacitance > 2 % on hdll nor2_1 |
 | the energy integral over half the cycle (`energy_integral_half_cycle`) | the MEP bench integrates the output's fall only | `mep <lib> inv_1 Edyn/(C VDD^2), least` < 0.85 |
 | one device's layout stress parameters dropped in what char simulates (`stress_dropped`) | buf_1's output pfet MMIP2 with sa = sb = sd = 0 in `libraryNetlist` | layer 2 on-grid cell_rise or rise_transition > 0.5 % on buf_1 A_to_X |
+| a limit in the wrong unit (`max_capacitance_time_unit`, issue 44) | every output pin's `max_capacitance` divided by the time unit, not the capacitance unit: 1000 times too small | layer 2 written max_capacitance > 0.01 % (the written limit read back against the last index_2 of the pin's own tables) |
 
 Faults 4 and 7 change what char simulates; they can be caught only because the check's timing runs do not read
 it (below). `scripts/fault.sh` runs one more patch the same way through the unit tests (ctest
@@ -184,3 +186,4 @@ requires this copy to equal it, so the page cannot drift from what the checks ap
 | effort_textbook | g of a single-stage arc, per edge against inv_1's, over the textbook's from the cell's own devices | ratio | value 0.95 x 1/n (n devices in the stack)..1.050 | an n-device stack is n x one device's resistance only while its devices are linear; velocity-saturated ones share VDS and the stack is no slower than one device: 1/n..1, 5 % either side for what the resistor picture leaves out (diffusion capacitance, slew); enforced from 1.2 V (the picture holds above threshold) |
 | logic_level | a resting output's distance from its rail, as a fraction of VDD | level | value <= 10.00 % | char/levels.hpp: the one criterion mep's floor and char's resting levels share |
 | verdict_band | compare: abs(EDP ratio - 1) within which the answer is either library | ratio | value <= 5.00 % | closer than 5 % the twins' energy-delay products do not decide |
+| written_limits | a written Liberty read back: each output pin's max_transition and max_capacitance against the last index_1 and index_2 of its own tables; the header's thresholds and slew_derate_from_library against the library's shipped header | transition, capacitance, ratio | worst <= 0.01 % | docs/char.md, "Index grids": the limits are the tables' last index, the thresholds the shipped header's; both sides are written with 7 digits from the same number, so 0.01 % is 1000x their rounding (issue 44: a max_capacitance 1000 times too small passed) |
