@@ -30,9 +30,11 @@
 {{dut_subckt}}
 Vvpwr vpwr 0 {vdd}
 Vvgnd vgnd 0 0
-* The input ramp is linear, cut into equal segments: each corner of the PWL is a
+* The input edge is the corner's driver waveform (src/char/waveform.cpp; a linear ramp cut into
+* equal segments for a corner without one): each corner of the PWL is a
 * breakpoint ngspice must step on, so a slow ramp is resolved without a small step cap
 * over the whole hold.
+{{in_shape_params}}
 Vin in 0 pwl({{in_ramp}})
 Xdut {{dut_pins}} {{dut_cell}}
 Cload out 0 {cload}
@@ -48,7 +50,7 @@ alterparam t1 = {{t1}}
 alterparam thold = {{thold}}
 alterparam vstart = {{in_v1start}}
 alterparam vend = {{in_v1end}}
-reset
+{{in_shape1}}reset
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran delay1 trig v(in) val={{in_th1}} {{in_edge1}}=1 targ v(out) val={{out_th1}} {{out_edge1}}=1
 meas tran trans1 trig v(out) val={{out_slew_from1}} {{out_edge1}}=1 targ v(out) val={{out_slew_to1}} {{out_edge1}}=1
@@ -88,7 +90,7 @@ echo "OBLEFF {{point}} ivdd_after1 $&ivdd_after1"
 destroy all
 alterparam vstart = {{in_v1end}}
 alterparam vend = {{in_v1start}}
-reset
+{{in_shape2}}reset
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran delay2 trig v(in) val={{in_th2}} {{in_edge2}}=1 targ v(out) val={{out_th2}} {{out_edge2}}=1
 meas tran trans2 trig v(out) val={{out_slew_from2}} {{out_edge2}}=1 targ v(out) val={{out_slew_to2}} {{out_edge2}}=1

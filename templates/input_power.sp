@@ -15,6 +15,7 @@
 {{dut_subckt}}
 Vvpwr vpwr 0 {vdd}
 Vvgnd vgnd 0 0
+{{in_shape_params}}
 Vin in 0 pwl({{in_ramp}})
 Xdut {{dut_pins}} {{dut_cell}}
 Cload out 0 {{cload}}
@@ -25,7 +26,7 @@ alterparam tramp = {{tramp}}
 alterparam t1 = {{t1}}
 alterparam vstart = 0
 alterparam vend = {{vdd}}
-reset
+{{in_shape1}}reset
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran vout_before1 find v(out) at={{t1}}
 meas tran vout_after1 find v(out) at={{t_w2}}
@@ -42,7 +43,7 @@ echo "OBLEFF {{point}} ivdd_before1 $&ivdd_before1"
 destroy all
 alterparam vstart = {{vdd}}
 alterparam vend = 0
-reset
+{{in_shape2}}reset
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran vout_before2 find v(out) at={{t1}}
 meas tran vout_after2 find v(out) at={{t_w2}}

@@ -11,6 +11,7 @@
 {{subckts}}
 Vvpwr vpwr 0 {vdd}
 Vvgnd vgnd 0 0
+{{in_shape_params}}
 Vin in 0 pwl({{in_ramp}})
 {{instances}}
 {{wires}}
@@ -22,7 +23,7 @@ alterparam t1 = {{t1}}
 alterparam thold = {{thold}}
 alterparam vstart = 0
 alterparam vend = {{vdd}}
-reset
+{{in_shape1}}reset
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran delay_in_rise trig v(in) val={{in_th}} rise=1 targ v({{out_node}}) val={{out_th}} {{out_edge_for_rise}}=1
 meas tran vout_end1 find v({{out_node}}) at={{t_end}}
@@ -33,7 +34,7 @@ echo "OBLEFF {{point}} qvdd1 $&qvdd1"
 destroy all
 alterparam vstart = {{vdd}}
 alterparam vend = 0
-reset
+{{in_shape2}}reset
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran delay_in_fall trig v(in) val={{in_th}} fall=1 targ v({{out_node}}) val={{out_th}} {{out_edge_for_fall}}=1
 meas tran vout_end2 find v({{out_node}}) at={{t_end}}

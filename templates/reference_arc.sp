@@ -1,11 +1,12 @@
 * obleff reference arc deck (the layer-2 check's own bench): {{label}}
 * One edge of the related pin of one combinational arc a point, in its own transient from
-* its own DC operating point: the pin ramps linearly from vfrom to vto over tramp, starting
-* at tstart, the side inputs tied to the rails in the arc's sensitising state, the output
-* into a capacitor alone. The crossings of the output are timed in either direction (the
-* bench reads the direction from the levels it measures, not from the arc's sense); the
-* drive's charge over the edge gives the pin's capacitance. Written by
-* src/verify/reference_arc.cpp, which shares no netlist or deck code with char.
+* its own DC operating point: the pin goes from vfrom to vto over tramp, starting at tstart,
+* along the corner's driver edge (breakpoints w0..wN, set per edge) or linearly without one;
+* the side inputs tied to the rails in the arc's sensitising state, the output into a
+* capacitor alone. The crossings of the output are timed in either direction (the bench reads
+* the direction from the levels it measures, not from the arc's sense); the drive's charge
+* over the edge gives the pin's capacitance. Written by src/verify/reference_arc.cpp, which
+* shares no netlist or deck code with char.
 .lib "{{model_lib}}" {{process}}
 .temp {{temp}}
 .option {{sim_options}}
@@ -13,7 +14,8 @@
 {{subckt}}
 Vsupply vpwr 0 {vsupply}
 Vground vgnd 0 0
-Vdrive in 0 pwl(0 'vfrom' 'tstart' 'vfrom' 'tstart+tramp' 'vto')
+{{drive_params}}
+Vdrive in 0 pwl({{drive_pwl}})
 Xcell {{cell_nodes}} {{cell_name}}
 Cout out 0 {cout}
 .control
@@ -25,7 +27,7 @@ alterparam tramp = {{tramp}}
 alterparam vfrom = {{vfrom}}
 alterparam vto = {{vto}}
 alterparam cout = {{cout}}
-reset
+{{drive_shape}}reset
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran v_start find v(out) at={{tstart}}
 meas tran v_mid find v(out) at={{t_mid}}

@@ -22,6 +22,7 @@ Vvgnd vgnd 0 0
 * The input ramps are linear, cut into equal segments: each corner of the PWL is a
 * breakpoint ngspice must step on, so a slow ramp is resolved without a small step cap
 * over the whole hold.
+{{in_shape_params}}
 Vin in 0 pwl({{in_ramp}})
 Xdut {{dut_pins}} {{dut_cell}}
 Cload out 0 {cload}
@@ -48,7 +49,7 @@ alterparam vstart = {{in_v0}}
 alterparam vend = {{in_v1}}
 alterparam precharge_on = 1
 alterparam pull_on = 0
-reset
+{{in_shape1}}reset
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran delay1 trig v(in) val={{in_th1}} {{in_edge1}}=1 targ v(out) val={{out_th1}} {{out_edge1}}=1
 meas tran trans1 trig v(out) val={{out_slew_from1}} {{out_edge1}}=1 targ v(out) val={{out_slew_to1}} {{out_edge1}}=1
@@ -67,7 +68,7 @@ alterparam vstart = {{in_v1}}
 alterparam vend = {{in_v0}}
 alterparam precharge_on = 0
 alterparam pull_on = 1
-reset
+{{in_shape2}}reset
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran vout_before2 find v(out) at={{t1}}
 meas tran vout_end2 find v(out) at={{t_end}}

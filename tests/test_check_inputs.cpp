@@ -163,6 +163,15 @@ LibertyHeader shippedHd() {
 // threshold or the derate changed or missing each fail, naming what.
 TEST(CheckInputs, WrittenLimitsAreTheTablesLastIndexAndTheHeaderTheShippedOne) {
   const std::string sample = test::casePath("liberty/obleff_hd_tt_25C_0.190v_jct.lib");
+  // The sample's own limits as written (every pin of it has the same ends), read from its text.
+  const std::string text = readFile(sample);
+  auto written = [&](const std::string& attr) {
+    auto at = text.find(attr + " : ");
+    EXPECT_NE(at, std::string::npos) << attr;
+    return text.substr(at + attr.size() + 3, text.find(';', at) - at - attr.size() - 3);
+  };
+  const std::string cap = written("max_capacitance"), slew = written("max_transition");
+  const std::string capLine = "max_capacitance : " + cap + ";", slewLine = "max_transition : " + slew + ";";
   WrittenLimits clean = readWrittenLimits(sample, shippedHd());
   EXPECT_EQ(clean.pins, 3);   // inv_1 Y, nand3_1 Y, xnor2_1 Y
   EXPECT_EQ(clean.worstTransition, 0);
@@ -172,20 +181,21 @@ TEST(CheckInputs, WrittenLimitsAreTheTablesLastIndexAndTheHeaderTheShippedOne) {
   const Bound& b = boundOf(BoundId::WrittenLimits);
   // One pin (the first: inv_1 Y) just past and just inside, on either side.
   for (auto [factor, pass] : {std::pair{1.0002, false}, {0.9998, false}, {1.00005, true}, {0.99995, true}}) {
-    std::string v = fmt::format("{:.9g}", 0.08889718 * factor);
-    WrittenLimits w = readWrittenLimits(editedSample("cap_" + v, {{"max_capacitance : 0.08889718;", "max_capacitance : " + v + ";"}}),
+    std::string v = fmt::format("{:.9g}", std::stod(cap) * factor);
+    WrittenLimits w = readWrittenLimits(editedSample("cap_" + v, {{capLine, "max_capacitance : " + v + ";"}}),
                                         shippedHd());
     EXPECT_EQ(b.passes(w.worstCapacitance), pass) << v << ": " << w.capacitanceAt;
     EXPECT_NE(w.capacitanceAt.find("sky130_fd_sc_hd__inv_1 Y max_capacitance"), std::string::npos) << w.capacitanceAt;
     EXPECT_EQ(w.worstTransition, 0);   // the other limit and the other pins untouched
-    std::string t = fmt::format("{:.9g}", 1.74105e+07 * factor);
-    WrittenLimits u = readWrittenLimits(editedSample("slew_" + t, {{"max_transition : 1.74105e+07;", "max_transition : " + t + ";"}}),
+    std::string t = fmt::format("{:.9g}", std::stod(slew) * factor);
+    WrittenLimits u = readWrittenLimits(editedSample("slew_" + t, {{slewLine, "max_transition : " + t + ";"}}),
                                         shippedHd());
     EXPECT_EQ(b.passes(u.worstTransition), pass) << t << ": " << u.transitionAt;
     EXPECT_EQ(u.worstCapacitance, 0);
   }
   // The slip: every max_capacitance 1000 times too small.
-  std::vector<std::pair<std::string, std::string>> all(3, {"max_capacitance : 0.08889718;", "max_capacitance : 8.889718e-05;"});
+  std::vector<std::pair<std::string, std::string>> all(
+      3, {capLine, fmt::format("max_capacitance : {:.7g};", std::stod(cap) / 1000)});
   auto slip = writtenLimitsFindings(editedSample("slip", all), shippedHd(), "slip");
   ASSERT_EQ(slip.size(), 3u);
   EXPECT_TRUE(slip[0].ok);
@@ -194,7 +204,7 @@ TEST(CheckInputs, WrittenLimitsAreTheTablesLastIndexAndTheHeaderTheShippedOne) {
   EXPECT_NE(slip[1].value.find("99.90 %"), std::string::npos) << slip[1].value;
   EXPECT_TRUE(slip[2].ok);
   // A limit missing from one pin.
-  WrittenLimits missing = readWrittenLimits(editedSample("missing", {{"max_transition : 1.74105e+07;", ""}}), shippedHd());
+  WrittenLimits missing = readWrittenLimits(editedSample("missing", {{slewLine, ""}}), shippedHd());
   EXPECT_FALSE(b.passes(missing.worstTransition));
   EXPECT_NE(missing.transitionAt.find("missing"), std::string::npos) << missing.transitionAt;
   // The header: a threshold just past and just inside, the derate, one missing.

@@ -194,13 +194,17 @@ TEST(Grid, AnIntervalIsCheckedAtItsLogMiddleAndWhereLinearInterpolationIsWorst) 
       linearMiddle = linearMiddle || std::abs(x / (0.5 * (a + b)) - 1) < 0.01;
     }
     EXPECT_TRUE(logMiddle) << a << ".." << b;
-    if (b / a > kCheckSpacing) EXPECT_TRUE(linearMiddle) << a << ".." << b;
+    if (b / a > kCheckSpacing) {
+      EXPECT_TRUE(linearMiddle) << a << ".." << b;
+    }
     std::vector<double> withEnds = {a};
     withEnds.insert(withEnds.end(), c.begin(), c.end());
     withEnds.push_back(b);
     for (size_t k = 0; k + 1 < withEnds.size(); ++k) {
       EXPECT_LE(withEnds[k + 1] / withEnds[k], kCheckSpacing * 1.0001) << a << ".." << b;
-      if (k + 2 < withEnds.size()) EXPECT_GE(withEnds[k + 1] / withEnds[k], 1.01) << a << ".." << b;
+      if (k + 2 < withEnds.size()) {
+        EXPECT_GE(withEnds[k + 1] / withEnds[k], 1.01) << a << ".." << b;
+      }
     }
   }
   EXPECT_EQ(intervalCheckPoints(1.5, 3.0).size(), 1u);   // a narrow interval with no power of 4 inside: its log-middle
@@ -211,8 +215,9 @@ TEST(Grid, AnIntervalIsCheckedAtItsLogMiddleAndWhereLinearInterpolationIsWorst) 
   auto left = intervalCheckPoints(557.475e-9, 1.0 / 1024), right = intervalCheckPoints(1.0 / 1024, 51.7964e-3);
   for (double x : issue)
     if (std::abs(std::log(x) / std::log(kCheckSpacing) - std::round(std::log(x) / std::log(kCheckSpacing))) < 1e-9 &&
-        std::abs(x * 1024 - 1) > 0.01)
+        std::abs(x * 1024 - 1) > 0.01) {
       EXPECT_TRUE(std::count(left.begin(), left.end(), x) + std::count(right.begin(), right.end(), x) == 1) << x;
+    }
   EXPECT_THROW(intervalCheckPoints(2.0, 2.0), Error);
   EXPECT_THROW(intervalCheckPoints(0.0, 2.0), Error);
   // A cell pairs its axes' points in order, so its log-middle and linear middle are both checked.

@@ -204,7 +204,9 @@ TEST(Arcs, EverySensitisingStateHasItsOwnArc) {
         EXPECT_EQ(states.size(), n) << cell.name << " " << f.inputs[i];   // no state twice
         EXPECT_EQ(n, sensitising) << cell.name << " " << f.inputs[i];
         for (const auto& a : arcs)
-          if (a.relatedPin == f.inputs[i] && !a.isThreeState()) EXPECT_EQ(a.when.empty(), n == 1) << a.name();
+          if (a.relatedPin == f.inputs[i] && !a.isThreeState()) {
+            EXPECT_EQ(a.when.empty(), n == 1) << a.name();
+          }
       }
     }
   }

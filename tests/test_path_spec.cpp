@@ -195,3 +195,25 @@ TEST(PathSpec, MalformedChainFailsWithItsNumber) {
     EXPECT_NE(std::string(e.what()).find("sky130_fd_sc_hd__inv_1 is not in"), std::string::npos) << e.what();
   }
 }
+
+// The landing check's second chain (issue 45), as docs/check.md's "2 path fo4" row states it.
+TEST(PathSpec, TheSecondChainIsTwelveInvertersAtFanOutFour) {
+  const PathSpec fo4 = fo4InverterChain();
+  std::vector<int> fanouts(11, 4);
+  fanouts.push_back(1);
+  EXPECT_EQ(fo4.fanouts, fanouts);
+  EXPECT_EQ(fo4.wireRes, PathSpec{}.wireRes);
+  EXPECT_EQ(fo4.wireCap, PathSpec{}.wireCap);
+  auto stages = pathStages({"inv"}, fo4);
+  ASSERT_EQ(stages.size(), 12u);
+  for (const auto& st : stages) EXPECT_EQ(st.cell, "inv");
+  std::string row;
+  for (const auto& line : split(readFile(std::string(OBLEFF_SOURCE_DIR) + "/docs/check.md"), '\n'))
+    if (startsWith(line, "| 2 path fo4 |")) row = line;
+  ASSERT_FALSE(row.empty()) << "docs/check.md has no \"| 2 path fo4 |\" row";
+  std::string doc = firstMatch(row, R"(fan-outs ([0-9,]+);)");
+  std::vector<int> docFanouts;
+  for (const auto& f : split(doc, ',')) docFanouts.push_back(std::stoi(f));
+  EXPECT_EQ(docFanouts, fanouts) << row;
+  EXPECT_NE(row.find("twelve inv_1"), std::string::npos) << row;
+}

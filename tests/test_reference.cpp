@@ -6,6 +6,7 @@
 #include "kit/function.hpp"
 #include "kit/netlist.hpp"
 #include "kit/twins.hpp"
+#include "char/waveform.hpp"
 #include "support.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
@@ -131,12 +132,15 @@ TEST(Reference, BenchAgreesWithCharsArcsWithinHalfAPercent) {
   struct Case {
     double vdd, gmin;
     std::vector<ReferencePoint> points;
+    bool shaped = false;   // driven by the corner's driver waveform (issue 45), each bench its own PWL
   };
   // gmin: the corner's, as char's shunts chose it (1.8 V keeps the 1e-15 S ceiling; hd at tt
   // 25 C 0.19 V took 1e-17 S in the landing check's char run). Points inside each corner's
   // tables (at 0.19 V hd inv_1's slews reach 17 ms, its delays 0.23-12 ms).
   const std::vector<Case> cases = {{1.8, 1e-15, {{20e-12, 2e-15}, {400e-12, 20e-15}}},
-                                   {0.19, 1e-17, {{1e-4, 2e-15}, {3e-3, 3e-14}}}};
+                                   {0.19, 1e-17, {{1e-4, 2e-15}, {3e-3, 3e-14}}},
+                                   {1.8, 1e-15, {{20e-12, 2e-15}, {400e-12, 20e-15}}, true},
+                                   {0.19, 1e-17, {{1e-4, 2e-15}, {3e-3, 3e-14}}, true}};
   for (const char* name : {"inv_1", "nor2_1"}) {
     const std::string full = hd.fullCellName(name);
     const Subckt& net = libraryNetlist(hd).cell(full);
@@ -149,14 +153,16 @@ TEST(Reference, BenchAgreesWithCharsArcsWithinHalfAPercent) {
         s.corner.vdd = c.vdd;
         s.corner.shunts.gmin = c.gmin;
         s.corner.thresholds = libraryThresholds(hd);
+        if (c.shaped)
+          s.corner.waveform = measureDriverWaveform(libraryNetlist(hd).cell(hd.fullCellName("inv_1")), s.corner, fx.ctx);
         std::vector<ArcSample> samples;
         for (const auto& p : c.points) samples.push_back({p.slew, p.load});
         auto chars = simulateArc(s, samples, fx.ctx);
         auto refs = simulateReferenceArc(ref, {arc.relatedPin, arc.pin, arc.sideInputs, arc.name()}, s.corner,
                                          c.points, fx.ctx);
         for (size_t k = 0; k < samples.size(); ++k) {
-          std::string at = fmt::format("{} {} at {} V, slew {:g} load {:g}", full, arc.name(), c.vdd,
-                                       samples[k].slew, samples[k].load);
+          std::string at = fmt::format("{} {} at {} V{}, slew {:g} load {:g}", full, arc.name(), c.vdd,
+                                       c.shaped ? " (driver's edge)" : "", samples[k].slew, samples[k].load);
           const double slew = samples[k].slew;
           for (auto [kind, a, b] : {std::make_tuple("cell_rise", refs[k].cellRise, chars[k].cellRise),
                                     std::make_tuple("cell_fall", refs[k].cellFall, chars[k].cellFall),

@@ -1,4 +1,5 @@
 #include "char/arc_sim.hpp"
+#include "char/waveform.hpp"
 #include "char/grid.hpp"
 #include "char/levels.hpp"
 #include "util/error.hpp"
@@ -93,14 +94,6 @@ std::string sanitizeName(const std::string& s) {
   return r;
 }
 
-double fullRampOf(double slew, const Thresholds& t) {
-  if (std::abs((t.slewUpperRise - t.slewLowerRise) - (t.slewUpperFall - t.slewLowerFall)) > 1e-9)
-    fail(270, "rise and fall slew thresholds span different fractions ({}..{} vs {}..{}): one input ramp "
-              "cannot serve both edges", t.slewLowerRise, t.slewUpperRise, t.slewLowerFall, t.slewUpperFall);
-  // The library slew times the derate is the time between the slew thresholds.
-  return slew * t.slewDerate / (t.slewUpperRise - t.slewLowerRise);
-}
-
 void learnHints(ArcSimSetup& setup, const std::vector<ArcSample>& samples, const std::vector<ArcValues>& values) {
   for (size_t i = 0; i < values.size(); ++i) {
     const ArcValues& v = values[i];
@@ -175,6 +168,10 @@ Params dutParams(const ArcSimSetup& setup, const std::map<std::string, int>& sid
     pins += (pins.empty() ? "" : " ") + (it != side.end() ? std::string(it->second ? "vpwr" : "vgnd") : pinNode(p, a));
   }
   common["dut_pins"] = pins;
+  // The input's edge: the corner's driver waveform (char/waveform.hpp); each deck sets which
+  // edge its transients take (in_shape1, in_shape2).
+  common["in_ramp"] = inputPwl(c);
+  common["in_shape_params"] = inputShapeParams(c);
   return common;
 }
 
@@ -206,7 +203,9 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
   bool outFallsFirst = arc.timingSense == "negative_unate";
 
   Params common = dutParams(setup, arc.sideInputs, cell.name + " " + arc.name() + " " + c.name());
-  common["in_ramp"] = rampPwl();
+  // The first transient's input rises, the second's falls.
+  common["in_shape1"] = inputShapeFor(c, true);
+  common["in_shape2"] = inputShapeFor(c, false);
   common["in_v1start"] = "0";
   common["in_v1end"] = formatDouble(vdd, 10);
   common["in_edge1"] = "rise";
@@ -245,7 +244,8 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       const ArcSample& s = samples[i];
       if (!(s.slew > 0) || !(s.load > 0))
         fail(272, "{} {}: slew {} and load {} must be positive", cell.name, arc.name(), s.slew, s.load);
-      double tramp = fullRampOf(s.slew, th);
+      const InputEdge edge = inputEdgeOf(s.slew, c);
+      double tramp = edge.full;
       double h = std::max(hold[i], 20 * tramp);
       hold[i] = h;
       double t1 = tramp;
@@ -260,8 +260,8 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
                   {"t_mid", formatDouble(t1 + tramp + h / 2, 10)},
                   {"t_end", formatDouble(tstop - 1e-3 * h, 10)},
                   {"t_in_end", formatDouble(t1 + tramp, 10)},
-                  {"t_in_th1", formatDouble(t1 + th.inputRise * tramp, 10)},
-                  {"t_in_th2", formatDouble(t1 + th.inputFall * tramp, 10)}};
+                  {"t_in_th1", formatDouble(t1 + edge.crossing(true, th.inputRise), 10)},
+                  {"t_in_th2", formatDouble(t1 + edge.crossing(false, 1 - th.inputFall), 10)}};
       p.measures = {"vout_before1", "vout_mid1", "vout_before2", "vout_mid2", "vout_after2", "qin1", "qin2",
                     "ivdd_before1", "ivdd_after1", "ivdd_before2", "ivdd_after2"};
       for (const char* e : {"1", "2"}) {
@@ -352,7 +352,7 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       // edge's energy (hdll nor2_1 A->Y at 0.233 V, 22.5 ms, 0.39 fF: fall_power 2.9e-18 J with
       // one hold, 4.5e-20 J with 8x it, when the charge was still summed by `meas integ`).
       const SimPoint& sp = sweep.points[k];
-      double t1 = std::stod(sp.params.at("t1")), tramp = std::stod(sp.params.at("tramp"));
+      double t1 = std::stod(sp.params.at("t1"));
       double tEnd = std::stod(sp.params.at("t_end")), tMid = std::stod(sp.params.at("t_mid"));
       double floor = energyErrorFloor(samples[i].load, vdd);
       // Each edge's energy over the candidate windows of the deck (each from the point's own delay
@@ -365,15 +365,17 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
       // landing check's off-grid point there missed by 8.5 %.
       Settle settle = Settle::Settled;
       double windowEnd = 0;
-      auto internalEnergy = [&](int edge, double delay, double inTh, double* windowLeakage) {
+      auto internalEnergy = [&](int edge, double delay, double* windowLeakage) {
         std::string e = std::to_string(edge);
+        // The input crosses its threshold where the deck's edge does (char/waveform.hpp).
+        const double tInTh = std::stod(sp.params.at("t_in_th" + e));
         std::vector<EnergyWindow> windows;
         for (int n : kEnergyWindowTransitions) {
           EnergyWindow w;
           w.end = m.at(fmt::format("tw{}_{}", e, n));
           if (!windows.empty() && w.end <= windows.back().end) continue;
           w.cut = w.end > tMid;
-          double tCross = std::clamp(t1 + inTh * tramp + delay, t1, w.end);
+          double tCross = std::clamp(tInTh + delay, t1, w.end);
           w.energy = edgeSupplyEnergy(vdd, m.at(fmt::format("qvdd{}_{}", e, n)), m.at("ivdd_before" + e),
                                       m.at("qrest" + e) / (tEnd - tMid), t1, tCross, w.end, &w.leakage) -
                      0.5 * samples[i].load * vdd * vdd;
@@ -395,8 +397,8 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
         return windows[j].energy;
       };
       double l1 = 0, l2 = 0;
-      double e1 = internalEnergy(1, m.at("delay1"), th.inputRise, &l1);
-      double e2 = internalEnergy(2, m.at("delay2"), th.inputFall, &l2);
+      double e1 = internalEnergy(1, m.at("delay1"), &l1);
+      double e2 = internalEnergy(2, m.at("delay2"), &l2);
       if (settle == Settle::NeedsLongerHold && round + 1 == maxRounds)
         fail(288, "{} arc {} at VDD={} V: the windows that decide an edge's energy end past the first half of the "
                   "hold even at {:.3g} s; point {}, deck {}", cell.name, arc.name(), vdd, hold[i], sp.id, r.deck);
@@ -462,7 +464,9 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
     common["rpull"] = formatDouble(rpull, 6);
     common["pull_node"] = driven ? "vgnd" : "vpwr";
     common["leave_sign"] = driven ? "-" : "+";
-    common["in_ramp"] = rampPwl();
+    // The first transient's enable edge rises for an enable-high pin, the second goes back.
+    common["in_shape1"] = inputShapeFor(c, arc.enableHigh);
+    common["in_shape2"] = inputShapeFor(c, !arc.enableHigh);
     common["in_v0"] = arc.enableHigh ? "0" : formatDouble(vdd, 10);
     common["in_v1"] = arc.enableHigh ? formatDouble(vdd, 10) : "0";
     common["in_edge1"] = arc.enableHigh ? "rise" : "fall";
@@ -490,7 +494,8 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
                                  std::to_string(driven) + "__" + c.name());
       for (size_t i : pending) {
         const ArcSample& s = samples[i];
-        double tramp = fullRampOf(s.slew, th);
+        const InputEdge edge = inputEdgeOf(s.slew, c);
+        double tramp = edge.full;
         double h = std::max(hold[i], 20 * tramp);
         hold[i] = h;
         double t1 = tramp, tstop = t1 + tramp + h;
@@ -500,7 +505,7 @@ std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std
                     {"t1", formatDouble(t1, 10)}, {"thold", formatDouble(h, 10)},
                     {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
                     {"tmax", formatDouble(maxStep(h, tramp, setup.tmaxDivisor), 6)},
-                    {"trel", formatDouble(t1 + enableCrossing * tramp, 10)},
+                    {"trel", formatDouble(t1 + edge.crossing(arc.enableHigh, enableCrossing), 10)},
                     {"t_mid", formatDouble(t1 + tramp + h / 2, 10)},
                     {"t_end", formatDouble(tstop - 1e-3 * h, 10)}};
         p.measures = {"vout_before1", "vout_mid1", "vout_end1", "vout_before2", "vout_end2", "qin1", "qin2"};

@@ -72,12 +72,11 @@ std::vector<ArcValues> simulateArc(const ArcSimSetup& setup, const std::vector<A
 std::vector<ArcValues> simulateThreeStateArc(const ArcSimSetup& setup, const std::vector<ArcSample>& samples,
                                              SimContext& ctx);
 
-// The PWL of the input: hold at `vstart` until t1, then a linear ramp to `vend` in
-// `segments` equal pieces (deck parameters t1, tramp, vstart, vend).
+// The PWL of a linear input ramp: hold at `vstart` until t1, then a linear ramp to `vend` in
+// `segments` equal pieces (deck parameters t1, tramp, vstart, vend). The input edge of a
+// corner with a driver waveform is char/waveform.hpp's inputPwl.
 std::string rampPwl(int segments = 100);
 
-// Full input ramp (0-100 %) of a library slew at this corner.
-double fullRampOf(double librarySlew, const Thresholds& t);
 // First guess of a gate delay (FO4-like inverter, tt 25 C) at this supply: about 30 ps
 // at 1.8 V and a decade more every 0.11 V below threshold. Decks start from it and
 // then adapt to what they measure.

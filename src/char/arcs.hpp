@@ -32,6 +32,14 @@ struct TimingArc {
 // whether its sense depends on the state (xnor2_1) or not (o21ai_2's B1).
 std::vector<TimingArc> enumerateArcs(const CellFunction& f);
 
+// The edge a driving cell gives at a corner, normalised (char/waveform.hpp): at each swing
+// fraction of waveformFractions(), the time since the edge crosses its lower slew threshold, in
+// units of the time between its slew thresholds. Empty: a linear ramp.
+struct DriverWaveform {
+  std::vector<double> rise, fall;
+  bool empty() const { return rise.empty(); }
+};
+
 // A new corner: process section of sky130.lib.spice, supply, temperature, thresholds.
 struct Corner {
   std::string process = "tt";
@@ -42,6 +50,10 @@ struct Corner {
   // gmin and the DC abstol of every deck at this corner (char/shunts.hpp): chosen once per
   // corner and library by chooseShunts; the default is what every deck ran at before.
   Shunts shunts;
+  // The input edge of every arc, three-state and input-power deck and of the timed path's
+  // input: the library's inv_1 output in a chain of inv_1 at fan-out 4, measured once per
+  // library and corner (measureDriverWaveform); empty for corners built by hand in tests.
+  DriverWaveform waveform;
   std::string name() const;              // tt_025C_0v40 (as the kit names corners)
 };
 

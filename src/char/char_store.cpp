@@ -1,4 +1,5 @@
 #include "char/char_store.hpp"
+#include "char/waveform.hpp"
 #include "fit/mep.hpp"
 #include "kit/extraction.hpp"
 #include "util/error.hpp"
@@ -46,6 +47,14 @@ void readCornerJson(const std::string& path, std::string* lib, Corner* c, GridSp
     g->slewMin = gj.at("slew_min"); g->slewMax = gj.at("slew_max"); g->loadMin = gj.at("load_min");
     g->initialPoints = gj.at("initial_points"); g->maxPointsPerAxis = gj.at("max_points"); g->target = gj.at("target");
     g->indexFrom = gj.value("index_from", "");
+    // Required: a corner.json without it was written before every input got the driver's edge
+    // (issue 45), and the same fractions, or the edge would be read at the wrong points.
+    const auto& w = j.at("driver_waveform");
+    if (w.at("fractions").get<std::vector<double>>() != waveformFractions())
+      fail(442, "{}: its driver waveform is sampled at other swing fractions than this obleff's; run `obleff char` "
+                "again", path);
+    c->waveform.rise = w.at("rise").get<std::vector<double>>();
+    c->waveform.fall = w.at("fall").get<std::vector<double>>();
     *loadPerDrive = j.at("load_per_drive").get<double>();
     if (netlist) *netlist = j.at("netlist").get<std::string>();
     if (devices) {

@@ -1,4 +1,5 @@
 #include "char/input_power.hpp"
+#include "char/waveform.hpp"
 #include "char/levels.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
@@ -49,7 +50,8 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
   setup.arc.pin = fn.output;
   const std::string what = cell.name + " input " + toggle.name();
   Params common = dutParams(setup, toggle.sideInputs, what + " " + corner.name());
-  common["in_ramp"] = rampPwl();
+  common["in_shape1"] = inputShapeFor(corner, true);    // the first transient's input rises
+  common["in_shape2"] = inputShapeFor(corner, false);
   // A small load (the smallest index load): a floating output needs a node capacitance.
   common["cload"] = "1e-16";
 
@@ -68,10 +70,11 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
     sweep.templateName = "input_power";
     sweep.common = common;
     sweep.label = sanitizeName(cell.name + "__" + toggle.name() + "__" + corner.name());
-    std::vector<std::array<double, 4>> timing;   // t1, tramp, t_w1, t_w2 per point
+    std::vector<std::array<double, 6>> timing;   // t1, tramp, t_w1, t_w2, input rise and fall crossings per point
     for (size_t i : pending) {
       if (!(slews[i] > 0)) fail(280, "{}: slew {} must be positive", what, slews[i]);
-      double tramp = fullRampOf(slews[i], th), t1 = tramp, d = window[i];
+      const InputEdge edge = inputEdgeOf(slews[i], corner);
+      double tramp = edge.full, t1 = tramp, d = window[i];
       double tW1 = t1 + tramp + d, tW2 = t1 + tramp + 2 * d, tstop = tW2 + 0.01 * d;
       SimPoint p;
       p.id = fmt::format("slew={:.4g} window={:.3g}", slews[i], d);
@@ -82,7 +85,8 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
       for (const char* m : {"vout_before", "vout_after", "qin", "qvdd_w1", "qvdd_w2", "ivdd_before"})
         for (const char* e : {"1", "2"}) p.measures.push_back(std::string(m) + e);
       sweep.points.push_back(p);
-      timing.push_back({t1, tramp, tW1, tW2});
+      timing.push_back({t1, tramp, tW1, tW2, t1 + edge.crossing(true, th.inputRise),
+                        t1 + edge.crossing(false, 1 - th.inputFall)});
     }
     auto results = runSweep(sweep, ctx);
     retryDcFailures(sweep, results, ctx);
@@ -96,22 +100,22 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
         fail(284, "{} at {} (VDD={} V): ngspice's DC operating point did not converge (Newton, gmin and source "
                   "stepping failed); deck {}", what, sweep.points[k].id, vdd, r.deck);
       const Measures& m = r.values;
-      auto [t1, tramp, tW1, tW2] = timing[k];
+      auto [t1, tramp, tW1, tW2, tInRise, tInFall] = timing[k];
       // Energy of edge e up to the end of window w: the start state's resting current
       // (its DC point) removed until the input's threshold, the end state's after it (the DC
       // point the other transient starts from). ngspice's source current is negative while
       // the supply delivers.
       double windowLeakage = 0;
-      auto energy = [&](const std::string& e, double inTh, const std::string& w, double tEnd) {
+      auto energy = [&](const std::string& e, double tInTh, const std::string& w, double tEnd) {
         std::string other = e == "1" ? "2" : "1";
         double leak = 0;
         double energy = edgeSupplyEnergy(vdd, m.at("qvdd_" + w + e), m.at("ivdd_before" + e), m.at("ivdd_before" + other),
-                                         t1, t1 + inTh * tramp, tEnd, &leak);
+                                         t1, tInTh, tEnd, &leak);
         windowLeakage = std::max(windowLeakage, leak);
         return energy;
       };
-      double rise = energy("1", th.inputRise, "w1", tW1), fall = energy("2", th.inputFall, "w1", tW1);
-      double riseLong = energy("1", th.inputRise, "w2", tW2), fallLong = energy("2", th.inputFall, "w2", tW2);
+      double rise = energy("1", tInRise, "w1", tW1), fall = energy("2", tInFall, "w1", tW1);
+      double riseLong = energy("1", tInRise, "w2", tW2), fallLong = energy("2", tInFall, "w2", tW2);
       double pinCharge = 0.5 * (std::abs(m.at("qin1")) + std::abs(m.at("qin2")));
       double floor = energyErrorFloor(pinCharge / vdd, vdd);
       if (!toggle.outputFloating) {

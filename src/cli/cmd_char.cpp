@@ -6,6 +6,7 @@
 #include "cli/corner_choice.hpp"
 #include "char/characterize.hpp"
 #include "char/shunts.hpp"
+#include "char/waveform.hpp"
 #include "fit/mep.hpp"
 #include "kit/corner.hpp"
 #include "kit/extraction.hpp"
@@ -51,6 +52,7 @@ nlohmann::json cornerJson(const std::string& lib, const Corner& c, const GridSpe
   j["grid"] = {{"slew_min", g.slewMin}, {"slew_max", g.slewMax}, {"load_min", g.loadMin},
                {"initial_points", g.initialPoints}, {"max_points", g.maxPointsPerAxis}, {"target", g.target},
                {"index_from", g.indexFrom}};
+  j["driver_waveform"] = {{"fractions", waveformFractions()}, {"rise", c.waveform.rise}, {"fall", c.waveform.fall}};
   j["inverter_capacitance"] = ax.inverterCapacitance;
   j["load_per_drive"] = ax.loadPerDrive;
   return j;
@@ -142,6 +144,9 @@ std::vector<std::string> runCharacterisation(const CharCommand& o) {
     SimContext ctx = makeSimContext(kit, cache, dir + "/decks");
     // Once per corner and library, before any deck of it: every cell job reads them from corner.json.
     c.shunts = chooseShunts(cellNetlist(kit, *lib, lib->fullCellName("inv_1"), o.corner.netlist, co.cacheDir), c, ctx);
+    // The edge every input of this run gets (char/waveform.hpp): before anything is timed.
+    c.waveform = measureDriverWaveform(cellNetlist(kit, *lib, lib->fullCellName("inv_1"), o.corner.netlist, co.cacheDir),
+                                       c, ctx);
     std::string indexFrom;
     if (!o.indexFrom.empty()) {
       indexFrom = lib->shippedLibertyPath(o.indexFrom);
@@ -166,10 +171,10 @@ std::vector<std::string> runCharacterisation(const CharCommand& o) {
                            : "at the index points of " + fs::path(g.indexFrom).filename().string();
     std::string provenance = fmt::format(
         "obleff: {} at {} {} V {} C from this project's ngspice runs ({} netlists, {}); thresholds {}; {}; "
-        "simulator shunts {} (chosen from the devices' off currents, confirmed on inv_1 a decade lower)",
+        "simulator shunts {} (chosen from the devices' off currents, confirmed on inv_1 a decade lower); input edges: {}",
         lib->name, o.corner.process, c.vdd, o.corner.temp, o.corner.netlist, kit.devices.describe(),
         o.liberateStyle ? "Liberate-style 20/80 slew, 50 % delay" : "from the shipped header", axes,
-        c.shunts.describe(c.vdd));
+        c.shunts.describe(c.vdd), describeWaveform(c.waveform));
     if (!o.notProven.empty()) provenance += "; NOT PROVEN: " + o.notProven;
     // Devices that miss a bound where they were measured are not proven at any corner: each
     // Liberty of them says so, with every row and value, wherever it is written (issue 41).

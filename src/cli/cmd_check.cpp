@@ -467,6 +467,23 @@ void runCheck(const CheckCommand& o) {
                              fmt::format("layer 2 {} chain power (OpenSTA report_power against ngspice)", lib->name), ePower));
     findings.push_back({fmt::format("OpenSTA reads {}, chain.spef and chain.sdf", fs::path(nc.path).filename().string()),
                         tp.staComplaints.empty(), kNoComplaint, tp.staComplaints.empty() ? "none" : tp.staComplaints.front()});
+    // A second chain: twelve inv_1 at fan-out 4 (issue 45: one fixed chain of mixed cells hid
+    // an error that adds up stage by stage).
+    const PathSpec fo4 = fo4InverterChain();
+    TimedPath tf = timePath(*lib, nc.path, nc.model, nc.corner, pathStages({lib->fullCellName("inv_1")}, fo4), fo4,
+                            dir + "/path_fo4_" + lib->name, ctx);
+    double fRise = std::abs(tf.staRise - tf.spiceRise) / tf.spiceRise;
+    double fFall = std::abs(tf.staFall - tf.spiceFall) / tf.spiceFall;
+    md += fmt::format("### {} timed path, twelve inv_1 at fan-out 4\n\n{} (input slew {:.4g} s, output load {:.4g} F, "
+                      "the same wires)\n\n| input edge | OpenSTA | ngspice | error |\n|---|---|---|---|\n| rise | {:.5g} s | "
+                      "{:.5g} s | {} |\n| fall | {:.5g} s | {:.5g} s | {} |\n\n", lib->name, tf.description, tf.inputSlew,
+                      tf.outputLoad, tf.staRise, tf.spiceRise, pct(fRise), tf.staFall, tf.spiceFall, pct(fFall));
+    findings.push_back(judge(boundOf(BoundId::Path),
+                             fmt::format("layer 2 {} timed path of twelve inv_1 at fan-out 4, input rising", lib->name), fRise));
+    findings.push_back(judge(boundOf(BoundId::Path),
+                             fmt::format("layer 2 {} timed path of twelve inv_1 at fan-out 4, input falling", lib->name), fFall));
+    findings.push_back({fmt::format("OpenSTA reads {} and the fan-out-4 chain's netlist and SPEF", fs::path(nc.path).filename().string()),
+                        tf.staComplaints.empty(), kNoComplaint, tf.staComplaints.empty() ? "none" : tf.staComplaints.front()});
   }
 
   }

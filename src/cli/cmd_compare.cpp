@@ -5,6 +5,7 @@
 #include "cli/commands.hpp"
 #include "cli/corner_choice.hpp"
 #include "char/shunts.hpp"
+#include "char/waveform.hpp"
 #include "char/fo4_point.hpp"
 #include "fit/compare.hpp"
 #include "fit/mep.hpp"
@@ -122,6 +123,7 @@ void runCompare(const CompareCommand& o) {
       c.thresholds = libraryThresholds(*lib);
       const Subckt& inv = cellOf(*lib, lib->fullCellName("inv_1"));
       c.shunts = chooseShunts(inv, c, ctx);   // once per temperature and library, before its decks
+      c.waveform = measureDriverWaveform(inv, c, ctx);   // every input's edge, as char's (char/waveform.hpp)
       logInfo(fmt::format("compare: {} at {} ({} V): inv_1 at FO4", lib->name, c.name(), c.vdd));
       run.corners.push_back(c);
       run.fo4.push_back(measureInverterFo4(inv, c, ctx));

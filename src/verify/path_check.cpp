@@ -1,4 +1,5 @@
 #include "verify/path_check.hpp"
+#include "char/waveform.hpp"
 #include "char/arc_sim.hpp"
 #include "char/levels.hpp"
 #include "kit/function.hpp"
@@ -55,6 +56,13 @@ double parseTagged(const std::string& log, const std::string& tag, const std::st
 }
 
 } // namespace
+
+PathSpec fo4InverterChain() {
+  PathSpec s;
+  s.fanouts.assign(11, 4);
+  s.fanouts.push_back(1);
+  return s;
+}
 
 std::vector<PathStage> pathStages(const std::vector<std::string>& combinationalCells, const PathSpec& spec) {
   std::vector<PathStage> stages;
@@ -213,14 +221,19 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   common["subckts"] = subcktText;
   common["instances"] = chain.instances;
   common["wires"] = chain.wires;
-  common["in_ramp"] = rampPwl();
+  // The chain's input gets the edge every table was characterised with (char/waveform.hpp), so
+  // that the slew OpenSTA is given means the same edge in both.
+  common["in_ramp"] = inputPwl(corner);
+  common["in_shape_params"] = inputShapeParams(corner);
+  common["in_shape1"] = inputShapeFor(corner, true);
+  common["in_shape2"] = inputShapeFor(corner, false);
   common["out_node"] = "out";
   common["in_th"] = formatDouble(th.inputRise * corner.vdd, 10);
   common["out_th"] = formatDouble((outInverts ? th.outputFall : th.outputRise) * corner.vdd, 10);
   common["out_edge_for_rise"] = outInverts ? "fall" : "rise";
   common["out_edge_for_fall"] = outInverts ? "rise" : "fall";
   double hold = 20 * std::max(std::isfinite(r.staRise) ? r.staRise : 0.0, std::isfinite(r.staFall) ? r.staFall : 0.0);
-  double tramp = fullRampOf(r.inputSlew, th);
+  double tramp = inputEdgeOf(r.inputSlew, corner).full;
   for (int round = 0; round < 5; ++round, hold *= 8) {
     Sweep sw;
     sw.templateName = "path_chain";

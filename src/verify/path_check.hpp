@@ -29,6 +29,11 @@ struct PathSpec {
   double wireCap = 0.5e-15;
 };
 
+// The landing check's second chain (issue 45): twelve inv_1, each at fan-out 4 but the last, the
+// same wires. An error of the tables' input edge adds up stage by stage there (with linear-ramp
+// tables, 11.2 % at hdll's minimum-energy supply), where the mixed six-stage chain saw 2-6 %.
+PathSpec fo4InverterChain();
+
 // One stage per fan-out, cycling through the cells (full names; empty cells, no stages).
 std::vector<PathStage> pathStages(const std::vector<std::string>& combinationalCells, const PathSpec& spec);
 

@@ -1,4 +1,5 @@
 #include "verify/reference_arc.hpp"
+#include "char/waveform.hpp"
 #include "char/arcs.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
@@ -113,9 +114,67 @@ std::vector<ReferenceArcValues> simulateReferenceArc(const ReferenceCircuit& cel
   common["v_lower_fall"] = volts(th.slewLowerFall);
   common["v_upper_fall"] = volts(th.slewUpperFall);
 
-  // The full ramp of a library slew: the slew times the derate is the time between the slew
-  // thresholds of the edge, which span (upper - lower) of the swing.
-  auto rampOf = [&](double slew, bool rises) { return slew * th.slewDerate / (rises ? spanRise : spanFall); };
+  // The drive's edge. With the corner's driver waveform (the edge char characterises with,
+  // char/waveform.hpp: at each swing fraction, the time after the lower slew threshold in units
+  // of the time between the thresholds), each edge is rebuilt here from those numbers: its
+  // breakpoints w0..wN and wend in units of its own length. Without one, a linear ramp: the slew
+  // times the derate is the time between the slew thresholds, which span (upper - lower) of the swing.
+  const DriverWaveform& wave = corner.waveform;
+  const std::vector<double>& fractions = waveformFractions();
+  struct DriveEdge {
+    double length = 0;             // in slew-threshold spans, swing 0 to 1
+    std::vector<double> w;         // breakpoints at each fraction, 0..1 of the length
+  };
+  auto driveEdge = [&](bool rises) {
+    DriveEdge d;
+    if (wave.empty()) {
+      d.length = 1 / (rises ? spanRise : spanFall);
+      return d;
+    }
+    const std::vector<double>& tau = rises ? wave.rise : wave.fall;
+    if (tau.size() != fractions.size())
+      fail(487, "{}: the corner's driver waveform holds {} points for {} swing fractions", cell.name, tau.size(),
+           fractions.size());
+    size_t n = tau.size();
+    // Swing 0 and 1 by the slope of the first and last pieces.
+    double t0 = tau[0] - (tau[1] - tau[0]) * fractions[0] / (fractions[1] - fractions[0]);
+    double t1 = tau[n - 1] + (tau[n - 1] - tau[n - 2]) * (1 - fractions[n - 1]) / (fractions[n - 1] - fractions[n - 2]);
+    d.length = t1 - t0;
+    for (double t : tau) d.w.push_back((t - t0) / d.length);
+    return d;
+  };
+  const DriveEdge driveRise = driveEdge(true), driveFall = driveEdge(false);
+  auto rampOf = [&](double slew, bool rises) { return slew * th.slewDerate * (rises ? driveRise : driveFall).length; };
+  // Where along its edge (0..1) the drive crosses a swing fraction.
+  auto along = [&](bool rises, double fraction) {
+    const DriveEdge& d = rises ? driveRise : driveFall;
+    if (d.w.empty()) return fraction;
+    std::vector<double> f = {0}, w = {0};
+    f.insert(f.end(), fractions.begin(), fractions.end());
+    w.insert(w.end(), d.w.begin(), d.w.end());
+    f.push_back(1);
+    w.push_back(1);
+    size_t k = std::clamp<size_t>(std::upper_bound(f.begin(), f.end(), fraction) - f.begin(), 1, f.size() - 1);
+    return w[k - 1] + (fraction - f[k - 1]) / (f[k] - f[k - 1]) * (w[k] - w[k - 1]);
+  };
+  if (wave.empty()) {
+    common["drive_pwl"] = "0 'vfrom' 'tstart' 'vfrom' 'tstart+tramp' 'vto'";
+    common["drive_params"] = "";
+  } else {
+    common["drive_pwl"] = "0 'vfrom' 'tstart' 'vfrom'";
+    common["drive_params"] = ".param";
+    for (size_t k = 0; k < fractions.size(); ++k) {
+      common["drive_pwl"] += fmt::format(" 'tstart+tramp*w{}' 'vfrom+(vto-vfrom)*{}'", k, formatDouble(fractions[k]));
+      common["drive_params"] += fmt::format(" w{}={}", k, formatDouble(driveRise.w[k], 10));
+    }
+    common["drive_pwl"] += " 'tstart+tramp' 'vto'";
+  }
+  auto driveShape = [&](bool rises) {
+    std::string s;
+    const DriveEdge& d = rises ? driveRise : driveFall;
+    for (size_t k = 0; k < d.w.size(); ++k) s += fmt::format("alterparam w{} = {}\n", k, formatDouble(d.w[k], 10));
+    return s;
+  };
 
   std::vector<EdgeRun> runs;
   for (size_t i = 0; i < points.size(); ++i) {
@@ -145,6 +204,7 @@ std::vector<ReferenceArcValues> simulateReferenceArc(const ReferenceCircuit& cel
       p.id = fmt::format("{} input {} slew={:.4g} load={:.4g} hold={:.3g}{}", arc.name, e.inputRises ? "rising" : "falling",
                          pt.slew, pt.load, e.hold, e.scouted ? "" : " (scout)");
       p.params = {{"tstart", formatDouble(tstart, 10)}, {"tramp", formatDouble(tramp, 10)},
+                  {"drive_shape", driveShape(e.inputRises)},
                   {"vfrom", e.inputRises ? "0" : formatDouble(vdd, 10)},
                   {"vto", e.inputRises ? formatDouble(vdd, 10) : "0"}, {"cout", formatDouble(pt.load, 10)},
                   {"tstep", formatDouble(cap, 6)}, {"tmax", formatDouble(cap, 6)}, {"tstop", formatDouble(tstop, 10)},
@@ -207,9 +267,9 @@ std::vector<ReferenceArcValues> simulateReferenceArc(const ReferenceCircuit& cel
         again.push_back(pending[j]);
         continue;
       }
-      // The input crosses its threshold on the linear ramp (exact: no sampling of the drive).
+      // The input crosses its threshold where the drive's edge does (exact: no sampling of the drive).
       double inFraction = e.inputRises ? th.inputRise : 1 - th.inputFall;
-      double delay = tDelay - (tstart + inFraction * tramp);
+      double delay = tDelay - (tstart + along(e.inputRises, inFraction) * tramp);
       double transition = (tFar - tNear) / th.slewDerate;
       // The drive delivers the pin's charge on a rising edge (ngspice's source current is then
       // negative) and takes it back on a falling one.

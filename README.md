@@ -95,17 +95,26 @@ gained two states, mux2i_1's A0 and A1 one each); the verdict has not been run a
 At the kit's shipped corners (tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95) `obleff check` compares
 the tables obleff writes with the kit's own, median per kind: within 25 % for plain netlists and
 10 % for cells re-extracted with Magic (the specification gives 10 % for hd; hdll is held to the
-same). `data/unproven.md` and `UNMET.md` list every miss with its value (the layer-1 run of
-c78a4cd, 8 cores, 2026-12-18, `obleff check --libs hd,hdll --sample tests/cases/check_sample.txt
---layers 1 --jobs 8`):
+same). `data/unproven.md` and `UNMET.md` list every miss with its value (the layer-1 run of issue
+45's change, 2026-12-18, `obleff check --libs hd,hdll --sample tests/cases/check_sample.txt
+--layers 1 --jobs 3`; leakage as at c78a4cd):
 
 | devices | what misses | measured median | rows |
 |---|---|---|---|
-| hd, `--netlist extracted` | `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`: the extracted tables miss the specification's 10 % | ff `cell_rise` 28.74 %, `rise_transition` 26.43 %, `cell_fall` 11.01 %; tt `rise_transition` 11.38 %; ss `cell_fall` 13.00 %, `fall_transition` 11.94 % | U1, U2, U3 |
-| hdll, `--netlist extracted` | pin `capacitance`, `fall_capacitance` and the timing kinds | `capacitance` 12.67-14.71 %, `cell_rise` 20.80 %, `cell_fall` 11.55-15.74 %, `rise_transition` 10.42-21.28 %, `fall_capacitance` 20.14 % | U5 |
+| hd, `--netlist extracted` | `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`: the extracted tables miss the specification's 10 % | ff `cell_rise` 31.23 %, `rise_transition` 28.20 %, `cell_fall` 17.19 %; tt `cell_rise` 11.71 %, `cell_fall` 11.42 %, `rise_transition` 13.35 %; ss `cell_fall` 10.29 %, `fall_transition` 14.29 % | U1, U2, U3 |
+| hdll, `--netlist extracted` | pin `capacitance`, `fall_capacitance` and the timing kinds | `capacitance` 12.67-14.71 %, `cell_rise` 12.33-23.74 %, `cell_fall` 11.82-20.43 %, `rise_transition` 11.43-22.24 %, `fall_transition` 13.80 % (ss), `fall_capacitance` 20.14 % | U5 |
 | every library and netlist kind, default devices | `leakage_power` and `cell_leakage_power`: ours lies below the shipped values (the shipped values' own devices and method are not known; at the new corner our leakage agrees with direct runs within 0.18 %, layer 2 of the landing check on a clean clone of 7753ff1, 8 cores, 2026-12-18) | plain 38.52-98.66 %, extracted 38.52-98.98 %; hdll ss -40 C has no shipped leakage to compare with | U33, U34, U35 |
 
-Plain netlists' timing and pin capacitance meet 25 % at every shipped corner (`docs/layer1_models.md`).
+Since issue 45 every input gets the driver's edge, not a linear ramp ("Conventions"), and our
+timing medians at the shipped corners moved away from the kit's tables (plain hd tt `cell_fall`
+5.41 -> 10.94 %, ff `cell_fall` 8.81 -> 15.04 %, the largest plain median now hd ff
+`rise_transition` 23.92 %; extracted hd and hdll at tt past 10 %): the kit's tables lie nearer
+ramp-driven ones. The edge was kept because a timed path is what a user's flow relies on: with it
+twelve hdll inv_1 at fan-out 4 are timed +3.0 % from one ngspice run of the chain at hdll's
+minimum-energy supply, with the ramp -11.2 %.
+
+Plain netlists' timing and pin capacitance meet 25 % at every shipped corner (the run above; `docs/layer1_models.md`
+holds the runs before issue 45).
 What `char` does with devices that miss: at a corner a row names it refuses them (error 764), and
 at every other corner (`--vdd 1.79`, the minimum-energy supply) it writes them with `NOT PROVEN:`
 in the Liberty header, naming each row and value, and warns (765). With the default devices every
@@ -147,6 +156,12 @@ timing misses too.
   under `libs.tech/combined` and `ngspice -v`; entries are written to a temporary and renamed, so a
   killed run or a full disk leaves no entry that reads back as valid.
 - Library slews: the time between the header's slew thresholds equals the table value times
-  `slew_derate_from_library` (Liberty's definition). Input ramps are built from it, and measured
+  `slew_derate_from_library` (Liberty's definition). Input edges are built from it, and measured
   output transitions are divided by it.
+- Input edges: every input of every deck (char's arcs, three-state and input-power decks, the
+  check's reference bench, the timed path's input) gets the driver's edge, the output edge of the
+  library's own inv_1 at fan-out 4 measured at the corner and stretched to each slew, not a linear
+  ramp: a ramp-driven stage is 8 % faster than the same stage driven by its neighbour, and tables
+  made on ramps timed a chain of twelve hdll inv_1 11.2 % short at its minimum-energy supply
+  (docs/char.md, "The input edge"; issue 45). Results made before issue 45 used ramps.
 - Packages: CLI11, fmt, nlohmann-json, xxhash (XXH3-128 for cache keys) from Debian, as named.

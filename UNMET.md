@@ -12,10 +12,10 @@ layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the r
 
 | id | what | bound | measured | why | since |
 |---|---|---|---|---|---|
-| U1 | hd extracted `cell_rise` against the shipped tables, raw median, listed in data/unproven.md: `layer 1 hd ff_100C_1v95 extracted cell_rise` | 10 % | `layer 1 hd ff_100C_1v95 extracted cell_rise` 28.74 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | the model-generation offset: at ff our pull-up drives 1.374x weaker than the shipped tables' devices (extracted; plain 1.329), which check reports per corner and edge and divides out of nothing; the kit's binned models with the layout stress reproduce the shipped tables (ff `cell_rise` 2.69 %, every hd extracted timing median 2.2-7.7 %, `docs/layer1_models.md`) but move pin capacitance 12-18 % off, and the users chose the continuous models (the default) | 2026-12-16, issue 5 |
-| U2 | hd extracted `rise_transition` against the shipped tables, raw median, listed in data/unproven.md: `layer 1 hd tt_025C_1v80 extracted rise_transition`, `layer 1 hd ff_100C_1v95 extracted rise_transition` | 10 % | `layer 1 hd tt_025C_1v80 extracted rise_transition` 11.38 %; `layer 1 hd ff_100C_1v95 extracted rise_transition` 26.43 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | as U1: the pull-up offset (extracted tt 1.129, ff 1.374) | 2026-12-16, issue 5 |
-| U3 | hd extracted `cell_fall` and `fall_transition` against the shipped tables, raw median, listed in data/unproven.md: `layer 1 hd ss_n40C_1v44 extracted cell_fall`, `layer 1 hd ss_n40C_1v44 extracted fall_transition`, `layer 1 hd ff_100C_1v95 extracted cell_fall` | 10 % | `layer 1 hd ss_n40C_1v44 extracted cell_fall` 13.00 %; `layer 1 hd ss_n40C_1v44 extracted fall_transition` 11.94 %; `layer 1 hd ff_100C_1v95 extracted cell_fall` 11.01 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | the pull-down offset: ss 0.862x (ours drives stronger), ff 1.051x; the nfet's stress parameters weaken its pull-down by ~5 % (plain tt 1.002 -> 1.056), which moved ff `cell_fall` past 10 % | 2026-12-16, issue 5 |
-| U5 | hdll cells re-extracted (`--netlist extracted`) against the shipped tables, raw median, judged by the same 10 % as hd since issue 30, listed in data/unproven.md: `layer 1 hdll tt_025C_1v80 extracted capacitance`, `layer 1 hdll tt_025C_1v80 extracted rise_transition`, `layer 1 hdll ss_n40C_1v44 extracted capacitance`, `layer 1 hdll ss_n40C_1v44 extracted cell_fall`, `layer 1 hdll ff_100C_1v95 extracted capacitance`, `layer 1 hdll ff_100C_1v95 extracted cell_fall`, `layer 1 hdll ff_100C_1v95 extracted cell_rise`, `layer 1 hdll ff_100C_1v95 extracted fall_capacitance`, `layer 1 hdll ff_100C_1v95 extracted rise_transition` | 10 % | `layer 1 hdll tt_025C_1v80 extracted capacitance` 12.67 %; `layer 1 hdll tt_025C_1v80 extracted rise_transition` 10.42 %; `layer 1 hdll ss_n40C_1v44 extracted capacitance` 14.71 %; `layer 1 hdll ss_n40C_1v44 extracted cell_fall` 11.55 %; `layer 1 hdll ff_100C_1v95 extracted capacitance` 14.49 %; `layer 1 hdll ff_100C_1v95 extracted cell_fall` 15.74 %; `layer 1 hdll ff_100C_1v95 extracted cell_rise` 20.80 %; `layer 1 hdll ff_100C_1v95 extracted fall_capacitance` 20.14 %; `layer 1 hdll ff_100C_1v95 extracted rise_transition` 21.28 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | not found yet: hdll's layouts against its shipped tables; as U1-U3 the shipped tables' devices drive unlike the kit's models (docs/extraction.md), and hdll's extracted pin capacitance lies 12-15 % above the shipped; ff `fall_capacitance` lies 0.05 % past its bound (10 % + the shipped tables' own rise/fall split, 20.09 %). Since issue 30 layer 1 also compares hdll nor2_1's timing, whose shipped groups say `when : "(!B)"` and were skipped before (the `when`s now compared as logic) | 2026-12-16, issue 5; judged since 2026-12-18, issue 30 |
+| U1 | hd extracted `cell_rise` against the shipped tables, raw median, listed in data/unproven.md: `layer 1 hd ff_100C_1v95 extracted cell_rise`, `layer 1 hd tt_025C_1v80 extracted cell_rise` | 10 % | `layer 1 hd ff_100C_1v95 extracted cell_rise` 31.23 %; `layer 1 hd tt_025C_1v80 extracted cell_rise` 11.71 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 3` on the change of issue 45, 3 jobs, 2026-12-18) | the model-generation offset: at ff our pull-up drives 1.374x weaker than the shipped tables' devices (extracted; plain 1.329), which check reports per corner and edge and divides out of nothing; the kit's binned models with the layout stress reproduce the shipped tables (ff `cell_rise` 2.69 %, every hd extracted timing median 2.2-7.7 %, `docs/layer1_models.md`) but move pin capacitance 12-18 % off, and the users chose the continuous models (the default); since issue 45 every input gets the driver's edge (the library's inv_1 at fan-out 4) instead of a linear ramp, which moved the extracted timing medians away from the shipped tables, most at tt (hd `cell_fall` 4.37 -> 11.42 %, `cell_rise` 8.97 -> 11.71 %; hdll `cell_fall` 6.68 -> 11.82 %, `cell_rise` 9.66 -> 12.33 %): the kit's tables lie nearer ramp-driven ones, while a chain of inverters is timed within 3 % with the driver's edge and 11 % short with the ramp (docs/char.md, "The input edge") | 2026-12-16, issue 5; more since 2026-12-18, issue 45 |
+| U2 | hd extracted `rise_transition` against the shipped tables, raw median, listed in data/unproven.md: `layer 1 hd tt_025C_1v80 extracted rise_transition`, `layer 1 hd ff_100C_1v95 extracted rise_transition` | 10 % | `layer 1 hd tt_025C_1v80 extracted rise_transition` 13.35 %; `layer 1 hd ff_100C_1v95 extracted rise_transition` 28.20 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 3` on the change of issue 45, 3 jobs, 2026-12-18) | as U1: the pull-up offset (extracted tt 1.129, ff 1.374); since issue 45 every input gets the driver's edge (the library's inv_1 at fan-out 4) instead of a linear ramp, which moved the extracted timing medians away from the shipped tables, most at tt (hd `cell_fall` 4.37 -> 11.42 %, `cell_rise` 8.97 -> 11.71 %; hdll `cell_fall` 6.68 -> 11.82 %, `cell_rise` 9.66 -> 12.33 %): the kit's tables lie nearer ramp-driven ones, while a chain of inverters is timed within 3 % with the driver's edge and 11 % short with the ramp (docs/char.md, "The input edge") | 2026-12-16, issue 5 |
+| U3 | hd extracted `cell_fall` and `fall_transition` against the shipped tables, raw median, listed in data/unproven.md: `layer 1 hd ss_n40C_1v44 extracted cell_fall`, `layer 1 hd ss_n40C_1v44 extracted fall_transition`, `layer 1 hd ff_100C_1v95 extracted cell_fall`, `layer 1 hd tt_025C_1v80 extracted cell_fall` | 10 % | `layer 1 hd ss_n40C_1v44 extracted cell_fall` 10.29 %; `layer 1 hd ss_n40C_1v44 extracted fall_transition` 14.29 %; `layer 1 hd ff_100C_1v95 extracted cell_fall` 17.19 %; `layer 1 hd tt_025C_1v80 extracted cell_fall` 11.42 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 3` on the change of issue 45, 3 jobs, 2026-12-18) | the pull-down offset: ss 0.862x (ours drives stronger), ff 1.051x; the nfet's stress parameters weaken its pull-down by ~5 % (plain tt 1.002 -> 1.056), which moved ff `cell_fall` past 10 %; since issue 45 every input gets the driver's edge (the library's inv_1 at fan-out 4) instead of a linear ramp, which moved the extracted timing medians away from the shipped tables, most at tt (hd `cell_fall` 4.37 -> 11.42 %, `cell_rise` 8.97 -> 11.71 %; hdll `cell_fall` 6.68 -> 11.82 %, `cell_rise` 9.66 -> 12.33 %): the kit's tables lie nearer ramp-driven ones, while a chain of inverters is timed within 3 % with the driver's edge and 11 % short with the ramp (docs/char.md, "The input edge") | 2026-12-16, issue 5; more since 2026-12-18, issue 45 |
+| U5 | hdll cells re-extracted (`--netlist extracted`) against the shipped tables, raw median, judged by the same 10 % as hd since issue 30, listed in data/unproven.md: `layer 1 hdll tt_025C_1v80 extracted capacitance`, `layer 1 hdll tt_025C_1v80 extracted rise_transition`, `layer 1 hdll tt_025C_1v80 extracted cell_fall`, `layer 1 hdll tt_025C_1v80 extracted cell_rise`, `layer 1 hdll ss_n40C_1v44 extracted capacitance`, `layer 1 hdll ss_n40C_1v44 extracted fall_transition`, `layer 1 hdll ff_100C_1v95 extracted capacitance`, `layer 1 hdll ff_100C_1v95 extracted cell_fall`, `layer 1 hdll ff_100C_1v95 extracted cell_rise`, `layer 1 hdll ff_100C_1v95 extracted fall_capacitance`, `layer 1 hdll ff_100C_1v95 extracted rise_transition` | 10 % | `layer 1 hdll tt_025C_1v80 extracted capacitance` 12.67 %; `layer 1 hdll tt_025C_1v80 extracted rise_transition` 11.43 %; `layer 1 hdll tt_025C_1v80 extracted cell_fall` 11.82 %; `layer 1 hdll tt_025C_1v80 extracted cell_rise` 12.33 %; `layer 1 hdll ss_n40C_1v44 extracted capacitance` 14.71 %; `layer 1 hdll ss_n40C_1v44 extracted fall_transition` 13.80 %; `layer 1 hdll ff_100C_1v95 extracted capacitance` 14.49 %; `layer 1 hdll ff_100C_1v95 extracted cell_fall` 20.43 %; `layer 1 hdll ff_100C_1v95 extracted cell_rise` 23.74 %; `layer 1 hdll ff_100C_1v95 extracted fall_capacitance` 20.14 %; `layer 1 hdll ff_100C_1v95 extracted rise_transition` 22.24 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 3` on the change of issue 45, 3 jobs, 2026-12-18) | not found yet: hdll's layouts against its shipped tables; as U1-U3 the shipped tables' devices drive unlike the kit's models (docs/extraction.md), and hdll's extracted pin capacitance lies 12-15 % above the shipped; ff `fall_capacitance` lies 0.05 % past its bound (10 % + the shipped tables' own rise/fall split, 20.09 %); ss `cell_fall` met the bound with the driver's edge (11.55 -> 7.61 %) and left the list. Since issue 30 layer 1 also compares hdll nor2_1's timing, whose shipped groups say `when : "(!B)"` and were skipped before (the `when`s now compared as logic); since issue 45 every input gets the driver's edge (the library's inv_1 at fan-out 4) instead of a linear ramp, which moved the extracted timing medians away from the shipped tables, most at tt (hd `cell_fall` 4.37 -> 11.42 %, `cell_rise` 8.97 -> 11.71 %; hdll `cell_fall` 6.68 -> 11.82 %, `cell_rise` 9.66 -> 12.33 %): the kit's tables lie nearer ramp-driven ones, while a chain of inverters is timed within 3 % with the driver's edge and 11 % short with the ramp (docs/char.md, "The input edge") | 2026-12-16, issue 5; judged since 2026-12-18, issue 30; more since 2026-12-18, issue 45 |
 | U6 | the three-state tables (einvp_1's `three_state_enable` and `three_state_disable`) judged against the kit's in the landing check | judged by the layer-1 bounds (25 % plain, 10 % extracted), or listed in data/unproven.md | not judged: the landing sample holds no three-state cell (the check bounds every three-state kind since issue 30); with einvp_1 in the layer-1 sample, char stops at hdll ss_n40C_1v44 plain: error 287, A=0 TE=0 no DC solution (the supply gives 2.685e-08 A, the ground takes 1.398e-08 A, after the whole retry ladder) (`obleff check --layers 1` on inv_1, nor2_1, buf_1, einvp_1, 2026-12-18, 2 cores) | near either rail ngspice cannot solve a node held only by off devices (~3e-17 S) at gmin 1e-23 S: the disabled einvp's Z and stack middles; two off nfets in series solve with their lower rail at 0 V and fail with it at -1.44 V (the leakage deck puts ground at -VDD) or +1.44 V; the 2.685e-08 A is the end of ngspice's 10 us transient fallback, the gap flowing into the input sources; held at the solved voltages the state leaks ~1.9e-19 A; hdll nand3_1 with every input low fails the same way there; A=0 TE=1 gives 1.190e-13 A at reltol 1e-4 and 1.079e-13 A at 1e-5, both accepted by the balance test (ngspice-45 on the failing decks, 2026-12-18) | 2026-12-16, issue 5; 2026-12-18, issue 30 |
 | U8 | three-state arcs (einvp_1 TE) carry no `internal_power` | every arc has power | none written | their energy depends on the bench's precharge switch and pull resistor (docs/power.md) | 2026-12-16, issue 8 |
 | U9 | mission cell inv_2 proven at the new corner by the landing check | on-grid 0.5 %, off-grid 5 %, at two new corners | not in the landing check (it proves inv_1, nor2_1, buf_1) | cost: at the MEP every arc hit the 32-point grid cap (midpoint misses 2.4-5.5 % against 2 %) | 2026-12-17, issue 17 |

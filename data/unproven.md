@@ -9,25 +9,31 @@ list does not hold, and says when a listed check passes, so that its row can lea
 carries the same rows (the test `CheckUnproven.TheListAndUnmetHoldTheSameRows` keeps them
 equal); the row id is UNMET.md's. A row leaves only with the change that meets it.
 
-Measured by `obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18.
+Measured by `obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 3` on the change of issue 45
+(every input driven by the driver's edge), 3 jobs beside other runs, 2026-12-18; leakage rows (U33-U35) unchanged by it
+(the same values as at c78a4cd, 8 cores, 2026-12-18).
 
 | row | library | netlist | models | stress | corner | check | measured |
 |---|---|---|---|---|---|---|---|
-| U1 | hd | extracted | combined | on | ff_100C_1v95 | cell_rise | 28.74 % |
-| U2 | hd | extracted | combined | on | tt_025C_1v80 | rise_transition | 11.38 % |
-| U2 | hd | extracted | combined | on | ff_100C_1v95 | rise_transition | 26.43 % |
-| U3 | hd | extracted | combined | on | ss_n40C_1v44 | cell_fall | 13.00 % |
-| U3 | hd | extracted | combined | on | ss_n40C_1v44 | fall_transition | 11.94 % |
-| U3 | hd | extracted | combined | on | ff_100C_1v95 | cell_fall | 11.01 % |
+| U1 | hd | extracted | combined | on | ff_100C_1v95 | cell_rise | 31.23 % |
+| U1 | hd | extracted | combined | on | tt_025C_1v80 | cell_rise | 11.71 % |
+| U2 | hd | extracted | combined | on | tt_025C_1v80 | rise_transition | 13.35 % |
+| U2 | hd | extracted | combined | on | ff_100C_1v95 | rise_transition | 28.20 % |
+| U3 | hd | extracted | combined | on | ss_n40C_1v44 | cell_fall | 10.29 % |
+| U3 | hd | extracted | combined | on | ss_n40C_1v44 | fall_transition | 14.29 % |
+| U3 | hd | extracted | combined | on | ff_100C_1v95 | cell_fall | 17.19 % |
+| U3 | hd | extracted | combined | on | tt_025C_1v80 | cell_fall | 11.42 % |
 | U5 | hdll | extracted | combined | on | tt_025C_1v80 | capacitance | 12.67 % |
-| U5 | hdll | extracted | combined | on | tt_025C_1v80 | rise_transition | 10.42 % |
+| U5 | hdll | extracted | combined | on | tt_025C_1v80 | rise_transition | 11.43 % |
+| U5 | hdll | extracted | combined | on | tt_025C_1v80 | cell_fall | 11.82 % |
+| U5 | hdll | extracted | combined | on | tt_025C_1v80 | cell_rise | 12.33 % |
 | U5 | hdll | extracted | combined | on | ss_n40C_1v44 | capacitance | 14.71 % |
-| U5 | hdll | extracted | combined | on | ss_n40C_1v44 | cell_fall | 11.55 % |
+| U5 | hdll | extracted | combined | on | ss_n40C_1v44 | fall_transition | 13.80 % |
 | U5 | hdll | extracted | combined | on | ff_100C_1v95 | capacitance | 14.49 % |
-| U5 | hdll | extracted | combined | on | ff_100C_1v95 | cell_fall | 15.74 % |
-| U5 | hdll | extracted | combined | on | ff_100C_1v95 | cell_rise | 20.80 % |
+| U5 | hdll | extracted | combined | on | ff_100C_1v95 | cell_fall | 20.43 % |
+| U5 | hdll | extracted | combined | on | ff_100C_1v95 | cell_rise | 23.74 % |
 | U5 | hdll | extracted | combined | on | ff_100C_1v95 | fall_capacitance | 20.14 % |
-| U5 | hdll | extracted | combined | on | ff_100C_1v95 | rise_transition | 21.28 % |
+| U5 | hdll | extracted | combined | on | ff_100C_1v95 | rise_transition | 22.24 % |
 | U33 | hd | plain | combined | on | tt_025C_1v80 | cell_leakage_power | 72.96 % |
 | U33 | hd | plain | combined | on | tt_025C_1v80 | leakage_power | 81.62 % |
 | U33 | hd | plain | combined | on | ss_n40C_1v44 | cell_leakage_power | 38.52 % |

@@ -35,11 +35,38 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
   `cell_rise` 1.5059 ms against a run of 1.5149 ms (0.59 %; the one table gave 1.037 ms, 31.4 %
   optimistic); A1 when A0&S 0.59 % there; the cell's arcs 2598 points against 1529.
 
+## The input edge
+A table's `input_net_transition` is the time between the slew thresholds (times the derate);
+the edge's shape is the characterisation's choice, and the cells of a path see the edges of
+their drivers, not ramps. Driven by a linear ramp of the same slew, hdll inv_1 at fan-out 4 is
+8 % faster than the same stage inside a chain of inv_1 (ngspice 45, tt 25 C, 2026-12-18: at
+0.16 V 3.18 against 3.47 ms, at 1.8 V 73.3 against 79.7 ps; the chain's own edge replayed as a
+PWL gives 3.47 ms and 79.7 ps), and tables made on ramps ran short stage after stage: OpenSTA on
+twelve inv_1 at fan-out 4 at hdll's minimum-energy supply, -11.2 % / -11.2 % against one ngspice
+run of the chain (issue 45; the landing check's mixed chain of six stages stayed at 2-6 %).
+- Since issue 45 every input of char's decks (arcs, three-state, input power), of the check's
+  reference bench and of the timed path's chain gets the **driver's edge**: the library's inv_1
+  output in a chain of four inv_1 at fan-out 4, the third stage's edges, measured once per
+  library and corner (`measureDriverWaveform`, `templates/driver_waveform.sp`) at 27 swing
+  fractions (1 % to 99 %, dense in the tails), each as its time after the lower slew threshold
+  in units of the slew-threshold time; 0 and 100 % by the slope of the first and last piece.
+  Rise and fall keep their own shapes. A slew stretches the edge so that the time between the
+  slew thresholds is the slew times the derate, exactly; the deck's PWL has a breakpoint at
+  every fraction (`inputPwl`, per transient `inputShapeFor`). corner.json and the Liberty
+  header carry it; a corner.json without it is from an older obleff (error 442).
+- Measured with it (`Waveform.TablesOfTheDriversEdgeTimeAChainOfInvertersAtFanOutFour` and the
+  same chain at 0.16 V, hdll inv_1 tables of 10 x 10 index points, 2026-12-18): at 1.8 V
+  +3.95 % / +3.37 % (ramp: -5.72 % / -6.02 %), at 0.16 V +3.03 % / +2.90 % (ramp: -11.25 % /
+  -11.17 %). What is left is mostly the load: a table's load is a capacitor of the pin's
+  capacitance, a chain's load is gates. The two benches' own edges agree within 0.06 % on hd
+  inv_1 and nor2_1 at 1.8 and 0.19 V (`Reference.BenchAgreesWithCharsArcsWithinHalfAPercent`).
+
 ## One point
-- `templates/arc_delay.sp`: the related pin ramps (a linear PWL cut into 100 segments, so that a
-  slow ramp is resolved without a small step cap over the whole hold: with 20 segments the
-  convergence rerun of hd inv_1 at 0.21 V moved a value by 0.38 %, with 100 by 0.07 %), side
-  inputs held.
+- `templates/arc_delay.sp`: the related pin goes through the corner's input edge (below), side
+  inputs held. (Before issue 45 it was a linear PWL cut into 100 segments, so that a slow ramp was
+  resolved without a small step cap over the whole hold: with 20 segments the convergence rerun
+  of hd inv_1 at 0.21 V moved a value by 0.38 %, with 100 by 0.07 %; the edge's 27 breakpoints
+  serve the same end.)
   The rising and the falling input edge are two transients, **each from its own DC point**:
   below 0.4 V internal nodes settle by leakage long after the output, and an edge that followed
   the other in one transient depended on the hold before it (hd xnor2_1 at 0.307 V:

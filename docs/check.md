@@ -73,6 +73,7 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 | 2 off-grid | 6 points per arc, none within 1 % of an index: on each axis an interval drawn with the odds of its log width, then a position in it, log-uniform and uniform in the index value by turns (a reader interpolates in the index value, so a wide interval misses most high in its upper part, issue 40) | worst <= 5 % per point | the issue; char's grid targets 4 % at its check points by default (log-middle, linear middle, powers of 4: docs/char.md), and the check runs char with that default |
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
 | 2 path | a 6-stage chain of the sample's combinational cells (fan-outs 3,1,2,1,2,1; 50 ohm per wire branch, 0.5 fF per net, in a SPEF; input transition the geometric middle of inv_1's slew index, sqrt(first x last) of its cell_rise index_1; output load 2 x inv_1's input capacitance), OpenSTA against one ngspice run of the transistor netlists with the same R and C | <= 10 % per input edge | the issue |
+| 2 path fo4 | a second chain: twelve inv_1, fan-outs 4,4,4,4,4,4,4,4,4,4,4,1; the same wires, drive and load; OpenSTA against one ngspice run | <= 10 % per input edge | the issue; issue 45: with tables characterised on a linear ramp this chain missed by 11.2 % at hdll's minimum-energy supply (an inverter at fan-out 4 driven by a ramp is 8 % faster than in a chain of them) while the mixed chain stayed at 2-6 %; every input now gets the driver's edge (docs/char.md, "The input edge") |
 | 2 SDF | OpenSTA again after writing its SDF and reading it back | <= 0.1 % | SDF written with 6 digits |
 | 2 power tables | `rise_power`/`fall_power` and the input pins' `input_rise_power`/`input_fall_power` against the same direct runs (on-grid, off-grid) | 0.5 % / 5 % | as the timing tables; errors against a tenth of the C.VDD^2/2 switched beside the edge (energies pass through zero); each edge's energy is integrated until its switching is done, not over the hold (docs/power.md) |
 | 2 leakage | `leakage_power` per state against the DC points of those direct runs | <= 2 % | the power issue |
