@@ -21,6 +21,12 @@ alterparam thold = {{thold}}
 reset
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{measures}}
+meas tran v_high0 find v(n3) at={{t_before}}
+meas tran v_low1 find v(n3) at={{t_held}}
+meas tran v_high2 find v(n3) at={{t_end}}
+echo "OBLEFF {{point}} v_high0 $&v_high0"
+echo "OBLEFF {{point}} v_low1 $&v_low1"
+echo "OBLEFF {{point}} v_high2 $&v_high2"
 destroy all
 *@points-end
 quit

@@ -39,10 +39,12 @@ TEST(Char, BadInputNamesTheCellOrPoint) {
   // No stored minimum-energy result: the message names the command to run first.
   EXPECT_NE(test::runObleff("char --libs hd --cells " + test::casePath("char_sample_comb.txt") + " --vdd mep --temp 85" + common, &out), 0);
   EXPECT_NE(out.find("obleff mep --lib hd --cell inv_1"), std::string::npos) << out;
-  // A supply at which nothing switches: an error naming the cell and arc, never a table.
+  // A supply at which nothing switches: an error naming the cell and what it was measuring,
+  // never a table. Since issue 45 the first deck is the driver's edge, inv_1 in a chain.
   EXPECT_NE(test::runObleff("char --libs hd --cells " + test::casePath("char_sample_comb.txt") + " --vdd 0.05" + common, &out), 0);
-  EXPECT_NE(out.find("sky130_fd_sc_hd__inv_1 arc A_to_Y"), std::string::npos) << out;
+  EXPECT_NE(out.find("sky130_fd_sc_hd__inv_1 (the driver's edge"), std::string::npos) << out;
   EXPECT_NE(out.find("holds no logic level"), std::string::npos) << out;
+  EXPECT_NE(out.find("Error 274"), std::string::npos) << out;
 }
 
 // Power of hd inv_1 at 1.8 V tt, from its own runs: the internal energy follows the shipped

@@ -1,5 +1,6 @@
 #include "char/waveform.hpp"
 #include "char/arc_sim.hpp"
+#include "char/levels.hpp"
 #include "kit/function.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
@@ -185,10 +186,24 @@ DriverWaveform measureDriverWaveform(const Subckt& inverter, const Corner& c, Si
     p.id = fmt::format("VDD={:.4g} hold={:.3g}", c.vdd, hold);
     p.params = {{"tramp", formatDouble(tramp, 10)}, {"t1", formatDouble(t1, 10)}, {"thold", formatDouble(hold, 10)},
                 {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
-                {"tmax", formatDouble(d / 50, 6)}};
+                {"tmax", formatDouble(d / 50, 6)}, {"t_before", formatDouble(t1, 10)},
+                {"t_held", formatDouble(t1 + tramp + hold, 10)}, {"t_end", formatDouble(tstop * (1 - 1e-6), 10)}};
     p.measures = names;
+    for (const char* v : {"v_high0", "v_low1", "v_high2"}) p.measures.push_back(v);
     sweep.points.push_back(p);
     auto r = runSweep(sweep, ctx);
+    // A supply at which the chain holds no logic level has no driver's edge: said at once, by
+    // the criterion every bench shares (char/levels.hpp), never after a longer hold.
+    for (auto [name, level] : {std::pair{"v_high0", c.vdd}, {"v_low1", 0.0}, {"v_high2", c.vdd}}) {
+      auto it = r[0].values.find(name);
+      if (it != r[0].values.end() && !holdsLogicLevel(it->second, level, c.vdd))
+        throw LogicLevelLost(fmt::format("{} (the driver's edge: inv_1 in a chain at fan-out 4) at VDD={} V: its output "
+                                         "rests at {:.4g} V ({}), not at its level {} V: the cell holds no logic level at "
+                                         "this supply; choose a supply at or above the floor `obleff mep --levels-of` "
+                                         "reports (point {}, deck {})",
+                                         inverter.name, c.vdd, it->second, name, level, p.id, r[0].deck),
+                             it->second, level, c.vdd);
+    }
     if (!r[0].ok) {
       // An edge that has not reached a fraction within the hold: a longer one (the deck stays).
       problem = r[0].problem;
