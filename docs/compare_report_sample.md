@@ -1,4 +1,27 @@
 <!-- Written by `obleff compare --libs hd,hdll --cells tests/cases/cells.txt --vdd mep --temp 25 --temps=-40,0,25,85,125 --run-mep --jobs 3` (session 8, 2026-12-17, this machine, beside other runs; its PNG and CSV are not committed), and the same with `--no-stress` for the section at the end. -->
+## With the driver's edge on every input (issue 45): how far the figures moved, 25 C only
+
+`obleff compare --libs hd,hdll --cells tests/cases/cells.txt --vdd mep --temp 25 --temps 25 --run-mep --jobs 6`
+at commit c86e96a (this machine, 8 cores, 6 jobs, an empty cache, 2026-12-18; 437 s with its two `obleff mep`
+runs). Since issue 45 every input of these direct runs is driven by the library's own inv_1 output edge at
+fan-out 4 (stretched to the slew), not a linear ramp. The other temperatures were not run again.
+
+| figure | with junction geometry (ae93731) | with the driver's edge (c86e96a) |
+|---|---|---|
+| supplies (mission floors) | hd 0.19 V, hdll 0.16 V | hd 0.19 V, hdll 0.16 V (nand3_1 both) |
+| inv_1 FO4 delay | hd 1.114 ms, hdll 2.986 ms | hd 1.287 ms, hdll 3.610 ms |
+| inv_1 FO4 input slew | not recorded here | hd 1.029 ms, hdll 3.842 ms |
+| inv_1 E/op | hd 2.808e-16 J, hdll 2.304e-16 J | hd 2.861e-16 J, hdll 2.403e-16 J |
+| pairs' EDP hdll/hd | 1.93 (nand3_1) .. 2.48 (buf_8) | 1.99 (nand3_1) .. 2.63 (buf_8) |
+| overall at 25 C | **hd**, 2.261 | **hd**, 2.375 |
+
+The FO4 delay grew by 15.5 % (hd) and 20.9 % (hdll). Issue 45 measured a chain of real fan-out-of-4
+inv_1 stages (no wires) at 1.243 ms (hd) and 3.423 ms (hdll) per stage. The ramp-driven figures fell
+10.4 % and 12.8 % short of those. The driver's edge figures lie 3.5 % and 5.5 % above them: compare's
+load is a capacitor of 4x the mean pin capacitance, not four inverters. That comparison uses the issue's
+own runs and was not repeated here. Every pair is still **hd**: hdll is 2.31-2.97x slower and spends
+0.84-0.96x hd's energy per operation.
+
 ## With junction geometry on every device (issue 36): how far the figures moved, 25 C only
 
 `obleff compare --libs hd,hdll --cells tests/cases/cells.txt --vdd mep --temp 25 --temps 25 --jobs 2`
