@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Regenerates the committed Liberty samples (tests/cases/liberty/): hd and hdll, the cells of
-# tests/cases/char_sample.txt (inv_1, nand3_1, xnor2_1) at each library's
+# tests/cases/char_sample.txt (inv_1, nand3_1, xnor2_1, einvp_1) at each library's
 # minimum-energy corner (tt, 25 C), from an empty cache. Run it whenever the code changes
 # what char writes. Usage: scripts/regen_samples.sh [jobs]
 # Grid target 4 % (the landing check's), so that each committed sample stays under 512 KiB

@@ -191,6 +191,39 @@ TEST(Power, RerunOfAnIndexPointReproducesItsFallPowerAtTheNewCorner) {
   }
 }
 
+// An input pin's internal energy at the new corner is a small difference against the leakage
+// removed over its window (hd nand3_1 A while B=C=0 at 0.19 V: 1.5e-17 J of 5e-16 J), so neither
+// the window nor the resting currents may move with the slew. With the resting current after
+// the edge read at one instant of the other transient and a settling band of abstol over the
+// window, slews 1e-8 of each other apart gave 1.573e-17 and 1.537e-17 J (fall), some slews
+// settled at D = 0.04 s and others at 0.32 s (1.68e-17 against 1.49e-17 J), and the landing
+// check's rerun of the index point 340.3645 ns on a sample holding nand3_1 missed the table by
+// 2.97 % (on-grid bound 0.5 %). Each energy here must match the first within that bound.
+TEST(Power, AnInputPinsEnergyDoesNotMoveWithItsSlewAtTheNewCorner) {
+  test::SimFixture fx("power_input_rerun");
+  const CellLibrary& hd = test::kit().library("hd");
+  const Subckt& cell = libraryNetlist(hd).cell("sky130_fd_sc_hd__nand3_1");
+  Corner corner;
+  corner.vdd = 0.19;
+  corner.thresholds = libraryThresholds(hd);
+  corner.shunts.gmin = 1e-17;   // the corner's, as char chose it there (corner.json)
+  const InputToggle* toggle = nullptr;
+  const auto toggles = enumerateInputToggles(recogniseFunction(cell));
+  for (const auto& t : toggles)
+    if (t.pin == "A" && t.when == "!B&!C") toggle = &t;
+  ASSERT_NE(toggle, nullptr);
+  const std::vector<double> slews = {340.3645e-9, 340.37e-9, 341e-9, 6e-12, 3.72529e-9, 244140.6e-9};
+  const auto e = simulateInputEnergy(cell, *toggle, corner, slews, fx.ctx);
+  ASSERT_EQ(e.size(), slews.size());
+  for (size_t k = 1; k < slews.size(); ++k) {
+    const double floor = energyErrorFloor(e[k].pinCharge / corner.vdd, corner.vdd);
+    EXPECT_LE(energyError(e[0].fall, e[k].fall, floor, e[k].windowLeakage), 0.005)
+        << "slew " << slews[k] << ": fall " << e[k].fall << " J against " << e[0].fall << " J at " << slews[0];
+    EXPECT_LE(energyError(e[0].rise, e[k].rise, floor, e[k].windowLeakage), 0.005)
+        << "slew " << slews[k] << ": rise " << e[k].rise << " J against " << e[0].rise << " J at " << slews[0];
+  }
+}
+
 // The window of an edge's energy: the first after which 4x as many transitions add nothing
 // beyond the resting currents' precision. Measured on hdll nor2_1 A->Y fall at 0.16 V (2.52 ns,
 // 1.62 fF; energies after 6, 24, 96 transitions, J): 6 -> 24 moves it by 1.1e-18 J, so 6 is not

@@ -7,6 +7,7 @@
 #include "support.hpp"
 #include "util/error.hpp"
 #include "util/text.hpp"
+#include "util/process.hpp"
 #include "verify/accuracy.hpp"
 #include "verify/consumers.hpp"
 #include "verify/limits.hpp"
@@ -115,6 +116,20 @@ TEST(CheckInputs, TheConsumerChainStopsOnACellItHasNoPinsFor) {
   expectError([] { consumerChainVerilog({"inv_1", "dfxtp_1"}, "sky130_fd_sc_hd__"); }, 716, "'dfxtp_1'");
 }
 
+// A consumer's complaint is any line starting with Warning, Error or ERROR, and the first one is
+// what the report names: Yosys stops with `ERROR: ...` (its abc found no two-input gate and no
+// buffer in a sample of inv_1, nand3_1 and xnor2_1: "ERROR: ABC failed with status B"), which
+// the report gave as a bare "exit 1" before.
+TEST(CheckInputs, AToolsErrorLineIsAComplaintAndItsFirstIsNamed) {
+  auto c = toolComplaints("3.26. Executing CHECK pass\nABC: Warning: The network is combinational\n"
+                          "ERROR: ABC failed with status B\nWarning: late\nError: later\n");
+  ASSERT_EQ(c.size(), 3u);
+  EXPECT_EQ(c[0], "ERROR: ABC failed with status B");
+  EXPECT_EQ(c[1], "Warning: late");
+  EXPECT_EQ(c[2], "Error: later");
+  EXPECT_TRUE(toolComplaints("Found and reported 0 problems.\nEnd of script.\n").empty());
+}
+
 // A group's `when` is compared as logic: the kit's hdll nor2_1 writes `(!B)` where ours writes
 // none (one state sensitises A) or `!B`; a `when` of other inputs is a group the other side lacks.
 TEST(CheckInputs, LayerOneMatchesTimingGroupsByTheLogicOfTheirWhen) {
@@ -173,7 +188,7 @@ TEST(CheckInputs, WrittenLimitsAreTheTablesLastIndexAndTheHeaderTheShippedOne) {
   const std::string cap = written("max_capacitance"), slew = written("max_transition");
   const std::string capLine = "max_capacitance : " + cap + ";", slewLine = "max_transition : " + slew + ";";
   WrittenLimits clean = readWrittenLimits(sample, shippedHd());
-  EXPECT_EQ(clean.pins, 3);   // inv_1 Y, nand3_1 Y, xnor2_1 Y
+  EXPECT_EQ(clean.pins, 4);   // inv_1 Y, nand3_1 Y, xnor2_1 Y, einvp_1 Z
   EXPECT_EQ(clean.worstTransition, 0);
   EXPECT_EQ(clean.worstCapacitance, 0);
   EXPECT_EQ(clean.worstHeader, 0);

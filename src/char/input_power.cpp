@@ -70,22 +70,26 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
     sweep.templateName = "input_power";
     sweep.common = common;
     sweep.label = sanitizeName(cell.name + "__" + toggle.name() + "__" + corner.name());
-    std::vector<std::array<double, 6>> timing;   // t1, tramp, t_w1, t_w2, input rise and fall crossings per point
+    std::vector<std::array<double, 7>> timing;   // t1, tramp, t_w1, t_w2, t_w3, input rise and fall crossings per point
     for (size_t i : pending) {
       if (!(slews[i] > 0)) fail(280, "{}: slew {} must be positive", what, slews[i]);
       const InputEdge edge = inputEdgeOf(slews[i], corner);
       double tramp = edge.full, t1 = tramp, d = window[i];
-      double tW1 = t1 + tramp + d, tW2 = t1 + tramp + 2 * d, tstop = tW2 + 0.01 * d;
+      // t_w3: one more D, over which the resting current after the edge is this transient's
+      // own charge over D (templates/input_power.sp).
+      double tW1 = t1 + tramp + d, tW2 = t1 + tramp + 2 * d, tW3 = t1 + tramp + 3 * d, tstop = tW3 + 0.01 * d;
       SimPoint p;
       p.id = fmt::format("slew={:.4g} window={:.3g}", slews[i], d);
       p.params = {{"tramp", formatDouble(tramp, 10)}, {"t1", formatDouble(t1, 10)},
+                  {"t_rest", formatDouble(t1 / 2, 10)},
                   {"tstep", formatDouble(tramp / 10, 6)}, {"tstop", formatDouble(tstop, 10)},
                   {"tmax", formatDouble(std::min(d / 50, 1e6 * tramp), 6)},
-                  {"t_w1", formatDouble(tW1, 10)}, {"t_w2", formatDouble(tW2, 10)}};
-      for (const char* m : {"vout_before", "vout_after", "qin", "qvdd_w1", "qvdd_w2", "ivdd_before"})
+                  {"t_w1", formatDouble(tW1, 10)}, {"t_w2", formatDouble(tW2, 10)},
+                  {"t_w3", formatDouble(tW3, 10)}};
+      for (const char* m : {"vout_before", "vout_after", "qin", "qvdd_w1", "qvdd_w2", "ivdd_before", "qrest"})
         for (const char* e : {"1", "2"}) p.measures.push_back(std::string(m) + e);
       sweep.points.push_back(p);
-      timing.push_back({t1, tramp, tW1, tW2, t1 + edge.crossing(true, th.inputRise),
+      timing.push_back({t1, tramp, tW1, tW2, tW3, t1 + edge.crossing(true, th.inputRise),
                         t1 + edge.crossing(false, 1 - th.inputFall)});
     }
     auto results = runSweep(sweep, ctx);
@@ -100,17 +104,17 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
         fail(284, "{} at {} (VDD={} V): ngspice's DC operating point did not converge (Newton, gmin and source "
                   "stepping failed); deck {}", what, sweep.points[k].id, vdd, r.deck);
       const Measures& m = r.values;
-      auto [t1, tramp, tW1, tW2, tInRise, tInFall] = timing[k];
+      auto [t1, tramp, tW1, tW2, tW3, tInRise, tInFall] = timing[k];
       // Energy of edge e up to the end of window w: the start state's resting current
-      // (its DC point) removed until the input's threshold, the end state's after it (the DC
-      // point the other transient starts from). ngspice's source current is negative while
-      // the supply delivers.
+      // (read halfway through the input's first level) removed until the input's threshold,
+      // the end state's after it: this transient's own charge from t_w2 to t_w3 over D (a
+      // current read at one instant is known to abstol only, and D multiplies it). ngspice's
+      // source current is negative while the supply delivers.
       double windowLeakage = 0;
       auto energy = [&](const std::string& e, double tInTh, const std::string& w, double tEnd) {
-        std::string other = e == "1" ? "2" : "1";
         double leak = 0;
-        double energy = edgeSupplyEnergy(vdd, m.at("qvdd_" + w + e), m.at("ivdd_before" + e), m.at("ivdd_before" + other),
-                                         t1, tInTh, tEnd, &leak);
+        double energy = edgeSupplyEnergy(vdd, m.at("qvdd_" + w + e), m.at("ivdd_before" + e),
+                                         m.at("qrest" + e) / (tW3 - tW2), t1, tInTh, tEnd, &leak);
         windowLeakage = std::max(windowLeakage, leak);
         return energy;
       };
@@ -130,12 +134,14 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
                                              what, vdd, m.at(v), v, level, sweep.points[k].id, r.deck),
                                  m.at(v), level, vdd);
       }
-      // Settled: the longer window adds less than 1 %, or less than the resting currents' own
-      // tolerance integrates to over it. Below 0.4 V an internal node settles by leakage for
-      // seconds, and the subtracted DC currents are known to abstol only: hd nand3_1, A while
-      // B=1 C=0, at 0.21 V grew by a constant 3.6e-18 A (abstol 1e-16 A) as D went to 6880 s.
-      double band = vdd * currentTolerance(vdd, std::max(std::abs(m.at("ivdd_before1")), std::abs(m.at("ivdd_before2")))) *
-                    (tW2 - t1);
+      // Settled: the longer window adds less than 1 %, or less than the energy's own precision
+      // (kEnergyPrecisionOfLeakage of the leakage removed over the longer window, as the checks
+      // judge it). The resting current after the edge is this transient's own charge over D, so
+      // no error of a current read at one instant grows with D. (Before, with the other
+      // transient's current read at an instant and a band of abstol over the window, hd
+      // nand3_1 A while B=C=0 at 0.19 V settled at D = 0.04 s for some slews, 0.32 s for
+      // others: fall 1.68e-17 against 1.49e-17 J, a table 12 % ragged.)
+      double band = kEnergyPrecisionOfLeakage * windowLeakage;
       bool settled = std::abs(rise - riseLong) <= 0.01 * std::max(std::abs(riseLong), floor) + band &&
                      std::abs(fall - fallLong) <= 0.01 * std::max(std::abs(fallLong), floor) + band;
       if (!settled) {

@@ -64,7 +64,7 @@ std::vector<std::string> toolComplaints(const std::string& output) {
   std::istringstream in(output);
   std::string line;
   while (std::getline(in, line))
-    if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0) bad.push_back(line);
+    if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0 || line.rfind("ERROR", 0) == 0) bad.push_back(line);
   return bad;
 }
 

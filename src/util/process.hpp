@@ -15,8 +15,9 @@ void requireTool(const std::string& tool);
 // Runs a shell command; returns its exit status and its stdout and stderr together.
 std::pair<int, std::string> runCommand(const std::string& cmd);
 
-// The lines of a tool's output that start with Warning or Error (OpenSTA's and Yosys's
-// convention): any one fails a consumer check.
+// The lines of a tool's output that start with Warning, Error or ERROR (OpenSTA's and Yosys's
+// conventions; Yosys stops with `ERROR: ...`): any one fails a consumer check, and the first
+// names why in the check's report.
 std::vector<std::string> toolComplaints(const std::string& output);
 
 } // namespace obleff

@@ -45,7 +45,7 @@ holds a row.
 | `obleff cells --libs hd,hdll --cells tests/cases/cells.txt` | each listed cell in every library, or its same-function twin |
 | `obleff cache stats\|prune [--cache DIR] [--max-age DAYS] [--max-size 500M]` | the cache of finished simulation points |
 | `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f] [--levels-of cells.txt\|none] [--netlist plain\|extracted]` | minimum-energy supply, searched no lower than where every cell of `--levels-of` (default: the mission set) holds its logic levels: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
-| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.04] [--index-from CORNER]` | NLDM Liberty per library at the new corner (refused, error 764, for a configuration `data/unproven.md` lists as not proven, and at any other corner written with `NOT PROVEN` and every row of the same devices in its header, warning 765: see "What misses the specification's figures"; a cell whose table reaches 32 index points on an axis with a checked point still more than 5 % off is error 422 and is not written: hd einvp_1 at its minimum-energy supply, UNMET U39) (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere; on one machine the cell jobs share make's jobserver, so any cell uses the cores the finished ones left and at most `-j` ngspice run at once); how each number is measured: `docs/char.md`, `docs/power.md`; `--netlist extracted` re-extracts each cell from its layout with Magic: `docs/extraction.md` |
+| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.04] [--index-from CORNER]` | NLDM Liberty per library at the new corner (refused, error 764, for a configuration `data/unproven.md` lists as not proven, and at any other corner written with `NOT PROVEN` and every row of the same devices in its header, warning 765: see "What misses the specification's figures"; a cell whose table reaches 32 index points on an axis with a checked point still more than 5 % off is error 422 and is not written) (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere; on one machine the cell jobs share make's jobserver, so any cell uses the cores the finished ones left and at most `-j` ngspice run at once); how each number is measured: `docs/char.md`, `docs/power.md`; `--netlist extracted` re-extracts each cell from its layout with Magic: `docs/extraction.md` |
 | `obleff effort --libs hd,hdll --ref-load 20f [--vdd mep\|VOLTS --temp 25] [--cells FILE]` | g, p, tau per arc and edge, hd and hdll side by side (Markdown and CSV under `results/effort/`), FO4, textbook comparison, held-out playback; `docs/effort.md` |
 | `obleff compare --libs hd,hdll [--cells cells.txt] --vdd mep\|VOLTS --temp 25 [--temps -40,0,25,85,125] [--activity 1] [--depth 20] [--run-mep] [--netlist plain\|extracted]` | hd or hdll, twin by twin: each cell at its fan-out-of-4 point (direct runs) at each library's minimum-energy supply: area, Cin, delay (s and FO4), energy per output cycle, leakage, energy per operation and EDP, a verdict per pair and overall, and the temperature at which the overall verdict flips; Markdown, CSV and an energy-vs-delay PNG under `results/compare/` (`docs/power.md`) |
 | `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers mep,1,2,3]` | runs mep, char and effort afresh with a user's defaults, then proves them in three layers and the minimum-energy bench, with histograms (text and PNG); writes only under its `--out` (default `results/check`: its mep, char and effort results too, never over those stored under `results/`), report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`); `--list-bounds` prints the one table of bounds every check is judged by (`src/verify/bounds.cpp`); a check outside its bound that `data/unproven.md` (`--unproven`) lists is reported as a listed miss with its value, any other fails; every Liberty it writes is read back, each output pin's `max_transition` and `max_capacitance` against the last index of its own tables and the header's thresholds and derate against the kit's (`written_limits`); layer 1 (timing, pin capacitance, `leakage_power` per state and `cell_leakage_power` against the shipped) writes every median and each drive offset to `<out>/layer1.csv` (`scripts/layer1_models.sh`: layer 1 under each device choice, joined into `docs/layer1_models.md`) |

@@ -103,14 +103,27 @@ templates.
   supply and the cell's internal nodes. `templates/input_power.sp`: the pin rises in one
   transient and falls in a second, each from its own DC point, side inputs tied to the rails,
   the output on 0.1 fF. `rise_power` / `fall_power` = VDD x (the supply's charge from the edge
-  to the end of the hold, less the resting current before the input's threshold crossing and
-  the settled one after it). No C.VDD^2 share: nothing outside the cell switches.
+  to the end of a window D after the ramp, less the resting current before the input's
+  threshold crossing and the one after it). No C.VDD^2 share: nothing outside the cell switches.
+- As the output arcs' (above): the supply's charge is integrated on `Cqvdd`; the resting current
+  before the edge is read halfway through the input's first level; the one after it is the same
+  transient's charge from 2D to 3D over D, not a current read at one instant (ngspice resolves
+  that to its abstol only, and the window multiplies it). Before (to 2026-12-18, issue 45's
+  code), the current after the edge was the other transient's, read at its t1, and a window
+  counted as settled within 1 % plus abstol over the window (1.5e-18 J at 0.19 V and 0.08 s).
+  On hd nand3_1 A while B=C=0 at 0.19 V that band let some slews settle at D = 0.04 s and
+  others at 0.32 s. Their fall energies were 1.68e-17 and 1.49e-17 J, so the table was ragged
+  by 12 %. Slews 1e-8 of each other apart gave 1.573e-17 and 1.537e-17 J. The check's rerun of
+  the index point 340.3645 ns missed its table by 2.97 % (on-grid bound 0.5 %). That check ran
+  layer 2 on inv_1, nand3_1 and xnor2_1, not the landing sample. Now 6 ps .. 244 us give
+  1.483..1.488e-17 J at the same D (`Power.AnInputPinsEnergyDoesNotMoveWithItsSlewAtTheNewCorner`).
 - One `internal_power` group per such state, with its `when` (nand3_1: 3 pins x 3 states), no
   `related_pin`, on a one-axis `power_lut_template` (`obleff_ipower_<n>`, `input_transition_time`).
   The slew axis is bisected like the arcs' (target `--target`, misses taken against at least a
   tenth of the pin's own C.VDD^2/2, since the energies pass through zero).
-- Settled: the energy up to mid-hold and to the end of the hold agree within 1 %; else the hold
-  grows 8x (up to 8^6), then it is an error naming cell, toggle, point and deck. An output that
+- Settled: the energy up to D and to 2D agree within 1 % or within the energy's own precision
+  (5e-4 of the leakage removed over 2D, `kEnergyPrecisionOfLeakage`, as the checks judge it);
+  else D grows 8x (up to 8^8), then it is an error naming cell, toggle, point and deck. An output that
   moves by more than 10 % of VDD is an error too (the state would be sensitising).
 - Measured on hd nor2_1 at 1.8 V (6 ps): A when B -3.03 / +3.25 fJ (rise / fall), B when A
   -1.28 / +2.05 fJ: the pfet's gate-source charge goes back to VPWR as the input rises and is
