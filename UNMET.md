@@ -38,7 +38,7 @@ layer 1 as in `docs/layer1_models.md`, combined models with stress) unless the r
 | U27 | `obleff size`: an inverter re-sized toward target rise and fall times by Gauss-Newton with a trust region | built | not built | phase 2 of the specification | 2026-12-17, issue 25 |
 | U28 | readable units at the MEP corner (`time_unit` 1ns gives delays of 3e5..3e7), full cell names in cell lists, readable histograms | what a new user reads | not built | not yet fixed | 2026-12-17, issue 23 |
 | U29 | bad input: a full disk and Ctrl-C during `char` each leave nothing computed lost and a numbered error | a test each | the cache's half-written entry is tested; a full disk and Ctrl-C are not | not yet tested | 2026-12-17, issue 14 |
-| U30 | `.ci/run` (build, ctest, the landing check, the planted faults) within 60 min on 2 cores | 60 min | clean clone of dd6e507 (issues 40-45 and their docs), 2 cores (`taskset -c 0-1`, other runs on the other cores), 2026-12-18: **84.5 min** (5072 s: ctest 1411 s, the landing check 2298 s, the eight planted faults 1147 s); the landing run of c86e96a (issues 40-45: eight planted faults, two timed paths, the driver's edge), on CI's machine (its core count not reported to us), 2026-12-18: 47.3 min (2837 s); clean clone of 38c5071 (issue 42), 8 cores, 2026-12-18: 54.8 min; clean clone of 7753ff1 (issue 40: denser grid checks), 8 cores, 2026-12-18: 61.3 min (3676 s: ctest 453 s, landing check 1555 s, the seven planted faults 1613 s of which `stress_dropped` 1118 s); clean clone of e367e81, 8 cores, 2026-12-18: 63.2 min (3791 s: ctest 449 s, landing check 1781 s, the seven planted faults ~1460 s of which `stress_dropped` 1014 s); the planted faults alone on 2 cores (`taskset -c 0-1 scripts/faults.sh` at e89749c on that run's landing cache, 2026-12-18): 1704 s; the whole run on 2 cores before issue 30: 85.5 min (2026-12-17) | cost: a model load takes 6.6-8.0 s here and a cell job loads the models several times; at the new corner each edge's energy is now taken over a settled window (issue 30: the new corner's cell jobs 1222 s against ~630 s before, hd 2391 and hdll 1953 points); each planted fault that changes what char simulates re-characterises its cell at the new corner, one ngspice session an arc, so it costs about the same on 2 cores as on 8 (`stress_dropped`: hdll buf_1 at 0.16 V with its pull-up 2-4x slower, 1014 s on 8 cores, 1096 s on 2); the plan is issue 17 (one model load per cell job, grids that meet their target without a cap) | 2026-12-17, issue 14; 2026-12-18, issues 30, 40 and 44 |
+| U30 | `.ci/run` (build, ctest, the landing check, the planted faults) within 60 min on 2 cores | 60 min | clean clone of 8f210f6 (input pins' energy over their own settled window), 8 cores, 2026-12-18: 45.1 min (2704 s: ctest 409 s, the landing check 1365 s, the eight planted faults 847 s of which `stress_dropped` 489 s); clean clone of dd6e507 (issues 40-45 and their docs), 2 cores (`taskset -c 0-1`, other runs on the other cores), 2026-12-18: **84.5 min** (5072 s: ctest 1411 s, the landing check 2298 s, the eight planted faults 1147 s); the landing run of c86e96a (issues 40-45: eight planted faults, two timed paths, the driver's edge), on CI's machine (its core count not reported to us), 2026-12-18: 47.3 min (2837 s); clean clone of 38c5071 (issue 42), 8 cores, 2026-12-18: 54.8 min; clean clone of 7753ff1 (issue 40: denser grid checks), 8 cores, 2026-12-18: 61.3 min (3676 s: ctest 453 s, landing check 1555 s, the seven planted faults 1613 s of which `stress_dropped` 1118 s); clean clone of e367e81, 8 cores, 2026-12-18: 63.2 min (3791 s: ctest 449 s, landing check 1781 s, the seven planted faults ~1460 s of which `stress_dropped` 1014 s); the planted faults alone on 2 cores (`taskset -c 0-1 scripts/faults.sh` at e89749c on that run's landing cache, 2026-12-18): 1704 s; the whole run on 2 cores before issue 30: 85.5 min (2026-12-17) | cost: a model load takes 6.6-8.0 s here and a cell job loads the models several times; at the new corner each edge's energy is now taken over a settled window (issue 30: the new corner's cell jobs 1222 s against ~630 s before, hd 2391 and hdll 1953 points); each planted fault that changes what char simulates re-characterises its cell at the new corner, one ngspice session an arc, so it costs about the same on 2 cores as on 8 (`stress_dropped`: hdll buf_1 at 0.16 V with its pull-up 2-4x slower, 1014 s on 8 cores, 1096 s on 2); the plan is issue 17 (one model load per cell job, grids that meet their target without a cap) | 2026-12-17, issue 14; 2026-12-18, issues 30, 40 and 44 |
 | U31 | leakage DC points at -40 C and 0.2 V for every mission cell | a DC solution per static state | hd and hdll mux2i_1 and xnor2_1 (plain netlists): no DC solution in some state (error 287) at tt -40 C, 0.2 V, after the looser tolerances and a 1e4 s transient operating point; on the extracted netlists hd nor2_4, o21ai_2, mux2i_1 and xnor2_1 too (`build/bench_leakage tests/cases/cells.txt 0.2 25,-40` and `build/bench_junctions`, 2026-12-17) | near 0.2 V at -40 C Newton and ngspice's steppings fail on an off stack whose middle node charges through ~1e-18 S; every other mission cell's leakage there is now its devices' own (docs/junctions.md); 0.2 V lies below these cells' floors at -40 C (~0.35 V), so no corner the project writes is affected | 2026-12-17, issue 36 |
 | U32 | plain netlists' devices with each device's own junctions and layout stress | the layout's, as `--netlist extracted` has them | plain devices take the kit's schematic convention for junctions (1.1-2.0x the layout's area; leakage at 25 C and 0.2 V +0.5..+13.6 %, delay at 1.8 V -0.1..+13.0 %, floors unchanged) and the CDL's one stress constant (floors move up to 0.11 V: hd nand3_1 0.19 V against the layout's 0.12 V, nor2_4 0.10 against 0.21 V; the mission set's floor 0.19 V against 0.21 V) | not built: it needs each CDL device matched to its layout device (the Netgen LVS of issue 31); docs/junctions.md | 2026-12-17, issue 36 |
 | U33 | `leakage_power` and `cell_leakage_power` against the shipped tables, plain netlists, raw median, listed in data/unproven.md: `layer 1 hd tt_025C_1v80 plain cell_leakage_power`, `layer 1 hd tt_025C_1v80 plain leakage_power`, `layer 1 hd ss_n40C_1v44 plain cell_leakage_power`, `layer 1 hd ss_n40C_1v44 plain leakage_power`, `layer 1 hd ff_100C_1v95 plain cell_leakage_power`, `layer 1 hd ff_100C_1v95 plain leakage_power`, `layer 1 hdll tt_025C_1v80 plain cell_leakage_power`, `layer 1 hdll tt_025C_1v80 plain leakage_power`, `layer 1 hdll ff_100C_1v95 plain cell_leakage_power`, `layer 1 hdll ff_100C_1v95 plain leakage_power` | 25 % | `layer 1 hd tt_025C_1v80 plain cell_leakage_power` 72.96 %; `layer 1 hd tt_025C_1v80 plain leakage_power` 81.62 %; `layer 1 hd ss_n40C_1v44 plain cell_leakage_power` 38.52 %; `layer 1 hd ss_n40C_1v44 plain leakage_power` 98.66 %; `layer 1 hd ff_100C_1v95 plain cell_leakage_power` 78.13 %; `layer 1 hd ff_100C_1v95 plain leakage_power` 78.13 %; `layer 1 hdll tt_025C_1v80 plain cell_leakage_power` 67.45 %; `layer 1 hdll tt_025C_1v80 plain leakage_power` 78.02 %; `layer 1 hdll ff_100C_1v95 plain cell_leakage_power` 96.89 %; `layer 1 hdll ff_100C_1v95 plain leakage_power` 96.24 % (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | not found yet: our leakage (the devices' channel, junction and GIDL currents, combined models) lies below the shipped tables' everywhere, by 4-30x at ff 100 C; the shipped tables' own devices and method are not known; measured by `obleff check --layers 1` on the landing sample (this session, 2026-12-17, 4 cores) | 2026-12-17, issue 36 |
