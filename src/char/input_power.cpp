@@ -75,8 +75,7 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
       if (!(slews[i] > 0)) fail(280, "{}: slew {} must be positive", what, slews[i]);
       const InputEdge edge = inputEdgeOf(slews[i], corner);
       double tramp = edge.full, t1 = tramp, d = window[i];
-      // t_w3: one more D, over which the resting current after the edge is this transient's
-      // own charge over D (templates/input_power.sp).
+      // t_w3: one more D, for the resting current after the edge (templates/input_power.sp).
       double tW1 = t1 + tramp + d, tW2 = t1 + tramp + 2 * d, tW3 = t1 + tramp + 3 * d, tstop = tW3 + 0.01 * d;
       SimPoint p;
       p.id = fmt::format("slew={:.4g} window={:.3g}", slews[i], d);
@@ -137,10 +136,8 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
       // Settled: the longer window adds less than 1 %, or less than the energy's own precision
       // (kEnergyPrecisionOfLeakage of the leakage removed over the longer window, as the checks
       // judge it). The resting current after the edge is this transient's own charge over D, so
-      // no error of a current read at one instant grows with D. (Before, with the other
-      // transient's current read at an instant and a band of abstol over the window, hd
-      // nand3_1 A while B=C=0 at 0.19 V settled at D = 0.04 s for some slews, 0.32 s for
-      // others: fall 1.68e-17 against 1.49e-17 J, a table 12 % ragged.)
+      // no error of a current read at one instant grows with D (docs/power.md, "internal_power
+      // (input pin ...)", has what the band of abstol over the window did before).
       double band = kEnergyPrecisionOfLeakage * windowLeakage;
       bool settled = std::abs(rise - riseLong) <= 0.01 * std::max(std::abs(riseLong), floor) + band &&
                      std::abs(fall - fallLong) <= 0.01 * std::max(std::abs(fallLong), floor) + band;
