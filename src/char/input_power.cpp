@@ -136,8 +136,8 @@ std::vector<InputEnergy> simulateInputEnergy(const Subckt& cell, const InputTogg
       // Settled: the longer window adds less than 1 %, or less than the energy's own precision
       // (kEnergyPrecisionOfLeakage of the leakage removed over the longer window, as the checks
       // judge it). The resting current after the edge is this transient's own charge over D, so
-      // no error of a current read at one instant grows with D (docs/power.md, "internal_power
-      // (input pin ...)", has what the band of abstol over the window did before).
+      // no error of a current read at one instant grows with D ("Power in the Liberty", section
+      // "internal_power (input pin ...)", has what the band of abstol over the window did before).
       double band = kEnergyPrecisionOfLeakage * windowLeakage;
       bool settled = std::abs(rise - riseLong) <= 0.01 * std::max(std::abs(riseLong), floor) + band &&
                      std::abs(fall - fallLong) <= 0.01 * std::max(std::abs(fallLong), floor) + band;

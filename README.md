@@ -44,11 +44,11 @@ holds a row.
 | `obleff corners --kit sky130A --libs hd,hdll [--format text\|csv\|json]` | the shipped corners: PVT, delay/slew thresholds, `slew_derate_from_library`, units, read from each Liberty header (missing shows as `missing`) |
 | `obleff cells --libs hd,hdll --cells tests/cases/cells.txt` | each listed cell in every library, or its same-function twin |
 | `obleff cache stats\|prune [--cache DIR] [--max-age DAYS] [--max-size 500M]` | the cache of finished simulation points |
-| `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f] [--levels-of cells.txt\|none] [--netlist plain\|extracted]` | minimum-energy supply, searched no lower than where every cell of `--levels-of` (default: the mission set) holds its logic levels: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see `docs/mep.md`) |
-| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.04] [--index-from CORNER]` | NLDM Liberty per library at the new corner (refused, error 764, for a configuration `data/unproven.md` lists as not proven, and at any other corner written with `NOT PROVEN` and every row of the same devices in its header, warning 765: see "What misses the specification's figures"; a cell whose table reaches 32 index points on an axis with a checked point still more than 5 % off is error 422 and is not written) (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere; on one machine the cell jobs share make's jobserver, so any cell uses the cores the finished ones left and at most `-j` ngspice run at once); how each number is measured: `docs/char.md`, `docs/power.md`; `--netlist extracted` re-extracts each cell from its layout with Magic: `docs/extraction.md` |
-| `obleff effort --libs hd,hdll --ref-load 20f [--vdd mep\|VOLTS --temp 25] [--cells FILE]` | g, p, tau per arc and edge, hd and hdll side by side (Markdown and CSV under `results/effort/`), FO4, textbook comparison, held-out playback; `docs/effort.md` |
-| `obleff compare --libs hd,hdll [--cells cells.txt] --vdd mep\|VOLTS --temp 25 [--temps -40,0,25,85,125] [--activity 1] [--depth 20] [--run-mep] [--netlist plain\|extracted]` | hd or hdll, twin by twin: each cell at its fan-out-of-4 point (direct runs) at each library's minimum-energy supply: area, Cin, delay (s and FO4), energy per output cycle, leakage, energy per operation and EDP, a verdict per pair and overall, and the temperature at which the overall verdict flips; Markdown, CSV and an energy-vs-delay PNG under `results/compare/` (`docs/power.md`) |
-| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers mep,1,2,3]` | runs mep, char and effort afresh with a user's defaults, then proves them in three layers and the minimum-energy bench, with histograms (text and PNG); writes only under its `--out` (default `results/check`: its mep, char and effort results too, never over those stored under `results/`), report `results/check/report.md` (a sample: `docs/check_report_sample.md`; `docs/check.md`); `--list-bounds` prints the one table of bounds every check is judged by (`src/verify/bounds.cpp`); a check outside its bound that `data/unproven.md` (`--unproven`) lists is reported as a listed miss with its value, any other fails; every Liberty it writes is read back, each output pin's `max_transition` and `max_capacitance` against the last index of its own tables and the header's thresholds and derate against the kit's (`written_limits`); layer 1 (timing, pin capacitance, `leakage_power` per state and `cell_leakage_power` against the shipped) writes every median and each drive offset to `<out>/layer1.csv` (`scripts/layer1_models.sh`: layer 1 under each device choice, joined into `docs/layer1_models.md`) |
+| `obleff mep --lib hd,hdll --cell inv_1 --temp 25 [--process tt] [--vdd-range 0.15:1.8] [--depth 20 \| --cycle 1us] [--activity 1] [--load fo4\|20f] [--levels-of cells.txt\|none] [--netlist plain\|extracted]` | minimum-energy supply, searched no lower than where every cell of `--levels-of` (default: the mission set) holds its logic levels: CSV, PNG plot (gnuplot), Markdown report and a stored result under `results/mep/` (see "obleff mep: how the minimum-energy point is measured") |
+| `obleff char --libs hd,hdll --cells cells.txt --vdd mep\|VOLTS --temp 25 [--process tt] [--netlist plain\|extracted] [--liberate-style] [--target 0.04] [--index-from CORNER]` | NLDM Liberty per library at the new corner (refused, error 764, for a configuration `data/unproven.md` lists as not proven, and at any other corner written with `NOT PROVEN` and every row of the same devices in its header, warning 765: see "What misses the specification's figures"; a cell whose table reaches 32 index points on an axis with a checked point still more than 5 % off is error 422 and is not written) (timing, pin capacitance, `internal_power`, `leakage_power` per state): one fragment per cell, merged by a generated Makefile (`results/char/Makefile.*`, `LAUNCH=srun make -j` sends cell jobs elsewhere; on one machine the cell jobs share make's jobserver, so any cell uses the cores the finished ones left and at most `-j` ngspice run at once); how each number is measured: "obleff char: how the tables are measured", "Power in the Liberty"; `--netlist extracted` re-extracts each cell from its layout with Magic: "--netlist extracted: cells re-extracted from their layouts with Magic" |
+| `obleff effort --libs hd,hdll --ref-load 20f [--vdd mep\|VOLTS --temp 25] [--cells FILE]` | g, p, tau per arc and edge, hd and hdll side by side (Markdown and CSV under `results/effort/`), FO4, textbook comparison, held-out playback; "obleff effort: how g, p and tau are measured" |
+| `obleff compare --libs hd,hdll [--cells cells.txt] --vdd mep\|VOLTS --temp 25 [--temps -40,0,25,85,125] [--activity 1] [--depth 20] [--run-mep] [--netlist plain\|extracted]` | hd or hdll, twin by twin: each cell at its fan-out-of-4 point (direct runs) at each library's minimum-energy supply: area, Cin, delay (s and FO4), energy per output cycle, leakage, energy per operation and EDP, a verdict per pair and overall, and the temperature at which the overall verdict flips; Markdown, CSV and an energy-vs-delay PNG under `results/compare/` ("Power in the Liberty") |
+| `obleff check [--libs hd,hdll] [--sample FILE] [--vdd mep --temp 25] [--shipped tt_025C_1v80,...] [--shipped-netlists plain,extracted] [--layers mep,1,2,3]` | runs mep, char and effort afresh with a user's defaults, then proves them in three layers and the minimum-energy bench, with histograms (text and PNG); writes only under its `--out` (default `results/check`: its mep, char and effort results too, never over those stored under `results/`), report `results/check/report.md` (a sample: the sample report "obleff check"; "obleff check: what it proves and how"); `--list-bounds` prints the one table of bounds every check is judged by (`src/verify/bounds.cpp`); a check outside its bound that `data/unproven.md` (`--unproven`) lists is reported as a listed miss with its value, any other fails; every Liberty it writes is read back, each output pin's `max_transition` and `max_capacitance` against the last index of its own tables and the header's thresholds and derate against the kit's (`written_limits`); layer 1 (timing, pin capacitance, `leakage_power` per state and `cell_leakage_power` against the shipped) writes every median and each drive offset to `<out>/layer1.csv` (`scripts/layer1_models.sh`: layer 1 under each device choice, joined into "Layer 1 by device choice") |
 
 `obleff --help` and `obleff <command> --help` list every option with its default.
 
@@ -64,10 +64,10 @@ every cache key):
   netlist has the same pins and devices (all 437 cells) but none of them, so hd is read from its CDL.
   Neither carries junction geometry, so every plain device takes the kit's schematic convention
   (its xschem device symbols: 0.29 um of diffusion each side, `ad = as = 0.29 w`,
-  `pd = ps = 2 (w + 0.29)`); without any, BSIM4 gives each junction a fixed 1e-14 A (docs/junctions.md).
+  `pd = ps = 2 (w + 0.29)`); without any, BSIM4 gives each junction a fixed 1e-14 A ("Junctions: every device's own source and drain").
 - `--netlist extracted`: each cell re-extracted from its layout with Magic (wiring capacitance,
   each device's junction areas and perimeters), each device with its own `sa`/`sb`/`sd` measured
-  on the library's GDS (docs/extraction.md): a stacked device sees 0.26 um on its contact side and
+  on the library's GDS ("--netlist extracted: cells re-extracted from their layouts with Magic"): a stacked device sees 0.26 um on its contact side and
   0.6-3 um on the other, which the CDL's one constant does not say.
 - Every device has junction geometry; there is no option without it. Result names end in the
   devices tag `_jct` (`hd_tt_25C_0.200v_jct`), which results made before did not carry.
@@ -78,8 +78,8 @@ every cache key):
 - `--models combined` (default, `libs.tech/combined`, the continuous models the users asked for)
   or `binned` (`libs.tech/ngspice`, the kit's original binned models).
 
-The hd-or-hdll verdict (`docs/compare_report_sample.md`) and the minimum-energy supplies
-(`docs/mep.md`) are given with the defaults (combined models, the kit's CDL with its stress
+The hd-or-hdll verdict ("hd or hdll: twin by twin at the minimum-energy corner") and the minimum-energy supplies
+("obleff mep: how the minimum-energy point is measured") are given with the defaults (combined models, the kit's CDL with its stress
 parameters), because they are the kit's own description of its devices and what every user
 runs by default; the old devices (no stress) are beside them. **The verdict does not change:
 hd** at 25 C, each library at its own minimum-energy supply (with junction geometry on every
@@ -113,7 +113,7 @@ ramp-driven ones. The edge was kept because a timed path is what a user's flow r
 twelve hdll inv_1 at fan-out 4 are timed +3.0 % from one ngspice run of the chain at hdll's
 minimum-energy supply, with the ramp -11.2 %.
 
-Plain netlists' timing and pin capacitance meet 25 % at every shipped corner (the run above; `docs/layer1_models.md`
+Plain netlists' timing and pin capacitance meet 25 % at every shipped corner (the run above; "Layer 1 by device choice"
 holds the runs before issue 45).
 What `char` does with devices that miss: at a corner a row names it refuses them (error 764), and
 at every other corner (`--vdd 1.79`, the minimum-energy supply) it writes them with `NOT PROVEN:`
@@ -130,11 +130,11 @@ timing misses too.
 | `src/char` | timing arcs, arc and three-state simulation, adaptive grids, energy bench, cell characterisation |
 | `src/fit` | minimum-energy search, logical-effort fits and the textbook's resistor-network effort |
 | `src/liberty` | Liberty model, writer, reader of tables |
-| `src/verify` | the one table of bounds (`bounds.cpp`), accuracy checks (on-grid, off-grid, against shipped tables), the check's own reference for layer 2 (the kit's CDL read by `reference_netlist.cpp`, timed by `reference_arc.cpp`: docs/check.md), layer 1's CSV, its reader and the page joining several (`layer1.cpp`), the configurations not proven (`unproven.cpp`, `data/unproven.md`) and UNMET.md as the tests read it (`unmet.cpp`), the consumers' checks (`consumers.cpp`), layer 3's input (`playback.cpp`), timed paths, histograms, plots; the planted faults are patches (`tests/faults/`, run by `scripts/faults.sh`), not code of the product |
+| `src/verify` | the one table of bounds (`bounds.cpp`), accuracy checks (on-grid, off-grid, against shipped tables), the check's own reference for layer 2 (the kit's CDL read by `reference_netlist.cpp`, timed by `reference_arc.cpp`: "obleff check: what it proves and how"), layer 1's CSV, its reader and the page joining several (`layer1.cpp`), the configurations not proven (`unproven.cpp`, `data/unproven.md`) and UNMET.md as the tests read it (`unmet.cpp`), the consumers' checks (`consumers.cpp`), layer 3's input (`playback.cpp`), timed paths, histograms, plots; the planted faults are patches (`tests/faults/`, run by `scripts/faults.sh`), not code of the product |
 | `tcl/` | OpenSTA and Yosys scripts the tests run on every written Liberty |
 | `src/cli` | one thin file per command |
 | `templates/` | SPICE deck templates (files; `{{name}}` placeholders; a `*@points-begin/end` block repeated per point inside one `.control` loop, so models load once per deck) |
-| `bench/` | benchmarks and reports that print figures: `build/bench_liberty`, `build/bench_sim`, `bench/bench_char.sh`, `build/bench_offgrid`, `build/bench_leakage` (each cell's leakage at one supply and several temperatures), `build/bench_junctions` (the plain netlists' junction convention and stress constant against the layout, docs/junctions.md), `build/bench_energy` (an arc's internal energy at a char run's index points rerun as the landing check reruns them, with other holds, or the check's own on- and off-grid samples; docs/power.md) |
+| `bench/` | benchmarks and reports that print figures: `build/bench_liberty`, `build/bench_sim`, `bench/bench_char.sh`, `build/bench_offgrid`, `build/bench_leakage` (each cell's leakage at one supply and several temperatures), `build/bench_junctions` (the plain netlists' junction convention and stress constant against the layout, "Junctions: every device's own source and drain"), `build/bench_energy` (an arc's internal energy at a char run's index points rerun as the landing check reruns them, with other holds, or the check's own on- and off-grid samples; "Power in the Liberty") |
 | `tests/` | GoogleTest; `tests/cases/` inputs written here (and `tests/cases/liberty/`, Liberty samples written by `obleff char` at each library's MEP corner by `scripts/regen_samples.sh`: inv_1, nand3_1, xnor2_1, at a 4 % grid target), `tests/fixtures/` inputs from elsewhere |
 
 ## Conventions
@@ -163,5 +163,5 @@ timing misses too.
   library's own inv_1 at fan-out 4 measured at the corner and stretched to each slew, not a linear
   ramp: a ramp-driven stage is 8 % faster than the same stage driven by its neighbour, and tables
   made on ramps timed a chain of twelve hdll inv_1 11.2 % short at its minimum-energy supply
-  (docs/char.md, "The input edge"; issue 45). Results made before issue 45 used ramps.
+  ("obleff char: how the tables are measured", section "The input edge"; issue 45). Results made before issue 45 used ramps.
 - Packages: CLI11, fmt, nlohmann-json, xxhash (XXH3-128 for cache keys) from Debian, as named.

@@ -68,7 +68,7 @@ Measured 1.8 V tt FO4 (commit eff3849, 2026-12-16, inputs driven by a linear ram
 (tau 17.6 ps, p_inv 0.51), hdll 91.8 ps (tau 20.4 ps, p_inv 0.49). Not run again at 1.8 V since.
 
 Since issue 45 every input of the effort runs is driven by the library's own inv_1 output edge at
-fan-out 4 (docs/char.md, "The input edge"). At the minimum-energy corner, `obleff char` then
+fan-out 4 ("obleff char: how the tables are measured", section "The input edge"). At the minimum-energy corner, `obleff char` then
 `obleff effort --libs hd,hdll --cells <inv_1> --vdd mep --temp 25 --jobs 2` at commit c86e96a
 (this machine, 2 jobs beside another run, 2026-12-18) gives FO4 (direct run) hd 1.284 ms at 0.19 V
 (tau 0.2581 ms, p_inv 0.983) and hdll 3.632 ms at 0.16 V (tau 0.7391 ms, p_inv 0.921). Issue 45's own

@@ -94,7 +94,7 @@ templates.
 - `related_pin` the arc's input; `when` the side-input state simulated, also on unate arcs
   (nor2_1's A: `!B`), since the energy holds for that state only.
 - Three-state arcs (einvp's TE) carry no internal_power: enabling and disabling move the
-  output against a precharge switch or a pull resistor (docs/char.md) whose energy is the
+  output against a precharge switch or a pull resistor ("obleff char: how the tables are measured") whose energy is the
   bench's, not the cell's.
 
 ## internal_power (input pin, per side state that leaves the output put)
@@ -137,7 +137,7 @@ templates.
   state probabilities).
 - The deck's supply rail is its 0 V and the ground rail sits at -VDD, so the supply current does
   not round through the devices' body resistors (at 0.2 V that rounding, ~6e-19 A a resistor, is a
-  cold cell's whole leakage); every device carries its junction geometry (docs/junctions.md).
+  cold cell's whole leakage); every device carries its junction geometry ("Junctions: every device's own source and drain").
 
 ## Checks (`obleff check`, layer 2)
 - On-grid and off-grid: internal energies against direct runs at the same points as the
