@@ -1,6 +1,8 @@
 # OpenSTA: the timed path of `obleff check`. Reads the Liberty, the chain's Verilog and its
-# SPEF, reports the input-to-output path for each input edge, writes an SDF, reads it back
-# and reports again (both must agree). Environment: OBLEFF_LIB, OBLEFF_NETLIST, OBLEFF_SPEF,
+# SPEF, reports the input-to-output path for each input edge (OBLEFF_PLAIN: as OpenSTA gives it
+# on its own; OBLEFF_STA: after tcl/sta_when_constants.tcl disabled the timing groups whose `when`
+# the netlist's constants make false, which is how obleff's Liberty is to be read), writes an
+# SDF, reads it back and reports again (both must agree). Environment: OBLEFF_LIB, OBLEFF_NETLIST, OBLEFF_SPEF,
 # OBLEFF_SDF, OBLEFF_SLEW (ns), OBLEFF_LOAD (pF). Every Warning or Error line fails the check.
 read_liberty $::env(OBLEFF_LIB)
 read_verilog $::env(OBLEFF_NETLIST)
@@ -18,6 +20,10 @@ proc arrival {edge} {
   set points [get_property [lindex $path 0] points]
   return [get_property [lindex $points end] arrival]
 }
+puts "OBLEFF_PLAIN rise [arrival rise]"
+puts "OBLEFF_PLAIN fall [arrival fall]"
+source [file join [file dirname [info script]] sta_when_constants.tcl]
+puts "OBLEFF_WHEN_DISABLED [obleff_disable_false_when]"
 puts "OBLEFF_STA rise [arrival rise]"
 puts "OBLEFF_STA fall [arrival fall]"
 write_sdf -digits 6 $::env(OBLEFF_SDF)

@@ -8,6 +8,10 @@ read_liberty $::env(OBLEFF_LIB)
 read_verilog $::env(OBLEFF_NETLIST)
 link_design chain
 read_spef $::env(OBLEFF_SPEF)
+# The slews of the tied states' own groups, as the timed path takes them (tcl/sta_when_constants.tcl):
+# internal_power is looked up at those slews.
+source [file join [file dirname [info script]] sta_when_constants.tcl]
+obleff_disable_false_when
 create_clock -name vclk -period $::env(OBLEFF_PERIOD)
 set_input_delay 0 -clock vclk [get_ports a]
 set_output_delay 0 -clock vclk [get_ports z]

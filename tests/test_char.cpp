@@ -22,6 +22,7 @@
 #include "verify/unproven.hpp"
 
 #include <gtest/gtest.h>
+#include <sstream>
 
 using namespace obleff;
 
@@ -394,7 +395,8 @@ TEST(Char, StressParametersSpeedThePullUpAndAreKeptApart) {
 
 // Issue 43: an input with several sensitising states gets one timing group per state, with its
 // `when` and `sdf_cond`, each the cell's own delay in that state, and OpenSTA times a cell whose
-// side inputs are tied to constants by the group of that state (it disables the others). hd
+// side inputs are tied to constants by the group of that state: its delay (OpenSTA's search skips
+// the others) and, read as the README says (tcl/sta_when_constants.tcl, issue 49), its slew. hd
 // o21ai_2's B1 at 1.8 V, char's cell on a 3x3 table given as index points, written as char
 // writes it: before, one group (A1=1, A2=0) stood for all three states. The groups' cell_fall at
 // the middle point differ (the pull-down through one or two parallel A nfets), so taking another
@@ -421,7 +423,7 @@ TEST(Char, EachSensitisingStateHasItsOwnGroupAndOpenStaTakesTheTiedOne) {
   const std::vector<State> states = {{"A1&!A2", "A1 == 1'b1 && A2 == 1'b0", 1, 0},
                                      {"!A1&A2", "A1 == 1'b0 && A2 == 1'b1", 0, 1},
                                      {"A1&A2", "A1 == 1'b1 && A2 == 1'b1", 1, 1}};
-  std::map<std::string, double> fall;
+  std::map<std::string, double> fall, fallSlew;
   for (const auto& st : states) {
     SCOPED_TRACE(st.when);
     const TimingGroup* g = nullptr;
@@ -456,8 +458,21 @@ TEST(Char, EachSensitisingStateHasItsOwnGroupAndOpenStaTakesTheTiedOne) {
     ASSERT_NE(at, std::string::npos) << log;
     double sta = std::stod(log.substr(at + 16)) * 1e-9;   // input rise: Y falls (negative_unate)
     EXPECT_NEAR(sta / t.values[i][j], 1, 1e-4) << log;
+    // And the slew it hands on is the state's own fall_transition, for max and min paths (issue
+    // 49: on its own OpenSTA takes the slowest state's; tcl/sta_when_constants.tcl).
+    at = log.find("OBLEFF_SLEW fall ");
+    ASSERT_NE(at, std::string::npos) << log;
+    std::istringstream slews(log.substr(at + 17));
+    double slewMax = 0, slewMin = 0;
+    ASSERT_TRUE(slews >> slewMax >> slewMin) << log;
+    const TableModel& ft = *g->fallTransition;
+    EXPECT_NEAR(slewMax * 1e-9 / ft.values[i][j], 1, 1e-4) << log;
+    EXPECT_NEAR(slewMin * 1e-9 / ft.values[i][j], 1, 1e-4) << log;
+    fallSlew[st.when] = ft.values[i][j];
   }
   // The states differ beyond the on-grid bound: a group of another state would be caught above.
   EXPECT_GT(fall["A1&!A2"] / fall["A1&A2"] - 1, 0.02) << fall["A1&!A2"] << " against " << fall["A1&A2"];
   EXPECT_GT(fall["!A1&A2"] / fall["A1&A2"] - 1, 0.02) << fall["!A1&A2"] << " against " << fall["A1&A2"];
+  // So do their slews: the greatest or the least over the states would be caught above.
+  EXPECT_GT(fallSlew["A1&!A2"] / fallSlew["A1&A2"] - 1, 0.02) << fallSlew["A1&!A2"] << " against " << fallSlew["A1&A2"];
 }

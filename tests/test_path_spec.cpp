@@ -10,6 +10,7 @@
 #include "verify/path_check.hpp"
 
 #include <gtest/gtest.h>
+#include <fmt/format.h>
 #include <cmath>
 #include <regex>
 #include <sstream>
@@ -216,4 +217,75 @@ TEST(PathSpec, TheSecondChainIsTwelveInvertersAtFanOutFour) {
   for (const auto& f : split(doc, ',')) docFanouts.push_back(std::stoi(f));
   EXPECT_EQ(docFanouts, fanouts) << row;
   EXPECT_NE(row.find("twelve inv_1"), std::string::npos) << row;
+}
+
+// Issue 49: the chains through each state of an input with several, as docs/check.md's "2 path
+// when" row states them: hd o21ai_2's B1 in its three states, each with A1 and A2 tied to that
+// state in the Verilog and to the same rails in the deck; a cell whose inputs have one state each
+// gives none.
+TEST(PathSpec, EachStateOfAnInputWithSeveralGetsAChainTiedToItInBothNetlists) {
+  const CellLibrary& hd = test::kit().library("hd");
+  const std::string o21 = hd.fullCellName("o21ai_2"), inv = hd.fullCellName("inv_1");
+  EXPECT_TRUE(stateChains(hd, {inv, hd.fullCellName("nor2_1"), hd.fullCellName("buf_1")}).empty());
+  auto chains = stateChains(hd, {inv, o21});
+  ASSERT_EQ(chains.size(), 3u);
+  std::string row;
+  for (const auto& line : split(readFile(std::string(OBLEFF_SOURCE_DIR) + "/docs/check.md"), '\n'))
+    if (startsWith(line, "| 2 path when |")) row = line;
+  ASSERT_FALSE(row.empty()) << "docs/check.md has no \"| 2 path when |\" row";
+  std::vector<int> docFanouts;
+  for (const auto& f : split(firstMatch(row, R"(fan-outs ([0-9,]+);)"), ',')) docFanouts.push_back(std::stoi(f));
+  struct Tie { std::string when; int a1, a2; };
+  const std::vector<Tie> ties = {{"A1&!A2", 1, 0}, {"!A1&A2", 0, 1}, {"A1&A2", 1, 1}};
+  for (size_t k = 0; k < chains.size(); ++k) {
+    const StateChain& c = chains[k];
+    SCOPED_TRACE(c.arc);
+    EXPECT_EQ(c.cell, o21);
+    EXPECT_EQ(c.arc, "B1 when " + ties[k].when);
+    EXPECT_EQ(c.otherStates, 2);
+    EXPECT_EQ(c.spec.fanouts, docFanouts) << row;
+    EXPECT_EQ(c.spec.wireRes, PathSpec{}.wireRes);
+    EXPECT_EQ(c.spec.wireCap, PathSpec{}.wireCap);
+    ASSERT_EQ(c.stages.size(), 5u);
+    const std::vector<std::string> cells = {inv, o21, inv, o21, inv};
+    for (size_t s = 0; s < 5; ++s) {
+      EXPECT_EQ(c.stages[s].cell, cells[s]) << s;
+      EXPECT_EQ(c.stages[s].fanout, c.spec.fanouts[s]) << s;
+      EXPECT_EQ(c.stages[s].when, s % 2 ? ties[k].when : "") << s;
+    }
+    PathNetwork n = buildPathNetwork(hd, kLiberty, handWrittenModel(), c.stages, c.spec);
+    EXPECT_EQ(n.description, fmt::format("inv_1 (fo2) -> o21ai_2 B1 when {} (fo2) -> inv_1 (fo2) -> o21ai_2 B1 when {} "
+                                         "-> inv_1", ties[k].when, ties[k].when));
+    // The Verilog ties A1 and A2 to the state; B1 carries the chain.
+    for (const std::string u : {"u2", "u4"}) {
+      EXPECT_NE(n.verilog.find(fmt::format("{} {} (.B1(", o21, u)), std::string::npos) << n.verilog;
+      EXPECT_NE(n.verilog.find(fmt::format(".A1(1'b{}), .A2(1'b{})", ties[k].a1, ties[k].a2)), std::string::npos)
+          << n.verilog;
+    }
+    std::string high, low;
+    for (const std::string u : {"u2", "u4"})
+      for (const auto& [pin, v] : std::vector<std::pair<std::string, int>>{{"A1", ties[k].a1}, {"A2", ties[k].a2}})
+        (v ? high : low) += " " + u + "/" + pin;
+    EXPECT_EQ(n.tiedHigh, high);
+    EXPECT_EQ(n.tiedLow, low);
+    // The deck ties the same pins to the same rails (o21ai_2's subckt pins: A1 A2 B1 VGND VNB VPB VPWR Y).
+    for (const std::string u : {"Xu2", "Xu4"}) {
+      auto at = n.instances.find(u + " ");
+      ASSERT_NE(at, std::string::npos) << n.instances;
+      std::string line = n.instances.substr(at, n.instances.find('\n', at) - at);
+      EXPECT_TRUE(startsWith(line, fmt::format("{} {} {} ", u, ties[k].a1 ? "vpwr" : "vgnd", ties[k].a2 ? "vpwr" : "vgnd")))
+          << line;
+    }
+    EXPECT_TRUE(n.outInverts);   // five inverting stages
+  }
+  // A stage naming a state the cell does not have is an error naming it.
+  auto bad = chains[0].stages;
+  bad[1].when = "A1&A2&B1";
+  try {
+    buildPathNetwork(hd, kLiberty, handWrittenModel(), bad, chains[0].spec);
+    FAIL() << "a state the cell does not have accepted";
+  } catch (const Error& e) {
+    EXPECT_EQ(e.id(), 720) << e.what();
+    EXPECT_NE(std::string(e.what()).find("A1&A2&B1"), std::string::npos) << e.what();
+  }
 }

@@ -484,6 +484,44 @@ void runCheck(const CheckCommand& o) {
                              fmt::format("layer 2 {} timed path of twelve inv_1 at fan-out 4, input falling", lib->name), fFall));
     findings.push_back({fmt::format("OpenSTA reads {} and the fan-out-4 chain's netlist and SPEF", fs::path(nc.path).filename().string()),
                         tf.staComplaints.empty(), kNoComplaint, tf.staComplaints.empty() ? "none" : tf.staComplaints.front()});
+    // Chains through each state of every input with several (issue 49: OpenSTA on its own hands on
+    // the slowest state's slew; tcl/sta_when_constants.tcl is how the Liberty is to be read).
+    const std::vector<StateChain> chains = stateChains(*lib, combinational);
+    md += fmt::format("### {} timed paths through one state of an input with several `when` groups\n\nEach chain: {}. "
+                      "OpenSTA after `tcl/sta_when_constants.tcl` (judged) and on its own (OpenSTA 3.1.0 takes the "
+                      "slowest state's output slew; shown, not judged: README, \"Reading the Liberty with OpenSTA\").\n\n"
+                      "| chain | input edge | OpenSTA | ngspice | error | OpenSTA on its own | its error | groups disabled |\n"
+                      "|---|---|---|---|---|---|---|---|\n", lib->name,
+                      "inv_1 (fo2), the cell in one state (fo2), inv_1 (fo2), the cell in that state, inv_1; the "
+                      "state's side inputs tied to 1'b0 / 1'b1 in the Verilog and to the rails in the deck; the same "
+                      "wires, input slew and load as the first chain");
+    // As with three-state kinds, a sample without such an input has nothing to time here; the
+    // report says so (the landing sample holds none: UNMET.md, U40).
+    if (chains.empty())
+      md += "| none: no combinational cell of the sample has an input with several sensitising states | | | | | | | |\n";
+    for (size_t k = 0; k < chains.size(); ++k) {
+      const StateChain& c = chains[k];
+      TimedPath ts = timePath(*lib, nc.path, nc.model, nc.corner, c.stages, c.spec,
+                              fmt::format("{}/path_when_{}_{}", dir, lib->name, k + 1), ctx);
+      const std::string name = c.cell.substr(lib->cellPrefix.size()) + " " + c.arc;
+      for (bool rise : {true, false}) {
+        double sta = rise ? ts.staRise : ts.staFall, spice = rise ? ts.spiceRise : ts.spiceFall;
+        double plain = rise ? ts.plainRise : ts.plainFall;
+        double e = std::abs(sta - spice) / spice, ePlain = std::abs(plain - spice) / spice;
+        md += fmt::format("| {} | {} | {:.5g} s | {:.5g} s | {} | {:.5g} s | {} | {} |\n", ts.description,
+                          rise ? "rise" : "fall", sta, spice, pct(e), plain, pct(ePlain), ts.whenDisabled);
+        findings.push_back(judge(boundOf(BoundId::Path), fmt::format("layer 2 {} timed path through {}, input {}",
+                                                                     lib->name, name, rise ? "rising" : "falling"), e));
+      }
+      // The other states' groups of both stages in the state were disabled: with none disabled the
+      // chain would be timed as OpenSTA times it on its own.
+      findings.push_back({fmt::format("layer 2 {} timed path through {}: the other states' groups disabled", lib->name, name),
+                          ts.whenDisabled >= 2 * c.otherStates, fmt::format(">= {} timing edges", 2 * c.otherStates),
+                          std::to_string(ts.whenDisabled)});
+      findings.push_back({fmt::format("OpenSTA reads {} and the chain through {}", fs::path(nc.path).filename().string(), name),
+                          ts.staComplaints.empty(), kNoComplaint, ts.staComplaints.empty() ? "none" : ts.staComplaints.front()});
+    }
+    md += "\n";
   }
 
   }

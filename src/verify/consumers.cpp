@@ -24,8 +24,10 @@ std::string consumerChainVerilog(const std::vector<std::string>& cells, const st
     else if (startsWith(c, "nand3")) pins = ".A(" + prev + "), .B(b), .C(c), .Y(" + out + ")";
     else if (startsWith(c, "nor2") || startsWith(c, "xnor2")) pins = ".A(" + prev + "), .B(b), .Y(" + out + ")";
     else if (startsWith(c, "einvp")) pins = ".A(" + prev + "), .TE(b), .Z(" + out + ")";
+    else if (startsWith(c, "o21ai") || startsWith(c, "a21oi"))
+      pins = ".A1(" + prev + "), .A2(b), .B1(c), .Y(" + out + ")";
     else
-      fail(716, "check: the consumer chain has no pin plan for '{}' (inv, buf, nand3, nor2, xnor2, einvp): a cell it "
+      fail(716, "check: the consumer chain has no pin plan for '{}' (inv, buf, nand3, nor2, xnor2, einvp, o21ai, a21oi): a cell it "
                 "does not know is never left out of the chain; add its pins in src/verify/consumers.cpp or take it "
                 "out of the sample", c);
     v += "  " + full + " u" + std::to_string(k) + " (" + pins + ");\n";

@@ -9,6 +9,7 @@
 #include "util/process.hpp"
 #include "util/text.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <set>
@@ -24,15 +25,23 @@ struct StageInfo {
   TimingArc arc;
 };
 
-StageInfo stageInfo(const CellLibrary& lib, const std::string& cell) {
+StageInfo stageInfo(const CellLibrary& lib, const PathStage& stage) {
   StageInfo s;
-  s.subckt = &libraryNetlist(lib).cell(cell);
+  s.subckt = &libraryNetlist(lib).cell(stage.cell);
   CellFunction f = recogniseFunction(*s.subckt);
   s.input = f.inputs.front();
   s.output = f.output;
-  for (const auto& a : enumerateArcs(f))
-    if (a.relatedPin == s.input && !a.isThreeState()) { s.arc = a; return s; }
-  fail(720, "path check: {} has no combinational arc from {}", cell, s.input);
+  for (const auto& a : enumerateArcs(f)) {
+    if (a.isThreeState()) continue;
+    if (stage.when.empty() ? a.relatedPin == s.input : a.when == stage.when) {
+      s.arc = a;
+      s.input = a.relatedPin;
+      return s;
+    }
+  }
+  if (!stage.when.empty())
+    fail(720, "path check: {} has no combinational arc with when \"{}\"", stage.cell, stage.when);
+  fail(720, "path check: {} has no combinational arc from {}", stage.cell, s.input);
 }
 
 std::string railOf(const std::string& pin) {
@@ -67,8 +76,29 @@ PathSpec fo4InverterChain() {
 std::vector<PathStage> pathStages(const std::vector<std::string>& combinationalCells, const PathSpec& spec) {
   std::vector<PathStage> stages;
   for (size_t k = 0; k < spec.fanouts.size() && !combinationalCells.empty(); ++k)
-    stages.push_back({combinationalCells[k % combinationalCells.size()], spec.fanouts[k]});
+    stages.push_back({combinationalCells[k % combinationalCells.size()], spec.fanouts[k], ""});
   return stages;
+}
+
+std::vector<StateChain> stateChains(const CellLibrary& lib, const std::vector<std::string>& combinationalCells) {
+  const std::string inv = lib.fullCellName("inv_1");
+  std::vector<StateChain> chains;
+  for (const auto& cell : combinationalCells) {
+    std::vector<TimingArc> arcs = enumerateArcs(recogniseFunction(libraryNetlist(lib).cell(cell)));
+    for (const auto& a : arcs) {
+      if (a.isThreeState() || a.when.empty()) continue;   // `when` is set on an input with several states only
+      StateChain c;
+      c.cell = cell;
+      c.arc = a.relatedPin + " when " + a.when;
+      c.otherStates = int(std::count_if(arcs.begin(), arcs.end(), [&](const TimingArc& b) {
+                        return !b.isThreeState() && !b.when.empty() && b.relatedPin == a.relatedPin;
+                      })) - 1;
+      c.spec.fanouts = {2, 2, 2, 1, 1};
+      c.stages = {{inv, 2, ""}, {cell, 2, a.when}, {inv, 2, ""}, {cell, 1, a.when}, {inv, 1, ""}};
+      chains.push_back(c);
+    }
+  }
+  return chains;
 }
 
 PathNetwork buildPathNetwork(const CellLibrary& lib, const std::string& libertyPath, const LibertyLibrary& model,
@@ -99,13 +129,14 @@ PathNetwork buildPathNetwork(const CellLibrary& lib, const std::string& libertyP
   std::string prevNode = "in";        // its SPICE node at the load pin
   int inverting = 0;
   std::vector<StageInfo> info;
-  for (const auto& s : stages) info.push_back(stageInfo(lib, s.cell));
+  for (const auto& s : stages) info.push_back(stageInfo(lib, s));
   for (size_t k = 0; k < stages.size(); ++k) {
     const StageInfo& st = info[k];
     r.subckts.insert(stages[k].cell);
     inverting += st.arc.timingSense == "negative_unate";
     std::string u = "u" + std::to_string(k + 1), net = k + 1 == stages.size() ? "z" : "n" + std::to_string(k + 1);
     r.description += (k ? " -> " : "") + stages[k].cell.substr(lib.cellPrefix.size()) +
+                     (stages[k].when.empty() ? "" : fmt::format(" {} when {}", st.input, stages[k].when)) +
                      (stages[k].fanout > 1 ? fmt::format(" (fo{})", stages[k].fanout) : "");
     // Verilog instance: the chain input, side inputs tied to their sensitising constants.
     std::string pins = fmt::format(".{}({})", st.input, prevNet);
@@ -194,6 +225,16 @@ TimedPath timePath(const CellLibrary& lib, const std::string& libertyPath, const
   r.staLog = log;
   r.staComplaints = toolComplaints(log);
   if (rc != 0 && r.staComplaints.empty()) r.staComplaints.push_back("OpenSTA exit " + std::to_string(rc));
+  r.plainRise = parseTagged(log, "OBLEFF_PLAIN rise", r.description, &r.staComplaints) * 1e-9;
+  r.plainFall = parseTagged(log, "OBLEFF_PLAIN fall", r.description, &r.staComplaints) * 1e-9;
+  {
+    auto at = log.find("OBLEFF_WHEN_DISABLED ");
+    if (at == std::string::npos) r.staComplaints.push_back("OpenSTA printed no `OBLEFF_WHEN_DISABLED` (" + r.description + ")");
+    else {
+      std::istringstream in(log.substr(at + 21));
+      if (!(in >> r.whenDisabled)) fail(721, "path check: unreadable `OBLEFF_WHEN_DISABLED` from OpenSTA ({})", r.description);
+    }
+  }
   r.staRise = parseTagged(log, "OBLEFF_STA rise", r.description, &r.staComplaints) * 1e-9;
   r.staFall = parseTagged(log, "OBLEFF_STA fall", r.description, &r.staComplaints) * 1e-9;
   r.sdfRise = parseTagged(log, "OBLEFF_SDF rise", r.description, &r.staComplaints) * 1e-9;

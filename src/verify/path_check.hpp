@@ -16,6 +16,9 @@ namespace obleff {
 struct PathStage {
   std::string cell;      // full name
   int fanout = 1;        // the next stage plus fanout-1 inv_1 loads
+  // The arc the chain goes through: "" the first arc of the cell's first input; else the
+  // combinational arc with this `when` (its input and its side inputs tied to that state).
+  std::string when;
 };
 
 // The chain's constraints, in one place for check and its test (docs/check.md, "2 path").
@@ -36,6 +39,22 @@ PathSpec fo4InverterChain();
 
 // One stage per fan-out, cycling through the cells (full names; empty cells, no stages).
 std::vector<PathStage> pathStages(const std::vector<std::string>& combinationalCells, const PathSpec& spec);
+
+// Issue 49: a chain through one sensitising state of an input that has several (one timing group
+// per state, each with its `when`), the state's side inputs tied to constants in the netlist:
+// inv_1 (fo2) -> the cell in that state (fo2) -> inv_1 (fo2) -> the cell in that state -> inv_1,
+// the same wires as PathSpec's. OpenSTA times the cell by its state's delay but, left to itself,
+// hands on the slowest state's slew (tcl/sta_when_constants.tcl).
+struct StateChain {
+  std::string cell, arc;                  // full cell name; the arc: "B1 when A1&A2"
+  int otherStates = 0;                    // the input's other sensitising states
+  PathSpec spec;
+  std::vector<PathStage> stages;
+};
+
+// One chain per state of every input with several, over the given cells (full names), in the
+// cells' order and each cell's arc order; none for a cell whose inputs have one state each.
+std::vector<StateChain> stateChains(const CellLibrary& lib, const std::vector<std::string>& combinationalCells);
 
 // The chain as OpenSTA and ngspice read it, built before either runs. Drive and load come from
 // inv_1's own Liberty: the input transition is the geometric middle of its cell_rise index_1,
@@ -59,6 +78,11 @@ struct TimedPath {
   std::string description;
   double inputSlew = 0, outputLoad = 0;            // library slew (s), F
   double staRise = 0, staFall = 0;                 // s, for the input's rising / falling edge
+  // OpenSTA before tcl/sta_when_constants.tcl disabled the groups whose `when` is false under the
+  // netlist's constants (issue 49), and how many timing edges it disabled: what OpenSTA gives a
+  // user who does not source it. Equal to staRise / staFall on a chain without such groups.
+  double plainRise = 0, plainFall = 0;             // s
+  int whenDisabled = 0;
   double sdfRise = 0, sdfFall = 0;                 // s, after write_sdf / read_sdf
   double spiceRise = 0, spiceFall = 0;             // s
   std::vector<std::string> staComplaints;          // OpenSTA lines starting with Warning or Error
