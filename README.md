@@ -121,6 +121,53 @@ in the Liberty header, naming each row and value, and warns (765). With the defa
 Liberty obleff writes is so marked (leakage); every `--netlist extracted` Liberty names its
 timing misses too.
 
+## Reading the Liberty with OpenSTA
+
+An input with several sensitising states has one timing group per state, each with its `when`
+("obleff char: how the tables are measured", section "Arcs and function"): o21ai's and a21oi's B1
+in three states, mux2i's A0, A1 and S and xnor2's A and B in two. OpenSTA 3.1.0 (the `sta` on this
+machine) skips, in its path search, a group whose `when` the netlist's constants (`1'b0`, `1'b1`,
+`set_case_analysis`) make false, but its delay calculation does not: the slew it hands on from
+such a cell is the greatest over every state's group (the least for min paths). A path through a
+cell with tied side inputs is then timed with its state's own delay and the slowest state's
+slew, and every later stage follows that slew. Nothing written in the Liberty can change this:
+each group's slew is the cell's own in its state, and one table for every state is what issue
+43 removed. So read obleff's Liberty so, after `link_design` and any `set_case_analysis`:
+
+    source tcl/sta_when_constants.tcl
+    obleff_disable_false_when   ;# set_disable_timing on each timing edge whose `when` is false
+
+`obleff check` times every chain this way (`tcl/sta_path.tcl`, `tcl/sta_power.tcl`) and reports
+OpenSTA on its own beside it. A side input driven by logic disables nothing: OpenSTA then times
+every state and takes the worst, with the file or without it.
+
+Measured, the chain of issue 49 (inv_1 -> the cell in one state -> inv_1 -> the cell -> inv_1,
+fan-outs 2, 2, 2, 1, 1; `obleff check`'s wires, input slew and load), OpenSTA against one ngspice
+run of the chain, input rising / falling:
+
+| library, supply | the cell in | with `sta_when_constants.tcl` | OpenSTA on its own |
+|---|---|---|---|
+| hdll 0.16 V | o21ai_2 B1 when A1&!A2 (the slowest state) | +1.66 % / +4.47 % | +1.66 % / +4.47 % |
+| hdll 0.16 V | o21ai_2 B1 when !A1&A2 | +5.58 % / +4.29 % | +7.75 % / +9.37 % |
+| hdll 0.16 V | o21ai_2 B1 when A1&A2 | +5.19 % / +4.40 % | +7.48 % / **+18.27 %** |
+| hdll 0.16 V | a21oi_1 B1 when !A1&!A2 | +3.82 % / +4.24 % | **+12.80 %** / +7.23 % |
+| hdll 0.16 V | a21oi_1 B1 when A1&!A2 (the slowest state) | +3.05 % / +0.73 % | +3.05 % / +0.73 % |
+| hdll 0.16 V | a21oi_1 B1 when !A1&A2 | +3.09 % / +4.41 % | +5.68 % / +7.49 % |
+| hd 0.19 V | o21ai_2 B1 when A1&!A2 (the slowest state) | +1.88 % / +5.60 % | +1.88 % / +5.60 % |
+| hd 0.19 V | o21ai_2 B1 when !A1&A2 | +5.71 % / +4.99 % | +7.55 % / **+11.35 %** |
+| hd 0.19 V | o21ai_2 B1 when A1&A2 | +5.68 % / +4.25 % | +7.63 % / **+22.47 %** |
+| hd 1.8 V, 8 x 8 fixed grid (the ctest) | o21ai_2 B1 when A1&A2 | +5.11 % / +3.82 % | **+10.58 %** / +7.48 % |
+
+Runs: `obleff char --libs hdll --cells <o21ai_2, a21oi_1, inv_1> --vdd 0.16 --temp 25 --jobs 7` (58.6
+min, 149 CPU-minutes) and `obleff char --libs hd --cells <o21ai_2, inv_1> --vdd 0.19 --temp 25 --jobs 4`
+(33.6 min), both at 21a9d67 (char did not change after it), each chain then timed by the check's own
+`stateChains` and `timePath` of e076ae3 (a probe program outside the repository), 8 cores, 2026-12-19;
+the last row is the ctest's own print, same commit. OpenSTA's chain power agrees with ngspice within
+2.14 % in every row.
+
+The landing check's own sample holds no such input, so CI times these chains at 1.8 V only
+(`PathCheck.AChainThroughEachStateIsTimedWithinThePathBound`); UNMET U40 says why.
+
 ## Layout
 
 | folder | stage |
@@ -131,7 +178,7 @@ timing misses too.
 | `src/fit` | minimum-energy search, logical-effort fits and the textbook's resistor-network effort |
 | `src/liberty` | Liberty model, writer, reader of tables |
 | `src/verify` | the one table of bounds (`bounds.cpp`), accuracy checks (on-grid, off-grid, against shipped tables), the check's own reference for layer 2 (the kit's CDL read by `reference_netlist.cpp`, timed by `reference_arc.cpp`: "obleff check: what it proves and how"), layer 1's CSV, its reader and the page joining several (`layer1.cpp`), the configurations not proven (`unproven.cpp`, `data/unproven.md`) and UNMET.md as the tests read it (`unmet.cpp`), the consumers' checks (`consumers.cpp`), layer 3's input (`playback.cpp`), timed paths, histograms, plots; the planted faults are patches (`tests/faults/`, run by `scripts/faults.sh`), not code of the product |
-| `tcl/` | OpenSTA and Yosys scripts the tests run on every written Liberty |
+| `tcl/` | OpenSTA and Yosys scripts the tests run on every written Liberty; `sta_when_constants.tcl`, which every OpenSTA run on obleff's Liberty is to source ("Reading the Liberty with OpenSTA") |
 | `src/cli` | one thin file per command |
 | `templates/` | SPICE deck templates (files; `{{name}}` placeholders; a `*@points-begin/end` block repeated per point inside one `.control` loop, so models load once per deck) |
 | `bench/` | benchmarks and reports that print figures: `build/bench_liberty`, `build/bench_sim`, `bench/bench_char.sh`, `build/bench_offgrid`, `build/bench_leakage` (each cell's leakage at one supply and several temperatures), `build/bench_junctions` (the plain netlists' junction convention and stress constant against the layout, "Junctions: every device's own source and drain"), `build/bench_energy` (an arc's internal energy at a char run's index points rerun as the landing check reruns them, with other holds, or the check's own on- and off-grid samples; "Power in the Liberty") |

@@ -24,10 +24,16 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
   without `when`. Before issue 43 a unate input was characterised in its first state alone and
   its one table stood for every state: at the minimum-energy corner other states lay up to 93 %
   off it (hd o21ai_2 B1 with A1 = A2 = 1) and a table was 31 % optimistic (hd mux2i_1 A0 with
-  A1 = 1), as issue 43 reports. OpenSTA disables a conditional group whose `when` is
-  false under the netlist's constants, so a cell with tied side inputs is timed by its own
-  state's table (`Char.EachSensitisingStateHasItsOwnGroupAndOpenStaTakesTheTiedOne`); with no
-  constants it times every state and takes the worst. Measured (hdll o21ai_2 at 0.16 V, tt 25 C,
+  A1 = 1), as issue 43 reports. OpenSTA 3.1.0's path search skips a conditional group whose
+  `when` is false under the netlist's constants, so a cell with tied side inputs is timed by its
+  own state's delay; its delay calculation does not, and on its own it hands on the slowest
+  state's output slew (issue 49). Read with `tcl/sta_when_constants.tcl` (README, "Reading the
+  Liberty with OpenSTA"), the tied state's delay and slew are both taken
+  (`Char.EachSensitisingStateHasItsOwnGroupAndOpenStaTakesTheTiedOne` checks both on one cell;
+  `obleff check` times a chain through each state for a sample that holds such an input, and
+  ctest's `PathCheck.AChainThroughEachStateIsTimedWithinThePathBound` through hd o21ai_2's B1 at
+  1.8 V; the landing sample holds none, UNMET U40); with no constants OpenSTA times every state
+  and takes the worst. Measured (hdll o21ai_2 at 0.16 V, tt 25 C,
   2026-12-18, each group on the 16 points of issue 40's set against the check's reference bench
   in its own state): B1 when A1&!A2 15x11, worst 2.61 %; when !A1&A2 13x9, 3.85 %; when A1&A2
   13x9, 3.82 %; the cell's arcs cost 2290 points against 1436 with B1 in one state. hd mux2i_1

@@ -74,6 +74,7 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 | 2 capacitance | the Liberty `capacitance` against the input charge of those runs, beyond the spread across the pin's sensitising states | <= 2 % | measured <= 0.13 % at 1.8 V (docs/effort.md) |
 | 2 path | a 6-stage chain of the sample's combinational cells (fan-outs 3,1,2,1,2,1; 50 ohm per wire branch, 0.5 fF per net, in a SPEF; input transition the geometric middle of inv_1's slew index, sqrt(first x last) of its cell_rise index_1; output load 2 x inv_1's input capacitance), OpenSTA against one ngspice run of the transistor netlists with the same R and C | <= 10 % per input edge | the issue |
 | 2 path fo4 | a second chain: twelve inv_1, fan-outs 4,4,4,4,4,4,4,4,4,4,4,1; the same wires, drive and load; OpenSTA against one ngspice run | <= 10 % per input edge | the issue; issue 45: with tables characterised on a linear ramp this chain missed by 11.2 % at hdll's minimum-energy supply (an inverter at fan-out 4 driven by a ramp is 8 % faster than in a chain of them) while the mixed chain stayed at 2-6 %; every input now gets the driver's edge (docs/char.md, "The input edge") |
+| 2 path when | for every input of the sample's combinational cells with several sensitising states, one chain per state: inv_1, the cell in that state, inv_1, the cell in that state, inv_1 (fan-outs 2,2,2,1,1; the state's side inputs tied to constants in the Verilog and to the rails in the deck); the same wires, drive and load; OpenSTA after `tcl/sta_when_constants.tcl` against one ngspice run; OpenSTA on its own is reported beside, not judged | <= 10 % per input edge, and at least 2 x (states - 1) timing edges disabled | the issue; issue 49: OpenSTA 3.1.0 on its own hands on the slowest state's output slew (README, "Reading the Liberty with OpenSTA"); the landing sample holds no such input (UNMET U40: o21ai_2 at the minimum-energy corner costs more than the landing run can take); ctest times the chains through hd o21ai_2's B1 at 1.8 V (`PathCheck.AChainThroughEachStateIsTimedWithinThePathBound`) |
 | 2 SDF | OpenSTA again after writing its SDF and reading it back | <= 0.1 % | SDF written with 6 digits |
 | 2 power tables | `rise_power`/`fall_power` and the input pins' `input_rise_power`/`input_fall_power` against the same direct runs (on-grid, off-grid) | 0.5 % / 5 % | as the timing tables; errors against a tenth of the C.VDD^2/2 switched beside the edge (energies pass through zero); each edge's energy is integrated until its switching is done, not over the hold (docs/power.md) |
 | 2 leakage | `leakage_power` per state against the DC points of those direct runs | <= 2 % | the power issue |
@@ -116,7 +117,9 @@ rows found) and ends on `faults: N of 8 caught`.
 
 Faults 4 and 7 change what char simulates; they can be caught only because the check's timing runs do not read
 it (below). `scripts/fault.sh` runs one more patch the same way through the unit tests (ctest
-`Fault.JunctionsOfOneDeviceDropped`, docs/junctions.md).
+`Fault.JunctionsOfOneDeviceDropped`, docs/junctions.md), and another the same way: `when_groups_left_enabled`
+(ctest `Fault.WhenGroupsLeftEnabled`, issue 49), where `tcl/sta_when_constants.tcl` counts the timing edges
+whose `when` the constants make false but never disables them; the StaWhen tests' slews catch it.
 
 ### Which code each side shares
 Layer 2 compares what `char` wrote with direct runs. For the timing kinds and pin capacitance
