@@ -43,10 +43,10 @@ TEST(Effort, TermsNearTheShippedSupplyMatchTheoryAndPlayBack) {
   for (const auto& r : rows) {
     std::string what = r.at("library") + " " + r.at("cell") + " " + r.at("arc") + " " + r.at("edge");
     double g = std::stod(r.at("g")), p = std::stod(r.at("p"));
-    // Held-out playback within the bound derived from the fit's own residual.
+    // Held-out playback within the specification's 5 %, the same for every arc (issue 50).
     const Bound& playback = boundOf(BoundId::EffortPlayback);
-    EXPECT_TRUE(playback.passes(std::stod(r.at("heldout_worst")), std::stod(r.at("fit_residual")))) << what;
-    EXPECT_NEAR(std::stod(r.at("heldout_bound")), playback.upper(std::stod(r.at("fit_residual"))), 1e-5) << what;
+    EXPECT_TRUE(playback.passes(std::stod(r.at("heldout_worst")))) << what;
+    EXPECT_NEAR(std::stod(r.at("heldout_bound")), 0.05, 1e-9) << what;
     EXPECT_GT(g, 0.5) << what;
     EXPECT_GT(p, 0.1) << what;
     if (r.at("cell").find("inv_1") != std::string::npos && r.at("edge") == "average") {

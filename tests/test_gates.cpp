@@ -115,9 +115,11 @@ TEST(Gates, ReportTextsComeFromTheTable) {
   EXPECT_FALSE(f.ok);
   EXPECT_EQ(f.bound, "worst <= 5.00 %");
   EXPECT_EQ(f.value, "5.01 % (hd inv_1 A_to_Y)");
-  Finding e = judge(boundOf(BoundId::EffortPlayback), "effort", 0.02, 0.01);
-  EXPECT_TRUE(e.ok);
-  EXPECT_EQ(e.bound, "worst <= 0.50 % + 2 x the fit's worst training residual = 2.50 %");
+  // Issue 50: the playback bound is the specification's 5 %, one figure whatever the fit's residual.
+  Finding e = judge(boundOf(BoundId::EffortPlayback), "effort", 0.0501, 0.0584);
+  EXPECT_FALSE(e.ok);
+  EXPECT_EQ(e.bound, "worst <= 5.00 %");
+  EXPECT_EQ(judge(boundOf(BoundId::EffortPlayback), "effort", 0.0499, 0.0012).bound, "worst <= 5.00 %");
   std::string md = boundTableMarkdown();
   for (const auto& b : boundTable()) EXPECT_NE(md.find("| " + b.name + " |"), std::string::npos) << b.name;
   // A figure kind no bound knows is an error, never a silent pass.

@@ -529,8 +529,9 @@ void runCheck(const CheckCommand& o) {
   // Layer 3: the effort fit, played back against held-out runs (effort's own CSV).
   if (layer3) {
   const Bound& playback = boundOf(BoundId::EffortPlayback);
-  md += fmt::format("## Layer 3: logical effort played back at held-out loads\n\nBound per arc and edge: {} {} (see "
-                    "docs/effort.md), from the same runs.\n\n| library | cell | arc | edge | g | p | fit residual | "
+  md += fmt::format("## Layer 3: logical effort played back at held-out loads\n\nBound, one figure for every arc and edge, "
+                    "single-stage and multi-stage alike: {} {}, the specification's figure on points no fit saw "
+                    "(docs/effort.md); the fit residual is shown beside, not used.\n\n| library | cell | arc | edge | g | p | fit residual | "
                     "held-out worst | bound |\n|---|---|---|---|---|---|---|---|---|\n", playback.statistic,
                     playback.text(std::nullopt));
   {
@@ -543,9 +544,9 @@ void runCheck(const CheckCommand& o) {
     std::string csvPath = out + "/effort/" + tags + ".csv";
     for (const auto& r : readPlaybackRows(csvPath)) {
       md += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", r.library, r.cell, r.arc, r.edge, r.g, r.p,
-                        pct(r.fitResidual), pct(r.heldOutWorst), playback.show(playback.upper(r.fitResidual)));
+                        pct(r.fitResidual), pct(r.heldOutWorst), playback.show(playback.upper()));
       findings.push_back(judge(playback, fmt::format("layer 3 {} {} {} {} held-out", r.library, r.cell, r.arc, r.edge),
-                               r.heldOutWorst, r.fitResidual));
+                               r.heldOutWorst));
     }
     md += "\n";
   }

@@ -90,12 +90,12 @@ void runEffort(const EffortCommand& o) {
                                          : k == 1 ? formatDouble(a.theory->fall, 4) : formatDouble(a.gAverageTheory, 4);
         csv += fmt::format("{},{},{},{},{:.5g},{:.5g},{:.5g},{:.5g},{:.5g},{:.5g},{:.5g},{:.5g},{:.5g},{}\n",
                            L.library, a.curve.cell, a.curve.arc, names[k], e3[k]->g, e3[k]->p, e3[k]->tau,
-                           e3[k]->fitResidual, e3[k]->heldOutWorst, playback.upper(e3[k]->fitResidual), a.curve.cin,
+                           e3[k]->fitResidual, e3[k]->heldOutWorst, playback.upper(), a.curve.cin,
                            a.curve.cinMeasured, gVs, theory);
-        if (!playback.passes(e3[k]->heldOutWorst, e3[k]->fitResidual))
+        if (!playback.passes(e3[k]->heldOutWorst))
           problems.push_back(fmt::format("{} {} {}: held-out playback misses by {} (bound {} {})", a.curve.cell,
                                          a.curve.arc, names[k], pct(e3[k]->heldOutWorst), playback.statistic,
-                                         playback.text(e3[k]->fitResidual)));
+                                         playback.text(std::nullopt)));
       }
       if (a.theory && L.corner.vdd >= textbook.fromVdd) {
         const std::pair<double, double> edges[2] = {{a.gRiseVsInverter / a.theory->rise, a.theory->stackRise},
@@ -151,7 +151,7 @@ void runEffort(const EffortCommand& o) {
           const EffortTerms& e = k == 0 ? m->rise : k == 1 ? m->fall : m->average;
           per.push_back(&e);
           md += fmt::format(" {:.3f} | {:.3f} | {} / {} ({}) |", e.g, e.p, pct(e.fitResidual), pct(e.heldOutWorst),
-                            pct(playback.upper(e.fitResidual)));
+                            pct(playback.upper()));
         }
         if (results.size() == 2) {
           if (per[0] && per[1])

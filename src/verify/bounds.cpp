@@ -84,10 +84,10 @@ const std::vector<Bound>& boundTable() {
        "1.40 the integral counts what is not switching"},
       {BoundId::EffortPlayback, "effort_playback",
        "logical effort tau (g h + p) at held-out loads against direct runs, per arc and edge", "worst", {K::Delay},
-       -kOpen, 0.005, 0, 2, "the fit's worst training residual", true,
-       "a held-out h lies between training loads and d(h) is smooth and of one curvature over 1..8, so the line "
-       "misses it by about the worst miss at the training loads beside it; twice that where the residual changes "
-       "sign between them; plus the 0.5 % each simulated delay is converged to (docs/effort.md)"},
+       -kOpen, 0.05, 0, 0, "", true,
+       "the specification's 5 % on points no fit saw, one figure for every arc, single-stage and multi-stage alike: "
+       "no class needs a wider one (issue 50: before, 2 x the arc's own training residual + 0.5 %, which grew with "
+       "a worse fit; docs/effort.md)"},
       {BoundId::EffortTextbook, "effort_textbook",
        "g of a single-stage arc, per edge against inv_1's, over the textbook's from the cell's own devices", "value",
        {K::Ratio}, 0, 1.05, 0.95, 0, "1/n (n devices in the stack)", false,

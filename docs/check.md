@@ -80,7 +80,7 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 | 2 leakage | `leakage_power` per state against the DC points of those direct runs | <= 2 % | the power issue |
 | 1, 2 written limits | every Liberty the check writes (the new corner's, each shipped corner's of each netlist kind), read back: each output pin's `max_transition` and `max_capacitance` against the last index_1 and index_2 of its own tables (the largest over them), and the header's delay and slew thresholds and `slew_derate_from_library` against the library's shipped header | worst <= 0.01 % | docs/char.md, "Index grids" (the limits are the tables' last index); issue 44: a `max_capacitance` 1000 times too small passed every test |
 | 2 chain power | OpenSTA `report_power` of the timed chain (activity 1 per half cycle, tied pins given their constant) against the supply energy of one ngspice run of the chain over a full input cycle | <= 5 % | measured 0.15 % / 0.14 % at 1.8 V; the off-grid bound of the tables STA reads |
-| 3 | effort playback at held-out loads | 2 x training residual + 0.5 % per arc and edge | docs/effort.md |
+| 3 | effort playback at held-out loads | worst <= 5 % per arc and edge, one figure for single-stage and multi-stage arcs | the specification's figure on points no fit saw; issue 50: before, 2 x the arc's own training residual + 0.5 %, which grew with a worse fit (docs/effort.md) |
 | consumers | OpenSTA reads every Liberty, SPEF and SDF; Yosys maps tests/cases/adder4.v onto each Liberty with only its cells | no line starting with Warning or Error | the issue |
 
 ## The minimum-energy bench
@@ -186,7 +186,7 @@ requires this copy to equal it, so the page cannot drift from what the checks ap
 | sdf | the timed path after OpenSTA writes its SDF and reads it back | path | value <= 0.10 % | the SDF is written with 6 digits |
 | chain_power | OpenSTA report_power of the timed chain against the supply energy of one ngspice run | energy | value <= 5.00 % | the off-grid bound of the tables STA reads (measured 0.15 % hd, 0.14 % hdll at 1.8 V) |
 | charge_ratio | MEP bench: Edyn / (C VDD^2) over one full output cycle | ratio | value 0.850..1.400 | docs/mep.md: measured 0.976..1.265; below 0.85 charge is missing (a window that misses an edge), above 1.40 the integral counts what is not switching |
-| effort_playback | logical effort tau (g h + p) at held-out loads against direct runs, per arc and edge | delay | worst <= 0.50 % + 2 x the fit's worst training residual | a held-out h lies between training loads and d(h) is smooth and of one curvature over 1..8, so the line misses it by about the worst miss at the training loads beside it; twice that where the residual changes sign between them; plus the 0.5 % each simulated delay is converged to (docs/effort.md) |
+| effort_playback | logical effort tau (g h + p) at held-out loads against direct runs, per arc and edge | delay | worst <= 5.00 % | the specification's 5 % on points no fit saw, one figure for every arc, single-stage and multi-stage alike: no class needs a wider one (issue 50: before, 2 x the arc's own training residual + 0.5 %, which grew with a worse fit; docs/effort.md) |
 | effort_textbook | g of a single-stage arc, per edge against inv_1's, over the textbook's from the cell's own devices | ratio | value 0.95 x 1/n (n devices in the stack)..1.050 | an n-device stack is n x one device's resistance only while its devices are linear; velocity-saturated ones share VDS and the stack is no slower than one device: 1/n..1, 5 % either side for what the resistor picture leaves out (diffusion capacitance, slew); enforced from 1.2 V (the picture holds above threshold) |
 | logic_level | a resting output's distance from its rail, as a fraction of VDD | level | value <= 10.00 % | char/levels.hpp: the one criterion mep's floor and char's resting levels share |
 | verdict_band | compare: abs(EDP ratio - 1) within which the answer is either library | ratio | value <= 5.00 % | closer than 5 % the twins' energy-delay products do not decide |

@@ -32,13 +32,22 @@ and fall transitions (a chain alternates edges).
 - FO4: inv_1's direct average delay at h = 4, beside the model's tau (4 + p_inv).
 
 ## Playback bound (enforced per arc and edge)
-bound = 2 x (worst relative training residual) + 0.5 %. Reason: a held-out h lies between
-training loads, and d(h) is smooth and of one curvature over 1..8 (the driving slew grows with
-h), so the line misses it by about the misses at the training loads on either side; twice
-that covers a held-out h where the residual changes sign between its neighbours; 0.5 % is what
-each simulated delay is converged to. Measured at 1.8 V tt: single-stage arcs fit within
-0.01-1.0 %, held-out 0.02-0.9 %; buf_1 (two stages) fits within 2.0-3.2 %, held-out 1.3-2.9 %,
-all under their bounds.
+bound = 5 % on the worst held-out miss of every arc and edge: the specification's figure for
+points no fit saw, one figure for single-stage and multi-stage arcs alike. No class of arcs is
+given a wider bound, so none needs a measured reason. The fit's own worst training residual is
+reported beside it and judged by nothing. Until issue 50 the bound was 2 x that residual + 0.5 %
+per arc and edge: it grew with a worse fit (hd buf_1 fall at the minimum-energy corner: residual
+5.84 %, bound 12.18 %) and shrank with a good one (hd inv_1 fall: 0.12 %, bound 0.74 %), so a
+held-out miss of up to 12 % on buf_1 would have passed.
+
+Measured, held-out worst against the fit residual:
+- at the minimum-energy corner (hd 0.19 V, hdll 0.16 V), as issue 50 quotes the landing check on
+  a clean clone of main at 21a9d67 (2026-12-18): hd buf_1 A_to_X fall 3.79 % (residual 5.84 %),
+  average 3.53 % (5.18 %); hdll buf_1 fall 3.20 % (4.80 %); hd inv_1 fall 0.15 % (0.12 %);
+- at 1.8 V tt (before issue 45's driver's edge, not re-measured since): single-stage arcs fit
+  within 0.01-1.0 %, held-out 0.02-0.9 %; buf_1 (two stages) fits within 2.0-3.2 %, held-out
+  1.3-2.9 %.
+The landing check's report prints every arc's row ("Layer 3"), each judged by 5 %.
 
 ## Against the textbook (1.8 V tt)
 For single-stage arcs the theory uses the cells' own devices: gate area of the pin against
