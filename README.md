@@ -82,13 +82,17 @@ The hd-or-hdll verdict ("hd or hdll: twin by twin at the minimum-energy corner")
 ("obleff mep: how the minimum-energy point is measured") are given with the defaults (combined models, the kit's CDL with its stress
 parameters), because they are the kit's own description of its devices and what every user
 runs by default; the old devices (no stress) are beside them. **The verdict does not change:
-hd** at 25 C, each library at its own minimum-energy supply (with junction geometry on every
-device, issue 36: hd 0.19 V, hdll 0.16 V, overall EDP hdll/hd 2.261; before it, hd 0.20 V, hdll
-0.18 V, 2.255; 1.616 without stress). The flip to `either` near -39 C that session 8 found rested
-on BSIM4's fixed junction current at -40 C and has not been re-measured. The extracted netlists'
-comparison (`compare --netlist extracted`) was not run to its end for the sample. Since issue 43 a
-cell's FO4 delay and energy average every sensitising state of its arcs (o21ai_2's and a21oi_1's B1
-gained two states, mux2i_1's A0 and A1 one each); the verdict has not been run again since.
+hd** at 25 C, each library at its own minimum-energy supply: hd 0.19 V, hdll 0.16 V, overall EDP
+hdll/hd **2.375**, every pair hd (1.99 for nand3_1 to 2.63 for buf_8), the last run at 25 C
+(`obleff compare --libs hd,hdll --cells tests/cases/cells.txt --vdd mep --temp 25 --temps 25
+--run-mep --jobs 6` at c86e96a, after issues 43 and 45: every sensitising state's arcs averaged
+and every input given the driver's edge; 8 cores, 2026-12-18, 437 s; the compare sample page).
+Runs before it, not repeated: 2.261 with junction geometry on every device (issue 36, ae93731,
+2026-12-17), 2.255 before that (hd 0.20 V, hdll 0.18 V; dd88679) and 1.616 without stress (the
+same run). The flip to `either` near -39 C that session 8 found (dd88679) rested on BSIM4's fixed
+junction current at -40 C and has not been re-measured; no temperature but 25 C was run after
+issue 36. The extracted netlists' comparison (`compare --netlist extracted`) was not run to its
+end for the sample.
 
 ## What misses the specification's figures
 
@@ -108,10 +112,14 @@ same). `data/unproven.md` and `UNMET.md` list every miss with its value (the lay
 Since issue 45 every input gets the driver's edge, not a linear ramp ("Conventions"), and our
 timing medians at the shipped corners moved away from the kit's tables (plain hd tt `cell_fall`
 5.41 -> 10.94 %, ff `cell_fall` 8.81 -> 15.04 %, the largest plain median now hd ff
-`rise_transition` 23.92 %; extracted hd and hdll at tt past 10 %): the kit's tables lie nearer
-ramp-driven ones. The edge was kept because a timed path is what a user's flow relies on: with it
-twelve hdll inv_1 at fan-out 4 are timed +3.0 % from one ngspice run of the chain at hdll's
-minimum-energy supply, with the ramp -11.2 %.
+`rise_transition` 23.92 %; extracted hd and hdll at tt past 10 %; the layer-1 run above, written
+at 64194e2): the kit's tables lie nearer ramp-driven ones. The edge was kept because a timed path
+is what a user's flow relies on. With it, on the tables `char` writes by default, the landing
+check's twelve hdll inv_1 at fan-out 4 are timed +5.46 % / +5.18 % (input rising / falling)
+against one ngspice run of the chain at hdll's minimum-energy supply, hd's +4.33 % / +3.73 %
+(`obleff check --layers 2` on inv_1, nand3_1 and xnor2_1 at c86e96a, 6 jobs, 8 cores,
+2026-12-18). On a fixed 10 x 10 grid, the measurement of issue 45 (at 64194e2, not re-measured
+since), the driver's edge gave +3.03 % / +2.90 % and a linear ramp -11.25 % / -11.17 %.
 
 Plain netlists' timing and pin capacitance meet 25 % at every shipped corner (the run above; "Layer 1 by device choice"
 holds the runs before issue 45).
@@ -209,6 +217,14 @@ The landing check's own sample holds no such input, so CI times these chains at 
   check's reference bench, the timed path's input) gets the driver's edge, the output edge of the
   library's own inv_1 at fan-out 4 measured at the corner and stretched to each slew, not a linear
   ramp: a ramp-driven stage is 8 % faster than the same stage driven by its neighbour, and tables
-  made on ramps timed a chain of twelve hdll inv_1 11.2 % short at its minimum-energy supply
-  ("obleff char: how the tables are measured", section "The input edge"; issue 45). Results made before issue 45 used ramps.
+  made on ramps (on a fixed 10 x 10 grid) timed a chain of twelve hdll inv_1 11.2 % short at its
+  minimum-energy supply ("obleff char: how the tables are measured", section "The input edge";
+  issue 45, measured at 64194e2, not re-measured since). Results made before issue 45 used ramps.
+- Figures: every measured figure in the README and the pages names the commit of its run in its
+  own paragraph or table, with the command where it was recorded: a figure re-measured names its
+  new run; one not re-measured names the commit it was written at and says so. ctest's
+  `Docs.EveryMeasuredFigureNamesTheCommitOfItsRun` fails on a paragraph whose figure names no
+  commit, and the pages `obleff` writes name their run in their first lines (issue 51). It reads
+  commits, not truth: a figure it passes can still be older than the code, which its commit
+  shows.
 - Packages: CLI11, fmt, nlohmann-json, xxhash (XXH3-128 for cache keys) from Debian, as named.

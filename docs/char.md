@@ -33,13 +33,15 @@ machine (ngspice 45, sky130A tt, 25 C) unless said otherwise.
   `obleff check` times a chain through each state for a sample that holds such an input, and
   ctest's `PathCheck.AChainThroughEachStateIsTimedWithinThePathBound` through hd o21ai_2's B1 at
   1.8 V; the landing sample holds none, UNMET U40); with no constants OpenSTA times every state
-  and takes the worst. Measured (hdll o21ai_2 at 0.16 V, tt 25 C,
-  2026-12-18, each group on the 16 points of issue 40's set against the check's reference bench
-  in its own state): B1 when A1&!A2 15x11, worst 2.61 %; when !A1&A2 13x9, 3.85 %; when A1&A2
+  and takes the worst. Measured at 4d5b194 (issue 43, 2026-12-18), before every input got the
+  driver's edge (issue 45), and not re-measured since (hdll o21ai_2 at 0.16 V, tt 25 C, each group
+  on the 16 points of issue 40's set against the check's reference bench in its own state): B1 when A1&!A2 15x11, worst 2.61 %; when !A1&A2 13x9, 3.85 %; when A1&A2
   13x9, 3.82 %; the cell's arcs cost 2290 points against 1436 with B1 in one state. hd mux2i_1
   at 0.19 V: A0 when A1&!S 17x12, worst 3.27 %, and at the issue's point (slew 14.9 ms, 0.55 fF)
   `cell_rise` 1.5059 ms against a run of 1.5149 ms (0.59 %; the one table gave 1.037 ms, 31.4 %
-  optimistic); A1 when A0&S 0.59 % there; the cell's arcs 2598 points against 1529.
+  optimistic); A1 when A0&S 0.59 % there; the cell's arcs 2598 points against 1529. With the
+  driver's edge that point's written `cell_rise` is 1.6444 ms against a direct run of 1.6895 ms,
+  as issue 51 reports them (the issue's runs, not repeated here).
 
 ## The input edge
 A table's `input_net_transition` is the time between the slew thresholds (times the derate);
@@ -65,7 +67,7 @@ run of the chain (issue 45; the landing check's mixed chain of six stages stayed
   +3.95 % / +3.37 % (ramp: -5.72 % / -6.02 %), at 0.16 V +3.03 % / +2.90 % (ramp: -11.25 % /
   -11.17 %). What is left is mostly the load: a table's load is a capacitor of the pin's
   capacitance, a chain's load is gates. The two benches' own edges agree within 0.06 % on hd
-  inv_1 and nor2_1 at 1.8 and 0.19 V (`Reference.BenchAgreesWithCharsArcsWithinHalfAPercent`).
+  inv_1 and nor2_1 at 1.8 and 0.19 V (`Reference.BenchAgreesWithCharsArcsWithinHalfAPercent`). (Measured figures here as written at 64194e2 (2026-12-18); not re-measured since.)
 
 ## One point
 - `templates/arc_delay.sp`: the related pin goes through the corner's input edge (below), side
@@ -104,7 +106,7 @@ run of the chain (issue 45; the landing check's mixed chain of six stages stayed
     the 0.2037 V that reltol 1e-6, abstol 1e-17 and itl1=1000 agree on).
 - Pin capacitance: the charge the input source delivers over each edge divided by VDD
   (`rise_capacitance`, `fall_capacitance`), median over the arc's table points; `capacitance`
-  is their mean.
+  is their mean. (Measured figures here as written at 64194e2 (2026-12-18), 62421cb (2026-12-16), d1220cb (2026-12-16); not re-measured since.)
 
 ## Simulator shunts
 Every deck sets `gmin` (ngspice's conductance across every junction) and the DC decks (leakage,
@@ -141,7 +143,7 @@ so in every cache key.
   `compare` chooses per temperature and library, `char` per corner and library (its cell jobs
   and `effort` read them from `corner.json`), `check` through the `mep` and `char` it runs.
 - The transient abstol of the arc decks stays by supply (1e-14 A from 0.6 V, 1e-16 A below):
-  the count rule lowers gmin in them, not that abstol, and it was not measured against a lower one.
+  the count rule lowers gmin in them, not that abstol, and it was not measured against a lower one. (Measured figures here as written at 96d6ec1 (2026-12-17); not re-measured since.)
 
 Chosen (sky130A combined models, CDL stress; `chooseShunts` run from a scratch test at commit 2ec25dd
 plus the warning for a level-less inverter; the currents and shunts are each corner's `shunts at` log line):
@@ -164,7 +166,7 @@ With junction geometry on every device (issue 36; the `shunts at` lines of
 `build/bench_leakage tests/cases/cells.txt 0.2 25,-40` and `build/bench_junctions`, 2026-12-17):
 tt 25 C 0.2 V keeps 1e-18 S / 1e-18 A, tt 25 C 0.1 V takes 1e-17 S / 1e-18 A, and at tt -40 C
 0.2 V the count rule keeps hd's 1e-21 S / 1e-22 A (2 probes) but steps hdll down to 1e-22 S /
-1e-23 A (3 probes): hdll inv_1's probe moved by more than 0.1 % a decade below 1e-21 S.
+1e-23 A (3 probes): hdll inv_1's probe moved by more than 0.1 % a decade below 1e-21 S. (Measured figures here as written at b77a6f3 (2026-12-17); not re-measured since.)
 
 At ss -40 C 0.35 V hd inv_1's table (2 slews x 2 loads) and its leakage at the chosen shunts
 agree with a decade and two decades lower within 0.019 % (`ShuntsReal.ColdCornerTableHoldsADecadeAndTwoDecadesLower`).
@@ -173,7 +175,7 @@ leaked 1.0e-14 A there. With junction geometry (issue 36) it leaks 1.97e-18 A (A
 (A=1), the table and the leakage held at the chosen shunts against one and two decades lower:
 the leakage within 0.005 %, the table within char's own 0.5 % (its transitions move by up to
 0.2-0.3 % from run to run, not monotonically in gmin: the transient's resolution, below the
-tables' convergence tolerance).
+tables' convergence tolerance). (Measured figures here as written at 96d6ec1 (2026-12-17), b77a6f3 (2026-12-17); not re-measured since.)
 
 ## Three-state (einvp)
 `templates/tristate.sp`, measured with the data input at each value in turn:
@@ -198,7 +200,7 @@ Two transients per point, each from its own DC operating point (as for combinati
   and hdll einvp_1's disable_cell_fall missed off-grid by 5.5 %.)
   `rise_transition`/`fall_transition` of the disable group are scalar 0, as in the shipped
   libraries. This differs from how the shipped tables time disable, which is why disable is
-  not compared with them.
+  not compared with them. (Measured figures here as written at d1220cb (2026-12-16), ba02f4e (2026-12-16); not re-measured since.)
 
 ## Index grids
 - Lower ends: input slew 6 ps, load 0.1 fF. `--liberate-style`: slews 6 ps to 0.3 ns. These are
@@ -281,7 +283,7 @@ Two transients per point, each from its own DC operating point (as for combinati
   run it agrees with 1e-7 within 0.01 %.
 - Shared `lu_table_template`s fix only the variables and the size (`obleff_delay_<n1>x<n2>`);
   every table carries its own `index_1`/`index_2`. Each cell writes the templates it names, one
-  line each, and the merge takes them once (`sort -u`).
+  line each, and the merge takes them once (`sort -u`). (Measured figures here as written at 609959b (2026-12-17), d240eb9 (2026-12-18), 3712289 (2026-12-18), d1220cb (2026-12-16); not re-measured since.)
 
 ## Consumers
 - OpenSTA reads every written library with no warning (`tcl/sta_read_liberty.tcl`).
@@ -308,4 +310,4 @@ stops with an error naming the cell, arc, level and deck.
   ngspice per core; ngspice's own threads on top made 8 parallel runs 8-17x slower here.
 - `obleff char` writes `results/char/Makefile.<corners>`: one `char-cell` job per cell, a merge
   per library; `LAUNCH=srun make -j` sends the cell jobs elsewhere. Finished cells are kept, and
-  every finished point is in the cache.
+  every finished point is in the cache. (Measured figures here as written at 62421cb (2026-12-16); not re-measured since.)

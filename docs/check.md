@@ -83,6 +83,8 @@ limit (must fail) and just inside (must pass), from the hand-written limits of
 | 3 | effort playback at held-out loads | worst <= 5 % per arc and edge, one figure for single-stage and multi-stage arcs | the specification's figure on points no fit saw; issue 50: before, 2 x the arc's own training residual + 0.5 %, which grew with a worse fit (docs/effort.md) |
 | consumers | OpenSTA reads every Liberty, SPEF and SDF; Yosys maps tests/cases/adder4.v onto each Liberty with only its cells | no line starting with Warning or Error | the issue |
 
+Run: the measured figures in the table above as written at fada8aa (2026-12-18), 93d5daf (2026-12-18), ba02f4e (2026-12-16), 3aa531f (2026-12-17), 64194e2 (2026-12-18), 80180ab (2026-12-16), d240eb9 (2026-12-18), 2729791 (2026-12-16), 09cf3d4 (2026-12-19); not re-measured since.
+
 ## The minimum-energy bench
 `obleff mep` stores, per library, every switching supply's Edyn and switched capacitance (an AC probe at the
 output, independent of the integral). The check judges Edyn / (C VDD^2) at the least and at the greatest ratio of
@@ -115,6 +117,8 @@ rows found) and ends on `faults: N of 8 caught`.
 | one device's layout stress parameters dropped in what char simulates (`stress_dropped`) | buf_1's output pfet MMIP2 with sa = sb = sd = 0 in `libraryNetlist` | layer 2 on-grid cell_rise or rise_transition > 0.5 % on buf_1 A_to_X |
 | a limit in the wrong unit (`max_capacitance_time_unit`, issue 44) | every output pin's `max_capacitance` divided by the time unit, not the capacitance unit: 1000 times too small | layer 2 written max_capacitance > 0.01 % (the written limit read back against the last index_2 of the pin's own tables) |
 
+Run: the measured figures in the table above as written at adb6f3f (2026-12-18), d240eb9 (2026-12-18); not re-measured since.
+
 Faults 4 and 7 change what char simulates; they can be caught only because the check's timing runs do not read
 it (below). `scripts/fault.sh` runs one more patch the same way through the unit tests (ctest
 `Fault.JunctionsOfOneDeviceDropped`, docs/junctions.md), and another the same way: `when_groups_left_enabled`
@@ -144,7 +148,7 @@ more than 0.012 %, and there it agrees with `simulateArc` within 0.07 %. trtol 0
 convergence rerun's) stopped hd nor2_1 B->Y at 1.8 V (20 ps, 2 fF) with "timestep too small" on
 the drive's branch at the ramp's start; the reference is tighter by its step cap instead.
 Errors 470-485 (an unreadable CDL, a missing or garbled cell, a measurement missing, an output
-that does not reach its level, with its value) stop the check; nothing is defaulted.
+that does not reach its level, with its value) stop the check; nothing is defaulted. (Measured figures here as written at 93d5daf (2026-12-18); not re-measured since.)
 
 Measured at the landing check's new corner (tt, 25 C, hd 0.190 V, hdll 0.160 V; inv_1, nor2_1,
 buf_1): `obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --vdd mep --temp 25
@@ -167,7 +171,7 @@ layer-2 worst per kind against the reference (against char's own bench in the sa
 
 Against char's own bench an on-grid point reran char's deck and gave back its table value to
 0.02 %; the reference, a different deck and step, lands within 0.20 %: the remainder is char's
-own time discretisation, inside its 0.5 % convergence tolerance.
+own time discretisation, inside its 0.5 % convergence tolerance. (Measured figures here as written at 93d5daf (2026-12-18); not re-measured since.)
 
 ## Bounds: the code's table
 Printed by `obleff check --list-bounds` and at the end of every report; `tests/test_gates.cpp`
@@ -191,3 +195,5 @@ requires this copy to equal it, so the page cannot drift from what the checks ap
 | logic_level | a resting output's distance from its rail, as a fraction of VDD | level | value <= 10.00 % | char/levels.hpp: the one criterion mep's floor and char's resting levels share |
 | verdict_band | compare: abs(EDP ratio - 1) within which the answer is either library | ratio | value <= 5.00 % | closer than 5 % the twins' energy-delay products do not decide |
 | written_limits | a written Liberty read back: each output pin's max_transition and max_capacitance against the last index_1 and index_2 of its own tables; the header's thresholds and slew_derate_from_library against the library's shipped header | transition, capacitance, ratio | worst <= 0.01 % | docs/char.md, "Index grids": the limits are the tables' last index, the thresholds the shipped header's; both sides are written with 7 digits from the same number, so 0.01 % is 1000x their rounding (issue 44: a max_capacitance 1000 times too small passed) |
+
+Run: the measured figures in the table above as written at ababe3e (2026-12-17), adb6f3f (2026-12-18), e7d2264 (2026-12-17), 3712289 (2026-12-18), 09cf3d4 (2026-12-19), d240eb9 (2026-12-18); not re-measured since.

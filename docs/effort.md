@@ -13,7 +13,7 @@ Tolerance 2 %: measured at 1.8 V on inv_1, nand3_1, nor2_1, xnor2_1, buf_1 of bo
 every pin lies within 0.13 % beyond its spread. hd and hdll twins differ by 8 % (hdll's pfets
 are 0.18 um long, hd's 0.15 um), so an hdll cell given its hd twin's Cin is caught (a fault
 planted as a patch on a copy of the sources, `tests/faults/cin_of_hdll_from_hd_twin.patch`, run by
-`scripts/faults.sh`: measured with hdll nand3_1 A given hd's 2.056 fF for its own 2.223 fF).
+`scripts/faults.sh`: measured with hdll nand3_1 A given hd's 2.056 fF for its own 2.223 fF). (Measured figures here as written at eff3849 (2026-12-16), c78a4cd (2026-12-18); not re-measured since.)
 
 ## Drive: a chain of like stages
 Logical effort assumes each stage is driven by a like stage. A fixed, fast input slew would
@@ -38,7 +38,8 @@ given a wider bound, so none needs a measured reason. The fit's own worst traini
 reported beside it and judged by nothing. Until issue 50 the bound was 2 x that residual + 0.5 %
 per arc and edge: it grew with a worse fit (hd buf_1 fall at the minimum-energy corner: residual
 5.84 %, bound 12.18 %) and shrank with a good one (hd inv_1 fall: 0.12 %, bound 0.74 %), so a
-held-out miss of up to 12 % on buf_1 would have passed.
+held-out miss of up to 12 % on buf_1 would have passed (issue 50's figures, from the landing
+check at 21a9d67 as the issue reports them).
 
 Measured, held-out worst against the fit residual:
 - at the minimum-energy corner (hd 0.19 V, hdll 0.16 V), as issue 50 quotes the landing check on

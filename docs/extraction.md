@@ -58,7 +58,7 @@ for C-only, because ext2spice keeps the coupling capacitors and the net's ground
 beside the capacitances of the resistor subnodes: a double count. Our C-only extraction of hd
 inv_1 totals 1.563 fF (0.389 fF on Y), the C-only figure. Inside a standard cell the wires
 are a few microns of li1/met1 (tens of ohms against kilo-ohms of channel), so the resistances
-would move delays by well under 1 % while the double count would move them by tens of percent.
+would move delays by well under 1 % while the double count would move them by tens of percent. (Measured figures here as written at d1220cb (2026-12-16); not re-measured since.)
 
 ## Against the shipped tables: what the devices explain, and what is left
 `obleff check --layers 1` writes the comparison (histograms, medians, plain and extracted side
@@ -77,6 +77,8 @@ medians (inv_1 nor2_1 buf_1, the shipped tables' own index points), plain -> ext
 | ff 100 C 1.95 V | combined, no stress | 5.2 -> 8.4 % | 5.7 -> 2.4 % | 23.1 -> **35.7 %** | 23.0 -> **31.8 %** | 10.0 -> 7.1 % |
 | ff 100 C 1.95 V | combined, stress (default) | 9.3 -> **11.0 %** | 6.8 -> 4.7 % | 19.7 -> **28.7 %** | 16.8 -> **26.4 %** | 8.9 -> 8.0 % |
 | ff 100 C 1.95 V | binned, stress | 13.3 -> 7.7 % | 11.2 -> 6.3 % | 10.4 -> 2.7 % | 10.3 -> 2.3 % | 8.1 -> 8.9 % |
+
+Run: the measured figures in the table above as written at 35d307e (2026-12-17); not re-measured since.
 
 What it shows, measured:
 
@@ -106,4 +108,4 @@ What it shows, measured:
   1 % at the five fastest shipped slews, 10 to 282 ps (hd inv_1, no stress, 1.304-1.311), and
   falls only at the two slowest, 0.65 and 1.5 ns, where the input ramp itself limits the edge.
 - Pin capacitance has no drive in it (it is a charge): extracted within 10 %
-  (`fall_capacitance`: 10 % plus the shipped tables' own rise/fall split, see docs/check.md).
+  (`fall_capacitance`: 10 % plus the shipped tables' own rise/fall split, see docs/check.md). (Measured figures here as written at 35d307e (2026-12-17); not re-measured since.)

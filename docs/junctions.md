@@ -115,7 +115,7 @@ What the table says:
   plain device's junctions from the layout needs each CDL device matched to its layout device,
   which ext2spice's device numbering and internal net names do not give (the Netgen LVS of
   issue 31 does); until then `--netlist extracted` is the layout-true view, and UNMET.md lists the
-  layout's junctions on plain devices.
+  layout's junctions on plain devices. (Measured figures here as written at b77a6f3 (2026-12-17); not re-measured since.)
 
 ## The CDL's one stress constant against the layout
 `layout+cs` against `layout` (same table): the CDL's `sa=sb=0.265 sd=0.28` on every device moves
@@ -125,7 +125,7 @@ the logic-level floors far more than any junction does, both ways: hd nand3_1 0.
 0.20 -> 0.14 V, buf_8 0.14 -> 0.10 V, hdll inv_2 0.12 -> 0.10 V; the leakage at 25 C by -2.5..+63 %
 and at -40 C by -43..+1.4 %; the 1.8 V delay by -8.2..+0.1 %. The mission set's floor, the
 highest of its cells' (which sets the minimum-energy supply, docs/mep.md), is hd 0.21 V (nor2_4)
-with each device's own stress and 0.19 V (nand3_1) with the constant.
+with each device's own stress and 0.19 V (nand3_1) with the constant. (Measured figures here as written at b77a6f3 (2026-12-17); not re-measured since.)
 
 Decision, from that measurement: each plain device should take its stress, like its junctions,
 from the layout, because the constant moves the floors by up to 0.11 V, which the junction
@@ -161,7 +161,7 @@ floors are `--netlist extracted`'s, and UNMET.md lists the gap with these figure
   geometry within 0.4 %. The planted fault `tests/faults/junctions_of_one_device_dropped.patch`
   (the first device of every cell written without its junctions), applied to a copy by
   `scripts/fault.sh` (ctest `Fault.JunctionsOfOneDeviceDropped`), is caught there: hd nand3_1's
-  `leakage_power` when A&B&C at -40 C reads 2.85e-16 W.
+  `leakage_power` when A&B&C at -40 C reads 2.85e-16 W. (Measured figures here as written at b77a6f3 (2026-12-17); not re-measured since.)
 
 ## What moved
 `cell_leakage_power` at tt and 0.2 V, plain netlists, every mission cell of both libraries:

@@ -1,4 +1,4 @@
-<!-- Written by `scripts/layer1_models.sh --jobs 3` on 2026-12-17 (this machine, shared cache, ~2.5 h beside other runs). `unmet Un` marks the rows of UNMET.md as they read during the run, before U1-U3 took the stressed figures (they now list only what the default devices, combined with stress, miss). -->
+<!-- Written by `scripts/layer1_models.sh --jobs 3` on 2026-12-17 (this machine, shared cache, ~2.5 h beside other runs), committed at 121c09e; the section "With junction geometry on every device" at d016324; not run again since, so none of it has the driver's edge of issue 45 (64194e2; the README's layer-1 figures are of that run). `unmet Un` marks the rows of UNMET.md as they read during the run, before U1-U3 took the stressed figures (they now list only what the default devices, combined with stress, miss). -->
 # Layer 1 by device choice
 
 Written by `scripts/layer1_models.sh` from `obleff check --layers 1` run once per device choice (the kit's model set, combined or binned; layout stress parameters sa/sb/sd kept or dropped). Each table kind: the median error of our tables against the shipped ones at the shipped index points, raw (the worst in brackets; a result other than pass after them), and the bound layer 1 judges the median by (`-`: reported). Drive offset: the median over arcs of our drive against the shipped tables' (the slope of delay against load, ours / shipped; the arc farthest from 1 in brackets): the shipped tables were made with device models the kit does not ship, so this is a model-generation offset, reported and divided out of nothing.

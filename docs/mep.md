@@ -32,7 +32,7 @@ Before (the table below, issue 16): hd 0.20 V, hdll 0.18 V, both on nand3_1's fl
 switches (it holds no logic level at 0.07 V), hdll 0.0914 V, interior but shallow (2.1 % rise one
 point below); before, 0.1506 / 0.1466 V. The floors' temperature sweep and the verdict are
 re-measured in the next issue; with `--netlist extracted` (each device's own stress) hd's mission
-floor is 0.21 V (nor2_4), `build/bench_junctions`, docs/junctions.md.
+floor is 0.21 V (nor2_4), `build/bench_junctions`, docs/junctions.md. (Measured figures here as written at b77a6f3 (2026-12-17); not re-measured since.)
 
 ## Devices (since issue 16)
 Every device now keeps its layout stress parameters (`sa`, `sb`, `sd`: the kit's CDL constant with
@@ -48,6 +48,8 @@ inside its rail, see "Logic levels" below):
 | with stress (default) | hdll | 0.18 V (nand3_1) | 0.1800 V, on the floor | 2.79e-16 J | 2.17e-16 J | 6.24e-17 J | 1.22 ms |
 | `--no-stress` | hd | 0.24 V (a21oi_1) | 0.2400 V, on the floor | 4.23e-16 J | 3.62e-16 J | 6.03e-17 J | 0.70 ms |
 | `--no-stress` | hdll | 0.26 V (nor2_4) | 0.2600 V, on the floor | 5.42e-16 J | 4.52e-16 J | 8.99e-17 J | 0.96 ms |
+
+Run: the measured figures in the table above as written at dd88679 (2026-12-17); not re-measured since.
 
 inv_1 alone (`--levels-of none`, sweep from 0.07 V; `tests/test_mep.cpp`): with stress hd
 0.1506 V, hdll 0.1466 V, both interior minima; without, 0.202 / 0.233 V (below). So with stress
@@ -71,6 +73,8 @@ Measured on this machine (ngspice 45, sky130A tt, 25 C, FO4 load, depth 20, gmin
 |---|---|---|---|---|---|---|
 | hd inv_1 | 0.202 V | 3.90e-16 J | 2.50e-16 J | 1.41e-16 J | 2.04 ms | 20.4 % / 50.5 % |
 | hdll inv_1 | 0.233 V | 5.19e-16 J | 3.58e-16 J | 1.62e-16 J | 1.98 ms | 8.9 % (at 0.200 V) / 17.2 % |
+
+Run: the measured figures in the table above as written at eff3849 (2026-12-16); not re-measured since.
 
 (sweep 0.10..0.70 V, 140 s on 8 cores, 143 decks, 301 points; hd 0.10 V and hdll 0.10, 0.15 V
 hold no logic level and are excluded.)
@@ -104,7 +108,7 @@ junction; at 0.3 V that is 3e-13 A per junction against hd inv_1's own off curre
 so the "leakage" was mostly gmin and the minimum sat at hd 0.307 V / hdll 0.337 V. With the
 options `char` uses (`gmin=1e-15`, reltol 1e-6; 1e-15 and 1e-18 agree within 0.003 %) the static
 energy at 0.2-0.3 V falls 2-3x and the minimum moves to hd 0.202 V / hdll 0.233 V. Both
-commands now use one set of options (`ArcSimSetup::defaultSimOptions`).
+commands now use one set of options (`ArcSimSetup::defaultSimOptions`). (Measured figures here as written at eff3849 (2026-12-16); not re-measured since.)
 
 When the lowest supply that still holds logic levels is less than one coarse step below the
 minimum (hdll: 0.200 V), the rise "below" is measured at that lowest switching supply, if it is

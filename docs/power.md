@@ -95,7 +95,7 @@ templates.
   (nor2_1's A: `!B`), since the energy holds for that state only.
 - Three-state arcs (einvp's TE) carry no internal_power: enabling and disabling move the
   output against a precharge switch or a pull resistor ("obleff char: how the tables are measured") whose energy is the
-  bench's, not the cell's.
+  bench's, not the cell's. (Measured figures here as written at 86eaae4 (2026-12-16), 2b99c33 (2026-12-16); not re-measured since.)
 
 ## internal_power (input pin, per side state that leaves the output put)
 - An input that toggles while the side inputs block it (nand3_1's A while B or C is 0; nor2_1's
@@ -129,7 +129,7 @@ templates.
   -1.28 / +2.05 fJ: the pfet's gate-source charge goes back to VPWR as the input rises and is
   drawn again as it falls; the shipped hd nand3_1 A holds -3.7 / +4.7 fJ, the same sign and size.
 - Checked in layer 2 like the output tables (`input_rise_power`, `input_fall_power`: 0.5 %
-  on-grid, 5 % off-grid against direct runs).
+  on-grid, 5 % off-grid against direct runs). (Measured figures here as written at 1f21e9d (2026-12-16), 8f210f6 (2026-12-18); not re-measured since.)
 
 ## leakage_power and cell_leakage_power
 - Every static input state, a DC run each (`templates/leakage.sp`): VDD x the current drawn
@@ -151,7 +151,7 @@ templates.
   propagation: a side input tied low counted as duty 0.5 and halved nor2_1's output activity
   (17.9 % low on an inv_1/nor2_1 chain at 1.8 V); the tied pins are given activity 0 and their
   duty. Measured at 1.8 V tt: hd 0.15 %, hdll 0.14 % (inv_1 -> nor2_1 -> buf_1 -> ... with
-  fan-outs 3,1,2,1,2,1). Bound 5 %, the off-grid bound of the tables STA reads between.
+  fan-outs 3,1,2,1,2,1). Bound 5 %, the off-grid bound of the tables STA reads between. (Measured figures here as written at 2b99c33 (2026-12-16); not re-measured since.)
 
 ## hd or hdll: `obleff compare`
 `obleff compare --libs hd,hdll --cells tests/cases/cells.txt --vdd mep --temp 25 [--temps ...]
