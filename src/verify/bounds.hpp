@@ -39,8 +39,8 @@ enum class BoundId {
 };
 
 // A figure passes when lower(reference) <= value <= upper(reference). The reference is
-// what a bound scales with where it has one (the effort fit's own training residual, the
-// shipped tables' rise/fall split, 1/n of an n-device stack); 0 elsewhere.
+// what a bound scales with where it has one (the shipped tables' rise/fall split, 1/n of an
+// n-device stack); 0 elsewhere. No bound scales with the figure's own fit (issue 50).
 struct Bound {
   BoundId id;
   std::string name;            // as the report and limits.txt name it: off_grid, charge_ratio, ...
@@ -59,8 +59,8 @@ struct Bound {
   bool twoSided() const;
   bool passes(double value, double ref = 0) const;
   bool appliesTo(FigureKind k) const;
-  // The rule ("<= 5.00 %", "0.850..1.400", "<= 0.50 % + 2 x the fit's worst training
-  // residual") and, given the reference, what it comes to (" = 2.60 %").
+  // The rule ("<= 5.00 %", "0.850..1.400", "<= 10.00 % + 1 x the shipped tables' median
+  // (rise - fall)/fall split") and, given the reference, what it comes to (" = 18.73 %").
   std::string text(std::optional<double> ref) const;
   std::string show(double value) const;   // the value in the bound's own format
 };
