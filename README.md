@@ -171,7 +171,10 @@ min, 149 CPU-minutes) and `obleff char --libs hd --cells <o21ai_2, inv_1> --vdd 
 (33.6 min), both at 21a9d67 (char did not change after it), each chain then timed by the check's own
 `stateChains` and `timePath` of e076ae3 (a probe program outside the repository), 8 cores, 2026-12-19;
 the last row is the ctest's own print, same commit. OpenSTA's chain power agrees with ngspice within
-2.14 % in every row.
+2.14 % in every row. `obleff check --libs hd,hdll --sample <inv_1, o21ai_2> --vdd mep --temp 25
+--layers 2 --jobs 4` at bca30eb (8 cores beside other runs, 2026-12-19, 32 min on the char runs'
+cache) printed the same o21ai_2 rows in its report ("timed paths through one state of an input
+with several `when` groups") and passed each of them.
 
 The landing check's own sample holds no such input, so CI times these chains at 1.8 V only
 (`PathCheck.AChainThroughEachStateIsTimedWithinThePathBound`); UNMET U40 says why.

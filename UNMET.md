@@ -46,5 +46,5 @@ layer 1 as in "Layer 1 by device choice", combined models with stress) unless th
 | U35 | leakage against the shipped tables at hdll ss -40 C, listed in data/unproven.md: `layer 1 hdll ss_n40C_1v44 extracted leakage_power: a reference`, `layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference` | a reference state for every sample cell | `layer 1 hdll ss_n40C_1v44 extracted leakage_power: a reference` none for 3 of 3; `layer 1 hdll ss_n40C_1v44 plain leakage_power: a reference` none for 3 of 3 (`obleff check --libs hd,hdll --sample tests/cases/check_sample.txt --layers 1 --jobs 8` at c78a4cd, 8 cores, 2026-12-18) | the kit's `sky130_fd_sc_hdll__ss_n40C_1v44` Liberty states no `leakage_power` for 290 of its 324 cells (`cell_leakage_power : 0`): nothing to judge ours by at that corner | 2026-12-17, issue 36 |
 | U36 | char converges at every supply where its cells hold their levels | the tight rerun within 0.5 % (`CharOptions::convergenceTolerance`) | hd buf_1 `A_to_X` at 0.111 V (the landing sample's own floor with junction geometry): 0.70 % at slew 14 ms, 7 fF (error 430); a direct run of that point moves `fall_transition` 0.41 % and again 0.40 % at each 4x finer time step (0.0181019, 0.0180269, 0.017955 s) | the time axis does not converge there at the tight setting's cost; the landing check's new corner is now the mission set's floor (hd 0.19 V, hdll 0.16 V), what a user's `obleff mep` gives | 2026-12-17, issue 36 |
 | U38 | a ngspice session that stops answering while its process stays alive and keeps its output open ends as an error | never a hang | not detected: a session ends on what it can see (ngspice exiting or closing its output is error 204, a point sent to an ended session 933); ngspice's own counts bound each block (itl1 5000, gmin and source stepping, itl4, delmin = 1e-11 x the step cap), so a block that runs ends answered or failed, but a process stopped inside ngspice itself would be waited on | the project's limits are counts, never seconds, and no count of ours sees inside a live process that prints nothing; not yet built | 2026-12-18, issue 30 |
-| U40 | the landing check times a chain through each state of an input with several `when` groups at the new corner (o21ai_2's or a21oi_1's B1) | the path bound, 10 % per input edge, in the landing run | not in the landing run: its sample (inv_1, nor2_1, buf_1) holds no such input; `obleff check` times these chains for any sample that holds one, and ctest times hd o21ai_2's three at 1.8 V on a fixed 8 x 8 grid (+3.82..+5.11 %); at the minimum-energy corner a run outside CI gave +0.73..+5.71 % over nine chains ("Reading the Liberty with OpenSTA" in the README: hdll 0.16 V, hd 0.19 V, e076ae3, 2026-12-19) | cost: hd o21ai_2 at 0.19 V took 33.6 min on 4 jobs (with inv_1, 52 CPU-minutes), hdll o21ai_2, a21oi_1 and inv_1 at 0.16 V 58.6 min on 7 jobs (149 CPU-minutes); the landing run already takes 84.5 min on 2 cores (U30) | 2026-12-19, issue 49 |
+| U40 | the landing check times a chain through each state of an input with several `when` groups at the new corner (o21ai_2's or a21oi_1's B1) | the path bound, 10 % per input edge, in the landing run | not in the landing run: its sample (inv_1, nor2_1, buf_1) holds no such input; `obleff check` times these chains for any sample that holds one, and ctest times hd o21ai_2's three at 1.8 V on a fixed 8 x 8 grid (+3.82..+5.11 %); at the minimum-energy corner a run outside CI gave +0.73..+5.71 % over nine chains ("Reading the Liberty with OpenSTA" in the README: hdll 0.16 V, hd 0.19 V, e076ae3, 2026-12-19), and `obleff check --layers 2` on inv_1 and o21ai_2 at bca30eb passed its six o21ai_2 chains (1.66..5.71 %) | cost: hd o21ai_2 at 0.19 V took 33.6 min on 4 jobs (with inv_1, 52 CPU-minutes), hdll o21ai_2, a21oi_1 and inv_1 at 0.16 V 58.6 min on 7 jobs (149 CPU-minutes); the landing run already takes 84.5 min on 2 cores (U30) | 2026-12-19, issue 49 |
 | U41 | a path through a cell whose side inputs are tied, timed by OpenSTA 3.1.0 on its own (without `tcl/sta_when_constants.tcl`) | 10 % per input edge | hdll o21ai_2 B1 when A1&A2 +18.27 %, a21oi_1 B1 when !A1&!A2 +12.80 %, hd o21ai_2 B1 when A1&A2 +22.47 % (the chain of issue 49, e076ae3, 2026-12-19); hd o21ai_2 at 1.8 V +10.58 % | OpenSTA's delay calculation hands on the greatest slew over every `when` group of a pin, whatever the constants; nothing in the Liberty can change it. Read with `tcl/sta_when_constants.tcl` every such chain is within 5.71 % (README, "Reading the Liberty with OpenSTA") | 2026-12-19, issue 49 |
