@@ -129,6 +129,11 @@ in the Liberty header, naming each row and value, and warns (765). With the defa
 Liberty obleff writes is so marked (leakage); every `--netlist extracted` Liberty names its
 timing misses too.
 
+A path through a cell whose side inputs are tied, timed by OpenSTA on its own, misses the
+specification's 10 % by up to +22.47 % (hd o21ai_2 at 0.19 V, e076ae3; UNMET U41): OpenSTA's
+delay calculation takes the slowest state's slew. Read as the next section says, every such
+chain measured is within 5.71 %.
+
 ## Reading the Liberty with OpenSTA
 
 An input with several sensitising states has one timing group per state, each with its `when`
